@@ -1,0 +1,46 @@
+# ----------------------------------------------------------------------------
+# Makefile  simlane-clock build, benches and sign-off
+# ----------------------------------------------------------------------------
+
+CORNER ?= tt
+PYTHON ?= python3
+RUN    := signoff/last_run.txt
+
+.PHONY: all netlist check signoff ring loop pump div plots readme crossings clean
+
+all: netlist
+
+# ---- netlists ------------------------------------------------------------------
+
+netlist:
+	tclsh scripts/netlist.tcl
+
+# ---- tests and sign-off ------------------------------------------------------------
+
+check:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlist
+	signoff run signoff/pll.toml
+
+# ---- benches at one corner, outside signoff ----------------------------------------
+
+ring loop pump div: netlist
+	tclsh scripts/run_bench.tcl $@ $(CORNER)
+
+# ---- crossings of the specification's ranges, run outside CI --------------------------
+
+crossings: netlist
+	tclsh scripts/crossings.tcl
+
+# ---- documents -----------------------------------------------------------------
+
+plots:
+	$(PYTHON) scripts/plot_tuning.py build/run/ring_tt doc/tuning_tt.png --run "make ring CORNER=tt"
+	$(PYTHON) scripts/plot_lock.py build/run/loop_tt/lock.csv doc/lock_tt.png --run "make loop CORNER=tt"
+
+readme:
+	$(PYTHON) scripts/results_table.py build/signoff/pll/report.json README.md
+
+clean:
+	rm -rf build

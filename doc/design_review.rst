@@ -1,0 +1,160 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst  review findings on the PLL plan and their cover
+.. ---------------------------------------------------------------------------
+
+Design review
+=============
+
+1 Findings on the plan
+----------------------
+
+The plan was read by reviewers who had only the specification, the plan and
+the locked limits. Each finding below is a failing case that they worked out
+by hand, the fix taken into the plan, and the run that covers it. Severity
+is high where the case stops the loop from locking or signs off a wrong
+figure, and medium where it costs time or hides a fault.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 7 30 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-01
+     - Successive approximation ends on a code that counts 67 at tt (4.0 GHz
+       lies 18 mV of vctrl away in the next band), and at ss it can keep 000,
+       which was never counted. With a one-count tolerance band_fail fires on
+       a healthy PLL.
+     - high
+     - Count the kept code and its neighbour across 64 after the three
+       trials and keep the nearer one. band_fail is judged only after the
+       loop is closed, by lock within a timeout and one retry on the other
+       neighbour. Lock tolerance and timeout are separate registers.
+     - Logic bench cases with the target on either side of a code boundary,
+       000 and 111 kept, and a plant no band can lock; model lock_time. Both
+       come with the logic (pending).
+   * - DR-02
+     - A 100 kOhm preset tap with C1 of 6 pF at ss is still charging when the
+       first window is counted, so the first trial reads the ring about 16
+       counts fast.
+     - high
+     - The tap's Thevenin resistance is at most 20 kOhm and the tap is off
+       while hold is low. The logic waits the larger of twice the bias
+       start-up time and five tap time constants, at ss with rfac and cfac
+       at 1.2.
+     - vctrl_preset is sized to the 20 kOhm bound. The start-up run from
+       zero and lock_time come with the model bench (pending).
+   * - DR-03
+     - With vctrl at the pump's floor in the lightest band at ff, the ring
+       outruns the divider, dropped edges make the feedback look slow, UP
+       persists and the loop holds a false lock.
+     - high
+     - The converter and divider must divide by exactly 16 at the fastest
+       reachable condition: lightest band, vctrl at the pump's lowest
+       output, fast corner.
+     - Ring bench figure div_ratio_fast (row divider_fastest) at every
+       corner.
+   * - DR-04
+     - Started from the preset with a frequency error, the ss loop enters
+       the 5 ps band only after 406 to 420 ns, and a model comparison
+       divided by a 100 ps step is swamped by the pull-in peak.
+     - high
+     - The transistor run starts at the lock-point vctrl of its band at that
+       corner with a phase error of at least 200 ps, a pure phase step.
+       Pull-in belongs to the model's lock_time, and the model comparison
+       takes each trajectory less its own final mean.
+     - Loop bench rows lock_tt and lock; model_agreement comes with the
+       model (pending).
+   * - DR-05
+     - Centred at 12 MHz by the continuous formulas, a per-cycle model with
+       the C2 pole gives 14.5 MHz at tt and over 16 MHz at ff in the
+       heaviest band. At ss the C2 pole sits only 3.6 times above the
+       bandwidth.
+     - high
+     - Centre at 10 MHz by the continuous formula, check with the per-cycle
+       model including the C2 pole and the detector delay, and size C2 for
+       six times the bandwidth at ss with cfac at 1.2.
+     - Model rows bandwidth_low, bandwidth_high and damping, with the model
+       (pending).
+   * - DR-06
+     - pump_p moves vbp with vbn held by the amplifier, so the ring's gain
+       to vbp (K_p) is 0.4 to 0.75 of K_v. A damping of 1.0 designed with
+       K_v falls to 0.4 to 0.75.
+     - high
+     - Measure K_p per band with vbn held, use R_eff = (I_cp2 / I_cp1)
+       (K_p / K_v) / g_mB, and set I_cp2 from the measured K_p.
+     - The ring bench logs K_v and K_p per band. Rows damping and
+       model_agreement come with the model (pending).
+   * - DR-07
+     - The whole loop holds about 350 devices, so settling from the preset
+       for 440 ns plus the model steps passes the bench's 30-minute limit.
+     - medium
+     - The pure phase step of DR-04 settles sooner. The loop bench sets
+       minutes = 45, and signoff runs benches and corners side by side.
+     - CPU time of the loop bench at tt and wall time of the CI run, both
+       in the README.
+   * - DR-08
+     - At a 1.25 ps step the ripple run buys only 110 ns, all inside the
+       loop's settling after the ripple starts.
+     - medium
+     - 2.5 ps step and 200 ns, with TIE over the last 100 ns; the step
+       error is checked once at 1.25 ps outside CI.
+     - Ripple bench, stretch row supply_tie (pending).
+   * - DR-09
+     - If each band tunes 1.5 times across a wide window, swapping the
+       weights of band bits 0 and 2 still leaves 32 % overlap, so the
+       planted band_load fault moves no row.
+     - medium
+     - The tuning window also requires the pump's up and down currents to
+       agree within 10 %, and the band_load slip is chosen after the ring
+       is measured.
+     - Ring bench: the window includes the pump-match condition. The
+       band_load fault comes with the faults (pending).
+
+2 Findings of the second review
+-------------------------------
+
+A second read of the plan and the specification raised three more cases.
+Each is answered below with the run that shows it, or with the part that it
+waits for.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 7 30 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-10
+     - The fastest-ring divider test sets vctrl to the pump's floor but
+       leaves pump_p out. In a false lock UP is held nearly all the time,
+       so pump_p also pulls vbp below vctrl, about 0.8 GHz more, and the
+       ring swing shrinks. A divider that fails there passes the row.
+     - high
+     - The fastest condition is run with pump_i and pump_p both connected
+       and UP held, in the lightest band at the pump's lowest output.
+     - Ring bench figure div_ratio_fast at every corner.
+   * - DR-11
+     - With vctrl at its limit and the ring 1 % slow, each 64-cycle window
+       reads 63 or 64, always within the one-count tolerance. The logic
+       keeps locked while the feedback slips a cycle every 400 ns, and a
+       single slip after a disturbance is missed too.
+     - high
+     - The logic accumulates the feedback-minus-reference count across
+       windows without clearing it, and clears locked and sets lost_lock
+       when it moves two counts from its value at lock.
+     - Logic bench case with a 1 % slow plant and one with a single slip,
+       with the logic (pending).
+   * - DR-12
+     - TIMEOUT counts reference cycles in an 8-bit register, at most 255.
+       Four lock windows need 256 cycles, so the timeout always comes
+       first and band_fail is raised on a healthy PLL.
+     - high
+     - TIMEOUT counts 64-cycle windows.
+     - Logic bench case at the largest LOCKCFG with the first window spoilt
+       by pull-in, with the logic (pending).

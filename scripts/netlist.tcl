@@ -1,0 +1,90 @@
+#!/usr/bin/env tclsh
+# ----------------------------------------------------------------------------
+# netlist.tcl  headers and cell netlists for runs outside signoff
+# ----------------------------------------------------------------------------
+# Writes build/netlist/cells.spice, build/netlist/header_CORNER.spice and the
+# .spiceinit that loads BSIM-CMG. Under signoff the same files come from
+# $SIGNOFF_NETLIST and $SIGNOFF_HEADER; this script only serves make targets.
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set out  [file join $root build netlist]
+file mkdir $out
+set pdk $env(PDK_ROOT)
+
+source [file join $root scripts corners.tcl]
+
+# ---- kit cells --------------------------------------------------------------
+
+# The kit's .sp uses M devices and W; the OSDI model needs N devices and only
+# nfin, so each device line is renamed and its W and layout tags dropped.
+proc kit_subckts {path} {
+    set text [read [set f [open $path]]][close $f]
+    regsub -all {\n\+} $text { } text
+    set table [dict create]
+    foreach part [lrange [split [regsub -all {\n\.subckt } $text "\x01"] "\x01"] 1 end] {
+        set name [string tolower [lindex $part 0]]
+        set end [string first "\n.ends" $part]
+        dict set table $name ".subckt [string range $part 0 [expr {$end - 1}]]\n.ends\n"
+    }
+    return $table
+}
+
+proc kit_cell {table name {seen {}}} {
+    set key [string tolower $name]
+    if {[dict exists $seen $key]} { return $seen }
+    if {![dict exists $table $key]} { error "the kit has no cell $name" }
+    set lines {}
+    foreach line [split [dict get $table $key] \n] {
+        regsub -all {\s\$\S+} $line {} line
+        if {[regexp -nocase {^m(\S+)\s+(.*)$} $line -> device rest]} {
+            regsub -nocase {\sW=\S+} $rest {} rest
+            set line "Nm$device $rest"
+        } elseif {[regexp -nocase {^x\S+\s} $line]} {
+            set sub [lindex [regsub {\s\S+=\S+.*$} $line {}] end]
+            dict set seen $key 1
+            set seen [kit_cell $table $sub $seen]
+        }
+        lappend lines $line
+    }
+    dict set seen $key [join $lines \n]
+    return $seen
+}
+
+# ---- write ------------------------------------------------------------------
+
+set corner_table [corners [file join $root signoff pll.limits.toml]]
+foreach {name c} $corner_table {
+    set f [open [file join $out header_$name.spice] w]
+    puts $f "* header for corner $name, written by scripts/netlist.tcl"
+    puts $f ".include $pdk/asap7/models/ngspice/7nm_[string toupper [dict get $c process]].pm"
+    puts $f ".option seed=1"
+    puts $f ".temp [dict get $c temp]"
+    puts $f ".param vdd=[dict get $c vdd]"
+    foreach {k v} [dict get $c params] { puts $f ".param $k=$v" }
+    close $f
+}
+
+set f [open [file join $out .spiceinit] w]
+puts $f "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10"
+puts $f "osdi $pdk/asap7/models/osdi/bsimcmg.osdi"
+close $f
+
+set kit [kit_subckts $pdk/asap7/netlist/asap7sc7p5t_28_R.sp]
+set cells [lsort [glob -nocomplain [file join $root spice *.sp]]]
+set parents {ring divider pll_core}
+set body "* cells of simlane-clock, written by scripts/netlist.tcl\n"
+set seen [dict create]
+foreach path $cells {
+    set cell [file rootname [file tail $path]]
+    if {$cell in $parents} continue
+    set text [read [set g [open $path]]][close $g]
+    append body "\n$text\n"
+    foreach name [regexp -all -inline {\m\w+_ASAP7_75t_R\M} $text] {
+        if {![string match PM_* $name]} { set seen [kit_cell $kit $name $seen] }
+    }
+}
+foreach {key text} $seen { if {$text ne "1"} { append body "\n$text\n" } }
+set f [open [file join $out cells.spice] w]
+puts -nonewline $f $body
+close $f
+puts "wrote $out"
