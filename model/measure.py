@@ -1,0 +1,200 @@
+# ----------------------------------------------------------------------------
+# measure.py  loop bench measurements from ngspice waveforms
+# ----------------------------------------------------------------------------
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+
+# ---- Input checks ----------------------------------------------------------
+
+def _vector(values, name, least=1):
+    array = np.asarray(values, dtype=float)
+    if array.ndim != 1:
+        raise ValueError(f"{name} must be one-dimensional")
+    if array.size < least:
+        raise ValueError(f"{name} needs at least {least} values, got {array.size}")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name} holds NaN or infinity")
+    return array
+
+
+def _times(values, name, least=1):
+    array = _vector(values, name, least)
+    if np.any(np.diff(array) <= 0):
+        raise ValueError(f"{name} is not strictly increasing")
+    return array
+
+
+# ---- Waveform file ---------------------------------------------------------
+
+def read_wrdata(path, names):
+    """Vectors of an ngspice wrdata file, written as columns t1 v1 t2 v2 ..."""
+    names = list(names)
+    if not names or len(set(names)) != len(names):
+        raise ValueError("names must be a non-empty list of distinct labels")
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no such file")
+
+    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if not lines:
+        raise ValueError(f"{path}: empty file")
+
+    # set wr_vecnames adds a title row of time and vector names
+    columns = 2 * len(names)
+    if lines[0][0].lower() == "time":
+        lines = lines[1:]
+    if not lines:
+        raise ValueError(f"{path}: no data rows")
+
+    table = np.empty((len(lines), columns))
+    for number, words in enumerate(lines):
+        if len(words) != columns:
+            raise ValueError(f"{path}: row {number + 1} has {len(words)} columns, expected {columns}")
+        try:
+            table[number] = [float(word) for word in words]
+        except ValueError:
+            raise ValueError(f"{path}: row {number + 1} holds a non-numeric field") from None
+    if not np.all(np.isfinite(table)):
+        raise ValueError(f"{path}: NaN or infinity in the data")
+
+    vectors = {}
+    for index, name in enumerate(names):
+        time = _times(table[:, 2 * index], f"{path}: time of {name}", least=2)
+        vectors[name] = (time, table[:, 2 * index + 1].copy())
+    return vectors
+
+
+# ---- Edges -----------------------------------------------------------------
+
+def crossings(t, v, level, edge="rise"):
+    """Times where v crosses level on the given edge, linearly interpolated."""
+    t = _times(t, "t", least=2)
+    v = _vector(v, "v", least=2)
+    if t.size != v.size:
+        raise ValueError("t and v differ in length")
+    if not math.isfinite(level):
+        raise ValueError("level must be finite")
+
+    before, after = v[:-1], v[1:]
+    if edge == "rise":
+        found = np.flatnonzero((before < level) & (after >= level))
+    elif edge == "fall":
+        found = np.flatnonzero((before > level) & (after <= level))
+    else:
+        raise ValueError(f"edge must be 'rise' or 'fall', not {edge!r}")
+
+    slope = (v[found + 1] - v[found]) / (t[found + 1] - t[found])
+    return t[found] + (level - v[found]) / slope
+
+
+def phase_errors(ref_edges, fb_edges):
+    """Feedback minus reference edge time for each reference edge with a feedback edge within half a period."""
+    ref = _times(ref_edges, "ref_edges", least=2)
+    fb = _times(fb_edges, "fb_edges", least=1)
+    period = np.median(np.diff(ref))
+
+    # nearest feedback edge on either side
+    right = np.clip(np.searchsorted(fb, ref), 0, fb.size - 1)
+    left = np.clip(right - 1, 0, fb.size - 1)
+    nearest = np.where(np.abs(fb[left] - ref) <= np.abs(fb[right] - ref), fb[left], fb[right])
+
+    error = nearest - ref
+    paired = np.abs(error) < period / 2
+    if not np.any(paired):
+        raise ValueError("no feedback edge lies within half a reference period of any reference edge")
+    return ref[paired], error[paired]
+
+
+# ---- Loop figures ----------------------------------------------------------
+
+def settle_time(times, errors, band=5e-12, tail=10):
+    """Time of the first cycle from which every error stays within band of the mean of the last tail errors."""
+    times = _times(times, "times", least=tail + 1)
+    errors = _vector(errors, "errors", least=tail + 1)
+    if times.size != errors.size:
+        raise ValueError("times and errors differ in length")
+    if not band > 0 or tail < 1:
+        raise ValueError("band must be positive and tail at least 1")
+
+    final = errors[-tail:].mean()
+    outside = np.flatnonzero(np.abs(errors - final) > band)
+    first = outside[-1] + 1 if outside.size else 0
+    if errors.size - 1 - first < tail:
+        raise ValueError(f"the error does not stay within {band:g} s of its final mean for {tail} cycles")
+    return times[first]
+
+
+def cycle_ratio(ring_edges, ref_edges, cycles=10):
+    """Ring rising edges over the last cycles reference periods, divided by cycles."""
+    ring = _times(ring_edges, "ring_edges", least=1)
+    ref = _times(ref_edges, "ref_edges", least=cycles + 1)
+    start, stop = ref[-1 - cycles], ref[-1]
+    if ring[0] > start:
+        raise ValueError("the ring edges begin after the counting window")
+    count = np.count_nonzero((ring >= start) & (ring < stop))
+    return count / cycles
+
+
+def static_phase_error(errors, cycles=10):
+    """Mean phase error over the last cycles."""
+    errors = _vector(errors, "errors", least=cycles)
+    return errors[-cycles:].mean()
+
+
+def spur_dbc(ring_edges, f_ref):
+    """Reference spur in dBc from the phase of the ring's rising zero crossings."""
+    edges = _times(ring_edges, "ring_edges", least=3)
+    if not f_ref > 0:
+        raise ValueError("f_ref must be positive")
+
+    # whole reference periods, taken from the end of the run
+    period = (edges[-1] - edges[0]) / (edges.size - 1)
+    per_ref = 1 / (f_ref * period)
+    ratio = round(per_ref)
+    if ratio < 1 or abs(per_ref - ratio) > 0.01 * ratio:
+        raise ValueError(f"the ring runs {per_ref:.4f} cycles a reference period, not a whole number")
+    whole = edges.size // ratio
+    if whole < 2:
+        raise ValueError("fewer than two reference periods of ring edges")
+    edges = edges[-whole * ratio:]
+
+    # t_k = t0 + k T by least squares
+    k = np.arange(edges.size)
+    slope, offset = np.polyfit(k, edges, 1)
+    residual = edges - (offset + slope * k)
+    phase = 2 * np.pi * residual / slope
+
+    # narrow-band PM gives each sideband A/2 of the carrier
+    tone = np.exp(-2j * np.pi * f_ref * (edges - edges[0]))
+    amplitude = 2 * abs(np.sum(phase * tone)) / edges.size
+    if amplitude == 0:
+        raise ValueError("the ring phase holds no component at f_ref")
+    return 20 * np.log10(amplitude / 2)
+
+
+def supply_power(t, current, volts, start, stop):
+    """Mean of current times volts over [start, stop], current positive out of the supply."""
+    t = _times(t, "t", least=2)
+    current = _vector(current, "current", least=2)
+    if current.size != t.size:
+        raise ValueError("t and current differ in length")
+    volts = _vector(np.atleast_1d(volts), "volts")
+    if volts.size == 1:
+        volts = np.full(t.shape, volts[0])
+    elif volts.size != t.size:
+        raise ValueError("t and volts differ in length")
+    if not (t[0] <= start < stop <= t[-1]):
+        raise ValueError(f"window [{start:g}, {stop:g}] is empty or outside [{t[0]:g}, {t[-1]:g}]")
+
+    # integrate the sampled power, with both window ends interpolated
+    inside = (t > start) & (t < stop)
+    grid = np.concatenate(([start], t[inside], [stop]))
+    power = np.interp(grid, t, current * volts)
+    mean = np.trapezoid(power, grid) / (stop - start)
+    if mean < 0:
+        raise ValueError(f"mean power is negative ({mean:g} W): the supply current has the wrong sign")
+    return mean

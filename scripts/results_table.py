@@ -1,0 +1,211 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# results_table.py  README results table from a signoff report
+# ----------------------------------------------------------------------------
+
+import argparse
+import csv
+import datetime
+import json
+import math
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+BEGIN = "<!-- results:begin -->"
+END = "<!-- results:end -->"
+
+
+class Missing(Exception):
+    """An input or a section of one is absent or unreadable."""
+
+
+# ---- Inputs ----------------------------------------------------------------
+
+def read_report(path):
+    path = Path(path)
+    if not path.is_file():
+        raise Missing(f"{path}: no signoff report")
+    try:
+        report = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise Missing(f"{path}: not JSON ({error})") from None
+    for key in ("name", "verdict", "figures", "checks"):
+        if key not in report:
+            raise Missing(f"{path}: no '{key}' section")
+    if not isinstance(report["checks"], dict) or not isinstance(report["figures"], dict):
+        raise Missing(f"{path}: 'checks' and 'figures' must be tables")
+    spec = report["checks"].get("spec")
+    if not isinstance(spec, dict) or not isinstance(spec.get("items"), list):
+        raise Missing(f"{path}: no 'checks.spec.items' section (was the spec check run?)")
+    return report
+
+
+def read_values(path):
+    """{row: {corner: [values]}} from the spec check's values.csv."""
+    path = Path(path)
+    if not path.is_file():
+        raise Missing(f"{path}: no per-corner values of the spec check")
+    values = {}
+    with open(path, newline="") as stream:
+        table = csv.DictReader(stream)
+        if not {"row", "where", "value"} <= set(table.fieldnames or []):
+            raise Missing(f"{path}: needs columns row, where and value")
+        for number, line in enumerate(table, start=2):
+            try:
+                value = float(line["value"])
+                corner = line["where"].split()[0]
+            except (AttributeError, IndexError, TypeError, ValueError):
+                raise Missing(f"{path}: line {number} is not row, where, value") from None
+            values.setdefault(line["row"], {}).setdefault(corner, []).append(value)
+    return values
+
+
+def read_limits(path):
+    path = Path(path)
+    if not path.is_file():
+        raise Missing(f"{path}: no limits file")
+    with open(path, "rb") as stream:
+        limits = tomllib.load(stream)
+    if not limits.get("corner") or not limits.get("spec"):
+        raise Missing(f"{path}: needs [[corner]] and [[spec]] entries")
+    return [corner["name"] for corner in limits["corner"]], limits["spec"]
+
+
+def read_pending(path):
+    """Keys of signoff/pending, NAME:CHECK[:ITEM]; a missing file holds none."""
+    path = Path(path)
+    if not path.is_file():
+        return []
+    keys = []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words and not words[0].startswith("#"):
+            keys.append(words[0])
+    return keys
+
+
+# ---- Rows ------------------------------------------------------------------
+
+def matches(pattern, name):
+    return re.fullmatch(".*".join(map(re.escape, pattern.split("*"))), name) is not None
+
+
+def is_pending(keys, config, row):
+    for key in keys:
+        name, check, item = (key.split(":", 2) + ["", ""])[:3]
+        if matches(name, config) and check == "spec" and matches(item or "*", row):
+            return True
+    return False
+
+
+def margin(spec, value):
+    sides = [value - spec["min"]] if "min" in spec else []
+    sides += [spec["max"] - value] if "max" in spec else []
+    return min(sides, default=0.0)
+
+
+def limit_text(spec):
+    unit = f" {spec['unit']}" if spec.get("unit") else ""
+    low, high = spec.get("min"), spec.get("max")
+    if low is not None and high is not None:
+        return f"= {low:g}{unit}" if low == high else f"{low:g} to {high:g}{unit}"
+    if high is not None:
+        return f"≤ {high:g}{unit}"
+    if low is not None:
+        return f"≥ {low:g}{unit}"
+    return "none"
+
+
+def status_of(spec, item, corners_values, pending):
+    if spec.get("stretch"):
+        numbers = [value for values in corners_values.values() for value in values]
+        if not numbers:
+            return "not run (stretch)"
+        return ("met" if min(margin(spec, value) for value in numbers) >= 0 else "unmet") + " (stretch)"
+    if item is not None and item["status"] == "pass":
+        return "met"
+    if pending or (item is not None and "pending" in item):
+        return "pending"
+    if item is None:
+        return "not run"
+    return "unmet (out of reach)" if item.get("may_stand") else "unmet"
+
+
+def table(report, values, corners, specs, pending_keys, report_path):
+    items = {item["name"]: item for item in report["checks"]["spec"]["items"]}
+    stamp = datetime.datetime.fromtimestamp(Path(report_path).stat().st_mtime, datetime.timezone.utc)
+    lines = [
+        f"Signoff run of {report['name']} on {stamp:%Y-%m-%d %H:%M} UTC, verdict {report['verdict']}. "
+        f"This table is generated by scripts/results_table.py from {report_path}.",
+        "",
+        "| Row | Description | " + " | ".join(corners) + " | Limit | Status |",
+        "|---|---|" + "---|" * len(corners) + "---|---|",
+    ]
+
+    for spec in specs:
+        name = spec["name"]
+        found = values.get(name, {})
+
+        # the worst corner value must be the one the report holds
+        numbers = [value for values_at in found.values() for value in values_at]
+        figure = report["figures"].get(f"spec.{name}")
+        if numbers and figure is not None:
+            worst = min(numbers, key=lambda value: margin(spec, value))
+            if not math.isclose(worst, figure, rel_tol=1e-9, abs_tol=1e-12):
+                raise Missing(f"values.csv gives {worst:g} for {name}, the report {figure:g}: not the same run")
+
+        cells = []
+        for corner in corners:
+            if spec.get("corners") and corner not in spec["corners"]:
+                cells.append("—")
+            elif corner in found:
+                cells.append(f"{min(found[corner], key=lambda value: margin(spec, value)):.4g}")
+            else:
+                cells.append("not run")
+        status = status_of(spec, items.get(name), found, is_pending(pending_keys, report["name"], name))
+        description = spec.get("about", "").replace("|", "\\|")
+        lines.append(f"| {name} | {description} | " + " | ".join(cells) + f" | {limit_text(spec)} | {status} |")
+
+    lines += ["", "A dash marks a corner that the row does not cover."]
+    return "\n".join(lines)
+
+
+# ---- README ----------------------------------------------------------------
+
+def replace_block(readme, text):
+    readme = Path(readme)
+    if not readme.is_file():
+        raise Missing(f"{readme}: no README")
+    content = readme.read_text()
+    if content.count(BEGIN) != 1 or content.count(END) != 1 or content.index(BEGIN) > content.index(END):
+        raise Missing(f"{readme}: needs one line {BEGIN} followed by one line {END}")
+    head, rest = content.split(BEGIN)
+    _, tail = rest.split(END)
+    readme.write_text(f"{head}{BEGIN}\n{text}\n{END}{tail}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write the README results table from a signoff report.")
+    parser.add_argument("report", nargs="?", default="build/signoff/pll/report.json")
+    parser.add_argument("readme", nargs="?", default="README.md")
+    parser.add_argument("--values", help="per-corner values (default: spec/values.csv beside the report)")
+    parser.add_argument("--limits", default="signoff/pll.limits.toml")
+    parser.add_argument("--pending", default="signoff/pending")
+    args = parser.parse_args(argv)
+
+    try:
+        report = read_report(args.report)
+        values = read_values(args.values or Path(args.report).parent / "spec" / "values.csv")
+        corners, specs = read_limits(args.limits)
+        text = table(report, values, corners, specs, read_pending(args.pending), args.report)
+        replace_block(args.readme, text)
+    except (Missing, OSError, tomllib.TOMLDecodeError) as error:
+        print(f"results_table: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,403 @@
+# ----------------------------------------------------------------------------
+# test_measure.py  known-answer tests of the loop bench measurements
+# ----------------------------------------------------------------------------
+
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import measure
+
+PS = 1e-12
+NS = 1e-9
+T_REF = 4 * NS
+T_RING = 250 * PS
+F_REF = 1 / T_REF
+
+
+# ---- read_wrdata -----------------------------------------------------------
+
+def test_wrdata_columns_in_order(cases):
+    vectors = measure.read_wrdata(cases / "measure_wrdata.txt", ["a", "b"])
+    t_a, v_a = vectors["a"]
+    t_b, v_b = vectors["b"]
+    assert t_a.size == t_b.size == 82
+    assert np.array_equal(t_a, t_b)
+    assert t_a[-1] == pytest.approx(2 * NS)
+
+    # a is the 1 V sine at 1 GHz, b the 0.7 V pulse
+    assert v_a.max() == pytest.approx(1.0, abs=0.01)
+    assert v_b.max() == pytest.approx(0.7)
+    assert np.allclose(v_a, np.sin(2 * np.pi * 1e9 * t_a), atol=1e-6)
+
+
+def test_wrdata_title_row(cases):
+    plain = measure.read_wrdata(cases / "measure_wrdata.txt", ["a", "b"])
+    named = measure.read_wrdata(cases / "measure_wrdata_named.txt", ["a", "b"])
+    for name in ("a", "b"):
+        assert np.array_equal(plain[name][0], named[name][0])
+        assert np.array_equal(plain[name][1], named[name][1])
+
+
+@pytest.mark.parametrize("case", ["missing", "empty", "garbled", "columns", "nan", "backwards", "singlescale"])
+def test_wrdata_bad_file(cases, case):
+    with pytest.raises(ValueError):
+        measure.read_wrdata(cases / f"measure_wrdata_{case}.txt", ["a", "b"])
+
+
+@pytest.mark.parametrize("names", [["a"], ["a", "b", "c"], [], ["a", "a"]])
+def test_wrdata_wrong_names(cases, names):
+    with pytest.raises(ValueError):
+        measure.read_wrdata(cases / "measure_wrdata.txt", names)
+
+
+# ---- crossings -------------------------------------------------------------
+
+def test_crossings_of_simulated_waveforms(cases):
+    vectors = measure.read_wrdata(cases / "measure_wrdata.txt", ["a", "b"])
+    sine, pulse = vectors["a"], vectors["b"]
+
+    assert measure.crossings(*sine, 0.0, "rise") == pytest.approx([1.0 * NS], abs=0.1 * PS)
+    assert measure.crossings(*sine, 0.0, "fall") == pytest.approx([0.5 * NS, 1.5 * NS], abs=0.1 * PS)
+
+    # 20 ps edges from 0.1 ns and 0.62 ns, so mid-swing is 10 ps in
+    assert measure.crossings(*pulse, 0.35, "rise") == pytest.approx([0.11 * NS, 1.11 * NS], abs=0.01 * PS)
+    assert measure.crossings(*pulse, 0.35, "fall") == pytest.approx([0.63 * NS, 1.63 * NS], abs=0.01 * PS)
+
+
+def test_crossings_of_ramps():
+    t = np.linspace(0, 10 * NS, 11)
+    up = np.linspace(0, 1, 11)
+    assert measure.crossings(t, up, 0.25, "rise") == pytest.approx([2.5 * NS])
+    assert measure.crossings(t, up, 0.25, "fall").size == 0
+    assert measure.crossings(t, up[::-1], 0.25, "fall") == pytest.approx([7.5 * NS])
+    assert measure.crossings(t, up[::-1], 0.25, "rise").size == 0
+
+
+def test_crossing_on_a_sample_counts_once():
+    t = np.arange(5.0)
+    v = np.array([0.0, 0.5, 1.0, 0.5, 0.0])
+    assert measure.crossings(t, v, 0.5, "rise") == pytest.approx([1.0])
+    assert measure.crossings(t, v, 0.5, "fall") == pytest.approx([3.0])
+
+
+def test_crossings_of_a_sine_between_samples():
+    t = np.linspace(0, 3 * NS, 3001)
+    v = np.sin(2 * np.pi * 1e9 * (t - 0.2 * NS))
+    assert measure.crossings(t, v, 0.0, "rise") == pytest.approx([0.2 * NS, 1.2 * NS, 2.2 * NS], abs=0.01 * PS)
+    assert measure.crossings(t, v, 0.0, "fall") == pytest.approx([0.7 * NS, 1.7 * NS, 2.7 * NS], abs=0.01 * PS)
+
+
+@pytest.mark.xfail(strict=True, reason="no hysteresis: a wiggle across the level on a slow edge counts as extra edges")
+def test_crossings_ignore_a_wiggle_on_the_edge():
+    t = np.arange(6.0)
+    v = np.array([0.0, 0.49, 0.51, 0.49, 0.51, 1.0])
+    assert measure.crossings(t, v, 0.5, "rise").size == 1
+
+
+@pytest.mark.parametrize("t, v, edge", [
+    ([0.0, 1.0, 2.0], [0.0, 1.0], "rise"),
+    ([0.0, 2.0, 1.0], [0.0, 1.0, 0.0], "rise"),
+    ([0.0, 1.0, 1.0], [0.0, 1.0, 0.0], "rise"),
+    ([0.0, 1.0, 2.0], [0.0, np.nan, 0.0], "rise"),
+    ([0.0, 1.0, 2.0], [0.0, 1.0, 0.0], "up"),
+    ([0.0], [0.0], "rise"),
+])
+def test_crossings_bad_input(t, v, edge):
+    with pytest.raises(ValueError):
+        measure.crossings(t, v, 0.5, edge)
+
+
+# ---- phase_errors ----------------------------------------------------------
+
+def test_phase_error_sign():
+    ref = np.arange(20) * T_REF
+    times, lag = measure.phase_errors(ref, ref + 30 * PS)
+    assert np.array_equal(times, ref)
+    assert lag == pytest.approx(np.full(20, 30 * PS))
+
+    _, lead = measure.phase_errors(ref, ref - 20 * PS)
+    assert lead == pytest.approx(np.full(20, -20 * PS))
+
+
+@pytest.mark.parametrize("before, after, expected", [(100, 300, -100), (300, 100, 100)])
+def test_phase_error_takes_the_nearer_edge(before, after, expected):
+    ref = np.arange(5) * T_REF
+    fb = np.sort(np.concatenate((ref - before * PS, ref + after * PS)))
+    _, errors = measure.phase_errors(ref, fb)
+    assert errors == pytest.approx(np.full(5, expected * PS))
+
+
+def test_phase_error_skips_far_edges():
+    ref = np.arange(6) * T_REF
+    fb = ref + np.array([10, 10, 2100, 10, -2100, 10]) * PS
+    times, errors = measure.phase_errors(ref, fb)
+    assert times == pytest.approx(ref[[0, 1, 3, 5]])
+    assert errors == pytest.approx(np.full(4, 10 * PS))
+
+
+@pytest.mark.parametrize("ref, fb", [
+    (np.arange(5) * T_REF, []),
+    (np.arange(5) * T_REF, [30 * NS]),
+    ([0.0], [0.0]),
+    (np.arange(5) * T_REF, [0.0, np.nan]),
+    ([0.0, 8 * NS, 4 * NS], [0.0]),
+])
+def test_phase_error_bad_input(ref, fb):
+    with pytest.raises(ValueError):
+        measure.phase_errors(ref, fb)
+
+
+# ---- settle_time -----------------------------------------------------------
+
+def decay(start_ps, tau=40 * NS, offset_ps=3, cycles=100):
+    times = np.arange(cycles) * T_REF
+    return times, (start_ps * np.exp(-times / tau) + offset_ps) * PS
+
+
+@pytest.mark.parametrize("start_ps", [200, -200])
+def test_settle_of_exponential_decay(start_ps):
+    # 200 exp(-t / 40 ns) falls below 5 ps at 147.6 ns, so the first cycle inside is 148 ns
+    times, errors = decay(start_ps)
+    assert measure.settle_time(times, errors) == pytest.approx(148 * NS)
+
+
+def test_settle_band_scales_time():
+    times, errors = decay(200)
+    assert measure.settle_time(times, errors, band=10 * PS) == pytest.approx(120 * NS)
+
+
+def test_settle_against_the_mean_of_the_tail():
+    # 4 ps either side of zero stays in the band around a zero mean, so the decay must
+    # reach 1 ps on the high samples, which it does at 52.98 cycles
+    times, errors = decay(200, offset_ps=0)
+    errors += 4 * PS * (-1.0) ** np.arange(times.size)
+    assert measure.settle_time(times, errors) == pytest.approx(53 * T_REF)
+
+
+def test_settle_after_one_excursion():
+    times, errors = decay(200)
+    errors[50] -= 20 * PS
+    assert measure.settle_time(times, errors) == pytest.approx(51 * T_REF)
+
+
+@pytest.mark.parametrize("spikes_ps", [(20, 8), (8, 20)])
+def test_settle_waits_for_the_last_excursion(spikes_ps):
+    times, errors = decay(200)
+    errors[50] += spikes_ps[0] * PS
+    errors[70] += spikes_ps[1] * PS
+    assert measure.settle_time(times, errors) == pytest.approx(71 * T_REF)
+
+
+def test_settle_needs_tail_cycles_after():
+    times = np.arange(30) * T_REF
+    errors = np.zeros(30)
+    errors[18] = 50 * PS
+    assert measure.settle_time(times, errors) == pytest.approx(19 * T_REF)
+    errors[19] = 50 * PS
+    with pytest.raises(ValueError):
+        measure.settle_time(times, errors)
+
+
+@pytest.mark.parametrize("case", ["ringing", "short", "nan", "length"])
+def test_settle_bad_input(case):
+    times, errors = decay(200)
+    if case == "ringing":
+        errors = 50 * PS * (-1.0) ** np.arange(times.size)
+    elif case == "short":
+        times, errors = times[:10], errors[:10]
+    elif case == "nan":
+        errors[40] = np.nan
+    else:
+        errors = errors[:-1]
+    with pytest.raises(ValueError):
+        measure.settle_time(times, errors)
+
+
+# ---- cycle_ratio -----------------------------------------------------------
+
+@pytest.mark.parametrize("ratio", [15, 16, 17])
+def test_cycle_ratio_counts(ratio):
+    ref = np.arange(40) * T_REF + 0.3 * NS
+    ring = np.arange(0, 40 * ratio) * T_REF / ratio + 37 * PS
+    assert measure.cycle_ratio(ring, ref) == ratio
+
+
+def test_cycle_ratio_counts_edges_on_the_window_start_only():
+    ring = np.arange(40 * 16) * T_RING
+    ref = ring[::16].copy()
+    assert measure.cycle_ratio(ring, ref) == 16
+
+
+def test_cycle_ratio_uses_the_last_cycles():
+    # 15 ring cycles a period for the first 30 periods, 16 after
+    ref = np.arange(41) * T_REF
+    slow = np.arange(30 * 15) * T_REF / 15
+    fast = 30 * T_REF + np.arange(11 * 16) * T_REF / 16
+    ring = np.concatenate((slow, fast)) + 20 * PS
+    assert measure.cycle_ratio(ring, ref) == 16
+    assert measure.cycle_ratio(ring, ref, cycles=20) == pytest.approx((10 * 15 + 10 * 16) / 20)
+
+
+@pytest.mark.parametrize("case", ["few_ref", "late_ring", "nan"])
+def test_cycle_ratio_bad_input(case):
+    ref = np.arange(20) * T_REF
+    ring = np.arange(20 * 16) * T_RING
+    if case == "few_ref":
+        ref = ref[:10]
+    elif case == "late_ring":
+        ring = ring[ring > 12 * T_REF]
+    else:
+        ring[5] = np.nan
+    with pytest.raises(ValueError):
+        measure.cycle_ratio(ring, ref)
+
+
+# ---- static_phase_error ----------------------------------------------------
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_static_phase_error_mean_of_last(sign):
+    errors = np.concatenate((np.full(20, 150.0), np.arange(10) + 2.5)) * PS * sign
+    assert measure.static_phase_error(errors) == pytest.approx(sign * 7 * PS)
+    assert measure.static_phase_error(errors, cycles=5) == pytest.approx(sign * 9.5 * PS)
+
+
+@pytest.mark.parametrize("errors", [np.zeros(9), [0.0] * 9 + [np.nan], []])
+def test_static_phase_error_bad_input(errors):
+    with pytest.raises(ValueError):
+        measure.static_phase_error(errors)
+
+
+# ---- spur_dbc --------------------------------------------------------------
+
+def modulated_edges(amplitude, periods=32, harmonic=1, phase=0.3):
+    k = np.arange(periods * 16 + 1)
+    ideal = 1.7 * NS + k * T_RING
+    return ideal + amplitude * np.sin(2 * np.pi * harmonic * F_REF * ideal + phase)
+
+
+@pytest.mark.parametrize("amplitude_ps", [1.0, 2.0, 0.1])
+def test_spur_of_sinusoidal_pm(amplitude_ps):
+    # peak phase 2 pi a / T_RING, each sideband half of it
+    expected = 20 * math.log10(math.pi * amplitude_ps * PS / T_RING)
+    assert measure.spur_dbc(modulated_edges(amplitude_ps * PS), F_REF) == pytest.approx(expected, abs=0.05)
+
+
+def test_spur_of_1ps_at_4ghz_is_minus_38_dbc():
+    # 20 log10(pi x 1 ps x 4 GHz)
+    assert measure.spur_dbc(modulated_edges(1 * PS), F_REF) == pytest.approx(-38.016, abs=0.01)
+
+
+def test_spur_ignores_the_second_harmonic():
+    assert measure.spur_dbc(modulated_edges(1 * PS, harmonic=2), F_REF) < -70
+
+
+def test_spur_uses_whole_reference_periods():
+    edges = modulated_edges(1 * PS)[:-7]
+    assert measure.spur_dbc(edges, F_REF) == pytest.approx(-38.016, abs=0.01)
+
+
+@pytest.mark.xfail(strict=True, reason="over few reference periods the straight-line fit takes up part of the tone (0.5 dB low at 3)")
+def test_spur_over_three_periods():
+    edges = modulated_edges(1 * PS, periods=3, phase=0.0)
+    assert measure.spur_dbc(edges, F_REF) == pytest.approx(-38.016, abs=0.05)
+
+
+def test_spur_of_random_femtosecond_jitter():
+    edges = modulated_edges(0.0) + np.random.default_rng(7).normal(0, 1e-15, 513)
+    assert measure.spur_dbc(edges, F_REF) < -80
+
+
+@pytest.mark.parametrize("case", ["unlocked", "short", "nan", "f_ref"])
+def test_spur_bad_input(case):
+    edges, f_ref = modulated_edges(1 * PS), F_REF
+    if case == "unlocked":
+        edges = 1.7 * NS + np.arange(500) * T_RING * 16.5 / 16
+    elif case == "short":
+        edges = edges[:20]
+    elif case == "nan":
+        edges[3] = np.nan
+    else:
+        f_ref = 0.0
+    with pytest.raises(ValueError):
+        measure.spur_dbc(edges, f_ref)
+
+
+# ---- supply_power ----------------------------------------------------------
+
+def test_power_of_constant_current():
+    t = np.linspace(0, 100 * NS, 101)
+    assert measure.supply_power(t, np.full(101, 1e-3), 0.7, 10 * NS, 90 * NS) == pytest.approx(0.7e-3)
+
+
+def test_power_of_pulsed_current():
+    # 2 mA for 1 ns of every 4 ns, sampled finely
+    t = np.arange(0, 40 * NS, 1 * PS)
+    current = np.where((t % T_REF) < 1 * NS, 2e-3, 0.0)
+    power = measure.supply_power(t, current, 0.7, 4 * NS, 36 * NS)
+    assert power == pytest.approx(0.7 * 0.5e-3, rel=1e-3)
+
+
+def test_power_window_between_samples():
+    t = np.linspace(0, 10 * NS, 11)
+    current = t / NS * 1e-3
+    assert measure.supply_power(t, current, 1.0, 2.5 * NS, 7.5 * NS) == pytest.approx(5e-3)
+
+
+def test_power_with_uneven_steps():
+    # dense samples early must not weigh more than sparse ones late
+    t = (np.linspace(0, 1, 201) ** 3) * 10 * NS
+    current = t / NS * 1e-3
+    assert measure.supply_power(t, current, 1.0, 0, 10 * NS) == pytest.approx(5e-3, rel=1e-6)
+
+
+def test_power_with_supply_waveform():
+    t = np.linspace(0, 10 * NS, 1001)
+    volts = 0.7 + 0.01 * np.sin(2 * np.pi * t / (2 * NS))
+    assert measure.supply_power(t, np.full(t.size, 2e-3), volts, 0, 10 * NS) == pytest.approx(1.4e-3, rel=1e-6)
+
+
+@pytest.mark.parametrize("case", ["sign", "window", "reversed", "nan", "length"])
+def test_power_bad_input(case):
+    t = np.linspace(0, 10 * NS, 11)
+    current, start, stop = np.full(11, 1e-3), 1 * NS, 9 * NS
+    if case == "sign":
+        current = -current
+    elif case == "window":
+        stop = 12 * NS
+    elif case == "reversed":
+        start, stop = stop, start
+    elif case == "nan":
+        current[4] = np.nan
+    else:
+        current = current[:-1]
+    with pytest.raises(ValueError):
+        measure.supply_power(t, current, 0.7, start, stop)
+
+
+# ---- Lock plot -------------------------------------------------------------
+
+def plot(*arguments):
+    script = Path(__file__).resolve().parents[1] / "scripts" / "plot_lock.py"
+    return subprocess.run([sys.executable, str(script), *map(str, arguments)], capture_output=True, text=True)
+
+
+@pytest.mark.parametrize("case", ["measure_lock.csv", "measure_lock_no_vctrl.csv"])
+def test_plot_lock_writes_small_png(cases, tmp_path, case):
+    image = tmp_path / "lock.png"
+    done = plot(cases / case, image, "--run", "test run, loop bench, tt")
+    assert done.returncode == 0, done.stderr
+    assert image.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    assert image.stat().st_size < 100_000
+
+
+@pytest.mark.parametrize("case", ["measure_missing.csv", "measure_lock_garbled.csv", "measure_wrdata_empty.txt"])
+def test_plot_lock_bad_csv(cases, tmp_path, case):
+    image = tmp_path / "lock.png"
+    done = plot(cases / case, image, "--run", "bad input")
+    assert done.returncode != 0
+    assert not image.exists()
