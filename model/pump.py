@@ -71,8 +71,10 @@ def charge(t, current, start, stop):
         raise ValueError("need matching arrays of at least two points")
     if np.any(np.diff(t) < 0):
         raise ValueError("time must not fall")
-    if start < t[0] or stop > t[-1] or stop <= start:
+    slack = 1e-6 * (t[-1] - t[0])
+    if start < t[0] - slack or stop > t[-1] + slack or stop <= start:
         raise ValueError("window outside the waveform")
+    start, stop = max(start, t[0]), min(stop, t[-1])
     grid = np.union1d(t[(t > start) & (t < stop)], [start, stop])
     return float(np.trapezoid(np.interp(grid, t, current), grid))
 
@@ -90,6 +92,16 @@ def floor_voltage(volts, i_up, fraction=0.01):
 
 
 # ---- bench report -----------------------------------------------------------
+
+def replica_middle(dc_path, limit=0.010):
+    """Middle of the vctrl span where vbp stays within `limit` of vctrl."""
+    dc = read_table(dc_path, 18)
+    vctrl, vbp = dc[:, 0], dc[:, 17]
+    tuned = vctrl[np.abs(vbp - vctrl) <= limit]
+    if tuned.size == 0:
+        raise ValueError("replica bias never holds vbp on vctrl")
+    return float((tuned[0] + tuned[-1]) / 2)
+
 
 def report(dc_path, tran_path, tstop, period, vctrl_tran):
     """Print the bench figures; dc and tran files as written by bench/pump.tcl."""
@@ -134,9 +146,12 @@ def report(dc_path, tran_path, tstop, period, vctrl_tran):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 6:
-        sys.exit("usage: pump.py DC_FILE TRAN_FILE TSTOP PERIOD VCTRL")
     try:
-        report(sys.argv[1], sys.argv[2], float(sys.argv[3]), float(sys.argv[4]), float(sys.argv[5]))
+        if len(sys.argv) == 3 and sys.argv[1] == "middle":
+            print(f"{replica_middle(sys.argv[2]):.4f}")
+        elif len(sys.argv) == 7 and sys.argv[1] == "report":
+            report(sys.argv[2], sys.argv[3], float(sys.argv[4]), float(sys.argv[5]), float(sys.argv[6]))
+        else:
+            sys.exit("usage: pump.py middle DC_FILE | report DC_FILE TRAN_FILE TSTOP PERIOD VCTRL")
     except ValueError as error:
         sys.exit(f"pump: {error}")
