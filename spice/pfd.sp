@@ -4,50 +4,57 @@
 .subckt pfd ref fb en up upb dn dnb vdd vss
 
 * ---- flip-flops ------------------------------------------------------------
-xref  vss vdd ref vdd resetn vdd qn_ref DFFASRHQNx1_ASAP7_75t_R
-xfb   vss vdd fb  vdd resetn vdd qn_fb  DFFASRHQNx1_ASAP7_75t_R
+* D is tied low and the set input clears the detector, so QN is the active-high
+* pump request and a single gate closes the reset loop.
+xref  vss vdd ref vss vdd setn act_up DFFASRHQNx1_ASAP7_75t_R
+xfb   vss vdd fb  vss vdd setn act_dn DFFASRHQNx1_ASAP7_75t_R
 
 * ---- reset path ------------------------------------------------------------
-* The two inverters stretch the reset so both pulses reach full swing at the
-* pump gates at zero phase error, which removes the dead zone.
-xboth vss vdd qn_ref qn_fb both   NOR2xp33_ASAP7_75t_R
-xd1   vss vdd both   both_1       INVxp33_ASAP7_75t_R
-xd2   vss vdd both_1 both_2       INVxp33_ASAP7_75t_R
-xenb  vss vdd en     enb          INVxp33_ASAP7_75t_R
-xrst  vss vdd both_2 enb resetn   NOR2x1_ASAP7_75t_R
+* Two kit inverters delay the clear, so both requests stay up long enough to
+* turn the pumps fully on at zero phase error and no dead zone opens.
+Nr1n  clear  act_up mid_r  vss  nmos_lvt l=20n nfin=3   $ series pair of the and term
+Nr2n  mid_r  act_dn vss    vss  nmos_lvt l=20n nfin=3   $ series pair of the and term
+Nr3n  clear  enb    vss    vss  nmos_lvt l=20n nfin=1   $ static hold while disabled
+Nr1p  clear  act_up mid_rp vdd  pmos_lvt l=20n nfin=2   $ pull-up of the and term, drives the delay chain
+Nr2p  clear  act_dn mid_rp vdd  pmos_lvt l=20n nfin=2   $ pull-up of the and term, drives the delay chain
+Nr3p  mid_rp enb    vdd    vdd  pmos_lvt l=20n nfin=2   $ series with the pull-up pair
+xenb  vss vdd en enb INVxp33_ASAP7_75t_R
+xdly1 vss vdd clear clear_d INVxp33_ASAP7_75t_R
+xdly2 vss vdd clear_d setn INVxp33_ASAP7_75t_R
 
 * ---- up outputs ------------------------------------------------------------
-Nup1n  q_up   qn_ref vss    vss  nmos_lvt l=20n nfin=2   $ restores the flop's weak QN
-Nup1p  q_up   qn_ref vdd    vdd  pmos_lvt l=20n nfin=2   $ matched to Nup1n
-Nup2n  upb    q_up   vss    vss  nmos_lvt l=20n nfin=2   $ drives two pump gates
-Nup2p  upb    q_up   vdd    vdd  pmos_lvt l=20n nfin=2   $ matched to Nup2n
-Nup3n  q_up   vdd    up     vss  nmos_lvt l=20n nfin=2   $ pass gate, delay set equal to Nup2
-Nup3p  q_up   vss    up     vdd  pmos_lvt l=20n nfin=2   $ pass gate, delay set equal to Nup2
+Nup1n  q_up   act_up vss    vss  nmos_lvt l=20n nfin=2   $ isolates the flop output
+Nup1p  q_up   act_up vdd    vdd  pmos_lvt l=20n nfin=2   $ matched to Nup1n
+Nup2n  up     q_up   vss    vss  nmos_lvt l=20n nfin=2   $ drives two pump gates
+Nup2p  up     q_up   vdd    vdd  pmos_lvt l=20n nfin=2   $ matched to Nup2n
+Nup3n  q_up   vdd    upb    vss  nmos_lvt l=20n nfin=2   $ pass gate, delay set equal to Nup2
+Nup3p  q_up   vss    upb    vdd  pmos_lvt l=20n nfin=2   $ pass gate, delay set equal to Nup2
 Nup4n  up     upb    vss    vss  nmos_lvt l=20n nfin=1   $ weak cross pair aligns the crossings
 Nup4p  up     upb    vdd    vdd  pmos_lvt l=20n nfin=1   $ weak cross pair aligns the crossings
 Nup5n  upb    up     vss    vss  nmos_lvt l=20n nfin=1   $ weak cross pair aligns the crossings
 Nup5p  upb    up     vdd    vdd  pmos_lvt l=20n nfin=1   $ weak cross pair aligns the crossings
 
 * ---- down outputs ----------------------------------------------------------
-Ndn1n  q_dn   qn_fb  vss    vss  nmos_lvt l=20n nfin=2   $ mirror of the up side
-Ndn1p  q_dn   qn_fb  vdd    vdd  pmos_lvt l=20n nfin=2   $ mirror of the up side
-Ndn2n  dnb    q_dn   vss    vss  nmos_lvt l=20n nfin=2   $ mirror of the up side
-Ndn2p  dnb    q_dn   vdd    vdd  pmos_lvt l=20n nfin=2   $ mirror of the up side
-Ndn3n  q_dn   vdd    dn     vss  nmos_lvt l=20n nfin=2   $ mirror of the up side
-Ndn3p  q_dn   vss    dn     vdd  pmos_lvt l=20n nfin=2   $ mirror of the up side
+Ndn1n  q_dn   act_dn vss    vss  nmos_lvt l=20n nfin=2   $ mirror of the up side
+Ndn1p  q_dn   act_dn vdd    vdd  pmos_lvt l=20n nfin=2   $ mirror of the up side
+Ndn2n  dn     q_dn   vss    vss  nmos_lvt l=20n nfin=2   $ mirror of the up side
+Ndn2p  dn     q_dn   vdd    vdd  pmos_lvt l=20n nfin=2   $ mirror of the up side
+Ndn3n  q_dn   vdd    dnb    vss  nmos_lvt l=20n nfin=2   $ mirror of the up side
+Ndn3p  q_dn   vss    dnb    vdd  pmos_lvt l=20n nfin=2   $ mirror of the up side
 Ndn4n  dn     dnb    vss    vss  nmos_lvt l=20n nfin=1   $ mirror of the up side
 Ndn4p  dn     dnb    vdd    vdd  pmos_lvt l=20n nfin=1   $ mirror of the up side
 Ndn5n  dnb    dn     vss    vss  nmos_lvt l=20n nfin=1   $ mirror of the up side
 Ndn5p  dnb    dn     vdd    vdd  pmos_lvt l=20n nfin=1   $ mirror of the up side
 
 * ---- wire load -------------------------------------------------------------
-Cw_qn_ref  qn_ref  vss 0.15f
-Cw_qn_fb   qn_fb   vss 0.15f
-Cw_both    both    vss 0.15f
-Cw_both_1  both_1  vss 0.15f
-Cw_both_2  both_2  vss 0.15f
+Cw_act_up  act_up  vss 0.15f
+Cw_act_dn  act_dn  vss 0.15f
+Cw_clear   clear   vss 0.15f
+Cw_clear_d clear_d vss 0.15f
+Cw_setn    setn    vss 0.15f
+Cw_mid_r   mid_r   vss 0.15f
+Cw_mid_rp  mid_rp  vss 0.15f
 Cw_enb     enb     vss 0.15f
-Cw_resetn  resetn  vss 0.15f
 Cw_q_up    q_up    vss 0.15f
 Cw_q_dn    q_dn    vss 0.15f
 .ends pfd

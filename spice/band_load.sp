@@ -1,0 +1,35 @@
+* ----------------------------------------------------------------------------
+* band_load.sp  three-bit switched capacitor bank
+* ----------------------------------------------------------------------------
+.subckt band_load outp outn band0 band1 band2 vdd vss
+
+* The switches sit at the ground end of each capacitor so their gate drive is
+* the full supply whatever the ring level, and an open switch leaves only its
+* small drain capacitance in series with the capacitor.
+
+* bit 0
+C0p  outp bp0 {1f*cfac}
+C0n  outn bn0 {1f*cfac}
+Nm0p bp0 band0 vss vss nmos_lvt l=20n nfin=2    $ on resistance far below 1/(2 pi f C) of the unit
+Nm0n bn0 band0 vss vss nmos_lvt l=20n nfin=2    $ as Nm0p
+
+* bit 1
+C1p  outp bp1 {2f*cfac}
+C1n  outn bn1 {2f*cfac}
+Nm1p bp1 band1 vss vss nmos_lvt l=20n nfin=4    $ twice bit 0, same RC
+Nm1n bn1 band1 vss vss nmos_lvt l=20n nfin=4    $ as Nm1p
+
+* bit 2
+C2p  outp bp2 {4f*cfac}
+C2n  outn bn2 {4f*cfac}
+Nm2p bp2 band2 vss vss nmos_lvt l=20n nfin=8    $ four times bit 0, same RC
+Nm2n bn2 band2 vss vss nmos_lvt l=20n nfin=8    $ as Nm2p
+
+* wire load
+Cw_bp0 bp0 vss {0.15f*wire}
+Cw_bn0 bn0 vss {0.15f*wire}
+Cw_bp1 bp1 vss {0.15f*wire}
+Cw_bn1 bn1 vss {0.15f*wire}
+Cw_bp2 bp2 vss {0.15f*wire}
+Cw_bn2 bn2 vss {0.15f*wire}
+.ends band_load
