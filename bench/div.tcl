@@ -89,7 +89,7 @@ proc simulate {name deck tstop commands} {
 # Python on the wrdata file through model/measure.py.
 proc analyse {script args} {
     global root
-    set prelude "import sys; sys.path.insert(0, '$root')\nimport numpy as np\nfrom model.measure import read_wrdata, crossings, cycle_ratio, supply_power\n"
+    set prelude "import sys; sys.path.insert(0, '$root')\nfrom model.measure import read_wrdata, crossings, last_pulse, divide_counts, edge_delay, duty_cycle, supply_power\n"
     if {[catch {exec python3 -c "$prelude$script" {*}$args} out]} {
         fail "analysis: $out"
         return {}
@@ -115,20 +115,12 @@ proc pfd_deck {title ref_delay fb_delay} {
 }
 
 set pfd_script {
-names = ['ref', 'fb', 'up', 'upb', 'dn', 'dnb']
-w = read_wrdata(sys.argv[1], names)
+w = read_wrdata(sys.argv[1], ['ref', 'fb', 'up', 'upb', 'dn', 'dnb'])
 half = float(sys.argv[2]) / 2
-def pulse(name, rise):
-    t, v = w[name]
-    on, off = crossings(t, v, half, rise), crossings(t, v, half, 'fall' if rise == 'rise' else 'rise')
-    start = on[-1]
-    return start, off[off > start][0] - start
-up_at, up_width = pulse('up', 'rise')
-dn_at, dn_width = pulse('dn', 'rise')
-upb_at, upb_width = pulse('upb', 'fall')
-dnb_at, dnb_width = pulse('dnb', 'fall')
-ref_at = crossings(*w['ref'], half, 'rise')[-1]
-print(up_width * 1e12, dn_width * 1e12, (up_at - ref_at) * 1e12,
+(up_at, up_width), (dn_at, dn_width) = last_pulse(*w['up'], half), last_pulse(*w['dn'], half)
+upb_at, dnb_at = last_pulse(*w['upb'], half, 'low')[0], last_pulse(*w['dnb'], half, 'low')[0]
+delay = edge_delay(crossings(*w['ref'], half, 'rise'), [up_at])
+print(up_width * 1e12, dn_width * 1e12, delay * 1e12,
       abs(up_at - upb_at) * 1e12, abs(dn_at - dnb_at) * 1e12, abs(up_at - dn_at) * 1e12)
 }
 
@@ -172,11 +164,7 @@ if {[dict size $pfd] == 3} {
 set divider_script {
 w = read_wrdata(sys.argv[1], ['diff', 'clk', 'fb'])
 half = float(sys.argv[2]) / 2
-source = crossings(*w['diff'], 0.0, 'rise')
-fb = crossings(*w['fb'], half, 'rise')
-if fb.size < 4:
-    raise ValueError(f'{fb.size} divider edges, need 4')
-counts = [round(cycle_ratio(source, fb[:k + 1], cycles=1)) for k in range(2, fb.size)]
+counts = divide_counts(crossings(*w['diff'], 0.0, 'rise'), crossings(*w['fb'], half, 'rise'))
 print(' '.join(str(c) for c in counts))
 }
 
@@ -222,19 +210,16 @@ append deck ".tran 1p $tstop 0 2.5p\n"
 
 set buffer_script {
 w = read_wrdata(sys.argv[1], ['diff', 'p', 'n', 'ib'])
-half, period, volts = float(sys.argv[2]) / 2, float(sys.argv[3]), float(sys.argv[2])
+volts, period = float(sys.argv[2]), float(sys.argv[3])
 t = w['diff'][0]
 start = t[-1] - 8 * period
-rise = crossings(*w['diff'], 0.0, 'rise')
-fall = crossings(*w['diff'], 0.0, 'fall')
-def figures(name, trigger):
-    up, down = crossings(*w[name], half, 'rise'), crossings(*w[name], half, 'fall')
-    up, down = up[up > start], down[down > start]
-    delay = np.mean([u - trigger[trigger < u][-1] for u in up])
-    duty = np.mean([down[down > u][0] - u for u in up[:-1]]) / period
-    return delay, duty
-delay_p, duty_p = figures('p', rise)
-delay_n, duty_n = figures('n', fall)
+def late(name, edge):
+    found = crossings(*w[name], volts / 2, edge)
+    return found[found > start]
+delay_p = edge_delay(crossings(*w['diff'], 0.0, 'rise'), late('p', 'rise'))
+delay_n = edge_delay(crossings(*w['diff'], 0.0, 'fall'), late('n', 'rise'))
+duty_p = duty_cycle(late('p', 'rise'), late('p', 'fall'), period)
+duty_n = duty_cycle(late('n', 'rise'), late('n', 'fall'), period)
 power = supply_power(t, w['ib'][1], volts, start, t[-1])
 print(delay_p * 1e12, delay_n * 1e12, duty_p * 100, duty_n * 100, power * 4 * 1e3)
 }

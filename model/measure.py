@@ -198,3 +198,61 @@ def supply_power(t, current, volts, start, stop):
     if mean < 0:
         raise ValueError(f"mean power is negative ({mean:g} W): the supply current has the wrong sign")
     return mean
+
+
+# ---- Block bench figures ---------------------------------------------------
+
+def last_pulse(t, v, level, polarity="high"):
+    """Start and width of the last whole pulse, high (above level) or low (below it)."""
+    if polarity == "high":
+        starts, ends = crossings(t, v, level, "rise"), crossings(t, v, level, "fall")
+    elif polarity == "low":
+        starts, ends = crossings(t, v, level, "fall"), crossings(t, v, level, "rise")
+    else:
+        raise ValueError(f"polarity must be 'high' or 'low', not {polarity!r}")
+    if starts.size == 0:
+        raise ValueError(f"no {polarity} pulse crosses {level:g}")
+
+    start = starts[-1]
+    later = ends[ends > start]
+    if later.size == 0:
+        raise ValueError(f"the last {polarity} pulse, from {start:g} s, does not end")
+    return start, later[0] - start
+
+
+def divide_counts(source_edges, out_edges):
+    """Source edges in each output period after the first, as whole numbers."""
+    source = _times(source_edges, "source_edges", least=1)
+    out = _times(out_edges, "out_edges", least=1)
+    if out.size < 4:
+        raise ValueError(f"{out.size} divider edges, need 4")
+
+    # the first output period can follow a partial count from the operating point
+    return [round(cycle_ratio(source, out[:stop + 1], cycles=1)) for stop in range(2, out.size)]
+
+
+def edge_delay(trigger_edges, edges):
+    """Mean time from the last trigger edge before each edge to that edge."""
+    trigger = _times(trigger_edges, "trigger_edges", least=1)
+    edges = _times(edges, "edges", least=1)
+    if edges[0] <= trigger[0]:
+        raise ValueError(f"the edge at {edges[0]:g} s has no trigger edge before it")
+
+    before = trigger[np.searchsorted(trigger, edges, side="left") - 1]
+    return np.mean(edges - before)
+
+
+def duty_cycle(rise_edges, fall_edges, period):
+    """Mean high time over period, from every rising edge but the last to the next falling edge."""
+    rise = _times(rise_edges, "rise_edges", least=2)
+    fall = _times(fall_edges, "fall_edges", least=1)
+    if not (math.isfinite(period) and period > 0):
+        raise ValueError("period must be positive")
+
+    after = np.searchsorted(fall, rise[:-1], side="right")
+    if after[-1] >= fall.size:
+        raise ValueError(f"the pulse from {rise[-2]:g} s does not end")
+    ends = fall[after]
+    if np.any(ends >= rise[1:]):
+        raise ValueError("a falling edge is missing between two rising edges")
+    return np.mean(ends - rise[:-1]) / period

@@ -379,6 +379,187 @@ def test_power_bad_input(case):
         measure.supply_power(t, current, 0.7, start, stop)
 
 
+# ---- last_pulse ------------------------------------------------------------
+
+def pulse_train(starts_ps, widths_ps, high=0.7, edge_ps=20, stop_ps=10000):
+    # trapezoids on a 1 ps grid, each width taken at mid-swing
+    corners_t, corners_v = [0.0], [0.0]
+    for start, width in zip(starts_ps, widths_ps):
+        corners_t += [start - edge_ps / 2, start + edge_ps / 2, start + width - edge_ps / 2, start + width + edge_ps / 2]
+        corners_v += [0.0, high, high, 0.0]
+    corners_t.append(stop_ps)
+    corners_v.append(0.0)
+    t = np.arange(stop_ps + 1.0)
+    return t * PS, np.interp(t, corners_t, corners_v)
+
+
+@pytest.mark.parametrize("widths_ps", [(100, 150), (150, 100)])
+def test_last_pulse_takes_the_last(widths_ps):
+    t, v = pulse_train([1000, 5000], widths_ps)
+    start, width = measure.last_pulse(t, v, 0.35)
+    assert start == pytest.approx(5000 * PS, abs=0.01 * PS)
+    assert width == pytest.approx(widths_ps[1] * PS, abs=0.01 * PS)
+
+
+def test_last_pulse_low():
+    t, v = pulse_train([1000, 5000], [97, 148])
+    start, width = measure.last_pulse(t, 0.7 - v, 0.35, "low")
+    assert start == pytest.approx(5000 * PS, abs=0.01 * PS)
+    assert width == pytest.approx(148 * PS, abs=0.01 * PS)
+
+
+def test_last_pulse_low_of_a_high_train_is_the_gap():
+    # cut inside the third pulse, so the gaps before it are whole low pulses
+    t, v = pulse_train([500, 3000, 4000], [2000, 300, 2000])
+    t, v = t[:5001], v[:5001]
+    start, width = measure.last_pulse(t, v, 0.35, "low")
+    assert start == pytest.approx(3300 * PS, abs=0.01 * PS)
+    assert width == pytest.approx(700 * PS, abs=0.01 * PS)
+
+
+@pytest.mark.parametrize("case", ["flat", "unfinished", "polarity", "nan", "length"])
+def test_last_pulse_bad_input(case):
+    t, v = pulse_train([1000, 5000], [100, 150])
+    polarity = "high"
+    if case == "flat":
+        v = np.zeros(t.size)
+    elif case == "unfinished":
+        t, v = t[:5101], v[:5101]
+    elif case == "polarity":
+        polarity = "rise"
+    elif case == "nan":
+        v[5030] = np.nan
+    else:
+        v = v[:-1]
+    with pytest.raises(ValueError):
+        measure.last_pulse(t, v, 0.35, polarity)
+
+
+# ---- divide_counts ---------------------------------------------------------
+
+T_CLK = T_REF / 16
+
+
+@pytest.mark.parametrize("ratio", [16, 8, 15])
+def test_divide_counts_by_ratio(ratio):
+    source = np.arange(200) * T_CLK
+    out = np.arange(1, 12) * ratio * T_CLK + 30 * PS
+    assert measure.divide_counts(source, out) == [ratio] * 9
+
+
+def test_divide_counts_skip_the_first_period():
+    # a partial count of 5 from the operating point, then 16 each
+    source = np.arange(100) * T_CLK
+    out = (np.cumsum([3, 5, 16, 16, 16]) * T_CLK) + 30 * PS
+    assert measure.divide_counts(source, out) == [16, 16, 16]
+
+
+@pytest.mark.parametrize("periods", [(16, 15, 17), (16, 17, 15)])
+def test_divide_counts_keep_their_order(periods):
+    source = np.arange(100) * T_CLK
+    out = (np.cumsum((2,) + periods) * T_CLK) + 30 * PS
+    assert measure.divide_counts(source, out) == list(periods[1:])
+
+
+@pytest.mark.parametrize("case", ["few_out", "late_source", "nan", "backwards", "no_source"])
+def test_divide_counts_bad_input(case):
+    source = np.arange(200) * T_CLK
+    out = np.arange(1, 8) * 16 * T_CLK
+    if case == "few_out":
+        out = out[:3]
+    elif case == "late_source":
+        source = source[source > out[2]]
+    elif case == "nan":
+        source[7] = np.nan
+    elif case == "backwards":
+        out = out[::-1]
+    else:
+        source = []
+    with pytest.raises(ValueError):
+        measure.divide_counts(source, out)
+
+
+# ---- edge_delay ------------------------------------------------------------
+
+def test_edge_delay_of_lagging_edges():
+    trigger = np.arange(10) * T_RING
+    assert measure.edge_delay(trigger, trigger + 27 * PS) == pytest.approx(27 * PS, abs=1e-6 * PS)
+
+
+def test_edge_delay_from_the_previous_trigger():
+    # an edge 20 ps ahead of a trigger is 230 ps after the one before, and the swapped call gives 20 ps
+    trigger = np.arange(10) * T_RING
+    edges = trigger[1:] - 20 * PS
+    assert measure.edge_delay(trigger, edges) == pytest.approx(230 * PS, abs=1e-6 * PS)
+    assert measure.edge_delay(edges, trigger[1:]) == pytest.approx(20 * PS, abs=1e-6 * PS)
+
+
+@pytest.mark.parametrize("delays_ps", [(20, 40), (40, 20)])
+def test_edge_delay_mean_of_unequal_delays(delays_ps):
+    trigger = np.arange(10) * T_RING
+    edges = trigger + np.resize(delays_ps, 10) * PS
+    assert measure.edge_delay(trigger, edges) == pytest.approx(30 * PS, abs=1e-6 * PS)
+
+
+@pytest.mark.parametrize("case", ["early_edge", "no_edges", "no_trigger", "nan", "backwards"])
+def test_edge_delay_bad_input(case):
+    trigger = np.arange(10) * T_RING + 10 * PS
+    edges = trigger + 27 * PS
+    if case == "early_edge":
+        edges = edges - 50 * PS
+    elif case == "no_edges":
+        edges = []
+    elif case == "no_trigger":
+        trigger = []
+    elif case == "nan":
+        trigger[4] = np.nan
+    else:
+        edges = edges[::-1]
+    with pytest.raises(ValueError):
+        measure.edge_delay(trigger, edges)
+
+
+# ---- duty_cycle ------------------------------------------------------------
+
+def test_duty_cycle_of_a_clock():
+    rise = np.arange(8) * T_RING + 5 * PS
+    fall = rise + 75 * PS
+    assert measure.duty_cycle(rise, fall, T_RING) == pytest.approx(0.3)
+    assert measure.duty_cycle(fall, rise[1:], T_RING) == pytest.approx(0.7)
+
+
+def test_duty_cycle_without_the_last_fall():
+    rise = np.arange(8) * T_RING + 5 * PS
+    fall = rise[:-1] + 125 * PS
+    assert measure.duty_cycle(rise, fall, T_RING) == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("highs_ps", [(75, 125), (125, 75)])
+def test_duty_cycle_mean_of_unequal_pulses(highs_ps):
+    rise = np.arange(9) * T_RING
+    fall = rise + np.resize(highs_ps, 9) * PS
+    assert measure.duty_cycle(rise, fall, T_RING) == pytest.approx(0.4)
+
+
+@pytest.mark.parametrize("case", ["missing_fall", "unfinished", "one_rise", "period", "nan"])
+def test_duty_cycle_bad_input(case):
+    rise = np.arange(8) * T_RING
+    fall = rise + 100 * PS
+    period = T_RING
+    if case == "missing_fall":
+        fall = np.delete(fall, 3)
+    elif case == "unfinished":
+        fall = fall[:-2]
+    elif case == "one_rise":
+        rise = rise[:1]
+    elif case == "period":
+        period = 0.0
+    else:
+        fall[2] = np.nan
+    with pytest.raises(ValueError):
+        measure.duty_cycle(rise, fall, period)
+
+
 # ---- Lock plot -------------------------------------------------------------
 
 def plot(*arguments):
