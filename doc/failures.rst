@@ -8,3 +8,110 @@ Design failures
 Each entry is a block or bench that did not work when first run, with the
 cause found and the fix made. The run that showed it is named.
 
+1 Oscillator and bias
+---------------------
+
+1.1 Ring transient stalls at its first picoseconds
+   Exploratory four-stage ring decks stopped with "Timestep too small"
+   between 10 and 40 ps while ngspice still exited with code 0. Plain
+   trapezoidal integration rings on the lightly loaded fast nodes of the
+   BSIM-CMG ring. The ring bench now runs trap with xmu=0.4 and a 2 ps
+   maximum step, and every run is held to its stop time by the bench.
+   Shown by the first tt ring decks.
+
+1.2 No DC operating point for the ring with its bias
+   An operating point of ring, replica bias and loads failed under both
+   gmin and source stepping, because the ring has no stable DC point and
+   the replica loop has high gain. The bench solves the bias alone by a DC
+   sweep, which converges from point to point, and starts each transient
+   with uic from those bias nodes and a fixed ring pattern.
+
+1.3 Replica held vctrl over only 85 mV
+   The replica output stayed within 10 mV of vctrl only from 0.39 to
+   0.475 V at tt. The five-transistor amplifier balanced at the vbn of
+   0.45 V, off the middle of the window, and with a gain near 9 its
+   systematic error grew quickly below that. Widening the amplifier's
+   mirror from 2 to 6 fins moved the balance point to the middle, and the
+   window became 0.335 to 0.47 V.
+
+1.4 Ring far too fast, then too slow at ss
+   The first sizing ran at 13 GHz in band 0, since device capacitance is
+   only about 3 fF a node. With a 7 fF fixed load band 0 reached only
+   4.56 GHz at ss, below 4.8 GHz. A 5 fF fixed load with band units of 1, 2
+   and 4 fF met both ends at tt, ss and ff.
+
+2 Charge pump and preset
+------------------------
+
+2.1 Textbook symmetric-load mirror left UP and DN unequal
+   With the mirror input made of a diode beside a PMOS gated from the
+   output, UP gave 9.2 uA against 8.5 uA for DN at tt, and their ratio
+   swung from 0.8 to 1.3 over 0.1 V of output. While UP empties the mirror,
+   the output copy of the gated device still sources about half a tail
+   current. The mirror input is now two diode-connected PMOS with a unity
+   copy on the output, and UP and DN agree within 2 to 7 % across the
+   window at every corner (pump bench, tt, ss and ff).
+
+2.2 Idle balance off by 13 ps
+   With the mirror PMOS at l=80n the mirror node sat 12 mV below vctrl,
+   which left an idle current of 8 nA and a static offset of 13 ps at tt.
+   The mirror PMOS was weaker against the 200 nm tail than the ring load is
+   against the ring tail. At l=60n the offset is 2 ps at tt, 11 ps at ss
+   and 13 ps at ff (pump bench).
+
+3 Detector and divider
+----------------------
+
+3.1 Reset pulses 130 ps wide
+   The first detector cleared the flip-flops through RESETN, which needs a
+   NOR, two inverters and a NOR, and gave 130 ps pulses at tt. The
+   flip-flops now take D low and clear through SETN, so QN is the
+   active-high request and one gate with the enable closes the loop. Two
+   kit inverters delay the clear, and the pulses are 97 ps at tt with no
+   dead zone (div bench, tt).
+
+3.2 Decks with the kit flip-flop would not start
+   A deck holding DFFASRHQNx1 stopped at the initial time point, and a
+   larger one crawled for over ten minutes on 7 ns. The cause was the
+   default abstol of 1 pA on the flip-flop's parasitic network. The
+   configuration sets abstol=1e-10 for every run. At ff the detector decks
+   also need a 1 ps step limit, and with the present detector and pumps
+   its operating point fails, so the decks start with uic.
+
+3.3 Divider deck had no operating point
+   The TSPC state node has no DC path while the clock is low, and the bench
+   started both converter inputs at one level, leaving the converter's
+   cross pair balanced. The divider decks carry rshunt=1e9, under 1 nA a
+   node, and the differential source starts at opposite levels.
+
+4 Loop
+------
+
+4.1 Behavioural divider started metastable
+   The first behavioural divider gave feedback edges 1 ns apart and the run
+   stopped at 7.25 ns. Master and slave opened at the same threshold, and
+   the behavioural oscillator's clock starts at half the supply, so both
+   latches were open together. Master and slave now open at 35 % and 65 %
+   of the supply.
+
+4.2 Reference source impedance stalled the time step
+   100 Ohm from the 20 ps pulse into the kit buffer stopped the transient
+   at the buffer's input node. The input is a sub-femtofarad parasitic
+   network whose time constant behind 100 Ohm is far below the step, and
+   trap rang on it. The reference now comes through 1 kOhm with the
+   0.15 fF wire load on the node.
+
+4.3 Loop operating point failed with the SETN detector
+   Once the detector cleared through SETN, the operating point of the loop
+   deck failed with NaN on every node, with or without the larger abstol,
+   while the detector alone solved. The loop decks now start with uic from
+   initial conditions on vctrl, vbp, the bias nodes and the ring, with the
+   detector held in reset by en low while it settles.
+
+5 Measurement code
+------------------
+
+5.1 Ring bench could not read its own waveforms
+   read_wrdata rejected the ring bench's files, three columns where four
+   were expected, because the decks set wr_singlescale. The decks no longer
+   set it, and the reader keeps refusing single-scale files.
