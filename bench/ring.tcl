@@ -20,17 +20,33 @@ set corner  [expr {[info exists env(SIGNOFF_CORNER)] ? $env(SIGNOFF_CORNER) : "u
 file mkdir $dir
 set log [open [file join $dir ring_bench.log] w]
 
-# Pump sizes as the loop uses them; the window's current match is taken on
-# the integral pump, the fastest condition drives both.
-set pump_i_fins 1
-set pump_p_fins 16
+# Pump sizes as the loop uses them, read from the loop's own netlist. The
+# window's current match is taken on the integral pump, the fastest
+# condition drives both.
+set core [file join $root spice pll_core.sp]
+if {![file readable $core]} {
+    puts stderr "ring bench: cannot read $core"
+    exit 1
+}
+set f [open $core]
+set core_text [read $f]
+close $f
+foreach pump {pump_i pump_p} {
+    if {![regexp -nocase "(?n)^x$pump\\s.*\\scharge_pump\\s+fins=(\\d+)\\s*$" $core_text -> fins]} {
+        puts stderr "ring bench: no fins for x$pump in $core"
+        exit 1
+    }
+    set ${pump}_fins $fins
+}
 
 # sweep settings
 set dc_step     0.005
 set tran_step   2p
-set tran_stop   {3n 3n 3n 3n 3.6n 3.6n 3.6n 3.6n}
+set settle      0.4e-9
+set shortest    1.4e-9
+set margin      1.2
 set vbp_shift   0.010
-set fast_stop   12n
+set fast_stop   12e-9
 
 proc note {text} {
     global log
@@ -47,7 +63,7 @@ proc fail {text} {
 foreach path [list $header $netlist [file join $root spice ring.sp] [file join $root spice divider.sp]] {
     if {![file readable $path]} { fail "cannot read $path" }
 }
-note "ring bench, corner $corner, vdd $vdd"
+note "ring bench, corner $corner, vdd $vdd, pump_i fins $pump_i_fins, pump_p fins $pump_p_fins"
 note "header  $header"
 note "netlist $netlist"
 
@@ -86,19 +102,14 @@ proc check_stop {name output tags stop} {
 }
 
 proc python {args} {
-    global root
+    global root env
+    # one thread, as for ngspice; the BLAS pool alone costs a CPU second a call
+    set env(OPENBLAS_NUM_THREADS) 1
+    set env(OMP_NUM_THREADS) 1
     if {[catch {exec python3 [file join $root model tuning.py] {*}$args 2>@1} output]} {
         fail "tuning.py $args: $output"
     }
     return $output
-}
-
-proc seconds {value} {
-    set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6}
-    if {[regexp {^([0-9.eE+-]+)([fpnu]?)$} $value -> number unit] && $unit ne ""} {
-        return [expr {$number * [dict get $scale $unit]}]
-    }
-    return $value
 }
 
 # ---- Circuit -------------------------------------------------------------------
@@ -143,11 +154,33 @@ proc lane_cell {} {
 
 set lane_include [lane_cell]
 
-# Ring, bias and every load of each ring output pair. With bias "replica"
-# the replica drives vbn and vbp from the vctrl source; with "forced" both
-# come from sources so the gain to vbp is taken with vbn held.
-proc circuit {bias band} {
-    global header netlist root lane_include
+# Ring with every load of each ring output pair, as one subcircuit so the
+# proportional gain run can hold two copies.
+proc loaded_ring {} {
+    set text ".subckt ring_loaded p0 n0 p1 n1 p2 n2 p3 n3 clk fb vbn vbp band0 band1 band2 vdd vddl\n"
+    append text "Xring  p0 n0 p1 n1 p2 n2 p3 n3 vbn vbp band0 band1 band2 vdd 0 ring\n"
+    for {set k 0} {$k < 4} {incr k} {
+        set j [expr {$k + 4}]
+        append text "Xphase$k p$k n$k ph$k vdd 0 phase_buffer\n"
+        append text "Xphase$j n$k p$k ph$j vdd 0 phase_buffer\n"
+    }
+    for {set k 0} {$k < 8} {incr k} {
+        append text "Xlane$k 0 vddl ph$k lane$k INVx3_ASAP7_75t_R\n"
+        append text "Cw_ph$k ph$k 0 0.15f\nCw_lane$k lane$k 0 0.15f\n"
+    }
+    append text "Xconv0 p0 n0 clk vdd 0 cml_to_cmos\n"
+    for {set k 1} {$k < 4} {incr k} {
+        append text "Xconv$k p$k n$k dummy$k vdd 0 cml_to_cmos\nCw_dummy$k dummy$k 0 0.15f\n"
+    }
+    append text "Xdiv   clk fb vdd 0 divider\nCw_clk clk 0 0.15f\nCw_fb fb 0 0.15f\n"
+    append text ".ends ring_loaded\n"
+    return $text
+}
+
+# Deck of one band with a copy of the loaded ring for each suffix; bias
+# holds the lines that drive vbn and vbp (or vbp plus the suffix).
+proc circuit {band copies bias} {
+    global header netlist root lane_include vdd
     set text "* ring bench circuit\n.include $header\n.include $netlist\n$lane_include"
     append text ".include [file join $root spice ring.sp]\n.include [file join $root spice divider.sp]\n"
     # Plain trap stalls on a tiny time step in some runs; a little damping
@@ -158,31 +191,18 @@ proc circuit {bias band} {
         set level [expr {($band >> $bit) & 1 ? "{vdd}" : "0"}]
         append text "Vband$bit band$bit 0 $level\n"
     }
-    append text "\nXring  p0 n0 p1 n1 p2 n2 p3 n3 vbn vbp band0 band1 band2 vdd 0 ring\n"
-    if {$bias eq "replica"} {
-        append text "Vctrl  vctrl 0 0.4\nXbias  vctrl vbn vbp pd vdd 0 replica_bias\n"
-    } else {
-        append text "Vvbn   vbn   0 0.4\nVvbp   vbp   0 0.4\n"
-    }
-    append text "Xstart vbn vbp pd vdd 0 bias_startup\n\n"
-    for {set k 0} {$k < 4} {incr k} {
-        set j [expr {$k + 4}]
-        append text "Xphase$k p$k n$k ph$k vdd 0 phase_buffer\n"
-        append text "Xphase$j n$k p$k ph$j vdd 0 phase_buffer\n"
-    }
-    for {set k 0} {$k < 8} {incr k} {
-        append text "Xlane$k 0 vddl ph$k lane$k INVx3_ASAP7_75t_R\n"
-        append text "Cw_ph$k ph$k 0 0.15f\nCw_lane$k lane$k 0 0.15f\n"
-    }
-    append text "\nXconv0 p0 n0 clk vdd 0 cml_to_cmos\n"
-    for {set k 1} {$k < 4} {incr k} {
-        append text "Xconv$k p$k n$k dummy$k vdd 0 cml_to_cmos\nCw_dummy$k dummy$k 0 0.15f\n"
-    }
-    append text "Xdiv   clk fb vdd 0 divider\nCw_clk clk 0 0.15f\nCw_fb fb 0 0.15f\n\n"
+    append text "\n[loaded_ring]\n$bias"
+
     # start in the ring's own mode, stages a quarter period apart
-    global vdd
     set low [expr {$vdd - 0.3}]
-    append text ".ic v(p0)=$vdd v(n0)=$low v(p1)=$vdd v(n1)=$low v(p2)=$low v(n2)=$vdd v(p3)=$low v(n3)=$vdd\n"
+    foreach copy $copies {
+        set nodes {}
+        foreach node {p0 n0 p1 n1 p2 n2 p3 n3 clk fb} { lappend nodes $node$copy }
+        append text "Xload$copy [join $nodes] vbn vbp$copy band0 band1 band2 vdd vddl ring_loaded\n"
+        append text "Xstart$copy vbn vbp$copy pd vdd 0 bias_startup\n"
+        append text ".ic v(p0$copy)=$vdd v(n0$copy)=$low v(p1$copy)=$vdd v(n1$copy)=$low"
+        append text " v(p2$copy)=$low v(n2$copy)=$vdd v(p3$copy)=$low v(n3$copy)=$vdd\n"
+    }
     return $text
 }
 
@@ -257,38 +277,106 @@ proc initial {nodes} {
     return "$text\n"
 }
 
-proc transient {name deck stop wave vectors} {
+# records: wrdata file and its vectors, in pairs
+proc transient {name deck stop records} {
     global dir tran_step
-    append deck ".tran 1p $stop 0 $tran_step uic\n.control\nrun\n"
+    append deck ".tran 1p [format %.4g $stop] 0 $tran_step uic\n.control\nrun\n"
     append deck "let tend = time\[length(time) - 1\]\necho \"stop_run = \$&tend\"\n"
-    append deck "wrdata [file join $dir $wave] $vectors\n.endc\n.end\n"
+    foreach {wave vectors} $records { append deck "wrdata [file join $dir $wave] $vectors\n" }
+    append deck ".endc\n.end\n"
     set output [ngspice $name $deck]
-    check_stop $name $output run [seconds $stop]
+    check_stop $name $output run $stop
     return $output
 }
 
 # ---- Bands across the window ---------------------------------------------------------
 
+# Each run is as short as its slowest ring allows: the settling time and
+# two periods, because the first rising edge after settling can come up to
+# a period late. The period comes from the same point of the band before,
+# with a margin for the heavier load. A run that still holds no whole cycle
+# is repeated once at twice the length.
+proc stop_for {key} {
+    global period_of settle shortest margin
+    set stop $shortest
+    if {[dict exists $period_of $key]} {
+        set stop [expr {max($stop, $settle + 2 * $margin * [dict get $period_of $key])}]
+    }
+    return [expr {1e-12 * ceil($stop / 1e-12)}]
+}
+
+proc band_runs {runs} {
+    global dir settle period_of
+    foreach run $runs {
+        lassign $run tag key deck records
+        transient $tag $deck [stop_for $key] $records
+    }
+    foreach attempt {first second} {
+        set paths {}
+        foreach run $runs {
+            foreach {wave vectors} [lindex $run 3] { lappend paths [file join $dir $wave] }
+        }
+        set cycles {}
+        foreach line [split [python cycles $settle {*}$paths] \n] {
+            if {[llength $line] != 3 || ![string is integer [lindex $line 1]] || ![string is double [lindex $line 2]]} {
+                fail "cycles: unread line '$line'"
+            }
+            dict set cycles [file tail [lindex $line 0]] [lrange $line 1 2]
+        }
+        set short {}
+        foreach run $runs {
+            lassign $run tag key deck records
+            set longest 0.0
+            set whole 1
+            foreach {wave vectors} $records {
+                if {![dict exists $cycles $wave]} { fail "cycles: no count for $wave" }
+                lassign [dict get $cycles $wave] count period
+                if {$count < 1} { set whole 0 }
+                set longest [expr {max($longest, $period)}]
+            }
+            if {$whole} {
+                dict set period_of $key $longest
+            } elseif {$attempt eq "first"} {
+                lappend short $run
+            } else {
+                fail "$tag: no whole ring cycle after $settle s"
+            }
+        }
+        if {[llength $short] == 0} break
+        foreach run $short {
+            lassign $run tag key deck records
+            set stop [expr {2 * [stop_for $key]}]
+            note "$tag: no whole cycle after $settle s, repeated to $stop s"
+            transient $tag $deck $stop $records
+        }
+    }
+}
+
+# K_p is the difference of two frequencies 20 mV apart, so both come from
+# one run with two copies of the ring on one held vbn: their start and
+# time steps are the same and the settling error cancels.
+set period_of {}
 set table "band,kind,vctrl,vbp,file\n"
 for {set band 0} {$band < 8} {incr band} {
-    set stop [lindex $tran_stop $band]
-    foreach vctrl $points {
+    set runs {}
+    foreach vctrl $points key {low middle high} {
         set tag band${band}_[string map {. _} $vctrl]
-        set deck [circuit replica $band]
-        regsub {Vctrl  vctrl 0 0.4} $deck "Vctrl  vctrl 0 $vctrl" deck
+        set bias "Vctrl  vctrl 0 $vctrl\nXbias  vctrl vbn vbp pd vdd 0 replica_bias\n"
+        set deck [circuit $band {""} $bias]
         append deck [initial [bias_at $vctrl]]
-        transient $tag $deck $stop $tag.txt "v(p0) v(n0)"
+        lappend runs [list $tag $key $deck [list $tag.txt "v(p0) v(n0)"]]
         append table "$band,tune,$vctrl,0,$tag.txt\n"
     }
+    set bias "Vvbn   vbn   0 $vbn_mid\n"
+    set records {}
     foreach sign {-1 1} name {low high} {
         set vbp [format %.5f [expr {$vbp_mid + $sign * $vbp_shift}]]
-        set tag band${band}_vbp_$name
-        set deck [circuit forced $band]
-        regsub {Vvbn   vbn   0 0.4} $deck "Vvbn   vbn   0 $vbn_mid" deck
-        regsub {Vvbp   vbp   0 0.4} $deck "Vvbp   vbp   0 $vbp" deck
-        transient $tag $deck $stop $tag.txt "v(p0) v(n0)"
-        append table "$band,vbp,$middle,$vbp,$tag.txt\n"
+        append bias "Vvbp_$name vbp_$name 0 $vbp\n"
+        lappend records band${band}_vbp_$name.txt "v(p0_$name) v(n0_$name)"
+        append table "$band,vbp,$middle,$vbp,band${band}_vbp_$name.txt\n"
     }
+    lappend runs [list band${band}_vbp vbp [circuit $band {_low _high} $bias] $records]
+    band_runs $runs
 }
 set f [open [file join $dir points.csv] w]
 puts -nonewline $f $table
@@ -352,22 +440,33 @@ foreach node $floor_nodes {
 set floor_vctrl [dict get $floor vctrl]
 set floor_vbp [dict get $floor vbp]
 
-set deck [circuit replica 0]
-regsub {Vctrl  vctrl 0 0.4\n} $deck $pumps deck
+set deck [circuit 0 {""} "Xbias  vctrl vbn vbp pd vdd 0 replica_bias\n$pumps"]
 append deck [initial $floor]
-set output [transient fast $deck $fast_stop fast.txt "v(clk) v(fb)"]
+transient fast $deck $fast_stop [list fast.txt "v(clk) v(fb) v(p0) v(n0)"]
 note "fastest condition: vctrl $floor_vctrl V, vbp $floor_vbp V"
-foreach line [split [python ratio [file join $dir fast.txt]] \n] {
+
+# A ring stopped by the proportional pump is a finding, not a bench
+# failure: the divider ratio is then 0 and the swing and ring frequency
+# show how far the ring is from running.
+foreach line [split [python fast [file join $dir fast.txt] $vdd $fast_stop] \n] {
     if {[string match "#*" $line]} {
         note [string range $line 2 end]
     } elseif {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
         lappend figures $name $value
     } else {
-        fail "ratio: unread line '$line'"
+        fail "fast: unread line '$line'"
     }
 }
 
 # ---- Figures ---------------------------------------------------------------------------
+
+# CPU time of the bench and every finished child (ngspice, python), from /proc
+set f [open /proc/self/stat]
+set stat [read $f]
+close $f
+set fields [split [string range $stat [expr {[string last ")" $stat] + 2}] end]]
+set ticks [expr {[lindex $fields 11] + [lindex $fields 12] + [lindex $fields 13] + [lindex $fields 14]}]
+lappend figures ring_cpu_s [format %.1f [expr {$ticks / double([exec getconf CLK_TCK])}]]
 
 foreach {name value} $figures {
     note "$name = $value"

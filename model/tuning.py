@@ -17,8 +17,11 @@ from model.measure import crossings, read_wrdata
 REPLICA_TOLERANCE = 0.010
 PUMP_TOLERANCE = 0.10
 SWING_MIN = 0.150
-CYCLES = 4
-SETTLE = 0.5e-9
+SETTLE = 0.4e-9
+LEAST_CYCLES = 1
+HYSTERESIS = 0.005
+FAST_WINDOW = 1.0e-9
+FAST_CYCLES = 2
 
 
 # ---- Input -----------------------------------------------------------------
@@ -98,16 +101,41 @@ def sweep_points(low, high, step=0.010):
 
 # ---- Waveforms -------------------------------------------------------------
 
-def ring_frequency(t, plus, minus, cycles=CYCLES, settle=SETTLE):
-    """Frequency over the last whole cycles of a differential ring output, from rising zero crossings."""
+def swing_edges(t, v, low, high):
+    """Rising crossings of the level midway between low and high, one for each rise from below low to above high."""
     t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if not high > low:
+        raise ValueError("the upper threshold must lie above the lower one")
+    if t.size != v.size or t.size < 2:
+        raise ValueError("t and v differ in length or hold fewer than two samples")
+    state = np.where(v < low, -1, np.where(v > high, 1, 0))
+    marked = np.flatnonzero(state)
+    rises = np.flatnonzero((state[marked[:-1]] < 0) & (state[marked[1:]] > 0))
+    middle = 0.5 * (low + high)
+    edges = []
+    for index in rises:
+        before, after = marked[index], marked[index + 1]
+        edges.append(crossings(t[before:after + 1], v[before:after + 1], middle, "rise")[-1])
+    return np.array(edges)
+
+
+def ring_cycles(t, plus, minus, settle=SETTLE):
+    """Whole cycles of a differential ring output after settle, with the first and last rising edge."""
     difference = np.asarray(plus, dtype=float) - np.asarray(minus, dtype=float)
-    edges = crossings(t, difference, 0.0, "rise")
+    edges = swing_edges(t, difference, -HYSTERESIS, HYSTERESIS)
     edges = edges[edges >= settle]
-    if edges.size < cycles + 1:
-        raise ValueError(f"only {edges.size} rising edges after {settle:g} s, {cycles + 1} needed")
-    last = edges[-(cycles + 1):]
-    return cycles / (last[-1] - last[0]), last[0]
+    if edges.size < 2:
+        return 0, None, None
+    return edges.size - 1, edges[0], edges[-1]
+
+
+def ring_frequency(t, plus, minus, settle=SETTLE, least=LEAST_CYCLES):
+    """Frequency over every whole cycle of a differential ring output after settle."""
+    cycles, first, last = ring_cycles(t, plus, minus, settle)
+    if cycles < least:
+        raise ValueError(f"only {cycles} whole cycles after {settle:g} s, {least} needed")
+    return cycles / (last - first), first
 
 
 def ring_swing(t, level, vdd, start):
@@ -131,6 +159,14 @@ def divide_ratio(ring_edges, divider_edges):
     # Any fixed divider delay shifts both ends of the span alike.
     count = np.count_nonzero((ring > divider[0]) & (ring <= divider[-1]))
     return count / (divider.size - 1)
+
+
+def fast_divide_ratio(ring_edges, divider_edges, least=FAST_CYCLES):
+    """Divide ratio, or 0 when the divider gave fewer than least whole output cycles."""
+    divider = np.asarray(divider_edges, dtype=float)
+    if divider.size - 1 < least:
+        return 0.0
+    return divide_ratio(ring_edges, divider)
 
 
 # ---- Band figures ----------------------------------------------------------
@@ -278,22 +314,43 @@ def write_curves(path, curves):
                 writer.writerow([curve["band"], f"{v:.4f}", f"{f / 1e9:.5f}", f"{s:.4f}", int(k)])
 
 
-def fast_ratio(path):
-    wave = read_wrdata(path, ["clk", "fb"])
+def fast_condition(path, vdd, stop, window=FAST_WINDOW):
+    """Divide ratio, ring swing and ring frequency of the fastest condition's record."""
+    if not vdd > 0 or not stop > window:
+        raise ValueError("vdd must be positive and the stop time longer than the window")
+    wave = read_wrdata(path, ["clk", "fb", "p0", "n0"])
     t, clock = wave["clk"]
+    for name in ("fb", "p0", "n0"):
+        if wave[name][0].size != t.size or np.any(wave[name][0] != t):
+            raise ValueError(f"{path}: the time of {name} differs from that of clk")
+    if t[-1] < stop * (1 - 1e-6):
+        raise ValueError(f"{path}: the record ends at {t[-1]:g} s, before the stop time {stop:g} s")
     divider = wave["fb"][1]
-    level = 0.5 * (clock.max() + clock.min())
-    ring = crossings(t, clock, level, "rise")
-    feedback = crossings(t, divider, 0.5 * (divider.max() + divider.min()), "rise")
-    # the first divider edges come before its stages have settled
-    return divide_ratio(ring, feedback[1:]), ring
+    difference = wave["p0"][1] - wave["n0"][1]
+
+    # The converter output need not reach the rails at the top of the range,
+    # so its edges are taken against its own extremes.
+    low, high = clock.min(), clock.max()
+    ring = swing_edges(t, clock, low + 0.3 * (high - low), high - 0.3 * (high - low)) \
+        if high - low > 0.1 * vdd else np.array([])
+    # the first divider edge comes before its stages have settled
+    feedback = swing_edges(t, divider, 0.25 * vdd, 0.75 * vdd)[1:]
+    ratio = fast_divide_ratio(ring, feedback)
+
+    last = t >= t[-1] - window
+    swing = float(np.ptp(difference[last]))
+    edges = swing_edges(t[last], difference[last], -HYSTERESIS, HYSTERESIS)
+    frequency = (edges.size - 1) / (edges[-1] - edges[0]) if edges.size - 1 >= FAST_CYCLES else 0.0
+    return {"div_ratio_fast": ratio, "fast_swing_mv": 1e3 * swing, "fast_ring_ghz": frequency / 1e9,
+            "clock_edges": int(ring.size), "divider_edges": int(feedback.size)}
 
 
 # ---- Command line ----------------------------------------------------------
 
 def main(arguments):
     if not arguments:
-        raise SystemExit("usage: tuning.py window DC.csv | summary POINTS.csv VDD CURVES.csv | ratio WAVE")
+        raise SystemExit("usage: tuning.py window DC.csv | points LOW HIGH | summary POINTS.csv VDD CURVES.csv"
+                         " | cycles SETTLE WAVE... | fast WAVE VDD STOP")
     step = arguments[0]
     if step == "window" and len(arguments) == 2:
         low, high = window_from_dc(arguments[1])
@@ -310,11 +367,21 @@ def main(arguments):
             lock = "none" if curve["lock"] is None else f"{curve['lock']:.4f}"
             print(f"# band {curve['band']} window {curve['window'][0]:.4f} {curve['window'][1]:.4f} V"
                   f" range {low / 1e9:.4f} {high / 1e9:.4f} GHz lock_vctrl {lock}")
-    elif step == "ratio" and len(arguments) == 2:
-        ratio, ring = fast_ratio(arguments[1])
-        frequency = (ring.size - 1) / (ring[-1] - ring[0])
-        print(f"div_ratio_fast = {ratio:.6g}")
-        print(f"# fastest ring {frequency / 1e9:.4f} GHz")
+    elif step == "cycles" and len(arguments) >= 3:
+        settle = float(arguments[1])
+        for path in arguments[2:]:
+            wave = read_wrdata(path, ["p0", "n0"])
+            t, plus = wave["p0"]
+            cycles, first, last = ring_cycles(t, plus, wave["n0"][1], settle)
+            period = (last - first) / cycles if cycles else 0.0
+            print(f"{path} {cycles} {period:.6g}")
+    elif step == "fast" and len(arguments) == 4:
+        figures = fast_condition(arguments[1], float(arguments[2]), float(arguments[3]))
+        print(f"div_ratio_fast = {figures['div_ratio_fast']:.6g}")
+        print(f"fast_swing_mv = {figures['fast_swing_mv']:.4g}")
+        print(f"fast_ring_ghz = {figures['fast_ring_ghz']:.5g}")
+        print(f"# fastest condition: {figures['clock_edges']} converter edges,"
+              f" {figures['divider_edges']} settled divider edges")
     else:
         raise SystemExit(f"tuning.py: bad arguments {arguments}")
 

@@ -19,12 +19,15 @@ from model.tuning import read_table
 
 def main():
     parser = argparse.ArgumentParser(description="Draw the ring's tuning curves from the ring bench's tuning.csv")
-    parser.add_argument("table", help="tuning.csv written by bench/ring.tcl")
+    parser.add_argument("table", help="tuning.csv written by bench/ring.tcl, or the run folder holding it")
     parser.add_argument("output", help="PNG file to write")
     parser.add_argument("--run", required=True, help="name of the run that made the table, for the title")
     arguments = parser.parse_args()
 
-    table = read_table(arguments.table, {"band": float, "vctrl": float, "f_ghz": float, "in_window": float})
+    path = Path(arguments.table)
+    if path.is_dir():
+        path = path / "tuning.csv"
+    table = read_table(path, {"band": float, "vctrl": float, "f_ghz": float, "in_window": float})
     figure, axes = plt.subplots(figsize=(5.6, 3.6), dpi=100)
     for band in sorted(set(int(value) for value in table["band"])):
         rows = [index for index, value in enumerate(table["band"]) if int(value) == band

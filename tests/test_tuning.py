@@ -81,10 +81,51 @@ def test_frequency_sign_of_difference_does_not_halve():
     assert tuning.ring_frequency(t, minus, plus)[0] == pytest.approx(3.0e9, rel=1e-4)
 
 
+def test_frequency_uses_every_whole_cycle_after_settling():
+    t, plus, minus = ring_wave(4.0e9, stop=1.4e-9)
+    chirp = 0.15 * np.sin(2 * np.pi * 4.0e9 * t * np.where(t < 0.4e-9, 1.2, 1.0))
+    frequency, start = tuning.ring_frequency(t, 0.55 + chirp, 0.55 - chirp)
+    assert frequency == pytest.approx(4.0e9, rel=1e-4)
+    assert 0.4e-9 <= start < 0.65e-9
+
+
 def test_frequency_with_too_few_cycles_raises():
-    t, plus, minus = ring_wave(1.0e9)
+    t, plus, minus = ring_wave(0.3e9)
     with pytest.raises(ValueError):
         tuning.ring_frequency(t, plus, minus)
+    t, plus, minus = ring_wave(1.0e9)
+    assert tuning.ring_frequency(t, plus, minus)[0] == pytest.approx(1.0e9, rel=1e-4)
+    with pytest.raises(ValueError):
+        tuning.ring_frequency(t, plus, minus, least=2)
+
+
+def test_frequency_of_a_stopped_ring_raises():
+    t = np.arange(0.0, 3e-9, 1e-12)
+    noise = 1e-4 * np.sin(2 * np.pi * 20e9 * t)
+    with pytest.raises(ValueError):
+        tuning.ring_frequency(t, 0.633 + noise, np.full(t.size, 0.633))
+
+
+def test_ring_cycles_counts_whole_cycles_after_settle():
+    t, plus, minus = ring_wave(4.0e9, stop=2.0e-9)
+    cycles, first, last = tuning.ring_cycles(t, plus, minus, 0.4e-9)
+    assert cycles == 5
+    assert first == pytest.approx(0.5e-9, abs=1e-13)
+    assert last == pytest.approx(2.0e-9 - 0.25e-9, abs=1e-13)
+    assert tuning.ring_cycles(t, plus, minus, 1.9e-9) == (0, None, None)
+
+
+def test_swing_edges_need_the_whole_rise():
+    t = np.arange(0.0, 10e-9, 1e-12)
+    v = 0.35 + 0.35 * np.sin(2 * np.pi * 1e9 * t)
+    edges = tuning.swing_edges(t, v, 0.175, 0.525)
+    # the record starts mid-rise, so its first crossing is not counted
+    assert edges == pytest.approx(np.arange(1, 10) * 1e-9, abs=1e-13)
+    # a glitch that never reaches the upper threshold is no edge
+    glitch = np.where((t > 3.1e-9) & (t < 3.2e-9), 0.4, 0.1)
+    assert tuning.swing_edges(t, glitch, 0.175, 0.525).size == 0
+    with pytest.raises(ValueError):
+        tuning.swing_edges(t, v, 0.5, 0.2)
 
 
 def test_swing_from_low_level():
@@ -166,3 +207,85 @@ def test_lock_point_prefers_centred_band_in_either_order():
     assert tuning.lock_point([near, edge]) == (3, 0.40)
     assert tuning.lock_point([edge, near]) == (3, 0.40)
     assert tuning.lock_point([{"band": 0, "lock": None, "window": (0.3, 0.4)}]) is None
+
+
+# ---- Fastest condition -----------------------------------------------------
+
+def square(t, period, delay=0.0, low=0.0, high=0.7, rise=10e-12):
+    """Trapezoid clock with a 50 % duty cycle."""
+    phase = np.mod(t - delay, period) / period
+    ramp = rise / period
+    level = np.clip(np.minimum(phase / ramp, (0.5 + ramp - phase) / ramp), 0.0, 1.0)
+    return np.where(t < delay, low, low + (high - low) * level)
+
+
+def fast_record(path, ratio, ring_period=100e-12, stop=12e-9, step=2e-12, swing=0.3, fb_moves=True):
+    """Record in the bench's wrdata layout (t clk t fb t p0 t n0) of a ring, converter and divider."""
+    t = np.arange(0.0, stop + step / 2, step)
+    clock = square(t, ring_period, delay=20e-12)
+    divider = square(t, ratio * ring_period, delay=60e-12) if fb_moves else np.full(t.size, 0.0)
+    plus = 0.55 + swing / 2 * np.sin(2 * np.pi * t / ring_period)
+    minus = 0.55 - swing / 2 * np.sin(2 * np.pi * t / ring_period)
+    columns = np.column_stack([t, clock, t, divider, t, plus, t, minus])
+    np.savetxt(path, columns, fmt="%.10e")
+    return path
+
+
+def test_fast_divide_ratio_counts_or_gives_zero():
+    ring = np.arange(0, 200) * 100e-12
+    assert tuning.fast_divide_ratio(ring, ring[::16][:5] + 30e-12) == 16
+    assert tuning.fast_divide_ratio(ring, ring[::15][:5] + 30e-12) == 15
+    assert tuning.fast_divide_ratio(ring, ring[::17][:5] + 30e-12) == 17
+    assert tuning.fast_divide_ratio(ring, ring[::16][:2] + 30e-12) == 0
+    assert tuning.fast_divide_ratio(ring, []) == 0
+    assert tuning.fast_divide_ratio([], []) == 0
+
+
+def test_fast_condition_dividing_by_sixteen(tmp_path):
+    path = fast_record(tmp_path / "fast.txt", 16)
+    figures = tuning.fast_condition(path, 0.7, 12e-9)
+    assert figures["div_ratio_fast"] == 16
+    assert figures["fast_ring_ghz"] == pytest.approx(10.0, rel=1e-3)
+    assert figures["fast_swing_mv"] == pytest.approx(600.0, rel=5e-3)
+
+
+def test_fast_condition_dividing_by_fifteen_and_seventeen(tmp_path):
+    assert tuning.fast_condition(fast_record(tmp_path / "a.txt", 15), 0.7, 12e-9)["div_ratio_fast"] == 15
+    assert tuning.fast_condition(fast_record(tmp_path / "b.txt", 17), 0.7, 12e-9)["div_ratio_fast"] == 17
+
+
+def test_fast_condition_with_a_stopped_ring_gives_zero(tmp_path):
+    path = fast_record(tmp_path / "stopped.txt", 16, swing=0.0, fb_moves=False)
+    figures = tuning.fast_condition(path, 0.7, 12e-9)
+    assert figures["div_ratio_fast"] == 0
+    assert figures["fast_ring_ghz"] == 0
+    assert figures["fast_swing_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_fast_condition_with_a_live_ring_and_a_stopped_divider(tmp_path):
+    path = fast_record(tmp_path / "live.txt", 16, ring_period=128e-12, swing=0.04, fb_moves=False)
+    figures = tuning.fast_condition(path, 0.7, 12e-9)
+    assert figures["div_ratio_fast"] == 0
+    assert figures["fast_ring_ghz"] == pytest.approx(7.8125, rel=1e-3)
+    assert figures["fast_swing_mv"] == pytest.approx(80.0, rel=1e-2)
+
+
+def test_fast_condition_with_one_divider_cycle_gives_zero(tmp_path):
+    # 100 ps ring and a 5 ns divider period: edges at 0.06, 5.06 and 10.06 ns,
+    # of which the first is dropped, so one whole cycle is left
+    path = fast_record(tmp_path / "slow.txt", 50)
+    assert tuning.fast_condition(path, 0.7, 12e-9)["div_ratio_fast"] == 0
+
+
+def test_fast_condition_bad_records_raise(tmp_path):
+    with pytest.raises(ValueError):
+        tuning.fast_condition(CASES / "tuning_fast_garbled.txt", 0.7, 12e-9)
+    with pytest.raises(ValueError):
+        tuning.fast_condition(tmp_path / "absent.txt", 0.7, 12e-9)
+    short = fast_record(tmp_path / "short.txt", 16, stop=8e-9)
+    with pytest.raises(ValueError):
+        tuning.fast_condition(short, 0.7, 12e-9)
+    two = tmp_path / "two.txt"
+    np.savetxt(two, np.loadtxt(fast_record(tmp_path / "full.txt", 16))[:, :4])
+    with pytest.raises(ValueError):
+        tuning.fast_condition(two, 0.7, 12e-9)
