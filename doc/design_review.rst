@@ -56,7 +56,8 @@ figure, and medium where it costs time or hides a fault.
        reachable condition: lightest band, vctrl at the pump's lowest
        output, fast corner.
      - Ring bench figure div_ratio_fast (row divider_fastest) at every
-       corner.
+       corner. The row is unmet: with UP held the ring stops (failure note
+       1.5), and it stands on the pending list.
    * - DR-04
      - Started from the preset with a frequency error, the ss loop enters
        the 5 ps band only after 406 to 420 ns, and a model comparison
@@ -138,7 +139,9 @@ waits for.
      - high
      - The fastest condition is run with pump_i and pump_p both connected
        and UP held, in the lightest band at the pump's lowest output.
-     - Ring bench figure div_ratio_fast at every corner.
+     - Ring bench figure div_ratio_fast at every corner, run with both
+       pumps and UP held. It shows the case holds: pump_p pulls vbp far
+       enough to stop the ring, and the row is pending.
    * - DR-11
      - With vctrl at its limit and the ring 1 % slow, each 64-cycle window
        reads 63 or 64, always within the one-count tolerance. The logic

@@ -40,6 +40,35 @@ cause found and the fix made. The run that showed it is named.
    4.56 GHz at ss, below 4.8 GHz. A 5 fF fixed load with band units of 1, 2
    and 4 fF met both ends at tt, ss and ff.
 
+1.5 Ring stops with UP held
+   With band 0, UP held and pump_p connected, pump_i pulls vctrl to about
+   0 V, vbn rises to the supply, and pump_p (16 fins) pulls vbp 60 to
+   140 mV below the replica buffer's value. The loads' biased PMOS go deep
+   into triode, the stage gain falls below one and the ring stops, so the
+   divider gives no edges. The ring stops even at the lock bias at tt,
+   where the held offset is about 64 mV, while the symmetric load tolerates
+   about 45 mV there and about 15 mV at ss with vbn near 0.6 V. The held
+   offset is pump_p's current over g_mB. A comparator clamp on vbp against
+   an unloaded copy of the buffer held vbp within 25 mV and divided by 16 at
+   tt and ff, but not at ss, and it moved the ss window's low end by 30 mV,
+   so it was not kept. This fault is open: the ring bench prints
+   div_ratio_fast = 0 at every corner and the row divider_fastest is on the
+   pending list.
+
+1.6 Ring bench lost every figure when the ring stopped
+   The divide-ratio step raised an error on a stopped divider, so the bench
+   exited non-zero and the band figures of that corner were lost with it.
+   A stopped ring at the fastest condition is a design finding, so the bench
+   now prints div_ratio_fast = 0 with the ring's swing and frequency there,
+   and still fails on a short record or a missing file.
+
+1.7 One-sided K_p was 11 to 35 % off
+   K_p taken from one forced vbp point against the replica-biased middle
+   run differed from the two-sided figure by up to 35 % at ff, because the
+   forced ring is not at the same operating point as the replica-biased
+   one. K_p keeps two forced points at vbp plus and minus 10 mV with vbn
+   held, taken in one transient that holds two copies of the loaded ring.
+
 2 Charge pump and preset
 ------------------------
 
