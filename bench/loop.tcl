@@ -29,11 +29,12 @@ set sweep_step  5p
 
 # loop run settings
 set period      4e-9
-set enable      6e-9
+set enable      10e-9
 set step_error  250e-12
 set settle_max  400e-9
 set tail        10
-set probe_stop  16e-9
+set check_first 100e-9
+set check_every 32e-9
 # The run covers the row's limit plus the tail cycles, so a loop that has
 # not settled by then reads a settle time past the limit.
 set loop_stop   [expr {$enable + $settle_max + ($tail + 2) * $period}]
@@ -64,30 +65,54 @@ note "netlist $netlist"
 set f [open [file join $root spice pll_core.sp]]
 set core_text [read $f]
 close $f
-if {![regexp {(?n)^xpump_i\s.*\sfins=(\d+)} $core_text -> pump_i_fins]} {
-    fail "no pump_i size in spice/pll_core.sp"
+foreach pump {pump_i pump_p} {
+    if {![regexp "(?n)^x$pump\\s.*\\sfins=(\\d+)" $core_text -> ${pump}_fins]} {
+        fail "no $pump size in spice/pll_core.sp"
+    }
 }
+
+# Both pumps idle as the disabled detector leaves them (up and dn low), since
+# the proportional pump's idle current moves vbp off the replica's output.
+set idle_pumps "Vidle_lo idle_lo 0 0\nVidle_hi idle_hi 0 {vdd}\n"
+append idle_pumps "Xpump_i idle_lo idle_hi idle_lo idle_hi vctrl vbn vdd 0 charge_pump fins=\$pump_i_fins\n"
+append idle_pumps "Xpump_p idle_lo idle_hi idle_lo idle_hi vbp vbn vdd 0 charge_pump fins=\$pump_p_fins\n"
 
 # ---- Simulation ----------------------------------------------------------------
 
+# The BSIM-CMG runs here stop now and then with "Timestep too small" at a
+# point that moves with the time grid, so a stalled transient is rerun with
+# a slightly smaller maximum step, twice at most.
+set retry_steps {4.8p 4.6p}
+
 proc ngspice {name text} {
-    global dir
+    global dir retry_steps
+    set attempts [list $text]
+    if {[regexp {(?n)^(\.tran \S+ \S+ \S+ )(\S+)( uic)?$} $text line head step tail]} {
+        foreach smaller $retry_steps {
+            lappend attempts [string map [list $line "$head$smaller$tail"] $text]
+        }
+    }
     set deck [file join $dir $name.sp]
-    set f [open $deck w]
-    puts -nonewline $f $text
-    close $f
-    set start [clock milliseconds]
-    if {[catch {exec ngspice -b $deck > [file join $dir $name.log] 2>@1} message]} {
-        fail "$name: ngspice stopped ($message)"
+    foreach attempt $attempts {
+        set f [open $deck w]
+        puts -nonewline $f $attempt
+        close $f
+        set start [clock milliseconds]
+        if {[catch {exec ngspice -b $deck > [file join $dir $name.log] 2>@1} message]} {
+            fail "$name: ngspice stopped ($message)"
+        }
+        set f [open [file join $dir $name.log]]
+        set output [read $f]
+        close $f
+        set analysis ""
+        if {[regexp {Total analysis time \(seconds\) = (\S+)} $output -> seconds]} {
+            set analysis ", $seconds s analysis"
+        }
+        set tran [lindex [regexp -inline {(?n)^\.tran .*$} $attempt] 0]
+        note "$name: [expr {([clock milliseconds] - $start) / 1000.0}] s wall$analysis $tran"
+        if {![regexp {Timestep too small} $output]} break
+        note "$name: stalled ([lindex [regexp -inline {(?n)Timestep too small.*$} $output] 0])"
     }
-    set f [open [file join $dir $name.log]]
-    set output [read $f]
-    close $f
-    set analysis ""
-    if {[regexp {Total analysis time \(seconds\) = (\S+)} $output -> seconds]} {
-        set analysis ", $seconds s analysis"
-    }
-    note "$name: [expr {([clock milliseconds] - $start) / 1000.0}] s wall$analysis"
     foreach pattern {{Timestep too small} {simulation\(s\) aborted} {measure.*failed}
                      {no such vector} {unknown subckt} {Error:}} {
         if {[regexp -nocase $pattern $output]} { fail "$name: log reports '$pattern'" }
@@ -95,8 +120,8 @@ proc ngspice {name text} {
     return $output
 }
 
-# An ASAP7 transient can abort with exit code 0, so each run echoes its last
-# time point and is held to its stop time.
+# An ASAP7 transient can abort with exit code 0, so every run is held to its
+# stop time.
 proc check_stop {name output stop} {
     if {![regexp {(?n)^stop_time = (\S+)} $output -> reached]} {
         fail "$name: no stop time in the log"
@@ -125,10 +150,11 @@ proc python {script args} {
 
 # Replica bias and both pumps' DC currents over vctrl give the tuning window.
 set deck "* loop bench dc window\n.include $header\n.include $netlist\n"
-append deck ".include [file join $root spice ring.sp]\n.option method=trap\n"
+append deck ".include [file join $root spice ring.sp]\n.option $loopdeck::options\n"
 append deck "Vdd vdd 0 {vdd}\nVpd pd 0 0\nVctrl vctrl 0 0.4\nVhi hi 0 {vdd}\n"
 append deck "Xbias vctrl vbn vbp pd vdd 0 replica_bias\nXstart vbn vbp pd vdd 0 bias_startup\n"
 append deck "Xring p0 n0 p1 n1 p2 n2 p3 n3 vbn vbp 0 0 0 vdd 0 ring\n"
+append deck [subst $idle_pumps]
 append deck "Xup hi 0 0 hi out_up vbn vdd 0 charge_pump fins=$pump_i_fins\nVup out_up vctrl 0\n"
 append deck "Xdown 0 hi hi 0 out_down vbn vdd 0 charge_pump fins=$pump_i_fins\nVdown out_down vctrl 0\n"
 append deck ".control\ndc Vctrl 0.1 [expr {$vdd - 0.05}] $dc_step\n"
@@ -185,17 +211,18 @@ proc bias_at {vctrl} {
 # Ring with bias, bands and every load, vctrl from a source. The transient
 # starts with uic from the DC bias, the ring in its own mode.
 proc ring_deck {band vctrl} {
-    global header netlist root vdd sweep_stop sweep_step dir
+    global header netlist root vdd sweep_stop sweep_step dir idle_pumps pump_i_fins pump_p_fins
     set text "* loop bench ring point\n.include $header\n.include $netlist\n"
     append text ".include [file join $root spice ring.sp]\n.include [file join $root spice divider.sp]\n"
     append text [loopdeck::kit_cells $loopdeck::bench_cells [loopdeck::subckts_in $netlist]]
-    append text ".option method=trap\n"
+    append text ".option $loopdeck::options\n"
     append text "Vdd vdd 0 {vdd}\nVddl vddl 0 {vdd}\nVpd pd 0 0\nVctrl vctrl 0 $vctrl\n"
     foreach bit {0 1 2} {
         append text "Vband$bit band$bit 0 [expr {($band >> $bit) & 1 ? "{vdd}" : "0"}]\n"
     }
     append text [loopdeck::oscillator {osc tran pump tran}]
     append text "xdiv clk fb vdd vss divider\nVvss vss 0 0\nCw_clk clk vss 0.15f\nCw_fb fb vss 0.15f\n"
+    append text [subst $idle_pumps] "Xfilter vctrl vbp 0 loop_filter\n"
     set low [expr {$vdd - 0.3}]
     set text "$text.ic v(p0)=$vdd v(n0)=$low v(p1)=$vdd v(n1)=$low v(p2)=$low v(n2)=$vdd v(p3)=$low v(n3)=$vdd"
     dict for {node value} [bias_at $vctrl] { append text " v($node)=[format %.5f $value]" }
@@ -282,45 +309,150 @@ note "lock point: band $band, vctrl $vlock V"
 # bias nodes start at their DC values, vbp on the replica's output
 set start_nodes [bias_at $vlock]
 set deck_options [list header $header netlist $netlist osc tran div tran pump tran \
-    vdd $vdd vlock $vlock band $band enable $enable step 5p ic $start_nodes]
+    vdd $vdd vlock $vlock band $band enable $enable ic $start_nodes \
+    refdelay 1 stop $loop_stop control 0]
 
-proc loop_run {name stop refdelay} {
-    global dir deck_options
-    set options [dict merge $deck_options [list stop $stop refdelay $refdelay \
-        wrdata [file join $dir $name.txt]]]
-    set output [ngspice $name [loopdeck::deck {*}$options]]
-    check_stop $name $output $stop
-    return [file join $dir $name.txt]
+# One ngspice session in pipe mode runs the loop in stages. It stops just
+# before the enable, where the feedback edges so far give the next one and
+# the reference source is moved (alter) so that its first edge leads that
+# feedback edge by the step. Once the detector runs, it stops every eight
+# reference cycles until the loop has settled with the tail after it and the
+# mean of the last tail cycles has moved by at most 1 ps against the tail
+# before, or the run reaches the limit. The settle time is taken against
+# that mean, so a run stopped while the error still creeps would read early.
+proc session_send {chan command} {
+    global session_log session_mark
+    incr session_mark
+    puts $chan $command
+    puts $chan "echo mark_$session_mark"
+    flush $chan
+    set output ""
+    while {1} {
+        if {[gets $chan line] < 0} { fail "loop: ngspice ended during '$command'" }
+        if {$line eq "mark_$session_mark"} break
+        append output $line\n
+    }
+    puts -nonewline $session_log $output
+    flush $session_log
+    if {[session_stalled $output]} { return $output }
+    foreach pattern {{unknown subckt} {no such vector} {Error:} {measure.*failed}} {
+        if {[regexp -nocase $pattern $output]} { fail "loop: log reports '$pattern' after '$command'" }
+    }
+    return $output
 }
 
-# A first short run with the detector still off gives the feedback edges; the
-# reference is then placed so that its first edge after the enable leads the
-# next feedback edge by the step. The rerun is the same up to the enable.
-set probe [loop_run probe [expr {$enable + $probe_stop}] 1e-9]
-set refdelay [python {
+proc session_stalled {output} {
+    return [regexp {Timestep too small|simulation\(s\) aborted} $output]
+}
+
+proc session_close {chan} {
+    global session_log
+    puts $chan quit
+    flush $chan
+    catch {close $chan}
+    close $session_log
+}
+
+proc loop_session {step} {
+    global dir deck_options session_log session_mark enable vdd period step_error
+    global check_first check_every loop_stop tail
+    set deck [file join $dir loop.sp]
+    set wave [file join $dir loop.txt]
+    set f [open $deck w]
+    puts -nonewline $f [loopdeck::deck {*}[dict merge $deck_options [list step $step]]]
+    close $f
+    set session_log [open [file join $dir loop.log] w]
+    set session_mark 0
+    set start [clock milliseconds]
+    set chan [open "|ngspice -p $deck 2>@1" r+]
+    fconfigure $chan -buffering line
+
+    # free-running ring up to the enable
+    session_send $chan "stop when time > [expr {$enable - 0.2e-9}]"
+    if {[session_stalled [session_send $chan run]]} {
+        session_close $chan
+        return stall
+    }
+    session_send $chan "wrdata $wave [loopdeck::vectors]"
+    set refdelay [python {
 import sys
 sys.path.insert(0, sys.argv[1])
 from model.measure import read_wrdata, crossings
 wave = read_wrdata(sys.argv[2], ["ref", "fb", "vctrl", "vbp", "ring", "supply"])
-vdd, enable, step, period = (float(value) for value in sys.argv[3:7])
-ref = crossings(*wave["ref"], vdd / 2)
+vdd, enable, step = (float(value) for value in sys.argv[3:6])
+# the divider settles from zero in the first cycles, so its first edges are skipped
 fb = crossings(*wave["fb"], vdd / 2)
-if ref.size == 0:
-    raise SystemExit("probe run: no reference edge")
-# pulse midpoint (start plus half of the 20 ps edge) to detector input
-delay = ref[0] - (1e-9 + 10e-12)
-later = fb[fb > enable + 0.5e-9]
-if later.size == 0:
-    raise SystemExit("probe run: no feedback edge after the enable")
-start = later[0] - step - delay - 10e-12
-while start - period > 0.5e-9:
-    start -= period
-print(f"{start:.6e} {delay:.4e} {later[0]:.6e}")
-} $probe $vdd $enable $step_error $period]
-lassign $refdelay refdelay buffer_delay first_fb
-note "reference buffer delay [format %.1f [expr {$buffer_delay * 1e12}]] ps, first feedback edge after enable $first_fb s, reference delay $refdelay s"
+fb = fb[fb > 1e-9]
+if fb.size < 2:
+    raise SystemExit("loop: fewer than two feedback edges before the enable")
+period = fb[-1] - fb[-2]
+following = fb[-1] + period
+while following < enable + 0.5e-9:
+    following += period
+# 10 ps is the midpoint of the 20 ps source edge; the buffer delay adds to the step
+print(f"{following - step - 10e-12:.6e} {following:.6e} {period:.6e}")
+} $wave $vdd $enable $step_error]
+    lassign $refdelay refdelay following fb_period
+    note "feedback period before the enable [format %.2f [expr {$fb_period * 1e12}]] ps, next feedback edge $following s, reference delay $refdelay s"
+    session_send $chan "alter @vref\[pulse\] = \[ 0 $vdd $refdelay 20p 20p [expr {$period / 2 - 20e-12}] $period \]"
 
-set wave [loop_run loop $loop_stop $refdelay]
+    # loop closed, checked in stages
+    set check [expr {$enable + $check_first}]
+    set reached 0
+    while {1} {
+        session_send $chan "delete all"
+        if {$check < $loop_stop} {
+            session_send $chan "stop when time > $check"
+        }
+        if {[session_stalled [session_send $chan resume]]} {
+            session_close $chan
+            return stall
+        }
+        session_send $chan "wrdata $wave [loopdeck::vectors]"
+        set output [session_send $chan "print time\[length(time) - 1\]"]
+        if {![regexp {= (\S+)} $output -> reached]} { fail "loop: no last time point" }
+        set state [python {
+import sys
+sys.path.insert(0, sys.argv[1])
+from model import measure
+wave = measure.read_wrdata(sys.argv[2], ["ref", "fb", "vctrl", "vbp", "ring", "supply"])
+vdd, enable, tail = float(sys.argv[3]), float(sys.argv[4]), int(sys.argv[5])
+drift_max = 1e-12
+ref = measure.crossings(*wave["ref"], vdd / 2)
+fb = measure.crossings(*wave["fb"], vdd / 2)
+times, errors = measure.phase_errors(ref[ref > enable], fb)
+try:
+    if errors.size < 2 * tail:
+        raise ValueError("too few cycles")
+    settled = measure.settle_time(times, errors, band=5e-12, tail=tail)
+except ValueError:
+    print("open")
+    raise SystemExit
+drift = measure.static_phase_error(errors, tail) - measure.static_phase_error(errors[:-tail], tail)
+state = "settled" if abs(drift) <= drift_max else "drifting"
+print(f"{state} {settled:.6e} {drift * 1e12:.2f}")
+} $wave $vdd $enable $tail]
+        note "loop at [format %.1f [expr {$reached * 1e9}]] ns: $state"
+        if {[lindex $state 0] eq "settled" || $check >= $loop_stop} break
+        set check [expr {$check + $check_every}]
+    }
+    set output [session_send $chan "rusage time traniter tranpoints"]
+    regexp {Total analysis time \(seconds\) = (\S+)} $output -> seconds
+    note "loop: [expr {([clock milliseconds] - $start) / 1000.0}] s wall, $seconds s analysis, stopped at $reached s"
+    session_close $chan
+    return [list $wave $reached [expr {min($check, $loop_stop)}]]
+}
+
+set result stall
+foreach step [list 5p {*}$retry_steps] {
+    set result [loop_session $step]
+    if {$result ne "stall"} break
+    note "loop: stalled at max step $step ([lindex [regexp -inline {(?n)Timestep too small.*$} \
+        [read [set f [open [file join $dir loop.log]]]][close $f]] 0])"
+}
+if {$result eq "stall"} { fail "loop: every attempt stalled" }
+lassign $result wave reached target
+if {$reached < $target * (1 - 1e-6)} { fail "loop: run stopped at $reached s of $target s" }
 
 # ---- Figures ---------------------------------------------------------------------
 

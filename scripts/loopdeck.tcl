@@ -11,6 +11,8 @@
 namespace eval loopdeck {
     variable root [file normalize [file join [file dirname [info script]] ..]]
 
+    # Behavioural figures fitted at tt, band 3: ring sweep (K_v), ring with
+    # vbn held (K_p), replica output conductance (gmb), pump DC currents.
     variable defaults {
         header     ""
         netlist    ""
@@ -19,29 +21,35 @@ namespace eval loopdeck {
         div        beh
         pump       beh
         vdd        0.7
-        vlock      0.3
-        band       0
+        vlock      0.4056
+        band       3
         f0         4g
-        v0         0.3
-        kv         10g
-        kp         6g
-        gmb        0.625m
-        icp1       5u
-        icp2       83u
+        v0         0.4056
+        kv         36g
+        kp         13.5g
+        gmb        0.58m
+        icp1       2.9u
+        icp2       46u
         pump_i     fins=1
         pump_p     fins=16
         kick       1
         ic         {}
         refdelay   1n
-        refsource  1k
+        refsource  50
         enable     3n
         stop       400n
         step       5p
         wrdata     loop.dat
+        control    1
     }
 
-    # kit cells the bench itself places (reference buffer, lane stand-ins)
-    variable bench_cells {BUFx2_ASAP7_75t_R INVx3_ASAP7_75t_R}
+    # kit cells that only a parent places (lane stand-ins)
+    variable bench_cells {INVx3_ASAP7_75t_R}
+
+    # The kit flip-flops need abstol 1e-10. rshunt (1 nS from every node,
+    # 0.4 nA on vctrl) lets more of the BSIM-CMG loop runs through without
+    # "Timestep too small".
+    variable options "method=trap abstol=1e-10 rshunt=1e9"
 }
 
 # ---- kit cells --------------------------------------------------------------
@@ -148,6 +156,7 @@ proc loopdeck::deck {args} {
     variable defaults
     variable bench_cells
     variable root
+    variable options
     set o [dict merge $defaults $args]
     foreach key {header netlist} {
         if {[dict get $o $key] eq ""} { error "loopdeck: -$key is required" }
@@ -193,12 +202,18 @@ proc loopdeck::deck {args} {
     append s "Ven     en    0 pwl(0 0 $t_en 0 [expr {[spice_value $t_en] + 20e-12}] {vdd})\n\n"
 
     # ---- reference
-    append s "* ---- reference, 20 ps edges through a source resistance and a kit buffer ----\n"
-    append s "Vref    refsrc 0 pulse(0 {vdd} [dict get $o refdelay] 20p 20p 1.98n $period)\n"
-    append s "Rref    refsrc refin {[dict get $o refsource]*rfac}\n"
-    append s "Cw_refin refin vss 0.15f\n"
-    append s "xrefbuf vss vbench refin ref BUFx2_ASAP7_75t_R\n"
-    append s "Cw_ref  ref vss 0.15f\n\n"
+    # With a kit BUFx2 or a 1 kOhm source the transient stalled far more
+    # often, so the source is 50 Ohm into a buffer built from devices.
+    append s "* ---- reference, 20 ps edges through a source resistance and a buffer ----\n"
+    append s "Vref     refsrc 0 pulse(0 {vdd} [dict get $o refdelay] 20p 20p 1.98n $period)\n"
+    append s "Rref     refsrc refin {[dict get $o refsource]*rfac}\n"
+    append s "Nrefa_n  refmid refin  vss    vss    nmos_lvt l=20n nfin=2\n"
+    append s "Nrefa_p  refmid refin  vbench vbench pmos_lvt l=20n nfin=2\n"
+    append s "Nrefb_n  ref    refmid vss    vss    nmos_lvt l=20n nfin=4\n"
+    append s "Nrefb_p  ref    refmid vbench vbench pmos_lvt l=20n nfin=4\n"
+    append s "Cw_refin refin  vss 0.15f\n"
+    append s "Cw_refmid refmid vss 0.15f\n"
+    append s "Cw_ref   ref    vss 0.15f\n\n"
 
     # ---- loop
     append s "* ---- loop ----\n"
@@ -238,22 +253,28 @@ proc loopdeck::deck {args} {
     append s "$ic\n"
 
     # ---- analysis
-    # The kit flip-flops' operating point fails at the default abstol.
-    append s "\n.option method=trap abstol=1e-10\n"
+    append s "\n.option $options\n"
     append s ".save v(ref) v(fb) v(vctrl) v(vbp) v($p0) v($n0) vdd#branch\n"
     # Starting from the initial conditions skips an operating point, which
     # the kit flip-flops and the behavioural latches make unreliable.
     append s ".tran 1p [dict get $o stop] 0 [dict get $o step] uic\n"
-    append s ".control\n"
-    append s "run\n"
-    append s "let tend = time\[length(time) - 1\]\n"
-    append s "echo \"stop_time = \$&tend\"\n"
-    append s "rusage time traniter tranpoints\n"
-    append s "wrdata [dict get $o wrdata] v(ref) v(fb) v(vctrl) v(vbp) v($p0)-v($n0) i(vdd)\n"
-    append s "quit\n"
-    append s ".endc\n"
+    if {[dict get $o control]} {
+        append s ".control\n"
+        append s "run\n"
+        append s "let tend = time\[length(time) - 1\]\n"
+        append s "echo \"stop_time = \$&tend\"\n"
+        append s "rusage time traniter tranpoints\n"
+        append s "wrdata [dict get $o wrdata] [vectors $p0 $n0]\n"
+        append s "quit\n"
+        append s ".endc\n"
+    }
     append s ".end\n"
     return $s
+}
+
+# vectors of the loop waveform file, in the order ref fb vctrl vbp ring supply
+proc loopdeck::vectors {{p0 xcore.p0} {n0 xcore.n0}} {
+    return "v(ref) v(fb) v(vctrl) v(vbp) v($p0)-v($n0) i(vdd)"
 }
 
 # value of a SPICE number with a scale suffix

@@ -33,23 +33,56 @@ No signoff run has been recorded yet.
 
 The project needs these tools on the machine: ngspice 45 with the BSIM-CMG
 OSDI model of the ASAP7 kit under `$PDK_ROOT`, tclsh 8.6, GNU make, Python 3.11
-and `signoff`, the sign-off command of this workplace. Python packages (NumPy,
-SciPy, pytest, Matplotlib) are installed by `.ci/run` into `build/venv`.
+and `signoff`, the sign-off command of this workplace. `.ci/run` installs the
+Python packages (NumPy, SciPy, pytest, Matplotlib) into `build/venv` and puts
+it first on the path. Every package that the specification names is served
+here, so none is replaced.
 
 | Command | What it does |
 |---|---|
 | `make signoff` | Assembles the netlists and runs `signoff run signoff/pll.toml`, the main job |
 | `make check` | Runs the unit tests of the measurement code |
-| `make ring CORNER=tt` | Runs one bench at one corner outside signoff, in `build/run/` |
+| `make ring CORNER=tt` | Runs one bench (ring, loop, pump or div) at one corner outside signoff, in `build/run/` |
 | `make plots` | Redraws the tuning curves and the lock transient from the last bench runs |
 | `make readme` | Rewrites the results table from `build/signoff/pll/report.json` |
 
+On a fresh machine, `bash .ci/run` does the whole job: it installs the
+packages, runs `make check` and then `make signoff`, and fails on SIGNOFF FAIL
+or ERROR.
+
 `signoff` judges the benches against the locked limits of the specification.
-Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
-means that everything that failed is on the list of open items,
-`signoff/pending`. The CI script `.ci/run` installs the Python packages, runs
-`make check` and then `make signoff`, and fails on SIGNOFF FAIL or ERROR.
+Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF
+OPEN means that everything that failed stands on the list of open items,
+`signoff/pending`, with its reason. This step of the design ends OPEN.
 
-## 3 Run times
+## 3 Benches
 
-Run times are recorded in section 3 of this file after each CI run.
+The ring bench (`bench/ring.tcl`) sweeps vctrl in every band across its
+tuning window, where the replica holds its output within 10 mV of vctrl, the
+ring swing is at least 150 mV and the pump's up and down currents agree
+within 10 %. It then holds UP with both pumps connected in the lightest band
+and counts the divider against the ring. It logs K_v and K_p (vbn held) per
+band.
+
+The loop bench (`bench/loop.tcl`) finds the band and the vctrl of 4.0 GHz by
+its own short ring sweep, starts the whole transistor loop there with a
+phase error of at least 200 ps, and runs until the error has settled plus
+ten reference cycles. The reference arrives from a 20 ps pulse through
+1 kOhm. Every phase buffer drives a lane stand-in on a separate supply, so
+power_mw counts the loop and the phase buffers only.
+
+## 4 Run times
+
+The loop bench at tt took 1896 s of CPU time (about 32 minutes, 174 ns of
+loop simulated at 9.3 s a nanosecond), in the run of `bench/loop.tcl` outside
+signoff whose lock transient is `doc/lock_tt.png`. That is over the 30-minute
+aim. The ring bench took 694 s at tt, 691 s at ss and 789 s at ff
+(`make ring`). The wall time of the whole CI run is recorded here after each
+landing.
+
+## 5 Plots
+
+`doc/tuning_tt.png` shows the tt tuning curves of every band inside its
+window, drawn by `scripts/plot_tuning.py` from `make ring CORNER=tt`.
+`doc/lock_tt.png` shows the phase error and vctrl of the tt loop run, drawn by
+`scripts/plot_lock.py` from the loop bench's `lock.csv`.
