@@ -127,8 +127,9 @@ cause found and the fix made. The run that showed it is named.
    100 Ohm from the 20 ps pulse into the kit buffer stopped the transient
    at the buffer's input node. The input is a sub-femtofarad parasitic
    network whose time constant behind 100 Ohm is far below the step, and
-   trap rang on it. The reference now comes through 1 kOhm with the
-   0.15 fF wire load on the node.
+   trap rang on it. With 1 kOhm the run still stalled now and then, so the
+   reference now comes through 50 Ohm into a two-stage buffer built from
+   devices on the bench supply.
 
 4.3 Loop operating point failed with the SETN detector
    Once the detector cleared through SETN, the operating point of the loop

@@ -68,7 +68,7 @@ The loop bench (`bench/loop.tcl`) finds the band and the vctrl of 4.0 GHz by
 its own short ring sweep, starts the whole transistor loop there with a
 phase error of at least 200 ps, and runs until the error has settled plus
 ten reference cycles. The reference arrives from a 20 ps pulse through
-1 kOhm. Every phase buffer drives a lane stand-in on a separate supply, so
+50 Ohm and a two-stage buffer on the bench supply. Every phase buffer drives a lane stand-in on a separate supply, so
 power_mw counts the loop and the phase buffers only.
 
 ## 4 Run times
