@@ -79,7 +79,7 @@ ten-cycle mean had settled), plus about 3 minutes for its ring sweep, in the
 run of `bench/loop.tcl` outside signoff whose lock transient is
 `doc/lock_tt.png`. That is over the 30-minute aim, so the loop bench's time
 limit is 60 minutes, not 45. At ss the settling run took 1132 s for 142 ns.
-The ring bench took 662 s at tt, 613 s at ss and 719 s at ff (`make ring`).
+The ring bench took 694 s at tt, 691 s at ss and 789 s at ff (`make ring`).
 The wall time of the whole CI run is recorded in this section after each
 landing.
 
