@@ -138,6 +138,22 @@ cause found and the fix made. The run that showed it is named.
    initial conditions on vctrl, vbp, the bias nodes and the ring, with the
    detector held in reset by en low while it settles.
 
+4.4 Settle time read early on a creeping error
+   The first tt closure stopped at 174 ns while the phase error still crept
+   by about 0.13 ps a nanosecond, and read a settle time of 117.8 ns. With
+   pump_p at 16 fins the loop is overdamped and its slow pole has a time
+   constant near 50 ns. The bench now also waits until the mean of the last
+   ten errors moves by 1 ps or less against the ten before, and the tt
+   figure became 129.8 ns, with the run ending at 270 ns.
+
+4.5 Transistor loop stalls in band 3
+   The whole transistor loop stops now and then with "Timestep too small",
+   and in band 3 it takes 13 to 18 Newton iterations a point where band 7
+   takes about 5. A pull-up on the open band capacitor plates and a 1 MOhm
+   plate bias did not cure it, and the cause is open. The bench reruns a
+   stalled session at 4.8 and then 4.6 ps maximum step, and rshunt=1e9 is
+   set in the loop decks.
+
 5 Measurement code
 ------------------
 

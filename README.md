@@ -71,6 +71,20 @@ ten reference cycles. The reference arrives from a 20 ps pulse through
 50 Ohm and a two-stage buffer on the bench supply. Every phase buffer drives a lane stand-in on a separate supply, so
 power_mw counts the loop and the phase buffers only.
 
+The table below gives the lock point and loop parameters that these benches
+measured at each corner, in the ring benches of the CI run of commit
+6c21d70 on 2026-12-20. K_v and K_p are negative
+because a higher vctrl or vbp slows the ring.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Lock band, vctrl of 4.0 GHz (V) | 3, 0.406 | 0, 0.409 | 7, 0.429 |
+| Tuning window of vctrl (V) | 0.340 to 0.475 | 0.370 to 0.455 | 0.350 to 0.490 |
+| K_v in the lock band (GHz/V) | -34.4 | -23.8 | -47.9 |
+| K_p in the lock band, vbn held (GHz/V) | -13.7 | -12.1 | -16.7 |
+| g_mB of the vbp buffer (mS) | 0.56 | 0.33 | 0.85 |
+| pump_i and pump_p fins | 1 and 16 | 1 and 16 | 1 and 16 |
+
 ## 4 Run times
 
 The loop bench at tt took 2567 s of CPU time in its settling run (270 ns
