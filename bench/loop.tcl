@@ -62,12 +62,12 @@ note "header  $header"
 note "netlist $netlist"
 
 # pump sizes as the core places them
-set f [open [file join $root spice pll_core.sp]]
+set f [open [file join $root spice pump_filter.sp]]
 set core_text [read $f]
 close $f
 foreach pump {pump_i pump_p} {
     if {![regexp "(?n)^x$pump\\s.*\\sfins=(\\d+)" $core_text -> ${pump}_fins]} {
-        fail "no $pump size in spice/pll_core.sp"
+        fail "no $pump size in spice/pump_filter.sp"
     }
 }
 

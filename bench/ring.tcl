@@ -23,7 +23,7 @@ set log [open [file join $dir ring_bench.log] w]
 # Pump sizes as the loop uses them, read from the loop's own netlist. The
 # window's current match is taken on the integral pump, the fastest
 # condition drives both.
-set core [file join $root spice pll_core.sp]
+set core [file join $root spice pump_filter.sp]
 if {![file readable $core]} {
     puts stderr "ring bench: cannot read $core"
     exit 1

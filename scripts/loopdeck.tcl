@@ -173,7 +173,7 @@ proc loopdeck::deck {args} {
     set spice [file join $root spice]
     if {[dict get $o osc] eq "tran"} { append s ".include [file join $spice ring.sp]\n" }
     if {[dict get $o div] eq "tran"} { append s ".include [file join $spice divider.sp]\n" }
-    if {$core} { append s ".include [file join $spice pll_core.sp]\n" }
+    if {$core} { append s ".include [file join $spice pump_filter.sp]\n.include [file join $spice pll_core.sp]\n" }
     foreach {key file} {osc vco.sp div divider_beh.sp pump pump_beh.sp} {
         if {[dict get $o $key] eq "beh"} { append s ".include [file join $spice behavioural $file]\n" }
     }

@@ -42,7 +42,7 @@ close $f
 
 set kit [kit_subckts $pdk/asap7/netlist/asap7sc7p5t_28_R.sp]
 set cells [lsort [glob -nocomplain [file join $root spice *.sp]]]
-set parents {ring divider pll_core}
+set parents {ring divider pump_filter pll_core}
 set body "* cells of simlane-clock, written by scripts/netlist.tcl\n"
 set seen [dict create]
 foreach path $cells {

@@ -6,10 +6,7 @@
 
 * ---- detector and pumps ----------------------------------------------------
 xpfd     ref fb en up upb dn dnb vdd vss pfd
-xpump_i  up upb dn dnb vctrl vbn vdd vss charge_pump fins=1
-xpump_p  up upb dn dnb vbp   vbn vdd vss charge_pump fins=16
-xfilter  vctrl vbp vss loop_filter
-xpreset  hold vctrl vdd vss vctrl_preset
+xpumps   up upb dn dnb hold vctrl vbp vbn vdd vss pump_filter
 
 * ---- bias and ring ---------------------------------------------------------
 xbias    vctrl vbn vbp pd vdd vss replica_bias
