@@ -1,0 +1,342 @@
+# ----------------------------------------------------------------------------
+# bench.tcl  shared procedures of the command benches
+# ----------------------------------------------------------------------------
+
+namespace eval bench {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+
+    # set by bench::init
+    variable name    ""
+    variable header  ""
+    variable netlist ""
+    variable dir     ""
+    variable vdd     ""
+    variable corner  ""
+    variable rfac    ""
+    variable cfac    ""
+    variable wire    ""
+    variable log     ""
+
+    # Log lines that void a run. A stall is kept apart because a transient
+    # may be retried at a smaller step.
+    variable stall    {Timestep too small|simulation\(s\) aborted}
+    variable problems {{measure.*failed} {no such vector} {unknown subckt} {Error:}}
+
+    # Columns of the window sweep in the order of dc.csv, and the node each
+    # one starts in a transient ("-" marks a current).
+    variable window_columns {vctrl replica i_up i_down vbn vbp amp_d amp_s rep_s buf_s}
+    variable window_nodes   {vctrl xbias.replica - - vbn vbp xbias.amp_d xbias.amp_s xbias.rep_s xbias.buf_s}
+}
+
+source [file join $bench::root scripts kit.tcl]
+
+# ---- Environment and log -----------------------------------------------------
+
+# Checks the signoff variables, opens DIR/NAME_bench.log and records the corner.
+proc bench::init {bench_name} {
+    variable name $bench_name
+    foreach key {header netlist dir vdd corner rfac cfac wire} {
+        set variable SIGNOFF_[string toupper $key]
+        if {![info exists ::env($variable)] || $::env($variable) eq ""} {
+            puts stderr "$name bench: $variable is not set"
+            exit 1
+        }
+        variable $key $::env($variable)
+    }
+    variable header  [file normalize $header]
+    variable netlist [file normalize $netlist]
+    variable dir     [file normalize $dir]
+    variable log
+    file mkdir $dir
+    set log [open [file join $dir ${name}_bench.log] w]
+    need $header $netlist
+    note "$name bench, corner $corner, vdd $vdd, rfac $rfac, cfac $cfac, wire $wire"
+    note "header  $header"
+    note "netlist $netlist"
+}
+
+# Writes one line to the bench log.
+proc bench::note {text} {
+    variable log
+    if {$log ne ""} {
+        puts $log $text
+        flush $log
+    }
+}
+
+# Logs the reason, prints it on stderr and ends the bench with exit code 1.
+proc bench::fail {text} {
+    variable name
+    note "FAILED: $text"
+    puts stderr "$name bench: $text"
+    exit 1
+}
+
+# Fails unless every path is a readable file.
+proc bench::need {args} {
+    foreach path $args {
+        if {![file readable $path] || ![file isfile $path]} { fail "cannot read $path" }
+    }
+}
+
+# Whole text of a file.
+proc bench::read_text {path} {
+    need $path
+    set f [open $path]
+    set text [read $f]
+    close $f
+    return $text
+}
+
+# Writes text to a file as it stands.
+proc bench::write_text {path text} {
+    set f [open $path w]
+    puts -nonewline $f $text
+    close $f
+}
+
+# Path of a file in the project.
+proc bench::path {args} {
+    variable root
+    return [file join $root {*}$args]
+}
+
+# ---- Deck templates ------------------------------------------------------------
+
+# Text of bench/decks/TEMPLATE.sp with every {{key}} replaced from the dict values.
+# A key the template lacks, or a placeholder left unfilled, fails.
+proc bench::fill {template values} {
+    set text [read_text [path bench decks $template.sp]]
+    set mapping {}
+    dict for {key value} $values {
+        if {[string first "{{$key}}" $text] < 0} { fail "$template.sp has no placeholder {{$key}}" }
+        lappend mapping "{{$key}}" $value
+    }
+    set text [string map $mapping $text]
+    if {[regexp {\{\{(\w+)\}\}} $text -> left]} { fail "$template.sp: {{$left}} is not filled" }
+    return $text
+}
+
+# .ic line of a dict of node voltages.
+proc bench::ic {nodes} {
+    set text ".ic"
+    dict for {node value} $nodes { append text " v($node)=[format %.5f $value]" }
+    return $text
+}
+
+# Control lines that echo the last time point of the transient as stop_TAG.
+proc bench::stop_lines {{tag run}} {
+    return "let tend_$tag = time\[length(time) - 1\]\necho \"stop_$tag = \$&tend_$tag\""
+}
+
+# Value of a SPICE number with a scale suffix.
+proc bench::spice_value {text} {
+    set scale {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+    if {![regexp -nocase {^([-+0-9.eE]+)(meg|t|g|k|m|u|n|p|f)?[a-z]*$} $text -> number suffix]
+            || ![string is double -strict $number]} {
+        error "not a SPICE number: $text"
+    }
+    if {$suffix eq ""} { return [expr {double($number)}] }
+    return [expr {$number * [dict get $scale [string tolower $suffix]]}]
+}
+
+# ---- Simulation ------------------------------------------------------------------
+
+# Runs DIR/NAME.sp in batch mode and returns its log. A transient that stalls
+# is rerun with each maximum step of retry in turn; any other problem fails.
+proc bench::ngspice {deck_name text {retry {}}} {
+    variable dir
+    variable stall
+    variable problems
+    set attempts [list $text]
+    if {[regexp {(?n)^(\.tran \S+ \S+ \S+ )(\S+)( uic)?$} $text line head step tail]} {
+        foreach smaller $retry { lappend attempts [string map [list $line "$head$smaller$tail"] $text] }
+    }
+    set deck [file join $dir $deck_name.sp]
+    set log  [file join $dir $deck_name.log]
+    foreach attempt $attempts {
+        write_text $deck $attempt
+        set start [clock milliseconds]
+        if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
+            fail "$deck_name: ngspice stopped ($message)"
+        }
+        set output [read_text $log]
+        set analysis ""
+        if {[regexp {Total analysis time \(seconds\) = (\S+)} $output -> seconds]} {
+            set analysis ", $seconds s analysis"
+        }
+        set tran [lindex [regexp -inline {(?n)^\.tran .*$} $attempt] 0]
+        note "$deck_name: [expr {([clock milliseconds] - $start) / 1000.0}] s wall$analysis $tran"
+        if {![regexp $stall $output]} break
+        note "$deck_name: stalled ([lindex [regexp -inline "(?n)($stall).*$" $output] 0])"
+    }
+    if {[regexp $stall $output match]} { fail "$deck_name: log reports '$match'" }
+    foreach pattern $problems {
+        if {[regexp -nocase $pattern $output]} { fail "$deck_name: log reports '$pattern'" }
+    }
+    return $output
+}
+
+# Holds each transient of a log to its stop time; tags name the stop_TAG echoes.
+# An ASAP7 run can abort with exit code 0, so no transient goes unchecked.
+proc bench::check_stop {deck_name output stop {tags run}} {
+    if {[llength $tags] == 0} { fail "$deck_name: no runs to check" }
+    foreach tag $tags {
+        if {![regexp "(?n)^stop_$tag = (\\S+)" $output -> reached] || ![string is double -strict $reached]} {
+            fail "$deck_name: run $tag left no stop time"
+        }
+        if {$reached < $stop * (1 - 1e-6)} { fail "$deck_name: run $tag stopped at $reached s of $stop s" }
+    }
+}
+
+# Output of model/MODULE.py STEP ARGS on one thread; a non-zero exit fails.
+proc bench::python {module step args} {
+    # The BLAS pool alone costs a CPU second a call, and ngspice runs beside it.
+    set ::env(OPENBLAS_NUM_THREADS) 1
+    set ::env(OMP_NUM_THREADS) 1
+    set script [path model $module.py]
+    need $script
+    if {[catch {exec python3 $script $step {*}$args 2>@1} output]} {
+        fail "$module.py $step: $output"
+    }
+    return $output
+}
+
+# Dict of the "name = value" lines of text; "# note" lines go to the log and
+# any other line fails.
+proc bench::figures {text {source figures}} {
+    set found {}
+    foreach line [split $text \n] {
+        if {[string match "#*" $line]} {
+            note [string trimleft [string range $line 1 end]]
+        } elseif {[regexp {^(\w+) = (\S+)$} $line -> figure value]} {
+            dict set found $figure $value
+        } else {
+            fail "$source: unread line '$line'"
+        }
+    }
+    return $found
+}
+
+# Prints each figure as "name = value" on stdout and in the log.
+proc bench::report {found} {
+    dict for {figure value} $found {
+        note "$figure = $value"
+        puts "$figure = $value"
+    }
+    flush stdout
+}
+
+# CPU seconds of this bench and every finished child (ngspice, python).
+proc bench::cpu_seconds {} {
+    set stat [read_text /proc/self/stat]
+    set fields [split [string range $stat [expr {[string last ")" $stat] + 2}] end]]
+    set ticks [expr {[lindex $fields 11] + [lindex $fields 12] + [lindex $fields 13] + [lindex $fields 14]}]
+    return [format %.1f [expr {$ticks / double([exec getconf CLK_TCK])}]]
+}
+
+# ---- Circuit helpers ------------------------------------------------------------
+
+# Fin count of a pump instance (pump_i, pump_p) in spice/pump_filter.sp.
+proc bench::pump_fins {pump} {
+    set text [read_text [path spice pump_filter.sp]]
+    if {![regexp -nocase "(?n)^x$pump\\s.*\\scharge_pump\\s.*fins=(\\d+)" $text -> fins]} {
+        fail "no fin count for x$pump in spice/pump_filter.sp"
+    }
+    return $fins
+}
+
+# Kit cells (renamed as by scripts/kit.tcl) that the netlist lacks, as text.
+proc bench::kit_text {names} {
+    variable netlist
+    set present [lmap {-> cell} [regexp -all -inline -nocase {\n\.subckt\s+(\S+)} "\n[read_text $netlist]"] {
+        string tolower $cell
+    }]
+    set kit [file join $::env(PDK_ROOT) asap7 netlist asap7sc7p5t_28_R.sp]
+    need $kit
+    set table [kit_subckts $kit]
+    set seen {}
+    foreach cell $present { dict set seen $cell 1 }
+    foreach cell $names {
+        if {[catch {set seen [kit_cell $table $cell $seen]} message]} { fail $message }
+    }
+    set text ""
+    dict for {cell body} $seen {
+        if {$body ne "1"} { append text $body \n }
+    }
+    return $text
+}
+
+# .include line of DIR/kit_cells.spice holding the kit cells the netlist lacks.
+proc bench::kit_include {names} {
+    variable dir
+    set text [kit_text $names]
+    if {$text eq ""} { return "" }
+    set path [file join $dir kit_cells.spice]
+    write_text $path "* bench-only kit cells, written by scripts/bench.tcl\n$text"
+    return ".include $path"
+}
+
+# ---- Ring tuning window ----------------------------------------------------------
+
+# Runs the DC window deck, writes DIR/dc.csv and returns {low high table};
+# table is the bias sweep that bench::bias_at reads.
+proc bench::window {{step 0.005}} {
+    variable dir
+    variable header
+    variable netlist
+    variable vdd
+    variable window_columns
+    variable window_nodes
+    set deck [fill ring_window [dict create \
+        header   $header \
+        netlist  $netlist \
+        ring     [path spice ring.sp] \
+        pumps    [path spice pump_filter.sp] \
+        pump_i   [pump_fins pump_i] \
+        start    0.1 \
+        stop     [format %.4f [expr {$vdd - 0.05}]] \
+        step     $step \
+        wave     [file join $dir dc.txt]]]
+    ngspice dc $deck
+
+    set rows [lrange [split [string trim [read_text [file join $dir dc.txt]]] \n] 1 end]
+    if {[llength $rows] < 2} { fail "dc.txt: fewer than two rows" }
+    set csv "[join $window_columns ,]\n"
+    foreach row $rows {
+        if {[llength $row] != [llength $window_columns]} {
+            fail "dc.txt: row '$row' does not hold [llength $window_columns] columns"
+        }
+        append csv [join $row ,] \n
+    }
+    write_text [file join $dir dc.csv] $csv
+    lassign [python tuning window [file join $dir dc.csv]] low high
+    if {![string is double -strict $low] || ![string is double -strict $high]} {
+        fail "tuning.py window: no window"
+    }
+    note "dc window: vctrl $low to $high V"
+    return [list $low $high [dict create nodes $window_nodes rows $rows]]
+}
+
+# Bias node voltages at vctrl, interpolated in a window sweep; outside it fails.
+proc bench::bias_at {table vctrl} {
+    set rows [dict get $table rows]
+    set nodes [dict get $table nodes]
+    set first [lindex $rows 0 0]
+    set last [lindex $rows end 0]
+    if {$vctrl < $first || $vctrl > $last} { fail "vctrl $vctrl V lies outside the bias sweep $first to $last V" }
+    set previous [lindex $rows 0]
+    foreach row $rows {
+        if {[lindex $row 0] >= $vctrl} {
+            set v0 [lindex $previous 0]
+            set v1 [lindex $row 0]
+            set share [expr {$v1 > $v0 ? ($vctrl - $v0) / ($v1 - $v0) : 0.0}]
+            set result {}
+            foreach node [lrange $nodes 1 end] a [lrange $previous 1 end] b [lrange $row 1 end] {
+                if {$node ne "-"} { dict set result $node [expr {$a + $share * ($b - $a)}] }
+            }
+            return $result
+        }
+        set previous $row
+    }
+}
