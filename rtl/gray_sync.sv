@@ -26,11 +26,15 @@ module gray_sync #(
     end
 
     // ---- Gray decode
-    always_comb begin
-        binary[WIDTH-1] = second_stage[WIDTH-1];
+    function automatic logic [WIDTH-1:0] decode(input logic [WIDTH-1:0] code);
+        logic [WIDTH-1:0] value;
+        value[WIDTH-1] = code[WIDTH-1];
         for (int i = WIDTH - 2; i >= 0; i--) begin
-            binary[i] = binary[i+1] ^ second_stage[i];
+            value[i] = value[i+1] ^ code[i];
         end
-    end
+        return value;
+    endfunction
+
+    assign binary = decode(second_stage);
 
 endmodule
