@@ -26,6 +26,9 @@ namespace eval bench {
     # one starts in a transient ("-" marks a current).
     variable window_columns {vctrl replica i_up i_down vbn vbp amp_d amp_s rep_s buf_s}
     variable window_nodes   {vctrl xbias.replica - - vbn vbp xbias.amp_d xbias.amp_s xbias.rep_s xbias.buf_s}
+
+    # open pipe-mode sessions: channel to name, log, last mark
+    variable sessions {}
 }
 
 source [file join $bench::root scripts kit.tcl]
@@ -187,6 +190,80 @@ proc bench::check_stop {deck_name output stop {tags run}} {
         }
         if {$reached < $stop * (1 - 1e-6)} { fail "$deck_name: run $tag stopped at $reached s of $stop s" }
     }
+}
+
+# True if a log reports a stalled or aborted transient.
+proc bench::stalled {output} {
+    variable stall
+    return [regexp $stall $output]
+}
+
+# ---- Staged sessions ---------------------------------------------------------------
+
+# Starts DIR/NAME.sp in ngspice pipe mode, logging to DIR/NAME.log; returns the channel.
+proc bench::session_open {deck_name text} {
+    variable dir
+    variable sessions
+    set deck [file join $dir $deck_name.sp]
+    write_text $deck $text
+    set chan [open "|ngspice -p $deck 2>@1" r+]
+    fconfigure $chan -buffering line
+    set log [open [file join $dir $deck_name.log] w]
+    dict set sessions $chan [dict create name $deck_name log $log mark 0 start [clock milliseconds]]
+    return $chan
+}
+
+# Output of one command of a session. A stall is left to the caller; any other problem fails.
+proc bench::session_send {chan command} {
+    variable sessions
+    variable problems
+    set session [dict get $sessions $chan]
+    set mark [expr {[dict get $session mark] + 1}]
+    dict set sessions $chan mark $mark
+    puts $chan $command
+    puts $chan "echo mark_$mark"
+    flush $chan
+    set output ""
+    while {1} {
+        if {[gets $chan line] < 0} { fail "[dict get $session name]: ngspice ended during '$command'" }
+        if {$line eq "mark_$mark"} break
+        append output $line \n
+    }
+    puts -nonewline [dict get $session log] $output
+    flush [dict get $session log]
+    if {[stalled $output]} { return $output }
+    foreach pattern $problems {
+        if {[regexp -nocase $pattern $output]} {
+            fail "[dict get $session name]: log reports '$pattern' after '$command'"
+        }
+    }
+    return $output
+}
+
+# Last time point of the session's transient.
+proc bench::session_time {chan} {
+    set output [session_send $chan "print time\[length(time) - 1\]"]
+    if {![regexp {= (\S+)} $output -> reached] || ![string is double -strict $reached]} {
+        fail "[dict get $bench::sessions $chan name]: no last time point"
+    }
+    return $reached
+}
+
+# Ends a session and notes its wall and analysis time.
+proc bench::session_close {chan} {
+    variable sessions
+    set session [dict get $sessions $chan]
+    set output [session_send $chan "rusage time"]
+    set analysis ""
+    if {[regexp {Total analysis time \(seconds\) = (\S+)} $output -> seconds]} {
+        set analysis ", $seconds s analysis"
+    }
+    puts $chan quit
+    flush $chan
+    catch {close $chan}
+    close [dict get $session log]
+    dict unset sessions $chan
+    note "[dict get $session name]: [expr {([clock milliseconds] - [dict get $session start]) / 1000.0}] s wall$analysis"
 }
 
 # Output of model/MODULE.py STEP ARGS on one thread; a non-zero exit fails.
