@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import bisect
+import copy
 import json
 import math
 import sys
@@ -41,15 +42,15 @@ POSITIVE = ("f_ref_hz", "icp1_a", "icp2_a", "gmb_s", "c1_f", "c2_f", "tap_ohm", 
 NOT_NEGATIVE = ("detector_delay_s", "startup_s", "preset_v")
 
 # numerical settings
-QUADRATURE_SPAN  = 0.25e-9
-GAUSS_NODES, GAUSS_WEIGHTS = (values.tolist() for values in np.polynomial.legendre.leggauss(8))
-EDGE_TOLERANCE   = 1e-19
-EDGE_ITERATIONS  = 80
-PUMP_CHUNK       = 1 / 8
-LINEAR_STEPS     = {"vctrl": 1e-5, "offset": 1e-5, "phase": 1e-4, "reference": 4e-13}
-GRID_POINTS      = 1200
+QUADRATURE_SPAN   = 0.25e-9
+EDGE_TOLERANCE    = 1e-19
+EDGE_ITERATIONS   = 80
+PUMP_CHUNK        = 1 / 8
+LINEAR_STEPS      = {"vctrl": 1e-5, "offset": 1e-5, "phase": 1e-4, "reference": 4e-13}
+GRID_POINTS       = 1200
 DC_GAIN_TOLERANCE = 1e-3
-ZETA_CAP         = 20.0
+ZETA_CAP          = 20.0
+GAUSS_NODES, GAUSS_WEIGHTS = (values.tolist() for values in np.polynomial.legendre.leggauss(8))
 
 
 # ---- Parameters ------------------------------------------------------------
@@ -106,6 +107,12 @@ def check_params(params):
         gains[key] = float(gain)
     checked["bands"] = bands
     checked["kp_hz_per_v"] = gains
+
+    if "kick_limit_s" in params:
+        limit = params["kick_limit_s"]
+        if isinstance(limit, bool) or not isinstance(limit, (int, float)) or not limit > 0:
+            raise ValueError("kick_limit_s must be a positive number")
+        checked["kick_limit_s"] = float(limit)
 
     if "icp1_curve" in params:
         curve = params["icp1_curve"]
@@ -202,15 +209,15 @@ class TuningCurve:
         """vctrl inside the points where the curve meets target, or None."""
         for k in range(self.x.size - 1):
             low, high = self.x[k], self.x[k + 1]
-            f_low = float(self.value(low)) - target
-            f_high = float(self.value(high)) - target
+            f_low = self.at(low) - target
+            f_high = self.at(high) - target
             if f_low == 0:
                 return float(low)
             if f_low * f_high > 0:
                 continue
             for _ in range(200):
                 middle = 0.5 * (low + high)
-                f_middle = float(self.value(middle)) - target
+                f_middle = self.at(middle) - target
                 if (f_middle > 0) == (f_low > 0):
                     low, f_low = middle, f_middle
                 else:
@@ -257,7 +264,9 @@ class CycleLoop:
     later one, so each pulse lasts the phase error plus the detector delay.
     The integral pump moves vctrl on C1 (UP lowers it, because a lower vctrl
     speeds this ring). The proportional pump drives the offset of vbp from
-    its buffer, which relaxes through g_mB on C2. The ring runs at
+    its buffer, which relaxes through g_mB on C2; with kick_limit_s it
+    conducts for at most that long after each request rises, as the
+    one-shot in front of pump_p allows. The ring runs at
     frequency_scale * (F(vctrl) + K_p * offset), and a feedback edge falls
     each time it has run N cycles.
     """
@@ -285,6 +294,7 @@ class CycleLoop:
         self.phase = 0.0
         self.up = False
         self.down = False
+        self.since = {"up": 0.0, "down": 0.0}
         self.reset_at = None
         self.reference_index = 0
         self.reference_shift = 0.0
@@ -342,13 +352,25 @@ class CycleLoop:
             return 0.0, 0.0
         up, down = self.pump_currents(self.vctrl)
         integral = (down if self.down else 0.0) - (up if self.up else 0.0)
-        proportional = self.pump_ratio * integral
+        proportional = self.pump_ratio * ((down if self._kicking("down") else 0.0)
+                                          - (up if self._kicking("up") else 0.0))
         # a pump cannot drive vctrl past its own output range
         if integral < 0 and self.vctrl <= self.vctrl_min:
             integral = 0.0
         if integral > 0 and self.vctrl >= self.vctrl_max:
             integral = 0.0
         return integral, proportional
+
+    def _kicking(self, which):
+        limit = self.params.get("kick_limit_s")
+        return getattr(self, which) and (limit is None or self.time < self.since[which] + limit)
+
+    def _kick_ends(self):
+        limit = self.params.get("kick_limit_s")
+        if limit is None:
+            return []
+        return [self.since[which] + limit for which in ("up", "down")
+                if getattr(self, which) and self.since[which] + limit > self.time]
 
     # ---- segment of constant currents
 
@@ -466,6 +488,8 @@ class CycleLoop:
             return
 
     def _detector_edge(self, which):
+        if not getattr(self, which):
+            self.since[which] = self.time
         setattr(self, which, True)
         if self.up and self.down and self.reset_at is None:
             self.reset_at = self.time + self.params["detector_delay_s"]
@@ -483,7 +507,8 @@ class CycleLoop:
             self._events_now(edges)
             integral, proportional = self._currents()
             end = min(stop, self.next_reference())
-            for when in (self.reset_at, self.ring_start_at, self.inserted[0] if self.inserted else None):
+            for when in [self.reset_at, self.ring_start_at, self.inserted[0] if self.inserted else None,
+                         *self._kick_ends()]:
                 if when is not None:
                     end = min(end, when)
             if integral != 0 or proportional != 0:
@@ -524,3 +549,464 @@ class CycleLoop:
                 raise ValueError("the ring is not running, so the divider cannot slip ahead")
             start = max([self.time] + self.inserted)
             self.inserted.extend(start + k / frequency for k in range(1, -cycles + 1))
+
+
+# ---- Lock point ------------------------------------------------------------
+
+def lock_vctrl(params, band):
+    """vctrl inside the band's tuning points where the ring runs at N times the reference, or None."""
+    curve = TuningCurve(params["bands"][str(band)]["vctrl_v"], params["bands"][str(band)]["f_hz"])
+    target = params["n_div"] * params["f_ref_hz"] / params["frequency_scale"]
+    return curve.crossing(target)
+
+
+def lock_bands(params):
+    """Bands that can lock, each with its lock-point vctrl, in band order."""
+    found = []
+    for band in range(BANDS):
+        vctrl = lock_vctrl(params, band)
+        if vctrl is not None:
+            found.append((band, vctrl))
+    return found
+
+
+def locked(params, band, step=0.0):
+    """A running loop at the band's lock point, half a period before the first reference edge,
+    whose first feedback edge lags that reference edge by step seconds."""
+    loop = CycleLoop(params, band)
+    vctrl = lock_vctrl(loop.params, band)
+    if vctrl is None:
+        raise ValueError(f"band {band} does not reach {loop.n_div} times the reference inside its points")
+    if not abs(step) < loop.period / 2:
+        raise ValueError(f"a phase step must be shorter than half a reference period, got {step:g} s")
+    loop.vctrl = vctrl
+    loop.ring_on = True
+    loop.set_bias(True)
+    loop.set_detector(True)
+    loop.time = -loop.period / 2
+    loop.phase = 0.5 - step / loop.period
+    return loop
+
+
+# ---- Per-cycle linear model ------------------------------------------------
+
+def _one_cycle(template, state, shift):
+    """State (vctrl, offset, phase) half a period after a reference edge, one period on,
+    with that period's reference edge delayed by shift."""
+    loop = copy.copy(template)
+    loop.since = {"up": 0.0, "down": 0.0}
+    loop.inserted = []
+    loop.up = loop.down = False
+    loop.reset_at = None
+    loop.vctrl, loop.offset, loop.phase = (float(value) for value in state)
+    loop.time = loop.period / 2
+    loop.reference_index = 1
+    loop.reference_shift = shift
+    loop.advance(1.5 * loop.period)
+    if loop.up or loop.down:
+        raise ValueError("a detector pulse is still open half a period after its edge")
+    return np.array([loop.vctrl, loop.offset, loop.phase])
+
+
+def cycle_matrices(params, band):
+    """A, B, C of the loop linearised per reference cycle at its lock point.
+
+    The state is (vctrl, vbp offset, feedback phase in cycles) half a period
+    after each reference edge, the input the delay of the reference edge and
+    the output the delay of the feedback edge, both in seconds.
+    """
+    template = locked(params, band)
+    steps = np.array([LINEAR_STEPS["vctrl"], LINEAR_STEPS["offset"], LINEAR_STEPS["phase"]])
+
+    # fixed point, which differs from (vctrl, 0, 0.5) when UP and DN differ
+    state = np.array([template.vctrl, 0.0, 0.5])
+    for _ in range(20):
+        jacobian = _jacobian(template, state, steps)
+        residual = _one_cycle(template, state, 0.0) - state
+        state = state - np.linalg.solve(jacobian - np.eye(3), residual)
+        if np.all(np.abs(residual) < steps * 1e-6):
+            break
+    else:
+        raise ValueError(f"band {band}: the per-cycle loop has no fixed point near its lock point")
+
+    a = _jacobian(template, state, steps)
+    shift = LINEAR_STEPS["reference"]
+    b = (_one_cycle(template, state, shift) - _one_cycle(template, state, -shift)) / (2 * shift)
+    c = np.array([0.0, 0.0, -template.period])
+    return a, b, c
+
+
+def _jacobian(template, state, steps):
+    columns = []
+    for k, step in enumerate(steps):
+        delta = np.zeros(3)
+        delta[k] = step
+        columns.append((_one_cycle(template, state + delta, 0.0)
+                        - _one_cycle(template, state - delta, 0.0)) / (2 * step))
+    return np.column_stack(columns)
+
+
+# ---- Closed-loop transfer functions ----------------------------------------
+
+def gains(params, band):
+    """Loop gains at the band's lock point, as magnitudes: vctrl, K_v, K_p, I_cp1, I_cp2."""
+    params = check_params(params)
+    vctrl = lock_vctrl(params, band)
+    if vctrl is None:
+        raise ValueError(f"band {band} does not reach {params['n_div']} times the reference inside its points")
+    loop = CycleLoop(params, band)
+    up, down = loop.pump_currents(vctrl)
+    icp1 = 0.5 * (up + down)
+    return {"vctrl":  vctrl,
+            "kv":     abs(loop.curve.slope(vctrl)) * params["frequency_scale"],
+            "kp":     abs(loop.kp) * params["frequency_scale"],
+            "icp1":   icp1,
+            "icp2":   icp1 * loop.pump_ratio}
+
+
+def continuous_figures(params, band):
+    """omega_n, R_eff, zeta and f_p3 from the loop equations at the band's lock point."""
+    params = check_params(params)
+    g = gains(params, band)
+    omega_n = math.sqrt(g["icp1"] * g["kv"] / (params["n_div"] * params["c1_f"]))
+    r_eff = (g["icp2"] / g["icp1"]) * (g["kp"] / g["kv"]) / params["gmb_s"]
+    return {**g,
+            "omega_n": omega_n,
+            "f_n":     omega_n / (2 * math.pi),
+            "r_eff":   r_eff,
+            "zeta":    r_eff * params["c1_f"] * omega_n / 2,
+            "f_p3":    params["gmb_s"] / (2 * math.pi * params["c2_f"])}
+
+
+def _continuous_open_loop(params, band, frequencies, figures=None):
+    figures = continuous_figures(params, band) if figures is None else figures
+    s = 2j * math.pi * np.asarray(frequencies, dtype=float)
+    tau2 = params["c2_f"] / params["gmb_s"]
+    impedance = 1 / (s * params["c1_f"]) + figures["r_eff"] / (1 + s * tau2)
+    return figures["kv"] * figures["icp1"] * impedance / (params["n_div"] * s)
+
+
+def closed_loop(params, band, frequencies_hz, form="cycle"):
+    """Magnitudes of the reference-to-output (low-pass) and ring-to-output (high-pass) transfers.
+
+    Both are phase transfers normalised to the output, so the low-pass is 1
+    at low frequency: a reference phase of x seconds gives x seconds at the
+    output, and a ring phase disturbance is passed by the high-pass. With
+    form "cycle" they come from the per-cycle model linearised at the
+    band's lock point (H and 1 - H at z = exp(j 2 pi f T)), valid below half
+    the reference frequency; with form "continuous" from the loop equations
+    with the C2 pole.
+    """
+    params = check_params(params)
+    frequencies = np.asarray(frequencies_hz, dtype=float)
+    if frequencies.ndim != 1 or frequencies.size == 0 or not np.all(np.isfinite(frequencies)):
+        raise ValueError("frequencies must be a non-empty list of finite numbers")
+    if np.any(frequencies <= 0):
+        raise ValueError("frequencies must be positive")
+    if form == "continuous":
+        open_loop = _continuous_open_loop(params, band, frequencies)
+        return np.abs(open_loop / (1 + open_loop)), np.abs(1 / (1 + open_loop))
+    if form != "cycle":
+        raise ValueError(f"form must be cycle or continuous, got {form!r}")
+    if np.any(frequencies > params["f_ref_hz"] / 2):
+        raise ValueError("the per-cycle model holds only below half the reference frequency")
+    response = _cycle_response(cycle_matrices(params, band), params["f_ref_hz"], frequencies)
+    return np.abs(response), np.abs(1 - response)
+
+
+def _cycle_response(matrices, f_ref, frequencies):
+    a, b, c = matrices
+    z = np.exp(2j * math.pi * np.asarray(frequencies, dtype=float) / f_ref)
+    return np.array([c @ np.linalg.solve(point * np.eye(3) - a, b) for point in z])
+
+
+# ---- Bandwidth and damping -------------------------------------------------
+
+def bandwidth(magnitude, low, high):
+    """Highest frequency in (low, high) where a low-pass magnitude falls through 1/sqrt(2)."""
+    grid = np.geomspace(low, high, GRID_POINTS)
+    values = magnitude(grid)
+    level = 1 / math.sqrt(2)
+    if values[-1] >= level:
+        raise ValueError(f"the closed loop is still above -3 dB at {high:g} Hz")
+    above = np.flatnonzero(values >= level)
+    if above.size == 0:
+        raise ValueError(f"the closed loop is below -3 dB already at {low:g} Hz")
+    left, right = grid[above[-1]], grid[above[-1] + 1]
+    for _ in range(60):
+        middle = math.sqrt(left * right)
+        if magnitude(np.array([middle]))[0] >= level:
+            left = middle
+        else:
+            right = middle
+    return math.sqrt(left * right)
+
+
+def peak(magnitude, low, high):
+    """Largest magnitude in (low, high), refined around the largest grid point."""
+    grid = np.geomspace(low, high, GRID_POINTS)
+    values = magnitude(grid)
+    k = int(np.argmax(values))
+    left, right = grid[max(k - 1, 0)], grid[min(k + 1, grid.size - 1)]
+    ratio = (math.sqrt(5) - 1) / 2
+    for _ in range(80):
+        first = right - ratio * (right - left)
+        second = left + ratio * (right - left)
+        if magnitude(np.array([first]))[0] >= magnitude(np.array([second]))[0]:
+            right = second
+        else:
+            left = first
+    return max(float(values[k]), float(magnitude(np.array([0.5 * (left + right)]))[0]))
+
+
+def second_order_peak(zeta):
+    """Peak magnitude of the type-II loop (2 zeta wn s + wn^2) / (s^2 + 2 zeta wn s + wn^2)."""
+    x2 = (math.sqrt(1 + 8 * zeta**2) - 1) / (4 * zeta**2)
+    return math.sqrt((1 + 4 * zeta**2 * x2) / ((1 - x2)**2 + 4 * zeta**2 * x2))
+
+
+def equivalent_damping(peak_magnitude):
+    """Damping of the type-II second-order loop with the same closed-loop peak, at most ZETA_CAP."""
+    if peak_magnitude <= second_order_peak(ZETA_CAP):
+        return ZETA_CAP
+    low, high = 1e-3, ZETA_CAP
+    for _ in range(100):
+        middle = math.sqrt(low * high)
+        if second_order_peak(middle) > peak_magnitude:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
+
+
+def band_figures(params, band):
+    """Continuous and per-cycle figures of one band at its lock point.
+
+    The damping that the rows use is the equivalent damping: that of the
+    textbook type-II second-order loop whose closed-loop peak equals the
+    peak of the per-cycle model, so the C2 pole, the sampling and the
+    detector timing all count. The damping from the loop equations is kept
+    as zeta beside it.
+    """
+    params = check_params(params)
+    figures = continuous_figures(params, band)
+    nyquist = params["f_ref_hz"] / 2
+    low = 1e-4 * nyquist
+
+    def continuous(frequencies):
+        open_loop = _continuous_open_loop(params, band, frequencies, figures)
+        return np.abs(open_loop / (1 + open_loop))
+
+    matrices = cycle_matrices(params, band)
+    dc = float(np.real(_cycle_response(matrices, params["f_ref_hz"], [0.0])[0]))
+    if abs(dc - 1) > DC_GAIN_TOLERANCE:
+        raise ValueError(f"band {band}: the linearised per-cycle loop has a DC gain of {dc:.6f}, not 1")
+
+    def per_cycle(frequencies):
+        return np.abs(_cycle_response(matrices, params["f_ref_hz"], frequencies))
+
+    top = peak(per_cycle, low, nyquist)
+    figures.update({
+        "bw_continuous": bandwidth(continuous, low, 100 * nyquist),
+        "bw":            bandwidth(per_cycle, low, nyquist),
+        "peak_db":       20 * math.log10(top),
+        "zeta_eq":       equivalent_damping(top),
+        "poles":         np.abs(np.linalg.eigvals(matrices[0])),
+    })
+    if not np.all(figures["poles"] < 1):
+        raise ValueError(f"band {band}: the per-cycle loop is unstable (pole magnitudes {figures['poles']})")
+    return figures
+
+
+def figures(params):
+    """Row figures over every band that can lock, with the figures of each band."""
+    params = check_params(params)
+    bands = lock_bands(params)
+    if not bands:
+        raise ValueError("no band reaches N times the reference inside its tuning points")
+    each = {band: band_figures(params, band) for band, _ in bands}
+    return {"bw_min_mhz": min(f["bw"] for f in each.values()) / 1e6,
+            "bw_max_mhz": max(f["bw"] for f in each.values()) / 1e6,
+            "zeta_min":   min(f["zeta_eq"] for f in each.values()),
+            "bands":      each}
+
+
+# ---- Phase-step response ---------------------------------------------------
+
+TAIL = 10
+
+
+def trajectory(params, band, step, cycles):
+    """Phase error at the detector (feedback minus reference, seconds) at each of cycles reference
+    edges after a phase step from lock, with vctrl at each reference edge.
+
+    step is where the first feedback edge would fall if nothing acted on the
+    ring. A late edge comes a little earlier than that, because the UP pulse
+    opened by the reference edge kicks vbp before the edge arrives.
+    """
+    if isinstance(cycles, bool) or int(cycles) != cycles or cycles < 1:
+        raise ValueError(f"cycles must be a positive whole number, got {cycles!r}")
+    loop = locked(params, band, step)
+    references = np.arange(int(cycles)) * loop.period
+    edges = []
+    vctrl = []
+    for reference in references:
+        edges += loop.advance(reference)
+        vctrl.append(loop.vctrl)
+    edges += loop.advance(references[-1] + loop.period / 2)
+    paired, errors = phase_errors(references, edges) if len(references) > 1 else (references, None)
+    if errors is None:
+        nearest = min(edges, key=lambda edge: abs(edge))
+        return np.array([nearest]), np.array(vctrl)
+    if paired.size != references.size:
+        raise ValueError("the model slipped a cycle: some reference edges have no feedback edge within half a period")
+    return errors, np.array(vctrl)
+
+
+def read_transistor(path, period):
+    """Phase errors (seconds) of the transistor loop from the loop bench's CSV, one a reference cycle."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no such file")
+    lines = [line.strip() for line in path.read_text().splitlines() if line.strip()]
+    if not lines:
+        raise ValueError(f"{path}: empty file")
+    header = [name.strip() for name in lines[0].split(",")]
+    if "time_ns" not in header or "phase_error_ps" not in header:
+        raise ValueError(f"{path}: needs columns time_ns and phase_error_ps")
+    times, errors = [], []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split(",")
+        if len(fields) != len(header):
+            raise ValueError(f"{path}: line {number} has {len(fields)} fields, expected {len(header)}")
+        try:
+            times.append(float(fields[header.index("time_ns")]) * 1e-9)
+            errors.append(float(fields[header.index("phase_error_ps")]) * 1e-12)
+        except ValueError:
+            raise ValueError(f"{path}: line {number} holds a non-numeric field") from None
+    times, errors = np.array(times), np.array(errors)
+    if errors.size < 2 * TAIL:
+        raise ValueError(f"{path}: {errors.size} cycles, at least {2 * TAIL} needed")
+    if not np.all(np.isfinite(times)) or not np.all(np.isfinite(errors)):
+        raise ValueError(f"{path}: NaN or infinity")
+    spacing = np.diff(times)
+    if np.any(np.abs(spacing - period) > 0.02 * period):
+        raise ValueError(f"{path}: the errors are not one reference period apart (a cycle is missing)")
+    return errors
+
+
+def matching_step(params, band, first_error):
+    """Model step whose first error at the detector equals first_error."""
+    step = first_error
+    for _ in range(EDGE_ITERATIONS):
+        error = trajectory(params, band, step, 1)[0][0] - first_error
+        if abs(error) < 1e-16:
+            return step
+        slope = (trajectory(params, band, step + 1e-13, 1)[0][0] - trajectory(params, band, step, 1)[0][0]) / 1e-13
+        step -= error / slope
+    raise ValueError(f"no model step gives a first error of {first_error:g} s")
+
+
+def compare(transistor, params, band):
+    """Largest per-cycle difference of the transistor and model phase-step responses, each less
+    its own final mean, as a percentage of the initial error; with the model's step and trajectory.
+
+    The model starts from the step that gives the same first error at the
+    detector as the transistor run, since both see the first UP or DN kick
+    act before that error is read.
+    """
+    transistor = np.asarray(transistor, dtype=float)
+    first = float(transistor[0])
+    if first == 0:
+        raise ValueError("the transistor run starts with no phase error")
+    step = matching_step(params, band, first)
+    model, vctrl = trajectory(params, band, step, transistor.size)
+    difference = (transistor - transistor[-TAIL:].mean()) - (model - model[-TAIL:].mean())
+    worst = int(np.argmax(np.abs(difference)))
+    return 100 * abs(difference[worst]) / abs(first), worst, step, model, vctrl
+
+
+# ---- Command line ----------------------------------------------------------
+
+USAGE = """usage: loop.py figures PARAMS.json
+       loop.py step PARAMS.json STEP_PS CYCLES OUT.csv [--band B]
+       loop.py compare TRAN.csv PARAMS.json [--band B] [--out MODEL.csv]"""
+
+
+def _band_of(params, options):
+    if "--band" in options:
+        text = options["--band"]
+        if not text.isdigit() or not 0 <= int(text) < BANDS:
+            raise ValueError(f"--band must be 0 to {BANDS - 1}, got {text!r}")
+        return int(text)
+    if "lock_band" not in params:
+        raise ValueError("no --band given and the parameters hold no lock_band")
+    return params["lock_band"]
+
+
+def _write_trajectory(path, period, errors, vctrl):
+    with open(path, "w") as handle:
+        handle.write("time_ns,phase_error_ps,vctrl_v\n")
+        for k, (error, level) in enumerate(zip(errors, vctrl)):
+            handle.write(f"{k * period * 1e9:.4f},{error * 1e12:.3f},{level:.5f}\n")
+
+
+def main(arguments):
+    if not arguments:
+        raise SystemExit(USAGE)
+    command, rest = arguments[0], arguments[1:]
+    positional = []
+    options = {}
+    words = iter(rest)
+    for word in words:
+        if word.startswith("--"):
+            options[word] = next(words, None)
+        else:
+            positional.append(word)
+    known = {"figures": (1, set()), "step": (4, {"--band"}), "compare": (2, {"--band", "--out"})}
+    if (command not in known or len(positional) != known[command][0]
+            or not set(options) <= known[command][1] or None in options.values()):
+        raise SystemExit(USAGE)
+    try:
+        if command == "figures":
+            result = figures(read_params(positional[0]))
+            print(f"bw_min_mhz = {result['bw_min_mhz']:.4g}")
+            print(f"bw_max_mhz = {result['bw_max_mhz']:.4g}")
+            print(f"zeta_min = {result['zeta_min']:.4g}")
+            for band, f in result["bands"].items():
+                print(f"# band {band}: vctrl {f['vctrl']:.4f} V, K_v {f['kv'] / 1e9:.2f} GHz/V,"
+                      f" K_p {f['kp'] / 1e9:.2f} GHz/V, I_cp1 {f['icp1'] * 1e6:.3f} uA,"
+                      f" I_cp2 {f['icp2'] * 1e6:.2f} uA")
+                print(f"#   equations: f_n {f['f_n'] / 1e6:.3f} MHz, R_eff {f['r_eff'] / 1e3:.2f} kOhm,"
+                      f" zeta {f['zeta']:.3f}, f_p3 {f['f_p3'] / 1e6:.1f} MHz,"
+                      f" bandwidth {f['bw_continuous'] / 1e6:.3f} MHz")
+                print(f"#   per cycle: bandwidth {f['bw'] / 1e6:.3f} MHz, peak {f['peak_db']:.3f} dB,"
+                      f" equivalent zeta {f['zeta_eq']:.3f}")
+            params = read_params(positional[0])
+            missing = [band for band in range(BANDS) if band not in result["bands"]]
+            if missing:
+                print(f"# bands that cannot lock at {params['corner']}: {' '.join(map(str, missing))}")
+        elif command == "step":
+            params = read_params(positional[0])
+            band = _band_of(params, options)
+            step = float(positional[1]) * 1e-12
+            cycles = int(positional[2])
+            errors, vctrl = trajectory(params, band, step, cycles)
+            _write_trajectory(positional[3], 1 / params["f_ref_hz"], errors, vctrl)
+            print(f"# band {band}, step {step * 1e12:.1f} ps, {cycles} cycles written to {positional[3]}")
+        else:
+            params = read_params(positional[1])
+            band = _band_of(params, options)
+            transistor = read_transistor(positional[0], 1 / params["f_ref_hz"])
+            percent, worst, step, model, vctrl = compare(transistor, params, band)
+            if "--out" in options:
+                _write_trajectory(options["--out"], 1 / params["f_ref_hz"], model, vctrl)
+            print(f"model_err_pct = {percent:.4g}")
+            print(f"# band {band}, first error {transistor[0] * 1e12:.1f} ps (model step {step * 1e12:.1f} ps),"
+                  f" {transistor.size} cycles, largest difference at cycle {worst}")
+    except ValueError as problem:
+        raise SystemExit(f"loop.py: {problem}") from None
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

@@ -1,0 +1,187 @@
+# ----------------------------------------------------------------------------
+# test_loop.py  tests of the phase-domain loop model
+# ----------------------------------------------------------------------------
+
+import json
+import math
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from model import loop
+
+ROOT = loop.Path(loop.__file__).resolve().parents[1]
+PERIOD = 4e-9
+
+
+def linear(cases, **changes):
+    params = json.loads((cases / "plant_linear.json").read_text())
+    params.update(changes)
+    return params
+
+
+def narrow(cases, zeta_scale=1.0):
+    """A loop a hundred times narrower than the reference, with its C2 pole far above it."""
+    return linear(cases, icp1_a=2.9e-8, icp2_a=4.6e-6 * zeta_scale)
+
+
+def textbook_bandwidth(omega_n, zeta):
+    a = 1 + 2 * zeta**2
+    return omega_n * math.sqrt(a + math.sqrt(a**2 + 1)) / (2 * math.pi)
+
+
+# ---- Loop equations --------------------------------------------------------
+
+def test_equations_at_typical_figures(cases):
+    f = loop.continuous_figures(loop.check_params(linear(cases)), 3)
+    assert f["kv"] == pytest.approx(34.4e9, rel=1e-6)
+    assert f["omega_n"] == pytest.approx(math.sqrt(2.9e-6 * 34.4e9 / (16 * 5e-12)), rel=1e-9)
+    assert f["r_eff"] == pytest.approx((46 / 2.9) * (13.7 / 34.4) / 0.56e-3, rel=1e-9)
+    assert f["zeta"] == pytest.approx(0.9959, abs=1e-3)
+    assert f["f_p3"] == pytest.approx(0.56e-3 / (2 * math.pi * 0.5e-12), rel=1e-9)
+
+
+def test_continuous_bandwidth_is_textbook_without_c2_pole(cases):
+    # C2 a thousand times smaller puts its pole at 178 GHz
+    params = loop.check_params(linear(cases, c2_f=0.5e-15))
+    f = loop.band_figures(params, 3)
+    assert f["bw_continuous"] == pytest.approx(textbook_bandwidth(f["omega_n"], f["zeta"]), rel=1e-4)
+
+
+def test_second_order_peak_and_its_inverse():
+    # 2.1 dB of peaking at zeta 0.707 and 1.25 dB at 1.0
+    assert 20 * math.log10(loop.second_order_peak(1 / math.sqrt(2))) == pytest.approx(2.08, abs=0.01)
+    assert 20 * math.log10(loop.second_order_peak(1.0)) == pytest.approx(1.25, abs=0.01)
+    for zeta in (0.4, 0.7, 1.3, 3.0):
+        assert loop.equivalent_damping(loop.second_order_peak(zeta)) == pytest.approx(zeta, rel=1e-6)
+
+
+def test_double_proportional_pump_doubles_zeta(cases):
+    single = loop.continuous_figures(loop.check_params(linear(cases)), 3)
+    double = loop.continuous_figures(loop.check_params(linear(cases, icp2_a=92e-6)), 3)
+    assert double["zeta"] / single["zeta"] == pytest.approx(2.0, rel=1e-9)
+    assert double["omega_n"] == pytest.approx(single["omega_n"], rel=1e-9)
+
+    # the per-cycle damping follows in a narrow loop
+    single = loop.band_figures(loop.check_params(narrow(cases)), 3)
+    double = loop.band_figures(loop.check_params(narrow(cases, 2.0)), 3)
+    assert double["zeta_eq"] / single["zeta_eq"] == pytest.approx(2.0, rel=0.03)
+
+
+# ---- Per-cycle model -------------------------------------------------------
+
+def test_narrow_per_cycle_loop_matches_continuous(cases):
+    f = loop.band_figures(loop.check_params(narrow(cases)), 3)
+    assert f["bw"] == pytest.approx(f["bw_continuous"], rel=0.02)
+    assert f["zeta_eq"] == pytest.approx(f["zeta"], rel=0.02)
+
+
+def test_closed_loop_low_and_high_pass(cases):
+    params = loop.check_params(narrow(cases))
+    frequencies = [1e4, 20e6]
+    for form in ("cycle", "continuous"):
+        low, high = loop.closed_loop(params, 3, frequencies, form)
+        assert low[0] == pytest.approx(1.0, abs=1e-3) and high[0] < 0.01
+        assert low[1] < 0.1 and high[1] == pytest.approx(1.0, abs=0.05)
+    with pytest.raises(ValueError):
+        loop.closed_loop(params, 3, [200e6])
+    with pytest.raises(ValueError):
+        loop.closed_loop(params, 3, [1e6], form="laplace")
+
+
+def test_step_response_is_textbook_in_narrow_loop(cases):
+    # Zeta near 0.5 rings, so a sign or factor-of-two slip shows at once. An
+    # early feedback edge is read before any pump acts, so the step is exact.
+    params = loop.check_params(narrow(cases, 0.5))
+    f = loop.continuous_figures(params, 3)
+    step = -100e-12
+    errors, _ = loop.trajectory(params, 3, step, 1200)
+    t = np.arange(errors.size) * PERIOD
+    omega_d = f["omega_n"] * math.sqrt(1 - f["zeta"]**2)
+    decay = f["zeta"] * f["omega_n"]
+    expected = step * np.exp(-decay * t) * (np.cos(omega_d * t) - decay / omega_d * np.sin(omega_d * t))
+    assert errors[0] == pytest.approx(step, abs=1e-15)
+    assert np.max(np.abs(errors - expected)) < 0.02 * abs(step)
+
+
+def test_step_response_settles_both_ways(cases):
+    params = loop.check_params(linear(cases))
+    for step in (250e-12, -250e-12):
+        errors, vctrl = loop.trajectory(params, 3, step, 150)
+        # a late edge is read after the UP kick has pulled it in by a few ps
+        assert errors[0] == pytest.approx(step, abs=1e-15 if step < 0 else 10e-12)
+        assert abs(errors[-1]) < 1e-13
+        # a late feedback edge (positive step) speeds the ring, so vctrl dips
+        assert np.sign(vctrl[1] - vctrl[0]) == -np.sign(step)
+
+
+def test_worst_band_is_found_in_either_order(cases):
+    params = linear(cases)
+    for band in range(8):
+        params["kp_hz_per_v"][str(band)] = -(9e9 + 1e9 * band)
+    forward = loop.figures(params)
+    reverse = json.loads(json.dumps(params))
+    for band in range(8):
+        reverse["bands"][str(band)] = params["bands"][str(7 - band)]
+        reverse["kp_hz_per_v"][str(band)] = params["kp_hz_per_v"][str(7 - band)]
+    backward = loop.figures(reverse)
+    for name in ("bw_min_mhz", "bw_max_mhz", "zeta_min"):
+        assert backward[name] == pytest.approx(forward[name], rel=1e-9)
+    assert forward["bw_min_mhz"] < forward["bw_max_mhz"]
+    assert forward["zeta_min"] == pytest.approx(forward["bands"][0]["zeta_eq"], rel=1e-9)
+    assert backward["zeta_min"] == pytest.approx(backward["bands"][7]["zeta_eq"], rel=1e-9)
+
+
+def test_band_outside_its_points_cannot_lock(cases):
+    params = linear(cases)
+    params["bands"]["0"]["f_hz"] = [9e9, 8e9, 7e9]
+    result = loop.figures(params)
+    assert 0 not in result["bands"] and len(result["bands"]) == 7
+
+
+# ---- Comparison ------------------------------------------------------------
+
+def test_model_against_itself_and_a_wider_loop(cases, tmp_path):
+    params = loop.check_params(linear(cases))
+    errors, _ = loop.trajectory(params, 3, 250e-12, 80)
+    percent, _, step, _, _ = loop.compare(errors, params, 3)
+    assert percent == pytest.approx(0.0, abs=1e-6)
+    assert step == pytest.approx(250e-12, abs=1e-15)
+    other = loop.check_params(linear(cases, icp2_a=23e-6))
+    assert loop.compare(errors, other, 3)[0] > 10
+
+
+def test_compare_command_line(cases, tmp_path):
+    path = tmp_path / "tran.csv"
+    result = run("step", cases / "plant_linear.json", "250", "80", path)
+    assert result.returncode == 0, result.stderr
+    result = run("compare", path, cases / "plant_linear.json", "--band", "3")
+    assert result.returncode == 0, result.stderr
+    assert float(result.stdout.split("model_err_pct = ")[1].split()[0]) < 0.01
+
+
+@pytest.mark.parametrize("name", ["loop_tran_garbled.csv", "loop_tran_gap.csv", "loop_tran_short.csv",
+                                  "loop_tran_columns.csv", "absent.csv"])
+def test_bad_transistor_csv_fails(cases, name):
+    result = run("compare", cases / name, cases / "plant_linear.json")
+    assert result.returncode != 0
+    assert "loop.py:" in result.stderr
+
+
+def test_missing_or_garbled_params_fail(cases, tmp_path):
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text((cases / "plant_linear.json").read_text()[:300])
+    missing = tmp_path / "missing.json"
+    params = linear(cases)
+    del params["gmb_s"]
+    missing.write_text(json.dumps(params))
+    for path in (garbled, missing, tmp_path / "absent.json"):
+        result = run("figures", path)
+        assert result.returncode != 0 and "loop.py:" in result.stderr
+
+
+def run(*arguments):
+    return subprocess.run([sys.executable, str(ROOT / "model" / "loop.py"), *map(str, arguments)],
+                          capture_output=True, text=True)
