@@ -43,7 +43,7 @@ module pll_ctrl #(
 
     localparam logic [3:0] LOCK_WINDOWS_RESET = 4'd4;
     localparam logic [2:0] TOLERANCE_RESET    = 3'd1;
-    localparam logic [7:0] TIMEOUT_RESET      = 8'd20;
+    localparam logic [7:0] TIMEOUT_RESET      = 8'd24;
 
     localparam logic [2:0] FIRST_TRIAL = 3'b100;
     localparam logic [2:0] LAST_STEP   = 3'd4;
@@ -165,20 +165,27 @@ module pll_ctrl #(
     logic [TOTAL_WIDTH-1:0] drift;
     logic [TOTAL_WIDTH-1:0] drift_distance;
     logic                   in_tolerance;
+    logic                   slipped;
     logic [7:0]             count_saturated;
 
+    // The error is the count so far less the reference cycles so far, so at
+    // the end of a window it is the window's count less 64.
     assign window_count    = fb_total - window_mark;
     assign window_distance = window_count < TARGET ? TARGET - window_count : window_count - TARGET;
-    assign window_error    = TOTAL_WIDTH'(window_count) - TOTAL_WIDTH'(WINDOW);
+    assign window_error    = TOTAL_WIDTH'(window_count) - TOTAL_WIDTH'(timer) - TOTAL_WIDTH'(1);
     assign slip_next       = slip_total + window_error;
     assign drift           = slip_next - slip_mark;
     assign drift_distance  = drift[TOTAL_WIDTH-1] ? -drift : drift;
     assign count_saturated = window_count > 10'd255 ? 8'hff : window_count[7:0];
 
-    // A window is in tolerance when its own count and the running slip total
-    // since the mark both stay inside the tolerance.
+    // During acquisition a window is in tolerance when its count and the slip
+    // total since the mark stay inside the tolerance. Once locked the total is
+    // checked every cycle and may not move at all. The count is exact in lock,
+    // and a loop that slips one cycle and wins it back a few cycles later
+    // would pass any check made only at the end of a window.
     assign in_tolerance = window_distance <= COUNT_WIDTH'(tolerance)
                        && drift_distance  <= TOTAL_WIDTH'(tolerance);
+    assign slipped      = drift != '0;
 
     // ---- Sequencer ----------------------------------------------------------------
 
@@ -333,7 +340,18 @@ module pll_ctrl #(
                     end
 
                     S_CLOSED: begin
-                        if (timer == WINDOW_LAST) begin
+                        if (locked && slipped) begin
+
+                            // loss of lock, and a new window from here
+                            locked      <= 1'b0;
+                            lost_lock   <= 1'b1;
+                            streak      <= 4'd0;
+                            timer       <= '0;
+                            window_mark <= fb_total;
+                            slip_total  <= slip_next;
+                            slip_mark   <= slip_next;
+
+                        end else if (timer == WINDOW_LAST) begin
                             timer       <= '0;
                             window_mark <= fb_total;
                             slip_total  <= slip_next;
@@ -342,26 +360,15 @@ module pll_ctrl #(
                                 closed_windows <= closed_windows + 8'd1;
                             end
 
-                            if (locked) begin
-
-                                // loss of lock
-                                if (!in_tolerance) begin
-                                    locked    <= 1'b0;
-                                    lost_lock <= 1'b1;
-                                    streak    <= 4'd0;
-                                    slip_mark <= slip_next;
-                                end
-
-                            end else if (locked_now) begin
+                            // lock after enough windows in tolerance
+                            if (locked_now) begin
                                 locked        <= 1'b1;
                                 timeout_armed <= 1'b0;
                                 streak        <= 4'd0;
                                 slip_mark     <= slip_next;
-
-                            end else if (in_tolerance) begin
+                            end else if (!locked && in_tolerance) begin
                                 streak <= streak + 4'd1;
-
-                            end else begin
+                            end else if (!locked) begin
                                 streak    <= 4'd0;
                                 slip_mark <= slip_next;
                             end

@@ -1,0 +1,504 @@
+# ----------------------------------------------------------------------------
+# logic_cases.py  self-checking cases of pll_ctrl on the plant
+# ----------------------------------------------------------------------------
+
+import re
+
+from harness import (ADDR_BAND, ADDR_COUNT, ADDR_CTRL, ADDR_LOCKCFG, ADDR_STATUS, ADDR_TIMEOUT,
+                     ROOT, STATES, Plant, STATUS_BAND_FAIL, STATUS_LOCKED, STATUS_LOST_LOCK,
+                     STATUS_SEARCH_DONE, TRIAL_WAIT, WINDOW, Loop, case, expected_band,
+                     load_params, plant_path, preset_counts, ring_frequency, scale_for, us)
+
+# ---- Settings ------------------------------------------------------------------
+
+CTRL_RESET     = 0x01
+LOCKCFG_RESET  = 0x14
+TIMEOUT_RESET  = 24
+CTRL_RESTART   = 0x03
+SEARCH_CYCLES  = 5 * (TRIAL_WAIT + WINDOW)
+HOLD_WINDOWS   = 16
+LOCKCFG_LARGEST = 0x1F
+
+
+def settle_cycles():
+    text = (ROOT / "rtl" / "pll_ctrl.sv").read_text()
+    found = re.search(r"parameter\s+int\s+SETTLE_CYCLES\s*=\s*(\d+)", text)
+    if not found:
+        raise ValueError("no SETTLE_CYCLES parameter in rtl/pll_ctrl.sv")
+    return int(found.group(1))
+
+
+SETTLE = settle_cycles()
+
+# Longest path from reset to band_fail: start, search, two timeouts and the
+# preset wait between them, with two windows to spare.
+FAIL_LIMIT = 1 + SETTLE + SEARCH_CYCLES + 2 * TIMEOUT_RESET * WINDOW + SETTLE + 2 * WINDOW
+LOCK_LIMIT = FAIL_LIMIT
+
+
+# ---- Helpers ---------------------------------------------------------------------
+
+def corner_params(corner, scale=None, count=None):
+    params = load_params(plant_path(corner))
+    if count is not None:
+        scale = scale_for(params, count)
+    if scale is not None:
+        params["frequency_scale"] = scale
+    return params
+
+
+def is_locked(outputs):
+    return outputs["locked"] == 1
+
+
+def is_settled(outputs):
+    return outputs["locked"] == 1 or outputs["band_fail"] == 1
+
+
+def first_cycle(history, condition, start=0):
+    for index in range(start, len(history)):
+        if condition(history[index]):
+            return index
+    return None
+
+
+def fastest_frequency(params, band):
+    return max(ring_frequency(params, band, params["vctrl_min_v"]),
+               ring_frequency(params, band, params["vctrl_max_v"]))
+
+
+def slowest_frequency(params, band):
+    return min(ring_frequency(params, band, params["vctrl_min_v"]),
+               ring_frequency(params, band, params["vctrl_max_v"]))
+
+
+def target_frequency(params):
+    return params["n_div"] * params["f_ref_hz"]
+
+
+async def lock_from_reset(dut, record, params, label):
+    """Runs from reset until locked or band_fail and checks the sequence."""
+    loop = Loop(dut, params)
+    await loop.reset()
+    taken = await loop.run_until(is_settled, LOCK_LIMIT)
+    record.check(taken is not None and loop.outputs["locked"] == 1,
+                 f"{label}: locked from reset within {LOCK_LIMIT} cycles")
+    if taken is None:
+        return loop, None
+    record.figures[f"{label}_lock_us"] = round(us(taken, params), 3)
+    history = loop.history
+    released = first_cycle(history, lambda o: o["pd"] == 0)
+    closed = first_cycle(history, lambda o: o["pfd_en"] == 1)
+    record.check(released is not None and closed is not None
+                 and closed - released == SETTLE + SEARCH_CYCLES,
+                 f"{label}: detector enabled {SETTLE} + {SEARCH_CYCLES} cycles after pd falls "
+                 f"(pd at {released}, pfd_en at {closed})")
+    record.check(all(o["hold"] == 1 for o in history[:closed]) and history[closed]["hold"] == 0,
+                 f"{label}: hold falls on the edge that raises pfd_en")
+    record.check(all(o["pd"] == 1 for o in history[:released]) and released <= 3,
+                 f"{label}: pd high from reset and released at once")
+    return loop, taken
+
+
+async def check_band(record, loop, label):
+    counts = preset_counts(loop.params)
+    band, margin = expected_band(counts)
+    record.figures[f"{label}_preset_counts"] = [round(c, 2) for c in counts]
+    if margin >= 1.0:
+        record.check(loop.outputs["band"] == band,
+                     f"{label}: band {loop.outputs['band']} is the nearer code {band}")
+    else:
+        pair = {band, band + 1 if band < 7 else 6, band - 1 if band > 0 else 1}
+        record.check(loop.outputs["band"] in pair,
+                     f"{label}: band {loop.outputs['band']} is one of {sorted(pair)}, "
+                     f"nearer by only {margin:.2f} counts")
+    return band
+
+
+async def stays_locked(record, loop, label, windows=HOLD_WINDOWS):
+    await loop.run(windows * WINDOW)
+    tail = loop.history[-windows * WINDOW:]
+    record.check(all(o["locked"] == 1 for o in tail), f"{label}: stays locked for {windows} windows")
+    status = await loop.read(ADDR_STATUS)
+    record.check(status == STATUS_SEARCH_DONE | STATUS_LOCKED,
+                 f"{label}: STATUS reads search_done and locked only (0x{status:02x})")
+
+
+# ---- Lock at each corner --------------------------------------------------------------
+
+async def lock_case(dut, record, corner):
+    params = corner_params(corner)
+    loop, taken = await lock_from_reset(dut, record, params, corner)
+    if taken is None:
+        return
+    await check_band(record, loop, corner)
+    record.check(loop.outputs["band_fail"] == 0 and loop.outputs["pfd_en"] == 1
+                 and loop.outputs["hold"] == 0, f"{corner}: loop closed, no band_fail")
+    await stays_locked(record, loop, corner)
+
+
+@case
+async def lock_tt(dut, record):
+    await lock_case(dut, record, "tt")
+
+
+@case
+async def lock_ss(dut, record):
+    await lock_case(dut, record, "ss")
+
+
+@case
+async def lock_ff(dut, record):
+    await lock_case(dut, record, "ff")
+
+
+# ---- Band search end codes --------------------------------------------------------------
+
+async def boundary_case(dut, record, share, label):
+    """Target placed at `share` of the way from the tt code kept at scale 1 to its
+    slower neighbour."""
+    params = corner_params("tt")
+    counts = preset_counts(params)
+    band, _ = expected_band(counts)
+    lower = band if counts[band] >= WINDOW or band == 0 else band - 1
+    lower = min(lower, 6)
+    fast, slow = counts[lower], counts[lower + 1]
+    params["frequency_scale"] = WINDOW / (fast + share * (slow - fast))
+    want = lower if share < 0.5 else lower + 1
+    loop, taken = await lock_from_reset(dut, record, params, label)
+    record.check(expected_band(preset_counts(params))[0] == want,
+                 f"{label}: scaled plant puts the target nearer code {want}")
+    if taken is None:
+        return
+    await check_band(record, loop, label)
+    await stays_locked(record, loop, label, windows=4)
+
+
+@case
+async def boundary_fast_side(dut, record):
+    await boundary_case(dut, record, 0.2, "fast_side")
+
+
+@case
+async def boundary_slow_side(dut, record):
+    await boundary_case(dut, record, 0.8, "slow_side")
+
+
+@case
+async def keep_code_000(dut, record):
+    """Every code reads slow, so 000 is kept without a trial of its own."""
+    params = corner_params("tt")
+    counts = preset_counts(params)
+    params["frequency_scale"] = 0.985 * WINDOW / counts[0]
+    loop, taken = await lock_from_reset(dut, record, params, "code_000")
+    if taken is None:
+        return
+    record.check(loop.outputs["band"] == 0, f"code_000: band {loop.outputs['band']} is 000")
+    await stays_locked(record, loop, "code_000", windows=4)
+
+
+@case
+async def keep_code_111(dut, record):
+    """Every code reads fast, so 111 is kept and 110 is its counted neighbour."""
+    params = corner_params("tt")
+    counts = preset_counts(params)
+    params["frequency_scale"] = 1.015 * WINDOW / counts[7]
+    loop, taken = await lock_from_reset(dut, record, params, "code_111")
+    if taken is None:
+        return
+    record.check(loop.outputs["band"] == 7, f"code_111: band {loop.outputs['band']} is 111")
+    await stays_locked(record, loop, "code_111", windows=4)
+
+
+# ---- A plant that no band can lock -------------------------------------------------------
+
+@case
+async def no_band_locks(dut, record):
+    params = corner_params("tt")
+    fastest = max(fastest_frequency(params, band) for band in range(8))
+    params["frequency_scale"] *= 0.8 * target_frequency(params) / fastest
+    loop = Loop(dut, params)
+    await loop.reset()
+    taken = await loop.run_until(is_settled, FAIL_LIMIT)
+    record.check(taken is not None and loop.outputs["band_fail"] == 1,
+                 f"band_fail raised within {FAIL_LIMIT} cycles")
+    if taken is None:
+        return
+    record.figures["fail_us"] = round(us(taken, params), 3)
+    history = loop.history
+    closes = [i for i in range(1, len(history))
+              if history[i]["pfd_en"] == 1 and history[i - 1]["pfd_en"] == 0]
+    record.check(len(closes) == 2, f"loop closed twice, once a band ({len(closes)})")
+    if len(closes) == 2:
+        first, second = history[closes[0]]["band"], history[closes[1]]["band"]
+        record.check(abs(first - second) == 1, f"retry on the neighbour code ({first} then {second})")
+        record.check(closes[1] - closes[0] == TIMEOUT_RESET * WINDOW + SETTLE,
+                     f"retry after the timeout and the preset wait ({closes[1] - closes[0]} cycles)")
+    record.check(history[-1]["locked"] == 0, "never locked")
+    await loop.run(8 * WINDOW)
+    tail = loop.history[-8 * WINDOW:]
+    record.check(all(o["pfd_en"] == 0 and o["hold"] == 1 and o["pd"] == 0 and o["band_fail"] == 1
+                     and o["locked"] == 0 for o in tail),
+                 "detector off, vctrl held at the preset, band_fail kept")
+    status = await loop.read(ADDR_STATUS)
+    record.check(status == STATUS_SEARCH_DONE | STATUS_BAND_FAIL, f"STATUS reads 0x{status:02x}")
+
+
+# ---- Loss of lock ------------------------------------------------------------------------
+
+def closed_ratio(params, band, cycles=2048):
+    """Feedback edges per reference cycle of the plant alone, closed from the
+    preset in one band, over the second half of the run."""
+    plant = Plant(params)
+    for _ in range(SETTLE):
+        plant.step(0, 1, 0, band)
+    edges = 0
+    for cycle in range(cycles):
+        count = len(plant.step(0, 0, 1, band))
+        if cycle >= cycles // 2:
+            edges += count
+    return edges / (cycles - cycles // 2)
+
+
+def slipping_scale(params, band, ratio, steps=12):
+    """Frequency scale at which the closed loop in this band runs at `ratio` of
+    the reference, found by bisection on the plant alone."""
+    fast = dict(params)
+    slow = dict(params)
+    slow["frequency_scale"] *= 0.6 * target_frequency(params) / fastest_frequency(params, band)
+    if closed_ratio(fast, band) < ratio or closed_ratio(slow, band) > ratio:
+        raise ValueError(f"no scale from {slow['frequency_scale']:.4f} to {fast['frequency_scale']:.4f}"
+                         f" gives a ratio of {ratio} in band {band}")
+    for _ in range(steps):
+        middle = dict(params)
+        middle["frequency_scale"] = 0.5 * (fast["frequency_scale"] + slow["frequency_scale"])
+        if closed_ratio(middle, band) >= ratio:
+            fast = middle
+        else:
+            slow = middle
+    return slow["frequency_scale"]
+
+
+@case
+async def slow_ring_at_limit(dut, record):
+    """After lock the ring turns 1 % slow at the limit of what both pumps can do."""
+    params = corner_params("tt")
+    loop, taken = await lock_from_reset(dut, record, params, "slow_limit")
+    if taken is None:
+        return
+    await loop.run(4 * WINDOW)
+    band = loop.outputs["band"]
+
+    # The scale drifts down over 16 windows, as a slow change of temperature
+    # would move the ring, and then stays.
+    first = params["frequency_scale"]
+    last = slipping_scale(params, band, 0.99)
+    record.figures["slow_limit_scale"] = round(last, 5)
+    start = len(loop.history)
+    ramp = 16 * WINDOW
+    for step in range(1, ramp + 1):
+        loop.set_scale(first + (last - first) * step / ramp)
+        await loop.step()
+    await loop.run(24 * WINDOW)
+    tail = loop.history[start:]
+    windows = [sum(o["edges"] for o in tail[i:i + WINDOW]) for i in range(ramp, len(tail), WINDOW)]
+    record.figures["slow_limit_windows"] = windows
+    # The plant either holds lock on its proportional path or slips at about
+    # 1.5 %, so most windows, not all, read within one count of 64.
+    settled = windows[4:]
+    within_one = sum(1 for count in settled if 63 <= count <= 64)
+    record.check(sum(settled) < 64 * len(settled) and 4 * within_one >= 3 * len(settled),
+                 f"ring slips slowly: most windows read 63 or 64 once the drift ends ({windows})")
+    lost = first_cycle(tail, lambda o: o["locked"] == 0)
+    record.check(lost is not None, "locked cleared")
+    if lost is not None:
+        record.figures["slow_limit_lost_us"] = round(us(lost, params), 3)
+    record.check(tail[-1]["locked"] == 0, "lock not declared again while the ring slips")
+    status = await loop.read(ADDR_STATUS)
+    record.check(status & STATUS_LOST_LOCK != 0, f"lost_lock set (STATUS 0x{status:02x})")
+
+
+@case
+async def single_slip(dut, record):
+    params = corner_params("tt")
+    loop, taken = await lock_from_reset(dut, record, params, "slip")
+    if taken is None:
+        return
+    await loop.run(4 * WINDOW)
+    loop.plant.inject_slip(1)
+    start = len(loop.history)
+    await loop.run(24 * WINDOW)
+    tail = loop.history[start:]
+    lost = first_cycle(tail, lambda o: o["locked"] == 0)
+    record.check(lost is not None, "locked cleared by one slipped cycle")
+    status = await loop.read(ADDR_STATUS)
+    record.check(status & STATUS_LOST_LOCK != 0, f"lost_lock set (STATUS 0x{status:02x})")
+    record.check(loop.outputs["locked"] == 1, "lock declared again after the slip")
+
+
+# ---- Largest LOCKCFG ----------------------------------------------------------------------
+
+@case
+async def largest_lockcfg(dut, record):
+    """Lock windows at their largest, the band forced one code off so that pull-in
+    spoils the first windows, and TIMEOUT left at its reset value."""
+    params = corner_params("tt")
+    counts = preset_counts(params)
+    band, _ = expected_band(counts)
+    target = target_frequency(params)
+    choices = [b for b in (band + 1, band - 1) if 0 <= b <= 7
+               and slowest_frequency(params, b) < target < fastest_frequency(params, b)]
+    record.check(bool(choices), f"a neighbour of code {band} reaches the target in its range")
+    if not choices:
+        return
+    forced = choices[0]
+    loop = Loop(dut, params)
+    await loop.reset()
+    await loop.write(ADDR_LOCKCFG, LOCKCFG_LARGEST)
+    await loop.write(ADDR_CTRL, 0x01 | 0x04 | forced << 3 | 0x02)
+    taken = await loop.run_until(is_settled, LOCK_LIMIT)
+    record.check(taken is not None and loop.outputs["locked"] == 1,
+                 f"locked at LOCKCFG 0x{LOCKCFG_LARGEST:02x} before the timeout")
+    if taken is None:
+        return
+    history = loop.history
+    closed = first_cycle(history, lambda o: o["pfd_en"] == 1)
+    locked = first_cycle(history, is_locked)
+    windows = (locked - closed) // WINDOW
+    record.figures["largest_lockcfg_windows"] = windows
+    record.check(windows >= 15, f"lock declared after {windows} windows, at least 15")
+    record.check(loop.outputs["band"] == forced, f"forced band {forced} kept, no retry")
+    first_count = abs(preset_counts(params)[forced] - WINDOW)
+    record.check(first_count >= 2, f"first window off by {first_count:.1f} counts at the preset")
+    record.check(loop.outputs["band_fail"] == 0, "no band_fail")
+
+
+# ---- Registers ---------------------------------------------------------------------------
+
+@case
+async def registers(dut, record):
+    params = corner_params("tt")
+    loop = Loop(dut, params)
+    await loop.reset()
+
+    # reset values
+    expected = {ADDR_CTRL: CTRL_RESET, ADDR_STATUS: 0x00, ADDR_BAND: 0x04, ADDR_COUNT: 0x00,
+                ADDR_LOCKCFG: LOCKCFG_RESET, ADDR_TIMEOUT: TIMEOUT_RESET, 6: 0x00, 7: 0x00}
+    for address, value in expected.items():
+        read = await loop.read(address)
+        record.check(read == value, f"address {address} reads 0x{read:02x} after reset, 0x{value:02x} due")
+
+    # write and read back
+    for address, written, value in ((ADDR_LOCKCFG, 0x35, 0x35), (ADDR_LOCKCFG, 0xff, 0x7f),
+                                    (ADDR_TIMEOUT, 0xa5, 0xa5), (ADDR_TIMEOUT, TIMEOUT_RESET, TIMEOUT_RESET),
+                                    (ADDR_LOCKCFG, LOCKCFG_RESET, LOCKCFG_RESET),
+                                    (ADDR_CTRL, 0x29, 0x29), (ADDR_CTRL, 0x01, 0x01)):
+        await loop.write(address, written)
+        read = await loop.read(address)
+        record.check(read == value, f"address {address} written 0x{written:02x} reads 0x{read:02x}, "
+                                    f"0x{value:02x} due")
+
+    # read-only registers
+    for address in (ADDR_BAND, ADDR_COUNT, ADDR_STATUS, 6, 7):
+        before = await loop.read(address)
+        await loop.write(address, 0xfb if address == ADDR_STATUS else 0xff)
+        after = await loop.read(address)
+        record.check(after == before, f"write to address {address} ignored (0x{before:02x}, 0x{after:02x})")
+
+    # lost_lock is sticky and cleared by writing one
+    taken = await loop.run_until(is_locked, LOCK_LIMIT)
+    record.check(taken is not None, "locked")
+    if taken is None:
+        return
+    await loop.run(2 * WINDOW)
+    band = await loop.read(ADDR_BAND)
+    record.check(band == loop.outputs["band"], f"BAND reads the band in use ({band})")
+    count = await loop.read(ADDR_COUNT)
+    record.check(abs(count - WINDOW) <= 1, f"COUNT reads the last window, {count}")
+    loop.plant.inject_slip(1)
+    await loop.run(4 * WINDOW)
+    loop.plant.inject_slip(1)
+    await loop.run(4 * WINDOW)
+    status = await loop.read(ADDR_STATUS)
+    record.check(status & STATUS_LOST_LOCK != 0, f"two slips set lost_lock (0x{status:02x})")
+    taken = await loop.run_until(is_locked, 16 * WINDOW)
+    status = await loop.read(ADDR_STATUS)
+    record.check(taken is not None and status == STATUS_SEARCH_DONE | STATUS_LOCKED | STATUS_LOST_LOCK,
+                 f"lost_lock stays set after lock returns (0x{status:02x})")
+    await loop.write(ADDR_STATUS, 0xfb)
+    status = await loop.read(ADDR_STATUS)
+    record.check(status & STATUS_LOST_LOCK != 0, f"writing zero leaves lost_lock set (0x{status:02x})")
+    before = status
+    await loop.write(ADDR_STATUS, STATUS_LOST_LOCK)
+    status = await loop.read(ADDR_STATUS)
+    record.check(status == before & ~STATUS_LOST_LOCK,
+                 f"writing one clears lost_lock alone (0x{before:02x} to 0x{status:02x})")
+
+
+@case
+async def band_override(dut, record):
+    params = corner_params("tt")
+    band, _ = expected_band(preset_counts(params))
+    loop = Loop(dut, params)
+    await loop.reset()
+    await loop.write(ADDR_CTRL, 0x01 | 0x04 | band << 3 | 0x02)
+    start = len(loop.history)
+    taken = await loop.run_until(is_settled, LOCK_LIMIT)
+    record.check(taken is not None and loop.outputs["locked"] == 1, "locked with the band forced")
+
+    # The write reaches CTRL on the first edge and the sequence restarts on the next.
+    tail = loop.history[start + 1:]
+    record.check(tail[0]["state"] == STATES["wake"], "sequence restarted by the write")
+    record.check(all(o["band"] == band for o in tail), f"band held at {band}, no search")
+    closed = first_cycle(tail, lambda o: o["pfd_en"] == 1)
+    record.check(closed == SETTLE, f"detector enabled after the preset wait alone ({closed})")
+
+
+# ---- Restart from every state ---------------------------------------------------------
+
+async def restart_from(dut, record, state, locked=False):
+    label = f"restart in {state}{' locked' if locked else ''}"
+    failing = state in ("retry", "fail")
+    params = corner_params("tt")
+    if failing:
+        fastest = max(fastest_frequency(params, band) for band in range(8))
+        params["frequency_scale"] *= 0.8 * target_frequency(params) / fastest
+    loop = Loop(dut, params)
+    await loop.reset()
+
+    if state == "off":
+        await loop.run(SETTLE // 2)
+        await loop.write(ADDR_CTRL, 0x00)
+        await loop.run(2)
+        record.check(loop.outputs["pd"] == 1 and loop.outputs["hold"] == 1 and loop.outputs["pfd_en"] == 0
+                     and loop.outputs["state"] == STATES["off"], f"{label}: enable low powers down")
+        await loop.run(2 * WINDOW)
+    else:
+        wanted = STATES[state]
+        reached = await loop.run_until(
+            lambda o: o["state"] == wanted and (o["locked"] == 1 or not locked), FAIL_LIMIT)
+        record.check(reached is not None, f"{label}: state reached")
+        if reached is None:
+            return
+        await loop.run(3)
+
+    await loop.write(ADDR_CTRL, CTRL_RESTART)
+    await loop.run(2)
+    outputs = loop.outputs
+    record.check(outputs["state"] == STATES["wake"] and outputs["pd"] == 0 and outputs["hold"] == 1
+                 and outputs["pfd_en"] == 0 and outputs["locked"] == 0 and outputs["band_fail"] == 0,
+                 f"{label}: sequence starts again")
+    status = await loop.read(ADDR_STATUS)
+    record.check(status & ~STATUS_LOST_LOCK == 0, f"{label}: STATUS cleared (0x{status:02x})")
+    taken = await loop.run_until(is_settled, LOCK_LIMIT)
+    if failing:
+        record.check(taken is not None and loop.outputs["band_fail"] == 1, f"{label}: band_fail again")
+    else:
+        record.check(taken is not None and loop.outputs["locked"] == 1, f"{label}: locked again")
+
+
+@case
+async def restart_every_state(dut, record):
+    for state in ("off", "wake", "settle", "count", "closed", "retry", "fail"):
+        await restart_from(dut, record, state)
+    await restart_from(dut, record, "closed", locked=True)
