@@ -15,10 +15,8 @@ ROOT = Path(__file__).resolve().parents[2]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from model.loop import TuningCurve  # noqa: E402
 from model.plant import Plant  # noqa: E402
 
-WINDOW     = 64
 TRIAL_WAIT = 16
 STATES     = {"off": 0, "wake": 1, "settle": 2, "count": 3, "closed": 4, "retry": 5, "fail": 6}
 
@@ -39,52 +37,6 @@ STATUS_BAND_FAIL   = 0x08
 
 def plant_path(corner):
     return ROOT / "tests" / "cases" / f"plant_{corner}.json"
-
-
-def load_params(path):
-    path = Path(path)
-    if not path.is_file():
-        raise FileNotFoundError(f"no plant parameters at {path}")
-    with path.open() as handle:
-        params = json.load(handle)
-    if not isinstance(params, dict) or "bands" not in params:
-        raise ValueError(f"{path} holds no plant parameters")
-    return params
-
-
-def ring_frequency(params, band, vctrl):
-    """Ring frequency of a band at vctrl as the plant computes it, proportional path at rest."""
-    curve = params["bands"][str(band)]
-    bounded = min(max(vctrl, params["vctrl_min_v"]), params["vctrl_max_v"])
-    value = TuningCurve(curve["vctrl_v"], curve["f_hz"]).at(bounded)
-    return value * float(params.get("frequency_scale", 1.0))
-
-
-def preset_counts(params):
-    """Feedback count of a 64-cycle window for every band at the preset."""
-    ratio = WINDOW / (params["n_div"] * params["f_ref_hz"])
-    return [ring_frequency(params, band, params["preset_v"]) * ratio for band in range(8)]
-
-
-def expected_band(counts):
-    """Band that the search must keep: successive approximation, then the nearer of
-    the kept code and its neighbour. Returns the band and the margin in counts by
-    which it is nearer than the other one."""
-    code = 0
-    for bit in (4, 2, 1):
-        if counts[code | bit] >= WINDOW:
-            code |= bit
-    neighbour = code + 1 if code < 7 else 6
-    kept_distance = abs(counts[code] - WINDOW)
-    other_distance = abs(counts[neighbour] - WINDOW)
-    if other_distance < kept_distance:
-        return neighbour, kept_distance - other_distance
-    return code, other_distance - kept_distance
-
-
-def scale_for(params, count):
-    """Frequency scale that gives a preset count of `count` by the same ratio in every band."""
-    return count / preset_counts(params)[0] * float(params.get("frequency_scale", 1.0))
 
 
 # ---- Case record -----------------------------------------------------------------

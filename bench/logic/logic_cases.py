@@ -5,9 +5,9 @@
 import re
 
 from harness import (ADDR_BAND, ADDR_COUNT, ADDR_CTRL, ADDR_LOCKCFG, ADDR_STATUS, ADDR_TIMEOUT,
-                     ROOT, STATES, Plant, STATUS_BAND_FAIL, STATUS_LOCKED, STATUS_LOST_LOCK,
-                     STATUS_SEARCH_DONE, TRIAL_WAIT, WINDOW, Loop, case, expected_band,
-                     load_params, plant_path, preset_counts, ring_frequency, scale_for, us)
+                     ROOT, STATES, STATUS_BAND_FAIL, STATUS_LOCKED, STATUS_LOST_LOCK,
+                     STATUS_SEARCH_DONE, TRIAL_WAIT, Loop, Plant, case, plant_path, us)
+from plant_figures import WINDOW, expected_band, load_params, preset_counts, ring_frequency
 
 # ---- Settings ------------------------------------------------------------------
 
@@ -38,13 +38,8 @@ LOCK_LIMIT = FAIL_LIMIT
 
 # ---- Helpers ---------------------------------------------------------------------
 
-def corner_params(corner, scale=None, count=None):
-    params = load_params(plant_path(corner))
-    if count is not None:
-        scale = scale_for(params, count)
-    if scale is not None:
-        params["frequency_scale"] = scale
-    return params
+def corner_params(corner):
+    return load_params(plant_path(corner))
 
 
 def is_locked(outputs):
