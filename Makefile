@@ -33,6 +33,12 @@ ring loop pump div: netlist
 crossings: netlist
 	tclsh scripts/crossings.tcl
 
+# ---- logic bench, outside signoff ----------------------------------------------------
+
+.PHONY: logic
+logic:
+	tclsh bench/logic.tcl
+
 # ---- documents -----------------------------------------------------------------
 
 plots:

@@ -155,6 +155,7 @@ module pll_ctrl #(
 
     // ---- Window arithmetic ----------------------------------------------------------
 
+    logic [TIMER_WIDTH-1:0] timer;
     logic [COUNT_WIDTH-1:0] window_mark;
     logic [COUNT_WIDTH-1:0] window_count;
     logic [COUNT_WIDTH-1:0] window_distance;
@@ -190,7 +191,6 @@ module pll_ctrl #(
     // ---- Sequencer ----------------------------------------------------------------
 
     state_t                 state;
-    logic [TIMER_WIDTH-1:0] timer;
     logic [2:0]             step;
     logic [2:0]             kept_band;
     logic [2:0]             other_band;

@@ -143,7 +143,7 @@ module reset_test;
 
         unknown = ones(seen_unknown);
         $display("unknown = %0d", unknown);
-        $finish;
+        $finish(0);
     end
 
 endmodule
