@@ -6,6 +6,7 @@ import csv
 import json
 import math
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -132,15 +133,22 @@ def _spice_value(text, pattern, path):
     return float(number) * units[unit.lower()]
 
 
-def netlist_values(root):
-    """C1, C2, pump fins and the preset divider, read from the cells the loop uses."""
-    spice = Path(root) / "spice"
+def netlist_values(root, commit=None):
+    """C1, C2, pump fins and the preset divider, read from the cells the loop uses,
+    in the working tree or at a commit of the project."""
     texts = {}
     for name in ("loop_filter", "pump_filter", "vctrl_preset"):
-        path = spice / f"{name}.sp"
-        if not path.is_file():
-            raise ValueError(f"{path}: no such file")
-        texts[name] = (path, path.read_text())
+        path = Path("spice") / f"{name}.sp"
+        if commit is None:
+            if not (Path(root) / path).is_file():
+                raise ValueError(f"{path}: no such file")
+            texts[name] = (path, (Path(root) / path).read_text())
+            continue
+        shown = subprocess.run(["git", "-C", str(root), "show", f"{commit}:{path.as_posix()}"],
+                               capture_output=True, text=True)
+        if shown.returncode != 0:
+            raise ValueError(f"{commit}:{path}: {shown.stderr.strip()}")
+        texts[name] = (f"{commit}:{path}", shown.stdout)
     path, text = texts["loop_filter"]
     c1 = _spice_value(text, r"^C1\s+\S+\s+\S+\s+\{([\d.]+)([fpnu]?)\*cfac\}", path)
     c2 = _spice_value(text, r"^C2\s+\S+\s+\S+\s+\{([\d.]+)([fpnu]?)\*cfac\}", path)
@@ -204,14 +212,14 @@ def _number(text):
     return True
 
 
-def make_params(corner, directory, root, detector_delay_s, startup_s, source):
+def make_params(corner, directory, root, detector_delay_s, startup_s, source, commit=None):
     """Plant parameters of one corner from a ring bench run folder and the loop's cells."""
     if corner not in CORNERS:
         raise ValueError(f"unknown corner {corner!r}")
     run = ring_run(directory)
     if run["corner"] is not None and run["corner"] != corner:
         raise ValueError(f"{directory}: the ring bench ran at {run['corner']}, not {corner}")
-    values = netlist_values(root)
+    values = netlist_values(root, commit)
     vdd, rfac, cfac = (CORNERS[corner][key] for key in ("vdd", "rfac", "cfac"))
     figures = run["figures"]
 
@@ -246,6 +254,12 @@ def make_params(corner, directory, root, detector_delay_s, startup_s, source):
     return params
 
 
+def _json(params):
+    """JSON with one line for each list of numbers."""
+    text = json.dumps(_rounded(params), indent=1)
+    return re.sub(r"\[\s+([^\[\]{}]*?)\s+\]", lambda match: "[" + " ".join(match.group(1).split()) + "]", text)
+
+
 def _rounded(value):
     if isinstance(value, float):
         return float(f"{value:.6g}")
@@ -259,23 +273,25 @@ def _rounded(value):
 # ---- Command line ----------------------------------------------------------
 
 USAGE = ("usage: plant.py params CORNER RING_RUN_DIR OUT.json --delay SECONDS --startup SECONDS"
-         " --source TEXT")
+         " --source TEXT [--commit REV]")
 
 
 def main(arguments):
-    if len(arguments) != 10 or arguments[0] != "params":
+    if len(arguments) not in (10, 12) or arguments[0] != "params":
         raise SystemExit(USAGE)
     corner, directory, out = arguments[1:4]
     options = dict(zip(arguments[4::2], arguments[5::2]))
-    if set(options) != {"--delay", "--startup", "--source"}:
+    if not {"--delay", "--startup", "--source"} <= set(options) <= {"--delay", "--startup", "--source", "--commit"}:
         raise SystemExit(USAGE)
     root = Path(__file__).resolve().parent.parent
+    command = " ".join(["python3 model/plant.py"] + [word for word in arguments if word != options["--source"]]
+                       ).replace("--source", "").replace("  ", " ").strip()
     try:
-        params = make_params(corner, directory, root, float(options["--delay"]),
-                             float(options["--startup"]), options["--source"])
+        params = make_params(corner, directory, root, float(options["--delay"]), float(options["--startup"]),
+                             f"{command}; {options['--source']}", options.get("--commit"))
     except ValueError as problem:
         raise SystemExit(f"plant.py: {problem}") from None
-    Path(out).write_text(json.dumps(_rounded(params), indent=1) + "\n")
+    Path(out).write_text(_json(params) + "\n")
     print(f"{out}: corner {corner}, lock band {params['lock_band']}, vctrl {params['lock_vctrl_v']:.4f} V,"
           f" icp1 {params['icp1_a'] * 1e6:.3f} uA, icp2 {params['icp2_a'] * 1e6:.2f} uA")
 
