@@ -4,12 +4,13 @@
 
 import json
 import math
+import shutil
 
 import numpy as np
 import pytest
 
 from model.loop import REQUIRED
-from model.plant import Plant
+from model.plant import Plant, make_params
 
 PERIOD = 4e-9
 
@@ -162,3 +163,38 @@ def test_bad_levels_fail(cases):
         plant.step(2, 0, 0, 3)
     with pytest.raises(ValueError):
         plant.step(0, 0, 0, 8)
+
+
+# ---- Parameter files -------------------------------------------------------
+
+def test_params_from_ring_run(cases):
+    run = cases / "plant_run"
+    params = make_params("ss", run, run, 90e-12, 60e-9, "test run")
+    assert params["icp1_a"] == pytest.approx(2.0e-6, rel=1e-9)
+    assert params["icp2_a"] == pytest.approx(20e-6, rel=1e-9)
+    assert params["c1_f"] == pytest.approx(9.6e-12, rel=1e-9)
+    assert params["c2_f"] == pytest.approx(0.72e-12, rel=1e-9)
+    assert params["preset_v"] == pytest.approx(0.665 * 2 / 3, rel=1e-9)
+    assert params["tap_ohm"] == pytest.approx(24e3, rel=1e-9)
+    assert params["kp_hz_per_v"]["3"] == pytest.approx(-8e9, rel=1e-9)
+    assert params["gmb_s"] == pytest.approx(400e-6, rel=1e-9)
+    assert (params["vctrl_min_v"], params["vctrl_max_v"]) == pytest.approx((0.0125, 0.615))
+    assert params["bands"]["7"]["vctrl_v"] == [0.4, 0.5]
+    assert params["bands"]["0"]["f_hz"] == pytest.approx([6.0e9, 4.5e9, 3.0e9])
+    assert params["lock_band"] == 2
+
+
+def test_params_from_wrong_or_incomplete_run_fail(cases, tmp_path):
+    run = cases / "plant_run"
+    with pytest.raises(ValueError, match="ran at ss"):
+        make_params("tt", run, run, 90e-12, 60e-9, "test run")
+    for name in ("ring_bench.log", "tuning.csv", "dc.csv"):
+        broken = tmp_path / name.split(".")[0]
+        shutil.copytree(run, broken)
+        if name == "ring_bench.log":
+            text = (broken / name).read_text().replace("gmb_us = 400\n", "")
+            (broken / name).write_text(text)
+        else:
+            (broken / name).unlink()
+        with pytest.raises(ValueError):
+            make_params("ss", broken, run, 90e-12, 60e-9, "test run")
