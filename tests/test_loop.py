@@ -185,3 +185,46 @@ def test_missing_or_garbled_params_fail(cases, tmp_path):
 def run(*arguments):
     return subprocess.run([sys.executable, str(ROOT / "model" / "loop.py"), *map(str, arguments)],
                           capture_output=True, text=True)
+
+
+# ---- Detector and pumps ----------------------------------------------------
+
+def pumping_loop(cases, **changes):
+    """A running loop with the detector on, the reference edge due at time 0."""
+    core = loop.CycleLoop(linear(cases, **changes), 3)
+    core.vctrl = 0.44
+    core.ring_on = True
+    core.set_bias(True)
+    core.set_detector(True)
+    core.time = -1e-9
+    return core
+
+
+def test_pulse_is_error_plus_detector_delay(cases):
+    # UP 3 uA for 200 ps plus the 97 ps delay, DN 2 uA for the delay alone
+    curve = {"vctrl_v": [0.3, 0.6], "up_a": [3e-6, 3e-6], "dn_a": [2e-6, 2e-6]}
+    core = pumping_loop(cases, icp1_curve=curve)
+    core.ring_on = False
+    core.advance(0.0)
+    core.advance(200e-12)
+    assert core.up and not core.down
+    # the ring is stopped, so the feedback edge is placed by hand
+    core._feedback_edge([])
+    core.advance(1e-9)
+    assert not core.up and not core.down
+    expected = 0.44 - (3e-6 * (200e-12 + 97e-12) - 2e-6 * 97e-12) / 5e-12
+    assert core.vctrl == pytest.approx(expected, abs=1e-9)
+
+
+def test_kick_limit_bounds_the_proportional_pulse(cases):
+    tau2 = 0.5e-12 / 0.56e-3
+    held = 46e-6 / 0.56e-3
+    for limit, expected in ((None, -held * (1 - math.exp(-1e-9 / tau2))),
+                            (100e-12, -held * (1 - math.exp(-100e-12 / tau2)) * math.exp(-0.9e-9 / tau2))):
+        changes = {} if limit is None else {"kick_limit_s": limit}
+        core = pumping_loop(cases, **changes)
+        core.ring_on = False
+        core.advance(0.0)
+        core.advance(1e-9)
+        assert core.up
+        assert core.offset == pytest.approx(expected, rel=1e-9)
