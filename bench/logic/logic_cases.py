@@ -276,7 +276,8 @@ def slipping_scale(params, band, ratio, steps=12):
 
 @case
 async def slow_ring_at_limit(dut, record):
-    """After lock the ring turns 1 % slow at the limit of what both pumps can do."""
+    """After lock the ring drifts until the loop, at the limit of what both
+    pumps can do, runs 1 % slow, or as little slower as the plant can slip."""
     params = corner_params("tt")
     loop, taken = await lock_from_reset(dut, record, params, "slow_limit")
     if taken is None:
@@ -298,12 +299,12 @@ async def slow_ring_at_limit(dut, record):
     tail = loop.history[start:]
     windows = [sum(o["edges"] for o in tail[i:i + WINDOW]) for i in range(ramp, len(tail), WINDOW)]
     record.figures["slow_limit_windows"] = windows
-    # The plant either holds lock on its proportional path or slips at about
-    # 1.5 %, so most windows, not all, read within one count of 64.
+    # Below the threshold the plant either holds lock on its proportional path
+    # or slips by a few percent at once, so the slowest steady slip is taken.
     settled = windows[4:]
-    within_one = sum(1 for count in settled if 63 <= count <= 64)
-    record.check(sum(settled) < 64 * len(settled) and 4 * within_one >= 3 * len(settled),
-                 f"ring slips slowly: most windows read 63 or 64 once the drift ends ({windows})")
+    record.figures["slow_limit_slip_pct"] = round(100 * (1 - sum(settled) / (WINDOW * len(settled))), 2)
+    record.check(sum(settled) < WINDOW * len(settled) and min(settled) >= WINDOW - 2,
+                 f"ring slips slowly once the drift ends, no window under 62 ({windows})")
     lost = first_cycle(tail, lambda o: o["locked"] == 0)
     record.check(lost is not None, "locked cleared")
     if lost is not None:
@@ -333,20 +334,32 @@ async def single_slip(dut, record):
 
 # ---- Largest LOCKCFG ----------------------------------------------------------------------
 
+def first_window(params, band):
+    """Feedback count of the first window after the loop closes in a band from
+    the preset, on the plant alone."""
+    plant = Plant(params)
+    for _ in range(SETTLE):
+        plant.step(0, 1, 0, band)
+    return sum(len(plant.step(0, 0, 1, band)) for _ in range(WINDOW))
+
+
 @case
 async def largest_lockcfg(dut, record):
-    """Lock windows at their largest, the band forced one code off so that pull-in
-    spoils the first windows, and TIMEOUT left at its reset value."""
+    """Lock windows at their largest, TIMEOUT at its reset value, and the band
+    forced to the nearest code whose first closed window is spoilt by pull-in."""
     params = corner_params("tt")
-    counts = preset_counts(params)
-    band, _ = expected_band(counts)
+    band, _ = expected_band(preset_counts(params))
     target = target_frequency(params)
-    choices = [b for b in (band + 1, band - 1) if 0 <= b <= 7
-               and slowest_frequency(params, b) < target < fastest_frequency(params, b)]
-    record.check(bool(choices), f"a neighbour of code {band} reaches the target in its range")
-    if not choices:
+    forced = None
+    for distance in range(1, 8):
+        for code in (band + distance, band - distance):
+            if (forced is None and 0 <= code <= 7
+                    and slowest_frequency(params, code) < target < fastest_frequency(params, code)
+                    and abs(first_window(params, code) - WINDOW) >= 2):
+                forced = code
+    record.check(forced is not None, "a code that reaches the target has its first window spoilt")
+    if forced is None:
         return
-    forced = choices[0]
     loop = Loop(dut, params)
     await loop.reset()
     await loop.write(ADDR_LOCKCFG, LOCKCFG_LARGEST)
@@ -359,12 +372,12 @@ async def largest_lockcfg(dut, record):
     history = loop.history
     closed = first_cycle(history, lambda o: o["pfd_en"] == 1)
     locked = first_cycle(history, is_locked)
-    windows = (locked - closed) // WINDOW
+    windows = [sum(o["edges"] for o in history[i:i + WINDOW]) for i in range(closed, locked - WINDOW + 1, WINDOW)]
+    record.figures["largest_lockcfg_band"] = forced
     record.figures["largest_lockcfg_windows"] = windows
-    record.check(windows >= 15, f"lock declared after {windows} windows, at least 15")
+    record.check(abs(windows[0] - WINDOW) >= 2, f"first closed window spoilt ({windows[0]})")
+    record.check(len(windows) >= 16, f"lock declared after {len(windows)} windows, at least 16")
     record.check(loop.outputs["band"] == forced, f"forced band {forced} kept, no retry")
-    first_count = abs(preset_counts(params)[forced] - WINDOW)
-    record.check(first_count >= 2, f"first window off by {first_count:.1f} counts at the preset")
     record.check(loop.outputs["band_fail"] == 0, "no band_fail")
 
 
