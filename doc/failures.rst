@@ -161,3 +161,34 @@ cause found and the fix made. The run that showed it is named.
    read_wrdata rejected the ring bench's files, three columns where four
    were expected, because the decks set wr_singlescale. The decks no longer
    set it, and the reader keeps refusing single-scale files.
+
+6 Control logic
+---------------
+
+6.1 A single slipped cycle went unseen
+   In the single-slip case of the logic bench on the per-cycle plant, with
+   the slip total checked only at the end of each 64-cycle window, lock
+   stayed declared. The slip gives one reference period of UP, the
+   proportional pump kicks the ring ahead and the loop wins the cycle back
+   within four reference cycles, so every window read 64. A count sampled
+   on the feedback edge that lines up with the reference would also have
+   wavered by one count in lock. The feedback counter now advances on the
+   falling edge of fb_clk, half a period away from the sampling edge, so
+   the count is exact in lock, and once locked the slip total is followed
+   every reference cycle and may not move at all.
+
+6.2 A ring slow at its limit did not slip in the plant
+   The first slow-ring case made the ring 1 % slow at the fast end of its
+   vctrl range, and the plant stayed in lock. With vctrl held at the end of
+   the pump's range, the proportional pump alone keeps the loop locked with
+   a static phase error, up to a deficit that its offset can cover. Beyond
+   that threshold the plant slips by about 2.5 % at once (tt plant of
+   commit b851f6c), so no steady 1 % slip exists. The case now finds the
+   slowest steady slip by bisection on the plant alone and drifts the ring
+   there. This is a property of the loop, and the logic catches the slip.
+
+6.3 Synthesis stopped on a declaration order that lint passed
+   read_slang in Yosys refused rtl/pll_ctrl.sv because the window
+   arithmetic used the sequencer's timer above its declaration, while
+   Verilator's lint with -Wall had passed it. The declaration was moved
+   up, and the logic bench runs both tools.

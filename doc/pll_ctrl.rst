@@ -1,5 +1,5 @@
 .. ---------------------------------------------------------------------------
-.. pll_ctrl.rst  description of the control logic, not yet built
+.. pll_ctrl.rst  control logic of the PLL as built
 .. ---------------------------------------------------------------------------
 
 Control logic
@@ -8,41 +8,247 @@ Control logic
 1 Function
 ----------
 
-pll_ctrl is one SystemVerilog module clocked by the 250 MHz reference. It
-powers up the bias, searches the band, enables the detector and watches the
-lock. It is not built yet, and every part of it stands on the pending list.
-The rules below are fixed now so that the logic bench can test them.
+pll_ctrl is the SystemVerilog control logic of the PLL, clocked by the
+250 MHz reference. It powers up the bias, waits for the bias and the vctrl
+preset to settle, searches the band by counting the divider output against
+the reference, closes the loop and watches it for lock and loss of lock.
+After reset the sequence starts by itself, so lock from reset needs no
+register write. The source is in rtl/ with one module a file: pll_ctrl, the
+reset synchroniser reset_sync, the feedback counter fb_counter and the Gray
+synchroniser gray_sync.
+
+The ports are listed in this table. Every output comes from a flip-flop
+that is reset.
+
+=============  ===  ========================================================
+Port           Dir  Meaning
+=============  ===  ========================================================
+ref_clk        in   Reference, 250 MHz, clocks everything except the counter
+fb_clk         in   Divider output
+rst_n          in   Reset, asserted asynchronously, released synchronously
+addr[2:0]      in   Register address
+wdata[7:0]     in   Write data
+write          in   Write strobe, sampled on the rising edge of ref_clk
+read           in   Read strobe, sampled on the rising edge of ref_clk
+rdata[7:0]     out  Read data of the last read
+pd             out  Bias power-down, high in reset and while disabled
+hold           out  Holds vctrl at the preset, high until the loop closes
+pfd_en         out  Detector enable
+band[2:0]      out  Band code, a higher code is heavier and slower
+locked         out  Lock declared
+band_fail      out  No band could lock
+=============  ===  ========================================================
+
+The module has one parameter, SETTLE_CYCLES, the number of reference cycles
+of the start-up wait (section 3).
 
 2 Registers
 -----------
 
-The registers sit on an 8-bit bus in the reference domain, as this table
-gives them.
+The registers sit on the 8-bit bus in the reference domain. A write takes
+effect on the rising edge of ref_clk at which write is high. rdata takes the
+addressed register on the edge at which read is high and holds it until the
+next read. Unused bits and addresses 6 and 7 read zero, and writes to
+read-only fields are ignored. The fields are given in this table.
 
-====  ========  ============================================================
-Addr  Name      Fields
-====  ========  ============================================================
-0     CTRL      enable, restart, band_override, band_value[2:0]
-1     STATUS    search_done, locked, lost_lock (sticky, write one to clear),
-                band_fail
-2     BAND      band in use
-3     COUNT     last window count
-4     LOCKCFG   windows to declare lock, lock tolerance
-5     TIMEOUT   64-cycle windows allowed for lock before a retry
-====  ========  ============================================================
+====  ========  =====  ===============  ======  ============================================
+Addr  Name      Bits   Field            Reset   Meaning
+====  ========  =====  ===============  ======  ============================================
+0     CTRL      0      enable           1       Sequence enabled, 0 powers down at once
+0     CTRL      1      restart          0       Writing 1 restarts the sequence, reads 0
+0     CTRL      2      band_override    0       Use band_value without a search
+0     CTRL      5:3    band_value       000     Band code used with band_override
+1     STATUS    0      search_done      0       Band chosen (set also with band_override)
+1     STATUS    1      locked           0       Lock declared, same as the locked port
+1     STATUS    2      lost_lock        0       Lock was lost, sticky until a 1 is written
+1     STATUS    3      band_fail        0       No band locked, same as the band_fail port
+2     BAND      2:0    band             000     Band code in use, same as the band port
+3     COUNT     7:0    count            0       Feedback count of the last window, held at 255
+4     LOCKCFG   3:0    lock_windows     4       Windows in tolerance to declare lock, 0 acts as 1
+4     LOCKCFG   6:4    tolerance        1       Lock tolerance in counts
+5     TIMEOUT   7:0    timeout          24      64-cycle windows from closing to lock, 0 acts as 1
+====  ========  =====  ===============  ======  ============================================
 
-TIMEOUT counts 64-cycle windows, not reference cycles. In reference cycles
-an 8-bit register would end at 255, shorter than four lock windows, so the
-timeout would always win at the largest LOCKCFG setting.
+band_override and band_value are read when the sequence starts, so a new
+value needs a restart. LOCKCFG and TIMEOUT act at once. BAND reads 100 from
+the first cycle of the sequence, because the start-up wait already runs in
+the first trial code.
 
-3 Lock and loss of lock
+TIMEOUT counts 64-cycle windows rather than reference cycles. An 8-bit count
+of reference cycles would end at 255, shorter than four lock windows, so the
+timeout would always come first. Its reset value covers the largest
+LOCKCFG (15 windows) with room for pull-in.
+
+3 Sequence
+----------
+
+The sequence runs through the steps of this table. Lengths are in reference
+cycles.
+
+====================  ==  ====  ======  ==================  =================
+Step                  pd  hold  pfd_en  band                Length
+====================  ==  ====  ======  ==================  =================
+Reset                 1   1     0       000                 until 3 edges after release
+Start-up wait         0   1     0       100                 SETTLE_CYCLES (384)
+Trials, three         0   1     0       trial code          16 + 64 each
+Kept code, neighbour  0   1     0       each in turn        16 + 64 each
+Closed loop           0   0     1       chosen code         until locked or timed out
+Retry wait            0   1     0       other code          SETTLE_CYCLES
+Closed loop, retry    0   0     1       other code          until locked or timed out
+Band failure          0   1     0       other code          until restart
+Disabled              1   1     0       unchanged           while enable is 0
+====================  ==  ====  ======  ==================  =================
+
+The start-up wait must cover the larger of twice the bias start-up time and
+five time constants of the preset tap on C1, both at the slow corner with
+rfac and cfac at 1.2 and every node starting at zero. SETTLE_CYCLES is 384
+(1.536 us). It covers five time constants of a 19.2 kOhm tap on 12.5 pF of
+C1 scaled by cfac 1.2 (1.44 us) and twice a bias start-up of 0.7 us
+(1.4 us). The value must be derived again by this rule from the measured
+start-up time, tap and C1 whenever one of them changes.
+
+The band is searched by successive approximation from the most significant
+bit. For each trial code the logic waits 16 reference cycles and then counts
+feedback edges over a window of 64 reference cycles. A count below 64 means
+the ring is slow, so the bit is cleared, and otherwise it is kept. The three
+trials end on a code that counted at least 64, or on 000, which was never
+counted. The logic then counts the kept code and its neighbour across 64
+(the next code, or 110 when 111 is kept) and keeps the one whose count is
+nearer 64, the kept code on a tie. Codes 000 and 111 can both be kept. The
+search takes 400 reference cycles.
+
+The logic then lowers hold and raises pfd_en on the same reference edge.
+With the lock windows at their reset value, lock from reset takes at least
+1043 reference cycles (4.17 us) after reset release: 3 cycles of reset release, 384 of the
+start-up wait, 400 of search and four windows.
+
+4 Lock and loss of lock
 -----------------------
 
-Lock is declared after the set number of windows whose count is within the
-lock tolerance of 64. Each window's count is also added, less 64, to a
-running slip total that is never cleared while the loop stays locked. When
-the total moves two counts from its value at lock, locked is cleared and
-lost_lock is set. A ring that runs 1 % slow reads 63 or 64 in every window
-and would pass the window test alone, but its slip total grows by one count
-every 100 reference cycles and is caught within 200 cycles. A single slip
-after a disturbance moves the total by one and is caught at the second.
+Once the loop is closed, the feedback count is taken over back-to-back
+64-cycle windows. Each window's count, less 64, is added to a running slip
+total that is never cleared. Lock is declared after lock_windows windows in
+a row whose count is within the tolerance of 64 and over which the slip
+total has moved by no more than the tolerance. A window that fails either
+test starts the row again.
+
+Once locked, the slip total is followed every reference cycle, and locked is
+cleared and lost_lock set as soon as it moves by one count from its value at
+lock. A window off by two counts or more moves it too. The count is exact in
+lock, because the feedback counter advances on the falling edge of fb_clk,
+which in lock sits half a reference period away from the edge that samples
+it, so one count is one slipped cycle. A loop that slips one cycle and wins
+it back a few cycles later is caught, although every window then reads 64.
+A ring that runs slow at the end of its range is caught at its first slipped
+cycle, although each window reads within one count of 64.
+
+After a loss the logic keeps the loop closed and declares lock again by the
+same rule as before, with no timeout. lost_lock stays set until a one is
+written to it.
+
+5 Timeout and band failure
+--------------------------
+
+Lock must be declared within TIMEOUT windows of the loop closing. If it is
+not, the logic raises hold, lowers pfd_en,
+switches to the other code of the counted pair, waits SETTLE_CYCLES for
+vctrl to return to the preset and closes the loop again. If that attempt
+also times out, band_fail is set, the detector stays disabled and vctrl is
+held at the preset with the bias on, until a restart. With band_override
+there is no other code, so the first timeout sets band_fail.
+
+With TIMEOUT at its reset value the longest path from reset to band_fail is
+4243 reference cycles (17.0 us). A lock that needs the retry therefore comes
+later than the 10 us that the specification allows for lock from reset. The
+retry recovers a wrong first choice and is not part of the normal path,
+which locks on the first code.
+
+6 Restart, enable and override
+------------------------------
+
+Writing one to CTRL.restart starts the sequence again from any state with
+the start-up wait, clears search_done, locked and band_fail and leaves
+lost_lock. The bias stays on, and the wait returns vctrl to the preset.
+Writing zero to CTRL.enable powers down at once (pd and hold high, pfd_en
+low) and clears the same status bits. Setting enable again starts the
+sequence. With band_override set the search is skipped, band_value is driven
+from the start of the wait, and the loop closes SETTLE_CYCLES after the
+start.
+
+7 Clock domains and reset
+-------------------------
+
+The feedback counter is a 10-bit binary counter in the fb_clk domain,
+advancing on the falling edge. Its value is registered in Gray code, passes
+two flip-flops on the rising edge of ref_clk and is decoded to binary in the
+reference domain, so a sample taken while the counter moves is off by at
+most one count. Window counts are differences of these samples, and the
+sampling delay is the same at both ends of a window.
+
+rst_n resets both domains asynchronously. Each domain releases through two
+flip-flops of its own: ref_clk's rising edge for the reference domain and
+fb_clk's falling edge for the counter. The counter stays in reset until the
+ring runs, which is harmless because only differences of its value are
+used. The path from the Gray register to the first synchroniser stage
+crosses clock domains and must be constrained as asynchronous.
+
+8 Verification
+--------------
+
+bench/logic.tcl runs four checks and prints two figures, failures and
+unknown, as the logic bench. Its failures are the lint warnings and errors,
+the latches and logic loops found in synthesis and the failed checks of the
+cocotb cases. make logic runs it outside signoff in build/logic.
+
+=================  ==========================================================
+Check              Method
+=================  ==========================================================
+Lint               Verilator with -Wall, no waivers
+Latches            Yosys, read_slang and synth, latch cells and logic loops
+Cases              cocotb on Verilator, pll_ctrl closed around the plant
+Reset              Icarus, every state bit starting unknown
+=================  ==========================================================
+
+The cases close pll_ctrl around the per-cycle plant of model/plant.py, one
+reference period a step, with each corner's parameters from
+tests/cases/plant_tt.json, plant_ss.json and plant_ff.json. The harness
+drives the divider's rising edges where the plant puts them and its falling
+edges half a divider period later. Each case counts its failed checks, a
+case that stops counts one more, and the bench adds them up. The cases are
+listed in this table.
+
+=====================  =========================================================
+Case                   What it shows
+=====================  =========================================================
+lock_tt, _ss, _ff      Lock from reset, the sequence's timing, the code nearer 64
+boundary_fast_side     Target a fifth of a code step from the faster code
+boundary_slow_side     Target a fifth of a code step from the slower code
+keep_code_000          Every code slow, 000 kept without a trial of its own
+keep_code_111          Every code fast, 111 kept
+no_band_locks          One retry on the neighbour, then band_fail, no hang
+slow_ring_at_limit     A ring drifting slow at the end of its range loses lock
+single_slip            One slipped cycle clears locked, and lock returns
+largest_lockcfg        15 lock windows, first window spoilt, reset TIMEOUT
+registers              Reset values, read back, read-only fields, lost_lock
+band_override          Forced band, no search, closing after the wait alone
+restart_every_state    Restart from every state and from disabled
+=====================  =========================================================
+
+The plant holds a ring that is slow at its limit in lock on its proportional
+pump, with a static phase error, until the deficit passes a threshold, and
+then slips by a few percent at once. slow_ring_at_limit therefore drifts the
+frequency scale to the slowest steady slip that the plant shows, found by
+bisection on the plant alone, which is 2.5 % with plant_tt.json.
+
+The reset test (bench/logic/reset_test.sv) starts pll_ctrl with no initial
+values, asserts reset with the clocks stopped, runs both clocks, releases
+reset and reads every address. It counts the output bits (pd, hold, pfd_en,
+band, locked, band_fail, rdata) that are not 0 or 1 at any of these points.
+
+bench/logic/lock_from_reset.py builds pll_ctrl in a run folder, runs it
+from reset on one plant parameter file and prints lock_us, the time from
+reset release to lock, and band. It fails when lock is not declared.
+
+tests/faults/band_search.patch is a deliberate test bug that reverses the
+comparison of the band search. On a copy with the patch applied the cases
+keep the wrong code and the bench reports failures.
