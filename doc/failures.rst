@@ -166,11 +166,12 @@ cause found and the fix made. The run that showed it is named.
 ---------------
 
 6.1 A single slipped cycle went unseen
-   In the single-slip case of the logic bench on the per-cycle plant, with
-   the slip total checked only at the end of each 64-cycle window, lock
-   stayed declared. The slip gives one reference period of UP, the
-   proportional pump kicks the ring ahead and the loop wins the cycle back
-   within four reference cycles, so every window read 64. A count sampled
+   In the single-slip case of the logic bench on the per-cycle plant (the
+   typed-in linear plant file), with the slip total checked only at the end
+   of each 64-cycle window, lock stayed declared. The slip gives one
+   reference period of UP, the proportional pump kicks the ring ahead and
+   the loop wins the cycle back within a few reference cycles, so every
+   window read 64. A count sampled
    on the feedback edge that lines up with the reference would also have
    wavered by one count in lock. The feedback counter now advances on the
    falling edge of fb_clk, half a period away from the sampling edge, so
@@ -178,10 +179,12 @@ cause found and the fix made. The run that showed it is named.
    every reference cycle and may not move at all.
 
 6.2 A ring slow at its limit did not slip in the plant
-   The first slow-ring case made the ring 1 % slow at the fast end of its
-   vctrl range, and the plant stayed in lock. With vctrl held at the end of
-   the pump's range, the proportional pump alone keeps the loop locked with
-   a static phase error, up to a deficit that its offset can cover. Beyond
+   The first slow-ring case stepped the ring to 1 % slow at the fast end of
+   its vctrl range on the typed-in linear plant. The loop slipped during the
+   step and then held lock, every window reading 64. With vctrl held at the
+   end of the pump's range, the proportional pump alone keeps the loop
+   locked with a static phase error, up to a deficit that its offset can
+   cover. Beyond
    that threshold the plant slips by about 2.5 % at once (tt plant of
    commit b851f6c), so no steady 1 % slip exists. The case now finds the
    slowest steady slip by bisection on the plant alone and drifts the ring
