@@ -1,7 +1,9 @@
 * ----------------------------------------------------------------------------
 * loop_filter.sp  loop capacitors on vctrl and vbp
 * ----------------------------------------------------------------------------
-.subckt loop_filter vctrl vbp vss
-C1  vctrl  vss  {5p*cfac}
-C2  vbp    vss  {0.5p*cfac}
+* Both capacitors return to vdd, because the ring follows vdd minus vctrl and
+* a filter on vss would let supply noise tune the ring with the full K_v.
+.subckt loop_filter vctrl vbp vdd
+C1  vctrl  vdd  {11p*cfac}     $ 10.4 MHz and damping 1.19 at tt, so ff keeps 0.8
+C2  vbp    vdd  {0.65p*cfac}   $ pole g_mB/(2 pi C2) at 6.7 times the bandwidth at ss
 .ends loop_filter

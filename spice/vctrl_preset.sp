@@ -4,12 +4,11 @@
 .subckt vctrl_preset hold vctrl vdd vss
 
 * ---- tap -------------------------------------------------------------------
-* The tap sits at 0.63 vdd (0.44 V tt, 0.42 V ss, 0.46 V ff), inside the span
-* where the replica bias holds vbp on vctrl at every corner. Its Thevenin
-* resistance is 16 kOhm, 19.2 kOhm with rfac 1.2. The preset moves with the
-* ratio of Rtop to Rbottom.
-Rtop     vdd  tap  {25.4k*rfac}
-Rbottom  tap  vss  {43.2k*rfac}
+* A diode under a resistor, not a divider, because the middle of the tuning
+* window stays near 0.41 V at every corner while vdd moves by 5 %. The tap
+* sits at 0.414, 0.406 and 0.417 V at tt, ss and ff.
+Rtop      vdd    tap    {35k*rfac}
+Ndiode    tap    tap    vss    vss  nmos_lvt l=40n nfin=1  $ its Vgs rises at ss as vdd falls, holding the tap near 0.41 V
 
 * ---- hold inverter ---------------------------------------------------------
 Nholdb_n  holdb  hold   vss    vss  nmos_lvt l=20n nfin=1  $ drives two gates only
