@@ -4,9 +4,8 @@
 
 CORNER ?= tt
 PYTHON ?= python3
-RUN    := signoff/last_run.txt
 
-.PHONY: all netlist check signoff ring loop pump div plots readme crossings clean
+.PHONY: all netlist check signoff ring loop pump div plots readme clean
 
 all: netlist
 
@@ -27,11 +26,6 @@ signoff: netlist
 
 ring loop pump div: netlist
 	tclsh scripts/run_bench.tcl $@ $(CORNER)
-
-# ---- crossings of the specification's ranges, run outside CI --------------------------
-
-crossings: netlist
-	tclsh scripts/crossings.tcl
 
 # ---- logic bench, outside signoff ----------------------------------------------------
 

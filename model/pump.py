@@ -118,12 +118,14 @@ def report(dc_path, tran_path, tstop, period, vctrl_tran):
         raise ValueError("replica bias never holds vbp on vctrl")
     ratio = mismatch(up, dn)
     low, high = match_window(vctrl[tuned], ratio[tuned])
-    print("vctrl_v  vbn_v  mirror_v  i_up_ua  i_dn_ua  match_pct  idle_na  pump_p_up_ua  pump_p_dn_ua")
+    print("# vctrl_v  vbn_v  mirror_v  i_up_ua  i_dn_ua  match_pct  idle_na  pump_p_up_ua  pump_p_dn_ua")
     for k in np.nonzero(tuned)[0]:
-        print(f"{vctrl[k]:.3f}  {vbn[k]:.3f}  {mirror[k]:.3f}  {-up[k]*1e6:7.3f}  {dn[k]*1e6:7.3f}"
+        print(f"# {vctrl[k]:.3f}  {vbn[k]:.3f}  {mirror[k]:.3f}  {-up[k]*1e6:7.3f}  {dn[k]*1e6:7.3f}"
               f"  {ratio[k]*100:6.1f}  {idle[k]*1e9:8.2f}  {-up_p[k]*1e6:8.2f}  {dn_p[k]*1e6:8.2f}")
-    print(f"replica_window_v = {vctrl[tuned][0]:.3f} {vctrl[tuned][-1]:.3f}")
-    print(f"match_window_v = {low:.3f} {high:.3f}")
+    print(f"replica_window_low_v = {vctrl[tuned][0]:.3f}")
+    print(f"replica_window_high_v = {vctrl[tuned][-1]:.3f}")
+    print(f"match_window_low_v = {low:.3f}")
+    print(f"match_window_high_v = {high:.3f}")
     floor = floor_voltage(vctrl, up)
     print(f"up_floor_v = {floor:.3f}")
 
@@ -148,7 +150,7 @@ def report(dc_path, tran_path, tstop, period, vctrl_tran):
 if __name__ == "__main__":
     try:
         if len(sys.argv) == 3 and sys.argv[1] == "middle":
-            print(f"{replica_middle(sys.argv[2]):.4f}")
+            print(f"vctrl = {replica_middle(sys.argv[2]):.4f}")
         elif len(sys.argv) == 7 and sys.argv[1] == "report":
             report(sys.argv[2], sys.argv[3], float(sys.argv[4]), float(sys.argv[5]), float(sys.argv[6]))
         else:

@@ -17,11 +17,10 @@ from model.measure import crossings, read_wrdata
 REPLICA_TOLERANCE = 0.010
 PUMP_TOLERANCE = 0.10
 SWING_MIN = 0.150
-SETTLE = 0.4e-9
-LEAST_CYCLES = 1
 HYSTERESIS = 0.005
-FAST_WINDOW = 1.0e-9
-FAST_CYCLES = 2
+LAST_WINDOW = 1.0e-9
+DIVIDE_RATIO = 16
+TARGET = 4.0e9
 
 
 # ---- Input -----------------------------------------------------------------
@@ -120,53 +119,55 @@ def swing_edges(t, v, low, high):
     return np.array(edges)
 
 
-def ring_cycles(t, plus, minus, settle=SETTLE):
-    """Whole cycles of a differential ring output after settle, with the first and last rising edge."""
-    difference = np.asarray(plus, dtype=float) - np.asarray(minus, dtype=float)
-    edges = swing_edges(t, difference, -HYSTERESIS, HYSTERESIS)
-    edges = edges[edges >= settle]
-    if edges.size < 2:
-        return 0, None, None
-    return edges.size - 1, edges[0], edges[-1]
+def last_cycles(t, plus, minus, window=LAST_WINDOW):
+    """Frequency over the whole cycles of the last window of a differential ring output,
+    and its swing on the last cycle (half the peak-to-peak of plus - minus).
 
-
-def ring_frequency(t, plus, minus, settle=SETTLE, least=LEAST_CYCLES):
-    """Frequency over every whole cycle of a differential ring output after settle."""
-    cycles, first, last = ring_cycles(t, plus, minus, settle)
-    if cycles < least:
-        raise ValueError(f"only {cycles} whole cycles after {settle:g} s, {least} needed")
-    return cycles / (last - first), first
-
-
-def ring_swing(t, level, vdd, start):
-    """Supply minus the lowest level of a ring output after start."""
+    A ring too slow for a whole cycle in the window is measured on its last cycle if
+    that began within two windows of the end. A ring with no such cycle gives frequency 0
+    and the swing of the last window.
+    """
     t = np.asarray(t, dtype=float)
-    level = np.asarray(level, dtype=float)
-    window = t >= start
-    if np.count_nonzero(window) < 2:
-        raise ValueError("no samples after the start of the measured cycles")
-    return vdd - float(level[window].min())
+    difference = np.asarray(plus, dtype=float) - np.asarray(minus, dtype=float)
+    if t.size != difference.size or t.size < 2:
+        raise ValueError("t and the ring outputs differ in length or hold fewer than two samples")
+    if not window > 0 or t[-1] - t[0] < window:
+        raise ValueError(f"the record is shorter than the {window:g} s window")
+    edges = swing_edges(t, difference, -HYSTERESIS, HYSTERESIS)
+    late = edges[edges >= t[-1] - window]
+    if late.size < 2 and edges.size >= 2 and edges[-2] >= t[-1] - 2 * window:
+        late = edges[-2:]
+    if late.size < 2:
+        tail = difference[t >= t[-1] - window]
+        return 0.0, 0.5 * float(np.ptp(tail))
+    cycle = (t >= late[-2]) & (t <= late[-1])
+    return (late.size - 1) / (late[-1] - late[0]), 0.5 * float(np.ptp(difference[cycle]))
 
 
-def divide_ratio(ring_edges, divider_edges):
-    """Ring cycles per divider cycle over the whole divider cycles the record holds."""
-    ring = np.asarray(ring_edges, dtype=float)
+def point_record(path, window=LAST_WINDOW):
+    """Frequency and last-cycle swing of a ring point record (wrdata t p0 t n0)."""
+    wave = read_wrdata(path, ["p0", "n0"])
+    t, plus = wave["p0"]
+    if wave["n0"][0].size != t.size or np.any(wave["n0"][0] != t):
+        raise ValueError(f"{path}: the time of n0 differs from that of p0")
+    return last_cycles(t, plus, wave["n0"][1], window)
+
+
+def divide_counts_after(clock_edges, divider_edges, start):
+    """Clock edges in each whole divider cycle that begins at or after start."""
+    clock = np.asarray(clock_edges, dtype=float)
     divider = np.asarray(divider_edges, dtype=float)
-    if divider.size < 3:
-        raise ValueError(f"only {divider.size} divider edges, 3 needed")
-    if ring.size < 2:
-        raise ValueError("too few ring edges")
-    # Any fixed divider delay shifts both ends of the span alike.
-    count = np.count_nonzero((ring > divider[0]) & (ring <= divider[-1]))
-    return count / (divider.size - 1)
+    divider = divider[divider >= start]
+    return [int(np.count_nonzero((clock > begin) & (clock <= end)))
+            for begin, end in zip(divider[:-1], divider[1:])]
 
 
-def fast_divide_ratio(ring_edges, divider_edges, least=FAST_CYCLES):
-    """Divide ratio, or 0 when the divider gave fewer than least whole output cycles."""
-    divider = np.asarray(divider_edges, dtype=float)
-    if divider.size - 1 < least:
-        return 0.0
-    return divide_ratio(ring_edges, divider)
+def worst_count(counts, target=DIVIDE_RATIO):
+    """The count furthest from target; of two equally far, the lower one."""
+    counts = list(counts)
+    if not counts:
+        raise ValueError("no counts")
+    return min(counts, key=lambda count: (-abs(count - target), count))
 
 
 # ---- Band figures ----------------------------------------------------------
@@ -239,7 +240,7 @@ def window_from_dc(path):
     return dc_window(table["vctrl"], table["replica"], table["i_up"], table["i_down"])
 
 
-def summary(points_path, vdd, target=4.0e9):
+def summary(points_path, vdd, target=TARGET):
     """Figures of the band sweep from the points table the bench writes."""
     columns = {"band": float, "kind": str, "vctrl": float, "vbp": float, "file": str}
     table = read_table(points_path, columns)
@@ -252,15 +253,14 @@ def summary(points_path, vdd, target=4.0e9):
         tune = {"vctrl": [], "f": [], "swing": []}
         proportional = {"vbp": [], "f": []}
         for index in rows:
-            wave = read_wrdata(base / table["file"][index], ["p0", "n0"])
-            t, plus = wave["p0"]
-            minus = wave["n0"][1]
-            frequency, start = ring_frequency(t, plus, minus)
+            frequency, swing = point_record(base / table["file"][index])
             if table["kind"][index] == "tune":
                 tune["vctrl"].append(table["vctrl"][index])
                 tune["f"].append(frequency)
-                tune["swing"].append(ring_swing(t, plus, vdd, start))
+                tune["swing"].append(swing)
             elif table["kind"][index] == "vbp":
+                if not frequency > 0:
+                    raise ValueError(f"{table['file'][index]}: no whole ring cycle in the last nanosecond")
                 proportional["vbp"].append(table["vbp"][index])
                 proportional["f"].append(frequency)
             else:
@@ -269,8 +269,8 @@ def summary(points_path, vdd, target=4.0e9):
         vctrl = np.array(tune["vctrl"])
         frequency = np.array(tune["f"])
         swing = np.array(tune["swing"])
-        keep = swing >= SWING_MIN
-        low, high = band_range(vctrl, frequency, swing)
+        keep = (swing >= SWING_MIN) & (frequency > 0)
+        low, high = band_range(vctrl[frequency > 0], frequency[frequency > 0], swing[frequency > 0])
         ranges.append((low, high))
         inside = vctrl[keep]
         middle = 0.5 * (inside.min() + inside.max())
@@ -314,76 +314,141 @@ def write_curves(path, curves):
                 writer.writerow([curve["band"], f"{v:.4f}", f"{f / 1e9:.5f}", f"{s:.4f}", int(k)])
 
 
-def fast_condition(path, vdd, stop, window=FAST_WINDOW):
-    """Divide ratio, ring swing and ring frequency of the fastest condition's record."""
-    if not vdd > 0 or not stop > window:
-        raise ValueError("vdd must be positive and the stop time longer than the window")
-    wave = read_wrdata(path, ["clk", "fb", "p0", "n0"])
+def lock_starts(curves_path, target=TARGET):
+    """Start vctrl of each band's held runs: its target vctrl inside the window, else the
+    window end whose frequency lies nearest the target."""
+    table = read_table(curves_path, {"band": float, "vctrl": float, "f_ghz": float, "in_window": float})
+    starts = {}
+    for band in sorted(set(int(value) for value in table["band"])):
+        rows = [index for index, value in enumerate(table["band"]) if int(value) == band
+                and table["in_window"][index] > 0]
+        if len(rows) < 2:
+            raise ValueError(f"{curves_path}: band {band} has fewer than two points in its window")
+        vctrl = table["vctrl"][rows]
+        frequency = table["f_ghz"][rows] * 1e9
+        lock = crossing_vctrl(vctrl, frequency, target)
+        if lock is None:
+            ends = [int(np.argmin(vctrl)), int(np.argmax(vctrl))]
+            lock = float(vctrl[min(ends, key=lambda end: abs(frequency[end] - target))])
+        starts[band] = lock
+    return starts
+
+
+def nearest_band(frequencies, target=TARGET):
+    """Band whose frequency lies nearest target; of two equally near, the lower code."""
+    if not frequencies:
+        raise ValueError("no band frequencies")
+    return min(frequencies, key=lambda band: (abs(frequencies[band] - target), band))
+
+
+# ---- Held conditions -------------------------------------------------------
+
+def held_condition(path, vdd, settle, quiet=2.0e-9, window=LAST_WINDOW):
+    """Divider counts, ring and bias figures of one held-condition record
+    (wrdata t clk t fb t p0 t n0 t vctrl t vbp).
+
+    The state is "counted" once a whole divider cycle began at or after settle,
+    "stopped" when the converter gave no edge over the last quiet seconds after
+    settle, "dropped" when the converter gave two divider cycles of edges after
+    settle without a whole divider cycle, and "running" otherwise.
+    """
+    if not vdd > 0 or not settle >= 0:
+        raise ValueError("vdd must be positive and settle not negative")
+    names = ["clk", "fb", "p0", "n0", "vctrl", "vbp"]
+    wave = read_wrdata(path, names)
     t, clock = wave["clk"]
-    for name in ("fb", "p0", "n0"):
+    for name in names[1:]:
         if wave[name][0].size != t.size or np.any(wave[name][0] != t):
             raise ValueError(f"{path}: the time of {name} differs from that of clk")
-    if t[-1] < stop * (1 - 1e-6):
-        raise ValueError(f"{path}: the record ends at {t[-1]:g} s, before the stop time {stop:g} s")
-    divider = wave["fb"][1]
-    difference = wave["p0"][1] - wave["n0"][1]
+    frequency, swing = last_cycles(t, wave["p0"][1], wave["n0"][1], window)
 
     # The converter output need not reach the rails at the top of the range,
     # so its edges are taken against its own extremes.
     low, high = clock.min(), clock.max()
-    ring = swing_edges(t, clock, low + 0.3 * (high - low), high - 0.3 * (high - low)) \
-        if high - low > 0.1 * vdd else np.array([])
-    # the first divider edge comes before its stages have settled
-    feedback = swing_edges(t, divider, 0.25 * vdd, 0.75 * vdd)[1:]
-    ratio = fast_divide_ratio(ring, feedback)
+    if high - low > 0.1 * vdd:
+        converter = swing_edges(t, clock, low + 0.3 * (high - low), high - 0.3 * (high - low))
+    else:
+        converter = np.array([])
+    divider = swing_edges(t, wave["fb"][1], 0.25 * vdd, 0.75 * vdd)
+    counts = divide_counts_after(converter, divider, settle)
+    after = converter[converter >= settle]
 
-    last = t >= t[-1] - window
-    swing = float(np.ptp(difference[last]))
-    edges = swing_edges(t[last], difference[last], -HYSTERESIS, HYSTERESIS)
-    frequency = (edges.size - 1) / (edges[-1] - edges[0]) if edges.size - 1 >= FAST_CYCLES else 0.0
-    return {"div_ratio_fast": ratio, "fast_swing_mv": 1e3 * swing, "fast_ring_ghz": frequency / 1e9,
-            "clock_edges": int(ring.size), "divider_edges": int(feedback.size)}
+    if counts:
+        state = "counted"
+    elif t[-1] >= settle + quiet and not np.any(converter >= t[-1] - quiet):
+        state = "stopped"
+    elif after.size > 2 * DIVIDE_RATIO:
+        state = "dropped"
+    else:
+        state = "running"
+    return {"state": state, "count": worst_count(counts) if counts else 0, "cycles": len(counts),
+            "ring_ghz": frequency / 1e9, "swing_mv": 1e3 * swing,
+            "vctrl_v": float(wave["vctrl"][1][-1]), "vbp_v": float(wave["vbp"][1][-1]),
+            "end_ns": float(t[-1]) * 1e9}
 
 
 # ---- Command line ----------------------------------------------------------
 
+USAGE = ("usage: tuning.py window DC.csv | points LOW HIGH | point WAVE | summary POINTS.csv VDD CURVES.csv"
+         " | starts CURVES.csv | nearest BAND=HZ... | crossing VCTRL=HZ... | held WAVE VDD SETTLE"
+         " | worst COUNT...")
+
+
 def main(arguments):
     if not arguments:
-        raise SystemExit("usage: tuning.py window DC.csv | points LOW HIGH | summary POINTS.csv VDD CURVES.csv"
-                         " | cycles SETTLE WAVE... | fast WAVE VDD STOP")
+        raise SystemExit(USAGE)
     step = arguments[0]
-    if step == "window" and len(arguments) == 2:
-        low, high = window_from_dc(arguments[1])
-        print(f"{low:.4f} {high:.4f}")
-    elif step == "points" and len(arguments) == 3:
-        points, middle = sweep_points(float(arguments[1]), float(arguments[2]))
-        print(" ".join(f"{point:.4f}" for point in points), f"{middle:.4f}")
-    elif step == "summary" and len(arguments) == 4:
-        figures, curves, ranges = summary(arguments[1], float(arguments[2]))
-        write_curves(arguments[3], curves)
-        for name, value in figures.items():
-            print(f"{name} = {value:.6g}")
-        for curve, (low, high) in zip(curves, ranges):
-            lock = "none" if curve["lock"] is None else f"{curve['lock']:.4f}"
-            print(f"# band {curve['band']} window {curve['window'][0]:.4f} {curve['window'][1]:.4f} V"
-                  f" range {low / 1e9:.4f} {high / 1e9:.4f} GHz lock_vctrl {lock}")
-    elif step == "cycles" and len(arguments) >= 3:
-        settle = float(arguments[1])
-        for path in arguments[2:]:
-            wave = read_wrdata(path, ["p0", "n0"])
-            t, plus = wave["p0"]
-            cycles, first, last = ring_cycles(t, plus, wave["n0"][1], settle)
-            period = (last - first) / cycles if cycles else 0.0
-            print(f"{path} {cycles} {period:.6g}")
-    elif step == "fast" and len(arguments) == 4:
-        figures = fast_condition(arguments[1], float(arguments[2]), float(arguments[3]))
-        print(f"div_ratio_fast = {figures['div_ratio_fast']:.6g}")
-        print(f"fast_swing_mv = {figures['fast_swing_mv']:.4g}")
-        print(f"fast_ring_ghz = {figures['fast_ring_ghz']:.5g}")
-        print(f"# fastest condition: {figures['clock_edges']} converter edges,"
-              f" {figures['divider_edges']} settled divider edges")
-    else:
-        raise SystemExit(f"tuning.py: bad arguments {arguments}")
+    try:
+        if step == "window" and len(arguments) == 2:
+            low, high = window_from_dc(arguments[1])
+            print(f"{low:.4f} {high:.4f}")
+        elif step == "points" and len(arguments) == 3:
+            points, middle = sweep_points(float(arguments[1]), float(arguments[2]))
+            print(" ".join(f"{point:.4f}" for point in points), f"{middle:.4f}")
+        elif step == "point" and len(arguments) == 2:
+            frequency, swing = point_record(arguments[1])
+            print(f"ring_ghz = {frequency / 1e9:.6g}")
+            print(f"swing_mv = {swing * 1e3:.4g}")
+        elif step == "summary" and len(arguments) == 4:
+            figures, curves, ranges = summary(arguments[1], float(arguments[2]))
+            write_curves(arguments[3], curves)
+            for name, value in figures.items():
+                print(f"{name} = {value:.6g}")
+            for curve, (low, high) in zip(curves, ranges):
+                lock = "none" if curve["lock"] is None else f"{curve['lock']:.4f}"
+                print(f"# band {curve['band']} window {curve['window'][0]:.4f} {curve['window'][1]:.4f} V"
+                      f" range {low / 1e9:.4f} {high / 1e9:.4f} GHz lock_vctrl {lock}")
+        elif step == "starts" and len(arguments) == 2:
+            for band, vctrl in lock_starts(arguments[1]).items():
+                print(f"start_b{band} = {vctrl:.4f}")
+        elif step == "nearest" and len(arguments) >= 2:
+            frequencies = {}
+            for pair in arguments[1:]:
+                band, _, value = pair.partition("=")
+                frequencies[int(band)] = float(value)
+            print(f"band = {nearest_band(frequencies)}")
+        elif step == "crossing" and len(arguments) >= 3:
+            pairs = [pair.partition("=") for pair in arguments[1:]]
+            lock = crossing_vctrl([float(v) for v, _, _ in pairs], [float(f) for _, _, f in pairs], TARGET)
+            if lock is None:
+                raise ValueError(f"the points do not span {TARGET / 1e9:g} GHz")
+            print(f"vctrl = {lock:.4f}")
+        elif step == "held" and len(arguments) == 4:
+            figures = held_condition(arguments[1], float(arguments[2]), float(arguments[3]))
+            print(f"state = {figures['state']}")
+            print(f"count = {figures['count']}")
+            print(f"cycles = {figures['cycles']}")
+            print(f"ring_ghz = {figures['ring_ghz']:.5g}")
+            print(f"swing_mv = {figures['swing_mv']:.4g}")
+            print(f"vctrl_v = {figures['vctrl_v']:.4f}")
+            print(f"vbp_v = {figures['vbp_v']:.4f}")
+            print(f"end_ns = {figures['end_ns']:.4g}")
+        elif step == "worst" and len(arguments) >= 2:
+            print(f"div_ratio_fast = {worst_count(int(count) for count in arguments[1:])}")
+        else:
+            raise SystemExit(f"tuning.py: bad arguments {arguments}\n{USAGE}")
+    except ValueError as problem:
+        raise SystemExit(f"tuning.py {step}: {problem}") from None
 
 
 if __name__ == "__main__":

@@ -2,6 +2,9 @@
 # bench.tcl  shared procedures of the command benches
 # ----------------------------------------------------------------------------
 
+# sourced once, since a second source would clear the bench's settings
+if {[info exists ::bench::root]} { return }
+
 namespace eval bench {
     variable root [file normalize [file join [file dirname [info script]] ..]]
 
@@ -120,8 +123,12 @@ proc bench::fill {template values} {
     return $text
 }
 
-# .ic line of a dict of node voltages.
-proc bench::ic {nodes} {
+# .ic line of a dict of node voltages, with each supply node listed at vdd.
+# A run with uic starts every node left out at zero, supplies too, so a
+# capacitor returned to vdd would start a whole supply away from its node.
+proc bench::ic {nodes {supplies {vdd}}} {
+    variable vdd
+    foreach supply $supplies { dict set nodes $supply $vdd }
     set text ".ic"
     dict for {node value} $nodes { append text " v($node)=[format %.5f $value]" }
     return $text
@@ -146,8 +153,9 @@ proc bench::spice_value {text} {
 # ---- Simulation ------------------------------------------------------------------
 
 # Runs DIR/NAME.sp in batch mode and returns its log. A transient that stalls
-# is rerun with each maximum step of retry in turn; any other problem fails.
-proc bench::ngspice {deck_name text {retry {}}} {
+# is rerun with each maximum step of retry in turn, and a last stall fails
+# unless stall_fails is 0; any other problem fails.
+proc bench::ngspice {deck_name text {retry {}} {stall_fails 1}} {
     variable dir
     variable stall
     variable problems
@@ -173,7 +181,7 @@ proc bench::ngspice {deck_name text {retry {}}} {
         if {![regexp $stall $output]} break
         note "$deck_name: stalled ([lindex [regexp -inline "(?n)($stall).*$" $output] 0])"
     }
-    if {[regexp $stall $output match]} { fail "$deck_name: log reports '$match'" }
+    if {[regexp $stall $output match] && $stall_fails} { fail "$deck_name: log reports '$match'" }
     foreach pattern $problems {
         if {[regexp -nocase $pattern $output]} { fail "$deck_name: log reports '$pattern'" }
     }
@@ -182,13 +190,14 @@ proc bench::ngspice {deck_name text {retry {}}} {
 
 # Holds each transient of a log to its stop time; tags name the stop_TAG echoes.
 # An ASAP7 run can abort with exit code 0, so no transient goes unchecked.
+# echo prints six digits, hence the tolerance.
 proc bench::check_stop {deck_name output stop {tags run}} {
-    if {[llength $tags] == 0} { fail "$deck_name: no runs to check" }
+    if {[llength $tags] == 0} { fail "$deck_name: no transients to check" }
     foreach tag $tags {
         if {![regexp "(?n)^stop_$tag = (\\S+)" $output -> reached] || ![string is double -strict $reached]} {
-            fail "$deck_name: run $tag left no stop time"
+            fail "$deck_name: transient $tag left no stop time"
         }
-        if {$reached < $stop * (1 - 1e-6)} { fail "$deck_name: run $tag stopped at $reached s of $stop s" }
+        if {$reached < $stop * (1 - 1e-5)} { fail "$deck_name: transient $tag stopped at $reached s of $stop s" }
     }
 }
 
@@ -323,9 +332,9 @@ proc bench::pump_fins {pump} {
     return $fins
 }
 
-# Kit cells (renamed as by scripts/kit.tcl) that the netlist lacks, as text.
-proc bench::kit_text {names} {
-    variable netlist
+# Kit cells (renamed as by scripts/kit.tcl) that a netlist (the bench's) lacks, as text.
+proc bench::kit_text {names {netlist ""}} {
+    if {$netlist eq ""} { set netlist $bench::netlist }
     set present [lmap {-> cell} [regexp -all -inline -nocase {\n\.subckt\s+(\S+)} "\n[read_text $netlist]"] {
         string tolower $cell
     }]

@@ -62,57 +62,87 @@ def test_window_from_file_and_garbled_file(tmp_path):
 
 # ---- Waveforms -------------------------------------------------------------
 
-def ring_wave(frequency, stop=3e-9, step=1e-12):
+def ring_wave(frequency, stop=3e-9, step=1e-12, swing=0.30, decay=0.0):
+    """Differential ring outputs about 0.55 V; swing is half the peak-to-peak of plus - minus,
+    shrinking by the factor exp(-decay) each cycle."""
     t = np.arange(0.0, stop, step)
-    plus = 0.55 + 0.15 * np.sin(2 * np.pi * frequency * t)
-    minus = 0.55 - 0.15 * np.sin(2 * np.pi * frequency * t)
+    amplitude = 0.5 * swing * np.exp(-decay * frequency * t)
+    plus = 0.55 + amplitude * np.sin(2 * np.pi * frequency * t)
+    minus = 0.55 - amplitude * np.sin(2 * np.pi * frequency * t)
     return t, plus, minus
 
 
-def test_frequency_of_known_sine():
+def test_last_cycles_of_known_sine():
     t, plus, minus = ring_wave(4.0e9)
-    frequency, start = tuning.ring_frequency(t, plus, minus)
+    frequency, swing = tuning.last_cycles(t, plus, minus)
     assert frequency == pytest.approx(4.0e9, rel=1e-4)
-    assert start >= tuning.SETTLE
+    assert swing == pytest.approx(0.30, rel=1e-3)
+    assert tuning.last_cycles(*ring_wave(2.0e9))[0] == pytest.approx(2.0e9, rel=1e-4)
 
 
-def test_frequency_sign_of_difference_does_not_halve():
+def test_last_cycles_swapped_outputs_do_not_halve():
     t, plus, minus = ring_wave(3.0e9)
-    assert tuning.ring_frequency(t, minus, plus)[0] == pytest.approx(3.0e9, rel=1e-4)
+    frequency, swing = tuning.last_cycles(t, minus, plus)
+    assert frequency == pytest.approx(3.0e9, rel=1e-4)
+    assert swing == pytest.approx(0.30, rel=1e-3)
 
 
-def test_frequency_uses_every_whole_cycle_after_settling():
-    t, plus, minus = ring_wave(4.0e9, stop=1.4e-9)
-    chirp = 0.15 * np.sin(2 * np.pi * 4.0e9 * t * np.where(t < 0.4e-9, 1.2, 1.0))
-    frequency, start = tuning.ring_frequency(t, 0.55 + chirp, 0.55 - chirp)
-    assert frequency == pytest.approx(4.0e9, rel=1e-4)
-    assert 0.4e-9 <= start < 0.65e-9
+def test_last_cycles_sees_a_dying_ring():
+    # a third of the amplitude lost each cycle: 300 mV at the start, far below 150 mV at the end
+    t, plus, minus = ring_wave(4.0e9, swing=0.30, decay=np.log(1.5))
+    assert tuning.last_cycles(t, plus, minus)[1] < 0.01
+    assert 0.5 * np.ptp((plus - minus)[t < 0.25e-9]) > 0.2
+    # a tenth lost each cycle still runs in the last nanosecond, at under 150 mV
+    t, plus, minus = ring_wave(4.0e9, swing=0.30, decay=-np.log(0.9))
+    frequency, swing = tuning.last_cycles(t, plus, minus)
+    assert frequency == pytest.approx(4.0e9, rel=1e-2)
+    assert 0.005 < swing < 0.15
 
 
-def test_frequency_with_too_few_cycles_raises():
-    t, plus, minus = ring_wave(0.3e9)
-    with pytest.raises(ValueError):
-        tuning.ring_frequency(t, plus, minus)
-    t, plus, minus = ring_wave(1.0e9)
-    assert tuning.ring_frequency(t, plus, minus)[0] == pytest.approx(1.0e9, rel=1e-4)
-    with pytest.raises(ValueError):
-        tuning.ring_frequency(t, plus, minus, least=2)
+def test_last_cycles_takes_the_last_nanosecond_only():
+    t, plus, minus = ring_wave(4.0e9)
+    early = t < 2.0e-9
+    chirp = 0.15 * np.sin(2 * np.pi * np.where(early, 6.0e9 * t, 6.0e9 * 2.0e-9 + 4.0e9 * (t - 2.0e-9)))
+    frequency, _ = tuning.last_cycles(t, 0.55 + chirp, 0.55 - chirp)
+    assert frequency == pytest.approx(4.0e9, rel=1e-3)
 
 
-def test_frequency_of_a_stopped_ring_raises():
+def test_last_cycles_of_a_slow_ring_uses_its_last_cycle():
+    # 1.2 GHz leaves at most one rising edge in the last nanosecond
+    t, plus, minus = ring_wave(1.2e9)
+    frequency, swing = tuning.last_cycles(t, plus, minus)
+    assert frequency == pytest.approx(1.2e9, rel=1e-3)
+    assert swing == pytest.approx(0.30, rel=1e-3)
+
+
+def test_last_cycles_of_a_stopped_ring():
     t = np.arange(0.0, 3e-9, 1e-12)
     noise = 1e-4 * np.sin(2 * np.pi * 20e9 * t)
+    frequency, swing = tuning.last_cycles(t, 0.633 + noise, np.full(t.size, 0.633))
+    assert frequency == 0
+    assert swing == pytest.approx(1e-4, rel=1e-2)
+
+
+def test_last_cycles_bad_input_raises():
+    t, plus, minus = ring_wave(4.0e9, stop=0.8e-9)
     with pytest.raises(ValueError):
-        tuning.ring_frequency(t, 0.633 + noise, np.full(t.size, 0.633))
+        tuning.last_cycles(t, plus, minus)
+    t, plus, minus = ring_wave(4.0e9)
+    with pytest.raises(ValueError):
+        tuning.last_cycles(t, plus[:-1], minus)
 
 
-def test_ring_cycles_counts_whole_cycles_after_settle():
-    t, plus, minus = ring_wave(4.0e9, stop=2.0e-9)
-    cycles, first, last = tuning.ring_cycles(t, plus, minus, 0.4e-9)
-    assert cycles == 5
-    assert first == pytest.approx(0.5e-9, abs=1e-13)
-    assert last == pytest.approx(2.0e-9 - 0.25e-9, abs=1e-13)
-    assert tuning.ring_cycles(t, plus, minus, 1.9e-9) == (0, None, None)
+def test_point_record_from_file_and_bad_files(tmp_path):
+    t, plus, minus = ring_wave(4.0e9)
+    path = tmp_path / "point.txt"
+    np.savetxt(path, np.column_stack([t, plus, t, minus]), fmt="%.10e")
+    frequency, swing = tuning.point_record(path)
+    assert frequency == pytest.approx(4.0e9, rel=1e-4)
+    assert swing == pytest.approx(0.30, rel=1e-3)
+    with pytest.raises(ValueError):
+        tuning.point_record(CASES / "tuning_point_garbled.txt")
+    with pytest.raises(ValueError):
+        tuning.point_record(tmp_path / "absent.txt")
 
 
 def test_swing_edges_need_the_whole_rise():
@@ -128,22 +158,28 @@ def test_swing_edges_need_the_whole_rise():
         tuning.swing_edges(t, v, 0.5, 0.2)
 
 
-def test_swing_from_low_level():
-    t, plus, _ = ring_wave(4.0e9)
-    assert tuning.ring_swing(t, plus, 0.7, 1e-9) == pytest.approx(0.30, abs=1e-3)
-    with pytest.raises(ValueError):
-        tuning.ring_swing(t, plus, 0.7, 5e-9)
+def test_divide_counts_after_start():
+    ring = np.arange(0, 400) * 100e-12
+    assert tuning.divide_counts_after(ring, ring[::16] + 30e-12, 0.0) == [16] * 24
+    assert tuning.divide_counts_after(ring, ring[::15] + 30e-12, 0.0)[:3] == [15, 15, 15]
+    assert tuning.divide_counts_after(ring, ring[::17] + 30e-12, 0.0)[:3] == [17, 17, 17]
+    assert tuning.divide_counts_after(ring[::2], ring[::16] + 30e-12, 0.0)[:3] == [8, 8, 8]
+    # only cycles that begin at or after the start
+    assert len(tuning.divide_counts_after(ring, ring[::16] + 30e-12, 30e-9)) == 5
+    assert tuning.divide_counts_after(ring, ring[::16][:1], 0.0) == []
 
 
-def test_divide_ratio_counts_whole_cycles():
-    ring = np.arange(0, 400) * 250e-12
-    divider = ring[::16] + 60e-12
-    assert tuning.divide_ratio(ring, divider[:10]) == 16
-    divider_slow = ring[::17] + 60e-12
-    assert tuning.divide_ratio(ring, divider_slow[:6]) == 17
-    assert tuning.divide_ratio(ring[::2], divider[:10]) == 8
+def test_worst_count_in_either_order():
+    assert tuning.worst_count([16, 15, 16]) == 15
+    assert tuning.worst_count([16, 16, 15]) == 15
+    assert tuning.worst_count([17, 16]) == 17
+    assert tuning.worst_count([16, 17]) == 17
+    assert tuning.worst_count([15, 17]) == 15
+    assert tuning.worst_count([17, 15]) == 15
+    assert tuning.worst_count([16, 0, 18]) == 0
+    assert tuning.worst_count([0, 16]) == 0
     with pytest.raises(ValueError):
-        tuning.divide_ratio(ring, divider[:2])
+        tuning.worst_count([])
 
 
 # ---- Band figures ----------------------------------------------------------
@@ -209,7 +245,77 @@ def test_lock_point_prefers_centred_band_in_either_order():
     assert tuning.lock_point([{"band": 0, "lock": None, "window": (0.3, 0.4)}]) is None
 
 
-# ---- Fastest condition -----------------------------------------------------
+def test_lock_starts_crossing_or_nearest_end(tmp_path):
+    path = tmp_path / "tuning.csv"
+    path.write_text("band,vctrl,f_ghz,swing,in_window\n"
+                    "0,0.34,5.0,0.3,1\n0,0.40,4.5,0.3,1\n0,0.46,4.2,0.3,1\n"      # fast everywhere
+                    "1,0.34,4.4,0.3,1\n1,0.40,3.8,0.3,1\n1,0.46,3.4,0.3,1\n"      # crosses 4.0
+                    "2,0.34,3.9,0.3,1\n2,0.40,3.5,0.3,1\n2,0.46,3.1,0.3,0\n")     # slow, top out of window
+    starts = tuning.lock_starts(path)
+    assert starts[0] == pytest.approx(0.46)
+    assert starts[1] == pytest.approx(0.34 + 0.06 * 0.4 / 0.6)
+    assert starts[2] == pytest.approx(0.34)
+    with pytest.raises(ValueError):
+        tuning.lock_starts(CASES / "tuning_dc_garbled.csv")
+    with pytest.raises(ValueError):
+        tuning.lock_starts(tmp_path / "absent.csv")
+
+
+def test_nearest_band_in_either_order():
+    # counts 70.9, 66.9 and 63.0 at the preset: the last is nearest 64
+    assert tuning.nearest_band({2: 4.43e9, 3: 4.18e9, 4: 3.94e9}) == 4
+    assert tuning.nearest_band({4: 3.94e9, 3: 4.18e9, 2: 4.43e9}) == 4
+    assert tuning.nearest_band({5: 3.5e9, 6: 4.6e9}) == 5
+    assert tuning.nearest_band({6: 4.6e9, 5: 3.5e9}) == 5
+    assert tuning.nearest_band({3: 4.1e9, 2: 3.9e9}) == 2
+    with pytest.raises(ValueError):
+        tuning.nearest_band({})
+
+
+def test_summary_of_two_bands(tmp_path):
+    rows = ["band,kind,vctrl,vbp,file"]
+    for band, (f_low, f_high) in enumerate([(5.0e9, 4.2e9), (4.4e9, 3.6e9)]):
+        for vctrl, frequency in zip([0.34, 0.40, 0.46], [f_low, 0.5 * (f_low + f_high), f_high]):
+            name = f"b{band}_{vctrl:.2f}.txt"
+            t, plus, minus = ring_wave(frequency)
+            np.savetxt(tmp_path / name, np.column_stack([t, plus, t, minus]), fmt="%.10e")
+            rows.append(f"{band},tune,{vctrl},0,{name}")
+        for vbp, frequency in [(0.39, 4.1e9), (0.41, 3.9e9)]:
+            name = f"b{band}_vbp_{vbp:.2f}.txt"
+            t, plus, minus = ring_wave(frequency)
+            np.savetxt(tmp_path / name, np.column_stack([t, plus, t, minus]), fmt="%.10e")
+            rows.append(f"{band},vbp,0.40,{vbp},{name}")
+    (tmp_path / "points.csv").write_text("\n".join(rows) + "\n")
+    figures, curves, ranges = tuning.summary(tmp_path / "points.csv", 0.7)
+    assert figures["fmin_ghz"] == pytest.approx(3.6, rel=1e-3)
+    assert figures["fmax_ghz"] == pytest.approx(5.0, rel=1e-3)
+    assert figures["overlap_pct"] == pytest.approx(100 * 0.2 / 0.8, rel=1e-2)
+    assert figures["kv_b0_ghz_per_v"] == pytest.approx(-0.8 / 0.12, rel=1e-2)
+    assert figures["kp_b1_ghz_per_v"] == pytest.approx(-10.0, rel=1e-2)
+    assert figures["lock_band"] == 1
+    assert figures["lock_vctrl_v"] == pytest.approx(0.40, rel=1e-3)
+
+
+def test_summary_leaves_out_a_dying_point(tmp_path):
+    rows = ["band,kind,vctrl,vbp,file"]
+    for band in (0, 1):
+        for vctrl, frequency, decay in [(0.34, 5.0e9, 0.0), (0.40, 4.5e9, 0.0), (0.46, 4.0e9, np.log(1.5))]:
+            name = f"b{band}_{vctrl:.2f}.txt"
+            t, plus, minus = ring_wave(frequency - band * 0.4e9, decay=decay)
+            np.savetxt(tmp_path / name, np.column_stack([t, plus, t, minus]), fmt="%.10e")
+            rows.append(f"{band},tune,{vctrl},0,{name}")
+        for vbp in (0.39, 0.41):
+            name = f"b{band}_vbp_{vbp:.2f}.txt"
+            t, plus, minus = ring_wave(4.0e9)
+            np.savetxt(tmp_path / name, np.column_stack([t, plus, t, minus]), fmt="%.10e")
+            rows.append(f"{band},vbp,0.40,{vbp},{name}")
+    (tmp_path / "points.csv").write_text("\n".join(rows) + "\n")
+    figures, curves, _ = tuning.summary(tmp_path / "points.csv", 0.7)
+    assert list(curves[0]["keep"]) == [True, True, False]
+    assert figures["fmin_ghz"] == pytest.approx(4.1, rel=1e-3)
+
+
+# ---- Held conditions -------------------------------------------------------
 
 def square(t, period, delay=0.0, low=0.0, high=0.7, rise=10e-12):
     """Trapezoid clock with a 50 % duty cycle."""
@@ -219,73 +325,82 @@ def square(t, period, delay=0.0, low=0.0, high=0.7, rise=10e-12):
     return np.where(t < delay, low, low + (high - low) * level)
 
 
-def fast_record(path, ratio, ring_period=100e-12, stop=12e-9, step=2e-12, swing=0.3, fb_moves=True):
-    """Record in the bench's wrdata layout (t clk t fb t p0 t n0) of a ring, converter and divider."""
+def held_record(path, ratio, ring_period=100e-12, stop=12e-9, step=2e-12, swing=0.3, fb_moves=True,
+                clock_moves=True):
+    """Record in the bench's wrdata layout (t clk t fb t p0 t n0 t vctrl t vbp)."""
     t = np.arange(0.0, stop + step / 2, step)
-    clock = square(t, ring_period, delay=20e-12)
+    clock = square(t, ring_period, delay=20e-12) if clock_moves else np.full(t.size, 0.7)
     divider = square(t, ratio * ring_period, delay=60e-12) if fb_moves else np.full(t.size, 0.0)
     plus = 0.55 + swing / 2 * np.sin(2 * np.pi * t / ring_period)
     minus = 0.55 - swing / 2 * np.sin(2 * np.pi * t / ring_period)
-    columns = np.column_stack([t, clock, t, divider, t, plus, t, minus])
-    np.savetxt(path, columns, fmt="%.10e")
+    vctrl = np.full(t.size, 0.12)
+    vbp = np.full(t.size, 0.2)
+    np.savetxt(path, np.column_stack([t, clock, t, divider, t, plus, t, minus, t, vctrl, t, vbp]), fmt="%.10e")
     return path
 
 
-def test_fast_divide_ratio_counts_or_gives_zero():
-    ring = np.arange(0, 200) * 100e-12
-    assert tuning.fast_divide_ratio(ring, ring[::16][:5] + 30e-12) == 16
-    assert tuning.fast_divide_ratio(ring, ring[::15][:5] + 30e-12) == 15
-    assert tuning.fast_divide_ratio(ring, ring[::17][:5] + 30e-12) == 17
-    assert tuning.fast_divide_ratio(ring, ring[::16][:2] + 30e-12) == 0
-    assert tuning.fast_divide_ratio(ring, []) == 0
-    assert tuning.fast_divide_ratio([], []) == 0
+def test_held_condition_dividing_by_sixteen(tmp_path):
+    figures = tuning.held_condition(held_record(tmp_path / "held.txt", 16), 0.7, 6e-9)
+    assert figures["state"] == "counted"
+    assert figures["count"] == 16
+    assert figures["cycles"] == 3
+    assert figures["ring_ghz"] == pytest.approx(10.0, rel=1e-3)
+    assert figures["swing_mv"] == pytest.approx(300.0, rel=5e-3)
+    assert figures["vctrl_v"] == pytest.approx(0.12)
+    assert figures["vbp_v"] == pytest.approx(0.2)
 
 
-def test_fast_condition_dividing_by_sixteen(tmp_path):
-    path = fast_record(tmp_path / "fast.txt", 16)
-    figures = tuning.fast_condition(path, 0.7, 12e-9)
-    assert figures["div_ratio_fast"] == 16
-    assert figures["fast_ring_ghz"] == pytest.approx(10.0, rel=1e-3)
-    assert figures["fast_swing_mv"] == pytest.approx(600.0, rel=5e-3)
+def test_held_condition_dividing_by_fifteen_and_seventeen(tmp_path):
+    assert tuning.held_condition(held_record(tmp_path / "a.txt", 15), 0.7, 6e-9)["count"] == 15
+    assert tuning.held_condition(held_record(tmp_path / "b.txt", 17), 0.7, 6e-9)["count"] == 17
 
 
-def test_fast_condition_dividing_by_fifteen_and_seventeen(tmp_path):
-    assert tuning.fast_condition(fast_record(tmp_path / "a.txt", 15), 0.7, 12e-9)["div_ratio_fast"] == 15
-    assert tuning.fast_condition(fast_record(tmp_path / "b.txt", 17), 0.7, 12e-9)["div_ratio_fast"] == 17
+def test_held_condition_counts_only_after_settling(tmp_path):
+    # divider edges at 0.06, 3.26, 6.46 and 9.66 ns: one whole cycle after 6 ns
+    figures = tuning.held_condition(held_record(tmp_path / "slow.txt", 32), 0.7, 6e-9)
+    assert (figures["state"], figures["count"], figures["cycles"]) == ("counted", 32, 1)
+    # no whole cycle after 7 ns, and more converter edges than two divider cycles take
+    figures = tuning.held_condition(held_record(tmp_path / "late.txt", 32), 0.7, 7e-9)
+    assert (figures["state"], figures["count"]) == ("dropped", 0)
+    # a 2.5 GHz ring gives edges at 0.06, 6.46 and 12.86 ns, too few yet after 7 ns
+    figures = tuning.held_condition(held_record(tmp_path / "wait.txt", 16, ring_period=400e-12), 0.7, 7e-9)
+    assert (figures["state"], figures["count"]) == ("running", 0)
 
 
-def test_fast_condition_with_a_stopped_ring_gives_zero(tmp_path):
-    path = fast_record(tmp_path / "stopped.txt", 16, swing=0.0, fb_moves=False)
-    figures = tuning.fast_condition(path, 0.7, 12e-9)
-    assert figures["div_ratio_fast"] == 0
-    assert figures["fast_ring_ghz"] == 0
-    assert figures["fast_swing_mv"] == pytest.approx(0.0, abs=1e-6)
+def test_held_condition_with_a_stopped_ring(tmp_path):
+    path = held_record(tmp_path / "stopped.txt", 16, swing=0.0, fb_moves=False, clock_moves=False)
+    figures = tuning.held_condition(path, 0.7, 6e-9)
+    assert (figures["state"], figures["count"], figures["ring_ghz"]) == ("stopped", 0, 0)
+    assert figures["swing_mv"] == pytest.approx(0.0, abs=1e-6)
+    # not yet quiet for long enough after settling
+    assert tuning.held_condition(path, 0.7, 11e-9)["state"] == "running"
 
 
-def test_fast_condition_with_a_live_ring_and_a_stopped_divider(tmp_path):
-    path = fast_record(tmp_path / "live.txt", 16, ring_period=128e-12, swing=0.04, fb_moves=False)
-    figures = tuning.fast_condition(path, 0.7, 12e-9)
-    assert figures["div_ratio_fast"] == 0
-    assert figures["fast_ring_ghz"] == pytest.approx(7.8125, rel=1e-3)
-    assert figures["fast_swing_mv"] == pytest.approx(80.0, rel=1e-2)
+def test_held_condition_with_a_live_ring_and_a_stopped_divider(tmp_path):
+    path = held_record(tmp_path / "live.txt", 16, ring_period=128e-12, swing=0.04, fb_moves=False)
+    figures = tuning.held_condition(path, 0.7, 6e-9)
+    assert (figures["state"], figures["count"]) == ("dropped", 0)
+    assert figures["ring_ghz"] == pytest.approx(7.8125, rel=1e-3)
+    assert figures["swing_mv"] == pytest.approx(40.0, rel=1e-2)
+    assert tuning.held_condition(path, 0.7, 10e-9)["state"] == "running"
 
 
-def test_fast_condition_with_one_divider_cycle_gives_zero(tmp_path):
-    # 100 ps ring and a 5 ns divider period: edges at 0.06, 5.06 and 10.06 ns,
-    # of which the first is dropped, so one whole cycle is left
-    path = fast_record(tmp_path / "slow.txt", 50)
-    assert tuning.fast_condition(path, 0.7, 12e-9)["div_ratio_fast"] == 0
-
-
-def test_fast_condition_bad_records_raise(tmp_path):
+def test_held_condition_bad_records_raise(tmp_path):
     with pytest.raises(ValueError):
-        tuning.fast_condition(CASES / "tuning_fast_garbled.txt", 0.7, 12e-9)
+        tuning.held_condition(CASES / "tuning_held_garbled.txt", 0.7, 6e-9)
     with pytest.raises(ValueError):
-        tuning.fast_condition(tmp_path / "absent.txt", 0.7, 12e-9)
-    short = fast_record(tmp_path / "short.txt", 16, stop=8e-9)
+        tuning.held_condition(tmp_path / "absent.txt", 0.7, 6e-9)
+    short = tmp_path / "short.txt"
+    np.savetxt(short, np.loadtxt(held_record(tmp_path / "full.txt", 16))[:, :8])
     with pytest.raises(ValueError):
-        tuning.fast_condition(short, 0.7, 12e-9)
-    two = tmp_path / "two.txt"
-    np.savetxt(two, np.loadtxt(fast_record(tmp_path / "full.txt", 16))[:, :4])
-    with pytest.raises(ValueError):
-        tuning.fast_condition(two, 0.7, 12e-9)
+        tuning.held_condition(short, 0.7, 6e-9)
+
+
+def test_command_line_fails_on_bad_input(tmp_path, capsys):
+    with pytest.raises(SystemExit) as stop:
+        tuning.main(["held", str(tmp_path / "absent.txt"), "0.7", "6e-9"])
+    assert "tuning.py held" in str(stop.value)
+    with pytest.raises(SystemExit):
+        tuning.main(["worst"])
+    tuning.main(["worst", "16", "15", "16"])
+    assert capsys.readouterr().out == "div_ratio_fast = 15\n"

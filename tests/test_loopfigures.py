@@ -1,0 +1,124 @@
+# ----------------------------------------------------------------------------
+# test_loopfigures.py  loop bench steps on synthetic loop records
+# ----------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from model import loopfigures
+
+PERIOD = 4e-9
+ENABLE = 10e-9
+VDD = 0.7
+
+
+def square(t, edges, width=2e-9, rise=20e-12):
+    """Pulses of the given width starting at each edge, with linear edges."""
+    level = np.zeros(t.size)
+    for edge in edges:
+        level = np.maximum(level, np.clip((t - edge) / rise, 0, 1) * np.clip((edge + width - t) / rise + 1, 0, 1))
+    return VDD * level
+
+
+def loop_record(path, stop=200e-9, step=5e-12, initial=250e-12, final=-3e-12, tau=10e-9,
+                spur_rad=0.02, supply_ma=1.5, fb_edges=None):
+    """Loop record (t ref t fb t vctrl t vbp t ring t supply) of a loop settling from a phase step.
+    Every pulse crosses half the supply 10 ps after its listed edge."""
+    t = np.arange(0.0, stop + step / 2, step)
+    ref_edges = np.arange(2e-9, stop - 2e-9, PERIOD)
+    if fb_edges is None:
+        errors = np.where(ref_edges > ENABLE, final + initial * np.exp(-(ref_edges - ENABLE) / tau), initial)
+        fb_edges = ref_edges + errors
+    ring = np.sin(2 * np.pi * 4e9 * t + spur_rad * np.sin(2 * np.pi * 250e6 * t))
+    columns = [square(t, ref_edges), square(t, fb_edges), np.full(t.size, 0.4), np.full(t.size, 0.41),
+               0.2 * ring, np.full(t.size, -supply_ma * 1e-3)]
+    np.savetxt(path, np.column_stack([value for column in columns for value in (t, column)]), fmt="%.9e")
+    return path
+
+
+@pytest.fixture(scope="module")
+def record(tmp_path_factory):
+    return loop_record(tmp_path_factory.mktemp("loop") / "loop.txt")
+
+
+# ---- Figures ---------------------------------------------------------------
+
+def test_figures_of_a_settling_loop(record, tmp_path):
+    figures, notes = loopfigures.loop_figures(record, tmp_path / "lock.csv", VDD, ENABLE, PERIOD, 10)
+    # 250 ps decaying with 10 ns enters 5 ps after 10 ln 50 = 39.1 ns, at the next reference edge
+    assert figures["settle_ns"] == pytest.approx(40.01, abs=1e-3)
+    assert figures["ratio"] == 16
+    assert figures["spe_ps"] == pytest.approx(-3.0, abs=0.05)
+    assert figures["spur_dbc"] == pytest.approx(20 * np.log10(0.01), abs=0.3)
+    assert figures["power_mw"] == pytest.approx(1.05, rel=1e-3)
+    assert notes[0] == "initial phase error 247.0 ps at 10.01 ns"
+
+    lines = (tmp_path / "lock.csv").read_text().splitlines()
+    assert lines[0] == "time_ns,phase_error_ps,vctrl_v"
+    assert lines[1] == "10.0100,247.000,0.40000"
+
+
+def test_figures_sign_of_a_lagging_and_a_leading_loop(tmp_path):
+    late = loop_record(tmp_path / "late.txt", final=7e-12)
+    early = loop_record(tmp_path / "early.txt", initial=-250e-12, final=-7e-12)
+    assert loopfigures.loop_figures(late, tmp_path / "a.csv", VDD, ENABLE, PERIOD, 10)[0]["spe_ps"] == \
+        pytest.approx(7.0, abs=0.05)
+    figures, notes = loopfigures.loop_figures(early, tmp_path / "b.csv", VDD, ENABLE, PERIOD, 10)
+    assert figures["spe_ps"] == pytest.approx(-7.0, abs=0.05)
+    assert notes[0].startswith("initial phase error -257.0 ps")
+
+
+def test_figures_of_a_loop_still_settling(tmp_path):
+    slow = loop_record(tmp_path / "slow.txt", stop=120e-9, tau=40e-9)
+    figures, notes = loopfigures.loop_figures(slow, tmp_path / "lock.csv", VDD, ENABLE, PERIOD, 10)
+    assert any(note.startswith("not settled") for note in notes)
+    assert figures["settle_ns"] > 60.0
+
+
+def test_figures_fail_on_missing_or_garbled_records(tmp_path, cases):
+    with pytest.raises(ValueError):
+        loopfigures.loop_figures(tmp_path / "absent.txt", tmp_path / "lock.csv", VDD, ENABLE, PERIOD, 10)
+    with pytest.raises(ValueError):
+        loopfigures.loop_figures(cases / "loopfigures_garbled.txt", tmp_path / "lock.csv", VDD, ENABLE, PERIOD, 10)
+    silent = loop_record(tmp_path / "silent.txt", fb_edges=np.array([200e-9]))
+    with pytest.raises(ValueError):
+        loopfigures.loop_figures(silent, tmp_path / "lock.csv", VDD, ENABLE, PERIOD, 10)
+
+
+# ---- Steps -----------------------------------------------------------------
+
+def test_reference_delay_leads_the_next_feedback_edge(tmp_path):
+    path = loop_record(tmp_path / "start.txt", stop=9.8e-9, fb_edges=np.array([1.3e-9, 5.3e-9, 9.3e-9]))
+    delay, following, period = loopfigures.reference_delay(path, VDD, ENABLE, 250e-12)
+    assert period == pytest.approx(4e-9, abs=1e-13)
+    assert following == pytest.approx(13.31e-9, abs=1e-13)
+    assert delay == pytest.approx(13.31e-9 - 250e-12 - 10e-12, abs=1e-13)
+    # a negative step puts the reference behind
+    assert loopfigures.reference_delay(path, VDD, ENABLE, -250e-12)[0] == pytest.approx(13.55e-9, abs=1e-13)
+
+
+def test_reference_delay_needs_two_feedback_edges(tmp_path):
+    path = loop_record(tmp_path / "one.txt", stop=9.8e-9, fb_edges=np.array([5.3e-9]))
+    with pytest.raises(ValueError):
+        loopfigures.reference_delay(path, VDD, ENABLE, 250e-12)
+
+
+def test_state_open_settled_and_drifting(record, tmp_path):
+    short = loop_record(tmp_path / "short.txt", stop=60e-9)
+    assert loopfigures.loop_state(short, VDD, ENABLE, 10) == ("open",)
+    state, settled, drift = loopfigures.loop_state(record, VDD, ENABLE, 10)
+    assert state == "settled"
+    assert settled == pytest.approx(50.01e-9, abs=1e-12)
+    assert abs(drift) < 1e-12
+    creeping = loop_record(tmp_path / "creep.txt", stop=200e-9, tau=200e-9, initial=20e-12)
+    state, _, drift = loopfigures.loop_state(creeping, VDD, ENABLE, 10)
+    assert state == "drifting"
+    assert drift < -1e-12
+
+
+def test_command_line_fails_on_bad_input(tmp_path, capsys):
+    with pytest.raises(SystemExit) as stop:
+        loopfigures.main(["state", str(tmp_path / "absent.txt"), "0.7", "10e-9", "10"])
+    assert "loopfigures.py state" in str(stop.value)
+    with pytest.raises(SystemExit):
+        loopfigures.main(["figures"])
