@@ -15,8 +15,12 @@ set vbp_shift     0.010
 set lock_settle   6e-9
 set end_settle    2e-9
 set check_every   1e-9
-set held_limit    30e-9
+set held_limit    40e-9
 set retry_steps   {1.5p 1p}
+
+# With DN held the ring runs at or below its lock frequency, so 4 ps still
+# gives 50 steps a cycle and halves the cost of its slowest runs.
+set held_steps    [dict create up [list $tran_step {*}$retry_steps] dn [list 4p $tran_step {*}$retry_steps]]
 
 set vdd    $bench::vdd
 set common [dict create \
@@ -186,9 +190,9 @@ proc pulse_sources {pulse} {
 }
 
 proc held_run {tag band pulse nodes settle} {
-    global common tran_step retry_steps check_every held_limit vdd
+    global common held_steps check_every held_limit vdd
     set wave [file join $bench::dir $tag.txt]
-    foreach step [list $tran_step {*}$retry_steps] {
+    foreach step [dict get $held_steps $pulse] {
         set deck [bench::fill ring_held [dict merge $common [band_levels $band] [pulse_sources $pulse] [dict create \
             pumps [bench::path spice pump_filter.sp] \
             ic    [bench::ic [dict merge $nodes [ring_start]] {vdd vddl}] \
