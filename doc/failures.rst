@@ -154,6 +154,21 @@ cause found and the fix made. The run that showed it is named.
    stalled session at 4.8 and then 4.6 ps maximum step, and rshunt=1e9 is
    set in the loop decks.
 
+4.6 Runs with uic started the loop filter a supply away
+   A held run of the ring bench at tt, band 0 with UP held from the lock
+   bias, ended with vctrl at 1.107 V, above the supply, once the loop filter
+   returned to vdd. With uic every node missing from .ic starts at zero,
+   the supply nodes too, so C1 began charged to the whole of vctrl and then
+   rose with vdd. Every deck that starts with uic now lists its supply
+   nodes at vdd in .ic, in the bench library and in the loop deck writer.
+
+4.7 Loop bench ring points stalled at a 5 ps step
+   On the ring point deck shared with the ring bench, the loop bench's
+   points at a 5 ps maximum step stopped with "Timestep too small" on the
+   replica amplifier node within 0.4 ns at tt, where its former deck with
+   rshunt and the idle pumps had run. The loop bench now takes its points
+   at the ring bench's 2 ps, and reruns a stalled point at 1.5 ps.
+
 5 Measurement code
 ------------------
 
@@ -161,6 +176,19 @@ cause found and the fix made. The run that showed it is named.
    read_wrdata rejected the ring bench's files, three columns where four
    were expected, because the decks set wr_singlescale. The decks no longer
    set it, and the reader keeps refusing single-scale files.
+
+5.2 Pump offset run drove UP and DN inverted
+   The pump bench's offset transient passed each pulse through two kit
+   inverters and an inverting driver, so UP and DN were asserted for all
+   but 40 ps of each period instead of for 40 ps. The drivers now take the
+   complement, and the offset at tt reads -2.19 ps with short equal pulses
+   against -2.38 ps before (pump bench, tt).
+
+5.3 Stop time read to six digits
+   The div bench at tt failed its own stop check on the 3 GHz divider run,
+   which reported 2.73333e-8 s against a stop time of 2.7333333e-8 s,
+   because echo prints six digits. The stop check now allows a relative
+   shortfall of 1e-5, far less than any aborted run leaves.
 
 6 Control logic
 ---------------
