@@ -109,8 +109,7 @@ proc bench::path {args} {
 
 # ---- Deck templates ------------------------------------------------------------
 
-# Text of bench/decks/TEMPLATE.sp with every {{key}} replaced from the dict values.
-# A key the template lacks, or a placeholder left unfilled, fails.
+# Text of bench/decks/TEMPLATE.sp with each {{key}} filled; a stray key or gap fails.
 proc bench::fill {template values} {
     set text [read_text [path bench decks $template.sp]]
     set mapping {}
@@ -124,10 +123,10 @@ proc bench::fill {template values} {
 }
 
 # .ic line of a dict of node voltages, with each supply node listed at vdd.
-# A run with uic starts every node left out at zero, supplies too, so a
-# capacitor returned to vdd would start a whole supply away from its node.
 proc bench::ic {nodes {supplies {vdd}}} {
     variable vdd
+    # A run with uic starts every node left out at zero, supplies too, so a
+    # capacitor returned to vdd would start a whole supply away from its node.
     foreach supply $supplies { dict set nodes $supply $vdd }
     set text ".ic"
     dict for {node value} $nodes { append text " v($node)=[format %.5f $value]" }
@@ -152,9 +151,7 @@ proc bench::spice_value {text} {
 
 # ---- Simulation ------------------------------------------------------------------
 
-# Runs DIR/NAME.sp in batch mode and returns its log. A transient that stalls
-# is rerun with each maximum step of retry in turn, and a last stall fails
-# unless stall_fails is 0; any other problem fails.
+# Log of DIR/NAME.sp run in batch mode, retried at each smaller step on a stall.
 proc bench::ngspice {deck_name text {retry {}} {stall_fails 1}} {
     variable dir
     variable stall
@@ -181,6 +178,8 @@ proc bench::ngspice {deck_name text {retry {}} {stall_fails 1}} {
         if {![regexp $stall $output]} break
         note "$deck_name: stalled ([lindex [regexp -inline "(?n)($stall).*$" $output] 0])"
     }
+
+    # a last stall fails unless stall_fails is 0
     if {[regexp $stall $output match] && $stall_fails} { fail "$deck_name: log reports '$match'" }
     foreach pattern $problems {
         if {[regexp -nocase $pattern $output]} { fail "$deck_name: log reports '$pattern'" }
@@ -189,9 +188,9 @@ proc bench::ngspice {deck_name text {retry {}} {stall_fails 1}} {
 }
 
 # Holds each transient of a log to its stop time; tags name the stop_TAG echoes.
-# An ASAP7 run can abort with exit code 0, so no transient goes unchecked.
-# echo prints six digits, hence the tolerance.
 proc bench::check_stop {deck_name output stop {tags run}} {
+    # An ASAP7 run can abort with exit code 0, so no transient goes unchecked.
+    # echo prints six digits, hence the tolerance.
     if {[llength $tags] == 0} { fail "$deck_name: no transients to check" }
     foreach tag $tags {
         if {![regexp "(?n)^stop_$tag = (\\S+)" $output -> reached] || ![string is double -strict $reached]} {
@@ -222,7 +221,7 @@ proc bench::session_open {deck_name text} {
     return $chan
 }
 
-# Output of one command of a session. A stall is left to the caller; any other problem fails.
+# Output of one session command; a stall is left to the caller, other problems fail.
 proc bench::session_send {chan command} {
     variable sessions
     variable problems
@@ -288,8 +287,7 @@ proc bench::python {module step args} {
     return $output
 }
 
-# Dict of the "name = value" lines of text; "# note" lines go to the log and
-# any other line fails.
+# Dict of the "name = value" lines of text; "# note" lines are logged, others fail.
 proc bench::figures {text {source figures}} {
     set found {}
     foreach line [split $text \n] {
@@ -365,8 +363,7 @@ proc bench::kit_include {names} {
 
 # ---- Ring tuning window ----------------------------------------------------------
 
-# Runs the DC window deck, writes DIR/dc.csv and returns {low high table};
-# table is the bias sweep that bench::bias_at reads.
+# Runs the DC window deck, writes DIR/dc.csv and returns {low high bias_table}.
 proc bench::window {{step 0.005}} {
     variable dir
     variable header

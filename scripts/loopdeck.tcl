@@ -2,11 +2,6 @@
 # ----------------------------------------------------------------------------
 # loopdeck.tcl  closed-loop deck, behavioural or transistor blocks
 # ----------------------------------------------------------------------------
-# Sourced by bench/loop.tcl, or run alone:
-#   tclsh scripts/loopdeck.tcl -out deck.sp -header H -netlist N ?-osc beh|tran?
-#         ?-div beh|tran? ?-pump beh|tran? ?-key value ...?
-# With every block on transistors the deck instantiates pll_core; otherwise the
-# same blocks are placed flat, with the chosen ones behavioural.
 
 source [file join [file dirname [file normalize [info script]]] bench.tcl]
 
@@ -104,6 +99,8 @@ proc loopdeck::pumps {o} {
 # ---- Deck --------------------------------------------------------------------------
 
 # Closed-loop deck from options (see defaults); errors name the bad option.
+# With every block on transistors the deck places pll_core, otherwise the
+# blocks go in flat with the chosen ones behavioural.
 proc loopdeck::deck {args} {
     variable defaults
     variable bench_cells
