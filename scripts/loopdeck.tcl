@@ -190,6 +190,9 @@ proc loopdeck::deck {args} {
         control    $control]]
 }
 
+# value of a SPICE number with a scale suffix, as callers of the deck writer read it
+interp alias {} loopdeck::spice_value {} bench::spice_value
+
 # vectors of the loop waveform file, in the order ref fb vctrl vbp ring supply
 proc loopdeck::vectors {{p0 xcore.p0} {n0 xcore.n0}} {
     return "v(ref) v(fb) v(vctrl) v(vbp) v($p0)-v($n0) i(vdd)"
