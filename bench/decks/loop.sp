@@ -34,10 +34,10 @@ Ven      en      0  pwl(0 0 {{enable}} 0 {{enable_end}} {vdd})
 * so the source is 50 Ohm into a buffer built from devices on the bench supply.
 Vref      refsrc  0       pulse(0 {vdd} {{refdelay}} 20p 20p 1.98n 4n)
 Rref      refsrc  refin   {{{refsource}}*rfac}
-Nrefa_n   refmid  refin   vss     vss     nmos_lvt l=20n nfin=2
-Nrefa_p   refmid  refin   vbench  vbench  pmos_lvt l=20n nfin=2
-Nrefb_n   ref     refmid  vss     vss     nmos_lvt l=20n nfin=4
-Nrefb_p   ref     refmid  vbench  vbench  pmos_lvt l=20n nfin=4
+Nrefa_n   refmid  refin   vss     vss     nmos_lvt l=20n nfin=2  $ small first stage, light load on the source
+Nrefa_p   refmid  refin   vbench  vbench  pmos_lvt l=20n nfin=2  $ as Nrefa_n
+Nrefb_n   ref     refmid  vss     vss     nmos_lvt l=20n nfin=4  $ drives the detector's flip-flop clock
+Nrefb_p   ref     refmid  vbench  vbench  pmos_lvt l=20n nfin=4  $ as Nrefb_n
 Cw_refin  refin   vss 0.15f
 Cw_refmid refmid  vss 0.15f
 Cw_ref    ref     vss 0.15f
