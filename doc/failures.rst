@@ -169,6 +169,22 @@ cause found and the fix made. The run that showed it is named.
    rshunt and the idle pumps had run. The loop bench now takes its points
    at the ring bench's 2 ps, and reruns a stalled point at 1.5 ps.
 
+4.8 Random jitter estimate over the limit at tt
+   The jitter estimate of scripts/jitter.tcl, run outside any bench at tt
+   in band 3 at a vctrl of 0.406 V on the cells of commit 810516e (C1
+   11 pF, C2 0.65 pF, pump_p 13 fins), with the loop parameters of the tt
+   ring bench run of bd7fa95 rescaled to those cells, gives 7.7 ps rms from 10 kHz to 100 MHz against the
+   limit of 4 ps. The replica bias alone gives 6.2 ps. Its amplifier puts
+   about 12 nV/sqrt(Hz) of white noise on vbn and on vbp, which moves the
+   ring as noise on vctrl would, through the whole K_v and with no filter on
+   the way. The ring's own noise gives 3.8 ps (free running -75.7 dBc/Hz at
+   1 MHz, with q_max of 2.4 fC on each node), pump_i 2.2 ps and pump_p
+   1.4 ps. In band the zero-offset pump_i sets the floor, because both of
+   its tails feed the output at every instant while its current is only
+   2.8 uA. The row is open and stays on the pending list. A quieter replica
+   amplifier, more ring current and a larger pump_i current with C1 scaled
+   to match would each lower it.
+
 5 Measurement code
 ------------------
 
@@ -189,6 +205,16 @@ cause found and the fix made. The run that showed it is named.
    which reported 2.73333e-8 s against a stop time of 2.7333333e-8 s,
    because echo prints six digits. The stop check now allows a relative
    shortfall of 1e-5, far less than any aborted run leaves.
+
+5.4 Per-cycle high-pass of the loop model too high for noise
+   The per-cycle form of closed_loop in model/loop.py gives a high-pass
+   magnitude that falls only in proportion to frequency below about 1 MHz
+   (1.3e-4 at 10 kHz, against 7e-6 for the continuous form), where a type-II
+   loop's falls with its square. Shaped by it, pump_i's share of the tt
+   jitter estimate grew from 2.2 to 4.8 ps and the total from 7.7 to
+   9.2 ps. The jitter estimate shapes every source with the continuous form
+   of the same module, which includes the C2 pole, until the per-cycle form
+   is mended.
 
 6 Control logic
 ---------------
