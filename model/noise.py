@@ -550,7 +550,8 @@ def step_estimate(arguments):
         both = sum(white + flicker for white, flicker in pumps[f"x{pump}_both"].values())
         current[pump] = (1 - share) * idle + share * both
 
-    # closed loop
+    # The continuous form is the default: the per-cycle form's high-pass falls
+    # only as f below about 1 MHz, which would overstate the pumps' noise.
     low_pass, high_pass = loop.closed_loop(params, band, frequency, form=arguments.form)
     integral, proportional = pump_transfers(params, gains, frequency)
     n = params["n_div"]

@@ -47,7 +47,7 @@ proc jitter::number {value} {
 # ---- Bias ------------------------------------------------------------------------
 
 # Operating point, slopes against vctrl and noise of the bias with idle
-# pumps. Returns the operating point of the bias and pump nodes, which the
+# pumps, the operating point started from the given bias nodes. Returns the operating point of the bias and pump nodes, which the
 # transient needs as its start. Every node is given, the supplies too,
 # because with uic a capacitor to vdd keeps the voltage that it holds at
 # time zero, and the pumps' mirrors would start fully on.
@@ -58,6 +58,11 @@ proc jitter::bias_run {vctrl bias} {
 
     set dir $bench::dir
     set shift 0.005
+    set nodeset "* no bias given"
+    if {[dict size $bias] > 0} {
+        set nodeset ".nodeset"
+        dict for {node value} $bias { append nodeset " v($node)=[number $value]" }
+    }
     set deck [bench::fill jitter_bias [dict create \
         header     $bench::header \
         netlist    $bench::netlist \
@@ -67,6 +72,7 @@ proc jitter::bias_run {vctrl bias} {
         below      [number [expr {$vctrl - $shift}]] \
         above      [number [expr {$vctrl + $shift}]] \
         slope_step $shift \
+        nodeset    $nodeset \
         slopes     [file join $dir bias_slopes.txt] \
         decade     $decade \
         low        $low \

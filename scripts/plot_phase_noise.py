@@ -50,7 +50,7 @@ def main():
     axes.set_xlim(frequency[0], frequency[-1])
     axes.set_xlabel("offset frequency (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
-    axes.set_title(f"Phase noise by source, estimate from ISF and .noise, {arguments.run}", fontsize=8)
+    axes.set_title(f"Phase noise by source, an estimate from the ISF and .noise\n{arguments.run}", fontsize=8)
     axes.legend(fontsize=6, ncol=2)
     axes.grid(linewidth=0.3, which="both")
     figure.tight_layout()

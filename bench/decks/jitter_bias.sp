@@ -25,6 +25,9 @@ Xcell1   mid mid c1p c1n vbn vbp vdd 0 delay_cell
 Xcell2   mid mid c2p c2n vbn vbp vdd 0 delay_cell
 Xcell3   mid mid c3p c3n vbn vbp vdd 0 delay_cell
 
+* ---- start of the operating point -----------------------------------------------
+{{nodeset}}
+
 * ---- sense --------------------------------------------------------------------
 Esum_a   sum_a    0      vbn 0  1
 Esum     sum      sum_a  vbp 0  1
