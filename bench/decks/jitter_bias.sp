@@ -5,6 +5,10 @@
 .include {{netlist}}
 .include {{pumps}}
 
+* ---- options ----------------------------------------------------------------
+* ngspice runs no .noise with KLU, so the Sparse solver is named.
+.option sparse
+
 * ---- sources ----------------------------------------------------------------
 Vdd      vdd      0  {vdd}
 Vpd      pd       0  0

@@ -4,6 +4,10 @@
 .include {{header}}
 .include {{netlist}}
 
+* ---- options ----------------------------------------------------------------
+* ngspice runs no .noise with KLU, so the Sparse solver is named.
+.option sparse
+
 * ---- sources ----------------------------------------------------------------
 Vdd      vdd      0  {vdd}
 
