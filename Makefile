@@ -33,6 +33,12 @@ ring loop pump div: netlist
 logic:
 	tclsh bench/logic.tcl
 
+# ---- model bench at one corner, outside signoff ---------------------------------------
+
+.PHONY: model
+model: netlist
+	tclsh scripts/run_bench.tcl model $(CORNER)
+
 # ---- documents -----------------------------------------------------------------
 
 plots:

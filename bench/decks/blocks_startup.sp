@@ -1,0 +1,42 @@
+* ----------------------------------------------------------------------------
+* blocks_startup.sp  bias start-up from every node at zero
+* ----------------------------------------------------------------------------
+* pd falls at the start with hold high, so C1 charges through the preset
+* while the bias comes up. The ring's four stages stand here as an open chain
+* with a held input: the bias sees the ring's gate load, and the run is not
+* held to the ring's time step for the whole charge of C1. A separate ring
+* run from the bias state found here shows that the ring runs.
+.include {{header}}
+.include {{netlist}}
+.include {{pumps}}
+
+* ---- options ----------------------------------------------------------------
+.option method=trap
+
+* ---- sources ----------------------------------------------------------------
+Vdd       vdd       0  {vdd}
+Vpd       pd        0  pwl(0 {vdd} 20p 0)
+Vhold     hold      0  {vdd}
+Vlo       lo        0  0
+Vhi       hi        0  {vdd}
+Vchain_p  chain_p   0  {vdd}
+Vchain_n  chain_n   0  {vdd-0.3}
+
+* ---- circuit ----------------------------------------------------------------
+Xbias     vctrl vbn vbp pd vdd 0 replica_bias
+Xstart    vbn vbp pd vdd 0 bias_startup
+Xpumps    lo hi lo hi hold vctrl vbp vbn vdd 0 pump_filter
+Xstage0   chain_p chain_n p0 n0 vbn vbp vdd 0 delay_cell
+Xstage1   p0 n0 p1 n1 vbn vbp vdd 0 delay_cell
+Xstage2   p1 n1 p2 n2 vbn vbp vdd 0 delay_cell
+Xstage3   p2 n2 p3 n3 vbn vbp vdd 0 delay_cell
+
+* ---- analysis and saves -----------------------------------------------------
+.tran 1p {{stop}} 0 {{step}} uic
+.control
+run
+{{stop_lines}}
+wrdata {{wave}} v(vbn) v(vbp) v(vctrl) v(xbias.replica) v(xbias.amp_d) v(xbias.amp_s) v(xbias.rep_s) v(xbias.buf_s)
+quit
+.endc
+.end

@@ -1,0 +1,468 @@
+# ----------------------------------------------------------------------------
+# blocks.tcl  block measurements behind the loop model's parameters
+# ----------------------------------------------------------------------------
+
+if {[info procs ::bench::init] eq ""} {
+    source [file join [file dirname [file normalize [info script]]] bench.tcl]
+}
+
+namespace eval blocks {
+    # ---- ring runs
+    variable settle    0.3e-9     ;# s, skipped before the cycles are counted
+    variable least     2          ;# whole cycles a point needs
+    variable margin    1.2        ;# on the period expected from the band before
+    variable guess     0.33e-9    ;# s, period expected where nothing is known yet
+    variable shortest  0.8e-9     ;# s
+    variable step      2p         ;# maximum time step of the ring runs
+    variable offset    0.010      ;# V, each side of the point in the gain pairs
+
+    # ---- dc
+    variable dc_step   0.005      ;# V
+    variable probe     1e-6       ;# A, drawn from and pushed into vbp
+
+    # ---- detector
+    variable period    1.5e-9     ;# s, input period of the detector run
+    variable delay     0.5e-9     ;# s, first input edge
+    variable pfd_step  1p
+
+    # ---- start-up
+    variable startup_step  0.5n
+    variable startup_least 40e-9  ;# s
+    variable startup_taus  8      ;# tap time constants the run covers
+
+    variable target 4.0e9
+}
+
+# ---- Helpers -------------------------------------------------------------------
+
+# Band code as the three band source levels.
+proc blocks::band_levels {band} {
+    set levels {}
+    foreach bit {0 1 2} { dict set levels band$bit [expr {($band >> $bit) & 1 ? "{vdd}" : "0"}] }
+    return $levels
+}
+
+# Ring nodes of one copy (suffix) in the ring's own mode, stages a quarter period apart.
+proc blocks::ring_start {{suffix ""}} {
+    set vdd $bench::vdd
+    set low [expr {$vdd - 0.3}]
+    set nodes {}
+    foreach {node level} [list p0 $vdd n0 $low p1 $vdd n1 $low p2 $low n2 $vdd p3 $low n3 $vdd] {
+        dict set nodes $node$suffix $level
+    }
+    return $nodes
+}
+
+# Bias nodes of the replica, renamed for one copy (xbias becomes xbias_SUFFIX).
+proc blocks::bias_nodes {bias {suffix ""}} {
+    set nodes {}
+    dict for {node value} $bias {
+        if {$suffix ne ""} {
+            set node [regsub {^xbias\.} $node "xbias$suffix."]
+            if {$node in {vbn vbp}} { set node $node$suffix }
+        }
+        dict set nodes $node $value
+    }
+    return $nodes
+}
+
+# Common placeholders of the loaded-ring decks.
+proc blocks::ring_values {band stop} {
+    variable step
+    return [dict merge [dict create \
+        header     $bench::header \
+        netlist    $bench::netlist \
+        ring       [bench::path spice ring.sp] \
+        near       [bench::path bench decks blocks_ring.sp] \
+        stop       [format %.4g $stop] \
+        step       $step \
+        stop_lines [bench::stop_lines]] [band_levels $band]]
+}
+
+# Stop time for a point whose period is expected near period.
+proc blocks::stop_for {period} {
+    variable settle
+    variable least
+    variable margin
+    variable shortest
+    set stop [expr {max($shortest, $settle + ($least + 1) * $margin * $period)}]
+    return [expr {1e-12 * ceil($stop / 1e-12)}]
+}
+
+# Cycles, frequency and swing of each wave, from blocks.py point.
+proc blocks::points {waves} {
+    variable settle
+    set result {}
+    foreach line [split [bench::python blocks point $settle {*}$waves] \n] {
+        if {[llength $line] != 4 || ![string is integer [lindex $line 1]]
+                || ![string is double [lindex $line 2]] || ![string is double [lindex $line 3]]} {
+            bench::fail "blocks.py point: unread line '$line'"
+        }
+        dict set result [lindex $line 0] [lrange $line 1 3]
+    }
+    foreach wave $waves {
+        if {![dict exists $result $wave]} { bench::fail "blocks.py point: no result for $wave" }
+    }
+    return $result
+}
+
+# Runs each {tag period deck waves stop_key} and repeats once at twice the
+# length a run whose waves hold too few cycles; returns the point of each wave.
+proc blocks::ring_runs {runs} {
+    variable least
+    set found {}
+    foreach run $runs {
+        lassign $run tag deck waves stop
+        bench::check_stop $tag [bench::ngspice $tag $deck] $stop
+        set found [dict merge $found [points $waves]]
+        set short 0
+        foreach wave $waves {
+            if {[lindex [dict get $found $wave] 0] < $least} { set short 1 }
+        }
+        if {!$short} continue
+        set longer [expr {1e-12 * ceil(2 * $stop / 1e-12)}]
+        bench::note "$tag: fewer than $least cycles after the settling time, repeated to $longer s"
+        set deck [regsub {(?n)^(\.tran \S+ )\S+} $deck "\\1[format %.4g $longer]"]
+        bench::check_stop $tag [bench::ngspice $tag $deck] $longer
+        set found [dict merge $found [points $waves]]
+    }
+    return $found
+}
+
+# ---- DC figures -------------------------------------------------------------------
+
+# Pump currents and g_mB from low to high; returns the path of blocks_pumps.csv.
+proc blocks::pumps {low high} {
+    variable dc_step
+    variable probe
+    set wave [file join $bench::dir blocks_dc.txt]
+    set deck [bench::fill blocks_dc [dict create \
+        header  $bench::header \
+        netlist $bench::netlist \
+        ring    [bench::path spice ring.sp] \
+        pumps   [bench::path spice pump_filter.sp] \
+        pump_i  [bench::pump_fins pump_i] \
+        pump_p  [bench::pump_fins pump_p] \
+        probe   $probe \
+        start   $low \
+        stop    $high \
+        step    $dc_step \
+        wave    $wave]]
+    bench::ngspice blocks_dc $deck
+    set table [file join $bench::dir blocks_pumps.csv]
+    bench::figures [bench::python blocks pumps $wave $probe $table] "blocks.py pumps"
+    return $table
+}
+
+# Ends of the pump's output range, where UP held and DN held stop driving
+# vctrl; returns {low high}.
+proc blocks::range {} {
+    variable dc_step
+    set wave [file join $bench::dir blocks_range.txt]
+    set deck [bench::fill blocks_range [dict create \
+        header  $bench::header \
+        netlist $bench::netlist \
+        ring    [bench::path spice ring.sp] \
+        pumps   [bench::path spice pump_filter.sp] \
+        pump_i  [bench::pump_fins pump_i] \
+        start   0 \
+        stop    $bench::vdd \
+        step    $dc_step \
+        wave    $wave]]
+    bench::ngspice blocks_range $deck
+    set found [bench::figures [bench::python blocks range $wave] "blocks.py range"]
+    bench::note "pump range: vctrl [dict get $found vctrl_min_v] to [dict get $found vctrl_max_v] V"
+    return [list [dict get $found vctrl_min_v] [dict get $found vctrl_max_v]]
+}
+
+# Preset voltage and tap resistance with hold high; returns {preset_v tap_ohm}.
+proc blocks::preset {} {
+    variable dc_step
+    set wave [file join $bench::dir blocks_preset.txt]
+    set deck [bench::fill blocks_preset [dict create \
+        header  $bench::header \
+        netlist $bench::netlist \
+        ring    [bench::path spice ring.sp] \
+        pumps   [bench::path spice pump_filter.sp] \
+        start   0.1 \
+        stop    [format %.4f [expr {$bench::vdd - 0.05}]] \
+        step    $dc_step \
+        wave    $wave]]
+    bench::ngspice blocks_preset $deck
+    set found [bench::figures [bench::python blocks preset $wave] "blocks.py preset"]
+    return [list [dict get $found preset_v] [dict get $found tap_ohm]]
+}
+
+# Capacitance on vctrl and vbp and g_mB by AC at one vctrl; returns a dict.
+proc blocks::node {vctrl} {
+    set ctrl [file join $bench::dir blocks_ac_ctrl.txt]
+    set vbp [file join $bench::dir blocks_ac_vbp.txt]
+    set deck [bench::fill blocks_node [dict create \
+        header    $bench::header \
+        netlist   $bench::netlist \
+        ring      [bench::path spice ring.sp] \
+        pumps     [bench::path spice pump_filter.sp] \
+        vctrl     $vctrl \
+        wave_ctrl $ctrl \
+        wave_vbp  $vbp]]
+    bench::ngspice blocks_node $deck
+    return [bench::figures [bench::python blocks node $ctrl $vbp] "blocks.py node"]
+}
+
+# ---- Detector --------------------------------------------------------------------
+
+# Reset pulse and input-to-request delays with the pumps at the bias point given.
+proc blocks::detector {vctrl bias} {
+    variable period
+    variable delay
+    variable pfd_step
+    set wave [file join $bench::dir blocks_pfd.txt]
+    set stop [expr {$delay + $period + 0.6e-9}]
+    set deck [bench::fill blocks_pfd [dict create \
+        header     $bench::header \
+        netlist    $bench::netlist \
+        pumps      [bench::path spice pump_filter.sp] \
+        vctrl      $vctrl \
+        vbp        [format %.5f [dict get $bias vbp]] \
+        vbn        [format %.5f [dict get $bias vbn]] \
+        delay      $delay \
+        high       [expr {$period / 2 - 20e-12}] \
+        period     $period \
+        stop       $stop \
+        step       $pfd_step \
+        stop_lines [bench::stop_lines] \
+        wave       $wave]]
+    bench::check_stop blocks_pfd [bench::ngspice blocks_pfd $deck] $stop
+    return [bench::figures [bench::python blocks detector $wave $bench::vdd] "blocks.py detector"]
+}
+
+# ---- Ring gains ------------------------------------------------------------------
+
+# Tuning run of one band at vctrl on the replica bias; returns {tag deck waves stop}.
+proc blocks::point_run {band vctrl table period} {
+    set tag blocks_b${band}_[string map {. _} $vctrl]
+    set wave [file join $bench::dir $tag.txt]
+    set stop [stop_for $period]
+    set nodes [dict merge [ring_start] [bias_nodes [bench::bias_at $table $vctrl]]]
+    set deck [bench::fill blocks_point [dict merge [ring_values $band $stop] [dict create \
+        vctrl $vctrl ic [bench::ic $nodes] wave $wave]]]
+    return [list $tag $deck [list $wave] $stop]
+}
+
+# K_v and K_p pairs of one band around vctrl, the ring expected near
+# frequency; returns {kv kp waves}, waves being the K_v pair's.
+proc blocks::gains {band vctrl table frequency} {
+    variable offset
+    set low [format %.5f [expr {$vctrl - $offset}]]
+    set high [format %.5f [expr {$vctrl + $offset}]]
+    set bias [bench::bias_at $table $vctrl]
+    set vbp [dict get $bias vbp]
+    set vbp_low [format %.5f [expr {$vbp - $offset}]]
+    set vbp_high [format %.5f [expr {$vbp + $offset}]]
+
+    set tag blocks_gains_b$band
+    set waves {}
+    foreach name {kv_low kv_high kp_low kp_high} { lappend waves [file join $bench::dir ${tag}_$name.txt] }
+    # the slow copy runs about a tenth below frequency
+    set stop [stop_for [expr {1.1 / $frequency}]]
+    set nodes [dict merge [ring_start _low] [ring_start _high] [ring_start _kpl] [ring_start _kph] \
+        [bias_nodes [bench::bias_at $table $low] _low] [bias_nodes [bench::bias_at $table $high] _high]]
+    set deck [bench::fill blocks_gains [dict merge [ring_values $band $stop] [dict create \
+        vctrl_low $low vctrl_high $high vbn [format %.5f [dict get $bias vbn]] \
+        vbp_low $vbp_low vbp_high $vbp_high ic [bench::ic $nodes] \
+        wave_kv_low [lindex $waves 0] wave_kv_high [lindex $waves 1] \
+        wave_kp_low [lindex $waves 2] wave_kp_high [lindex $waves 3]]]]
+    ring_runs [list [list $tag $deck $waves $stop]]
+    set found [bench::figures [bench::python blocks gains $blocks::settle \
+        {*}[lrange $waves 0 1] [expr {$high - $low}] {*}[lrange $waves 2 3] [expr {$vbp_high - $vbp_low}]] \
+        "blocks.py gains"]
+    set kv [dict get $found kv_hz_per_v]
+    set kp [dict get $found kp_hz_per_v]
+    bench::note "band $band at vctrl $vctrl: K_v [format %.3f [expr {$kv / 1e9}]] GHz/V,\
+        K_p [format %.3f [expr {$kp / 1e9}]] GHz/V"
+    return [list $kv $kp [list $low [lindex $waves 0] $high [lindex $waves 1]]]
+}
+
+# Tuning curve and gains of every band: runs at both ends of the window, then
+# the gain pairs where the band meets 4.0 GHz. That point is first guessed
+# on the line between the ends, moved by the curvature the band before
+# showed. Writes blocks_points.csv, blocks_curves.csv and blocks_gains.csv
+# and returns {curves gains}.
+proc blocks::curves {bands low high table} {
+    variable guess
+    variable target
+    set points "band,vctrl,wave\n"
+    set gains "band,vctrl,kv_hz_per_v,kp_hz_per_v\n"
+    set points_path [file join $bench::dir blocks_points.csv]
+    set curves_path [file join $bench::dir blocks_curves.csv]
+    set period [dict create $low $guess $high $guess]
+    set bend 0.0
+    foreach band $bands {
+        set runs {}
+        foreach vctrl [list $low $high] { lappend runs [point_run $band $vctrl $table [dict get $period $vctrl]] }
+        set found [ring_runs $runs]
+        set ends {}
+        foreach run $runs vctrl [list $low $high] {
+            set wave [lindex $run 2 0]
+            lassign [dict get $found $wave] cycles frequency swing
+            bench::note "band $band vctrl $vctrl: $cycles cycles, [format %.4f [expr {$frequency / 1e9}]] GHz, swing $swing V"
+            if {$frequency > 0} { dict set period $vctrl [expr {1.0 / $frequency}] }
+            lappend ends $frequency
+            append points "$band,$vctrl,[file tail $wave]\n"
+        }
+
+        # guess of the 4.0 GHz point, or the end nearest 4.0 GHz, inside the window
+        lassign $ends f_low f_high
+        if {$f_low <= 0 || $f_high <= 0} { bench::fail "band $band: the ring does not run at an end of the window" }
+        set crosses [expr {($f_low - $target) * ($f_high - $target) <= 0 && $f_low != $f_high}]
+        if {$crosses} {
+            set line [expr {$low + ($target - $f_low) * ($high - $low) / ($f_high - $f_low)}]
+            set at [expr {$line + $bend}]
+            set expected $target
+        } else {
+            set at [expr {abs($f_low - $target) < abs($f_high - $target) ? $low : $high}]
+            set expected [expr {abs($f_low - $target) < abs($f_high - $target) ? $f_low : $f_high}]
+        }
+        set margin [expr {$blocks::offset + 0.001}]
+        set at [format %.5f [expr {min($high - $margin, max($low + $margin, $at))}]]
+
+        lassign [gains $band $at $table $expected] kv kp pair
+        foreach {vctrl wave} $pair { append points "$band,$vctrl,[file tail $wave]\n" }
+        append gains "$band,$at,$kv,$kp\n"
+
+        # the curvature this band shows, for the next band's guess
+        bench::write_text $points_path $points
+        set found [bench::figures [bench::python blocks bands $blocks::settle $points_path $curves_path] \
+            "blocks.py bands"]
+        if {![dict exists $found point_b${band}_v]} { bench::fail "blocks.py bands: no point for band $band" }
+        if {$crosses} { set bend [expr {[dict get $found point_b${band}_v] - $line}] }
+    }
+    set gains_path [file join $bench::dir blocks_gains.csv]
+    bench::write_text $gains_path $gains
+    return [list $curves_path $gains_path]
+}
+
+# ---- Start-up ---------------------------------------------------------------------
+
+# Bias start-up from every node at zero with C1, then a ring run in band
+# from the bias state reached; returns the start-up time.
+proc blocks::startup {band c1 tap} {
+    variable startup_step
+    variable startup_least
+    variable startup_taus
+    variable guess
+    set wave [file join $bench::dir blocks_startup.txt]
+    set stop [expr {max($startup_least, $startup_taus * $tap * $c1)}]
+    set stop [expr {1e-9 * ceil($stop / 1e-9)}]
+    set deck [bench::fill blocks_startup [dict create \
+        header     $bench::header \
+        netlist    $bench::netlist \
+        pumps      [bench::path spice pump_filter.sp] \
+        stop       [format %.4g $stop] \
+        step       $startup_step \
+        stop_lines [bench::stop_lines] \
+        wave       $wave]]
+    bench::check_stop blocks_startup [bench::ngspice blocks_startup $deck] $stop
+    set found [bench::figures [bench::python blocks startup $wave 0] "blocks.py startup"]
+    set when [dict get $found startup_s]
+    bench::note "bias start-up: vbn and vbp within 5 % of their final values after [format %.4g $when] s,\
+        vctrl [format %.4f [dict get $found at_vctrl]] V then"
+
+    # The ring starts from its own mode, as noise would start it.
+    set bias {}
+    foreach {node name} {vbn vbn vbp vbp xbias.replica replica xbias.amp_d amp_d xbias.amp_s amp_s
+                         xbias.rep_s rep_s xbias.buf_s buf_s} {
+        dict set bias $node [dict get $found at_$name]
+    }
+    set vctrl [format %.5f [dict get $found at_vctrl]]
+    set tag blocks_startup_ring
+    set run [file join $bench::dir $tag.txt]
+    set ring_stop [stop_for $guess]
+    set deck [bench::fill blocks_point [dict merge [ring_values $band $ring_stop] [dict create \
+        vctrl $vctrl ic [bench::ic [dict merge [ring_start] $bias]] wave $run]]]
+    set point [dict get [ring_runs [list [list $tag $deck [list $run] $ring_stop]]] $run]
+    lassign $point cycles frequency swing
+    if {$frequency <= 0 || $swing < 0.150} {
+        bench::fail "the ring does not run from the bias reached at [format %.4g $when] s\
+            ($cycles cycles, swing $swing V)"
+    }
+    bench::note "ring in band $band from that bias: [format %.4f [expr {$frequency / 1e9}]] GHz, swing $swing V"
+    return $when
+}
+
+# ---- Parameters -------------------------------------------------------------------
+
+# Run and commit that a parameter set names.
+proc blocks::origin {} {
+    set commit "no commit"
+    if {![catch {exec git -C $bench::root rev-parse --short HEAD} hash]} {
+        set commit "commit $hash"
+        if {![catch {exec git -C $bench::root status --porcelain --untracked-files=no} changes] && $changes ne ""} {
+            append commit " with local changes"
+        }
+    }
+    set when [clock format [clock seconds] -format "%Y-%m-%d %H:%M UTC" -timezone UTC]
+    return "$commit, $when"
+}
+
+# Writes the parameter set to path from the figures dict and the tables; returns
+# its summary. The lock band is the search's choice unless one is given.
+proc blocks::params {path generated_by figures curves gains pumps {lock ""}} {
+    set text ""
+    dict for {name value} $figures { append text "$name = $value\n" }
+    set scalars [file join $bench::dir blocks_figures.txt]
+    bench::write_text $scalars $text
+    return [bench::figures [bench::python blocks params $path $bench::corner $generated_by \
+        $scalars $curves $gains $pumps {*}$lock] "blocks.py params"]
+}
+
+# Pump range, C1, C2, detector and start-up at vctrl; the start-up ring
+# runs in band. Returns the figures as a dict.
+proc blocks::scalars {vctrl table band tap} {
+    set figures {}
+    lassign [range] minimum maximum
+    dict set figures vctrl_min_v $minimum
+    dict set figures vctrl_max_v $maximum
+
+    set node [node $vctrl]
+    dict set figures c1_f [dict get $node c1_f]
+    dict set figures c2_f [dict get $node c2_f]
+    bench::note "node at $vctrl V: C1 [dict get $node c1_f] F, C2 [dict get $node c2_f] F,\
+        g_mB by AC [dict get $node gmb_ac_s] S"
+
+    set pfd [detector $vctrl [bench::bias_at $table $vctrl]]
+    dict set figures detector_delay_s [dict get $pfd ref_to_up_s]
+    dict set figures reset_pulse_s [dict get $pfd reset_pulse_s]
+    bench::note "detector: reset pulse [dict get $pfd reset_pulse_s] s, ref to up [dict get $pfd ref_to_up_s] s,\
+        fb to dn [dict get $pfd fb_to_dn_s] s"
+
+    dict set figures startup_s [startup $band [dict get $node c1_f] $tap]
+    return $figures
+}
+
+# Block figures at one band and vctrl for a loop comparison: K_v and K_p by
+# pairs 10 mV either side, g_mB, pump currents, detector delay, C1, C2,
+# preset and start-up. Writes the parameter set, holding that band alone, to
+# path, and returns its figures as a dict.
+proc blocks::at_point {band vctrl path} {
+    variable target
+    lassign [bench::window] low high table
+    if {$vctrl < $low || $vctrl > $high} { bench::fail "vctrl $vctrl V lies outside the window $low to $high V" }
+    set pumps [pumps $low $high]
+    lassign [preset] preset tap
+
+    lassign [gains $band $vctrl $table $target] kv kp pair
+    set points_path [file join $bench::dir blocks_points.csv]
+    set text "band,vctrl,wave\n"
+    foreach {point wave} $pair { append text "$band,$point,[file tail $wave]\n" }
+    bench::write_text $points_path $text
+    set curves [file join $bench::dir blocks_curves.csv]
+    bench::figures [bench::python blocks bands $blocks::settle $points_path $curves] "blocks.py bands"
+    set gains [file join $bench::dir blocks_gains.csv]
+    bench::write_text $gains "band,vctrl,kv_hz_per_v,kp_hz_per_v\n$band,$vctrl,$kv,$kp\n"
+
+    set figures [dict merge [dict create window_low_v $low window_high_v $high preset_v $preset tap_ohm $tap] \
+        [scalars $vctrl $table $band $tap]]
+    set generated "scripts/blocks.tcl blocks::at_point, band $band at $vctrl V, corner $bench::corner, [origin]"
+    return [dict merge $figures [params $path $generated $figures $curves $gains $pumps $band]]
+}
