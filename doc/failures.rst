@@ -69,6 +69,30 @@ cause found and the fix made. The run that showed it is named.
    one. K_p keeps two forced points at vbp plus and minus 10 mV with vbn
    held, taken in one transient that holds two copies of the loaded ring.
 
+1.8 A one-shot on pump_p keeps the ring running with a held request
+   Failure 1.5 is repaired by a one-shot (cell one_shot) on each request
+   into pump_p, while pump_i still takes the whole request. A held UP or DN
+   now gives one kick on vbp, which decays back to the buffer's output
+   within C2/g_mB. The one-shot's delay is an inverter starved by one pump
+   tail fin into 0.9 fF, so the pulse lasts 384, 593 and 193 ps at the lock
+   bias of tt, ss and ff and the charge of one kick changes little over
+   corners, as the pump current and the pulse length follow the same
+   device. The detector's pulses in lock (about 100 ps) pass whole. Decks
+   of the loaded ring, replica bias and pump_filter with the request held
+   from 2 ns showed the following. From the lock bias of the lock band
+   (tt band 3, ss band 0, ff band 7) the UP kick is 15 mV at tt and 14 mV
+   at ss, the DN kick 15, 14 and 16 mV at tt, ss and ff, the ss swing dips
+   from 381 to 358 mV and recovers, and every feedback period holds 16 ring
+   cycles. From the ends of the pump's range the replica amplifier is
+   saturated (vbn 0.27 to 0.66 V, vbp 0.30 to 0.51 V over all corners), so
+   the ring's extremes are set by the bias and no clamp on vctrl is needed.
+   With vctrl at 0 V and UP held in band 0 the ring runs at 9.7, 6.4 and
+   14.9 GHz at tt, ss and ff and divides by 16. With vctrl at vdd and DN
+   held at ss it runs at 1.83 GHz in band 0 and 0.96 GHz in band 7 with a
+   147 mV swing, and divides by 16. The first try used pump_p at 16 fins
+   and C2 at 0.7 pF, with kicks of 20 and 18 mV at tt and ss, and was kept
+   in its form when the loop was re-centred.
+
 2 Charge pump and preset
 ------------------------
 
@@ -87,6 +111,34 @@ cause found and the fix made. The run that showed it is named.
    The mirror PMOS was weaker against the 200 nm tail than the ring load is
    against the ring tail. At l=60n the offset is 2 ps at tt, 11 ps at ss
    and 13 ps at ff (pump bench).
+
+2.3 Loop about 15 MHz wide, then re-centred
+   With C1 at 5 pF, C2 at 0.5 pF and pump_p at 16 fins the measured gains
+   (K_v 34.4 GHz/V, K_p 13.7 GHz/V, g_mB 0.56 mS and I_cp1 2.83 uA at tt)
+   give 13.7 MHz by the continuous formulas and 16.1 MHz with damping 0.66
+   at ff. C1 is now 11 pF, C2 0.65 pF and pump_p 13 fins. The lock bands
+   then give 10.4 MHz with damping 1.19 at tt, 10.1 MHz and 1.98 at ss and
+   11.8 MHz and 0.80 at ff, with the C2 pole 6.7 times the bandwidth at ss.
+   Over the bands of the tt ring bench (K_v 25.6 to 45.0 GHz/V) the tt
+   figures run from 8.0 MHz and damping 1.01 in band 7 to 13.3 MHz and 1.37
+   in band 0. A try with C1 at 10 pF and 12 fins was dropped, because it
+   left ff at damping 0.70.
+
+2.4 Preset tap 75 % up the window
+   The tap at 0.63 vdd sat 75 % up the tt window and 81 % at ff. The
+   middles of the windows from the DC sweep are 0.4075, 0.4125 and 0.420 V
+   at tt, ss and ff, nearly constant while vdd moves by 5 %, so no
+   resistive divider can be within 10 % of the width at ss as well as at ff.
+   A 35 kOhm resistor over a diode-connected NMOS gives 0.413, 0.406 and
+   0.417 V, 4.2, -7.4 and -2.2 % of the window width from its middle, with
+   a Thevenin resistance of at most 18.5 kOhm at ss including the gate
+   (DC runs of the cell at tt, ss and ff).
+
+2.5 Loop filter returned to vss
+   C1 and C2 returned to vss while the ring follows vdd minus vctrl, so a
+   step on vdd tuned the ring with the full K_v (design review, second
+   table). Both capacitors now return to vdd. Decks that start with uic
+   must then list the supplies in .ic (failure 4.6).
 
 3 Detector and divider
 ----------------------

@@ -6,7 +6,8 @@
 * ---- tap -------------------------------------------------------------------
 * A diode under a resistor, not a divider, because the middle of the tuning
 * window stays near 0.41 V at every corner while vdd moves by 5 %. The tap
-* sits at 0.414, 0.406 and 0.417 V at tt, ss and ff.
+* sits at 0.413, 0.406 and 0.417 V at tt, ss and ff, and with the gate its
+* Thevenin resistance is 13.5, 18.5 and 9.6 kOhm.
 Rtop      vdd    tap    {35k*rfac}
 Ndiode    tap    tap    vss    vss  nmos_lvt l=40n nfin=1  $ its Vgs rises at ss as vdd falls, holding the tap near 0.41 V
 
