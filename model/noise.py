@@ -541,7 +541,9 @@ def step_estimate(arguments):
     bias_free = fm / frequency ** 2 / 2
 
     # pumps, idle but for the detector's reset pulse in each reference period
-    share = params["detector_delay_s"] * params["f_ref_hz"]
+    # (the plant schema's detector delay where the set has no reset_pulse_s)
+    pulse = params.get("reset_pulse_s", params["detector_delay_s"])
+    share = pulse * params["f_ref_hz"]
     grid, pumps = _per_copy(arguments.pump, ["xi_idle", "xi_both", "xp_idle", "xp_both"])
     _same_grid(frequency, grid, arguments.pump)
     current = {}
@@ -577,7 +579,7 @@ def step_estimate(arguments):
     _figure("kn_ghz_per_v", k_n / 1e9)
     _figure("ring_free_1mhz_dbc", at)
     for name, value in sources.items():
-        _figure(f"{name}_ps", jitter_rms(frequency, value, f0) * 1e12)
+        _figure(f"rj_{name}_ps", jitter_rms(frequency, value, f0) * 1e12)
     _figure("rj_ps", jitter_rms(frequency, total, f0) * 1e12)
 
 

@@ -143,6 +143,16 @@ def test_flicker_adds_in_amplitude_with_its_sign():
     assert noise.ring_noise(swing, swing, p, n, s, Q_MAX)[0] == pytest.approx(0.0, abs=1e-12 * apart[0])
 
 
+def test_stronger_output_taken_in_either_order():
+    gamma = np.full(8, 0.5)
+    p, n, s = sample_tables(0.0, 0.0, 0.0, 1e-24, 4e-24, 1e-24)
+    first = noise.ring_noise(gamma, -gamma, p, n, s, Q_MAX)
+    p, n, s = sample_tables(0.0, 0.0, 0.0, 4e-24, 1e-24, 1e-24)
+    second = noise.ring_noise(-gamma, gamma, p, n, s, Q_MAX)
+    assert first[0] == pytest.approx(4 * 2.25e-24 / Q_MAX ** 2)
+    assert second[0] == pytest.approx(first[0])
+
+
 def test_ring_noise_needs_matching_samples():
     gamma = np.full(8, 0.5)
     p, n, s = sample_tables(1e-24, 0.0, 1e-24, 0.0, 0.0, 0.0)
