@@ -591,8 +591,8 @@ def locked(params, band, step=0.0):
 # ---- Per-cycle linear model ------------------------------------------------
 
 def _one_cycle(template, state, shift):
-    """State (vctrl, offset, phase) half a period after a reference edge, one period on,
-    with that period's reference edge delayed by shift."""
+    """State (vctrl, offset, phase) half a period after a reference edge, one period on, with
+    that period's reference edge delayed by shift; and the delay of its feedback edge."""
     loop = copy.copy(template)
     loop.since = {"up": 0.0, "down": 0.0}
     loop.inserted = []
@@ -602,18 +602,23 @@ def _one_cycle(template, state, shift):
     loop.time = loop.period / 2
     loop.reference_index = 1
     loop.reference_shift = shift
-    loop.advance(1.5 * loop.period)
+    edges = loop.advance(1.5 * loop.period)
     if loop.up or loop.down:
         raise ValueError("a detector pulse is still open half a period after its edge")
-    return np.array([loop.vctrl, loop.offset, loop.phase])
+    if len(edges) != 1:
+        raise ValueError(f"{len(edges)} feedback edges in one reference period of the linearised loop")
+    return np.array([loop.vctrl, loop.offset, loop.phase, edges[0] - loop.period])
 
 
 def cycle_matrices(params, band):
-    """A, B, C of the loop linearised per reference cycle at its lock point.
+    """A, B, C, D of the loop linearised per reference cycle at its lock point.
 
     The state is (vctrl, vbp offset, feedback phase in cycles) half a period
-    after each reference edge, the input the delay of the reference edge and
-    the output the delay of the feedback edge, both in seconds.
+    after each reference edge. The input is the delay of the next reference
+    edge and the output the delay of the feedback edge paired with it, both
+    in seconds, so H(z) = C (zI - A)^-1 B + D. The output is the edge time
+    itself rather than the phase state, because the ring's frequency moves
+    the edge too; left out, it would add half a period of apparent delay.
     """
     template = locked(params, band)
     steps = np.array([LINEAR_STEPS["vctrl"], LINEAR_STEPS["offset"], LINEAR_STEPS["phase"]])
@@ -621,19 +626,18 @@ def cycle_matrices(params, band):
     # fixed point, which differs from (vctrl, 0, 0.5) when UP and DN differ
     state = np.array([template.vctrl, 0.0, 0.5])
     for _ in range(20):
-        jacobian = _jacobian(template, state, steps)
-        residual = _one_cycle(template, state, 0.0) - state
+        jacobian = _jacobian(template, state, steps)[:3]
+        residual = _one_cycle(template, state, 0.0)[:3] - state
         state = state - np.linalg.solve(jacobian - np.eye(3), residual)
         if np.all(np.abs(residual) < steps * 1e-6):
             break
     else:
         raise ValueError(f"band {band}: the per-cycle loop has no fixed point near its lock point")
 
-    a = _jacobian(template, state, steps)
+    jacobian = _jacobian(template, state, steps)
     shift = LINEAR_STEPS["reference"]
-    b = (_one_cycle(template, state, shift) - _one_cycle(template, state, -shift)) / (2 * shift)
-    c = np.array([0.0, 0.0, -template.period])
-    return a, b, c
+    column = (_one_cycle(template, state, shift) - _one_cycle(template, state, -shift)) / (2 * shift)
+    return jacobian[:3], column[:3], jacobian[3], column[3]
 
 
 def _jacobian(template, state, steps):
@@ -715,9 +719,9 @@ def closed_loop(params, band, frequencies_hz, form="cycle"):
 
 
 def _cycle_response(matrices, f_ref, frequencies):
-    a, b, c = matrices
+    a, b, c, d = matrices
     z = np.exp(2j * math.pi * np.asarray(frequencies, dtype=float) / f_ref)
-    return np.array([c @ np.linalg.solve(point * np.eye(3) - a, b) for point in z])
+    return np.array([c @ np.linalg.solve(point * np.eye(3) - a, b) + d for point in z])
 
 
 # ---- Bandwidth and damping -------------------------------------------------

@@ -91,6 +91,15 @@ def test_closed_loop_low_and_high_pass(cases):
         loop.closed_loop(params, 3, [1e6], form="laplace")
 
 
+def test_high_pass_falls_with_square_of_frequency(cases):
+    # a type-II loop; a stray half-period delay would leave it falling with f alone
+    params = loop.check_params(linear(cases))
+    _, high = loop.closed_loop(params, 3, [1e4, 1e5])
+    _, continuous = loop.closed_loop(params, 3, [1e4, 1e5], form="continuous")
+    assert high[0] / high[1] == pytest.approx(0.01, rel=0.01)
+    assert high[0] == pytest.approx(continuous[0], rel=0.05)
+
+
 def test_step_response_is_textbook_in_narrow_loop(cases):
     # Zeta near 0.5 rings, so a sign or factor-of-two slip shows at once. An
     # early feedback edge is read before any pump acts, so the step is exact.
