@@ -27,6 +27,12 @@ signoff: netlist
 ring loop pump div: netlist
 	tclsh scripts/run_bench.tcl $@ $(CORNER)
 
+# ---- transistor loop pull-in, outside CI ---------------------------------------------
+
+.PHONY: pullin
+pullin: netlist
+	tclsh scripts/pullin.tcl $(RUNS)
+
 # ---- logic bench, outside signoff ----------------------------------------------------
 
 .PHONY: logic
