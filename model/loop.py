@@ -108,6 +108,12 @@ def check_params(params):
     checked["bands"] = bands
     checked["kp_hz_per_v"] = gains
 
+    if "reset_pulse_s" in params:
+        pulse = params["reset_pulse_s"]
+        if isinstance(pulse, bool) or not isinstance(pulse, (int, float)) or not pulse >= 0:
+            raise ValueError("reset_pulse_s must be a number not below zero")
+        checked["reset_pulse_s"] = float(pulse)
+
     if "kick_limit_s" in params:
         limit = params["kick_limit_s"]
         if isinstance(limit, bool) or not isinstance(limit, (int, float)) or not limit > 0:
@@ -260,8 +266,10 @@ class CycleLoop:
 
     Reference edges fall at whole multiples of the reference period (plus
     reference_shift). The detector is the reset PFD: a reference edge sets
-    UP, a feedback edge sets DN, and both clear detector_delay_s after the
-    later one, so each pulse lasts the phase error plus the detector delay.
+    UP, a feedback edge sets DN, and both clear reset_pulse_s after the
+    later one, so each pulse lasts the phase error plus the reset pulse
+    (detector_delay_s when the set has no reset_pulse_s). The pumps see UP
+    and DN detector_delay_s after the detector's edges.
     The integral pump moves vctrl on C1 (UP lowers it, because a lower vctrl
     speeds this ring). The proportional pump drives the offset of vbp from
     its buffer, which relaxes through g_mB on C2; with kick_limit_s it
@@ -281,6 +289,8 @@ class CycleLoop:
                        for band_number in range(BANDS)}
         self.tau2 = p["c2_f"] / p["gmb_s"]
         self.tau_hold = p["tap_ohm"] * p["c1_f"]
+        self.latency = p["detector_delay_s"]
+        self.overlap = p.get("reset_pulse_s", p["detector_delay_s"])
         self.pump_ratio = p["icp2_a"] / p["icp1_a"]
         self.vctrl_min = p["vctrl_min_v"]
         self.vctrl_max = p["vctrl_max_v"]
@@ -294,7 +304,9 @@ class CycleLoop:
         self.phase = 0.0
         self.up = False
         self.down = False
+        self.pumping = {"up": False, "down": False}
         self.since = {"up": 0.0, "down": 0.0}
+        self.transitions = []
         self.reset_at = None
         self.reference_index = 0
         self.reference_shift = 0.0
@@ -319,6 +331,8 @@ class CycleLoop:
         if not self.detector_on:
             self.up = self.down = False
             self.reset_at = None
+            self.transitions = []
+            self.pumping = {"up": False, "down": False}
 
     def set_bias(self, on):
         self.pumps_on = bool(on)
@@ -348,10 +362,10 @@ class CycleLoop:
 
     def _currents(self):
         """Net integral and proportional pump currents into C1 and C2 (UP draws charge out)."""
-        if not self.pumps_on or not (self.up or self.down):
+        if not self.pumps_on or not (self.pumping["up"] or self.pumping["down"]):
             return 0.0, 0.0
         up, down = self.pump_currents(self.vctrl)
-        integral = (down if self.down else 0.0) - (up if self.up else 0.0)
+        integral = (down if self.pumping["down"] else 0.0) - (up if self.pumping["up"] else 0.0)
         proportional = self.pump_ratio * ((down if self._kicking("down") else 0.0)
                                           - (up if self._kicking("up") else 0.0))
         # a pump cannot drive vctrl past its own output range
@@ -363,14 +377,14 @@ class CycleLoop:
 
     def _kicking(self, which):
         limit = self.params.get("kick_limit_s")
-        return getattr(self, which) and (limit is None or self.time < self.since[which] + limit)
+        return self.pumping[which] and (limit is None or self.time < self.since[which] + limit)
 
     def _kick_ends(self):
         limit = self.params.get("kick_limit_s")
         if limit is None:
             return []
         return [self.since[which] + limit for which in ("up", "down")
-                if getattr(self, which) and self.since[which] + limit > self.time]
+                if self.pumping[which] and self.since[which] + limit > self.time]
 
     # ---- segment of constant currents
 
@@ -468,7 +482,15 @@ class CycleLoop:
 
     def _events_now(self, edges):
         while True:
+            if self.transitions and self.transitions[0][0] <= self.time:
+                _, which, level = self.transitions.pop(0)
+                if level and not self.pumping[which]:
+                    self.since[which] = self.time
+                self.pumping[which] = level
+                continue
             if self.reset_at is not None and self.reset_at <= self.time:
+                for which in ("up", "down"):
+                    self._request(which, False)
                 self.up = self.down = False
                 self.reset_at = None
                 continue
@@ -489,10 +511,14 @@ class CycleLoop:
 
     def _detector_edge(self, which):
         if not getattr(self, which):
-            self.since[which] = self.time
+            self._request(which, True)
         setattr(self, which, True)
         if self.up and self.down and self.reset_at is None:
-            self.reset_at = self.time + self.params["detector_delay_s"]
+            self.reset_at = self.time + self.overlap
+
+    def _request(self, which, level):
+        self.transitions.append((self.time + self.latency, which, level))
+        self.transitions.sort(key=lambda transition: transition[0])
 
     def _feedback_edge(self, edges):
         edges.append(self.time)
@@ -508,7 +534,7 @@ class CycleLoop:
             integral, proportional = self._currents()
             end = min(stop, self.next_reference())
             for when in [self.reset_at, self.ring_start_at, self.inserted[0] if self.inserted else None,
-                         *self._kick_ends()]:
+                         self.transitions[0][0] if self.transitions else None, *self._kick_ends()]:
                 if when is not None:
                     end = min(end, when)
             if integral != 0 or proportional != 0:
@@ -595,6 +621,8 @@ def _one_cycle(template, state, shift):
     that period's reference edge delayed by shift; and the delay of its feedback edge."""
     loop = copy.copy(template)
     loop.since = {"up": 0.0, "down": 0.0}
+    loop.pumping = {"up": False, "down": False}
+    loop.transitions = []
     loop.inserted = []
     loop.up = loop.down = False
     loop.reset_at = None
@@ -603,7 +631,7 @@ def _one_cycle(template, state, shift):
     loop.reference_index = 1
     loop.reference_shift = shift
     edges = loop.advance(1.5 * loop.period)
-    if loop.up or loop.down:
+    if loop.up or loop.down or loop.transitions or any(loop.pumping.values()):
         raise ValueError("a detector pulse is still open half a period after its edge")
     if len(edges) != 1:
         raise ValueError(f"{len(edges)} feedback edges in one reference period of the linearised loop")

@@ -212,7 +212,7 @@ def _number(text):
     return True
 
 
-def make_params(corner, directory, root, detector_delay_s, startup_s, source, commit=None):
+def make_params(corner, directory, root, detector_delay_s, startup_s, source, commit=None, reset_pulse_s=None):
     """Plant parameters of one corner from a ring bench run folder and the loop's cells."""
     if corner not in CORNERS:
         raise ValueError(f"unknown corner {corner!r}")
@@ -243,6 +243,7 @@ def make_params(corner, directory, root, detector_delay_s, startup_s, source, co
         "c1_f":             values["c1"] * cfac,
         "c2_f":             values["c2"] * cfac,
         "detector_delay_s": detector_delay_s,
+        **({} if reset_pulse_s is None else {"reset_pulse_s": reset_pulse_s}),
         "preset_v":         vdd * values["preset_share"],
         "tap_ohm":          values["tap_ohm"] * rfac,
         "startup_s":        startup_s,
@@ -273,22 +274,24 @@ def _rounded(value):
 # ---- Command line ----------------------------------------------------------
 
 USAGE = ("usage: plant.py params CORNER RING_RUN_DIR OUT.json --delay SECONDS --startup SECONDS"
-         " --source TEXT [--commit REV]")
+         " --source TEXT [--pulse SECONDS] [--commit REV]")
 
 
 def main(arguments):
-    if len(arguments) not in (10, 12) or arguments[0] != "params":
+    if len(arguments) < 10 or arguments[0] != "params":
         raise SystemExit(USAGE)
     corner, directory, out = arguments[1:4]
     options = dict(zip(arguments[4::2], arguments[5::2]))
-    if not {"--delay", "--startup", "--source"} <= set(options) <= {"--delay", "--startup", "--source", "--commit"}:
+    if len(arguments) % 2 or not ({"--delay", "--startup", "--source"} <= set(options)
+                                  <= {"--delay", "--startup", "--source", "--pulse", "--commit"}):
         raise SystemExit(USAGE)
     root = Path(__file__).resolve().parent.parent
     command = " ".join(["python3 model/plant.py"] + [word for word in arguments if word != options["--source"]]
                        ).replace("--source", "").replace("  ", " ").strip()
     try:
         params = make_params(corner, directory, root, float(options["--delay"]), float(options["--startup"]),
-                             f"{command}; {options['--source']}", options.get("--commit"))
+                             f"{command}; {options['--source']}", options.get("--commit"),
+                             float(options["--pulse"]) if "--pulse" in options else None)
     except ValueError as problem:
         raise SystemExit(f"plant.py: {problem}") from None
     Path(out).write_text(_json(params) + "\n")

@@ -226,14 +226,33 @@ def test_pulse_is_error_plus_detector_delay(cases):
 
 
 def test_kick_limit_bounds_the_proportional_pulse(cases):
+    # UP reaches the pumps 50 ps after the reference edge
     tau2 = 0.5e-12 / 0.56e-3
     held = 46e-6 / 0.56e-3
-    for limit, expected in ((None, -held * (1 - math.exp(-1e-9 / tau2))),
-                            (100e-12, -held * (1 - math.exp(-100e-12 / tau2)) * math.exp(-0.9e-9 / tau2))):
-        changes = {} if limit is None else {"kick_limit_s": limit}
+    on = 1e-9 - 50e-12
+    for limit, expected in ((None, -held * (1 - math.exp(-on / tau2))),
+                            (100e-12, -held * (1 - math.exp(-100e-12 / tau2)) * math.exp(-(on - 100e-12) / tau2))):
+        changes = {"detector_delay_s": 50e-12}
+        if limit is not None:
+            changes["kick_limit_s"] = limit
         core = pumping_loop(cases, **changes)
         core.ring_on = False
         core.advance(0.0)
         core.advance(1e-9)
-        assert core.up
+        assert core.pumping["up"]
         assert core.offset == pytest.approx(expected, rel=1e-9)
+
+
+def test_pumps_follow_detector_after_its_delay(cases):
+    core = pumping_loop(cases, detector_delay_s=70e-12, reset_pulse_s=100e-12)
+    core.ring_on = False
+    core.advance(0.0)
+    core.advance(69e-12)
+    assert core.up and not core.pumping["up"] and core.vctrl == 0.44
+    core.advance(300e-12)
+    core._feedback_edge([])
+    core.advance(1e-9)
+    # UP reaches the pumps from 70 ps to 470 ps, DN from 370 ps to 470 ps
+    expected = 0.44 - 2.9e-6 * 300e-12 / 5e-12
+    assert core.vctrl == pytest.approx(expected, abs=1e-9)
+    assert not any(core.pumping.values()) and not core.transitions

@@ -121,7 +121,7 @@ def test_up_held_stops_at_pump_floor(cases):
     plant = settled(params, cycles=50)
     plant.loop.vctrl = 0.41
     plant.step(0, 0, 0, 3)
-    plant.loop.up = True
+    plant.loop.pumping["up"] = True
     plant.loop.pumps_on = True
     plant.loop.advance(plant.loop.time + 20 * PERIOD)
     assert plant.vctrl == pytest.approx(0.40, abs=1e-12)

@@ -1,0 +1,209 @@
+.. ---------------------------------------------------------------------------
+.. loop_model.rst  phase-domain loop model and per-cycle plant
+.. ---------------------------------------------------------------------------
+
+Loop model
+==========
+
+1 Model
+-------
+
+The loop model (``model/loop.py``) follows the self-biased loop one event at
+a time between reference edges. The reset PFD sets UP on a reference edge and
+DN on a feedback edge, and clears both one reset pulse after the later of
+the two, so each pulse lasts the phase error plus the reset pulse. The pumps
+see UP and DN one detector delay after the detector's input edges. The
+integral pump charges C1 on vctrl. The proportional pump drives the offset of
+vbp from its buffer, which relaxes through g_mB on C2. Between events the
+ring runs at
+
+    f = s * (F_band(vctrl) + K_p * dvbp)
+
+where F_band is the band's measured tuning curve, K_p the ring's gain to vbp
+with vbn held, and s the frequency scale (1 unless a test slows the ring). A
+feedback edge falls each time the ring has run N = 16 cycles. Every
+quantity between events has a closed form or a Gauss-Legendre integral, and
+each feedback edge time is solved to 0.1 fs, so the model has no time step.
+
+A higher vctrl or vbp slows this ring, so K_v and K_p are negative. UP lowers
+both vctrl and vbp, and the signs in the model follow the circuit. Figures
+are printed as magnitudes.
+
+The tuning curve is a monotone cubic through the ring bench's points. Beyond
+the points it follows the end slopes, and vctrl is held inside the pump's
+output range, from vctrl_min_v to vctrl_max_v. A pump cannot drive vctrl past
+that range. When the proportional pump sits behind a one-shot, the optional
+parameter kick_limit_s ends each of its pulses that long after the request
+rises.
+
+2 Loop equations
+----------------
+
+The continuous figures come from these equations, with K_v the slope of the
+tuning curve and I_cp1 the mean of the UP and DN currents, both at the lock
+point of the band.
+
+    omega_n = sqrt(I_cp1 * K_v / (N * C1))
+    R_eff   = (I_cp2 / I_cp1) * (K_p / K_v) / g_mB
+    zeta    = R_eff * C1 * omega_n / 2
+    f_p3    = g_mB / (2 * pi * C2)
+
+The continuous closed loop uses the open-loop gain
+K_v I_cp1 (1 / (s C1) + R_eff / (1 + s C2 / g_mB)) / (N s), so it holds the
+C2 pole but neither sampling nor the detector.
+
+3 Bandwidth and damping
+-----------------------
+
+The rows take bandwidth and damping from the per-cycle model. Its map from
+one mid-period state (vctrl, vbp offset, feedback phase) to the next is
+linearised at the lock point of each band by central differences, and the
+reference-to-output transfer H(z) is evaluated at z = exp(j 2 pi f T) up to
+half the reference frequency. The linearised map must give a DC gain of 1
+within 0.1 % and poles inside the unit circle, or the figure fails.
+
+The bandwidth is the highest frequency at which the magnitude of H falls
+through -3 dB. The damping is the equivalent damping: that of the
+second-order type-II loop, (2 zeta w_n s + w_n^2) / (s^2 + 2 zeta w_n s +
+w_n^2), whose closed-loop peak equals the peak of H. The C2 pole, the
+sampling and the detector timing therefore all count in it. A damping of 0.7
+corresponds to 2.1 dB of peaking and a damping of 1.0 to 1.25 dB. zeta from
+the equations is printed beside it but is not used by any row.
+
+Every band whose tuning curve reaches 4.0 GHz inside its points counts.
+bw_min_mhz and bw_max_mhz are the least and greatest bandwidth over those
+bands, and zeta_min is the least equivalent damping. Bands that cannot lock
+at the corner are listed in a note.
+
+4 Phase-step comparison
+-----------------------
+
+The transistor loop bench writes its phase error (feedback minus reference
+at each reference edge) after a phase step from lock. The model starts at
+the lock point of the same band, with the step chosen so that its first
+error at the detector equals the transistor's first error. A late feedback
+edge is read after the UP pulse has already kicked vbp, so this step is a few
+picoseconds larger than the first error. model_err_pct is the largest
+per-cycle difference of the two trajectories, each less the mean of its own
+last ten cycles, as a percentage of the first error. The transistor record
+must hold at least 20 cycles one reference period apart, or the comparison
+fails.
+
+5 Transfer functions for the noise estimate
+-------------------------------------------
+
+``closed_loop(params, band, frequencies_hz, form="cycle")`` returns two
+magnitude arrays. The first is the reference-to-output low-pass H, the
+second the ring-to-output high-pass 1 - H. Both are phase transfers
+normalised to the output, so H is 1 at low frequency. With form "cycle"
+they come from the linearised per-cycle model and hold below 125 MHz. With
+form "continuous" they come from the equations of section 2.
+
+6 Plant for the control logic
+-----------------------------
+
+``model/plant.py`` wraps the same loop for the logic bench. Each call of
+``Plant.step(pd, hold, pfd_en, band)`` runs one reference period and returns
+the feedback edges in it, in seconds from its reference edge. Every node
+starts at zero. The following table gives what each control does in the
+plant.
+
+=========  ==================================================================
+Control    Action in the plant
+=========  ==================================================================
+pd         High: bias, pumps and ring off. After it falls the ring and
+           pumps start startup_s later.
+hold       High: vctrl relaxes to preset_v with the time constant
+           tap_ohm * c1_f.
+pfd_en     High: the detector and both pumps act as in section 1.
+band       Selects the tuning curve and K_p of that band.
+=========  ==================================================================
+
+``inject_slip(n)`` delays the divider output by n feedback cycles, so n edges
+are lost. A negative n gives n extra edges, one ring cycle apart. vctrl,
+frequency_hz and phase_error_s can be read after each step.
+
+The plant ring keeps running whatever UP and DN do. The transistor ring of
+the first loop stops when the proportional pump holds vbp far below its
+buffer, and the plant does not show that.
+
+7 Parameters
+------------
+
+One JSON file holds the parameters of a corner. The following table lists
+the keys that every file must have.
+
+==================  ===========================================================
+Key                 Meaning
+==================  ===========================================================
+corner              tt, ss or ff
+generated_by        Command and run that made the file
+f_ref_hz, n_div     Reference frequency and divide ratio
+bands               Tuning curve of each band 0 to 7, vctrl_v rising and f_hz
+kp_hz_per_v         Gain to vbp with vbn held, each band (negative)
+icp1_a, icp2_a      Integral and proportional pump currents at the lock point
+gmb_s, c1_f, c2_f   vbp buffer conductance, loop capacitors with cfac
+detector_delay_s    From a detector input edge to its request at the pumps
+preset_v, tap_ohm   Preset level and its Thevenin resistance with rfac
+startup_s           Bias start-up from every node at zero
+vctrl_min_v,        Output range of the integral pump
+vctrl_max_v
+frequency_scale     1, or less to slow the ring in a test
+==================  ===========================================================
+
+Optional keys are reset_pulse_s (the width of UP and DN at zero error,
+detector_delay_s when it is absent), lock_band (the band that the loop bench
+locks in), lock_vctrl_v, icp1_curve (UP and DN currents against vctrl, which then
+replace icp1_a in the time domain, with I_cp2 scaled in proportion) and
+kick_limit_s.
+
+8 Commands
+----------
+
+The loop bench and the model bench call these command lines.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Command
+     - Prints or writes
+   * - ``python3 model/loop.py figures PARAMS.json``
+     - bw_min_mhz, bw_max_mhz and zeta_min, with notes for each band
+   * - ``python3 model/loop.py step PARAMS.json STEP_PS CYCLES OUT.csv [--band B]``
+     - The model trajectory, as a CSV like the loop bench's lock.csv
+   * - ``python3 model/loop.py compare TRAN.csv PARAMS.json [--band B] [--out MODEL.csv]``
+     - model_err_pct
+   * - ``python3 model/plant.py params CORNER RUN_DIR OUT.json --delay S --startup S
+       --source TEXT [--commit REV]``
+     - A parameter file from a ring bench run folder and the loop cells, those
+       of the working tree or of commit REV
+
+Without --band the band is the file's lock_band. Every command exits non-zero
+with a message on a missing or unreadable input.
+
+9 Figures of the first loop
+---------------------------
+
+The committed parameter files tests/cases/plant_tt.json, plant_ss.json and
+plant_ff.json hold the loop of commit bd7fa95 (C1 5 pF, C2 0.5 pF, pump_p
+16 fins of pump_i). Each names the ring bench, detector and start-up runs
+that it comes from. The model gives these figures from them, by
+``python3 model/loop.py figures`` at each corner.
+
+=============================  =========  =========  =========  ==============
+Figure                         tt         ss         ff         Limit
+=============================  =========  =========  =========  ==============
+Bands that can lock            0 to 7     0 to 2     0 to 7
+bw_min_mhz                     13.10      16.03      14.25      at least 8
+bw_max_mhz                     22.34      21.98      19.27      at most 16
+zeta_min                       0.890      1.570      0.603      at least 0.7
+=============================  =========  =========  =========  ==============
+
+The bandwidth grows from the heaviest to the lightest band at every corner,
+by 1.7 times at tt. The integral pump's current follows vbn, which rises as
+the lock point moves down in vctrl, from 1.74 uA in band 0 (0.437 V) to
+5.07 uA in band 7 (0.367 V) at tt, while K_v falls only from 42 to 29 GHz/V.
+The loop of this commit therefore misses bandwidth_high at every corner and
+damping at ff. Those rows stay open until the figures of the repaired loop
+come from the model bench.
