@@ -153,9 +153,11 @@ frequency_scale     1, or less to slow the ring in a test
 
 Optional keys are reset_pulse_s (the width of UP and DN at zero error,
 detector_delay_s when it is absent), lock_band (the band that the loop bench
-locks in), lock_vctrl_v, icp1_curve (UP and DN currents against vctrl, which then
-replace icp1_a in the time domain, with I_cp2 scaled in proportion) and
-kick_limit_s.
+locks in), lock_vctrl_v, icp1_curve and icp2_curve (UP and DN currents of
+each pump against vctrl), gmb_curve (g_mB against vctrl) and kick_limit_s.
+A curve replaces its single figure at every vctrl, in the time domain and in
+the figures of each band. Without icp2_curve the proportional pump follows
+icp1_curve in the ratio icp2_a / icp1_a.
 
 8 Commands
 ----------

@@ -120,22 +120,34 @@ def check_params(params):
             raise ValueError("kick_limit_s must be a positive number")
         checked["kick_limit_s"] = float(limit)
 
-    if "icp1_curve" in params:
-        curve = params["icp1_curve"]
-        if not isinstance(curve, dict):
-            raise ValueError("icp1_curve must be an object with vctrl_v, up_a and dn_a")
-        vctrl = _finite_list(curve.get("vctrl_v"), "icp1_curve.vctrl_v")
-        up = np.abs(_finite_list(curve.get("up_a"), "icp1_curve.up_a"))
-        down = np.abs(_finite_list(curve.get("dn_a"), "icp1_curve.dn_a"))
-        if not vctrl.size == up.size == down.size or vctrl.size < 2 or np.any(np.diff(vctrl) <= 0):
-            raise ValueError("icp1_curve needs rising vctrl_v and currents of the same length")
-        checked["icp1_curve"] = {"vctrl_v": vctrl.tolist(), "up_a": up.tolist(), "dn_a": down.tolist()}
+    for name, columns in (("icp1_curve", ("up_a", "dn_a")), ("icp2_curve", ("up_a", "dn_a")),
+                          ("gmb_curve", ("gmb_s",))):
+        if name in params:
+            checked[name] = _curve(params[name], name, columns)
 
     if "lock_band" in params:
         band = params["lock_band"]
         if isinstance(band, bool) or not isinstance(band, int) or not 0 <= band < BANDS:
             raise ValueError("lock_band must be a band number 0 to 7")
     return checked
+
+
+def _curve(curve, name, columns):
+    """A table against vctrl: rising vctrl_v and positive magnitudes in each column."""
+    if not isinstance(curve, dict):
+        raise ValueError(f"{name} must be an object with vctrl_v and {', '.join(columns)}")
+    vctrl = _finite_list(curve.get("vctrl_v"), f"{name}.vctrl_v")
+    if vctrl.size < 2 or np.any(np.diff(vctrl) <= 0):
+        raise ValueError(f"{name} needs at least two rising vctrl_v points")
+    table = {"vctrl_v": vctrl.tolist()}
+    for column in columns:
+        values = np.abs(_finite_list(curve.get(column), f"{name}.{column}"))
+        if values.size != vctrl.size:
+            raise ValueError(f"{name}.{column} differs in length from vctrl_v")
+        table[column] = values.tolist()
+    if name == "gmb_curve" and not np.all(np.array(table["gmb_s"]) > 0):
+        raise ValueError("gmb_curve.gmb_s must be positive")
+    return table
 
 
 def _finite_list(values, name):
@@ -287,7 +299,7 @@ class CycleLoop:
         self.curves = {band_number: TuningCurve(p["bands"][str(band_number)]["vctrl_v"],
                                                 p["bands"][str(band_number)]["f_hz"])
                        for band_number in range(BANDS)}
-        self.tau2 = p["c2_f"] / p["gmb_s"]
+        self.set_conductance(None)
         self.tau_hold = p["tap_ohm"] * p["c1_f"]
         self.latency = p["detector_delay_s"]
         self.overlap = p.get("reset_pulse_s", p["detector_delay_s"])
@@ -352,13 +364,30 @@ class CycleLoop:
         bounded = min(max(vctrl, self.vctrl_min), self.vctrl_max)
         return max(self.scale * (self.curve.at(bounded) + self.kp * offset), 0.0)
 
-    def pump_currents(self, vctrl):
-        """UP and DN currents of the integral pump at vctrl."""
-        curve = self.params.get("icp1_curve")
+    def pump_currents(self, vctrl, name="icp1"):
+        """UP and DN currents of the integral (icp1) or proportional (icp2) pump at vctrl.
+
+        Without its own curve the proportional pump follows the integral
+        pump's curve in the ratio icp2_a / icp1_a.
+        """
+        curve = self.params.get(f"{name}_curve")
         if curve is None:
+            if name == "icp2":
+                up, down = self.pump_currents(vctrl)
+                return self.pump_ratio * up, self.pump_ratio * down
             return self.params["icp1_a"], self.params["icp1_a"]
         return (float(np.interp(vctrl, curve["vctrl_v"], curve["up_a"])),
                 float(np.interp(vctrl, curve["vctrl_v"], curve["dn_a"])))
+
+    def conductance(self, vctrl):
+        curve = self.params.get("gmb_curve")
+        if curve is None:
+            return self.params["gmb_s"]
+        return float(np.interp(vctrl, curve["vctrl_v"], curve["gmb_s"]))
+
+    def set_conductance(self, vctrl):
+        self.gmb = self.params["gmb_s"] if vctrl is None else self.conductance(vctrl)
+        self.tau2 = self.params["c2_f"] / self.gmb
 
     def _currents(self):
         """Net integral and proportional pump currents into C1 and C2 (UP draws charge out)."""
@@ -366,8 +395,8 @@ class CycleLoop:
             return 0.0, 0.0
         up, down = self.pump_currents(self.vctrl)
         integral = (down if self.pumping["down"] else 0.0) - (up if self.pumping["up"] else 0.0)
-        proportional = self.pump_ratio * ((down if self._kicking("down") else 0.0)
-                                          - (up if self._kicking("up") else 0.0))
+        kick_up, kick_down = self.pump_currents(self.vctrl, "icp2")
+        proportional = (kick_down if self._kicking("down") else 0.0) - (kick_up if self._kicking("up") else 0.0)
         # a pump cannot drive vctrl past its own output range
         if integral < 0 and self.vctrl <= self.vctrl_min:
             integral = 0.0
@@ -395,11 +424,11 @@ class CycleLoop:
         return self.vctrl + integral * tau / self.params["c1_f"]
 
     def _offset_at(self, tau, proportional):
-        final = proportional / self.params["gmb_s"]
+        final = proportional / self.gmb
         return final + (self.offset - final) * math.exp(-tau / self.tau2)
 
     def _offset_area(self, tau, proportional):
-        final = proportional / self.params["gmb_s"]
+        final = proportional / self.gmb
         return final * tau + (self.offset - final) * self.tau2 * -math.expm1(-tau / self.tau2)
 
     def _bound_time(self, integral):
@@ -531,6 +560,8 @@ class CycleLoop:
         while self.time < stop:
             # events at stop itself belong to the next call, after its controls are set
             self._events_now(edges)
+            if "gmb_curve" in self.params:
+                self.set_conductance(self.vctrl)
             integral, proportional = self._currents()
             end = min(stop, self.next_reference())
             for when in [self.reset_at, self.ring_start_at, self.inserted[0] if self.inserted else None,
@@ -681,19 +712,18 @@ def _jacobian(template, state, steps):
 # ---- Closed-loop transfer functions ----------------------------------------
 
 def gains(params, band):
-    """Loop gains at the band's lock point, as magnitudes: vctrl, K_v, K_p, I_cp1, I_cp2."""
+    """Loop gains at the band's lock point, as magnitudes: vctrl, K_v, K_p, I_cp1, I_cp2, g_mB."""
     params = check_params(params)
     vctrl = lock_vctrl(params, band)
     if vctrl is None:
         raise ValueError(f"band {band} does not reach {params['n_div']} times the reference inside its points")
     loop = CycleLoop(params, band)
-    up, down = loop.pump_currents(vctrl)
-    icp1 = 0.5 * (up + down)
     return {"vctrl":  vctrl,
             "kv":     abs(loop.curve.slope(vctrl)) * params["frequency_scale"],
             "kp":     abs(loop.kp) * params["frequency_scale"],
-            "icp1":   icp1,
-            "icp2":   icp1 * loop.pump_ratio}
+            "icp1":   0.5 * sum(loop.pump_currents(vctrl)),
+            "icp2":   0.5 * sum(loop.pump_currents(vctrl, "icp2")),
+            "gmb":    loop.conductance(vctrl)}
 
 
 def continuous_figures(params, band):
@@ -701,19 +731,19 @@ def continuous_figures(params, band):
     params = check_params(params)
     g = gains(params, band)
     omega_n = math.sqrt(g["icp1"] * g["kv"] / (params["n_div"] * params["c1_f"]))
-    r_eff = (g["icp2"] / g["icp1"]) * (g["kp"] / g["kv"]) / params["gmb_s"]
+    r_eff = (g["icp2"] / g["icp1"]) * (g["kp"] / g["kv"]) / g["gmb"]
     return {**g,
             "omega_n": omega_n,
             "f_n":     omega_n / (2 * math.pi),
             "r_eff":   r_eff,
             "zeta":    r_eff * params["c1_f"] * omega_n / 2,
-            "f_p3":    params["gmb_s"] / (2 * math.pi * params["c2_f"])}
+            "f_p3":    g["gmb"] / (2 * math.pi * params["c2_f"])}
 
 
 def _continuous_open_loop(params, band, frequencies, figures=None):
     figures = continuous_figures(params, band) if figures is None else figures
     s = 2j * math.pi * np.asarray(frequencies, dtype=float)
-    tau2 = params["c2_f"] / params["gmb_s"]
+    tau2 = params["c2_f"] / figures["gmb"]
     impedance = 1 / (s * params["c1_f"]) + figures["r_eff"] / (1 + s * tau2)
     return figures["kv"] * figures["icp1"] * impedance / (params["n_div"] * s)
 

@@ -256,3 +256,17 @@ def test_pumps_follow_detector_after_its_delay(cases):
     expected = 0.44 - 2.9e-6 * 300e-12 / 5e-12
     assert core.vctrl == pytest.approx(expected, abs=1e-9)
     assert not any(core.pumping.values()) and not core.transitions
+
+
+def test_proportional_pump_and_buffer_curves_at_the_lock_point(cases):
+    base = loop.continuous_figures(loop.check_params(linear(cases)), 3)
+    # doubled at the band-3 lock point (0.44 V) only
+    icp2 = {"vctrl_v": [0.40, 0.44, 0.48], "up_a": [46e-6, 92e-6, 46e-6], "dn_a": [46e-6, 92e-6, 46e-6]}
+    gmb = {"vctrl_v": [0.40, 0.44, 0.48], "gmb_s": [0.56e-3, 1.12e-3, 0.56e-3]}
+    pumped = loop.continuous_figures(loop.check_params(linear(cases, icp2_curve=icp2)), 3)
+    buffered = loop.continuous_figures(loop.check_params(linear(cases, gmb_curve=gmb)), 3)
+    assert pumped["zeta"] == pytest.approx(2 * base["zeta"], rel=1e-9)
+    assert buffered["zeta"] == pytest.approx(base["zeta"] / 2, rel=1e-9)
+    assert buffered["f_p3"] == pytest.approx(2 * base["f_p3"], rel=1e-9)
+    with pytest.raises(ValueError, match="gmb_curve"):
+        loop.check_params(linear(cases, gmb_curve={"vctrl_v": [0.4, 0.5], "gmb_s": [1e-3]}))
