@@ -79,19 +79,20 @@ cause found and the fix made. The run that showed it is named.
    corners, as the pump current and the pulse length follow the same
    device. The detector's pulses in lock (about 100 ps) pass whole. Decks
    of the loaded ring, replica bias and pump_filter with the request held
-   from 2 ns showed the following. From the lock bias of the lock band
-   (tt band 3, ss band 0, ff band 7) the UP kick is 15 mV at tt and 14 mV
-   at ss, the DN kick 15, 14 and 16 mV at tt, ss and ff, the ss swing dips
-   from 381 to 358 mV and recovers, and every feedback period holds 16 ring
-   cycles. From the ends of the pump's range the replica amplifier is
-   saturated (vbn 0.27 to 0.66 V, vbp 0.30 to 0.51 V over all corners), so
-   the ring's extremes are set by the bias and no clamp on vctrl is needed.
-   With vctrl at 0 V and UP held in band 0 the ring runs at 9.7, 6.4 and
-   14.9 GHz at tt, ss and ff and divides by 16. With vctrl at vdd and DN
-   held at ss it runs at 1.83 GHz in band 0 and 0.96 GHz in band 7 with a
-   147 mV swing, and divides by 16. The first try used pump_p at 16 fins
-   and C2 at 0.7 pF, with kicks of 20 and 18 mV at tt and ss, and was kept
-   in its form when the loop was re-centred.
+   from 2 ns showed the following. From the lock bias of the lock band (tt
+   band 3, ss band 0, ff band 7) the UP kick is 15, 14 and 15 mV at tt, ss
+   and ff, the DN kick 15, 14 and 16 mV, the ss swing dips from 381 to 358
+   mV and recovers, and every feedback period holds 16 ring cycles. From
+   the ends of the pump's range the replica amplifier is saturated (vbn
+   0.27 to 0.66 V, vbp 0.30 to 0.51 V over all corners), so the ring's
+   extremes are set by the bias and no clamp on vctrl is needed. With vctrl
+   at 0 V and UP held in band 0 the ring runs at 9.7, 6.4 and 14.9 GHz at
+   tt, ss and ff and divides by 16. With vctrl at vdd and DN held it runs
+   at ss at 1.83 GHz in band 0 and 0.96 GHz in band 7 with a 147 mV swing,
+   and at ff at 0.79 GHz in band 7 with 224 mV, and divides by 16. The
+   first try used pump_p at 16 fins and C2 at 0.7 pF, with kicks of 20 and
+   18 mV at tt and ss, and was kept in its form when the loop was re-
+   centred.
 
 2 Charge pump and preset
 ------------------------
@@ -237,6 +238,27 @@ cause found and the fix made. The run that showed it is named.
    amplifier, more ring current and a larger pump_i current with C1 scaled
    to match would each lower it.
 
+4.9 Heaviest lockable band over 16 MHz in the per-cycle model
+   python3 model/loop.py figures on the plant files from the ring bench at
+   bd7fa95 (tests/cases/plant_tt.json, ss and ff), and on copies of them
+   with the cells of commit cfb7815 (C1 11 pF, C2 0.65 pF, pump_p 13 fins
+   and the one-shot pulses of failure 1.8), gives the bandwidth of every
+   band that can lock. The ring, replica bias and pumps did not change
+   between the two commits. The integral pump's current follows vbn, which
+   rises as the lock point moves down in vctrl, so at tt it is 1.74 uA at
+   the lock point of band 0 (0.437 V) and 5.07 uA at that of band 7
+   (0.367 V), while K_v falls only from 42 to 29 GHz/V. The bandwidth
+   therefore grows from the lightest band to the heaviest, as the
+   self-biased loop does when the ring's load grows against a fixed C1.
+   With the re-centred cells the per-cycle model gives 9.7 to 16.2 MHz at
+   tt, 12.4 to 16.8 MHz at ss and 10.1 to 13.6 MHz at ff, with least
+   damping 1.08, 1.91 and 0.74, so band 7 at tt and band 2 at ss pass
+   16 MHz. With the cells of bd7fa95 it gave 13.1 to 22.3, 16.0 to 22.0 and
+   14.3 to 19.3 MHz, and damping 0.60 at ff. The fault is open. Switching
+   part of C1 with the band code, so that C1 follows the ring's load, or
+   centring the loop lower would fit every band between 8 and 16 MHz. The
+   model bench's figures at the current cells decide the rows.
+
 5 Measurement code
 ------------------
 
@@ -267,6 +289,19 @@ cause found and the fix made. The run that showed it is named.
    9.2 ps. The jitter estimate shapes every source with the continuous form
    of the same module, which includes the C2 pole, until the per-cycle form
    is mended.
+
+5.5 Per-cycle transfer read the phase state, not the feedback edge
+   The cause of failure 5.4 was in model/loop.py. The per-cycle transfer
+   took as its output the ring's phase state half a period after the
+   reference edge, times the period, and left out that the ring's
+   frequency at that moment moves the next feedback edge as well. In the
+   linearised loop that stands for half a period of extra delay, so 1 - H
+   fell only in proportion to frequency. The output is now the time of the
+   feedback edge itself, taken through the same linearisation. With
+   tests/cases/plant_tt.json the high-pass is 3.29e-6 at 10 kHz against
+   3.25e-6 for the continuous form and falls with the square of frequency,
+   which a test now checks. The per-cycle figures of tt band 3 moved from
+   15.6 MHz with 1.19 dB of peaking to 16.3 MHz with 1.37 dB.
 
 6 Control logic
 ---------------

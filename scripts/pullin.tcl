@@ -157,6 +157,8 @@ proc session {step} {
 }
 
 set started [clock seconds]
+set commit [exec git -C $root rev-parse --short HEAD]
+set dirty [expr {[exec git -C $root status --porcelain -- spice] eq "" ? "" : ", spice with local changes"}]
 set result stall
 foreach step $steps {
     set result [session $step]
@@ -210,8 +212,6 @@ set env(OPENBLAS_NUM_THREADS) 1
 if {[catch {exec python3 -c $python $root $wave $vdd $enable $band $tail $least_step 2>@1} figures]} {
     bench::fail "$name: no figures ($figures)"
 }
-set commit [exec git -C $root rev-parse --short HEAD]
-set dirty [expr {[exec git -C $root status --porcelain -- spice] eq "" ? "" : ", spice with local changes"}]
 set summary "$name: commit $commit$dirty, [clock format $started -gmt 1 -format {%Y-%m-%d %H:%M}] UTC,"
 append summary " corner $corner, band [dict get $run band], vctrl $start_vctrl V,"
 append summary " [expr {[clock seconds] - $started}] s wall\n"
