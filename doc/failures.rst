@@ -241,7 +241,7 @@ cause found and the fix made. The run that showed it is named.
 4.9 Heaviest lockable band over 16 MHz in the per-cycle model
    python3 model/loop.py figures on the plant files from the ring bench at
    bd7fa95 (tests/cases/plant_tt.json, ss and ff), and on copies of them
-   with the cells of commit cfb7815 (C1 11 pF, C2 0.65 pF, pump_p 13 fins
+   with the cells of commit 810516e (C1 11 pF, C2 0.65 pF, pump_p 13 fins
    and the one-shot pulses of failure 1.8), gives the bandwidth of every
    band that can lock. The ring, replica bias and pumps did not change
    between the two commits. The integral pump's current follows vbn, which
