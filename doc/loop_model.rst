@@ -202,10 +202,14 @@ bw_max_mhz                     22.34      21.98      19.27      at most 16
 zeta_min                       0.890      1.570      0.603      at least 0.7
 =============================  =========  =========  =========  ==============
 
-The bandwidth grows from the heaviest to the lightest band at every corner,
-by 1.7 times at tt. The integral pump's current follows vbn, which rises as
+The bandwidth grows from the lightest band (0) to the heaviest (7) at every
+corner, by 1.7 times at tt. The integral pump's current follows vbn, which rises as
 the lock point moves down in vctrl, from 1.74 uA in band 0 (0.437 V) to
 5.07 uA in band 7 (0.367 V) at tt, while K_v falls only from 42 to 29 GHz/V.
 The loop of this commit therefore misses bandwidth_high at every corner and
-damping at ff. Those rows stay open until the figures of the repaired loop
-come from the model bench.
+damping at ff. With the cells of commit 810516e (C1 11 pF, C2 0.65 pF,
+pump_p 13 fins) on the same ring and pumps, the model gives 9.7 to 16.2 MHz
+at tt, 12.4 to 16.8 MHz at ss and 10.1 to 13.6 MHz at ff, with least damping
+1.08, 1.91 and 0.74, so the heaviest lockable band still passes 16 MHz at tt
+and ss (failure 4.9). The rows stay open until the model bench gives the
+figures of the repaired loop.
