@@ -254,10 +254,14 @@ cause found and the fix made. The run that showed it is named.
    tt, 12.4 to 16.8 MHz at ss and 10.1 to 13.6 MHz at ff, with least
    damping 1.08, 1.91 and 0.74, so band 7 at tt and band 2 at ss pass
    16 MHz. With the cells of bd7fa95 it gave 13.1 to 22.3, 16.0 to 22.0 and
-   14.3 to 19.3 MHz, and damping 0.60 at ff. The fault is open. Switching
-   part of C1 with the band code, so that C1 follows the ring's load, or
-   centring the loop lower would fit every band between 8 and 16 MHz. The
-   model bench's figures at the current cells decide the rows.
+   14.3 to 19.3 MHz, and damping 0.60 at ff. These files hold g_mB at its
+   value at the lock point of the ring bench's lock band in every band, and
+   g_mB rises as vctrl falls, which narrows the heavy bands. The fault is
+   open for the cells of bd7fa95 and stays to be judged for the re-centred
+   cells by the model bench, whose parameter set carries g_mB and pump_p
+   against vctrl. Switching part of C1 with the band code, so that C1
+   follows the ring's load, or centring the loop lower would fit every band
+   between 8 and 16 MHz.
 
 5 Measurement code
 ------------------

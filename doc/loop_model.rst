@@ -211,5 +211,7 @@ damping at ff. With the cells of commit 810516e (C1 11 pF, C2 0.65 pF,
 pump_p 13 fins) on the same ring and pumps, the model gives 9.7 to 16.2 MHz
 at tt, 12.4 to 16.8 MHz at ss and 10.1 to 13.6 MHz at ff, with least damping
 1.08, 1.91 and 0.74, so the heaviest lockable band still passes 16 MHz at tt
-and ss (failure 4.9). The rows stay open until the model bench gives the
-figures of the repaired loop.
+and ss (failure 4.9). These files hold g_mB at one value in every band,
+while g_mB rises as vctrl falls and narrows the heavy bands, so the rows are
+decided by the model bench's figures, whose parameter sets carry g_mB and
+pump_p against vctrl.
