@@ -224,17 +224,17 @@ cause found and the fix made. The run that showed it is named.
 
 4.8 Random jitter estimate over the limit at tt
    The jitter estimate of scripts/jitter.tcl, run outside any bench at tt
-   in band 3 at a vctrl of 0.406 V on the cells of commit 810516e (C1
-   11 pF, C2 0.65 pF, pump_p 13 fins), with the loop parameters of the tt
-   ring bench run of bd7fa95 rescaled to those cells, gives 7.7 ps rms from 10 kHz to 100 MHz against the
-   limit of 4 ps. The replica bias alone gives 6.2 ps. Its amplifier puts
+   on the parameter set that the model bench made from the cells of commit
+   a9980e7 (lock band 2 at a vctrl of 0.415 V, C1 11 pF, C2 0.66 pF,
+   pump_p 13 fins), gives 9.4 ps rms from 10 kHz to 100 MHz against the
+   limit of 4 ps. The replica bias alone gives 7.8 ps. Its amplifier puts
    about 12 nV/sqrt(Hz) of white noise on vbn and on vbp, which moves the
    ring as noise on vctrl would, through the whole K_v and with no filter on
-   the way. The ring's own noise gives 3.8 ps (free running -75.7 dBc/Hz at
-   1 MHz, with q_max of 2.4 fC on each node), pump_i 2.2 ps and pump_p
-   1.4 ps. In band the zero-offset pump_i sets the floor, because both of
+   the way. The ring's own noise gives 4.4 ps (free running -75.2 dBc/Hz at
+   1 MHz, with q_max of 2.3 fC on each node), pump_i 2.5 ps and pump_p
+   1.5 ps. In band the zero-offset pump_i sets the floor, because both of
    its tails feed the output at every instant while its current is only
-   2.8 uA. The row is open and stays on the pending list. A quieter replica
+   2.5 uA. The row is open and stays on the pending list. A quieter replica
    amplifier, more ring current and a larger pump_i current with C1 scaled
    to match would each lower it.
 
@@ -290,9 +290,9 @@ cause found and the fix made. The run that showed it is named.
    (1.3e-4 at 10 kHz, against 7e-6 for the continuous form), where a type-II
    loop's falls with its square. Shaped by it, pump_i's share of the tt
    jitter estimate grew from 2.2 to 4.8 ps and the total from 7.7 to
-   9.2 ps. The jitter estimate shapes every source with the continuous form
-   of the same module, which includes the C2 pole, until the per-cycle form
-   is mended.
+   9.2 ps. The jitter estimate used the continuous form of the same module
+   until the per-cycle form was mended (failure 5.5), and uses the
+   per-cycle form since.
 
 5.5 Per-cycle transfer read the phase state, not the feedback edge
    The cause of failure 5.4 was in model/loop.py. The per-cycle transfer

@@ -336,7 +336,7 @@ def pump_transfers(params, gains, frequencies):
     """
     s = 2j * math.pi * np.asarray(frequencies, dtype=float)
     integral = 2 * math.pi * gains["kv"] / (s * s * params["c1_f"])
-    proportional = 2 * math.pi * gains["kp"] / (s * (params["gmb_s"] + s * params["c2_f"]))
+    proportional = 2 * math.pi * gains["kp"] / (s * (gains["gmb"] + s * params["c2_f"]))
     return integral, proportional
 
 
@@ -552,8 +552,6 @@ def step_estimate(arguments):
         both = sum(white + flicker for white, flicker in pumps[f"x{pump}_both"].values())
         current[pump] = (1 - share) * idle + share * both
 
-    # The continuous form is the default: the per-cycle form's high-pass falls
-    # only as f below about 1 MHz, which would overstate the pumps' noise.
     low_pass, high_pass = loop.closed_loop(params, band, frequency, form=arguments.form)
     integral, proportional = pump_transfers(params, gains, frequency)
     n = params["n_div"]
@@ -610,7 +608,7 @@ def main(argv=None):
     estimate.add_argument("--slopes", required=True, help="wrdata file of vbn and vbp against vctrl")
     estimate.add_argument("--pump", required=True, help="pump rawfile")
     estimate.add_argument("--out", required=True, help="CSV of L(f) by source to write")
-    estimate.add_argument("--form", default="continuous", choices=["continuous", "cycle"],
+    estimate.add_argument("--form", default="cycle", choices=["cycle", "continuous"],
                           help="closed-loop form of model/loop.py")
     estimate.set_defaults(handler=step_estimate)
     arguments = parser.parse_args(argv)

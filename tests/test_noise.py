@@ -200,7 +200,8 @@ def test_pump_transfer_values(cases):
     omega = 2 * math.pi * 1e6
     assert abs(integral[0]) == pytest.approx(2 * math.pi * gains["kv"] / (omega ** 2 * params["c1_f"]))
     assert abs(proportional[0]) == pytest.approx(
-        2 * math.pi * gains["kp"] / (omega * abs(params["gmb_s"] + 1j * omega * params["c2_f"])))
+        2 * math.pi * gains["kp"] / (omega * abs(gains["gmb"] + 1j * omega * params["c2_f"])))
+    assert gains["gmb"] == pytest.approx(params["gmb_s"])
 
 
 def test_command_line_fails_on_a_missing_file(tmp_path):
