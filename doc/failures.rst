@@ -91,8 +91,8 @@ cause found and the fix made. The run that showed it is named.
    at ss at 1.83 GHz in band 0 and 0.96 GHz in band 7 with a 147 mV swing,
    and at ff at 0.79 GHz in band 7 with 224 mV, and divides by 16. The
    first try used pump_p at 16 fins and C2 at 0.7 pF, with kicks of 20 and
-   18 mV at tt and ss, and was kept in its form when the loop was re-
-   centred.
+   18 mV at tt and ss, and was kept in its form when the loop was
+   re-centred.
 
 2 Charge pump and preset
 ------------------------

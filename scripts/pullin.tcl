@@ -26,8 +26,6 @@ set stop        600e-9
 set check_first 40e-9
 set check_every 32e-9
 set steps       {4.8p 4.6p 4p}
-set least_step  0.10
-set band        5e-12
 set tail        10
 
 set out [file join $root build pullin]
@@ -170,48 +168,8 @@ lassign $result wave reached
 
 # ---- Figures ---------------------------------------------------------------------
 
-set python {
-import sys
-import numpy as np
-sys.path.insert(0, sys.argv[1])
-from model.measure import read_wrdata, crossings, phase_errors, settle_time
-
-path, vdd, enable, band, tail, least = sys.argv[2], *map(float, sys.argv[3:7])
-data = read_wrdata(path, ["ref", "fb", "vctrl", "vbp", "ring", "supply"])
-t_ring, ring = data["ring"]
-ring_edges = crossings(t_ring, ring, 0.0, "rise")
-
-start = ring_edges[(ring_edges > enable / 2) & (ring_edges < enable)]
-if start.size < 3:
-    raise SystemExit(f"{path}: under two ring cycles before the enable")
-f_start = (start.size - 1) / (start[-1] - start[0])
-print(f"start_ghz = {f_start / 1e9:.4f}")
-print(f"start_error_pct = {100 * (f_start / 4e9 - 1):.2f}")
-if abs(f_start / 4e9 - 1) < least:
-    print(f"# the start is under {100 * least:.0f} % off 4.0 GHz")
-
-after = ring_edges[ring_edges > enable]
-gap = np.max(np.diff(np.concatenate(([enable], after, [t_ring[-1]]))))
-print(f"longest_ring_gap_ns = {gap * 1e9:.3f}")
-
-ref_edges = crossings(*data["ref"], vdd / 2, "rise")
-fb_edges = crossings(*data["fb"], vdd / 2, "rise")
-times, errors = phase_errors(ref_edges[ref_edges > enable], fb_edges)
-try:
-    settled = settle_time(times, errors, band, int(tail))
-    print(f"lock_ns = {(settled - enable) * 1e9:.1f}")
-    print(f"final_error_ps = {errors[-int(tail):].mean() * 1e12:.2f}")
-except ValueError as error:
-    print("lock_ns = none")
-    print(f"# {error}")
-print(f"end_ns = {t_ring[-1] * 1e9:.1f}")
-print(f"vctrl_end_v = {data['vctrl'][1][-1]:.4f}")
-}
-
-set env(OPENBLAS_NUM_THREADS) 1
-if {[catch {exec python3 -c $python $root $wave $vdd $enable $band $tail $least_step 2>@1} figures]} {
-    bench::fail "$name: no figures ($figures)"
-}
+set figures [bench::python pullin $wave $vdd $enable]
+bench::figures $figures pullin.py
 set summary "$name: commit $commit$dirty, [clock format $started -gmt 1 -format {%Y-%m-%d %H:%M}] UTC,"
 append summary " corner $corner, band [dict get $run band], vctrl $start_vctrl V,"
 append summary " [expr {[clock seconds] - $started}] s wall\n"
