@@ -25,6 +25,7 @@ namespace eval jitter {
 
 # ---- Helpers -------------------------------------------------------------------
 
+# Rows of a CSV file with a header line, each as a dict.
 proc jitter::rows {path} {
     set lines [split [string trim [bench::read_text $path]] \n]
     set names [split [lindex $lines 0] ,]
@@ -40,6 +41,7 @@ proc jitter::rows {path} {
     return $rows
 }
 
+# Number as the decks write it.
 proc jitter::number {value} {
     return [format %.6g $value]
 }
@@ -257,6 +259,7 @@ proc jitter::run {header netlist dir band vctrl bias params} {
         --slopes [file join $dir bias_slopes.txt] --pump [file join $dir pump.raw] \
         --out [file join $dir noise.csv]]
     set figures [dict merge $figures [bench::figures $found "noise.py estimate"]]
+    dict for {name value} $figures { bench::note "jitter: $name = $value" }
 
     lassign $saved bench::header bench::netlist bench::dir
     return $figures
