@@ -271,6 +271,16 @@ def _pchip_end(h0, h1, delta0, delta1):
     return slope
 
 
+def _interpolate(x, xs, ys):
+    """np.interp for one float on lists, held at the end values outside them."""
+    if x <= xs[0]:
+        return ys[0]
+    if x >= xs[-1]:
+        return ys[-1]
+    k = bisect.bisect_right(xs, x) - 1
+    return ys[k] + (ys[k + 1] - ys[k]) * (x - xs[k]) / (xs[k + 1] - xs[k])
+
+
 # ---- Per-cycle loop --------------------------------------------------------
 
 class CycleLoop:
@@ -376,14 +386,14 @@ class CycleLoop:
                 up, down = self.pump_currents(vctrl)
                 return self.pump_ratio * up, self.pump_ratio * down
             return self.params["icp1_a"], self.params["icp1_a"]
-        return (float(np.interp(vctrl, curve["vctrl_v"], curve["up_a"])),
-                float(np.interp(vctrl, curve["vctrl_v"], curve["dn_a"])))
+        return (_interpolate(vctrl, curve["vctrl_v"], curve["up_a"]),
+                _interpolate(vctrl, curve["vctrl_v"], curve["dn_a"]))
 
     def conductance(self, vctrl):
         curve = self.params.get("gmb_curve")
         if curve is None:
             return self.params["gmb_s"]
-        return float(np.interp(vctrl, curve["vctrl_v"], curve["gmb_s"]))
+        return _interpolate(vctrl, curve["vctrl_v"], curve["gmb_s"])
 
     def set_conductance(self, vctrl):
         self.gmb = self.params["gmb_s"] if vctrl is None else self.conductance(vctrl)
