@@ -11,11 +11,6 @@ from pathlib import Path
 
 import numpy as np
 
-if __package__ in (None, ""):
-    sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-
-from model.measure import phase_errors
-
 BANDS = 8
 
 REQUIRED = {
@@ -926,12 +921,18 @@ def trajectory(params, band, step, cycles):
         edges += loop.advance(reference)
         vctrl.append(loop.vctrl)
     edges += loop.advance(references[-1] + loop.period / 2)
-    paired, errors = phase_errors(references, edges) if len(references) > 1 else (references, None)
-    if errors is None:
-        nearest = min(edges, key=lambda edge: abs(edge))
-        return np.array([nearest]), np.array(vctrl)
-    if paired.size != references.size:
-        raise ValueError("the model slipped a cycle: some reference edges have no feedback edge within half a period")
+    if not edges:
+        raise ValueError("the model gave no feedback edge")
+
+    # nearest feedback edge to each reference edge, as the loop bench pairs them
+    edges = np.array(edges)
+    right = np.clip(np.searchsorted(edges, references), 0, edges.size - 1)
+    left = np.clip(right - 1, 0, edges.size - 1)
+    nearest = np.where(np.abs(edges[left] - references) <= np.abs(edges[right] - references),
+                       edges[left], edges[right])
+    errors = nearest - references
+    if np.any(np.abs(errors) >= loop.period / 2):
+        raise ValueError("the model slipped a cycle: a reference edge has no feedback edge within half a period")
     return errors, np.array(vctrl)
 
 
