@@ -286,8 +286,8 @@ class CycleLoop:
     UP, a feedback edge sets DN, and both clear reset_pulse_s after the
     later one, so each pulse lasts the phase error plus the reset pulse
     (detector_delay_s when the set has no reset_pulse_s). The pumps see UP
-    and DN detector_delay_s after the detector's edges.
-    The integral pump moves vctrl on C1 (UP lowers it, because a lower vctrl
+    and DN detector_delay_s after the detector's edges. The integral pump
+    moves vctrl on C1 (UP lowers it, because a lower vctrl
     speeds this ring). The proportional pump drives the offset of vbp from
     its buffer, which relaxes through g_mB on C2; with kick_limit_s it
     conducts for at most that long after each request rises, as the
@@ -581,7 +581,8 @@ class CycleLoop:
             tau = end - self.time
 
             needed = 1.0 - self.phase
-            if self.ring_on and self._phase_gain(tau, integral, proportional) >= needed:
+            gain = self._phase_gain(tau, integral, proportional)
+            if self.ring_on and gain >= needed:
                 tau = self._edge_time(needed, tau, integral, proportional)
                 self._move(tau, integral, proportional)
                 self.time += tau
@@ -589,7 +590,7 @@ class CycleLoop:
                 self._feedback_edge(edges)
                 continue
 
-            self.phase += self._phase_gain(tau, integral, proportional)
+            self.phase += gain
             self._move(tau, integral, proportional)
             if at_bound:
                 self.vctrl = (self.params["vctrl_min_v"] if integral < 0 else self.params["vctrl_max_v"])
