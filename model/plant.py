@@ -35,7 +35,7 @@ class Plant:
         self.powered = False
         self.previous_edge = None
         self.first_edge = None
-        self.time = 0.0
+        self.cycle = 0
 
     @classmethod
     def from_json(cls, path):
@@ -59,14 +59,16 @@ class Plant:
             loop.ring_start_at = None
         elif not self.powered:
             self.powered = True
-            loop.ring_start_at = self.time + self.params["startup_s"]
+            loop.ring_start_at = self.cycle * self.period + self.params["startup_s"]
         if loop.ring_on:
             loop.set_bias(True)
 
-        start = self.time
-        stop = start + self.period
+        # Both ends are computed as the loop computes its reference edges, so
+        # the edge that opens the next period stays with the next call.
+        start = self.cycle * self.period
+        stop = (self.cycle + 1) * self.period
         edges = self._advance(start, stop)
-        self.time = stop
+        self.cycle += 1
         return [edge - start for edge in edges]
 
     def _advance(self, start, stop):

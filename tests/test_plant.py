@@ -116,6 +116,13 @@ def test_locks_from_five_percent_error(cases, error):
     assert plant.vctrl == pytest.approx(params["preset_v"], abs=1e-6)
 
 
+def test_enabled_detector_sees_the_opening_reference_edge(cases):
+    plant = settled(linear(cases), cycles=2500)
+    plant.step(0, 1, 1, 3)
+    # the UP request of the edge at 10 us reaches the pumps 97 ps later
+    assert plant.loop.since["up"] == pytest.approx(2500 * PERIOD + 97e-12, abs=1e-18)
+
+
 def test_up_held_stops_at_pump_floor(cases):
     params = linear(cases, vctrl_min_v=0.40)
     plant = settled(params, cycles=50)
