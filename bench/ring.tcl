@@ -176,8 +176,9 @@ foreach {copy pulse} {up_end up dn_end dn} {
 
 # Every condition runs alone in a staged session and stops once a whole
 # divider cycle has been counted after its settling time, or once its ring
-# has stopped. Copies in one deck were tried and cost more CPU time per
-# condition than single runs, because the slowest copy sets the length.
+# has stopped. Four copies in one deck cost a quarter more CPU time a
+# simulated nanosecond than single runs at tt, and the slowest copy would
+# set the length of all.
 set asserted [dict create \
     on  "pwl(0 0 100p 0 120p {vdd})" \
     off "pwl(0 {vdd} 100p {vdd} 120p 0)"]
