@@ -66,7 +66,7 @@ Addr  Name      Bits   Field            Reset   Meaning
 3     COUNT     7:0    count            0       Feedback count of the last window, held at 255
 4     LOCKCFG   3:0    lock_windows     4       Windows in tolerance to declare lock, 0 acts as 1
 4     LOCKCFG   6:4    tolerance        1       Lock tolerance in counts
-5     TIMEOUT   7:0    timeout          24      64-cycle windows from closing to lock, 0 acts as 1
+5     TIMEOUT   7:0    timeout          8       64-cycle windows from closing to lock, 0 acts as 1
 ====  ========  =====  ===============  ======  ============================================
 
 band_override and band_value are read when the sequence starts, so a new
@@ -76,8 +76,10 @@ the first trial code.
 
 TIMEOUT counts 64-cycle windows rather than reference cycles. An 8-bit count
 of reference cycles would end at 255, shorter than four lock windows, so the
-timeout would always come first. Its reset value covers the largest
-LOCKCFG (15 windows) with room for pull-in.
+timeout would always come first. Its reset value of 8 windows covers the
+default four lock windows with as many again for pull-in, and keeps a lock
+that needs the retry within 10 us. A larger LOCKCFG needs TIMEOUT raised
+with it; 24 windows cover the largest (15 windows) with room for pull-in.
 
 3 Sequence
 ----------
@@ -158,10 +160,10 @@ held at the preset with the bias on, until a restart. With band_override
 there is no other code, so the first timeout sets band_fail.
 
 With TIMEOUT at its reset value the longest path from reset to band_fail is
-4243 reference cycles (17.0 us). A lock that needs the retry therefore comes
-later than the 10 us that the specification allows for lock from reset. The
-retry recovers a wrong first choice and is not part of the normal path,
-which locks on the first code.
+2195 reference cycles (8.78 us). A lock that needs the retry closes the loop
+on the other code 1683 cycles (6.73 us) after reset release and, with four
+lock windows, is declared after 1939 cycles (7.76 us) plus its pull-in. The
+normal path locks on the first code.
 
 6 Restart, enable and override
 ------------------------------

@@ -43,7 +43,7 @@ module pll_ctrl #(
 
     localparam logic [3:0] LOCK_WINDOWS_RESET = 4'd4;
     localparam logic [2:0] TOLERANCE_RESET    = 3'd1;
-    localparam logic [7:0] TIMEOUT_RESET      = 8'd24;
+    localparam logic [7:0] TIMEOUT_RESET      = 8'd8;
 
     localparam logic [2:0] FIRST_TRIAL = 3'b100;
     localparam logic [2:0] LAST_STEP   = 3'd4;

@@ -13,11 +13,15 @@ from plant_figures import WINDOW, expected_band, load_params, preset_counts, rin
 
 CTRL_RESET     = 0x01
 LOCKCFG_RESET  = 0x14
-TIMEOUT_RESET  = 24
+TIMEOUT_RESET  = 8
+TIMEOUT_LONG   = 24
 CTRL_RESTART   = 0x03
 SEARCH_CYCLES  = 5 * (TRIAL_WAIT + WINDOW)
 HOLD_WINDOWS   = 16
 LOCKCFG_LARGEST = 0x1F
+# The plant alone predicts the first window a few cycles off the case's own
+# timing, so the forced code is chosen with a count to spare.
+SPOILT          = 3
 
 
 def settle_cycles():
@@ -345,7 +349,7 @@ def first_window(params, band):
 
 @case
 async def largest_lockcfg(dut, record):
-    """Lock windows at their largest, TIMEOUT at its reset value, and the band
+    """Lock windows at their largest, TIMEOUT raised to cover them, and the band
     forced to the nearest code whose first closed window is spoilt by pull-in."""
     params = corner_params("tt")
     band, _ = expected_band(preset_counts(params))
@@ -355,7 +359,7 @@ async def largest_lockcfg(dut, record):
         for code in (band + distance, band - distance):
             if (forced is None and 0 <= code <= 7
                     and slowest_frequency(params, code) < target < fastest_frequency(params, code)
-                    and abs(first_window(params, code) - WINDOW) >= 2):
+                    and abs(first_window(params, code) - WINDOW) >= SPOILT):
                 forced = code
     record.check(forced is not None, "a code that reaches the target has its first window spoilt")
     if forced is None:
@@ -363,6 +367,7 @@ async def largest_lockcfg(dut, record):
     loop = Loop(dut, params)
     await loop.reset()
     await loop.write(ADDR_LOCKCFG, LOCKCFG_LARGEST)
+    await loop.write(ADDR_TIMEOUT, TIMEOUT_LONG)
     await loop.write(ADDR_CTRL, 0x01 | 0x04 | forced << 3 | 0x02)
     taken = await loop.run_until(is_settled, LOCK_LIMIT)
     record.check(taken is not None and loop.outputs["locked"] == 1,
