@@ -633,16 +633,17 @@ def lock_bands(params):
     return found
 
 
-def locked(params, band, step=0.0):
+def locked(params, band, step=0.0, offset=0.0):
     """A running loop at the band's lock point, half a period before the first reference edge,
-    whose first feedback edge lags that reference edge by step seconds."""
+    whose first feedback edge lags that reference edge by step seconds; vctrl starts offset
+    volts from the lock point, which gives a frequency step as well."""
     loop = CycleLoop(params, band)
     vctrl = lock_vctrl(loop.params, band)
     if vctrl is None:
         raise ValueError(f"band {band} does not reach {loop.n_div} times the reference inside its points")
     if not abs(step) < loop.period / 2:
         raise ValueError(f"a phase step must be shorter than half a reference period, got {step:g} s")
-    loop.vctrl = vctrl
+    loop.vctrl = vctrl + offset
     loop.ring_on = True
     loop.set_bias(True)
     loop.set_detector(True)
@@ -904,9 +905,10 @@ def figures(params):
 TAIL = 10
 
 
-def trajectory(params, band, step, cycles):
+def trajectory(params, band, step, cycles, offset=0.0):
     """Phase error at the detector (feedback minus reference, seconds) at each of cycles reference
-    edges after a phase step from lock, with vctrl at each reference edge.
+    edges after a phase step from lock, with vctrl at each reference edge. A vctrl offset
+    adds a frequency step.
 
     step is where the first feedback edge would fall if nothing acted on the
     ring. A late edge comes a little earlier than that, because the UP pulse
@@ -914,7 +916,7 @@ def trajectory(params, band, step, cycles):
     """
     if isinstance(cycles, bool) or int(cycles) != cycles or cycles < 1:
         raise ValueError(f"cycles must be a positive whole number, got {cycles!r}")
-    loop = locked(params, band, step)
+    loop = locked(params, band, step, offset)
     references = np.arange(int(cycles)) * loop.period
     edges = []
     vctrl = []
@@ -938,7 +940,8 @@ def trajectory(params, band, step, cycles):
 
 
 def read_transistor(path, period):
-    """Phase errors (seconds) of the transistor loop from the loop bench's CSV, one a reference cycle."""
+    """Phase errors (seconds) and vctrl of the transistor loop from the loop bench's CSV, one a
+    reference cycle."""
     path = Path(path)
     if not path.is_file():
         raise ValueError(f"{path}: no such file")
@@ -946,9 +949,9 @@ def read_transistor(path, period):
     if not lines:
         raise ValueError(f"{path}: empty file")
     header = [name.strip() for name in lines[0].split(",")]
-    if "time_ns" not in header or "phase_error_ps" not in header:
-        raise ValueError(f"{path}: needs columns time_ns and phase_error_ps")
-    times, errors = [], []
+    if any(name not in header for name in ("time_ns", "phase_error_ps", "vctrl_v")):
+        raise ValueError(f"{path}: needs columns time_ns, phase_error_ps and vctrl_v")
+    times, errors, levels = [], [], []
     for number, line in enumerate(lines[1:], start=2):
         fields = line.split(",")
         if len(fields) != len(header):
@@ -956,54 +959,71 @@ def read_transistor(path, period):
         try:
             times.append(float(fields[header.index("time_ns")]) * 1e-9)
             errors.append(float(fields[header.index("phase_error_ps")]) * 1e-12)
+            levels.append(float(fields[header.index("vctrl_v")]))
         except ValueError:
             raise ValueError(f"{path}: line {number} holds a non-numeric field") from None
-    times, errors = np.array(times), np.array(errors)
+    times, errors, levels = np.array(times), np.array(errors), np.array(levels)
     if errors.size < 2 * TAIL:
         raise ValueError(f"{path}: {errors.size} cycles, at least {2 * TAIL} needed")
-    if not np.all(np.isfinite(times)) or not np.all(np.isfinite(errors)):
+    if not all(np.all(np.isfinite(values)) for values in (times, errors, levels)):
         raise ValueError(f"{path}: NaN or infinity")
     spacing = np.diff(times)
     if np.any(np.abs(spacing - period) > 0.02 * period):
         raise ValueError(f"{path}: the errors are not one reference period apart (a cycle is missing)")
-    return errors
+    return errors, levels
 
 
-def matching_step(params, band, first_error):
+def matching_step(params, band, first_error, offset=0.0):
     """Model step whose first error at the detector equals first_error."""
     step = first_error
     for _ in range(EDGE_ITERATIONS):
-        error = trajectory(params, band, step, 1)[0][0] - first_error
-        if abs(error) < 1e-16:
+        first = trajectory(params, band, step, 1, offset)[0][0]
+        if abs(first - first_error) < 1e-16:
             return step
-        slope = (trajectory(params, band, step + 1e-13, 1)[0][0] - trajectory(params, band, step, 1)[0][0]) / 1e-13
-        step -= error / slope
+        slope = (trajectory(params, band, step + 1e-13, 1, offset)[0][0] - first) / 1e-13
+        step -= (first - first_error) / slope
     raise ValueError(f"no model step gives a first error of {first_error:g} s")
 
 
-def compare(transistor, params, band):
-    """Largest per-cycle difference of the transistor and model phase-step responses, each less
-    its own final mean, as a percentage of the initial error; with the model's step and trajectory.
+def compare(transistor, levels, params, band):
+    """Largest per-cycle difference of the transistor and model step responses, each less its
+    own final mean, as a percentage of the initial error; with the model's step, vctrl offset
+    and trajectory.
 
-    The model starts from the step that gives the same first error at the
-    detector as the transistor run, since both see the first UP or DN kick
-    act before that error is read.
+    The model's vctrl at the first reference edge lies as far from its lock
+    point as the transistor's first vctrl lies from the mean of its last
+    cycles, so a ring that ran off frequency before the detector was enabled
+    gives the model the same frequency step. Its first error at the detector
+    is the transistor's too. Both are matched at the first reference edge
+    rather than at the start, because an early feedback edge has already
+    opened DN there, and a late one is read after the UP kick.
     """
     transistor = np.asarray(transistor, dtype=float)
+    levels = np.asarray(levels, dtype=float)
     first = float(transistor[0])
     if first == 0:
         raise ValueError("the transistor run starts with no phase error")
-    step = matching_step(params, band, first)
-    model, vctrl = trajectory(params, band, step, transistor.size)
+    target = float(levels[0] - levels[-TAIL:].mean())
+    lock = lock_vctrl(check_params(params), band)
+    offset = target
+    for _ in range(EDGE_ITERATIONS):
+        step = matching_step(params, band, first, offset)
+        miss = target - (trajectory(params, band, step, 1, offset)[1][0] - lock)
+        offset += miss
+        if abs(miss) < 1e-10:
+            break
+    else:
+        raise ValueError("no model start matches the transistor's first error and vctrl")
+    model, vctrl = trajectory(params, band, step, transistor.size, offset)
     difference = (transistor - transistor[-TAIL:].mean()) - (model - model[-TAIL:].mean())
     worst = int(np.argmax(np.abs(difference)))
-    return 100 * abs(difference[worst]) / abs(first), worst, step, model, vctrl
+    return 100 * abs(difference[worst]) / abs(first), worst, step, offset, model, vctrl
 
 
 # ---- Command line ----------------------------------------------------------
 
 USAGE = """usage: loop.py figures PARAMS.json
-       loop.py step PARAMS.json STEP_PS CYCLES OUT.csv [--band B]
+       loop.py step PARAMS.json STEP_PS CYCLES OUT.csv [--band B] [--offset MV]
        loop.py compare TRAN.csv PARAMS.json [--band B] [--out MODEL.csv]"""
 
 
@@ -1037,7 +1057,7 @@ def main(arguments):
             options[word] = next(words, None)
         else:
             positional.append(word)
-    known = {"figures": (1, set()), "step": (4, {"--band"}), "compare": (2, {"--band", "--out"})}
+    known = {"figures": (1, set()), "step": (4, {"--band", "--offset"}), "compare": (2, {"--band", "--out"})}
     if (command not in known or len(positional) != known[command][0]
             or not set(options) <= known[command][1] or None in options.values()):
         raise SystemExit(USAGE)
@@ -1065,19 +1085,22 @@ def main(arguments):
             band = _band_of(params, options)
             step = float(positional[1]) * 1e-12
             cycles = int(positional[2])
-            errors, vctrl = trajectory(params, band, step, cycles)
+            offset = float(options.get("--offset", "0")) * 1e-3
+            errors, vctrl = trajectory(params, band, step, cycles, offset)
             _write_trajectory(positional[3], 1 / params["f_ref_hz"], errors, vctrl)
-            print(f"# band {band}, step {step * 1e12:.1f} ps, {cycles} cycles written to {positional[3]}")
+            print(f"# band {band}, step {step * 1e12:.1f} ps, vctrl {offset * 1e3:+.3f} mV from lock,"
+                  f" {cycles} cycles written to {positional[3]}")
         else:
             params = read_params(positional[1])
             band = _band_of(params, options)
-            transistor = read_transistor(positional[0], 1 / params["f_ref_hz"])
-            percent, worst, step, model, vctrl = compare(transistor, params, band)
+            transistor, levels = read_transistor(positional[0], 1 / params["f_ref_hz"])
+            percent, worst, step, offset, model, vctrl = compare(transistor, levels, params, band)
             if "--out" in options:
                 _write_trajectory(options["--out"], 1 / params["f_ref_hz"], model, vctrl)
             print(f"model_err_pct = {percent:.4g}")
             print(f"# band {band}, first error {transistor[0] * 1e12:.1f} ps (model step {step * 1e12:.1f} ps),"
-                  f" {transistor.size} cycles, largest difference at cycle {worst}")
+                  f" vctrl {offset * 1e3:+.3f} mV from lock, {transistor.size} cycles,"
+                  f" largest difference at cycle {worst}")
     except ValueError as problem:
         raise SystemExit(f"loop.py: {problem}") from None
 

@@ -154,12 +154,29 @@ def test_band_outside_its_points_cannot_lock(cases):
 
 def test_model_against_itself_and_a_wider_loop(cases, tmp_path):
     params = loop.check_params(linear(cases))
-    errors, _ = loop.trajectory(params, 3, 250e-12, 80)
-    percent, _, step, _, _ = loop.compare(errors, params, 3)
-    assert percent == pytest.approx(0.0, abs=1e-6)
-    assert step == pytest.approx(250e-12, abs=1e-15)
+    errors, levels = loop.trajectory(params, 3, 250e-12, 80)
+    percent, _, step, offset, _, _ = loop.compare(errors, levels, params, 3)
+    # vctrl has not quite reached its lock point after 80 cycles, which the
+    # comparison reads as a frequency step of a few microvolts
+    assert percent == pytest.approx(0.0, abs=0.05)
+    assert step == pytest.approx(250e-12, abs=1e-13)
+    assert offset == pytest.approx(0.0, abs=2e-6)
     other = loop.check_params(linear(cases, icp2_a=23e-6))
-    assert loop.compare(errors, other, 3)[0] > 10
+    assert loop.compare(errors, levels, other, 3)[0] > 10
+
+
+def test_frequency_step_is_taken_from_the_transistor_vctrl(cases):
+    # a ring 0.5 % slow before the enable, as the loop bench can leave it
+    params = loop.check_params(linear(cases))
+    offset = 0.005 * 4.0e9 / 34.4e9
+    errors, levels = loop.trajectory(params, 3, -200e-12, 150, offset)
+    assert errors[-1] == pytest.approx(0.0, abs=1e-13)
+    percent, _, step, found, _, _ = loop.compare(errors, levels, params, 3)
+    assert found == pytest.approx(offset, rel=1e-4)
+    assert step == pytest.approx(-200e-12, abs=1e-15)
+    assert percent == pytest.approx(0.0, abs=0.01)
+    plain, _ = loop.trajectory(params, 3, -200e-12, 150)
+    assert np.max(np.abs(plain - errors)) > 20e-12
 
 
 def test_compare_command_line(cases, tmp_path):
