@@ -75,19 +75,26 @@ bw_min_mhz and bw_max_mhz are the least and greatest bandwidth over those
 bands, and zeta_min is the least equivalent damping. Bands that cannot lock
 at the corner are listed in a note.
 
-4 Phase-step comparison
------------------------
+4 Step comparison
+-----------------
 
 The transistor loop bench writes its phase error (feedback minus reference
-at each reference edge) after a phase step from lock. The model starts at
-the lock point of the same band, with the step chosen so that its first
-error at the detector equals the transistor's first error. A late feedback
-edge is read after the UP pulse has already kicked vbp, so this step is a few
-picoseconds larger than the first error. model_err_pct is the largest
-per-cycle difference of the two trajectories, each less the mean of its own
-last ten cycles, as a percentage of the first error. The transistor record
-must hold at least 20 cycles one reference period apart, or the comparison
-fails.
+at each reference edge) and vctrl after a phase step from lock. Its ring
+may run slightly off 4.0 GHz before the detector is enabled, so the record
+can hold a small frequency step as well. The model starts in the same band
+and is matched to the record at the first reference edge in two figures.
+Its vctrl lies as far from its lock point as the transistor's first vctrl
+lies from the mean of its last ten cycles, and its first error at the
+detector equals the transistor's. A late feedback edge is read after the UP
+pulse has already kicked vbp, and an early one has already opened DN, so
+the model's starting phase step differs from the first error by a few
+picoseconds.
+
+model_err_pct is the largest per-cycle difference of the two trajectories,
+each less the mean of its own last ten cycles, as a percentage of the first
+error. The transistor record must hold columns time_ns, phase_error_ps and
+vctrl_v, at least 20 cycles and one reference period between rows, or the
+comparison fails.
 
 5 Transfer functions for the noise estimate
 -------------------------------------------
@@ -172,7 +179,7 @@ The loop bench and the model bench call these command lines.
      - Prints or writes
    * - ``python3 model/loop.py figures PARAMS.json``
      - bw_min_mhz, bw_max_mhz and zeta_min, with notes for each band
-   * - ``python3 model/loop.py step PARAMS.json STEP_PS CYCLES OUT.csv [--band B]``
+   * - ``python3 model/loop.py step PARAMS.json STEP_PS CYCLES OUT.csv [--band B] [--offset MV]``
      - The model trajectory, as a CSV like the loop bench's lock.csv
    * - ``python3 model/loop.py compare TRAN.csv PARAMS.json [--band B] [--out MODEL.csv]``
      - model_err_pct
