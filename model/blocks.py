@@ -17,7 +17,7 @@ from model.measure import crossings, last_pulse, read_wrdata
 from model.tuning import crossing_vctrl, slope_at, swing_edges
 
 SETTLE = 0.3e-9
-LEAST_CYCLES = 2
+LEAST_CYCLES = 1
 SWING_MIN = 0.150
 HYSTERESIS = 0.005
 TARGET = 4.0e9

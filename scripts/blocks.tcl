@@ -9,7 +9,7 @@ if {[info procs ::bench::init] eq ""} {
 namespace eval blocks {
     # ---- ring runs
     variable settle    0.3e-9     ;# s, skipped before the cycles are counted
-    variable least     2          ;# whole cycles a point needs
+    variable least     1          ;# whole cycles a point needs
     variable margin    1.2        ;# on the period expected from the band before
     variable guess     0.33e-9    ;# s, period expected where nothing is known yet
     variable shortest  0.8e-9     ;# s
@@ -66,7 +66,7 @@ proc blocks::bias_nodes {bias {suffix ""}} {
     return $nodes
 }
 
-# Common placeholders of the loaded-ring decks.
+# Placeholders shared by the ring decks.
 proc blocks::ring_values {band stop} {
     variable step
     return [dict merge [dict create \
@@ -106,8 +106,8 @@ proc blocks::points {waves} {
     return $result
 }
 
-# Runs each {tag period deck waves stop_key} and repeats once at twice the
-# length a run whose waves hold too few cycles; returns the point of each wave.
+# Runs each {tag deck waves stop} and repeats once at twice the length a run
+# whose waves hold too few cycles; returns {cycles frequency swing} of each wave.
 proc blocks::ring_runs {runs} {
     variable least
     set found {}

@@ -86,8 +86,12 @@ def test_ring_point_swapped_outputs_keep_the_frequency(tmp_path):
 
 
 def test_ring_point_too_few_cycles_or_stopped(tmp_path):
-    short = blocks.ring_point(write_ring(tmp_path / "a.txt", 2.0e9, stop=1.2e-9))
+    path = write_ring(tmp_path / "a.txt", 2.0e9, stop=1.2e-9)
+    assert blocks.ring_point(path)["frequency"] == pytest.approx(2.0e9, rel=1e-4)
+    short = blocks.ring_point(path, least=2)
     assert short["frequency"] is None and short["cycles"] == 1
+    none = blocks.ring_point(write_ring(tmp_path / "c.txt", 2.0e9, stop=0.9e-9))
+    assert none["frequency"] is None and none["cycles"] == 0
     t = np.arange(0.0, 1.5e-9, 1e-12)
     np.savetxt(tmp_path / "b.txt", np.column_stack([t, np.full(t.size, 0.6), t, np.full(t.size, 0.6)]))
     stopped = blocks.ring_point(tmp_path / "b.txt")

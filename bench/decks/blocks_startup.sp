@@ -1,11 +1,13 @@
 * ----------------------------------------------------------------------------
 * blocks_startup.sp  bias start-up from every node at zero
 * ----------------------------------------------------------------------------
-* pd falls at the start with hold high, so C1 charges through the preset
-* while the bias comes up. The ring's four stages stand here as an open chain
-* with a held input: the bias sees the ring's gate load, and the run is not
-* held to the ring's time step for the whole charge of C1. A separate ring
-* run from the bias state found here shows that the ring runs.
+* pd falls at the start with hold high, so C1 settles through the preset
+* while the bias comes up. With uic every node starts at zero, the supply
+* too, so every capacitor starts empty and vctrl and vbp rise with the
+* supply through C1 and C2, as at power-up. The ring's four stages stand here
+* as an open chain with a held input: the bias sees the ring's gate load, and
+* the run is not held to the ring's time step for the whole settling of C1.
+* A separate ring run from the bias state found here shows that the ring runs.
 .include {{header}}
 .include {{netlist}}
 .include {{pumps}}
