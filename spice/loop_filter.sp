@@ -4,6 +4,6 @@
 * Both capacitors return to vdd, because the ring follows vdd minus vctrl and
 * a filter on vss would let supply noise tune the ring with the full K_v.
 .subckt loop_filter vctrl vbp vdd
-C1  vctrl  vdd  {11p*cfac}     $ 10.4 MHz and damping 1.19 at tt, so ff keeps 0.8
-C2  vbp    vdd  {0.65p*cfac}   $ pole g_mB/(2 pi C2) at 6.7 times the bandwidth at ss
+C1  vctrl  vdd  {15p*cfac}     $ 9.5 MHz and damping 1.28 at tt by the continuous formulas, so ff keeps 0.8 per cycle
+C2  vbp    vdd  {0.65p*cfac}   $ pole g_mB/(2 pi C2) at 7.3 times the bandwidth at ss
 .ends loop_filter
