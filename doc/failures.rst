@@ -78,21 +78,21 @@ cause found and the fix made. The run that showed it is named.
    bias of tt, ss and ff and the charge of one kick changes little over
    corners, as the pump current and the pulse length follow the same
    device. The detector's pulses in lock (about 100 ps) pass whole. Decks
-   of the loaded ring, replica bias and pump_filter with the request held
-   from 2 ns showed the following. From the lock bias of the lock band (tt
-   band 3, ss band 0, ff band 7) the UP kick is 15, 14 and 15 mV at tt, ss
-   and ff, the DN kick 15, 14 and 16 mV, the ss swing dips from 381 to 358
-   mV and recovers, and every feedback period holds 16 ring cycles. From
-   the ends of the pump's range the replica amplifier is saturated (vbn
-   0.27 to 0.66 V, vbp 0.30 to 0.51 V over all corners), so the ring's
-   extremes are set by the bias and no clamp on vctrl is needed. With vctrl
-   at 0 V and UP held in band 0 the ring runs at 9.7, 6.4 and 14.9 GHz at
-   tt, ss and ff and divides by 16. With vctrl at vdd and DN held it runs
-   at ss at 1.83 GHz in band 0 and 0.96 GHz in band 7 with a 147 mV swing,
-   and at ff at 0.79 GHz in band 7 with 224 mV, and divides by 16. The
-   first try used pump_p at 16 fins and C2 at 0.7 pF, with kicks of 20 and
-   18 mV at tt and ss, and was kept in its form when the loop was
-   re-centred.
+   of the loaded ring, replica bias and pump_filter (pump_p at 13 fins, C2
+   at 0.65 pF) with the request held from 2 ns showed the following. From
+   the lock bias of the lock band (tt band 3, ss band 0, ff band 7) the UP
+   kick is 15, 14 and 15 mV at tt, ss and ff, the DN kick 15, 14 and 16 mV,
+   the ss swing dips from 381 to 358 mV and recovers, and every feedback
+   period holds 16 ring cycles. From the ends of the pump's range the
+   replica amplifier is saturated (vbn 0.27 to 0.66 V, vbp 0.30 to 0.51 V
+   over all corners), so the ring's extremes are set by the bias and no
+   clamp on vctrl is needed. With vctrl at 0 V and UP held in band 0 the
+   ring runs at 9.7, 6.4 and 14.9 GHz at tt, ss and ff and divides by 16.
+   With vctrl at vdd and DN held it runs at ss at 1.83 GHz in band 0 and
+   0.96 GHz in band 7 with a 147 mV swing, and at ff at 0.79 GHz in band 7
+   with 224 mV, and divides by 16. The first try used pump_p at 16 fins and
+   C2 at 0.7 pF, with kicks of 20 and 18 mV at tt and ss, and was kept in
+   its form when the loop was re-centred.
 
 2 Charge pump and preset
 ------------------------
@@ -116,14 +116,22 @@ cause found and the fix made. The run that showed it is named.
 2.3 Loop about 15 MHz wide, then re-centred
    With C1 at 5 pF, C2 at 0.5 pF and pump_p at 16 fins the measured gains
    (K_v 34.4 GHz/V, K_p 13.7 GHz/V, g_mB 0.56 mS and I_cp1 2.83 uA at tt)
-   give 13.7 MHz by the continuous formulas and 16.1 MHz with damping 0.66
-   at ff. C1 is now 11 pF, C2 0.65 pF and pump_p 13 fins. The lock bands
-   then give 10.4 MHz with damping 1.19 at tt, 10.1 MHz and 1.98 at ss and
-   11.8 MHz and 0.80 at ff, with the C2 pole 6.7 times the bandwidth at ss.
-   Over the bands of the tt ring bench (K_v 25.6 to 45.0 GHz/V) the tt
-   figures run from 8.0 MHz and damping 1.01 in band 7 to 13.3 MHz and 1.37
-   in band 0. A try with C1 at 10 pF and 12 fins was dropped, because it
-   left ff at damping 0.70.
+   give 13.7 MHz by the continuous formulas, and 16.1 MHz with damping 0.66
+   at ff. A first re-centring on the lock bands alone (C1 11 pF, C2 0.65
+   pF, pump_p 13 fins, 10.4 MHz and damping 1.19 at tt) left the heaviest
+   lockable bands over 16 MHz in the per-cycle model (failure 4.9), because
+   pump_i's current grows as the lock point moves down in vctrl. Sizes were
+   then taken from python3 model/loop.py figures on the plant files of tt,
+   ss and ff with C1, C2 and pump_p replaced and the one-shot's pulse
+   lengths of failure 1.8 as kick_limit_s. C1 at 15 pF, C2 at 0.65 pF and
+   pump_p at 12 fins give 8.6 to 14.4 MHz at tt, 11.1 to 15.0 MHz at ss and
+   8.9 to 12.0 MHz at ff, with least damping 1.17, 2.06 and 0.80. By the
+   continuous formulas the lock bands give 9.5 MHz with damping 1.28 at tt,
+   9.3 MHz and 2.14 at ss and 10.5 MHz and 0.86 at ff, and the C2 pole sits
+   7.3 times above the ss bandwidth. Damping at tt lies above 1.0 so that
+   ff keeps 0.8. The same model gave 8.1 to 13.3 MHz and damping 0.73 at ff
+   for 15 pF with 11 fins, and 0.68 at ff for 13 pF with 11 fins, so those
+   were dropped.
 
 2.4 Preset tap 75 % up the window
    The tap at 0.63 vdd sat 75 % up the tt window and 81 % at ff. The
