@@ -88,7 +88,10 @@ lies from the mean of its last ten cycles, and its first error at the
 detector equals the transistor's. A late feedback edge is read after the UP
 pulse has already kicked vbp, and an early one has already opened DN, so
 the model's starting phase step differs from the first error by a few
-picoseconds.
+picoseconds. When the bench gives its feedback period before the enable
+(--fb-period), the model's vctrl starts instead where its ring runs at N
+over that period, so the frequency step does not rest on the model's K_v
+agreeing with the transistor's.
 
 model_err_pct is the largest per-cycle difference of the two trajectories,
 each less the mean of its own last ten cycles, as a percentage of the first
@@ -181,7 +184,7 @@ The loop bench and the model bench call these command lines.
      - bw_min_mhz, bw_max_mhz and zeta_min, with notes for each band
    * - ``python3 model/loop.py step PARAMS.json STEP_PS CYCLES OUT.csv [--band B] [--offset MV]``
      - The model trajectory, as a CSV like the loop bench's lock.csv
-   * - ``python3 model/loop.py compare TRAN.csv PARAMS.json [--band B] [--out MODEL.csv]``
+   * - ``python3 model/loop.py compare TRAN.csv PARAMS.json [--band B] [--fb-period S] [--out MODEL.csv]``
      - model_err_pct
    * - ``python3 model/plant.py params CORNER RUN_DIR OUT.json --delay S --startup S
        --source TEXT [--commit REV]``

@@ -985,7 +985,7 @@ def matching_step(params, band, first_error, offset=0.0):
     raise ValueError(f"no model step gives a first error of {first_error:g} s")
 
 
-def compare(transistor, levels, params, band):
+def compare(transistor, levels, params, band, feedback_period=None):
     """Largest per-cycle difference of the transistor and model step responses, each less its
     own final mean, as a percentage of the initial error; with the model's step, vctrl offset
     and trajectory.
@@ -997,23 +997,38 @@ def compare(transistor, levels, params, band):
     is the transistor's too. Both are matched at the first reference edge
     rather than at the start, because an early feedback edge has already
     opened DN there, and a late one is read after the UP kick.
+
+    With feedback_period, the transistor's feedback period before the
+    enable, the model's vctrl starts instead where its ring runs at N over
+    that period, so the frequency step does not rest on the two K_v agreeing.
     """
     transistor = np.asarray(transistor, dtype=float)
     levels = np.asarray(levels, dtype=float)
     first = float(transistor[0])
     if first == 0:
         raise ValueError("the transistor run starts with no phase error")
-    target = float(levels[0] - levels[-TAIL:].mean())
-    lock = lock_vctrl(check_params(params), band)
-    offset = target
-    for _ in range(EDGE_ITERATIONS):
+    params = check_params(params)
+    lock = lock_vctrl(params, band)
+    if feedback_period is not None:
+        if not feedback_period > 0:
+            raise ValueError("the feedback period must be positive")
+        curve = TuningCurve(params["bands"][str(band)]["vctrl_v"], params["bands"][str(band)]["f_hz"])
+        start = curve.crossing(params["n_div"] / feedback_period / params["frequency_scale"])
+        if start is None:
+            raise ValueError(f"band {band} does not run at {params['n_div'] / feedback_period:g} Hz inside its points")
+        offset = start - lock
         step = matching_step(params, band, first, offset)
-        miss = target - (trajectory(params, band, step, 1, offset)[1][0] - lock)
-        offset += miss
-        if abs(miss) < 1e-10:
-            break
     else:
-        raise ValueError("no model start matches the transistor's first error and vctrl")
+        target = float(levels[0] - levels[-TAIL:].mean())
+        offset = target
+        for _ in range(EDGE_ITERATIONS):
+            step = matching_step(params, band, first, offset)
+            miss = target - (trajectory(params, band, step, 1, offset)[1][0] - lock)
+            offset += miss
+            if abs(miss) < 1e-10:
+                break
+        else:
+            raise ValueError("no model start matches the transistor's first error and vctrl")
     model, vctrl = trajectory(params, band, step, transistor.size, offset)
     difference = (transistor - transistor[-TAIL:].mean()) - (model - model[-TAIL:].mean())
     worst = int(np.argmax(np.abs(difference)))
@@ -1024,7 +1039,7 @@ def compare(transistor, levels, params, band):
 
 USAGE = """usage: loop.py figures PARAMS.json
        loop.py step PARAMS.json STEP_PS CYCLES OUT.csv [--band B] [--offset MV]
-       loop.py compare TRAN.csv PARAMS.json [--band B] [--out MODEL.csv]"""
+       loop.py compare TRAN.csv PARAMS.json [--band B] [--fb-period S] [--out MODEL.csv]"""
 
 
 def _band_of(params, options):
@@ -1057,7 +1072,7 @@ def main(arguments):
             options[word] = next(words, None)
         else:
             positional.append(word)
-    known = {"figures": (1, set()), "step": (4, {"--band", "--offset"}), "compare": (2, {"--band", "--out"})}
+    known = {"figures": (1, set()), "step": (4, {"--band", "--offset"}), "compare": (2, {"--band", "--out", "--fb-period"})}
     if (command not in known or len(positional) != known[command][0]
             or not set(options) <= known[command][1] or None in options.values()):
         raise SystemExit(USAGE)
@@ -1094,12 +1109,14 @@ def main(arguments):
             params = read_params(positional[1])
             band = _band_of(params, options)
             transistor, levels = read_transistor(positional[0], 1 / params["f_ref_hz"])
-            percent, worst, step, offset, model, vctrl = compare(transistor, levels, params, band)
+            period = float(options["--fb-period"]) if "--fb-period" in options else None
+            percent, worst, step, offset, model, vctrl = compare(transistor, levels, params, band, period)
             if "--out" in options:
                 _write_trajectory(options["--out"], 1 / params["f_ref_hz"], model, vctrl)
             print(f"model_err_pct = {percent:.4g}")
             print(f"# band {band}, first error {transistor[0] * 1e12:.1f} ps (model step {step * 1e12:.1f} ps),"
-                  f" vctrl {offset * 1e3:+.3f} mV from lock, {transistor.size} cycles,"
+                  f" vctrl {offset * 1e3:+.3f} mV from lock"
+                  f" ({'from the feedback period' if period else 'from the vctrl record'}), {transistor.size} cycles,"
                   f" largest difference at cycle {worst}")
     except ValueError as problem:
         raise SystemExit(f"loop.py: {problem}") from None

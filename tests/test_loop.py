@@ -178,6 +178,11 @@ def test_frequency_step_is_taken_from_the_transistor_vctrl(cases):
     plain, _ = loop.trajectory(params, 3, -200e-12, 150)
     assert np.max(np.abs(plain - errors)) > 20e-12
 
+    # the same step from the feedback period before the enable
+    percent, _, _, found, _, _ = loop.compare(errors, levels, params, 3, feedback_period=16 / 3.98e9)
+    assert found == pytest.approx(offset, rel=1e-6)
+    assert percent == pytest.approx(0.0, abs=1e-6)
+
 
 def test_compare_command_line(cases, tmp_path):
     path = tmp_path / "tran.csv"
