@@ -16,10 +16,11 @@ set lock_settle   6e-9
 set end_settle    2e-9
 set check_every   1e-9
 set held_limit    40e-9
+set held_longest  80e-9
 set retry_steps   {1.5p 1p}
 
 # With DN held the ring runs at or below its lock frequency, so 4 ps still
-# gives 50 steps a cycle and halves the cost of its slowest runs.
+# gives 50 steps a cycle and saves about a third of their CPU time.
 set held_steps    [dict create up [list $tran_step {*}$retry_steps] dn [list 4p $tran_step {*}$retry_steps]]
 
 set vdd    $bench::vdd
@@ -190,17 +191,20 @@ proc pulse_sources {pulse} {
     return [dict create up 0 upb "{vdd}" dn $on dnb $off]
 }
 
+# A slow ring that still runs at the limit may go on until two divider
+# periods at its own frequency have passed its settling time.
 proc held_run {tag band pulse nodes settle} {
-    global common held_steps check_every held_limit vdd
+    global common held_steps check_every held_limit held_longest vdd
     set wave [file join $bench::dir $tag.txt]
     foreach step [dict get $held_steps $pulse] {
         set deck [bench::fill ring_held [dict merge $common [band_levels $band] [pulse_sources $pulse] [dict create \
             pumps [bench::path spice pump_filter.sp] \
             ic    [bench::ic [dict merge $nodes [ring_start]] {vdd vddl}] \
-            stop  [expr {$held_limit + $check_every}] \
+            stop  [expr {$held_longest + $check_every}] \
             step  $step]]]
         set chan [bench::session_open $tag $deck]
         set check [expr {$settle + $check_every}]
+        set limit $held_limit
         set verb run
         set stalled 0
         while {1} {
@@ -214,8 +218,12 @@ proc held_run {tag band pulse nodes settle} {
             if {$reached < $check * (1 - 1e-6)} { bench::fail "$tag: run stopped at $reached s of $check s" }
             bench::session_send $chan "wrdata $wave v(clk) v(fb) v(p0) v(n0) v(vctrl) v(vbp)"
             set result [bench::figures [bench::python tuning held $wave $vdd $settle] $tag]
-            if {[dict get $result state] ne "running" || $check >= $held_limit * (1 - 1e-6)} break
-            set check [expr {min($check + $check_every, $held_limit)}]
+            if {[dict get $result state] eq "running" && [dict get $result ring_ghz] > 0} {
+                set needed [expr {$settle + 2 * 16 / ([dict get $result ring_ghz] * 1e9) + $check_every}]
+                set limit [expr {min(max($held_limit, $needed), $held_longest)}]
+            }
+            if {[dict get $result state] ne "running" || $check >= $limit * (1 - 1e-6)} break
+            set check [expr {min($check + $check_every, $limit)}]
             bench::session_send $chan "delete all"
         }
         bench::session_close $chan
