@@ -315,6 +315,46 @@ cause found and the fix made. The run that showed it is named.
    which a test now checks. The per-cycle figures of tt band 3 moved from
    15.6 MHz with 1.19 dB of peaking to 16.3 MHz with 1.37 dB.
 
+5.6 Held-pump operating point did not solve
+   The model bench first took the ends of the pump's output range from an
+   operating point of replica bias, ring and pump_filter with UP held and
+   vctrl free, and another with DN held. At tt the UP-held point failed
+   under gmin and source stepping (trouble with node xbias_up.amp_d), with
+   vctrl free or forced, while the DN-held one solved. The range now comes
+   from a DC sweep of vctrl from 0 V to the supply, with copies of pump_i
+   holding UP and DN beside the loop's idle pumps, and each end is where
+   its held current falls below 1 % of its largest (0.005 and 0.685 V at
+   tt).
+
+5.7 K_v from three window points was 7 % off
+   K_v from the parabola through the window's ends and middle, as the ring
+   bench takes it, read -34.6 GHz/V in band 3 at tt, where two rings 10 mV
+   either side of the 4.0 GHz point, each on its own replica, read
+   -37.0 GHz/V. A parabola's slope at the middle equals the chord between
+   the ends, and the curve is steeper than that near its 4.0 GHz point.
+   The model bench now takes K_v and K_p of every band from pairs at that
+   point and adds the K_v pair's two points to the band's tuning curve.
+
+5.8 Model bench over its CPU time
+   With every load of the ring, the lane stand-ins and the divider
+   included, 24 tuning points and eight K_p runs took 645 CPU seconds at tt
+   before the rest of the bench had run. What the phase buffers and
+   converters drive does not reach the ring: band 3 at tt ran at
+   4.00206 GHz with and without the lane stand-ins and the divider, and the
+   run took 1.5 times as long with them. The gain runs now carry the phase
+   buffers and converters only, each band takes two points at the window's
+   ends and one run of four rings for its gains, and a point needs one
+   whole cycle after 0.3 ns instead of two (K_v and K_p of tt band 2 moved
+   by 0.2 % at most, and the runs took a third less time).
+
+5.9 Window sweep did not start at ff
+   At ff the tuning window's DC sweep (bench/decks/ring_window.sp through
+   bench::window, which the ring, loop and model benches share) stopped at
+   its first point, vctrl 0.1 V, with "Timestep too small" on xbias.amp_d,
+   on the cells of f112b3e. The same deck started at 0.2 V or 0.4 V solved.
+   The shared sweep is not changed yet, so the model bench fails at ff; its
+   ff figures were taken on a copy whose sweep starts at 0.2 V.
+
 6 Control logic
 ---------------
 
