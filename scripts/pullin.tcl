@@ -10,19 +10,21 @@ source [file join $root scripts corners.tcl]
 # ---- Runs ------------------------------------------------------------------------
 
 # Lock band and vctrl of 4.0 GHz from the ring bench of commit 6c21d70. An
-# offset of 16 mV at tt and 22 mV at ss moves the ring by about 13 % at the
+# offset of 16 mV at tt and 18 mV at ss moves the ring by 11 to 15 % at the
 # measured K_v; each run measures its own start and says if it is under 10 %.
 set runs {
     tt_slow  {corner tt  band 3  vlock 0.406  offset  0.016}
     tt_fast  {corner tt  band 3  vlock 0.406  offset -0.016}
-    ss_slow  {corner ss  band 0  vlock 0.409  offset  0.022}
-    ss_fast  {corner ss  band 0  vlock 0.409  offset -0.022}
+    ss_slow  {corner ss  band 0  vlock 0.409  offset  0.018}
+    ss_fast  {corner ss  band 0  vlock 0.409  offset -0.018}
 }
 
 # The detector stays off for the first 10 ns while the bias starts up, and
 # the second half of that time gives the ring's start frequency.
 set enable      10e-9
-set stop        600e-9
+# Pull-in at ss takes about 18 mV times C1 over half of pump_i's current,
+# near 400 ns, before the phase settles.
+set stop        800e-9
 set check_first 40e-9
 set check_every 32e-9
 set steps       {4.8p 4.6p 4p}
