@@ -91,7 +91,7 @@ cycles.
 Step                  pd  hold  pfd_en  band                Length
 ====================  ==  ====  ======  ==================  =================
 Reset                 1   1     0       000                 until 3 edges after release
-Start-up wait         0   1     0       100                 SETTLE_CYCLES (384)
+Start-up wait         0   1     0       100                 SETTLE_CYCLES (480)
 Trials, three         0   1     0       trial code          16 + 64 each
 Kept code, neighbour  0   1     0       each in turn        16 + 64 each
 Closed loop           0   0     1       chosen code         until locked or timed out
@@ -103,11 +103,12 @@ Disabled              1   1     0       unchanged           while enable is 0
 
 The start-up wait must cover the larger of twice the bias start-up time and
 five time constants of the preset tap on C1, both at the slow corner with
-rfac and cfac at 1.2 and every node starting at zero. SETTLE_CYCLES is 384
-(1.536 us). It covers five time constants of a 19.2 kOhm tap on 12.5 pF of
-C1 scaled by cfac 1.2 (1.44 us) and twice a bias start-up of 0.7 us
-(1.4 us). The value must be derived again by this rule from the measured
-start-up time, tap and C1 whenever one of them changes.
+rfac and cfac at 1.2 and every node starting at zero. SETTLE_CYCLES is 480
+(1.92 us). The model bench at ss measured a tap of 18.67 kOhm and a bias
+start-up of 0.81 us with C1 of 15 pF scaled by cfac 1.2, so five tap time
+constants take 1.68 us and twice the start-up 1.62 us, and the wait leaves
+14 % in hand. The value must be derived again by this rule from the
+measured start-up time, tap and C1 whenever one of them changes.
 
 The band is searched by successive approximation from the most significant
 bit. For each trial code the logic waits 16 reference cycles and then counts
@@ -121,8 +122,8 @@ search takes 400 reference cycles.
 
 The logic then lowers hold and raises pfd_en on the same reference edge.
 With the lock windows at their reset value, lock from reset takes at least
-1043 reference cycles (4.17 us) after reset release: 3 cycles of reset release, 384 of the
-start-up wait, 400 of search and four windows.
+1139 reference cycles (4.56 us) after reset release: 3 cycles of reset
+release, 480 of the start-up wait, 400 of search and four windows.
 
 4 Lock and loss of lock
 -----------------------
@@ -160,9 +161,9 @@ held at the preset with the bias on, until a restart. With band_override
 there is no other code, so the first timeout sets band_fail.
 
 With TIMEOUT at its reset value the longest path from reset to band_fail is
-2195 reference cycles (8.78 us). A lock that needs the retry closes the loop
-on the other code 1683 cycles (6.73 us) after reset release and, with four
-lock windows, is declared after 1939 cycles (7.76 us) plus its pull-in. The
+2387 reference cycles (9.55 us). A lock that needs the retry closes the loop
+on the other code 1875 cycles (7.50 us) after reset release and, with four
+lock windows, is declared after 2131 cycles (8.52 us) plus its pull-in. The
 normal path locks on the first code.
 
 6 Restart, enable and override

@@ -3,7 +3,7 @@
 // ----------------------------------------------------------------------------
 
 module pll_ctrl #(
-    parameter int SETTLE_CYCLES = 384
+    parameter int SETTLE_CYCLES = 480
 ) (
     input  logic       ref_clk,
     input  logic       fb_clk,
