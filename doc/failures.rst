@@ -355,6 +355,21 @@ cause found and the fix made. The run that showed it is named.
    The shared sweep is not changed yet, so the model bench fails at ff; its
    ff figures were taken on a copy whose sweep starts at 0.2 V.
 
+5.10 Model comparison read a frequency step as model error
+   The tt transistor loop bench run outside signoff on 2026-12-20 (cells of
+   commit 810516e, band 2) was compared by model/loop.py compare with the
+   parameter set of a model bench run at tt the same evening. Started at its
+   lock point, the model missed the transistor trajectory by 31 % of the
+   239 ps first error, largest at cycle 10. Before the enable the
+   transistor ring ran at 3.980 GHz (feedback period 4020 ps), because the
+   bench's lock vctrl comes from its own short ring sweep, so the record
+   holds a 0.5 % frequency step besides the phase step, and the transistor
+   error decays slowly through zero to its final mean. The comparison now
+   starts the model with the same frequency step, taken from the feedback
+   period before the enable (--fb-period) or else from the record's vctrl.
+   The figure is then 2.1 % (2.4 % from the vctrl record), against the
+   specification's 20 %.
+
 6 Control logic
 ---------------
 
