@@ -19,6 +19,7 @@ PUMP_TOLERANCE = 0.10
 SWING_MIN = 0.150
 HYSTERESIS = 0.005
 LAST_WINDOW = 1.0e-9
+HELD_WINDOW = 2.0e-9
 DIVIDE_RATIO = 16
 TARGET = 4.0e9
 
@@ -343,7 +344,7 @@ def nearest_band(frequencies, target=TARGET):
 
 # ---- Held conditions -------------------------------------------------------
 
-def held_condition(path, vdd, settle, quiet=2.0e-9, window=LAST_WINDOW):
+def held_condition(path, vdd, settle, quiet=2.0e-9, window=HELD_WINDOW):
     """Divider counts, ring and bias figures of one held-condition record
     (wrdata t clk t fb t p0 t n0 t vctrl t vbp).
 

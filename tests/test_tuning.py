@@ -367,6 +367,14 @@ def test_held_condition_counts_only_after_settling(tmp_path):
     assert (figures["state"], figures["count"]) == ("running", 0)
 
 
+def test_held_condition_of_a_slow_ring(tmp_path):
+    # 0.8 GHz leaves no whole cycle in the last nanosecond, but one in the last two
+    path = held_record(tmp_path / "slow.txt", 16, ring_period=1.25e-9, stop=45e-9, step=5e-12)
+    figures = tuning.held_condition(path, 0.7, 2e-9)
+    assert figures["ring_ghz"] == pytest.approx(0.8, rel=1e-3)
+    assert (figures["state"], figures["count"]) == ("counted", 16)
+
+
 def test_held_condition_with_a_stopped_ring(tmp_path):
     path = held_record(tmp_path / "stopped.txt", 16, swing=0.0, fb_moves=False, clock_moves=False)
     figures = tuning.held_condition(path, 0.7, 6e-9)
