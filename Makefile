@@ -39,6 +39,12 @@ pullin: netlist
 logic:
 	tclsh bench/logic.tcl
 
+# ---- logic co-simulated on the behavioural loop, typical corner --------------------------
+
+.PHONY: cosim
+cosim: netlist
+	tclsh scripts/run_bench.tcl cosim tt
+
 # ---- model bench at one corner, outside signoff ---------------------------------------
 
 .PHONY: model
