@@ -161,3 +161,148 @@ waits for.
      - TIMEOUT counts 64-cycle windows.
      - Logic bench case at the largest LOCKCFG with the first window spoilt
        by pull-in, with the logic (pending).
+
+3 Findings on the first transistor loop
+---------------------------------------
+
+The first transistor loop was read as at a design review, from its netlists,
+benches, failure notes and measured figures, with transistor runs of the
+loop bench started away from the lock point. Findings R-1 and R-4 to R-7 are
+repaired in this step. R-2, R-3 and R-8 belong to the corner work and stand
+on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 7 30 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R-1
+     - Started in band 3 at tt with the ring 14 % slow, the detector's UP
+       pulses pull vbp 57 mV under vctrl and the ring stops for 110 ns. The
+       held offset of pump_p, I_cp2/g_mB, is about 85 mV at tt, while the
+       symmetric load tolerates about 45 mV at tt and 15 mV at ss.
+     - high
+     - Each request reaches pump_p through a one-shot (cell one_shot), so a
+       held request gives one kick of about 15 mV on vbp that decays in
+       C2/g_mB. The pulse comes from an inverter starved by a pump tail fin,
+       so its charge follows the pump current over corners. pump_i still
+       takes the whole request. A bias that keeps the ring symmetric under
+       the kick was tried and dropped (failure notes 1.9 and 1.10).
+     - Ring bench figure div_ratio_fast over UP and DN held in every band,
+       from the lock bias and from the end of the pump's range, at tt, ss
+       and ff. Transistor pull-in runs from 10 % slow and fast at tt and ss
+       (make pullin).
+   * - R-2
+     - At ss, -40 C and 0.665 V the ring does not run at the top of its
+       window, and the bench loses every figure of that corner.
+     - medium
+     - Comes with the crossings.
+     - make crossings (pending).
+   * - R-3
+     - Each ring output carries its wire load twice, in delay_cell and in
+       ring.sp.
+     - low
+     - Comes with the wire-load study.
+     - Wire-load table at wire 1 and 2 (pending).
+   * - R-4
+     - With the measured gains at tt the loop was 15 to 18 MHz wide, over
+       the 16 MHz row, and its damping fell near 0.66 at ff.
+     - high
+     - Re-centred on the per-cycle model over every band that can lock:
+       C1 15 pF, C2 0.65 pF, pump_p 12 fins (failure note 2.3).
+     - Model bench rows bandwidth_low, bandwidth_high and damping at tt, ss
+       and ff.
+   * - R-5
+     - The preset tap at 0.63 vdd sat 75 % up the tt window and 81 % at ff,
+       so the search locked near the window's top while the loop bench
+       signed off a point near its middle.
+     - medium
+     - The tap is a resistor over a diode-connected NMOS, at 0.413, 0.406
+       and 0.417 V at tt, ss and ff, within 8 % of the window's width from
+       its middle (failure note 2.4). The loop bench locks in the band whose
+       frequency at the preset lies nearest 4.0 GHz, as the search would.
+     - Model bench preset figures; loop bench lock point.
+   * - R-6
+     - C1 and C2 returned to vss while the ring follows vdd minus vctrl, so
+       20 mV of ripple at 25 MHz gave about 1.2 ns of TIE.
+     - medium
+     - C1 and C2 return to vdd.
+     - Ripple bench, stretch row supply_tie (pending).
+   * - R-7
+     - Ring points ran 1.4 to 2 ns from a 300 mV start and took the swing
+       from the first excursion, so a dying ring passed.
+     - medium
+     - Each point takes frequency and swing from its last nanosecond and
+       must keep 150 mV of differential swing on its last cycle.
+     - Ring bench rows ring_low, ring_high and band_overlap.
+   * - R-8
+     - At ff with 125 C and 0.665 V band 7 no longer reaches 3.2 GHz inside
+       its window.
+     - medium
+     - Comes with the crossings.
+     - make crossings (pending).
+
+4 Findings on the changed plan
+------------------------------
+
+The plan as changed by the repairs above (one-shot on pump_p, filter on
+vdd, diode preset, C1 11 pF, C2 0.65 pF, pump_p 13 fins, the logic as
+built) was given with the specification to a reader who had no part in it.
+Its five findings are below, with the answer taken.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 7 30 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-13
+     - The jitter estimate of 9.4 ps at tt misses the 4 ps row, and even
+       with a noiseless bias the ring and pumps give 5.3 ps. Power is about
+       1 mW against the 20 mW budget, so the ring, bias and pumps can be
+       scaled up several times.
+     - high
+     - Design attempts on the replica amplifier, the pump_i current and the
+       ring current are recorded in the failure notes. The row stays open
+       on the pending list with its best figure.
+     - Model bench row jitter at tt.
+   * - DR-14
+     - The proportional path is linear only up to the one-shot's pulse less
+       the reset pulse (about 290 ps at tt, near 100 ps at ff), so the
+       250 ps phase step at ff and acquisition after the search run on a
+       clipped proportional path.
+     - high
+     - The per-cycle model carries the one-shot as kick_limit_s. The step
+       at ff and a step inside the linear range belong to the corner work.
+     - Loop bench row model_agreement (pending at ff).
+   * - DR-15
+     - At ff the continuous damping of 0.80 leaves little room for the
+       sampling lag and the C2 pole, which could take the equivalent
+       damping near 0.6.
+     - medium
+     - C1 was raised from 11 to 15 pF and pump_p cut to 12 fins, which the
+       per-cycle model puts at 0.80 or more at ff over every lockable band.
+     - Model bench row damping at ff.
+   * - DR-16
+     - With TIMEOUT at 24 windows a lock that needs the retry comes after
+       11.9 us, past the 10 us row, and band_fail after 17 us.
+     - medium
+     - TIMEOUT resets to 8 windows; the retried lock is declared 8.5 us
+       after reset release plus its pull-in, and band_fail comes at 9.6 us.
+       The largest LOCKCFG needs TIMEOUT raised with it.
+     - Logic bench cases no_band_locks and largest_lockcfg.
+   * - DR-17
+     - The kick on vbp (14 to 16 mV) sits at the 15 mV tolerance of the
+       load at ss, and the DN-held ring at ss keeps only 147 mV of swing.
+     - medium
+     - The ring bench's held runs at every corner and band show the
+       converter still reads the ring and the divider gives 16. The
+       crossings add ss cold and ff hot.
+     - Ring bench figure div_ratio_fast; make crossings (pending).

@@ -51,9 +51,8 @@ cause found and the fix made. The run that showed it is named.
    offset is pump_p's current over g_mB. A comparator clamp on vbp against
    an unloaded copy of the buffer held vbp within 25 mV and divided by 16 at
    tt and ff, but not at ss, and it moved the ss window's low end by 30 mV,
-   so it was not kept. This fault is open: the ring bench prints
-   div_ratio_fast = 0 at every corner and the row divider_fastest is on the
-   pending list.
+   so it was not kept. The one-shot of 1.8 repairs it, after the route of
+   1.9 and 1.10 was dropped.
 
 1.6 Ring bench lost every figure when the ring stopped
    The divide-ratio step raised an error on a stopped divider, so the bench
@@ -93,6 +92,29 @@ cause found and the fix made. The run that showed it is named.
    with 224 mV, and divides by 16. The first try used pump_p at 16 fins and
    C2 at 0.7 pF, with kicks of 20 and 18 mV at tt and ss, and was kept in
    its form when the loop was re-centred.
+
+1.9 Ring bias referenced to vbp ran away with UP held
+   A scratch bias had its replica amplifier referenced to vbp and a follower
+   from vctrl onto vbp. It was run in band 0 at tt from the lock bias of
+   0.406 V with UP held and both pumps connected. vbn now follows the step
+   on vbp, and the pumps take their current from vbn, so the step raised
+   the very current that made it. With pump_p at 16 fins, vbp fell 340 mV
+   within 3 ns and the ring stopped. At 4 fins the offset crept from 30 to
+   134 mV in 11 ns, until vbn reached the amplifier's top. A second
+   amplifier and replica referenced to vctrl were then added to bias the
+   pumps, and with them the held offset settled at 25 mV at tt and ss.
+
+1.10 vctrl follower stops the ring at the ends of the pump's range
+   The bias of 1.9, with the pumps on their own bias, was run with UP held
+   from the pump's floor (vctrl 0 V) in band 0 at tt, ss and ff, and with
+   DN held from the top (vctrl at the supply) in band 7 at ss. The ring
+   stopped in every one of these runs. The follower carries vbp wherever
+   vctrl goes, while the half-replica buffer that it replaced held vbp at
+   the level a saturated vbn supports. Even from the low end of the tt
+   window (0.335 V) the ring stopped within 5 ns, because the pump current
+   there is three times its value at lock. The route was dropped, because
+   it needs a clamp at both ends of the window that holds the load within
+   15 mV at ss, the clamp that 1.5 could not build.
 
 2 Charge pump and preset
 ------------------------
