@@ -293,6 +293,37 @@ cause found and the fix made. The run that showed it is named.
    follows the ring's load, or centring the loop lower would fit every band
    between 8 and 16 MHz.
 
+4.10 Quieter replica amplifier alone left jitter at 5.9 ps
+   The model bench at tt on cells with the replica amplifier scaled 16
+   times in fins and its replica half-cell 8 times gave 5.9 ps rms against
+   the limit of 4 ps. The bias share fell from 7.8 to 2.7 ps with the
+   window, gains and bandwidth unchanged. The ring (4.4 ps, q_max 2.3 fC)
+   and pump_i (2.5 ps) alone nearly fill the limit, and what remains of
+   the bias comes from its replica and the vbp buffer. These runs were made
+   in a worktree off commit 828e1cc, not on the cells of main.
+
+4.11 Ring and bias scaled four times gave 3.7 ps, still over the aim
+   On top of 4.10, the delay cells, band loads, fixed loads and the whole
+   replica bias were scaled four times, with pump_p at 52 fins and C2 at
+   2.6 pF to keep the loop. The model bench at tt gave 3.7 ps rms (ring
+   2.2, bias 1.4, pump_i 2.5, pump_p 0.8) with 9.9 to 14.0 MHz and damping
+   1.07, about 2.4 mW for ring and bias. pump_i then set the floor, so its
+   current was raised next (4.12).
+
+4.12 Combined jitter repair under-damped at ff
+   With pump_i at 2 fins and C1 at 20 pF added to 4.11, the model bench
+   gave 3.3 ps rms at tt (ring 2.2, bias 1.4, pump_i 1.9, pump_p 0.8) with
+   10.1 to 14.2 MHz and damping 1.02. At ff the least damping was 0.65
+   (bands 3 to 7 below 0.7). The ring's outside loads did not scale, so it
+   runs about 10 % fast and the ff lock points move near the window top,
+   where K_v is 54 to 70 GHz/V. The loop model on the measured sets gives
+   0.72 at ff within 8 to 16 MHz at every corner with pump_p at 58 fins and
+   C2 at 2.0 pF, which would make the vbp kick about 22 mV against the 15 mV
+   the load tolerates at ss, so the one-shot needs shortening too. None of
+   this is on main: it needs the ring's fixed load re-centred, the ff
+   damping repaired and every ring, model and loop bench run again. The
+   jitter row stays open with 9.4 ps on the cells of main.
+
 5 Measurement code
 ------------------
 
