@@ -405,8 +405,10 @@ cause found and the fix made. The run that showed it is named.
    bench::window, which the ring, loop and model benches share) stopped at
    its first point, vctrl 0.1 V, with "Timestep too small" on xbias.amp_d,
    on the cells of f112b3e. The same deck started at 0.2 V or 0.4 V solved.
-   The shared sweep is not changed yet, so the model bench fails at ff; its
-   ff figures were taken on a copy whose sweep starts at 0.2 V.
+   On the cells of d4120ca (C1 15 pF, pump_p 12 fins) the sweep from 0.1 V
+   solved at ff, and the model bench at ff read the same figures as a copy
+   whose sweep starts at 0.2 V. The first point stays the weak one, and the
+   shared sweep still starts at 0.1 V.
 
 5.10 Model comparison read a frequency step as model error
    The tt transistor loop bench run outside signoff on 2026-12-20 (cells of
