@@ -425,6 +425,17 @@ cause found and the fix made. The run that showed it is named.
    The figure is then 2.1 % (2.4 % from the vctrl record), against the
    specification's 20 %.
 
+5.11 Slowest held run read as a stopped divider
+   The ring bench at tt (cells of c9d1092) printed div_ratio_fast = 0,
+   although 31 of its 32 held runs counted 16. With DN held from the top
+   of the pump's range, band 7 ran at 0.769 GHz, so one divider cycle took
+   21 ns, and the run reached its 40 ns limit before it had completed a
+   whole divider cycle after settling. A ring below about 1 GHz also read 0 GHz, having no
+   whole cycle in its last nanosecond. A held ring that still runs now goes
+   on until two divider periods at its own frequency have passed its
+   settling time, up to 80 ns, and its frequency is read over the last
+   2 ns. That run alone, repeated on the same cells, counted 16 at 42 ns.
+
 6 Control logic
 ---------------
 

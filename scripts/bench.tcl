@@ -365,6 +365,8 @@ proc bench::kit_include {names} {
 
 # Runs the DC window deck, writes DIR/dc.csv and returns {low high bias_table}.
 proc bench::window {{step 0.005}} {
+    # The sweep starts at 0.2 V, well below every window, because its first
+    # point at 0.1 V would not solve at ff on some cells.
     variable dir
     variable header
     variable netlist
@@ -377,7 +379,7 @@ proc bench::window {{step 0.005}} {
         ring     [path spice ring.sp] \
         pumps    [path spice pump_filter.sp] \
         pump_i   [pump_fins pump_i] \
-        start    0.1 \
+        start    0.2 \
         stop     [format %.4f [expr {$vdd - 0.05}]] \
         step     $step \
         wave     [file join $dir dc.txt]]]
