@@ -19,9 +19,14 @@ set held_limit    40e-9
 set held_longest  80e-9
 set retry_steps   {1.5p 1p}
 
-# With DN held the ring runs at or below its lock frequency, so 4 ps still
-# gives 50 steps a cycle and saves about a third of their CPU time.
-set held_steps    [dict create up [list $tran_step {*}$retry_steps] dn [list 4p $tran_step {*}$retry_steps]]
+# Held runs take the largest step that keeps 50 a cycle at the ring's
+# frequency there: near 4 GHz from the lock bias, up to 10 GHz with UP held
+# from the pump's floor, below 1.5 GHz with DN held from its top.
+set held_steps    [dict create \
+    up_lock [list 5p 4p $tran_step] \
+    up_end  [list $tran_step {*}$retry_steps] \
+    dn_lock [list 5p 4p $tran_step] \
+    dn_end  [list 10p 5p $tran_step]]
 
 set vdd    $bench::vdd
 set common [dict create \
@@ -193,10 +198,10 @@ proc pulse_sources {pulse} {
 
 # A slow ring that still runs at the limit may go on until two divider
 # periods at its own frequency have passed its settling time.
-proc held_run {tag band pulse nodes settle} {
+proc held_run {tag band pulse start nodes settle} {
     global common held_steps check_every held_limit held_longest vdd
     set wave [file join $bench::dir $tag.txt]
-    foreach step [dict get $held_steps $pulse] {
+    foreach step [dict get $held_steps ${pulse}_$start] {
         set deck [bench::fill ring_held [dict merge $common [band_levels $band] [pulse_sources $pulse] [dict create \
             pumps [bench::path spice pump_filter.sp] \
             ic    [bench::ic [dict merge $nodes [ring_start]] {vdd vddl}] \
@@ -247,7 +252,7 @@ for {set band 0} {$band < 8} {incr band} {
                 set settle $end_settle
             }
             set before [bench::cpu_seconds]
-            set result [held_run $tag $band $pulse $nodes $settle]
+            set result [held_run $tag $band $pulse $start $nodes $settle]
             set count [dict get $result count]
             lappend counts $count
             bench::note [format "%s: %s from vctrl %.4f V, %s, count %d over %d divider cycles,\

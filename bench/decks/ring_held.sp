@@ -32,7 +32,8 @@ Vdnb     dnb    0  {{dnb}}
 Xbias    vctrl vbn vbp pd vdd 0 replica_bias
 Xstart   vbn vbp pd vdd 0 bias_startup
 Xpumps   up upb dn dnb hold vctrl vbp vbn vdd 0 pump_filter
-Xload    p0 n0 p1 n1 p2 n2 p3 n3 clk fb vbn vbp band0 band1 band2 vdd vddl ring_loaded
+Xload    p0 n0 p1 n1 p2 n2 p3 n3 clk fb vbn vbp band0 band1 band2 vdd
++        ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ring_loaded_core
 
 * ---- start ------------------------------------------------------------------
 {{ic}}
