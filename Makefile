@@ -56,6 +56,7 @@ model: netlist
 plots:
 	$(PYTHON) scripts/plot_tuning.py build/run/ring_tt doc/tuning_tt.png --run "make ring CORNER=tt"
 	$(PYTHON) scripts/plot_lock.py build/run/loop_tt/lock.csv doc/lock_tt.png --run "make loop CORNER=tt"
+	$(PYTHON) scripts/plot_phase_noise.py build/run/model_tt/jitter doc/phase_noise_tt.png --run "make model CORNER=tt"
 
 readme:
 	$(PYTHON) scripts/results_table.py build/signoff/pll/report.json README.md
