@@ -19,14 +19,19 @@ set held_limit    40e-9
 set held_longest  80e-9
 set retry_steps   {1.5p 1p}
 
-# Held runs take the largest step that keeps 50 a cycle at the ring's
-# frequency there: near 4 GHz from the lock bias, up to 10 GHz with UP held
-# from the pump's floor, below 1.5 GHz with DN held from its top.
+# With DN held the ring runs at or below its lock frequency, so 4 ps still
+# gives 50 steps a cycle. Larger steps stalled the held runs at ss and ff.
 set held_steps    [dict create \
-    up_lock [list 5p 4p $tran_step] \
+    up_lock [list $tran_step {*}$retry_steps] \
     up_end  [list $tran_step {*}$retry_steps] \
-    dn_lock [list 5p 4p $tran_step] \
-    dn_end  [list 10p 5p $tran_step]]
+    dn_lock [list 4p $tran_step {*}$retry_steps] \
+    dn_end  [list 4p $tran_step {*}$retry_steps]]
+
+# From the end of the pump's range the replica amplifier is saturated and the
+# bias is the same in every band, so only the band's load differs there. Band
+# 0 gives the fastest ring, the divider's limit, and band 7 the slowest, so
+# those two bracket the bands between.
+set end_bands     {0 7}
 
 set vdd    $bench::vdd
 set common [dict create \
@@ -243,6 +248,7 @@ set fastest {}
 for {set band 0} {$band < 8} {incr band} {
     foreach pulse {up dn} {
         foreach start {lock end} {
+            if {$start eq "end" && $band ni $end_bands} continue
             set tag held_b${band}_${pulse}_$start
             if {$start eq "lock"} {
                 set nodes [held_start lock_b$band]
