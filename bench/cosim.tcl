@@ -18,7 +18,7 @@ set release      20n
 set logic_delay  50p
 set step         100p
 set max_step     100p
-set guard        3g
+set guard        6g
 set limit        15u
 set windows      2
 set window       256n
@@ -179,7 +179,6 @@ set deck [bench::fill cosim_loop [dict create \
     max_step     $max_step \
     guard        $guard \
     after        [expr {$windows * [bench::spice_value $window]}] \
-    figures      [file join $bench::dir figures.txt] \
     wave         [file join $bench::dir loop.txt]]]
 set output [bench::ngspice cosim $deck]
 
@@ -187,14 +186,14 @@ set output [bench::ngspice cosim $deck]
 
 # A run that never locks stops at the time limit, and a locked one at the
 # planned time after the lock.
-if {[regexp {(?n)^planned = (\S+)} $output -> planned]} {
+if {[regexp {(?n)^figure planned = (\S+)} $output -> planned]} {
     bench::check_stop cosim $output $planned
-} elseif {[regexp {(?n)^fail_end = (\S+)} $output -> fail] && $fail > $vdd / 2} {
+} elseif {[regexp {(?n)^figure fail_max = (\S+)} $output -> fail] && $fail > $vdd / 2} {
     bench::fail "band_fail rose before any lock"
 } else {
     bench::check_stop cosim $output [bench::spice_value $limit]
     bench::fail "no lock within $limit of reset"
 }
-set found [bench::figures [bench::python cosim figures [file join $bench::dir figures.txt] $vdd] cosim.py]
+set found [bench::figures [bench::python cosim figures [file join $bench::dir cosim.log] $vdd] cosim.py]
 bench::note "cpu: [bench::cpu_seconds] s"
 bench::report $found

@@ -469,3 +469,59 @@ cause found and the fix made. The run that showed it is named.
    arithmetic used the sequencer's timer above its declaration, while
    Verilator's lint with -Wall had passed it. The declaration was moved
    up, and the logic bench runs both tools.
+
+7 Logic in the loop
+-------------------
+
+7.1 The Verilator build script wrote a nameless shared object
+   ngspice's vlnggen script names its output after the first source that
+   ends in .v, so for the .sv sources of pll_ctrl it wrote a file called
+   .so in the run folder. bench/cosim.tcl renames it to pll_ctrl_cosim.so
+   and fails when the build leaves no such file or reports an error.
+
+7.2 The logic took its reset only at the first reference edge
+   In the first co-simulation decks rst_n was low from time zero, and pd
+   and hold stayed low until 2.06 ns, just after the first reference
+   edge. The Verilated logic applies its asynchronous reset on the falling
+   edge of rst_n and saw none before that clock edge. The deck now starts
+   rst_n high and pulls it low at 0.5 ns.
+
+7.3 The divider oscillator read a zero frequency at the first point
+   The XSPICE oscillator that gives fb printed "Error: frequency 0 is not
+   positive" at the first time point, where every node starts at zero,
+   and the bench reads any "Error:" in a log as a failed run. Its table
+   now starts at 1 Hz for 0 V, the floor the frequency source holds while
+   the ring is stopped.
+
+7.4 Time steps over 5 ps stall the kit flip-flops
+   The co-simulation deck at tt (bench/decks/cosim_loop.sp) stopped with
+   "Timestep too small" whenever a transistor edge fell in a long step: at
+   62 ns on the bench's reference buffer with a 400 ps maximum step, and
+   at the first feedback edge (near 133 ns) with 20 to 80 ps. The
+   reference buffer of four devices alone stalled at maximum steps of 120
+   and 400 ps and ran 15 us at 30, 60, 80, 100 and 150 ps, and the same
+   buffer of level-1 devices ran at 400 ps. The enabled detector alone ran
+   at 5 ps and stalled at 10 ps. Options did not help the buffer (trtol,
+   chgtol, reltol, vntol, abstol, itl4, rshunt, gmin, KLU). Once one step
+   fails, every shorter retry fails too, which fits the OSDI load starting
+   each Newton iteration from the last solution vector, the failed iterate
+   after a failed step. That cause is not proven. With trap, the first
+   deck stalled at 14 ns on the reference buffer's input at a 20 ps
+   maximum step, where gear ran on.
+   The deck now runs gear with reltol 1e-4 and a 100 ps maximum step,
+   which carried the search to 3.55 us, when the detector is enabled. A
+   step limit cannot change within one ngspice transient, so while the
+   detector is enabled two capacitors driven in quadrature, tied to
+   nothing else, hold the steps short through the truncation error
+   control. At 3 GHz (steps up to 8 ps) the full run stalled 20 ns after
+   the enable, and a run enabled at 200 ns stalled 47 ns after it; at 6
+   GHz (steps near 4 ps) the same run kept going through 200 ns of closed
+   loop. A guard on the reference edges alone stalled 0.5 ns after such an
+   edge.
+
+7.5 The oscillator's start stalled the run
+   With the plant parameters of the model bench (start-up 0.51 us), the
+   co-simulation stopped with "Timestep too small" at 543 ns, the moment
+   the behavioural ring started, where its frequency stepped from the
+   floor to about 4 GHz in one point. The frequency now rises over 2 % of
+   the start-up time, and a run of the same deck to 800 ns went through.

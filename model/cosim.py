@@ -2,63 +2,71 @@
 # cosim.py  lock time and band of the co-simulated loop run
 # ----------------------------------------------------------------------------
 
+import math
+import re
 import sys
 from pathlib import Path
 
-import numpy as np
-
-if __package__ in (None, ""):
-    sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-
-from model.measure import crossings, read_wrdata
-
-VECTORS = ["rst", "locked", "band_fail", "band2", "band1", "band0"]
+NAMES = ["release_at", "fail_max", "locked_at", "locked_min",
+         "band2_min", "band2_max", "band1_min", "band1_max", "band0_min", "band0_max"]
 CLEAN = 0.1
+LINE = re.compile(r"^figure (\w+) = (.*)$")
+
+
+# ---- Log -------------------------------------------------------------------
+
+def read_log(path):
+    """The "figure NAME = VALUE" lines of a run log; a name given twice or a value that is no number fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no such file")
+    values = {}
+    for line in path.read_text(errors="replace").splitlines():
+        match = LINE.match(line.strip())
+        if not match:
+            continue
+        name, text = match.groups()
+        if name in values:
+            raise ValueError(f"{path}: figure {name} is given twice")
+        try:
+            value = float(text)
+        except ValueError:
+            raise ValueError(f"{path}: figure {name} is not a number ({text!r})") from None
+        if not math.isfinite(value):
+            raise ValueError(f"{path}: figure {name} is not finite")
+        values[name] = value
+    return values
 
 
 # ---- Figures ---------------------------------------------------------------
 
-def lock_figures(vectors, vdd):
+def lock_figures(values, vdd):
     """Lock time from reset release and the band code held from lock to the end of the run."""
     if not vdd > 0:
         raise ValueError("vdd must be positive")
-    missing = [name for name in VECTORS if name not in vectors]
+    if values.get("fail_max", 0.0) > vdd / 2:
+        raise ValueError("band_fail rose during the run")
+    missing = [name for name in NAMES if name not in values]
+    if "locked_at" in missing:
+        raise ValueError("locked never rose")
     if missing:
-        raise ValueError(f"no vector {', '.join(missing)}")
-    half = vdd / 2
+        raise ValueError(f"no figure {', '.join(missing)}")
 
-    t, rst = vectors["rst"]
-    releases = crossings(t, rst, half, "rise")
-    if releases.size != 1:
-        raise ValueError(f"reset is released {releases.size} times, not once")
-    release = releases[0]
-
-    t, locked = vectors["locked"]
-    rises = crossings(t, locked, half, "rise")
-    rises = rises[rises > release]
-    if rises.size == 0:
-        raise ValueError("locked never rises after reset release")
-    lock = rises[0]
-    falls = crossings(t, locked, half, "fall")
-    if np.any(falls > lock):
-        raise ValueError(f"locked falls at {falls[falls > lock][0] * 1e6:.4f} us, after lock")
-    if t[-1] <= lock:
-        raise ValueError("the run ends at the lock")
-
-    t, fail = vectors["band_fail"]
-    if np.any(fail > half):
-        raise ValueError("band_fail rises during the run")
+    release, lock = values["release_at"], values["locked_at"]
+    if not lock > release:
+        raise ValueError(f"locked rose at {lock:g} s, before reset release at {release:g} s")
+    if values["locked_min"] < vdd / 2:
+        raise ValueError("locked fell after the lock")
 
     code = 0
     for name in ("band2", "band1", "band0"):
-        t, level = vectors[name]
-        after = level[t >= lock]
-        if np.all(after < CLEAN * vdd):
+        low, high = values[f"{name}_min"], values[f"{name}_max"]
+        if high < CLEAN * vdd:
             bit = 0
-        elif np.all(after > (1 - CLEAN) * vdd):
+        elif low > (1 - CLEAN) * vdd:
             bit = 1
         else:
-            raise ValueError(f"{name} is not one clean level from lock to the end")
+            raise ValueError(f"{name} is not one clean level from the lock to the end")
         code = 2 * code + bit
 
     return {"lock_us": (lock - release) * 1e6, "band": code}
@@ -66,7 +74,7 @@ def lock_figures(vectors, vdd):
 
 # ---- Command line ----------------------------------------------------------
 
-USAGE = "usage: cosim.py figures WAVE VDD"
+USAGE = "usage: cosim.py figures LOG VDD"
 
 
 def main(arguments):
@@ -74,7 +82,7 @@ def main(arguments):
         raise SystemExit(USAGE)
     try:
         vdd = float(arguments[2])
-        figures = lock_figures(read_wrdata(arguments[1], VECTORS), vdd)
+        figures = lock_figures(read_log(arguments[1]), vdd)
     except ValueError as problem:
         raise SystemExit(f"cosim.py: {problem}") from None
     print(f"lock_us = {figures['lock_us']:.4f}")

@@ -6,7 +6,7 @@
 .include {{vco}}
 .include {{pump}}
 
-* Oscillator, bias and pump figures: {{source}}
+* Loop figures fitted at tt: {{source}}
 
 * ---- supplies ---------------------------------------------------------------
 * The run starts from zero on every node but the supplies, so its first step
@@ -85,7 +85,7 @@ Cw_band2  band2   vss  0.15f
 
 * ---- step guard ---------------------------------------------------------------
 * While the detector is enabled, two capacitors driven in quadrature at
-* {{guard}} Hz hold every time step near 5 ps through the truncation error
+* {{guard}} Hz hold every time step near 4 ps through the truncation error
 * control, since the detector's flip-flops fail at longer steps. The search
 * before it runs at the maximum step. The guard connects to nothing else.
 Bguard_s guard_s  0  v = min(max(v(en)/v(vdd), 0), 1) * sin(6.283185307*{{guard}}*time)
@@ -105,21 +105,43 @@ let locked_then = v(locked)[last]
 if locked_then > {{half}}
   delete all
   let planned = time[last] + {{after}}
-  echo "planned = $&planned"
+  echo "figure planned = $&planned"
   stop when time > $&planned
   resume
 end
 let last = length(time) - 1
 let stop_run = time[last]
-let fail_end = v(band_fail)[last]
 echo "stop_run = $&stop_run"
-echo "fail_end = $&fail_end"
+meas tran release_at when v(rst)={{half}} rise=1
+echo "figure release_at = $&release_at"
+meas tran fail_max max v(band_fail)
+echo "figure fail_max = $&fail_max"
+
+* ---- lock held to the end, band code from the lock on
+if locked_then > {{half}}
+  meas tran locked_at when v(locked)={{half}} rise=1
+  let held_from = locked_at + 50p
+  meas tran locked_min min v(locked) from=$&held_from to=$&stop_run
+  meas tran band2_min min v(band2) from=$&held_from to=$&stop_run
+  meas tran band2_max max v(band2) from=$&held_from to=$&stop_run
+  meas tran band1_min min v(band1) from=$&held_from to=$&stop_run
+  meas tran band1_max max v(band1) from=$&held_from to=$&stop_run
+  meas tran band0_min min v(band0) from=$&held_from to=$&stop_run
+  meas tran band0_max max v(band0) from=$&held_from to=$&stop_run
+  echo "figure locked_at = $&locked_at"
+  echo "figure locked_min = $&locked_min"
+  echo "figure band2_min = $&band2_min"
+  echo "figure band2_max = $&band2_max"
+  echo "figure band1_min = $&band1_min"
+  echo "figure band1_max = $&band1_max"
+  echo "figure band0_min = $&band0_min"
+  echo "figure band0_max = $&band0_max"
+end
 rusage time traniter tranpoints
 
-* ---- waveforms
+* ---- waveform
 set wr_vecnames
-wrdata {{figures}} v(rst) v(locked) v(band_fail) v(band2) v(band1) v(band0)
-wrdata {{wave}} v(vctrl) v(vbp)
+wrdata {{wave}} v(vctrl)
 quit
 .endc
 .end

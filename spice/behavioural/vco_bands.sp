@@ -74,9 +74,11 @@ Cawake awake vss  1p
 Rawake awake vss  1t
 
 * ---- frequency, GHz ------------------------------------------------------
-* The floor of 1 Hz keeps a held ring's next edge finite and far away, and
-* the oscillator's table starts there so that it never sees zero.
-Bfreq  freq  vss  v = v(awake) > 1 ? max(v(fband) + v(kp)*(v(vbp) - v(vctrl)), 1e-9) : 1e-9
+* The ring starts over 2 % of the start-up time rather than at once, since
+* a step in the frequency stalled the time step. The floor of 1 Hz keeps a
+* held ring's next edge finite and far away, and the oscillator's table
+* starts there so that it never sees zero.
+Bfreq  freq  vss  v = (0.5 + 0.5*tanh((v(awake) - 1)/0.01)) * max(v(fband) + v(kp)*(v(vbp) - v(vctrl)), 0) + 1e-9
 
 * ---- divider output -------------------------------------------------------
 * A digital oscillator at the ring frequency over n gives fb, so its edges
