@@ -279,8 +279,9 @@ Its five findings are below, with the answer taken.
        250 ps phase step at ff and acquisition after the search run on a
        clipped proportional path.
      - high
-     - The per-cycle model carries the one-shot as kick_limit_s. The step
-       at ff and a step inside the linear range belong to the corner work.
+     - The per-cycle model can carry the one-shot as kick_limit_s, but the
+       model bench does not measure the pulse yet (pending). The step at ff
+       and a step inside the linear range belong to the corner work.
      - Loop bench row model_agreement (pending at ff).
    * - DR-15
      - At ff the continuous damping of 0.80 leaves little room for the
