@@ -133,9 +133,12 @@ ring swing is at least 150 mV and pump_i's UP and DN currents agree within
 10 %. Each point runs 3 ns and gives its frequency over the whole cycles of
 its last nanosecond and its swing on its last cycle, so a ring that dies from
 its start state falls out of the window. The bench then holds UP and DN in
-turn through pump_filter, in every band, from the band's lock bias and from
-the end of the pump's output range, and counts the divider against the
-converter once the pumps have settled. The worst count is div_ratio_fast.
+turn through pump_filter, in every band from the band's lock bias, and in
+bands 0 and 7 from the end of the pump's output range, and counts the
+divider against the converter once the pumps have settled. At the range
+ends the replica amplifier is saturated and the bias is the same in every
+band, so band 0 (the fastest ring, the divider's limit) and band 7 (the
+slowest) bracket the others. The worst count is div_ratio_fast.
 The held runs place the loaded ring without the lane stand-ins behind the
 phase buffers, which do not move the ring, and take their time step from the
 ring's frequency there.
@@ -201,6 +204,16 @@ from the pump's floor at 5.4 to 9.7 GHz and from its top at 0.77 to 1.43 GHz
 with a 190 mV swing. The last of these (band 7) was counted in a repeat of
 that run alone. The tt loop run settled in 193.9 ns with a ratio of 16, a
 static phase error of -6.3 ps, a reference spur of -52.9 dBc and 1.01 mW.
+
+A rehearsal of CI on a clean clone of commit e39e15b (2026-12-21), stopped
+before its end, gave these figures at ss. The ring bench, with the held runs
+of that commit (all 32, at 10 and 5 ps steps), read fmin 1.544 GHz, fmax
+4.954 GHz, overlap 83.2 % and div_ratio_fast 16. The loop bench locked in
+band 0 at 0.408 V and settled in 365.9 ns with a ratio of 16, a static phase
+error of 32.9 ps, a spur of -40.5 dBc and 0.76 mW, while its error still
+drifted by 3 ps over ten cycles at the end of the run. The static phase
+error at ss misses the 20 ps row. The loop run at ff stalled in every
+attempt.
 
 The transistor pull-in runs (`make pullin`) start the loop with the ring
 10.1 to 14.8 % off 4.0 GHz at tt and ss. On the cells of d4120ca the ring ran
