@@ -324,6 +324,19 @@ cause found and the fix made. The run that showed it is named.
    damping repaired and every ring, model and loop bench run again. The
    jitter row stays open with 9.4 ps on the cells of main.
 
+4.13 Transistor loop at tt stalls in every attempt after the repair
+   In a CI rehearsal on a clean clone of commit e39e15b the loop bench at tt
+   (band 2, C1 15 pF, pump_p 12 fins) stopped with "Timestep too small" at
+   55 ns with a 5 ps step, at 72 ns with 4.8 ps and at 262 ns with 4.6 ps,
+   each time at node refin, so the bench failed and lock_tt and power went
+   unprinted. The same attempts at ss ran through at 5 ps. Short decks of
+   the same loop stalled near 11 ns with 5 fF more on refin or with 200 Ohm
+   in place of 50 Ohm, at 0.6 ns with xmu=0.4 and within 1 ns with gear, so
+   the stiff input node is only where Newton gives up and the cause is
+   elsewhere in the loop, most likely the new one-shot's starved node or the
+   detector's flip-flops. The cause is open, and lock_tt and power stand on
+   the pending list until it is found.
+
 5 Measurement code
 ------------------
 

@@ -212,8 +212,9 @@ of that commit (all 32, at 10 and 5 ps steps), read fmin 1.544 GHz, fmax
 band 0 at 0.408 V and settled in 365.9 ns with a ratio of 16, a static phase
 error of 32.9 ps, a spur of -40.5 dBc and 0.76 mW, while its error still
 drifted by 3 ps over ten cycles at the end of the run. The static phase
-error at ss misses the 20 ps row. The loop run at ff stalled in every
-attempt.
+error at ss misses the 20 ps row. The loop runs at tt and ff stalled in
+every attempt (failure note 4.13), so lock_tt and power have no figure of the
+repaired loop in that run.
 
 The transistor pull-in runs (`make pullin`) start the loop with the ring
 10.1 to 14.8 % off 4.0 GHz at tt and ss. On the cells of d4120ca the ring ran
