@@ -22,8 +22,8 @@ set settle_max  400e-9
 set tail        10
 set check_first 100e-9
 set check_every 32e-9
-# The tt run of the re-centred loop stalled at 5 and 4.8 ps (node refin, 55 and
-# 72 ns) and went through at 4.6 ps, so 4.6 ps is tried first.
+# The tt run on the cells of c9d1092 stalled at 5 and 4.8 ps (node refin) and
+# went through at 4.6 ps, so 4.6 ps is tried first.
 set loop_steps  {4.6p 5p 4.8p}
 # The run covers the row's limit plus the tail cycles, so a loop that has
 # not settled by then reads a settle time past the limit.
