@@ -206,6 +206,13 @@ with a 190 mV swing. The last of these (band 7) was counted in a repeat of
 that run alone. The tt loop run settled in 193.9 ns with a ratio of 16, a
 static phase error of -6.3 ps, a reference spur of -52.9 dBc and 1.01 mW.
 
+The ring bench with the present held runs (`make ring`, commit 57450f9,
+2026-12-21) read fmin 1.544 GHz, fmax 4.954 GHz, overlap 83.2 % and
+div_ratio_fast 16 at ss in 3515 CPU s, and fmin 1.455 GHz, fmax 13.62 GHz,
+overlap 97.7 % and div_ratio_fast 16 at ff in 4276 CPU s, on a machine
+shared with other runs. Every one of its 20 held runs counted 16 at both
+corners.
+
 A rehearsal of CI on a clean clone of commit e39e15b (2026-12-21), stopped
 before its end, gave these figures at ss. The ring bench, with the held runs
 of that commit (all 32, at 10 and 5 ps steps), read fmin 1.544 GHz, fmax
