@@ -334,8 +334,28 @@ cause found and the fix made. The run that showed it is named.
    in place of 50 Ohm, at 0.6 ns with xmu=0.4 and within 1 ns with gear, so
    the stiff input node is only where Newton gives up and the cause is
    elsewhere in the loop, most likely the new one-shot's starved node or the
-   detector's flip-flops. The cause is open, and lock_tt and power stand on
-   the pending list until it is found.
+   detector's flip-flops. The cause was found later (4.14).
+
+4.14 The stall came from the output buffers' cross pair
+   Copies of the tt loop deck of commit 64be17c, each run to 60 ns with one
+   change, located it. The deck as it stands stopped at 17.7 ns with a 5 ps
+   step. Raising itl4 to 40 or 100 left the stop where it was, and trtol 3,
+   reltol 1e-4, kit parasitic resistors raised to 1 Ohm, refin driven
+   without its 50 Ohm, kit flip-flops from the schematic netlist and gear
+   all stopped too (gear within 0.4 ns). Removing the equal-strength cross
+   pair between mid_a and mid_b of phase_buffer and cml_to_cmos let the
+   deck run to 60 ns with trap and with gear, and the states saved just
+   before the trap and the gear stops both showed the phase-2 buffers'
+   mid nodes crossing. Doubling the drive inverters against the pair only
+   moved the stop to 22.9 ns. The node named in the message is merely the
+   first in the deck's order, since at a vanishing step the capacitors
+   couple every node to the one whose Newton update fails. Both cells now
+   drop the pair; the duty cycle of the outputs falls from 50.2 to 47.7 %,
+   adjacent phases stay within 31.33 to 31.41 ps and the supply current
+   falls by 61 uA (9 ns of the loop deck at tt, 2 ps step). In the CI
+   rehearsal of commit 2f95175 the loop bench then ran through at 5 ps at
+   tt and ss. At ff it still stopped 33 ps after the start, where a copy of
+   the deck ran on at a 2 ps step, so the ff start needs its own repair.
 
 5 Measurement code
 ------------------
