@@ -5,6 +5,7 @@
 
 source [file join [file dirname [file normalize [info script]]] .. scripts bench.tcl]
 source [bench::path scripts loopdeck.tcl]
+source [bench::path scripts blocks.tcl]
 bench::init loop
 
 # ---- Settings ----------------------------------------------------------------
@@ -22,9 +23,8 @@ set settle_max  400e-9
 set tail        10
 set check_first 100e-9
 set check_every 32e-9
-# The tt run on the cells of c9d1092 stalled at 5 and 4.8 ps (node refin) and
-# went through at 4.6 ps, so 4.6 ps is tried first.
-set loop_steps  {4.6p 5p 4.8p}
+# 50 steps a ring cycle, and a second try a little finer after a stall
+set loop_steps  {5p 4.6p}
 # The run covers the row's limit plus the tail cycles, so a loop that has
 # not settled by then reads a settle time past the limit.
 set loop_stop   [expr {$enable + $settle_max + ($tail + 2) * $period}]
@@ -178,7 +178,7 @@ proc loop_session {step} {
         set check [expr {$check + $check_every}]
     }
     bench::session_close $chan
-    return [list $wave $reached [expr {min($check, $loop_stop)}]]
+    return [list $wave $reached [expr {min($check, $loop_stop)}] [dict get $start fb_period]]
 }
 
 set result stall
@@ -189,7 +189,7 @@ foreach step $loop_steps {
     bench::note "loop: stalled at max step $step ([lindex $stalled 0])"
 }
 if {$result eq "stall"} { bench::fail "loop: every attempt stalled" }
-lassign $result wave reached target
+lassign $result wave reached target fb_period
 if {$reached < $target * (1 - 1e-6)} { bench::fail "loop: run stopped at $reached s of $target s" }
 
 # ---- Figures ---------------------------------------------------------------------------
@@ -199,10 +199,21 @@ set figures [bench::figures [bench::python loopfigures figures $wave $lock_csv $
 
 # ---- Model comparison -------------------------------------------------------------------
 
-# loop.model_err_pct compares the trajectory in lock.csv with the phase-domain
-# model's response to the same step. The model is not part of this bench yet,
-# so the figure is not printed.
-bench::note "model comparison not run: model_err_pct is not printed"
+# The model is fed by the blocks measured here at the lock band and vctrl of
+# this run: pump currents and g_mB across the window, the preset, the K_v and
+# K_p pairs 10 mV either side, the pump's output range, C1 and C2 by AC, and
+# the detector's delay and reset pulse. The bias start-up run is left out,
+# since only the plant of the control logic reads it. The model then runs
+# the same step, with the frequency step of the feedback period before the
+# enable.
+set compare_start [bench::cpu_seconds]
+set point_params [file join $bench::dir PARAMS_point.json]
+blocks::at_point $band $vlock $point_params -startup 0 -window [list $low $high $bias_table]
+set comparison [bench::figures [bench::python loop compare $lock_csv $point_params --band $band \
+    --fb-period $fb_period --out [file join $bench::dir model.csv]] "loop.py compare"]
+if {![dict exists $comparison model_err_pct]} { bench::fail "loop.py compare printed no model_err_pct" }
+dict set figures model_err_pct [dict get $comparison model_err_pct]
+bench::note "model comparison CPU time [format %.1f [expr {[bench::cpu_seconds] - $compare_start}]] s"
 
 bench::report $figures
 bench::note "loop bench CPU time [bench::cpu_seconds] s"

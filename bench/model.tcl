@@ -27,10 +27,10 @@ bench::note "preset: [format %.4f $preset] V through [format %.0f $tap] Ohm"
 
 lassign [blocks::curves $bands $low $high $table] curves gains
 
-# ---- Pump range, filter, detector and start-up -------------------------------------
+# ---- Pump range, filter, detector, one-shot and start-up ----------------------------
 
 # Node capacitance and detector delay hardly move with vctrl, so both are
-# taken at the preset, inside the window. The start-up ring runs in the
+# taken at the preset, inside the window, with the one-shot's pulse. The start-up ring runs in the
 # band the search tries first.
 set at [format %.5f [expr {min($high, max($low, $preset))}]]
 set figures [dict merge [dict create window_low_v $low window_high_v $high preset_v $preset tap_ohm $tap] \
@@ -99,6 +99,7 @@ dict set result c1_pf             [format %.4g [expr {[dict get $figures c1_f] *
 dict set result c2_pf             [format %.4g [expr {[dict get $figures c2_f] * 1e12}]]
 dict set result detector_delay_ps [format %.4g [expr {[dict get $figures detector_delay_s] * 1e12}]]
 dict set result reset_pulse_ps    [format %.4g [expr {[dict get $figures reset_pulse_s] * 1e12}]]
+dict set result kick_limit_ps     [format %.4g [expr {[dict get $figures kick_limit_s] * 1e12}]]
 dict set result preset_v          [format %.4f $preset]
 dict set result tap_kohm          [format %.4g [expr {$tap / 1e3}]]
 dict set result startup_us        [format %.4g [expr {[dict get $figures startup_s] * 1e6}]]

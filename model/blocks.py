@@ -14,7 +14,7 @@ if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model.measure import crossings, last_pulse, read_wrdata
-from model.tuning import crossing_vctrl, slope_at, swing_edges
+from model.tuning import crossing_vctrl, read_rows, slope_at, swing_edges
 
 SETTLE = 0.3e-9
 LEAST_CYCLES = 1
@@ -53,34 +53,6 @@ def read_columns(path, names):
     if not np.all(np.isfinite(table)):
         raise ValueError(f"{path}: NaN or infinity in the data")
     return {name: table[:, title.index(name.lower())].copy() for name in names}
-
-
-def read_csv(path, columns):
-    """Rows of a CSV file with a header, each field converted by the type given for its column."""
-    path = Path(path)
-    if not path.is_file():
-        raise ValueError(f"{path}: no such file")
-    with path.open(newline="") as handle:
-        rows = list(csv.DictReader(handle))
-    if not rows:
-        raise ValueError(f"{path}: no data rows")
-    missing = [name for name in columns if name not in rows[0]]
-    if missing:
-        raise ValueError(f"{path}: missing columns {missing}")
-    result = []
-    for number, row in enumerate(rows, 2):
-        converted = {}
-        for name, kind in columns.items():
-            text = (row[name] or "").strip()
-            try:
-                value = kind(text)
-            except ValueError:
-                raise ValueError(f"{path}: line {number}, column {name}: bad field {text!r}") from None
-            if isinstance(value, float) and not math.isfinite(value):
-                raise ValueError(f"{path}: line {number}, column {name}: {text!r} is not finite")
-            converted[name] = value
-        result.append(converted)
-    return result
 
 
 def read_figures(path):
@@ -125,7 +97,7 @@ def ring_point(path, settle=SETTLE, least=LEAST_CYCLES):
 
 def band_curves(points_path, settle=SETTLE):
     """Tuning curve of every band from a points table (band, vctrl, wave), with the points that run."""
-    rows = read_csv(points_path, {"band": int, "vctrl": float, "wave": str})
+    rows = read_rows(points_path, {"band": int, "vctrl": float, "wave": str})
     base = Path(points_path).parent
     curves = {}
     for row in rows:
@@ -327,6 +299,38 @@ def detector(path, vdd):
             "ref_to_up_s": delays[0], "fb_to_dn_s": delays[1]}
 
 
+# ---- One-shot -----------------------------------------------------------------
+
+KICK_MARGIN = 50e-12
+
+
+def kick(path, vdd):
+    """Pulse lengths of the proportional pump's switch drive for held UP and DN requests.
+
+    Each request must outlast its pulse by KICK_MARGIN, so that the pulse
+    shows the one-shot's limit and not the request's end."""
+    if not vdd > 0:
+        raise ValueError("vdd must be positive")
+    wave = read_wrdata(path, ["up", "dn", "up_k", "dn_k"])
+    half = vdd / 2
+    figures = {}
+    for name in ("up", "dn"):
+        request_at, request = last_pulse(*wave[name], half, "high")
+        starts = crossings(*wave[f"{name}_k"], half, "rise")
+        starts = starts[starts >= request_at]
+        if starts.size != 1:
+            raise ValueError(f"{path}: {starts.size} {name} pulses of the one-shot during its request, not one")
+        pulse_at, pulse = last_pulse(*wave[f"{name}_k"], half, "high")
+        if pulse_at + pulse > request_at + request - KICK_MARGIN:
+            raise ValueError(f"{path}: the {name} request of {request * 1e12:.0f} ps does not outlast"
+                             f" the one-shot's pulse of {pulse * 1e12:.0f} ps")
+        figures[f"kick_{name}_s"] = pulse
+        figures[f"kick_{name}_delay_s"] = pulse_at - request_at
+        figures[f"request_{name}_s"] = request
+    figures["kick_limit_s"] = 0.5 * (figures["kick_up_s"] + figures["kick_dn_s"])
+    return figures
+
+
 # ---- Bias start-up -----------------------------------------------------------
 
 def settle_time(t, values, share=SHARE, final_share=FINAL_SHARE):
@@ -384,8 +388,10 @@ def startup(path, start=0.0):
 
 # ---- Plant parameters -----------------------------------------------------------
 
-SCALARS = ["c1_f", "c2_f", "detector_delay_s", "reset_pulse_s", "preset_v", "tap_ohm", "startup_s",
-           "vctrl_min_v", "vctrl_max_v", "window_low_v", "window_high_v"]
+SCALARS = ["c1_f", "c2_f", "detector_delay_s", "reset_pulse_s", "kick_limit_s", "preset_v", "tap_ohm",
+           "startup_s", "vctrl_min_v", "vctrl_max_v", "window_low_v", "window_high_v"]
+# only the plant of the control logic reads these
+PLANT_ONLY = ["startup_s"]
 
 
 def plant_params(corner, generated_by, figures, curves_path, gains_path, pumps_path, lock_band=None,
@@ -394,15 +400,18 @@ def plant_params(corner, generated_by, figures, curves_path, gains_path, pumps_p
 
     The lock band is the one the band search keeps at the preset, unless
     lock_band is given. A band's lock point is where its curve meets target,
-    or for a given lock band whose curve misses target, its gain point."""
-    missing = [name for name in SCALARS if name not in figures]
+    or for a given lock band whose curve misses target, its gain point. A
+    set of a given lock band serves a step comparison and may lack the
+    figures of PLANT_ONLY."""
+    optional = PLANT_ONLY if lock_band is not None else []
+    missing = [name for name in SCALARS if name not in figures and name not in optional]
     if missing:
         raise ValueError(f"figures lack {missing}")
     if not figures["vctrl_min_v"] < figures["vctrl_max_v"]:
         raise ValueError("the pump's output range is empty")
 
     bands = {}
-    for row in read_csv(curves_path, {"band": int, "vctrl": float, "f_hz": float, "swing": float, "kept": int}):
+    for row in read_rows(curves_path, {"band": int, "vctrl": float, "f_hz": float, "swing": float, "kept": int}):
         if row["kept"]:
             bands.setdefault(row["band"], []).append((row["vctrl"], row["f_hz"]))
     if not bands:
@@ -415,7 +424,7 @@ def plant_params(corner, generated_by, figures, curves_path, gains_path, pumps_p
         curves[band] = ([v for v, _ in points], [f for _, f in points])
 
     gains = {}
-    for row in read_csv(gains_path, {"band": int, "vctrl": float, "kv_hz_per_v": float, "kp_hz_per_v": float}):
+    for row in read_rows(gains_path, {"band": int, "vctrl": float, "kv_hz_per_v": float, "kp_hz_per_v": float}):
         if row["band"] in gains:
             raise ValueError(f"{gains_path}: band {row['band']} twice")
         if row["band"] not in curves:
@@ -427,7 +436,7 @@ def plant_params(corner, generated_by, figures, curves_path, gains_path, pumps_p
     if absent:
         raise ValueError(f"{gains_path}: no gains for bands {absent}")
 
-    rows = read_csv(pumps_path, {name: float for name in
+    rows = read_rows(pumps_path, {name: float for name in
                                  ("vctrl", "icp1_up_a", "icp1_dn_a", "icp2_up_a", "icp2_dn_a", "gmb_s")})
     pumps = {name: np.array([row[name] for row in rows]) for name in rows[0]}
     if np.any(np.diff(pumps["vctrl"]) <= 0):
@@ -471,7 +480,7 @@ def plant_params(corner, generated_by, figures, curves_path, gains_path, pumps_p
         "gmb_curve": {"vctrl_v": pumps["vctrl"].tolist(), "gmb_s": pumps["gmb_s"].tolist()},
         "frequency_scale": 1.0,
     }
-    params.update({name: figures[name] for name in SCALARS})
+    params.update({name: figures[name] for name in SCALARS if name in figures})
     return params
 
 
@@ -485,7 +494,7 @@ def _print(figures, digits=6):
 def main(arguments):
     usage = ("usage: blocks.py point SETTLE WAVE... | bands SETTLE POINTS.csv CURVES.csv"
              " | gains SETTLE KV_LOW KV_HIGH KV_STEP KP_LOW KP_HIGH KP_STEP | pumps DC.txt PROBE OUT.csv | range DC.txt | preset DC.txt"
-             " | node CTRL.txt VBP.txt | detector WAVE VDD | startup WAVE START"
+             " | node CTRL.txt VBP.txt | detector WAVE VDD | kick WAVE VDD | startup WAVE START"
              " | params OUT.json CORNER GENERATED_BY FIGURES.txt CURVES.csv GAINS.csv PUMPS.csv [LOCK_BAND]")
     if not arguments:
         raise SystemExit(usage)
@@ -547,6 +556,8 @@ def main(arguments):
         _print(node_admittance(rest[0], rest[1]))
     elif step == "detector" and len(rest) == 2:
         _print(detector(rest[0], float(rest[1])))
+    elif step == "kick" and len(rest) == 2:
+        _print(kick(rest[0], float(rest[1])))
     elif step == "startup" and len(rest) == 2:
         when, state, final = startup(rest[0], float(rest[1]))
         print(f"startup_s = {when:.6g}")

@@ -35,6 +35,8 @@ REQUIRED = {
 }
 POSITIVE = ("f_ref_hz", "icp1_a", "icp2_a", "gmb_s", "c1_f", "c2_f", "tap_ohm", "frequency_scale")
 NOT_NEGATIVE = ("detector_delay_s", "startup_s", "preset_v")
+# read by the plant of the control logic alone, so a one-band set may lack them
+PLANT_ONLY = ("startup_s",)
 
 # numerical settings
 QUADRATURE_SPAN   = 0.25e-9
@@ -50,13 +52,23 @@ GAUSS_NODES, GAUSS_WEIGHTS = (values.tolist() for values in np.polynomial.legend
 
 # ---- Parameters ------------------------------------------------------------
 
-def check_params(params):
-    """A validated copy of a parameter set; raises ValueError naming the first bad or missing key."""
+def check_params(params, band=None):
+    """A validated copy of a parameter set; raises ValueError naming the first bad or missing key.
+
+    A full set holds every band. With band given, the set needs only that
+    band's curve and K_p and may lack the keys of PLANT_ONLY, as a set
+    measured at one lock point for a step comparison does. Other bands it
+    holds are checked all the same.
+    """
     if not isinstance(params, dict):
         raise ValueError("parameters must be a JSON object")
+    if band is not None and (isinstance(band, bool) or not isinstance(band, int) or not 0 <= band < BANDS):
+        raise ValueError(f"band must be 0 to {BANDS - 1}, got {band!r}")
     checked = dict(params)
     for key, kind in REQUIRED.items():
         if key not in params:
+            if band is not None and key in PLANT_ONLY:
+                continue
             raise ValueError(f"parameter {key} is missing")
         value = params[key]
         if kind is str:
@@ -75,7 +87,7 @@ def check_params(params):
         if not checked[key] > 0:
             raise ValueError(f"parameter {key} must be positive")
     for key in NOT_NEGATIVE:
-        if checked[key] < 0:
+        if key in checked and checked[key] < 0:
             raise ValueError(f"parameter {key} must not be negative")
     if checked["n_div"] < 1:
         raise ValueError("parameter n_div must be at least 1")
@@ -84,8 +96,10 @@ def check_params(params):
 
     bands = {}
     gains = {}
-    for band in range(BANDS):
-        key = str(band)
+    for number in range(BANDS):
+        key = str(number)
+        if band is not None and number != band and key not in params["bands"]:
+            continue
         curve = params["bands"].get(key)
         if not isinstance(curve, dict) or "vctrl_v" not in curve or "f_hz" not in curve:
             raise ValueError(f"band {key} needs vctrl_v and f_hz")
@@ -121,8 +135,8 @@ def check_params(params):
             checked[name] = _curve(params[name], name, columns)
 
     if "lock_band" in params:
-        band = params["lock_band"]
-        if isinstance(band, bool) or not isinstance(band, int) or not 0 <= band < BANDS:
+        lock = params["lock_band"]
+        if isinstance(lock, bool) or not isinstance(lock, int) or not 0 <= lock < BANDS:
             raise ValueError("lock_band must be a band number 0 to 7")
     return checked
 
@@ -156,16 +170,22 @@ def _finite_list(values, name):
     return array
 
 
-def read_params(path):
+def read_json(path):
+    """The parameter set of a file as it stands, unchecked."""
     path = Path(path)
     if not path.is_file():
         raise ValueError(f"{path}: no such file")
     try:
-        params = json.loads(path.read_text())
-    except json.JSONDecodeError as problem:
+        return json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as problem:
         raise ValueError(f"{path}: not valid JSON ({problem})") from None
+
+
+def read_params(path, band=None):
+    """The checked parameter set of a file, a full set or, with band, one that holds that band."""
+    params = read_json(path)
     try:
-        return check_params(params)
+        return check_params(params, band)
     except ValueError as problem:
         raise ValueError(f"{path}: {problem}") from None
 
@@ -296,14 +316,13 @@ class CycleLoop:
     each time it has run N cycles.
     """
 
-    def __init__(self, params, band=0):
-        self.params = check_params(params)
+    def __init__(self, params, band=0, alone=False):
+        # alone: the set may hold this band only
+        self.params = check_params(params, band if alone else None)
         p = self.params
         self.period = 1.0 / p["f_ref_hz"]
         self.n_div = p["n_div"]
-        self.curves = {band_number: TuningCurve(p["bands"][str(band_number)]["vctrl_v"],
-                                                p["bands"][str(band_number)]["f_hz"])
-                       for band_number in range(BANDS)}
+        self.curves = {int(key): TuningCurve(curve["vctrl_v"], curve["f_hz"]) for key, curve in p["bands"].items()}
         self.set_conductance(None)
         self.tau_hold = p["tap_ohm"] * p["c1_f"]
         self.latency = p["detector_delay_s"]
@@ -339,6 +358,8 @@ class CycleLoop:
     def set_band(self, band):
         if isinstance(band, bool) or int(band) != band or not 0 <= band < BANDS:
             raise ValueError(f"band must be 0 to {BANDS - 1}, got {band!r}")
+        if int(band) not in self.curves:
+            raise ValueError(f"band {band} is not in the parameter set")
         self.band = int(band)
         self.curve = self.curves[self.band]
         self.kp = self.params["kp_hz_per_v"][str(self.band)]
@@ -618,6 +639,8 @@ class CycleLoop:
 
 def lock_vctrl(params, band):
     """vctrl inside the band's tuning points where the ring runs at N times the reference, or None."""
+    if str(band) not in params["bands"]:
+        raise ValueError(f"band {band} is not in the parameter set")
     curve = TuningCurve(params["bands"][str(band)]["vctrl_v"], params["bands"][str(band)]["f_hz"])
     target = params["n_div"] * params["f_ref_hz"] / params["frequency_scale"]
     return curve.crossing(target)
@@ -636,8 +659,8 @@ def lock_bands(params):
 def locked(params, band, step=0.0, offset=0.0):
     """A running loop at the band's lock point, half a period before the first reference edge,
     whose first feedback edge lags that reference edge by step seconds; vctrl starts offset
-    volts from the lock point, which gives a frequency step as well."""
-    loop = CycleLoop(params, band)
+    volts from the lock point, which gives a frequency step as well. The set needs that band alone."""
+    loop = CycleLoop(params, band, alone=True)
     vctrl = lock_vctrl(loop.params, band)
     if vctrl is None:
         raise ValueError(f"band {band} does not reach {loop.n_div} times the reference inside its points")
@@ -1007,7 +1030,7 @@ def compare(transistor, levels, params, band, feedback_period=None):
     first = float(transistor[0])
     if first == 0:
         raise ValueError("the transistor run starts with no phase error")
-    params = check_params(params)
+    params = check_params(params, band)
     lock = lock_vctrl(params, band)
     if feedback_period is not None:
         if not feedback_period > 0:
@@ -1030,9 +1053,26 @@ def compare(transistor, levels, params, band, feedback_period=None):
         else:
             raise ValueError("no model start matches the transistor's first error and vctrl")
     model, vctrl = trajectory(params, band, step, transistor.size, offset)
+    percent, worst = step_difference(transistor, model)
+    return percent, worst, step, offset, model, vctrl
+
+
+def step_difference(transistor, model):
+    """Largest per-cycle difference of two phase-error trajectories, each less the mean of its last
+    TAIL cycles, as a percentage of the transistor's first error; with the cycle where it falls."""
+    transistor = np.asarray(transistor, dtype=float)
+    model = np.asarray(model, dtype=float)
+    if transistor.ndim != 1 or transistor.shape != model.shape:
+        raise ValueError("the two trajectories differ in length")
+    if transistor.size < 2 * TAIL:
+        raise ValueError(f"{transistor.size} cycles, at least {2 * TAIL} needed")
+    if not np.all(np.isfinite(transistor)) or not np.all(np.isfinite(model)):
+        raise ValueError("a trajectory holds NaN or infinity")
+    if transistor[0] == 0:
+        raise ValueError("the transistor run starts with no phase error")
     difference = (transistor - transistor[-TAIL:].mean()) - (model - model[-TAIL:].mean())
     worst = int(np.argmax(np.abs(difference)))
-    return 100 * abs(difference[worst]) / abs(first), worst, step, offset, model, vctrl
+    return 100 * abs(difference[worst]) / abs(transistor[0]), worst
 
 
 # ---- Command line ----------------------------------------------------------
@@ -1042,15 +1082,20 @@ USAGE = """usage: loop.py figures PARAMS.json
        loop.py compare TRAN.csv PARAMS.json [--band B] [--fb-period S] [--out MODEL.csv]"""
 
 
-def _band_of(params, options):
+def _band_of(path, options):
+    """Band of --band, or else the lock_band of the parameter file."""
     if "--band" in options:
         text = options["--band"]
         if not text.isdigit() or not 0 <= int(text) < BANDS:
             raise ValueError(f"--band must be 0 to {BANDS - 1}, got {text!r}")
         return int(text)
-    if "lock_band" not in params:
-        raise ValueError("no --band given and the parameters hold no lock_band")
-    return params["lock_band"]
+    params = read_json(path)
+    band = params.get("lock_band") if isinstance(params, dict) else None
+    if band is None:
+        raise ValueError(f"{path}: no --band given and the parameters hold no lock_band")
+    if isinstance(band, bool) or not isinstance(band, int) or not 0 <= band < BANDS:
+        raise ValueError(f"{path}: lock_band must be a band number 0 to 7")
+    return band
 
 
 def _write_trajectory(path, period, errors, vctrl):
@@ -1096,8 +1141,8 @@ def main(arguments):
             if missing:
                 print(f"# bands that cannot lock at {params['corner']}: {' '.join(map(str, missing))}")
         elif command == "step":
-            params = read_params(positional[0])
-            band = _band_of(params, options)
+            band = _band_of(positional[0], options)
+            params = read_params(positional[0], band)
             step = float(positional[1]) * 1e-12
             cycles = int(positional[2])
             offset = float(options.get("--offset", "0")) * 1e-3
@@ -1106,8 +1151,8 @@ def main(arguments):
             print(f"# band {band}, step {step * 1e12:.1f} ps, vctrl {offset * 1e3:+.3f} mV from lock,"
                   f" {cycles} cycles written to {positional[3]}")
         else:
-            params = read_params(positional[1])
-            band = _band_of(params, options)
+            band = _band_of(positional[1], options)
+            params = read_params(positional[1], band)
             transistor, levels = read_transistor(positional[0], 1 / params["f_ref_hz"])
             period = float(options["--fb-period"]) if "--fb-period" in options else None
             percent, worst, step, offset, model, vctrl = compare(transistor, levels, params, band, period)

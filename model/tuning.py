@@ -26,8 +26,9 @@ TARGET = 4.0e9
 
 # ---- Input -----------------------------------------------------------------
 
-def read_table(path, columns):
-    """Columns of a CSV file with a header row, as float arrays (text columns kept as strings)."""
+def read_rows(path, columns):
+    """Rows of a CSV file with a header row, each field stripped and converted by the type given
+    for its column; an empty, non-numeric or non-finite field fails."""
     path = Path(path)
     if not path.is_file():
         raise ValueError(f"{path}: no such file")
@@ -39,22 +40,29 @@ def read_table(path, columns):
     if missing:
         raise ValueError(f"{path}: missing columns {missing}")
 
-    table = {}
-    for name, kind in columns.items():
-        values = [row[name] for row in rows]
-        if any(value is None or value.strip() == "" for value in values):
-            raise ValueError(f"{path}: empty field in column {name}")
-        if kind is str:
-            table[name] = [value.strip() for value in values]
-            continue
-        try:
-            array = np.array([float(value) for value in values])
-        except ValueError:
-            raise ValueError(f"{path}: non-numeric field in column {name}") from None
-        if not np.all(np.isfinite(array)):
-            raise ValueError(f"{path}: NaN or infinity in column {name}")
-        table[name] = array
-    return table
+    result = []
+    for number, row in enumerate(rows, 2):
+        converted = {}
+        for name, kind in columns.items():
+            text = (row[name] or "").strip()
+            if not text:
+                raise ValueError(f"{path}: line {number}, column {name}: empty field")
+            try:
+                value = kind(text)
+            except ValueError:
+                raise ValueError(f"{path}: line {number}, column {name}: bad field {text!r}") from None
+            if isinstance(value, float) and not math.isfinite(value):
+                raise ValueError(f"{path}: line {number}, column {name}: {text!r} is not finite")
+            converted[name] = value
+        result.append(converted)
+    return result
+
+
+def read_table(path, columns):
+    """Columns of a CSV file with a header row, as arrays (text columns as lists of strings)."""
+    rows = read_rows(path, columns)
+    return {name: [row[name] for row in rows] if kind is str else np.array([row[name] for row in rows])
+            for name, kind in columns.items()}
 
 
 # ---- Tuning window ---------------------------------------------------------

@@ -25,6 +25,11 @@ namespace eval blocks {
     variable delay     0.5e-9     ;# s, first input edge
     variable pfd_step  1p
 
+    # ---- one-shot
+    variable kick_at   0.5e-9     ;# s, UP request rises
+    variable kick_held 2e-9       ;# s, each request, over three times the longest pulse seen
+    variable kick_step 2p
+
     # ---- start-up
     variable startup_step  0.5n
     variable startup_least 40e-9  ;# s
@@ -131,24 +136,32 @@ proc blocks::ring_runs {runs} {
 
 # ---- DC figures -------------------------------------------------------------------
 
-# Pump currents and g_mB from low to high; returns the path of blocks_pumps.csv.
-proc blocks::pumps {low high} {
+# DC sweep of vctrl from start to stop in a deck holding the ring, its bias
+# and pump_filter, with the deck's own placeholders in values; returns the
+# path of its wave.
+proc blocks::sweep {deck_name start stop values} {
     variable dc_step
-    variable probe
-    set wave [file join $bench::dir blocks_dc.txt]
-    set deck [bench::fill blocks_dc [dict create \
+    set wave [file join $bench::dir $deck_name.txt]
+    set deck [bench::fill $deck_name [dict merge [dict create \
         header  $bench::header \
         netlist $bench::netlist \
         ring    [bench::path spice ring.sp] \
         pumps   [bench::path spice pump_filter.sp] \
-        pump_i  [bench::pump_fins pump_i] \
-        pump_p  [bench::pump_fins pump_p] \
-        probe   $probe \
-        start   $low \
-        stop    $high \
+        start   $start \
+        stop    $stop \
         step    $dc_step \
-        wave    $wave]]
-    bench::ngspice blocks_dc $deck
+        wave    $wave] $values]]
+    bench::ngspice $deck_name $deck
+    return $wave
+}
+
+# Pump currents and g_mB from low to high; returns the path of blocks_pumps.csv.
+proc blocks::pumps {low high} {
+    variable probe
+    set wave [sweep blocks_dc $low $high [dict create \
+        pump_i [bench::pump_fins pump_i] \
+        pump_p [bench::pump_fins pump_p] \
+        probe  $probe]]
     set table [file join $bench::dir blocks_pumps.csv]
     bench::figures [bench::python blocks pumps $wave $probe $table] "blocks.py pumps"
     return $table
@@ -157,19 +170,7 @@ proc blocks::pumps {low high} {
 # Ends of the pump's output range, where UP held and DN held stop driving
 # vctrl; returns {low high}.
 proc blocks::range {} {
-    variable dc_step
-    set wave [file join $bench::dir blocks_range.txt]
-    set deck [bench::fill blocks_range [dict create \
-        header  $bench::header \
-        netlist $bench::netlist \
-        ring    [bench::path spice ring.sp] \
-        pumps   [bench::path spice pump_filter.sp] \
-        pump_i  [bench::pump_fins pump_i] \
-        start   0 \
-        stop    $bench::vdd \
-        step    $dc_step \
-        wave    $wave]]
-    bench::ngspice blocks_range $deck
+    set wave [sweep blocks_range 0 $bench::vdd [dict create pump_i [bench::pump_fins pump_i]]]
     set found [bench::figures [bench::python blocks range $wave] "blocks.py range"]
     bench::note "pump range: vctrl [dict get $found vctrl_min_v] to [dict get $found vctrl_max_v] V"
     return [list [dict get $found vctrl_min_v] [dict get $found vctrl_max_v]]
@@ -177,18 +178,7 @@ proc blocks::range {} {
 
 # Preset voltage and tap resistance with hold high; returns {preset_v tap_ohm}.
 proc blocks::preset {} {
-    variable dc_step
-    set wave [file join $bench::dir blocks_preset.txt]
-    set deck [bench::fill blocks_preset [dict create \
-        header  $bench::header \
-        netlist $bench::netlist \
-        ring    [bench::path spice ring.sp] \
-        pumps   [bench::path spice pump_filter.sp] \
-        start   0.1 \
-        stop    [format %.4f [expr {$bench::vdd - 0.05}]] \
-        step    $dc_step \
-        wave    $wave]]
-    bench::ngspice blocks_preset $deck
+    set wave [sweep blocks_preset 0.1 [format %.4f [expr {$bench::vdd - 0.05}]] {}]
     set found [bench::figures [bench::python blocks preset $wave] "blocks.py preset"]
     return [list [dict get $found preset_v] [dict get $found tap_ohm]]
 }
@@ -209,31 +199,46 @@ proc blocks::node {vctrl} {
     return [bench::figures [bench::python blocks node $ctrl $vbp] "blocks.py node"]
 }
 
-# ---- Detector --------------------------------------------------------------------
+# ---- Detector and one-shot ----------------------------------------------------------
 
-# Reset pulse and input-to-request delays with the pumps at the bias point given.
-proc blocks::detector {vctrl bias} {
-    variable period
-    variable delay
-    variable pfd_step
-    set wave [file join $bench::dir blocks_pfd.txt]
-    set stop [expr {$delay + $period + 0.6e-9}]
-    set deck [bench::fill blocks_pfd [dict create \
+# Transient of a deck holding pump_filter with vctrl, vbp and vbn forced at
+# the bias point given and the deck's own placeholders in values; returns
+# the figures that blocks.py step reads from its wave.
+proc blocks::forced_run {deck_name step vctrl bias stop time_step values} {
+    set wave [file join $bench::dir $deck_name.txt]
+    set deck [bench::fill $deck_name [dict merge [dict create \
         header     $bench::header \
         netlist    $bench::netlist \
         pumps      [bench::path spice pump_filter.sp] \
         vctrl      $vctrl \
         vbp        [format %.5f [dict get $bias vbp]] \
         vbn        [format %.5f [dict get $bias vbn]] \
-        delay      $delay \
-        high       [expr {$period / 2 - 20e-12}] \
-        period     $period \
         stop       $stop \
-        step       $pfd_step \
+        step       $time_step \
         stop_lines [bench::stop_lines] \
-        wave       $wave]]
-    bench::check_stop blocks_pfd [bench::ngspice blocks_pfd $deck] $stop
-    return [bench::figures [bench::python blocks detector $wave $bench::vdd] "blocks.py detector"]
+        wave       $wave] $values]]
+    bench::check_stop $deck_name [bench::ngspice $deck_name $deck] $stop
+    return [bench::figures [bench::python blocks $step $wave $bench::vdd] "blocks.py $step"]
+}
+
+# Reset pulse and input-to-request delays with the pumps at the bias point given.
+proc blocks::detector {vctrl bias} {
+    variable period
+    variable delay
+    variable pfd_step
+    return [forced_run blocks_pfd detector $vctrl $bias [expr {$delay + $period + 0.6e-9}] $pfd_step \
+        [dict create delay $delay high [expr {$period / 2 - 20e-12}] period $period]]
+}
+
+# Pulse of the proportional pump's one-shots on a held UP and then a held DN,
+# with the bias at the point given; returns the figures as a dict.
+proc blocks::kick {vctrl bias} {
+    variable kick_at
+    variable kick_held
+    variable kick_step
+    set dn_at [expr {$kick_at + $kick_held + 1e-9}]
+    return [forced_run blocks_kick kick $vctrl $bias [expr {$dn_at + $kick_held + 0.5e-9}] $kick_step \
+        [dict create up_at $kick_at dn_at $dn_at held $kick_held]]
 }
 
 # ---- Ring gains ------------------------------------------------------------------
@@ -416,9 +421,9 @@ proc blocks::params {path generated_by figures curves gains pumps {lock ""}} {
         $scalars $curves $gains $pumps {*}$lock] "blocks.py params"]
 }
 
-# Pump range, C1, C2, detector and start-up at vctrl; the start-up ring
-# runs in band. Returns the figures as a dict.
-proc blocks::scalars {vctrl table band tap} {
+# Pump range, C1, C2, detector, one-shot and, unless startup is 0, start-up at vctrl;
+# the start-up ring runs in band. Returns the figures as a dict.
+proc blocks::scalars {vctrl table band tap {startup 1}} {
     set figures {}
     lassign [range] minimum maximum
     dict set figures vctrl_min_v $minimum
@@ -436,17 +441,31 @@ proc blocks::scalars {vctrl table band tap} {
     bench::note "detector: reset pulse [dict get $pfd reset_pulse_s] s, ref to up [dict get $pfd ref_to_up_s] s,\
         fb to dn [dict get $pfd fb_to_dn_s] s"
 
-    dict set figures startup_s [startup $band [dict get $node c1_f] $tap]
+    set shot [kick $vctrl [bench::bias_at $table $vctrl]]
+    dict set figures kick_limit_s [dict get $shot kick_limit_s]
+    bench::note "one-shot: pulse [dict get $shot kick_up_s] s on UP, [dict get $shot kick_dn_s] s on DN,\
+        [dict get $shot kick_up_delay_s] and [dict get $shot kick_dn_delay_s] s after the request"
+
+    if {$startup} {
+        dict set figures startup_s [startup $band [dict get $node c1_f] $tap]
+    } else {
+        bench::note "bias start-up not run: only the plant of the control logic reads it"
+    }
     return $figures
 }
 
 # Block figures at one band and vctrl for a loop comparison: K_v and K_p by
-# pairs 10 mV either side, g_mB, pump currents, detector delay, C1, C2,
-# preset and start-up. Writes the parameter set, holding that band alone, to
-# path, and returns its figures as a dict.
-proc blocks::at_point {band vctrl path} {
+# pairs 10 mV either side, g_mB, pump currents, detector delay, one-shot
+# pulse, C1, C2, preset and start-up. Writes the parameter set, holding that band alone, to
+# path, and returns its figures as a dict. Options: -startup 0 leaves out the
+# bias start-up run, and -window {low high table} reuses a window sweep.
+proc blocks::at_point {band vctrl path args} {
     variable target
-    lassign [bench::window] low high table
+    set options [dict merge {-startup 1 -window {}} $args]
+    if {[dict size $options] != 2} { bench::fail "blocks::at_point: unknown option in '$args'" }
+    set window [dict get $options -window]
+    if {$window eq ""} { set window [bench::window] }
+    lassign $window low high table
     if {$vctrl < $low || $vctrl > $high} { bench::fail "vctrl $vctrl V lies outside the window $low to $high V" }
     set pumps [pumps $low $high]
     lassign [preset] preset tap
@@ -462,7 +481,7 @@ proc blocks::at_point {band vctrl path} {
     bench::write_text $gains "band,vctrl,kv_hz_per_v,kp_hz_per_v\n$band,$vctrl,$kv,$kp\n"
 
     set figures [dict merge [dict create window_low_v $low window_high_v $high preset_v $preset tap_ohm $tap] \
-        [scalars $vctrl $table $band $tap]]
+        [scalars $vctrl $table $band $tap [dict get $options -startup]]]
     set generated "scripts/blocks.tcl blocks::at_point, band $band at $vctrl V, corner $bench::corner, [origin]"
     return [dict merge $figures [params $path $generated $figures $curves $gains $pumps $band]]
 }

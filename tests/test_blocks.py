@@ -283,6 +283,43 @@ def test_detector_without_reset_pulse_fails(tmp_path):
         blocks.detector(tmp_path / "absent.txt", 0.7)
 
 
+# ---- One-shot -----------------------------------------------------------------
+
+def kick_waves(path, up_pulse=400e-12, dn_pulse=300e-12, held=2e-9):
+    t = np.arange(0.0, 6e-9, 0.5e-12)
+    up = pulse(t, 0.5e-9, held)
+    dn = pulse(t, 3.5e-9, held)
+    up_k = pulse(t, 0.53e-9, up_pulse)
+    dn_k = pulse(t, 3.52e-9, dn_pulse)
+    return write_waves(path, [(t, up), (t, dn), (t, up_k), (t, dn_k)])
+
+
+def test_kick_known_pulses_in_either_order(tmp_path):
+    figures = blocks.kick(kick_waves(tmp_path / "kick.txt"), 0.7)
+    assert figures["kick_up_s"] == pytest.approx(400e-12, abs=0.1e-12)
+    assert figures["kick_dn_s"] == pytest.approx(300e-12, abs=0.1e-12)
+    assert figures["kick_up_delay_s"] == pytest.approx(30e-12, abs=0.1e-12)
+    assert figures["kick_dn_delay_s"] == pytest.approx(20e-12, abs=0.1e-12)
+    assert figures["request_up_s"] == pytest.approx(2e-9, abs=0.1e-12)
+    assert figures["kick_limit_s"] == pytest.approx(350e-12, abs=0.1e-12)
+    swapped = blocks.kick(kick_waves(tmp_path / "swapped.txt", 300e-12, 400e-12), 0.7)
+    assert swapped["kick_up_s"] == pytest.approx(300e-12, abs=0.1e-12)
+    assert swapped["kick_dn_s"] == pytest.approx(400e-12, abs=0.1e-12)
+
+
+def test_kick_fails_on_a_short_request_or_a_bad_record(tmp_path):
+    # a request that ends with the pulse shows no limit
+    with pytest.raises(ValueError, match="outlast"):
+        blocks.kick(kick_waves(tmp_path / "short.txt", held=0.45e-9), 0.7)
+    t = np.arange(0.0, 6e-9, 0.5e-12)
+    up = pulse(t, 0.5e-9, 2e-9)
+    with pytest.raises(ValueError):
+        blocks.kick(write_waves(tmp_path / "none.txt", [(t, up), (t, up), (t, 0 * t), (t, 0 * t)]), 0.7)
+    for path in (CASES / "blocks_point_garbled.txt", tmp_path / "absent.txt"):
+        with pytest.raises(ValueError):
+            blocks.kick(path, 0.7)
+
+
 # ---- Bias start-up -----------------------------------------------------------
 
 def test_settle_time_of_two_exponentials_in_either_order():
@@ -320,7 +357,7 @@ def test_startup_reads_the_bias_record(tmp_path):
 # ---- Plant parameters --------------------------------------------------------
 
 FIGURES = {"c1_f": 11e-12, "c2_f": 0.66e-12, "detector_delay_s": 69e-12, "reset_pulse_s": 97e-12,
-           "preset_v": 0.40, "tap_ohm": 16e3, "startup_s": 0.5e-6, "vctrl_min_v": 0.005,
+           "kick_limit_s": 360e-12, "preset_v": 0.40, "tap_ohm": 16e3, "startup_s": 0.5e-6, "vctrl_min_v": 0.005,
            "vctrl_max_v": 0.685, "window_low_v": 0.34, "window_high_v": 0.475}
 
 
@@ -360,6 +397,7 @@ def test_plant_params_known_set(tmp_path):
     assert params["gmb_s"] == pytest.approx(0.5e-3)
     assert params["bands"]["0"]["vctrl_v"] == [0.34, 0.4075, 0.475]
     assert params["c1_f"] == 11e-12 and params["f_ref_hz"] == 250e6 and params["n_div"] == 16
+    assert params["kick_limit_s"] == 360e-12
     # at 0.37 band 3 runs at 4.2 and band 4 at 3.9 GHz
     moved = blocks.plant_params("tt", "test", dict(FIGURES, preset_v=0.37), *tables)
     assert moved["lock_band"] == 4
@@ -387,12 +425,27 @@ def test_plant_params_lock_band_given(tmp_path):
         blocks.plant_params("tt", "point", FIGURES, *tables, lock_band=2)
 
 
+def test_plant_params_for_a_comparison_lack_the_start_up(tmp_path):
+    loop = pytest.importorskip("model.loop")
+    tables = write_plant_tables(tmp_path, bands=[5])
+    figures = {name: value for name, value in FIGURES.items() if name != "startup_s"}
+    params = json.loads(json.dumps(blocks.plant_params("tt", "point", figures, *tables, lock_band=5)))
+    assert "startup_s" not in params and list(params["bands"]) == ["5"]
+    assert loop.check_params(params, 5)["c1_f"] == 11e-12
+    with pytest.raises(ValueError):
+        loop.check_params(params)
+    with pytest.raises(ValueError):
+        blocks.plant_params("tt", "test", figures, *write_plant_tables(tmp_path))
+
+
 def test_plant_params_missing_input_fails(tmp_path):
     tables = write_plant_tables(tmp_path)
     figures = dict(FIGURES)
     del figures["startup_s"]
     with pytest.raises(ValueError):
         blocks.plant_params("tt", "test", figures, *tables)
+    with pytest.raises(ValueError, match="kick_limit_s"):
+        blocks.plant_params("tt", "test", {k: v for k, v in FIGURES.items() if k != "kick_limit_s"}, *tables)
     with pytest.raises(ValueError):
         blocks.plant_params("tt", "test", dict(FIGURES, vctrl_min_v=0.7), *tables)
     lines = tables[1].read_text().splitlines()

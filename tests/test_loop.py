@@ -213,6 +213,83 @@ def test_missing_or_garbled_params_fail(cases, tmp_path):
         assert result.returncode != 0 and "loop.py:" in result.stderr
 
 
+def one_band(cases, band=3, **changes):
+    """The linear set cut down to one band, as a comparison at one lock point measures it."""
+    params = linear(cases, **changes)
+    params["bands"] = {str(band): params["bands"][str(band)]}
+    params["kp_hz_per_v"] = {str(band): params["kp_hz_per_v"][str(band)]}
+    del params["startup_s"]
+    return params
+
+
+def test_step_difference_known_answers(cases):
+    errors, _ = loop.trajectory(loop.check_params(linear(cases)), 3, 250e-12, 80)
+    assert abs(errors[-loop.TAIL:].mean()) < 0.2e-12
+    assert loop.step_difference(errors, errors) == (0.0, 0)
+    # a model 1.2 times the transistor misses it by a fifth of the step, at the step
+    percent, worst = loop.step_difference(errors, 1.2 * errors)
+    assert percent == pytest.approx(20.0, abs=0.05) and worst == 0
+    # the other way round the step is the larger one
+    percent, worst = loop.step_difference(1.2 * errors, errors)
+    assert percent == pytest.approx(100 * 0.2 / 1.2, abs=0.05) and worst == 0
+    for bad in (errors[:-1], errors[:15], np.where(np.arange(80) == 4, np.nan, errors)):
+        with pytest.raises(ValueError):
+            loop.step_difference(bad, bad if bad.size != 79 else errors)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_compare_finds_a_bump_of_a_fifth_of_the_step(cases, sign):
+    params = loop.check_params(linear(cases))
+    errors, levels = loop.trajectory(params, 3, 250e-12, 80)
+    bumped = errors.copy()
+    bumped[5] += sign * 0.2 * errors[0]
+    percent, worst, _, _, _, _ = loop.compare(bumped, levels, params, 3)
+    assert percent == pytest.approx(20.0, abs=0.05) and worst == 5
+
+
+def test_one_band_set_serves_a_comparison_only(cases):
+    single = one_band(cases)
+    checked = loop.check_params(single, 3)
+    assert list(checked["bands"]) == ["3"] and "startup_s" not in checked
+    for band in (None, 2):
+        with pytest.raises(ValueError, match="band|startup_s"):
+            loop.check_params(single, band)
+    with pytest.raises(ValueError, match="startup_s"):
+        loop.check_params(linear(cases, startup_s=None))
+    with pytest.raises(ValueError):
+        loop.figures(single)
+    with pytest.raises(ValueError, match="band 2"):
+        loop.CycleLoop(single, 3, alone=True).set_band(2)
+
+    # the same trajectory and comparison as the full set
+    full = loop.check_params(linear(cases))
+    errors, levels = loop.trajectory(full, 3, 250e-12, 80)
+    assert np.array_equal(loop.trajectory(single, 3, 250e-12, 80)[0], errors)
+    assert loop.compare(errors, levels, single, 3)[0] == pytest.approx(0.0, abs=0.05)
+
+
+def test_one_band_set_on_the_command_line(cases, tmp_path):
+    single = tmp_path / "single.json"
+    single.write_text(json.dumps(one_band(cases)))
+    path = tmp_path / "tran.csv"
+    assert run("step", cases / "plant_linear.json", "250", "80", path).returncode == 0
+    result = run("compare", path, single, "--fb-period", "4e-9", "--out", tmp_path / "model.csv")
+    assert result.returncode == 0, result.stderr
+    assert float(result.stdout.split("model_err_pct = ")[1].split()[0]) < 0.05
+    assert (tmp_path / "model.csv").read_text().startswith("time_ns,phase_error_ps,vctrl_v")
+
+    # another band, a full command, a garbled set or one without lock_band fail
+    assert run("compare", path, single, "--band", "2").returncode != 0
+    assert run("figures", single).returncode != 0
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text(single.read_text()[:200])
+    nameless = tmp_path / "nameless.json"
+    nameless.write_text(json.dumps({key: value for key, value in one_band(cases).items() if key != "lock_band"}))
+    for params in (garbled, nameless, tmp_path / "absent.json"):
+        result = run("compare", path, params)
+        assert result.returncode != 0 and "loop.py:" in result.stderr
+
+
 def run(*arguments):
     return subprocess.run([sys.executable, str(ROOT / "model" / "loop.py"), *map(str, arguments)],
                           capture_output=True, text=True)
@@ -263,6 +340,25 @@ def test_kick_limit_bounds_the_proportional_pulse(cases):
         core.advance(1e-9)
         assert core.pumping["up"]
         assert core.offset == pytest.approx(expected, rel=1e-9)
+
+
+def test_absent_kick_limit_means_no_clip(cases):
+    # a 1.5 ns step holds UP far longer than a 200 ps one-shot
+    params = loop.check_params(linear(cases))
+    free, _ = loop.trajectory(params, 3, 1.5e-9, 40)
+    endless, _ = loop.trajectory(linear(cases, kick_limit_s=1.0), 3, 1.5e-9, 40)
+    clipped, _ = loop.trajectory(linear(cases, kick_limit_s=200e-12), 3, 1.5e-9, 40)
+    assert np.array_equal(free, endless)
+    # the clipped proportional path corrects less in the first cycle, so the error falls slower
+    assert clipped[1] > free[1] + 50e-12
+    # a small step keeps every pulse inside the limit
+    small, _ = loop.trajectory(params, 3, 50e-12, 40)
+    assert np.array_equal(small, loop.trajectory(linear(cases, kick_limit_s=200e-12), 3, 50e-12, 40)[0])
+    # the committed plant files carry no limit and still load
+    for corner in ("tt", "ss", "ff"):
+        assert "kick_limit_s" not in loop.read_params(cases / f"plant_{corner}.json")
+    with pytest.raises(ValueError, match="kick_limit_s"):
+        loop.check_params(linear(cases, kick_limit_s=0.0))
 
 
 def test_pumps_follow_detector_after_its_delay(cases):

@@ -61,11 +61,11 @@ def test_table_rows(run_folder, cases):
     assert table["lock"] == ["180.5", "320.2", "150", "≤ 400 ns", "met"]
     assert table["ratio"] == ["16", "16", "16", "= 16", "met"]
     assert table["static_phase"] == ["-3.2", "-24.5", "6.1", "-20 to 20 ps", "unmet"]
-    assert table["spur"] == ["-30.1", "not run", "not run", "≤ -32 dBc", "pending"]
+    assert table["spur"] == ["-30.1", "no figure", "no figure", "≤ -32 dBc", "pending"]
     assert table["power"] == ["3.1", "—", "—", "≤ 20 mW", "met"]
-    assert table["jitter"] == ["not run", "—", "—", "≤ 4 ps", "pending"]
-    assert table["spur_stretch"] == ["-30.1", "not run", "not run", "≤ -38 dBc", "unmet (stretch)"]
-    assert table["lane_spacing"] == ["not run", "not run", "not run", "≤ 3 ps", "not run (stretch)"]
+    assert table["jitter"] == ["no figure", "—", "—", "≤ 4 ps", "pending"]
+    assert table["spur_stretch"] == ["-30.1", "no figure", "no figure", "≤ -38 dBc", "unmet (stretch)"]
+    assert table["lane_spacing"] == ["no figure", "no figure", "no figure", "≤ 3 ps", "not run (stretch)"]
 
 
 def test_first_line_names_the_run(run_folder, cases):
@@ -123,8 +123,8 @@ def test_every_locked_row_is_listed(run_folder, cases):
     assert done.returncode == 0, done.stderr
     table = rows(run_folder)
     assert len(table) == 25
-    assert table["lock_tt"] == ["not run", "—", "—", "≤ 400 ns", "not run"]
-    assert table["phase_spacing"] == ["—", "not run", "—", "≤ 3 ps", "not run"]
+    assert table["lock_tt"] == ["no figure", "—", "—", "≤ 400 ns", "not run"]
+    assert table["phase_spacing"] == ["—", "no figure", "—", "≤ 3 ps", "not run"]
 
 
 # ---- Failures --------------------------------------------------------------

@@ -12,6 +12,41 @@ from model import tuning
 CASES = Path(__file__).parent / "cases"
 
 
+# ---- Input -----------------------------------------------------------------
+
+COLUMNS = {"band": int, "vctrl": float, "wave": str}
+
+
+def test_rows_and_columns_of_a_csv(tmp_path):
+    path = tmp_path / "points.csv"
+    path.write_text("band,vctrl,wave,extra\n3, 0.41 ,b3.txt,x\n7,0.37,b7.txt,y\n")
+    rows = tuning.read_rows(path, COLUMNS)
+    assert rows == [{"band": 3, "vctrl": 0.41, "wave": "b3.txt"}, {"band": 7, "vctrl": 0.37, "wave": "b7.txt"}]
+    table = tuning.read_table(path, {"vctrl": float, "wave": str})
+    assert table["vctrl"] == pytest.approx([0.41, 0.37]) and table["wave"] == ["b3.txt", "b7.txt"]
+
+
+@pytest.mark.parametrize("text", ["band,vctrl\n3,0.41\n",             # a column missing
+                                  "band,vctrl,wave\n",                  # no rows
+                                  "band,vctrl,wave\n3,,b3.txt\n",      # empty number
+                                  "band,vctrl,wave\n3,0.41,\n",        # empty name
+                                  "band,vctrl,wave\n3,0.4x,b3.txt\n",  # garbled
+                                  "band,vctrl,wave\n3.5,0.41,b3.txt\n",
+                                  "band,vctrl,wave\n3,nan,b3.txt\n"])
+def test_bad_csv_fails_both_readers(tmp_path, text):
+    path = tmp_path / "bad.csv"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        tuning.read_rows(path, COLUMNS)
+    with pytest.raises(ValueError):
+        tuning.read_table(path, COLUMNS)
+
+
+def test_missing_csv_fails(tmp_path):
+    with pytest.raises(ValueError, match="no such file"):
+        tuning.read_table(tmp_path / "absent.csv", COLUMNS)
+
+
 # ---- Tuning window ---------------------------------------------------------
 
 def test_window_takes_span_meeting_both_conditions():

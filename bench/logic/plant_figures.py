@@ -2,7 +2,6 @@
 # plant_figures.py  window counts and search outcome from plant parameters
 # ----------------------------------------------------------------------------
 
-import json
 import sys
 from pathlib import Path
 
@@ -10,24 +9,16 @@ ROOT = Path(__file__).resolve().parents[2]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from model.loop import BANDS, TuningCurve, check_params  # noqa: E402
+from model.loop import BANDS, TuningCurve, read_params  # noqa: E402
 
 WINDOW = 64
 
 
 def load_params(path):
     """Checked plant parameters of a JSON file; a missing or garbled file fails."""
-    path = Path(path)
-    if not path.is_file():
+    if not Path(path).is_file():
         raise FileNotFoundError(f"no plant parameters at {path}")
-    try:
-        params = json.loads(path.read_text())
-    except json.JSONDecodeError as problem:
-        raise ValueError(f"{path}: not valid JSON ({problem})") from None
-    try:
-        return check_params(params)
-    except ValueError as problem:
-        raise ValueError(f"{path}: {problem}") from None
+    return read_params(path)
 
 
 def ring_frequency(params, band, vctrl):
