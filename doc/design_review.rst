@@ -34,8 +34,8 @@ figure, and medium where it costs time or hides a fault.
        loop is closed, by lock within a timeout and one retry on the other
        neighbour. Lock tolerance and timeout are separate registers.
      - Logic bench cases with the target on either side of a code boundary,
-       000 and 111 kept, and a plant no band can lock; model lock_time. Both
-       come with the logic (pending).
+       000 and 111 kept, and a plant no band can lock; model lock_time (both
+       met in the run of .ci/run at commit 2f95175).
    * - DR-02
      - A 100 kOhm preset tap with C1 of 6 pF at ss is still charging when the
        first window is counted, so the first trial reads the ring about 16
@@ -45,8 +45,8 @@ figure, and medium where it costs time or hides a fault.
        while hold is low. The logic waits the larger of twice the bias
        start-up time and five tap time constants, at ss with rfac and cfac
        at 1.2.
-     - vctrl_preset is sized to the 20 kOhm bound. The start-up run from
-       zero and lock_time come with the model bench (pending).
+     - vctrl_preset is sized to the 20 kOhm bound. The model bench runs
+       the start-up from zero, and lock_time is met (the run of .ci/run at commit 2f95175).
    * - DR-03
      - With vctrl at the pump's floor in the lightest band at ff, the ring
        outruns the divider, dropped edges make the feedback look slow, UP
@@ -56,8 +56,8 @@ figure, and medium where it costs time or hides a fault.
        reachable condition: lightest band, vctrl at the pump's lowest
        output, fast corner.
      - Ring bench figure div_ratio_fast (row divider_fastest) at every
-       corner. The row is unmet: with UP held the ring stops (failure note
-       1.5), and it stands on the pending list.
+       corner, 16 at tt, ss and ff in the run of .ci/run at commit 2f95175 after the one-shot repair
+       (failure notes 1.5 and 1.8).
    * - DR-04
      - Started from the preset with a frequency error, the ss loop enters
        the 5 ps band only after 406 to 420 ns, and a model comparison
@@ -67,8 +67,8 @@ figure, and medium where it costs time or hides a fault.
        corner with a phase error of at least 200 ps, a pure phase step.
        Pull-in belongs to the model's lock_time, and the model comparison
        takes each trajectory less its own final mean.
-     - Loop bench rows lock_tt and lock; model_agreement comes with the
-       model (pending).
+     - Loop bench rows lock_tt, lock and model_agreement (the run of .ci/run at commit 2f95175: met at tt
+       and ss, no ff figure, pending).
    * - DR-05
      - Centred at 12 MHz by the continuous formulas, a per-cycle model with
        the C2 pole gives 14.5 MHz at tt and over 16 MHz at ff in the
@@ -78,8 +78,8 @@ figure, and medium where it costs time or hides a fault.
      - Centre at 10 MHz by the continuous formula, check with the per-cycle
        model including the C2 pole and the detector delay, and size C2 for
        six times the bandwidth at ss with cfac at 1.2.
-     - Model rows bandwidth_low, bandwidth_high and damping, with the model
-       (pending).
+     - Model rows bandwidth_low, bandwidth_high and damping, met at every
+       corner in the run of .ci/run at commit 2f95175.
    * - DR-06
      - pump_p moves vbp with vbn held by the amplifier, so the ring's gain
        to vbp (K_p) is 0.4 to 0.75 of K_v. A damping of 1.0 designed with
@@ -87,14 +87,15 @@ figure, and medium where it costs time or hides a fault.
      - high
      - Measure K_p per band with vbn held, use R_eff = (I_cp2 / I_cp1)
        (K_p / K_v) / g_mB, and set I_cp2 from the measured K_p.
-     - The ring bench logs K_v and K_p per band. Rows damping and
-       model_agreement come with the model (pending).
+     - The model bench measures K_v and K_p per band. Row damping is met
+       at every corner and model_agreement at tt and ss in the run of .ci/run at commit 2f95175.
    * - DR-07
      - The whole loop holds about 350 devices, so settling from the preset
        for 440 ns plus the model steps passes the bench's 30-minute limit.
      - medium
-     - The pure phase step of DR-04 settles sooner. The loop bench sets
-       minutes = 45, and signoff runs benches and corners side by side.
+     - The pure phase step of DR-04 settles sooner, and signoff runs
+       benches and corners side by side. The repaired loop took about an
+       hour of CPU at tt and ss, so the loop bench sets minutes = 90.
      - CPU time of the loop bench at tt and wall time of the CI run, both
        in the README.
    * - DR-08
@@ -140,8 +141,8 @@ waits for.
      - The fastest condition is run with pump_i and pump_p both connected
        and UP held, in the lightest band at the pump's lowest output.
      - Ring bench figure div_ratio_fast at every corner, run with both
-       pumps and UP held. It shows the case holds: pump_p pulls vbp far
-       enough to stop the ring, and the row is pending.
+       pumps and UP held. The first loop failed it (the ring stopped); with
+       the one-shot it reads 16 at every corner in the run of .ci/run at commit 2f95175.
    * - DR-11
      - With vctrl at its limit and the ring 1 % slow, each 64-cycle window
        reads 63 or 64, always within the one-count tolerance. The logic
@@ -151,16 +152,14 @@ waits for.
      - The logic accumulates the feedback-minus-reference count across
        windows without clearing it, and clears locked and sets lost_lock
        when it moves two counts from its value at lock.
-     - Logic bench case with a 1 % slow plant and one with a single slip,
-       with the logic (pending).
+     - Logic bench cases slow_ring_at_limit and single_slip, met in the run of .ci/run at commit 2f95175.
    * - DR-12
      - TIMEOUT counts reference cycles in an 8-bit register, at most 255.
        Four lock windows need 256 cycles, so the timeout always comes
        first and band_fail is raised on a healthy PLL.
      - high
      - TIMEOUT counts 64-cycle windows.
-     - Logic bench case at the largest LOCKCFG with the first window spoilt
-       by pull-in, with the logic (pending).
+     - Logic bench case largest_lockcfg, met in the run of .ci/run at commit 2f95175.
 
 3 Findings on the first transistor loop
 ---------------------------------------
@@ -194,8 +193,9 @@ on the pending list.
        the kick was tried and dropped (failure notes 1.9 and 1.10).
      - Ring bench figure div_ratio_fast over UP and DN held in every band,
        from the lock bias and from the end of the pump's range, at tt, ss
-       and ff. Transistor pull-in runs from 10 % slow and fast at tt and ss
-       (make pullin).
+       and ff, 16 everywhere in the run of .ci/run at commit 2f95175, where the loop also settled from a
+       240 ps step at tt and ss. Transistor pull-in runs from 10 % slow and
+       fast at tt and ss (make pullin, not yet locked when stopped).
    * - R-2
      - At ss, -40 C and 0.665 V the ring does not run at the top of its
        window, and the bench loses every figure of that corner.
@@ -215,7 +215,7 @@ on the pending list.
      - Re-centred on the per-cycle model over every band that can lock:
        C1 15 pF, C2 0.65 pF, pump_p 12 fins (failure note 2.3).
      - Model bench rows bandwidth_low, bandwidth_high and damping at tt, ss
-       and ff.
+       and ff, met in the run of .ci/run at commit 2f95175.
    * - R-5
      - The preset tap at 0.63 vdd sat 75 % up the tt window and 81 % at ff,
        so the search locked near the window's top while the loop bench
@@ -225,7 +225,7 @@ on the pending list.
        and 0.417 V at tt, ss and ff, within 8 % of the window's width from
        its middle (failure note 2.4). The loop bench locks in the band whose
        frequency at the preset lies nearest 4.0 GHz, as the search would.
-     - Model bench preset figures; loop bench lock point.
+     - Model bench preset figures; loop bench lock point (the run of .ci/run at commit 2f95175).
    * - R-6
      - C1 and C2 returned to vss while the ring follows vdd minus vctrl, so
        20 mV of ripple at 25 MHz gave about 1.2 ns of TIE.
@@ -238,7 +238,8 @@ on the pending list.
      - medium
      - Each point takes frequency and swing from its last nanosecond and
        must keep 150 mV of differential swing on its last cycle.
-     - Ring bench rows ring_low, ring_high and band_overlap.
+     - Ring bench rows ring_low, ring_high and band_overlap, met in
+       the run of .ci/run at commit 2f95175.
    * - R-8
      - At ff with 125 C and 0.665 V band 7 no longer reaches 3.2 GHz inside
        its window.
@@ -279,9 +280,11 @@ Its five findings are below, with the answer taken.
        250 ps phase step at ff and acquisition after the search run on a
        clipped proportional path.
      - high
-     - The per-cycle model can carry the one-shot as kick_limit_s, but the
-       model bench does not measure the pulse yet (pending). The step at ff
-       and a step inside the linear range belong to the corner work.
+     - The model bench measures the one-shot's pulse with UP and DN held
+       (346.8 ps at tt, model bench at commit 31afc60) and the per-cycle
+       model clips the proportional pump's on-time there. The clip leaves
+       the figures in lock unchanged and moves the response to steps of
+       500 ps and more. The step at ff belongs to the corner work.
      - Loop bench row model_agreement (pending at ff).
    * - DR-15
      - At ff the continuous damping of 0.80 leaves little room for the

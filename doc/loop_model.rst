@@ -32,9 +32,23 @@ are printed as magnitudes.
 The tuning curve is a monotone cubic through the ring bench's points. Beyond
 the points it follows the end slopes, and vctrl is held inside the pump's
 output range, from vctrl_min_v to vctrl_max_v. A pump cannot drive vctrl past
-that range. When the proportional pump sits behind a one-shot, the optional
-parameter kick_limit_s ends each of its pulses that long after the request
-rises.
+that range.
+
+Each request reaches the proportional pump through a one-shot, so pump_p
+conducts for the request or the one-shot's pulse, whichever is shorter,
+while the integral pump takes the whole request. The model clips the
+proportional pump's on-time at kick_limit_s after the request reaches the
+pumps. A parameter set without kick_limit_s has no clip, and its
+proportional path stays proportional to the whole phase error. The model
+bench measures the pulse in ``bench/decks/blocks_kick.sp``, which holds UP
+and then DN high for 2 ns, each through 50 Ohm and a two-stage buffer, into
+pump_filter with vctrl, vbp and vbn forced at the preset (at the lock
+point in the loop bench, section 4). The pulse is the
+time that pump_p's switch drive spends above half the supply, and
+kick_limit_s is the mean of the UP and DN pulses. A request that does not
+outlast its pulse by 50 ps fails the measurement. The one-shot's own
+delay of about 25 ps is left out of the model, which starts both pumps
+together.
 
 2 Loop equations
 ----------------
@@ -99,6 +113,18 @@ error. The transistor record must hold columns time_ns, phase_error_ps and
 vctrl_v, at least 20 cycles and one reference period between rows, or the
 comparison fails.
 
+The loop bench feeds the comparison with blocks measured at its own lock
+band and vctrl (``blocks::at_point`` in ``scripts/blocks.tcl``). These are
+the pump currents and g_mB across the window, the preset, K_v and K_p from
+ring pairs 10 mV either side of the lock vctrl, the pump's output range, C1
+and C2 by AC, the detector's delay and reset pulse, and the one-shot's
+pulse. The parameter set it writes holds the lock band alone and no
+startup_s, because the bias start-up run is left out to keep the bench
+short. The comparison and the step command accept such a set for the band
+it holds, while the figures command and the plant still require every band
+and startup_s. At ss these measurements and the comparison took 60 to
+89 CPU seconds, run on a shared machine.
+
 5 Transfer functions for the noise estimate
 -------------------------------------------
 
@@ -133,9 +159,11 @@ band       Selects the tuning curve and K_p of that band.
 are lost. A negative n gives n extra edges, one ring cycle apart. vctrl,
 frequency_hz and phase_error_s can be read after each step.
 
-The plant ring keeps running whatever UP and DN do. The transistor ring of
-the first loop stops when the proportional pump holds vbp far below its
-buffer, and the plant does not show that.
+The plant ring keeps running whatever UP and DN do. With kick_limit_s a
+held request gives one bounded kick on vbp, as the one-shot gives the
+transistor loop. The transistor ring of the first loop, which had no
+one-shot, stopped when the proportional pump held vbp far below its buffer,
+and a plant without kick_limit_s would not show that.
 
 7 Parameters
 ------------
@@ -161,10 +189,16 @@ vctrl_max_v
 frequency_scale     1, or less to slow the ring in a test
 ==================  ===========================================================
 
+A set for a step comparison needs only its own band in bands and
+kp_hz_per_v and may lack startup_s (section 4).
+
 Optional keys are reset_pulse_s (the width of UP and DN at zero error,
 detector_delay_s when it is absent), lock_band (the band that the loop bench
 locks in), lock_vctrl_v, icp1_curve and icp2_curve (UP and DN currents of
-each pump against vctrl), gmb_curve (g_mB against vctrl) and kick_limit_s.
+each pump against vctrl), gmb_curve (g_mB against vctrl) and kick_limit_s
+(the one-shot's pulse, no clip when it is absent). The committed plant files
+tests/cases/plant_tt.json, plant_ss.json and plant_ff.json hold no
+kick_limit_s, so they model the proportional path without the one-shot.
 A curve replaces its single figure at every vctrl, in the time domain and in
 the figures of each band. Without icp2_curve the proportional pump follows
 icp1_curve in the ratio icp2_a / icp1_a.
@@ -225,3 +259,44 @@ and ss (failure 4.9). These files hold g_mB at one value in every band,
 while g_mB rises as vctrl falls and narrows the heavy bands, so the rows are
 decided by the model bench's figures, whose parameter sets carry g_mB and
 pump_p against vctrl.
+
+10 One-shot limit at typical
+----------------------------
+
+The model bench ran at tt on the cells of commit 31afc60 (lock band 2 at
+0.415 V) and measured a one-shot pulse of 346.8 ps (346.5 ps on UP and
+347.0 ps on DN). The same parameter set without kick_limit_s gives the
+figures in the following table, run through the same model, logic plant and
+noise estimate.
+
+=============================  ===========  ===========
+Figure                         Clipped      Not clipped
+=============================  ===========  ===========
+bw_min_mhz                     9.346        9.346
+bw_max_mhz                     13.23        13.23
+zeta_min                       1.163        1.163
+lock_us                        4.548        4.548
+rj_ps                          9.676        9.676
+=============================  ===========  ===========
+
+No figure moves, because in lock each request lasts about the reset pulse
+(97 ps), far inside the one-shot's pulse, so the linearised loop and the
+noise estimate do not see the clip. Lock from reset is counted in whole
+windows, and the loop pulls in within the first window either way. The
+clip acts on larger phase steps. From lock in band 2, ``loop.py step``
+gives the same trajectory for a 250 ps step, whose first request ends just
+inside the pulse. For steps of 500, 1000 and 1500 ps the clipped and
+unclipped trajectories differ by 17, 37 and 45 % of the first error (by the
+measure of model_err_pct), because the clipped proportional path corrects
+less in the first cycles. After one cycle the 1000 ps step stands at
+914 ps with the clip and 777 ps without.
+
+The comparison of section 4 was run at ss, outside the loop bench, on the
+loop bench record of the ss rehearsal of commit e39e15b (band 0 at 0.408 V,
+a first error of 237.6 ps), with the blocks measured on the cells of main.
+The pulse there is 468 ps against a first request of about 377 ps, so
+model_err_pct is 6.1 % with and without the clip. The deck, run alone at
+the lock points of the three corners, gives 357 ps at tt (0.415 V), 468 ps
+at ss (0.408 V) and 227 ps at ff (0.427 V). The loop decks of failure note
+1.8 gave 384, 593 and 193 ps, measured another way. At ff the 250 ps step
+of the loop bench outlasts the pulse, so the clip acts there.

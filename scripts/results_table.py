@@ -189,12 +189,14 @@ def table(report, values, corners, specs, pending_keys, report_path, commit):
             elif corner in found:
                 cells.append(f"{min(found[corner], key=lambda value: margin(spec, value)):.4g}")
             else:
-                cells.append("not run")
+                cells.append("no figure")
         status = status_of(spec, items.get(name), found, is_pending(pending_keys, report["name"], name))
         description = spec.get("about", "").replace("|", "\\|")
         lines.append(f"| {name} | {description} | " + " | ".join(cells) + f" | {limit_text(spec)} | {status} |")
 
-    lines += ["", "A dash marks a corner that the row does not cover."]
+    lines += ["", "A dash marks a corner that the row does not cover. \"no figure\" marks a corner for which"
+              " the signoff run recorded no value, because the row's bench is not built or the row gave no"
+              " value at another corner, which leaves it without figures at every corner."]
     return "\n".join(lines)
 
 
