@@ -88,8 +88,10 @@ The table above comes from a run of `.ci/run` on a clean clone of commit
 2f95175 on 2026-12-21, 4572 s of wall time on 8 cores. Its loop bench stalled
 at ff, which leaves lock, ratio, static_phase, spur and model_agreement
 without signoff figures at every corner, so their tt and ss figures from the
-same run's bench logs are given in section 3. The commits after that run
-change only documents, the pending list and the table generator. Rows not
+same run's bench logs are given in section 3. Commit 2f95175 was made in a
+session whose commits did not land; its sources are those of commit 3944d3a,
+and the commits after it change only documents, the pending list and the
+table generator. Rows not
 yet met or built stand in `signoff/pending` with their reasons.
 
 ## 2 Set-up
