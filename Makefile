@@ -51,6 +51,12 @@ cosim: netlist
 model: netlist
 	tclsh scripts/run_bench.tcl model $(CORNER)
 
+# ---- phase spacing bench at one corner, outside signoff ------------------------------
+
+.PHONY: spacing
+spacing: netlist
+	tclsh scripts/run_bench.tcl spacing $(CORNER)
+
 # ---- documents -----------------------------------------------------------------
 
 plots:

@@ -1,0 +1,34 @@
+* ----------------------------------------------------------------------------
+* spacing.sp  loaded ring at the lock point with device mismatch
+* ----------------------------------------------------------------------------
+.include {{header}}
+.include {{circuit}}
+
+* ---- options ----------------------------------------------------------------
+* xmu below 0.5 as in the ring bench, whose plain trap runs stalled
+.option method=trap xmu=0.4
+
+* ---- sources ----------------------------------------------------------------
+Vdd      vdd    0  {vdd}
+Vddl     vddl   0  {vdd}
+Vpd      pd     0  0
+Vband0   band0  0  {{band0}}
+Vband1   band1  0  {{band1}}
+Vband2   band2  0  {{band2}}
+Vctrl    vctrl  0  {{vctrl}}
+
+* ---- circuit ----------------------------------------------------------------
+Xspacing p0 n0 p1 n1 p2 n2 p3 n3 vctrl vbn vbp pd band0 band1 band2 vdd vddl {{top}}
+
+* ---- start ------------------------------------------------------------------
+{{ic}}
+
+* ---- analysis and saves -----------------------------------------------------
+.tran 1p {{stop}} 0 {{step}} uic
+.control
+run
+{{stop_lines}}
+wrdata {{wave}} v(p0)-v(n0) v(p1)-v(n1) v(p2)-v(n2) v(p3)-v(n3)
+quit
+.endc
+.end
