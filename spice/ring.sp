@@ -15,13 +15,4 @@ Xband1  p1 n1 band0 band1 band2 vdd vss band_load
 Xband2  p2 n2 band0 band1 band2 vdd vss band_load
 Xband3  p3 n3 band0 band1 band2 vdd vss band_load
 
-* wire load
-Cw_p0 p0 vss {0.15f*wire}
-Cw_n0 n0 vss {0.15f*wire}
-Cw_p1 p1 vss {0.15f*wire}
-Cw_n1 n1 vss {0.15f*wire}
-Cw_p2 p2 vss {0.15f*wire}
-Cw_n2 n2 vss {0.15f*wire}
-Cw_p3 p3 vss {0.15f*wire}
-Cw_n3 n3 vss {0.15f*wire}
 .ends ring
