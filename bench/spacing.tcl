@@ -27,10 +27,10 @@ set point_stop    3e-9
 set point_start   1.5e-9
 set point_step    2p
 
-# 200 steps a cycle; the ring settles from its start pattern within the
-# first nanosecond, and the last 1.5 ns give six measured cycles
-set run_stop      3e-9
-set run_start     1.5e-9
+# 200 steps a cycle. The spacing still drifts by about 0.1 ps a nanosecond
+# after the first, as the bias settles, so the last 1.25 ns are measured.
+set run_stop      3.25e-9
+set run_start     2e-9
 set run_step      1.25p
 set retry_step    1p
 
