@@ -8,22 +8,22 @@
 * small drain capacitance in series with the capacitor.
 
 * bit 0
-C0p  outp bp0 {1f*cfac}
-C0n  outn bn0 {1f*cfac}
-Nm0p bp0 band0 vss vss nmos_lvt l=20n nfin=2    $ on resistance far below 1/(2 pi f C) of the unit
-Nm0n bn0 band0 vss vss nmos_lvt l=20n nfin=2    $ as Nm0p
+C0p  outp bp0 {18f*cfac}
+C0n  outn bn0 {18f*cfac}
+Nm0p bp0 band0 vss vss nmos_lvt l=20n nfin=24   $ on resistance far below 1/(2 pi f C) of the unit
+Nm0n bn0 band0 vss vss nmos_lvt l=20n nfin=24   $ as Nm0p
 
 * bit 1
-C1p  outp bp1 {2f*cfac}
-C1n  outn bn1 {2f*cfac}
-Nm1p bp1 band1 vss vss nmos_lvt l=20n nfin=4    $ twice bit 0, same RC
-Nm1n bn1 band1 vss vss nmos_lvt l=20n nfin=4    $ as Nm1p
+C1p  outp bp1 {36f*cfac}
+C1n  outn bn1 {36f*cfac}
+Nm1p bp1 band1 vss vss nmos_lvt l=20n nfin=48   $ twice bit 0, same RC
+Nm1n bn1 band1 vss vss nmos_lvt l=20n nfin=48   $ as Nm1p
 
 * bit 2
-C2p  outp bp2 {4f*cfac}
-C2n  outn bn2 {4f*cfac}
-Nm2p bp2 band2 vss vss nmos_lvt l=20n nfin=8    $ four times bit 0, same RC
-Nm2n bn2 band2 vss vss nmos_lvt l=20n nfin=8    $ as Nm2p
+C2p  outp bp2 {72f*cfac}
+C2n  outn bn2 {72f*cfac}
+Nm2p bp2 band2 vss vss nmos_lvt l=20n nfin=96   $ four times bit 0, same RC
+Nm2n bn2 band2 vss vss nmos_lvt l=20n nfin=96   $ as Nm2p
 
 * wire load
 Cw_bp0 bp0 vss {0.15f*wire}
