@@ -116,6 +116,38 @@ cause found and the fix made. The run that showed it is named.
    it needs a clamp at both ends of the window that holds the load within
    15 mV at ss, the clamp that 1.5 could not build.
 
+1.11 Phase spacing of 5.5 ps from the delay cells' own mismatch
+   The first spacing bench run at ss (commit 128931d, seeds 1 and 2) and
+   its decks rerun for seeds 1 to 4 with the mismatch of one group of
+   devices kept and the rest set to zero used the cells of 1.4: pair
+   8 fins, tail and loads 16 fins, 5 fF fixed load.
+   Seed 1 read 5.47 ps against the specification's 3 ps, and 0.18 ps
+   without mismatch. With mismatch in the band loads, phase buffers,
+   converters and divider alone the figure stayed at 0.13 to 0.15 ps. The
+   replica bias and start-up moved the ring's period by up to 12 % (220.8 ps
+   for seed 2), which the loop tunes out, but not its spacing. Within the
+   delay cells the input pair gave 1.9 to 5.1 ps, the loads 1.4 to 2.5 ps
+   and the tail 0.19 to 0.29 ps, since a tail offset moves every edge of a
+   stage alike while a pair or load offset moves its rising and falling
+   crossings apart. The pair was made 24 times larger and the tail and
+   loads 12 times, which keeps the replica's current per fin in the tail
+   and loads. The band bank was scaled with them, and the fixed load re-set
+   from 60 fF, which ran band 0 at 4.77 GHz in the middle of the ss window,
+   to 76 fF, which gives 3.95 GHz there. The spacing bench then read
+   1.19 ps at ss over 30 seeds (commit 29eb2fb).
+
+1.12 Band 7 above 3.2 GHz at ff, 125 C and 0.665 V
+   At that crossing of the specification's ranges the ring bench read its
+   slowest point at 3.48 GHz, band 7 at the top of its window, on the cells
+   of 1.4 (design review, finding R-8). The bank's total was raised by half
+   against the ring's own capacitance (units of 18, 36 and 72 fF on the
+   scaled ring of 1.11 instead of 12, 24 and 48 fF). The switches were
+   scaled 12 times with the rest of the ring and not with the units, so
+   band 0 keeps the share of off-switch capacitance it had. Ring points
+   at the crossing (header of ff with .temp 125 and vdd 0.665) give band 7
+   2.99 GHz and band 6 3.24 GHz at the window's top (0.450 V), while band 0
+   at ss still reaches 5.18 GHz at the window's bottom (0.370 V).
+
 2 Charge pump and preset
 ------------------------
 

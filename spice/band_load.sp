@@ -7,10 +7,14 @@
 * the full supply whatever the ring level, and an open switch leaves only its
 * small drain capacitance in series with the capacitor.
 
+* The units are half as heavy again as the ring's scale alone would give, so
+* that band 7 reaches 3.2 GHz at ff with 125 C and 0.665 V. The switches
+* follow the ring's scale only, which keeps band 0's off-state load.
+
 * bit 0
 C0p  outp bp0 {18f*cfac}
 C0n  outn bn0 {18f*cfac}
-Nm0p bp0 band0 vss vss nmos_lvt l=20n nfin=24   $ on resistance far below 1/(2 pi f C) of the unit
+Nm0p bp0 band0 vss vss nmos_lvt l=20n nfin=24   $ on resistance far below 1/(2 pi f C) of the unit, scaled with the ring
 Nm0n bn0 band0 vss vss nmos_lvt l=20n nfin=24   $ as Nm0p
 
 * bit 1
