@@ -26,6 +26,7 @@ if {[info exists ::env(SPACING_SEEDS)] && [string is integer -strict $::env(SPAC
 set point_stop    3e-9
 set point_start   1.5e-9
 set point_step    2p
+set search_step   0.010
 
 # 200 steps a cycle. The spacing still drifts by about 0.1 ps a nanosecond
 # after the first, as the bias settles, so the last 1.25 ns are measured.
@@ -209,18 +210,24 @@ for {set band 0} {$band < 8} {incr band} {
 set band [dict get [bench::figures [bench::python tuning nearest {*}$frequencies] nearest] band]
 
 # A higher vctrl slows the ring, so the lock point lies toward the window
-# end on the side of the target; a quarter of the window is tried first.
+# end on the side of the target. The curve steepens toward the window's top,
+# where a long step would leave the ring too slow to measure, so the search
+# moves in short steps until it passes 4.0 GHz.
 set f_middle [expr {1.0 / [ring_period $band $middle]}]
-set end [expr {$f_middle > 4e9 ? $high : $low}]
+set direction [expr {$f_middle > 4e9 ? 1 : -1}]
 set pairs [list $middle=$f_middle]
-foreach share {0.5 1.0} {
-    set vctrl [format %.4f [expr {$middle + $share * ($end - $middle)}]]
+set vctrl $middle
+while {1} {
+    set vctrl [format %.4f [expr {$vctrl + $direction * $search_step}]]
+    if {$vctrl > $high || $vctrl < $low} {
+        bench::fail "band $band does not reach 4.0 GHz inside its window ($pairs)"
+    }
     set frequency [expr {1.0 / [ring_period $band $vctrl]}]
     lappend pairs $vctrl=$frequency
     if {($frequency - 4e9) * ($f_middle - 4e9) <= 0} break
 }
 if {[catch {bench::python tuning crossing {*}[lrange $pairs end-1 end]} output]} {
-    bench::fail "band $band does not reach 4.0 GHz inside its window ($pairs)"
+    bench::fail "band $band: no crossing of 4.0 GHz between [lrange $pairs end-1 end]"
 }
 set lock [dict get [bench::figures $output crossing] vctrl]
 bench::note "lock point: band $band, vctrl $lock V"
