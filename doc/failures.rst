@@ -148,6 +148,23 @@ cause found and the fix made. The run that showed it is named.
    2.99 GHz and band 6 3.24 GHz at the window's top (0.450 V), while band 0
    at ss still reaches 5.18 GHz at the window's bottom (0.370 V).
 
+1.13 Model bench at ff lost its ring runs on the scaled ring
+   The model bench at ff on the cells of 1.11 (make model CORNER=ff, commit
+   d4a9294) stopped at band 3 with "the low copy does not run (4 cycles,
+   swing 0.145 V)", while the cells before 1.11 passed the same bench at ff
+   on this machine (least damping 0.739). Its ring decks carry no C2 and
+   run 1 to 2 ns from a uic start. In the first time step vbp jumps to about
+   1.1 V, and the ring's swing falls to a few millivolts for 0.6 to 0.9 ns
+   before it recovers (gain deck of band 3, rerun to 4 ns). The ring's load
+   gates now put about 0.1 pF on vbp, ten times the load of the first cells,
+   and the replica buffer pulls vbp back with a current near the window's
+   top, so the recovery takes ten times as long. With C2 in place (ring,
+   spacing and loop decks) or with runs of 3 ns the ring runs normally. A
+   settling time of 1.0 ns instead of 0.3 ns in the model bench was tried on
+   a scratch copy and still failed at band 1 near the window's top. The
+   model bench's ring decks need a start that lets vbp settle before the
+   ring is counted, and this is not yet done.
+
 2 Charge pump and preset
 ------------------------
 
