@@ -148,11 +148,13 @@ cause found and the fix made. The run that showed it is named.
    2.99 GHz and band 6 3.24 GHz at the window's top (0.450 V), while band 0
    at ss still reaches 5.18 GHz at the window's bottom (0.370 V).
 
-1.13 Model bench at ff lost its ring runs on the scaled ring
-   The model bench at ff on the cells of 1.11 (make model CORNER=ff, commit
-   d4a9294) stopped at band 3 with "the low copy does not run (4 cycles,
-   swing 0.145 V)", while the cells before 1.11 passed the same bench at ff
-   on this machine (least damping 0.739). Its ring decks carry no C2 and
+1.13 Model bench lost its ring runs on the scaled ring
+   The model bench on the cells of 1.11 (commit d4a9294) stopped in its
+   gain runs at every corner: at ff in band 3 with "the low copy does not
+   run (4 cycles, swing 0.145 V)", at ss in band 1 and at tt in band 0. The
+   cells before 1.11 passed the same bench at ff on this machine (least
+   damping 0.739). Its window-top points read the ring with a swing of 12 to
+   80 mV where the ring bench, running 3 ns, finds it running normally. Its ring decks carry no C2 and
    run 1 to 2 ns from a uic start. In the first time step vbp jumps to about
    1.1 V, and the ring's swing falls to a few millivolts for 0.6 to 0.9 ns
    before it recovers (gain deck of band 3, rerun to 4 ns). The ring's load
