@@ -153,19 +153,20 @@ cause found and the fix made. The run that showed it is named.
    gain runs at every corner: at ff in band 3 with "the low copy does not
    run (4 cycles, swing 0.145 V)", at ss in band 1 and at tt in band 0. The
    cells before 1.11 passed the same bench at ff on this machine (least
-   damping 0.739). Its window-top points read the ring with a swing of 12 to
-   80 mV where the ring bench, running 3 ns, finds it running normally. Its ring decks carry no C2 and
-   run 1 to 2 ns from a uic start. In the first time step vbp jumps to about
-   1.1 V, and the ring's swing falls to a few millivolts for 0.6 to 0.9 ns
-   before it recovers (gain deck of band 3, rerun to 4 ns). The ring's load
-   gates now put about 0.1 pF on vbp, ten times the load of the first cells,
-   and the replica buffer pulls vbp back with a current near the window's
-   top, so the recovery takes ten times as long. With C2 in place (ring,
-   spacing and loop decks) or with runs of 3 ns the ring runs normally. A
-   settling time of 1.0 ns instead of 0.3 ns in the model bench was tried on
-   a scratch copy and still failed at band 1 near the window's top. The
-   model bench's ring decks need a start that lets vbp settle before the
-   ring is counted, and this is not yet done.
+   damping 0.739). Its window-top points read the ring with a swing of 12
+   to 80 mV where the ring bench, running 3 ns, finds it running normally.
+   Its ring decks carry no C2 and run 1 to 2 ns from a uic start. In the
+   first time step vbp jumps to about 1.1 V, and the ring's swing falls to
+   a few millivolts for 0.6 to 0.9 ns before it recovers (gain deck of band
+   3, rerun to 4 ns). The ring's load gates now put about 0.1 pF on vbp,
+   ten times the load of the first cells, and near the window's top the
+   replica buffer pulls vbp back with a small current, so the recovery
+   takes ten times as long. With C2 in place (ring, spacing and loop decks)
+   or with runs of 3 ns the ring runs normally. A settling time of 1.0 ns
+   instead of 0.3 ns in the model bench was tried on a scratch copy and
+   still failed at band 1 near the window's top. The model bench's ring
+   decks need a start that lets vbp settle before the ring is counted, and
+   this is not yet done.
 
 2 Charge pump and preset
 ------------------------
