@@ -164,9 +164,13 @@ cause found and the fix made. The run that showed it is named.
    takes ten times as long. With C2 in place (ring, spacing and loop decks)
    or with runs of 3 ns the ring runs normally. A settling time of 1.0 ns
    instead of 0.3 ns in the model bench was tried on a scratch copy and
-   still failed at band 1 near the window's top. The model bench's ring
-   decks need a start that lets vbp settle before the ring is counted, and
-   this is not yet done.
+   still failed at band 1 near the window's top. With 2.0 ns, on a scratch
+   copy of commit ce84d9b, the bench ran through at ss (10.6 to 11.1 MHz,
+   least damping 1.70, 758 CPU s) and at ff (8.7 to 12.7 MHz, 807 CPU s),
+   but the least damping at ff fell to 0.68 against the specification's
+   0.7, from 0.74 on the first cells. The vbp node measures 0.64 pF at ff
+   instead of 0.53 pF, since the ring's gates add to C2. Neither the longer
+   settling time nor a smaller C2 is on this branch.
 
 2 Charge pump and preset
 ------------------------
