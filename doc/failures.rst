@@ -169,8 +169,11 @@ cause found and the fix made. The run that showed it is named.
    least damping 1.70, 758 CPU s) and at ff (8.7 to 12.7 MHz, 807 CPU s),
    but the least damping at ff fell to 0.68 against the specification's
    0.7, from 0.74 on the first cells. The vbp node measures 0.64 pF at ff
-   instead of 0.53 pF, since the ring's gates add to C2. Neither the longer
-   settling time nor a smaller C2 is on this branch.
+   instead of 0.53 pF, since the ring's gates add to C2. With C2 at 0.55 pF
+   as well (vbp node 0.56 pF at ff) the least damping stayed at 0.68, so
+   the drop follows the ring's gains at ff rather than the vbp load. The
+   longer settling time is not on this branch, and the loop still needs re-
+   centring for the scaled ring.
 
 2 Charge pump and preset
 ------------------------
