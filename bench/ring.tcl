@@ -8,24 +8,27 @@ bench::init ring
 
 # ---- Settings ----------------------------------------------------------------
 
-set tran_step     2p
 set point_stop    3e-9
 set gain_stop     2e-9
 set vbp_shift     0.010
-set lock_settle   6e-9
-set end_settle    2e-9
+set held_settle   2e-9
 set check_every   1e-9
-set held_limit    40e-9
 set held_longest  80e-9
-set retry_steps   {1.5p 1p}
 
-# With DN held the ring runs at or below its lock frequency, so 4 ps still
-# gives 50 steps a cycle. Larger steps stalled the held runs at ss and ff.
-set held_steps    [dict create \
-    up_lock [list $tran_step {*}$retry_steps] \
-    up_end  [list $tran_step {*}$retry_steps] \
-    dn_lock [list 4p $tran_step {*}$retry_steps] \
-    dn_end  [list 4p $tran_step {*}$retry_steps]]
+# Every transient takes the largest step that gives cycle_steps steps a ring
+# cycle, no larger than largest_step, and halves it on a stall down to
+# smallest_step. Ring points stalled at 5 ps on the replica amplifier. Held
+# runs stalled over 4 ps before the output buffers lost their cross pair,
+# and now run at 8 ps.
+set cycle_steps   50
+set largest_step  4e-12
+set held_largest  8e-12
+set smallest_step 1e-12
+
+# A held UP ring speeds up through the one-shot's kick and as vctrl slews,
+# and a K_p ring runs 10 mV of vbp faster than the middle point, so their
+# steps are taken for a tenth above the frequency they start from.
+set speed_margin  1.1
 
 # From the end of the pump's range the replica amplifier is saturated and the
 # bias is the same in every band, so only the band's load differs there. Band
@@ -61,6 +64,32 @@ proc ring_start {{prefix ""} {suffix ""}} {
     return $nodes
 }
 
+# largest step in whole tenths of a picosecond for cycle_steps a cycle at ghz
+proc cycle_step {ghz {largest ""}} {
+    global cycle_steps largest_step smallest_step
+    set step [expr {$largest eq "" ? $largest_step : $largest}]
+    if {$ghz > 0} { set step [expr {min($step, 1e-9 / ($ghz * $cycle_steps))}] }
+    set tenths [expr {max(int(floor($step * 1e13 + 1e-6)), int(round($smallest_step * 1e13)))}]
+    return [format %gp [expr {$tenths / 10.0}]]
+}
+
+# steps to retry a stalled transient with, each half the one before
+proc smaller_steps {step} {
+    global smallest_step
+    set steps {}
+    set value [bench::spice_value $step]
+    while {$value > $smallest_step * (1 + 1e-6)} {
+        set value [expr {max($value / 2, $smallest_step)}]
+        lappend steps [format %gp [expr {round($value * 1e13) / 10.0}]]
+    }
+    return $steps
+}
+
+# true if a step is coarser than cycle_steps a cycle at ghz
+proc too_coarse {step ghz} {
+    return [expr {[bench::spice_value $step] > [bench::spice_value [cycle_step $ghz 1]] * (1 + 1e-6)}]
+}
+
 # ---- Tuning window -----------------------------------------------------------
 
 lassign [bench::window] low high bias_table
@@ -76,19 +105,32 @@ bench::note "bias at the middle: vbn $vbn_mid V, vbp $vbp_mid V"
 # ---- Bands across the window ---------------------------------------------------
 
 # Each point runs long enough that frequency and swing come from its last
-# nanosecond, so a ring that dies from its start state does not pass.
+# nanosecond, so a ring that dies from its start state does not pass. A
+# point takes its step from the same vctrl in the band before, which runs
+# faster, and one that ran faster than its step allows is run again.
 set table "band,kind,vctrl,vbp,file\n"
+set point_ghz {}
 for {set band 0} {$band < 8} {incr band} {
     foreach vctrl $points {
         set tag band${band}_[string map {. _} $vctrl]
-        set deck [bench::fill ring_point [dict merge $common [band_levels $band] [dict create \
-            vctrl      $vctrl \
-            ic         [bench::ic [dict merge [bench::bias_at $bias_table $vctrl] [ring_start]] {vdd vddl}] \
-            stop       $point_stop \
-            step       $tran_step \
-            stop_lines [bench::stop_lines] \
-            wave       [file join $bench::dir $tag.txt]]]]
-        bench::check_stop $tag [bench::ngspice $tag $deck] $point_stop
+        set wave [file join $bench::dir $tag.txt]
+        set step [cycle_step [expr {[dict exists $point_ghz $vctrl] ? [dict get $point_ghz $vctrl] : 0}]]
+        while {1} {
+            set deck [bench::fill ring_point [dict merge $common [band_levels $band] [dict create \
+                vctrl      $vctrl \
+                ic         [bench::ic [dict merge [bench::bias_at $bias_table $vctrl] [ring_start]] {vdd vddl}] \
+                stop       $point_stop \
+                step       $step \
+                stop_lines [bench::stop_lines] \
+                wave       $wave]]]
+            bench::check_stop $tag [bench::ngspice $tag $deck [smaller_steps $step]] $point_stop
+            set ghz [dict get [bench::figures [bench::python tuning point $wave] $tag] ring_ghz]
+            if {![too_coarse $step $ghz]} break
+            bench::note "$tag: [format %.3f $ghz] GHz needs a step of [cycle_step $ghz], not $step"
+            set step [cycle_step $ghz]
+        }
+        dict set point_ghz $vctrl $ghz
+        if {$vctrl == $middle} { set middle_ghz $ghz }
         append table "$band,tune,$vctrl,0,$tag.txt\n"
     }
 
@@ -96,17 +138,18 @@ for {set band 0} {$band < 8} {incr band} {
     set vbp_low  [format %.5f [expr {$vbp_mid - $vbp_shift}]]
     set vbp_high [format %.5f [expr {$vbp_mid + $vbp_shift}]]
     set start [dict merge [ring_start "" _low] [ring_start "" _high]]
+    set step [cycle_step [expr {$speed_margin * $middle_ghz}]]
     set deck [bench::fill ring_kp [dict merge $common [band_levels $band] [dict create \
         vbn        $vbn_mid \
         vbp_low    $vbp_low \
         vbp_high   $vbp_high \
         ic         [bench::ic $start {vdd vddl}] \
         stop       $gain_stop \
-        step       $tran_step \
+        step       $step \
         stop_lines [bench::stop_lines] \
         wave_low   [file join $bench::dir band${band}_vbp_low.txt] \
         wave_high  [file join $bench::dir band${band}_vbp_high.txt]]]]
-    bench::check_stop band${band}_vbp [bench::ngspice band${band}_vbp $deck] $gain_stop
+    bench::check_stop band${band}_vbp [bench::ngspice band${band}_vbp $deck [smaller_steps $step]] $gain_stop
     append table "$band,vbp,$middle,$vbp_low,band${band}_vbp_low.txt\n"
     append table "$band,vbp,$middle,$vbp_high,band${band}_vbp_high.txt\n"
 }
@@ -185,11 +228,9 @@ foreach {copy pulse} {up_end up dn_end dn} {
 
 # ---- Held conditions: transients ------------------------------------------------------
 
-# Every condition runs alone in a staged session and stops once a whole
-# divider cycle has been counted after its settling time, or once its ring
-# has stopped. Four copies in one deck cost a quarter more CPU time a
-# simulated nanosecond than single runs at tt, and the slowest copy would
-# set the length of all.
+# Every condition runs alone in a staged session. Four copies in one deck
+# cost a quarter more CPU time a simulated nanosecond than single runs at tt,
+# and the slowest copy would set the length of all.
 set asserted [dict create \
     on  "pwl(0 0 100p 0 120p {vdd})" \
     off "pwl(0 {vdd} 100p {vdd} 120p 0)"]
@@ -201,44 +242,61 @@ proc pulse_sources {pulse} {
     return [dict create up 0 upb "{vdd}" dn $on dnb $off]
 }
 
-# A slow ring that still runs at the limit may go on until two divider
-# periods at its own frequency have passed its settling time.
-proc held_run {tag band pulse start nodes settle} {
-    global common held_steps check_every held_limit held_longest vdd
+# A run stops once two whole divider cycles have been counted from the time
+# the one-shot's kick has passed and vbp follows vctrl again, or once its
+# ring has stopped. Between checks it jumps to the earliest time those
+# cycles could be complete. A run from the end of the pump's range starts at
+# the largest step, its frequency unknown. A ring found faster than its step
+# allows starts again at the step its frequency needs, and a stall at the
+# next smaller step.
+proc held_run {tag band pulse nodes ghz} {
+    global common check_every held_settle held_longest held_largest speed_margin vdd
     set wave [file join $bench::dir $tag.txt]
-    foreach step [dict get $held_steps ${pulse}_$start] {
+    set step [cycle_step [expr {$speed_margin * $ghz}] $held_largest]
+    set steps [list $step {*}[smaller_steps $step]]
+    while {[llength $steps] > 0} {
+        set steps [lassign $steps step]
         set deck [bench::fill ring_held [dict merge $common [band_levels $band] [pulse_sources $pulse] [dict create \
             pumps [bench::path spice pump_filter.sp] \
             ic    [bench::ic [dict merge $nodes [ring_start]] {vdd vddl}] \
             stop  [expr {$held_longest + $check_every}] \
             step  $step]]]
         set chan [bench::session_open $tag $deck]
-        set check [expr {$settle + $check_every}]
-        set limit $held_limit
+        set check [expr {$held_settle + $check_every}]
         set verb run
-        set stalled 0
+        set outcome done
         while {1} {
             bench::session_send $chan "stop when time > $check"
             if {[bench::stalled [bench::session_send $chan $verb]]} {
-                set stalled 1
+                set outcome stalled
                 break
             }
             set verb resume
             set reached [bench::session_time $chan]
             if {$reached < $check * (1 - 1e-6)} { bench::fail "$tag: run stopped at $reached s of $check s" }
             bench::session_send $chan "wrdata $wave v(clk) v(fb) v(p0) v(n0) v(vctrl) v(vbp)"
-            set result [bench::figures [bench::python tuning held $wave $vdd $settle] $tag]
-            if {[dict get $result state] eq "running" && [dict get $result ring_ghz] > 0} {
-                set needed [expr {$settle + 2 * 16 / ([dict get $result ring_ghz] * 1e9) + $check_every}]
-                set limit [expr {min(max($held_limit, $needed), $held_longest)}]
+            set result [bench::figures [bench::python tuning held $wave $vdd $held_settle] $tag]
+            set ring [dict get $result ring_ghz]
+            if {[too_coarse $step $ring]} {
+                set outcome coarse
+                break
             }
-            if {[dict get $result state] ne "running" || $check >= $limit * (1 - 1e-6)} break
-            set check [expr {min($check + $check_every, $limit)}]
+            if {[dict get $result state] ne "running" || $check >= $held_longest * (1 - 1e-6)} break
+            set next [expr {max($check + $check_every, [dict get $result ready_ns] * 1e-9)}]
+            set check [expr {min($next, $held_longest)}]
             bench::session_send $chan "delete all"
         }
         bench::session_close $chan
-        if {!$stalled} { return $result }
-        bench::note "$tag: stalled at maximum step $step"
+        switch $outcome {
+            done    { return $result }
+            stalled { bench::note "$tag: stalled at maximum step $step" }
+            coarse  {
+                set finer [cycle_step [expr {$speed_margin * $ring}] $held_largest]
+                bench::note "$tag: ring at [format %.3f $ring] GHz by [format %.1f [expr {$check * 1e9}]] ns,\
+                    again at a step of $finer"
+                set steps [list $finer {*}[smaller_steps $finer]]
+            }
+        }
     }
     bench::fail "$tag: every attempt stalled"
 }
@@ -252,21 +310,21 @@ for {set band 0} {$band < 8} {incr band} {
             set tag held_b${band}_${pulse}_$start
             if {$start eq "lock"} {
                 set nodes [held_start lock_b$band]
-                set settle $lock_settle
+                set ghz [dict get $starts start_ghz_b$band]
             } else {
                 set nodes [held_start ${pulse}_end]
-                set settle $end_settle
+                set ghz 0
             }
             set before [bench::cpu_seconds]
-            set result [held_run $tag $band $pulse $start $nodes $settle]
+            set result [held_run $tag $band $pulse $nodes $ghz]
             set count [dict get $result count]
             lappend counts $count
-            bench::note [format "%s: %s from vctrl %.4f V, %s, count %d over %d divider cycles,\
+            bench::note [format "%s: %s from vctrl %.4f V, %s, count %d over %d divider cycles from %.1f ns,\
                 ring %.3f GHz, swing %.0f mV, vctrl %.4f V, vbp %.4f V at %.1f ns, %.1f s CPU" \
                 $tag [string toupper $pulse] [dict get $nodes vctrl] [dict get $result state] $count \
-                [dict get $result cycles] [dict get $result ring_ghz] [dict get $result swing_mv] \
-                [dict get $result vctrl_v] [dict get $result vbp_v] [dict get $result end_ns] \
-                [expr {[bench::cpu_seconds] - $before}]]
+                [dict get $result cycles] [dict get $result steady_ns] [dict get $result ring_ghz] \
+                [dict get $result swing_mv] [dict get $result vctrl_v] [dict get $result vbp_v] \
+                [dict get $result end_ns] [expr {[bench::cpu_seconds] - $before}]]
             if {$band == 0 && $pulse eq "up" && $start eq "end"} { set fastest $result }
         }
     }

@@ -20,6 +20,8 @@ SWING_MIN = 0.150
 HYSTERESIS = 0.005
 LAST_WINDOW = 1.0e-9
 HELD_WINDOW = 2.0e-9
+HELD_CYCLES = 2
+OFFSET_TOLERANCE = 1.0e-3
 DIVIDE_RATIO = 16
 TARGET = 4.0e9
 
@@ -324,8 +326,8 @@ def write_curves(path, curves):
 
 
 def lock_starts(curves_path, target=TARGET):
-    """Start vctrl of each band's held runs: its target vctrl inside the window, else the
-    window end whose frequency lies nearest the target."""
+    """Start vctrl of each band's held runs and the ring frequency there: the target vctrl
+    inside the window, else the window end whose frequency lies nearest the target."""
     table = read_table(curves_path, {"band": float, "vctrl": float, "f_ghz": float, "in_window": float})
     starts = {}
     for band in sorted(set(int(value) for value in table["band"])):
@@ -338,8 +340,11 @@ def lock_starts(curves_path, target=TARGET):
         lock = crossing_vctrl(vctrl, frequency, target)
         if lock is None:
             ends = [int(np.argmin(vctrl)), int(np.argmax(vctrl))]
-            lock = float(vctrl[min(ends, key=lambda end: abs(frequency[end] - target))])
-        starts[band] = lock
+            end = min(ends, key=lambda end: abs(frequency[end] - target))
+            lock, at_lock = float(vctrl[end]), float(frequency[end])
+        else:
+            at_lock = target
+        starts[band] = (lock, at_lock)
     return starts
 
 
@@ -352,17 +357,40 @@ def nearest_band(frequencies, target=TARGET):
 
 # ---- Held conditions -------------------------------------------------------
 
-def held_condition(path, vdd, settle, quiet=2.0e-9, window=HELD_WINDOW):
+def steady_time(edges, t, vctrl, vbp, settle, tolerance=OFFSET_TOLERANCE):
+    """First ring edge at or after settle from which vbp - vctrl, sampled at every later ring
+    edge, stays within tolerance of its value at the last edge; None without such an edge.
+
+    Sampling at the ring's own edges leaves out the ripple of the ring on vbp, and the
+    offset of vbp from vctrl is what the one-shot's kick disturbs while vctrl follows
+    only the integrating pump.
+    """
+    edges = np.asarray(edges, dtype=float)
+    edges = edges[edges >= settle]
+    if edges.size == 0:
+        return None
+    offset = np.interp(edges, t, np.asarray(vbp, dtype=float) - np.asarray(vctrl, dtype=float))
+    outside = np.flatnonzero(np.abs(offset - offset[-1]) > tolerance)
+    first = 0 if outside.size == 0 else outside[-1] + 1
+    return float(edges[first])
+
+
+def held_condition(path, vdd, settle, quiet=2.0e-9, window=HELD_WINDOW, cycles=HELD_CYCLES,
+                   tolerance=OFFSET_TOLERANCE):
     """Divider counts, ring and bias figures of one held-condition record
     (wrdata t clk t fb t p0 t n0 t vctrl t vbp).
 
-    The state is "counted" once a whole divider cycle began at or after settle,
-    "stopped" when the converter gave no edge over the last quiet seconds after
-    settle, "dropped" when the converter gave two divider cycles of edges after
-    settle without a whole divider cycle, and "running" otherwise.
+    Counting starts at the steady time, the first converter edge at or after settle from
+    which the bias offset vbp - vctrl holds within tolerance. The state is "counted" once
+    that many whole divider cycles began at or after the steady time, "stopped" when the
+    converter gave no edge over the last quiet seconds after settle, "dropped" when the
+    converter gave one divider cycle of edges more than the counted cycles need after the
+    steady time without them, and "running" otherwise.
     """
     if not vdd > 0 or not settle >= 0:
         raise ValueError("vdd must be positive and settle not negative")
+    if cycles < 1 or not tolerance > 0:
+        raise ValueError("at least one divider cycle and a positive tolerance are needed")
     names = ["clk", "fb", "p0", "n0", "vctrl", "vbp"]
     wave = read_wrdata(path, names)
     t, clock = wave["clk"]
@@ -379,20 +407,28 @@ def held_condition(path, vdd, settle, quiet=2.0e-9, window=HELD_WINDOW):
     else:
         converter = np.array([])
     divider = swing_edges(t, wave["fb"][1], 0.25 * vdd, 0.75 * vdd)
-    counts = divide_counts_after(converter, divider, settle)
-    after = converter[converter >= settle]
+    steady = steady_time(converter, t, wave["vctrl"][1], wave["vbp"][1], settle, tolerance)
+    counts = divide_counts_after(converter, divider, steady) if steady is not None else []
+    after = converter[converter >= steady] if steady is not None else np.array([])
 
-    if counts:
+    # earliest end of the counted cycles, a whole divider cycle to its next edge included
+    ready = float(t[-1]) if steady is None else float(steady)
+    if frequency > 0:
+        ready += (cycles + 1) * DIVIDE_RATIO / frequency
+
+    if len(counts) >= cycles:
         state = "counted"
     elif t[-1] >= settle + quiet and not np.any(converter >= t[-1] - quiet):
         state = "stopped"
-    elif after.size > 2 * DIVIDE_RATIO:
+    elif after.size > (cycles + 1) * DIVIDE_RATIO:
         state = "dropped"
     else:
         state = "running"
-    return {"state": state, "count": worst_count(counts) if counts else 0, "cycles": len(counts),
+    return {"state": state, "count": worst_count(counts) if state == "counted" else 0, "cycles": len(counts),
             "ring_ghz": frequency / 1e9, "swing_mv": 1e3 * swing,
             "vctrl_v": float(wave["vctrl"][1][-1]), "vbp_v": float(wave["vbp"][1][-1]),
+            "steady_ns": 1e9 * (float(steady) if steady is not None else float(t[-1])),
+            "ready_ns": 1e9 * ready,
             "end_ns": float(t[-1]) * 1e9}
 
 
@@ -428,8 +464,9 @@ def main(arguments):
                 print(f"# band {curve['band']} window {curve['window'][0]:.4f} {curve['window'][1]:.4f} V"
                       f" range {low / 1e9:.4f} {high / 1e9:.4f} GHz lock_vctrl {lock}")
         elif step == "starts" and len(arguments) == 2:
-            for band, vctrl in lock_starts(arguments[1]).items():
+            for band, (vctrl, at_start) in lock_starts(arguments[1]).items():
                 print(f"start_b{band} = {vctrl:.4f}")
+                print(f"start_ghz_b{band} = {at_start / 1e9:.5g}")
         elif step == "nearest" and len(arguments) >= 2:
             frequencies = {}
             for pair in arguments[1:]:
@@ -451,6 +488,8 @@ def main(arguments):
             print(f"swing_mv = {figures['swing_mv']:.4g}")
             print(f"vctrl_v = {figures['vctrl_v']:.4f}")
             print(f"vbp_v = {figures['vbp_v']:.4f}")
+            print(f"steady_ns = {figures['steady_ns']:.4g}")
+            print(f"ready_ns = {figures['ready_ns']:.4g}")
             print(f"end_ns = {figures['end_ns']:.4g}")
         elif step == "worst" and len(arguments) >= 2:
             print(f"div_ratio_fast = {worst_count(int(count) for count in arguments[1:])}")

@@ -287,9 +287,9 @@ def test_lock_starts_crossing_or_nearest_end(tmp_path):
                     "1,0.34,4.4,0.3,1\n1,0.40,3.8,0.3,1\n1,0.46,3.4,0.3,1\n"      # crosses 4.0
                     "2,0.34,3.9,0.3,1\n2,0.40,3.5,0.3,1\n2,0.46,3.1,0.3,0\n")     # slow, top out of window
     starts = tuning.lock_starts(path)
-    assert starts[0] == pytest.approx(0.46)
-    assert starts[1] == pytest.approx(0.34 + 0.06 * 0.4 / 0.6)
-    assert starts[2] == pytest.approx(0.34)
+    assert starts[0] == pytest.approx((0.46, 4.2e9))
+    assert starts[1] == pytest.approx((0.34 + 0.06 * 0.4 / 0.6, 4.0e9))
+    assert starts[2] == pytest.approx((0.34, 3.9e9))
     with pytest.raises(ValueError):
         tuning.lock_starts(CASES / "tuning_dc_garbled.csv")
     with pytest.raises(ValueError):
@@ -361,15 +361,16 @@ def square(t, period, delay=0.0, low=0.0, high=0.7, rise=10e-12):
 
 
 def held_record(path, ratio, ring_period=100e-12, stop=12e-9, step=2e-12, swing=0.3, fb_moves=True,
-                clock_moves=True):
-    """Record in the bench's wrdata layout (t clk t fb t p0 t n0 t vctrl t vbp)."""
+                clock_moves=True, kick=0.0, decay=1e-9):
+    """Record in the bench's wrdata layout (t clk t fb t p0 t n0 t vctrl t vbp), vbp kicked
+    off its offset from vctrl at the start and decaying back."""
     t = np.arange(0.0, stop + step / 2, step)
     clock = square(t, ring_period, delay=20e-12) if clock_moves else np.full(t.size, 0.7)
     divider = square(t, ratio * ring_period, delay=60e-12) if fb_moves else np.full(t.size, 0.0)
     plus = 0.55 + swing / 2 * np.sin(2 * np.pi * t / ring_period)
     minus = 0.55 - swing / 2 * np.sin(2 * np.pi * t / ring_period)
-    vctrl = np.full(t.size, 0.12)
-    vbp = np.full(t.size, 0.2)
+    vctrl = 0.12 - 1e5 * t
+    vbp = vctrl + 0.08 + kick * np.exp(-t / decay)
     np.savetxt(path, np.column_stack([t, clock, t, divider, t, plus, t, minus, t, vctrl, t, vbp]), fmt="%.10e")
     return path
 
@@ -381,8 +382,10 @@ def test_held_condition_dividing_by_sixteen(tmp_path):
     assert figures["cycles"] == 3
     assert figures["ring_ghz"] == pytest.approx(10.0, rel=1e-3)
     assert figures["swing_mv"] == pytest.approx(300.0, rel=5e-3)
-    assert figures["vctrl_v"] == pytest.approx(0.12)
-    assert figures["vbp_v"] == pytest.approx(0.2)
+    assert figures["vctrl_v"] == pytest.approx(0.12 - 1.2e-3)
+    assert figures["vbp_v"] == pytest.approx(0.2 - 1.2e-3)
+    assert figures["steady_ns"] == pytest.approx(6.02, abs=0.01)
+    assert figures["ready_ns"] == pytest.approx(6.02 + 3 * 1.6, abs=0.01)
 
 
 def test_held_condition_dividing_by_fifteen_and_seventeen(tmp_path):
@@ -391,20 +394,47 @@ def test_held_condition_dividing_by_fifteen_and_seventeen(tmp_path):
 
 
 def test_held_condition_counts_only_after_settling(tmp_path):
-    # divider edges at 0.06, 3.26, 6.46 and 9.66 ns: one whole cycle after 6 ns
-    figures = tuning.held_condition(held_record(tmp_path / "slow.txt", 32), 0.7, 6e-9)
-    assert (figures["state"], figures["count"], figures["cycles"]) == ("counted", 32, 1)
-    # no whole cycle after 7 ns, and more converter edges than two divider cycles take
-    figures = tuning.held_condition(held_record(tmp_path / "late.txt", 32), 0.7, 7e-9)
-    assert (figures["state"], figures["count"]) == ("dropped", 0)
+    # divider edges at 0.06, 3.26, 6.46, 9.66 and 12.86 ns: two whole cycles after 6 ns
+    path = held_record(tmp_path / "slow.txt", 32, stop=16e-9)
+    figures = tuning.held_condition(path, 0.7, 6e-9)
+    assert (figures["state"], figures["count"], figures["cycles"]) == ("counted", 32, 2)
+    # one whole cycle after 7 ns, and more converter edges than three divider cycles take
+    figures = tuning.held_condition(path, 0.7, 7e-9)
+    assert (figures["state"], figures["count"], figures["cycles"]) == ("dropped", 0, 1)
+    # one cycle is enough when one is asked for
+    assert tuning.held_condition(path, 0.7, 7e-9, cycles=1)["state"] == "counted"
     # a 2.5 GHz ring gives edges at 0.06, 6.46 and 12.86 ns, too few yet after 7 ns
     figures = tuning.held_condition(held_record(tmp_path / "wait.txt", 16, ring_period=400e-12), 0.7, 7e-9)
     assert (figures["state"], figures["count"]) == ("running", 0)
 
 
+def test_held_condition_counts_from_the_end_of_the_kick(tmp_path):
+    # 20 mV decaying over 1 ns is within 1 mV of its end from ln(20) ns = 3.0 ns on
+    for kick in (0.02, -0.02):
+        path = held_record(tmp_path / "kick.txt", 16, kick=kick, stop=12e-9)
+        figures = tuning.held_condition(path, 0.7, 1e-9)
+        assert figures["steady_ns"] == pytest.approx(3.02, abs=0.01)
+        assert (figures["state"], figures["count"], figures["cycles"]) == ("counted", 16, 5)
+    # a kick that takes 4 ns to decay leaves 12 ns, not two cycles of 6.4 ns
+    path = held_record(tmp_path / "long.txt", 16, ring_period=400e-12, kick=0.02, decay=4e-9, stop=24e-9)
+    figures = tuning.held_condition(path, 0.7, 1e-9)
+    assert figures["steady_ns"] == pytest.approx(12.02, abs=0.41)
+    assert (figures["state"], figures["count"], figures["cycles"]) == ("running", 0, 1)
+    assert figures["ready_ns"] == pytest.approx(figures["steady_ns"] + 3 * 6.4, abs=0.01)
+
+
+def test_steady_time_takes_the_last_edge_outside_the_tolerance():
+    t = np.arange(6) * 1e-9
+    vctrl = np.zeros(6)
+    for offsets, first in (([5, 0, 3, 0.2, 0, 0], 3), ([3, 0.2, 5, 0, 0.5, 0], 3), ([0, 0, 0, 0, 0, 0], 1)):
+        vbp = np.array(offsets) * 1e-3
+        assert tuning.steady_time(t, t, vctrl, vbp, 1e-9) == pytest.approx(first * 1e-9)
+    assert tuning.steady_time(t, t, vctrl, vctrl, 6e-9) is None
+
+
 def test_held_condition_of_a_slow_ring(tmp_path):
     # 0.8 GHz leaves no whole cycle in the last nanosecond, but one in the last two
-    path = held_record(tmp_path / "slow.txt", 16, ring_period=1.25e-9, stop=45e-9, step=5e-12)
+    path = held_record(tmp_path / "slow.txt", 16, ring_period=1.25e-9, stop=65e-9, step=5e-12)
     figures = tuning.held_condition(path, 0.7, 2e-9)
     assert figures["ring_ghz"] == pytest.approx(0.8, rel=1e-3)
     assert (figures["state"], figures["count"]) == ("counted", 16)
@@ -420,7 +450,7 @@ def test_held_condition_with_a_stopped_ring(tmp_path):
 
 
 def test_held_condition_with_a_live_ring_and_a_stopped_divider(tmp_path):
-    path = held_record(tmp_path / "live.txt", 16, ring_period=128e-12, swing=0.04, fb_moves=False)
+    path = held_record(tmp_path / "live.txt", 16, ring_period=128e-12, swing=0.04, fb_moves=False, stop=14e-9)
     figures = tuning.held_condition(path, 0.7, 6e-9)
     assert (figures["state"], figures["count"]) == ("dropped", 0)
     assert figures["ring_ghz"] == pytest.approx(7.8125, rel=1e-3)
