@@ -13,7 +13,7 @@ set gain_stop     2e-9
 set vbp_shift     0.010
 set held_settle   2e-9
 set check_every   1e-9
-set held_longest  80e-9
+set held_longest  120e-9
 
 # Every transient takes the largest step that gives cycle_steps steps a ring
 # cycle, no larger than largest_step, and halves it on a stall down to

@@ -22,6 +22,7 @@ LAST_WINDOW = 1.0e-9
 HELD_WINDOW = 2.0e-9
 HELD_CYCLES = 2
 OFFSET_TOLERANCE = 1.0e-3
+READY_MARGIN = 0.05
 DIVIDE_RATIO = 16
 TARGET = 4.0e9
 
@@ -411,10 +412,16 @@ def held_condition(path, vdd, settle, quiet=2.0e-9, window=HELD_WINDOW, cycles=H
     counts = divide_counts_after(converter, divider, steady) if steady is not None else []
     after = converter[converter >= steady] if steady is not None else np.array([])
 
-    # earliest end of the counted cycles, a whole divider cycle to its next edge included
+    # Earliest end of the counted cycles: from the first divider edge after the
+    # steady time, or a whole divider cycle after it while that edge is to come.
     ready = float(t[-1]) if steady is None else float(steady)
     if frequency > 0:
-        ready += (cycles + 1) * DIVIDE_RATIO / frequency
+        period = DIVIDE_RATIO / frequency
+        starts = divider[divider >= ready]
+        if starts.size:
+            ready = float(starts[0]) + cycles * period * (1 + READY_MARGIN)
+        else:
+            ready += (cycles + 1) * period
 
     if len(counts) >= cycles:
         state = "counted"

@@ -385,7 +385,8 @@ def test_held_condition_dividing_by_sixteen(tmp_path):
     assert figures["vctrl_v"] == pytest.approx(0.12 - 1.2e-3)
     assert figures["vbp_v"] == pytest.approx(0.2 - 1.2e-3)
     assert figures["steady_ns"] == pytest.approx(6.02, abs=0.01)
-    assert figures["ready_ns"] == pytest.approx(6.02 + 3 * 1.6, abs=0.01)
+    # divider edges at 6.46, 8.06 and 9.66 ns
+    assert figures["ready_ns"] == pytest.approx(6.46 + 2 * 1.6 * 1.05, abs=0.01)
 
 
 def test_held_condition_dividing_by_fifteen_and_seventeen(tmp_path):
@@ -420,6 +421,11 @@ def test_held_condition_counts_from_the_end_of_the_kick(tmp_path):
     figures = tuning.held_condition(path, 0.7, 1e-9)
     assert figures["steady_ns"] == pytest.approx(12.02, abs=0.41)
     assert (figures["state"], figures["count"], figures["cycles"]) == ("running", 0, 1)
+    # the first divider edge after 12 ns is at 12.86 ns
+    assert figures["ready_ns"] == pytest.approx(12.86 + 2 * 6.4 * 1.05, abs=0.01)
+    # a record that ends before that edge waits a whole divider cycle for it
+    path = held_record(tmp_path / "short.txt", 16, ring_period=400e-12, kick=0.02, decay=4e-9, stop=12.5e-9)
+    figures = tuning.held_condition(path, 0.7, 1e-9)
     assert figures["ready_ns"] == pytest.approx(figures["steady_ns"] + 3 * 6.4, abs=0.01)
 
 
