@@ -242,9 +242,10 @@ proc pulse_sources {pulse} {
     return [dict create up 0 upb "{vdd}" dn $on dnb $off]
 }
 
-# A run stops once two whole divider cycles have been counted from the time
-# the one-shot's kick has passed and vbp follows vctrl again, or once its
-# ring has stopped. Between checks it jumps to the earliest time those
+# The divider is counted from its start-up on, through the one-shot's kick,
+# and a run stops once two whole divider cycles have been counted from the
+# time the kick has passed and vbp follows vctrl again, or once its ring has
+# stopped. Between checks it jumps to the earliest time those
 # cycles could be complete. A run from the end of the pump's range starts at
 # the largest step, its frequency unknown. A ring found faster than its step
 # allows starts again at the step its frequency needs, and a stall at the
@@ -319,10 +320,11 @@ for {set band 0} {$band < 8} {incr band} {
             set result [held_run $tag $band $pulse $nodes $ghz]
             set count [dict get $result count]
             lappend counts $count
-            bench::note [format "%s: %s from vctrl %.4f V, %s, count %d over %d divider cycles from %.1f ns,\
-                ring %.3f GHz, swing %.0f mV, vctrl %.4f V, vbp %.4f V at %.1f ns, %.1f s CPU" \
+            bench::note [format "%s: %s from vctrl %.4f V, %s, count %d over %d divider cycles, %d of them\
+                from %.1f ns, ring %.3f GHz, swing %.0f mV, vctrl %.4f V, vbp %.4f V at %.1f ns, %.1f s CPU" \
                 $tag [string toupper $pulse] [dict get $nodes vctrl] [dict get $result state] $count \
-                [dict get $result cycles] [dict get $result steady_ns] [dict get $result ring_ghz] \
+                [dict get $result cycles] [dict get $result steady_cycles] [dict get $result steady_ns] \
+                [dict get $result ring_ghz] \
                 [dict get $result swing_mv] [dict get $result vctrl_v] [dict get $result vbp_v] \
                 [dict get $result end_ns] [expr {[bench::cpu_seconds] - $before}]]
             if {$band == 0 && $pulse eq "up" && $start eq "end"} { set fastest $result }

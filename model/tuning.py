@@ -381,12 +381,13 @@ def held_condition(path, vdd, settle, quiet=2.0e-9, window=HELD_WINDOW, cycles=H
     """Divider counts, ring and bias figures of one held-condition record
     (wrdata t clk t fb t p0 t n0 t vctrl t vbp).
 
-    Counting starts at the steady time, the first converter edge at or after settle from
-    which the bias offset vbp - vctrl holds within tolerance. The state is "counted" once
-    that many whole divider cycles began at or after the steady time, "stopped" when the
-    converter gave no edge over the last quiet seconds after settle, "dropped" when the
-    converter gave one divider cycle of edges more than the counted cycles need after the
-    steady time without them, and "running" otherwise.
+    The count is the worst of every whole divider cycle that began at or after settle, the
+    one-shot's kick included. The steady time is the first converter edge at or after
+    settle from which the bias offset vbp - vctrl holds within tolerance. The state is
+    "counted" once that many whole divider cycles began at or after the steady time,
+    "stopped" when the converter gave no edge over the last quiet seconds after settle,
+    "dropped" when the converter gave one divider cycle of edges more than the counted
+    cycles need after the steady time without them, and "running" otherwise.
     """
     if not vdd > 0 or not settle >= 0:
         raise ValueError("vdd must be positive and settle not negative")
@@ -409,7 +410,8 @@ def held_condition(path, vdd, settle, quiet=2.0e-9, window=HELD_WINDOW, cycles=H
         converter = np.array([])
     divider = swing_edges(t, wave["fb"][1], 0.25 * vdd, 0.75 * vdd)
     steady = steady_time(converter, t, wave["vctrl"][1], wave["vbp"][1], settle, tolerance)
-    counts = divide_counts_after(converter, divider, steady) if steady is not None else []
+    counts = divide_counts_after(converter, divider, settle)
+    steady_counts = divide_counts_after(converter, divider, steady) if steady is not None else []
     after = converter[converter >= steady] if steady is not None else np.array([])
 
     # Earliest end of the counted cycles: from the first divider edge after the
@@ -423,7 +425,7 @@ def held_condition(path, vdd, settle, quiet=2.0e-9, window=HELD_WINDOW, cycles=H
         else:
             ready += (cycles + 1) * period
 
-    if len(counts) >= cycles:
+    if len(steady_counts) >= cycles:
         state = "counted"
     elif t[-1] >= settle + quiet and not np.any(converter >= t[-1] - quiet):
         state = "stopped"
@@ -432,6 +434,7 @@ def held_condition(path, vdd, settle, quiet=2.0e-9, window=HELD_WINDOW, cycles=H
     else:
         state = "running"
     return {"state": state, "count": worst_count(counts) if state == "counted" else 0, "cycles": len(counts),
+            "steady_cycles": len(steady_counts),
             "ring_ghz": frequency / 1e9, "swing_mv": 1e3 * swing,
             "vctrl_v": float(wave["vctrl"][1][-1]), "vbp_v": float(wave["vbp"][1][-1]),
             "steady_ns": 1e9 * (float(steady) if steady is not None else float(t[-1])),
@@ -491,6 +494,7 @@ def main(arguments):
             print(f"state = {figures['state']}")
             print(f"count = {figures['count']}")
             print(f"cycles = {figures['cycles']}")
+            print(f"steady_cycles = {figures['steady_cycles']}")
             print(f"ring_ghz = {figures['ring_ghz']:.5g}")
             print(f"swing_mv = {figures['swing_mv']:.4g}")
             print(f"vctrl_v = {figures['vctrl_v']:.4f}")

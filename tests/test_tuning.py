@@ -398,10 +398,10 @@ def test_held_condition_counts_only_after_settling(tmp_path):
     # divider edges at 0.06, 3.26, 6.46, 9.66 and 12.86 ns: two whole cycles after 6 ns
     path = held_record(tmp_path / "slow.txt", 32, stop=16e-9)
     figures = tuning.held_condition(path, 0.7, 6e-9)
-    assert (figures["state"], figures["count"], figures["cycles"]) == ("counted", 32, 2)
+    assert (figures["state"], figures["count"], figures["steady_cycles"]) == ("counted", 32, 2)
     # one whole cycle after 7 ns, and more converter edges than three divider cycles take
     figures = tuning.held_condition(path, 0.7, 7e-9)
-    assert (figures["state"], figures["count"], figures["cycles"]) == ("dropped", 0, 1)
+    assert (figures["state"], figures["count"], figures["steady_cycles"]) == ("dropped", 0, 1)
     # one cycle is enough when one is asked for
     assert tuning.held_condition(path, 0.7, 7e-9, cycles=1)["state"] == "counted"
     # a 2.5 GHz ring gives edges at 0.06, 6.46 and 12.86 ns, too few yet after 7 ns
@@ -415,18 +415,32 @@ def test_held_condition_counts_from_the_end_of_the_kick(tmp_path):
         path = held_record(tmp_path / "kick.txt", 16, kick=kick, stop=12e-9)
         figures = tuning.held_condition(path, 0.7, 1e-9)
         assert figures["steady_ns"] == pytest.approx(3.02, abs=0.01)
-        assert (figures["state"], figures["count"], figures["cycles"]) == ("counted", 16, 5)
+        # divider edges at 1.66 ns and every 1.6 ns on: six whole cycles, five after 3.02 ns
+        assert (figures["state"], figures["count"]) == ("counted", 16)
+        assert (figures["cycles"], figures["steady_cycles"]) == (6, 5)
     # a kick that takes 4 ns to decay leaves 12 ns, not two cycles of 6.4 ns
     path = held_record(tmp_path / "long.txt", 16, ring_period=400e-12, kick=0.02, decay=4e-9, stop=24e-9)
     figures = tuning.held_condition(path, 0.7, 1e-9)
     assert figures["steady_ns"] == pytest.approx(12.02, abs=0.41)
-    assert (figures["state"], figures["count"], figures["cycles"]) == ("running", 0, 1)
+    assert (figures["state"], figures["count"], figures["cycles"], figures["steady_cycles"]) == ("running", 0, 2, 1)
     # the first divider edge after 12 ns is at 12.86 ns
     assert figures["ready_ns"] == pytest.approx(12.86 + 2 * 6.4 * 1.05, abs=0.01)
     # a record that ends before that edge waits a whole divider cycle for it
     path = held_record(tmp_path / "short.txt", 16, ring_period=400e-12, kick=0.02, decay=4e-9, stop=12.5e-9)
     figures = tuning.held_condition(path, 0.7, 1e-9)
     assert figures["ready_ns"] == pytest.approx(figures["steady_ns"] + 3 * 6.4, abs=0.01)
+
+
+def test_held_condition_counts_a_clock_pulse_lost_in_the_kick(tmp_path):
+    path = held_record(tmp_path / "lost.txt", 16, kick=0.02, stop=12e-9)
+    record = np.loadtxt(path)
+    lost = (record[:, 0] > 2.0e-9) & (record[:, 0] < 2.1e-9)
+    record[lost, 1] = 0.0
+    np.savetxt(path, record, fmt="%.10e")
+    figures = tuning.held_condition(path, 0.7, 1e-9)
+    assert (figures["state"], figures["count"], figures["steady_cycles"]) == ("counted", 15, 5)
+    # counted from the steady time alone, the lost pulse would go unseen
+    assert figures["steady_ns"] > 2.1
 
 
 def test_steady_time_takes_the_last_edge_outside_the_tolerance():
