@@ -17,12 +17,10 @@ set held_longest  120e-9
 
 # Every transient takes the largest step that gives cycle_steps steps a ring
 # cycle, no larger than largest_step, and halves it on a stall down to
-# smallest_step. Ring points stalled at 5 ps on the replica amplifier. Held
-# runs stalled over 4 ps before the output buffers lost their cross pair,
-# and now run at 8 ps.
+# smallest_step. Steps over 4 ps stalled ring points and held runs while the
+# output buffers had their cross pair; without it they run at 8 ps.
 set cycle_steps   50
-set largest_step  4e-12
-set held_largest  8e-12
+set largest_step  8e-12
 set smallest_step 1e-12
 
 # A held UP ring speeds up through the one-shot's kick and as vctrl slews,
@@ -251,9 +249,9 @@ proc pulse_sources {pulse} {
 # allows starts again at the step its frequency needs, and a stall at the
 # next smaller step.
 proc held_run {tag band pulse nodes ghz} {
-    global common check_every held_settle held_longest held_largest speed_margin vdd
+    global common check_every held_settle held_longest speed_margin vdd
     set wave [file join $bench::dir $tag.txt]
-    set step [cycle_step [expr {$speed_margin * $ghz}] $held_largest]
+    set step [cycle_step [expr {$speed_margin * $ghz}]]
     set steps [list $step {*}[smaller_steps $step]]
     while {[llength $steps] > 0} {
         set steps [lassign $steps step]
@@ -292,7 +290,7 @@ proc held_run {tag band pulse nodes ghz} {
             done    { return $result }
             stalled { bench::note "$tag: stalled at maximum step $step" }
             coarse  {
-                set finer [cycle_step [expr {$speed_margin * $ring}] $held_largest]
+                set finer [cycle_step [expr {$speed_margin * $ring}]]
                 bench::note "$tag: ring at [format %.3f $ring] GHz by [format %.1f [expr {$check * 1e9}]] ns,\
                     again at a step of $finer"
                 set steps [list $finer {*}[smaller_steps $finer]]
