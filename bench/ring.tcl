@@ -268,7 +268,8 @@ proc held_run {tag band pulse nodes ghz} {
             bench::session_send $chan "stop when time > $check"
             if {[bench::stalled [bench::session_send $chan $verb]]} {
                 set outcome stalled
-                set check [bench::session_time $chan]
+                set last [bench::session_send $chan "print time\[length(time) - 1\]"]
+                set where [expr {[regexp {= ([-+0-9.eE]+)} $last -> reached] ? "[format %.3f [expr {$reached * 1e9}]] ns" : "an unknown time"}]
                 break
             }
             set verb resume
@@ -289,7 +290,7 @@ proc held_run {tag band pulse nodes ghz} {
         bench::session_close $chan
         switch $outcome {
             done    { return $result }
-            stalled { bench::note "$tag: stalled at [format %.3f [expr {$check * 1e9}]] ns at maximum step $step" }
+            stalled { bench::note "$tag: stalled at $where at maximum step $step" }
             coarse  {
                 set finer [cycle_step [expr {$speed_margin * $ring}]]
                 bench::note "$tag: ring at [format %.3f $ring] GHz by [format %.1f [expr {$check * 1e9}]] ns,\
