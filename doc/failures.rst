@@ -469,6 +469,34 @@ cause found and the fix made. The run that showed it is named.
    settling time, up to 80 ns, and its frequency is read over the last
    2 ns. That run alone, repeated on the same cells, counted 16 at 42 ns.
 
+5.12 Ring bench over its CPU time
+   Run outside signoff at ss on the sources of c7c5a9c, the ring bench took
+   2479 CPU seconds, 1637 of them in its 20 held runs (2846 to 3407 s a
+   corner in the CI rehearsal of 2f95175). Every tuning point and K_p run
+   took a 2 ps step, the bound on nearly every time point, which is 100
+   steps a cycle at 5 GHz and over 300 at 1.5 GHz. Every held run took 2 ps
+   with UP held and 4 ps with DN held whatever its ring's frequency, and
+   went on for a fixed 6 ns from the lock bias before its one counted
+   divider cycle. Each transient now takes the largest step that gives 50
+   steps a ring cycle, up to 8 ps: a point takes it from the same vctrl in
+   the band before, a K_p pair and a held run from their start frequency
+   with a tenth in hand, and a point or held run found faster than its
+   step allows is run again. A held run now counts every divider cycle
+   from 2 ns on, through the one-shot's kick, and stops once two whole
+   cycles have been counted from the first ring edge after which vbp -
+   vctrl stays within 1 mV of its latest value (5.6 to 7.1 ns from the
+   lock bias at ss, 15 ns from the top of the pump's range, where the
+   saturated replica amplifier lets the kick decay more slowly). The same
+   ss run then took 1751 s, 1346 of them in the held runs. fmin and fmax
+   read 0.3 and 0.2 % higher and the K_v and K_p of every band up to 0.8 %
+   larger, the overlap and every count stayed the same, and each held ring
+   ended within 1 % of its former frequency, at a later time. The weakest
+   held ring, band 7 with UP held
+   from the floor of the pump's range, read a swing of 99.8 mV at 5.2 ps
+   against 110.3 mV at 2 ps, although its frequency agreed within 0.2 %.
+   The most likely cause is the damping that xmu=0.4 adds in proportion to
+   the step, which this run did not confirm.
+
 6 Control logic
 ---------------
 
