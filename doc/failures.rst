@@ -495,7 +495,12 @@ cause found and the fix made. The run that showed it is named.
    from the floor of the pump's range, read a swing of 99.8 mV at 5.2 ps
    against 110.3 mV at 2 ps, although its frequency agreed within 0.2 %.
    The most likely cause is the damping that xmu=0.4 adds in proportion to
-   the step, which this run did not confirm.
+   the step, which this run did not confirm. At ff nothing was gained: the
+   sweep took about a tenth longer, since its fastest points now step at
+   1.4 ps, and every transient with a step over 2 ps stalled within its
+   first 0.4 ns and went on at half the step, so the held runs took about
+   as long as before (847 against 808 s for the eight runs both versions
+   finished).
 
 6 Control logic
 ---------------
