@@ -18,8 +18,9 @@ set held_longest  120e-9
 # Every transient takes the largest step that gives cycle_steps steps a ring
 # cycle, no larger than largest_step, and halves it on a stall down to
 # smallest_step. At ss the points and held runs go through at 8 ps. At ff
-# the points stall at 4 and 8 ps within their first 0.5 ns, on the replica
-# amplifier, and go on at 2 ps, so a stall costs little there.
+# every run at 8 ps, every held run at 4.5 ps and some points near 4 ps
+# stall within their first 0.5 ns and go on at half the step, so a stall
+# costs little there.
 set cycle_steps   50
 set largest_step  8e-12
 set smallest_step 1e-12

@@ -497,10 +497,10 @@ cause found and the fix made. The run that showed it is named.
    The most likely cause is the damping that xmu=0.4 adds in proportion to
    the step, which this run did not confirm. At ff nothing was gained: the
    sweep took about a tenth longer, since its fastest points now step at
-   1.4 ps, and every transient with a step over 2 ps stalled within its
-   first 0.4 ns and went on at half the step, so the held runs took about
-   as long as before (847 against 808 s for the eight runs both versions
-   finished).
+   1.4 ps, and every transient at 8 ps and every held run at 4.5 ps stalled
+   within its first 0.5 ns, as did some points at 3.6 to 4 ps. Each went
+   on at half the step, so the held runs took about as long as before (847
+   against 808 s for the eight runs both versions finished).
 
 6 Control logic
 ---------------
