@@ -145,11 +145,24 @@ def static_phase_error(errors, cycles=10):
     return errors[-cycles:].mean()
 
 
-def spur_dbc(ring_edges, f_ref):
-    """Reference spur in dBc from the phase of the ring's rising zero crossings."""
+def spur_dbc(ring_edges, f_ref, trend=3, residual=None):
+    """Reference spur in dBc from the phase of the ring's rising zero crossings.
+
+    The tone is fitted together with a polynomial of the given degree in the
+    edge count. A loop still settling kicks each reference cycle in proportion
+    to its remaining error, so with residual, that remaining error at each
+    edge, the tone also gets a part in proportion to it, and the figure is the
+    part that stays once the error has settled.
+    """
     edges = _times(ring_edges, "ring_edges", least=3)
+    if residual is not None:
+        residual = _vector(residual, "residual", least=3)
+        if residual.size != edges.size:
+            raise ValueError("residual and ring_edges differ in length")
     if not f_ref > 0:
         raise ValueError("f_ref must be positive")
+    if trend < 1:
+        raise ValueError("trend must be at least 1, the straight line of the ring period")
 
     # whole reference periods, taken from the end of the run
     period = (edges[-1] - edges[0]) / (edges.size - 1)
@@ -161,16 +174,24 @@ def spur_dbc(ring_edges, f_ref):
     if whole < 2:
         raise ValueError("fewer than two reference periods of ring edges")
     edges = edges[-whole * ratio:]
+    if residual is not None:
+        residual = residual[-whole * ratio:]
+    if edges.size <= trend + 5:
+        raise ValueError(f"{edges.size} edges cannot carry a degree {trend} trend and a tone")
 
-    # t_k = t0 + k T by least squares
+    # t_k = trend(k) + a cos + b sin at f_ref, by least squares
     k = np.arange(edges.size)
-    slope, offset = np.polyfit(k, edges, 1)
-    residual = edges - (offset + slope * k)
-    phase = 2 * np.pi * residual / slope
+    span = np.linspace(-1.0, 1.0, edges.size)
+    angle = 2 * np.pi * f_ref * (edges - edges[0])
+    columns = [span ** power for power in range(trend + 1)]
+    if residual is not None:
+        columns += [residual * np.cos(angle), residual * np.sin(angle)]
+    basis = np.column_stack(columns + [np.cos(angle), np.sin(angle)])
+    solution = np.linalg.lstsq(basis, edges - edges[0], rcond=None)[0]
+    slope = np.polyfit(k, edges, 1)[0]
 
     # narrow-band PM gives each sideband A/2 of the carrier
-    tone = np.exp(-2j * np.pi * f_ref * (edges - edges[0]))
-    amplitude = 2 * abs(np.sum(phase * tone)) / edges.size
+    amplitude = 2 * np.pi * math.hypot(solution[-2], solution[-1]) / slope
     if amplitude == 0:
         raise ValueError("the ring phase holds no component at f_ref")
     return 20 * np.log10(amplitude / 2)

@@ -301,10 +301,47 @@ def test_spur_uses_whole_reference_periods():
     assert measure.spur_dbc(edges, F_REF) == pytest.approx(-38.016, abs=0.01)
 
 
-@pytest.mark.xfail(strict=True, reason="over few reference periods the straight-line fit takes up part of the tone (0.5 dB low at 3)")
 def test_spur_over_three_periods():
     edges = modulated_edges(1 * PS, periods=3, phase=0.0)
     assert measure.spur_dbc(edges, F_REF) == pytest.approx(-38.016, abs=0.05)
+
+
+def spur_tail(tail_ps, periods=32, tone_ps=0.5, per_ps=0.1, tau=80 * NS):
+    """Ring edges and their remaining error for a loop whose error still decays with tau. The
+    tone at F_REF holds tone_ps once settled and per_ps more for each ps of remaining error."""
+    k = np.arange(periods * 16 + 1)
+    ideal = 250 * NS + k * T_RING
+    remaining = tail_ps * PS * np.exp(-(ideal - ideal[0]) / tau)
+    tone = (tone_ps * PS + per_ps * remaining) * np.sin(2 * np.pi * F_REF * ideal + 0.7)
+    return ideal + remaining + tone, remaining
+
+
+def write_spur_tail_case(path):
+    """Writes tests/cases/loop_spur_tail.csv: edges and remaining error of a lagging and a
+    leading tail of 4 ps around the same settled tone of 0.5 ps."""
+    lag, lag_left = spur_tail(4.0)
+    lead, lead_left = spur_tail(-4.0)
+    np.savetxt(path, np.column_stack([lag, lag_left, lead, lead_left]), fmt="%.15e", delimiter=",",
+               header="edge_lag_s,remaining_lag_s,edge_lead_s,remaining_lead_s", comments="")
+
+
+def test_spur_tail_case_is_its_generator(cases, tmp_path):
+    write_spur_tail_case(tmp_path / "tail.csv")
+    assert (cases / "loop_spur_tail.csv").read_text() == (tmp_path / "tail.csv").read_text()
+
+
+@pytest.mark.parametrize("column", [0, 2])
+def test_spur_of_a_tone_on_a_decaying_tail(cases, column):
+    # 0.5 ps at 4 GHz is 20 log10(pi x 0.5 ps x 4 GHz) = -44.04 dBc
+    table = np.loadtxt(cases / "loop_spur_tail.csv", delimiter=",", skiprows=1)
+    found = measure.spur_dbc(table[:, column], F_REF, residual=table[:, column + 1])
+    assert found == pytest.approx(-44.04, abs=0.1)
+
+
+def test_spur_tail_misread_without_the_remaining_error(cases):
+    table = np.loadtxt(cases / "loop_spur_tail.csv", delimiter=",", skiprows=1)
+    lag, lead = (measure.spur_dbc(table[:, column], F_REF) for column in (0, 2))
+    assert abs(lag - lead) > 2
 
 
 def test_spur_of_random_femtosecond_jitter():
@@ -312,7 +349,7 @@ def test_spur_of_random_femtosecond_jitter():
     assert measure.spur_dbc(edges, F_REF) < -80
 
 
-@pytest.mark.parametrize("case", ["unlocked", "short", "nan", "f_ref"])
+@pytest.mark.parametrize("case", ["unlocked", "short", "nan", "f_ref", "trend", "residual"])
 def test_spur_bad_input(case):
     edges, f_ref = modulated_edges(1 * PS), F_REF
     if case == "unlocked":
@@ -321,6 +358,14 @@ def test_spur_bad_input(case):
         edges = edges[:20]
     elif case == "nan":
         edges[3] = np.nan
+    elif case == "trend":
+        with pytest.raises(ValueError):
+            measure.spur_dbc(edges, f_ref, trend=0)
+        return
+    elif case == "residual":
+        with pytest.raises(ValueError):
+            measure.spur_dbc(edges, f_ref, residual=np.zeros(edges.size - 1))
+        return
     else:
         f_ref = 0.0
     with pytest.raises(ValueError):
