@@ -926,6 +926,8 @@ def figures(params):
 # ---- Phase-step response ---------------------------------------------------
 
 TAIL = 10
+# cycles after which the model of a short comparison is taken as settled
+SHORT_SETTLE = 200
 
 
 def trajectory(params, band, step, cycles, offset=0.0):
@@ -962,7 +964,7 @@ def trajectory(params, band, step, cycles, offset=0.0):
     return errors, np.array(vctrl)
 
 
-def read_transistor(path, period):
+def read_transistor(path, period, least=2 * TAIL):
     """Phase errors (seconds) and vctrl of the transistor loop from the loop bench's CSV, one a
     reference cycle."""
     path = Path(path)
@@ -986,8 +988,8 @@ def read_transistor(path, period):
         except ValueError:
             raise ValueError(f"{path}: line {number} holds a non-numeric field") from None
     times, errors, levels = np.array(times), np.array(errors), np.array(levels)
-    if errors.size < 2 * TAIL:
-        raise ValueError(f"{path}: {errors.size} cycles, at least {2 * TAIL} needed")
+    if errors.size < least:
+        raise ValueError(f"{path}: {errors.size} cycles, at least {least} needed")
     if not all(np.all(np.isfinite(values)) for values in (times, errors, levels)):
         raise ValueError(f"{path}: NaN or infinity")
     spacing = np.diff(times)
@@ -1008,7 +1010,7 @@ def matching_step(params, band, first_error, offset=0.0):
     raise ValueError(f"no model step gives a first error of {first_error:g} s")
 
 
-def compare(transistor, levels, params, band, feedback_period=None):
+def compare(transistor, levels, params, band, feedback_period=None, settled=None):
     """Largest per-cycle difference of the transistor and model step responses, each less its
     own final mean, as a percentage of the initial error; with the model's step, vctrl offset
     and trajectory.
@@ -1024,9 +1026,16 @@ def compare(transistor, levels, params, band, feedback_period=None):
     With feedback_period, the transistor's feedback period before the
     enable, the model's vctrl starts instead where its ring runs at N over
     that period, so the frequency step does not rest on the two K_v agreeing.
+
+    With settled, the static phase error of a transistor run that settled, the
+    transistor record may be shorter than its settling (a run started in
+    lock). It is then taken less that error, and the model less the mean of
+    its own last cycles of a run carried on until it has settled.
     """
     transistor = np.asarray(transistor, dtype=float)
     levels = np.asarray(levels, dtype=float)
+    if settled is not None:
+        transistor = transistor - settled
     first = float(transistor[0])
     if first == 0:
         raise ValueError("the transistor run starts with no phase error")
@@ -1052,9 +1061,31 @@ def compare(transistor, levels, params, band, feedback_period=None):
                 break
         else:
             raise ValueError("no model start matches the transistor's first error and vctrl")
-    model, vctrl = trajectory(params, band, step, transistor.size, offset)
-    percent, worst = step_difference(transistor, model)
-    return percent, worst, step, offset, model, vctrl
+    if settled is None:
+        model, vctrl = trajectory(params, band, step, transistor.size, offset)
+        percent, worst = step_difference(transistor, model)
+        return percent, worst, step, offset, model, vctrl
+    model, vctrl = trajectory(params, band, step, max(transistor.size, SHORT_SETTLE), offset)
+    percent, worst = short_difference(transistor, model - model[-TAIL:].mean())
+    return percent, worst, step, offset, model[:transistor.size], vctrl[:transistor.size]
+
+
+def short_difference(transistor, model):
+    """Largest per-cycle difference of a short transistor trajectory, already less its static
+    error, and the start of a settled model trajectory, as a percentage of the first error."""
+    transistor = np.asarray(transistor, dtype=float)
+    model = np.asarray(model, dtype=float)[:transistor.size]
+    if transistor.ndim != 1 or transistor.shape != model.shape:
+        raise ValueError("the model trajectory is shorter than the transistor's")
+    if transistor.size < TAIL:
+        raise ValueError(f"{transistor.size} cycles, at least {TAIL} needed")
+    if not np.all(np.isfinite(transistor)) or not np.all(np.isfinite(model)):
+        raise ValueError("a trajectory holds NaN or infinity")
+    if transistor[0] == 0:
+        raise ValueError("the transistor run starts with no phase error")
+    difference = transistor - model
+    worst = int(np.argmax(np.abs(difference)))
+    return 100 * abs(difference[worst]) / abs(transistor[0]), worst
 
 
 def step_difference(transistor, model):
@@ -1079,7 +1110,7 @@ def step_difference(transistor, model):
 
 USAGE = """usage: loop.py figures PARAMS.json
        loop.py step PARAMS.json STEP_PS CYCLES OUT.csv [--band B] [--offset MV]
-       loop.py compare TRAN.csv PARAMS.json [--band B] [--fb-period S] [--out MODEL.csv]"""
+       loop.py compare TRAN.csv PARAMS.json [--band B] [--fb-period S] [--settled-ps E] [--out MODEL.csv]"""
 
 
 def _band_of(path, options):
@@ -1117,7 +1148,7 @@ def main(arguments):
             options[word] = next(words, None)
         else:
             positional.append(word)
-    known = {"figures": (1, set()), "step": (4, {"--band", "--offset"}), "compare": (2, {"--band", "--out", "--fb-period"})}
+    known = {"figures": (1, set()), "step": (4, {"--band", "--offset"}), "compare": (2, {"--band", "--out", "--fb-period", "--settled-ps"})}
     if (command not in known or len(positional) != known[command][0]
             or not set(options) <= known[command][1] or None in options.values()):
         raise SystemExit(USAGE)
@@ -1153,9 +1184,11 @@ def main(arguments):
         else:
             band = _band_of(positional[1], options)
             params = read_params(positional[1], band)
-            transistor, levels = read_transistor(positional[0], 1 / params["f_ref_hz"])
+            settled = float(options["--settled-ps"]) * 1e-12 if "--settled-ps" in options else None
+            least = TAIL if settled is not None else 2 * TAIL
+            transistor, levels = read_transistor(positional[0], 1 / params["f_ref_hz"], least)
             period = float(options["--fb-period"]) if "--fb-period" in options else None
-            percent, worst, step, offset, model, vctrl = compare(transistor, levels, params, band, period)
+            percent, worst, step, offset, model, vctrl = compare(transistor, levels, params, band, period, settled)
             if "--out" in options:
                 _write_trajectory(options["--out"], 1 / params["f_ref_hz"], model, vctrl)
             print(f"model_err_pct = {percent:.4g}")

@@ -10,12 +10,13 @@ import numpy as np
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model import measure
+from model import loop, measure
 
 VECTORS = ["ref", "fb", "vctrl", "vbp", "ring", "supply"]
 SETTLE_BAND = 5e-12
 DRIFT_MAX = 1e-12
 SOURCE_EDGE = 20e-12
+SPUR_CYCLES = 16
 
 
 def read_loop(path):
@@ -44,10 +45,11 @@ def reference_delay(path, vdd, enable, step):
     return following - step - SOURCE_EDGE / 2, following, period
 
 
-def loop_state(path, vdd, enable, tail, band=SETTLE_BAND, drift_max=DRIFT_MAX):
+def loop_state(path, vdd, enable, tail, band=SETTLE_BAND, drift_max=DRIFT_MAX, spur_cycles=0):
     """("open",) while too few cycles have settled, else (state, settle time, drift), the
     state "settled" once the mean of the last tail errors has moved by drift_max or less
-    against the tail before, "drifting" otherwise."""
+    against the tail before and spur_cycles cycles have followed the settle time,
+    "drifting" otherwise."""
     wave = read_loop(path)
     ref = measure.crossings(*wave["ref"], vdd / 2)
     fb = measure.crossings(*wave["fb"], vdd / 2)
@@ -59,23 +61,31 @@ def loop_state(path, vdd, enable, tail, band=SETTLE_BAND, drift_max=DRIFT_MAX):
     except ValueError:
         return ("open",)
     drift = measure.static_phase_error(errors, tail) - measure.static_phase_error(errors[:-tail], tail)
-    return ("settled" if abs(drift) <= drift_max else "drifting", settled, drift)
+    enough = np.count_nonzero(times >= settled) > spur_cycles
+    return ("settled" if abs(drift) <= drift_max and enough else "drifting", settled, drift)
 
 
-def loop_figures(path, csv_path, vdd, enable, period, tail, band=SETTLE_BAND):
+def settled_spur(ring, times, errors, settled, period, tail, spur_cycles=SPUR_CYCLES):
+    """Reference spur over the ring edges from the settle time on, with the error that remains
+    against the mean of the last tail errors taken out of the tone."""
+    if np.count_nonzero(times >= settled) <= spur_cycles:
+        raise ValueError(f"fewer than {spur_cycles} settled reference cycles for the spur")
+    edges = ring[ring >= settled]
+    remaining = np.interp(edges, times, errors - measure.static_phase_error(errors, tail))
+    return measure.spur_dbc(edges, 1 / period, residual=remaining)
+
+
+def loop_figures(path, csv_path, vdd, enable, period, tail, band=SETTLE_BAND, whole=True):
     """Figures of the settled loop and notes for the log; writes the phase-error trajectory
-    (time_ns, phase_error_ps, vctrl_v) to csv_path."""
+    (time_ns, phase_error_ps, vctrl_v) to csv_path. Without whole, the run has a behavioural
+    ring and divider, so the ratio and the power are left out."""
     wave = read_loop(path)
     ref = measure.crossings(*wave["ref"], vdd / 2)
     fb = measure.crossings(*wave["fb"], vdd / 2)
     ring = measure.crossings(*wave["ring"], 0.0)
     times, errors = measure.phase_errors(ref[ref > enable], fb)
 
-    t, vctrl = wave["vctrl"]
-    with open(csv_path, "w") as handle:
-        handle.write("time_ns,phase_error_ps,vctrl_v\n")
-        for when, error in zip(times, errors):
-            handle.write(f"{when * 1e9:.4f},{error * 1e12:.3f},{np.interp(when, t, vctrl):.5f}\n")
+    write_trajectory(csv_path, times, errors, *wave["vctrl"])
     notes = [f"initial phase error {errors[0] * 1e12:.1f} ps at {times[0] * 1e9:.2f} ns"]
 
     figures = {}
@@ -90,18 +100,89 @@ def loop_figures(path, csv_path, vdd, enable, period, tail, band=SETTLE_BAND):
         figures["settle_ns"] = (outside[-1] - enable) * 1e9
         settled = times[-tail - 1]
 
-    figures["ratio"] = measure.cycle_ratio(ring, ref, tail)
+    if whole:
+        figures["ratio"] = measure.cycle_ratio(ring, ref, tail)
     figures["spe_ps"] = measure.static_phase_error(errors, tail) * 1e12
-    figures["spur_dbc"] = measure.spur_dbc(ring[ring >= settled], 1 / period)
-    t_supply, current = wave["supply"]
-    figures["power_mw"] = measure.supply_power(t_supply, -current, vdd, ref[-1 - tail], ref[-1]) * 1e3
+    # with too few settled cycles the spur is left out, so its row finds no figure
+    try:
+        figures["spur_dbc"] = settled_spur(ring, times, errors, settled, period, tail)
+        notes.append(f"spur over {np.count_nonzero(times >= settled)} settled reference cycles")
+    except ValueError as problem:
+        notes.append(f"no spur: {problem}")
+    if whole:
+        t_supply, current = wave["supply"]
+        figures["power_mw"] = measure.supply_power(t_supply, -current, vdd, ref[-1 - tail], ref[-1]) * 1e3
     return figures, notes
+
+
+def write_trajectory(csv_path, times, errors, t, vctrl):
+    with open(csv_path, "w") as handle:
+        handle.write("time_ns,phase_error_ps,vctrl_v\n")
+        for when, error in zip(times, errors):
+            handle.write(f"{when * 1e9:.4f},{error * 1e12:.3f},{np.interp(when, t, vctrl):.5f}\n")
+
+
+def short_figures(path, csv_path, vdd, enable, cycles):
+    """Figures of the short transistor run started in lock: ring cycles per reference cycle
+    over its last cycles, the first and last phase error, and the loop's power over the same
+    cycles; writes the trajectory to csv_path. The correction has the right sign when the last
+    error lies nearer zero than the first, on the same side or within a tenth of it."""
+    wave = read_loop(path)
+    ref = measure.crossings(*wave["ref"], vdd / 2)
+    fb = measure.crossings(*wave["fb"], vdd / 2)
+    ring = measure.crossings(*wave["ring"], 0.0)
+    times, errors = measure.phase_errors(ref[ref > enable], fb)
+    if errors.size < cycles + 1:
+        raise ValueError(f"{errors.size} reference cycles after the enable, {cycles + 1} needed")
+    write_trajectory(csv_path, times, errors, *wave["vctrl"])
+
+    first, last = errors[0], errors[-1]
+    right = abs(last) < abs(first) and last * first >= -(0.1 * first) ** 2
+    t_supply, current = wave["supply"]
+    figures = {
+        "ratio": measure.cycle_ratio(ring, ref, cycles),
+        "first_ps": first * 1e12,
+        "last_ps": last * 1e12,
+        "correction": "right" if right else "wrong",
+        "power_mw": measure.supply_power(t_supply, -current, vdd, ref[-1 - cycles], ref[-1]) * 1e3,
+    }
+    return figures
+
+
+def ring_fit(params_path, band, vctrl):
+    """Figures of the behavioural ring at a band and vctrl from a parameter set measured
+    there: frequency, K_v and K_p as magnitudes, and g_mB of the bias buffer."""
+    params = loop.read_params(params_path, band)
+    curve = loop.TuningCurve(params["bands"][str(band)]["vctrl_v"], params["bands"][str(band)]["f_hz"])
+    gmb = params["gmb_curve"]
+    fit = {
+        "f0": curve.at(vctrl) * params["frequency_scale"],
+        "v0": vctrl,
+        "kv": -params["kv_hz_per_v"][str(band)],
+        "kp": -params["kp_hz_per_v"][str(band)],
+        "gmb": float(np.interp(vctrl, gmb["vctrl_v"], gmb["gmb_s"])),
+    }
+    if not (fit["f0"] > 0 and fit["kv"] > 0 and fit["kp"] > 0 and fit["gmb"] > 0):
+        raise ValueError(f"{params_path}: ring figures of band {band} at {vctrl} V are not all positive: {fit}")
+    return fit
 
 
 # ---- Command line ----------------------------------------------------------
 
-USAGE = ("usage: loopfigures.py refdelay WAVE VDD ENABLE STEP | state WAVE VDD ENABLE TAIL"
-         " | figures WAVE CSV VDD ENABLE PERIOD TAIL")
+USAGE = ("usage: loopfigures.py refdelay WAVE VDD ENABLE STEP | state WAVE VDD ENABLE TAIL [SPUR_CYCLES]"
+         " | figures WAVE CSV VDD ENABLE PERIOD TAIL | settling WAVE CSV VDD ENABLE PERIOD TAIL"
+         " | short WAVE CSV VDD ENABLE CYCLES | ring PARAMS BAND VCTRL")
+
+FORMATS = {"settle_ns": ".4g", "ratio": ".6g", "spe_ps": ".4g", "spur_dbc": ".4g", "power_mw": ".4g",
+           "first_ps": ".4g", "last_ps": ".4g", "correction": "s", "f0": ".6e", "v0": ".5f", "kv": ".6e",
+           "kp": ".6e", "gmb": ".6e"}
+
+
+def _print(figures, notes=()):
+    for note in notes:
+        print(f"# {note}")
+    for name, value in figures.items():
+        print(f"{name} = {value:{FORMATS[name]}}")
 
 
 def main(arguments):
@@ -114,22 +195,23 @@ def main(arguments):
             print(f"refdelay = {delay:.6e}")
             print(f"following = {following:.6e}")
             print(f"fb_period = {period:.6e}")
-        elif step == "state" and len(arguments) == 5:
-            state = loop_state(arguments[1], float(arguments[2]), float(arguments[3]), int(arguments[4]))
+        elif step == "state" and len(arguments) in (5, 6):
+            spur_cycles = int(arguments[5]) if len(arguments) == 6 else 0
+            state = loop_state(arguments[1], float(arguments[2]), float(arguments[3]), int(arguments[4]),
+                               spur_cycles=spur_cycles)
             print(f"state = {state[0]}")
             if len(state) == 3:
                 print(f"settled = {state[1]:.6e}")
                 print(f"drift_ps = {state[2] * 1e12:.2f}")
-        elif step == "figures" and len(arguments) == 7:
+        elif step in ("figures", "settling") and len(arguments) == 7:
             figures, notes = loop_figures(arguments[1], arguments[2], float(arguments[3]), float(arguments[4]),
-                                          float(arguments[5]), int(arguments[6]))
-            for note in notes:
-                print(f"# {note}")
-            print(f"settle_ns = {figures['settle_ns']:.4g}")
-            print(f"ratio = {figures['ratio']:.6g}")
-            print(f"spe_ps = {figures['spe_ps']:.4g}")
-            print(f"spur_dbc = {figures['spur_dbc']:.4g}")
-            print(f"power_mw = {figures['power_mw']:.4g}")
+                                          float(arguments[5]), int(arguments[6]), whole=step == "figures")
+            _print(figures, notes)
+        elif step == "short" and len(arguments) == 6:
+            _print(short_figures(arguments[1], arguments[2], float(arguments[3]), float(arguments[4]),
+                                 int(arguments[5])))
+        elif step == "ring" and len(arguments) == 4:
+            _print(ring_fit(arguments[1], int(arguments[2]), float(arguments[3])))
         else:
             raise SystemExit(f"loopfigures.py: bad arguments {arguments}\n{USAGE}")
     except ValueError as problem:

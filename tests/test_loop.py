@@ -388,3 +388,45 @@ def test_proportional_pump_and_buffer_curves_at_the_lock_point(cases):
     assert buffered["f_p3"] == pytest.approx(2 * base["f_p3"], rel=1e-9)
     with pytest.raises(ValueError, match="gmb_curve"):
         loop.check_params(linear(cases, gmb_curve={"vctrl_v": [0.4, 0.5], "gmb_s": [1e-3]}))
+
+
+# ---- Short comparison --------------------------------------------------------
+
+@pytest.mark.parametrize("settled_ps", [6.0, -6.0])
+def test_short_run_against_the_model(cases, settled_ps):
+    # ten cycles from lock of a 40 ps step, with a static error the model lacks
+    params = loop.check_params(linear(cases))
+    errors, levels = loop.trajectory(params, 3, 40e-12, 11)
+    shifted = errors + settled_ps * 1e-12
+    percent, worst, step, _, model, _ = loop.compare(shifted, levels, params, 3, 16 / 4e9, settled_ps * 1e-12)
+    assert percent == pytest.approx(0.0, abs=0.5)
+    assert step == pytest.approx(40e-12, abs=0.5e-12)
+    assert model.size == 11
+    # the static error left in shows as a miss of over a tenth of the first error
+    percent, _, _, _, _, _ = loop.compare(shifted, levels, params, 3, 16 / 4e9, 0.0)
+    assert percent > 10
+    bumped = shifted.copy()
+    bumped[4] += 0.25 * errors[0]
+    percent, worst, _, _, _, _ = loop.compare(bumped, levels, params, 3, 16 / 4e9, settled_ps * 1e-12)
+    assert percent == pytest.approx(25.0, abs=0.5) and worst == 4
+
+
+def test_short_difference_bad_input():
+    with pytest.raises(ValueError):
+        loop.short_difference(np.ones(9), np.ones(9))
+    with pytest.raises(ValueError):
+        loop.short_difference(np.ones(11), np.ones(10))
+    with pytest.raises(ValueError):
+        loop.short_difference(np.zeros(11), np.ones(11))
+
+
+def test_short_compare_command_line(cases, tmp_path):
+    path = tmp_path / "tran.csv"
+    assert run("step", cases / "plant_linear.json", "40", "11", path).returncode == 0
+    result = run("compare", path, cases / "plant_linear.json", "--band", "3", "--fb-period", "4e-9",
+                 "--settled-ps", "0")
+    assert result.returncode == 0, result.stderr
+    assert float(result.stdout.split("model_err_pct = ")[1].split()[0]) < 0.5
+    # without the settled error eleven cycles are too few
+    assert run("compare", path, cases / "plant_linear.json", "--band", "3").returncode != 0
+    assert run("compare", path, cases / "plant_linear.json", "--band", "3", "--settled-ps", "x").returncode != 0

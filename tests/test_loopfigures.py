@@ -73,6 +73,8 @@ def test_figures_of_a_loop_still_settling(tmp_path):
     figures, notes = loopfigures.loop_figures(slow, tmp_path / "lock.csv", VDD, ENABLE, PERIOD, 10)
     assert any(note.startswith("not settled") for note in notes)
     assert figures["settle_ns"] > 60.0
+    assert "spur_dbc" not in figures
+    assert any(note.startswith("no spur: fewer than 16 settled") for note in notes)
 
 
 def test_figures_fail_on_missing_or_garbled_records(tmp_path, cases):
@@ -122,3 +124,66 @@ def test_command_line_fails_on_bad_input(tmp_path, capsys):
     assert "loopfigures.py state" in str(stop.value)
     with pytest.raises(SystemExit):
         loopfigures.main(["figures"])
+
+
+# ---- Two-run form ------------------------------------------------------------
+
+def test_settling_figures_leave_out_ratio_and_power(record, tmp_path):
+    figures, notes = loopfigures.loop_figures(record, tmp_path / "lock.csv", VDD, ENABLE, PERIOD, 10, whole=False)
+    assert set(figures) == {"settle_ns", "spe_ps", "spur_dbc"}
+    assert figures["spe_ps"] == pytest.approx(-3.0, abs=0.05)
+    assert figures["spur_dbc"] == pytest.approx(20 * np.log10(0.01), abs=0.3)
+    assert any(note.startswith("spur over") for note in notes)
+
+
+def test_state_waits_for_the_spur_cycles(record):
+    # settled from 50 ns of a 200 ns record, 37 reference cycles later
+    assert loopfigures.loop_state(record, VDD, ENABLE, 10, spur_cycles=16)[0] == "settled"
+    assert loopfigures.loop_state(record, VDD, ENABLE, 10, spur_cycles=40)[0] == "drifting"
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_short_run_from_lock(tmp_path, sign):
+    path = loop_record(tmp_path / "short.txt", stop=62e-9, initial=sign * 40e-12, final=0.0, tau=20e-9)
+    figures = loopfigures.short_figures(path, tmp_path / "short.csv", VDD, ENABLE, 10)
+    assert figures["ratio"] == 16
+    # first at the reference edge of 10 ns, last at 58 ns, 48 ns into the decay
+    assert figures["first_ps"] == pytest.approx(sign * 40, abs=0.05)
+    assert figures["last_ps"] == pytest.approx(sign * 40 * np.exp(-48 / 20), abs=0.05)
+    assert figures["correction"] == "right"
+    assert figures["power_mw"] == pytest.approx(1.05, rel=1e-3)
+
+
+def test_short_run_growing_error_is_wrong(tmp_path):
+    ref_edges = np.arange(2e-9, 60e-9, PERIOD)
+    errors = np.where(ref_edges > ENABLE, 40e-12 * np.exp((ref_edges - ENABLE) / 40e-9), 40e-12)
+    path = loop_record(tmp_path / "grow.txt", stop=62e-9, fb_edges=ref_edges + errors)
+    assert loopfigures.short_figures(path, tmp_path / "grow.csv", VDD, ENABLE, 10)["correction"] == "wrong"
+    crossed = np.where(ref_edges > ENABLE, -30e-12, 40e-12)
+    path = loop_record(tmp_path / "cross.txt", stop=62e-9, fb_edges=ref_edges + crossed)
+    assert loopfigures.short_figures(path, tmp_path / "cross.csv", VDD, ENABLE, 10)["correction"] == "wrong"
+
+
+def test_short_run_too_short(tmp_path):
+    path = loop_record(tmp_path / "short.txt", stop=40e-9, initial=40e-12, final=0.0)
+    with pytest.raises(ValueError):
+        loopfigures.short_figures(path, tmp_path / "short.csv", VDD, ENABLE, 10)
+
+
+def test_ring_fit_of_the_plant(cases):
+    fit = loopfigures.ring_fit(cases / "plant_tt.json", 2, 0.41495)
+    assert fit["f0"] == pytest.approx(4.0e9, rel=0.01)
+    assert fit["kv"] == pytest.approx(39.1619e9, rel=1e-6)
+    assert fit["kp"] == pytest.approx(14.236134e9, rel=1e-6)
+    assert 3e-4 < fit["gmb"] < 1e-3
+    # K_v of band 7 differs, so a band mix-up shows
+    assert loopfigures.ring_fit(cases / "plant_tt.json", 7, 0.41495)["kv"] == pytest.approx(28.508524e9, rel=1e-6)
+
+
+def test_ring_fit_bad_input(cases, tmp_path):
+    with pytest.raises(ValueError):
+        loopfigures.ring_fit(cases / "logic_plant_garbled.json", 2, 0.415)
+    with pytest.raises(ValueError):
+        loopfigures.ring_fit(tmp_path / "absent.json", 2, 0.415)
+    with pytest.raises(SystemExit):
+        loopfigures.main(["ring", str(cases / "plant_tt.json"), "two", "0.415"])
