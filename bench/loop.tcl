@@ -21,13 +21,34 @@ set enable      10e-9
 set step_error  250e-12
 set settle_max  400e-9
 set tail        10
+set spur_cycles 16
 set check_first 100e-9
 set check_every 32e-9
-# 50 steps a ring cycle, and a second try a little finer after a stall
-set loop_steps  {5p 4.6p}
-# The run covers the row's limit plus the tail cycles, so a loop that has
+# 50 steps a ring cycle, and a finer try after a stall (failure note 4.15)
+set loop_steps  {5p 3p}
+# The run covers the row's limit plus the spur cycles, so a loop that has
 # not settled by then reads a settle time past the limit.
-set loop_stop   [expr {$enable + $settle_max + ($tail + 2) * $period}]
+set loop_stop   [expr {$enable + $settle_max + ($spur_cycles + 2) * $period}]
+
+# short transistor run from lock
+set short_error  40e-12
+set short_cycles 10
+
+# The whole transistor loop takes about an hour a corner, so by the
+# specification's rule the loop runs in two: the settling run on a
+# behavioural ring and divider fitted at this corner, and ten reference
+# cycles on transistors alone from lock. LOOP_FORM=whole keeps the whole
+# transistor run, and LOOP_STEP_PS sets the settling run's phase step (a
+# negative one puts the reference behind); both serve runs outside CI.
+set form two
+if {[info exists env(LOOP_FORM)] && $env(LOOP_FORM) ne ""} { set form $env(LOOP_FORM) }
+if {$form ni {two whole}} { bench::fail "LOOP_FORM must be two or whole, not '$form'" }
+if {[info exists env(LOOP_STEP_PS)] && $env(LOOP_STEP_PS) ne ""} {
+    if {![string is double -strict $env(LOOP_STEP_PS)] || abs($env(LOOP_STEP_PS)) < 100} {
+        bench::fail "LOOP_STEP_PS must be a number of ps of at least 100 either way"
+    }
+    set step_error [expr {$env(LOOP_STEP_PS) * 1e-12}]
+}
 
 set vdd $bench::vdd
 foreach cell {ring divider pump_filter pll_core} { bench::need [bench::path spice $cell.sp] }
@@ -123,25 +144,27 @@ if {[catch {exec python3 [bench::path model tuning.py] crossing {*}$pairs} found
 set vlock [dict get [bench::figures $found crossing] vctrl]
 bench::note "lock point where the band search locks: band $band (nearest 4.0 GHz at the preset), vctrl $vlock V"
 
-# ---- Loop run ------------------------------------------------------------------------
+# ---- Loop runs -----------------------------------------------------------------------
 
 # bias nodes start at their DC values, vbp on the replica's output
-set deck_options [list header $bench::header netlist $bench::netlist osc tran div tran pump tran \
+set transistor_options [list header $bench::header netlist $bench::netlist osc tran div tran pump tran \
     vdd $vdd vlock $vlock band $band enable $enable ic [bench::bias_at $bias_table $vlock] \
     refdelay 1 stop $loop_stop control 0]
 
-# One ngspice session runs the loop in stages. It stops just before the
+# One ngspice session runs a loop deck in stages. It stops just before the
 # enable, where the feedback edges so far give the next one and the
 # reference source is moved (alter) so that its first edge leads that
-# feedback edge by the step. Once the detector runs, it stops every eight
-# reference cycles until the loop has settled with the tail after it and the
-# mean of the last tail cycles has moved by at most 1 ps against the tail
-# before, or the run reaches the limit. The settle time is taken against
-# that mean, so a run stopped while the error still creeps would read early.
-proc loop_session {step} {
-    global deck_options enable vdd period step_error check_first check_every loop_stop tail
-    set wave [file join $bench::dir loop.txt]
-    set chan [bench::session_open loop [loopdeck::deck {*}[dict merge $deck_options [list step $step]]]]
+# feedback edge by the step. With cycles 0 it then stops every eight
+# reference cycles until the loop has settled with the tail and the spur
+# cycles after it and the mean of the last tail cycles has moved by at most
+# 1 ps against the tail before, or the run reaches the limit. The settle
+# time is taken against that mean, so a run stopped while the error still
+# creeps would read early. With cycles above 0 it runs that many reference
+# cycles after the first edge and stops.
+proc loop_session {name options step error cycles vectors} {
+    global enable vdd period check_first check_every loop_stop tail spur_cycles
+    set wave [file join $bench::dir $name.txt]
+    set chan [bench::session_open $name [loopdeck::deck {*}[dict merge $options [list step $step]]]]
 
     # free-running ring up to the enable
     bench::session_send $chan "stop when time > [expr {$enable - 0.2e-9}]"
@@ -149,12 +172,27 @@ proc loop_session {step} {
         bench::session_close $chan
         return stall
     }
-    bench::session_send $chan "wrdata $wave [loopdeck::vectors]"
-    set start [bench::figures [bench::python loopfigures refdelay $wave $vdd $enable $step_error] refdelay]
-    bench::note [format "feedback period before the enable %.2f ps, next feedback edge %s s, reference delay %s s" \
+    bench::session_send $chan "wrdata $wave $vectors"
+    set start [bench::figures [bench::python loopfigures refdelay $wave $vdd $enable $error] refdelay]
+    bench::note [format "$name: feedback period before the enable %.2f ps, next feedback edge %s s, reference delay %s s" \
         [expr {[dict get $start fb_period] * 1e12}] [dict get $start following] [dict get $start refdelay]]
     bench::session_send $chan "alter @vref\[pulse\] = \[ 0 $vdd [dict get $start refdelay] 20p 20p\
         [expr {$period / 2 - 20e-12}] $period \]"
+
+    # short run to a fixed stop
+    if {$cycles > 0} {
+        set target [expr {[dict get $start following] + ($cycles + 0.5) * $period}]
+        bench::session_send $chan "delete all"
+        bench::session_send $chan "stop when time > $target"
+        if {[bench::stalled [bench::session_send $chan resume]]} {
+            bench::session_close $chan
+            return stall
+        }
+        bench::session_send $chan "wrdata $wave $vectors"
+        set reached [bench::session_time $chan]
+        bench::session_close $chan
+        return [list $wave $reached $target [dict get $start fb_period]]
+    }
 
     # loop closed, checked in stages
     set check [expr {$enable + $check_first}]
@@ -165,15 +203,15 @@ proc loop_session {step} {
             bench::session_close $chan
             return stall
         }
-        bench::session_send $chan "wrdata $wave [loopdeck::vectors]"
+        bench::session_send $chan "wrdata $wave $vectors"
         set reached [bench::session_time $chan]
-        set state [bench::figures [bench::python loopfigures state $wave $vdd $enable $tail] state]
+        set state [bench::figures [bench::python loopfigures state $wave $vdd $enable $tail $spur_cycles] state]
         set text [dict get $state state]
         if {[dict exists $state settled]} {
             append text " from [format %.1f [expr {[dict get $state settled] * 1e9}]] ns,\
                 drift [dict get $state drift_ps] ps"
         }
-        bench::note "loop at [format %.1f [expr {$reached * 1e9}]] ns: $text"
+        bench::note "$name at [format %.1f [expr {$reached * 1e9}]] ns: $text"
         if {[dict get $state state] eq "settled" || $check >= $loop_stop} break
         set check [expr {$check + $check_every}]
     }
@@ -181,21 +219,74 @@ proc loop_session {step} {
     return [list $wave $reached [expr {min($check, $loop_stop)}] [dict get $start fb_period]]
 }
 
-set result stall
-foreach step $loop_steps {
-    set result [loop_session $step]
-    if {$result ne "stall"} break
-    set stalled [regexp -inline {(?n)Timestep too small.*$} [bench::read_text [file join $bench::dir loop.log]]]
-    bench::note "loop: stalled at max step $step ([lindex $stalled 0])"
+# Runs a session at each step of loop_steps until one goes through.
+proc loop_run {name options error cycles vectors} {
+    global loop_steps
+    set result stall
+    foreach step $loop_steps {
+        set start [bench::cpu_seconds]
+        set result [loop_session $name $options $step $error $cycles $vectors]
+        if {$result ne "stall"} {
+            bench::note "$name: max step $step, CPU time [format %.1f [expr {[bench::cpu_seconds] - $start}]] s"
+            break
+        }
+        set stalled [regexp -inline {(?n)Timestep too small.*$} [bench::read_text [file join $bench::dir $name.log]]]
+        bench::note "$name: stalled at max step $step ([lindex $stalled 0])"
+    }
+    if {$result eq "stall"} { bench::fail "$name: every attempt stalled" }
+    lassign $result wave reached target
+    if {$reached < $target * (1 - 1e-6)} { bench::fail "$name: run stopped at $reached s of $target s" }
+    return $result
 }
-if {$result eq "stall"} { bench::fail "loop: every attempt stalled" }
-lassign $result wave reached target fb_period
-if {$reached < $target * (1 - 1e-6)} { bench::fail "loop: run stopped at $reached s of $target s" }
 
-# ---- Figures ---------------------------------------------------------------------------
+set point_params [file join $bench::dir PARAMS_point.json]
+set compare_args {}
 
-set lock_csv [file join $bench::dir lock.csv]
-set figures [bench::figures [bench::python loopfigures figures $wave $lock_csv $vdd $enable $period $tail] figures]
+if {$form eq "whole"} {
+
+    # ---- Whole transistor loop ----------------------------------------------------------
+
+    lassign [loop_run loop $transistor_options $step_error 0 [loopdeck::vectors]] wave reached target fb_period
+    set lock_csv [file join $bench::dir lock.csv]
+    set figures [bench::figures [bench::python loopfigures figures $wave $lock_csv $vdd $enable $period $tail] figures]
+    set runs "every figure from the whole transistor loop run (loop.log)"
+
+} else {
+
+    # ---- Settling run ---------------------------------------------------------------------
+
+    # The model's block measurements at the lock band and vctrl also fit the
+    # behavioural ring: its frequency there, K_v, K_p and the bias buffer's
+    # g_mB. The detector, pumps, filter, preset and the replica that biases
+    # the pumps stay on transistors.
+    set blocks_start [bench::cpu_seconds]
+    blocks::at_point $band $vlock $point_params -startup 0 -window [list $low $high $bias_table]
+    bench::note "block measurements at the lock point, CPU time [format %.1f [expr {[bench::cpu_seconds] - $blocks_start}]] s"
+    set fit [bench::figures [bench::python loopfigures ring $point_params $band $vlock] "ring fit"]
+    bench::note [format "behavioural ring: %.4f GHz at %s V, K_v %.2f GHz/V, K_p %.2f GHz/V, g_mB %.3f mS" \
+        [expr {[dict get $fit f0] / 1e9}] [dict get $fit v0] [expr {[dict get $fit kv] / 1e9}] \
+        [expr {[dict get $fit kp] / 1e9}] [expr {[dict get $fit gmb] * 1e3}]]
+    set settle_options [dict merge $transistor_options [list osc beh div beh \
+        f0 [dict get $fit f0] v0 [dict get $fit v0] kv [dict get $fit kv] kp [dict get $fit kp] gmb [dict get $fit gmb]]]
+
+    lassign [loop_run settle $settle_options $step_error 0 [loopdeck::vectors p0 n0]] wave
+    set lock_csv [file join $bench::dir lock.csv]
+    set figures [bench::figures [bench::python loopfigures settling $wave $lock_csv $vdd $enable $period $tail] settling]
+
+    # ---- Short transistor run -------------------------------------------------------------
+
+    lassign [loop_run short $transistor_options $short_error $short_cycles [loopdeck::vectors]] wave reached target fb_period
+    set lock_csv [file join $bench::dir short.csv]
+    set short [bench::figures [bench::python loopfigures short $wave $lock_csv $vdd $enable $short_cycles] short]
+    bench::note [format "short: first error %s ps, last %s ps after %d cycles, correction %s" \
+        [dict get $short first_ps] [dict get $short last_ps] $short_cycles [dict get $short correction]]
+    if {[dict get $short correction] ne "right"} { bench::fail "short: the transistor loop corrects with the wrong sign" }
+    dict set figures ratio [dict get $short ratio]
+    dict set figures power_mw [dict get $short power_mw]
+    set compare_args [list --settled-ps [dict get $figures spe_ps]]
+    set runs "settle_ns spe_ps spur_dbc from the settling run (settle.log, behavioural ring and divider);\
+        ratio power_mw from the ten-cycle transistor run from lock (short.log); model_err_pct against that run"
+}
 
 # ---- Model comparison -------------------------------------------------------------------
 
@@ -207,13 +298,16 @@ set figures [bench::figures [bench::python loopfigures figures $wave $lock_csv $
 # the same step, with the frequency step of the feedback period before the
 # enable.
 set compare_start [bench::cpu_seconds]
-set point_params [file join $bench::dir PARAMS_point.json]
-blocks::at_point $band $vlock $point_params -startup 0 -window [list $low $high $bias_table]
+if {![file exists $point_params]} {
+    blocks::at_point $band $vlock $point_params -startup 0 -window [list $low $high $bias_table]
+}
 set comparison [bench::figures [bench::python loop compare $lock_csv $point_params --band $band \
-    --fb-period $fb_period --out [file join $bench::dir model.csv]] "loop.py compare"]
+    --fb-period $fb_period {*}$compare_args --out [file join $bench::dir model.csv]] "loop.py compare"]
 if {![dict exists $comparison model_err_pct]} { bench::fail "loop.py compare printed no model_err_pct" }
 dict set figures model_err_pct [dict get $comparison model_err_pct]
 bench::note "model comparison CPU time [format %.1f [expr {[bench::cpu_seconds] - $compare_start}]] s"
 
 bench::report $figures
+bench::note "figures by run: $runs"
+puts "figures by run: $runs"
 bench::note "loop bench CPU time [bench::cpu_seconds] s"

@@ -151,7 +151,15 @@ proc loopdeck::deck {args} {
             dict set nodes $prefix$node $level
         }
     }
+    # With the behavioural ring the bias nodes belong to the replica that
+    # serves the transistor pumps alone.
+    set aux [expr {[dict get $o osc] eq "beh" && [dict get $o pump] eq "tran"}]
     dict for {node level} [dict get $o ic] {
+        if {$aux} {
+            if {$node eq "vbp"} { set node vbp_aux }
+            if {[string match xbias.* $node]} { set node xrbaux.[string range $node 6 end] }
+            if {$node ni {vctrl vbn vbp_aux} && ![string match xrbaux.* $node]} continue
+        }
         if {$node ni {vdd vddl vbench vctrl vbp} && $core} { set node xcore.$node }
         dict set nodes $node $level
     }
