@@ -9,7 +9,10 @@
 * charge the pump passes in one pulse stays nearly constant over corners.
 Ns1p   slow    in      vdd     vdd  pmos_lvt l=20n  nfin=1   $ fast reset once in falls
 Ns1n   slow    in      starve  vss  nmos_lvt l=20n  nfin=1   $ switch of the starved edge
-Nst    starve  vbn     vss     vss  nmos_lvt l=200n nfin=1   $ same device as a charge_pump tail fin
+Nst_1  starve  vbn     st_1    vss  nmos_lvt l=40n  nfin=1   $ same stack of four as a charge_pump tail fin
+Nst_2  st_1    vbn     st_2    vss  nmos_lvt l=40n  nfin=1   $ as Nst_1
+Nst_3  st_2    vbn     st_3    vss  nmos_lvt l=40n  nfin=1   $ as Nst_1
+Nst_4  st_3    vbn     vss     vss  nmos_lvt l=40n  nfin=1   $ as Nst_1
 Cslow  slow    vss     {0.9f*cfac}
 Ns2p   late    slow    vdd     vdd  pmos_lvt l=20n  nfin=1   $ squares the slow ramp
 Ns2n   late    slow    vss     vss  nmos_lvt l=20n  nfin=1   $ as Ns2p
@@ -35,6 +38,9 @@ No4p   outb    out     vdd     vdd  pmos_lvt l=20n  nfin=1   $ weak cross pair a
 * ---- wire load -------------------------------------------------------------
 Cw_slow    slow    vss 0.15f
 Cw_starve  starve  vss 0.15f
+Cw_st_1    st_1    vss 0.15f
+Cw_st_2    st_2    vss 0.15f
+Cw_st_3    st_3    vss 0.15f
 Cw_late    late    vss 0.15f
 Cw_lateb   lateb   vss 0.15f
 Cw_q       q       vss 0.15f

@@ -11,7 +11,7 @@ xpump_i  up upb dn dnb vctrl vbn vdd vss charge_pump fins=1
 * bounded kick on vbp instead of a held offset that would stop the ring.
 xshot_up up up_k upb_k vbn vdd vss one_shot
 xshot_dn dn dn_k dnb_k vbn vdd vss one_shot
-xpump_p  up_k upb_k dn_k dnb_k vbp vbn vdd vss charge_pump fins=12
+xpump_p  up_k upb_k dn_k dnb_k vbp vbn vdd vss charge_pump fins=13
 
 * ---- filter and preset -----------------------------------------------------
 xfilter  vctrl vbp vdd loop_filter
