@@ -171,6 +171,22 @@ cause found and the fix made. The run that showed it is named.
    table). Both capacitors now return to vdd. Decks that start with uic
    must then list the supplies in .ic (failure 4.6).
 
+2.6 Idle current of pump_i set the static phase error at ss and ff
+   The loop bench of commit 2f95175 read a static phase error of 32.0 ps at
+   ss, and the pump bench of commit c7c5a9c gave an offset of 17.4 ps at ss
+   and -13.7 ps at ff for equal UP and DN pulses, of which the idle current
+   alone (8.6 nA and -10.6 nA) made about nine tenths. DC runs of the idle
+   cell with its output held on vctrl put the mirror node 15 mV above
+   vctrl at ss and 9 to 13 mV below at ff at the lock points, while the
+   replica's vbp stayed within 3 mV. The mirror's lvt l=60n PMOS and the
+   l=200n tail do not track the ring's slvt l=40n loads and l=40n tails
+   across corners. Every tail and mirror device is now a stack of four
+   copies of the replica's units, which holds the mirror within 1.2 mV of
+   vctrl from 0.40 to 0.44 V at every corner. The stacks carry about 0.85
+   to 0.9 times the former current, so pump_p went from 12 to 13 fins and
+   the one-shot's starved device became the same stack. The pump bench
+   gives an offset of -0.28, 0.43 and -0.08 ps at tt, ss and ff.
+
 3 Detector and divider
 ----------------------
 
@@ -356,6 +372,27 @@ cause found and the fix made. The run that showed it is named.
    rehearsal of commit 2f95175 the loop bench then ran through at 5 ps at
    tt and ss. At ff it still stopped 33 ps after the start, where a copy of
    the deck ran on at a 2 ps step, so the ff start needs its own repair.
+
+4.15 The ff start stall fell on edges that the step control does not see
+   Copies of the ff loop deck of commit c7c5a9c (band 7, vctrl 0.4277 V),
+   each run to 60 ps with the ngspice state saved, placed the stop. At a
+   5 ps step the run stopped at 32.9 ps on every try, in the step after the
+   outputs of the unloaded converter xconv2 and of the phase buffers'
+   matching halves (node dum, 0.15 fF) had swung 0.5 V within one step.
+   With those nodes loaded by 1 fF the stop moved to 47.9 ps, where the
+   one-shots' late nodes swing the same way, and with both loaded the deck
+   ran past 1 ns. A start from the node voltages of a 0.2 ps run at 80 ps
+   (device-internal nodes left at zero) stopped at 4.5 ps, on a phase
+   buffer edge again. refin, its 50 Ohm, the detector's and one-shot's weak
+   cross pairs, the lane stand-ins, gmin, rshunt, abstol and xmu each left
+   the stop at 32.9 ps. At ff these light nodes switch in less than a step,
+   and their charge of about 0.1 fC lies far below ngspice's default charge
+   tolerance of 10 fC, so the truncation error most likely never cuts the
+   step ahead of them. With chgtol=1e-17 the deck ran through 1 ns and 3 ns
+   (76 CPU seconds), and with a 3 ps maximum step through 3 ns (36 CPU
+   seconds), against a stop at 117 ps with chgtol=1e-16. The loop bench now
+   reruns a stalled session at 3 ps. The settling run with the behavioural
+   ring and divider also stops at ff at 5 ps, 29 ps after its start.
 
 5 Measurement code
 ------------------
