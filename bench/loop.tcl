@@ -38,11 +38,12 @@ set short_cycles 10
 # specification's rule the loop runs in two: the settling run on a
 # behavioural ring and divider fitted at this corner, and ten reference
 # cycles on transistors alone from lock. LOOP_FORM=whole keeps the whole
-# transistor run, and LOOP_STEP_PS sets the settling run's phase step (a
-# negative one puts the reference behind); both serve runs outside CI.
+# transistor run, LOOP_FORM=settle runs the settling run alone, and
+# LOOP_STEP_PS sets the phase step of the settling or whole run (a negative
+# one puts the reference behind); all three serve runs outside CI.
 set form two
 if {[info exists env(LOOP_FORM)] && $env(LOOP_FORM) ne ""} { set form $env(LOOP_FORM) }
-if {$form ni {two whole}} { bench::fail "LOOP_FORM must be two or whole, not '$form'" }
+if {$form ni {two whole settle}} { bench::fail "LOOP_FORM must be two, whole or settle, not '$form'" }
 if {[info exists env(LOOP_STEP_PS)] && $env(LOOP_STEP_PS) ne ""} {
     if {![string is double -strict $env(LOOP_STEP_PS)] || abs($env(LOOP_STEP_PS)) < 100} {
         bench::fail "LOOP_STEP_PS must be a number of ps of at least 100 either way"
@@ -272,6 +273,13 @@ if {$form eq "whole"} {
     lassign [loop_run settle $settle_options $step_error 0 [loopdeck::vectors p0 n0]] wave
     set lock_csv [file join $bench::dir lock.csv]
     set figures [bench::figures [bench::python loopfigures settling $wave $lock_csv $vdd $enable $period $tail] settling]
+
+    if {$form eq "settle"} {
+        bench::report $figures
+        bench::note "figures by run: every figure from the settling run (settle.log), step [expr {$step_error * 1e12}] ps"
+        bench::note "loop bench CPU time [bench::cpu_seconds] s"
+        exit 0
+    }
 
     # ---- Short transistor run -------------------------------------------------------------
 

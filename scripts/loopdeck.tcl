@@ -45,7 +45,7 @@ namespace eval loopdeck {
 proc loopdeck::oscillator {o} {
     set s ""
     if {[dict get $o osc] eq "beh"} {
-        append s "xvco    vctrl vbp p0 n0 clk vdd vss vco_beh\n"
+        append s "xvco    vctrl vbp p0 n0 clk phase vdd vss vco_beh\n"
         append s "+ f0=[dict get $o f0] v0=[dict get $o v0] kv=[dict get $o kv]"
         append s " kp=[dict get $o kp] gmb=[dict get $o gmb]\n"
         if {[dict get $o pump] eq "tran"} {
@@ -78,6 +78,9 @@ proc loopdeck::oscillator {o} {
 }
 
 proc loopdeck::divider {o} {
+    if {[dict get $o div] eq "beh" && [dict get $o osc] eq "beh"} {
+        return "xdiv    phase fb vdd vss divider_phase\n"
+    }
     if {[dict get $o div] eq "beh"} {
         return "xdiv    clk fb vdd vss divider_beh\n"
     }

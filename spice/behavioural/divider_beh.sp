@@ -27,3 +27,12 @@ x4   q3  q4 vdd vss tff_beh
 * output buffer
 Bfb  fb  vss v = v(vdd) * (0.5 + 0.5*tanh((v(q4) - v(vdd)/2)/30m))
 .ends divider_beh
+
+* divider on the behavioural ring's phase
+* Latches of the toggle stages settle within one time step, so their edges
+* fall on the step grid and a loop deck reads its phase error in steps of
+* 5 ps. This divider takes its edges from the ring's phase in cycles, so
+* they fall where the phase says; edge sets a rise of about 25 ps.
+.subckt divider_phase phase fb vdd vss ratio=16 edge=100
+Bfb  fb  vss v = v(vdd) * (0.5 + 0.5*tanh({edge}*sin(6.283185307*v(phase)/{ratio})))
+.ends divider_phase

@@ -5,7 +5,7 @@
 * phase buffers together, so it also carries the bias buffer's output
 * conductance gmb from vbp to the buffered vctrl (the loop zero needs it).
 
-.subckt vco_beh vctrl vbp p0 n0 clk vdd vss
+.subckt vco_beh vctrl vbp p0 n0 clk phase vdd vss
 + f0=4g v0=0.3 kv=10g kp=6g gmb=0.625m sharp=4 edge=10
 
 * vbp buffer
