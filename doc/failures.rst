@@ -394,6 +394,21 @@ cause found and the fix made. The run that showed it is named.
    reruns a stalled session at 3 ps. The settling run with the behavioural
    ring and divider also stops at ff at 5 ps, 29 ps after its start.
 
+4.16 Behavioural divider put the feedback edges on the step grid
+   The first settling run at tt (behavioural ring and divider, commit
+   d78c463) read its phase error in steps of exactly 5 ps: 233, 103, 23,
+   -17, -47, -42 and so on down to -7 ps at 300 ns. Each feedback edge
+   crossed within one step, at the same place on the 5 ps grid that the
+   reference source's breakpoints set. The toggle latches of divider_beh
+   settle with a time constant of 2 ps, well inside a step, and their
+   1 fF holds far less charge than the step control heeds (4.15), so the
+   loop itself saw its phase in steps of 5 ps. In 30 ns runs of the same
+   deck the delay from a ring edge to the feedback edge varied by 4.2 ps
+   as it was, and by 3.6 to 4.4 ps with the latches at 10 or 20 ps, 100 fF
+   or 1 pF, or a 60 mV clock threshold. The settling run now takes the
+   feedback from the behavioural ring's phase (divider_phase), whose delay
+   from the ring edge stays within 0.05 ps in the same run.
+
 5 Measurement code
 ------------------
 
