@@ -264,9 +264,9 @@ if {$form eq "whole"} {
     blocks::at_point $band $vlock $point_params -startup 0 -window [list $low $high $bias_table]
     bench::note "block measurements at the lock point, CPU time [format %.1f [expr {[bench::cpu_seconds] - $blocks_start}]] s"
     set fit [bench::figures [bench::python loopfigures ring $point_params $band $vlock] "ring fit"]
-    bench::note [format "behavioural ring: %.4f GHz at %s V, K_v %.2f GHz/V, K_p %.2f GHz/V, g_mB %.3f mS" \
-        [expr {[dict get $fit f0] / 1e9}] [dict get $fit v0] [expr {[dict get $fit kv] / 1e9}] \
-        [expr {[dict get $fit kp] / 1e9}] [expr {[dict get $fit gmb] * 1e3}]]
+    bench::note [format "behavioural ring: %.4f GHz at %s V (%.4f GHz on the measured curve), K_v %.2f GHz/V, K_p %.2f GHz/V, g_mB %.3f mS" \
+        [expr {[dict get $fit f0] / 1e9}] [dict get $fit v0] [expr {[dict get $fit f_curve] / 1e9}] \
+        [expr {[dict get $fit kv] / 1e9}] [expr {[dict get $fit kp] / 1e9}] [expr {[dict get $fit gmb] * 1e3}]]
     set settle_options [dict merge $transistor_options [list osc beh div beh \
         f0 [dict get $fit f0] v0 [dict get $fit v0] kv [dict get $fit kv] kp [dict get $fit kp] gmb [dict get $fit gmb]]]
 

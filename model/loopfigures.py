@@ -150,13 +150,17 @@ def short_figures(path, csv_path, vdd, enable, cycles):
 
 
 def ring_fit(params_path, band, vctrl):
-    """Figures of the behavioural ring at a band and vctrl from a parameter set measured
-    there: frequency, K_v and K_p as magnitudes, and g_mB of the bias buffer."""
+    """Figures of the behavioural ring at the lock point of a band, where the loop bench's
+    own ring points put N times the reference, from a parameter set measured there: that
+    frequency, K_v and K_p as magnitudes, and g_mB of the bias buffer; with the frequency
+    that the set's own curve gives at vctrl. Taking the curve's frequency instead would
+    start the settling run with a frequency step of a few tenths of a percent."""
     params = loop.read_params(params_path, band)
     curve = loop.TuningCurve(params["bands"][str(band)]["vctrl_v"], params["bands"][str(band)]["f_hz"])
     gmb = params["gmb_curve"]
     fit = {
-        "f0": curve.at(vctrl) * params["frequency_scale"],
+        "f0": params["n_div"] * params["f_ref_hz"],
+        "f_curve": curve.at(vctrl) * params["frequency_scale"],
         "v0": vctrl,
         "kv": -params["kv_hz_per_v"][str(band)],
         "kp": -params["kp_hz_per_v"][str(band)],
@@ -175,7 +179,7 @@ USAGE = ("usage: loopfigures.py refdelay WAVE VDD ENABLE STEP | state WAVE VDD E
 
 FORMATS = {"settle_ns": ".4g", "ratio": ".6g", "spe_ps": ".4g", "spur_dbc": ".4g", "power_mw": ".4g",
            "first_ps": ".4g", "last_ps": ".4g", "correction": "s", "f0": ".6e", "v0": ".5f", "kv": ".6e",
-           "kp": ".6e", "gmb": ".6e"}
+           "kp": ".6e", "gmb": ".6e", "f_curve": ".6e"}
 
 
 def _print(figures, notes=()):

@@ -172,7 +172,9 @@ def test_short_run_too_short(tmp_path):
 
 def test_ring_fit_of_the_plant(cases):
     fit = loopfigures.ring_fit(cases / "plant_tt.json", 2, 0.41495)
-    assert fit["f0"] == pytest.approx(4.0e9, rel=0.01)
+    assert fit["f0"] == 16 * 250e6
+    assert fit["f_curve"] == pytest.approx(4.0e9, rel=0.01)
+    assert fit["f_curve"] != fit["f0"]
     assert fit["kv"] == pytest.approx(39.1619e9, rel=1e-6)
     assert fit["kp"] == pytest.approx(14.236134e9, rel=1e-6)
     assert 3e-4 < fit["gmb"] < 1e-3
