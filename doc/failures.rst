@@ -409,6 +409,19 @@ cause found and the fix made. The run that showed it is named.
    feedback from the behavioural ring's phase (divider_phase), whose delay
    from the ring edge stays within 0.05 ps in the same run.
 
+4.17 Settling run started with a frequency step
+   With the behavioural ring run at the frequency that the block
+   measurements' own tuning curve gives at the lock point, the settling
+   runs of commit 92ab729 started 0.19 % fast at tt, 0.46 % fast at ss and
+   0.28 % slow at ff, since that curve and the loop bench's ring points
+   put 4.0 GHz a little apart. From the 250 ps step the error then swung to
+   -52 ps at tt and -85 ps at ss and came back at about 0.2 ps a
+   nanosecond, so ss would not have settled within 400 ns. The per-cycle
+   model of a pure phase step gives -29 and -15 ps. The behavioural ring
+   now runs at 4.0 GHz at the lock point that the bench's own ring points
+   give, where the transistor run starts, and takes only K_v, K_p and g_mB
+   from the block measurements.
+
 5 Measurement code
 ------------------
 
