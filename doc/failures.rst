@@ -416,8 +416,9 @@ cause found and the fix made. The run that showed it is named.
    0.28 % slow at ff, since that curve and the loop bench's ring points
    put 4.0 GHz a little apart. From the 250 ps step the error then swung to
    -52 ps at tt and -85 ps at ss and came back at about 0.2 ps a
-   nanosecond, so ss would not have settled within 400 ns. The per-cycle
-   model of a pure phase step gives -29 and -15 ps. The behavioural ring
+   nanosecond, so ss would not have settled within 400 ns. For a pure
+   phase step the per-cycle model, on the tt and ss plant files with the
+   pump currents scaled as in 2.6, swings to about -29 and -15 ps. The behavioural ring
    now runs at 4.0 GHz at the lock point that the bench's own ring points
    give, where the transistor run starts, and takes only K_v, K_p and g_mB
    from the block measurements.
