@@ -38,12 +38,13 @@ set short_cycles 10
 # specification's rule the loop runs in two: the settling run on a
 # behavioural ring and divider fitted at this corner, and ten reference
 # cycles on transistors alone from lock. LOOP_FORM=whole keeps the whole
-# transistor run, LOOP_FORM=settle runs the settling run alone, and
-# LOOP_STEP_PS sets the phase step of the settling or whole run (a negative
-# one puts the reference behind); all three serve runs outside CI.
+# transistor run, LOOP_FORM=settle and LOOP_FORM=short run one of the two
+# alone, and LOOP_STEP_PS sets the phase step of the settling or whole run
+# (a negative one puts the reference behind); all of these serve runs
+# outside CI.
 set form two
 if {[info exists env(LOOP_FORM)] && $env(LOOP_FORM) ne ""} { set form $env(LOOP_FORM) }
-if {$form ni {two whole settle}} { bench::fail "LOOP_FORM must be two, whole or settle, not '$form'" }
+if {$form ni {two whole settle short}} { bench::fail "LOOP_FORM must be two, whole, settle or short, not '$form'" }
 if {[info exists env(LOOP_STEP_PS)] && $env(LOOP_STEP_PS) ne ""} {
     if {![string is double -strict $env(LOOP_STEP_PS)] || abs($env(LOOP_STEP_PS)) < 100} {
         bench::fail "LOOP_STEP_PS must be a number of ps of at least 100 either way"
@@ -155,7 +156,8 @@ set transistor_options [list header $bench::header netlist $bench::netlist osc t
 # One ngspice session runs a loop deck in stages. It stops just before the
 # enable, where the feedback edges so far give the next one and the
 # reference source is moved (alter) so that its first edge leads that
-# feedback edge by the step. With cycles 0 it then stops every eight
+# feedback edge by the step. With cycles below 0 it ends there. With
+# cycles 0 it then stops every eight
 # reference cycles until the loop has settled with the tail and the spur
 # cycles after it and the mean of the last tail cycles has moved by at most
 # 1 ps against the tail before, or the run reaches the limit. The settle
@@ -179,6 +181,13 @@ proc loop_session {name options step error cycles vectors} {
         [expr {[dict get $start fb_period] * 1e12}] [dict get $start following] [dict get $start refdelay]]
     bench::session_send $chan "alter @vref\[pulse\] = \[ 0 $vdd [dict get $start refdelay] 20p 20p\
         [expr {$period / 2 - 20e-12}] $period \]"
+
+    # free run alone, for the feedback period
+    if {$cycles < 0} {
+        set reached [bench::session_time $chan]
+        bench::session_close $chan
+        return [list $wave $reached [expr {$enable - 0.2e-9}] [dict get $start fb_period]]
+    }
 
     # short run to a fixed stop
     if {$cycles > 0} {
@@ -270,9 +279,12 @@ if {$form eq "whole"} {
     set settle_options [dict merge $transistor_options [list osc beh div beh \
         f0 [dict get $fit f0] v0 [dict get $fit v0] kv [dict get $fit kv] kp [dict get $fit kp] gmb [dict get $fit gmb]]]
 
-    lassign [loop_run settle $settle_options $step_error 0 [loopdeck::vectors p0 n0]] wave
-    set lock_csv [file join $bench::dir lock.csv]
-    set figures [bench::figures [bench::python loopfigures settling $wave $lock_csv $vdd $enable $period $tail] settling]
+    set figures {}
+    if {$form ne "short"} {
+        lassign [loop_run settle $settle_options $step_error 0 [loopdeck::vectors p0 n0]] wave
+        set lock_csv [file join $bench::dir lock.csv]
+        set figures [bench::figures [bench::python loopfigures settling $wave $lock_csv $vdd $enable $period $tail] settling]
+    }
 
     if {$form eq "settle"} {
         bench::report $figures
@@ -283,7 +295,17 @@ if {$form eq "whole"} {
 
     # ---- Short transistor run -------------------------------------------------------------
 
-    lassign [loop_run short $transistor_options $short_error $short_cycles [loopdeck::vectors]] wave reached target fb_period
+    # In the whole deck the transistor ring at the lock point of the ring
+    # points runs a few tenths of a percent off N times the reference, which
+    # over ten cycles outweighs the step. A free run to the enable gives its
+    # feedback period, and the short run starts where K_v puts the ring at N
+    # times the reference, in lock.
+    set free_period [lindex [loop_run free $transistor_options $short_error -1 [loopdeck::vectors]] 3]
+    set vstart [format %.5f [expr {$vlock - (16 / $period - 16 / $free_period) / [dict get $fit kv]}]]
+    bench::note [format "free: ring at %.4f GHz at %s V, short run from %s V" \
+        [expr {16 / $free_period / 1e9}] $vlock $vstart]
+    set short_options [dict merge $transistor_options [list vlock $vstart ic [bench::bias_at $bias_table $vstart]]]
+    lassign [loop_run short $short_options $short_error $short_cycles [loopdeck::vectors]] wave reached target fb_period
     set lock_csv [file join $bench::dir short.csv]
     set short [bench::figures [bench::python loopfigures short $wave $lock_csv $vdd $enable $short_cycles] short]
     bench::note [format "short: first error %s ps, last %s ps after %d cycles, correction %s" \
@@ -291,6 +313,12 @@ if {$form eq "whole"} {
     if {[dict get $short correction] ne "right"} { bench::fail "short: the transistor loop corrects with the wrong sign" }
     dict set figures ratio [dict get $short ratio]
     dict set figures power_mw [dict get $short power_mw]
+    if {$form eq "short"} {
+        bench::report $figures
+        bench::note "figures by run: every figure from the ten-cycle transistor run from lock (short.log)"
+        bench::note "loop bench CPU time [bench::cpu_seconds] s"
+        exit 0
+    }
     set compare_args [list --settled-ps [dict get $figures spe_ps]]
     set runs "settle_ns spe_ps spur_dbc from the settling run (settle.log, behavioural ring and divider);\
         ratio power_mw from the ten-cycle transistor run from lock (short.log); model_err_pct against that run"
