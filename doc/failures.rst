@@ -423,6 +423,31 @@ cause found and the fix made. The run that showed it is named.
    give, where the transistor run starts, and takes only K_v, K_p and g_mB
    from the block measurements.
 
+4.18 Short transistor run started off frequency
+   The ten-cycle transistor runs of commit 8ad6e8e started at the lock
+   point of the bench's ring points, where the whole transistor deck ran
+   0.50 % slow at tt, 0.45 % slow at ss and 0.89 % slow at ff (feedback
+   periods of 4020.3, 4018.0 and 4035.5 ps before the enable). The ring
+   points place the ring with other loads and for 3 ns only. Over ten
+   cycles the frequency error outweighed the 40 ps step: the error grew
+   from 30.3 to 85.7 ps at tt and from 29.2 to 81.6 ps at ss while vctrl
+   fell, so the bench read a correction of the wrong sign, and the tt count
+   read 15.9. The bench now runs the transistor deck free to the enable
+   first and starts the short run where K_v puts its ring at 4.0 GHz. In
+   the runs of commit e4d9ffc the feedback period before the enable was
+   then 4000.05 ps at tt and 3999.96 ps at ss, and the error fell from 30.2
+   to 1.7 ps and from 29.3 to 8.1 ps.
+
+4.19 Transistor loop at ss slower than the model over ten cycles
+   Against the ten-cycle transistor run of commit e4d9ffc, less the static
+   error of the settling run, the model differs by 13.9 % at tt and 32.3 %
+   at ss, each at the last cycles. At ss the transistor error fell from
+   29.3 to 8.1 ps while the model's fell to -2.4 ps, and against the
+   settling run, whose ring is behavioural, the model agrees within 3.9 %.
+   So the transistor ring answers the pumps more slowly at ss than the
+   block measurements say, for a cause not yet found. A load on vbp that
+   the C2 measurement leaves out is a candidate. The row is open at ss.
+
 5 Measurement code
 ------------------
 
