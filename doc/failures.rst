@@ -435,8 +435,12 @@ cause found and the fix made. The run that showed it is named.
    read 15.9. The bench now runs the transistor deck free to the enable
    first and starts the short run where K_v puts its ring at 4.0 GHz. In
    the runs of commit e4d9ffc the feedback period before the enable was
-   then 4000.05 ps at tt and 3999.96 ps at ss, and the error fell from 30.2
-   to 1.7 ps and from 29.3 to 8.1 ps.
+   then 4000.05, 3999.96 and 4000.37 ps at tt, ss and ff, and the error
+   fell from 30.2 to 1.7 ps, from 29.3 to 8.1 ps and from 31.1 to -3.7 ps.
+   The ff run overshoots with a damping of 0.74, which the first test of
+   the sign (the last error on the same side as the first or within a tenth
+   of it) read as wrong, so the sign is now right when the last error is
+   under half the first.
 
 4.19 Transistor loop at ss slower than the model over ten cycles
    Against the ten-cycle transistor run of commit e4d9ffc, less the static

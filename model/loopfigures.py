@@ -126,7 +126,8 @@ def short_figures(path, csv_path, vdd, enable, cycles):
     """Figures of the short transistor run started in lock: ring cycles per reference cycle
     over its last cycles, the first and last phase error, and the loop's power over the same
     cycles; writes the trajectory to csv_path. The correction has the right sign when the last
-    error lies nearer zero than the first, on the same side or within a tenth of it."""
+    error is less than half the first; a loop that overshoots a little still counts, one that
+    drives the error away does not."""
     wave = read_loop(path)
     ref = measure.crossings(*wave["ref"], vdd / 2)
     fb = measure.crossings(*wave["fb"], vdd / 2)
@@ -137,7 +138,7 @@ def short_figures(path, csv_path, vdd, enable, cycles):
     write_trajectory(csv_path, times, errors, *wave["vctrl"])
 
     first, last = errors[0], errors[-1]
-    right = abs(last) < abs(first) and last * first >= -(0.1 * first) ** 2
+    right = abs(last) < 0.5 * abs(first)
     t_supply, current = wave["supply"]
     figures = {
         "ratio": measure.cycle_ratio(ring, ref, cycles),

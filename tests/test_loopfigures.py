@@ -164,6 +164,14 @@ def test_short_run_growing_error_is_wrong(tmp_path):
     assert loopfigures.short_figures(path, tmp_path / "cross.csv", VDD, ENABLE, 10)["correction"] == "wrong"
 
 
+def test_short_run_overshoot_is_right(tmp_path):
+    # ff of the loop bench: 31.1 ps to -3.7 ps after ten cycles
+    ref_edges = np.arange(2e-9, 60e-9, PERIOD)
+    errors = np.where(ref_edges > ENABLE, 31e-12 * np.exp(-(ref_edges - ENABLE) / 8e-9) - 4e-12, 31e-12)
+    path = loop_record(tmp_path / "over.txt", stop=62e-9, fb_edges=ref_edges + errors)
+    assert loopfigures.short_figures(path, tmp_path / "over.csv", VDD, ENABLE, 10)["correction"] == "right"
+
+
 def test_short_run_too_short(tmp_path):
     path = loop_record(tmp_path / "short.txt", stop=40e-9, initial=40e-12, final=0.0)
     with pytest.raises(ValueError):
