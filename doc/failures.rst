@@ -452,6 +452,18 @@ cause found and the fix made. The run that showed it is named.
    block measurements say, for a cause not yet found. A load on vbp that
    the C2 measurement leaves out is a candidate. The row is open at ss.
 
+4.20 Spur and static error of the two step signs still apart at tt
+   The settling run at tt gave -64.8 dBc and -4.0 ps from a +250 ps step
+   (commit 8ad6e8e) and -57.1 dBc and +0.9 ps from a -250 ps step (commit
+   4cba92d, LOOP_FORM=settle LOOP_STEP_PS=-250, the same deck). Both runs
+   stopped at 398 ns on a drift just under 1 ps over ten cycles, from
+   opposite sides of a final value near -1.5 ps. The spur fit takes out
+   the part of the tone that follows the error left against the mean of
+   the last ten cycles, and that mean is still about 2.5 ps off the final
+   value, so the tail is not fully taken out. A stop rule that fits the
+   tail, or a tighter drift limit, is still to come, and both signs are to
+   be run again.
+
 5 Measurement code
 ------------------
 
