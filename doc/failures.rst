@@ -230,6 +230,22 @@ cause found and the fix made. The run that showed it is named.
    table). Both capacitors now return to vdd. Decks that start with uic
    must then list the supplies in .ic (failure 4.6).
 
+2.6 Idle current of pump_i set the static phase error at ss and ff
+   The loop bench of commit 2f95175 read a static phase error of 32.0 ps at
+   ss, and the pump bench of commit c7c5a9c gave an offset of 17.4 ps at ss
+   and -13.7 ps at ff for equal UP and DN pulses, of which the idle current
+   alone (8.6 nA and -10.6 nA) made about nine tenths. DC runs of the idle
+   cell with its output held on vctrl put the mirror node 15 mV above
+   vctrl at ss and 9 to 13 mV below at ff at the lock points, while the
+   replica's vbp stayed within 3 mV. The mirror's lvt l=60n PMOS and the
+   l=200n tail do not track the ring's slvt l=40n loads and l=40n tails
+   across corners. Every tail and mirror device is now a stack of four
+   copies of the replica's units, which holds the mirror within 1.2 mV of
+   vctrl from 0.40 to 0.44 V at every corner. The stacks carry about 0.85
+   to 0.9 times the former current, so pump_p went from 12 to 13 fins and
+   the one-shot's starved device became the same stack. The pump bench
+   gives an offset of -0.28, 0.43 and -0.08 ps at tt, ss and ff.
+
 3 Detector and divider
 ----------------------
 
@@ -415,6 +431,97 @@ cause found and the fix made. The run that showed it is named.
    rehearsal of commit 2f95175 the loop bench then ran through at 5 ps at
    tt and ss. At ff it still stopped 33 ps after the start, where a copy of
    the deck ran on at a 2 ps step, so the ff start needs its own repair.
+
+4.15 The ff start stall fell on edges that the step control does not see
+   Copies of the ff loop deck of commit c7c5a9c (band 7, vctrl 0.4277 V),
+   each run to 60 ps with the ngspice state saved, placed the stop. At a
+   5 ps step the run stopped at 32.9 ps on every try, in the step after the
+   outputs of the unloaded converter xconv2 and of the phase buffers'
+   matching halves (node dum, 0.15 fF) had swung 0.5 V within one step.
+   With those nodes loaded by 1 fF the stop moved to 47.9 ps, where the
+   one-shots' late nodes swing the same way, and with both loaded the deck
+   ran past 1 ns. A start from the node voltages of a 0.2 ps run at 80 ps
+   (device-internal nodes left at zero) stopped at 4.5 ps, on a phase
+   buffer edge again. refin, its 50 Ohm, the detector's and one-shot's weak
+   cross pairs, the lane stand-ins, gmin, rshunt, abstol and xmu each left
+   the stop at 32.9 ps. At ff these light nodes switch in less than a step,
+   and their charge of about 0.1 fC lies far below ngspice's default charge
+   tolerance of 10 fC, so the truncation error most likely never cuts the
+   step ahead of them. With chgtol=1e-17 the deck ran through 1 ns and 3 ns
+   (76 CPU seconds), and with a 3 ps maximum step through 3 ns (36 CPU
+   seconds), against a stop at 117 ps with chgtol=1e-16. The loop bench now
+   reruns a stalled session at 3 ps. The settling run with the behavioural
+   ring and divider also stops at ff at 5 ps, 29 ps after its start.
+
+4.16 Behavioural divider put the feedback edges on the step grid
+   The first settling run at tt (behavioural ring and divider, commit
+   d78c463) read its phase error in steps of exactly 5 ps: 233, 103, 23,
+   -17, -47, -42 and so on down to -7 ps at 300 ns. Each feedback edge
+   crossed within one step, at the same place on the 5 ps grid that the
+   reference source's breakpoints set. The toggle latches of divider_beh
+   settle with a time constant of 2 ps, well inside a step, and their
+   1 fF holds far less charge than the step control heeds (4.15), so the
+   loop itself saw its phase in steps of 5 ps. In 30 ns runs of the same
+   deck the delay from a ring edge to the feedback edge varied by 4.2 ps
+   as it was, and by 3.6 to 4.4 ps with the latches at 10 or 20 ps, 100 fF
+   or 1 pF, or a 60 mV clock threshold. The settling run now takes the
+   feedback from the behavioural ring's phase (divider_phase), whose delay
+   from the ring edge stays within 0.05 ps in the same run.
+
+4.17 Settling run started with a frequency step
+   With the behavioural ring run at the frequency that the block
+   measurements' own tuning curve gives at the lock point, the settling
+   runs of commit 92ab729 started 0.19 % fast at tt, 0.46 % fast at ss and
+   0.28 % slow at ff, since that curve and the loop bench's ring points
+   put 4.0 GHz a little apart. From the 250 ps step the error then swung to
+   -52 ps at tt and -85 ps at ss and came back at about 0.2 ps a
+   nanosecond, so ss would not have settled within 400 ns. For a pure
+   phase step the per-cycle model, on the tt and ss plant files with the
+   pump currents scaled as in 2.6, swings to about -29 and -15 ps. The behavioural ring
+   now runs at 4.0 GHz at the lock point that the bench's own ring points
+   give, where the transistor run starts, and takes only K_v, K_p and g_mB
+   from the block measurements.
+
+4.18 Short transistor run started off frequency
+   The ten-cycle transistor runs of commit 8ad6e8e started at the lock
+   point of the bench's ring points, where the whole transistor deck ran
+   0.50 % slow at tt, 0.45 % slow at ss and 0.89 % slow at ff (feedback
+   periods of 4020.3, 4018.0 and 4035.5 ps before the enable). The ring
+   points place the ring with other loads and for 3 ns only. Over ten
+   cycles the frequency error outweighed the 40 ps step: the error grew
+   from 30.3 to 85.7 ps at tt and from 29.2 to 81.6 ps at ss while vctrl
+   fell, so the bench read a correction of the wrong sign, and the tt count
+   read 15.9. The bench now runs the transistor deck free to the enable
+   first and starts the short run where K_v puts its ring at 4.0 GHz. In
+   the runs of commit e4d9ffc the feedback period before the enable was
+   then 4000.05, 3999.96 and 4000.37 ps at tt, ss and ff, and the error
+   fell from 30.2 to 1.7 ps, from 29.3 to 8.1 ps and from 31.1 to -3.7 ps.
+   The ff run overshoots with a damping of 0.74, which the first test of
+   the sign (the last error on the same side as the first or within a tenth
+   of it) read as wrong, so the sign is now right when the last error is
+   under half the first.
+
+4.19 Transistor loop at ss slower than the model over ten cycles
+   Against the ten-cycle transistor run of commit e4d9ffc, less the static
+   error of the settling run, the model differs by 13.9 % at tt and 32.3 %
+   at ss, each at the last cycles. At ss the transistor error fell from
+   29.3 to 8.1 ps while the model's fell to -2.4 ps, and against the
+   settling run, whose ring is behavioural, the model agrees within 3.9 %.
+   So the transistor ring answers the pumps more slowly at ss than the
+   block measurements say, for a cause not yet found. A load on vbp that
+   the C2 measurement leaves out is a candidate. The row is open at ss.
+
+4.20 Spur and static error of the two step signs still apart at tt
+   The settling run at tt gave -64.8 dBc and -4.0 ps from a +250 ps step
+   (commit 8ad6e8e) and -57.1 dBc and +0.9 ps from a -250 ps step (commit
+   4cba92d, LOOP_FORM=settle LOOP_STEP_PS=-250, the same deck). Both runs
+   stopped at 398 ns on a drift just under 1 ps over ten cycles, from
+   opposite sides of a final value near -1.5 ps. The spur fit takes out
+   the part of the tone that follows the error left against the mean of
+   the last ten cycles, and that mean is still about 2.5 ps off the final
+   value, so the tail is not fully taken out. A stop rule that fits the
+   tail, or a tighter drift limit, is still to come, and both signs are to
+   be run again.
 
 5 Measurement code
 ------------------

@@ -45,7 +45,7 @@ namespace eval loopdeck {
 proc loopdeck::oscillator {o} {
     set s ""
     if {[dict get $o osc] eq "beh"} {
-        append s "xvco    vctrl vbp p0 n0 clk vdd vss vco_beh\n"
+        append s "xvco    vctrl vbp p0 n0 clk phase vdd vss vco_beh\n"
         append s "+ f0=[dict get $o f0] v0=[dict get $o v0] kv=[dict get $o kv]"
         append s " kp=[dict get $o kp] gmb=[dict get $o gmb]\n"
         if {[dict get $o pump] eq "tran"} {
@@ -78,6 +78,9 @@ proc loopdeck::oscillator {o} {
 }
 
 proc loopdeck::divider {o} {
+    if {[dict get $o div] eq "beh" && [dict get $o osc] eq "beh"} {
+        return "xdiv    phase fb vdd vss divider_phase\n"
+    }
     if {[dict get $o div] eq "beh"} {
         return "xdiv    clk fb vdd vss divider_beh\n"
     }
@@ -151,7 +154,15 @@ proc loopdeck::deck {args} {
             dict set nodes $prefix$node $level
         }
     }
+    # With the behavioural ring the bias nodes belong to the replica that
+    # serves the transistor pumps alone.
+    set aux [expr {[dict get $o osc] eq "beh" && [dict get $o pump] eq "tran"}]
     dict for {node level} [dict get $o ic] {
+        if {$aux} {
+            if {$node eq "vbp"} { set node vbp_aux }
+            if {[string match xbias.* $node]} { set node xrbaux.[string range $node 6 end] }
+            if {$node ni {vctrl vbn vbp_aux} && ![string match xrbaux.* $node]} continue
+        }
         if {$node ni {vdd vddl vbench vctrl vbp} && $core} { set node xcore.$node }
         dict set nodes $node $level
     }
