@@ -26,3 +26,23 @@ proc corners {path} {
     return $result
 }
 
+
+# Spice options line of the [spice] table in signoff/pll.toml.
+proc spice_options {path} {
+    set text [read [set f [open $path]]][close $f]
+    if {![regexp {(?n)^\[spice\]\s*\noptions\s*=\s*"([^"]*)"} $text -> options]} {
+        error "$path has no \[spice\] options line"
+    }
+    return $options
+}
+
+# Header text of one corner dict (process, vdd, temp, params) as signoff writes it.
+proc corner_header {name c pdk options {writer scripts/netlist.tcl}} {
+    set text "* header for corner $name, written by $writer\n"
+    append text ".include $pdk/asap7/models/ngspice/7nm_[string toupper [dict get $c process]].pm\n"
+    append text ".option seed=1 $options\n"
+    append text ".temp [dict get $c temp]\n"
+    append text ".param vdd=[dict get $c vdd]\n"
+    foreach {k v} [dict get $c params] { append text ".param $k=$v\n" }
+    return $text
+}

@@ -19,19 +19,10 @@ source [file join $root scripts kit.tcl]
 
 set corner_table [corners [file join $root signoff pll.limits.toml]]
 
-# spice options as signoff puts them in its header
-set config [read [set f [open [file join $root signoff pll.toml]]]][close $f]
-if {![regexp {(?n)^\[spice\]\s*\noptions\s*=\s*"([^"]*)"} $config -> options]} {
-    error "signoff/pll.toml has no \[spice\] options line"
-}
+set options [spice_options [file join $root signoff pll.toml]]
 foreach {name c} $corner_table {
     set f [open [file join $out header_$name.spice] w]
-    puts $f "* header for corner $name, written by scripts/netlist.tcl"
-    puts $f ".include $pdk/asap7/models/ngspice/7nm_[string toupper [dict get $c process]].pm"
-    puts $f ".option seed=1 $options"
-    puts $f ".temp [dict get $c temp]"
-    puts $f ".param vdd=[dict get $c vdd]"
-    foreach {k v} [dict get $c params] { puts $f ".param $k=$v" }
+    puts -nonewline $f [corner_header $name $c $pdk $options]
     close $f
 }
 
