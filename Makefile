@@ -51,6 +51,37 @@ cosim: netlist
 model: netlist
 	tclsh scripts/run_bench.tcl model $(CORNER)
 
+# ---- crossings and doubled wire loads, outside CI ------------------------------------
+
+# Each run is its own target, so make -j N runs N at once. A failed run is
+# recorded and tabled, and the table step then fails.
+CROSSING_BENCHES ?= ring model div pump
+CROSSING_POINTS  ?= ss_cold ff_hot ss_rc ff_rc
+WIRE_BENCHES     ?= ring spacing model loop
+WIRE_CORNERS     ?= tt ss ff
+
+crossing_runs = $(foreach b,$(CROSSING_BENCHES),$(foreach p,$(CROSSING_POINTS),crossings/$(b)/$(p)))
+wire2_runs    = $(foreach b,$(WIRE_BENCHES),$(foreach c,$(WIRE_CORNERS),wire2/$(b)/$(c)))
+wire1_runs    = $(foreach b,$(WIRE_BENCHES),$(foreach c,$(WIRE_CORNERS),wire1/$(b)/$(c)))
+
+.PHONY: crossings wire2 wire1 $(crossing_runs) $(wire2_runs) $(wire1_runs)
+
+crossings:
+	$(MAKE) -k $(crossing_runs); \
+	$(PYTHON) scripts/crossings_table.py build/crossings --benches "$(CROSSING_BENCHES)" \
+	    --points "$(CROSSING_POINTS)" --output build/crossings/table.md
+
+wire2:
+	$(MAKE) -k $(wire2_runs); \
+	$(PYTHON) scripts/wire_table.py --wire2 build/wire2 --benches "$(WIRE_BENCHES)" \
+	    --corners "$(WIRE_CORNERS)" $(WIRE1) --output build/wire2/table.md
+
+wire1:
+	$(MAKE) -k $(wire1_runs)
+
+$(crossing_runs) $(wire2_runs) $(wire1_runs): netlist
+	tclsh scripts/offcorner.tcl $(subst /, ,$@)
+
 # ---- documents -----------------------------------------------------------------
 
 plots:
