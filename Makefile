@@ -66,15 +66,19 @@ wire1_runs    = $(foreach b,$(WIRE_BENCHES),$(foreach c,$(WIRE_CORNERS),wire1/$(
 
 .PHONY: crossings wire2 wire1 $(crossing_runs) $(wire2_runs) $(wire1_runs)
 
+# WIRE1 names the wire-1 figures, by default the runs of make wire1; for a
+# signoff run give WIRE1="--report build/signoff/pll/report.json --commit HASH".
+WIRE1 ?= --wire1 build/wire1
+
 crossings:
-	$(MAKE) -k $(crossing_runs); \
+	$(MAKE) -k $(crossing_runs); status=$$?; \
 	$(PYTHON) scripts/crossings_table.py build/crossings --benches "$(CROSSING_BENCHES)" \
-	    --points "$(CROSSING_POINTS)" --output build/crossings/table.md
+	    --points "$(CROSSING_POINTS)" --output build/crossings/table.md || exit 1; exit $$status
 
 wire2:
-	$(MAKE) -k $(wire2_runs); \
+	$(MAKE) -k $(wire2_runs); status=$$?; \
 	$(PYTHON) scripts/wire_table.py --wire2 build/wire2 --benches "$(WIRE_BENCHES)" \
-	    --corners "$(WIRE_CORNERS)" $(WIRE1) --output build/wire2/table.md
+	    --corners "$(WIRE_CORNERS)" $(WIRE1) --output build/wire2/table.md || exit 1; exit $$status
 
 wire1:
 	$(MAKE) -k $(wire1_runs)
