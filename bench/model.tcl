@@ -100,7 +100,10 @@ dict set result c2_pf             [format %.4g [expr {[dict get $figures c2_f] *
 dict set result detector_delay_ps [format %.4g [expr {[dict get $figures detector_delay_s] * 1e12}]]
 dict set result reset_pulse_ps    [format %.4g [expr {[dict get $figures reset_pulse_s] * 1e12}]]
 dict set result kick_limit_ps     [format %.4g [expr {[dict get $figures kick_limit_s] * 1e12}]]
+dict set result window_low_v      $low
+dict set result window_high_v     $high
 dict set result preset_v          [format %.4f $preset]
+dict set result preset_share_pct  [format %.1f [expr {100.0 * ($preset - $low) / ($high - $low)}]]
 dict set result tap_kohm          [format %.4g [expr {$tap / 1e3}]]
 dict set result startup_us        [format %.4g [expr {[dict get $figures startup_s] * 1e6}]]
 dict set result vctrl_min_v       [format %.4f [dict get $figures vctrl_min_v]]

@@ -17,6 +17,7 @@ from model.measure import crossings, read_wrdata
 REPLICA_TOLERANCE = 0.010
 PUMP_TOLERANCE = 0.10
 SWING_MIN = 0.150
+RUNNING_MIN = 1.0e9
 HYSTERESIS = 0.005
 LAST_WINDOW = 1.0e-9
 HELD_WINDOW = 2.0e-9
@@ -97,6 +98,57 @@ def dc_window(vctrl, replica, current_up, current_down,
     if best is None or best[0] == best[1]:
         raise ValueError("no vctrl span meets the replica and pump conditions")
     return float(vctrl[best[0]]), float(vctrl[best[1]])
+
+
+def ring_runs(frequency, swing, frequency_min=RUNNING_MIN, swing_min=SWING_MIN):
+    """True for a ring point that keeps running: at least 1 GHz with the bench's swing."""
+    return frequency >= frequency_min and swing >= swing_min
+
+
+def window_grid(low, high, step):
+    """DC points of a window from low to high at step, rounded to 0.1 mV."""
+    if not step > 0 or not high > low:
+        raise ValueError("a window grid needs a positive step and high above low")
+    count = int(round((high - low) / step))
+    if abs(low + count * step - high) > 1e-6:
+        raise ValueError(f"{high} V is not a whole number of {step} V steps above {low} V")
+    return [round(low + number * step, 4) for number in range(count + 1)]
+
+
+def next_top(grid, tried):
+    """Next vctrl at which the heaviest band is run to place the window's top, or the top itself.
+
+    grid holds the DC points of the window in rising order, tried maps each vctrl run so far
+    to whether the ring kept running there. The top is tried first. Below a point where the
+    ring stops, the steps down double until a point runs, and the gap is then halved down to
+    one grid step. Returns ("try", vctrl) or ("top", vctrl); no running point fails.
+    """
+    grid = [float(value) for value in grid]
+    if len(grid) < 2 or any(b <= a for a, b in zip(grid[:-1], grid[1:])):
+        raise ValueError("the window grid must rise and hold two or more points")
+    index = {value: number for number, value in enumerate(grid)}
+    for value in tried:
+        if value not in index:
+            raise ValueError(f"vctrl {value} was tried but is not a grid point")
+    top = len(grid) - 1
+    if grid[top] not in tried:
+        return "try", grid[top]
+
+    stopped = [index[value] for value, ran in tried.items() if not ran]
+    running = [index[value] for value, ran in tried.items() if ran]
+    if not stopped:
+        return "top", grid[top]
+    lowest_stop = min(stopped)
+    below = [number for number in running if number < lowest_stop]
+    if not below:
+        if lowest_stop == 0:
+            raise ValueError(f"the ring does not run anywhere in the window {grid[0]:.4f} to {grid[-1]:.4f} V")
+        failures = len([number for number in stopped if number >= lowest_stop])
+        return "try", grid[max(0, top - (2 ** failures - 1))]
+    highest_run = max(below)
+    if lowest_stop - highest_run <= 1:
+        return "top", grid[highest_run]
+    return "try", grid[(highest_run + lowest_stop) // 2]
 
 
 def sweep_points(low, high, step=0.010):
@@ -398,7 +450,7 @@ def held_condition(path, vdd, settle, quiet=2.0e-9, window=HELD_WINDOW):
 
 # ---- Command line ----------------------------------------------------------
 
-USAGE = ("usage: tuning.py window DC.csv | points LOW HIGH | point WAVE | summary POINTS.csv VDD CURVES.csv"
+USAGE = ("usage: tuning.py window DC.csv | top LOW HIGH STEP [VCTRL=RUNS...] | runs GHZ MV | points LOW HIGH | point WAVE | summary POINTS.csv VDD CURVES.csv"
          " | starts CURVES.csv | nearest BAND=HZ... | crossing VCTRL=HZ... | held WAVE VDD SETTLE"
          " | worst COUNT...")
 
@@ -411,6 +463,18 @@ def main(arguments):
         if step == "window" and len(arguments) == 2:
             low, high = window_from_dc(arguments[1])
             print(f"{low:.4f} {high:.4f}")
+        elif step == "top" and len(arguments) >= 4:
+            grid = window_grid(float(arguments[1]), float(arguments[2]), float(arguments[3]))
+            tried = {}
+            for pair in arguments[4:]:
+                value, _, ran = pair.partition("=")
+                if ran not in ("0", "1"):
+                    raise ValueError(f"bad tried point {pair!r}")
+                tried[round(float(value), 4)] = ran == "1"
+            kind, value = next_top(grid, tried)
+            print(f"{kind} = {value:.4f}")
+        elif step == "runs" and len(arguments) == 3:
+            print(f"runs = {int(ring_runs(float(arguments[1]) * 1e9, float(arguments[2]) * 1e-3))}")
         elif step == "points" and len(arguments) == 3:
             points, middle = sweep_points(float(arguments[1]), float(arguments[2]))
             print(" ".join(f"{point:.4f}" for point in points), f"{middle:.4f}")

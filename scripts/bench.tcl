@@ -400,7 +400,57 @@ proc bench::window {{step 0.005}} {
         fail "tuning.py window: no window"
     }
     note "dc window: vctrl $low to $high V"
-    return [list $low $high [dict create nodes $window_nodes rows $rows]]
+    set table [dict create nodes $window_nodes rows $rows]
+    set top [window_top $low $high $step $table]
+    if {$top < $high} { note "window top lowered to $top V, where the heaviest band keeps running" }
+    return [list $low $top $table]
+}
+
+# Highest DC point of the window where the heaviest band runs at 1 GHz or more
+# with 150 mV of swing, found by short ring runs from the top down.
+proc bench::window_top {low high step table} {
+    # At ss, -40 C the DC conditions held up to 0.46 V while the ring stopped
+    # well below that, so the DC window alone admits points with no ring.
+    variable dir
+    variable vdd
+    set heaviest 7
+    set stop     3e-9
+    set tries    12
+    set tried {}
+    for {set count 0} {$count <= $tries} {incr count} {
+        set answer [python tuning top $low $high $step {*}$tried]
+        if {![regexp {^(try|top) = (\S+)$} $answer -> kind vctrl]} { fail "tuning.py top: unread '$answer'" }
+        if {$kind eq "top"} { return $vctrl }
+
+        set tag window_b${heaviest}_[string map {. _} $vctrl]
+        set wave [file join $dir $tag.txt]
+        set nodes [bias_at $table $vctrl]
+        set level [expr {$vdd - 0.3}]
+        foreach {node value} [list p0 $vdd n0 $level p1 $vdd n1 $level p2 $level n2 $vdd p3 $level n3 $vdd] {
+            dict set nodes $node $value
+        }
+        set deck [fill blocks_point [dict create \
+            header     $bench::header \
+            netlist    $bench::netlist \
+            ring       [path spice ring.sp] \
+            near       [path bench decks blocks_ring.sp] \
+            band0      "{vdd}" \
+            band1      "{vdd}" \
+            band2      "{vdd}" \
+            vctrl      $vctrl \
+            ic         [ic $nodes] \
+            stop       $stop \
+            step       2p \
+            stop_lines [stop_lines] \
+            wave       $wave]]
+        check_stop $tag [ngspice $tag $deck {1p}] $stop
+        set point [figures [python tuning point $wave] "tuning.py point"]
+        set runs [figures [python tuning runs [dict get $point ring_ghz] [dict get $point swing_mv]] "tuning.py runs"]
+        note "window top: band $heaviest at vctrl $vctrl V runs at [dict get $point ring_ghz] GHz,\
+            swing [dict get $point swing_mv] mV, kept [dict get $runs runs]"
+        lappend tried $vctrl=[dict get $runs runs]
+    }
+    fail "window top not found in $tries ring runs"
 }
 
 # Bias node voltages at vctrl, interpolated in a window sweep; outside it fails.

@@ -447,3 +447,79 @@ def test_command_line_fails_on_bad_input(tmp_path, capsys):
         tuning.main(["worst"])
     tuning.main(["worst", "16", "15", "16"])
     assert capsys.readouterr().out == "div_ratio_fast = 15\n"
+
+
+# ---- Window top --------------------------------------------------------------
+
+# Band 7 at ss, -40 C, 0.665 V (cells of 7efbc94, preset bench): the DC window
+# ran from 0.295 to 0.460 V, and 3 ns runs read these frequencies (GHz) and
+# last-cycle swings (mV) at the points the search tried.
+SS_COLD_BAND7 = {0.460: (0.0, 22.5), 0.455: (0.0, 67.0), 0.445: (0.0, 208.6), 0.425: (0.0, 237.5),
+                 0.385: (1.207, 272.5), 0.405: (0.846, 255.3), 0.395: (1.019, 264.0), 0.400: (0.0, 259.7)}
+
+
+def search(grid, runs):
+    tried = {}
+    while True:
+        kind, value = tuning.next_top(grid, tried)
+        if kind == "top":
+            return value, list(tried)
+        assert value not in tried
+        tried[value] = runs(value)
+
+
+def test_ring_runs_needs_both_frequency_and_swing():
+    assert tuning.ring_runs(1.0e9, 0.150)
+    assert not tuning.ring_runs(0.99e9, 0.300)
+    assert not tuning.ring_runs(4.0e9, 0.149)
+    assert not tuning.ring_runs(0.0, 0.260)
+
+
+def test_window_grid_of_the_dc_sweep():
+    assert tuning.window_grid(0.295, 0.46, 0.005)[:3] == [0.295, 0.3, 0.305]
+    assert tuning.window_grid(0.295, 0.46, 0.005)[-1] == 0.46
+    assert len(tuning.window_grid(0.295, 0.46, 0.005)) == 34
+    for bad in [(0.3, 0.46, 0.007), (0.46, 0.3, 0.005), (0.3, 0.46, 0.0)]:
+        with pytest.raises(ValueError):
+            tuning.window_grid(*bad)
+
+
+def test_window_top_kept_where_the_ring_runs():
+    grid = tuning.window_grid(0.34, 0.475, 0.005)
+    assert search(grid, lambda vctrl: True) == (0.475, [0.475])
+
+
+def test_window_top_of_the_cold_slow_crossing():
+    grid = tuning.window_grid(0.295, 0.46, 0.005)
+    top, tried = search(grid, lambda vctrl: tuning.ring_runs(SS_COLD_BAND7[vctrl][0] * 1e9,
+                                                              SS_COLD_BAND7[vctrl][1] * 1e-3))
+    assert top == 0.395
+    assert tried == [0.46, 0.455, 0.445, 0.425, 0.385, 0.405, 0.395, 0.4]
+
+
+@pytest.mark.parametrize("threshold", [0.295, 0.3, 0.355, 0.455, 0.46])
+def test_window_top_is_the_highest_running_point(threshold):
+    grid = tuning.window_grid(0.295, 0.46, 0.005)
+    top, tried = search(grid, lambda vctrl: vctrl <= threshold + 1e-9)
+    assert top == pytest.approx(threshold)
+    assert len(tried) <= 12
+
+
+def test_window_top_without_a_running_point_fails():
+    grid = tuning.window_grid(0.295, 0.46, 0.005)
+    with pytest.raises(ValueError, match="does not run anywhere"):
+        search(grid, lambda vctrl: False)
+    with pytest.raises(ValueError, match="not a grid point"):
+        tuning.next_top(grid, {0.4612: False})
+
+
+def test_command_line_window_top(capsys):
+    tuning.main(["top", "0.295", "0.46", "0.005", "0.46=0", "0.455=0"])
+    assert capsys.readouterr().out == "try = 0.4450\n"
+    tuning.main(["top", "0.295", "0.46", "0.005", "0.46=0", "0.455=0", "0.445=0", "0.425=0", "0.385=1",
+                 "0.405=0", "0.395=1", "0.40=0"])
+    assert capsys.readouterr().out == "top = 0.3950\n"
+    tuning.main(["runs", "1.019", "264"])
+    assert capsys.readouterr().out == "runs = 1\n"
+    with pytest.raises(SystemExit):
+        tuning.main(["top", "0.295", "0.46", "0.005", "0.46=maybe"])
