@@ -59,16 +59,17 @@ CROSSING_BENCHES ?= ring model div pump
 CROSSING_POINTS  ?= ss_cold ff_hot ss_rc ff_rc
 WIRE_BENCHES     ?= ring spacing model loop
 WIRE_CORNERS     ?= tt ss ff
+CORNER_BENCHES   ?= $(WIRE_BENCHES)
 
 crossing_runs = $(foreach b,$(CROSSING_BENCHES),$(foreach p,$(CROSSING_POINTS),crossings/$(b)/$(p)))
 wire2_runs    = $(foreach b,$(WIRE_BENCHES),$(foreach c,$(WIRE_CORNERS),wire2/$(b)/$(c)))
-wire1_runs    = $(foreach b,$(WIRE_BENCHES),$(foreach c,$(WIRE_CORNERS),wire1/$(b)/$(c)))
+corner_runs   = $(foreach b,$(CORNER_BENCHES),$(foreach c,tt ss ff,corners/$(b)/$(c)))
 
-.PHONY: crossings wire2 wire1 $(crossing_runs) $(wire2_runs) $(wire1_runs)
+.PHONY: crossings wire2 corners $(crossing_runs) $(wire2_runs) $(corner_runs)
 
-# WIRE1 names the wire-1 figures, by default the runs of make wire1; for a
+# WIRE1 names the wire-1 figures, by default the runs of make corners; for a
 # signoff run give WIRE1="--report build/signoff/pll/report.json --commit HASH".
-WIRE1 ?= --wire1 build/wire1
+WIRE1 ?= --wire1 build/corners
 
 crossings:
 	$(MAKE) -k $(crossing_runs); status=$$?; \
@@ -80,10 +81,10 @@ wire2:
 	$(PYTHON) scripts/wire_table.py --wire2 build/wire2 --benches "$(WIRE_BENCHES)" \
 	    --corners "$(WIRE_CORNERS)" $(WIRE1) --output build/wire2/table.md || exit 1; exit $$status
 
-wire1:
-	$(MAKE) -k $(wire1_runs)
+corners:
+	$(MAKE) -k $(corner_runs)
 
-$(crossing_runs) $(wire2_runs) $(wire1_runs): netlist
+$(crossing_runs) $(wire2_runs) $(corner_runs): netlist
 	tclsh scripts/offcorner.tcl $(subst /, ,$@)
 
 # ---- documents -----------------------------------------------------------------

@@ -365,32 +365,38 @@ proc bench::kit_include {names} {
 
 # Runs the DC window deck, writes DIR/dc.csv and returns {low high bias_table}.
 proc bench::window {{step 0.005}} {
-    # The sweep starts at 0.2 V, well below every window, because its first
-    # point at 0.1 V would not solve at ff on some cells.
     variable dir
     variable header
     variable netlist
     variable vdd
     variable window_columns
     variable window_nodes
+    set down [file join $dir dc_down.txt]
+    set up   [file join $dir dc_up.txt]
+    foreach wave [list $down $up] { file delete $wave }
     set deck [fill ring_window [dict create \
-        header   $header \
-        netlist  $netlist \
-        ring     [path spice ring.sp] \
-        pumps    [path spice pump_filter.sp] \
-        pump_i   [pump_fins pump_i] \
-        start    0.2 \
-        stop     [format %.4f [expr {$vdd - 0.05}]] \
-        step     $step \
-        wave     [file join $dir dc.txt]]]
+        header    $header \
+        netlist   $netlist \
+        ring      [path spice ring.sp] \
+        pumps     [path spice pump_filter.sp] \
+        pump_i    [pump_fins pump_i] \
+        middle    0.4 \
+        start     0.2 \
+        stop      [format %.4f [expr {$vdd - 0.05}]] \
+        step      $step \
+        wave_down $down \
+        wave_up   $up]]
     ngspice dc $deck
 
-    set rows [lrange [split [string trim [read_text [file join $dir dc.txt]]] \n] 1 end]
-    if {[llength $rows] < 2} { fail "dc.txt: fewer than two rows" }
+    # both halves hold 0.4 V; the lower one is reversed to rise
+    set lower [lrange [split [string trim [read_text $down]] \n] 1 end]
+    set upper [lrange [split [string trim [read_text $up]] \n] 1 end]
+    if {[llength $lower] < 2 || [llength $upper] < 2} { fail "dc sweep: fewer than two rows in a half" }
+    set rows [concat [lreverse [lrange $lower 1 end]] $upper]
     set csv "[join $window_columns ,]\n"
     foreach row $rows {
         if {[llength $row] != [llength $window_columns]} {
-            fail "dc.txt: row '$row' does not hold [llength $window_columns] columns"
+            fail "dc sweep: row '$row' does not hold [llength $window_columns] columns"
         }
         append csv [join $row ,] \n
     }

@@ -12,8 +12,8 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 # ---- points ----------------------------------------------------------------------
 
 # Crossings of the specification's supply, temperature and passive ranges
-# that the three corners leave out. wire1 repeats the corners as they stand,
-# so a wire-load table can name runs of the same commit at both loads.
+# that the three corners leave out. The set corners repeats the corners as
+# they stand, so a wire-load table can name runs of one commit at both loads.
 set points [dict create \
     crossings [dict create \
         ss_cold {ss name=ss_cold temp=-40} \
@@ -24,7 +24,7 @@ set points [dict create \
         tt {tt wire=2} \
         ss {ss wire=2} \
         ff {ff wire=2}] \
-    wire1 [dict create \
+    corners [dict create \
         tt {tt} \
         ss {ss} \
         ff {ff}]]

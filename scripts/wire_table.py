@@ -96,7 +96,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Margins of every row at wire 1 and wire 2.")
     parser.add_argument("--wire2", required=True, help="run records of make wire2 (build/wire2)")
     source = parser.add_mutually_exclusive_group(required=True)
-    source.add_argument("--wire1", help="run records of make wire1 (build/wire1)")
+    source.add_argument("--wire1", help="run records of make corners (build/corners)")
     source.add_argument("--report", help="signoff report.json of a run at wire 1")
     parser.add_argument("--commit", help="commit of the signoff report's run, needed with --report")
     parser.add_argument("--benches", default="ring spacing model loop")

@@ -4,12 +4,17 @@
 .subckt vctrl_preset hold vctrl vdd vss
 
 * ---- tap -------------------------------------------------------------------
-* A diode under a resistor, not a divider, because the middle of the tuning
-* window stays near 0.41 V at every corner while vdd moves by 5 %. The tap
-* sits at 0.413, 0.406 and 0.417 V at tt, ss and ff, and with the gate its
-* Thevenin resistance is 13.5, 18.5 and 9.6 kOhm.
-Rtop      vdd    tap    {35k*rfac}
-Ndiode    tap    tap    vss    vss  nmos_lvt l=40n nfin=1  $ its Vgs rises at ss as vdd falls, holding the tap near 0.41 V
+* The tap sits a load-type PMOS drop below vdd, stretched by Rgate_top and
+* Rgate_bottom to 1.3 times its source-gate voltage, because the middle of the
+* tuning window follows vdd less the ring load's drop, which grows at -40 C.
+* A tap to ground could not follow both the cold slow window (0.295 to
+* 0.395 V) and the hot fast one (0.375 to 0.45 V) at the same vdd. The sink
+* is a diode NMOS beside a resistor so that rfac moves the tap by 3 mV only.
+Nload     tap    gate   vdd    vdd  pmos_slvt l=40n nfin=8  $ slvt l=40n as the ring loads; 8 fins keep it in weak inversion, where the drop grows at cold
+Rgate_top vdd    gate   {200k*rfac}                          $ with Rgate_bottom sets the 1.3 stretch by their ratio
+Rgate_bottom gate tap   {60k*rfac}                           $ as Rgate_top
+Nsink     tap    tap    vss    vss  nmos_lvt l=40n nfin=1   $ diode sink, no rfac in the tap current
+Rsink     tap    vss    {250k*rfac}                          $ beside Nsink, balances the ss and ff sinks at -40 C
 
 * ---- hold inverter ---------------------------------------------------------
 Nholdb_n  holdb  hold   vss    vss  nmos_lvt l=20n nfin=1  $ drives two gates only
@@ -21,5 +26,6 @@ Npass_p   tap    holdb  vctrl  vdd  pmos_rvt l=20n nfin=4  $ as Npass_n
 
 * ---- wire load -------------------------------------------------------------
 Cw_tap    tap    vss 0.15f
+Cw_gate   gate   vss 0.15f
 Cw_holdb  holdb  vss 0.15f
 .ends vctrl_preset

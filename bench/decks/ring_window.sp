@@ -33,11 +33,15 @@ Xdown    lo hi hi lo out_down vbn vdd 0 charge_pump fins={{pump_i}}
 Vdown    out_down vctrl 0
 
 * ---- analysis and saves -----------------------------------------------------
+* The sweep runs down and then up from a point inside every window, because
+* the operating point far below the window does not always solve at ff.
 .control
-dc Vctrl {{start}} {{stop}} {{step}}
 set wr_singlescale
 set wr_vecnames
-wrdata {{wave}} v(xbias.replica) i(vup) i(vdown) v(vbn) v(vbp) v(xbias.amp_d) v(xbias.amp_s) v(xbias.rep_s) v(xbias.buf_s)
+dc Vctrl {{middle}} {{start}} -{{step}}
+wrdata {{wave_down}} v(xbias.replica) i(vup) i(vdown) v(vbn) v(vbp) v(xbias.amp_d) v(xbias.amp_s) v(xbias.rep_s) v(xbias.buf_s)
+dc Vctrl {{middle}} {{stop}} {{step}}
+wrdata {{wave_up}} v(xbias.replica) i(vup) i(vdown) v(vbn) v(vbp) v(xbias.amp_d) v(xbias.amp_s) v(xbias.rep_s) v(xbias.buf_s)
 quit
 .endc
 .end
