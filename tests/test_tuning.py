@@ -451,9 +451,9 @@ def test_command_line_fails_on_bad_input(tmp_path, capsys):
 
 # ---- Window top --------------------------------------------------------------
 
-# Band 7 at ss, -40 C, 0.665 V (cells of 7efbc94, preset bench): the DC window
-# ran from 0.295 to 0.460 V, and 3 ns runs read these frequencies (GHz) and
-# last-cycle swings (mV) at the points the search tried.
+# Band 7 at ss, -40 C, 0.665 V on the cells of 7efbc94, from the window search
+# of the preset bench: the DC window ran from 0.295 to 0.460 V, and 3 ns runs
+# read these frequencies (GHz) and last-cycle swings (mV) at the points tried.
 SS_COLD_BAND7 = {0.460: (0.0, 22.5), 0.455: (0.0, 67.0), 0.445: (0.0, 208.6), 0.425: (0.0, 237.5),
                  0.385: (1.207, 272.5), 0.405: (0.846, 255.3), 0.395: (1.019, 264.0), 0.400: (0.0, 259.7)}
 
