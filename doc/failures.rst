@@ -171,6 +171,23 @@ cause found and the fix made. The run that showed it is named.
    table). Both capacitors now return to vdd. Decks that start with uic
    must then list the supplies in .ic (failure 4.6).
 
+2.6 Preset above the cold slow window and moved by rfac
+   The preset bench (bench/preset.tcl, run through make crossings) put the
+   resistor-over-diode tap of failure 2.4 at 0.413 V at ss, -40 C, 0.665 V,
+   above the window's top of 0.395 V (118 % of its width), and at 82 % of
+   the window at ss with rfac 0.8 and 28 % at ff with rfac 1.2, because the
+   resistor sets the diode's current. Measured as vdd less vctrl, the
+   window's middle is about 0.32 V at -40 C, 0.29 V at 25 C and 0.25 V at
+   125 C at both ss and ff, so it follows the ring load's drop, not a
+   voltage above ground. The tap is now an 8-fin pmos_slvt (the ring loads'
+   device) in weak inversion from vdd, its drop stretched by 1.3 through a
+   resistor ratio, over a diode NMOS sink beside 250 kOhm. It sits at 44,
+   51 and 35 % of the window at tt, ss and ff, 66 % at ss cold, 46 % at ff
+   hot, and 49 and 35 % with rfac and cfac swapped at ss and ff, with a
+   Thevenin resistance of 6.4 to 18.5 kOhm including the gate (preset
+   bench at commit bdbbb02, make crossings and make corners). The spread
+   left is between ss and ff at -40 C.
+
 3 Detector and divider
 ----------------------
 
@@ -468,6 +485,27 @@ cause found and the fix made. The run that showed it is named.
    on until two divider periods at its own frequency have passed its
    settling time, up to 80 ns, and its frequency is read over the last
    2 ns. That run alone, repeated on the same cells, counted 16 at 42 ns.
+
+5.12 Tuning window held points where the ring stopped
+   At ss, -40 C, 0.665 V the DC conditions of the window (replica within
+   10 mV, pump currents within 10 %) held from 0.295 to 0.460 V, but band 7
+   run for 3 ns from the window's top gave 23 mV of swing at 0.460 V and
+   ran below 1 GHz from 0.445 down to 0.400 V. Every bench that shares
+   bench::window took points where the ring stopped or could not be
+   measured. The window's top is now lowered by 3 ns runs of band 7 from
+   the DC top down, doubling the step until the ring runs at 1 GHz or more
+   with 150 mV of swing and then halving the gap to one sweep step
+   (model/tuning.py next_top). At ss cold eight runs put the top at
+   0.395 V (band 7 at 1.02 GHz), about 90 CPU seconds. At tt, ss, ff and the
+   other crossings the first run passes and the DC top stands.
+
+5.13 Window sweep did not start at ff after the preset change
+   With the preset of failure 2.6 in the netlist the window's DC sweep
+   at ff stopped at its first point, vctrl 0.2 V, with "Timestep too small"
+   on xbias.amp_d, as in failure 5.9. The sweep now starts at 0.4 V, inside
+   every window, and runs down to 0.2 V and then up to vdd less 50 mV, each
+   point starting from the one before. The windows at tt, ss and ss cold
+   came out as before.
 
 6 Control logic
 ---------------
