@@ -9,7 +9,7 @@
 * tuning window follows vdd less the ring load's drop, which grows at -40 C.
 * A tap to ground could not follow both the cold slow window (0.295 to
 * 0.395 V) and the hot fast one (0.375 to 0.45 V) at the same vdd. The sink
-* is a diode NMOS beside a resistor so that rfac moves the tap by 3 mV only.
+* is a diode NMOS beside a resistor, so rfac moves the tap by 2 mV at most.
 Nload     tap    gate   vdd    vdd  pmos_slvt l=40n nfin=8  $ slvt l=40n as the ring loads; 8 fins keep it in weak inversion, where the drop grows at cold
 Rgate_top vdd    gate   {200k*rfac}                          $ with Rgate_bottom sets the 1.3 stretch by their ratio
 Rgate_bottom gate tap   {60k*rfac}                           $ as Rgate_top
