@@ -5,7 +5,7 @@
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all netlist check signoff ring loop pump div plots readme clean
+.PHONY: all netlist check signoff ring loop pump div preset plots readme clean
 
 all: netlist
 
@@ -24,7 +24,7 @@ signoff: netlist
 
 # ---- benches at one corner, outside signoff ----------------------------------------
 
-ring loop pump div: netlist
+ring loop pump div preset: netlist
 	tclsh scripts/run_bench.tcl $@ $(CORNER)
 
 # ---- transistor loop pull-in, outside CI ---------------------------------------------
@@ -55,7 +55,7 @@ model: netlist
 
 # Each run is its own target, so make -j N runs N at once. A failed run is
 # recorded and tabled, and the table step then fails.
-CROSSING_BENCHES ?= ring model div pump
+CROSSING_BENCHES ?= ring model div pump preset
 CROSSING_POINTS  ?= ss_cold ff_hot ss_rc ff_rc
 WIRE_BENCHES     ?= ring spacing model loop
 WIRE_CORNERS     ?= tt ss ff

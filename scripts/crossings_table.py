@@ -19,6 +19,7 @@ BLOCK_FIGURES = {
               "kick_limit_ps"],
     "div": ["pfd_gain_sign", "div_fmax_ghz", "buf_skew_ps", "buf_power8_mw"],
     "pump": ["match_window_low_v", "match_window_high_v", "offset_equiv_ps", "pump_i_ua", "pump_p_ua"],
+    "preset": ["window_low_v", "window_high_v", "preset_v", "preset_share_pct", "tap_kohm"],
 }
 
 POINTS = {
@@ -100,7 +101,7 @@ def table(folder, benches, points, specs):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Table of the bench runs at the crossings.")
     parser.add_argument("folder", help="folder of the run records (build/crossings)")
-    parser.add_argument("--benches", default="ring model div pump")
+    parser.add_argument("--benches", default="ring model div pump preset")
     parser.add_argument("--points", default=" ".join(POINTS))
     parser.add_argument("--limits", default="signoff/pll.limits.toml")
     parser.add_argument("--output", help="file for the table (default: stdout)")
