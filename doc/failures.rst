@@ -507,6 +507,17 @@ cause found and the fix made. The run that showed it is named.
    point starting from the one before. The windows at tt, ss and ss cold
    came out as before.
 
+5.14 Loop over 16 MHz in the lower bands at ss cold
+   The model bench at ss, -40 C, 0.665 V (make crossings, commit ed1bb7a)
+   gave bw_max_mhz = 22.21 against the specification's 16 MHz. Bands 0 to 4
+   reach 4.0 GHz there, band 4 at vctrl 0.299 V, 4 mV above the window's
+   bottom, where pump_i gives 6.9 uA against 2.65 uA in band 0 at 0.345 V.
+   The per-cycle model puts bands 2, 3 and 4 at 16.0, 18.6 and 22.2 MHz,
+   with damping 1.37 or more. The pump's current grows as the lock point
+   moves down the window (failure 2.3), and the cold window lies about
+   65 mV lower than the others. No repair is made in the measurement code.
+   The case stands as a listed row of the crossings.
+
 6 Control logic
 ---------------
 
