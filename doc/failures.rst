@@ -508,7 +508,7 @@ cause found and the fix made. The run that showed it is named.
    came out as before.
 
 5.14 Loop over 16 MHz in the lower bands at ss cold
-   The model bench at ss, -40 C, 0.665 V (make crossings, commit ed1bb7a)
+   The model bench at ss, -40 C, 0.665 V (make crossings, commit a170f1d)
    gave bw_max_mhz = 22.21 against the specification's 16 MHz. Bands 0 to 4
    reach 4.0 GHz there, band 4 at vctrl 0.299 V, 4 mV above the window's
    bottom, where pump_i gives 6.9 uA against 2.65 uA in band 0 at 0.345 V.
