@@ -185,8 +185,9 @@ cause found and the fix made. The run that showed it is named.
    51 and 35 % of the window at tt, ss and ff, 66 % at ss cold, 46 % at ff
    hot, and 49 and 35 % with rfac and cfac swapped at ss and ff, with a
    Thevenin resistance of 6.4 to 18.5 kOhm including the gate (preset
-   bench at commit bdbbb02, make crossings and make corners). The spread
-   left is between ss and ff at -40 C.
+   bench at the crossings and model bench at tt, ss and ff, both at commit
+   a525048). The spread left is between ss and ff at -40 C. The lower tap
+   moves the lock band that the search keeps at tt from 2 to 4.
 
 3 Detector and divider
 ----------------------
