@@ -5,7 +5,7 @@
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all netlist check signoff ring loop pump div plots readme clean
+.PHONY: all netlist check signoff ring loop pump div preset plots readme clean
 
 all: netlist
 
@@ -24,7 +24,7 @@ signoff: netlist
 
 # ---- benches at one corner, outside signoff ----------------------------------------
 
-ring loop pump div: netlist
+ring loop pump div preset: netlist
 	tclsh scripts/run_bench.tcl $@ $(CORNER)
 
 # ---- transistor loop pull-in, outside CI ---------------------------------------------
@@ -56,6 +56,42 @@ model: netlist
 .PHONY: spacing
 spacing: netlist
 	tclsh scripts/run_bench.tcl spacing $(CORNER)
+
+# ---- crossings and doubled wire loads, outside CI ------------------------------------
+
+# Each run is its own target, so make -j N runs N at once. A failed run is
+# recorded and tabled, and the table step then fails.
+CROSSING_BENCHES ?= ring model div pump preset
+CROSSING_POINTS  ?= ss_cold ff_hot ss_rc ff_rc
+WIRE_BENCHES     ?= ring spacing model loop
+WIRE_CORNERS     ?= tt ss ff
+CORNER_BENCHES   ?= $(WIRE_BENCHES)
+
+crossing_runs = $(foreach b,$(CROSSING_BENCHES),$(foreach p,$(CROSSING_POINTS),crossings/$(b)/$(p)))
+wire2_runs    = $(foreach b,$(WIRE_BENCHES),$(foreach c,$(WIRE_CORNERS),wire2/$(b)/$(c)))
+corner_runs   = $(foreach b,$(CORNER_BENCHES),$(foreach c,tt ss ff,corners/$(b)/$(c)))
+
+.PHONY: crossings wire2 corners $(crossing_runs) $(wire2_runs) $(corner_runs)
+
+# WIRE1 names the wire-1 figures, by default the runs of make corners; for a
+# signoff run give WIRE1="--report build/signoff/pll/report.json --commit HASH".
+WIRE1 ?= --wire1 build/corners
+
+crossings:
+	$(MAKE) -k $(crossing_runs); status=$$?; \
+	$(PYTHON) scripts/crossings_table.py build/crossings --benches "$(CROSSING_BENCHES)" \
+	    --points "$(CROSSING_POINTS)" --output build/crossings/table.md || exit 1; exit $$status
+
+wire2:
+	$(MAKE) -k $(wire2_runs); status=$$?; \
+	$(PYTHON) scripts/wire_table.py --wire2 build/wire2 --benches "$(WIRE_BENCHES)" \
+	    --corners "$(WIRE_CORNERS)" $(WIRE1) --output build/wire2/table.md || exit 1; exit $$status
+
+corners:
+	$(MAKE) -k $(corner_runs)
+
+$(crossing_runs) $(wire2_runs) $(corner_runs): netlist
+	tclsh scripts/offcorner.tcl $(subst /, ,$@)
 
 # ---- documents -----------------------------------------------------------------
 

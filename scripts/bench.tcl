@@ -365,32 +365,38 @@ proc bench::kit_include {names} {
 
 # Runs the DC window deck, writes DIR/dc.csv and returns {low high bias_table}.
 proc bench::window {{step 0.005}} {
-    # The sweep starts at 0.2 V, well below every window, because its first
-    # point at 0.1 V would not solve at ff on some cells.
     variable dir
     variable header
     variable netlist
     variable vdd
     variable window_columns
     variable window_nodes
+    set down [file join $dir dc_down.txt]
+    set up   [file join $dir dc_up.txt]
+    foreach wave [list $down $up] { file delete $wave }
     set deck [fill ring_window [dict create \
-        header   $header \
-        netlist  $netlist \
-        ring     [path spice ring.sp] \
-        pumps    [path spice pump_filter.sp] \
-        pump_i   [pump_fins pump_i] \
-        start    0.2 \
-        stop     [format %.4f [expr {$vdd - 0.05}]] \
-        step     $step \
-        wave     [file join $dir dc.txt]]]
+        header    $header \
+        netlist   $netlist \
+        ring      [path spice ring.sp] \
+        pumps     [path spice pump_filter.sp] \
+        pump_i    [pump_fins pump_i] \
+        middle    0.4 \
+        start     0.2 \
+        stop      [format %.4f [expr {$vdd - 0.05}]] \
+        step      $step \
+        wave_down $down \
+        wave_up   $up]]
     ngspice dc $deck
 
-    set rows [lrange [split [string trim [read_text [file join $dir dc.txt]]] \n] 1 end]
-    if {[llength $rows] < 2} { fail "dc.txt: fewer than two rows" }
+    # both halves hold 0.4 V; the lower one is reversed to rise
+    set lower [lrange [split [string trim [read_text $down]] \n] 1 end]
+    set upper [lrange [split [string trim [read_text $up]] \n] 1 end]
+    if {[llength $lower] < 2 || [llength $upper] < 2} { fail "dc sweep: fewer than two rows in a half" }
+    set rows [concat [lreverse [lrange $lower 1 end]] $upper]
     set csv "[join $window_columns ,]\n"
     foreach row $rows {
         if {[llength $row] != [llength $window_columns]} {
-            fail "dc.txt: row '$row' does not hold [llength $window_columns] columns"
+            fail "dc sweep: row '$row' does not hold [llength $window_columns] columns"
         }
         append csv [join $row ,] \n
     }
@@ -400,7 +406,57 @@ proc bench::window {{step 0.005}} {
         fail "tuning.py window: no window"
     }
     note "dc window: vctrl $low to $high V"
-    return [list $low $high [dict create nodes $window_nodes rows $rows]]
+    set table [dict create nodes $window_nodes rows $rows]
+    set top [window_top $low $high $step $table]
+    if {$top < $high} { note "window top lowered to $top V, where the heaviest band keeps running" }
+    return [list $low $top $table]
+}
+
+# Highest DC point of the window where the heaviest band runs at 1 GHz or more
+# with 150 mV of swing, found by short ring runs from the top down.
+proc bench::window_top {low high step table} {
+    # At ss, -40 C the DC conditions held up to 0.46 V while the ring stopped
+    # well below that, so the DC window alone admits points with no ring.
+    variable dir
+    variable vdd
+    set heaviest 7
+    set stop     3e-9
+    set tries    12
+    set tried {}
+    for {set count 0} {$count <= $tries} {incr count} {
+        set answer [python tuning top $low $high $step {*}$tried]
+        if {![regexp {^(try|top) = (\S+)$} $answer -> kind vctrl]} { fail "tuning.py top: unread '$answer'" }
+        if {$kind eq "top"} { return $vctrl }
+
+        set tag window_b${heaviest}_[string map {. _} $vctrl]
+        set wave [file join $dir $tag.txt]
+        set nodes [bias_at $table $vctrl]
+        set level [expr {$vdd - 0.3}]
+        foreach {node value} [list p0 $vdd n0 $level p1 $vdd n1 $level p2 $level n2 $vdd p3 $level n3 $vdd] {
+            dict set nodes $node $value
+        }
+        set deck [fill blocks_point [dict create \
+            header     $bench::header \
+            netlist    $bench::netlist \
+            ring       [path spice ring.sp] \
+            near       [path bench decks blocks_ring.sp] \
+            band0      "{vdd}" \
+            band1      "{vdd}" \
+            band2      "{vdd}" \
+            vctrl      $vctrl \
+            ic         [ic $nodes] \
+            stop       $stop \
+            step       2p \
+            stop_lines [stop_lines] \
+            wave       $wave]]
+        check_stop $tag [ngspice $tag $deck {1p}] $stop
+        set point [figures [python tuning point $wave] "tuning.py point"]
+        set runs [figures [python tuning runs [dict get $point ring_ghz] [dict get $point swing_mv]] "tuning.py runs"]
+        note "window top: band $heaviest at vctrl $vctrl V runs at [dict get $point ring_ghz] GHz,\
+            swing [dict get $point swing_mv] mV, kept [dict get $runs runs]"
+        lappend tried $vctrl=[dict get $runs runs]
+    }
+    fail "window top not found in $tries ring runs"
 }
 
 # Bias node voltages at vctrl, interpolated in a window sweep; outside it fails.
