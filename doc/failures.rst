@@ -172,8 +172,11 @@ cause found and the fix made. The run that showed it is named.
    instead of 0.53 pF, since the ring's gates add to C2. With C2 at 0.55 pF
    as well (vbp node 0.56 pF at ff) the least damping stayed at 0.68, so
    the drop follows the ring's gains at ff rather than the vbp load. The
-   longer settling time is not on this branch, and the loop still needs re-
-   centring for the scaled ring.
+   model bench now counts its ring runs from 2 ns on, and pump_p went from
+   13 to 14 fins with the pump stacks of 2.6: on the merged cells with the
+   preset of 2.4 the least damping at ff read 0.678 with 13 fins and 0.729
+   with 14 (model bench at ff, 2026-12-21, before the preset of 2.7 was
+   merged; the preset does not enter the damping).
 
 2 Charge pump and preset
 ------------------------

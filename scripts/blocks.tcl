@@ -8,7 +8,9 @@ if {[info procs ::bench::init] eq ""} {
 
 namespace eval blocks {
     # ---- ring runs
-    variable settle    0.3e-9     ;# s, skipped before the cycles are counted
+    # The scaled ring's load gates hold vbp up for up to 0.9 ns after a uic
+    # start, so the cycles are counted from 2 ns on.
+    variable settle    2.0e-9     ;# s, skipped before the cycles are counted
     variable least     1          ;# whole cycles a point needs
     variable margin    1.2        ;# on the period expected from the band before
     variable guess     0.33e-9    ;# s, period expected where nothing is known yet
