@@ -32,6 +32,10 @@ namespace eval bench {
 
     # open pipe-mode sessions: channel to name, log, last mark
     variable sessions {}
+
+    # jobs of bench::run_jobs: channel to output so far, and finished channels
+    variable job_output   {}
+    variable job_finished {}
 }
 
 source [file join $bench::root scripts kit.tcl]
@@ -317,6 +321,78 @@ proc bench::cpu_seconds {} {
     set fields [split [string range $stat [expr {[string last ")" $stat] + 2}] end]]
     set ticks [expr {[lindex $fields 11] + [lindex $fields 12] + [lindex $fields 13] + [lindex $fields 14]}]
     return [format %.1f [expr {$ticks / double([exec getconf CLK_TCK])}]]
+}
+
+# ---- Jobs side by side ------------------------------------------------------------
+
+# Runs a list of name and command pairs, at most limit at once, and returns
+# name to output (stdout and stderr) in list order. After a job fails no more
+# are started, those running are waited for, and the bench fails.
+proc bench::run_jobs {jobs limit} {
+    variable job_output
+    variable job_finished
+    if {![string is integer -strict $limit] || $limit < 1} { fail "jobs: '$limit' is not a count of jobs" }
+    if {[llength $jobs] % 2} { fail "jobs: a name without a command" }
+    set names [dict keys $jobs]
+    if {[llength $names] != [llength $jobs] / 2} { fail "jobs: a name given twice" }
+
+    set queue $jobs
+    set running {}
+    set outputs {}
+    set failed {}
+    set job_output {}
+    set job_finished {}
+    while {1} {
+        while {[llength $queue] > 0 && [llength $failed] == 0 && [dict size $running] < $limit} {
+            set queue [lassign $queue name command]
+            if {[catch {open "|$command 2>@1" r} chan]} {
+                lappend failed $name "not started ($chan)"
+                break
+            }
+            fconfigure $chan -blocking 0
+            dict set running $chan $name
+            dict set job_output $chan ""
+            fileevent $chan readable [list bench::job_read $chan]
+        }
+        if {[dict size $running] == 0} break
+        vwait ::bench::job_finished
+
+        # handlers may finish more than one job before vwait returns
+        foreach {chan status message} $job_finished {
+            set name [dict get $running $chan]
+            set output [dict get $job_output $chan]
+            dict unset running $chan
+            dict unset job_output $chan
+            dict set outputs $name $output
+            if {$status} {
+                set last [lindex [split [string trim $output] \n] end]
+                lappend failed $name "[string trim $message]: $last"
+            }
+        }
+        set job_finished {}
+    }
+
+    if {[llength $failed] > 0} { fail "[lindex $failed 0]: [lindex $failed 1]" }
+    if {[dict size $outputs] != [llength $names]} {
+        fail "jobs: [dict size $outputs] results of [llength $names] jobs"
+    }
+    set ordered {}
+    foreach name $names { dict set ordered $name [dict get $outputs $name] }
+    return $ordered
+}
+
+# Reads a job's output; at its end waits for the job and records its status.
+proc bench::job_read {chan} {
+    variable job_output
+    variable job_finished
+    dict append job_output $chan [read $chan]
+    if {![eof $chan]} return
+
+    # A non-blocking close would not wait, so the exit status and the job's CPU time would be lost.
+    fileevent $chan readable {}
+    fconfigure $chan -blocking 1
+    set status [catch {close $chan} message]
+    lappend job_finished $chan $status $message
 }
 
 # ---- Circuit helpers ------------------------------------------------------------

@@ -1,0 +1,96 @@
+# ----------------------------------------------------------------------------
+# test_jobs.py  bench job runner on small shell commands
+# ----------------------------------------------------------------------------
+
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+TCLSH = shutil.which("tclsh")
+
+
+def run_jobs(jobs, limit, after=""):
+    """Exit code, stdout and stderr of bench::run_jobs on name and shell command pairs."""
+    assert TCLSH, "tclsh is not on PATH"
+    pairs = " ".join(f"{{{name}}} {{sh -c {{{command}}}}}" for name, command in jobs)
+    script = (f"source {{{ROOT / 'scripts' / 'bench.tcl'}}}\n"
+              f"set outputs [bench::run_jobs [list {pairs}] {{{limit}}}]\n"
+              "dict for {name output} $outputs { puts \"$name=[string trim $output]\" }\n"
+              f"{after}\n")
+    done = subprocess.run([TCLSH], input=script, capture_output=True, text=True, timeout=120)
+    return done.returncode, done.stdout, done.stderr
+
+
+def test_every_output_in_list_order():
+    # the first job ends last, so completion order differs from list order
+    jobs = [("first", "sleep 0.6; echo one"), ("second", "echo two"), ("third", "echo three >&2"),
+            ("fourth", "sleep 0.2; echo four"), ("fifth", "echo five")]
+    code, out, err = run_jobs(jobs, 3)
+    assert code == 0, err
+    assert out.split() == ["first=one", "second=two", "third=three", "fourth=four", "fifth=five"]
+
+
+@pytest.mark.parametrize("limit", [1, 2, 3])
+def test_limit_holds_concurrency(tmp_path, limit):
+    busy = tmp_path / "busy"
+    busy.mkdir()
+    counts = tmp_path / "counts"
+    jobs = [(f"job{index}", f"touch {busy}/job{index}; ls {busy} | wc -l >> {counts}; sleep 0.4; "
+             f"rm {busy}/job{index}") for index in range(6)]
+    code, out, err = run_jobs(jobs, limit)
+    assert code == 0, err
+    seen = [int(line) for line in counts.read_text().split()]
+    assert len(seen) == 6
+    assert max(seen) == limit
+
+
+def test_failing_job_fails_the_whole(tmp_path):
+    late = tmp_path / "late"
+    jobs = [("good", "echo fine"), ("broken", "echo broken output; exit 3"), ("late", f"touch {late}")]
+    code, out, err = run_jobs(jobs, 1)
+    assert code == 1
+    assert "broken" in err and "broken output" in err
+    assert out == ""
+    assert not late.exists()
+
+
+def test_failing_job_waits_for_running_jobs(tmp_path):
+    finished = tmp_path / "finished"
+    jobs = [("slow", f"sleep 0.5; touch {finished}"), ("broken", "exit 1")]
+    code, out, err = run_jobs(jobs, 2)
+    assert code == 1
+    assert "broken" in err
+    assert finished.exists()
+
+
+def test_missing_program_fails():
+    code, out, err = run_jobs([("absent", "nokit_simulator_absent")], 2)
+    assert code == 1
+    assert "absent" in err
+
+
+@pytest.mark.parametrize("limit", [0, -1, "x", ""])
+def test_bad_limit_fails(limit):
+    code, out, err = run_jobs([("one", "echo one")], limit)
+    assert code == 1
+    assert "count of jobs" in err
+
+
+def test_name_given_twice_fails():
+    code, out, err = run_jobs([("same", "echo a"), ("same", "echo b")], 2)
+    assert code == 1
+    assert "twice" in err
+
+
+def test_job_cpu_is_counted():
+    # a busy loop of a fixed count, so the children's CPU time shows in the total
+    loop = "i=0; while [ $i -lt 400000 ]; do i=$((i+1)); done; echo $i"
+    code, out, err = run_jobs([("busy_a", loop), ("busy_b", loop)], 2,
+                              after='puts "cpu=[bench::cpu_seconds]"')
+    assert code == 0, err
+    assert "busy_a=400000" in out and "busy_b=400000" in out
+    cpu = float(out.split("cpu=")[1])
+    assert cpu >= 1.0
