@@ -3,8 +3,12 @@
 # ring.tcl  ring oscillator tuning bands and held-pump divider check
 # ----------------------------------------------------------------------------
 
-source [file join [file dirname [file normalize [info script]]] .. scripts bench.tcl]
-bench::init ring
+set ring_script [file normalize [info script]]
+source [file join [file dirname $ring_script] .. scripts bench.tcl]
+
+# A job runs one transient of the bench in a child process, logging to its own file.
+set job [expr {[lindex $argv 0] eq "job" ? [lindex $argv 1] : ""}]
+bench::init [expr {$job eq "" ? "ring" : $job}]
 
 # ---- Settings ----------------------------------------------------------------
 
@@ -24,6 +28,7 @@ set held_longest  120e-9
 set cycle_steps   50
 set largest_step  8e-12
 set smallest_step 1e-12
+set vdd           $bench::vdd
 
 # A held UP ring speeds up through the one-shot's kick and as vctrl slews,
 # and a K_p ring runs 10 mV of vbp faster than the middle point, so their
@@ -36,15 +41,11 @@ set speed_margin  1.1
 # those two bracket the bands between.
 set end_bands     {0 7}
 
-set vdd    $bench::vdd
-set common [dict create \
-    header   $bench::header \
-    netlist  $bench::netlist \
-    kit      [bench::kit_include INVx3_ASAP7_75t_R] \
-    ring     [bench::path spice ring.sp] \
-    divider  [bench::path spice divider.sp] \
-    loaded   [bench::path bench decks ring_loaded.sp]]
-foreach cell {ring divider pump_filter} { bench::need [bench::path spice $cell.sp] }
+# Transients run side by side, RING_JOBS at once; 1 runs them one after another.
+set jobs 3
+if {[info exists ::env(RING_JOBS)] && $::env(RING_JOBS) ne ""} { set jobs $::env(RING_JOBS) }
+if {![string is integer -strict $jobs] || $jobs < 1} { bench::fail "RING_JOBS '$jobs' is not a count of jobs" }
+
 
 # band code as the levels of band0 to band2
 proc band_levels {band} {
@@ -89,144 +90,6 @@ proc smaller_steps {step} {
 proc too_coarse {step ghz} {
     return [expr {[bench::spice_value $step] > [bench::spice_value [cycle_step $ghz 1]] * (1 + 1e-6)}]
 }
-
-# ---- Tuning window -----------------------------------------------------------
-
-lassign [bench::window] low high bias_table
-set points [bench::python tuning points $low $high]
-set middle [lindex $points end]
-set points [lrange $points 0 end-1]
-bench::note "sweep points: $points, middle $middle"
-set bias_mid [bench::bias_at $bias_table $middle]
-set vbn_mid  [dict get $bias_mid vbn]
-set vbp_mid  [dict get $bias_mid vbp]
-bench::note "bias at the middle: vbn $vbn_mid V, vbp $vbp_mid V"
-
-# ---- Bands across the window ---------------------------------------------------
-
-# Each point runs long enough that frequency and swing come from its last
-# nanosecond, so a ring that dies from its start state does not pass. A
-# point takes its step from the same vctrl in the band before, which runs
-# faster, and one that ran faster than its step allows is run again.
-set table "band,kind,vctrl,vbp,file\n"
-set point_ghz {}
-for {set band 0} {$band < 8} {incr band} {
-    foreach vctrl $points {
-        set tag band${band}_[string map {. _} $vctrl]
-        set wave [file join $bench::dir $tag.txt]
-        set step [cycle_step [expr {[dict exists $point_ghz $vctrl] ? [dict get $point_ghz $vctrl] : 0}]]
-        while {1} {
-            set deck [bench::fill ring_point [dict merge $common [band_levels $band] [dict create \
-                vctrl      $vctrl \
-                ic         [bench::ic [dict merge [bench::bias_at $bias_table $vctrl] [ring_start]] {vdd vddl}] \
-                stop       $point_stop \
-                step       $step \
-                stop_lines [bench::stop_lines] \
-                wave       $wave]]]
-            bench::check_stop $tag [bench::ngspice $tag $deck [smaller_steps $step]] $point_stop
-            set ghz [dict get [bench::figures [bench::python tuning point $wave] $tag] ring_ghz]
-            if {![too_coarse $step $ghz]} break
-            bench::note "$tag: [format %.3f $ghz] GHz needs a step of [cycle_step $ghz], not $step"
-            set step [cycle_step $ghz]
-        }
-        dict set point_ghz $vctrl $ghz
-        if {$vctrl == $middle} { set middle_ghz $ghz }
-        append table "$band,tune,$vctrl,0,$tag.txt\n"
-    }
-
-    # K_p is taken at the middle, where the ring runs well, so a shorter run serves.
-    set vbp_low  [format %.5f [expr {$vbp_mid - $vbp_shift}]]
-    set vbp_high [format %.5f [expr {$vbp_mid + $vbp_shift}]]
-    set start [dict merge [ring_start "" _low] [ring_start "" _high]]
-    set step [cycle_step [expr {$speed_margin * $middle_ghz}]]
-    set deck [bench::fill ring_kp [dict merge $common [band_levels $band] [dict create \
-        vbn        $vbn_mid \
-        vbp_low    $vbp_low \
-        vbp_high   $vbp_high \
-        ic         [bench::ic $start {vdd vddl}] \
-        stop       $gain_stop \
-        step       $step \
-        stop_lines [bench::stop_lines] \
-        wave_low   [file join $bench::dir band${band}_vbp_low.txt] \
-        wave_high  [file join $bench::dir band${band}_vbp_high.txt]]]]
-    bench::check_stop band${band}_vbp [bench::ngspice band${band}_vbp $deck [smaller_steps $step]] $gain_stop
-    append table "$band,vbp,$middle,$vbp_low,band${band}_vbp_low.txt\n"
-    append table "$band,vbp,$middle,$vbp_high,band${band}_vbp_high.txt\n"
-}
-bench::write_text [file join $bench::dir points.csv] $table
-
-set curves [file join $bench::dir tuning.csv]
-set figures [bench::figures [bench::python tuning summary [file join $bench::dir points.csv] $vdd $curves] summary]
-
-# ---- Bias output conductance at the lock point ------------------------------------
-
-if {[dict exists $figures lock_vctrl_v]} {
-    set deck [bench::fill ring_gmb [dict create \
-        header  $bench::header \
-        netlist $bench::netlist \
-        ring    [bench::path spice ring.sp] \
-        vctrl   [dict get $figures lock_vctrl_v]]]
-    set output [bench::ngspice gmb $deck]
-    if {![regexp {(?n)^gmb = (\S+)} $output -> gmb] || ![string is double -strict $gmb] || $gmb <= 0} {
-        bench::fail "gmb: no conductance"
-    }
-    dict set figures gmb_us [format %.4g [expr {$gmb * 1e6}]]
-} else {
-    bench::note "no band reaches 4.0 GHz inside its window, g_mB not taken"
-}
-
-# ---- Held conditions: operating points ----------------------------------------------
-
-# One DC deck gives every start. The ends of the pump's output range come
-# from a copy with the pulse held and vctrl free, the lock bias of each band
-# from a copy with the pumps idle and vctrl forced.
-set starts [bench::figures [bench::python tuning starts $curves] starts]
-set copies "Xup_end  hi lo lo hi vctrl_up_end vdd pd hold held_bias\n"
-append copies "Xdn_end  lo hi hi lo vctrl_dn_end vdd pd hold held_bias\n"
-for {set band 0} {$band < 8} {incr band} {
-    set vlock [dict get $starts start_b$band]
-    bench::note "band $band held runs start at vctrl $vlock V"
-    append copies "Xlock_b$band  lo hi lo hi vctrl_lock_b$band vdd pd hold held_bias\n"
-    append copies "Vlock_b$band  vctrl_lock_b$band 0 $vlock\n"
-}
-set deck [bench::fill ring_held_dc [dict create \
-    header  $bench::header \
-    netlist $bench::netlist \
-    ring    [bench::path spice ring.sp] \
-    pumps   [bench::path spice pump_filter.sp] \
-    copies  $copies]]
-set output [bench::ngspice held_dc $deck]
-
-set operating {}
-foreach {-> node value} [regexp -all -inline -line {^(\S+) = (\S+)$} $output] {
-    if {[string is double -strict $value]} { dict set operating [string tolower $node] $value }
-}
-
-# Node voltages of one DC copy, renamed for the held deck. The ring outputs
-# are left out, since the ring starts in its own mode, and so are the band
-# switches, which belong to another band.
-proc held_start {copy} {
-    global operating
-    if {![dict exists $operating vctrl_$copy]} { bench::fail "held_dc: no vctrl for copy $copy" }
-    set nodes [dict create vctrl [dict get $operating vctrl_$copy]]
-    dict for {node value} $operating {
-        if {![string match x$copy.* $node] || [string first # $node] >= 0} continue
-        set local [string range $node [string length x$copy.] end]
-        if {[regexp {^[pn][0-3]$} $local] || [string match *xband* $local]} continue
-        dict set nodes [regsub {^xring\.} $local xload.xring.] $value
-    }
-    foreach needed {vbn vbp xbias.replica} {
-        if {![dict exists $nodes $needed]} { bench::fail "held_dc: no $needed for copy $copy" }
-    }
-    return $nodes
-}
-foreach {copy pulse} {up_end up dn_end dn} {
-    set nodes [held_start $copy]
-    bench::note "$pulse held, end of the pump range: vctrl [format %.4f [dict get $nodes vctrl]] V,\
-        vbp [format %.4f [dict get $nodes vbp]] V, vbn [format %.4f [dict get $nodes vbn]] V"
-}
-
-# ---- Held conditions: transients ------------------------------------------------------
 
 # Every condition runs alone in a staged session. Four copies in one deck
 # cost a quarter more CPU time a simulated nanosecond than single runs at tt,
@@ -304,8 +167,228 @@ proc held_run {tag band pulse nodes ghz} {
     bench::fail "$tag: every attempt stalled"
 }
 
-set counts {}
-set fastest {}
+# ---- Jobs ------------------------------------------------------------------------
+
+# One tuning point from the frequency of the band before, run again at a
+# finer step while its ring runs faster than its step allows.
+proc tune_point {tag band vctrl ic ghz} {
+    global common point_stop
+    set wave [file join $bench::dir $tag.txt]
+    set step [cycle_step $ghz]
+    while {1} {
+        set deck [bench::fill ring_point [dict merge $common [band_levels $band] [dict create \
+            vctrl      $vctrl \
+            ic         $ic \
+            stop       $point_stop \
+            step       $step \
+            stop_lines [bench::stop_lines] \
+            wave       $wave]]]
+        bench::check_stop $tag [bench::ngspice $tag $deck [smaller_steps $step]] $point_stop
+        set ghz [dict get [bench::figures [bench::python tuning point $wave] $tag] ring_ghz]
+        if {![too_coarse $step $ghz]} break
+        bench::note "$tag: [format %.3f $ghz] GHz needs a step of [cycle_step $ghz], not $step"
+        set step [cycle_step $ghz]
+    }
+    return [dict create ring_ghz $ghz]
+}
+
+# One batch transient held to its stop time, retried at smaller steps on a stall.
+proc batch_run {tag deck step stop} {
+    bench::check_stop $tag [bench::ngspice $tag $deck [smaller_steps $step]] $stop
+    return {}
+}
+
+# Runs each tag and call as a job, RING_JOBS at once, and returns tag to result.
+# The common deck values go to the jobs, which must not write the kit file again.
+proc run_calls {calls} {
+    global common jobs ring_script
+    set commands {}
+    foreach {tag call} $calls {
+        file delete [file join $bench::dir $tag.result]
+        bench::write_text [file join $bench::dir $tag.job] [dict create common $common call $call]
+        lappend commands $tag [list [info nameofexecutable] $ring_script job $tag]
+    }
+    bench::run_jobs $commands $jobs
+    set results {}
+    foreach {tag call} $calls {
+        set path [file join $bench::dir $tag.result]
+        if {![file exists $path]} { bench::fail "$tag: the job left no result" }
+        dict set results $tag [bench::read_text $path]
+    }
+    return $results
+}
+
+# Copies a job's log into the bench log, past the three lines every log opens with.
+proc job_log {tag} {
+    set lines [split [string trimright [bench::read_text [file join $bench::dir ${tag}_bench.log]] \n] \n]
+    foreach line [lrange $lines 3 end] { bench::note $line }
+}
+
+# ---- Job mode --------------------------------------------------------------------
+
+if {$job ne ""} {
+    set spec [bench::read_text [file join $bench::dir $job.job]]
+    set common [dict get $spec common]
+    set call [dict get $spec call]
+    if {[lindex $call 0] ni {tune_point batch_run held_run}} { bench::fail "$job: no job '[lindex $call 0]'" }
+    set result [{*}$call]
+    dict set result cpu_s [bench::cpu_seconds]
+    bench::write_text [file join $bench::dir $job.result] $result
+    exit 0
+}
+
+set common [dict create \
+    header   $bench::header \
+    netlist  $bench::netlist \
+    kit      [bench::kit_include INVx3_ASAP7_75t_R] \
+    ring     [bench::path spice ring.sp] \
+    divider  [bench::path spice divider.sp] \
+    loaded   [bench::path bench decks ring_loaded.sp]]
+foreach cell {ring divider pump_filter} { bench::need [bench::path spice $cell.sp] }
+
+# ---- Tuning window -----------------------------------------------------------
+
+lassign [bench::window] low high bias_table
+set points [bench::python tuning points $low $high]
+set middle [lindex $points end]
+set points [lrange $points 0 end-1]
+bench::note "sweep points: $points, middle $middle"
+set bias_mid [bench::bias_at $bias_table $middle]
+set vbn_mid  [dict get $bias_mid vbn]
+set vbp_mid  [dict get $bias_mid vbp]
+bench::note "bias at the middle: vbn $vbn_mid V, vbp $vbp_mid V"
+
+# ---- Bands across the window ---------------------------------------------------
+
+# Each point runs long enough that frequency and swing come from its last
+# nanosecond, so a ring that dies from its start state does not pass. A
+# point takes its step from the same vctrl in the band before, which runs
+# faster, and one that ran faster than its step allows is run again. The
+# points of a band run side by side with the K_p pair of the band before.
+# K_p is taken at the middle, where the ring runs well, so a shorter run serves.
+set vbp_low  [format %.5f [expr {$vbp_mid - $vbp_shift}]]
+set vbp_high [format %.5f [expr {$vbp_mid + $vbp_shift}]]
+set table "band,kind,vctrl,vbp,file\n"
+set point_ghz {}
+for {set band 0} {$band <= 8} {incr band} {
+    set calls {}
+    if {$band > 0} {
+        set before [expr {$band - 1}]
+        set start [dict merge [ring_start "" _low] [ring_start "" _high]]
+        set step [cycle_step [expr {$speed_margin * $middle_ghz}]]
+        set deck [bench::fill ring_kp [dict merge $common [band_levels $before] [dict create \
+            vbn        $vbn_mid \
+            vbp_low    $vbp_low \
+            vbp_high   $vbp_high \
+            ic         [bench::ic $start {vdd vddl}] \
+            stop       $gain_stop \
+            step       $step \
+            stop_lines [bench::stop_lines] \
+            wave_low   [file join $bench::dir band${before}_vbp_low.txt] \
+            wave_high  [file join $bench::dir band${before}_vbp_high.txt]]]]
+        lappend calls band${before}_vbp [list batch_run band${before}_vbp $deck $step $gain_stop]
+    }
+    if {$band < 8} {
+        foreach vctrl $points {
+            set tag band${band}_[string map {. _} $vctrl]
+            set ghz [expr {[dict exists $point_ghz $vctrl] ? [dict get $point_ghz $vctrl] : 0}]
+            set ic [bench::ic [dict merge [bench::bias_at $bias_table $vctrl] [ring_start]] {vdd vddl}]
+            lappend calls $tag [list tune_point $tag $band $vctrl $ic $ghz]
+        }
+    }
+    set results [run_calls $calls]
+
+    foreach {tag call} $calls {
+        job_log $tag
+        if {[lindex $call 0] eq "batch_run"} {
+            append table "$before,vbp,$middle,$vbp_low,band${before}_vbp_low.txt\n"
+            append table "$before,vbp,$middle,$vbp_high,band${before}_vbp_high.txt\n"
+            continue
+        }
+        set vctrl [lindex $call 3]
+        set ghz [dict get $results $tag ring_ghz]
+        dict set point_ghz $vctrl $ghz
+        if {$vctrl == $middle} { set middle_ghz $ghz }
+        append table "$band,tune,$vctrl,0,$tag.txt\n"
+    }
+}
+bench::write_text [file join $bench::dir points.csv] $table
+
+set curves [file join $bench::dir tuning.csv]
+set figures [bench::figures [bench::python tuning summary [file join $bench::dir points.csv] $vdd $curves] summary]
+
+# ---- Bias output conductance at the lock point ------------------------------------
+
+if {[dict exists $figures lock_vctrl_v]} {
+    set deck [bench::fill ring_gmb [dict create \
+        header  $bench::header \
+        netlist $bench::netlist \
+        ring    [bench::path spice ring.sp] \
+        vctrl   [dict get $figures lock_vctrl_v]]]
+    set output [bench::ngspice gmb $deck]
+    if {![regexp {(?n)^gmb = (\S+)} $output -> gmb] || ![string is double -strict $gmb] || $gmb <= 0} {
+        bench::fail "gmb: no conductance"
+    }
+    dict set figures gmb_us [format %.4g [expr {$gmb * 1e6}]]
+} else {
+    bench::note "no band reaches 4.0 GHz inside its window, g_mB not taken"
+}
+
+# ---- Held conditions: operating points ----------------------------------------------
+
+# One DC deck gives every start. The ends of the pump's output range come
+# from a copy with the pulse held and vctrl free, the lock bias of each band
+# from a copy with the pumps idle and vctrl forced.
+set starts [bench::figures [bench::python tuning starts $curves] starts]
+set copies "Xup_end  hi lo lo hi vctrl_up_end vdd pd hold held_bias\n"
+append copies "Xdn_end  lo hi hi lo vctrl_dn_end vdd pd hold held_bias\n"
+for {set band 0} {$band < 8} {incr band} {
+    set vlock [dict get $starts start_b$band]
+    bench::note "band $band held runs start at vctrl $vlock V"
+    append copies "Xlock_b$band  lo hi lo hi vctrl_lock_b$band vdd pd hold held_bias\n"
+    append copies "Vlock_b$band  vctrl_lock_b$band 0 $vlock\n"
+}
+set deck [bench::fill ring_held_dc [dict create \
+    header  $bench::header \
+    netlist $bench::netlist \
+    ring    [bench::path spice ring.sp] \
+    pumps   [bench::path spice pump_filter.sp] \
+    copies  $copies]]
+set output [bench::ngspice held_dc $deck]
+
+set operating {}
+foreach {-> node value} [regexp -all -inline -line {^(\S+) = (\S+)$} $output] {
+    if {[string is double -strict $value]} { dict set operating [string tolower $node] $value }
+}
+
+# Node voltages of one DC copy, renamed for the held deck. The ring outputs
+# are left out, since the ring starts in its own mode, and so are the band
+# switches, which belong to another band.
+proc held_start {copy} {
+    global operating
+    if {![dict exists $operating vctrl_$copy]} { bench::fail "held_dc: no vctrl for copy $copy" }
+    set nodes [dict create vctrl [dict get $operating vctrl_$copy]]
+    dict for {node value} $operating {
+        if {![string match x$copy.* $node] || [string first # $node] >= 0} continue
+        set local [string range $node [string length x$copy.] end]
+        if {[regexp {^[pn][0-3]$} $local] || [string match *xband* $local]} continue
+        dict set nodes [regsub {^xring\.} $local xload.xring.] $value
+    }
+    foreach needed {vbn vbp xbias.replica} {
+        if {![dict exists $nodes $needed]} { bench::fail "held_dc: no $needed for copy $copy" }
+    }
+    return $nodes
+}
+foreach {copy pulse} {up_end up dn_end dn} {
+    set nodes [held_start $copy]
+    bench::note "$pulse held, end of the pump range: vctrl [format %.4f [dict get $nodes vctrl]] V,\
+        vbp [format %.4f [dict get $nodes vbp]] V, vbn [format %.4f [dict get $nodes vbn]] V"
+}
+
+# ---- Held conditions: transients ------------------------------------------------------
+
+set calls {}
+set held_vctrl {}
 for {set band 0} {$band < 8} {incr band} {
     foreach pulse {up dn} {
         foreach start {lock end} {
@@ -318,21 +401,28 @@ for {set band 0} {$band < 8} {incr band} {
                 set nodes [held_start ${pulse}_end]
                 set ghz 0
             }
-            set before [bench::cpu_seconds]
-            set result [held_run $tag $band $pulse $nodes $ghz]
-            set count [dict get $result count]
-            lappend counts $count
-            bench::note [format "%s: %s from vctrl %.4f V, %s, count %d over %d divider cycles, %d of them\
-                from %.1f ns, ring %.3f GHz, swing %.0f mV, vctrl %.4f V, vbp %.4f V at %.1f ns, %.1f s CPU" \
-                $tag [string toupper $pulse] [dict get $nodes vctrl] [dict get $result state] $count \
-                [dict get $result cycles] [dict get $result steady_cycles] [dict get $result steady_ns] \
-                [dict get $result ring_ghz] \
-                [dict get $result swing_mv] [dict get $result vctrl_v] [dict get $result vbp_v] \
-                [dict get $result end_ns] [expr {[bench::cpu_seconds] - $before}]]
-            if {$band == 0 && $pulse eq "up" && $start eq "end"} { set fastest $result }
+            lappend calls $tag [list held_run $tag $band $pulse $nodes $ghz]
+            dict set held_vctrl $tag [dict get $nodes vctrl]
         }
     }
 }
+set results [run_calls $calls]
+
+set counts {}
+foreach {tag call} $calls {
+    job_log $tag
+    set result [dict get $results $tag]
+    set count [dict get $result count]
+    lappend counts $count
+    bench::note [format "%s: %s from vctrl %.4f V, %s, count %d over %d divider cycles, %d of them\
+        from %.1f ns, ring %.3f GHz, swing %.0f mV, vctrl %.4f V, vbp %.4f V at %.1f ns, %.1f s CPU" \
+        $tag [string toupper [lindex $call 3]] [dict get $held_vctrl $tag] [dict get $result state] $count \
+        [dict get $result cycles] [dict get $result steady_cycles] [dict get $result steady_ns] \
+        [dict get $result ring_ghz] \
+        [dict get $result swing_mv] [dict get $result vctrl_v] [dict get $result vbp_v] \
+        [dict get $result end_ns] [dict get $result cpu_s]]
+}
+set fastest [dict get $results held_b0_up_end]
 
 # A stopped ring or divider is a finding, not a bench failure: its count is
 # 0 and the worst count is the figure.
