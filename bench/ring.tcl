@@ -46,7 +46,6 @@ set jobs 3
 if {[info exists ::env(RING_JOBS)] && $::env(RING_JOBS) ne ""} { set jobs $::env(RING_JOBS) }
 if {![string is integer -strict $jobs] || $jobs < 1} { bench::fail "RING_JOBS '$jobs' is not a count of jobs" }
 
-
 # band code as the levels of band0 to band2
 proc band_levels {band} {
     set levels {}
@@ -218,7 +217,8 @@ proc run_calls {calls} {
     return $results
 }
 
-# Copies a job's log into the bench log, past the three lines every log opens with.
+# Copies a job's log into the bench log, past the three lines every log opens
+# with. The jobs are copied in the order they were started, not as they ended.
 proc job_log {tag} {
     set lines [split [string trimright [bench::read_text [file join $bench::dir ${tag}_bench.log]] \n] \n]
     foreach line [lrange $lines 3 end] { bench::note $line }
