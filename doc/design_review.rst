@@ -95,7 +95,9 @@ figure, and medium where it costs time or hides a fault.
      - medium
      - The pure phase step of DR-04 settles sooner, and signoff runs
        benches and corners side by side. The repaired loop took about an
-       hour of CPU at tt and ss, so the loop bench sets minutes = 90.
+       hour of CPU at tt and ss, so the loop bench now runs the two runs of
+       the specification at every corner (settling run on a behavioural
+       ring and divider, ten transistor cycles from lock).
      - CPU time of the loop bench at tt and wall time of the CI run, both
        in the README.
    * - DR-08
@@ -166,9 +168,9 @@ waits for.
 
 The first transistor loop was read as at a design review, from its netlists,
 benches, failure notes and measured figures, with transistor runs of the
-loop bench started away from the lock point. Findings R-1 and R-4 to R-7 are
-repaired in this step. R-2, R-3 and R-8 belong to the corner work and stand
-on the pending list.
+loop bench started away from the lock point. Findings R-1 to R-8 are
+repaired. The runs that cover R-2 and R-8 on the present cells, and the
+wire-load table of R-3, stand on the pending list as runs to make.
 
 .. list-table::
    :header-rows: 1
@@ -200,14 +202,23 @@ on the pending list.
      - At ss, -40 C and 0.665 V the ring does not run at the top of its
        window, and the bench loses every figure of that corner.
      - medium
-     - Comes with the crossings.
-     - make crossings (pending).
+     - The window's top is lowered by 3 ns runs of band 7 until the ring
+       runs at 1 GHz or more with 150 mV of swing (failure note 5.13). At
+       the cold slow crossing the top falls from 0.460 to 0.395 V, and at
+       the corners and the other crossings the DC top stands.
+     - make crossings: the ring bench at ss cold passed its band sweep
+       (fmin 1.019, fmax 6.199 GHz, commit 239f157, cells before the ring
+       was scaled); the tuning tests keep the cold case. The run on the
+       present cells is pending.
    * - R-3
      - Each ring output carries its wire load twice, in delay_cell and in
        ring.sp.
      - low
-     - Comes with the wire-load study.
-     - Wire-load table at wire 1 and 2 (pending).
+     - The copies in ring.sp are removed, so each ring output carries one
+       0.15 fF wire load, in delay_cell.
+     - Ring bench in the CI rehearsal of commit 6022449 and spacing bench
+       through signoff sim at commit 5fc6dd6; the wire-load table at wire
+       1 and 2 is pending.
    * - R-4
      - With the measured gains at tt the loop was 15 to 18 MHz wide, over
        the 16 MHz row, and its damping fell near 0.66 at ff.
@@ -221,11 +232,13 @@ on the pending list.
        so the search locked near the window's top while the loop bench
        signed off a point near its middle.
      - medium
-     - The tap is a resistor over a diode-connected NMOS, at 0.413, 0.406
-       and 0.417 V at tt, ss and ff, within 8 % of the window's width from
-       its middle (failure note 2.4). The loop bench locks in the band whose
-       frequency at the preset lies nearest 4.0 GHz, as the search would.
-     - Model bench preset figures; loop bench lock point (the run of .ci/run at commit 2f95175).
+     - The tap is a weak-inversion pmos_slvt drop from vdd, stretched by
+       1.3 through a resistor ratio, over a diode sink (failure notes 2.4
+       and 2.7), since the window's middle follows the ring load's drop
+       with temperature. The loop bench locks in the band whose frequency
+       at the preset lies nearest 4.0 GHz, as the search would.
+     - Model bench preset figures in the CI rehearsal of commit 6022449;
+       preset bench at the four crossings (make crossings).
    * - R-6
      - C1 and C2 returned to vss while the ring follows vdd minus vctrl, so
        20 mV of ripple at 25 MHz gave about 1.2 ns of TIE.
@@ -244,8 +257,12 @@ on the pending list.
      - At ff with 125 C and 0.665 V band 7 no longer reaches 3.2 GHz inside
        its window.
      - medium
-     - Comes with the crossings.
-     - make crossings (pending).
+     - The band units are half as heavy again against the scaled ring (18,
+       36 and 72 fF), with the switches scaled with the ring only (failure
+       note 1.12).
+     - The ring bench's range part at ff, 125 C, 0.665 V on commit d4a9294
+       read the slowest point at 2.99 GHz (band 7 at the window's top).
+       The whole ring bench at that crossing is pending.
 
 4 Findings on the changed plan
 ------------------------------
@@ -310,3 +327,96 @@ Its five findings are below, with the answer taken.
        converter still reads the ring and the divider gives 16. The
        crossings add ss cold and ff hot.
      - Ring bench figure div_ratio_fast; make crossings (pending).
+
+5 Findings of the corner work
+-----------------------------
+
+The loop was taken to every corner, the phase spacing was measured with
+mismatch and the blocks were run at the crossings of the specification's
+ranges. The cases below came up on the way, each with its cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 7 30 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R-9
+     - With delay cells of 8-fin pairs and 16-fin tails and loads, one seed
+       at ss gave 5.5 ps of phase spacing error, from the pair and load
+       offsets of the delay cells alone.
+     - high
+     - The pair was made 24 times larger and the tail, loads, fixed load
+       and band bank 12 times or more, which keeps the replica's current
+       per fin (failure note 1.11).
+     - Spacing bench row phase_spacing at ss, 1.19 ps over 30 seeds
+       (signoff sim at commit 5fc6dd6).
+   * - R-10
+     - The scaled ring's gates hold vbp up for up to 0.9 ns after a uic
+       start, so the model bench's short ring runs found no ring, and once
+       they ran the least damping at ff read 0.68.
+     - high
+     - The model bench counts its ring runs from 2 ns on, and pump_p went
+       from 13 to 14 fins (failure note 1.13).
+     - Model bench rows bandwidth_low, bandwidth_high and damping in the
+       CI rehearsal of commit 6022449.
+   * - R-11
+     - pump_i's mirror, of other device types and lengths than the
+       replica, sat 15 mV above vctrl at ss and 10 mV below at ff, so its
+       idle current set a static phase error of +17 and -14 ps.
+     - high
+     - Every pump tail and mirror device is a four-high stack of the
+       replica's own units (failure note 2.6).
+     - Pump bench offsets of -0.28, 0.43 and -0.08 ps at tt, ss and ff;
+       loop bench row static_phase.
+   * - R-12
+     - At ff the unloaded converter and phase-buffer outputs and the
+       one-shot's late nodes swing 0.5 V within a 5 ps step with about
+       0.1 fC, below the step control's charge tolerance, and the loop
+       run stopped 33 ps after its start.
+     - medium
+     - A stalled session is rerun at a 3 ps maximum step (failure note
+       4.15).
+     - Loop bench at ff in the CI rehearsal of commit 6022449.
+   * - R-13
+     - A behavioural divider of fast latches put the feedback edges on the
+       5 ps step grid, and a behavioural ring fitted to a curve, or a
+       transistor run started at the ring points' lock vctrl, started off
+       frequency, which swamped the settle band and the sign of the
+       correction.
+     - medium
+     - The settling run divides the ring's phase and runs the ring at
+       4.0 GHz at the bench's lock vctrl; the short run starts where a free
+       run and K_v put the ring at 4.0 GHz (failure notes 4.16 to 4.18).
+     - Loop bench rows lock, ratio and static_phase at tt, ss and ff.
+   * - R-14
+     - A spur read on cycles that had not settled depended on the sign of
+       the phase step (-60.2 against -51.8 dBc at tt).
+     - medium
+     - The spur comes from settled cycles only, with the part of the tone
+       that follows the remaining error taken out. The two signs still
+       differ by 7.7 dB at tt, since the run stops on a 1 ps drift while
+       the tail is about 2.5 ps off its final value (failure note 4.20).
+     - tests/cases/loop_spur_tail.csv; the stricter stop rule is pending.
+   * - R-15
+     - At ss, -40 C and 0.665 V the window lies about 65 mV lower than at
+       ss, and band 4 meets 4.0 GHz 4 mV above the window's bottom, where
+       pump_i gives 6.9 uA, which puts the loop at 22.2 MHz against the
+       16 MHz row.
+     - high
+     - None yet. On the scaled ring the cold window lies at 0.305 to
+       0.405 V and the same bench reads 15.96 MHz, inside the row by only
+       0.04 MHz, so the pump current's growth toward the window's bottom
+       (failure note 2.3) still needs a repair (failure note 5.15).
+     - Model bench at ss cold (make crossings at commits a170f1d and
+       6022449); the margin stands on the pending list.
+   * - R-16
+     - The damping spreads from 1.9 at ss to 0.73 at ff, mostly from
+       g_mB (about 0.34 against 0.87 mS), which leaves a slow tail at ss.
+     - medium
+     - None yet; a replica buffer whose output conductance tracks the
+       corners would narrow it.
+     - Model bench row damping at tt, ss and ff.

@@ -544,6 +544,23 @@ cause found and the fix made. The run that showed it is named.
    tail, or a tighter drift limit, is still to come, and both signs are to
    be run again.
 
+4.21 Short transistor run at ss read as a wrong correction
+   In the CI rehearsal of commit 6022449, on the scaled ring of 1.11 with
+   pump_p at 14 fins, the loop bench's short run at ss started from
+   0.40859 V, where the free run and K_v put the ring at 4.0 GHz, but
+   the ring ran about 0.55 % fast: the first error read 10.4 ps instead
+   of the 40 ps set, and the error then fell by 22 ps in the first cycle
+   and by 1.6 ps in the tenth, to -86.8 ps. The loop was pulling the ring
+   back with vctrl rising, so the correction had the right sign, but the
+   bench's test (last error under half the first) read it as wrong and
+   the bench stopped. On the cells before the ring was scaled the same
+   run went from 29.3 to 8.1 ps. The scaled ring's vbp recovers slowly
+   after a start (1.13), and a vbp that starts away from its settled
+   level would run the ring fast for the first cycles, which is the most
+   likely cause; it was not confirmed. The start of the short run, and a
+   sign test that reads a decaying frequency error, are still to be
+   mended.
+
 5 Measurement code
 ------------------
 

@@ -85,14 +85,19 @@ A dash marks a corner that the row does not cover. "no figure" marks a corner fo
 <!-- results:end -->
 
 The table above comes from a run of `.ci/run` on a clean clone of commit
-2f95175 on 2026-12-21, 4572 s of wall time on 8 cores. Its loop bench stalled
-at ff, which leaves lock, ratio, static_phase, spur and model_agreement
-without signoff figures at every corner, so their tt and ss figures from the
-same run's bench logs are given in section 3. Commit 2f95175 was made in a
-session whose commits did not land; its sources are those of commit 3944d3a,
-and the commits after it change only documents, the pending list and the
-table generator. Rows not
-yet met or built stand in `signoff/pending` with their reasons.
+2f95175 on 2026-12-21, on the cells before the corner work scaled the ring
+and repaired the pumps and preset. Commit 2f95175 was made in a session
+whose commits did not land; its sources are those of commit 3944d3a. The
+figures of the present cells come from the run of `.ci/run` on a clean clone
+of commit 6022449 on 2026-12-21 and are given in section 3. That run's spec
+group took 3626 s of wall time on 8 cores, with 12 of its 22 rows passed.
+Its errors were phase_spacing, whose bench lacked the pump cells that its
+tuning window needs (mended in commit 5fc6dd6 and run through `signoff sim`
+there, 1.19 ps), and lock, ratio, static_phase, spur and model_agreement,
+whose loop bench stopped at ss (failure note 4.21). Its fault runs had not
+ended when this was written, so its verdict is not given here, and the
+table was not regenerated from it. Rows not yet met or built stand in
+`signoff/pending` with their reasons.
 
 ## 2 Set-up
 
@@ -113,11 +118,20 @@ The make targets are listed in this table.
 | `make check` | Runs the unit tests of the measurement code and the model |
 | `make ring CORNER=tt` | Runs one bench (ring, loop, pump or div) at one corner outside signoff, in `build/run/` |
 | `make model CORNER=tt` | Runs the model bench at one corner outside signoff |
+| `make spacing CORNER=ss` | Runs the spacing bench at one corner outside signoff (30 seeds at ss, the seed without mismatch elsewhere) |
+| `make preset CORNER=tt` | Runs the preset bench (tuning window and vctrl preset) at one corner outside signoff |
+| `make corners` | Runs the ring, spacing, model and loop benches at tt, ss and ff, in `build/corners/` |
+| `make crossings` | Runs the ring, model, div, pump and preset benches at the four crossings, outside CI, and writes `build/crossings/table.md` |
+| `make wire2` | Runs the ring, spacing, model and loop benches at tt, ss and ff with wire = 2 and writes `build/wire2/table.md` |
 | `make logic` | Runs the logic bench (lint, latch check, cocotb cases on the plant, Icarus reset test) in `build/logic/` |
 | `make cosim` | Runs pll_ctrl in ngspice through d_cosim on the behavioural loop fitted to tt |
 | `make pullin` | Runs the transistor loop from a ring 10 % slow and fast at tt and ss, outside CI, in `build/pullin/` |
 | `make plots` | Redraws the tuning curves, the lock transient and the phase noise from the last bench runs |
 | `make readme` | Rewrites the results table from `build/signoff/pll/report.json` |
+
+`scripts/run_bench.tcl BENCH CORNER` also takes name=, dir=, process=,
+vdd=, temp=, rfac=, cfac= and wire=, which move a run off its corner and
+write the moved header into its run folder.
 
 On a fresh machine, `bash .ci/run` does the whole job: it installs the
 packages, runs `make check` and then `make signoff`, and fails on SIGNOFF FAIL
@@ -130,20 +144,47 @@ templates from `bench/decks/`. The measurement code lives in `model/` with
 its tests in `tests/`.
 
 The ring bench (`bench/ring.tcl`) sweeps vctrl in every band across its
-tuning window, where the replica holds its output within 10 mV of vctrl, the
-ring swing is at least 150 mV and pump_i's UP and DN currents agree within
-10 %. Each point runs 3 ns and gives its frequency over the whole cycles of
-its last nanosecond and its swing on its last cycle, so a ring that dies from
-its start state falls out of the window. The bench then holds UP and DN in
-turn through pump_filter, in every band from the band's lock bias, and in
-bands 0 and 7 from the end of the pump's output range, and counts the
-divider against the converter once the pumps have settled. At the range
-ends the replica amplifier is saturated and the bias is the same in every
-band, so band 0 (the fastest ring, the divider's limit) and band 7 (the
-slowest) bracket the others. The worst count is div_ratio_fast.
-The held runs place the loaded ring without the lane stand-ins behind the
-phase buffers, which do not move the ring, and take their time step from the
-ring's frequency there.
+tuning window. In the window the replica holds its output within 10 mV of
+vctrl, the ring swing is at least 150 mV and pump_i's UP and DN currents
+agree within 10 %, and the window's top is lowered by short runs of band 7
+until the ring runs at 1 GHz or more with 150 mV of swing. Each point runs
+3 ns and gives its frequency over the whole cycles of its last nanosecond
+and its swing on its last cycle, so a ring that dies from its start state
+falls out of the window.
+
+The bench then holds UP and DN in turn through pump_filter, in every band
+from the band's lock bias, and in bands 0 and 7 from the end of the pump's
+output range. It counts the divider against the converter from 2 ns on,
+through the one-shot's kick. A held run ends once two whole divider cycles
+have been counted from the first ring edge after which vbp less vctrl stays
+within 1 mV of its latest value, that is, once the kick has passed and vctrl
+moves only with pump_i. At the range ends the replica amplifier is saturated
+and the bias is the same in every band, so band 0 (the fastest ring, the
+divider's limit) and band 7 (the slowest) bracket the others. The worst count
+is div_ratio_fast. The held runs place the loaded ring without the lane
+stand-ins behind the phase buffers, which do not move the ring.
+
+Every ring transient takes the largest step that gives 50 steps a ring
+cycle, at most 8 ps, and is run again at a finer step if its ring turns out
+faster, and at half the step if it stalls. The tuning points, K_p pairs and
+held runs run as child processes, RING_JOBS at a time (3 unless set), with
+the same decks and steps as one at a time, and the bench's CPU seconds
+include every child.
+
+The spacing bench (`bench/spacing.tcl`) runs the loaded ring of the ring
+bench with its replica bias at the lock point of the band nearest 4.0 GHz,
+found by ring points from the middle of the tuning window in 10 mV steps.
+Every device carries a threshold offset (delvtrand) drawn from a seeded
+generator with a sigma of 15 mV divided by the square root of its fin count,
+and every instance of a cell gets its own copy of the subcircuit, written by
+`model/spacing.py`. Seed 0 carries no offset and gives the systematic figure,
+and seeds 1 to 30 run at ss. Each run covers 3.25 ns at a 1.25 ps maximum
+step and must reach its stop time. The eight phases are the rising and
+falling zero crossings of the four stage outputs, and every adjacent pair is
+measured over the cycles of the last 1.25 ns. The ring runs open at a fixed
+vctrl, where mismatch moves its period by up to 16 %, which the loop would
+tune out, so each cycle's spacings are scaled to 250 ps before the deviation
+from 31.25 ps is taken, and the unscaled figure is logged for each seed. err_ps is the worst over seeds, pairs and cycles.
 
 The model bench (`bench/model.tcl`) measures the blocks behind the loop model
 at its corner and writes their parameter set to PARAMS.json in its run
@@ -163,58 +204,95 @@ assumption, because ngspice has no periodic noise analysis and its devices
 are silent in a transient.
 
 The loop bench (`bench/loop.tcl`) finds the band that the band search would
-keep, the one whose ring runs nearest 4.0 GHz at the preset vctrl (a DC point
-with hold high), and starts the whole transistor loop at that band's 4.0 GHz
-vctrl with a phase error of at least 200 ps. It runs until the error has
-settled plus ten reference cycles. The reference arrives from a 20 ps pulse
+keep, the one whose ring runs nearest 4.0 GHz at the preset vctrl (a DC
+point with hold high), and the vctrl where its ring runs at 4.0 GHz. The
+whole transistor loop took about an hour of CPU a corner, so the bench runs
+the two runs of the specification at every corner.
+
+The settling run has a behavioural ring and divider (`spice/behavioural/`).
+The ring runs at 4.0 GHz at the lock vctrl, with K_v, K_p and g_mB from
+block measurements at the lock point, and the divider follows the ring's
+phase. The detector, both pumps with their one-shots, the loop filter, the
+preset and a replica bias for the pumps are transistors. The run starts with
+a 250 ps phase error and goes on until the error has settled, has drifted by
+1 ps or less over ten cycles, and 16 settled cycles have followed. It gives
+settle_ns, spe_ps and spur_dbc. The spur is fitted to the feedback edges of
+the settled cycles, with a cubic trend and the part of the tone that follows
+the remaining error taken out.
+
+The short run has every block on transistors. A free run up to the enable
+gives the ring's frequency, and the run starts where K_v puts the ring at
+4.0 GHz, with a 40 ps phase error. It runs ten reference cycles and gives
+the ratio, the power and the sign of the correction, which must bring the
+last error under half the first. The reference arrives from a 20 ps pulse
 through 50 Ohm and a two-stage buffer on the bench supply, and every phase
 buffer drives a lane stand-in on a separate supply, so power_mw counts the
-loop and the phase buffers only. It then measures the blocks at its own lock
-band and vctrl, runs the phase-domain model on the same step and prints
-model_err_pct, the largest per-cycle difference of the two trajectories as a
-share of the first error.
+loop and the phase buffers only. model_err_pct compares the per-cycle model
+on the block measurements with the short run, as the largest per-cycle
+difference of the two trajectories over the first error. The bench log
+names the run of every figure, and a stalled session is rerun at a 3 ps
+maximum step (failure note 4.15).
 
 The logic bench (`bench/logic.tcl`) lints pll_ctrl with Verilator, checks
 its Yosys synthesis for latches, runs fourteen self-checking cocotb cases on
 the plant with the parameter sets of `tests/cases/plant_tt.json`, `_ss` and
 `_ff` (copied from model bench runs), and runs the Icarus reset test.
 
-The figures below come from the run of `.ci/run` named under the results
-table (commit 2f95175, 2026-12-21) and are read from its bench logs. K_v and
-K_p are negative because a higher vctrl or vbp slows the ring.
+The figures below come from the run of `.ci/run` on commit 6022449 named in
+section 1 (2026-12-21) and are read from its bench logs, except
+the phase spacing, which comes from `signoff sim signoff/pll.toml spacing
+--corner ss` at commit 5fc6dd6, since the CI run's spacing bench lacked the
+pump cells that its tuning window needs. K_v and K_p are negative because a
+higher vctrl or vbp slows the ring.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Tuning window of vctrl (V), model bench | 0.340 to 0.475 | 0.370 to 0.455 | 0.350 to 0.490 |
-| Preset tap (V), model bench | 0.413 | 0.406 | 0.417 |
-| Lock band and vctrl (V), model bench | 2, 0.415 | 0, 0.409 | 7, 0.427 |
-| Bands that reach 4.0 GHz, model bench | 0 to 7 | 0 to 2 | 0 to 7 |
-| Loop bandwidth over those bands (MHz), model | 9.35 to 13.23 | 10.43 to 11.25 | 9.19 to 11.85 |
-| Least damping, model | 1.16 | 1.83 | 0.74 |
-| Lock from reset (us), model with logic | 4.55 | 4.55 | 4.80 |
-| Random jitter estimate (ps rms), model | 9.68 | not run | not run |
-| Bias start-up with C1 (us), model bench | 0.51 | 0.81 | 0.31 |
-| One-shot pulse (ps), model bench | 346.8 | 458.5 | 189.8 |
+| Tuning window of vctrl (V), model bench | 0.3400 to 0.4750 | 0.3700 to 0.4550 | 0.3550 to 0.4900 |
+| Preset (V) and its place in the window (%), model bench | 0.3999, 44.3 | 0.4131, 50.7 | 0.3985, 32.2 |
+| Lock band and vctrl (V), model bench | 3, 0.397 | 0, 0.411 | 7, 0.415 |
+| Loop bandwidth over the lockable bands (MHz), model | 9.394 to 13.72 | 11.37 to 11.75 | 8.599 to 11.86 |
+| Least damping, model | 1.039 | 1.911 | 0.7288 |
+| Lock from reset (us), model with logic | 4.548 | 4.548 | 4.804 |
+| Random jitter estimate (ps rms), model | 7.659 | not run | not run |
+| Bias start-up with C1 (us), model bench | 0.4052 | 0.5918 | 0.2441 |
+| One-shot pulse (ps), model bench | 314.2 | 518.3 | 165.3 |
+| Ring range (GHz), ring bench | 1.227 to 9.725 | 1.261 to 5.196 | 1.298 to 15.771 |
+| Least band overlap (%), ring bench | 94.0 | 78.0 | 95.6 |
+| Fastest held ring (GHz) and its count, ring bench | 11.65, 16 | 7.50, 16 | 18.75, 16 |
+| Loop settling (ns), settling run | 225.7 | stopped | 169.8 |
+| Static phase error (ps), settling run | -4.5 | stopped | -2.5 |
+| Reference spur (dBc), settling run | -60.9 | stopped | -90.5 |
+| Ring cycles per reference cycle, short run | 16 | stopped | 16 |
+| Loop and phase buffer power (mW), short run | 3.96 | stopped | 5.51 |
+| Model against the short run (%), loop bench | 23.4 | stopped | 2.9 |
 | C1, C2 (pF, times cfac) | 15, 0.65 | 15, 0.65 | 15, 0.65 |
-| pump_i, pump_p fins | 1, 12 | 1, 12 | 1, 12 |
-| Loop settling (ns), loop bench | 261.8 | 365.9 | stalled |
-| Ring cycles per reference cycle, loop bench | 16 | 16 | stalled |
-| Static phase error (ps), loop bench | -5.5 | 32.0 | stalled |
-| Reference spur (dBc), loop bench | -54.9 | -41.1 | stalled |
-| Loop and phase buffer power (mW), loop bench | 0.968 | 0.723 | stalled |
-| Model against transistor loop (%), loop bench | 2.1 | 6.2 | stalled |
+| pump_i, pump_p fins (four-high stacks) | 1, 14 | 1, 14 | 1, 14 |
+| Phase spacing error over 30 seeds (ps), spacing bench (signoff sim, 5fc6dd6) | — | 1.19 | — |
+
+The ring is scaled for mismatch: each delay cell has 192-fin input pairs,
+tails and loads and 76 fF of fixed load on each output, and the band bank
+units are 18, 36 and 72 fF. Over 30 seeds at ss the worst phase spacing
+error is 1.19 ps (seed 26) with each cycle scaled to 250 ps. The open
+ring's period at the fixed vctrl ranges from 211 to 272 ps over the seeds,
+mostly through the replica bias, and without the scaling the worst figure is
+5.29 ps, most of it the period's own error shared over eight phases. A run
+that retunes vctrl for each seed to 4.0 GHz, as the loop would, has not
+been made, so the scaling stands as an estimate of the locked ring.
+Without mismatch the spacing error is 0.094 ps at ss, and 0.037 and
+0.004 ps at tt and ff (spacing bench outside signoff at commits 5d067ce and
+d4a9294).
 
 The lock times follow from the start-up wait of 480 cycles, sized from the
 ss start-up and tap, the search and four lock windows, since the loop pulls
-in within the first window at every corner. At ff the lock comes one lock
-window (64 cycles) later than in the rehearsal of commit e39e15b (4.55 us),
-before the model clipped the proportional pump at the one-shot's pulse; the
-cause was not traced further. The loop bench started with about 240 ps of phase error. At ss its
-error still drifted by about 3 ps over ten cycles when the run ended, and
-the static phase error there misses the 20 ps row. At ff every attempt
-stopped with "Timestep too small" 33 ps after the start (failure note 4.14).
-With UP or DN held, every held run of the ring bench counted 16 ring cycles
-a divider cycle at every corner (div_ratio_fast 16).
+in within the first window at every corner. At tt the settling run settled
+from a 238 ps phase error and the short run counted 16 and corrected from
+26.8 to -10.5 ps. At ss the settling run settled from 59.7 ns, but the short
+run started about 0.55 % fast and the bench read its correction as wrong
+(failure note 4.21), so the bench stopped and its other ss figures were not
+printed. At ff the free run stalled at a 5 ps step on refin and went through at
+3 ps, as did the settling run; the loop settled from 179.8 ns and the short
+run corrected from 31.8 to -6.3 ps. With UP or DN held, every held run of the ring bench
+counted 16 ring cycles a divider cycle at every corner (div_ratio_fast 16).
 
 The transistor pull-in runs (`make pullin`) start the loop with the ring
 10.1 to 14.8 % off 4.0 GHz at tt and ss. On the cells of d4120ca the ring ran
@@ -222,28 +300,153 @@ through the whole of every record (no gap between ring edges over 0.29 ns)
 while vctrl moved toward its lock point, but the runs had not locked when
 they were stopped, so no pull-in lock time is given yet.
 
-## 4 Run times
+## 4 Crossings
+
+Each block's shortest bench also runs once at the crossings of the
+specification's supply, temperature and passive ranges that the three
+corners leave out. `make crossings` runs them outside CI, one run folder
+each in `build/crossings/`, and records every run with its command, commit,
+exit status and CPU time. `scripts/crossings_table.py` collects the figures
+of every run, failed ones too, into `build/crossings/table.md`.
+
+The crossings are listed in this table.
+
+| Crossing | Process | Temperature | vdd | rfac, cfac |
+|---|---|---|---|---|
+| ss_cold | ss | -40 C | 0.665 V | 1.2 |
+| ff_hot | ff | 125 C | 0.665 V | 0.8 |
+| ss_rc | ss | 125 C | 0.665 V | 0.8 |
+| ff_rc | ff | -40 C | 0.735 V | 1.2 |
+
+The ring bench stands for the delay cells, band loads and replica bias, and
+for the divider under held pumps. The model bench stands for the bias
+start-up, both pumps in the loop, the loop filter and the one-shot, the div
+bench for the detector, converter, divider and phase buffers, the pump bench
+for the charge pump, and the preset bench for the vctrl preset against the
+tuning window.
+
+The pump, preset and div benches at the crossings gave the figures below.
+
+Bench runs of make crossings at commit 6022449, started from 2026-12-21 12:54 UTC to 2026-12-21 13:13 UTC. This table is generated by scripts/crossings_table.py from the run records in build/crossings.
+
+The crossings are: ss_cold (ss, -40 C, 0.665 V, rc 1.2); ff_hot (ff, 125 C, 0.665 V, rc 0.8); ss_rc (ss, 125 C, 0.665 V, rc 0.8); ff_rc (ff, -40 C, 0.735 V, rc 1.2).
+
+| Bench | Figure | ss_cold | ff_hot | ss_rc | ff_rc | Limit |
+|---|---|---|---|---|---|---|
+| pump | match_window_low_v | 0.312 | 0.350 | 0.350 | 0.362 | — |
+| pump | match_window_high_v | 0.463 | 0.463 | 0.463 | 0.500 | — |
+| pump | offset_equiv_ps | 0.24 | 0.54 | 0.44 | -0.08 | — |
+| pump | pump_i_ua | 1.344 | 3.276 | 2.036 | 3.074 | — |
+| pump | pump_p_ua | 18.813 | 45.870 | 28.511 | 43.040 | — |
+| preset | window_low_v | 0.3050 | 0.3750 | 0.3700 | 0.3550 | — |
+| preset | window_high_v | 0.4050 | 0.4500 | 0.4550 | 0.4900 | — |
+| preset | preset_v | 0.3613 | 0.4090 | 0.4112 | 0.3989 | — |
+| preset | preset_share_pct | 56.3 | 45.4 | 48.5 | 32.5 | — |
+| preset | tap_kohm | 18.44 | 7.637 | 12.65 | 6.399 | — |
+| div | pfd_gain_sign | +1 | +1 | +1 | +1 | — |
+| div | div_fmax_ghz | 20 | 20 | 20 | 20 | — |
+| div | buf_skew_ps | 0.0 | 0.0 | 0.0 | 0.0 | — |
+| div | buf_power8_mw | 0.250 | 0.388 | 0.257 | 0.599 | — |
+
+Each run is listed below with its exit status and CPU time. A failed run keeps the figures it printed before it stopped, and its remaining cells read "failed".
+
+| Bench | Point | Commit | Started | Exit | CPU s | Failure |
+|---|---|---|---|---|---|---|
+| pump | ss_cold | 6022449 | 2026-12-21 12:54 UTC | 0 | 29 | — |
+| pump | ff_hot | 6022449 | 2026-12-21 12:54 UTC | 0 | 28 | — |
+| pump | ss_rc | 6022449 | 2026-12-21 12:55 UTC | 0 | 29 | — |
+| pump | ff_rc | 6022449 | 2026-12-21 12:55 UTC | 0 | 29 | — |
+| preset | ss_cold | 6022449 | 2026-12-21 12:56 UTC | 0 | 134 | — |
+| preset | ff_hot | 6022449 | 2026-12-21 12:56 UTC | 0 | 22 | — |
+| preset | ss_rc | 6022449 | 2026-12-21 12:57 UTC | 0 | 23 | — |
+| preset | ff_rc | 6022449 | 2026-12-21 12:57 UTC | 0 | 23 | — |
+| div | ss_cold | 6022449 | 2026-12-21 12:58 UTC | 0 | 392 | — |
+| div | ff_hot | 6022449 | 2026-12-21 13:00 UTC | 0 | 414 | — |
+| div | ss_rc | 6022449 | 2026-12-21 13:10 UTC | 0 | 426 | — |
+| div | ff_rc | 6022449 | 2026-12-21 13:13 UTC | 0 | 423 | — |
+
+Failed runs: none. Rows unmet: none.
+
+The model benches of the same `make crossings` run gave these figures, read
+from their logs.
+
+| Figure | ss_cold | ff_hot | ss_rc | ff_rc | Limit |
+|---|---|---|---|---|---|
+| Loop bandwidth over the lockable bands (MHz) | 10.79 to 15.96 | 11.01 to 11.36 | 11.24 to 11.94 | 8.54 to 12.9 | 8 to 16 |
+| Least damping | 1.19 | 1.25 | 1.55 | 0.85 | at least 0.7 |
+| Lock from reset (us), model with logic | 4.80 | 4.55 | 4.55 | 4.55 | at most 10 |
+| Lock band | 0 | 7 | 2 | 5 | — |
+| Bias start-up with C1 (us) | 0.80 | 0.25 | 0.39 | 0.37 | — |
+
+Every block worked at every crossing where it ran. The tuning window's DC
+conditions admit points where the ring does not run at ss_cold, so the
+window's top is lowered by short runs of band 7 until the ring runs at
+1 GHz or more with 150 mV of swing (0.460 to 0.405 V at ss_cold on these
+cells). The preset lies between 32 and 57 % of the window at every corner
+and crossing, and pump_i's idle offset stays within 0.6 ps of equivalent
+phase. At ss_cold the loop is 15.96 MHz wide in its fastest lockable band,
+inside the row by only 0.04 MHz, after 22.2 MHz on the cells before the ring
+was scaled (failure note 5.15). The ring bench has not yet run at the
+crossings on these cells. Its range part at ff_hot on the scaled ring put
+band 7's slowest point at 2.99 GHz (commit d4a9294, review finding R-8), and
+on the cells before the scaling its run at ss_cold passed the band sweep
+(fmin 1.019, fmax 6.199 GHz, commit 239f157) but was cut short in its held
+runs, so divider_fastest has no figure at the crossings. Both runs stand on
+the pending list.
+
+## 5 Wire loads
+
+The ring and its replica bias are the blocks most sensitive to parasitics,
+so every margin is also to be taken with all their wire loads doubled.
+`make wire2` runs the ring, spacing, model and loop benches at tt, ss and ff
+with wire = 2 in `build/wire2/`, and `scripts/wire_table.py` writes each
+row's figure and margin at wire 1 and 2 from those runs and the locked
+limits, with the wire-1 figures from `make corners` or from a signoff report
+(`make wire2 WIRE1="--report build/signoff/pll/report.json --commit HASH"`).
+
+So far only the model bench has run at wire 2, and on the cells before the
+ring was scaled for mismatch, which still carried each ring output's wire
+load twice (wire 1 from `make corners` at commit a525048, wire 2 from
+`make wire2` at commits 239f157 and a525048, both 2026-12-21). There the
+bandwidths moved by 0.27 MHz at most, the least damping by 0.024 (0.7391 to
+0.7385 at ff), the lock time at ss by one lock window (4.55 to 4.80 us) and
+the jitter estimate at tt from 7.84 to 8.40 ps. The ring, spacing and loop
+benches at wire 2, and every wire-2 run on the present cells, are on the
+pending list. On the present ring each output carries 76 fF of fixed load
+beside its 0.15 fF of wire, so doubling the wire adds about 0.2 % to that
+load; the runs that show its effect on every row are still to be made.
+
+## 6 Run times
 
 The CPU seconds of each bench in the run of `.ci/run` named above, where the
-benches shared 8 cores, are given in this table.
+benches shared 8 cores with two runs of `make crossings`, are given in this
+table. The ring bench's figure includes its child processes, three at a time.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| ring | 2846 | 2889 | 3407 |
-| loop | 3754 | 3531 | failed after about 150 |
-| model | 746 | 479 | 453 |
+| ring | 3063 | 2205 | 4496 |
+| loop | 1835 | stopped after the short run (about 1310) | 2497 |
+| model | 1348 | 1006 | 1061 |
+| spacing | not run | 1406 (signoff sim at 5fc6dd6) | not run |
 
-The loop bench's model comparison took 53 s at tt and 44 s at ss of its
-total. The logic bench takes about 85 s, and the pump and div benches 16 and
-364 s at tt outside signoff.
+The loop bench's settling run took 902, 657 and 1148 s at tt, ss and ff, its
+free run 87, 88 and 148 s and its short run 504, 450 and 795 s. At ff both
+runs went at a 3 ps step after a stall at 5 ps. The spacing bench runs only at
+ss in the sign-off; without mismatch it took 180 and 302 s at tt and ff
+outside signoff. The logic bench takes about 85 s, and the pump and div
+benches about 15 and 300 to 420 s a corner or crossing outside signoff.
+The spec group of that run took 3626 s of wall time, with the benches at
+every corner side by side; its three fault runs came after it.
 
-## 5 Plots
+## 7 Plots
 
 `doc/tuning_tt.png` shows the tt tuning curves of every band inside its
-window, drawn by `scripts/plot_tuning.py` from `make ring CORNER=tt` at commit
-c9d1092. `doc/lock_tt.png` shows the phase error and vctrl of the tt loop run
-of the `.ci/run` run at commit 2f95175, drawn by `scripts/plot_lock.py` from
-the loop bench's `lock.csv`. `doc/phase_noise_tt.png` shows the estimated phase noise at tt by
-source (ring, replica bias, both pumps and the assumed reference floor),
-drawn by `scripts/plot_phase_noise.py` from the `noise.csv` that
-`scripts/jitter.tcl` writes in the model bench's run folder.
+window, drawn by `scripts/plot_tuning.py` from the ring bench at tt in the CI rehearsal of commit 6022449. `doc/lock_tt.png` shows
+the phase error and vctrl of the loop bench's settling run at tt (behavioural
+ring and divider, transistor detector, pumps and filter) at commit 581599b,
+drawn by `scripts/plot_lock.py` from the bench's `lock.csv`.
+`doc/phase_noise_tt.png` shows the estimated phase noise at tt by source
+(ring, replica bias, both pumps and the assumed reference floor) from the
+model bench at commit 581599b, drawn by `scripts/plot_phase_noise.py` from
+the `noise.csv` that `scripts/jitter.tcl` writes in the model bench's run
+folder.
