@@ -36,6 +36,7 @@ STAGES           = 4         # delay cells in the ring
 SETTLE_CYCLES    = 0.75      # ring cycles from a kick to its phase reading
 GUARD_CYCLES     = 0.1       # ring cycles kept clear before the next kick
 SPREAD_LIMIT     = 0.1       # largest spread of one phase reading, share of its step
+PERIOD_SETTLED   = 0.01      # largest share a cycle from the first kick on may differ from the median
 HARMONICS        = 6         # Fourier terms of the fitted ISF
 REFERENCE_FLOOR  = -150.0    # dBc/Hz of the reference, an assumption
 BAND_LOW_HZ      = 1e4       # integration limits of the random jitter
@@ -170,7 +171,8 @@ def isf(t, reference, kicked, phase_wave, kick_times, kick_charges, q_max,
     phase_wave the kicked node's differential waveform in the reference ring.
     Each kick's phase step is the change of the mean edge offset between the
     windows after it and before it, so the shift that earlier kicks left is
-    taken off. Returns (phases, gammas, steps, spreads): phase of the kick
+    taken off. The reading before the first kick spans one kick spacing,
+    like the others. Returns (phases, gammas, steps, spreads): phase of the kick
     from the last rising crossing of phase_wave, Gamma = step * q_max / q,
     the step in rad, and the spread of the edge offsets in each window.
     """
@@ -185,12 +187,20 @@ def isf(t, reference, kicked, phase_wave, kick_times, kick_charges, q_max,
         raise ValueError("kick charges and q_max must not be zero")
 
     period = period_of(t, phase_wave)
+    rises = crossings(t, phase_wave, 0.0, "rise")
+    cycles = np.diff(rises)[rises[:-1] >= kick_times[0] - period]
+    if cycles.size and np.max(np.abs(cycles / period - 1)) > PERIOD_SETTLED:
+        raise ValueError(f"ring period moves by {100 * np.max(np.abs(cycles / period - 1)):.2g} % "
+                         "after the first kick; the ring has not settled")
     ref_edges, kick_edges = paired_edges(t, reference, kicked, period)
     offsets = kick_edges - ref_edges
 
     settle = settle_cycles * period
     guard = guard_cycles * period
-    starts = np.concatenate([[t[0] + settle], kick_times + settle])
+    # the window before the first kick is as long as those between kicks, so
+    # the two copies' start-up drift apart does not enter the first reading
+    first_start = max(t[0] + settle, kick_times[0] - (kick_times[1] - kick_times[0]) + settle)
+    starts = np.concatenate([[first_start], kick_times + settle])
     stops = np.concatenate([kick_times - guard, [t[-1]]])
     means = []
     spreads = []
@@ -204,7 +214,6 @@ def isf(t, reference, kicked, phase_wave, kick_times, kick_charges, q_max,
     spreads = np.array(spreads)
 
     steps = -2 * math.pi * np.diff(means) / period
-    rises = crossings(t, phase_wave, 0.0, "rise")
     phases = []
     for time in kick_times:
         before = rises[rises <= time]

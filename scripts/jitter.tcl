@@ -13,7 +13,7 @@ namespace eval jitter {
     variable charge   0.1e-15    ;# C, about 4 % of q_max
     variable width    2e-12      ;# s, flat top of a kick
     variable edge     0.5e-12    ;# s, rise and fall of a kick
-    variable first    0.75e-9    ;# s, first kick, once the ring's swing has settled
+    variable first    2.5e-9     ;# s, first kick, once the ring has left its start (period within 0.3 %)
     variable steps    200        ;# time steps a ring cycle
 
     # ---- noise ----

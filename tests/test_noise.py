@@ -18,14 +18,17 @@ def true_gamma(phase):
     return 0.1 + 0.6 * np.sin(phase) - 0.2 * np.cos(2 * phase)
 
 
-def kicked_pair(gamma, charge=1e-16, kicks=24, spacing=1.5, period=1 / F0):
-    """Reference and kicked sine pairs whose phase steps by gamma(x) * q / q_max at each kick."""
+def kicked_pair(gamma, charge=1e-16, kicks=24, spacing=1.5, period=1 / F0, drift=0.0):
+    """Reference and kicked sine pairs whose phase steps by gamma(x) * q / q_max at each kick.
+
+    drift rad is the kicked copy's start-up offset, gone by 0.4 ns.
+    """
     first = 1e-9
     times = first + (np.arange(kicks) * spacing + np.arange(kicks) / kicks) * period
     t = np.arange(0, times[-1] + 2 * period, period / 200)
     phases = 2 * math.pi * ((times / period) % 1.0)
     steps = gamma(phases) * charge / Q_MAX
-    shift = np.zeros_like(t)
+    shift = drift * np.clip(1 - t / 0.4e-9, 0, None)
     for time, step in zip(times, steps):
         shift += np.where(t >= time, step, 0.0)
     reference = np.sin(2 * math.pi * t / period)
@@ -55,6 +58,22 @@ def test_isf_of_a_delayed_ring_is_negative():
     _, gammas, steps, _ = noise.isf(t, reference, kicked, reference, times, charges, Q_MAX)
     assert np.all(steps < 0)
     assert gammas == pytest.approx(np.full(gammas.size, -0.5), abs=0.01)
+
+
+def test_start_drift_before_the_first_kick_stays_out_of_the_reading():
+    t, reference, kicked, times, charges, phases = kicked_pair(true_gamma, drift=0.3)
+    _, gammas, steps, spreads = noise.isf(t, reference, kicked, reference, times, charges, Q_MAX)
+    assert gammas == pytest.approx(true_gamma(phases), abs=0.01)
+    assert np.max(spreads) * 2 * math.pi * F0 < 0.1 * np.sqrt(np.mean(steps ** 2))
+
+
+def test_a_ring_still_settling_at_the_first_kick_fails():
+    t, reference, kicked, times, charges, _ = kicked_pair(true_gamma)
+    # the first cycles run 5 % fast until 1.5 ns, past the first kick at 1 ns
+    fast = 1 + 0.05 * np.clip(1 - t / 1.5e-9, 0, None)
+    phase = 2 * math.pi * F0 * np.cumsum(fast) * (t[1] - t[0])
+    with pytest.raises(ValueError, match="not settled"):
+        noise.isf(t, np.sin(phase), np.sin(phase), np.sin(phase), times, charges, Q_MAX)
 
 
 def test_isf_needs_kicks_and_charges():
