@@ -738,6 +738,22 @@ cause found and the fix made. The run that showed it is named.
    65 mV lower than the others. No repair is made in the measurement code.
    The case stands as a listed row of the crossings.
 
+5.16 ISF kicks landed in a ring still leaving its start
+   The model bench of the pump_p fault copy stopped at tt in the clean-clone
+   CI run of commit 77ce823 with "edge offsets spread by 0.11 of the rms
+   phase step". The ISF deck starts both rings with uic, and the ring's
+   internal nodes that the .ic does not set start at 0 V. Through the gates
+   of the scaled ring they lift vbp from 0.398 to 0.470 V in the first step,
+   so the ring ran 32 % fast at first and was still 14 % fast at the first
+   kick at 0.75 ns, where a kick took 1.5 cycles to settle. The unpatched
+   copy read a spread of 0.06 from the same start. The first kick now comes
+   at 2.5 ns, where the period is within 0.3 % of its settled value; the
+   reading before it spans one kick spacing, and the ISF step fails on a
+   ring whose period moves by more than 1 % after the first kick. At tt
+   (run_bench model tt, commit 0b923cd) the spread is 0.009, the
+   fault copy reads damping 0.303, and the random jitter estimate stays
+   7.66 ps, since the ISF and q_max moved together.
+
 6 Control logic
 ---------------
 
