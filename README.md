@@ -447,6 +447,7 @@ ring and divider, transistor detector, pumps and filter) at commit 581599b,
 drawn by `scripts/plot_lock.py` from the bench's `lock.csv`.
 `doc/phase_noise_tt.png` shows the estimated phase noise at tt by source
 (ring, replica bias, both pumps and the assumed reference floor) from the
-model bench at commit 581599b, drawn by `scripts/plot_phase_noise.py` from
+model bench at tt (`tclsh scripts/run_bench.tcl model tt`, commit 0b923cd,
+2026-12-21, 1355 CPU s), drawn by `scripts/plot_phase_noise.py` from
 the `noise.csv` that `scripts/jitter.tcl` writes in the model bench's run
 folder.
