@@ -33,6 +33,13 @@ set loop_stop   [expr {$enable + $settle_max + ($spur_cycles + 2) * $period}]
 # short transistor run from lock
 set short_error  40e-12
 set short_cycles 10
+# A uic start leaves vbp and vbn tens of millivolts off their levels in the
+# first step, and at ss the ring takes over 10 ns to come back within 0.1 %,
+# so the free and short runs enable the detector at 30 ns and fail if the
+# ring's mean period still moves by more than ring_settled from the feedback
+# period before the last to the last.
+set short_enable 30e-9
+set ring_settled 1e-4
 
 # The whole transistor loop takes about an hour a corner, so by the
 # specification's rule the loop runs in two: the settling run on a
@@ -165,7 +172,8 @@ set transistor_options [list header $bench::header netlist $bench::netlist osc t
 # creeps would read early. With cycles above 0 it runs that many reference
 # cycles after the first edge and stops.
 proc loop_session {name options step error cycles vectors} {
-    global enable vdd period check_first check_every loop_stop tail spur_cycles
+    global vdd period check_first check_every loop_stop tail spur_cycles ring_settled
+    set enable [dict get $options enable]
     set wave [file join $bench::dir $name.txt]
     set chan [bench::session_open $name [loopdeck::deck {*}[dict merge $options [list step $step]]]]
 
@@ -176,9 +184,11 @@ proc loop_session {name options step error cycles vectors} {
         return stall
     }
     bench::session_send $chan "wrdata $wave $vectors"
-    set start [bench::figures [bench::python loopfigures refdelay $wave $vdd $enable $error] refdelay]
-    bench::note [format "$name: feedback period before the enable %.2f ps, next feedback edge %s s, reference delay %s s" \
-        [expr {[dict get $start fb_period] * 1e12}] [dict get $start following] [dict get $start refdelay]]
+    set settled [expr {$cycles != 0 ? $ring_settled : ""}]
+    set start [bench::figures [bench::python loopfigures refdelay $wave $vdd $enable $error {*}$settled] refdelay]
+    bench::note [format "$name: feedback period before the enable %.2f ps, ring drift %.1e over the last, next feedback edge %s s, reference delay %s s" \
+        [expr {[dict get $start fb_period] * 1e12}] [dict get $start ring_drift] [dict get $start following] \
+        [dict get $start refdelay]]
     bench::session_send $chan "alter @vref\[pulse\] = \[ 0 $vdd [dict get $start refdelay] 20p 20p\
         [expr {$period / 2 - 20e-12}] $period \]"
 
@@ -300,16 +310,18 @@ if {$form eq "whole"} {
     # over ten cycles outweighs the step. A free run to the enable gives its
     # feedback period, and the short run starts where K_v puts the ring at N
     # times the reference, in lock.
-    set free_period [lindex [loop_run free $transistor_options $short_error -1 [loopdeck::vectors]] 3]
+    set free_options [dict merge $transistor_options [list enable $short_enable]]
+    set free_period [lindex [loop_run free $free_options $short_error -1 [loopdeck::vectors]] 3]
     set vstart [format %.5f [expr {$vlock - (16 / $period - 16 / $free_period) / [dict get $fit kv]}]]
     bench::note [format "free: ring at %.4f GHz at %s V, short run from %s V" \
         [expr {16 / $free_period / 1e9}] $vlock $vstart]
-    set short_options [dict merge $transistor_options [list vlock $vstart ic [bench::bias_at $bias_table $vstart]]]
+    set short_options [dict merge $free_options [list vlock $vstart ic [bench::bias_at $bias_table $vstart]]]
     lassign [loop_run short $short_options $short_error $short_cycles [loopdeck::vectors]] wave reached target fb_period
     set lock_csv [file join $bench::dir short.csv]
-    set short [bench::figures [bench::python loopfigures short $wave $lock_csv $vdd $enable $short_cycles] short]
-    bench::note [format "short: first error %s ps, last %s ps after %d cycles, correction %s" \
-        [dict get $short first_ps] [dict get $short last_ps] $short_cycles [dict get $short correction]]
+    set short [bench::figures [bench::python loopfigures short $wave $lock_csv $vdd $short_enable $short_cycles] short]
+    bench::note [format "short: first error %s ps, last %s ps after %d cycles, %s of the error off a cycle with a drift of %s ps a cycle, correction %s" \
+        [dict get $short first_ps] [dict get $short last_ps] $short_cycles [dict get $short share] \
+        [dict get $short drift_ps] [dict get $short correction]]
     if {[dict get $short correction] ne "right"} { bench::fail "short: the transistor loop corrects with the wrong sign" }
     dict set figures ratio [dict get $short ratio]
     dict set figures power_mw [dict get $short power_mw]

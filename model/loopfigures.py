@@ -26,9 +26,11 @@ def read_loop(path):
 
 # ---- Steps -----------------------------------------------------------------
 
-def reference_delay(path, vdd, enable, step):
+def reference_delay(path, vdd, enable, step, settled=None):
     """Delay of the reference source that puts its first edge after the enable step ahead of
-    the feedback edge it meets, with the next feedback edge and the feedback period."""
+    the feedback edge it meets, with the next feedback edge and the feedback period. With
+    settled, a ring_drift larger than that share fails, since the feedback period would then
+    not hold after the enable."""
     wave = read_loop(path)
 
     # the divider settles from zero in its first cycles, so its first edges are skipped
@@ -41,8 +43,27 @@ def reference_delay(path, vdd, enable, step):
     while following < enable + 0.5e-9:
         following += period
 
+    drift = ring_drift(wave["ring"], period)
+    if settled is not None and abs(drift) > settled:
+        raise ValueError(f"ring period moved by {100 * drift:.3g} % over the last feedback period before "
+                         f"the enable, more than {100 * settled:.3g} %; the ring has not settled")
+
     # the source edge is timed at its midpoint; the reference buffer's delay adds to the step
     return following - step - SOURCE_EDGE / 2, following, period
+
+
+def ring_drift(ring, period):
+    """Change of the ring's mean period from the window of one feedback period before the last
+    to the last window, which ends at the record's end, as a share of the last."""
+    t, v = ring
+    edges = measure.crossings(t, v, 0.0)
+    means = []
+    for start in (t[-1] - 2 * period, t[-1] - period):
+        inside = edges[(edges >= start) & (edges <= start + period)]
+        if inside.size < 3:
+            raise ValueError("fewer than three ring edges in a feedback period before the enable")
+        means.append((inside[-1] - inside[0]) / (inside.size - 1))
+    return (means[1] - means[0]) / means[1]
 
 
 def loop_state(path, vdd, enable, tail, band=SETTLE_BAND, drift_max=DRIFT_MAX, spur_cycles=0):
@@ -124,10 +145,9 @@ def write_trajectory(csv_path, times, errors, t, vctrl):
 
 def short_figures(path, csv_path, vdd, enable, cycles):
     """Figures of the short transistor run started in lock: ring cycles per reference cycle
-    over its last cycles, the first and last phase error, and the loop's power over the same
-    cycles; writes the trajectory to csv_path. The correction has the right sign when the last
-    error is less than half the first; a loop that overshoots a little still counts, one that
-    drives the error away does not."""
+    over its last cycles, the first and last phase error, the loop's power over the same
+    cycles, and the correction that correction_fit reads from the errors; writes the
+    trajectory to csv_path."""
     wave = read_loop(path)
     ref = measure.crossings(*wave["ref"], vdd / 2)
     fb = measure.crossings(*wave["fb"], vdd / 2)
@@ -137,17 +157,39 @@ def short_figures(path, csv_path, vdd, enable, cycles):
         raise ValueError(f"{errors.size} reference cycles after the enable, {cycles + 1} needed")
     write_trajectory(csv_path, times, errors, *wave["vctrl"])
 
-    first, last = errors[0], errors[-1]
-    right = abs(last) < 0.5 * abs(first)
+    share, drift, right = correction_fit(errors)
     t_supply, current = wave["supply"]
     figures = {
         "ratio": measure.cycle_ratio(ring, ref, cycles),
-        "first_ps": first * 1e12,
-        "last_ps": last * 1e12,
+        "first_ps": errors[0] * 1e12,
+        "last_ps": errors[-1] * 1e12,
+        "share": share,
+        "drift_ps": drift * 1e12,
         "correction": "right" if right else "wrong",
         "power_mw": measure.supply_power(t_supply, -current, vdd, ref[-1 - cycles], ref[-1]) * 1e3,
     }
     return figures
+
+
+def correction_fit(errors):
+    """Share of the phase error that the loop takes off each cycle and the drift a cycle that
+    a start off frequency adds, fitted as change = drift - share * error over the per-cycle
+    errors; with whether the correction has the right sign. It has when the share is positive
+    and the last change is under half the first, so a decaying phase step and the pull-in of
+    a start frequency error both count, and an error that grows or stands still does not."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < 4:
+        raise ValueError("at least four phase errors are needed for the correction")
+    if not np.all(np.isfinite(errors)):
+        raise ValueError("a phase error is NaN or infinite")
+    changes = np.diff(errors)
+    phase = errors[:-1]
+    if np.ptp(phase) == 0:
+        return 0.0, float(changes.mean()), False
+    slope, drift = np.polyfit(phase, changes, 1)
+    share = -float(slope)
+    right = share > 0 and abs(changes[-1]) < 0.5 * abs(changes[0])
+    return share, float(drift), bool(right)
 
 
 def ring_fit(params_path, band, vctrl):
@@ -174,12 +216,12 @@ def ring_fit(params_path, band, vctrl):
 
 # ---- Command line ----------------------------------------------------------
 
-USAGE = ("usage: loopfigures.py refdelay WAVE VDD ENABLE STEP | state WAVE VDD ENABLE TAIL [SPUR_CYCLES]"
+USAGE = ("usage: loopfigures.py refdelay WAVE VDD ENABLE STEP [SETTLED] | state WAVE VDD ENABLE TAIL [SPUR_CYCLES]"
          " | figures WAVE CSV VDD ENABLE PERIOD TAIL | settling WAVE CSV VDD ENABLE PERIOD TAIL"
          " | short WAVE CSV VDD ENABLE CYCLES | ring PARAMS BAND VCTRL")
 
 FORMATS = {"settle_ns": ".4g", "ratio": ".6g", "spe_ps": ".4g", "spur_dbc": ".4g", "power_mw": ".4g",
-           "first_ps": ".4g", "last_ps": ".4g", "correction": "s", "f0": ".6e", "v0": ".5f", "kv": ".6e",
+           "first_ps": ".4g", "last_ps": ".4g", "share": ".4g", "drift_ps": ".4g", "correction": "s", "f0": ".6e", "v0": ".5f", "kv": ".6e",
            "kp": ".6e", "gmb": ".6e", "f_curve": ".6e"}
 
 
@@ -195,11 +237,13 @@ def main(arguments):
         raise SystemExit(USAGE)
     step = arguments[0]
     try:
-        if step == "refdelay" and len(arguments) == 5:
+        if step == "refdelay" and len(arguments) in (5, 6):
             delay, following, period = reference_delay(arguments[1], *(float(value) for value in arguments[2:]))
+            drift = ring_drift(read_loop(arguments[1])["ring"], period)
             print(f"refdelay = {delay:.6e}")
             print(f"following = {following:.6e}")
             print(f"fb_period = {period:.6e}")
+            print(f"ring_drift = {drift:.3e}")
         elif step == "state" and len(arguments) in (5, 6):
             spur_cycles = int(arguments[5]) if len(arguments) == 6 else 0
             state = loop_state(arguments[1], float(arguments[2]), float(arguments[3]), int(arguments[4]),
