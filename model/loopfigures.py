@@ -53,17 +53,18 @@ def reference_delay(path, vdd, enable, step, settled=None):
 
 
 def ring_drift(ring, period):
-    """Change of the ring's mean period from the window of one feedback period before the last
-    to the last window, which ends at the record's end, as a share of the last."""
-    t, v = ring
-    edges = measure.crossings(t, v, 0.0)
-    means = []
-    for start in (t[-1] - 2 * period, t[-1] - period):
-        inside = edges[(edges >= start) & (edges <= start + period)]
-        if inside.size < 3:
-            raise ValueError("fewer than three ring edges in a feedback period before the enable")
-        means.append((inside[-1] - inside[0]) / (inside.size - 1))
-    return (means[1] - means[0]) / means[1]
+    """Change of the ring's mean period from the feedback period before the last to the last,
+    each counted in whole ring cycles back from the last ring edge, as a share of the last.
+    Whole feedback periods take out the divider's pull on the ring, which repeats with them."""
+    edges = measure.crossings(*ring, 0.0)
+    if edges.size < 3:
+        raise ValueError("fewer than three ring edges before the enable")
+    cycles = int(round(period / np.median(np.diff(edges))))
+    if cycles < 1 or edges.size < 2 * cycles + 1:
+        raise ValueError(f"fewer than two feedback periods of ring edges before the enable ({edges.size} edges)")
+    late = (edges[-1] - edges[-1 - cycles]) / cycles
+    early = (edges[-1 - cycles] - edges[-1 - 2 * cycles]) / cycles
+    return (late - early) / late
 
 
 def loop_state(path, vdd, enable, tail, band=SETTLE_BAND, drift_max=DRIFT_MAX, spur_cycles=0):
