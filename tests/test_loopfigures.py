@@ -21,15 +21,16 @@ def square(t, edges, width=2e-9, rise=20e-12):
 
 
 def loop_record(path, stop=200e-9, step=5e-12, initial=250e-12, final=-3e-12, tau=10e-9,
-                spur_rad=0.02, supply_ma=1.5, fb_edges=None):
+                spur_rad=0.02, supply_ma=1.5, fb_edges=None, chirp=0.0):
     """Loop record (t ref t fb t vctrl t vbp t ring t supply) of a loop settling from a phase step.
-    Every pulse crosses half the supply 10 ps after its listed edge."""
+    Every pulse crosses half the supply 10 ps after its listed edge. The ring's frequency moves
+    by the share chirp each second."""
     t = np.arange(0.0, stop + step / 2, step)
     ref_edges = np.arange(2e-9, stop - 2e-9, PERIOD)
     if fb_edges is None:
         errors = np.where(ref_edges > ENABLE, final + initial * np.exp(-(ref_edges - ENABLE) / tau), initial)
         fb_edges = ref_edges + errors
-    ring = np.sin(2 * np.pi * 4e9 * t + spur_rad * np.sin(2 * np.pi * 250e6 * t))
+    ring = np.sin(2 * np.pi * 4e9 * (t + chirp * t ** 2 / 2) + spur_rad * np.sin(2 * np.pi * 250e6 * t))
     columns = [square(t, ref_edges), square(t, fb_edges), np.full(t.size, 0.4), np.full(t.size, 0.41),
                0.2 * ring, np.full(t.size, -supply_ma * 1e-3)]
     np.savetxt(path, np.column_stack([value for column in columns for value in (t, column)]), fmt="%.9e")
@@ -197,3 +198,116 @@ def test_ring_fit_bad_input(cases, tmp_path):
         loopfigures.ring_fit(tmp_path / "absent.json", 2, 0.415)
     with pytest.raises(SystemExit):
         loopfigures.main(["ring", str(cases / "plant_tt.json"), "two", "0.415"])
+
+
+# ---- Correction of the short run ---------------------------------------------
+
+def errors_record(path, errors):
+    """Record whose feedback edges after the enable carry the given phase errors, one for each
+    reference edge from 10 ns to 58 ns, and the first of them before."""
+    ref_edges = np.arange(2e-9, 60e-9, PERIOD)
+    after = ref_edges > ENABLE - 1e-12
+    assert np.count_nonzero(after) == len(errors)
+    shifts = np.full(ref_edges.size, errors[0])
+    shifts[after] = errors
+    return loop_record(path, stop=62e-9, fb_edges=ref_edges + shifts)
+
+
+def loop_errors(first, drift, share, count=13):
+    """Per-cycle errors of a loop that takes share of the error off each cycle while a start off
+    frequency adds drift; a negative share stands for swapped pumps."""
+    errors = [first]
+    for _ in range(count - 1):
+        errors.append(errors[-1] + drift - share * errors[-1])
+    return np.array(errors)
+
+
+def test_short_run_phase_step_share(tmp_path):
+    path = loop_record(tmp_path / "step.txt", stop=62e-9, initial=40e-12, final=0.0, tau=20e-9)
+    figures = loopfigures.short_figures(path, tmp_path / "step.csv", VDD, ENABLE, 10)
+    # each 4 ns cycle of a 20 ns decay takes 1 - exp(-0.2) of the error off
+    assert figures["share"] == pytest.approx(1 - np.exp(-0.2), abs=1e-3)
+    assert figures["drift_ps"] == pytest.approx(0.0, abs=0.02)
+    assert figures["correction"] == "right"
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_short_run_pull_in_of_a_start_frequency_error(tmp_path, sign):
+    # ring 0.5 % fast: 20 ps a cycle, pulled in towards -80 ps by a quarter of the error a cycle
+    errors = sign * loop_errors(10e-12, -20e-12, 0.25)
+    path = errors_record(tmp_path / "pull.txt", errors)
+    figures = loopfigures.short_figures(path, tmp_path / "pull.csv", VDD, ENABLE, 10)
+    assert figures["first_ps"] == pytest.approx(sign * 10, abs=0.05)
+    assert figures["last_ps"] == pytest.approx(errors[-1] * 1e12, abs=0.05)
+    assert abs(figures["last_ps"]) > 5 * abs(figures["first_ps"])
+    assert figures["share"] == pytest.approx(0.25, abs=1e-3)
+    assert figures["drift_ps"] == pytest.approx(sign * -20, abs=0.05)
+    assert figures["correction"] == "right"
+
+
+@pytest.mark.parametrize("first, drift", [(40e-12, 0.0), (10e-12, -20e-12), (-40e-12, 5e-12)])
+def test_short_run_swapped_pumps_are_wrong(tmp_path, first, drift):
+    errors = loop_errors(first, drift, -0.2)
+    path = errors_record(tmp_path / "swapped.txt", errors)
+    figures = loopfigures.short_figures(path, tmp_path / "swapped.csv", VDD, ENABLE, 10)
+    assert figures["share"] == pytest.approx(-0.2, abs=1e-3)
+    assert figures["correction"] == "wrong"
+
+
+def test_short_run_error_that_turns_and_grows_is_wrong():
+    # falls from 40 ps, then grows again by 6 ps a cycle: the share fits positive
+    errors = np.array([40, 30, 22, 16, 12, 9, 7, 6, 6, 7, 9, 13, 19]) * 1e-12
+    share, _, right = loopfigures.correction_fit(errors)
+    assert share > 0
+    assert not right
+    # the same fall, leveling off, is right
+    assert loopfigures.correction_fit(errors[:9])[2]
+
+
+def test_correction_fit_bad_input(tmp_path, cases):
+    with pytest.raises(ValueError):
+        loopfigures.correction_fit(np.array([40e-12, 30e-12, 20e-12]))
+    with pytest.raises(ValueError):
+        loopfigures.correction_fit(np.array([40e-12, np.nan, 20e-12, 10e-12]))
+    with pytest.raises(ValueError):
+        loopfigures.short_figures(tmp_path / "absent.txt", tmp_path / "short.csv", VDD, ENABLE, 10)
+    with pytest.raises(ValueError):
+        loopfigures.short_figures(cases / "loopfigures_garbled.txt", tmp_path / "short.csv", VDD, ENABLE, 10)
+    with pytest.raises(SystemExit):
+        loopfigures.main(["short", str(tmp_path / "absent.txt"), str(tmp_path / "short.csv"), "0.7", "10e-9", "10"])
+
+
+# ---- Ring settled before the enable -------------------------------------------
+
+def test_ring_drift_of_a_steady_ring(record):
+    # the spur's 0.02 rad at the reference repeats with each feedback period
+    wave = loopfigures.read_loop(record)
+    assert abs(loopfigures.ring_drift(wave["ring"], PERIOD)) < 1e-6
+
+
+@pytest.mark.parametrize("chirp", [2.5e5, -2.5e5])
+def test_ring_drift_of_a_ring_still_moving(tmp_path, chirp):
+    # frequency moving by 2.5e-4 a ns, windows 4 ns apart: the period moves by 1e-3 of itself
+    path = loop_record(tmp_path / "moving.txt", stop=9.8e-9, fb_edges=np.array([1.3e-9, 5.3e-9, 9.3e-9]),
+                       chirp=chirp)
+    wave = loopfigures.read_loop(path)
+    assert loopfigures.ring_drift(wave["ring"], PERIOD) == pytest.approx(-chirp * 4e-9, rel=0.02)
+    assert loopfigures.reference_delay(path, VDD, ENABLE, 40e-12)[2] == pytest.approx(4e-9, abs=1e-13)
+    with pytest.raises(ValueError, match="not settled"):
+        loopfigures.reference_delay(path, VDD, ENABLE, 40e-12, settled=1e-4)
+
+
+def test_reference_delay_on_a_settled_ring(tmp_path, capsys):
+    path = loop_record(tmp_path / "steady.txt", stop=9.8e-9, fb_edges=np.array([1.3e-9, 5.3e-9, 9.3e-9]))
+    assert loopfigures.reference_delay(path, VDD, ENABLE, 40e-12, settled=1e-4)[1] == \
+        pytest.approx(13.31e-9, abs=1e-13)
+    loopfigures.main(["refdelay", str(path), "0.7", "10e-9", "40e-12", "1e-4"])
+    printed = capsys.readouterr().out
+    assert "fb_period = 4.000000e-09" in printed
+    assert "ring_drift = " in printed
+
+
+def test_ring_drift_needs_two_feedback_periods(tmp_path):
+    path = loop_record(tmp_path / "brief.txt", stop=6e-9, fb_edges=np.array([1.3e-9, 5.3e-9]))
+    with pytest.raises(ValueError):
+        loopfigures.ring_drift(loopfigures.read_loop(path)["ring"], PERIOD)
