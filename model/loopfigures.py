@@ -173,11 +173,12 @@ def short_figures(path, csv_path, vdd, enable, cycles):
 
 
 def correction_fit(errors):
-    """Share of the phase error that the loop takes off each cycle and the drift a cycle that
-    a start off frequency adds, fitted as change = drift - share * error over the per-cycle
-    errors; with whether the correction has the right sign. It has when the share is positive
-    and the last change is under half the first, so a decaying phase step and the pull-in of
-    a start frequency error both count, and an error that grows or stands still does not."""
+    """Share of the phase error that the loop takes off each cycle and the drift a cycle left
+    beside it, fitted as change = drift - share * error over the per-cycle errors; with whether
+    the correction has the right sign. It has when the share is positive and the last change
+    is under half the first, so a decaying phase step and the pull-in of a start frequency
+    error both count, and an error that grows or stands still does not. A start off frequency
+    and the static error that the loop settles to, drift / share, both enter the drift."""
     errors = np.asarray(errors, dtype=float)
     if errors.ndim != 1 or errors.size < 4:
         raise ValueError("at least four phase errors are needed for the correction")
