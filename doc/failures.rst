@@ -561,6 +561,46 @@ cause found and the fix made. The run that showed it is named.
    sign test that reads a decaying frequency error, are still to be
    mended.
 
+4.22 Short transistor run enabled while the ring's bias still settled
+   Nothing moved the ring at the enable. In the waveforms of the
+   rehearsal of 4.21, vbp left its initial condition in the first time
+   step (0.410 to 0.442 V at ss, 0.397 to 0.439 V at tt, 0.415 to 0.471 V
+   at ff) and came back through the bias buffer with a time constant of
+   about 3 ns at ss. At ss the ring's period fell from 252.2 ps over 2 to
+   4 ns to 248.9 ps over 10 to 12 ns while vctrl stayed within 2 uV. The
+   feedback period of 4000.4 ps that the bench read from the edges at 4
+   and 8 ns was thus that of a ring still slowed by its bias, and at the
+   enable the ring ran 0.55 % fast. After the enable vctrl rose by only
+   0.06 mV, and the change of the error a cycle fell from -22.7 to -1.6 ps
+   as the proportional pump held vbp up. At tt the same start left the
+   ring 0.06 % fast. Reruns of the ss deck to 6 ns showed vbn kicked from
+   0.360 to 0.437 V in the first step as well, and setting the ring's tail
+   nodes and the pump mirrors in .ic changed neither kick. The free and
+   short runs now enable the detector at 30 ns and fail if the ring's mean
+   period moves by more than 1e-4 from one feedback period to the next
+   before the enable. The sign test now fits the change of the error a
+   cycle against the error, and the correction is right when the fitted
+   share is positive and the last change is under half the first, so the
+   pull-in of a start frequency error counts as right and swapped pumps
+   still read wrong. At commit 36d0f68 (LOOP_FORM=short at ss) the ring
+   held 250.015 ps from 16 to 30 ns, the feedback period before the enable
+   read 4000.28 ps with a drift of 3.3e-6, and the error went from 27.2 to
+   -3.4 ps, with 0.184 of the error taken off a cycle. The two-run bench
+   at commit 6436488 then gave the results in the table below, where the
+   rehearsal had read 23.4 % at tt and no figure at ss.
+
+   ====  ====================  ==============  ===============
+   Run   Short run error (ps)  Share a cycle   model_err_pct
+   ====  ====================  ==============  ===============
+   tt    29.3 to -2.8          0.192           5.85
+   ss    27.2 to -3.4          0.184           11.62
+   ff    32.0 to -4.8          0.158           2.85
+   ====  ====================  ==============  ===============
+
+   The settling run keeps its enable at 10 ns, where its behavioural ring
+   still drifted by 5.0e-4 at tt and 1.2e-3 at ss from one feedback period
+   to the next.
+
 5 Measurement code
 ------------------
 
