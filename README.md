@@ -222,9 +222,15 @@ the remaining error taken out.
 
 The short run has every block on transistors. A free run up to the enable
 gives the ring's frequency, and the run starts where K_v puts the ring at
-4.0 GHz, with a 40 ps phase error. It runs ten reference cycles and gives
-the ratio, the power and the sign of the correction, which must bring the
-last error under half the first. The reference arrives from a 20 ps pulse
+4.0 GHz, with a 40 ps phase error. A start from initial conditions leaves
+vbp and vbn tens of millivolts off, and at ss the ring takes over 10 ns to
+settle, so the free and short runs enable the detector at 30 ns. The bench
+fails if the ring's mean period still moves by more than 1e-4 from one
+feedback period to the next before the enable. The short run then takes ten
+reference cycles and gives the ratio, the power and the sign of the
+correction. A line fitted to the change of the error a cycle against the
+error must take a positive share of the error off each cycle, and the last
+change must be under half the first (failure note 4.22). The reference arrives from a 20 ps pulse
 through 50 Ohm and a two-stage buffer on the bench supply, and every phase
 buffer drives a lane stand-in on a separate supply, so power_mw counts the
 loop and the phase buffers only. model_err_pct compares the per-cycle model
@@ -239,8 +245,10 @@ the plant with the parameter sets of `tests/cases/plant_tt.json`, `_ss` and
 `_ff` (copied from model bench runs), and runs the Icarus reset test.
 
 The figures below come from the run of `.ci/run` on commit 6022449 named in
-section 1 (2026-12-21) and are read from its bench logs, except
-the phase spacing, which comes from `signoff sim signoff/pll.toml spacing
+section 1 (2026-12-21) and are read from its bench logs, except the loop
+bench's rows, which come from `tclsh scripts/run_bench.tcl loop CORNER` at
+commit 6436488 (2026-12-21), after the short run's repair of failure note
+4.22, and the phase spacing, which comes from `signoff sim signoff/pll.toml spacing
 --corner ss` at commit 5fc6dd6, since the CI run's spacing bench lacked the
 pump cells that its tuning window needs. K_v and K_p are negative because a
 higher vctrl or vbp slows the ring.
@@ -259,12 +267,12 @@ higher vctrl or vbp slows the ring.
 | Ring range (GHz), ring bench | 1.227 to 9.725 | 1.261 to 5.196 | 1.298 to 15.771 |
 | Least band overlap (%), ring bench | 94.0 | 78.0 | 95.6 |
 | Fastest held ring (GHz) and its count, ring bench | 11.65, 16 | 7.50, 16 | 18.75, 16 |
-| Loop settling (ns), settling run | 225.7 | stopped | 169.8 |
-| Static phase error (ps), settling run | -4.5 | stopped | -2.5 |
-| Reference spur (dBc), settling run | -60.9 | stopped | -90.5 |
-| Ring cycles per reference cycle, short run | 16 | stopped | 16 |
-| Loop and phase buffer power (mW), short run | 3.96 | stopped | 5.51 |
-| Model against the short run (%), loop bench | 23.4 | stopped | 2.9 |
+| Loop settling (ns), settling run | 225.7 | 49.75 | 169.8 |
+| Static phase error (ps), settling run | -4.5 | -5.7 | -2.5 |
+| Reference spur (dBc), settling run | -60.9 | -59.8 | -90.5 |
+| Ring cycles per reference cycle, short run | 16 | 16 | 16 |
+| Loop and phase buffer power (mW), short run | 3.96 | 2.49 | 5.51 |
+| Model against the short run (%), loop bench | 5.9 | 11.6 | 2.8 |
 | C1, C2 (pF, times cfac) | 15, 0.65 | 15, 0.65 | 15, 0.65 |
 | pump_i, pump_p fins (four-high stacks) | 1, 14 | 1, 14 | 1, 14 |
 | Phase spacing error over 30 seeds (ps), spacing bench (signoff sim, 5fc6dd6) | — | 1.19 | — |
@@ -284,14 +292,14 @@ d4a9294).
 
 The lock times follow from the start-up wait of 480 cycles, sized from the
 ss start-up and tap, the search and four lock windows, since the loop pulls
-in within the first window at every corner. At tt the settling run settled
-from a 238 ps phase error and the short run counted 16 and corrected from
-26.8 to -10.5 ps. At ss the settling run settled from 59.7 ns, but the short
-run started about 0.55 % fast and the bench read its correction as wrong
-(failure note 4.21), so the bench stopped and its other ss figures were not
-printed. At ff the free run stalled at a 5 ps step on refin and went through at
-3 ps, as did the settling run; the loop settled from 179.8 ns and the short
-run corrected from 31.8 to -6.3 ps. With UP or DN held, every held run of the ring bench
+in within the first window at every corner. In the loop bench runs at
+commit 6436488 the settling run settled from a 238 ps phase error, and the
+short run counted 16 and corrected from 29.3 to -2.8 ps at tt, 27.2 to
+-3.4 ps at ss and 32.0 to -4.8 ps at ff. In the CI run of commit 6022449 the
+ss short run had started about 0.55 % fast, on a ring whose bias was still
+settling from its start, and the bench had read its correction as wrong
+(failure notes 4.21 and 4.22). At ff the free run stalled at a 5 ps step on
+refin and went through at 3 ps, as did the settling and short runs. With UP or DN held, every held run of the ring bench
 counted 16 ring cycles a divider cycle at every corner (div_ratio_fast 16).
 
 The transistor pull-in runs (`make pullin`) start the loop with the ring
@@ -425,13 +433,14 @@ table. The ring bench's figure includes its child processes, three at a time.
 | Bench | tt | ss | ff |
 |---|---|---|---|
 | ring | 3063 | 2205 | 4496 |
-| loop | 1835 | stopped after the short run (about 1310) | 2497 |
+| loop (run_bench at 6436488) | 2059 | 1628 | 2841 |
 | model | 1348 | 1006 | 1061 |
 | spacing | not run | 1406 (signoff sim at 5fc6dd6) | not run |
 
-The loop bench's settling run took 902, 657 and 1148 s at tt, ss and ff, its
-free run 87, 88 and 148 s and its short run 504, 450 and 795 s. At ff both
-runs went at a 3 ps step after a stall at 5 ps. The spacing bench runs only at
+The loop bench's settling run took 773, 576 and 1001 s at tt, ss and ff, its
+free run 260, 243 and 415 s and its short run 703, 586 and 1047 s, with
+both transistor runs enabled at 30 ns (run_bench at 6436488). At ff the runs
+went at a 3 ps step after a stall at 5 ps. The spacing bench runs only at
 ss in the sign-off; without mismatch it took 180 and 302 s at tt and ff
 outside signoff. The logic bench takes about 85 s, and the pump and div
 benches about 15 and 300 to 420 s a corner or crossing outside signoff.
