@@ -544,6 +544,19 @@ cause found and the fix made. The run that showed it is named.
    tail, or a tighter drift limit, is still to come, and both signs are to
    be run again.
 
+   On the present cells both signs were run again at every corner
+   (LOOP_FORM=settle, run_bench at commit 6436488 for +250 ps and d17cd36
+   for -250 ps, 2026-12-21). The spur read -60.9 and -61.6 dBc at tt,
+   -59.8 and -50.5 dBc at ss and -90.5 and -64.7 dBc at ff; the static
+   error read -4.5 and -0.8 ps at tt, -5.7 and +9.0 ps at ss and -2.5 and
+   -3.4 ps at ff. At ss both runs stopped while the error still moved by
+   0.08 to 0.1 ps a cycle toward a final value near +1.5 ps, a tail of
+   about 300 ns, of the order of the slow pole that a damping of 1.9
+   gives there. Every figure
+   meets its row, but the two signs agree within 2 dB only at tt. Running
+   the tail out to 0.5 ps would take about 800 ns more at ss, three times
+   the settling run's CPU time, so the stop rule stays as it is for now.
+
 4.21 Short transistor run at ss read as a wrong correction
    In the CI rehearsal of commit 6022449, on the scaled ring of 1.11 with
    pump_p at 14 fins, the loop bench's short run at ss started from
