@@ -552,9 +552,10 @@ cause found and the fix made. The run that showed it is named.
    -3.4 ps at ff. At ss both runs stopped while the error still moved by
    0.08 to 0.1 ps a cycle toward a final value near +1.5 ps, a tail of
    about 300 ns, of the order of the slow pole that a damping of 1.9
-   gives there. Every figure meets its row, but the two signs agree within 2 dB only at tt. Running
-   the tail out to 0.5 ps would take about 800 ns more at ss, three times
-   the settling run's CPU time, so the stop rule stays as it is for now.
+   gives there. Every figure meets its row, but the two signs agree
+   within 2 dB only at tt. Running the tail out to 0.5 ps would take about
+   800 ns more at ss, three times the settling run's CPU time, so the stop
+   rule stays as it is for now.
 
 4.21 Short transistor run at ss read as a wrong correction
    In the CI rehearsal of commit 6022449, on the scaled ring of 1.11 with
