@@ -738,6 +738,25 @@ cause found and the fix made. The run that showed it is named.
    65 mV lower than the others. No repair is made in the measurement code.
    The case stands as a listed row of the crossings.
 
+5.16 Slow held rings at ss cold read as stopped
+   The ring bench at ss, -40 C, 0.665 V (make crossings, commit 0b923cd)
+   gave div_ratio_fast = 0 against the specification's 16, although its
+   other 18 held runs counted 16, the fastest of them band 0 with UP held
+   from the floor of the pump's range at 7.71 GHz. The two runs with DN
+   held from the top of the pump's range, where vctrl sits at vdd and far
+   above the window's top of 0.405 V, were read as stopped. Their rings
+   keep running. In band 0 the ring settled at 0.254 GHz (3.93 ns a cycle)
+   with 192 mV of swing, and its one whole divider cycle, from 1.4 to
+   53.4 ns, held 16 converter edges. The band 7 deck rerun alone for 60 ns
+   ran at 0.104 GHz (9.6 ns a cycle) with 194 mV of swing. A held run is
+   read as stopped when the converter gives no edge in its last 2 ns, which
+   is less than one cycle of these rings, so band 7 was stopped at 4 ns. Two
+   divider cycles after the steady time also take 126 ns in band 0 and
+   about 310 ns in band 7, past the run's 120 ns limit. No repair is made.
+   The quiet time and the limit of a held run would have to follow its own
+   ring's period, or pump_i's output would have to stay inside the range
+   where the ring runs near its band. The case stands on the pending list.
+
 6 Control logic
 ---------------
 
