@@ -750,7 +750,7 @@ cause found and the fix made. The run that showed it is named.
    53.4 ns, held 16 converter edges. The band 7 deck rerun alone for 60 ns
    ran at 0.104 GHz (9.6 ns a cycle) with 194 mV of swing. A held run is
    read as stopped when the converter gives no edge in its last 2 ns, which
-   is less than one cycle of these rings, so band 7 was stopped at 4 ns. Two
+   is less than one cycle of these rings, so the band 7 run ended at 4 ns. Two
    divider cycles after the steady time also take 126 ns in band 0 and
    about 310 ns in band 7, past the run's 120 ns limit. No repair is made.
    The quiet time and the limit of a held run would have to follow its own
