@@ -169,8 +169,9 @@ waits for.
 The first transistor loop was read as at a design review, from its netlists,
 benches, failure notes and measured figures, with transistor runs of the
 loop bench started away from the lock point. Findings R-1 to R-8 are
-repaired. The runs that cover R-2 and R-8 on the present cells, and the
-wire-load table of R-3, stand on the pending list as runs to make.
+repaired. The ring bench has run at the four crossings and at wire 2 on
+the present cells. Its miss at ss cold and the wire-load table of R-3 stand
+on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -206,10 +207,11 @@ wire-load table of R-3, stand on the pending list as runs to make.
        runs at 1 GHz or more with 150 mV of swing (failure note 5.13). At
        the cold slow crossing the top falls from 0.460 to 0.395 V, and at
        the corners and the other crossings the DC top stands.
-     - make crossings: the ring bench at ss cold passed its band sweep
-       (fmin 1.019, fmax 6.199 GHz, commit 239f157, cells before the ring
-       was scaled); the tuning tests keep the cold case. The run on the
-       present cells is pending.
+     - make crossings at commit 0b923cd: the ring bench at ss cold passed
+       its band sweep (fmin 0.987, fmax 6.256 GHz, window top 0.405 V), but
+       its DN-held runs from the top of the pump's range read as stopped,
+       so divider_fastest reads 0 there, a listed miss (failure note
+       5.17). The tuning tests keep the cold case.
    * - R-3
      - Each ring output carries its wire load twice, in delay_cell and in
        ring.sp.
@@ -217,8 +219,10 @@ wire-load table of R-3, stand on the pending list as runs to make.
      - The copies in ring.sp are removed, so each ring output carries one
        0.15 fF wire load, in delay_cell.
      - Ring bench in the CI rehearsal of commit 6022449 and spacing bench
-       through signoff sim at commit 5fc6dd6; the wire-load table at wire
-       1 and 2 is pending.
+       through signoff sim at commit 5fc6dd6. The ring bench at wire 2 at
+       tt, ss and ff (make wire2 at 0b923cd and b7d4ac3) meets every ring
+       row; the generated wire-load table waits for wire-1 runs of make
+       corners.
    * - R-4
      - With the measured gains at tt the loop was 15 to 18 MHz wide, over
        the 16 MHz row, and its damping fell near 0.66 at ff.
@@ -260,9 +264,9 @@ wire-load table of R-3, stand on the pending list as runs to make.
      - The band units are half as heavy again against the scaled ring (18,
        36 and 72 fF), with the switches scaled with the ring only (failure
        note 1.12).
-     - The ring bench's range part at ff, 125 C, 0.665 V on commit d4a9294
-       read the slowest point at 2.99 GHz (band 7 at the window's top).
-       The whole ring bench at that crossing is pending.
+     - make crossings at commit 0b923cd: at ff, 125 C, 0.665 V the whole
+       ring bench reads fmin 3.001 GHz (band 7 at the window's top), and
+       every held run counts 16.
 
 4 Findings on the changed plan
 ------------------------------
@@ -326,7 +330,11 @@ Its five findings are below, with the answer taken.
      - The ring bench's held runs at every corner and band show the
        converter still reads the ring and the divider gives 16. The
        crossings add ss cold and ff hot.
-     - Ring bench figure div_ratio_fast; make crossings (pending).
+     - Ring bench figure div_ratio_fast at the four crossings (make
+       crossings at commit 0b923cd). The DN-held rings from the top of the
+       range keep 133 to 143 mV of swing at ss rc and ff hot and count 16.
+       At ss cold the two from the top of the range run at 0.25 and
+       0.10 GHz and are read as stopped (failure note 5.17).
 
 5 Findings of the corner work
 -----------------------------

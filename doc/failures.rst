@@ -826,6 +826,19 @@ cause found and the fix made. The run that showed it is named.
    ring's period, or pump_i's output would have to stay inside the range
    where the ring runs near its band. The case stands on the pending list.
 
+5.18 Bias start-up run stalled at ff with doubled wire loads
+   The model bench at ff with wire = 2 (make wire2, commit ba2e523)
+   stopped in its bias start-up run with "Timestep too small" at node pd,
+   12 ps into the run, while the bench's pd source falls on its 20 ps edge.
+   The same deck at wire 1 runs in about 2 s at every corner. pd is driven
+   by an ideal source with no source resistance, against the gates of the
+   replica bias and start-up and now 0.3 fF of wire. Two reruns of the
+   deck alone at a 0.1 ns and a 10 ps maximum step had not finished after
+   20 minutes and were stopped, so a smaller step is no repair. Driving pd
+   through a source resistance with a slower edge, as the other bench
+   inputs are driven, is the likely repair; it is not made yet, and the
+   model at ff with wire = 2 stands on the pending list.
+
 6 Control logic
 ---------------
 
