@@ -502,7 +502,11 @@ ss in the sign-off; without mismatch it took 180 and 302 s at tt and ff
 outside signoff. The logic bench takes about 85 s, and the pump and div
 benches about 15 and 300 to 420 s a corner or crossing outside signoff.
 The spec group of that run took 3626 s of wall time, with the benches at
-every corner side by side; its three fault runs came after it.
+every corner side by side; its three fault runs came after it. Outside
+signoff, with two child processes at a time, the ring bench took 3021,
+2461, 2176 and 4766 CPU s at ss_cold, ff_hot, ss_rc and ff_rc (make
+crossings at 0b923cd), and 2602, 1981 and 3957 CPU s at tt, ss and ff with
+wire = 2 (make wire2 at 0b923cd and b7d4ac3).
 
 ## 7 Plots
 
