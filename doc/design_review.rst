@@ -170,8 +170,8 @@ The first transistor loop was read as at a design review, from its netlists,
 benches, failure notes and measured figures, with transistor runs of the
 loop bench started away from the lock point. Findings R-1 to R-8 are
 repaired. The ring bench has run at the four crossings and at wire 2 on
-the present cells. Its miss at ss cold and the spacing and loop benches at
-wire 2 of R-3 stand on the pending list.
+the present cells. Its miss at ss cold and the model's wire-2 run at ff
+stand on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -221,8 +221,10 @@ wire 2 of R-3 stand on the pending list.
      - Ring bench in the CI rehearsal of commit 6022449 and spacing bench
        through signoff sim at commit 5fc6dd6. The ring bench at wire 2 at
        tt, ss and ff (make wire2 at 0b923cd and b7d4ac3) meets every ring
-       row, and scripts/wire_table.py tables it against the CI run of commit
-       14efdd2. Spacing and loop at wire 2 are pending.
+       row, and spacing, model and loop at wire 2 (make wire2 at ba2e523
+       and 6306828) meet every row they give; scripts/wire_table.py tables
+       them against the CI run of commit 14efdd2. The model at ff with
+       wire 2 stalled (failure note 5.18) and is pending.
    * - R-4
      - With the measured gains at tt the loop was 15 to 18 MHz wide, over
        the 16 MHz row, and its damping fell near 0.66 at ff.

@@ -40,12 +40,18 @@ def read_record(path):
 
 
 def read_figures(path):
-    """{name: text} of a bench's stdout, one 'name = value' a line; any other line fails."""
+    """{name: text} of a bench's stdout, one 'name = value' a line; any other line fails.
+
+    The loop bench also prints one line that names the run of each figure,
+    "figures by run: ...", which is skipped.
+    """
     path = Path(path)
     if not path.is_file():
         raise Missing(f"{path}: no bench output")
     figures = {}
     for number, line in enumerate(path.read_text().splitlines(), 1):
+        if re.fullmatch(r"figures by run: \S.*", line):
+            continue
         match = re.fullmatch(r"(\w+) = (\S+)", line)
         if not match:
             raise Missing(f"{path}: line {number} is not 'name = value': {line!r}")

@@ -165,3 +165,20 @@ def test_wire_table_garbled_output_fails(cases):
                "--corners", "ss_cold", "--limits", cases / "runs_limits.toml")
     assert done.returncode == 1
     assert "line 2 is not 'name = value'" in done.stderr
+
+
+# ---- Bench output ------------------------------------------------------------------
+
+def test_loop_output_with_its_run_line_is_read(tmp_path):
+    sys.path.insert(0, str(ROOT / "scripts"))
+    import run_records
+    path = tmp_path / "loop_tt.out"
+    path.write_text("settle_ns = 233.7\nspur_dbc = -60.32\n"
+                    "figures by run: settle_ns spur_dbc from the settling run (settle.log)\n")
+    assert run_records.read_figures(path) == {"settle_ns": "233.7", "spur_dbc": "-60.32"}
+    path.write_text("settle_ns = 233.7\nfigures by run:\n")
+    with pytest.raises(run_records.Missing, match="line 2"):
+        run_records.read_figures(path)
+    path.write_text("settle_ns = 233.7\nfigures of run: settle_ns\n")
+    with pytest.raises(run_records.Missing, match="line 2"):
+        run_records.read_figures(path)
