@@ -3,8 +3,12 @@
 # spacing.tcl  ring phase spacing over fixed mismatch seeds
 # ----------------------------------------------------------------------------
 
-source [file join [file dirname [file normalize [info script]]] .. scripts bench.tcl]
-bench::init spacing
+set spacing_script [file normalize [info script]]
+source [file join [file dirname $spacing_script] .. scripts bench.tcl]
+
+# A job retunes one seed in a child process, logging to its own file.
+set job [expr {[lindex $argv 0] eq "job" ? [lindex $argv 1] : ""}]
+bench::init [expr {$job eq "" ? "spacing" : $job}]
 
 # ---- Settings ----------------------------------------------------------------
 
@@ -28,12 +32,23 @@ set point_start   1.5e-9
 set point_step    2p
 set search_step   0.010
 
-# 200 steps a cycle. The spacing still drifts by about 0.1 ps a nanosecond
-# after the first, as the bias settles, so the last 1.25 ns are measured.
-set run_stop      3.25e-9
-set run_start     2e-9
+# 200 steps a cycle, and 1 ps after a stall
 set run_step      1.25p
 set retry_step    1p
+
+# Every seed is retuned to 250 ps as the loop would retune it. From 0.5 ns
+# after the start, and from each move of vctrl on, the first 0.5 ns are
+# skipped and the period the ring settles to is estimated from the next three
+# cycles. More than 0.5 ps away from 250 ps, vctrl moves by the band's
+# measured gain. The spacing is taken over the cycles of the last 1 ns once
+# every one of them lies within 1 ps of 250 ps.
+set first_since   0.5e-9
+set settle_skip   0.5e-9
+set first_check   0.75e-9
+set check_every   0.25e-9
+set window        1e-9
+set retune_steps  6
+set run_limit     9e-9
 
 set vdd $bench::vdd
 foreach path [list [bench::path spice ring.sp] [bench::path spice divider.sp] \
@@ -41,15 +56,8 @@ foreach path [list [bench::path spice ring.sp] [bench::path spice divider.sp] \
     bench::need $path
 }
 
-# kit cells of the lane stand-ins, when the netlist lacks them
-set sources [list $bench::netlist [bench::path spice ring.sp] [bench::path spice divider.sp] \
-    [bench::path bench decks ring_loaded.sp] [bench::path bench decks spacing_circuit.sp]]
-set kit [bench::kit_text {INVx3_ASAP7_75t_R}]
-if {$kit ne ""} {
-    set kit_path [file join $bench::dir kit_cells.spice]
-    bench::write_text $kit_path "* bench-only kit cells, written by bench/spacing.tcl\n$kit"
-    lappend sources $kit_path
-}
+# stage outputs of every record
+set outputs {v(p0)-v(n0) v(p1)-v(n1) v(p2)-v(n2) v(p3)-v(n3)}
 
 # ---- Procedures ----------------------------------------------------------------
 
@@ -70,7 +78,8 @@ proc circuit {seed} {
 }
 
 # Deck text of one run: ring from its own mode, bias from the window sweep.
-proc deck {circuit band vctrl stop step wave} {
+# Without a wave the deck is left for a session.
+proc deck {circuit band vctrl stop step {wave ""}} {
     global bias_table vdd
     lassign $circuit path top
     set nodes {}
@@ -82,6 +91,10 @@ proc deck {circuit band vctrl stop step wave} {
     foreach {node level} [list p0 $vdd n0 $low p1 $vdd n1 $low p2 $low n2 $vdd p3 $low n3 $vdd] {
         dict set nodes $node $level
     }
+    set control ""
+    if {$wave ne ""} {
+        set control [join [list .control run [bench::stop_lines] "wrdata $wave [join $::outputs]" quit .endc] \n]
+    }
     return [bench::fill spacing [dict merge [band_levels $band] [dict create \
         header     $bench::header \
         circuit    $path \
@@ -90,88 +103,94 @@ proc deck {circuit band vctrl stop step wave} {
         ic         [bench::ic $nodes {vdd vddl}] \
         stop       $stop \
         step       $step \
-        stop_lines [bench::stop_lines] \
-        wave       $wave]]]
+        control    $control]]]
 }
 
-# Checks of bench::ngspice on a finished batch log; true on a stall.
-proc log_stalled {tag output} {
-    if {[bench::stalled $output]} { return 1 }
-    foreach pattern $bench::problems {
-        if {[regexp -nocase $pattern $output]} { bench::fail "$tag: log reports '$pattern'" }
-    }
-    return 0
-}
-
-# Runs decks (tag -> text) in batch mode, at most jobs at a time; returns tag -> log.
-proc run_batch {decks} {
-    global jobs
-    set queue [dict keys $decks]
-    set running {}
-    set logs {}
-    while {[llength $queue] || [dict size $running]} {
-        while {[llength $queue] && [dict size $running] < $jobs} {
-            set queue [lassign $queue tag]
-            set path [file join $bench::dir $tag.sp]
-            bench::write_text $path [dict get $decks $tag]
-            set chan [open "|ngspice -b $path 2>@1" r]
-            fconfigure $chan -blocking 0
-            fileevent $chan readable [list batch_read $chan]
-            dict set running $chan [dict create tag $tag text "" start [clock milliseconds]]
+# One seed's session from the lock point: the ring is checked every
+# check_every, and vctrl moves on each retune until a window settles.
+# Returns stall, or the window's figures with the seed's vctrl.
+proc retune {tag text wave vctrl gain low high} {
+    global first_since settle_skip first_check check_every window retune_steps run_limit outputs
+    set chan [bench::session_open $tag $text]
+    set since $first_since
+    set check [expr {$since + $settle_skip + $first_check}]
+    set verb run
+    set steps 0
+    while {1} {
+        if {$check > $run_limit} {
+            bench::fail "$tag: not settled at 250 ps by [expr {$run_limit * 1e9}] ns, vctrl $vctrl V after $steps steps"
         }
-        vwait ::batch_done
-        set chan $::batch_done
-        set job [dict get $running $chan]
-        dict unset running $chan
-        set tag [dict get $job tag]
-        fconfigure $chan -blocking 1
-        if {[catch {close $chan} message]} { bench::fail "$tag: ngspice stopped ($message)" }
-        set output [dict get $::batch_text $chan]
-        dict unset ::batch_text $chan
-        bench::write_text [file join $bench::dir $tag.log] $output
-        set analysis ""
-        if {[regexp {Total analysis time \(seconds\) = (\S+)} $output -> seconds]} {
-            set analysis ", $seconds s analysis"
+        bench::session_send $chan "stop when time > $check"
+        if {[bench::stalled [bench::session_send $chan $verb]]} {
+            bench::session_close $chan
+            return stall
         }
-        bench::note "$tag: [expr {([clock milliseconds] - [dict get $job start]) / 1000.0}] s wall$analysis"
-        dict set logs $tag $output
-    }
-    return $logs
-}
-set batch_text {}
-proc batch_read {chan} {
-    append data [read $chan]
-    dict append ::batch_text $chan $data
-    if {[eof $chan]} {
-        fileevent $chan readable {}
-        set ::batch_done $chan
+        set verb resume
+        set reached [bench::session_time $chan]
+        if {$reached < $check * (1 - 1e-6)} { bench::fail "$tag: run stopped at $reached s of $check s" }
+        bench::session_send $chan "wrdata $wave [join $outputs]"
+        set state [bench::figures [bench::python spacing check $wave $since $settle_skip $reached $window \
+            $vctrl $gain] $tag]
+
+        switch [dict get $state state] {
+            settled {
+                bench::session_close $chan
+                return [dict merge $state [dict create vctrl $vctrl steps $steps stop_ns [expr {$reached * 1e9}]]]
+            }
+            retune {
+                incr steps
+                set next [format %.6f [dict get $state vctrl]]
+                if {$steps > $retune_steps} {
+                    bench::fail "$tag: period still [dict get $state estimate_ps] ps after $retune_steps steps of vctrl"
+                }
+                if {$next < $low || $next > $high} {
+                    bench::fail "$tag: vctrl $next V for [dict get $state estimate_ps] ps lies outside the window"
+                }
+                bench::note [format "%s: %.3f ns, period %.3f ps toward %.3f ps, vctrl %.6f to %s V" $tag \
+                    [expr {$reached * 1e9}] [dict get $state last_ps] [dict get $state estimate_ps] $vctrl $next]
+                bench::session_send $chan "alter vctrl = $next"
+                set vctrl $next
+                set since $reached
+                set check [expr {$since + $settle_skip + $first_check}]
+            }
+            wait {
+                set check [expr {$reached + $check_every}]
+            }
+            default { bench::fail "$tag: unknown state [dict get $state state]" }
+        }
+        bench::session_send $chan "delete all"
     }
 }
 
-# Runs each seed's deck, again at the finer step after a stall, and measures it.
+# One seed at the run step, again at the retry step after a stall.
+proc retune_seed {tag text wave vctrl gain low high} {
+    global run_step retry_step
+    set result [retune $tag $text $wave $vctrl $gain $low $high]
+    if {$result ne "stall"} { return $result }
+    bench::note "$tag: stalled at maximum step $run_step"
+    set text [string map [list " $run_step uic" " $retry_step uic"] $text]
+    set result [retune ${tag}_retry $text $wave $vctrl $gain $low $high]
+    if {$result eq "stall"} { bench::fail "$tag: stalled at maximum step $retry_step" }
+    return $result
+}
+
+# Runs each seed's session as a job, jobs at a time, and returns tag to result.
 proc run_seeds {runs} {
-    global run_step retry_step run_stop run_start
-    set decks {}
-    dict for {tag run} $runs { dict set decks $tag [dict get $run text] }
-    set logs [run_batch $decks]
-    set again {}
-    dict for {tag output} $logs {
-        if {[log_stalled $tag $output]} {
-            bench::note "$tag: stalled at maximum step $run_step"
-            dict set again $tag [string map [list " $run_step uic" " $retry_step uic"] [dict get $decks $tag]]
-        }
+    global jobs spacing_script
+    set commands {}
+    dict for {tag run} $runs {
+        file delete [file join $bench::dir $tag.result]
+        bench::write_text [file join $bench::dir $tag.job] $run
+        lappend commands $tag [list [info nameofexecutable] $spacing_script job $tag]
     }
-    if {[dict size $again]} {
-        dict for {tag output} [run_batch $again] {
-            if {[log_stalled $tag $output]} { bench::fail "$tag: stalled at maximum step $retry_step" }
-            dict set logs $tag $output
-        }
-    }
+    bench::run_jobs $commands $jobs
     set results {}
-    dict for {tag output} $logs {
-        bench::check_stop $tag $output $run_stop
-        set wave [dict get $runs $tag wave]
-        dict set results $tag [bench::figures [bench::python spacing measure $wave $run_start] $tag]
+    dict for {tag run} $runs {
+        set path [file join $bench::dir $tag.result]
+        if {![file exists $path]} { bench::fail "$tag: the job left no result" }
+        set lines [split [string trimright [bench::read_text [file join $bench::dir ${tag}_bench.log]] \n] \n]
+        foreach line [lrange $lines 3 end] { bench::note $line }
+        dict set results $tag [bench::read_text $path]
     }
     return $results
 }
@@ -190,6 +209,28 @@ proc ring_period {band vctrl} {
     bench::note [format "band %d at vctrl %.4f V: %.4f GHz" $band $vctrl [expr {1e-9 / $period}]]
     dict set periods $band,$vctrl $period
     return $period
+}
+
+# ---- Job mode ----------------------------------------------------------------------
+
+if {$job ne ""} {
+    set run [bench::read_text [file join $bench::dir $job.job]]
+    set values {}
+    foreach key {text wave vctrl gain low high} { lappend values [dict get $run $key] }
+    set result [retune_seed $job {*}$values]
+    dict set result cpu_s [bench::cpu_seconds]
+    bench::write_text [file join $bench::dir $job.result] $result
+    exit 0
+}
+
+# kit cells of the lane stand-ins, when the netlist lacks them
+set sources [list $bench::netlist [bench::path spice ring.sp] [bench::path spice divider.sp] \
+    [bench::path bench decks ring_loaded.sp] [bench::path bench decks spacing_circuit.sp]]
+set kit [bench::kit_text {INVx3_ASAP7_75t_R}]
+if {$kit ne ""} {
+    set kit_path [file join $bench::dir kit_cells.spice]
+    bench::write_text $kit_path "* bench-only kit cells, written by bench/spacing.tcl\n$kit"
+    lappend sources $kit_path
 }
 
 # ---- Lock point --------------------------------------------------------------------
@@ -232,31 +273,50 @@ if {[catch {bench::python tuning crossing {*}[lrange $pairs end-1 end]} output]}
 set lock [dict get [bench::figures $output crossing] vctrl]
 bench::note "lock point: band $band, vctrl $lock V"
 
+# Gain of the band at the lock point, from the two points either side of it
+lassign [split [lindex $pairs end-1] =] v_before f_before
+lassign [split [lindex $pairs end] =] v_after f_after
+set gain [expr {($f_after - $f_before) / ($v_after - $v_before)}]
+if {!($gain < 0)} { bench::fail "band $band: gain [format %.4g $gain] Hz/V does not fall with vctrl" }
+bench::note [format "band %d gain at the lock point: %.2f GHz/V" $band [expr {$gain * 1e-9}]]
+
 # ---- Seeds ---------------------------------------------------------------------------
 
 # Seed 0 carries no mismatch and gives the systematic figure.
 set runs {}
 for {set seed 0} {$seed <= $seeds} {incr seed} {
     set circuit [expr {$seed == 0 ? $nominal : [circuit $seed]}]
-    set wave [file join $bench::dir seed_$seed.txt]
     dict set runs seed_$seed [dict create \
-        wave $wave \
-        text [deck $circuit $band $lock $run_stop $run_step $wave]]
+        text  [deck $circuit $band $lock $run_limit $run_step] \
+        wave  [file join $bench::dir seed_$seed.txt] \
+        vctrl $lock \
+        gain  $gain \
+        low   $low \
+        high  $high]
 }
 set results [run_seeds $runs]
 
 set figures {}
 set worst {}
+set scaled {}
+set retuned {}
+set steps 0
 dict for {tag result} $results {
     set seed [string range $tag 5 end]
-    bench::note [format "%s: worst %.3f ps (pair %d, %+.3f ps) over %d cycles, period %.3f ps, unscaled %.3f ps" \
+    bench::note [format "%s: worst %.3f ps (pair %d, %+.3f ps) over %d cycles to %.2f ns, period %.3f ps\
+        (worst cycle %.3f ps off), scaled %.3f ps, vctrl %.6f V after %d steps" \
         $tag [dict get $result err_ps] [dict get $result pair] [dict get $result signed_ps] \
-        [dict get $result cycles] [dict get $result period_ps] [dict get $result raw_ps]]
+        [dict get $result cycles] [dict get $result stop_ns] [dict get $result period_ps] \
+        [dict get $result period_worst_ps] [dict get $result scaled_ps] [dict get $result vctrl] \
+        [dict get $result steps]]
+    set steps [expr {max($steps, [dict get $result steps])}]
     if {$seed == 0} {
         dict set figures systematic_ps [dict get $result err_ps]
         dict set figures period_ps [dict get $result period_ps]
     } else {
         lappend worst $seed=[dict get $result err_ps]
+        lappend scaled $seed=[dict get $result scaled_ps]
+        lappend retuned [dict get $result vctrl]
     }
 }
 dict set figures band $band
@@ -265,7 +325,13 @@ if {[llength $worst]} {
     set total [bench::figures [bench::python spacing worst {*}$worst] worst]
     dict set figures err_ps [dict get $total err_ps]
     dict set figures worst_seed [dict get $total seed]
+    dict set figures scaled_ps [dict get [bench::figures [bench::python spacing worst {*}$scaled] worst] err_ps]
+    set retuned [lsort -real $retuned]
+    dict set figures vctrl_low_v [lindex $retuned 0]
+    dict set figures vctrl_high_v [lindex $retuned end]
+    dict set figures vctrl_spread_mv [format %.2f [expr {([lindex $retuned end] - [lindex $retuned 0]) * 1e3}]]
 }
+dict set figures steps_max $steps
 dict set figures seeds $seeds
 dict set figures sigma_mv [expr {$sigma * 1e3}]
 dict set figures cpu_s [bench::cpu_seconds]

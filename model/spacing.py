@@ -21,6 +21,11 @@ SIGMA_ONE_FIN = 0.015
 HYSTERESIS = 0.005
 LEAST_CYCLES = 3
 
+# retuning to the period
+TOLERANCE = 1e-12
+TRIGGER = 0.5e-12
+ESTIMATE_CYCLES = 3
+
 
 # ---- Mismatch netlist --------------------------------------------------------
 
@@ -220,6 +225,120 @@ def record_spacing(path, start, period=PERIOD):
             "raw_ps": float(np.max(np.abs(raw))) * 1e12}
 
 
+# ---- Retuning ---------------------------------------------------------------
+
+def events_from(t, outputs, start):
+    """Phase crossings from start on, as for phase_events, or none while no whole cycle has
+    passed; crossings out of phase order still fail."""
+    try:
+        return phase_events(t, outputs, start)
+    except ValueError as problem:
+        if str(problem).startswith(("no phase-0 crossing", "no whole cycle")):
+            return np.array([])
+        raise
+
+
+def cycle_periods(events):
+    """Start time and length of each whole cycle of phase crossings."""
+    events = np.asarray(events, dtype=float)
+    if events.size == 0:
+        return np.array([]), np.array([])
+    starts = events[::PHASES]
+    return starts[:-1], np.diff(starts)
+
+
+def settled_estimate(periods):
+    """Period the ring settles to, from its last three cycles.
+
+    After a step of vctrl the period follows the bias with one dominant time
+    constant, so the differences of successive cycles shrink by a steady ratio
+    and the remaining approach is summed as a geometric series. Any other
+    pattern gives the last cycle unchanged.
+    """
+    periods = np.asarray(periods, dtype=float)
+    if periods.size < ESTIMATE_CYCLES:
+        raise ValueError(f"{periods.size} cycles, need {ESTIMATE_CYCLES} for an estimate")
+    first, second, last = periods[-3:]
+    step, after = second - first, last - second
+    if abs(after) < 0.02e-12 or step == 0:
+        return float(last)
+    ratio = after / step
+    if not 0 < ratio < 0.9:
+        return float(last)
+    return float(last + after * ratio / (1 - ratio))
+
+
+def retune_step(vctrl, gain, period, target=PERIOD):
+    """vctrl that moves a ring of the given period to the target, for a tuning curve of
+    the given gain (Hz/V), taken as straight in frequency."""
+    if not gain < 0:
+        raise ValueError(f"gain {gain:g} Hz/V: a higher vctrl must slow the ring")
+    if not period > 0:
+        raise ValueError("the period must be positive")
+    return vctrl + (1 / target - 1 / period) / gain
+
+
+def window_spacing(events, period=PERIOD):
+    """Spacing figures of whole cycles of crossings, unscaled and scaled to the period,
+    with the largest distance of a cycle's length from the period."""
+    errors, measured = spacing_errors(events, period)
+    raw = np.diff(np.asarray(events, dtype=float)).reshape(errors.shape) - period / PHASES
+    cycle, pair = np.unravel_index(np.argmax(np.abs(raw)), raw.shape)
+    return {"err_ps": abs(raw[cycle, pair]) * 1e12, "signed_ps": raw[cycle, pair] * 1e12,
+            "pair": int(pair), "cycles": int(errors.shape[0]),
+            "scaled_ps": float(np.max(np.abs(errors))) * 1e12,
+            "period_ps": float(measured.mean()) * 1e12,
+            "period_worst_ps": float(np.max(np.abs(measured - period))) * 1e12}
+
+
+def retune_check(path, since, skip, now, window, vctrl, gain, period=PERIOD,
+                 tolerance=TOLERANCE, trigger=TRIGGER):
+    """State of a retuned ring at time now, from its record.
+
+    Cycles that start skip after since (the last move of vctrl) estimate the
+    settled period. When the estimate lies more than trigger from the period,
+    the state is retune with the next vctrl. When it lies within trigger and
+    every whole cycle of the last window from that start, at least
+    LEAST_CYCLES of them, lies within tolerance of the period, the state is
+    settled with the spacing of that window. Otherwise the ring is left to
+    settle.
+    """
+    names = [f"d{stage}" for stage in range(STAGES)]
+    wave = read_wrdata(path, names)
+    t = wave["d0"][0]
+    for name in names[1:]:
+        if wave[name][0].size != t.size or np.any(wave[name][0] != t):
+            raise ValueError(f"{path}: the time of {name} differs from that of d0")
+    if not (t[0] <= since and skip >= 0 and since + skip < now and window > 0):
+        raise ValueError(f"{path}: since {since:g} s, skip {skip:g} s, now {now:g} s and window {window:g} s"
+                         " do not fit the record")
+    if t[-1] < now * (1 - 1e-6):
+        raise ValueError(f"{path}: the record ends at {t[-1]:g} s, before {now:g} s")
+    outputs = [wave[name][1] for name in names]
+
+    state = {"state": "wait", "cycles": 0}
+    _, periods = cycle_periods(events_from(t, outputs, since + skip))
+    state["cycles"] = int(periods.size)
+    if periods.size:
+        state["last_ps"] = float(periods[-1]) * 1e12
+    if periods.size < ESTIMATE_CYCLES:
+        return state
+    estimate = settled_estimate(periods)
+    state["estimate_ps"] = estimate * 1e12
+    if abs(estimate - period) > trigger:
+        state["state"] = "retune"
+        state["vctrl"] = retune_step(vctrl, gain, estimate, period)
+        return state
+
+    events = events_from(t, outputs, max(since + skip, now - window))
+    if (events.size - 1) // PHASES >= LEAST_CYCLES:
+        figures = window_spacing(events, period)
+        if figures["period_worst_ps"] <= tolerance * 1e12:
+            state.update(figures)
+            state["state"] = "settled"
+    return state
+
+
 def worst_of(figures):
     """Largest of per-seed figures given as SEED=PS pairs, and its seed."""
     if not figures:
@@ -241,7 +360,7 @@ def worst_of(figures):
 # ---- Command line ----------------------------------------------------------
 
 USAGE = ("usage: spacing.py mismatch OUT DEVICES.csv TOP SEED SIGMA FILE... | measure WAVE START"
-         " | worst SEED=PS...")
+         " | check WAVE SINCE SKIP NOW WINDOW VCTRL GAIN | worst SEED=PS...")
 
 
 def main(arguments):
@@ -266,6 +385,13 @@ def main(arguments):
             print(f"cycles = {result['cycles']}")
             print(f"period_ps = {result['period_ps']:.4f}")
             print(f"raw_ps = {result['raw_ps']:.4f}")
+        elif step == "check" and len(arguments) == 8:
+            since, skip, now, window, vctrl, gain = (float(word) for word in arguments[2:])
+            result = retune_check(arguments[1], since, skip, now, window, vctrl, gain)
+            for name, value in result.items():
+                if isinstance(value, float):
+                    value = f"{value:.6f}" if name == "vctrl" else f"{value:.4f}"
+                print(f"{name} = {value}")
         elif step == "worst" and len(arguments) >= 2:
             value, seed = worst_of(arguments[1:])
             print(f"err_ps = {value:.4f}")

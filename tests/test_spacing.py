@@ -137,6 +137,164 @@ def test_bad_file_fails(cases, case):
         spacing.record_spacing(cases / case, 0.0)
 
 
+# ---- Retuning ----------------------------------------------------------------
+
+GAIN = -25e9
+
+
+def cycle_outputs(periods, errors_ps=(0,) * 8, swing=0.3, offset=20 * PS):
+    """Four trapezoid waves whose cycles take the given periods in turn, each cycle's
+    phases spread evenly over it plus the given pair errors."""
+    ramp = 10 * PS
+    periods = np.append(periods, periods[-1])
+    starts = offset + np.concatenate(([0.0], np.cumsum(periods)))
+    edges = {phase: [] for phase in range(8)}
+    for start, period in zip(starts[:-1], periods):
+        for phase, time in enumerate(phase_times(errors_ps, period)):
+            edges[phase].append(start + time)
+
+    # the record stops just after the phase-0 crossing that closes the last cycle
+    t = np.arange(0, starts[-2] + 0.1 * periods[-1], STEP)
+    waves = []
+    for stage in range(4):
+        knots, levels = [], []
+        for rise, fall in zip(edges[stage], edges[stage + 4]):
+            knots += [rise - ramp, rise + ramp, fall - ramp, fall + ramp]
+            levels += [-swing, swing, swing, -swing]
+        knots = [knots[0] - 4 * ramp] + knots + [knots[-1] + 4 * ramp]
+        levels = [-swing] + levels + [-swing]
+        waves.append(np.interp(t, knots, levels))
+    return t, waves
+
+
+def check(tmp_path, periods, since=0.0, skip=0.0, errors_ps=(0,) * 8, vctrl=0.41, window=1e-9):
+    t, waves = cycle_outputs(np.asarray(periods) * PS, errors_ps)
+    path = write_record(tmp_path / "retune.txt", t, waves)
+    return spacing.retune_check(path, since, skip, t[-1], window, vctrl, GAIN)
+
+
+def test_geometric_approach_is_summed():
+    assert spacing.settled_estimate(np.array([258, 254, 252]) * PS) == pytest.approx(250 * PS, abs=1e-16)
+    assert spacing.settled_estimate(np.array([230, 240, 245]) * PS) == pytest.approx(250 * PS, abs=1e-16)
+
+
+@pytest.mark.parametrize("periods, expected", [([250, 251, 249], 249), ([250, 251, 251.95], 251.95),
+                                               ([252, 251, 251.01], 251.01), ([250, 250, 250], 250)])
+def test_other_patterns_give_the_last_cycle(periods, expected):
+    assert spacing.settled_estimate(np.array(periods) * PS) == pytest.approx(expected * PS, abs=1e-16)
+
+
+def test_estimate_needs_three_cycles():
+    with pytest.raises(ValueError, match="cycles"):
+        spacing.settled_estimate(np.array([250, 251]) * PS)
+
+
+@pytest.mark.parametrize("period, moved", [(200, 0.040), (500, -0.080), (250, 0.0)])
+def test_retune_step_moves_vctrl_by_the_gain(period, moved):
+    # 5 GHz needs 1 GHz less, 40 mV up at -25 GHz/V; 2 GHz needs 80 mV down
+    assert spacing.retune_step(0.41, GAIN, period * PS) == pytest.approx(0.41 + moved, abs=1e-9)
+
+
+@pytest.mark.parametrize("gain, period", [(25e9, 240 * PS), (0.0, 240 * PS), (GAIN, 0.0), (GAIN, -PS)])
+def test_retune_step_refuses_a_wrong_gain_or_period(gain, period):
+    with pytest.raises(ValueError):
+        spacing.retune_step(0.41, gain, period)
+
+
+def test_window_spacing_is_unscaled(tmp_path):
+    # a ring 4 % fast with even phases is 1.25 ps off on every pair before scaling
+    period = 240 * PS
+    t, waves = outputs(phase_times([0] * 8, period), period)
+    events = spacing.phase_events(t, waves, 100 * PS)
+    figures = spacing.window_spacing(events)
+    assert figures["err_ps"] == pytest.approx(1.25, abs=0.01)
+    assert figures["signed_ps"] == pytest.approx(-1.25, abs=0.01)
+    assert figures["scaled_ps"] == pytest.approx(0, abs=0.01)
+    assert figures["period_worst_ps"] == pytest.approx(10, abs=0.01)
+
+
+def test_settled_ring_gives_its_spacing(tmp_path):
+    state = check(tmp_path, [250] * 8, errors_ps=[1.5, -0.5, 0, 0, -3.0, 0, 0, 2.0])
+    assert state["state"] == "settled"
+    assert state["err_ps"] == pytest.approx(3.0, abs=0.01)
+    assert state["signed_ps"] == pytest.approx(-3.0, abs=0.01)
+    assert state["pair"] == 4
+    assert state["cycles"] >= 3
+
+
+@pytest.mark.parametrize("period, moved", [(240, 0.006667), (260, -0.006154)])
+def test_fast_or_slow_ring_is_retuned(tmp_path, period, moved):
+    state = check(tmp_path, [period] * 8)
+    assert state["state"] == "retune"
+    assert state["estimate_ps"] == pytest.approx(period, abs=0.01)
+    assert state["vctrl"] == pytest.approx(0.41 + moved, abs=2e-6)
+
+
+def test_ring_still_settling_is_retuned_toward_its_end(tmp_path):
+    # halving steps from 262 ps settle at 246 ps, not at the 248 ps of the last cycle
+    state = check(tmp_path, [278, 262, 254, 250, 248])
+    assert state["state"] == "retune"
+    assert state["estimate_ps"] == pytest.approx(246, abs=0.01)
+    assert state["vctrl"] > 0.41
+
+
+def test_ring_within_the_trigger_is_left(tmp_path):
+    state = check(tmp_path, [250.4] * 8)
+    assert state["state"] == "settled"
+    assert state["period_ps"] == pytest.approx(250.4, abs=0.01)
+    assert state["err_ps"] == pytest.approx(0.05, abs=0.01)
+
+
+def test_window_with_a_cycle_out_of_tolerance_waits(tmp_path):
+    state = check(tmp_path, [250, 250, 250, 250, 250, 250, 251.5, 250])
+    assert state["state"] == "wait"
+    assert state["estimate_ps"] == pytest.approx(250, abs=0.01)
+
+
+def test_cycles_before_the_skip_are_left_out(tmp_path):
+    periods = [270, 250, 250, 250, 250, 250]
+    assert check(tmp_path, periods, window=2e-9)["state"] == "wait"
+    state = check(tmp_path, periods, since=0.0, skip=0.2e-9, window=2e-9)
+    assert state["state"] == "settled"
+    assert state["cycles"] == 5
+
+
+def test_too_few_cycles_wait(tmp_path):
+    state = check(tmp_path, [250] * 8, since=1.6e-9)
+    assert state["state"] == "wait"
+    assert state["cycles"] < 3
+
+
+def test_swapped_stages_fail_the_check(tmp_path):
+    t, waves = cycle_outputs(np.full(8, T))
+    waves[0], waves[2] = waves[2], waves[0]
+    path = write_record(tmp_path / "swapped.txt", t, waves)
+    with pytest.raises(ValueError, match="phase"):
+        spacing.retune_check(path, 0.0, 0.0, t[-1], 1e-9, 0.41, GAIN)
+
+
+@pytest.mark.parametrize("since, skip, now, window", [(0.5e-9, 0.6e-9, 1e-9, 1e-9), (0.0, -1e-12, 1e-9, 1e-9),
+                                                      (0.0, 0.0, 1e-9, 0.0), (0.0, 0.0, 5e-9, 1e-9)])
+def test_check_times_outside_the_record_fail(tmp_path, since, skip, now, window):
+    t, waves = cycle_outputs(np.full(8, T))
+    path = write_record(tmp_path / "times.txt", t, waves)
+    with pytest.raises(ValueError):
+        spacing.retune_check(path, since, skip, now, window, 0.41, GAIN)
+
+
+@pytest.mark.parametrize("case", ["spacing_garbled.txt", "spacing_missing.txt"])
+def test_bad_file_fails_the_check(cases, case):
+    with pytest.raises(ValueError):
+        spacing.retune_check(cases / case, 0.0, 0.0, 1e-9, 1e-9, 0.41, GAIN)
+
+
+@pytest.mark.parametrize("arguments", [["check", "a.txt", "0", "0", "1e-9", "1e-9", "0.41"],
+                                       ["check", "a.txt", "0", "0", "x", "1e-9", "0.41", "-25e9"]])
+def test_bad_check_arguments_fail(arguments):
+    with pytest.raises(SystemExit):
+        spacing.main(arguments)
+
+
 # ---- Worst over seeds --------------------------------------------------------
 
 @pytest.mark.parametrize("figures", [["1=0.8", "2=2.6", "3=1.1"], ["3=1.1", "2=2.6", "1=0.8"]])

@@ -24,11 +24,7 @@ Xspacing p0 n0 p1 n1 p2 n2 p3 n3 vctrl vbn vbp pd band0 band1 band2 vdd vddl {{t
 {{ic}}
 
 * ---- analysis and saves -----------------------------------------------------
+.save v(p0) v(n0) v(p1) v(n1) v(p2) v(n2) v(p3) v(n3)
 .tran 1p {{stop}} 0 {{step}} uic
-.control
-run
-{{stop_lines}}
-wrdata {{wave}} v(p0)-v(n0) v(p1)-v(n1) v(p2)-v(n2) v(p3)-v(n3)
-quit
-.endc
+{{control}}
 .end
