@@ -265,6 +265,13 @@ def test_too_few_cycles_wait(tmp_path):
     assert state["cycles"] < 3
 
 
+def test_stopped_ring_never_settles(tmp_path):
+    t = np.arange(0, 2e-9, STEP)
+    waves = [np.full(t.shape, 0.2 * (-1) ** stage) for stage in range(4)]
+    path = write_record(tmp_path / "stopped.txt", t, waves)
+    assert spacing.retune_check(path, 0.0, 0.0, t[-1], 1e-9, 0.41, GAIN) == {"state": "wait", "cycles": 0}
+
+
 def test_swapped_stages_fail_the_check(tmp_path):
     t, waves = cycle_outputs(np.full(8, T))
     waves[0], waves[2] = waves[2], waves[0]
