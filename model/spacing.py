@@ -185,10 +185,10 @@ def phase_events(t, outputs, start):
 
 def spacing_errors(events, period=PERIOD):
     """Spacing of each adjacent phase pair less period / 8, by cycle, with each cycle's
-    spacings scaled to the period.
+    spacings scaled to the period, and each cycle's measured length.
 
-    The bench runs the ring at a fixed vctrl, where mismatch moves its frequency a little;
-    in the loop that offset is tuned out, so each measured cycle is scaled to the period.
+    The scaled figure stands for a ring whose period is off the target, such as the
+    band search points at a fixed vctrl.
     """
     events = np.asarray(events, dtype=float)
     if events.ndim != 1 or events.size < PHASES + 1 or (events.size - 1) % PHASES:
