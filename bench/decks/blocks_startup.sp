@@ -13,16 +13,24 @@
 .include {{pumps}}
 
 * ---- options ----------------------------------------------------------------
-.option method=trap
+* Gear, because trapezoidal steps stalled at ff on the falling edge of pd at
+* some wire loads and not at others, with or without the source resistance.
+* The bias settles with no oscillation in this deck, so gear damps nothing
+* that is measured here.
+.option method=gear
 
 * ---- sources ----------------------------------------------------------------
 Vdd       vdd       0  {vdd}
-Vpd       pd        0  pwl(0 {vdd} 20p 0)
 Vhold     hold      0  {vdd}
 Vlo       lo        0  0
 Vhi       hi        0  {vdd}
 Vchain_p  chain_p   0  {vdd}
 Vchain_n  chain_n   0  {vdd-0.3}
+
+* ---- power-down, a 20 ps edge through 50 Ohm --------------------------------
+Vpd       pdsrc     0  pwl(0 {vdd} 20p 0)
+Rpd       pdsrc     pd        {50*rfac}  $ the source resistance of the other bench inputs
+Cw_pd     pd        0         0.15f      $ one wire load, as on every bench net
 
 * ---- circuit ----------------------------------------------------------------
 Xbias     vctrl vbn vbp pd vdd 0 replica_bias
