@@ -830,14 +830,34 @@ cause found and the fix made. The run that showed it is named.
    The model bench at ff with wire = 2 (make wire2, commit ba2e523)
    stopped in its bias start-up run with "Timestep too small" at node pd,
    12 ps into the run, while the bench's pd source falls on its 20 ps edge.
-   The same deck at wire 1 runs in about 2 s at every corner. pd is driven
+   The same deck at wire 1 runs in about 2 s at every corner. pd was driven
    by an ideal source with no source resistance, against the gates of the
-   replica bias and start-up and now 0.3 fF of wire. Two reruns of the
-   deck alone at a 0.1 ns and a 10 ps maximum step had not finished after
-   20 minutes and were stopped, so a smaller step is no repair. Driving pd
-   through a source resistance with a slower edge, as the other bench
-   inputs are driven, is the likely repair; it is not made yet, and the
-   model at ff with wire = 2 stands on the pending list.
+   replica bias and start-up, and carried no wire load of its own. Two
+   reruns of the deck alone at a 0.1 ns and a 10 ps maximum step had not
+   finished after 20 minutes and were stopped, so a smaller step is no
+   repair.
+   Copies of the deck were then run alone at ff, ff hot and ff rc with
+   wire from 1 to 3 in steps of 0.25, 27 points in all. With the ideal
+   source the ff runs stalled at wire 1.5, 1.75 and 2 and ran at the
+   other loads. Driving pd through 50 Ohm with its 20 ps edge and a wire
+   load, as the other bench inputs are driven, let wire 2 through but
+   stalled at ff with wire 1.5 and 1.75 and at ff rc with wire 1.25, and
+   slower edges of 0.1 to 5 ns stalled within the edge at ff with wire 2.
+   The bench's two-stage input buffer in front of pd stalled at ff with
+   wire 2 and 2.25. In the last step before the stall, 4.6 ps long, the
+   amplifier's header node rose from 0.12 to 0.41 V, and a copy run at a
+   0.1 ps maximum step passed the same instant, so the stall comes from
+   the trapezoidal step control on that fast, lightly loaded node and the
+   source only moves it. With gear the ideal source stalled at ff rc with
+   wire 1, and a 1 ns edge through 50 Ohm at ff with wire 2.
+   The deck now drives pd through 50 Ohm with its 20 ps edge and 0.15 fF
+   of wire, and runs gear. All 27 points ran through, and where
+   trapezoidal runs also ran through the start-up time agreed within
+   0.01 %. The model bench at ff with wire = 2 then ran through (run_bench
+   model ff wire=2, commit aa16c4e, 2026-12-21, 1104 CPU s): bandwidth
+   8.654 to 11.87 MHz, least damping 0.7289, lock from reset 4.804 us and
+   start-up 0.2441 us, against 8.599 to 11.86 MHz, 0.7288, 4.804 us and
+   0.2441 us at wire 1 in the CI run of commit 14efdd2.
 
 6 Control logic
 ---------------
