@@ -169,9 +169,9 @@ waits for.
 The first transistor loop was read as at a design review, from its netlists,
 benches, failure notes and measured figures, with transistor runs of the
 loop bench started away from the lock point. Findings R-1 to R-8 are
-repaired. The ring bench has run at the four crossings and at wire 2 on
-the present cells. Its miss at ss cold and the model's wire-2 run at ff
-stand on the pending list.
+repaired. The ring bench has run at the four crossings, and every bench of
+make wire2 at wire 2, on the present cells. Its miss at ss cold stands on
+the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -222,9 +222,10 @@ stand on the pending list.
        through signoff sim at commit 5fc6dd6. The ring bench at wire 2 at
        tt, ss and ff (make wire2 at 0b923cd and b7d4ac3) meets every ring
        row, and spacing, model and loop at wire 2 (make wire2 at ba2e523
-       and 6306828) meet every row they give; scripts/wire_table.py tables
-       them against the CI run of commit 14efdd2. The model at ff with
-       wire 2 stalled (failure note 5.18) and is pending.
+       and 6306828, the model at ff by run_bench at aa16c4e after the
+       start-up deck's repair in failure note 5.18) meet every row they
+       give; scripts/wire_table.py tables them against the CI run of
+       commit 14efdd2.
    * - R-4
      - With the measured gains at tt the loop was 15 to 18 MHz wide, over
        the 16 MHz row, and its damping fell near 0.66 at ff.
@@ -362,8 +363,8 @@ ranges. The cases below came up on the way, each with its cover.
      - The pair was made 24 times larger and the tail, loads, fixed load
        and band bank 12 times or more, which keeps the replica's current
        per fin (failure note 1.11).
-     - Spacing bench row phase_spacing at ss, 1.19 ps over 30 seeds
-       (signoff sim at commit 5fc6dd6).
+     - Spacing bench row phase_spacing at ss, 1.19 ps over 30 seeds, each
+       retuned to 4.0 GHz (bench run outside signoff at commit cf70766).
    * - R-10
      - The scaled ring's gates hold vbp up for up to 0.9 ns after a uic
        start, so the model bench's short ring runs found no ring, and once

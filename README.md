@@ -167,19 +167,28 @@ the same decks and steps as one at a time, and the bench's CPU seconds
 include every child.
 
 The spacing bench (`bench/spacing.tcl`) runs the loaded ring of the ring
-bench with its replica bias at the lock point of the band nearest 4.0 GHz,
-found by ring points from the middle of the tuning window in 10 mV steps.
-Every device carries a threshold offset (delvtrand) drawn from a seeded
-generator with a sigma of 15 mV divided by the square root of its fin count,
-and every instance of a cell gets its own copy of the subcircuit, written by
-`model/spacing.py`. Seed 0 carries no offset and gives the systematic figure,
-and seeds 1 to 30 run at ss. Each run covers 3.25 ns at a 1.25 ps maximum
-step and must reach its stop time. The eight phases are the rising and
-falling zero crossings of the four stage outputs, and every adjacent pair is
-measured over the cycles of the last 1.25 ns. The ring runs open at a fixed
-vctrl, where mismatch moves its period by up to 16 %, which the loop would
-tune out, so each cycle's spacings are scaled to 250 ps before the deviation
-from 31.25 ps is taken, and the unscaled figure is logged for each seed. err_ps is the worst over seeds, pairs and cycles.
+bench with its replica bias in the band nearest 4.0 GHz. Its lock point is
+found by ring points from the middle of the tuning window in 10 mV steps,
+and the band's gain is taken from the two points either side of it. Every
+device carries a threshold offset (delvtrand) drawn from a seeded generator
+with a sigma of 15 mV divided by the square root of its fin count, and every
+instance of a cell gets its own copy of the subcircuit, written by
+`model/spacing.py`. Seed 0 carries no offset and gives the systematic
+figure, and seeds 1 to 30 run at ss.
+
+Mismatch moves the ring's period at the lock point by up to 16 %, which the
+loop tunes out, so each seed is retuned to 250 ps in its own ngspice session
+at a 1.25 ps maximum step. The first 0.5 ns after the start and after each
+move of vctrl are skipped, and the next three cycles estimate the period the
+ring settles to. While that estimate lies more than 0.5 ps from 250 ps, the
+run stops, vctrl moves by the band's gain and the run resumes. The seed is
+settled when the estimate lies within 0.5 ps and every whole cycle of the
+last 1 ns lies within 1 ps of 250 ps. Over those cycles the deviation of
+each adjacent pair of the eight phases (the rising and falling zero
+crossings of the four stage outputs) from 31.25 ps is taken without
+scaling. A seed that needs more than six moves, or has not settled by 9 ns,
+fails the bench. err_ps is the worst over seeds, pairs and cycles, and the
+log gives each seed's retuned vctrl and steps.
 
 The model bench (`bench/model.tcl`) measures the blocks behind the loop model
 at its corner and writes their parameter set to PARAMS.json in its run
@@ -270,16 +279,17 @@ negative because a higher vctrl or vbp slows the ring.
 
 The ring is scaled for mismatch: each delay cell has 192-fin input pairs,
 tails and loads and 76 fF of fixed load on each output, and the band bank
-units are 18, 36 and 72 fF. Over 30 seeds at ss the worst phase spacing
-error is 1.19 ps (seed 26) with each cycle scaled to 250 ps. The open
-ring's period at the fixed vctrl ranges from 211 to 272 ps over the seeds,
-mostly through the replica bias, and without the scaling the worst figure is
-5.29 ps, most of it the period's own error shared over eight phases. A run
-that retunes vctrl for each seed to 4.0 GHz, as the loop would, has not
-been made, so the scaling stands as an estimate of the locked ring.
-Without mismatch the spacing error is 0.094 ps at ss, and 0.037 and
-0.004 ps at tt and ff (spacing bench outside signoff at commits 5d067ce and
-d4a9294).
+units are 18, 36 and 72 fF. Over 30 seeds at ss, each retuned to 4.0 GHz,
+the worst phase spacing error is 1.19 ps (seed 26, pair 4). The retuned
+vctrl spans 0.3984 to 0.4376 V around the lock point of 0.4107 V, and every
+seed settled within three moves of vctrl, 25 of them in two. Scaled to
+250 ps, the same cycles give 1.20 ps, close to the 1.19 ps of the earlier
+open-ring runs at a fixed vctrl, whose 5.29 ps unscaled figure was almost
+all the period's own error. Without mismatch the error is 0.085 ps at ss,
+and 0.033 and 0.019 ps at tt and ff. These figures come from the spacing
+bench outside signoff at commit cf70766 on 2026-12-21 (`SPACING_JOBS=2
+tclsh scripts/run_bench.tcl spacing ss`, and the same at tt and ff with one
+job), 1726 CPU s at ss.
 
 The lock times follow from the start-up wait of 480 cycles, sized from the
 ss start-up and tap, the search and four lock windows, since the loop pulls
@@ -448,14 +458,19 @@ limits, with the wire-1 figures from `make corners` or from a signoff report
 
 On the present cells every bench of `make wire2` has run at wire 2 at tt,
 ss and ff: the ring (commits 0b923cd and b7d4ac3), the model (commit
-ba2e523) and the spacing and loop benches (commit 6306828), all on
-2026-12-21 with the circuits of the CI run of commit 14efdd2 named in
-section 1. The table below sets them against that run; it was written by
-`scripts/wire_table.py --wire2 build/wire2 --report
+ba2e523 at tt and ss, aa16c4e at ff) and the spacing and loop benches
+(commit 6306828), all on 2026-12-21 with the circuits of the CI run of
+commit 14efdd2 named in section 1. The model at ff ran after the repair of
+the bias start-up deck (failure note 5.18), the only change to the model
+bench between those commits; with wire 1 the repaired bench gave every
+figure of that CI run unchanged at tt, ss and ff. The spacing figures at
+both wire loads come from the open ring scaled to 250 ps, before each seed
+was retuned. The table below sets the runs against the CI run; it was
+written by `scripts/wire_table.py --wire2 build/wire2 --report
 build/signoff/pll/report.json --commit 14efdd2 --benches "ring spacing model
 loop"`.
 
-Wire 1 from signoff report build/signoff/pll/report.json of 2026-12-21 19:51 UTC at commit 14efdd2, verdict OPEN. Wire 2 from bench runs in build/wire2 at commit 0b923cd, 6306828, b7d4ac3, ba2e523, started from 2026-12-21 16:45 UTC to 2026-12-21 19:53 UTC. This table is generated by scripts/wire_table.py, with the limits of signoff/pll.limits.toml.
+Wire 1 from signoff report build/signoff/pll/report.json of 2026-12-21 19:51 UTC at commit 14efdd2, verdict OPEN. Wire 2 from bench runs in build/wire2 at commit 0b923cd, 6306828, aa16c4e, b7d4ac3, ba2e523, started from 2026-12-21 16:45 UTC to 2026-12-21 22:48 UTC. This table is generated by scripts/wire_table.py, with the limits of signoff/pll.limits.toml.
 
 | Row | Corner | Wire 1 | Margin at wire 1 | Wire 2 | Margin at wire 2 | Margin change | Limit |
 |---|---|---|---|---|---|---|---|
@@ -474,16 +489,16 @@ Wire 1 from signoff report build/signoff/pll/report.json of 2026-12-21 19:51 UTC
 | phase_spacing | ss | 1.188 | 1.812 | 1.185 | 1.815 | 0.0029 | ≤ 3 ps |
 | bandwidth_low | tt | 9.394 | 1.394 | 9.398 | 1.398 | 0.004 | ≥ 8 MHz |
 | bandwidth_low | ss | 11.37 | 3.37 | 11.37 | 3.37 | 0 | ≥ 8 MHz |
-| bandwidth_low | ff | 8.599 | 0.599 | failed | failed | — | ≥ 8 MHz |
+| bandwidth_low | ff | 8.599 | 0.599 | 8.654 | 0.654 | 0.055 | ≥ 8 MHz |
 | bandwidth_high | tt | 13.72 | 2.28 | 13.73 | 2.27 | -0.01 | ≤ 16 MHz |
 | bandwidth_high | ss | 11.75 | 4.25 | 11.75 | 4.25 | 0 | ≤ 16 MHz |
-| bandwidth_high | ff | 11.86 | 4.14 | failed | failed | — | ≤ 16 MHz |
+| bandwidth_high | ff | 11.86 | 4.14 | 11.87 | 4.13 | -0.01 | ≤ 16 MHz |
 | damping | tt | 1.039 | 0.339 | 1.04 | 0.34 | 0.001 | ≥ 0.7 |
 | damping | ss | 1.911 | 1.211 | 1.908 | 1.208 | -0.003 | ≥ 0.7 |
-| damping | ff | 0.7288 | 0.0288 | failed | failed | — | ≥ 0.7 |
+| damping | ff | 0.7288 | 0.0288 | 0.7289 | 0.0289 | 0.0001 | ≥ 0.7 |
 | lock_time | tt | 4.548 | 5.452 | 4.548 | 5.452 | 0 | ≤ 10 us |
 | lock_time | ss | 4.548 | 5.452 | 4.548 | 5.452 | 0 | ≤ 10 us |
-| lock_time | ff | 4.804 | 5.196 | failed | failed | — | ≤ 10 us |
+| lock_time | ff | 4.804 | 5.196 | 4.804 | 5.196 | 0 | ≤ 10 us |
 | jitter | tt | 7.659 | -3.659 | 7.652 | -3.652 | 0.007 | ≤ 4 ps |
 | lock_tt | tt | 225.7 | 174.3 | 233.7 | 166.3 | -8 | ≤ 400 ns |
 | lock | tt | 225.7 | 174.3 | 233.7 | 166.3 | -8 | ≤ 400 ns |
@@ -512,10 +527,10 @@ counts 16. The phase spacing over 30 seeds at ss moves from 1.188 to
 1.185 ps. The loop settles up to 8 ns later and its static error moves by
 0.26 ps at most. The ff spur reads -76.9 dBc against -90.5 dBc. Both lie
 far inside the row, and whether the difference comes from the loop or from
-the fit's floor was not examined. The model bench moved no figure by more than 1.3 % at tt and ss. At ff it
-stopped in its bias start-up run with "Timestep too small" at node pd 12 ps
-into the run, while pd falls on its 20 ps edge (failure note 5.18), so its
-rows read "failed" there; that run stands on the pending list.
+the fit's floor was not examined. The model bench moved no figure by more than 1.3 % at tt and ss. At ff the
+narrowest lockable band widens from 8.599 to 8.654 MHz, and the widest band
+(11.87 MHz), the least damping (0.7289) and the lock from reset (4.804 us)
+stay where they were.
 
 ## 6 Run times
 
