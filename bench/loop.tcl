@@ -165,12 +165,15 @@ set transistor_options [list header $bench::header netlist $bench::netlist osc t
 # reference source is moved (alter) so that its first edge leads that
 # feedback edge by the step. With cycles below 0 it ends there. With
 # cycles 0 it then stops every eight
-# reference cycles until the loop has settled with the tail and the spur
-# cycles after it and the mean of the last tail cycles has moved by at most
-# 1 ps against the tail before, or the run reaches the limit. The settle
-# time is taken against that mean, so a run stopped while the error still
-# creeps would read early. With cycles above 0 it runs that many reference
-# cycles after the first edge and stops.
+# reference cycles until the fitted settling tail (loopfigures.py state)
+# holds at most 1 ps at the last cycle over two of its slowest time
+# constants, its static error has moved by at most 0.5 ps against the fit
+# without the last tail cycles, and the spur cycles have followed the
+# settle time, or the run reaches the limit. The settle time, the static
+# error and the spur are taken against the fitted static error, since the
+# mean of the last cycles still carries the slow pole's tail at ss. With
+# cycles above 0 it runs that many reference cycles after the first edge and
+# stops.
 proc loop_session {name options step error cycles vectors} {
     global vdd period check_first check_every loop_stop tail spur_cycles ring_settled
     set enable [dict get $options enable]
@@ -229,7 +232,8 @@ proc loop_session {name options step error cycles vectors} {
         set text [dict get $state state]
         if {[dict exists $state settled]} {
             append text " from [format %.1f [expr {[dict get $state settled] * 1e9}]] ns,\
-                drift [dict get $state drift_ps] ps"
+                static error [dict get $state static_ps] ps, [dict get $state remaining_ps] ps left,\
+                moved [dict get $state move_ps] ps"
         }
         bench::note "$name at [format %.1f [expr {$reached * 1e9}]] ns: $text"
         if {[dict get $state state] eq "settled" || $check >= $loop_stop} break

@@ -14,7 +14,11 @@ from model import loop, measure
 
 VECTORS = ["ref", "fb", "vctrl", "vbp", "ring", "supply"]
 SETTLE_BAND = 5e-12
-DRIFT_MAX = 1e-12
+TAIL_MAX = 1e-12
+STATIC_MOVE = 0.5e-12
+STATIC_SPREAD = 1e-12
+SPAN_SETTLED = 2
+SPAN_LEAST = 1
 SOURCE_EDGE = 20e-12
 SPUR_CYCLES = 16
 
@@ -67,11 +71,13 @@ def ring_drift(ring, period):
     return (late - early) / late
 
 
-def loop_state(path, vdd, enable, tail, band=SETTLE_BAND, drift_max=DRIFT_MAX, spur_cycles=0):
-    """("open",) while too few cycles have settled, else (state, settle time, drift), the
-    state "settled" once the mean of the last tail errors has moved by drift_max or less
-    against the tail before and spur_cycles cycles have followed the settle time,
-    "drifting" otherwise."""
+def loop_state(path, vdd, enable, tail, band=SETTLE_BAND, tail_max=TAIL_MAX, spur_cycles=0):
+    """("open",) while the tail cannot be fitted or has not entered the band, else (state,
+    settle time, static error, remaining tail, move). The state is "settled" once the fitted
+    tail holds tail_max or less at the last cycle, spans SPAN_SETTLED of its slowest time
+    constants, its static error has moved by STATIC_MOVE or less against the fit without the
+    last tail cycles, and spur_cycles cycles have followed the settle time; "drifting"
+    otherwise."""
     wave = read_loop(path)
     ref = measure.crossings(*wave["ref"], vdd / 2)
     fb = measure.crossings(*wave["fb"], vdd / 2)
@@ -79,28 +85,60 @@ def loop_state(path, vdd, enable, tail, band=SETTLE_BAND, drift_max=DRIFT_MAX, s
     if errors.size < 2 * tail:
         return ("open",)
     try:
-        settled = measure.settle_time(times, errors, band=band, tail=tail)
+        fit = measure.tail_fit(errors)
+        before = measure.tail_fit(errors[:-tail])
+        settled = measure.settle_time(times, errors, band=band, tail=tail, final=fit["static"])
     except ValueError:
         return ("open",)
-    drift = measure.static_phase_error(errors, tail) - measure.static_phase_error(errors[:-tail], tail)
+
+    move = fit["static"] - before["static"]
     enough = np.count_nonzero(times >= settled) > spur_cycles
-    return ("settled" if abs(drift) <= drift_max and enough else "drifting", settled, drift)
+    done = (fit["remaining"] <= tail_max and tail_span(fit, errors.size) >= SPAN_SETTLED
+            and abs(move) <= STATIC_MOVE and enough)
+    return ("settled" if done else "drifting", settled, fit["static"], fit["remaining"], move)
 
 
-def settled_spur(ring, times, errors, settled, period, tail, spur_cycles=SPUR_CYCLES):
-    """Reference spur over the ring edges from the settle time on, with the error that remains
-    against the mean of the last tail errors taken out of the tone."""
+def tail_span(fit, cycles):
+    """Fitted cycles over the tail's slowest time constant."""
+    slowest = max(fit["constants"]) if fit["kind"] == "real" else fit["constants"][0]
+    return (cycles - 1 - fit["start"]) / slowest
+
+
+def settled_tail(errors, band=SETTLE_BAND):
+    """Tail fit of the errors, failing while the fitted tail still holds more than band at the
+    last cycle or spans less than SPAN_LEAST of its slowest time constant, since its static
+    error would then rest on the fit alone; with the errors that remain against that static
+    error, fitted from the fit's first cycle on."""
+    fit = measure.tail_fit(errors)
+    if not fit["remaining"] <= band:
+        raise ValueError(f"the fitted tail still holds {fit['remaining'] * 1e12:.3g} ps at the last cycle, "
+                         f"more than the {band * 1e12:.3g} ps band")
+    if tail_span(fit, len(errors)) < SPAN_LEAST:
+        raise ValueError(f"the fit spans {tail_span(fit, len(errors)):.2f} of its slowest time constant, "
+                         f"less than {SPAN_LEAST}")
+    remaining = np.asarray(errors, dtype=float) - fit["static"]
+    remaining[fit["start"]:] = fit["fitted"] - fit["static"]
+    return fit, remaining
+
+
+def settled_spur(ring, times, remaining, settled, period, spur_cycles=SPUR_CYCLES, spread=STATIC_SPREAD):
+    """Reference spur over the ring edges from the settle time on, with the part of the tone
+    that follows the remaining error taken out, as (figure with spread, tone at the static
+    error alone)."""
     if np.count_nonzero(times >= settled) <= spur_cycles:
         raise ValueError(f"fewer than {spur_cycles} settled reference cycles for the spur")
     edges = ring[ring >= settled]
-    remaining = np.interp(edges, times, errors - measure.static_phase_error(errors, tail))
-    return measure.spur_dbc(edges, 1 / period, residual=remaining)
+    left = np.interp(edges, times, remaining)
+    return (measure.spur_dbc(edges, 1 / period, residual=left, spread=spread),
+            measure.spur_dbc(edges, 1 / period, residual=left))
 
 
 def loop_figures(path, csv_path, vdd, enable, period, tail, band=SETTLE_BAND, whole=True):
     """Figures of the settled loop and notes for the log; writes the phase-error trajectory
-    (time_ns, phase_error_ps, vctrl_v) to csv_path. Without whole, the run has a behavioural
-    ring and divider, so the ratio and the power are left out."""
+    (time_ns, phase_error_ps, vctrl_v) to csv_path. The static error is the constant of the
+    tail fit, and the settle time and the spur are taken against it. Without a tail fit the
+    static error and the spur are left out, so their rows find no figure. Without whole, the
+    run has a behavioural ring and divider, so the ratio and the power are left out."""
     wave = read_loop(path)
     ref = measure.crossings(*wave["ref"], vdd / 2)
     fb = measure.crossings(*wave["fb"], vdd / 2)
@@ -110,25 +148,43 @@ def loop_figures(path, csv_path, vdd, enable, period, tail, band=SETTLE_BAND, wh
     write_trajectory(csv_path, times, errors, *wave["vctrl"])
     notes = [f"initial phase error {errors[0] * 1e12:.1f} ps at {times[0] * 1e9:.2f} ns"]
 
+    try:
+        fit, remaining = settled_tail(errors, band)
+        constants = " and ".join(f"{value:.1f}" for value in fit["constants"])
+        shape = "time constants" if fit["kind"] == "real" else "time constant and period"
+        notes.append(f"tail fit from cycle {fit['start']}: static error {fit['static'] * 1e12:.2f} ps, "
+                     f"{fit['remaining'] * 1e12:.2f} ps left at the last cycle, {shape} {constants} cycles, "
+                     f"misfit {fit['rms'] * 1e12:.3f} ps rms")
+        final = fit["static"]
+    except ValueError as problem:
+        notes.append(f"no static error: {problem}")
+        fit, final = None, None
+
     figures = {}
     try:
-        settled = measure.settle_time(times, errors, band=band, tail=tail)
+        settled = measure.settle_time(times, errors, band=band, tail=tail, final=final)
         figures["settle_ns"] = (settled - enable) * 1e9
     except ValueError as problem:
         # the last cycle still outside the band, so the row fails on its number
-        final = measure.static_phase_error(errors, tail)
+        if final is None:
+            final = measure.static_phase_error(errors, tail)
         outside = times[np.abs(errors - final) > band]
         notes.append(f"not settled: {problem}")
         figures["settle_ns"] = (outside[-1] - enable) * 1e9
-        settled = times[-tail - 1]
+        settled = None
 
     if whole:
         figures["ratio"] = measure.cycle_ratio(ring, ref, tail)
-    figures["spe_ps"] = measure.static_phase_error(errors, tail) * 1e12
+    if fit is not None:
+        figures["spe_ps"] = fit["static"] * 1e12
     # with too few settled cycles the spur is left out, so its row finds no figure
     try:
-        figures["spur_dbc"] = settled_spur(ring, times, errors, settled, period, tail)
-        notes.append(f"spur over {np.count_nonzero(times >= settled)} settled reference cycles")
+        if fit is None or settled is None:
+            raise ValueError("the loop has not settled against a fitted static error")
+        figures["spur_dbc"], alone = settled_spur(ring, times, remaining, settled, period)
+        notes.append(f"spur over {np.count_nonzero(times >= settled)} settled reference cycles, "
+                     f"{alone:.1f} dBc at the static error alone, {figures['spur_dbc']:.1f} dBc with "
+                     f"{STATIC_SPREAD * 1e12:.3g} ps on it")
     except ValueError as problem:
         notes.append(f"no spur: {problem}")
     if whole:
@@ -251,9 +307,11 @@ def main(arguments):
             state = loop_state(arguments[1], float(arguments[2]), float(arguments[3]), int(arguments[4]),
                                spur_cycles=spur_cycles)
             print(f"state = {state[0]}")
-            if len(state) == 3:
+            if len(state) == 5:
                 print(f"settled = {state[1]:.6e}")
-                print(f"drift_ps = {state[2] * 1e12:.2f}")
+                print(f"static_ps = {state[2] * 1e12:.2f}")
+                print(f"remaining_ps = {state[3] * 1e12:.2f}")
+                print(f"move_ps = {state[4] * 1e12:.2f}")
         elif step in ("figures", "settling") and len(arguments) == 7:
             figures, notes = loop_figures(arguments[1], arguments[2], float(arguments[3]), float(arguments[4]),
                                           float(arguments[5]), int(arguments[6]), whole=step == "figures")

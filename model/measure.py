@@ -111,16 +111,19 @@ def phase_errors(ref_edges, fb_edges):
 
 # ---- Loop figures ----------------------------------------------------------
 
-def settle_time(times, errors, band=5e-12, tail=10):
-    """Time of the first cycle from which every error stays within band of the mean of the last tail errors."""
+def settle_time(times, errors, band=5e-12, tail=10, final=None):
+    """Time of the first cycle from which every error stays within band of the final error, the
+    mean of the last tail errors unless given, with at least tail cycles after it."""
     times = _times(times, "times", least=tail + 1)
     errors = _vector(errors, "errors", least=tail + 1)
     if times.size != errors.size:
         raise ValueError("times and errors differ in length")
     if not band > 0 or tail < 1:
         raise ValueError("band must be positive and tail at least 1")
-
-    final = errors[-tail:].mean()
+    if final is None:
+        final = errors[-tail:].mean()
+    elif not math.isfinite(final):
+        raise ValueError("the final error must be finite")
     outside = np.flatnonzero(np.abs(errors - final) > band)
     first = outside[-1] + 1 if outside.size else 0
     if errors.size - 1 - first < tail:
@@ -145,14 +148,16 @@ def static_phase_error(errors, cycles=10):
     return errors[-cycles:].mean()
 
 
-def spur_dbc(ring_edges, f_ref, trend=3, residual=None):
+def spur_dbc(ring_edges, f_ref, trend=3, residual=None, spread=0.0):
     """Reference spur in dBc from the phase of the ring's rising zero crossings.
 
     The tone is fitted together with a polynomial of the given degree in the
     edge count. A loop still settling kicks each reference cycle in proportion
     to its remaining error, so with residual, that remaining error at each
     edge, the tone also gets a part in proportion to it, and the figure is the
-    part that stays once the error has settled.
+    part that stays once the error has settled. Near the settled error that
+    part can cancel most of the tone, so with spread the figure adds the tone
+    that a settled error off by spread seconds would give.
     """
     edges = _times(ring_edges, "ring_edges", least=3)
     if residual is not None:
@@ -163,6 +168,8 @@ def spur_dbc(ring_edges, f_ref, trend=3, residual=None):
         raise ValueError("f_ref must be positive")
     if trend < 1:
         raise ValueError("trend must be at least 1, the straight line of the ring period")
+    if not (math.isfinite(spread) and spread >= 0) or (spread > 0 and residual is None):
+        raise ValueError("spread must be finite and at least 0, and needs a residual")
 
     # whole reference periods, taken from the end of the run
     period = (edges[-1] - edges[0]) / (edges.size - 1)
@@ -192,6 +199,8 @@ def spur_dbc(ring_edges, f_ref, trend=3, residual=None):
 
     # narrow-band PM gives each sideband A/2 of the carrier
     amplitude = 2 * np.pi * math.hypot(solution[-2], solution[-1]) / slope
+    if spread > 0:
+        amplitude += 2 * np.pi * math.hypot(solution[-4], solution[-3]) / slope * spread
     if amplitude == 0:
         raise ValueError("the ring phase holds no component at f_ref")
     return 20 * np.log10(amplitude / 2)
@@ -219,6 +228,125 @@ def supply_power(t, current, volts, start, stop):
     if mean < 0:
         raise ValueError(f"mean power is negative ({mean:g} W): the supply current has the wrong sign")
     return mean
+
+
+# ---- Settling tail ---------------------------------------------------------
+
+TAIL_START = 0.1
+TAIL_LEAST = 12
+GRID = 36
+STARTS = 6
+ITERATIONS = 60
+
+
+def _tail_columns(kind, shape, k):
+    if kind == "real":
+        return np.column_stack([np.ones(k.size)] + [np.exp(-k / constant) for constant in shape])
+    constant, turn = shape
+    envelope = np.exp(-k / constant)
+    return np.column_stack([np.ones(k.size), envelope * np.cos(turn * k), envelope * np.sin(turn * k)])
+
+
+def _tail_solve(kind, shape, k, errors):
+    columns = _tail_columns(kind, shape, k)
+    weights = np.linalg.lstsq(columns, errors, rcond=None)[0]
+    return columns @ weights - errors, weights
+
+
+def _tail_search(kind, k, errors):
+    """Shape of one tail model: the best points of a log grid of time constants, each refined by
+    damped Gauss-Newton steps on the shape with the weights solved at every point."""
+    span = max(k[-1], 1.0)
+    constants = np.log(np.geomspace(0.3, 50 * span, GRID))
+    if kind == "real":
+        axes = [constants, constants]
+    else:
+        axes = [constants, np.linspace(0.02, 3.1, GRID)]
+
+    def shape_of(point):
+        return (np.exp(point[0]), np.exp(point[1])) if kind == "real" else (np.exp(point[0]), point[1])
+
+    def misfit(point):
+        return _tail_solve(kind, shape_of(point), k, errors)[0]
+
+    def allowed(point):
+        if point[0] < constants[0] - 1 or point[0] > constants[-1] + 1:
+            return False
+        return point[1] > point[0] if kind == "real" else 0 < point[1] < math.pi
+
+    def refine(point):
+        point = np.array(point, dtype=float)
+        misfits = misfit(point)
+        damping = 1e-3
+        for _ in range(ITERATIONS):
+            jacobian = np.column_stack([(misfit(point + delta) - misfits) / 1e-6 for delta in np.eye(2) * 1e-6])
+            normal = jacobian.T @ jacobian
+            move = -np.linalg.solve(normal + damping * np.diag(np.diag(normal) + 1e-12), jacobian.T @ misfits)
+            trial = point + move
+            if allowed(trial) and np.sum(misfit(trial) ** 2) < np.sum(misfits ** 2):
+                point, misfits = trial, misfit(trial)
+                damping /= 3
+                if np.max(np.abs(move)) < 1e-7:
+                    break
+            else:
+                damping *= 4
+                if damping > 1e8:
+                    break
+        return float(misfits @ misfits), tuple(point)
+
+    # a long tail trades its constant against the slow time constant, so several starts are kept
+    points = [(a, b) for a in axes[0] for b in axes[1] if allowed((a, b))]
+    grid = sorted((float(np.sum(misfit(point) ** 2)), point) for point in points)
+    return shape_of(min(refine(point) for _, point in grid[:STARTS])[1])
+
+
+def tail_fit(errors, share=TAIL_START):
+    """Settling tail of the per-cycle phase errors, fitted as a constant and either two decaying
+    exponentials or one decaying oscillation, whichever leaves the smaller misfit, from the
+    first cycle within share of the step (both measured from the last error) to the end.
+
+    Returns a dict: static, the constant; remaining, the fitted tail's envelope at the last
+    cycle; start, the first fitted cycle; fitted, the fitted errors from start on; kind
+    ("real" or "ringing"); constants, the time constants in cycles; rms, the misfit.
+    """
+    errors = _vector(errors, "errors", least=TAIL_LEAST)
+    if not 0 < share < 1:
+        raise ValueError("share must lie between 0 and 1")
+    step = abs(errors[0] - errors[-1])
+    inside = np.flatnonzero(np.abs(errors - errors[-1]) <= share * step)
+    start = int(inside[0]) if step > 0 else 0
+    if errors.size - start < TAIL_LEAST:
+        raise ValueError(f"{errors.size - start} cycles after the error came within {share:g} of the step, "
+                         f"{TAIL_LEAST} needed for the tail fit")
+
+    # scaled to the tail, so the misfit compares across records
+    scale = max(np.ptp(errors[start:]), 1e-15)
+    tail = (errors[start:] - errors[-1]) / scale
+    k = np.arange(tail.size, dtype=float)
+
+    fits = []
+    for kind in ("real", "ringing"):
+        shape = _tail_search(kind, k, tail)
+        misfits, weights = _tail_solve(kind, shape, k, tail)
+        fits.append((float(misfits @ misfits), kind, shape, weights, tail + misfits))
+    misfit, kind, shape, weights, fitted = min(fits, key=lambda fit: fit[0])
+
+    last = k[-1]
+    if kind == "real":
+        remaining = sum(abs(weight) * math.exp(-last / constant) for weight, constant in zip(weights[1:], shape))
+        constants = sorted(shape)
+    else:
+        remaining = math.hypot(weights[1], weights[2]) * math.exp(-last / shape[0])
+        constants = [shape[0], 2 * math.pi / shape[1]]
+    return {
+        "static": errors[-1] + weights[0] * scale,
+        "remaining": remaining * scale,
+        "start": start,
+        "fitted": errors[-1] + fitted * scale,
+        "kind": kind,
+        "constants": constants,
+        "rms": math.sqrt(misfit / tail.size) * scale,
+    }
 
 
 # ---- Block bench figures ---------------------------------------------------

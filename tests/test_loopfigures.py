@@ -74,8 +74,11 @@ def test_figures_of_a_loop_still_settling(tmp_path):
     figures, notes = loopfigures.loop_figures(slow, tmp_path / "lock.csv", VDD, ENABLE, PERIOD, 10)
     assert any(note.startswith("not settled") for note in notes)
     assert figures["settle_ns"] > 60.0
-    assert "spur_dbc" not in figures
-    assert any(note.startswith("no spur: fewer than 16 settled") for note in notes)
+    # 250 ps decaying with 40 ns comes within a tenth of the step only nine cycles before the
+    # end, so the static error and the spur, which rest on the tail fit, are left out
+    assert "spur_dbc" not in figures and "spe_ps" not in figures
+    assert any(note.startswith("no static error: 9 cycles") for note in notes)
+    assert any(note.startswith("no spur") for note in notes)
 
 
 def test_figures_fail_on_missing_or_garbled_records(tmp_path, cases):
@@ -109,14 +112,22 @@ def test_reference_delay_needs_two_feedback_edges(tmp_path):
 def test_state_open_settled_and_drifting(record, tmp_path):
     short = loop_record(tmp_path / "short.txt", stop=60e-9)
     assert loopfigures.loop_state(short, VDD, ENABLE, 10) == ("open",)
-    state, settled, drift = loopfigures.loop_state(record, VDD, ENABLE, 10)
+    state, settled, static, remaining, move = loopfigures.loop_state(record, VDD, ENABLE, 10)
     assert state == "settled"
     assert settled == pytest.approx(50.01e-9, abs=1e-12)
-    assert abs(drift) < 1e-12
+    assert static == pytest.approx(-3e-12, abs=0.05e-12)
+    assert remaining < 0.1e-12 and abs(move) < 0.1e-12
+    # 20 ps decaying with 200 ns comes within a tenth of its step too late for a tail fit
     creeping = loop_record(tmp_path / "creep.txt", stop=200e-9, tau=200e-9, initial=20e-12)
-    state, _, drift = loopfigures.loop_state(creeping, VDD, ENABLE, 10)
+    assert loopfigures.loop_state(creeping, VDD, ENABLE, 10) == ("open",)
+    # 250 ps decaying with 40 ns is inside the band from 170 ns, 250 exp(-160 / 40) = 4.6 ps,
+    # but still holds 250 exp(-216 / 40) = 1.13 ps at its last cycle, 226 ns
+    slow = loop_record(tmp_path / "slow.txt", stop=230e-9, tau=40e-9)
+    state, settled, static, remaining, _ = loopfigures.loop_state(slow, VDD, ENABLE, 10)
     assert state == "drifting"
-    assert drift < -1e-12
+    assert settled == pytest.approx(170.01e-9, abs=1e-12)
+    assert remaining == pytest.approx(1.13e-12, abs=0.02e-12)
+    assert static == pytest.approx(-3e-12, abs=0.05e-12)
 
 
 def test_command_line_fails_on_bad_input(tmp_path, capsys):
