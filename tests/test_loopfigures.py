@@ -21,16 +21,24 @@ def square(t, edges, width=2e-9, rise=20e-12):
 
 
 def loop_record(path, stop=200e-9, step=5e-12, initial=250e-12, final=-3e-12, tau=10e-9,
-                spur_rad=0.02, supply_ma=1.5, fb_edges=None, chirp=0.0):
+                spur_rad=0.02, supply_ma=1.5, fb_edges=None, chirp=0.0, slow=(0.0, 1e-9), follow=0.0):
     """Loop record (t ref t fb t vctrl t vbp t ring t supply) of a loop settling from a phase step.
     Every pulse crosses half the supply 10 ps after its listed edge. The ring's frequency moves
-    by the share chirp each second."""
+    by the share chirp each second. A slow pole (share of the step, time constant) takes its
+    share from the fast one, and the ring's tone grows by follow radians for each second of
+    error left against the final one."""
+
+    def remaining(when):
+        since = np.maximum(when - ENABLE, 0.0)
+        share, constant = slow
+        return initial * ((1 - share) * np.exp(-since / tau) + share * np.exp(-since / constant))
+
     t = np.arange(0.0, stop + step / 2, step)
     ref_edges = np.arange(2e-9, stop - 2e-9, PERIOD)
     if fb_edges is None:
-        errors = np.where(ref_edges > ENABLE, final + initial * np.exp(-(ref_edges - ENABLE) / tau), initial)
-        fb_edges = ref_edges + errors
-    ring = np.sin(2 * np.pi * 4e9 * (t + chirp * t ** 2 / 2) + spur_rad * np.sin(2 * np.pi * 250e6 * t))
+        fb_edges = ref_edges + final + remaining(ref_edges)
+    tone = spur_rad + follow * remaining(t)
+    ring = np.sin(2 * np.pi * 4e9 * (t + chirp * t ** 2 / 2) + tone * np.sin(2 * np.pi * 250e6 * t))
     columns = [square(t, ref_edges), square(t, fb_edges), np.full(t.size, 0.4), np.full(t.size, 0.41),
                0.2 * ring, np.full(t.size, -supply_ma * 1e-3)]
     np.savetxt(path, np.column_stack([value for column in columns for value in (t, column)]), fmt="%.9e")
@@ -152,6 +160,62 @@ def test_state_waits_for_the_spur_cycles(record):
     # settled from 50 ns of a 200 ns record, 37 reference cycles later
     assert loopfigures.loop_state(record, VDD, ENABLE, 10, spur_cycles=16)[0] == "settled"
     assert loopfigures.loop_state(record, VDD, ENABLE, 10, spur_cycles=40)[0] == "drifting"
+
+
+# ---- Settling tail ---------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def two_signs(tmp_path_factory):
+    """A lagging and a leading step of 250 ps on a loop with poles of 20 and 96 ns, the slow one
+    an undershoot of 0.12 of the step, around a static error of -2 ps, with a tone of 2 mrad
+    once settled and 1 mrad more for each ps of remaining error."""
+    folder = tmp_path_factory.mktemp("signs")
+    return [loop_record(folder / f"{name}.txt", stop=400e-9, initial=sign * 250e-12, final=-2e-12, tau=20e-9,
+                        slow=(-0.12, 96e-9), spur_rad=2e-3, follow=1e9)
+            for name, sign in (("lag", 1), ("lead", -1))]
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_settling_tail_of_both_signs(two_signs, tmp_path, order):
+    path = two_signs[order]
+    figures, notes = loopfigures.loop_figures(path, tmp_path / "lock.csv", VDD, ENABLE, PERIOD, 10, whole=False)
+    assert figures["spe_ps"] == pytest.approx(-2.0, abs=0.05)
+    # 2 mrad alone is 20 log10(1e-3) = -60 dBc, and 3 mrad with 1 ps on it -56.48 dBc
+    assert figures["spur_dbc"] == pytest.approx(-56.48, abs=0.3)
+    assert any("-60.0 dBc at the static error alone" in note for note in notes)
+    assert any(note.startswith("tail fit from cycle") and "time constants 5.0 and 24.0 cycles" in note
+               for note in notes)
+
+
+def test_settling_tail_misread_against_the_last_cycles(two_signs):
+    # the last ten cycles, 348 to 384 ns after the enable, still hold 0.55 to 0.80 ps of the
+    # slow pole, 30 ps of the step's sign, which moves the tone in opposite ways
+    found = []
+    for path in two_signs:
+        wave = loopfigures.read_loop(path)
+        ref = loopfigures.measure.crossings(*wave["ref"], VDD / 2)
+        fb = loopfigures.measure.crossings(*wave["fb"], VDD / 2)
+        ring = loopfigures.measure.crossings(*wave["ring"], 0.0)
+        times, errors = loopfigures.measure.phase_errors(ref[ref > ENABLE], fb)
+        left = errors - loopfigures.measure.static_phase_error(errors, 10)
+        settled = loopfigures.measure.settle_time(times, errors, tail=10)
+        found.append(loopfigures.settled_spur(ring, times, left, settled, PERIOD, spread=0.0)[0])
+    assert abs(found[0] - found[1]) > 2
+
+
+def test_state_of_a_two_pole_tail(two_signs, tmp_path):
+    state, _, static, remaining, move = loopfigures.loop_state(two_signs[0], VDD, ENABLE, 10, spur_cycles=16)
+    assert state == "settled"
+    assert static == pytest.approx(-2e-12, abs=0.05e-12)
+    # the last cycle, 384 ns after the enable, holds 30 exp(-384 / 96) = 0.55 ps
+    assert remaining == pytest.approx(0.55e-12, abs=0.03e-12)
+    assert abs(move) < 0.1e-12
+    # cut at 240 ns the last cycle, 224 ns after the enable, holds 30 exp(-224 / 96) = 2.9 ps
+    early = loop_record(tmp_path / "early.txt", stop=240e-9, initial=250e-12, final=-2e-12, tau=20e-9,
+                        slow=(-0.12, 96e-9))
+    state, _, _, remaining, _ = loopfigures.loop_state(early, VDD, ENABLE, 10)
+    assert state == "drifting"
+    assert remaining == pytest.approx(2.91e-12, abs=0.05e-12)
 
 
 @pytest.mark.parametrize("sign", [1, -1])

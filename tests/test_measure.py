@@ -272,6 +272,97 @@ def test_static_phase_error_bad_input(errors):
         measure.static_phase_error(errors)
 
 
+# ---- tail_fit --------------------------------------------------------------
+
+def two_poles(step_ps, static_ps=-2.0, fast=5.0, slow=24.0, slow_share=-0.12, cycles=90):
+    """Per-cycle errors of a phase step that decays with two real poles, fast and slow in
+    cycles, the slow one starting at slow_share of the step."""
+    k = np.arange(cycles)
+    slow_ps = slow_share * step_ps
+    return (static_ps + (step_ps - slow_ps) * np.exp(-k / fast) + slow_ps * np.exp(-k / slow)) * PS
+
+
+def ringing(step_ps, static_ps=-2.8, constant=9.5, period=85.0, cycles=70):
+    k = np.arange(cycles)
+    return (static_ps + step_ps * np.exp(-k / constant) * np.cos(2 * np.pi * k / period)) * PS
+
+
+@pytest.mark.parametrize("step_ps", [250, -250])
+def test_tail_of_two_real_poles(step_ps):
+    # the fit starts where the error first lies within a tenth of the step of the last, 25 ps,
+    # which 280 exp(-k / 5) - 30 exp(-k / 24) + 0.735 ps first meets at cycle 10
+    fit = measure.tail_fit(two_poles(step_ps))
+    assert fit["kind"] == "real"
+    assert fit["start"] == 10
+    assert fit["static"] == pytest.approx(-2 * PS, abs=0.01 * PS)
+    assert fit["constants"] == pytest.approx([5.0, 24.0], rel=0.01)
+    # 30 ps of slow tail left after 89 cycles is 30 exp(-89 / 24) = 0.735 ps
+    assert fit["remaining"] == pytest.approx(0.735 * PS, abs=0.01 * PS)
+    assert fit["rms"] < 1e-3 * PS
+
+
+def test_tail_remaining_adds_opposite_poles():
+    # both poles left at the end, of opposite signs: 200 exp(-30 / 12) - 40 exp(-30 / 20)
+    k = np.arange(31)
+    errors = (1.0 + 200 * np.exp(-k / 12) - 40 * np.exp(-k / 20)) * PS
+    fit = measure.tail_fit(errors, share=0.99)
+    assert fit["start"] == 1
+    assert fit["static"] == pytest.approx(1 * PS, abs=0.01 * PS)
+    assert fit["remaining"] == pytest.approx((200 * np.exp(-2.5) + 40 * np.exp(-1.5)) * PS, rel=0.01)
+
+
+@pytest.mark.parametrize("step_ps", [250, -250])
+def test_tail_of_a_decaying_oscillation(step_ps):
+    fit = measure.tail_fit(ringing(step_ps))
+    assert fit["kind"] == "ringing"
+    assert fit["static"] == pytest.approx(-2.8 * PS, abs=0.01 * PS)
+    assert fit["constants"] == pytest.approx([9.5, 85.0], rel=0.01)
+    assert fit["remaining"] == pytest.approx(250 * np.exp(-69 / 9.5) * PS, rel=0.01)
+
+
+def write_tail_case(path):
+    """Writes tests/cases/loop_tail_two_signs.csv: per-cycle errors of a lagging and a leading
+    step of 250 ps on the same two-pole loop around a static error of -2 ps."""
+    np.savetxt(path, np.column_stack([two_poles(250), two_poles(-250)]), fmt="%.15e", delimiter=",",
+               header="error_lag_s,error_lead_s", comments="")
+
+
+def test_tail_case_is_its_generator(cases, tmp_path):
+    write_tail_case(tmp_path / "tail.csv")
+    assert (cases / "loop_tail_two_signs.csv").read_text() == (tmp_path / "tail.csv").read_text()
+
+
+def test_tail_static_of_both_signs_agree_where_the_last_errors_do_not(cases):
+    table = np.loadtxt(cases / "loop_tail_two_signs.csv", delimiter=",", skiprows=1)
+    lag, lead = table[:, 0], table[:, 1]
+    # the mean of the last ten cycles still carries the slow tail, 1.0 ps either way
+    assert measure.static_phase_error(lag) - measure.static_phase_error(lead) < -1.5 * PS
+    assert measure.tail_fit(lag)["static"] == pytest.approx(measure.tail_fit(lead)["static"], abs=0.02 * PS)
+
+
+def test_tail_fitted_values_follow_the_errors():
+    errors = two_poles(250) + 0.05 * PS * np.random.default_rng(3).standard_normal(90)
+    fit = measure.tail_fit(errors)
+    assert fit["fitted"].size == errors.size - fit["start"]
+    assert np.max(np.abs(fit["fitted"] - two_poles(250)[fit["start"]:])) < 0.05 * PS
+    assert fit["rms"] == pytest.approx(0.05 * PS, rel=0.2)
+
+
+@pytest.mark.parametrize("case", ["short", "nan", "matrix", "share"])
+def test_tail_bad_input(case):
+    errors, share = two_poles(250), 0.1
+    if case == "short":
+        errors = errors[:20]
+    elif case == "nan":
+        errors[50] = np.nan
+    elif case == "matrix":
+        errors = errors.reshape(9, 10)
+    else:
+        share = 1.5
+    with pytest.raises(ValueError):
+        measure.tail_fit(errors, share=share)
+
+
 # ---- spur_dbc --------------------------------------------------------------
 
 def modulated_edges(amplitude, periods=32, harmonic=1, phase=0.3):
@@ -342,6 +433,24 @@ def test_spur_tail_misread_without_the_remaining_error(cases):
     table = np.loadtxt(cases / "loop_spur_tail.csv", delimiter=",", skiprows=1)
     lag, lead = (measure.spur_dbc(table[:, column], F_REF) for column in (0, 2))
     assert abs(lag - lead) > 2
+
+
+@pytest.mark.parametrize("column", [0, 2])
+def test_spur_with_a_spread_on_the_settled_error(cases, column):
+    # 0.5 ps settled and 0.1 ps more for each ps of remaining error: 0.6 ps with 1 ps of
+    # spread is 20 log10(pi x 0.6 ps x 4 GHz) = -42.46 dBc
+    table = np.loadtxt(cases / "loop_spur_tail.csv", delimiter=",", skiprows=1)
+    found = measure.spur_dbc(table[:, column], F_REF, residual=table[:, column + 1], spread=1 * PS)
+    assert found == pytest.approx(-42.46, abs=0.1)
+
+
+@pytest.mark.parametrize("spread", [-1 * PS, np.nan])
+def test_spur_spread_bad_input(cases, spread):
+    table = np.loadtxt(cases / "loop_spur_tail.csv", delimiter=",", skiprows=1)
+    with pytest.raises(ValueError):
+        measure.spur_dbc(table[:, 0], F_REF, residual=table[:, 1], spread=spread)
+    with pytest.raises(ValueError):
+        measure.spur_dbc(table[:, 0], F_REF, spread=1 * PS)
 
 
 def test_spur_of_random_femtosecond_jitter():
