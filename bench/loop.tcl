@@ -3,10 +3,15 @@
 # loop.tcl  transistor loop settling from a phase step
 # ----------------------------------------------------------------------------
 
-source [file join [file dirname [file normalize [info script]]] .. scripts bench.tcl]
+set loop_script [file normalize [info script]]
+source [file join [file dirname $loop_script] .. scripts bench.tcl]
 source [bench::path scripts loopdeck.tcl]
 source [bench::path scripts blocks.tcl]
-bench::init loop
+
+# A job runs the settling run, or the free and short runs, in a child
+# process, logging to its own file.
+set job [expr {[lindex $argv 0] eq "job" ? [lindex $argv 1] : ""}]
+bench::init [expr {$job eq "" ? "loop" : $job}]
 
 # ---- Settings ----------------------------------------------------------------
 
@@ -62,103 +67,7 @@ if {[info exists env(LOOP_STEP_PS)] && $env(LOOP_STEP_PS) ne ""} {
 set vdd $bench::vdd
 foreach cell {ring divider pump_filter pll_core} { bench::need [bench::path spice $cell.sp] }
 
-# ---- Tuning window and preset ----------------------------------------------------
-
-lassign [bench::window] low high bias_table
-
-set deck [bench::fill loop_preset [dict create \
-    header  $bench::header \
-    netlist $bench::netlist \
-    ring    [bench::path spice ring.sp] \
-    pumps   [bench::path spice pump_filter.sp]]]
-set output [bench::ngspice preset $deck]
-if {![regexp {(?n)^vpreset = (\S+)} $output -> preset] || ![string is double -strict $preset]} {
-    bench::fail "preset: no vctrl"
-}
-set preset [format %.4f $preset]
-bench::note "preset: vctrl $preset V with hold high, window $low to $high V"
-
-# ---- Ring points -------------------------------------------------------------------
-
-set ring_common [dict create \
-    header  $bench::header \
-    netlist $bench::netlist \
-    kit     [bench::kit_include $loopdeck::bench_cells] \
-    ring    [bench::path spice ring.sp] \
-    divider [bench::path spice divider.sp] \
-    loaded  [bench::path bench decks ring_loaded.sp]]
-
-# Ring frequency of a band at a vctrl, from the last nanosecond of the run; a
-# ring that no longer runs there fails the bench.
-set measured {}
-proc ring_frequency {band vctrl} {
-    global ring_common point_stop point_step point_retry bias_table measured
-    if {[dict exists $measured $band,$vctrl]} { return [dict get $measured $band,$vctrl] }
-    set tag ring_${band}_$vctrl
-    set start [dict create p0 $bench::vdd n0 [expr {$bench::vdd - 0.3}] p1 $bench::vdd n1 [expr {$bench::vdd - 0.3}] \
-        p2 [expr {$bench::vdd - 0.3}] n2 $bench::vdd p3 [expr {$bench::vdd - 0.3}] n3 $bench::vdd]
-    set levels {}
-    foreach bit {0 1 2} { dict set levels band$bit [expr {($band >> $bit) & 1 ? "{vdd}" : "0"}] }
-    set deck [bench::fill ring_point [dict merge $ring_common $levels [dict create \
-        vctrl      $vctrl \
-        ic         [bench::ic [dict merge [bench::bias_at $bias_table $vctrl] $start] {vdd vddl}] \
-        stop       $point_stop \
-        step       $point_step \
-        stop_lines [bench::stop_lines] \
-        wave       [file join $bench::dir $tag.txt]]]]
-    bench::check_stop $tag [bench::ngspice $tag $deck $point_retry] $point_stop
-    set point [bench::figures [bench::python tuning point [file join $bench::dir $tag.txt]] $tag]
-    if {[dict get $point ring_ghz] <= 0} { bench::fail "$tag: the ring does not run in its last nanosecond" }
-    bench::note "band $band vctrl $vctrl: [dict get $point ring_ghz] GHz, swing [dict get $point swing_mv] mV"
-    set frequency [expr {[dict get $point ring_ghz] * 1e9}]
-    dict set measured $band,$vctrl $frequency
-    return $frequency
-}
-
-# ---- Lock point ----------------------------------------------------------------------
-
-# The band search keeps the code whose count at the preset lies nearest 64,
-# so the band is the one whose ring runs nearest 4.0 GHz at the preset. The
-# ring slows as the code rises, and bisection finds the two codes that
-# bracket 4.0 GHz there.
-set target 4.0e9
-if {[ring_frequency 0 $preset] < $target} {
-    set candidates 0
-} elseif {[ring_frequency 7 $preset] >= $target} {
-    set candidates 7
-} else {
-    set fast 0
-    set slow 7
-    while {$slow - $fast > 1} {
-        set code [expr {($fast + $slow) / 2}]
-        if {[ring_frequency $code $preset] >= $target} { set fast $code } else { set slow $code }
-    }
-    set candidates [list $fast $slow]
-}
-set pairs [lmap code $candidates {string cat $code = [ring_frequency $code $preset]}]
-set band [dict get [bench::figures [bench::python tuning nearest {*}$pairs] nearest] band]
-
-# The transient then starts where that band runs at 4.0 GHz, taken from
-# points a fifth of the window either side of the preset, or from the window
-# ends if those do not span 4.0 GHz.
-set offset [expr {0.2 * ($high - $low)}]
-set vctrls [list [format %.4f [expr {max($low, $preset - $offset)}]] $preset \
-                 [format %.4f [expr {min($high, $preset + $offset)}]]]
-set pairs [lmap vctrl $vctrls {string cat $vctrl = [ring_frequency $band $vctrl]}]
-if {[catch {exec python3 [bench::path model tuning.py] crossing {*}$pairs} found]} {
-    lappend vctrls $low $high
-    set pairs [lmap vctrl [lsort -unique -real $vctrls] {string cat $vctrl = [ring_frequency $band $vctrl]}]
-    set found [bench::python tuning crossing {*}$pairs]
-}
-set vlock [dict get [bench::figures $found crossing] vctrl]
-bench::note "lock point where the band search locks: band $band (nearest 4.0 GHz at the preset), vctrl $vlock V"
-
 # ---- Loop runs -----------------------------------------------------------------------
-
-# bias nodes start at their DC values, vbp on the replica's output
-set transistor_options [list header $bench::header netlist $bench::netlist osc tran div tran pump tran \
-    vdd $vdd vlock $vlock band $band enable $enable ic [bench::bias_at $bias_table $vlock] \
-    refdelay 1 stop $loop_stop control 0]
 
 # One ngspice session runs a loop deck in stages. It stops just before the
 # enable, where the feedback edges so far give the next one and the
@@ -263,6 +172,175 @@ proc loop_run {name options error cycles vectors} {
     return $result
 }
 
+# Settling run on the behavioural ring and divider, and its figures.
+proc settle_runs {options} {
+    global step_error vdd enable period tail
+    lassign [loop_run settle $options $step_error 0 [loopdeck::vectors p0 n0]] wave
+    set lock_csv [file join $bench::dir lock.csv]
+    set figures [bench::figures [bench::python loopfigures settling $wave $lock_csv $vdd $enable $period $tail] settling]
+    return [dict create figures $figures]
+}
+
+# In the whole deck the transistor ring at the lock point of the ring points
+# runs a few tenths of a percent off N times the reference, which over ten
+# cycles outweighs the step. A free run to the enable gives its feedback
+# period, and the short run starts where K_v puts the ring at N times the
+# reference, in lock. Returns the ratio and the power, the trajectory and
+# the short run's feedback period.
+proc short_runs {options kv bias_table} {
+    global short_enable short_error short_cycles period vdd
+    set vlock [dict get $options vlock]
+    set free_options [dict merge $options [list enable $short_enable]]
+    set free_period [lindex [loop_run free $free_options $short_error -1 [loopdeck::vectors]] 3]
+    set vstart [format %.5f [expr {$vlock - (16 / $period - 16 / $free_period) / $kv}]]
+    bench::note [format "free: ring at %.4f GHz at %s V, short run from %s V" \
+        [expr {16 / $free_period / 1e9}] $vlock $vstart]
+    set short_options [dict merge $free_options [list vlock $vstart ic [bench::bias_at $bias_table $vstart]]]
+    lassign [loop_run short $short_options $short_error $short_cycles [loopdeck::vectors]] wave reached target fb_period
+    set lock_csv [file join $bench::dir short.csv]
+    set short [bench::figures [bench::python loopfigures short $wave $lock_csv $vdd $short_enable $short_cycles] short]
+    bench::note [format "short: first error %s ps, last %s ps after %d cycles, %s of the error off a cycle with a drift of %s ps a cycle, correction %s" \
+        [dict get $short first_ps] [dict get $short last_ps] $short_cycles [dict get $short share] \
+        [dict get $short drift_ps] [dict get $short correction]]
+    if {[dict get $short correction] ne "right"} { bench::fail "short: the transistor loop corrects with the wrong sign" }
+    set figures [dict create ratio [dict get $short ratio] power_mw [dict get $short power_mw]]
+    return [dict create figures $figures lock_csv $lock_csv fb_period $fb_period]
+}
+
+# Runs the named jobs side by side, each from its spec, and returns name to
+# result. Each job's log is copied into the bench log past the three lines
+# every log opens with, in the order the jobs were started.
+proc loop_jobs {specs} {
+    global loop_script
+    set commands {}
+    foreach {name spec} $specs {
+        file delete [file join $bench::dir $name.result]
+        bench::write_text [file join $bench::dir $name.job] $spec
+        lappend commands $name [list [info nameofexecutable] $loop_script job $name]
+    }
+    bench::run_jobs $commands [expr {[llength $specs] / 2}]
+    set results {}
+    foreach {name spec} $specs {
+        set path [file join $bench::dir $name.result]
+        if {![file exists $path]} { bench::fail "$name: the job left no result" }
+        set lines [split [string trimright [bench::read_text [file join $bench::dir ${name}_bench.log]] \n] \n]
+        foreach line [lrange $lines 3 end] { bench::note $line }
+        dict set results $name [bench::read_text $path]
+    }
+    return $results
+}
+
+# ---- Job mode ------------------------------------------------------------------------
+
+if {$job ne ""} {
+    set spec [bench::read_text [file join $bench::dir $job.job]]
+    switch -- $job {
+        settle  { set result [settle_runs [dict get $spec options]] }
+        short   { set result [short_runs [dict get $spec options] [dict get $spec kv] [dict get $spec bias_table]] }
+        default { bench::fail "no loop job '$job'" }
+    }
+    bench::write_text [file join $bench::dir $job.result] $result
+    exit 0
+}
+
+# ---- Tuning window and preset ----------------------------------------------------
+
+lassign [bench::window] low high bias_table
+
+set deck [bench::fill loop_preset [dict create \
+    header  $bench::header \
+    netlist $bench::netlist \
+    ring    [bench::path spice ring.sp] \
+    pumps   [bench::path spice pump_filter.sp]]]
+set output [bench::ngspice preset $deck]
+if {![regexp {(?n)^vpreset = (\S+)} $output -> preset] || ![string is double -strict $preset]} {
+    bench::fail "preset: no vctrl"
+}
+set preset [format %.4f $preset]
+bench::note "preset: vctrl $preset V with hold high, window $low to $high V"
+
+# ---- Ring points -------------------------------------------------------------------
+
+set ring_common [dict create \
+    header  $bench::header \
+    netlist $bench::netlist \
+    kit     [bench::kit_include $loopdeck::bench_cells] \
+    ring    [bench::path spice ring.sp] \
+    divider [bench::path spice divider.sp] \
+    loaded  [bench::path bench decks ring_loaded.sp]]
+
+# Ring frequency of a band at a vctrl, from the last nanosecond of the run; a
+# ring that no longer runs there fails the bench.
+set measured {}
+proc ring_frequency {band vctrl} {
+    global ring_common point_stop point_step point_retry bias_table measured
+    if {[dict exists $measured $band,$vctrl]} { return [dict get $measured $band,$vctrl] }
+    set tag ring_${band}_$vctrl
+    set start [dict create p0 $bench::vdd n0 [expr {$bench::vdd - 0.3}] p1 $bench::vdd n1 [expr {$bench::vdd - 0.3}] \
+        p2 [expr {$bench::vdd - 0.3}] n2 $bench::vdd p3 [expr {$bench::vdd - 0.3}] n3 $bench::vdd]
+    set levels {}
+    foreach bit {0 1 2} { dict set levels band$bit [expr {($band >> $bit) & 1 ? "{vdd}" : "0"}] }
+    set deck [bench::fill ring_point [dict merge $ring_common $levels [dict create \
+        vctrl      $vctrl \
+        ic         [bench::ic [dict merge [bench::bias_at $bias_table $vctrl] $start] {vdd vddl}] \
+        stop       $point_stop \
+        step       $point_step \
+        stop_lines [bench::stop_lines] \
+        wave       [file join $bench::dir $tag.txt]]]]
+    bench::check_stop $tag [bench::ngspice $tag $deck $point_retry] $point_stop
+    set point [bench::figures [bench::python tuning point [file join $bench::dir $tag.txt]] $tag]
+    if {[dict get $point ring_ghz] <= 0} { bench::fail "$tag: the ring does not run in its last nanosecond" }
+    bench::note "band $band vctrl $vctrl: [dict get $point ring_ghz] GHz, swing [dict get $point swing_mv] mV"
+    set frequency [expr {[dict get $point ring_ghz] * 1e9}]
+    dict set measured $band,$vctrl $frequency
+    return $frequency
+}
+
+# ---- Lock point ----------------------------------------------------------------------
+
+# The band search keeps the code whose count at the preset lies nearest 64,
+# so the band is the one whose ring runs nearest 4.0 GHz at the preset. The
+# ring slows as the code rises, and bisection finds the two codes that
+# bracket 4.0 GHz there.
+set target 4.0e9
+if {[ring_frequency 0 $preset] < $target} {
+    set candidates 0
+} elseif {[ring_frequency 7 $preset] >= $target} {
+    set candidates 7
+} else {
+    set fast 0
+    set slow 7
+    while {$slow - $fast > 1} {
+        set code [expr {($fast + $slow) / 2}]
+        if {[ring_frequency $code $preset] >= $target} { set fast $code } else { set slow $code }
+    }
+    set candidates [list $fast $slow]
+}
+set pairs [lmap code $candidates {string cat $code = [ring_frequency $code $preset]}]
+set band [dict get [bench::figures [bench::python tuning nearest {*}$pairs] nearest] band]
+
+# The transient then starts where that band runs at 4.0 GHz, taken from
+# points a fifth of the window either side of the preset, or from the window
+# ends if those do not span 4.0 GHz.
+set offset [expr {0.2 * ($high - $low)}]
+set vctrls [list [format %.4f [expr {max($low, $preset - $offset)}]] $preset \
+                 [format %.4f [expr {min($high, $preset + $offset)}]]]
+set pairs [lmap vctrl $vctrls {string cat $vctrl = [ring_frequency $band $vctrl]}]
+if {[catch {exec python3 [bench::path model tuning.py] crossing {*}$pairs} found]} {
+    lappend vctrls $low $high
+    set pairs [lmap vctrl [lsort -unique -real $vctrls] {string cat $vctrl = [ring_frequency $band $vctrl]}]
+    set found [bench::python tuning crossing {*}$pairs]
+}
+set vlock [dict get [bench::figures $found crossing] vctrl]
+bench::note "lock point where the band search locks: band $band (nearest 4.0 GHz at the preset), vctrl $vlock V"
+
+# ---- Transistor options --------------------------------------------------------------
+
+# bias nodes start at their DC values, vbp on the replica's output
+set transistor_options [list header $bench::header netlist $bench::netlist osc tran div tran pump tran \
+    vdd $vdd vlock $vlock band $band enable $enable ic [bench::bias_at $bias_table $vlock] \
+    refdelay 1 stop $loop_stop control 0]
+
 set point_params [file join $bench::dir PARAMS_point.json]
 set compare_args {}
 
@@ -293,49 +371,39 @@ if {$form eq "whole"} {
     set settle_options [dict merge $transistor_options [list osc beh div beh \
         f0 [dict get $fit f0] v0 [dict get $fit v0] kv [dict get $fit kv] kp [dict get $fit kp] gmb [dict get $fit gmb]]]
 
-    set figures {}
-    if {$form ne "short"} {
-        lassign [loop_run settle $settle_options $step_error 0 [loopdeck::vectors p0 n0]] wave
-        set lock_csv [file join $bench::dir lock.csv]
-        set figures [bench::figures [bench::python loopfigures settling $wave $lock_csv $vdd $enable $period $tail] settling]
+    # The settling run and the free and short runs share only the lock point
+    # and the ring fit, so in the two-run form they run side by side as two
+    # jobs, and the bench takes as long as the longer of them.
+    switch -- $form {
+        settle {
+            set figures [dict get [settle_runs $settle_options] figures]
+            bench::report $figures
+            bench::note "figures by run: every figure from the settling run (settle.log), step [expr {$step_error * 1e12}] ps"
+            bench::note "loop bench CPU time [bench::cpu_seconds] s"
+            exit 0
+        }
+        short {
+            set figures [dict get [short_runs $transistor_options [dict get $fit kv] $bias_table] figures]
+            bench::report $figures
+            bench::note "figures by run: every figure from the ten-cycle transistor run from lock (short.log)"
+            bench::note "loop bench CPU time [bench::cpu_seconds] s"
+            exit 0
+        }
     }
+    set short_spec [dict create options $transistor_options kv [dict get $fit kv] bias_table $bias_table]
+    set results [loop_jobs [list settle [dict create options $settle_options] short $short_spec]]
+    set short [dict get $results short]
+    set figures [dict merge [dict get $results settle figures] [dict get $short figures]]
+    set lock_csv [dict get $short lock_csv]
+    set fb_period [dict get $short fb_period]
 
-    if {$form eq "settle"} {
-        bench::report $figures
-        bench::note "figures by run: every figure from the settling run (settle.log), step [expr {$step_error * 1e12}] ps"
-        bench::note "loop bench CPU time [bench::cpu_seconds] s"
-        exit 0
+    # the model comparison takes the short run's errors against the settled static error
+    if {[dict exists $figures spe_ps]} {
+        set compare_args [list --settled-ps [dict get $figures spe_ps]]
+    } else {
+        set compare_args skip
+        bench::note "no model comparison: the settling run gave no static error"
     }
-
-    # ---- Short transistor run -------------------------------------------------------------
-
-    # In the whole deck the transistor ring at the lock point of the ring
-    # points runs a few tenths of a percent off N times the reference, which
-    # over ten cycles outweighs the step. A free run to the enable gives its
-    # feedback period, and the short run starts where K_v puts the ring at N
-    # times the reference, in lock.
-    set free_options [dict merge $transistor_options [list enable $short_enable]]
-    set free_period [lindex [loop_run free $free_options $short_error -1 [loopdeck::vectors]] 3]
-    set vstart [format %.5f [expr {$vlock - (16 / $period - 16 / $free_period) / [dict get $fit kv]}]]
-    bench::note [format "free: ring at %.4f GHz at %s V, short run from %s V" \
-        [expr {16 / $free_period / 1e9}] $vlock $vstart]
-    set short_options [dict merge $free_options [list vlock $vstart ic [bench::bias_at $bias_table $vstart]]]
-    lassign [loop_run short $short_options $short_error $short_cycles [loopdeck::vectors]] wave reached target fb_period
-    set lock_csv [file join $bench::dir short.csv]
-    set short [bench::figures [bench::python loopfigures short $wave $lock_csv $vdd $short_enable $short_cycles] short]
-    bench::note [format "short: first error %s ps, last %s ps after %d cycles, %s of the error off a cycle with a drift of %s ps a cycle, correction %s" \
-        [dict get $short first_ps] [dict get $short last_ps] $short_cycles [dict get $short share] \
-        [dict get $short drift_ps] [dict get $short correction]]
-    if {[dict get $short correction] ne "right"} { bench::fail "short: the transistor loop corrects with the wrong sign" }
-    dict set figures ratio [dict get $short ratio]
-    dict set figures power_mw [dict get $short power_mw]
-    if {$form eq "short"} {
-        bench::report $figures
-        bench::note "figures by run: every figure from the ten-cycle transistor run from lock (short.log)"
-        bench::note "loop bench CPU time [bench::cpu_seconds] s"
-        exit 0
-    }
-    set compare_args [list --settled-ps [dict get $figures spe_ps]]
     set runs "settle_ns spe_ps spur_dbc from the settling run (settle.log, behavioural ring and divider);\
         ratio power_mw from the ten-cycle transistor run from lock (short.log); model_err_pct against that run"
 }
@@ -353,10 +421,12 @@ set compare_start [bench::cpu_seconds]
 if {![file exists $point_params]} {
     blocks::at_point $band $vlock $point_params -startup 0 -window [list $low $high $bias_table]
 }
-set comparison [bench::figures [bench::python loop compare $lock_csv $point_params --band $band \
-    --fb-period $fb_period {*}$compare_args --out [file join $bench::dir model.csv]] "loop.py compare"]
-if {![dict exists $comparison model_err_pct]} { bench::fail "loop.py compare printed no model_err_pct" }
-dict set figures model_err_pct [dict get $comparison model_err_pct]
+if {$compare_args ne "skip"} {
+    set comparison [bench::figures [bench::python loop compare $lock_csv $point_params --band $band \
+        --fb-period $fb_period {*}$compare_args --out [file join $bench::dir model.csv]] "loop.py compare"]
+    if {![dict exists $comparison model_err_pct]} { bench::fail "loop.py compare printed no model_err_pct" }
+    dict set figures model_err_pct [dict get $comparison model_err_pct]
+}
 bench::note "model comparison CPU time [format %.1f [expr {[bench::cpu_seconds] - $compare_start}]] s"
 
 bench::report $figures

@@ -16,9 +16,12 @@ VECTORS = ["ref", "fb", "vctrl", "vbp", "ring", "supply"]
 SETTLE_BAND = 5e-12
 TAIL_MAX = 1e-12
 STATIC_MOVE = 0.5e-12
-STATIC_SPREAD = 1e-12
 SPAN_SETTLED = 2
 SPAN_LEAST = 1
+# The fitted static errors of the two step signs came within 0.5 ps of each other at tt and
+# ff, and the settled tone sits near the null of its part that follows the error, so the
+# spur is read with twice that spread on the static error.
+STATIC_SPREAD = 1e-12
 SOURCE_EDGE = 20e-12
 SPUR_CYCLES = 16
 

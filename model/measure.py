@@ -270,9 +270,11 @@ def _tail_search(kind, k, errors):
         return _tail_solve(kind, shape_of(point), k, errors)[0]
 
     def allowed(point):
-        if point[0] < constants[0] - 1 or point[0] > constants[-1] + 1:
+        if not constants[0] - 1 <= point[0] <= constants[-1] + 1:
             return False
-        return point[1] > point[0] if kind == "real" else 0 < point[1] < math.pi
+        if kind == "real":
+            return point[0] < point[1] <= constants[-1] + 1
+        return 0 < point[1] < math.pi
 
     def refine(point):
         point = np.array(point, dtype=float)
@@ -307,7 +309,8 @@ def tail_fit(errors, share=TAIL_START):
 
     Returns a dict: static, the constant; remaining, the fitted tail's envelope at the last
     cycle; start, the first fitted cycle; fitted, the fitted errors from start on; kind
-    ("real" or "ringing"); constants, the time constants in cycles; rms, the misfit.
+    ("real" or "ringing"); constants, the two time constants in cycles, or the envelope's time
+    constant and the period for a ringing tail; rms, the misfit.
     """
     errors = _vector(errors, "errors", least=TAIL_LEAST)
     if not 0 < share < 1:
@@ -319,7 +322,7 @@ def tail_fit(errors, share=TAIL_START):
         raise ValueError(f"{errors.size - start} cycles after the error came within {share:g} of the step, "
                          f"{TAIL_LEAST} needed for the tail fit")
 
-    # scaled to the tail, so the misfit compares across records
+    # scaled to the tail's span for the solver
     scale = max(np.ptp(errors[start:]), 1e-15)
     tail = (errors[start:] - errors[-1]) / scale
     k = np.arange(tail.size, dtype=float)
