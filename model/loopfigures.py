@@ -140,8 +140,9 @@ def loop_figures(path, csv_path, vdd, enable, period, tail, band=SETTLE_BAND, wh
     """Figures of the settled loop and notes for the log; writes the phase-error trajectory
     (time_ns, phase_error_ps, vctrl_v) to csv_path. The static error is the constant of the
     tail fit, and the settle time and the spur are taken against it. Without a tail fit the
-    static error and the spur are left out, so their rows find no figure. Without whole, the
-    run has a behavioural ring and divider, so the ratio and the power are left out."""
+    static error and the spur are left out, so their rows find no figure, and the settle time
+    reads the run's last cycle. Without whole, the run has a behavioural ring and divider, so
+    the ratio and the power are left out."""
     wave = read_loop(path)
     ref = measure.crossings(*wave["ref"], vdd / 2)
     fb = measure.crossings(*wave["fb"], vdd / 2)
@@ -163,18 +164,21 @@ def loop_figures(path, csv_path, vdd, enable, period, tail, band=SETTLE_BAND, wh
         notes.append(f"no static error: {problem}")
         fit, final = None, None
 
+    # A loop not settled reads the last cycle outside the band, or without a fitted static
+    # error the last cycle of the run, so the row fails on its number.
     figures = {}
-    try:
-        settled = measure.settle_time(times, errors, band=band, tail=tail, final=final)
-        figures["settle_ns"] = (settled - enable) * 1e9
-    except ValueError as problem:
-        # the last cycle still outside the band, so the row fails on its number
-        if final is None:
-            final = measure.static_phase_error(errors, tail)
-        outside = times[np.abs(errors - final) > band]
-        notes.append(f"not settled: {problem}")
-        figures["settle_ns"] = (outside[-1] - enable) * 1e9
-        settled = None
+    settled = None
+    if final is None:
+        notes.append("not settled: no fitted static error to settle against")
+        figures["settle_ns"] = (times[-1] - enable) * 1e9
+    else:
+        try:
+            settled = measure.settle_time(times, errors, band=band, tail=tail, final=final)
+            figures["settle_ns"] = (settled - enable) * 1e9
+        except ValueError as problem:
+            outside = times[np.abs(errors - final) > band]
+            notes.append(f"not settled: {problem}")
+            figures["settle_ns"] = (outside[-1] - enable) * 1e9
 
     if whole:
         figures["ratio"] = measure.cycle_ratio(ring, ref, tail)

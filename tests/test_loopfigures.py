@@ -81,7 +81,8 @@ def test_figures_of_a_loop_still_settling(tmp_path):
     slow = loop_record(tmp_path / "slow.txt", stop=120e-9, tau=40e-9)
     figures, notes = loopfigures.loop_figures(slow, tmp_path / "lock.csv", VDD, ENABLE, PERIOD, 10)
     assert any(note.startswith("not settled") for note in notes)
-    assert figures["settle_ns"] > 60.0
+    # without a fitted static error the settle time reads the last cycle, at 114.01 ns
+    assert figures["settle_ns"] == pytest.approx(104.01, abs=1e-3)
     # 250 ps decaying with 40 ns comes within a tenth of the step only nine cycles before the
     # end, so the static error and the spur, which rest on the tail fit, are left out
     assert "spur_dbc" not in figures and "spe_ps" not in figures
