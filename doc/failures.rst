@@ -555,7 +555,9 @@ cause found and the fix made. The run that showed it is named.
    gives there. Every figure meets its row, but the two signs agree
    within 2 dB only at tt. Running the tail out to 0.5 ps would take about
    800 ns more at ss, three times the settling run's CPU time, so the stop
-   rule stays as it is for now.
+   rule stays as it is for now. The tail fit of 4.23 replaced that mean,
+   and the same six waveforms then read -64.4 and -65.5 dBc at tt and
+   -61.7 and -62.4 dBc at ff.
 
 4.21 Short transistor run at ss read as a wrong correction
    In the CI rehearsal of commit 6022449, on the scaled ring of 1.11 with
@@ -613,6 +615,62 @@ cause found and the fix made. The run that showed it is named.
    The settling run keeps its enable at 10 ns, where its behavioural ring
    still drifted by 5.0e-4 at tt and 1.2e-3 at ss from one feedback period
    to the next.
+
+4.23 Static error and spur read against a tail that still moved
+   The settling run's error a cycle decays with two real poles at tt and
+   ss and as a damped oscillation at ff, and the slow part still moved
+   when the run stopped. Fitted to the six waveforms of 4.20, the slow
+   pole lies near 24 cycles at tt and 76 to 96 cycles at ss (300 to
+   380 ns), and at ff the envelope decays in 9.5 cycles with a period of
+   about 85 cycles. The mean of the last ten cycles, which the stop rule,
+   the static error and the spur all took as the final error, was still
+   about 2 ps off at tt and up to 8 ps off at ss. The spur fit takes out the
+   part of the tone that follows the remaining error, about 1 mrad for
+   each picosecond at tt, and near the settled error that part cancels
+   most of the tone, so a final error off by 1 ps moved the spur by up to
+   9 dB at tt and ff.
+
+   The error is now fitted from the first cycle within a tenth of the
+   step to the end as a constant plus either two decaying exponentials
+   or one decaying oscillation, whichever leaves the smaller misfit. The
+   constant is the static error, and the settle time and the spur are
+   taken against it. The spur's residual is the fitted tail, and the
+   figure adds the tone that a static error off by 1 ps would give, since
+   the fitted static errors of the two signs came within 0.5 ps of each
+   other at tt and ff. Without a fit that spans one slow time constant
+   and holds under 5 ps at the last cycle, the static error and the spur
+   are left out and the settle time reads the run's last cycle. The run
+   stops once the fitted tail holds 1 ps or less over two of its slowest
+   time constants, the constant has moved by 0.5 ps or less against the
+   fit without the last ten cycles, and 16 settled cycles have followed,
+   or at the limit of 482 ns.
+
+   ====  ====  =========  ===========  ==========  ==========  =========
+   Run   Step  Stop (ns)  Settle (ns)  Static      Spur (dBc)  CPU (s)
+                                       error (ps)
+   ====  ====  =========  ===========  ==========  ==========  =========
+   tt    +250  364        261.7        -1.97       -64.4       750
+   tt    -250  396        262.2        -2.45       -65.5       754
+   ss    +250  482        357.7        +1.80       -59.5       896
+   ss    -250  482        342.2        +0.86       -60.2       915
+   ff    +250  270        169.8        -2.68       -63.3       891
+   ff    -250  270        166.3        -2.68       -62.4       911
+   ====  ====  =========  ===========  ==========  ==========  =========
+
+   The tt rows are the waveforms of 4.20 read with the fit (the +250 ps
+   run from the CI run of 14efdd2, the -250 ps run at commit d17cd36),
+   which stopped under the old rule. The ss and ff rows are new runs with
+   the new rule (LOOP_FORM=settle, run_bench at commit 2e7ee1a for ss and
+   21f4ec5 for ff, 2026-12-21). CPU is that of the settling run's attempt
+   that went through, at a 3 ps step at ff after a stall at 5 ps. The
+   two signs now agree within 1.1 dB and 0.94 ps at every corner. At ss
+   both runs reach the limit with 3.5 ps of tail left over 1.1 to 1.4
+   slow time constants, and the step-weighted pair of both signs, which
+   cancels a response in proportion to the step, settles at 1.13 ps. The
+   settle time at ss, now taken against the fitted final error, reads 342
+   and 358 ns where the moving mean gave 50 and 58 ns. The settling run
+   at ss takes 900 s of CPU instead of 577 s, at ff 891 s instead of
+   1004 s.
 
 5 Measurement code
 ------------------
