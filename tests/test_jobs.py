@@ -94,3 +94,21 @@ def test_job_cpu_is_counted():
     assert "busy_a=400000" in out and "busy_b=400000" in out
     cpu = float(out.split("cpu=")[1])
     assert cpu >= 1.0
+
+
+# ---- Loop bench jobs ---------------------------------------------------------
+
+@pytest.mark.parametrize("job, message", [("nonsense", "no loop job 'nonsense'"), ("settle", "settle.job")])
+def test_loop_job_fails_unknown_or_without_its_spec(tmp_path, job, message):
+    assert TCLSH, "tclsh is not on PATH"
+    if job == "nonsense":
+        (tmp_path / "nonsense.job").write_text("options {}")
+    cases = ROOT / "tests" / "cases"
+    environment = {"SIGNOFF_HEADER": str(cases / "spacing_cells.sp"), "SIGNOFF_NETLIST": str(cases / "spacing_cells.sp"),
+                   "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "0.7", "SIGNOFF_CORNER": "tt", "SIGNOFF_RFAC": "1",
+                   "SIGNOFF_CFAC": "1", "SIGNOFF_WIRE": "1", "PATH": str(Path(TCLSH).parent) + ":/usr/bin:/bin"}
+    done = subprocess.run([TCLSH, str(ROOT / "bench" / "loop.tcl"), "job", job], capture_output=True, text=True,
+                          timeout=60, env=environment)
+    assert done.returncode == 1
+    assert message in done.stderr
+    assert (tmp_path / f"{job}_bench.log").read_text().startswith(f"{job} bench, corner tt")
