@@ -46,6 +46,12 @@ set short_cycles 10
 set short_enable 30e-9
 set ring_settled 1e-4
 
+# The two-run form runs the settling run and the free and short runs as two
+# jobs, LOOP_JOBS at once; 1 runs them one after another.
+set jobs 2
+if {[info exists ::env(LOOP_JOBS)] && $::env(LOOP_JOBS) ne ""} { set jobs $::env(LOOP_JOBS) }
+if {![string is integer -strict $jobs] || $jobs < 1} { bench::fail "LOOP_JOBS '$jobs' is not a count of jobs" }
+
 # The whole transistor loop takes about an hour a corner, so by the
 # specification's rule the loop runs in two: the settling run on a
 # behavioural ring and divider fitted at this corner, and ten reference
@@ -207,18 +213,18 @@ proc short_runs {options kv bias_table} {
     return [dict create figures $figures lock_csv $lock_csv fb_period $fb_period]
 }
 
-# Runs the named jobs side by side, each from its spec, and returns name to
-# result. Each job's log is copied into the bench log past the three lines
+# Runs the named jobs, LOOP_JOBS at once, each from its spec, and returns
+# name to result. Each job's log is copied into the bench log past the three lines
 # every log opens with, in the order the jobs were started.
 proc loop_jobs {specs} {
-    global loop_script
+    global loop_script jobs
     set commands {}
     foreach {name spec} $specs {
         file delete [file join $bench::dir $name.result]
         bench::write_text [file join $bench::dir $name.job] $spec
         lappend commands $name [list [info nameofexecutable] $loop_script job $name]
     }
-    bench::run_jobs $commands [expr {[llength $specs] / 2}]
+    bench::run_jobs $commands $jobs
     set results {}
     foreach {name spec} $specs {
         set path [file join $bench::dir $name.result]

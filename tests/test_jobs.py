@@ -98,15 +98,18 @@ def test_job_cpu_is_counted():
 
 # ---- Loop bench jobs ---------------------------------------------------------
 
-@pytest.mark.parametrize("job, message", [("nonsense", "no loop job 'nonsense'"), ("settle", "settle.job")])
-def test_loop_job_fails_unknown_or_without_its_spec(tmp_path, job, message):
+@pytest.mark.parametrize("job, jobs, message", [("nonsense", "2", "no loop job 'nonsense'"),
+                                                ("settle", "2", "settle.job"),
+                                                ("nonsense", "0", "LOOP_JOBS '0' is not a count of jobs")])
+def test_loop_job_fails_unknown_or_without_its_spec(tmp_path, job, jobs, message):
     assert TCLSH, "tclsh is not on PATH"
     if job == "nonsense":
         (tmp_path / "nonsense.job").write_text("options {}")
     cases = ROOT / "tests" / "cases"
     environment = {"SIGNOFF_HEADER": str(cases / "spacing_cells.sp"), "SIGNOFF_NETLIST": str(cases / "spacing_cells.sp"),
                    "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "0.7", "SIGNOFF_CORNER": "tt", "SIGNOFF_RFAC": "1",
-                   "SIGNOFF_CFAC": "1", "SIGNOFF_WIRE": "1", "PATH": str(Path(TCLSH).parent) + ":/usr/bin:/bin"}
+                   "SIGNOFF_CFAC": "1", "SIGNOFF_WIRE": "1", "LOOP_JOBS": jobs,
+                   "PATH": str(Path(TCLSH).parent) + ":/usr/bin:/bin"}
     done = subprocess.run([TCLSH, str(ROOT / "bench" / "loop.tcl"), "job", job], capture_output=True, text=True,
                           timeout=60, env=environment)
     assert done.returncode == 1
