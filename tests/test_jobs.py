@@ -101,7 +101,7 @@ def test_job_cpu_is_counted():
 @pytest.mark.parametrize("job, jobs, message", [("nonsense", "2", "no loop job 'nonsense'"),
                                                 ("settle", "2", "settle.job"),
                                                 ("nonsense", "0", "LOOP_JOBS '0' is not a count of jobs")])
-def test_loop_job_fails_unknown_or_without_its_spec(tmp_path, job, jobs, message):
+def test_loop_job_fails_unknown_without_its_spec_or_a_job_count(tmp_path, job, jobs, message):
     assert TCLSH, "tclsh is not on PATH"
     if job == "nonsense":
         (tmp_path / "nonsense.job").write_text("options {}")
