@@ -649,28 +649,29 @@ cause found and the fix made. The run that showed it is named.
    Run   Step  Stop (ns)  Settle (ns)  Static      Spur (dBc)  CPU (s)
                                        error (ps)
    ====  ====  =========  ===========  ==========  ==========  =========
-   tt    +250  364        261.7        -1.97       -64.4       750
-   tt    -250  396        262.2        -2.45       -65.5       754
+   tt    +250  430        257.7        -2.44       -66.7       890
+   tt    -250  430        262.2        -2.35       -65.0       872
    ss    +250  482        357.7        +1.80       -59.5       896
    ss    -250  482        342.2        +0.86       -60.2       915
    ff    +250  270        169.8        -2.68       -63.3       891
    ff    -250  270        166.3        -2.68       -62.4       911
    ====  ====  =========  ===========  ==========  ==========  =========
 
-   The tt rows are the waveforms of 4.20 read with the fit (the +250 ps
-   run from the CI run of 14efdd2, the -250 ps run at commit d17cd36),
-   which stopped under the old rule. The ss and ff rows are new runs with
-   the new rule (LOOP_FORM=settle, run_bench at commit 2e7ee1a for ss and
-   21f4ec5 for ff, 2026-12-21). CPU is that of the settling run's attempt
-   that went through, at a 3 ps step at ff after a stall at 5 ps. The
-   two signs now agree within 1.1 dB and 0.94 ps at every corner. At ss
-   both runs reach the limit with 3.5 ps of tail left over 1.1 to 1.4
-   slow time constants, and the step-weighted pair of both signs, which
-   cancels a response in proportion to the step, settles at 1.13 ps. The
-   settle time at ss, now taken against the fitted final error, reads 342
-   and 358 ns where the moving mean gave 50 and 58 ns. The settling run
-   at ss takes 900 s of CPU instead of 577 s, at ff 891 s instead of
-   1004 s.
+   The runs use the new rule (run_bench, 2026-12-21): LOOP_FORM=settle at
+   commit 2e7ee1a for ss, 21f4ec5 for ff and 9a319e5 for tt at -250 ps,
+   and the two-run form at 21f4ec5 for tt at +250 ps. CPU is that of the
+   settling run's attempt that went through, at a 3 ps step at ff after
+   a stall at 5 ps. The two signs now agree within 1.7 dB and 0.94 ps at
+   every corner. The waveforms of 4.20 at tt, which stopped at 364 and
+   396 ns under the old rule, read -64.4 and -65.5 dBc and -1.97 and
+   -2.45 ps with the fit. At ss both runs reach the limit with 3.5 ps of
+   tail left over 1.1 to 1.4 slow time constants, and the step-weighted
+   pair of both signs, which cancels a response in proportion to the
+   step, settles at 1.13 ps. The settle time at ss, now taken against the
+   fitted final error, reads 342 and 358 ns where the moving mean gave 50
+   and 58 ns. The settling run
+   takes 880 s of CPU at tt instead of 750 s, 900 s at ss instead of
+   577 s and 900 s at ff instead of 1004 s.
 
 5 Measurement code
 ------------------
