@@ -94,3 +94,24 @@ def test_job_cpu_is_counted():
     assert "busy_a=400000" in out and "busy_b=400000" in out
     cpu = float(out.split("cpu=")[1])
     assert cpu >= 1.0
+
+
+# ---- Loop bench jobs ---------------------------------------------------------
+
+@pytest.mark.parametrize("job, jobs, message", [("nonsense", "2", "no loop job 'nonsense'"),
+                                                ("settle", "2", "settle.job"),
+                                                ("nonsense", "0", "LOOP_JOBS '0' is not a count of jobs")])
+def test_loop_job_fails_unknown_without_its_spec_or_a_job_count(tmp_path, job, jobs, message):
+    assert TCLSH, "tclsh is not on PATH"
+    if job == "nonsense":
+        (tmp_path / "nonsense.job").write_text("options {}")
+    cases = ROOT / "tests" / "cases"
+    environment = {"SIGNOFF_HEADER": str(cases / "spacing_cells.sp"), "SIGNOFF_NETLIST": str(cases / "spacing_cells.sp"),
+                   "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "0.7", "SIGNOFF_CORNER": "tt", "SIGNOFF_RFAC": "1",
+                   "SIGNOFF_CFAC": "1", "SIGNOFF_WIRE": "1", "LOOP_JOBS": jobs,
+                   "PATH": str(Path(TCLSH).parent) + ":/usr/bin:/bin"}
+    done = subprocess.run([TCLSH, str(ROOT / "bench" / "loop.tcl"), "job", job], capture_output=True, text=True,
+                          timeout=60, env=environment)
+    assert done.returncode == 1
+    assert message in done.stderr
+    assert (tmp_path / f"{job}_bench.log").read_text().startswith(f"{job} bench, corner tt")
