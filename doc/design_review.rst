@@ -407,11 +407,15 @@ ranges. The cases below came up on the way, each with its cover.
      - A spur read on cycles that had not settled depended on the sign of
        the phase step (-60.2 against -51.8 dBc at tt).
      - medium
-     - The spur comes from settled cycles only, with the part of the tone
-       that follows the remaining error taken out. The two signs still
-       differ by 7.7 dB at tt, since the run stops on a 1 ps drift while
-       the tail is about 2.5 ps off its final value (failure note 4.20).
-     - tests/cases/loop_spur_tail.csv; the stricter stop rule is pending.
+     - The error a cycle is fitted as a constant and the loop's own
+       decaying tail. The static error, the settle time and the spur are
+       taken against the constant, the spur with 1 ps of spread on it, and
+       the settling run stops on the fitted tail. The two signs agree
+       within 1.7 dB and 0.94 ps at tt, ss and ff (failure note 4.23).
+     - tests/cases/loop_tail_two_signs.csv and loop_spur_tail.csv;
+       settling runs of both signs at tt, ss and ff with the tail fit
+       (run_bench at 2e7ee1a and 21f4ec5); the slow tail at ss stands on
+       the pending list.
    * - R-15
      - At ss, -40 C and 0.665 V the window lies about 65 mV lower than at
        ss, and band 4 meets 4.0 GHz 4 mV above the window's bottom, where
@@ -429,5 +433,10 @@ ranges. The cases below came up on the way, each with its cover.
        g_mB (about 0.34 against 0.87 mS), which leaves a slow tail at ss.
      - medium
      - None yet; a replica buffer whose output conductance tracks the
-       corners would narrow it.
-     - Model bench row damping at tt, ss and ff.
+       corners would narrow it. Taken against the fitted final error, the
+       slow pole of 300 to 380 ns puts the lock time at ss at 342 and
+       358 ns for the two step signs against the 400 ns row, and the
+       settling run ends at 482 ns with 3.5 ps of tail left (failure note
+       4.23).
+     - Model bench row damping at tt, ss and ff; settling runs of both
+       signs at ss (run_bench at 2e7ee1a); pending entry loop_tail_ss.

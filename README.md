@@ -218,11 +218,20 @@ The ring runs at 4.0 GHz at the lock vctrl, with K_v, K_p and g_mB from
 block measurements at the lock point, and the divider follows the ring's
 phase. The detector, both pumps with their one-shots, the loop filter, the
 preset and a replica bias for the pumps are transistors. The run starts with
-a 250 ps phase error and goes on until the error has settled, has drifted by
-1 ps or less over ten cycles, and 16 settled cycles have followed. It gives
-settle_ns, spe_ps and spur_dbc. The spur is fitted to the feedback edges of
-the settled cycles, with a cubic trend and the part of the tone that follows
-the remaining error taken out.
+a 250 ps phase error. Every eight reference cycles the error a cycle is
+fitted, from the first cycle within a tenth of the step, as a constant plus
+two decaying exponentials or one decaying oscillation. The run stops once
+the fitted tail holds 1 ps or less over two of its slowest time constants,
+the constant has moved by 0.5 ps or less against the fit without the last
+ten cycles, and 16 settled cycles have followed, or at 482 ns. The constant
+is spe_ps, and settle_ns and spur_dbc are taken against it. The spur is
+fitted to the ring's edges over the settled cycles with a cubic trend and
+with the part of the tone that follows the fitted tail taken out. Since
+that part cancels most of the tone near the settled error, the figure adds
+the tone that a static error off by 1 ps would give (failure note 4.23).
+The settling run and the free and short runs go as two child processes,
+each with its own log, LOOP_JOBS at once (2 unless set; 1 runs them one
+after another), and a failure of either fails the bench.
 
 The short run has every block on transistors. A free run up to the enable
 gives the ring's frequency, and the run starts where K_v puts the ring at
