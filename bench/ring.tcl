@@ -13,11 +13,14 @@ bench::init [expr {$job eq "" ? "ring" : $job}]
 # ---- Settings ----------------------------------------------------------------
 
 set point_stop    3e-9
+set point_longest 12e-9
 set gain_stop     2e-9
 set vbp_shift     0.010
 set held_settle   2e-9
+set held_quiet    2e-9
 set check_every   1e-9
 set held_longest  120e-9
+set held_ceiling  1.5e-6
 
 # Every transient takes the largest step that gives cycle_steps steps a ring
 # cycle, no larger than largest_step, and halves it on a stall down to
@@ -105,15 +108,18 @@ proc pulse_sources {pulse} {
 }
 
 # The divider is counted from its start-up on, through the one-shot's kick,
-# and a run stops once two whole divider cycles have been counted from the
-# time the kick has passed and vbp follows vctrl again, or once its ring has
-# stopped. Between checks it jumps to the earliest time those
-# cycles could be complete. A run from the end of the pump's range starts at
-# the largest step, its frequency unknown. A ring found faster than its step
-# allows starts again at the step its frequency needs, and a stall at the
-# next smaller step.
+# and a run stops once a whole divider cycle has been counted from the time
+# the kick has passed and vbp follows vctrl again, or once its ring has
+# stopped. Every cycle of the divider passes through all of its states, so a
+# second steady cycle repeats the first. Between checks it jumps to the
+# earliest time that cycle could be complete. The quiet time that reads a
+# ring as stopped and the run's limit follow the ring's own period, since a
+# ring held at the top of the pump's range at ss cold runs near 0.1 GHz. A
+# run from the end of the pump's range starts at the largest step, its
+# frequency unknown. A ring found faster than its step allows starts again
+# at the step its frequency needs, and a stall at the next smaller step.
 proc held_run {tag band pulse nodes ghz} {
-    global common check_every held_settle held_longest speed_margin vdd
+    global common check_every held_settle held_quiet held_longest held_ceiling speed_margin vdd
     set wave [file join $bench::dir $tag.txt]
     set step [cycle_step [expr {$speed_margin * $ghz}]]
     set steps [list $step {*}[smaller_steps $step]]
@@ -122,7 +128,7 @@ proc held_run {tag band pulse nodes ghz} {
         set deck [bench::fill ring_held [dict merge $common [band_levels $band] [pulse_sources $pulse] [dict create \
             pumps [bench::path spice pump_filter.sp] \
             ic    [bench::ic [dict merge $nodes [ring_start]] {vdd vddl}] \
-            stop  [expr {$held_longest + $check_every}] \
+            stop  [expr {$held_ceiling + $check_every}] \
             step  $step]]]
         set chan [bench::session_open $tag $deck]
         set check [expr {$held_settle + $check_every}]
@@ -140,15 +146,16 @@ proc held_run {tag band pulse nodes ghz} {
             set reached [bench::session_time $chan]
             if {$reached < $check * (1 - 1e-6)} { bench::fail "$tag: run stopped at $reached s of $check s" }
             bench::session_send $chan "wrdata $wave v(clk) v(fb) v(p0) v(n0) v(vctrl) v(vbp)"
-            set result [bench::figures [bench::python tuning held $wave $vdd $held_settle] $tag]
+            set result [bench::figures [bench::python tuning held $wave $vdd $held_settle $held_quiet $held_longest] $tag]
             set ring [dict get $result ring_ghz]
             if {[too_coarse $step $ring]} {
                 set outcome coarse
                 break
             }
-            if {[dict get $result state] ne "running" || $check >= $held_longest * (1 - 1e-6)} break
+            set limit [expr {min([dict get $result limit_ns] * 1e-9, $held_ceiling)}]
+            if {[dict get $result state] ne "running" || $check >= $limit * (1 - 1e-6)} break
             set next [expr {max($check + $check_every, [dict get $result ready_ns] * 1e-9)}]
-            set check [expr {min($next, $held_longest)}]
+            set check [expr {min($next, $limit)}]
             bench::session_send $chan "delete all"
         }
         bench::session_close $chan
@@ -169,24 +176,39 @@ proc held_run {tag band pulse nodes ghz} {
 # ---- Jobs ------------------------------------------------------------------------
 
 # One tuning point from the frequency of the band before, run again at a
-# finer step while its ring runs faster than its step allows.
+# finer step while its ring runs faster than its step allows, and for twice
+# as long while its frequency still drifts, up to point_longest. Near the
+# window's top the ring leaves its start state slowly. A point still
+# drifting at point_longest is left out of the band by the summary.
 proc tune_point {tag band vctrl ic ghz} {
-    global common point_stop
+    global common point_stop point_longest
     set wave [file join $bench::dir $tag.txt]
     set step [cycle_step $ghz]
+    set stop $point_stop
     while {1} {
         set deck [bench::fill ring_point [dict merge $common [band_levels $band] [dict create \
             vctrl      $vctrl \
             ic         $ic \
-            stop       $point_stop \
+            stop       $stop \
             step       $step \
             stop_lines [bench::stop_lines] \
             wave       $wave]]]
-        bench::check_stop $tag [bench::ngspice $tag $deck [smaller_steps $step]] $point_stop
-        set ghz [dict get [bench::figures [bench::python tuning point $wave] $tag] ring_ghz]
-        if {![too_coarse $step $ghz]} break
-        bench::note "$tag: [format %.3f $ghz] GHz needs a step of [cycle_step $ghz], not $step"
-        set step [cycle_step $ghz]
+        bench::check_stop $tag [bench::ngspice $tag $deck [smaller_steps $step]] $stop
+        set point [bench::figures [bench::python tuning point $wave] $tag]
+        set ghz [dict get $point ring_ghz]
+        if {[too_coarse $step $ghz]} {
+            bench::note "$tag: [format %.3f $ghz] GHz needs a step of [cycle_step $ghz], not $step"
+            set step [cycle_step $ghz]
+            continue
+        }
+        if {[dict get $point steady] || $stop >= $point_longest * (1 - 1e-6)} break
+        set stop [expr {min(2 * $stop, $point_longest)}]
+        bench::note "$tag: [format %.3f $ghz] GHz drifts [dict get $point drift_pct] % over the last\
+            nanosecond, again for [format %.0f [expr {$stop * 1e9}]] ns"
+    }
+    if {![dict get $point steady]} {
+        bench::note "$tag: still drifts [dict get $point drift_pct] % at [format %.0f [expr {$stop * 1e9}]] ns,\
+            left out of its band"
     }
     return [dict create ring_ghz $ghz]
 }

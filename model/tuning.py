@@ -21,7 +21,12 @@ RUNNING_MIN = 1.0e9
 HYSTERESIS = 0.005
 LAST_WINDOW = 1.0e-9
 HELD_WINDOW = 2.0e-9
-HELD_CYCLES = 2
+HELD_CYCLES = 1
+QUIET_CYCLES = 3
+LIMIT_CYCLES = 6
+MOVING = 0.010
+HELD_LONGEST = 120.0e-9
+STEADY_TOLERANCE = 0.02
 OFFSET_TOLERANCE = 1.0e-3
 READY_MARGIN = 0.05
 DIVIDE_RATIO = 16
@@ -208,6 +213,42 @@ def last_cycles(t, plus, minus, window=LAST_WINDOW):
     return (late.size - 1) / (late[-1] - late[0]), 0.5 * float(np.ptp(difference[cycle]))
 
 
+def point_drift(t, plus, minus, window=LAST_WINDOW):
+    """Change of the mean ring period from the cycles before the last window to those in it, as
+    a share of the latter.
+
+    The last group holds the whole cycles of the last window, or the last cycle alone when the
+    window holds none, and the group before holds as many cycles. A ring with fewer than two
+    whole cycles gives 0 with no rising edge, since no frequency is read from it, and 1 with
+    one cycle, since one cycle cannot show that it is steady.
+    """
+    t = np.asarray(t, dtype=float)
+    difference = np.asarray(plus, dtype=float) - np.asarray(minus, dtype=float)
+    if t.size != difference.size or t.size < 2:
+        raise ValueError("t and the ring outputs differ in length or hold fewer than two samples")
+    if not window > 0 or t[-1] - t[0] < window:
+        raise ValueError(f"the record is shorter than the {window:g} s window")
+    edges = swing_edges(t, difference, -HYSTERESIS, HYSTERESIS)
+    if edges.size < 2:
+        return 0.0
+    count = max(1, int(np.count_nonzero(edges >= t[-1] - window)) - 1)
+    if edges.size < 2 * count + 1:
+        return 1.0
+    last = (edges[-1] - edges[-1 - count]) / count
+    before = (edges[-1 - count] - edges[-1 - 2 * count]) / count
+    return float(abs(last - before) / last)
+
+
+def point_steady(path, window=LAST_WINDOW, tolerance=STEADY_TOLERANCE):
+    """Drift of a ring point record (wrdata t p0 t n0) and whether it is within tolerance."""
+    wave = read_wrdata(path, ["p0", "n0"])
+    t, plus = wave["p0"]
+    if wave["n0"][0].size != t.size or np.any(wave["n0"][0] != t):
+        raise ValueError(f"{path}: the time of n0 differs from that of p0")
+    drift = point_drift(t, plus, wave["n0"][1], window)
+    return drift, drift <= tolerance
+
+
 def point_record(path, window=LAST_WINDOW):
     """Frequency and last-cycle swing of a ring point record (wrdata t p0 t n0)."""
     wave = read_wrdata(path, ["p0", "n0"])
@@ -305,16 +346,18 @@ def window_from_dc(path):
 
 
 def summary(points_path, vdd, target=TARGET):
-    """Figures of the band sweep from the points table the bench writes."""
+    """Figures of the band sweep from the points table the bench writes. A tuning point whose
+    frequency still drifts at the end of its record is left out and counted as unsteady."""
     columns = {"band": float, "kind": str, "vctrl": float, "vbp": float, "file": str}
     table = read_table(points_path, columns)
     base = Path(points_path).parent
     figures = {}
     curves = []
     ranges = []
+    unsteady = 0
     for band in sorted(set(int(value) for value in table["band"])):
         rows = [index for index, value in enumerate(table["band"]) if int(value) == band]
-        tune = {"vctrl": [], "f": [], "swing": []}
+        tune = {"vctrl": [], "f": [], "swing": [], "steady": []}
         proportional = {"vbp": [], "f": []}
         for index in rows:
             frequency, swing = point_record(base / table["file"][index])
@@ -322,6 +365,7 @@ def summary(points_path, vdd, target=TARGET):
                 tune["vctrl"].append(table["vctrl"][index])
                 tune["f"].append(frequency)
                 tune["swing"].append(swing)
+                tune["steady"].append(point_steady(base / table["file"][index])[1])
             elif table["kind"][index] == "vbp":
                 if not frequency > 0:
                     raise ValueError(f"{table['file'][index]}: no whole ring cycle in the last nanosecond")
@@ -333,8 +377,10 @@ def summary(points_path, vdd, target=TARGET):
         vctrl = np.array(tune["vctrl"])
         frequency = np.array(tune["f"])
         swing = np.array(tune["swing"])
-        keep = (swing >= SWING_MIN) & (frequency > 0)
-        low, high = band_range(vctrl[frequency > 0], frequency[frequency > 0], swing[frequency > 0])
+        usable = (frequency > 0) & np.array(tune["steady"], dtype=bool)
+        unsteady += int(np.count_nonzero(~np.array(tune["steady"], dtype=bool)))
+        keep = (swing >= SWING_MIN) & usable
+        low, high = band_range(vctrl[usable], frequency[usable], swing[usable])
         ranges.append((low, high))
         inside = vctrl[keep]
         middle = 0.5 * (inside.min() + inside.max())
@@ -349,7 +395,7 @@ def summary(points_path, vdd, target=TARGET):
     lows = [low for low, _ in ranges]
     highs = [high for _, high in ranges]
     figures = {"fmin_ghz": min(lows) / 1e9, "fmax_ghz": max(highs) / 1e9,
-               "overlap_pct": overlap_percent(ranges), **figures}
+               "overlap_pct": overlap_percent(ranges), "unsteady_points": unsteady, **figures}
     lock = lock_point(curves)
     if lock is not None:
         figures["lock_band"], figures["lock_vctrl_v"] = lock
@@ -428,8 +474,21 @@ def steady_time(edges, t, vctrl, vbp, settle, tolerance=OFFSET_TOLERANCE):
     return float(edges[first])
 
 
-def held_condition(path, vdd, settle, quiet=2.0e-9, window=HELD_WINDOW, cycles=HELD_CYCLES,
-                   tolerance=OFFSET_TOLERANCE):
+def ring_period(t, difference):
+    """Last whole period of a differential ring output, from its last three crossings of zero
+    either way, or twice the gap of its last two; None with fewer than two crossings."""
+    rises = swing_edges(t, difference, -HYSTERESIS, HYSTERESIS)
+    falls = swing_edges(t, -np.asarray(difference, dtype=float), -HYSTERESIS, HYSTERESIS)
+    edges = np.sort(np.concatenate([rises, falls]))
+    if edges.size >= 3:
+        return float(edges[-1] - edges[-3])
+    if edges.size == 2:
+        return float(2 * (edges[-1] - edges[-2]))
+    return None
+
+
+def held_condition(path, vdd, settle, quiet=2.0e-9, longest=HELD_LONGEST, window=HELD_WINDOW,
+                   cycles=HELD_CYCLES, tolerance=OFFSET_TOLERANCE):
     """Divider counts, ring and bias figures of one held-condition record
     (wrdata t clk t fb t p0 t n0 t vctrl t vbp).
 
@@ -437,14 +496,18 @@ def held_condition(path, vdd, settle, quiet=2.0e-9, window=HELD_WINDOW, cycles=H
     one-shot's kick included. The steady time is the first converter edge at or after
     settle from which the bias offset vbp - vctrl holds within tolerance. The state is
     "counted" once that many whole divider cycles began at or after the steady time,
-    "stopped" when the converter gave no edge over the last quiet seconds after settle,
-    "dropped" when the converter gave one divider cycle of edges more than the counted
-    cycles need after the steady time without them, and "running" otherwise.
+    "stopped" when over the quiet time the converter gave no edge and the ring output moved
+    less than MOVING, "dropped" when the converter gave one divider cycle of edges more than
+    the counted cycles need after the steady time without them, and "running" otherwise.
+
+    The quiet time is QUIET_CYCLES of the ring's last period, at least quiet, and the run's
+    limit LIMIT_CYCLES divider cycles of it after settle, at least longest. A ring with no
+    period yet keeps quiet and longest.
     """
     if not vdd > 0 or not settle >= 0:
         raise ValueError("vdd must be positive and settle not negative")
-    if cycles < 1 or not tolerance > 0:
-        raise ValueError("at least one divider cycle and a positive tolerance are needed")
+    if cycles < 1 or not tolerance > 0 or not quiet > 0 or not longest > 0:
+        raise ValueError("at least one divider cycle and a positive tolerance, quiet time and limit are needed")
     names = ["clk", "fb", "p0", "n0", "vctrl", "vbp"]
     wave = read_wrdata(path, names)
     t, clock = wave["clk"]
@@ -452,6 +515,10 @@ def held_condition(path, vdd, settle, quiet=2.0e-9, window=HELD_WINDOW, cycles=H
         if wave[name][0].size != t.size or np.any(wave[name][0] != t):
             raise ValueError(f"{path}: the time of {name} differs from that of clk")
     frequency, swing = last_cycles(t, wave["p0"][1], wave["n0"][1], window)
+    difference = wave["p0"][1] - wave["n0"][1]
+    period = ring_period(t, difference)
+    if frequency == 0 and period is not None:
+        frequency = 1 / period
 
     # The converter output need not reach the rails at the top of the range,
     # so its edges are taken against its own extremes.
@@ -470,16 +537,23 @@ def held_condition(path, vdd, settle, quiet=2.0e-9, window=HELD_WINDOW, cycles=H
     # steady time, or a whole divider cycle after it while that edge is to come.
     ready = float(t[-1]) if steady is None else float(steady)
     if frequency > 0:
-        period = DIVIDE_RATIO / frequency
+        divide_period = DIVIDE_RATIO / frequency
         starts = divider[divider >= ready]
         if starts.size:
-            ready = float(starts[0]) + cycles * period * (1 + READY_MARGIN)
+            ready = float(starts[0]) + cycles * divide_period * (1 + READY_MARGIN)
         else:
-            ready += (cycles + 1) * period
+            ready += (cycles + 1) * divide_period
+
+    quiet_time, limit = quiet, longest
+    if period is not None:
+        quiet_time = max(quiet, QUIET_CYCLES * period)
+        limit = max(longest, settle + LIMIT_CYCLES * DIVIDE_RATIO * period)
+    tail = t >= t[-1] - quiet_time
+    moving = np.ptp(difference[tail]) >= MOVING or np.any(converter >= t[-1] - quiet_time)
 
     if len(steady_counts) >= cycles:
         state = "counted"
-    elif t[-1] >= settle + quiet and not np.any(converter >= t[-1] - quiet):
+    elif t[-1] >= settle + quiet_time and not moving:
         state = "stopped"
     elif after.size > (cycles + 1) * DIVIDE_RATIO:
         state = "dropped"
@@ -491,13 +565,15 @@ def held_condition(path, vdd, settle, quiet=2.0e-9, window=HELD_WINDOW, cycles=H
             "vctrl_v": float(wave["vctrl"][1][-1]), "vbp_v": float(wave["vbp"][1][-1]),
             "steady_ns": 1e9 * (float(steady) if steady is not None else float(t[-1])),
             "ready_ns": 1e9 * ready,
+            "quiet_ns": 1e9 * quiet_time,
+            "limit_ns": 1e9 * limit,
             "end_ns": float(t[-1]) * 1e9}
 
 
 # ---- Command line ----------------------------------------------------------
 
 USAGE = ("usage: tuning.py window DC.csv | top LOW HIGH STEP [VCTRL=RUNS...] | runs GHZ MV | points LOW HIGH | point WAVE | summary POINTS.csv VDD CURVES.csv"
-         " | starts CURVES.csv | nearest BAND=HZ... | crossing VCTRL=HZ... | held WAVE VDD SETTLE"
+         " | starts CURVES.csv | nearest BAND=HZ... | crossing VCTRL=HZ... | held WAVE VDD SETTLE QUIET LONGEST"
          " | worst COUNT...")
 
 
@@ -526,8 +602,11 @@ def main(arguments):
             print(" ".join(f"{point:.4f}" for point in points), f"{middle:.4f}")
         elif step == "point" and len(arguments) == 2:
             frequency, swing = point_record(arguments[1])
+            drift, steady = point_steady(arguments[1])
             print(f"ring_ghz = {frequency / 1e9:.6g}")
             print(f"swing_mv = {swing * 1e3:.4g}")
+            print(f"drift_pct = {drift * 100:.3g}")
+            print(f"steady = {int(steady)}")
         elif step == "summary" and len(arguments) == 4:
             figures, curves, ranges = summary(arguments[1], float(arguments[2]))
             write_curves(arguments[3], curves)
@@ -553,8 +632,9 @@ def main(arguments):
             if lock is None:
                 raise ValueError(f"the points do not span {TARGET / 1e9:g} GHz")
             print(f"vctrl = {lock:.4f}")
-        elif step == "held" and len(arguments) == 4:
-            figures = held_condition(arguments[1], float(arguments[2]), float(arguments[3]))
+        elif step == "held" and len(arguments) == 6:
+            figures = held_condition(arguments[1], float(arguments[2]), float(arguments[3]),
+                                     quiet=float(arguments[4]), longest=float(arguments[5]))
             print(f"state = {figures['state']}")
             print(f"count = {figures['count']}")
             print(f"cycles = {figures['cycles']}")
@@ -565,6 +645,8 @@ def main(arguments):
             print(f"vbp_v = {figures['vbp_v']:.4f}")
             print(f"steady_ns = {figures['steady_ns']:.4g}")
             print(f"ready_ns = {figures['ready_ns']:.4g}")
+            print(f"quiet_ns = {figures['quiet_ns']:.4g}")
+            print(f"limit_ns = {figures['limit_ns']:.4g}")
             print(f"end_ns = {figures['end_ns']:.4g}")
         elif step == "worst" and len(arguments) >= 2:
             print(f"div_ratio_fast = {worst_count(int(count) for count in arguments[1:])}")

@@ -167,6 +167,65 @@ def test_last_cycles_bad_input_raises():
         tuning.last_cycles(t, plus[:-1], minus)
 
 
+def slowing_wave(first, last, stop=3e-9, step=1e-12, swing=0.30):
+    """Differential ring outputs whose period grows linearly in time from first to last."""
+    t = np.arange(0.0, stop, step)
+    period = first + (last - first) * t / stop
+    phase = 2 * np.pi * np.cumsum(step / period)
+    plus = 0.55 + 0.25 * swing * np.sin(phase) * 2
+    minus = 0.55 - 0.25 * swing * np.sin(phase) * 2
+    return t, plus, minus
+
+
+def test_point_drift_of_steady_rings():
+    assert tuning.point_drift(*ring_wave(4.0e9)) == pytest.approx(0.0, abs=1e-3)
+    # 1.25 GHz holds one rising edge or two in a nanosecond: the last cycle against the one before
+    assert tuning.point_drift(*ring_wave(1.25e9)) == pytest.approx(0.0, abs=1e-3)
+
+
+def test_point_drift_of_a_slowing_ring():
+    # 150 to 510 ps a cycle over 3 ns: the last nanosecond runs near 450 ps, the one before near 330 ps
+    drift = tuning.point_drift(*slowing_wave(150e-12, 510e-12))
+    assert 0.15 < drift < 0.5
+    # the same ring speeding up drifts as far
+    t, plus, minus = slowing_wave(510e-12, 150e-12)
+    assert tuning.point_drift(t, plus, minus) > 0.15
+    # 2 % over the run is within the tolerance, 12 % is not
+    assert tuning.point_drift(*slowing_wave(250e-12, 255e-12)) < tuning.STEADY_TOLERANCE
+    assert tuning.point_drift(*slowing_wave(250e-12, 280e-12)) > tuning.STEADY_TOLERANCE
+
+
+def test_point_drift_of_one_cycle_and_of_none():
+    # rising edges at 2 and 4 ns: one cycle cannot show that it is steady
+    assert tuning.point_drift(*ring_wave(0.5e9, stop=4.5e-9)) == 1.0
+    t = np.arange(0.0, 3e-9, 1e-12)
+    assert tuning.point_drift(t, np.full(t.size, 0.6), np.full(t.size, 0.5)) == 0.0
+
+
+def test_point_drift_bad_input_raises():
+    t, plus, minus = ring_wave(4.0e9, stop=0.5e-9)
+    with pytest.raises(ValueError):
+        tuning.point_drift(t, plus, minus)
+    t, plus, minus = ring_wave(4.0e9)
+    with pytest.raises(ValueError):
+        tuning.point_drift(t, plus[:-1], minus)
+
+
+def test_point_steady_from_file_and_bad_files(tmp_path):
+    path = tmp_path / "slowing.txt"
+    t, plus, minus = slowing_wave(150e-12, 510e-12)
+    np.savetxt(path, np.column_stack([t, plus, t, minus]), fmt="%.10e")
+    drift, steady = tuning.point_steady(path)
+    assert drift > 0.15 and not steady
+    t, plus, minus = ring_wave(4.0e9)
+    np.savetxt(path, np.column_stack([t, plus, t, minus]), fmt="%.10e")
+    assert tuning.point_steady(path)[1]
+    with pytest.raises(ValueError):
+        tuning.point_steady(CASES / "tuning_point_garbled.txt")
+    with pytest.raises(ValueError):
+        tuning.point_steady(tmp_path / "absent.txt")
+
+
 def test_point_record_from_file_and_bad_files(tmp_path):
     t, plus, minus = ring_wave(4.0e9)
     path = tmp_path / "point.txt"
@@ -350,6 +409,31 @@ def test_summary_leaves_out_a_dying_point(tmp_path):
     assert figures["fmin_ghz"] == pytest.approx(4.1, rel=1e-3)
 
 
+def test_summary_leaves_out_a_point_still_slowing(tmp_path):
+    rows = ["band,kind,vctrl,vbp,file"]
+    for band in (0, 1):
+        for vctrl, frequency in [(0.34, 5.0e9), (0.40, 4.5e9), (0.46, 4.0e9)]:
+            name = f"b{band}_{vctrl:.2f}.txt"
+            if band == 0 and vctrl == 0.46:
+                # reads near 2.2 GHz in its last nanosecond, below every steady point
+                t, plus, minus = slowing_wave(150e-12, 510e-12)
+            else:
+                t, plus, minus = ring_wave(frequency - band * 0.4e9)
+            np.savetxt(tmp_path / name, np.column_stack([t, plus, t, minus]), fmt="%.10e")
+            rows.append(f"{band},tune,{vctrl},0,{name}")
+        for vbp in (0.39, 0.41):
+            name = f"b{band}_vbp_{vbp:.2f}.txt"
+            t, plus, minus = ring_wave(4.0e9)
+            np.savetxt(tmp_path / name, np.column_stack([t, plus, t, minus]), fmt="%.10e")
+            rows.append(f"{band},vbp,0.40,{vbp},{name}")
+    (tmp_path / "points.csv").write_text("\n".join(rows) + "\n")
+    figures, curves, ranges = tuning.summary(tmp_path / "points.csv", 0.7)
+    assert list(curves[0]["keep"]) == [True, True, False]
+    assert figures["unsteady_points"] == 1
+    assert ranges[0] == pytest.approx((4.5e9, 5.0e9), rel=1e-3)
+    assert figures["fmin_ghz"] == pytest.approx(3.6, rel=1e-3)
+
+
 # ---- Held conditions -------------------------------------------------------
 
 def square(t, period, delay=0.0, low=0.0, high=0.7, rise=10e-12):
@@ -385,8 +469,10 @@ def test_held_condition_dividing_by_sixteen(tmp_path):
     assert figures["vctrl_v"] == pytest.approx(0.12 - 1.2e-3)
     assert figures["vbp_v"] == pytest.approx(0.2 - 1.2e-3)
     assert figures["steady_ns"] == pytest.approx(6.02, abs=0.01)
-    # divider edges at 6.46, 8.06 and 9.66 ns
-    assert figures["ready_ns"] == pytest.approx(6.46 + 2 * 1.6 * 1.05, abs=0.01)
+    # divider edges at 6.46, 8.06 and 9.66 ns; one whole cycle is counted by default
+    assert figures["ready_ns"] == pytest.approx(6.46 + 1.6 * 1.05, abs=0.01)
+    two = tuning.held_condition(held_record(tmp_path / "held.txt", 16), 0.7, 6e-9, cycles=2)
+    assert two["ready_ns"] == pytest.approx(6.46 + 2 * 1.6 * 1.05, abs=0.01)
 
 
 def test_held_condition_dividing_by_fifteen_and_seventeen(tmp_path):
@@ -397,10 +483,10 @@ def test_held_condition_dividing_by_fifteen_and_seventeen(tmp_path):
 def test_held_condition_counts_only_after_settling(tmp_path):
     # divider edges at 0.06, 3.26, 6.46, 9.66 and 12.86 ns: two whole cycles after 6 ns
     path = held_record(tmp_path / "slow.txt", 32, stop=16e-9)
-    figures = tuning.held_condition(path, 0.7, 6e-9)
+    figures = tuning.held_condition(path, 0.7, 6e-9, cycles=2)
     assert (figures["state"], figures["count"], figures["steady_cycles"]) == ("counted", 32, 2)
     # one whole cycle after 7 ns, and more converter edges than three divider cycles take
-    figures = tuning.held_condition(path, 0.7, 7e-9)
+    figures = tuning.held_condition(path, 0.7, 7e-9, cycles=2)
     assert (figures["state"], figures["count"], figures["steady_cycles"]) == ("dropped", 0, 1)
     # one cycle is enough when one is asked for
     assert tuning.held_condition(path, 0.7, 7e-9, cycles=1)["state"] == "counted"
@@ -420,14 +506,14 @@ def test_held_condition_counts_from_the_end_of_the_kick(tmp_path):
         assert (figures["cycles"], figures["steady_cycles"]) == (6, 5)
     # a kick that takes 4 ns to decay leaves 12 ns, not two cycles of 6.4 ns
     path = held_record(tmp_path / "long.txt", 16, ring_period=400e-12, kick=0.02, decay=4e-9, stop=24e-9)
-    figures = tuning.held_condition(path, 0.7, 1e-9)
+    figures = tuning.held_condition(path, 0.7, 1e-9, cycles=2)
     assert figures["steady_ns"] == pytest.approx(12.02, abs=0.41)
     assert (figures["state"], figures["count"], figures["cycles"], figures["steady_cycles"]) == ("running", 0, 2, 1)
     # the first divider edge after 12 ns is at 12.86 ns
     assert figures["ready_ns"] == pytest.approx(12.86 + 2 * 6.4 * 1.05, abs=0.01)
     # a record that ends before that edge waits a whole divider cycle for it
     path = held_record(tmp_path / "short.txt", 16, ring_period=400e-12, kick=0.02, decay=4e-9, stop=12.5e-9)
-    figures = tuning.held_condition(path, 0.7, 1e-9)
+    figures = tuning.held_condition(path, 0.7, 1e-9, cycles=2)
     assert figures["ready_ns"] == pytest.approx(figures["steady_ns"] + 3 * 6.4, abs=0.01)
 
 
@@ -478,6 +564,48 @@ def test_held_condition_with_a_live_ring_and_a_stopped_divider(tmp_path):
     assert tuning.held_condition(path, 0.7, 10e-9)["state"] == "running"
 
 
+def test_held_condition_of_a_ring_slower_than_the_quiet_time(tmp_path):
+    # 0.25 GHz: converter edges 4 ns apart, divider edges at 0.06, 64.06 and 128.06 ns
+    path = held_record(tmp_path / "early.txt", 16, ring_period=4e-9, stop=11.5e-9, step=20e-12)
+    figures = tuning.held_condition(path, 0.7, 2e-9)
+    assert (figures["state"], figures["count"]) == ("running", 0)
+    assert figures["ring_ghz"] == pytest.approx(0.25, rel=1e-2)
+    assert figures["quiet_ns"] == pytest.approx(12.0, rel=1e-2)
+    assert figures["limit_ns"] == pytest.approx(2 + 6 * 16 * 4, rel=1e-2)
+    # a 2 ns quiet time alone would read it as stopped
+    assert tuning.held_condition(path, 0.7, 2e-9, quiet=2e-9)["state"] == "running"
+    path = held_record(tmp_path / "whole.txt", 16, ring_period=4e-9, stop=140e-9, step=20e-12)
+    assert tuning.held_condition(path, 0.7, 2e-9)["count"] == 16
+    path = held_record(tmp_path / "fifteen.txt", 15, ring_period=4e-9, stop=140e-9, step=20e-12)
+    assert tuning.held_condition(path, 0.7, 2e-9)["count"] == 15
+    # the limit is never below the one given
+    path = held_record(tmp_path / "fast.txt", 16)
+    assert tuning.held_condition(path, 0.7, 2e-9, longest=120e-9)["limit_ns"] == pytest.approx(120.0)
+
+
+def stop_record(path, when):
+    """Record whose ring, converter and divider stop at when and stay flat."""
+    record = np.loadtxt(path)
+    late = record[:, 0] >= when
+    for column in (1, 3, 5, 7):
+        record[late, column] = record[np.flatnonzero(~late)[-1], column]
+    record[late, 5] = record[late, 7] = 0.55
+    np.savetxt(path, record, fmt="%.10e")
+    return path
+
+
+def test_held_condition_with_a_ring_that_stops(tmp_path):
+    path = stop_record(held_record(tmp_path / "fast.txt", 16, stop=12e-9), 2.5e-9)
+    figures = tuning.held_condition(path, 0.7, 1e-9)
+    assert (figures["state"], figures["count"]) == ("stopped", 0)
+    # a 0.25 GHz ring that stops at 20 ns is quiet for three of its cycles by 32 ns
+    path = stop_record(held_record(tmp_path / "slow.txt", 16, ring_period=4e-9, stop=40e-9, step=20e-12), 20e-9)
+    assert tuning.held_condition(path, 0.7, 2e-9)["state"] == "stopped"
+    record = np.loadtxt(path)
+    np.savetxt(path, record[record[:, 0] <= 28e-9], fmt="%.10e")
+    assert tuning.held_condition(path, 0.7, 2e-9)["state"] == "running"
+
+
 def test_held_condition_bad_records_raise(tmp_path):
     with pytest.raises(ValueError):
         tuning.held_condition(CASES / "tuning_held_garbled.txt", 0.7, 6e-9)
@@ -491,7 +619,7 @@ def test_held_condition_bad_records_raise(tmp_path):
 
 def test_command_line_fails_on_bad_input(tmp_path, capsys):
     with pytest.raises(SystemExit) as stop:
-        tuning.main(["held", str(tmp_path / "absent.txt"), "0.7", "6e-9"])
+        tuning.main(["held", str(tmp_path / "absent.txt"), "0.7", "6e-9", "2e-9", "120e-9"])
     assert "tuning.py held" in str(stop.value)
     with pytest.raises(SystemExit):
         tuning.main(["worst"])
