@@ -23,11 +23,12 @@ set held_longest  120e-9
 set held_ceiling  1.5e-6
 
 # Every transient takes the largest step that gives cycle_steps steps a ring
-# cycle, no larger than largest_step, and halves it on a stall down to
-# smallest_step. At ss the points and held runs go through at 8 ps. At ff
-# every run at 8 ps, every held run at 4.5 ps and some points near 4 ps
-# stall within their first 0.5 ns and go on at half the step, so a stall
-# costs little there.
+# cycle, no larger than largest_step. On a stall it goes on at two thirds of
+# that step, then at each half of it down to smallest_step. At ff every run
+# at 8 ps, every held run at 4.5 ps and some points near 4 ps stall within
+# their first 0.5 ns, on the replica amplifier's node amp_d as the bias leaves
+# its start state. A held run at ff stalls at 4.5 and 3.6 ps and runs at 3 ps,
+# so two thirds of the step saves a quarter of the run at half the step.
 set cycle_steps   50
 set largest_step  8e-12
 set smallest_step 1e-12
@@ -76,11 +77,15 @@ proc cycle_step {ghz {largest ""}} {
     return [format %gp [expr {$tenths / 10.0}]]
 }
 
-# steps to retry a stalled transient with, each half the one before
+# steps to retry a stalled transient with, two thirds of it and then halves
 proc smaller_steps {step} {
     global smallest_step
     set steps {}
     set value [bench::spice_value $step]
+    set third [expr {round($value * 2 / 3 * 1e13) / 10.0}]
+    if {$third * 1e-12 > $smallest_step * (1 + 1e-6) && $third * 1e-12 > $value / 2 * (1 + 1e-6)} {
+        lappend steps [format %gp $third]
+    }
     while {$value > $smallest_step * (1 + 1e-6)} {
         set value [expr {max($value / 2, $smallest_step)}]
         lappend steps [format %gp [expr {round($value * 1e13) / 10.0}]]
