@@ -20,6 +20,7 @@ SWING_MIN = 0.150
 RUNNING_MIN = 1.0e9
 HYSTERESIS = 0.005
 LAST_WINDOW = 1.0e-9
+LAST_PERIODS = 1.5
 HELD_WINDOW = 2.0e-9
 HELD_CYCLES = 1
 QUIET_CYCLES = 3
@@ -193,8 +194,9 @@ def last_cycles(t, plus, minus, window=LAST_WINDOW):
     and its swing on the last cycle (half the peak-to-peak of plus - minus).
 
     A ring too slow for a whole cycle in the window is measured on its last cycle if
-    that began within two windows of the end. A ring with no such cycle gives frequency 0
-    and the swing of the last window.
+    that began within two windows of the end, or ended within LAST_PERIODS of its own
+    period of the end. A ring with no such cycle gives frequency 0 and the swing of the
+    last window.
     """
     t = np.asarray(t, dtype=float)
     difference = np.asarray(plus, dtype=float) - np.asarray(minus, dtype=float)
@@ -204,7 +206,8 @@ def last_cycles(t, plus, minus, window=LAST_WINDOW):
         raise ValueError(f"the record is shorter than the {window:g} s window")
     edges = swing_edges(t, difference, -HYSTERESIS, HYSTERESIS)
     late = edges[edges >= t[-1] - window]
-    if late.size < 2 and edges.size >= 2 and edges[-2] >= t[-1] - 2 * window:
+    if late.size < 2 and edges.size >= 2 and (edges[-2] >= t[-1] - 2 * window
+                                              or t[-1] - edges[-1] <= LAST_PERIODS * (edges[-1] - edges[-2])):
         late = edges[-2:]
     if late.size < 2:
         tail = difference[t >= t[-1] - window]

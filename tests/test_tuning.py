@@ -150,6 +150,16 @@ def test_last_cycles_of_a_slow_ring_uses_its_last_cycle():
     assert swing == pytest.approx(0.30, rel=1e-3)
 
 
+def test_last_cycles_of_a_ring_below_a_gigahertz():
+    # 0.5 GHz over 12 ns: rising edges every 2 ns up to 10 ns
+    t, plus, minus = ring_wave(0.5e9, stop=12e-9, step=2e-12)
+    assert tuning.last_cycles(t, plus, minus)[0] == pytest.approx(0.5e9, rel=1e-3)
+    # the same ring stopped at 6 ns reads 0
+    plus = np.where(t < 6e-9, plus, 0.55)
+    minus = np.where(t < 6e-9, minus, 0.55)
+    assert tuning.last_cycles(t, plus, minus)[0] == 0
+
+
 def test_last_cycles_of_a_stopped_ring():
     t = np.arange(0.0, 3e-9, 1e-12)
     noise = 1e-4 * np.sin(2 * np.pi * 20e9 * t)
