@@ -839,6 +839,52 @@ cause found and the fix made. The run that showed it is named.
    inputs are driven, is the likely repair; it is not made yet, and the
    model at ff with wire = 2 stands on the pending list.
 
+5.19 Window-top points read while still slowing
+   At ss cold and ff rc (make crossings at 0b923cd) the tuning points at
+   the window's top were still slowing at the end of their 3 ns run, band 0
+   at ff rc from 150 to 510 ps a cycle, so their frequencies were read from
+   a transient. Read on the 3 ns records of the CI run of 14efdd2, the mean
+   period of the whole cycles in the last nanosecond differs from that of
+   as many cycles before them by up to 39, 7 and 49 % at the top of the
+   window at tt, ss and ff, and by 0.6 to 2.3 % at its bottom. A tuning
+   point now runs again for 6 and then 12 ns while that drift is over 2 %,
+   and the summary leaves a point still drifting at 12 ns out of its band
+   and counts it in unsteady_points. A ring below 1 GHz is read on its last
+   cycle while that cycle ended within 1.5 of its periods of the record's
+   end, since a steady ring at 0.79 GHz read 0 when its last cycle began
+   more than 2 ns before the end. At ss (run_bench at ea9d269) two top
+   points ran again for 6 ns, and fmin, fmax and overlap stayed within
+   0.03 % of the CI run. At ss cold (run_bench at 1d2deea) 16 points ran again,
+   two of them also for 12 ns. Read by the summary of 0249b0d on that run's
+   records, the top points of bands 0 to 7 settled at 0.66 to 1.58 GHz,
+   band 7 at 0.661 GHz (1513 ps a cycle over its last 6 ns) where its 3 ns
+   run had read 1.00 GHz, and band 0's bottom point at 6.105 against 6.256
+   GHz. The window-top search of bench::window still takes 3 ns runs of
+   band 7 and kept 0.405 V as the top at ss cold, where band 7 settles
+   below its 1 GHz condition. That search is shared by every bench that
+   takes the window and is not changed here.
+
+5.20 Start-up stalls at ff went on at half the step
+   At ff every held run at 4.5 ps and some tuning points near 4 ps stalled
+   within their first 0.5 ns with "Timestep too small" on xbias.amp_d, and
+   each then ran at half its step. The held run of band 1 with UP held at
+   ff, rerun alone to 0.6 ns from the CI deck of 14efdd2, stalled at 4.5
+   and 3.6 ps and ran through at 3 ps. A stalled transient now goes on at
+   two thirds of its step before it halves the step, which saves a quarter
+   of the run when the larger step passes. At ss cold the tuning points
+   also stalled at 8 ps on the same node and went on at 5.3 ps.
+
+5.21 Held runs over their share of the ring bench's CPU time
+   In the CI run of 14efdd2 the 20 held runs took 1632, 1868 and 2576 of
+   the ring bench's 2107, 2785 and 4002 CPU s at ss, tt and ff. Each ran
+   until two whole divider cycles had been counted after the kick. The
+   divider passes through all 16 of its states in every cycle, so a second
+   steady cycle at the same ring frequency repeats the first, and every
+   cycle from 2 ns on, the kick included, is still counted. A held run now
+   stops after one whole divider cycle from the steady time. At ss
+   (run_bench at ea9d269) the held runs took 1078 CPU s and the bench
+   1491 s, with every count 16 and fmin, fmax and overlap as before.
+
 6 Control logic
 ---------------
 
