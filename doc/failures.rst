@@ -865,14 +865,16 @@ cause found and the fix made. The run that showed it is named.
    takes the window and is not changed here.
 
 5.20 Start-up stalls at ff went on at half the step
-   At ff every held run at 4.5 ps and some tuning points near 4 ps stalled
-   within their first 0.5 ns with "Timestep too small" on xbias.amp_d, and
-   each then ran at half its step. The held run of band 1 with UP held at
-   ff, rerun alone to 0.6 ns from the CI deck of 14efdd2, stalled at 4.5
-   and 3.6 ps and ran through at 3 ps. A stalled transient now goes on at
-   two thirds of its step before it halves the step, which saves a quarter
-   of the run when the larger step passes. At ss cold the tuning points
-   also stalled at 8 ps on the same node and went on at 5.3 ps.
+   In the CI run of 14efdd2 at ff every held run stalled within its first
+   0.5 ns, at 8 ps from the ends of the pump's range and at 4.5 ps from the
+   lock bias, as did some tuning points near 4 ps, and each then ran at
+   half its step. The held run of band 1 with UP held at ff, rerun alone
+   from its CI deck, stalled with "Timestep too small" on xbias.amp_d
+   within 0.13 ns at 4.5 and 3.6 ps and ran 12 ns at 3 ps in 89 CPU s. A
+   stalled transient now goes on at two thirds of its step before it halves
+   the step, which saves a quarter of the run whenever the larger step
+   passes. At ss cold the tuning points also stalled at 8 ps on the same
+   node and went on at 5.3 ps.
 
 5.21 Held runs over their share of the ring bench's CPU time
    In the CI run of 14efdd2 the 20 held runs took 1632, 1868 and 2576 of
