@@ -821,10 +821,15 @@ cause found and the fix made. The run that showed it is named.
    read as stopped when the converter gives no edge in its last 2 ns, which
    is less than one cycle of these rings, so the band 7 run ended at 4 ns. Two
    divider cycles after the steady time also take 126 ns in band 0 and
-   about 310 ns in band 7, past the run's 120 ns limit. No repair is made.
-   The quiet time and the limit of a held run would have to follow its own
-   ring's period, or pump_i's output would have to stay inside the range
-   where the ring runs near its band. The case stands on the pending list.
+   about 310 ns in band 7, past the run's 120 ns limit. A held run now
+   reads its ring as stopped only when over three of the ring's own
+   periods, and at least 2 ns, the converter gave no edge and the ring's
+   differential output moved by less than 10 mV. Its limit is six divider
+   cycles at the ring's period after 2 ns, at least 120 ns and at most
+   1.5 us, and it stops after one steady divider cycle (failure note 5.21). At ss cold
+   (run_bench at 1d2deea) band 0's run counted 16 at 182 ns and band 7's at
+   361 ns, its ring at 0.105 GHz with 192 mV of swing, and div_ratio_fast
+   read 16. The two runs took 493 and 859 of the bench's 3869 CPU s.
 
 5.18 Bias start-up run stalled at ff with doubled wire loads
    The model bench at ff with wire = 2 (make wire2, commit ba2e523)
