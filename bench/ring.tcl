@@ -27,8 +27,8 @@ set held_ceiling  1.5e-6
 # that step, then at each half of it down to smallest_step. At ff every run
 # at 8 ps, every held run at 4.5 ps and some points near 4 ps stall within
 # their first 0.5 ns, on the replica amplifier's node amp_d as the bias leaves
-# its start state. A held run at ff stalls at 4.5 and 3.6 ps and runs at 3 ps,
-# so two thirds of the step saves a quarter of the run at half the step.
+# its start state. A held run at ff stalls at 4.5 and 3.6 ps but runs at
+# 3 ps, a quarter less CPU time than at half the step.
 set cycle_steps   50
 set largest_step  8e-12
 set smallest_step 1e-12

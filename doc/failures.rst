@@ -867,7 +867,9 @@ cause found and the fix made. The run that showed it is named.
    GHz. The window-top search of bench::window still takes 3 ns runs of
    band 7 and kept 0.405 V as the top at ss cold, where band 7 settles
    below its 1 GHz condition. That search is shared by every bench that
-   takes the window and is not changed here.
+   takes the window and is not changed here. At ff rc (run_bench at
+   64f586b) 13 points ran again for 6 ns, and band 7 at the window's top
+   of 0.490 V settled at 0.816 GHz where the window-top run read 1.53 GHz.
 
 5.20 Start-up stalls at ff went on at half the step
    In the CI run of 14efdd2 at ff every held run stalled within its first
@@ -879,7 +881,8 @@ cause found and the fix made. The run that showed it is named.
    stalled transient now goes on at two thirds of its step before it halves
    the step, which saves a quarter of the run whenever the larger step
    passes. At ss cold the tuning points also stalled at 8 ps on the same
-   node and went on at 5.3 ps.
+   node and went on at 5.3 ps. At ff rc (run_bench at 64f586b) every held
+   run from the lock bias stalled at 4.5 ps and ran through at 3 ps.
 
 5.21 Held runs over their share of the ring bench's CPU time
    In the CI run of 14efdd2 the 20 held runs took 1632, 1868 and 2576 of
