@@ -880,10 +880,15 @@ cause found and the fix made. The run that showed it is named.
    read as stopped when the converter gives no edge in its last 2 ns, which
    is less than one cycle of these rings, so the band 7 run ended at 4 ns. Two
    divider cycles after the steady time also take 126 ns in band 0 and
-   about 310 ns in band 7, past the run's 120 ns limit. No repair is made.
-   The quiet time and the limit of a held run would have to follow its own
-   ring's period, or pump_i's output would have to stay inside the range
-   where the ring runs near its band. The case stands on the pending list.
+   about 310 ns in band 7, past the run's 120 ns limit. A held run now
+   reads its ring as stopped only when over three of the ring's own
+   periods, and at least 2 ns, the converter gave no edge and the ring's
+   differential output moved by less than 10 mV. Its limit is six divider
+   cycles at the ring's period after 2 ns, at least 120 ns and at most
+   1.5 us, and it stops after one steady divider cycle (failure note 5.21). At ss cold
+   (run_bench at 1d2deea) band 0's run counted 16 at 182 ns and band 7's at
+   361 ns, its ring at 0.105 GHz with 192 mV of swing, and div_ratio_fast
+   read 16. The two runs took 493 and 859 of the bench's 3869 CPU s.
 
 5.18 Bias start-up run stalled at ff with doubled wire loads
    The model bench at ff with wire = 2 (make wire2, commit ba2e523)
@@ -917,6 +922,57 @@ cause found and the fix made. The run that showed it is named.
    8.654 to 11.87 MHz, least damping 0.7289, lock from reset 4.804 us and
    start-up 0.2441 us, against 8.599 to 11.86 MHz, 0.7288, 4.804 us and
    0.2441 us at wire 1 in the CI run of commit 14efdd2.
+
+5.19 Window-top points read while still slowing
+   At ss cold and ff rc (make crossings at 0b923cd) the tuning points at
+   the window's top were still slowing at the end of their 3 ns run, band 0
+   at ff rc from 150 to 510 ps a cycle, so their frequencies were read from
+   a transient. Read on the 3 ns records of the CI run of 14efdd2, the mean
+   period of the whole cycles in the last nanosecond differs from that of
+   as many cycles before them by up to 39, 7 and 49 % at the top of the
+   window at tt, ss and ff, and by 0.6 to 2.3 % at its bottom. A tuning
+   point now runs again for 6 and then 12 ns while that drift is over 2 %,
+   and the summary leaves a point still drifting at 12 ns out of its band
+   and counts it in unsteady_points. A ring below 1 GHz is read on its last
+   cycle while that cycle ended within 1.5 of its periods of the record's
+   end, since a steady ring at 0.79 GHz read 0 when its last cycle began
+   more than 2 ns before the end. At ss (run_bench at ea9d269) two top
+   points ran again for 6 ns, and fmin, fmax and overlap stayed within
+   0.03 % of the CI run. At ss cold (run_bench at 1d2deea) 16 points ran again,
+   two of them also for 12 ns. Read by the summary of 0249b0d on that run's
+   records, the top points of bands 0 to 7 settled at 0.66 to 1.58 GHz,
+   band 7 at 0.661 GHz (1513 ps a cycle over its last 6 ns) where its 3 ns
+   run had read 1.00 GHz, and band 0's bottom point at 6.105 against 6.256
+   GHz. The window-top search of bench::window still takes 3 ns runs of
+   band 7 and kept 0.405 V as the top at ss cold, where band 7 settles
+   below its 1 GHz condition. That search is shared by every bench that
+   takes the window and is not changed here. At ff rc (run_bench at
+   64f586b) 13 points ran again for 6 ns, and band 7 at the window's top
+   of 0.490 V settled at 0.816 GHz where the window-top run read 1.53 GHz.
+
+5.20 Start-up stalls at ff went on at half the step
+   In the CI run of 14efdd2 at ff every held run stalled within its first
+   0.5 ns, at 8 ps from the ends of the pump's range and at 4.5 ps from the
+   lock bias, as did some tuning points near 4 ps, and each then ran at
+   half its step. The held run of band 1 with UP held at ff, rerun alone
+   from its CI deck, stalled with "Timestep too small" on xbias.amp_d
+   within 0.13 ns at 4.5 and 3.6 ps and ran 12 ns at 3 ps in 89 CPU s. A
+   stalled transient now goes on at two thirds of its step before it halves
+   the step, which saves a quarter of the run whenever the larger step
+   passes. At ss cold the tuning points also stalled at 8 ps on the same
+   node and went on at 5.3 ps. At ff rc (run_bench at 64f586b) every held
+   run from the lock bias stalled at 4.5 ps and ran through at 3 ps.
+
+5.21 Held runs over their share of the ring bench's CPU time
+   In the CI run of 14efdd2 the 20 held runs took 1632, 1868 and 2576 of
+   the ring bench's 2107, 2785 and 4002 CPU s at ss, tt and ff. Each ran
+   until two whole divider cycles had been counted after the kick. The
+   divider passes through all 16 of its states in every cycle, so a second
+   steady cycle at the same ring frequency repeats the first, and every
+   cycle from 2 ns on, the kick included, is still counted. A held run now
+   stops after one whole divider cycle from the steady time. At ss
+   (run_bench at ea9d269) the held runs took 1078 CPU s and the bench
+   1491 s, with every count 16 and fmin, fmax and overlap as before.
 
 6 Control logic
 ---------------
