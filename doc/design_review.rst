@@ -210,8 +210,12 @@ the pending list.
      - make crossings at commit 0b923cd: the ring bench at ss cold passed
        its band sweep (fmin 0.987, fmax 6.256 GHz, window top 0.405 V), but
        its DN-held runs from the top of the pump's range read as stopped,
-       so divider_fastest reads 0 there, a listed miss (failure note
-       5.17). The tuning tests keep the cold case.
+       so divider_fastest read 0 there (failure note 5.17). Run again with
+       held runs timed by their own ring's period (run_bench at 1d2deea),
+       every held run counts 16 and divider_fastest reads 16. Rerun until
+       steady, band 7 at the window's top of 0.405 V settles at 0.661 GHz,
+       so the 3 ns window-top search keeps too high a top there (failure
+       note 5.19, pending). The tuning tests keep the cold case.
    * - R-3
      - Each ring output carries its wire load twice, in delay_cell and in
        ring.sp.
@@ -336,8 +340,9 @@ Its five findings are below, with the answer taken.
      - Ring bench figure div_ratio_fast at the four crossings (make
        crossings at commit 0b923cd). The DN-held rings from the top of the
        range keep 133 to 143 mV of swing at ss rc and ff hot and count 16.
-       At ss cold the two from the top of the range run at 0.25 and
-       0.10 GHz and are read as stopped (failure note 5.17).
+       At ss cold the two from the top of the range run at 0.254 and
+       0.105 GHz with 189 and 192 mV of swing and count 16 (run_bench at
+       1d2deea, failure note 5.17).
 
 5 Findings of the corner work
 -----------------------------

@@ -143,17 +143,25 @@ tuning window. In the window the replica holds its output within 10 mV of
 vctrl, the ring swing is at least 150 mV and pump_i's UP and DN currents
 agree within 10 %, and the window's top is lowered by short runs of band 7
 until the ring runs at 1 GHz or more with 150 mV of swing. Each point runs
-3 ns and gives its frequency over the whole cycles of its last nanosecond
-and its swing on its last cycle, so a ring that dies from its start state
-falls out of the window.
+3 ns, and again for 6 and then 12 ns while the mean period of the whole
+cycles in its last nanosecond differs by more than 2 % from that of as many
+cycles before them. It gives its frequency over those cycles, or over its
+last cycle for a ring below 1 GHz, and its swing on its last cycle. A point
+still drifting at 12 ns is left out of its band and counted in
+unsteady_points, and a ring that dies from its start state falls out of the
+window.
 
 The bench then holds UP and DN in turn through pump_filter, in every band
 from the band's lock bias, and in bands 0 and 7 from the end of the pump's
 output range. It counts the divider against the converter from 2 ns on,
-through the one-shot's kick. A held run ends once two whole divider cycles
-have been counted from the first ring edge after which vbp less vctrl stays
+through the one-shot's kick. A held run ends once one whole divider cycle
+has been counted from the first ring edge after which vbp less vctrl stays
 within 1 mV of its latest value, that is, once the kick has passed and vctrl
-moves only with pump_i. At the range ends the replica amplifier is saturated
+moves only with pump_i. Every divider cycle passes through all 16 states,
+so a second steady cycle would repeat the first. A held ring is read as
+stopped when, over three of its own periods and at least 2 ns, the
+converter gives no edge and the ring output moves by less than 10 mV. A
+run's limit is six divider cycles at its ring's period, at least 120 ns. At the range ends the replica amplifier is saturated
 and the bias is the same in every band, so band 0 (the fastest ring, the
 divider's limit) and band 7 (the slowest) bracket the others. The worst count
 is div_ratio_fast. The held runs place the loaded ring without the lane
@@ -161,7 +169,7 @@ stand-ins behind the phase buffers, which do not move the ring.
 
 Every ring transient takes the largest step that gives 50 steps a ring
 cycle, at most 8 ps, and is run again at a finer step if its ring turns out
-faster, and at half the step if it stalls. The tuning points, K_p pairs and
+faster, and at two thirds and then half of the step if it stalls. The tuning points, K_p pairs and
 held runs run as child processes, RING_JOBS at a time (3 unless set), with
 the same decks and steps as one at a time, and the bench's CPU seconds
 include every child.
@@ -424,26 +432,31 @@ Each run is listed below with its exit status and CPU time. A failed run keeps t
 
 Failed runs: none. Rows unmet: divider_fastest at ss_cold.
 
-The ring rows are met at every crossing except divider_fastest at ss_cold.
-There the two runs with DN held from the top of the pump's range, where
-vctrl sits at vdd and far above the window's top of 0.405 V, run their rings
-at 0.254 GHz in band 0 and about 0.10 GHz in band 7. The bench reads a held
-ring as stopped when its converter gives no edge in 2 ns, so both runs count
-0 (failure note 5.17). Band 0's one whole divider cycle there held 16 ring
-cycles. The other 18 held runs at ss_cold and all 20 at each other crossing
-counted 16, and band 0 with UP held from the floor of the pump's range ran
-at 7.71 to 15.22 GHz. In the loop a ring this slow makes the feedback late,
-so the detector turns to UP and vctrl comes back down. The case stands on
-the pending list. At ff_hot band 7's slowest point is 3.001 GHz, inside the
-row by 0.2 GHz.
+In that run the ring rows were met at every crossing except
+divider_fastest at ss_cold, where the two runs with DN held from the top of
+the pump's range, with vctrl at vdd far above the window's top of 0.405 V,
+run their rings at 0.254 GHz in band 0 and 0.105 GHz in band 7 and were
+read as stopped after 2 ns without an edge (failure note 5.17). The held
+runs are now timed by their own ring's period. Run again at ss_cold with
+the crossing's own settings (`tclsh scripts/run_bench.tcl ring ss
+name=ss_cold temp=-40` at commit 1d2deea, 2026-12-21, 3869 CPU s), they
+count 16 at 182 and 361 ns, and divider_fastest reads 16 there. In the loop
+a ring this slow makes the feedback late, so the detector turns to UP and
+vctrl comes back down. At ff_hot band 7's slowest point is 3.001 GHz,
+inside the row by 0.2 GHz (make crossings at 0b923cd).
 
-At the cold crossings the ring points at the window's top (0.405 V at
-ss_cold, 0.490 V at ff_rc) read a ring that is still slowing at the end of
-its 3 ns, so their frequencies do not fall band by band there. Without
-those points the least frequency is 1.50 and 2.49 GHz and the least overlap
-77.7 and 84.3 %, so ring_low and band_overlap are met either way. The
-window-top search uses the same 3 ns runs, so the true top may lie lower
-there; this stands on the pending list too.
+At the cold crossings the ring points at the window's top were still
+slowing at the end of 3 ns in the run of 0b923cd. The bench now runs a point
+again for 6 and 12 ns while it drifts (failure note 5.19). In the ss_cold
+run of 1d2deea the top points settle at 0.66 to 1.58 GHz, and read with the
+summary of 0249b0d, fmin is 0.661 GHz, fmax 6.105 GHz and overlap 93.5 %, so
+ring_low, ring_high and band_overlap are met. Band 7 settles at 0.661 GHz at
+the window's top of 0.405 V, where the 3 ns window-top run read 1.00 GHz,
+so the true top lies lower there; this stands on the pending list. At ff_rc
+the top points settle in 6 ns, band 7 at 0.816 GHz at the window's top of
+0.490 V, and fmin reads 0.816 GHz, fmax 11.53 GHz, overlap 96.4 % and
+divider_fastest 16 (`tclsh scripts/run_bench.tcl ring ff name=ff_rc rfac=1.2
+cfac=1.2` at 64f586b, 4259 CPU s). ff_hot and ss_rc were not run again.
 
 The pump, preset, div and model benches worked at every crossing. The
 tuning window's DC conditions admit points where the ring does not run at
