@@ -673,6 +673,26 @@ cause found and the fix made. The run that showed it is named.
    takes 880 s of CPU at tt instead of 750 s, 900 s at ss instead of
    577 s and 900 s at ff instead of 1004 s.
 
+4.24 Model agreement at ss read against the settled error of the other run
+   The clean-clone CI run of commit 673452d (2026-12-22) read
+   model_err_pct 28.09 % at ss against the specification's 20 %, after
+   11.62 % in the run of 14efdd2 on the same cells. The comparison takes
+   the ten-cycle transistor run less the settling run's static error and
+   the model less its own final mean. That static error is now the fitted
+   constant of 4.23, +1.80 ps, where it was the mean of the last ten
+   cycles of a tail still moving, -5.73 ps. At ss the slow pole of 76
+   cycles holds a part of the step that ten cycles never reach: the short
+   run's correction fit gives a share of 0.184 a cycle against a drift of
+   -1.55 ps a cycle, so over its ten cycles it heads for about -8 ps.
+   Read again on that run's records (model/loop.py compare), the figure
+   is 28.07 %, 24.87 % and 23.62 % with +1.80, +1.13 and +0.86 ps, and
+   11.62 %, 12.63 % and 10.79 % with -5.73, -3.0 and -8.4 ps. So the row
+   depends on a final error that the short run does not show at ss, and
+   the old figure met it only through the moving mean. At tt and ff the
+   same run reads 4.25 % and 3.26 %. No repair is made yet. A short run
+   long enough for the slow pole, or a comparison on the settling run,
+   is still to come, and the row stands on the pending list.
+
 5 Measurement code
 ------------------
 
