@@ -445,3 +445,14 @@ ranges. The cases below came up on the way, each with its cover.
        4.23).
      - Model bench row damping at tt, ss and ff; settling runs of both
        signs at ss (run_bench at 2e7ee1a); pending entry loop_tail_ss.
+   * - R-17
+     - The model comparison takes the ten-cycle transistor run less the
+       settling run's final error. At ss that error lies behind the slow
+       pole of 76 cycles, so the row depends on a final that the short run
+       never shows, and it reads 28.09 % against 20 % with the fitted
+       constant where the moving mean had given 11.62 %.
+     - medium
+     - None yet; a short run long enough for the slow pole at ss, or a
+       comparison on the settling run, is to come (failure note 4.24).
+     - Loop bench row model_agreement in the clean-clone CI run of commit
+       673452d; pending entry pll:spec:model_agreement.
