@@ -3,11 +3,26 @@
 # ----------------------------------------------------------------------------
 
 CORNER ?= tt
-PYTHON ?= python3
+VENV   := build/venv
+PYTHON ?= $(VENV)/bin/python
 
-.PHONY: all netlist check signoff ring loop pump div preset plots readme clean
+# The benches call python3 from the path, so every target that runs one puts
+# the venv first.
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+
+.PHONY: all venv netlist check signoff ring loop pump div preset plots readme clean
 
 all: netlist
+
+# ---- Python packages ---------------------------------------------------------------
+
+# pip gets no cache, so the venv builds with an empty or unset HOME.
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q --no-cache-dir --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # ---- netlists ------------------------------------------------------------------
 
@@ -16,45 +31,45 @@ netlist:
 
 # ---- tests and sign-off ------------------------------------------------------------
 
-check:
+check: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist
+signoff: netlist venv
 	signoff run signoff/pll.toml
 
 # ---- benches at one corner, outside signoff ----------------------------------------
 
-ring loop pump div preset: netlist
+ring loop pump div preset: netlist venv
 	tclsh scripts/run_bench.tcl $@ $(CORNER)
 
 # ---- transistor loop pull-in, outside CI ---------------------------------------------
 
 .PHONY: pullin
-pullin: netlist
+pullin: netlist venv
 	tclsh scripts/pullin.tcl $(RUNS)
 
 # ---- logic bench, outside signoff ----------------------------------------------------
 
 .PHONY: logic
-logic:
+logic: venv
 	tclsh bench/logic.tcl
 
 # ---- logic co-simulated on the behavioural loop, typical corner --------------------------
 
 .PHONY: cosim
-cosim: netlist
+cosim: netlist venv
 	tclsh scripts/run_bench.tcl cosim tt
 
 # ---- model bench at one corner, outside signoff ---------------------------------------
 
 .PHONY: model
-model: netlist
+model: netlist venv
 	tclsh scripts/run_bench.tcl model $(CORNER)
 
 # ---- phase spacing bench at one corner, outside signoff ------------------------------
 
 .PHONY: spacing
-spacing: netlist
+spacing: netlist venv
 	tclsh scripts/run_bench.tcl spacing $(CORNER)
 
 # ---- crossings and doubled wire loads, outside CI ------------------------------------
@@ -90,17 +105,17 @@ wire2:
 corners:
 	$(MAKE) -k $(corner_runs)
 
-$(crossing_runs) $(wire2_runs) $(corner_runs): netlist
+$(crossing_runs) $(wire2_runs) $(corner_runs): netlist venv
 	tclsh scripts/offcorner.tcl $(subst /, ,$@)
 
 # ---- documents -----------------------------------------------------------------
 
-plots:
+plots: venv
 	$(PYTHON) scripts/plot_tuning.py build/run/ring_tt doc/tuning_tt.png --run "make ring CORNER=tt"
 	$(PYTHON) scripts/plot_lock.py build/run/loop_tt/lock.csv doc/lock_tt.png --run "make loop CORNER=tt"
 	$(PYTHON) scripts/plot_phase_noise.py build/run/model_tt/jitter doc/phase_noise_tt.png --run "make model CORNER=tt"
 
-readme:
+readme: venv
 	$(PYTHON) scripts/results_table.py build/signoff/pll/report.json README.md
 
 clean:
