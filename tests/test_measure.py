@@ -323,7 +323,7 @@ def test_tail_of_a_decaying_oscillation(step_ps):
 def write_tail_case(path):
     """Writes tests/cases/loop_tail_two_signs.csv: per-cycle errors of a lagging and a leading
     step of 250 ps on the same two-pole loop around a static error of -2 ps."""
-    np.savetxt(path, np.column_stack([two_poles(250), two_poles(-250)]), fmt="%.15e", delimiter=",",
+    np.savetxt(path, np.column_stack([two_poles(250), two_poles(-250)]), fmt="%.12e", delimiter=",",
                header="error_lag_s,error_lead_s", comments="")
 
 
@@ -412,7 +412,7 @@ def write_spur_tail_case(path):
     leading tail of 4 ps around the same settled tone of 0.5 ps."""
     lag, lag_left = spur_tail(4.0)
     lead, lead_left = spur_tail(-4.0)
-    np.savetxt(path, np.column_stack([lag, lag_left, lead, lead_left]), fmt="%.15e", delimiter=",",
+    np.savetxt(path, np.column_stack([lag, lag_left, lead, lead_left]), fmt="%.12e", delimiter=",",
                header="edge_lag_s,remaining_lag_s,edge_lead_s,remaining_lead_s", comments="")
 
 
