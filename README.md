@@ -101,16 +101,19 @@ The project needs these tools on the machine: ngspice 45 with the BSIM-CMG
 OSDI model of the ASAP7 kit under `$PDK_ROOT`, tclsh 8.6, GNU make, Python 3.11,
 Verilator 5, Icarus Verilog 13, Yosys with read_slang built in, and `signoff`,
 the sign-off command of this workplace. Only SIGNOFF PASS, the last line of a
-`signoff run`, is signed off. `.ci/run` installs the Python packages (NumPy,
-SciPy, pytest, Matplotlib, cocotb) into `build/venv` and puts it first on the
-path. Every package that the specification names is served here, so none is
-replaced.
+`signoff run`, is signed off. The Python packages (NumPy, SciPy, Matplotlib,
+pytest, cocotb) are pinned in `requirements.txt`. `make venv` installs them
+into `build/venv`, and every make target that runs Python depends on it and
+puts the venv first on the path, so `make check` and `make signoff` work on a
+fresh clone with an empty HOME. Every package that the specification names is
+served here, so none is replaced.
 
 The make targets are listed in this table.
 
 | Command | What it does |
 |---|---|
 | `make signoff` | Assembles the netlists and runs `signoff run signoff/pll.toml`, the main job |
+| `make venv` | Builds `build/venv` with the pinned packages of `requirements.txt` |
 | `make check` | Runs the unit tests of the measurement code and the model |
 | `make ring CORNER=tt` | Runs one bench (ring, loop, pump or div) at one corner outside signoff, in `build/run/` |
 | `make model CORNER=tt` | Runs the model bench at one corner outside signoff |
@@ -129,9 +132,9 @@ The make targets are listed in this table.
 vdd=, temp=, rfac=, cfac= and wire=, which move a run off its corner and
 write the moved header into its run folder.
 
-On a fresh machine, `bash .ci/run` does the whole job: it installs the
-packages, runs `make check` and then `make signoff`, and fails on SIGNOFF FAIL
-or ERROR.
+On a fresh machine, `bash .ci/run` does the whole job: it runs `make venv
+netlist`, `make check` and then `make signoff`, and fails on SIGNOFF FAIL or
+ERROR.
 
 ## 3 Benches
 
