@@ -5,8 +5,9 @@
 
 package require json
 
-source [file join [file dirname [info script]] .. scripts bench.tcl]
-source [file join $bench::root scripts corners.tcl]
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root scripts bench.tcl]
+source [file join $root scripts corners.tcl]
 
 # ---- Settings ------------------------------------------------------------------
 
@@ -15,50 +16,46 @@ set sources      {pll_ctrl_cosim.sv pll_ctrl.sv reset_sync.sv fb_counter.sv gray
 set top          pll_ctrl_cosim
 set ref_delay    2n
 set release      20n
-set logic_delay  50p
-set step         100p
-set max_step     100p
-set guard        6g
-set limit        15u
+set logic_delay  10p
+set step         10p
+set max_step     10p
+set limit        10u
 set windows      2
 set window       256n
-set grid_points  9
+set target_hz    4.0e9
 
-bench::init cosim
+# ---- Environment and log -----------------------------------------------------
+
+# The loop is fitted at tt and no corner bears on the run, so only the run
+# folder is taken from signoff.
+if {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
+    set dir [file normalize $env(SIGNOFF_DIR)]
+} else {
+    set dir [file join $root build cosim]
+}
+file mkdir $dir
+set bench::name cosim
+set bench::dir  $dir
+set bench::log  [open [file join $dir cosim_bench.log] w]
+bench::note "cosim bench in $dir"
 
 # a plant file other than the committed fit may be named on the command line
 set plant [expr {$argc > 0 ? [file normalize [lindex $argv 0]] : [bench::path tests cases plant_tt.json]}]
 
-# ---- Typical corner ------------------------------------------------------------
-
-# The behavioural loop is fitted to the typical corner, so the detector runs
-# there too, whatever corner the bench is called for.
-proc typical_header {corner} {
-    set table [corners [bench::path signoff pll.limits.toml]]
-    if {![dict exists $table $corner]} { bench::fail "no corner $corner in signoff/pll.limits.toml" }
-    set values [dict get $table $corner]
-    set config [bench::read_text [bench::path signoff pll.toml]]
-    if {![regexp {(?n)^\[spice\]\s*\noptions\s*=\s*"([^"]*)"} $config -> options]} {
-        bench::fail "signoff/pll.toml has no \[spice\] options line"
-    }
-    set models [file join $::env(PDK_ROOT) asap7 models ngspice 7nm_[string toupper [dict get $values process]].pm]
-    bench::need $models
-    set text "* header of corner $corner, written by bench/cosim.tcl\n"
-    append text ".include $models\n"
-    append text ".option seed=1 $options\n"
-    append text ".temp [dict get $values temp]\n"
-    append text ".param vdd=[dict get $values vdd]\n"
-    foreach {key value} [dict get $values params] { append text ".param $key=$value\n" }
-    set path [file join $bench::dir header_$corner.spice]
-    bench::write_text $path $text
-    return [list $path [dict get $values vdd]]
+set cpu_mark 0.0
+proc cpu_step {step} {
+    global cpu_mark
+    set now [bench::cpu_seconds]
+    bench::note "cpu: $step [format %.1f [expr {$now - $cpu_mark}]] s"
+    set cpu_mark $now
 }
 
 # ---- Plant figures ---------------------------------------------------------------
 
 proc read_plant {path corner} {
     set plant [json::json2dict [bench::read_text $path]]
-    foreach key {corner generated_by bands kp_hz_per_v icp1_a icp2_a gmb_s c1_f c2_f preset_v tap_ohm startup_s vctrl_min_v vctrl_max_v n_div} {
+    foreach key {corner generated_by n_div kv_hz_per_v kp_hz_per_v lock_vctrl_v icp1_a icp2_a gmb_s c1_f c2_f
+                 detector_delay_s preset_v tap_ohm startup_s vctrl_min_v vctrl_max_v} {
         if {![dict exists $plant $key]} { bench::fail "[file tail $path] has no $key" }
     }
     if {[dict get $plant corner] ne $corner} {
@@ -67,57 +64,24 @@ proc read_plant {path corner} {
     return $plant
 }
 
-# Frequency of a band's measured points at vctrl, linear between them and
-# along the end segments beyond them.
-proc band_frequency {points frequencies vctrl} {
-    set last [expr {[llength $points] - 2}]
-    for {set k 0} {$k < $last && $vctrl > [lindex $points [expr {$k + 1}]]} {incr k} {}
-    set v0 [lindex $points $k]
-    set v1 [lindex $points [expr {$k + 1}]]
-    set f0 [lindex $frequencies $k]
-    set f1 [lindex $frequencies [expr {$k + 1}]]
-    return [expr {$f0 + ($f1 - $f0) * ($vctrl - $v0) / ($v1 - $v0)}]
-}
-
-# Instance parameters of vco_bands: every band's curve at the common points.
-proc tuning_lines {plant grid_points} {
-    set bands [dict get $plant bands]
-    set low Inf
-    set high -Inf
+# One B-source a band: the band's line through its 4.0 GHz point in GHz,
+# weighted by the band code's nearness, and the sum of them all.
+proc band_lines {plant target_hz} {
+    set lines ""
+    set terms {}
     for {set band 0} {$band < 8} {incr band} {
-        if {![dict exists $bands $band vctrl_v] || ![dict exists $bands $band f_hz]} {
-            bench::fail "plant: band $band has no tuning curve"
+        foreach key {kv_hz_per_v kp_hz_per_v lock_vctrl_v} {
+            if {![dict exists $plant $key $band]} { bench::fail "plant: band $band has no $key" }
         }
-        set points [dict get $bands $band vctrl_v]
-        set frequencies [dict get $bands $band f_hz]
-        if {[llength $points] < 2 || [llength $points] != [llength $frequencies]} {
-            bench::fail "plant: band $band needs two or more points"
-        }
-        foreach a [lrange $points 0 end-1] b [lrange $points 1 end] {
-            if {$b <= $a} { bench::fail "plant: band $band vctrl points do not rise" }
-        }
-        set low  [expr {min($low, [lindex $points 0])}]
-        set high [expr {max($high, [lindex $points end])}]
+        set kv    [expr {1e-9 * [dict get $plant kv_hz_per_v $band]}]
+        set kp    [expr {1e-9 * [dict get $plant kp_hz_per_v $band]}]
+        set point [dict get $plant lock_vctrl_v $band]
+        if {!($kv < 0) || !($kp < 0)} { bench::fail "plant: band $band gains are not negative" }
+        append lines [format "Bband%d   band%d_f  0  v = max(1 - abs(v(code) - %d), 0) * (%.6g + %.6g * (v(vclamp) - %.6f) + %.6g * v(offset))\n" \
+            $band $band $band [expr {1e-9 * $target_hz}] $kv $point $kp]
+        lappend terms "v(band${band}_f)"
     }
-
-    set lines "+ vlow=[format %.5f $low] vhigh=[format %.5f $high]"
-    append lines " vmin=[format %.5f [dict get $plant vctrl_min_v]] vmax=[format %.5f [dict get $plant vctrl_max_v]]"
-    append lines " gmb=[format %.5g [dict get $plant gmb_s]] startup=[format %.5g [dict get $plant startup_s]]"
-    append lines " n=[dict get $plant n_div]\n+"
-    for {set band 0} {$band < 8} {incr band} {
-        if {![dict exists $plant kp_hz_per_v $band]} { bench::fail "plant: band $band has no kp" }
-        append lines " kp$band=[format %.5g [dict get $plant kp_hz_per_v $band]]"
-    }
-    for {set band 0} {$band < 8} {incr band} {
-        append lines "\n+"
-        set points [dict get $bands $band vctrl_v]
-        set frequencies [dict get $bands $band f_hz]
-        for {set k 0} {$k < $grid_points} {incr k} {
-            set vctrl [expr {$low + $k * ($high - $low) / ($grid_points - 1)}]
-            append lines " f${band}_$k=[format %.5f [expr {1e-9 * [band_frequency $points $frequencies $vctrl]}]]"
-        }
-    }
-    return $lines
+    return [list [string trimright $lines] [join $terms " + "]]
 }
 
 # ---- Logic library ---------------------------------------------------------------
@@ -150,37 +114,51 @@ proc build_logic {sources top} {
 
 # ---- Run -------------------------------------------------------------------------
 
-lassign [typical_header $corner] header vdd
+set table [corners [bench::path signoff pll.limits.toml]]
+if {![dict exists $table $corner]} { bench::fail "no corner $corner in signoff/pll.limits.toml" }
+set vdd [dict get $table $corner vdd]
 set values [read_plant $plant $corner]
 bench::note "plant: [file tail $plant], [dict get $values generated_by]"
 set library [build_logic $sources $top]
+cpu_step build
+
+# The detector's flip-flops add their rise delay and the input bridge 1 ps,
+# and the reset path adds the and, or and fall delays.
+set delay [dict get $values detector_delay_s]
+set pulse [expr {[dict exists $values reset_pulse_s] ? [dict get $values reset_pulse_s] : $delay}]
+if {$delay < 3e-12 || $pulse < 4e-12} { bench::fail "plant: detector delay or reset pulse under the gate delays" }
+lassign [band_lines $values $target_hz] lines sum
 
 set deck [bench::fill cosim_loop [dict create \
-    header       $header \
-    netlist      $bench::netlist \
-    vco          [bench::path spice behavioural vco_bands.sp] \
-    pump         [bench::path spice behavioural pump_beh.sp] \
     source       "[file tail $plant], [dict get $values generated_by]" \
+    vdd          $vdd \
+    half         [expr {$vdd / 2}] \
     ref_delay    $ref_delay \
     release      $release \
     release_end  [format %.4g [expr {[bench::spice_value $release] + 20e-12}]] \
     library      $library \
     logic_delay  $logic_delay \
+    startup      [format %.5g [dict get $values startup_s]] \
+    clock_delay  [format %.5g [expr {$delay - 2e-12}]] \
+    reset_delay  [format %.5g [expr {$pulse - 3e-12}]] \
     icp1         [format %.5g [dict get $values icp1_a]] \
     icp2         [format %.5g [dict get $values icp2_a]] \
     c1           [format %.5g [dict get $values c1_f]] \
     c2           [format %.5g [dict get $values c2_f]] \
+    rgmb         [format %.5g [expr {1.0 / [dict get $values gmb_s]}]] \
     preset       [format %.5g [dict get $values preset_v]] \
     tap          [format %.5g [dict get $values tap_ohm]] \
-    tuning       [tuning_lines $values $grid_points] \
-    half         [expr {$vdd / 2}] \
+    vmin         [format %.5g [dict get $values vctrl_min_v]] \
+    vmax         [format %.5g [dict get $values vctrl_max_v]] \
+    lines        $lines \
+    sum          $sum \
+    n            [dict get $values n_div] \
     step         $step \
     limit        $limit \
     max_step     $max_step \
-    guard        $guard \
-    after        [expr {$windows * [bench::spice_value $window]}] \
-    wave         [file join $bench::dir loop.txt]]]
+    after        [expr {$windows * [bench::spice_value $window]}]]]
 set output [bench::ngspice cosim $deck]
+cpu_step run
 
 # ---- Figures -----------------------------------------------------------------------
 
@@ -194,6 +172,11 @@ if {[regexp {(?n)^figure planned = (\S+)} $output -> planned]} {
     bench::check_stop cosim $output [bench::spice_value $limit]
     bench::fail "no lock within $limit of reset"
 }
-set found [bench::figures [bench::python cosim figures [file join $bench::dir cosim.log] $vdd] cosim.py]
-bench::note "cpu: [bench::cpu_seconds] s"
+if {[regexp {(?n)^settled: .*$} $output settled]} { bench::note $settled }
+set found [bench::figures [bench::python cosim figures [file join $dir cosim.log] $vdd] cosim.py]
+foreach figure {lock_us band} {
+    if {![dict exists $found $figure]} { bench::fail "cosim.py printed no $figure" }
+}
+cpu_step figures
+bench::note "cpu: total [bench::cpu_seconds] s"
 bench::report $found

@@ -1,97 +1,96 @@
 * ----------------------------------------------------------------------------
-* cosim_loop.sp  pll_ctrl in d_cosim on the behavioural loop
+* cosim_loop.sp  pll_ctrl in d_cosim on a reference-rate loop
 * ----------------------------------------------------------------------------
-.include {{header}}
-.include {{netlist}}
-.include {{vco}}
-.include {{pump}}
 
 * Loop figures fitted at tt: {{source}}
 
-* ---- supplies ---------------------------------------------------------------
-* The run starts from zero on every node but the supplies, so its first step
-* lifts vctrl and vbp to vdd through C1 and C2, as at power-up.
-Vdd      vdd      0  {vdd}
-Vbench   vbench   0  {vdd}
+* ---- supply and reference --------------------------------------------------
+Vdd      vdd      0  {{vdd}}
 Vss      vss      0  0
-
-* ---- reference, 20 ps edges through a source resistance and a buffer ---------
-* A kit buffer or a larger source resistance stalls the time step, so the
-* reference comes through 50 Ohm into two inverters on the bench supply.
-Vref     refsrc   0  pulse(0 {vdd} {{ref_delay}} 20p 20p 1.98n 4n)
-Rref     refsrc   refin  {50*rfac}
-Nrefa_n  refmid   refin  vss    vss    nmos_lvt l=20n nfin=2
-Nrefa_p  refmid   refin  vbench vbench pmos_lvt l=20n nfin=2
-Nrefb_n  ref      refmid vss    vss    nmos_lvt l=20n nfin=4
-Nrefb_p  ref      refmid vbench vbench pmos_lvt l=20n nfin=4
+Vref     refsrc   0  pulse(0 {{vdd}} {{ref_delay}} 20p 20p 1.98n 4n)
+Rref     refsrc   ref  50
+Cref     ref      0  1.15f
 
 * ---- reset ------------------------------------------------------------------
 * rst_n falls once just after the start, because the logic's asynchronous
 * reset acts on that edge and not on a level held from time zero.
-Vrst     rst      0  pwl(0 {vdd} 0.5n {vdd} 0.52n 0 {{release}} 0 {{release_end}} {vdd})
+Vrst     rst      0  pwl(0 {{vdd}} 0.5n {{vdd}} 0.52n 0 {{release}} 0 {{release_end}} {{vdd}})
 
-* ---- control logic ----------------------------------------------------------
-* Inputs from the first node on: ref_clk, fb_clk, rst_n, addr[2:0],
-* wdata[7:0], write, read. Outputs: pd, hold, pfd_en, band[2:0], locked,
-* band_fail. The register bus is tied idle.
-.model   half     adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
-.model   logic    d_cosim    (simulation="{{library}}" delay={{logic_delay}})
-.model   drive    dac_bridge (out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=20p t_fall=20p)
+* ---- bridges ------------------------------------------------------------------
+.model   half     adc_bridge (in_low={{half}} in_high={{half}} rise_delay=1p fall_delay=1p)
+.model   middle   adc_bridge (in_low=0 in_high=0 rise_delay=1p fall_delay=1p)
+.model   drive    dac_bridge (out_low=0 out_high={{vdd}} out_undef={{half}} input_load=1f t_rise=5p t_fall=5p)
 
-Aclock   [ref fb rst] [ref_d fb_d rst_d] half
+Aclock   [ref rst] [ref_d rst_d] half
+Afeed    [wave] [fb_d] middle
 Abus     [vss vss vss vss vss vss vss vss vss vss vss vss vss]
 +        [addr2_d addr1_d addr0_d wdata7_d wdata6_d wdata5_d wdata4_d wdata3_d wdata2_d wdata1_d wdata0_d write_d read_d] half
+
+* ---- control logic ----------------------------------------------------------
+* One input and one output vector, first node the most significant bit.
+* Inputs: ref_clk, fb_clk, rst_n, addr[2:0], wdata[7:0], write, read.
+* Outputs: pd, hold, pfd_en, band[2:0], locked, band_fail.
+.model   logic    d_cosim    (simulation="{{library}}" delay={{logic_delay}})
 Actrl    [ref_d fb_d rst_d addr2_d addr1_d addr0_d wdata7_d wdata6_d wdata5_d wdata4_d wdata3_d wdata2_d wdata1_d wdata0_d write_d read_d]
 +        [pd_d hold_d en_d band2_d band1_d band0_d locked_d fail_d] logic
-Adrive   [pd_d hold_d en_d band2_d band1_d band0_d locked_d fail_d]
+Aout     [pd_d hold_d en_d band2_d band1_d band0_d locked_d fail_d]
 +        [pd hold en band2 band1 band0 locked band_fail] drive
 
-* ---- loop -------------------------------------------------------------------
-Xpfd     ref fb en up upb dn dnb vdd vss pfd
-Xpump_i  up upb dn dnb vctrl vbn vdd vss pump_beh icp={{icp1}}
-Xpump_p  up upb dn dnb vbp   vbn vdd vss pump_beh icp={{icp2}}
-Rvbn     vbn      vss  1g
-C1       vctrl    vdd  {{{c1}}*cfac}
-C2       vbp      vdd  {{{c2}}*cfac}
-Xvco     vctrl vbp band0 band1 band2 pd fb vdd vss vco_bands
-{{tuning}}
+* ---- bias start-up ----------------------------------------------------------
+* The ring and pumps start the fitted start-up time after pd falls.
+.model   startup  d_inverter (rise_delay={{startup}} fall_delay=1p)
+.model   ramp     dac_bridge (out_low=0 out_high=1 out_undef=0 input_load=1f t_rise=1n t_fall=5p)
+Abias    pd_d bias_d startup
+Aramp    [bias_d] [bias_on] ramp
+
+* ---- detector ---------------------------------------------------------------
+* Reset PFD. UP and DN reach the pumps the detector delay after their edges,
+* and both clear the reset pulse after the later one.
+.model   capture  d_dff      (clk_delay={{clock_delay}} reset_delay={{reset_delay}} set_delay=1p
++                             rise_delay=1p fall_delay=1p ic=0)
+.model   both     d_and      (rise_delay=1p fall_delay=1p)
+.model   either   d_or       (rise_delay=1p fall_delay=1p)
+.model   invert   d_inverter (rise_delay=1p fall_delay=1p)
+.model   high     d_pullup   (load=0)
+Aone     one      high
+Aenable  en_d     off_d      invert
+Aup      one ref_d NULL clear_d up_d NULL capture
+Adown    one fb_d  NULL clear_d dn_d NULL capture
+Aboth    [up_d dn_d]  both_d  both
+Aclear   [both_d off_d] clear_d either
+Apump    [up_d dn_d]  [up dn] drive
+
+* ---- pumps and filter -------------------------------------------------------
+* UP draws charge from C1 and from the offset node, since a lower vctrl
+* speeds the ring. The offset node stands for vbp less its buffered vctrl,
+* relaxing through g_mB on C2, which sets the proportional zero.
+Bint     0        vctrl   i = {{icp1}} * (v(dn) - v(up)) / {{vdd}} * v(bias_on)
+Bprop    0        offset  i = {{icp2}} * (v(dn) - v(up)) / {{vdd}} * v(bias_on)
+C1       vctrl    0  {{c1}}
+C2       offset   0  {{c2}}
+Rgmb     offset   0  {{rgmb}}
 
 * ---- preset -----------------------------------------------------------------
 * A tap of the fitted preset voltage and Thevenin resistance, switched by hold.
-Btap     vss      vctrl  i = ({{preset}} - v(vctrl)) / ({{tap}}*rfac) * min(max(v(hold)/v(vdd), 0), 1)
+Btap     0        vctrl   i = ({{preset}} - v(vctrl)) / {{tap}} * min(max(v(hold) / {{vdd}}, 0), 1)
 
-* ---- wire load --------------------------------------------------------------
-Cw_refin  refin   vss  0.15f
-Cw_refmid refmid  vss  0.15f
-Cw_ref    ref     vss  0.15f
-Cw_fb     fb      vss  0.15f
-Cw_up     up      vss  0.15f
-Cw_upb    upb     vss  0.15f
-Cw_dn     dn      vss  0.15f
-Cw_dnb    dnb     vss  0.15f
-Cw_pd     pd      vss  0.15f
-Cw_hold   hold    vss  0.15f
-Cw_en     en      vss  0.15f
-Cw_band0  band0   vss  0.15f
-Cw_band1  band1   vss  0.15f
-Cw_band2  band2   vss  0.15f
+* ---- oscillator -------------------------------------------------------------
+* The ring is a phase integrator whose output is the divided clock, so no
+* ring edge is simulated. Its frequency is the band's line through the
+* 4.0 GHz point with slope K_v, plus K_p times the offset; during a band
+* change the two codes' lines are blended.
+Bcode    code     0  v = (4 * v(band2) + 2 * v(band1) + v(band0)) / {{vdd}}
+Bclamp   vclamp   0  v = min(max(v(vctrl), {{vmin}}), {{vmax}})
+{{lines}}
+Bfreq    freq     0  v = max(v(bias_on) * ({{sum}}), 0)
+* phase in divider cycles: freq in GHz drives 1 nF
+Bphase   0        phase  i = v(freq) / {{n}}
+Cphase   phase    0  1n
+Bwave    wave     0  v = sin(6.283185307 * v(phase))
 
 * ---- options ----------------------------------------------------------------
-* Gear with a tight reltol, because trapezoidal steps of 20 ps and more ring
-* on the reference buffer behind its source resistance, and a kit flip-flop
-* whose Newton iteration fails once at a long step does not recover. The
-* oscillator is a phase integral, which gear does not damp.
-.option method=gear reltol=1e-4
-
-* ---- step guard ---------------------------------------------------------------
-* While the detector is enabled, two capacitors driven in quadrature at
-* {{guard}} Hz hold every time step near 4 ps through the truncation error
-* control, since the detector's flip-flops fail at longer steps. The search
-* before it runs at the maximum step. The guard connects to nothing else.
-Bguard_s guard_s  0  v = min(max(v(en)/v(vdd), 0), 1) * sin(6.283185307*{{guard}}*time)
-Bguard_c guard_c  0  v = min(max(v(en)/v(vdd), 0), 1) * cos(6.283185307*{{guard}}*time)
-Cguard_s guard_s  0  1p
-Cguard_c guard_c  0  1p
+.option method=gear
+.ic v(phase)=0.75 v(vctrl)=0 v(offset)=0
 
 * ---- run until lock, then a few windows -------------------------------------
 * The first stop comes when locked or band_fail rises, or at the time limit.
@@ -137,11 +136,17 @@ if locked_then > {{half}}
   echo "figure band0_min = $&band0_min"
   echo "figure band0_max = $&band0_max"
 end
-rusage time traniter tranpoints
 
-* ---- waveform
-set wr_vecnames
-wrdata {{wave}} v(vctrl)
+* ---- settled loop, for the log only
+if locked_then > {{half}}
+  meas tran vctrl_end avg v(vctrl) from=$&held_from to=$&stop_run
+  meas tran freq_end avg v(freq) from=$&held_from to=$&stop_run
+  meas tran ref_last when v(ref)={{half}} rise=last
+  meas tran fb_last when v(wave)=0 rise=last
+  let error_ps = (fb_last - ref_last) * 1e12
+  echo "settled: vctrl $&vctrl_end V, ring $&freq_end GHz, last feedback edge $&error_ps ps after the reference"
+end
+rusage time traniter tranpoints
 quit
 .endc
 .end
