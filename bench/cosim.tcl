@@ -178,5 +178,24 @@ foreach figure {lock_us band} {
     if {![dict exists $found $figure]} { bench::fail "cosim.py printed no $figure" }
 }
 cpu_step figures
+
+# ---- Model beside it -----------------------------------------------------------------
+
+# The logic bench's plant runs the same logic from reset on the same parameter
+# file; its figures are logged beside the co-simulated ones.
+set script [bench::path bench logic lock_from_reset.py]
+bench::need $script
+if {[catch {exec python3 $script $plant [file join $dir model] 2>@1} model_output]} {
+    bench::fail "lock_from_reset.py: $model_output"
+}
+bench::write_text [file join $dir model.log] $model_output
+if {![regexp {(?n)^lock_us = (\S+)$} $model_output -> model_lock] || ![string is double -strict $model_lock]
+        || ![regexp {(?n)^band = (\d+)$} $model_output -> model_band]} {
+    bench::fail "lock_from_reset.py printed no lock_us or band, see model.log"
+}
+set lock_us [dict get $found lock_us]
+bench::note [format "model: lock_us %s, band %s; co-simulation %s us, band %s, %+.2f %% from the model" \
+    $model_lock $model_band $lock_us [dict get $found band] [expr {100.0 * ($lock_us - $model_lock) / $model_lock}]]
+cpu_step model
 bench::note "cpu: total [bench::cpu_seconds] s"
 bench::report $found

@@ -252,6 +252,36 @@ bench/logic/lock_from_reset.py builds pll_ctrl in a run folder, runs it
 from reset on one plant parameter file and prints lock_us, the time from
 reset release to lock, and band. It fails when lock is not declared.
 
+bench/cosim.tcl runs pll_ctrl in ngspice through d_cosim, built by
+Verilator from the wrapper rtl/pll_ctrl_cosim.sv. The wrapper packs every
+input into one vector and every output into another, because the build
+script reorders scalar ports, and the first node of each vector is its most
+significant bit. The logic closes its loop around a behavioural loop at the
+reference rate, fitted to tests/cases/plant_tt.json, whose parts are given
+in this table.
+
+=============  ==============================================================
+Part           Model
+=============  ==============================================================
+Reference      250 MHz pulse with 20 ps edges through 50 Ohm
+Oscillator     Phase integrator whose output is the divided clock, running at
+               the band's 4.0 GHz point plus K_v times the move of vctrl from
+               it and K_p times the proportional offset
+Detector       Reset PFD of XSPICE flip-flops with the fitted detector delay
+               and reset pulse
+Pumps          I_cp1 into C1, and I_cp2 into C2 relaxing through g_mB, which
+               gives the proportional zero
+Preset         preset_v through tap_ohm while hold is high
+Bias start-up  Ring and pumps start startup_s after pd falls
+=============  ==============================================================
+
+The bench prints lock_us, the time from reset release to lock, and band, and
+logs the lock time of the plant above on the same parameter file. It fails
+when the run stops before its stop time, when lock is not declared or lost
+again, and when a figure cannot be read. At commit 4da4145 the run locked
+4.554 us after reset release in band 2, where the plant gives 4.548 us and
+band 2.
+
 tests/faults/band_search.patch is a deliberate test bug that reverses the
 comparison of the band search. On a copy with the patch applied the cases
 keep the wrong code and the bench reports failures.

@@ -120,7 +120,7 @@ The make targets are listed in this table.
 | `make crossings` | Runs the ring, model, div, pump and preset benches at the four crossings, outside CI, and writes `build/crossings/table.md` |
 | `make wire2` | Runs the ring, spacing, model and loop benches at tt, ss and ff with wire = 2 and writes `build/wire2/table.md` |
 | `make logic` | Runs the logic bench (lint, latch check, cocotb cases on the plant, Icarus reset test) in `build/logic/` |
-| `make cosim` | Runs pll_ctrl in ngspice through d_cosim on the behavioural loop fitted to tt |
+| `make cosim` | Runs pll_ctrl in ngspice through d_cosim on a reference-rate loop fitted to tt, from reset to lock |
 | `make pullin` | Runs the transistor loop from a ring 10 % slow and fast at tt and ss, outside CI, in `build/pullin/` |
 | `make plots` | Redraws the tuning curves, the lock transient and the phase noise from the last bench runs |
 | `make readme` | Rewrites the results table from `build/signoff/pll/report.json` |
@@ -265,6 +265,14 @@ The logic bench (`bench/logic.tcl`) lints pll_ctrl with Verilator, checks
 its Yosys synthesis for latches, runs fourteen self-checking cocotb cases on
 the plant with the parameter sets of `tests/cases/plant_tt.json`, `_ss` and
 `_ff` (copied from model bench runs), and runs the Icarus reset test.
+
+The co-simulation bench (`bench/cosim.tcl`) runs pll_ctrl, built by
+Verilator, in ngspice through d_cosim, closed around a behavioural loop
+fitted to `tests/cases/plant_tt.json`. The oscillator is a phase integrator
+whose output is the divided clock, so the run carries no ring edges and
+lasts 5.1 us at a 10 ps step. It prints lock_us, from reset release to lock,
+and band, and fails when the run stops short, never locks or leaves a
+figure unread. Its log gives the plant's lock time beside it.
 
 The figures below come from the run of `.ci/run` on commit e4c0b1e named in
 section 1 (2026-12-22) and are read from its bench logs. The model bench's
