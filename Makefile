@@ -54,11 +54,11 @@ pullin: netlist venv
 logic: venv
 	tclsh bench/logic.tcl
 
-# ---- logic co-simulated on the behavioural loop, typical corner --------------------------
+# ---- logic co-simulated on the reference-rate loop, outside signoff ------------------------
 
 .PHONY: cosim
-cosim: netlist venv
-	tclsh scripts/run_bench.tcl cosim tt
+cosim: venv
+	tclsh bench/cosim.tcl
 
 # ---- model bench at one corner, outside signoff ---------------------------------------
 

@@ -100,3 +100,9 @@ def test_command_line_bad_log_fails(cases, name):
                           capture_output=True, text=True)
     assert done.returncode != 0
     assert "cosim.py" in done.stderr
+
+
+def test_whole_run_log_known_answer(cases):
+    figures = cosim.lock_figures(cosim.read_log(cases / "cosim_log_run.txt"), VDD)
+    assert figures["lock_us"] == pytest.approx(4.57403 - 0.02001, abs=1e-9)
+    assert figures["band"] == 2

@@ -120,7 +120,7 @@ The make targets are listed in this table.
 | `make crossings` | Runs the ring, model, div, pump and preset benches at the four crossings, outside CI, and writes `build/crossings/table.md` |
 | `make wire2` | Runs the ring, spacing, model and loop benches at tt, ss and ff with wire = 2 and writes `build/wire2/table.md` |
 | `make logic` | Runs the logic bench (lint, latch check, cocotb cases on the plant, Icarus reset test) in `build/logic/` |
-| `make cosim` | Runs pll_ctrl in ngspice through d_cosim on a reference-rate loop fitted to tt, from reset to lock |
+| `make cosim` | Runs pll_ctrl in ngspice through d_cosim on a reference-rate loop fitted to tt, from reset to lock, in `build/cosim/` |
 | `make pullin` | Runs the transistor loop from a ring 10 % slow and fast at tt and ss, outside CI, in `build/pullin/` |
 | `make plots` | Redraws the tuning curves, the lock transient and the phase noise from the last bench runs |
 | `make readme` | Rewrites the results table from `build/signoff/pll/report.json` |
