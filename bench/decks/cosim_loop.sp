@@ -17,6 +17,8 @@ Cref     ref      0  1.15f
 Vrst     rst      0  pwl(0 {{vdd}} 0.5n {{vdd}} 0.52n 0 {{release}} 0 {{release_end}} {{vdd}})
 
 * ---- bridges ------------------------------------------------------------------
+* An adc_bridge switches at the first time point past its threshold, so the
+* 10 ps maximum step bounds the error of every edge the logic and detector see.
 .model   half     adc_bridge (in_low={{half}} in_high={{half}} rise_delay=1p fall_delay=1p)
 .model   middle   adc_bridge (in_low=0 in_high=0 rise_delay=1p fall_delay=1p)
 .model   drive    dac_bridge (out_low=0 out_high={{vdd}} out_undef={{half}} input_load=1f t_rise=5p t_fall=5p)
@@ -89,6 +91,8 @@ Cphase   phase    0  1n
 Bwave    wave     0  v = sin(6.283185307 * v(phase))
 
 * ---- options ----------------------------------------------------------------
+* Gear damps the reference node, whose time constant lies far below the step.
+* The divided clock starts low, a quarter cycle before its first rising edge.
 .option method=gear
 .ic v(phase)=0.75 v(vctrl)=0 v(offset)=0
 
