@@ -278,9 +278,11 @@ Bias start-up  Ring and pumps start startup_s after pd falls
 The bench prints lock_us, the time from reset release to lock, and band, and
 logs the lock time of the plant above on the same parameter file. It fails
 when the run stops before its stop time, when lock is not declared or lost
-again, and when a figure cannot be read. At commit 4da4145 the run locked
-4.554 us after reset release in band 2, where the plant gives 4.548 us and
-band 2.
+again, and when a figure cannot be read. In a run of the bench through
+signoff sim at commit 8c8c539 the loop locked 4.554 us after reset release
+in band 2, where the plant gives 4.548 us and band 2, and settled at 4.0 GHz
+with vctrl at 0.41508 V. The run took 37 CPU s, of which the transient took
+14 s. A run at a 5 ps maximum step gave the same lock time.
 
 tests/faults/band_search.patch is a deliberate test bug that reverses the
 comparison of the band search. On a copy with the patch applied the cases
