@@ -1083,3 +1083,20 @@ cause found and the fix made. The run that showed it is named.
    the behavioural ring started, where its frequency stepped from the
    floor to about 4 GHz in one point. The frequency now rises over 2 % of
    the start-up time, and a run of the same deck to 800 ns went through.
+
+7.6 The reference-rate deck gave its bridges single nodes
+   The first run of the reference-rate deck stopped before its transient
+   with "Missing [, an array connection was expected", because adc_bridge
+   and dac_bridge take vector ports and the feedback bridge and the bias
+   ramp were written with bare nodes. Both now take bracketed vectors, and
+   the next run locked (run_bench cosim tt on the work of commit 4da4145).
+
+7.7 The co-simulation now runs at the reference rate
+   The stalls of notes 7.4 and 7.5 came from 4 GHz ring edges and kit
+   flip-flops carried through the search. The deck now holds the
+   oscillator as a phase integrator whose output is the divided clock,
+   with a behavioural detector, pumps, preset and bias start-up fitted to
+   tests/cases/plant_tt.json, and runs 5.1 us at a 10 ps step in 14 CPU s.
+   It locked 4.554 us after the reset's release in band 2, where the logic
+   bench's plant gives 4.548 us in band 2 (signoff sim at commit 8c8c539,
+   2026-12-22, and make cosim at 94ce0b7).
