@@ -22,10 +22,12 @@ lassign [bench::window] low high table
 set pumps [blocks::pumps $low $high]
 lassign [blocks::preset] preset tap
 bench::note "preset: [format %.4f $preset] V through [format %.0f $tap] Ohm"
+blocks::lap window_dc
 
 # ---- Ring curves and gains -----------------------------------------------------
 
 lassign [blocks::curves $bands $low $high $table] curves gains
+blocks::lap ring_gains
 
 # ---- Pump range, filter, detector, one-shot and start-up ----------------------------
 
@@ -40,6 +42,7 @@ set figures [dict merge [dict create window_low_v $low window_high_v $high prese
 
 set summary [blocks::params $params "bench/model.tcl, corner $bench::corner, [blocks::origin]" \
     $figures $curves $gains $pumps]
+blocks::lap params
 set lock_band [dict get $summary lock_band]
 set lock_vctrl [dict get $summary lock_vctrl_v]
 
@@ -49,6 +52,7 @@ set model [bench::figures [bench::python loop figures $params] "loop.py figures"
 foreach name {bw_min_mhz bw_max_mhz zeta_min} {
     if {![dict exists $model $name]} { bench::fail "loop.py figures printed no $name" }
 }
+blocks::lap loop_model
 
 # ---- Lock from reset ----------------------------------------------------------------
 
@@ -61,6 +65,7 @@ if {[catch {exec python3 $lock_script $params $lock_dir 2> $lock_log} output]} {
 set lock [bench::figures $output "lock_from_reset.py"]
 if {![dict exists $lock lock_us]} { bench::fail "lock_from_reset.py printed no lock_us" }
 bench::note "lock from reset in band [dict get $lock band]"
+blocks::lap lock_from_reset
 
 # ---- Random jitter at the typical corner -----------------------------------------------
 
@@ -109,4 +114,5 @@ dict set result startup_us        [format %.4g [expr {[dict get $figures startup
 dict set result vctrl_min_v       [format %.4f [dict get $figures vctrl_min_v]]
 dict set result vctrl_max_v       [format %.4f [dict get $figures vctrl_max_v]]
 dict set result cpu_s             [bench::cpu_seconds]
+bench::note "cpu: total [dict get $result cpu_s] s"
 bench::report $result

@@ -42,6 +42,15 @@ namespace eval blocks {
 
 # ---- Helpers -------------------------------------------------------------------
 
+# Logs the CPU seconds since the last mark as "cpu: STEP N s".
+proc blocks::lap {step} {
+    variable mark
+    set now [bench::cpu_seconds]
+    if {![info exists mark]} { set mark 0.0 }
+    bench::note "cpu: $step [format %.1f [expr {$now - $mark}]] s"
+    set mark $now
+}
+
 # Band code as the three band source levels.
 proc blocks::band_levels {band} {
     set levels {}
@@ -430,26 +439,31 @@ proc blocks::scalars {vctrl table band tap {startup 1}} {
     lassign [range] minimum maximum
     dict set figures vctrl_min_v $minimum
     dict set figures vctrl_max_v $maximum
+    lap pump_range
 
     set node [node $vctrl]
     dict set figures c1_f [dict get $node c1_f]
     dict set figures c2_f [dict get $node c2_f]
     bench::note "node at $vctrl V: C1 [dict get $node c1_f] F, C2 [dict get $node c2_f] F,\
         g_mB by AC [dict get $node gmb_ac_s] S"
+    lap filter
 
     set pfd [detector $vctrl [bench::bias_at $table $vctrl]]
     dict set figures detector_delay_s [dict get $pfd ref_to_up_s]
     dict set figures reset_pulse_s [dict get $pfd reset_pulse_s]
     bench::note "detector: reset pulse [dict get $pfd reset_pulse_s] s, ref to up [dict get $pfd ref_to_up_s] s,\
         fb to dn [dict get $pfd fb_to_dn_s] s"
+    lap detector
 
     set shot [kick $vctrl [bench::bias_at $table $vctrl]]
     dict set figures kick_limit_s [dict get $shot kick_limit_s]
     bench::note "one-shot: pulse [dict get $shot kick_up_s] s on UP, [dict get $shot kick_dn_s] s on DN,\
         [dict get $shot kick_up_delay_s] and [dict get $shot kick_dn_delay_s] s after the request"
+    lap one_shot
 
     if {$startup} {
         dict set figures startup_s [startup $band [dict get $node c1_f] $tap]
+        lap startup
     } else {
         bench::note "bias start-up not run: only the plant of the control logic reads it"
     }
@@ -463,6 +477,7 @@ proc blocks::scalars {vctrl table band tap {startup 1}} {
 # bias start-up run, and -window {low high table} reuses a window sweep.
 proc blocks::at_point {band vctrl path args} {
     variable target
+    variable mark [bench::cpu_seconds]
     set options [dict merge {-startup 1 -window {}} $args]
     if {[dict size $options] != 2} { bench::fail "blocks::at_point: unknown option in '$args'" }
     set window [dict get $options -window]
@@ -473,6 +488,7 @@ proc blocks::at_point {band vctrl path args} {
     lassign [preset] preset tap
 
     lassign [gains $band $vctrl $table $target] kv kp pair
+    lap gains
     set points_path [file join $bench::dir blocks_points.csv]
     set text "band,vctrl,wave\n"
     foreach {point wave} $pair { append text "$band,$point,[file tail $wave]\n" }

@@ -2,8 +2,8 @@
 # jitter.tcl  random jitter estimate from ISF kicks and noise
 # ----------------------------------------------------------------------------
 
-if {[info procs ::bench::init] eq ""} {
-    source [file join [file dirname [file normalize [info script]]] bench.tcl]
+if {[info procs ::blocks::lap] eq ""} {
+    source [file join [file dirname [file normalize [info script]]] blocks.tcl]
 }
 
 namespace eval jitter {
@@ -243,13 +243,17 @@ proc jitter::run {header netlist dir band vctrl bias params} {
     set carrier [bench::figures [bench::python noise carrier $params] "noise.py carrier"]
     set period [expr {1.0 / [dict get $carrier f0_hz]}]
     set start [bias_run $vctrl $bias]
+    blocks::lap jitter_bias
     pump_run $start
+    blocks::lap jitter_pump
     isf_run $band $vctrl $start $period
 
     set figures [bench::figures [bench::python noise isf [file join $dir isf.txt] [file join $dir kicks.csv] \
         [file join $dir isf.csv] [file join $dir samples.csv] \
         --duration [number [expr {$width + 2 * $edge}]] --samples $samples] "noise.py isf"]
+    blocks::lap jitter_isf
     cell_run
+    blocks::lap jitter_cell
 
     set q_max [expr {[dict get $figures q_max_fc] * 1e-15}]
     set found [bench::python noise estimate $params --band $band --vctrl $vctrl --q-max $q_max \
@@ -260,6 +264,7 @@ proc jitter::run {header netlist dir band vctrl bias params} {
         --out [file join $dir noise.csv]]
     set figures [dict merge $figures [bench::figures $found "noise.py estimate"]]
     dict for {name value} $figures { bench::note "jitter: $name = $value" }
+    blocks::lap jitter_estimate
 
     lassign $saved bench::header bench::netlist bench::dir
     return $figures
