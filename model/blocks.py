@@ -18,6 +18,9 @@ from model.tuning import crossing_vctrl, read_rows, slope_at, swing_edges
 
 SETTLE = 0.3e-9
 LEAST_CYCLES = 1
+RELEASE = 10e-12
+STEADY_CYCLES = 2
+STEADY_SHARE = 0.01
 SWING_MIN = 0.150
 HYSTERESIS = 0.005
 TARGET = 4.0e9
@@ -95,14 +98,36 @@ def ring_point(path, settle=SETTLE, least=LEAST_CYCLES):
     return {"cycles": cycles, "frequency": frequency, "swing": float(np.ptp(plus[last]))}
 
 
-def band_curves(points_path, settle=SETTLE):
-    """Tuning curve of every band from a points table (band, vctrl, wave), with the points that run."""
+def steady_point(path, release=RELEASE, least=STEADY_CYCLES, share=STEADY_SHARE):
+    """Frequency and swing over the last least whole cycles after release, and whether those
+    cycles agree within share in period and in swing; frequency None below least cycles."""
+    wave = read_wrdata(path, ["p", "n"])
+    t, plus = wave["p"]
+    if wave["n"][0].size != t.size or np.any(wave["n"][0] != t):
+        raise ValueError(f"{path}: the two outputs have different time points")
+    edges = swing_edges(t, plus - wave["n"][1], -HYSTERESIS, HYSTERESIS)
+    edges = edges[edges >= release]
+    cycles = max(edges.size - 1, 0)
+    if cycles < max(least, 1):
+        after = plus[t >= release]
+        return {"cycles": cycles, "frequency": None, "swing": float(np.ptp(after)) if after.size else 0.0,
+                "steady": False}
+    last = edges[-least - 1:]
+    periods = np.diff(last)
+    swings = np.array([np.ptp(plus[(t >= a) & (t <= b)]) for a, b in zip(last[:-1], last[1:])])
+    steady = bool(periods.max() <= (1 + share) * periods.min() and swings.max() <= (1 + share) * swings.min())
+    return {"cycles": cycles, "frequency": least / (last[-1] - last[0]), "swing": float(swings[-1]),
+            "steady": steady}
+
+
+def band_curves(points_path, release=RELEASE):
+    """Tuning curve of every band from a points table (band, vctrl, wave), with the steady points that run."""
     rows = read_rows(points_path, {"band": int, "vctrl": float, "wave": str})
     base = Path(points_path).parent
     curves = {}
     for row in rows:
-        point = ring_point(base / row["wave"], settle)
-        kept = point["frequency"] is not None and point["swing"] >= SWING_MIN
+        point = steady_point(base / row["wave"], release)
+        kept = point["frequency"] is not None and point["steady"] and point["swing"] >= SWING_MIN
         curve = curves.setdefault(row["band"], [])
         curve.append((row["vctrl"], point["frequency"] or 0.0, point["swing"], kept))
     for band, curve in curves.items():
@@ -138,16 +163,18 @@ def local_gain(vctrl, frequency, at):
     return slope_at(vctrl[nearest], frequency[nearest], at)
 
 
-def pair_gain(low_path, high_path, step, settle=SETTLE):
+def pair_gain(low_path, high_path, step, release=RELEASE):
     """Frequencies of two ring copies a control step apart and the gain between them, in Hz/V."""
     if not step > 0:
         raise ValueError("the step between the two copies must be positive")
-    low = ring_point(low_path, settle)
-    high = ring_point(high_path, settle)
+    low = steady_point(low_path, release)
+    high = steady_point(high_path, release)
     for name, point in (("low", low), ("high", high)):
         if point["frequency"] is None or point["swing"] < SWING_MIN:
             raise ValueError(f"the {name} copy does not run ({point['cycles']} cycles,"
                              f" swing {point['swing']:.3f} V)")
+        if not point["steady"]:
+            raise ValueError(f"the {name} copy is not steady over its last {STEADY_CYCLES} cycles")
     return (high["frequency"] - low["frequency"]) / step, low["frequency"], high["frequency"]
 
 
@@ -492,8 +519,8 @@ def _print(figures, digits=6):
 
 
 def main(arguments):
-    usage = ("usage: blocks.py point SETTLE WAVE... | bands SETTLE POINTS.csv CURVES.csv"
-             " | gains SETTLE KV_LOW KV_HIGH KV_STEP KP_LOW KP_HIGH KP_STEP | pumps DC.txt PROBE OUT.csv | range DC.txt | preset DC.txt"
+    usage = ("usage: blocks.py point SETTLE WAVE... | steady RELEASE WAVE... | bands RELEASE POINTS.csv CURVES.csv"
+             " | gains RELEASE KV_LOW KV_HIGH KV_STEP KP_LOW KP_HIGH KP_STEP | pumps DC.txt PROBE OUT.csv | range DC.txt | preset DC.txt"
              " | node CTRL.txt VBP.txt | detector WAVE VDD | kick WAVE VDD | startup WAVE START"
              " | params OUT.json CORNER GENERATED_BY FIGURES.txt CURVES.csv GAINS.csv PUMPS.csv [LOCK_BAND]")
     if not arguments:
@@ -504,6 +531,11 @@ def main(arguments):
             point = ring_point(path, float(rest[0]))
             frequency = point["frequency"] or 0.0
             print(f"{path} {point['cycles']} {frequency:.8g} {point['swing']:.5f}")
+    elif step == "steady" and len(rest) >= 2:
+        for path in rest[1:]:
+            point = steady_point(path, float(rest[0]))
+            frequency = point["frequency"] or 0.0
+            print(f"{path} {point['cycles']} {frequency:.8g} {point['swing']:.5f} {int(point['steady'])}")
     elif step == "bands" and len(rest) == 3:
         curves = band_curves(rest[1], float(rest[0]))
         with open(rest[2], "w", newline="") as handle:
@@ -528,9 +560,9 @@ def main(arguments):
                   f" {'4.0 GHz at' if locks else 'no 4.0 GHz point, nearest end'} {at:.4f} V,"
                   f" K_v {kv / 1e9:.2f} GHz/V")
     elif step == "gains" and len(rest) == 7:
-        settle = float(rest[0])
-        kv, kv_low, kv_high = pair_gain(rest[1], rest[2], float(rest[3]), settle)
-        kp, kp_low, kp_high = pair_gain(rest[4], rest[5], float(rest[6]), settle)
+        release = float(rest[0])
+        kv, kv_low, kv_high = pair_gain(rest[1], rest[2], float(rest[3]), release)
+        kp, kp_low, kp_high = pair_gain(rest[4], rest[5], float(rest[6]), release)
         _print({"kv_hz_per_v": kv, "kp_hz_per_v": kp, "f_kv_low_hz": kv_low, "f_kv_high_hz": kv_high,
                 "f_kp_low_hz": kp_low, "f_kp_high_hz": kp_high}, 8)
     elif step == "pumps" and len(rest) == 3:

@@ -8,15 +8,20 @@ if {[info procs ::bench::init] eq ""} {
 
 namespace eval blocks {
     # ---- ring runs
+    variable release   10e-12     ;# s, clamps opened
+    variable steady    2          ;# whole cycles after the release that must agree
+    variable runs_on   3          ;# extensions of a ring run that is not yet steady
+    variable margin    1.2        ;# on the period expected from the band before
+    variable guess     0.33e-9    ;# s, period expected where nothing is known yet
+    variable step      2p         ;# maximum time step of the ring runs
+    variable offset    0.010      ;# V, each side of the point in the gain pairs
+
+    # ---- start-up ring, from a uic start
     # The scaled ring's load gates hold vbp up for up to 0.9 ns after a uic
     # start, so the cycles are counted from 2 ns on.
     variable settle    2.0e-9     ;# s, skipped before the cycles are counted
     variable least     1          ;# whole cycles a point needs
-    variable margin    1.2        ;# on the period expected from the band before
-    variable guess     0.33e-9    ;# s, period expected where nothing is known yet
     variable shortest  0.8e-9     ;# s
-    variable step      2p         ;# maximum time step of the ring runs
-    variable offset    0.010      ;# V, each side of the point in the gain pairs
 
     # ---- dc
     variable dc_step   0.005      ;# V
@@ -69,6 +74,41 @@ proc blocks::ring_start {{suffix ""}} {
     return $nodes
 }
 
+# ---- Clamp start -------------------------------------------------------------------
+
+# Netlist and control lines that start ring copies clamped; pattern maps each
+# ring node to hi or lo. The loaded ring with its bias has no operating point
+# that converges, and a uic start kicks vbp and vbn by tens of millivolts.
+# Held through 100 Ohm at a full-swing eight-phase pattern, every node has
+# one, and the clamps are opened (1 TOhm) at the release time in the same
+# session; the stop breakpoint is deleted before resuming, or the resumed run
+# would end at once.
+proc blocks::clamp {pattern} {
+    variable release
+    set netlist "Vclamp_hi clamp_hi 0 {vdd}\nVclamp_lo clamp_lo 0 {vdd-0.3}\n"
+    set control "stop when time > $release\nrun\n"
+    dict for {node level} $pattern {
+        append netlist "Rclamp_$node $node clamp_$level 100\n"
+        append control "alter rclamp_$node = 1e12\n"
+    }
+    append control "delete all\nresume"
+    return [dict create clamp [string trimright $netlist] run $control]
+}
+
+# Ring nodes of one copy (suffix) at the clamp pattern, stages a quarter period apart.
+proc blocks::ring_pattern {{suffix ""}} {
+    set pattern {}
+    foreach {node level} {p0 hi n0 lo p1 hi n1 lo p2 lo n2 hi p3 lo n3 hi} {
+        dict set pattern $node$suffix $level
+    }
+    return $pattern
+}
+
+# .nodeset line of a dict of node voltages, supplies at vdd.
+proc blocks::nodeset {nodes} {
+    return [regsub {^\.ic} [bench::ic $nodes] .nodeset]
+}
+
 # Bias nodes of the replica, renamed for one copy (xbias becomes xbias_SUFFIX).
 proc blocks::bias_nodes {bias {suffix ""}} {
     set nodes {}
@@ -80,6 +120,72 @@ proc blocks::bias_nodes {bias {suffix ""}} {
         dict set nodes $node $value
     }
     return $nodes
+}
+
+# Stop time of a clamped run holding its steady cycles at the period expected.
+proc blocks::steady_stop {period {cycles 0}} {
+    variable release
+    variable steady
+    variable margin
+    if {$cycles == 0} { set cycles [expr {$steady + 1}] }
+    return [expr {1e-12 * ceil(($release + $cycles * $margin * $period) / 1e-12)}]
+}
+
+# Fails unless each replica output (node to vctrl) of the initial transient
+# solution in a log lies within 10 mV of its vctrl.
+proc blocks::check_replicas {tag output replicas} {
+    dict for {node vctrl} $replicas {
+        if {![regexp -nocase "(?n)^\\s*[string map {. \\.} $node]\\s+(\\S+)\\s*$" $output -> level]
+                || ![string is double -strict $level]} {
+            bench::fail "$tag: no operating point of $node"
+        }
+        if {abs($level - $vctrl) > 0.010} {
+            bench::fail "$tag: operating point of $node at $level V, over 10 mV from vctrl $vctrl V"
+        }
+    }
+}
+
+# Runs each clamped {tag deck waves stop period replicas} and runs it again
+# longer, at most runs_on times, while a wave holds too few cycles or its
+# last cycles differ; returns {cycles frequency swing} of each wave.
+proc blocks::steady_runs {runs} {
+    variable release
+    variable steady
+    variable runs_on
+    set found {}
+    foreach run $runs {
+        lassign $run tag deck waves stop period replicas
+        set cycles [expr {$steady + 1}]
+        for {set extension 0} {1} {incr extension} {
+            set output [bench::ngspice $tag $deck]
+            check_replicas $tag $output $replicas
+            bench::check_stop $tag $output $stop
+            set unsteady {}
+            foreach line [split [bench::python blocks steady $release {*}$waves] \n] {
+                if {[llength $line] != 5 || ![string is integer [lindex $line 1]]
+                        || ![string is double [lindex $line 2]] || ![string is double [lindex $line 3]]
+                        || [lindex $line 4] ni {0 1}} {
+                    bench::fail "blocks.py steady: unread line '$line'"
+                }
+                lassign $line wave count frequency swing settled
+                dict set found $wave [list $count $frequency $swing]
+                if {!$settled} { lappend unsteady "[file tail $wave] ($count cycles, $frequency Hz, swing $swing V)" }
+                if {$frequency > 0} { set period [expr {max($period, 1.0 / $frequency)}] }
+            }
+            foreach wave $waves {
+                if {![dict exists $found $wave]} { bench::fail "blocks.py steady: no result for $wave" }
+            }
+            if {[llength $unsteady] == 0} break
+            if {$extension == $runs_on} {
+                bench::fail "$tag: not steady after $runs_on extensions: [join $unsteady {, }]"
+            }
+            set cycles [expr {2 * $cycles}]
+            set stop [steady_stop $period $cycles]
+            bench::note "$tag: [join $unsteady {, }] not steady, run again to $stop s"
+            set deck [regsub {(?n)^(\.tran \S+ )\S+} $deck "\\1[format %.4g $stop]"]
+        }
+    }
+    return $found
 }
 
 # Placeholders shared by the ring decks.
@@ -254,15 +360,15 @@ proc blocks::kick {vctrl bias} {
 
 # ---- Ring gains ------------------------------------------------------------------
 
-# Tuning run of one band at vctrl on the replica bias; returns {tag deck waves stop}.
+# Clamped tuning run of one band at vctrl on the replica bias; returns {tag deck waves stop period}.
 proc blocks::point_run {band vctrl table period} {
     set tag blocks_b${band}_[string map {. _} $vctrl]
     set wave [file join $bench::dir $tag.txt]
-    set stop [stop_for $period]
+    set stop [steady_stop $period]
     set nodes [dict merge [ring_start] [bias_nodes [bench::bias_at $table $vctrl]]]
-    set deck [bench::fill blocks_point [dict merge [ring_values $band $stop] [dict create \
-        vctrl $vctrl ic [bench::ic $nodes] wave $wave]]]
-    return [list $tag $deck [list $wave] $stop]
+    set deck [bench::fill blocks_clamped [dict merge [ring_values $band $stop] [clamp [ring_pattern]] \
+        [dict create vctrl $vctrl nodeset [nodeset $nodes] wave $wave]]]
+    return [list $tag $deck [list $wave] $stop $period [dict create xbias.replica $vctrl]]
 }
 
 # K_v and K_p pairs of one band around vctrl, the ring expected near
@@ -280,16 +386,19 @@ proc blocks::gains {band vctrl table frequency} {
     set waves {}
     foreach name {kv_low kv_high kp_low kp_high} { lappend waves [file join $bench::dir ${tag}_$name.txt] }
     # the slow copy runs about a tenth below frequency
-    set stop [stop_for [expr {1.1 / $frequency}]]
+    set period [expr {1.1 / $frequency}]
+    set stop [steady_stop $period]
     set nodes [dict merge [ring_start _low] [ring_start _high] [ring_start _kpl] [ring_start _kph] \
         [bias_nodes [bench::bias_at $table $low] _low] [bias_nodes [bench::bias_at $table $high] _high]]
-    set deck [bench::fill blocks_gains [dict merge [ring_values $band $stop] [dict create \
+    set pattern [dict merge [ring_pattern _low] [ring_pattern _high] [ring_pattern _kpl] [ring_pattern _kph]]
+    set deck [bench::fill blocks_gains [dict merge [ring_values $band $stop] [clamp $pattern] [dict create \
         vctrl_low $low vctrl_high $high vbn [format %.5f [dict get $bias vbn]] \
-        vbp_low $vbp_low vbp_high $vbp_high ic [bench::ic $nodes] \
+        vbp_low $vbp_low vbp_high $vbp_high nodeset [nodeset $nodes] \
         wave_kv_low [lindex $waves 0] wave_kv_high [lindex $waves 1] \
         wave_kp_low [lindex $waves 2] wave_kp_high [lindex $waves 3]]]]
-    ring_runs [list [list $tag $deck $waves $stop]]
-    set found [bench::figures [bench::python blocks gains $blocks::settle \
+    steady_runs [list [list $tag $deck $waves $stop $period \
+        [dict create xbias_low.replica $low xbias_high.replica $high]]]
+    set found [bench::figures [bench::python blocks gains $blocks::release \
         {*}[lrange $waves 0 1] [expr {$high - $low}] {*}[lrange $waves 2 3] [expr {$vbp_high - $vbp_low}]] \
         "blocks.py gains"]
     set kv [dict get $found kv_hz_per_v]
@@ -316,7 +425,7 @@ proc blocks::curves {bands low high table} {
     foreach band $bands {
         set runs {}
         foreach vctrl [list $low $high] { lappend runs [point_run $band $vctrl $table [dict get $period $vctrl]] }
-        set found [ring_runs $runs]
+        set found [steady_runs $runs]
         set ends {}
         foreach run $runs vctrl [list $low $high] {
             set wave [lindex $run 2 0]
@@ -348,7 +457,7 @@ proc blocks::curves {bands low high table} {
 
         # the curvature this band shows, for the next band's guess
         bench::write_text $points_path $points
-        set found [bench::figures [bench::python blocks bands $blocks::settle $points_path $curves_path] \
+        set found [bench::figures [bench::python blocks bands $blocks::release $points_path $curves_path] \
             "blocks.py bands"]
         if {![dict exists $found point_b${band}_v]} { bench::fail "blocks.py bands: no point for band $band" }
         if {$crosses} { set bend [expr {[dict get $found point_b${band}_v] - $line}] }
@@ -494,7 +603,7 @@ proc blocks::at_point {band vctrl path args} {
     foreach {point wave} $pair { append text "$band,$point,[file tail $wave]\n" }
     bench::write_text $points_path $text
     set curves [file join $bench::dir blocks_curves.csv]
-    bench::figures [bench::python blocks bands $blocks::settle $points_path $curves] "blocks.py bands"
+    bench::figures [bench::python blocks bands $blocks::release $points_path $curves] "blocks.py bands"
     set gains [file join $bench::dir blocks_gains.csv]
     bench::write_text $gains "band,vctrl,kv_hz_per_v,kp_hz_per_v\n$band,$vctrl,$kv,$kp\n"
 

@@ -13,7 +13,7 @@ namespace eval jitter {
     variable charge   0.1e-15    ;# C, about 4 % of q_max
     variable width    2e-12      ;# s, flat top of a kick
     variable edge     0.5e-12    ;# s, rise and fall of a kick
-    variable first    2.5e-9     ;# s, first kick, once the ring has left its start (period within 0.3 %)
+    variable lead     3.0        ;# ring cycles from the clamps' release to the first kick
     variable steps    200        ;# time steps a ring cycle
 
     # ---- noise ----
@@ -49,10 +49,9 @@ proc jitter::number {value} {
 # ---- Bias ------------------------------------------------------------------------
 
 # Operating point, slopes against vctrl and noise of the bias with idle
-# pumps, the operating point started from the given bias nodes. Returns the operating point of the bias and pump nodes, which the
-# transient needs as its start. Every node is given, the supplies too,
-# because with uic a capacitor to vdd keeps the voltage that it holds at
-# time zero, and the pumps' mirrors would start fully on.
+# pumps, the operating point started from the given bias nodes. Returns the
+# operating point of the bias and pump nodes, from which the transient's own
+# operating point starts.
 proc jitter::bias_run {vctrl bias} {
     variable low
     variable high
@@ -102,7 +101,7 @@ proc jitter::bias_run {vctrl bias} {
 
 # ---- ISF by charge kicks ---------------------------------------------------------
 
-# Two copies of the loaded ring on one bias, the second kicked at a phase
+# Two copies of the ring with its near loads on one bias, the second kicked at a phase
 # that moves by 1/kicks of a cycle from kick to kick.
 proc jitter::isf_run {band vctrl start period} {
     variable kicks
@@ -110,10 +109,11 @@ proc jitter::isf_run {band vctrl start period} {
     variable charge
     variable width
     variable edge
-    variable first
+    variable lead
     variable steps
 
     set dir $bench::dir
+    set first [expr {$blocks::release + $lead * $period}]
     set level [expr {$charge / ($width + $edge)}]
     set points "0 0"
     set table "time,charge\n"
@@ -129,37 +129,37 @@ proc jitter::isf_run {band vctrl start period} {
     set stop [expr {1e-12 * ceil(($centre + $spacing * $period) / 1e-12)}]
     set step [expr {1e-15 * round($period / $steps / 1e-15)}]
 
-    # ring started in its own mode, stages a quarter period apart
-    set vdd $bench::vdd
-    set low [expr {$vdd - 0.3}]
+    # both rings clamped in their own mode, stages a quarter period apart
     set nodes $start
-    dict set nodes vddl $vdd
-    foreach bit {0 1 2} { dict set nodes band$bit [expr {$band >> $bit & 1 ? $vdd : 0}] }
+    set pattern {}
     foreach copy {u k} {
-        foreach node {p0 n0 p1 n1 p2 n2 p3 n3} value [list $vdd $low $vdd $low $low $vdd $low $vdd] {
-            dict set nodes [string index $node 0]$copy[string index $node 1] $value
+        dict for {node level} [blocks::ring_pattern] {
+            set name [string index $node 0]$copy[string index $node 1]
+            dict set pattern $name $level
+            dict set nodes $name [expr {$level eq "hi" ? $bench::vdd : $bench::vdd - 0.3}]
         }
     }
 
     set deck [bench::fill jitter_isf [dict create \
         header     $bench::header \
         netlist    $bench::netlist \
-        kit        [bench::kit_include {INVx3_ASAP7_75t_R}] \
         ring       [bench::path spice ring.sp] \
-        divider    [bench::path spice divider.sp] \
         pumps      [bench::path spice pump_filter.sp] \
-        loaded     [bench::path bench decks ring_loaded.sp] \
+        near       [bench::path bench decks blocks_ring.sp] \
         vctrl      $vctrl \
         band0      [expr {$band & 1 ? "{vdd}" : 0}] \
         band1      [expr {$band & 2 ? "{vdd}" : 0}] \
         band2      [expr {$band & 4 ? "{vdd}" : 0}] \
         kicks      $points \
-        ic         [bench::ic $nodes] \
+        clamp      [dict get [blocks::clamp $pattern] clamp] \
+        run        [dict get [blocks::clamp $pattern] run] \
+        nodeset    [blocks::nodeset $nodes] \
         step       [number $step] \
         stop       [number $stop] \
         stop_lines [bench::stop_lines] \
         wave       [file join $dir isf.txt]]]
     set output [bench::ngspice jitter_isf $deck [list [number [expr {0.8 * $step}]]]]
+    blocks::check_replicas jitter_isf $output [dict create xbias.replica $vctrl]
     bench::check_stop jitter_isf $output $stop
 }
 

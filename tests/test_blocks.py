@@ -100,6 +100,60 @@ def test_ring_point_too_few_cycles_or_stopped(tmp_path):
         blocks.ring_point(CASES / "blocks_point_garbled.txt")
 
 
+def write_cycles(path, periods, swings=None, step=0.5e-12, start=0.1e-9):
+    """Ring outputs holding one sine cycle of each period and swing in turn, from start."""
+    swings = swings or [0.30] * len(periods)
+    t = np.arange(0.0, start + sum(periods) + 20e-12, step)
+    plus = np.zeros(t.size)
+    edge = start
+    for period, swing in zip(periods, swings):
+        inside = (t >= edge) & (t < edge + period)
+        plus[inside] = 0.5 * swing * np.sin(2 * np.pi * (t[inside] - edge) / period)
+        edge += period
+    plus[t >= edge] = 0.5 * swings[-1] * np.sin(2 * np.pi * (t[t >= edge] - edge) / periods[-1])
+    np.savetxt(path, np.column_stack([t, 0.55 + plus, t, 0.55 - plus]), fmt="%.10e")
+    return path
+
+
+def test_steady_point_known_frequency_over_the_last_cycles(tmp_path):
+    # the cycles before the last two run 10 and 20 % slow and are left out
+    path = write_cycles(tmp_path / "a.txt", [300e-12, 275e-12, 250e-12, 250e-12])
+    point = blocks.steady_point(path, release=10e-12)
+    assert point["steady"] and point["cycles"] == 3
+    assert point["frequency"] == pytest.approx(4.0e9, rel=1e-3)
+    assert point["swing"] == pytest.approx(0.30, rel=1e-2)
+    path = write_cycles(tmp_path / "b.txt", [250e-12] * 4)
+    table = np.loadtxt(path)
+    np.savetxt(path, table[:, [0, 3, 2, 1]], fmt="%.10e")
+    assert blocks.steady_point(path, release=10e-12)["frequency"] == pytest.approx(4.0e9, rel=1e-3)
+
+
+def test_steady_point_unsteady_period_or_swing_in_either_order(tmp_path):
+    for periods in ([250e-12, 250e-12, 255e-12], [250e-12, 255e-12, 250e-12]):
+        point = blocks.steady_point(write_cycles(tmp_path / "p.txt", periods), release=10e-12)
+        assert not point["steady"]
+        assert point["frequency"] == pytest.approx(2 / sum(periods[1:]), rel=1e-3)
+    for swings in ([0.30, 0.30, 0.28], [0.30, 0.28, 0.30]):
+        point = blocks.steady_point(write_cycles(tmp_path / "s.txt", [250e-12] * 3, swings), release=10e-12)
+        assert not point["steady"]
+    # within 1 % in both is steady
+    point = blocks.steady_point(write_cycles(tmp_path / "q.txt", [250e-12, 250e-12, 251e-12],
+                                             [0.30, 0.30, 0.299]), release=10e-12)
+    assert point["steady"]
+
+
+def test_steady_point_too_few_cycles_stopped_or_garbled(tmp_path):
+    short = blocks.steady_point(write_cycles(tmp_path / "a.txt", [250e-12, 250e-12]), release=0.2e-9)
+    assert short["frequency"] is None and not short["steady"] and short["cycles"] == 1
+    t = np.arange(0.0, 1.5e-9, 1e-12)
+    np.savetxt(tmp_path / "b.txt", np.column_stack([t, np.full(t.size, 0.6), t, np.full(t.size, 0.6)]))
+    stopped = blocks.steady_point(tmp_path / "b.txt")
+    assert stopped["frequency"] is None and stopped["cycles"] == 0 and stopped["swing"] == 0
+    for path in (CASES / "blocks_point_garbled.txt", tmp_path / "absent.txt"):
+        with pytest.raises(ValueError):
+            blocks.steady_point(path)
+
+
 def test_band_curves_keep_running_points(tmp_path):
     write_ring(tmp_path / "b0_low.txt", 5.0e9)
     write_ring(tmp_path / "b0_high.txt", 3.0e9, stop=2.5e-9)
@@ -154,6 +208,9 @@ def test_pair_gain_sign_and_size(tmp_path):
     weak = write_ring(tmp_path / "weak.txt", 3.85e9, swing=0.1)
     with pytest.raises(ValueError):
         blocks.pair_gain(low, weak, 0.02)
+    drifting = write_cycles(tmp_path / "drifting.txt", [250e-12, 250e-12, 260e-12])
+    with pytest.raises(ValueError):
+        blocks.pair_gain(low, drifting, 0.02)
 
 
 def test_search_band_nearest_at_the_preset_in_either_order():

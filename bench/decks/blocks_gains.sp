@@ -2,8 +2,7 @@
 * blocks_gains.sp  four rings for K_v and K_p at one vctrl in one band
 * ----------------------------------------------------------------------------
 * Gains are differences of two frequencies 20 mV apart, so each pair runs in
-* one transient: both copies share every time step and the settling error
-* cancels. The K_v pair sits at vctrl either side, each copy on its own
+* one transient and both copies share every time step. The K_v pair sits at vctrl either side, each copy on its own
 * replica so vbn follows. The K_p pair holds vbn at the replica's value at
 * vctrl and moves vbp either side of the replica's output.
 .include {{header}}
@@ -44,13 +43,14 @@ Xstart_kph   vbn_held vbp_kp_high pd vdd 0 bias_startup
 Xnear_kph    p0_kph n0_kph p1_kph n1_kph p2_kph n2_kph p3_kph n3_kph
 +            vbn_held vbp_kp_high band0 band1 band2 vdd ring_near
 
-* ---- start ------------------------------------------------------------------
-{{ic}}
+* ---- clamped start ----------------------------------------------------------
+{{clamp}}
+{{nodeset}}
 
 * ---- analysis and saves -----------------------------------------------------
-.tran 1p {{stop}} 0 {{step}} uic
+.tran 1p {{stop}} 0 {{step}}
 .control
-run
+{{run}}
 {{stop_lines}}
 wrdata {{wave_kv_low}} v(p0_low) v(n0_low)
 wrdata {{wave_kv_high}} v(p0_high) v(n0_high)

@@ -3,11 +3,9 @@
 * ----------------------------------------------------------------------------
 .include {{header}}
 .include {{netlist}}
-{{kit}}
 .include {{ring}}
-.include {{divider}}
 .include {{pumps}}
-.include {{loaded}}
+.include {{near}}
 
 * ---- options ----------------------------------------------------------------
 * A little damping (xmu below 0.5) lets plain trap through the fast ring
@@ -17,7 +15,6 @@
 
 * ---- sources ----------------------------------------------------------------
 Vdd      vdd      0  {vdd}
-Vddl     vddl     0  {vdd}
 Vpd      pd       0  0
 Vlo      lo       0  0
 Vhi      hi       0  {vdd}
@@ -34,19 +31,23 @@ Xstart   vbn vbp pd vdd 0 bias_startup
 Xpumps   lo hi lo hi lo vctrl vbp vbn vdd 0 pump_filter
 
 * ---- reference ring and kicked ring ------------------------------------------
-Xu       pu0 nu0 pu1 nu1 pu2 nu2 pu3 nu3 clku fbu vbn vbp band0 band1 band2 vdd vddl ring_loaded
-Xk       pk0 nk0 pk1 nk1 pk2 nk2 pk3 nk3 clkk fbk vbn vbp band0 band1 band2 vdd vddl ring_loaded
+* Each ring carries the phase buffers and converters that its nodes drive.
+* The divider and the lane stand-ins behind them do not reach the ring nodes,
+* and with the divider in place the clamped start has no operating point.
+Xu       pu0 nu0 pu1 nu1 pu2 nu2 pu3 nu3 vbn vbp band0 band1 band2 vdd ring_near
+Xk       pk0 nk0 pk1 nk1 pk2 nk2 pk3 nk3 vbn vbp band0 band1 band2 vdd ring_near
 
 * charge kicks into pk0
 Ikick    0 pk0 PWL({{kicks}})
 
-* ---- initial state --------------------------------------------------------------
-{{ic}}
+* ---- clamped start ----------------------------------------------------------
+{{clamp}}
+{{nodeset}}
 
 * ---- analysis and saves -----------------------------------------------------
-.tran {{step}} {{stop}} 0 {{step}} uic
+.tran {{step}} {{stop}} 0 {{step}}
 .control
-run
+{{run}}
 {{stop_lines}}
 set wr_vecnames
 wrdata {{wave}} v(pu0) v(nu0) v(pu2) v(nu2) v(pu3) v(nu3) v(pk0) v(nk0) v(pk2) v(nk2) v(vbn) v(vbp)
