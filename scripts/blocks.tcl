@@ -10,7 +10,8 @@ namespace eval blocks {
     # ---- ring runs
     variable release   10e-12     ;# s, clamps opened
     variable steady    2          ;# whole cycles after the release that must agree
-    variable runs_on   3          ;# extensions of a ring run that is not yet steady
+    variable runs_on   6          ;# extensions of two periods while a ring run is not yet steady
+    variable limit     40         ;# periods a clamped run may last
     variable margin    1.2        ;# on the period expected from the band before
     variable guess     0.33e-9    ;# s, period expected where nothing is known yet
     variable step      2p         ;# maximum time step of the ring runs
@@ -76,23 +77,25 @@ proc blocks::ring_start {{suffix ""}} {
 
 # ---- Clamp start -------------------------------------------------------------------
 
-# Netlist and control lines that start ring copies clamped; pattern maps each
-# ring node to hi or lo. The loaded ring with its bias has no operating point
-# that converges, and a uic start kicks vbp and vbn by tens of millivolts.
-# Held through 100 Ohm at a full-swing eight-phase pattern, every node has
-# one, and the clamps are opened (1 TOhm) at the release time in the same
-# session; the stop breakpoint is deleted before resuming, or the resumed run
-# would end at once.
+# Netlist lines that clamp ring copies (pattern maps each node to hi or lo)
+# and the commands that open the clamps. The loaded ring with its bias has no
+# operating point that converges, and a uic start kicks vbp and vbn by tens of
+# millivolts. Held through 100 Ohm at a full-swing eight-phase pattern, the
+# ring and its bias have one, and the clamps are opened (1 TOhm) at the
+# release time in the same session. The stop breakpoint is deleted before the
+# run resumes, or the resumed run would end at once. Returns a dict of
+# clamp (netlist), open (commands) and run (the batch commands up to resume).
 proc blocks::clamp {pattern} {
     variable release
     set netlist "Vclamp_hi clamp_hi 0 {vdd}\nVclamp_lo clamp_lo 0 {vdd-0.3}\n"
-    set control "stop when time > $release\nrun\n"
+    set open {}
     dict for {node level} $pattern {
         append netlist "Rclamp_$node $node clamp_$level 100\n"
-        append control "alter rclamp_$node = 1e12\n"
+        lappend open "alter rclamp_$node = 1e12"
     }
-    append control "delete all\nresume"
-    return [dict create clamp [string trimright $netlist] run $control]
+    lappend open "delete all"
+    set run [join [concat [list "stop when time > $release" run] $open resume] \n]
+    return [dict create clamp [string trimright $netlist] open $open run $run]
 }
 
 # Ring nodes of one copy (suffix) at the clamp pattern, stages a quarter period apart.
@@ -145,21 +148,39 @@ proc blocks::check_replicas {tag output replicas} {
     }
 }
 
-# Runs each clamped {tag deck waves stop period replicas} and runs it again
-# longer, at most runs_on times, while a wave holds too few cycles or its
-# last cycles differ; returns {cycles frequency swing} of each wave.
+# Runs each clamped {tag deck saves waves period replicas pattern} in a
+# session: the replica outputs of the operating point are checked, the
+# clamps opened, and the run goes on to steady_stop and then by two
+# periods at a time, at most runs_on times, until every wave holds its
+# steady cycles agreeing within 1 %. saves are the wrdata commands that
+# write the waves. Returns {cycles frequency swing} of each wave.
 proc blocks::steady_runs {runs} {
     variable release
-    variable steady
     variable runs_on
+    variable margin
     set found {}
     foreach run $runs {
-        lassign $run tag deck waves stop period replicas
-        set cycles [expr {$steady + 1}]
+        lassign $run tag deck saves waves period replicas pattern
+        set chan [bench::session_open $tag $deck]
+        bench::session_send $chan "stop when time > $release"
+        if {[bench::stalled [bench::session_send $chan run]]} { bench::fail "$tag: stalled before the release" }
+        set levels {}
+        dict for {node vctrl} $replicas {
+            set output [bench::session_send $chan "print v($node)\[0\]"]
+            if {![regexp {= (\S+)} $output -> level]} { bench::fail "$tag: no operating point of $node" }
+            append levels "$node $level\n"
+        }
+        check_replicas $tag $levels $replicas
+        foreach line [dict get [clamp $pattern] open] { bench::session_send $chan $line }
+
+        set check [steady_stop $period]
         for {set extension 0} {1} {incr extension} {
-            set output [bench::ngspice $tag $deck]
-            check_replicas $tag $output $replicas
-            bench::check_stop $tag $output $stop
+            bench::session_send $chan "stop when time > $check"
+            if {[bench::stalled [bench::session_send $chan resume]]} { bench::fail "$tag: stalled before $check s" }
+            set reached [bench::session_time $chan]
+            if {$reached < $check * (1 - 1e-6)} { bench::fail "$tag: run stopped at $reached s of $check s" }
+            bench::session_send $chan "delete all"
+            foreach save $saves { bench::session_send $chan $save }
             set unsteady {}
             foreach line [split [bench::python blocks steady $release {*}$waves] \n] {
                 if {[llength $line] != 5 || ![string is integer [lindex $line 1]]
@@ -179,11 +200,10 @@ proc blocks::steady_runs {runs} {
             if {$extension == $runs_on} {
                 bench::fail "$tag: not steady after $runs_on extensions: [join $unsteady {, }]"
             }
-            set cycles [expr {2 * $cycles}]
-            set stop [steady_stop $period $cycles]
-            bench::note "$tag: [join $unsteady {, }] not steady, run again to $stop s"
-            set deck [regsub {(?n)^(\.tran \S+ )\S+} $deck "\\1[format %.4g $stop]"]
+            set check [expr {1e-12 * ceil(($reached + 2 * $margin * $period) / 1e-12)}]
+            bench::note "$tag: [join $unsteady {, }] not steady at [format %.4g $reached] s, run on to [format %.4g $check] s"
         }
+        bench::session_close $chan
     }
     return $found
 }
@@ -360,15 +380,16 @@ proc blocks::kick {vctrl bias} {
 
 # ---- Ring gains ------------------------------------------------------------------
 
-# Clamped tuning run of one band at vctrl on the replica bias; returns {tag deck waves stop period}.
+# Clamped tuning run of one band at vctrl on the replica bias, for steady_runs.
 proc blocks::point_run {band vctrl table period} {
+    variable limit
     set tag blocks_b${band}_[string map {. _} $vctrl]
     set wave [file join $bench::dir $tag.txt]
-    set stop [steady_stop $period]
     set nodes [dict merge [ring_start] [bias_nodes [bench::bias_at $table $vctrl]]]
-    set deck [bench::fill blocks_clamped [dict merge [ring_values $band $stop] [clamp [ring_pattern]] \
-        [dict create vctrl $vctrl nodeset [nodeset $nodes] wave $wave]]]
-    return [list $tag $deck [list $wave] $stop $period [dict create xbias.replica $vctrl]]
+    set deck [bench::fill blocks_clamped [dict merge [dict remove [ring_values $band [steady_stop $period $limit]] stop_lines] \
+        [dict create clamp [dict get [clamp [ring_pattern]] clamp] vctrl $vctrl nodeset [nodeset $nodes]]]]
+    return [list $tag $deck [list "wrdata $wave v(p0) v(n0)"] [list $wave] $period \
+        [dict create xbias.replica $vctrl] [ring_pattern]]
 }
 
 # K_v and K_p pairs of one band around vctrl, the ring expected near
@@ -387,17 +408,17 @@ proc blocks::gains {band vctrl table frequency} {
     foreach name {kv_low kv_high kp_low kp_high} { lappend waves [file join $bench::dir ${tag}_$name.txt] }
     # the slow copy runs about a tenth below frequency
     set period [expr {1.1 / $frequency}]
-    set stop [steady_stop $period]
     set nodes [dict merge [ring_start _low] [ring_start _high] [ring_start _kpl] [ring_start _kph] \
         [bias_nodes [bench::bias_at $table $low] _low] [bias_nodes [bench::bias_at $table $high] _high]]
     set pattern [dict merge [ring_pattern _low] [ring_pattern _high] [ring_pattern _kpl] [ring_pattern _kph]]
-    set deck [bench::fill blocks_gains [dict merge [ring_values $band $stop] [clamp $pattern] [dict create \
+    set deck [bench::fill blocks_gains [dict merge [dict remove [ring_values $band [steady_stop $period $blocks::limit]] stop_lines] \
+        [dict create clamp [dict get [clamp $pattern] clamp] \
         vctrl_low $low vctrl_high $high vbn [format %.5f [dict get $bias vbn]] \
-        vbp_low $vbp_low vbp_high $vbp_high nodeset [nodeset $nodes] \
-        wave_kv_low [lindex $waves 0] wave_kv_high [lindex $waves 1] \
-        wave_kp_low [lindex $waves 2] wave_kp_high [lindex $waves 3]]]]
-    steady_runs [list [list $tag $deck $waves $stop $period \
-        [dict create xbias_low.replica $low xbias_high.replica $high]]]
+        vbp_low $vbp_low vbp_high $vbp_high nodeset [nodeset $nodes]]]]
+    set saves {}
+    foreach wave $waves copy {low high kpl kph} { lappend saves "wrdata $wave v(p0_$copy) v(n0_$copy)" }
+    steady_runs [list [list $tag $deck $saves $waves $period \
+        [dict create xbias_low.replica $low xbias_high.replica $high] $pattern]]
     set found [bench::figures [bench::python blocks gains $blocks::release \
         {*}[lrange $waves 0 1] [expr {$high - $low}] {*}[lrange $waves 2 3] [expr {$vbp_high - $vbp_low}]] \
         "blocks.py gains"]
@@ -428,7 +449,7 @@ proc blocks::curves {bands low high table} {
         set found [steady_runs $runs]
         set ends {}
         foreach run $runs vctrl [list $low $high] {
-            set wave [lindex $run 2 0]
+            set wave [lindex $run 3 0]
             lassign [dict get $found $wave] cycles frequency swing
             bench::note "band $band vctrl $vctrl: $cycles cycles, [format %.4f [expr {$frequency / 1e9}]] GHz, swing $swing V"
             if {$frequency > 0} { dict set period $vctrl [expr {1.0 / $frequency}] }

@@ -88,7 +88,14 @@ proc jitter::bias_run {vctrl bias} {
         set node [string tolower $node]
         if {[string first # $node] >= 0 || ![string is double -strict $value]} continue
         # the stand-in cells and the sense stay out of the ring decks
-        if {![regexp {^(xcell|c\d[pn]$|mid$|sum)} $node]} { dict set nodes $node $value }
+        if {[regexp {^(xcell|c\d[pn]$|mid$|sum)} $node]} continue
+        # print all once cut xpumps.xpump_p.tail_dn_2 to il_dn_2, so a name
+        # outside every subcircuit must be one of the deck's own nets
+        if {[string first . $node] < 0 && $node ni {vdd pd lo hi vctrl vbn vbp}} {
+            bench::note "jitter bias: operating point of unknown net $node left out"
+            continue
+        }
+        dict set nodes $node $value
     }
     foreach node {vbn vbp} {
         if {![dict exists $nodes $node]} { bench::fail "jitter_bias: no operating point of $node" }

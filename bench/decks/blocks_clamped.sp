@@ -28,12 +28,8 @@ Xnear    p0 n0 p1 n1 p2 n2 p3 n3 vbn vbp band0 band1 band2 vdd ring_near
 {{clamp}}
 {{nodeset}}
 
-* ---- analysis and saves -----------------------------------------------------
+* ---- analysis ---------------------------------------------------------------
+* The bench runs the transient in a session: it opens the clamps, runs on
+* until the ring is steady and saves the waves.
 .tran 1p {{stop}} 0 {{step}}
-.control
-{{run}}
-{{stop_lines}}
-wrdata {{wave}} v(p0) v(n0)
-quit
-.endc
 .end

@@ -47,15 +47,8 @@ Xnear_kph    p0_kph n0_kph p1_kph n1_kph p2_kph n2_kph p3_kph n3_kph
 {{clamp}}
 {{nodeset}}
 
-* ---- analysis and saves -----------------------------------------------------
+* ---- analysis ---------------------------------------------------------------
+* The bench runs the transient in a session: it opens the clamps, runs on
+* until the ring is steady and saves the waves.
 .tran 1p {{stop}} 0 {{step}}
-.control
-{{run}}
-{{stop_lines}}
-wrdata {{wave_kv_low}} v(p0_low) v(n0_low)
-wrdata {{wave_kv_high}} v(p0_high) v(n0_high)
-wrdata {{wave_kp_low}} v(p0_kpl) v(n0_kpl)
-wrdata {{wave_kp_high}} v(p0_kph) v(n0_kph)
-quit
-.endc
 .end

@@ -200,21 +200,35 @@ fails the bench. err_ps is the worst over seeds, pairs and cycles, and the
 log gives each seed's retuned vctrl and steps.
 
 The model bench (`bench/model.tcl`) measures the blocks behind the loop model
-at its corner and writes their parameter set to PARAMS.json in its run
-folder. It takes the tuning window, both pumps' currents and g_mB across the
-window, the ends of the pump's range, the preset and its tap resistance, C1
-and C2 by AC, the detector's reset pulse and delay, and the bias start-up from
-every node at zero with C1 in place. In every band it runs the ring at its
-4.0 GHz point, two rings on their own replicas 10 mV of vctrl apart for K_v and
-two on a held vbn 10 mV of vbp apart for K_p. It then runs the per-cycle loop
-model (`model/loop.py`, described in `doc/loop_model.rst`) over every band that
-reaches 4.0 GHz, pll_ctrl from reset on the plant of the same parameter set
-(`model/plant.py` through cocotb and Verilator), and at tt the random jitter
-estimate (`scripts/jitter.tcl`). Random jitter is an estimate from the ring's
-impulse sensitivity function, found by charge kicks in a transient, and from
-.noise at DC bias points, with a reference floor of -150 dBc/Hz taken as an
-assumption, because ngspice has no periodic noise analysis and its devices
-are silent in a transient.
+at its corner and writes their parameter set to PARAMS.json in its run folder.
+It takes the tuning window, both pumps' currents and g_mB across the window,
+the ends of the pump's range, the preset and its tap resistance, C1 and C2 by
+AC, the detector's reset pulse and delay, and the bias start-up from every node
+at zero with C1 in place. In every band it runs the ring at both ends of the
+window, and 10 mV of vctrl either side of the band's 4.0 GHz point two rings on
+their own replicas for K_v and two on a held vbn, 10 mV of vbp either side, for
+K_p. It then runs the per-cycle loop model (`model/loop.py`, described in
+`doc/loop_model.rst`) over every band that reaches 4.0 GHz, pll_ctrl from reset
+on the plant of the same parameter set (`model/plant.py` through cocotb and
+Verilator), and at tt the random jitter estimate (`scripts/jitter.tcl`). Random
+jitter is an estimate from the ring's impulse sensitivity function, found by
+charge kicks in a transient, and from .noise at DC bias points, with a
+reference floor of -150 dBc/Hz taken as an assumption, because ngspice has no
+periodic noise analysis and its devices are silent in a transient.
+
+The ring runs of the model bench start clamped. Each ring node is held through
+100 Ohm at a full-swing eight-phase pattern, so that the ring and its bias have
+an operating point, which a free ring does not. The replica output of that
+point must lie within 10 mV of vctrl. At 10 ps the clamps are opened (1 TOhm)
+in the same session and the run resumes. A point is accepted once its last two
+whole cycles agree within 1 % in period and swing, and its frequency is taken
+over those two cycles. A run that falls short is run again with twice the
+cycles, at most three times, and a point still not steady then fails the bench.
+The ISF run places each ring with the phase buffers and converters that its
+nodes drive, as the gain runs do, because the divider behind the converter
+leaves the clamped start without an operating point and does not reach the
+ring nodes. Its first kick comes three ring cycles after the release. The
+bench log gives the CPU seconds of every step (`cpu: STEP N s`) and the total.
 
 The loop bench (`bench/loop.tcl`) finds the band that the band search would
 keep, the one whose ring runs nearest 4.0 GHz at the preset vctrl (a DC
