@@ -87,11 +87,12 @@ proc blocks::ring_start {{suffix ""}} {
 # clamp (netlist), open (commands) and run (the batch commands up to resume).
 proc blocks::clamp {pattern} {
     variable release
-    set netlist "Vclamp_hi clamp_hi 0 {vdd}\nVclamp_lo clamp_lo 0 {vdd-0.3}\n"
+    set netlist "Vclamp_hi clamp_hi 0 {vdd}\nVclamp_lo clamp_lo 0 {vdd-0.3}\nVclamp_sw clamp_sw 0 0.3\n"
     set open {}
     dict for {node level} $pattern {
-        append netlist "Rclamp_$node $node clamp_$level 100\n"
-        lappend open "alter rclamp_$node = 1e12"
+        set name rclamp_[string map {. _} $node]
+        append netlist "$name $node clamp_$level 100\n"
+        lappend open "alter $name = 1e12"
     }
     lappend open "delete all"
     set run [join [concat [list "stop when time > $release" run] $open resume] \n]
@@ -103,6 +104,25 @@ proc blocks::ring_pattern {{suffix ""}} {
     set pattern {}
     foreach {node level} {p0 hi n0 lo p1 hi n1 lo p2 lo n2 hi p3 lo n3 hi} {
         dict set pattern $node$suffix $level
+    }
+    return $pattern
+}
+
+# Switch nodes of the band bank's units that are off in band, in the ring
+# instance named, clamped one pattern swing (sw) above vss where their ring
+# node is clamped high. Those nodes float. Left at the operating point with
+# their ring node high, they start a swing below the level that the running
+# ring pumps them to and drift for tens of nanoseconds, which read band 0's
+# K_p 3 % high at tt.
+proc blocks::load_pattern {instance band} {
+    set pattern {}
+    dict for {node level} [ring_pattern] {
+        if {$level ne "hi"} continue
+        set side [string index $node 0]
+        set stage [string index $node 1]
+        foreach bit {0 1 2} {
+            if {!(($band >> $bit) & 1)} { dict set pattern $instance.xring.xband$stage.b$side$bit sw }
+        }
     }
     return $pattern
 }
@@ -386,10 +406,11 @@ proc blocks::point_run {band vctrl table period} {
     set tag blocks_b${band}_[string map {. _} $vctrl]
     set wave [file join $bench::dir $tag.txt]
     set nodes [dict merge [ring_start] [bias_nodes [bench::bias_at $table $vctrl]]]
+    set pattern [dict merge [ring_pattern] [load_pattern xnear $band]]
     set deck [bench::fill blocks_clamped [dict merge [dict remove [ring_values $band [steady_stop $period $limit]] stop_lines] \
-        [dict create clamp [dict get [clamp [ring_pattern]] clamp] vctrl $vctrl nodeset [nodeset $nodes]]]]
+        [dict create clamp [dict get [clamp $pattern] clamp] vctrl $vctrl nodeset [nodeset $nodes]]]]
     return [list $tag $deck [list "wrdata $wave v(p0) v(n0)"] [list $wave] $period \
-        [dict create xbias.replica $vctrl] [ring_pattern]]
+        [dict create xbias.replica $vctrl] $pattern]
 }
 
 # K_v and K_p pairs of one band around vctrl, the ring expected near
@@ -411,6 +432,7 @@ proc blocks::gains {band vctrl table frequency} {
     set nodes [dict merge [ring_start _low] [ring_start _high] [ring_start _kpl] [ring_start _kph] \
         [bias_nodes [bench::bias_at $table $low] _low] [bias_nodes [bench::bias_at $table $high] _high]]
     set pattern [dict merge [ring_pattern _low] [ring_pattern _high] [ring_pattern _kpl] [ring_pattern _kph]]
+    foreach copy {low high kpl kph} { set pattern [dict merge $pattern [load_pattern xnear_$copy $band]] }
     set deck [bench::fill blocks_gains [dict merge [dict remove [ring_values $band [steady_stop $period $blocks::limit]] stop_lines] \
         [dict create clamp [dict get [clamp $pattern] clamp] \
         vctrl_low $low vctrl_high $high vbn [format %.5f [dict get $bias vbn]] \

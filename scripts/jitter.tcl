@@ -146,6 +146,7 @@ proc jitter::isf_run {band vctrl start period} {
             dict set nodes $name [expr {$level eq "hi" ? $bench::vdd : $bench::vdd - 0.3}]
         }
     }
+    foreach copy {u k} { set pattern [dict merge $pattern [blocks::load_pattern x$copy $band]] }
 
     set deck [bench::fill jitter_isf [dict create \
         header     $bench::header \
