@@ -10,7 +10,7 @@ namespace eval blocks {
     # ---- ring runs
     variable release   10e-12     ;# s, clamps opened
     variable steady    2          ;# whole cycles after the release that must agree
-    variable runs_on   6          ;# extensions of two periods while a ring run is not yet steady
+    variable runs_on   6          ;# extensions of a run not yet steady
     variable limit     40         ;# periods a clamped run may last
     variable margin    1.2        ;# on the period expected from the band before
     variable guess     0.33e-9    ;# s, period expected where nothing is known yet
@@ -171,7 +171,7 @@ proc blocks::check_replicas {tag output replicas} {
 # Runs each clamped {tag deck saves waves period replicas pattern} in a
 # session: the replica outputs of the operating point are checked, the
 # clamps opened, and the run goes on to steady_stop and then by two
-# periods at a time, at most runs_on times, until every wave holds its
+# periods with margin at a time, at most runs_on times, until every wave holds its
 # steady cycles agreeing within 1 %. saves are the wrdata commands that
 # write the waves. Returns {cycles frequency swing} of each wave.
 proc blocks::steady_runs {runs} {

@@ -219,18 +219,20 @@ periodic noise analysis and its devices are silent in a transient.
 The ring runs of the model bench, except the ring run from the bias that the
 start-up reached, start clamped. Each ring node is held through 100 Ohm at a
 full-swing eight-phase pattern, so that the ring and its bias have an operating
-point, which a free ring does not. The replica output of that point must lie
-within 10 mV of vctrl. At 10 ps the clamps are opened (1 TOhm) in the same
-session and the run resumes. A point is accepted once its last two whole cycles
-agree within 1 % in period and swing, and its frequency is taken over those two
-cycles. A run first covers 3.6 of its expected periods and then goes on by two
-periods at a time, at most six times, and a point still not steady then fails
-the bench. The ISF run places each ring with the phase buffers and converters
-that its nodes drive, as the gain runs do, because with the divider behind the
-converter the clamped start has no operating point, and neither the divider
-nor the lane stand-ins reach the ring nodes. Its first kick comes three ring
-cycles after the release. The bench log gives the CPU seconds of every step
-(`cpu: STEP N s`) and the total.
+point, which a free ring does not. The switch node of each band bank unit that
+is off floats, so it is held too, one swing above vss where its ring node is
+held high, which is where the running ring pumps it. The replica output of the
+operating point must lie within 10 mV of vctrl. At 10 ps the clamps are opened
+(1 TOhm) in the same session and the run resumes. A point is accepted once its
+last two whole cycles agree within 1 % in period and swing, and its frequency
+is taken over those two cycles. A run first covers 3.6 of its expected periods
+and then goes on by 2.4 periods at a time, at most six times, and a point still
+not steady then fails the bench. The ISF run places each ring with the phase
+buffers and converters that its nodes drive, as the gain runs do, because with
+the divider behind the converter the clamped start has no operating point, and
+neither the divider nor the lane stand-ins reach the ring nodes. Its first kick
+comes three ring cycles after the release. The bench log gives the CPU seconds
+of every step (`cpu: STEP N s`) and the total.
 
 The loop bench (`bench/loop.tcl`) finds the band that the band search would
 keep, the one whose ring runs nearest 4.0 GHz at the preset vctrl (a DC
