@@ -77,8 +77,8 @@ proc blocks::ring_start {{suffix ""}} {
 
 # ---- Clamp start -------------------------------------------------------------------
 
-# Netlist lines that clamp ring copies (pattern maps each node to hi or lo)
-# and the commands that open the clamps. The loaded ring with its bias has no
+# Netlist lines that clamp ring copies (pattern maps each node to hi, lo or
+# sw) and the commands that open the clamps. The loaded ring with its bias has no
 # operating point that converges, and a uic start kicks vbp and vbn by tens of
 # millivolts. Held through 100 Ohm at a full-swing eight-phase pattern, the
 # ring and its bias have one, and the clamps are opened (1 TOhm) at the
@@ -170,8 +170,8 @@ proc blocks::check_replicas {tag output replicas} {
 
 # Runs each clamped {tag deck saves waves period replicas pattern} in a
 # session: the replica outputs of the operating point are checked, the
-# clamps opened, and the run goes on to steady_stop and then by two
-# periods with margin at a time, at most runs_on times, until every wave holds its
+# clamps opened, and the run goes on to steady_stop and then by two periods
+# with margin at a time, at most runs_on times, until every wave holds its
 # steady cycles agreeing within 1 %. saves are the wrdata commands that
 # write the waves. Returns {cycles frequency swing} of each wave.
 proc blocks::steady_runs {runs} {
