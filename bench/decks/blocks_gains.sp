@@ -2,9 +2,10 @@
 * blocks_gains.sp  four rings for K_v and K_p at one vctrl in one band
 * ----------------------------------------------------------------------------
 * Gains are differences of two frequencies 20 mV apart, so each pair runs in
-* one transient and both copies share every time step. The K_v pair sits at vctrl either side, each copy on its own
-* replica so vbn follows. The K_p pair holds vbn at the replica's value at
-* vctrl and moves vbp either side of the replica's output.
+* one transient and both copies share every time step. The K_v pair sits at
+* vctrl either side, each copy on its own replica so vbn follows. The K_p pair
+* holds vbn at the replica's value at vctrl and moves vbp either side of the
+* replica's output.
 .include {{header}}
 .include {{netlist}}
 .include {{ring}}
