@@ -8,15 +8,21 @@ if {[info procs ::bench::init] eq ""} {
 
 namespace eval blocks {
     # ---- ring runs
+    variable release   10e-12     ;# s, clamps opened
+    variable steady    2          ;# whole cycles after the release that must agree
+    variable runs_on   6          ;# extensions of a run not yet steady
+    variable limit     40         ;# periods a clamped run may last
+    variable margin    1.2        ;# on the period expected from the band before
+    variable guess     0.33e-9    ;# s, period expected where nothing is known yet
+    variable step      2p         ;# maximum time step of the ring runs
+    variable offset    0.010      ;# V, each side of the point in the gain pairs
+
+    # ---- start-up ring, from a uic start
     # The scaled ring's load gates hold vbp up for up to 0.9 ns after a uic
     # start, so the cycles are counted from 2 ns on.
     variable settle    2.0e-9     ;# s, skipped before the cycles are counted
     variable least     1          ;# whole cycles a point needs
-    variable margin    1.2        ;# on the period expected from the band before
-    variable guess     0.33e-9    ;# s, period expected where nothing is known yet
     variable shortest  0.8e-9     ;# s
-    variable step      2p         ;# maximum time step of the ring runs
-    variable offset    0.010      ;# V, each side of the point in the gain pairs
 
     # ---- dc
     variable dc_step   0.005      ;# V
@@ -42,6 +48,15 @@ namespace eval blocks {
 
 # ---- Helpers -------------------------------------------------------------------
 
+# Logs the CPU seconds since the last mark as "cpu: STEP N s".
+proc blocks::lap {step} {
+    variable mark
+    set now [bench::cpu_seconds]
+    if {![info exists mark]} { set mark 0.0 }
+    bench::note "cpu: $step [format %.1f [expr {$now - $mark}]] s"
+    set mark $now
+}
+
 # Band code as the three band source levels.
 proc blocks::band_levels {band} {
     set levels {}
@@ -60,6 +75,63 @@ proc blocks::ring_start {{suffix ""}} {
     return $nodes
 }
 
+# ---- Clamp start -------------------------------------------------------------------
+
+# Netlist lines that clamp ring copies (pattern maps each node to hi, lo or
+# sw) and the commands that open the clamps. The loaded ring with its bias has no
+# operating point that converges, and a uic start kicks vbp and vbn by tens of
+# millivolts. Held through 100 Ohm at a full-swing eight-phase pattern, the
+# ring and its bias have one, and the clamps are opened (1 TOhm) at the
+# release time in the same session. The stop breakpoint is deleted before the
+# run resumes, or the resumed run would end at once. Returns a dict of
+# clamp (netlist), open (commands) and run (the batch commands up to resume).
+proc blocks::clamp {pattern} {
+    variable release
+    set netlist "Vclamp_hi clamp_hi 0 {vdd}\nVclamp_lo clamp_lo 0 {vdd-0.3}\nVclamp_sw clamp_sw 0 0.3\n"
+    set open {}
+    dict for {node level} $pattern {
+        set name rclamp_[string map {. _} $node]
+        append netlist "$name $node clamp_$level 100\n"
+        lappend open "alter $name = 1e12"
+    }
+    lappend open "delete all"
+    set run [join [concat [list "stop when time > $release" run] $open resume] \n]
+    return [dict create clamp [string trimright $netlist] open $open run $run]
+}
+
+# Ring nodes of one copy (suffix) at the clamp pattern, stages a quarter period apart.
+proc blocks::ring_pattern {{suffix ""}} {
+    set pattern {}
+    foreach {node level} {p0 hi n0 lo p1 hi n1 lo p2 lo n2 hi p3 lo n3 hi} {
+        dict set pattern $node$suffix $level
+    }
+    return $pattern
+}
+
+# Switch nodes of the band bank's units that are off in band, in the ring
+# instance named, clamped one pattern swing (sw) above vss where their ring
+# node is clamped high. Those nodes float. Left at the operating point with
+# their ring node high, they start a swing below the level that the running
+# ring pumps them to and drift for tens of nanoseconds, which read band 0's
+# K_p 3 % high at tt.
+proc blocks::load_pattern {instance band} {
+    set pattern {}
+    dict for {node level} [ring_pattern] {
+        if {$level ne "hi"} continue
+        set side [string index $node 0]
+        set stage [string index $node 1]
+        foreach bit {0 1 2} {
+            if {!(($band >> $bit) & 1)} { dict set pattern $instance.xring.xband$stage.b$side$bit sw }
+        }
+    }
+    return $pattern
+}
+
+# .nodeset line of a dict of node voltages, supplies at vdd.
+proc blocks::nodeset {nodes} {
+    return [regsub {^\.ic} [bench::ic $nodes] .nodeset]
+}
+
 # Bias nodes of the replica, renamed for one copy (xbias becomes xbias_SUFFIX).
 proc blocks::bias_nodes {bias {suffix ""}} {
     set nodes {}
@@ -71,6 +143,89 @@ proc blocks::bias_nodes {bias {suffix ""}} {
         dict set nodes $node $value
     }
     return $nodes
+}
+
+# Stop time of a clamped run holding its steady cycles at the period expected.
+proc blocks::steady_stop {period {cycles 0}} {
+    variable release
+    variable steady
+    variable margin
+    if {$cycles == 0} { set cycles [expr {$steady + 1}] }
+    return [expr {1e-12 * ceil(($release + $cycles * $margin * $period) / 1e-12)}]
+}
+
+# Fails unless each replica output (node to vctrl) of the initial transient
+# solution in a log lies within 10 mV of its vctrl.
+proc blocks::check_replicas {tag output replicas} {
+    dict for {node vctrl} $replicas {
+        if {![regexp -nocase "(?n)^\\s*[string map {. \\.} $node]\\s+(\\S+)\\s*$" $output -> level]
+                || ![string is double -strict $level]} {
+            bench::fail "$tag: no operating point of $node"
+        }
+        if {abs($level - $vctrl) > 0.010} {
+            bench::fail "$tag: operating point of $node at $level V, over 10 mV from vctrl $vctrl V"
+        }
+    }
+}
+
+# Runs each clamped {tag deck saves waves period replicas pattern} in a
+# session: the replica outputs of the operating point are checked, the
+# clamps opened, and the run goes on to steady_stop and then by two periods
+# with margin at a time, at most runs_on times, until every wave holds its
+# steady cycles agreeing within 1 %. saves are the wrdata commands that
+# write the waves. Returns {cycles frequency swing} of each wave.
+proc blocks::steady_runs {runs} {
+    variable release
+    variable runs_on
+    variable margin
+    set found {}
+    foreach run $runs {
+        lassign $run tag deck saves waves period replicas pattern
+        set chan [bench::session_open $tag $deck]
+        bench::session_send $chan "stop when time > $release"
+        if {[bench::stalled [bench::session_send $chan run]]} { bench::fail "$tag: stalled before the release" }
+        set levels {}
+        dict for {node vctrl} $replicas {
+            set output [bench::session_send $chan "print v($node)\[0\]"]
+            if {![regexp {= (\S+)} $output -> level]} { bench::fail "$tag: no operating point of $node" }
+            append levels "$node $level\n"
+        }
+        check_replicas $tag $levels $replicas
+        foreach line [dict get [clamp $pattern] open] { bench::session_send $chan $line }
+
+        set check [steady_stop $period]
+        for {set extension 0} {1} {incr extension} {
+            bench::session_send $chan "stop when time > $check"
+            if {[bench::stalled [bench::session_send $chan resume]]} { bench::fail "$tag: stalled before $check s" }
+            set reached [bench::session_time $chan]
+            if {$reached < $check * (1 - 1e-6)} { bench::fail "$tag: run stopped at $reached s of $check s" }
+            bench::session_send $chan "delete all"
+            foreach save $saves { bench::session_send $chan $save }
+            set unsteady {}
+            foreach line [split [bench::python blocks steady $release {*}$waves] \n] {
+                if {[llength $line] != 5 || ![string is integer [lindex $line 1]]
+                        || ![string is double [lindex $line 2]] || ![string is double [lindex $line 3]]
+                        || [lindex $line 4] ni {0 1}} {
+                    bench::fail "blocks.py steady: unread line '$line'"
+                }
+                lassign $line wave count frequency swing settled
+                dict set found $wave [list $count $frequency $swing]
+                if {!$settled} { lappend unsteady "[file tail $wave] ($count cycles, $frequency Hz, swing $swing V)" }
+                if {$frequency > 0} { set period [expr {max($period, 1.0 / $frequency)}] }
+            }
+            foreach wave $waves {
+                if {![dict exists $found $wave]} { bench::fail "blocks.py steady: no result for $wave" }
+            }
+            if {[llength $unsteady] == 0} break
+            if {$extension == $runs_on} {
+                bench::fail "$tag: not steady after $runs_on extensions: [join $unsteady {, }]"
+            }
+            set check [expr {1e-12 * ceil(($reached + 2 * $margin * $period) / 1e-12)}]
+            bench::note "$tag: [join $unsteady {, }] not steady at [format %.4g $reached] s, run on to [format %.4g $check] s"
+        }
+        bench::session_close $chan
+    }
+    return $found
 }
 
 # Placeholders shared by the ring decks.
@@ -245,15 +400,17 @@ proc blocks::kick {vctrl bias} {
 
 # ---- Ring gains ------------------------------------------------------------------
 
-# Tuning run of one band at vctrl on the replica bias; returns {tag deck waves stop}.
+# Clamped tuning run of one band at vctrl on the replica bias, for steady_runs.
 proc blocks::point_run {band vctrl table period} {
+    variable limit
     set tag blocks_b${band}_[string map {. _} $vctrl]
     set wave [file join $bench::dir $tag.txt]
-    set stop [stop_for $period]
     set nodes [dict merge [ring_start] [bias_nodes [bench::bias_at $table $vctrl]]]
-    set deck [bench::fill blocks_point [dict merge [ring_values $band $stop] [dict create \
-        vctrl $vctrl ic [bench::ic $nodes] wave $wave]]]
-    return [list $tag $deck [list $wave] $stop]
+    set pattern [dict merge [ring_pattern] [load_pattern xnear $band]]
+    set deck [bench::fill blocks_clamped [dict merge [dict remove [ring_values $band [steady_stop $period $limit]] stop_lines] \
+        [dict create clamp [dict get [clamp $pattern] clamp] vctrl $vctrl nodeset [nodeset $nodes]]]]
+    return [list $tag $deck [list "wrdata $wave v(p0) v(n0)"] [list $wave] $period \
+        [dict create xbias.replica $vctrl] $pattern]
 }
 
 # K_v and K_p pairs of one band around vctrl, the ring expected near
@@ -271,16 +428,20 @@ proc blocks::gains {band vctrl table frequency} {
     set waves {}
     foreach name {kv_low kv_high kp_low kp_high} { lappend waves [file join $bench::dir ${tag}_$name.txt] }
     # the slow copy runs about a tenth below frequency
-    set stop [stop_for [expr {1.1 / $frequency}]]
+    set period [expr {1.1 / $frequency}]
     set nodes [dict merge [ring_start _low] [ring_start _high] [ring_start _kpl] [ring_start _kph] \
         [bias_nodes [bench::bias_at $table $low] _low] [bias_nodes [bench::bias_at $table $high] _high]]
-    set deck [bench::fill blocks_gains [dict merge [ring_values $band $stop] [dict create \
+    set pattern [dict merge [ring_pattern _low] [ring_pattern _high] [ring_pattern _kpl] [ring_pattern _kph]]
+    foreach copy {low high kpl kph} { set pattern [dict merge $pattern [load_pattern xnear_$copy $band]] }
+    set deck [bench::fill blocks_gains [dict merge [dict remove [ring_values $band [steady_stop $period $blocks::limit]] stop_lines] \
+        [dict create clamp [dict get [clamp $pattern] clamp] \
         vctrl_low $low vctrl_high $high vbn [format %.5f [dict get $bias vbn]] \
-        vbp_low $vbp_low vbp_high $vbp_high ic [bench::ic $nodes] \
-        wave_kv_low [lindex $waves 0] wave_kv_high [lindex $waves 1] \
-        wave_kp_low [lindex $waves 2] wave_kp_high [lindex $waves 3]]]]
-    ring_runs [list [list $tag $deck $waves $stop]]
-    set found [bench::figures [bench::python blocks gains $blocks::settle \
+        vbp_low $vbp_low vbp_high $vbp_high nodeset [nodeset $nodes]]]]
+    set saves {}
+    foreach wave $waves copy {low high kpl kph} { lappend saves "wrdata $wave v(p0_$copy) v(n0_$copy)" }
+    steady_runs [list [list $tag $deck $saves $waves $period \
+        [dict create xbias_low.replica $low xbias_high.replica $high] $pattern]]
+    set found [bench::figures [bench::python blocks gains $blocks::release \
         {*}[lrange $waves 0 1] [expr {$high - $low}] {*}[lrange $waves 2 3] [expr {$vbp_high - $vbp_low}]] \
         "blocks.py gains"]
     set kv [dict get $found kv_hz_per_v]
@@ -307,10 +468,10 @@ proc blocks::curves {bands low high table} {
     foreach band $bands {
         set runs {}
         foreach vctrl [list $low $high] { lappend runs [point_run $band $vctrl $table [dict get $period $vctrl]] }
-        set found [ring_runs $runs]
+        set found [steady_runs $runs]
         set ends {}
         foreach run $runs vctrl [list $low $high] {
-            set wave [lindex $run 2 0]
+            set wave [lindex $run 3 0]
             lassign [dict get $found $wave] cycles frequency swing
             bench::note "band $band vctrl $vctrl: $cycles cycles, [format %.4f [expr {$frequency / 1e9}]] GHz, swing $swing V"
             if {$frequency > 0} { dict set period $vctrl [expr {1.0 / $frequency}] }
@@ -339,7 +500,7 @@ proc blocks::curves {bands low high table} {
 
         # the curvature this band shows, for the next band's guess
         bench::write_text $points_path $points
-        set found [bench::figures [bench::python blocks bands $blocks::settle $points_path $curves_path] \
+        set found [bench::figures [bench::python blocks bands $blocks::release $points_path $curves_path] \
             "blocks.py bands"]
         if {![dict exists $found point_b${band}_v]} { bench::fail "blocks.py bands: no point for band $band" }
         if {$crosses} { set bend [expr {[dict get $found point_b${band}_v] - $line}] }
@@ -430,26 +591,31 @@ proc blocks::scalars {vctrl table band tap {startup 1}} {
     lassign [range] minimum maximum
     dict set figures vctrl_min_v $minimum
     dict set figures vctrl_max_v $maximum
+    lap pump_range
 
     set node [node $vctrl]
     dict set figures c1_f [dict get $node c1_f]
     dict set figures c2_f [dict get $node c2_f]
     bench::note "node at $vctrl V: C1 [dict get $node c1_f] F, C2 [dict get $node c2_f] F,\
         g_mB by AC [dict get $node gmb_ac_s] S"
+    lap filter
 
     set pfd [detector $vctrl [bench::bias_at $table $vctrl]]
     dict set figures detector_delay_s [dict get $pfd ref_to_up_s]
     dict set figures reset_pulse_s [dict get $pfd reset_pulse_s]
     bench::note "detector: reset pulse [dict get $pfd reset_pulse_s] s, ref to up [dict get $pfd ref_to_up_s] s,\
         fb to dn [dict get $pfd fb_to_dn_s] s"
+    lap detector
 
     set shot [kick $vctrl [bench::bias_at $table $vctrl]]
     dict set figures kick_limit_s [dict get $shot kick_limit_s]
     bench::note "one-shot: pulse [dict get $shot kick_up_s] s on UP, [dict get $shot kick_dn_s] s on DN,\
         [dict get $shot kick_up_delay_s] and [dict get $shot kick_dn_delay_s] s after the request"
+    lap one_shot
 
     if {$startup} {
         dict set figures startup_s [startup $band [dict get $node c1_f] $tap]
+        lap startup
     } else {
         bench::note "bias start-up not run: only the plant of the control logic reads it"
     }
@@ -463,6 +629,7 @@ proc blocks::scalars {vctrl table band tap {startup 1}} {
 # bias start-up run, and -window {low high table} reuses a window sweep.
 proc blocks::at_point {band vctrl path args} {
     variable target
+    variable mark [bench::cpu_seconds]
     set options [dict merge {-startup 1 -window {}} $args]
     if {[dict size $options] != 2} { bench::fail "blocks::at_point: unknown option in '$args'" }
     set window [dict get $options -window]
@@ -473,12 +640,13 @@ proc blocks::at_point {band vctrl path args} {
     lassign [preset] preset tap
 
     lassign [gains $band $vctrl $table $target] kv kp pair
+    lap gains
     set points_path [file join $bench::dir blocks_points.csv]
     set text "band,vctrl,wave\n"
     foreach {point wave} $pair { append text "$band,$point,[file tail $wave]\n" }
     bench::write_text $points_path $text
     set curves [file join $bench::dir blocks_curves.csv]
-    bench::figures [bench::python blocks bands $blocks::settle $points_path $curves] "blocks.py bands"
+    bench::figures [bench::python blocks bands $blocks::release $points_path $curves] "blocks.py bands"
     set gains [file join $bench::dir blocks_gains.csv]
     bench::write_text $gains "band,vctrl,kv_hz_per_v,kp_hz_per_v\n$band,$vctrl,$kv,$kp\n"
 

@@ -2,10 +2,10 @@
 * blocks_gains.sp  four rings for K_v and K_p at one vctrl in one band
 * ----------------------------------------------------------------------------
 * Gains are differences of two frequencies 20 mV apart, so each pair runs in
-* one transient: both copies share every time step and the settling error
-* cancels. The K_v pair sits at vctrl either side, each copy on its own
-* replica so vbn follows. The K_p pair holds vbn at the replica's value at
-* vctrl and moves vbp either side of the replica's output.
+* one transient and both copies share every time step. The K_v pair sits at
+* vctrl either side, each copy on its own replica so vbn follows. The K_p pair
+* holds vbn at the replica's value at vctrl and moves vbp either side of the
+* replica's output.
 .include {{header}}
 .include {{netlist}}
 .include {{ring}}
@@ -44,18 +44,12 @@ Xstart_kph   vbn_held vbp_kp_high pd vdd 0 bias_startup
 Xnear_kph    p0_kph n0_kph p1_kph n1_kph p2_kph n2_kph p3_kph n3_kph
 +            vbn_held vbp_kp_high band0 band1 band2 vdd ring_near
 
-* ---- start ------------------------------------------------------------------
-{{ic}}
+* ---- clamped start ----------------------------------------------------------
+{{clamp}}
+{{nodeset}}
 
-* ---- analysis and saves -----------------------------------------------------
-.tran 1p {{stop}} 0 {{step}} uic
-.control
-run
-{{stop_lines}}
-wrdata {{wave_kv_low}} v(p0_low) v(n0_low)
-wrdata {{wave_kv_high}} v(p0_high) v(n0_high)
-wrdata {{wave_kp_low}} v(p0_kpl) v(n0_kpl)
-wrdata {{wave_kp_high}} v(p0_kph) v(n0_kph)
-quit
-.endc
+* ---- analysis ---------------------------------------------------------------
+* The bench runs the transient in a session: it opens the clamps, runs on
+* until the ring is steady and saves the waves.
+.tran 1p {{stop}} 0 {{step}}
 .end
