@@ -994,6 +994,58 @@ cause found and the fix made. The run that showed it is named.
    (run_bench at ea9d269) the held runs took 1078 CPU s and the bench
    1491 s, with every count 16 and fmin, fmax and overlap as before.
 
+5.22 Ring gains read on a bias still settling from its uic start
+   The model bench started its ring runs with uic and counted cycles from
+   2 ns on. In band 7 at tt the K_v pair (0.341 and 0.361 V) read
+   -37.5 GHz/V at 2.66 ns. The same deck run on to 8 ns read -38.2 at
+   2.5 ns and -35.0 at 4 ns, and settled at -34.19, because each copy's
+   replica was still settling from its uic kick. The ring runs now start
+   clamped from an operating point, and the same pair read -33.83 GHz/V
+   at 1 ns and -34.24 at 8 ns. Band 7's K_v in the loop model went from
+   36.41 to 33.75 GHz/V and the least damping at tt from 1.039 to 1.084
+   (run_bench model tt at 0cfa293 against 3fcf627, 2026-12-22).
+
+5.23 Clamped start of the ISF run had no operating point with the divider
+   With the ring nodes clamped, the operating point of the ISF deck (two
+   loaded rings with dividers and lane stand-ins, the bias and the idle
+   pumps) ended in NaN at xbias.amp_d after gmin and source stepping, with
+   .nodeset and with .ic. Without the divider and the lane stand-ins it
+   converged, with the replica output 3 mV from vctrl. A uic start with
+   the clamps held for 1.5 ns left vbn and vbp 8 and 11 mV off. The ISF
+   rings now carry only the phase buffers and converters that their nodes
+   drive, as the gain runs do (note 5.8), and the first kick comes three
+   cycles after the release. The jitter estimate at tt went from 7.659 to
+   7.69 ps and the ISF transient from 155 to 100 CPU s (run_bench model tt
+   at 0cfa293).
+
+5.24 Band 0's K_p read 3 % high after the clamped start
+   The switch node of a band bank unit that is off is held only by its off
+   switch. At the operating point with its ring node clamped high it sat at
+   0 V, a swing below the level the running ring pumps it to (0.03 to
+   0.27 V at tt), and it rose by about 0.1 V over 5 ns. In band 0 at tt
+   K_p read -14.69 GHz/V at 1 ns and -14.28 at 8 ns, and bw_min rose from
+   9.394 to 9.626 MHz (run_bench at eb68ddc). Those nodes are now clamped
+   too, at 0.3 V beside a ring node held high, and released with the ring.
+   Band 0's K_p then read -14.22 GHz/V from 1 to 4 ns and bw_min
+   9.405 MHz (run_bench model tt and ss at 0cfa293).
+
+5.25 Bias operating point printout cut a node name
+   In the print all of jitter_bias, the line of xpumps.xpump_p.tail_dn_2
+   came out as "il_dn_2 = 0.0506", and the ISF deck's start then named a
+   net that does not exist. A net outside every subcircuit must now be one
+   of the bias deck's own nets, and any other is logged and left out
+   (run_bench model tt at 0cfa293).
+
+5.26 Model bench over its CPU time again
+   The model bench took 1263, 874 and 965 CPU s at tt, ss and ff in the CI
+   run of e4c0b1e. Of that, the ring runs' 2 ns of settling after a uic
+   start, and runs repeated at twice the length, took 340 to 373 s, and the
+   ISF run's 2.5 ns wait on two loaded rings took 155 s at tt. With the
+   clamped start, ring runs that go on in the same session until steady,
+   and the ISF rings with their near loads, the bench took 328, 237 and
+   294 CPU s on a machine loaded to 6 or 7 (run_bench model at 0cfa293,
+   2026-12-22).
+
 6 Control logic
 ---------------
 
