@@ -59,7 +59,18 @@ foreach path [list [bench::path spice ring.sp] [bench::path spice divider.sp] \
 # stage outputs of every record
 set outputs {v(p0)-v(n0) v(p1)-v(n1) v(p2)-v(n2) v(p3)-v(n3)}
 
+# CPU seconds at the end of the last logged step
+set cpu_mark 0.0
+
 # ---- Procedures ----------------------------------------------------------------
+
+# Logs the CPU seconds of one step, counted from the last step logged.
+proc cpu_step {step} {
+    global cpu_mark
+    set now [bench::cpu_seconds]
+    bench::note [format "cpu: %s %.1f s" $step [expr {$now - $cpu_mark}]]
+    set cpu_mark $now
+}
 
 proc band_levels {band} {
     set levels {}
@@ -218,6 +229,7 @@ if {$job ne ""} {
     set values {}
     foreach key {text wave vctrl gain low high} { lappend values [dict get $run $key] }
     set result [retune_seed $job {*}$values]
+    cpu_step $job
     dict set result cpu_s [bench::cpu_seconds]
     bench::write_text [file join $bench::dir $job.result] $result
     exit 0
@@ -236,6 +248,7 @@ if {$kit ne ""} {
 # ---- Lock point --------------------------------------------------------------------
 
 lassign [bench::window] low high bias_table
+cpu_step window
 set middle [format %.4f [expr {0.5 * ($low + $high)}]]
 set nominal [circuit 0]
 bench::note "spacing circuit: [lindex $nominal 2] devices"
@@ -279,6 +292,7 @@ lassign [split [lindex $pairs end] =] v_after f_after
 set gain [expr {($f_after - $f_before) / ($v_after - $v_before)}]
 if {!($gain < 0)} { bench::fail "band $band: gain [format %.4g $gain] Hz/V does not fall with vctrl" }
 bench::note [format "band %d gain at the lock point: %.2f GHz/V" $band [expr {$gain * 1e-9}]]
+cpu_step lock_point
 
 # ---- Seeds ---------------------------------------------------------------------------
 
@@ -295,6 +309,7 @@ for {set seed 0} {$seed <= $seeds} {incr seed} {
         high  $high]
 }
 set results [run_seeds $runs]
+cpu_step seeds
 
 set figures {}
 set worst {}
@@ -335,4 +350,5 @@ dict set figures steps_max $steps
 dict set figures seeds $seeds
 dict set figures sigma_mv [expr {$sigma * 1e3}]
 dict set figures cpu_s [bench::cpu_seconds]
+bench::note "cpu: total [dict get $figures cpu_s] s"
 bench::report $figures
