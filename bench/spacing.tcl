@@ -26,29 +26,48 @@ if {[info exists ::env(SPACING_SEEDS)] && [string is integer -strict $::env(SPAC
     set seeds [expr {max(0, $::env(SPACING_SEEDS))}]
 }
 
-# band search points
-set point_stop    3e-9
-set point_start   1.5e-9
-set point_step    2p
+# band search points, run on by point_more while their last two cycles
+# differ by more than 1 %
+set point_run     1.5e-9
+set point_more    0.5e-9
+set point_tries   3
 set search_step   0.010
 
 # 200 steps a cycle, and 1 ps after a stall
 set run_step      1.25p
 set retry_step    1p
 
-# Every seed is retuned to 250 ps as the loop would retune it. From 0.5 ns
-# after the start, and from each move of vctrl on, the first 0.5 ns are
-# skipped and the period the ring settles to is estimated from the next three
-# cycles. More than 0.5 ps away from 250 ps, vctrl moves by the band's
-# measured gain. The spacing is taken over the cycles of the last 1 ns once
-# every one of them lies within 1 ps of 250 ps.
-set first_since   0.5e-9
-set settle_skip   0.5e-9
+# Every seed is retuned to 250 ps as the loop would retune it. Its first
+# vctrl is the one at which its vbn matches that of the ring without
+# mismatch at the lock point. After the release of the start clamps, and
+# after each move of vctrl, the first 0.2 ns are skipped and the period the
+# ring settles to is estimated from the next three cycles. More than 0.5 ps
+# away from 250 ps, vctrl moves by the band's gain, and from the second move
+# on by the seed's own. The spacing is taken over the cycles of the last 1 ns
+# once every one of them lies within 1 ps of 250 ps.
+set settle_skip   0.2e-9
 set first_check   0.75e-9
 set check_every   0.25e-9
 set window        1e-9
 set retune_steps  6
 set run_limit     9e-9
+
+# Start clamps: 100 Ohm on the ring nodes in an eight-phase pattern and on
+# the floating band bank nodes, opened after clamp_release. The units'
+# share of each ring node's swing at the floating node (float_share) was
+# read from a run at ss. A move of vctrl presets vbn and vbp through 100 Ohm
+# for preset_time.
+set clamp_release 20e-12
+set clamp_ohms    100
+set open_ohms     1e12
+set float_share   0.98
+set preset_time   50e-12
+
+# The replica output sits within 10 mV of vctrl without mismatch. With it,
+# the amplifier's input offset (15 mV on each 4-fin device, 10.6 mV sigma for
+# the pair) moves it, so a seed is held to about six sigma.
+set replica_limit   0.010
+set replica_seeds   0.060
 
 set vdd $bench::vdd
 foreach path [list [bench::path spice ring.sp] [bench::path spice divider.sp] \
@@ -88,60 +107,195 @@ proc circuit {seed} {
     return [list $out [dict get $result top] [dict get $result devices]]
 }
 
-# Deck text of one run: ring from its own mode, bias from the window sweep.
-# Without a wave the deck is left for a session.
-proc deck {circuit band vctrl stop step {wave ""}} {
-    global bias_table vdd
-    lassign $circuit path top
+# ---- Clamp start ---------------------------------------------------------------
+
+# Ring node levels of the start clamps, an eight-phase pattern.
+proc clamp_levels {} {
+    set high $::vdd
+    set low [expr {$::vdd - 0.3}]
+    return [dict create p0 $high n0 $low p1 $high n1 $low p2 $low n2 $high p3 $low n3 $high]
+}
+
+# Band bank nodes below the open switches of a band, by ring node. Each one
+# floats on its unit capacitor, and a run that starts it at its leakage level
+# leaves the p and n sides of a stage unequal for nanoseconds.
+proc floating_nodes {band} {
     set nodes {}
-    dict for {node value} [bench::bias_at $bias_table $vctrl] {
-        if {[string first . $node] >= 0} { set node xspacing.$node }
-        dict set nodes $node $value
+    for {set stage 0} {$stage < 4} {incr stage} {
+        foreach side {p n} {
+            for {set bit 0} {$bit < 3} {incr bit} {
+                if {($band >> $bit) & 1} continue
+                dict lappend nodes $side$stage xspacing.xload.xcore.xring.xband$stage.b$side$bit
+            }
+        }
     }
-    set low [expr {$vdd - 0.3}]
-    foreach {node level} [list p0 $vdd n0 $low p1 $vdd n1 $low p2 $low n2 $vdd p3 $low n3 $vdd] {
-        dict set nodes $node $level
+    return $nodes
+}
+
+# Netlist lines of the start clamps: ring nodes and floating band bank nodes
+# closed, vbn and vbp open for the presets of a move.
+proc clamp_lines {band} {
+    global clamp_ohms open_ohms
+    set lines {}
+    dict for {node level} [clamp_levels] {
+        lappend lines [format "Rclamp_%s  %s  clamp_%s  %g" $node $node $node $clamp_ohms]
+        lappend lines [format "Vclamp_%s  clamp_%s  0  %.5f" $node $node $level]
     }
-    set control ""
-    if {$wave ne ""} {
-        set control [join [list .control run [bench::stop_lines] "wrdata $wave [join $::outputs]" quit .endc] \n]
+    set count 0
+    dict for {node floating} [floating_nodes $band] {
+        foreach inner $floating {
+            lappend lines [format "Rfloat_%d  %s  float_%s  %g" [incr count] $inner $node $clamp_ohms]
+        }
+        lappend lines [format "Vfloat_%s  float_%s  0  0" $node $node]
     }
+    foreach node {vbn vbp} {
+        lappend lines [format "Rpreset_%s  %s  preset_%s  %g" $node $node $node $open_ohms]
+        lappend lines [format "Vpreset_%s  preset_%s  0  0" $node $node]
+    }
+    return [join $lines \n]
+}
+
+# Deck text of one session: ring from its own mode at one vctrl.
+proc deck {circuit band vctrl stop step} {
+    lassign $circuit path top
     return [bench::fill spacing [dict merge [band_levels $band] [dict create \
         header     $bench::header \
         circuit    $path \
         top        $top \
         vctrl      $vctrl \
-        ic         [bench::ic $nodes {vdd vddl}] \
+        clamp      [clamp_lines $band] \
         stop       $stop \
         step       $step \
-        control    $control]]]
+        control    ""]]]
 }
 
-# One seed's session from the lock point: the ring is checked every
+# Operating point of a deck with every clamp closed: vbn, vbp, the replica and
+# the ring nodes. It runs in a session of its own, because a transient after
+# an operating point and a move of vctrl in one session ends in NaN here.
+proc operating_point {tag text vctrl {limit ""}} {
+    global replica_limit
+    if {$limit eq ""} { set limit $replica_limit }
+    set nodes [list vbn vbp xspacing.xbias.replica {*}[dict keys [clamp_levels]]]
+    set chan [bench::session_open ${tag}_op $text]
+    set output [bench::session_send $chan "op\nprint [join [lmap node $nodes { string cat v( $node ) }]]"]
+    bench::session_close $chan
+    set point {}
+    foreach node $nodes {
+        if {![regexp "(?n)^v\\([string map {. \\.} $node]\\) = (\\S+)" $output -> value]
+                || ![string is double -strict $value]} {
+            bench::fail "$tag: no operating point (v($node))"
+        }
+        dict set point [lindex [split $node .] end] $value
+    }
+    if {abs([dict get $point replica] - $vctrl) > $limit} {
+        bench::fail [format "%s: replica output %.4f V at vctrl %.4f V" $tag [dict get $point replica] $vctrl]
+    }
+    return $point
+}
+
+# Sends a list of commands as one.
+proc send_all {chan commands} {
+    return [bench::session_send $chan [join $commands \n]]
+}
+
+# Runs or resumes to time stop; returns 1 after a stall.
+proc advance {chan verb stop tag} {
+    send_all $chan [list "delete all" "stop when time > $stop"]
+    if {[bench::stalled [bench::session_send $chan $verb]]} { return 1 }
+    set reached [bench::session_time $chan]
+    if {$reached < $stop * (1 - 1e-6)} { bench::fail "$tag: run stopped at $reached s of $stop s" }
+    return 0
+}
+
+# Clamp start of a session at vctrl. The floating band bank nodes are held
+# where the running ring will centre them: each one follows its ring node
+# through its unit capacitor (float_share of the move), so it starts that
+# share of its node's distance from the mean of the ring nodes (point, the
+# operating point with every clamp closed) away from zero. The operating
+# point is found with the ring in its pattern, every clamp opens at
+# clamp_release, and the release time is returned, or stall.
+proc start {chan tag vctrl point band {limit ""}} {
+    global clamp_release open_ohms replica_limit float_share
+    if {$limit eq ""} { set limit $replica_limit }
+    set ring [dict keys [clamp_levels]]
+    set mean [expr {[tcl::mathop::+ {*}[lmap node $ring { dict get $point $node }]] / [llength $ring]}]
+    set floating [floating_nodes $band]
+    set commands {}
+    dict for {node inner} $floating {
+        lappend commands [format "alter vfloat_%s = %.6f" $node [expr {$float_share * ([dict get $point $node] - $mean)}]]
+    }
+    send_all $chan $commands
+    if {[advance $chan run $clamp_release $tag]} { return stall }
+
+    set commands {}
+    foreach node $ring { lappend commands "alter rclamp_$node = $open_ohms" }
+    set count [llength [concat {*}[dict values $floating]]]
+    for {set index 1} {$index <= $count} {incr index} { lappend commands "alter rfloat_$index = $open_ohms" }
+    send_all $chan $commands
+
+    set output [bench::session_send $chan "print v(xspacing.xbias.replica)\[length(time) - 1\]"]
+    if {![regexp {= (\S+)} $output -> replica] || ![string is double -strict $replica]} {
+        bench::fail "$tag: no replica output at the release"
+    }
+    if {abs($replica - $vctrl) > $limit} {
+        bench::fail [format "%s: replica output %.4f V at vctrl %.4f V at the release" $tag $replica $vctrl]
+    }
+    return [bench::session_time $chan]
+}
+
+# Mean of vbn and vbp over the last cycle, before a move.
+set measures 0
+proc bias_means {chan tag from to} {
+    global measures
+    incr measures
+    set means {}
+    foreach node {vbn vbp} {
+        set name ${node}_$measures
+        set output [bench::session_send $chan "meas tran $name avg v($node) from=$from to=$to"]
+        if {![regexp "(?n)^$name\\s*=\\s*(\\S+)" $output -> value] || ![string is double -strict $value]} {
+            bench::fail "$tag: no mean of $node from $from to $to s"
+        }
+        dict set means $node $value
+    }
+    return $means
+}
+
+# One seed's session from its first guess: the ring is checked every
 # check_every, and vctrl moves on each retune until a window settles.
 # Returns stall, or the window's figures with the seed's vctrl.
-proc retune {tag text wave vctrl gain low high} {
-    global first_since settle_skip first_check check_every window retune_steps run_limit outputs
+proc retune {tag text wave run} {
+    global settle_skip first_check check_every window retune_steps run_limit outputs preset_time clamp_ohms open_ohms
+    foreach key {band vctrl gain low high vbn_nominal slope_vbn slope_vbp limit} { set $key [dict get $run $key] }
+
+    # first guess from the seed's own bias
+    set point [operating_point $tag $text $vctrl $limit]
+    set guess [dict get [bench::figures [bench::python spacing guess $vctrl [dict get $point vbn] $vbn_nominal \
+        $slope_vbn $low $high] $tag] vctrl]
+    bench::note [format "%s: vbn %.4f V against %.4f V, first vctrl %s V" $tag [dict get $point vbn] $vbn_nominal $guess]
     set chan [bench::session_open $tag $text]
-    set since $first_since
+    bench::session_send $chan "alter vctrl = $guess"
+    set vctrl $guess
+
+    set since [start $chan $tag $vctrl $point $band $limit]
+    if {$since eq "stall"} {
+        bench::session_close $chan
+        return stall
+    }
     set check [expr {$since + $settle_skip + $first_check}]
-    set verb run
+    set previous {}
     set steps 0
     while {1} {
         if {$check > $run_limit} {
             bench::fail "$tag: not settled at 250 ps by [expr {$run_limit * 1e9}] ns, vctrl $vctrl V after $steps steps"
         }
-        bench::session_send $chan "stop when time > $check"
-        if {[bench::stalled [bench::session_send $chan $verb]]} {
+        if {[advance $chan resume $check $tag]} {
             bench::session_close $chan
             return stall
         }
-        set verb resume
         set reached [bench::session_time $chan]
-        if {$reached < $check * (1 - 1e-6)} { bench::fail "$tag: run stopped at $reached s of $check s" }
         bench::session_send $chan "wrdata $wave [join $outputs]"
         set state [bench::figures [bench::python spacing check $wave $since $settle_skip $reached $window \
-            $vctrl $gain] $tag]
+            $vctrl $gain {*}$previous] $tag]
 
         switch [dict get $state state] {
             settled {
@@ -157,11 +311,27 @@ proc retune {tag text wave vctrl gain low high} {
                 if {$next < $low || $next > $high} {
                     bench::fail "$tag: vctrl $next V for [dict get $state estimate_ps] ps lies outside the window"
                 }
-                bench::note [format "%s: %.3f ns, period %.3f ps toward %.3f ps, vctrl %.6f to %s V" $tag \
-                    [expr {$reached * 1e9}] [dict get $state last_ps] [dict get $state estimate_ps] $vctrl $next]
-                bench::session_send $chan "alter vctrl = $next"
+                bench::note [format "%s: %.3f ns, period %.3f ps toward %.3f ps, vctrl %.6f to %s V (%.2f GHz/V)" \
+                    $tag [expr {$reached * 1e9}] [dict get $state last_ps] [dict get $state estimate_ps] $vctrl \
+                    $next [expr {[dict get $state gain] * 1e-9}]]
+
+                # vbn and vbp preset to their levels at the new vctrl
+                set means [bias_means $chan $tag [expr {$reached - [dict get $state last_ps] * 1e-12}] $reached]
+                set commands [list "alter vctrl = $next"]
+                foreach node {vbn vbp} slope [list $slope_vbn $slope_vbp] {
+                    set level [expr {[dict get $means $node] + $slope * ($next - $vctrl)}]
+                    lappend commands "alter vpreset_$node = [format %.6f $level]" "alter rpreset_$node = $clamp_ohms"
+                }
+                send_all $chan $commands
+                if {[advance $chan resume [expr {$reached + $preset_time}] $tag]} {
+                    bench::session_close $chan
+                    return stall
+                }
+                send_all $chan [list "alter rpreset_vbn = $open_ohms" "alter rpreset_vbp = $open_ohms"]
+
+                set previous [list $vctrl [dict get $state estimate_ps]]
                 set vctrl $next
-                set since $reached
+                set since [bench::session_time $chan]
                 set check [expr {$since + $settle_skip + $first_check}]
             }
             wait {
@@ -169,18 +339,19 @@ proc retune {tag text wave vctrl gain low high} {
             }
             default { bench::fail "$tag: unknown state [dict get $state state]" }
         }
-        bench::session_send $chan "delete all"
     }
 }
 
 # One seed at the run step, again at the retry step after a stall.
-proc retune_seed {tag text wave vctrl gain low high} {
+proc retune_seed {tag run} {
     global run_step retry_step
-    set result [retune $tag $text $wave $vctrl $gain $low $high]
+    set result [retune $tag [dict get $run text] [dict get $run wave] $run]
     if {$result ne "stall"} { return $result }
     bench::note "$tag: stalled at maximum step $run_step"
-    set text [string map [list " $run_step uic" " $retry_step uic"] $text]
-    set result [retune ${tag}_retry $text $wave $vctrl $gain $low $high]
+    if {![regsub {(?n)^(\.tran \S+ \S+ 0 )\S+$} [dict get $run text] "\\1$retry_step" text]} {
+        bench::fail "$tag: no .tran line to retry"
+    }
+    set result [retune ${tag}_retry $text [dict get $run wave] $run]
     if {$result eq "stall"} { bench::fail "$tag: stalled at maximum step $retry_step" }
     return $result
 }
@@ -206,29 +377,50 @@ proc run_seeds {runs} {
     return $results
 }
 
-# Ring period at one band and vctrl without mismatch, from the band search deck.
+# Ring period at one band and vctrl without mismatch, from a clamp start run
+# on until its last two cycles agree within 1 %.
 set periods {}
 proc ring_period {band vctrl} {
-    global point_stop point_start point_step nominal periods
+    global point_run point_more point_tries settle_skip run_step nominal periods outputs
     if {[dict exists $periods $band,$vctrl]} { return [dict get $periods $band,$vctrl] }
     set tag point_b${band}_[string map {. _} $vctrl]
     set wave [file join $bench::dir $tag.txt]
-    set output [bench::ngspice $tag [deck $nominal $band $vctrl $point_stop $point_step $wave] {1.5p}]
-    bench::check_stop $tag $output $point_stop
-    set result [bench::figures [bench::python spacing measure $wave $point_start] $tag]
+    set stop [expr {$point_run + $point_tries * $point_more + 1e-9}]
+    set text [deck $nominal $band $vctrl $stop $run_step]
+    set point [operating_point $tag $text $vctrl]
+    set chan [bench::session_open $tag $text]
+    set since [start $chan $tag $vctrl $point $band]
+    if {$since eq "stall"} { bench::fail "$tag: stalled at maximum step $run_step" }
+    set until [expr {$since + $point_run}]
+    for {set try 0} {1} {incr try} {
+        if {[advance $chan resume $until $tag]} { bench::fail "$tag: stalled at maximum step $run_step" }
+        bench::session_send $chan "wrdata $wave [join $outputs]"
+        set result [bench::figures [bench::python spacing measure $wave [expr {$since + $settle_skip}]] $tag]
+        if {[dict get $result last_change] <= 0.01} break
+        if {$try >= $point_tries} {
+            bench::fail "$tag: last two cycles still differ by [dict get $result last_change] after $point_tries extensions"
+        }
+        set until [expr {$until + $point_more}]
+    }
+    bench::session_close $chan
     set period [expr {[dict get $result period_ps] * 1e-12}]
     bench::note [format "band %d at vctrl %.4f V: %.4f GHz" $band $vctrl [expr {1e-9 / $period}]]
     dict set periods $band,$vctrl $period
     return $period
 }
 
+# vbn of the ring without mismatch at vctrl, held in its pattern.
+proc nominal_vbn {band vctrl} {
+    global nominal run_step
+    set tag lock_b${band}_[string map {. _} $vctrl]
+    return [dict get [operating_point $tag [deck $nominal $band $vctrl 1e-9 $run_step] $vctrl] vbn]
+}
+
 # ---- Job mode ----------------------------------------------------------------------
 
 if {$job ne ""} {
     set run [bench::read_text [file join $bench::dir $job.job]]
-    set values {}
-    foreach key {text wave vctrl gain low high} { lappend values [dict get $run $key] }
-    set result [retune_seed $job {*}$values]
+    set result [retune_seed $job $run]
     cpu_step $job
     dict set result cpu_s [bench::cpu_seconds]
     bench::write_text [file join $bench::dir $job.result] $result
@@ -292,6 +484,15 @@ lassign [split [lindex $pairs end] =] v_after f_after
 set gain [expr {($f_after - $f_before) / ($v_after - $v_before)}]
 if {!($gain < 0)} { bench::fail "band $band: gain [format %.4g $gain] Hz/V does not fall with vctrl" }
 bench::note [format "band %d gain at the lock point: %.2f GHz/V" $band [expr {$gain * 1e-9}]]
+
+# Bias slopes of the window sweep and vbn at the lock point, for the seeds'
+# first guesses and the presets of their moves
+set below [bench::bias_at $bias_table [expr {$lock - 0.005}]]
+set above [bench::bias_at $bias_table [expr {$lock + 0.005}]]
+set slope_vbn [expr {([dict get $above vbn] - [dict get $below vbn]) / 0.01}]
+set slope_vbp [expr {([dict get $above vbp] - [dict get $below vbp]) / 0.01}]
+set vbn_nominal [nominal_vbn $band $lock]
+bench::note [format "vbn %.4f V at the lock point, slopes %.3f (vbn) and %.3f (vbp) V/V" $vbn_nominal $slope_vbn $slope_vbp]
 cpu_step lock_point
 
 # ---- Seeds ---------------------------------------------------------------------------
@@ -301,12 +502,17 @@ set runs {}
 for {set seed 0} {$seed <= $seeds} {incr seed} {
     set circuit [expr {$seed == 0 ? $nominal : [circuit $seed]}]
     dict set runs seed_$seed [dict create \
-        text  [deck $circuit $band $lock $run_limit $run_step] \
-        wave  [file join $bench::dir seed_$seed.txt] \
-        vctrl $lock \
-        gain  $gain \
-        low   $low \
-        high  $high]
+        text        [deck $circuit $band $lock $run_limit $run_step] \
+        wave        [file join $bench::dir seed_$seed.txt] \
+        band        $band \
+        vctrl       $lock \
+        gain        $gain \
+        low         $low \
+        high        $high \
+        vbn_nominal $vbn_nominal \
+        slope_vbn   $slope_vbn \
+        slope_vbp   $slope_vbp \
+        limit       [expr {$seed == 0 ? $replica_limit : $replica_seeds}]]
 }
 set results [run_seeds $runs]
 cpu_step seeds

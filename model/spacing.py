@@ -25,6 +25,7 @@ LEAST_CYCLES = 3
 TOLERANCE = 1e-12
 TRIGGER = 0.5e-12
 ESTIMATE_CYCLES = 3
+SECANT_LEAST = 0.2e-3
 
 
 # ---- Mismatch netlist --------------------------------------------------------
@@ -204,8 +205,9 @@ def spacing_errors(events, period=PERIOD):
 
 
 def record_spacing(path, start, period=PERIOD):
-    """Worst spacing error, its pair, the cycles, and the mean measured period of a record
-    (wrdata t d0 t d1 t d2 t d3, d_k = p_k - n_k), from start on."""
+    """Worst spacing error, its pair, the cycles, the mean measured period and the relative
+    change of the last two cycles' lengths of a record (wrdata t d0 t d1 t d2 t d3,
+    d_k = p_k - n_k), from start on."""
     names = [f"d{stage}" for stage in range(STAGES)]
     wave = read_wrdata(path, names)
     t = wave["d0"][0]
@@ -222,7 +224,8 @@ def record_spacing(path, start, period=PERIOD):
     raw = np.diff(events).reshape(errors.shape) - period / PHASES
     return {"err_ps": abs(errors[cycle, pair]) * 1e12, "signed_ps": errors[cycle, pair] * 1e12,
             "pair": int(pair), "cycles": int(errors.shape[0]), "period_ps": float(measured.mean()) * 1e12,
-            "raw_ps": float(np.max(np.abs(raw))) * 1e12}
+            "raw_ps": float(np.max(np.abs(raw))) * 1e12,
+            "last_change": float(abs(measured[-1] - measured[-2]) / measured[-2])}
 
 
 # ---- Retuning ---------------------------------------------------------------
@@ -278,6 +281,38 @@ def retune_step(vctrl, gain, period, target=PERIOD):
     return vctrl + (1 / target - 1 / period) / gain
 
 
+def secant_gain(previous_vctrl, previous_period, vctrl, period, gain):
+    """Gain (Hz/V) of the seed's own tuning curve between two settled points, or the band's
+    gain when the points lie closer than SECANT_LEAST or the secant falls outside half to
+    twice the band's gain."""
+    if not gain < 0:
+        raise ValueError(f"gain {gain:g} Hz/V: a higher vctrl must slow the ring")
+    if not (previous_period > 0 and period > 0):
+        raise ValueError("the periods must be positive")
+    if abs(vctrl - previous_vctrl) < SECANT_LEAST:
+        return gain
+    secant = (1 / period - 1 / previous_period) / (vctrl - previous_vctrl)
+    if not 2 * gain <= secant <= 0.5 * gain:
+        return gain
+    return secant
+
+
+def first_guess(vctrl, vbn, vbn_nominal, slope, low, high):
+    """vctrl at which a seed's bias matches that of the ring without mismatch at vctrl.
+
+    The replica's offset shifts vbn, and the seed's vbn at vctrl is that of the
+    ring without mismatch at vctrl + (vbn - vbn_nominal) / slope, where slope is
+    dvbn / dvctrl of the ring without mismatch. The guess moves the other way and
+    stays inside the window low to high.
+    """
+    if not slope < 0:
+        raise ValueError(f"slope {slope:g}: vbn must fall as vctrl rises")
+    if not low < high:
+        raise ValueError(f"window {low:g} to {high:g} V is empty")
+    guess = vctrl - (vbn - vbn_nominal) / slope
+    return min(max(guess, low), high)
+
+
 def window_spacing(events, period=PERIOD):
     """Spacing figures of whole cycles of crossings, unscaled and scaled to the period,
     with the largest distance of a cycle's length from the period."""
@@ -292,7 +327,7 @@ def window_spacing(events, period=PERIOD):
 
 
 def retune_check(path, since, skip, now, window, vctrl, gain, period=PERIOD,
-                 tolerance=TOLERANCE, trigger=TRIGGER):
+                 tolerance=TOLERANCE, trigger=TRIGGER, previous=None):
     """State of a retuned ring at time now, from its record.
 
     Cycles that start skip after since (the last move of vctrl) estimate the
@@ -301,7 +336,8 @@ def retune_check(path, since, skip, now, window, vctrl, gain, period=PERIOD,
     every whole cycle of the last window from that start, at least
     LEAST_CYCLES of them, lies within tolerance of the period, the state is
     settled with the spacing of that window. Otherwise the ring is left to
-    settle.
+    settle. previous gives the vctrl and settled period (s) before the last
+    move, from which the seed's own gain is taken.
     """
     names = [f"d{stage}" for stage in range(STAGES)]
     wave = read_wrdata(path, names)
@@ -326,7 +362,10 @@ def retune_check(path, since, skip, now, window, vctrl, gain, period=PERIOD,
     estimate = settled_estimate(periods)
     state["estimate_ps"] = estimate * 1e12
     if abs(estimate - period) > trigger:
+        if previous is not None:
+            gain = secant_gain(previous[0], previous[1], vctrl, estimate, gain)
         state["state"] = "retune"
+        state["gain"] = gain
         state["vctrl"] = retune_step(vctrl, gain, estimate, period)
         return state
 
@@ -360,7 +399,8 @@ def worst_of(figures):
 # ---- Command line ----------------------------------------------------------
 
 USAGE = ("usage: spacing.py mismatch OUT DEVICES.csv TOP SEED SIGMA FILE... | measure WAVE START"
-         " | check WAVE SINCE SKIP NOW WINDOW VCTRL GAIN | worst SEED=PS...")
+         " | check WAVE SINCE SKIP NOW WINDOW VCTRL GAIN [PREVIOUS_VCTRL PREVIOUS_PS]"
+         " | guess VCTRL VBN VBN_NOMINAL SLOPE LOW HIGH | worst SEED=PS...")
 
 
 def main(arguments):
@@ -385,13 +425,20 @@ def main(arguments):
             print(f"cycles = {result['cycles']}")
             print(f"period_ps = {result['period_ps']:.4f}")
             print(f"raw_ps = {result['raw_ps']:.4f}")
-        elif step == "check" and len(arguments) == 8:
-            since, skip, now, window, vctrl, gain = (float(word) for word in arguments[2:])
-            result = retune_check(arguments[1], since, skip, now, window, vctrl, gain)
+            print(f"last_change = {result['last_change']:.6f}")
+        elif step == "check" and len(arguments) in (8, 10):
+            since, skip, now, window, vctrl, gain = (float(word) for word in arguments[2:8])
+            previous = None
+            if len(arguments) == 10:
+                previous = (float(arguments[8]), float(arguments[9]) * 1e-12)
+            result = retune_check(arguments[1], since, skip, now, window, vctrl, gain, previous=previous)
             for name, value in result.items():
                 if isinstance(value, float):
-                    value = f"{value:.6f}" if name == "vctrl" else f"{value:.4f}"
+                    value = f"{value:.6f}" if name == "vctrl" else f"{value:.6g}" if name == "gain" else f"{value:.4f}"
                 print(f"{name} = {value}")
+        elif step == "guess" and len(arguments) == 7:
+            vctrl, vbn, vbn_nominal, slope, low, high = (float(word) for word in arguments[1:])
+            print(f"vctrl = {first_guess(vctrl, vbn, vbn_nominal, slope, low, high):.6f}")
         elif step == "worst" and len(arguments) >= 2:
             value, seed = worst_of(arguments[1:])
             print(f"err_ps = {value:.4f}")

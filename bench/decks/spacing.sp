@@ -7,6 +7,9 @@
 * ---- options ----------------------------------------------------------------
 * xmu below 0.5 as in the ring bench, whose plain trap runs stalled
 .option method=trap xmu=0.4
+* Gmin stepping always fails on the clamped ring and costs four seconds before
+* source stepping, which converges.
+.option gminsteps=0
 
 * ---- sources ----------------------------------------------------------------
 Vdd      vdd    0  {vdd}
@@ -20,11 +23,11 @@ Vctrl    vctrl  0  {{vctrl}}
 * ---- circuit ----------------------------------------------------------------
 Xspacing p0 n0 p1 n1 p2 n2 p3 n3 vctrl vbn vbp pd band0 band1 band2 vdd vddl {{top}}
 
-* ---- start ------------------------------------------------------------------
-{{ic}}
+* ---- start clamps ------------------------------------------------------------
+{{clamp}}
 
 * ---- analysis and saves -----------------------------------------------------
-.save v(p0) v(n0) v(p1) v(n1) v(p2) v(n2) v(p3) v(n3)
-.tran 1p {{stop}} 0 {{step}} uic
+.save v(p0) v(n0) v(p1) v(n1) v(p2) v(n2) v(p3) v(n3) v(vbn) v(vbp) v(xspacing.xbias.replica)
+.tran 1p {{stop}} 0 {{step}}
 {{control}}
 .end
