@@ -33,7 +33,7 @@ set point_more    0.5e-9
 set point_tries   3
 set search_step   0.010
 
-# 200 steps a cycle, and 1 ps after a stall
+# 200 steps a cycle, and 1 ps after a stall or a failed operating point
 set run_step      1.25p
 set retry_step    1p
 
@@ -53,15 +53,17 @@ set retune_steps  6
 set run_limit     9e-9
 
 # Start clamps: 100 Ohm on the ring nodes in an eight-phase pattern and on
-# the floating band bank nodes, opened after clamp_release. The units'
-# share of each ring node's swing at the floating node (float_share) was
-# read from a run at ss. A move of vctrl presets vbn and vbp through 100 Ohm
-# for preset_time.
+# the floating band bank nodes, moved at clamp_release and opened
+# preset_time later. The units' share of each ring node's swing at its
+# floating node (float_share) was read from a run at ss. A move of vctrl
+# presets vbn and vbp through 100 Ohm for preset_time. Where the operating
+# point fails, a uic start holds the clamps for uic_hold.
 set clamp_release 20e-12
+set preset_time   50e-12
+set uic_hold      2e-9
 set clamp_ohms    100
 set open_ohms     1e12
 set float_share   0.98
-set preset_time   50e-12
 
 # The replica output sits within 10 mV of vctrl without mismatch. With it,
 # the amplifier's input offset (15 mV on each 4-fin device, 10.6 mV sigma for
@@ -155,23 +157,38 @@ proc clamp_lines {band} {
     return [join $lines \n]
 }
 
-# Deck text of one session: ring from its own mode at one vctrl.
-proc deck {circuit band vctrl stop step} {
+# Deck text of one session: ring from its own mode at one vctrl. A uic deck
+# starts from the window sweep's bias and the clamp pattern instead of an
+# operating point.
+proc deck {circuit band vctrl stop step {kind op}} {
+    global bias_table
     lassign $circuit path top
+    set ic ""
+    if {$kind eq "uic"} {
+        set nodes {}
+        dict for {node value} [bench::bias_at $bias_table $vctrl] {
+            if {[string first . $node] >= 0} { set node xspacing.$node }
+            dict set nodes $node $value
+        }
+        set ic [bench::ic [dict merge $nodes [clamp_levels]] {vdd vddl}]
+    }
     return [bench::fill spacing [dict merge [band_levels $band] [dict create \
         header     $bench::header \
         circuit    $path \
         top        $top \
         vctrl      $vctrl \
         clamp      [clamp_lines $band] \
+        ic         $ic \
         stop       $stop \
         step       $step \
+        uic        [expr {$kind eq "uic" ? " uic" : ""}] \
         control    ""]]]
 }
 
 # Operating point of a deck with every clamp closed: vbn, vbp, the replica and
-# the ring nodes. It runs in a session of its own, because a transient after
-# an operating point and a move of vctrl in one session ends in NaN here.
+# the ring nodes, or stall. It runs in a session of its own, because a
+# transient after an operating point and a move of vctrl in one session ends
+# in NaN here.
 proc operating_point {tag text vctrl {limit ""}} {
     global replica_limit
     if {$limit eq ""} { set limit $replica_limit }
@@ -179,6 +196,7 @@ proc operating_point {tag text vctrl {limit ""}} {
     set chan [bench::session_open ${tag}_op $text]
     set output [bench::session_send $chan "op\nprint [join [lmap node $nodes { string cat v( $node ) }]]"]
     bench::session_close $chan
+    if {[bench::stalled $output]} { return stall }
     set point {}
     foreach node $nodes {
         if {![regexp "(?n)^v\\([string map {. \\.} $node]\\) = (\\S+)" $output -> value]
@@ -207,40 +225,68 @@ proc advance {chan verb stop tag} {
     return 0
 }
 
-# Clamp start of a session at vctrl. The floating band bank nodes are held
-# where the running ring will centre them: each one follows its ring node
-# through its unit capacitor (float_share of the move), so it starts that
-# share of its node's distance from the mean of the ring nodes (point, the
-# operating point with every clamp closed) away from zero. The operating
-# point is found with the ring in its pattern, every clamp opens at
-# clamp_release, and the release time is returned, or stall.
-proc start {chan tag vctrl point band {limit ""}} {
-    global clamp_release open_ohms replica_limit float_share
-    if {$limit eq ""} { set limit $replica_limit }
+# Last value of each node of a session's transient, by its last name.
+proc last_values {chan tag nodes} {
+    set values {}
+    foreach node $nodes {
+        set output [bench::session_send $chan "print v($node)\[length(time) - 1\]"]
+        if {![regexp {= (\S+)} $output -> value] || ![string is double -strict $value]} {
+            bench::fail "$tag: no last value of v($node)"
+        }
+        dict set values [lindex [split $node .] end] $value
+    }
+    return $values
+}
+
+# Clamp start of a session at vctrl. The operating point is found with the
+# ring in its pattern and the floating band bank nodes at zero, held for hold
+# (a uic start holds them while the bias settles). Each floating node then
+# moves to where the running ring will centre it: it follows its ring node
+# through its unit capacitor (float_share of the move), so it is set that
+# share of its node's distance from the mean of the ring nodes away from
+# zero. With a guide (a seed's vbn_nominal, slope_vbn, slope_vbp, low, high
+# and limit), vctrl moves to the seed's first guess and vbn and vbp are
+# preset along the sweep's slopes. Every clamp opens preset_time later.
+# Returns the release time and vctrl, or stall.
+proc start {chan tag vctrl band hold {guide {}}} {
+    global preset_time clamp_ohms open_ohms replica_limit float_share
+    set limit [expr {[dict exists $guide limit] ? [dict get $guide limit] : $replica_limit}]
+    if {[advance $chan run $hold $tag]} { return stall }
     set ring [dict keys [clamp_levels]]
+    set point [last_values $chan $tag [list vbn vbp xspacing.xbias.replica {*}$ring]]
+    if {abs([dict get $point replica] - $vctrl) > $limit} {
+        bench::fail [format "%s: replica output %.4f V at vctrl %.4f V" $tag [dict get $point replica] $vctrl]
+    }
+
     set mean [expr {[tcl::mathop::+ {*}[lmap node $ring { dict get $point $node }]] / [llength $ring]}]
     set floating [floating_nodes $band]
     set commands {}
     dict for {node inner} $floating {
         lappend commands [format "alter vfloat_%s = %.6f" $node [expr {$float_share * ([dict get $point $node] - $mean)}]]
     }
+    if {[dict size $guide]} {
+        set guess [dict get [bench::figures [bench::python spacing guess $vctrl [dict get $point vbn] \
+            [dict get $guide vbn_nominal] [dict get $guide slope_vbn] [dict get $guide low] [dict get $guide high]] \
+            $tag] vctrl]
+        bench::note [format "%s: vbn %.4f V against %.4f V, first vctrl %s V" $tag [dict get $point vbn] \
+            [dict get $guide vbn_nominal] $guess]
+        lappend commands "alter vctrl = $guess"
+        foreach node {vbn vbp} slope [list [dict get $guide slope_vbn] [dict get $guide slope_vbp]] {
+            set level [expr {[dict get $point $node] + $slope * ($guess - $vctrl)}]
+            lappend commands "alter vpreset_$node = [format %.6f $level]" "alter rpreset_$node = $clamp_ohms"
+        }
+        set vctrl $guess
+    }
     send_all $chan $commands
-    if {[advance $chan run $clamp_release $tag]} { return stall }
+    if {[advance $chan resume [expr {$hold + $preset_time}] $tag]} { return stall }
 
     set commands {}
     foreach node $ring { lappend commands "alter rclamp_$node = $open_ohms" }
     set count [llength [concat {*}[dict values $floating]]]
     for {set index 1} {$index <= $count} {incr index} { lappend commands "alter rfloat_$index = $open_ohms" }
+    foreach node {vbn vbp} { lappend commands "alter rpreset_$node = $open_ohms" }
     send_all $chan $commands
-
-    set output [bench::session_send $chan "print v(xspacing.xbias.replica)\[length(time) - 1\]"]
-    if {![regexp {= (\S+)} $output -> replica] || ![string is double -strict $replica]} {
-        bench::fail "$tag: no replica output at the release"
-    }
-    if {abs($replica - $vctrl) > $limit} {
-        bench::fail [format "%s: replica output %.4f V at vctrl %.4f V at the release" $tag $replica $vctrl]
-    }
-    return [bench::session_time $chan]
+    return [list [bench::session_time $chan] $vctrl]
 }
 
 # Mean of vbn and vbp over the last cycle, before a move.
@@ -263,30 +309,23 @@ proc bias_means {chan tag from to} {
 # One seed's session from its first guess: the ring is checked every
 # check_every, and vctrl moves on each retune until a window settles.
 # Returns stall, or the window's figures with the seed's vctrl.
-proc retune {tag text wave run} {
-    global settle_skip first_check check_every window retune_steps run_limit outputs preset_time clamp_ohms open_ohms
-    foreach key {band vctrl gain low high vbn_nominal slope_vbn slope_vbp limit} { set $key [dict get $run $key] }
+proc retune {tag text wave hold stop run} {
+    global settle_skip first_check check_every window retune_steps outputs preset_time clamp_ohms open_ohms
+    foreach key {band vctrl gain low high slope_vbn slope_vbp} { set $key [dict get $run $key] }
 
-    # first guess from the seed's own bias
-    set point [operating_point $tag $text $vctrl $limit]
-    set guess [dict get [bench::figures [bench::python spacing guess $vctrl [dict get $point vbn] $vbn_nominal \
-        $slope_vbn $low $high] $tag] vctrl]
-    bench::note [format "%s: vbn %.4f V against %.4f V, first vctrl %s V" $tag [dict get $point vbn] $vbn_nominal $guess]
     set chan [bench::session_open $tag $text]
-    bench::session_send $chan "alter vctrl = $guess"
-    set vctrl $guess
-
-    set since [start $chan $tag $vctrl $point $band $limit]
-    if {$since eq "stall"} {
+    set started [start $chan $tag $vctrl $band $hold $run]
+    if {$started eq "stall"} {
         bench::session_close $chan
         return stall
     }
+    lassign $started since vctrl
     set check [expr {$since + $settle_skip + $first_check}]
     set previous {}
     set steps 0
     while {1} {
-        if {$check > $run_limit} {
-            bench::fail "$tag: not settled at 250 ps by [expr {$run_limit * 1e9}] ns, vctrl $vctrl V after $steps steps"
+        if {$check > $stop} {
+            bench::fail "$tag: not settled at 250 ps by [expr {$stop * 1e9}] ns, vctrl $vctrl V after $steps steps"
         }
         if {[advance $chan resume $check $tag]} {
             bench::session_close $chan
@@ -342,16 +381,16 @@ proc retune {tag text wave run} {
     }
 }
 
-# One seed at the run step, again at the retry step after a stall.
+# One seed from its operating point at the run step, and again after a stall
+# or a failed operating point from a uic start at the retry step, held
+# uic_hold while the bias settles.
 proc retune_seed {tag run} {
-    global run_step retry_step
-    set result [retune $tag [dict get $run text] [dict get $run wave] $run]
+    global clamp_release uic_hold run_step retry_step run_limit
+    set result [retune $tag [dict get $run text] [dict get $run wave] $clamp_release $run_limit $run]
     if {$result ne "stall"} { return $result }
-    bench::note "$tag: stalled at maximum step $run_step"
-    if {![regsub {(?n)^(\.tran \S+ \S+ 0 )\S+$} [dict get $run text] "\\1$retry_step" text]} {
-        bench::fail "$tag: no .tran line to retry"
-    }
-    set result [retune ${tag}_retry $text [dict get $run wave] $run]
+    bench::note "$tag: stalled or no operating point at maximum step $run_step"
+    set result [retune ${tag}_retry [dict get $run retry] [dict get $run wave] $uic_hold \
+        [expr {$run_limit + $uic_hold}] $run]
     if {$result eq "stall"} { bench::fail "$tag: stalled at maximum step $retry_step" }
     return $result
 }
@@ -381,16 +420,22 @@ proc run_seeds {runs} {
 # on until its last two cycles agree within 1 %.
 set periods {}
 proc ring_period {band vctrl} {
-    global point_run point_more point_tries settle_skip run_step nominal periods outputs
+    global point_run point_more point_tries settle_skip run_step retry_step clamp_release uic_hold nominal periods outputs
     if {[dict exists $periods $band,$vctrl]} { return [dict get $periods $band,$vctrl] }
     set tag point_b${band}_[string map {. _} $vctrl]
     set wave [file join $bench::dir $tag.txt]
     set stop [expr {$point_run + $point_tries * $point_more + 1e-9}]
-    set text [deck $nominal $band $vctrl $stop $run_step]
-    set point [operating_point $tag $text $vctrl]
-    set chan [bench::session_open $tag $text]
-    set since [start $chan $tag $vctrl $point $band]
-    if {$since eq "stall"} { bench::fail "$tag: stalled at maximum step $run_step" }
+    set chan [bench::session_open $tag [deck $nominal $band $vctrl $stop $run_step]]
+    set started [start $chan $tag $vctrl $band $clamp_release]
+    if {$started eq "stall"} {
+        bench::session_close $chan
+        bench::note "$tag: stalled or no operating point at maximum step $run_step"
+        set stop [expr {$stop + $uic_hold}]
+        set chan [bench::session_open ${tag}_retry [deck $nominal $band $vctrl $stop $retry_step uic]]
+        set started [start $chan ${tag}_retry $vctrl $band $uic_hold]
+        if {$started eq "stall"} { bench::fail "$tag: stalled at maximum step $retry_step" }
+    }
+    set since [lindex $started 0]
     set until [expr {$since + $point_run}]
     for {set try 0} {1} {incr try} {
         if {[advance $chan resume $until $tag]} { bench::fail "$tag: stalled at maximum step $run_step" }
@@ -413,7 +458,9 @@ proc ring_period {band vctrl} {
 proc nominal_vbn {band vctrl} {
     global nominal run_step
     set tag lock_b${band}_[string map {. _} $vctrl]
-    return [dict get [operating_point $tag [deck $nominal $band $vctrl 1e-9 $run_step] $vctrl] vbn]
+    set point [operating_point $tag [deck $nominal $band $vctrl 1e-9 $run_step] $vctrl]
+    if {$point eq "stall"} { bench::fail "$tag: no operating point" }
+    return [dict get $point vbn]
 }
 
 # ---- Job mode ----------------------------------------------------------------------
@@ -503,6 +550,7 @@ for {set seed 0} {$seed <= $seeds} {incr seed} {
     set circuit [expr {$seed == 0 ? $nominal : [circuit $seed]}]
     dict set runs seed_$seed [dict create \
         text        [deck $circuit $band $lock $run_limit $run_step] \
+        retry       [deck $circuit $band $lock [expr {$run_limit + $uic_hold}] $retry_step uic] \
         wave        [file join $bench::dir seed_$seed.txt] \
         band        $band \
         vctrl       $lock \

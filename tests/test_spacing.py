@@ -302,6 +302,86 @@ def test_bad_check_arguments_fail(arguments):
         spacing.main(arguments)
 
 
+# ---- Seed's own gain and first guess -------------------------------------------
+
+@pytest.mark.parametrize("first, second", [((0.40, 230 * PS), (0.41, 240 * PS)),
+                                           ((0.41, 240 * PS), (0.40, 230 * PS))])
+def test_secant_gain_of_two_points(first, second):
+    # 4.3478 GHz at 0.40 V and 4.1667 GHz at 0.41 V: -18.12 GHz/V either way round
+    gain = spacing.secant_gain(*first, *second, GAIN)
+    assert gain == pytest.approx(-18.116e9, rel=1e-3)
+
+
+@pytest.mark.parametrize("second", [(0.4101, 240 * PS), (0.41, 220 * PS), (0.41, 236 * PS)])
+def test_secant_gain_falls_back_to_the_band(second):
+    # points 0.1 mV apart, a secant of the wrong sign, one of more than twice the band's
+    assert spacing.secant_gain(0.41, 230 * PS, *second, GAIN) == GAIN
+
+
+@pytest.mark.parametrize("gain, period", [(25e9, 240 * PS), (GAIN, 0.0)])
+def test_secant_gain_refuses_a_wrong_gain_or_period(gain, period):
+    with pytest.raises(ValueError):
+        spacing.secant_gain(0.40, 230 * PS, 0.41, period, gain)
+
+
+def test_retune_uses_the_seed_gain(tmp_path):
+    t, waves = cycle_outputs(np.full(8, 240 * PS))
+    path = write_record(tmp_path / "secant.txt", t, waves)
+    state = spacing.retune_check(path, 0.0, 0.0, t[-1], 1e-9, 0.41, GAIN, previous=(0.40, 230 * PS))
+    assert state["state"] == "retune"
+    assert state["gain"] == pytest.approx(-18.116e9, rel=1e-3)
+    assert state["vctrl"] == pytest.approx(0.41 + 0.1667e9 / 18.116e9, abs=2e-5)
+
+
+@pytest.mark.parametrize("vbn, expected", [(0.37, 0.42), (0.35, 0.40), (0.36, 0.41)])
+def test_first_guess_follows_the_bias(vbn, expected):
+    # a seed 10 mV high in vbn runs fast and starts 10 mV higher in vctrl
+    assert spacing.first_guess(0.41, vbn, 0.36, -1.0, 0.37, 0.455) == pytest.approx(expected, abs=1e-9)
+
+
+@pytest.mark.parametrize("vbn, expected", [(0.50, 0.455), (0.20, 0.37)])
+def test_first_guess_stays_in_the_window(vbn, expected):
+    assert spacing.first_guess(0.41, vbn, 0.36, -1.0, 0.37, 0.455) == expected
+
+
+@pytest.mark.parametrize("slope, low, high", [(1.0, 0.37, 0.455), (0.0, 0.37, 0.455), (-1.0, 0.455, 0.37)])
+def test_first_guess_refuses_a_wrong_slope_or_window(slope, low, high):
+    with pytest.raises(ValueError):
+        spacing.first_guess(0.41, 0.37, 0.36, slope, low, high)
+
+
+def test_guess_and_check_commands(tmp_path, capsys):
+    spacing.main(["guess", "0.41", "0.37", "0.36", "-1.0", "0.37", "0.455"])
+    assert capsys.readouterr().out.strip() == "vctrl = 0.420000"
+    t, waves = cycle_outputs(np.full(8, 240 * PS))
+    path = write_record(tmp_path / "secant.txt", t, waves)
+    spacing.main(["check", str(path), "0", "0", str(t[-1]), "1e-9", "0.41", "-25e9", "0.40", "230"])
+    assert "gain = -1.81159e+10" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("arguments", [["guess", "0.41", "0.37", "0.36", "-1.0", "0.37"],
+                                       ["guess", "0.41", "x", "0.36", "-1.0", "0.37", "0.455"],
+                                       ["check", "a.txt", "0", "0", "1e-9", "1e-9", "0.41", "-25e9", "0.40"]])
+def test_bad_guess_or_check_arguments_fail(arguments):
+    with pytest.raises(SystemExit):
+        spacing.main(arguments)
+
+
+# ---- Band search points ------------------------------------------------------
+
+def test_last_two_cycles_agree(tmp_path):
+    t, waves = cycle_outputs(np.full(6, 250 * PS))
+    result = spacing.record_spacing(write_record(tmp_path / "steady.txt", t, waves), 0.0)
+    assert result["last_change"] == pytest.approx(0, abs=1e-4)
+
+
+@pytest.mark.parametrize("periods, change", [([250, 250, 250, 250, 255], 0.02), ([250, 250, 250, 255, 250], 0.0196)])
+def test_last_two_cycles_differ(tmp_path, periods, change):
+    t, waves = cycle_outputs(np.array(periods) * PS)
+    result = spacing.record_spacing(write_record(tmp_path / "drift.txt", t, waves), 0.0)
+    assert result["last_change"] == pytest.approx(change, abs=2e-4)
+
+
 # ---- Worst over seeds --------------------------------------------------------
 
 @pytest.mark.parametrize("figures", [["1=0.8", "2=2.6", "3=1.1"], ["3=1.1", "2=2.6", "1=0.8"]])

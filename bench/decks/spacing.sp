@@ -7,8 +7,8 @@
 * ---- options ----------------------------------------------------------------
 * xmu below 0.5 as in the ring bench, whose plain trap runs stalled
 .option method=trap xmu=0.4
-* Gmin stepping always fails on the clamped ring and costs four seconds before
-* source stepping, which converges.
+* Gmin stepping fails on the clamped ring and costs four to six seconds before
+* source stepping converges.
 .option gminsteps=0
 
 * ---- sources ----------------------------------------------------------------
@@ -25,9 +25,10 @@ Xspacing p0 n0 p1 n1 p2 n2 p3 n3 vctrl vbn vbp pd band0 band1 band2 vdd vddl {{t
 
 * ---- start clamps ------------------------------------------------------------
 {{clamp}}
+{{ic}}
 
 * ---- analysis and saves -----------------------------------------------------
 .save v(p0) v(n0) v(p1) v(n1) v(p2) v(n2) v(p3) v(n3) v(vbn) v(vbp) v(xspacing.xbias.replica)
-.tran 1p {{stop}} 0 {{step}}
+.tran 1p {{stop}} 0 {{step}}{{uic}}
 {{control}}
 .end
