@@ -33,7 +33,7 @@ set point_more    0.5e-9
 set point_tries   3
 set search_step   0.010
 
-# 200 steps a cycle, and 1 ps after a stall or a failed operating point
+# 200 steps a cycle, and 1 ps after a stall
 set run_step      1.25p
 set retry_step    1p
 
@@ -157,13 +157,13 @@ proc clamp_lines {band} {
     return [join $lines \n]
 }
 
-# Deck text of one session: ring from its own mode at one vctrl. A uic deck
-# starts from the window sweep's bias and the clamp pattern instead of an
-# operating point.
-proc deck {circuit band vctrl stop step {kind op}} {
+# Deck text of one session: ring from its own mode at one vctrl. An
+# operating point starts from nodeset, if given, and a uic deck from the
+# window sweep's bias and the clamp pattern instead of an operating point.
+proc deck {circuit band vctrl stop step {kind op} {nodeset ""}} {
     global bias_table
     lassign $circuit path top
-    set ic ""
+    set ic $nodeset
     if {$kind eq "uic"} {
         set nodes {}
         dict for {node value} [bench::bias_at $bias_table $vctrl] {
@@ -247,11 +247,12 @@ proc last_values {chan tag nodes} {
 # zero. With a guide (a seed's vbn_nominal, slope_vbn, slope_vbp, low, high
 # and limit), vctrl moves to the seed's first guess and vbn and vbp are
 # preset along the sweep's slopes. Every clamp opens preset_time later.
-# Returns the release time and vctrl, or stall.
+# Returns the release time and vctrl, no_point when the operating point or
+# the clamped start fails, or stall.
 proc start {chan tag vctrl band hold {guide {}}} {
     global preset_time clamp_ohms open_ohms replica_limit float_share
     set limit [expr {[dict exists $guide limit] ? [dict get $guide limit] : $replica_limit}]
-    if {[advance $chan run $hold $tag]} { return stall }
+    if {[advance $chan run $hold $tag]} { return no_point }
     set ring [dict keys [clamp_levels]]
     set point [last_values $chan $tag [list vbn vbp xspacing.xbias.replica {*}$ring]]
     if {abs([dict get $point replica] - $vctrl) > $limit} {
@@ -315,9 +316,9 @@ proc retune {tag text wave hold stop run} {
 
     set chan [bench::session_open $tag $text]
     set started [start $chan $tag $vctrl $band $hold $run]
-    if {$started eq "stall"} {
+    if {$started in {stall no_point}} {
         bench::session_close $chan
-        return stall
+        return $started
     }
     lassign $started since vctrl
     set check [expr {$since + $settle_skip + $first_check}]
@@ -381,17 +382,24 @@ proc retune {tag text wave hold stop run} {
     }
 }
 
-# One seed from its operating point at the run step, and again after a stall
-# or a failed operating point from a uic start at the retry step, held
-# uic_hold while the bias settles.
+# One seed from its operating point, and again from a uic start held
+# uic_hold while the bias settles when the operating point fails, at the
+# retry step after a stall.
 proc retune_seed {tag run} {
     global clamp_release uic_hold run_step retry_step run_limit
     set result [retune $tag [dict get $run text] [dict get $run wave] $clamp_release $run_limit $run]
-    if {$result ne "stall"} { return $result }
-    bench::note "$tag: stalled or no operating point at maximum step $run_step"
-    set result [retune ${tag}_retry [dict get $run retry] [dict get $run wave] $uic_hold \
-        [expr {$run_limit + $uic_hold}] $run]
-    if {$result eq "stall"} { bench::fail "$tag: stalled at maximum step $retry_step" }
+    if {$result ni {stall no_point}} { return $result }
+    set text [dict get $run retry]
+    if {$result eq "stall"} {
+        bench::note "$tag: stalled at maximum step $run_step"
+        if {![regsub {(?n)^(\.tran \S+ \S+ 0 )\S+ uic$} $text "\\1$retry_step uic" text]} {
+            bench::fail "$tag: no .tran line to retry"
+        }
+    } else {
+        bench::note "$tag: no operating point, started from uic"
+    }
+    set result [retune ${tag}_retry $text [dict get $run wave] $uic_hold [expr {$run_limit + $uic_hold}] $run]
+    if {$result in {stall no_point}} { bench::fail "$tag: stalled from its uic start" }
     return $result
 }
 
@@ -420,20 +428,20 @@ proc run_seeds {runs} {
 # on until its last two cycles agree within 1 %.
 set periods {}
 proc ring_period {band vctrl} {
-    global point_run point_more point_tries settle_skip run_step retry_step clamp_release uic_hold nominal periods outputs
+    global point_run point_more point_tries settle_skip run_step clamp_release uic_hold nominal periods outputs
     if {[dict exists $periods $band,$vctrl]} { return [dict get $periods $band,$vctrl] }
     set tag point_b${band}_[string map {. _} $vctrl]
     set wave [file join $bench::dir $tag.txt]
     set stop [expr {$point_run + $point_tries * $point_more + 1e-9}]
     set chan [bench::session_open $tag [deck $nominal $band $vctrl $stop $run_step]]
     set started [start $chan $tag $vctrl $band $clamp_release]
-    if {$started eq "stall"} {
+    if {$started in {stall no_point}} {
         bench::session_close $chan
-        bench::note "$tag: stalled or no operating point at maximum step $run_step"
+        bench::note "$tag: no operating point, started from uic"
         set stop [expr {$stop + $uic_hold}]
-        set chan [bench::session_open ${tag}_retry [deck $nominal $band $vctrl $stop $retry_step uic]]
+        set chan [bench::session_open ${tag}_retry [deck $nominal $band $vctrl $stop $run_step uic]]
         set started [start $chan ${tag}_retry $vctrl $band $uic_hold]
-        if {$started eq "stall"} { bench::fail "$tag: stalled at maximum step $retry_step" }
+        if {$started in {stall no_point}} { bench::fail "$tag: stalled from its uic start" }
     }
     set since [lindex $started 0]
     set until [expr {$since + $point_run}]
@@ -461,6 +469,28 @@ proc nominal_vbn {band vctrl} {
     set point [operating_point $tag [deck $nominal $band $vctrl 1e-9 $run_step] $vctrl]
     if {$point eq "stall"} { bench::fail "$tag: no operating point" }
     return [dict get $point vbn]
+}
+
+# .nodeset lines of every circuit node of the ring without mismatch at vctrl,
+# held in its pattern.
+proc nominal_nodeset {band vctrl} {
+    global nominal run_step
+    set tag nodeset_b${band}_[string map {. _} $vctrl]
+    set text [string map {".save " "* .save "} [deck $nominal $band $vctrl 1e-9 $run_step]]
+    set chan [bench::session_open $tag $text]
+    set output [bench::session_send $chan "op\nprint all"]
+    bench::session_close $chan
+    if {[bench::stalled $output]} { bench::fail "$tag: no operating point" }
+    set values {}
+    foreach {-> node value} [regexp -all -inline -line {^(x[\w.]+|[pn][0-3]|vb[np]) = (\S+)$} $output] {
+        if {[string is double -strict $value]} { lappend values [format "v(%s)=%.5f" $node $value] }
+    }
+    if {[llength $values] < 100} { bench::fail "$tag: [llength $values] node voltages" }
+    set lines {}
+    for {set index 0} {$index < [llength $values]} {incr index 6} {
+        lappend lines ".nodeset [join [lrange $values $index [expr {$index + 5}]]]"
+    }
+    return [join $lines \n]
 }
 
 # ---- Job mode ----------------------------------------------------------------------
@@ -539,6 +569,7 @@ set above [bench::bias_at $bias_table [expr {$lock + 0.005}]]
 set slope_vbn [expr {([dict get $above vbn] - [dict get $below vbn]) / 0.01}]
 set slope_vbp [expr {([dict get $above vbp] - [dict get $below vbp]) / 0.01}]
 set vbn_nominal [nominal_vbn $band $lock]
+set nodeset [nominal_nodeset $band $lock]
 bench::note [format "vbn %.4f V at the lock point, slopes %.3f (vbn) and %.3f (vbp) V/V" $vbn_nominal $slope_vbn $slope_vbp]
 cpu_step lock_point
 
@@ -549,8 +580,8 @@ set runs {}
 for {set seed 0} {$seed <= $seeds} {incr seed} {
     set circuit [expr {$seed == 0 ? $nominal : [circuit $seed]}]
     dict set runs seed_$seed [dict create \
-        text        [deck $circuit $band $lock $run_limit $run_step] \
-        retry       [deck $circuit $band $lock [expr {$run_limit + $uic_hold}] $retry_step uic] \
+        text        [deck $circuit $band $lock $run_limit $run_step op $nodeset] \
+        retry       [deck $circuit $band $lock [expr {$run_limit + $uic_hold}] $run_step uic] \
         wave        [file join $bench::dir seed_$seed.txt] \
         band        $band \
         vctrl       $lock \

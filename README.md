@@ -178,26 +178,56 @@ include every child.
 The spacing bench (`bench/spacing.tcl`) runs the loaded ring of the ring
 bench with its replica bias in the band nearest 4.0 GHz. Its lock point is
 found by ring points from the middle of the tuning window in 10 mV steps,
-and the band's gain is taken from the two points either side of it. Every
+and the band's gain is taken from the two points either side of it. Each
+point starts from the clamps described below and is read over the whole
+cycles from 0.2 to 1.5 ns after their release, and it runs on by 0.5 ns, at
+most three times, while its last two cycles differ by more than 1 %. Every
 device carries a threshold offset (delvtrand) drawn from a seeded generator
 with a sigma of 15 mV divided by the square root of its fin count, and every
 instance of a cell gets its own copy of the subcircuit, written by
 `model/spacing.py`. Seed 0 carries no offset and gives the systematic
 figure, and seeds 1 to 30 run at ss.
 
+Every run starts from clamps instead of a uic start. The ring nodes are held
+through 100 Ohm at an eight-phase pattern (each stage's outputs at the
+supply and 0.3 V below it), and so are the band bank nodes below the open
+switches, which otherwise float on their unit capacitors. The operating
+point is found with these clamps in place, so the bias starts at its
+settled levels. After 20 ps each floating node is moved to 0.98 of its ring
+node's distance from the mean of the ring nodes (the share of a ring node's
+swing that reaches it through its unit, read from a run at ss), which is
+where the running ring centres it, and every clamp opens 50 ps later. The
+ring then runs at its own period within 0.2 % from its first cycle. A start
+with those nodes at their leakage level, as a uic start or an operating
+point without their clamps leaves them, puts up to 1.2 ps of spacing error
+on stage 0 that decays over nanoseconds. The operating point of the replica
+output must lie within 10 mV of vctrl without mismatch and within 60 mV
+with it, about six sigma of the replica amplifier's input offset. For some
+seeds the operating point does not converge (source stepping and gmin
+stepping both fail), and those seeds run again from a uic start at the
+window sweep's bias with the clamps held for 2 ns at a 1 ps step.
+
 Mismatch moves the ring's period at the lock point by up to 16 %, which the
 loop tunes out, so each seed is retuned to 250 ps in its own ngspice session
-at a 1.25 ps maximum step. The first 0.5 ns after the start and after each
-move of vctrl are skipped, and the next three cycles estimate the period the
-ring settles to. While that estimate lies more than 0.5 ps from 250 ps, the
-run stops, vctrl moves by the band's gain and the run resumes. The seed is
-settled when the estimate lies within 0.5 ps and every whole cycle of the
-last 1 ns lies within 1 ps of 250 ps. Over those cycles the deviation of
-each adjacent pair of the eight phases (the rising and falling zero
-crossings of the four stage outputs) from 31.25 ps is taken without
-scaling. A seed that needs more than six moves, or has not settled by 9 ns,
-fails the bench. err_ps is the worst over seeds, pairs and cycles, and the
-log gives each seed's retuned vctrl and steps.
+at a 1.25 ps maximum step. Its first vctrl is the one at which its vbn, read
+at the operating point at the lock point, equals that of the ring without
+mismatch there, moved along the slope of the window sweep. The first
+0.2 ns after the release and after each move of vctrl are skipped, and the
+next three cycles estimate the period the ring settles to. While that
+estimate lies more than 0.5 ps from 250 ps, the run stops, vctrl moves by
+the band's gain (from the second move on by the seed's own gain between its
+last two points), vbn and vbp are held for 50 ps through 100 Ohm at their
+means over the last cycle moved along the sweep's slopes, and the run
+resumes. The ring then runs at its new period from the first cycle after
+the move. The seed is settled when the estimate lies within 0.5 ps and every
+whole cycle of the last 1 ns, at least three, lies within 1 ps of 250 ps.
+Over those cycles the deviation of each adjacent pair of the eight phases
+(the rising and falling zero crossings of the four stage outputs) from
+31.25 ps is taken without scaling. A seed that needs more than six moves, or
+has not settled by 9 ns, fails the bench. err_ps is the worst over seeds,
+pairs and cycles, and the log gives each seed's first and retuned vctrl,
+its steps and the CPU seconds of every step (`cpu: STEP N s`) and of the
+whole bench (`cpu: total N s`).
 
 The model bench (`bench/model.tcl`) measures the blocks behind the loop model
 at its corner and writes their parameter set to PARAMS.json in its run
