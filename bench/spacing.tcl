@@ -71,6 +71,10 @@ set float_share   0.98
 set replica_limit   0.010
 set replica_seeds   0.060
 
+# Runs start from an operating point until one of the ring without mismatch
+# fails, as at tt and ff, and from uic after that.
+set use_point 1
+
 set vdd $bench::vdd
 foreach path [list [bench::path spice ring.sp] [bench::path spice divider.sp] \
         [bench::path bench decks ring_loaded.sp] [bench::path bench decks spacing_circuit.sp]] {
@@ -387,15 +391,18 @@ proc retune {tag text wave hold stop run} {
 # retry step after a stall.
 proc retune_seed {tag run} {
     global clamp_release uic_hold run_step retry_step run_limit
-    set result [retune $tag [dict get $run text] [dict get $run wave] $clamp_release $run_limit $run]
-    if {$result ni {stall no_point}} { return $result }
+    set result no_point
+    if {[dict get $run use_point]} {
+        set result [retune $tag [dict get $run text] [dict get $run wave] $clamp_release $run_limit $run]
+        if {$result ni {stall no_point}} { return $result }
+    }
     set text [dict get $run retry]
     if {$result eq "stall"} {
         bench::note "$tag: stalled at maximum step $run_step"
         if {![regsub {(?n)^(\.tran \S+ \S+ 0 )\S+ uic$} $text "\\1$retry_step uic" text]} {
             bench::fail "$tag: no .tran line to retry"
         }
-    } else {
+    } elseif {[dict get $run use_point]} {
         bench::note "$tag: no operating point, started from uic"
     }
     set result [retune ${tag}_retry $text [dict get $run wave] $uic_hold [expr {$run_limit + $uic_hold}] $run]
@@ -428,19 +435,26 @@ proc run_seeds {runs} {
 # on until its last two cycles agree within 1 %.
 set periods {}
 proc ring_period {band vctrl} {
-    global point_run point_more point_tries settle_skip run_step clamp_release uic_hold nominal periods outputs
+    global point_run point_more point_tries settle_skip run_step clamp_release uic_hold nominal periods outputs \
+        use_point
     if {[dict exists $periods $band,$vctrl]} { return [dict get $periods $band,$vctrl] }
     set tag point_b${band}_[string map {. _} $vctrl]
     set wave [file join $bench::dir $tag.txt]
     set stop [expr {$point_run + $point_tries * $point_more + 1e-9}]
-    set chan [bench::session_open $tag [deck $nominal $band $vctrl $stop $run_step]]
-    set started [start $chan $tag $vctrl $band $clamp_release]
+    set started no_point
+    if {$use_point} {
+        set chan [bench::session_open $tag [deck $nominal $band $vctrl $stop $run_step]]
+        set started [start $chan $tag $vctrl $band $clamp_release]
+        if {$started in {stall no_point}} {
+            bench::session_close $chan
+            bench::note "$tag: no operating point, every later run starts from uic"
+            set use_point 0
+        }
+    }
     if {$started in {stall no_point}} {
-        bench::session_close $chan
-        bench::note "$tag: no operating point, started from uic"
         set stop [expr {$stop + $uic_hold}]
-        set chan [bench::session_open ${tag}_retry [deck $nominal $band $vctrl $stop $run_step uic]]
-        set started [start $chan ${tag}_retry $vctrl $band $uic_hold]
+        set chan [bench::session_open $tag [deck $nominal $band $vctrl $stop $run_step uic]]
+        set started [start $chan $tag $vctrl $band $uic_hold]
         if {$started in {stall no_point}} { bench::fail "$tag: stalled from its uic start" }
     }
     set since [lindex $started 0]
@@ -462,17 +476,26 @@ proc ring_period {band vctrl} {
     return $period
 }
 
-# vbn of the ring without mismatch at vctrl, held in its pattern.
+# vbn of the ring without mismatch at vctrl, held in its pattern: at its
+# operating point, or at the end of the uic hold.
 proc nominal_vbn {band vctrl} {
-    global nominal run_step
+    global nominal run_step uic_hold use_point
     set tag lock_b${band}_[string map {. _} $vctrl]
-    set point [operating_point $tag [deck $nominal $band $vctrl 1e-9 $run_step] $vctrl]
-    if {$point eq "stall"} { bench::fail "$tag: no operating point" }
+    if {$use_point} {
+        set point [operating_point $tag [deck $nominal $band $vctrl 1e-9 $run_step] $vctrl]
+        if {$point ne "stall"} { return [dict get $point vbn] }
+        bench::note "$tag: no operating point, every later run starts from uic"
+        set use_point 0
+    }
+    set chan [bench::session_open $tag [deck $nominal $band $vctrl [expr {2 * $uic_hold}] $run_step uic]]
+    if {[advance $chan run $uic_hold $tag]} { bench::fail "$tag: stalled from its uic start" }
+    set point [last_values $chan $tag vbn]
+    bench::session_close $chan
     return [dict get $point vbn]
 }
 
 # .nodeset lines of every circuit node of the ring without mismatch at vctrl,
-# held in its pattern.
+# held in its pattern, or none without an operating point.
 proc nominal_nodeset {band vctrl} {
     global nominal run_step
     set tag nodeset_b${band}_[string map {. _} $vctrl]
@@ -480,7 +503,10 @@ proc nominal_nodeset {band vctrl} {
     set chan [bench::session_open $tag $text]
     set output [bench::session_send $chan "op\nprint all"]
     bench::session_close $chan
-    if {[bench::stalled $output]} { bench::fail "$tag: no operating point" }
+    if {[bench::stalled $output]} {
+        bench::note "$tag: no operating point, seeds start without .nodeset"
+        return ""
+    }
     set values {}
     foreach {-> node value} [regexp -all -inline -line {^(x[\w.]+|[pn][0-3]|vb[np]) = (\S+)$} $output] {
         if {[string is double -strict $value]} { lappend values [format "v(%s)=%.5f" $node $value] }
@@ -569,7 +595,7 @@ set above [bench::bias_at $bias_table [expr {$lock + 0.005}]]
 set slope_vbn [expr {([dict get $above vbn] - [dict get $below vbn]) / 0.01}]
 set slope_vbp [expr {([dict get $above vbp] - [dict get $below vbp]) / 0.01}]
 set vbn_nominal [nominal_vbn $band $lock]
-set nodeset [nominal_nodeset $band $lock]
+set nodeset [expr {$use_point ? [nominal_nodeset $band $lock] : ""}]
 bench::note [format "vbn %.4f V at the lock point, slopes %.3f (vbn) and %.3f (vbp) V/V" $vbn_nominal $slope_vbn $slope_vbp]
 cpu_step lock_point
 
@@ -591,7 +617,8 @@ for {set seed 0} {$seed <= $seeds} {incr seed} {
         vbn_nominal $vbn_nominal \
         slope_vbn   $slope_vbn \
         slope_vbp   $slope_vbp \
-        limit       [expr {$seed == 0 ? $replica_limit : $replica_seeds}]]
+        limit       [expr {$seed == 0 ? $replica_limit : $replica_seeds}] \
+        use_point   $use_point]
 }
 set results [run_seeds $runs]
 cpu_step seeds

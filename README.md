@@ -200,12 +200,14 @@ where the running ring centres it, and every clamp opens 50 ps later. The
 ring then runs at its own period within 0.2 % from its first cycle. A start
 with those nodes at their leakage level, as a uic start or an operating
 point without their clamps leaves them, puts up to 1.2 ps of spacing error
-on stage 0 that decays over nanoseconds. The operating point of the replica
+on stage 0 that decays over nanoseconds. At the operating point the replica
 output must lie within 10 mV of vctrl without mismatch and within 60 mV
-with it, about six sigma of the replica amplifier's input offset. For some
-seeds the operating point does not converge (source stepping and gmin
-stepping both fail), and those seeds run again from a uic start at the
-window sweep's bias with the clamps held for 2 ns at a 1 ps step.
+with it, about six sigma of the replica amplifier's input offset. Gmin
+stepping always failed on the clamped ring and cost 4 to 6 s before source
+stepping converged, so it is left out, and each seed's operating point
+starts from the node voltages of the ring without mismatch (.nodeset).
+Where source stepping still fails, the seed runs again from a uic start at
+the window sweep's bias with the clamps held for 2 ns.
 
 Mismatch moves the ring's period at the lock point by up to 16 %, which the
 loop tunes out, so each seed is retuned to 250 ps in its own ngspice session
@@ -224,7 +226,8 @@ whole cycle of the last 1 ns, at least three, lies within 1 ps of 250 ps.
 Over those cycles the deviation of each adjacent pair of the eight phases
 (the rising and falling zero crossings of the four stage outputs) from
 31.25 ps is taken without scaling. A seed that needs more than six moves, or
-has not settled by 9 ns, fails the bench. err_ps is the worst over seeds,
+has not settled 9 ns after its start (11 ns from a uic start), fails the
+bench. err_ps is the worst over seeds,
 pairs and cycles, and the log gives each seed's first and retuned vctrl,
 its steps and the CPU seconds of every step (`cpu: STEP N s`) and of the
 whole bench (`cpu: total N s`).
