@@ -33,6 +33,9 @@ set point_more    0.5e-9
 set point_tries   3
 set search_step   0.010
 
+# step of band search points started from uic, 125 steps a cycle at 4 GHz
+set point_step    2p
+
 # 200 steps a cycle, and 1 ps after a stall
 set run_step      1.25p
 set retry_step    1p
@@ -435,15 +438,16 @@ proc run_seeds {runs} {
 # on until its last two cycles agree within 1 %.
 set periods {}
 proc ring_period {band vctrl} {
-    global point_run point_more point_tries settle_skip run_step clamp_release uic_hold nominal periods outputs \
-        use_point
+    global point_run point_more point_tries settle_skip run_step point_step clamp_release uic_hold nominal periods \
+        outputs use_point
     if {[dict exists $periods $band,$vctrl]} { return [dict get $periods $band,$vctrl] }
     set tag point_b${band}_[string map {. _} $vctrl]
     set wave [file join $bench::dir $tag.txt]
     set stop [expr {$point_run + $point_tries * $point_more + 1e-9}]
     set started no_point
+    set step $run_step
     if {$use_point} {
-        set chan [bench::session_open $tag [deck $nominal $band $vctrl $stop $run_step]]
+        set chan [bench::session_open $tag [deck $nominal $band $vctrl $stop $step]]
         set started [start $chan $tag $vctrl $band $clamp_release]
         if {$started in {stall no_point}} {
             bench::session_close $chan
@@ -453,14 +457,15 @@ proc ring_period {band vctrl} {
     }
     if {$started in {stall no_point}} {
         set stop [expr {$stop + $uic_hold}]
-        set chan [bench::session_open $tag [deck $nominal $band $vctrl $stop $run_step uic]]
+        set step $point_step
+        set chan [bench::session_open $tag [deck $nominal $band $vctrl $stop $step uic]]
         set started [start $chan $tag $vctrl $band $uic_hold]
         if {$started in {stall no_point}} { bench::fail "$tag: stalled from its uic start" }
     }
     set since [lindex $started 0]
     set until [expr {$since + $point_run}]
     for {set try 0} {1} {incr try} {
-        if {[advance $chan resume $until $tag]} { bench::fail "$tag: stalled at maximum step $run_step" }
+        if {[advance $chan resume $until $tag]} { bench::fail "$tag: stalled at maximum step $step" }
         bench::session_send $chan "wrdata $wave [join $outputs]"
         set result [bench::figures [bench::python spacing measure $wave [expr {$since + $settle_skip}]] $tag]
         if {[dict get $result last_change] <= 0.01} break
