@@ -60,10 +60,16 @@ set run_limit     9e-9
 # preset_time later. The units' share of each ring node's swing at its
 # floating node (float_share) was read from a run at ss. A move of vctrl
 # presets vbn and vbp through 100 Ohm for preset_time. Where the operating
-# point fails, a uic start holds the clamps for uic_hold.
+# point fails, a uic start holds the clamps for uic_hold, and on by
+# hold_more, at most hold_tries times, while vbn or vbp moves by more than
+# hold_settle in that time.
 set clamp_release 20e-12
 set preset_time   50e-12
 set uic_hold      2e-9
+set hold_more     0.5e-9
+set hold_tries    4
+set hold_settle   0.5e-3
+set hold_extra    [expr {$hold_tries * $hold_more}]
 set clamp_ohms    100
 set open_ohms     1e12
 set float_share   0.98
@@ -254,14 +260,28 @@ proc last_values {chan tag nodes} {
 # zero. With a guide (a seed's vbn_nominal, slope_vbn, slope_vbp, low, high
 # and limit), vctrl moves to the seed's first guess and vbn and vbp are
 # preset along the sweep's slopes. Every clamp opens preset_time later.
-# Returns the release time and vctrl, no_point when the operating point or
-# the clamped start fails, or stall.
+# Returns the release time, vctrl and vbn before the release, no_point when
+# the operating point or the clamped start fails, or stall.
 proc start {chan tag vctrl band hold {guide {}}} {
     global preset_time clamp_ohms open_ohms replica_limit float_share
     set limit [expr {[dict exists $guide limit] ? [dict get $guide limit] : $replica_limit}]
     if {[advance $chan run $hold $tag]} { return no_point }
     set ring [dict keys [clamp_levels]]
     set point [last_values $chan $tag [list vbn vbp xspacing.xbias.replica {*}$ring]]
+
+    # a uic start holds on while vbn or vbp still moves
+    global clamp_release hold_more hold_tries hold_settle
+    for {set try 0} {$hold > $clamp_release && $try < $hold_tries} {incr try} {
+        set hold [expr {$hold + $hold_more}]
+        if {[advance $chan resume $hold $tag]} { return stall }
+        set before $point
+        set point [last_values $chan $tag [list vbn vbp xspacing.xbias.replica {*}$ring]]
+        set moved [expr {max(abs([dict get $point vbn] - [dict get $before vbn]),
+                             abs([dict get $point vbp] - [dict get $before vbp]))}]
+        bench::note [format "%s: vbn and vbp moved by up to %.2f mV in %.1f ns of hold" $tag [expr {$moved * 1e3}] \
+            [expr {$hold_more * 1e9}]]
+        if {$moved <= $hold_settle} break
+    }
     if {abs([dict get $point replica] - $vctrl) > $limit} {
         bench::fail [format "%s: replica output %.4f V at vctrl %.4f V" $tag [dict get $point replica] $vctrl]
     }
@@ -294,7 +314,7 @@ proc start {chan tag vctrl band hold {guide {}}} {
     for {set index 1} {$index <= $count} {incr index} { lappend commands "alter rfloat_$index = $open_ohms" }
     foreach node {vbn vbp} { lappend commands "alter rpreset_$node = $open_ohms" }
     send_all $chan $commands
-    return [list [bench::session_time $chan] $vctrl]
+    return [list [bench::session_time $chan] $vctrl [dict get $point vbn]]
 }
 
 # Mean of vbn and vbp over the last cycle, before a move.
@@ -393,7 +413,7 @@ proc retune {tag text wave hold stop run} {
 # uic_hold while the bias settles when the operating point fails, at the
 # retry step after a stall.
 proc retune_seed {tag run} {
-    global clamp_release uic_hold run_step retry_step run_limit
+    global clamp_release uic_hold hold_extra run_step retry_step run_limit
     set result no_point
     if {[dict get $run use_point]} {
         set result [retune $tag [dict get $run text] [dict get $run wave] $clamp_release $run_limit $run]
@@ -408,7 +428,8 @@ proc retune_seed {tag run} {
     } elseif {[dict get $run use_point]} {
         bench::note "$tag: no operating point, started from uic"
     }
-    set result [retune ${tag}_retry $text [dict get $run wave] $uic_hold [expr {$run_limit + $uic_hold}] $run]
+    set result [retune ${tag}_retry $text [dict get $run wave] $uic_hold [expr {$run_limit + $uic_hold + $hold_extra}] \
+        $run]
     if {$result in {stall no_point}} { bench::fail "$tag: stalled from its uic start" }
     return $result
 }
@@ -438,8 +459,8 @@ proc run_seeds {runs} {
 # on until its last two cycles agree within 1 %.
 set periods {}
 proc ring_period {band vctrl} {
-    global point_run point_more point_tries settle_skip run_step point_step clamp_release uic_hold nominal periods \
-        outputs use_point
+    global point_run point_more point_tries settle_skip run_step point_step clamp_release uic_hold hold_extra \
+        nominal periods outputs use_point
     if {[dict exists $periods $band,$vctrl]} { return [dict get $periods $band,$vctrl] }
     set tag point_b${band}_[string map {. _} $vctrl]
     set wave [file join $bench::dir $tag.txt]
@@ -456,7 +477,7 @@ proc ring_period {band vctrl} {
         }
     }
     if {$started in {stall no_point}} {
-        set stop [expr {$stop + $uic_hold}]
+        set stop [expr {$stop + $uic_hold + $hold_extra}]
         set step $point_step
         set chan [bench::session_open $tag [deck $nominal $band $vctrl $stop $step uic]]
         set started [start $chan $tag $vctrl $band $uic_hold]
@@ -484,7 +505,7 @@ proc ring_period {band vctrl} {
 # vbn of the ring without mismatch at vctrl, held in its pattern: at its
 # operating point, or at the end of the uic hold.
 proc nominal_vbn {band vctrl} {
-    global nominal run_step uic_hold use_point
+    global nominal run_step uic_hold hold_extra use_point
     set tag lock_b${band}_[string map {. _} $vctrl]
     if {$use_point} {
         set point [operating_point $tag [deck $nominal $band $vctrl 1e-9 $run_step] $vctrl]
@@ -492,11 +513,11 @@ proc nominal_vbn {band vctrl} {
         bench::note "$tag: no operating point, every later run starts from uic"
         set use_point 0
     }
-    set chan [bench::session_open $tag [deck $nominal $band $vctrl [expr {2 * $uic_hold}] $run_step uic]]
-    if {[advance $chan run $uic_hold $tag]} { bench::fail "$tag: stalled from its uic start" }
-    set point [last_values $chan $tag vbn]
+    set chan [bench::session_open $tag [deck $nominal $band $vctrl [expr {2 * $uic_hold + $hold_extra}] $run_step uic]]
+    set started [start $chan $tag $vctrl $band $uic_hold]
+    if {$started in {stall no_point}} { bench::fail "$tag: stalled from its uic start" }
     bench::session_close $chan
-    return [dict get $point vbn]
+    return [lindex $started 2]
 }
 
 # .nodeset lines of every circuit node of the ring without mismatch at vctrl,
@@ -612,7 +633,7 @@ for {set seed 0} {$seed <= $seeds} {incr seed} {
     set circuit [expr {$seed == 0 ? $nominal : [circuit $seed]}]
     dict set runs seed_$seed [dict create \
         text        [deck $circuit $band $lock $run_limit $run_step op $nodeset] \
-        retry       [deck $circuit $band $lock [expr {$run_limit + $uic_hold}] $run_step uic] \
+        retry       [deck $circuit $band $lock [expr {$run_limit + $uic_hold + $hold_extra}] $run_step uic] \
         wave        [file join $bench::dir seed_$seed.txt] \
         band        $band \
         vctrl       $lock \
