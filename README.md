@@ -207,7 +207,11 @@ stepping always failed on the clamped ring and cost 4 to 6 s before source
 stepping converged, so it is left out, and each seed's operating point
 starts from the node voltages of the ring without mismatch (.nodeset).
 Where source stepping still fails, the seed runs again from a uic start at
-the window sweep's bias with the clamps held for 2 ns.
+the window sweep's bias, with the clamps held for 2 ns and then on by
+0.5 ns at a time, at most four times, until vbn and vbp move by less than
+0.5 mV in that time. At tt and ff the operating point of the ring without
+mismatch does not converge, so every run there starts from uic, and the
+band search points step at 2 ps.
 
 Mismatch moves the ring's period at the lock point by up to 16 %, which the
 loop tunes out, so each seed is retuned to 250 ps in its own ngspice session
@@ -330,17 +334,36 @@ negative because a higher vctrl or vbp slows the ring.
 
 The ring is scaled for mismatch: each delay cell has 192-fin input pairs,
 tails and loads and 76 fF of fixed load on each output, and the band bank
-units are 18, 36 and 72 fF. Over 30 seeds at ss, each retuned to 4.0 GHz,
-the worst phase spacing error is 1.19 ps (seed 26, pair 4). The retuned
-vctrl spans 0.3984 to 0.4376 V around the lock point of 0.4107 V, and every
-seed settled within three moves of vctrl, 25 of them in two. Scaled to
-250 ps, the same cycles give 1.20 ps, close to the 1.19 ps of the earlier
-open-ring runs at a fixed vctrl, whose 5.29 ps unscaled figure was almost
-all the period's own error. Without mismatch the error is 0.085 ps at ss,
-and 0.033 and 0.019 ps at tt and ff. These figures come from the spacing
-bench outside signoff at commit cf70766 on 2026-12-21 (`SPACING_JOBS=2
-tclsh scripts/run_bench.tcl spacing ss`, and the same at tt and ff with one
-job), 1726 CPU s at ss.
+units are 18, 36 and 72 fF. In the CI run of e4c0b1e, over 30 seeds at ss
+each retuned to 4.0 GHz from a uic start, the worst phase spacing error was
+1.19 ps (seed 26, pair 4). The retuned vctrl spanned 0.3984 to 0.4376 V
+around the lock point of 0.4107 V, and every seed settled within three
+moves of vctrl, 25 of them in two. Scaled to 250 ps, the same cycles gave
+1.20 ps, close to the 1.19 ps of the earlier open-ring runs at a fixed
+vctrl, whose 5.29 ps unscaled figure was almost all the period's own error.
+Without mismatch the error was 0.085 ps at ss, and 0.033 and 0.019 ps at tt
+and ff.
+
+From the clamp start the worst error over the same seeds is 1.25 ps (seed
+7, pair 2), and 1.20 ps scaled. The retuned vctrl spans 0.3983 to 0.4378 V
+around a lock point of 0.4100 V. Two seeds settled at their first vctrl,
+26 after one move and two after two, and six of them started from uic. Seed
+by seed the scaled figure moved by 0.01 ps on average (standard deviation
+0.016 ps) and the unscaled one by -0.13 to +0.08 ps, because a settled
+cycle may lie up to 1 ps from 250 ps and each unscaled pair carries an
+eighth of that. Seeds 7 and 26 read 1.168 and 1.192 ps from the uic start
+and 1.248 and 1.167 ps from the clamps. Without mismatch the error is
+0.052 ps at ss, 0.042 ps at tt and 0.002 ps at ff. The 0.085 ps at ss from
+the uic start was mostly the start's own error on stage 0, which decays
+over nanoseconds. The lock point moved from 0.4107 to 0.4100 V because the
+3 ns uic points were still drifting. These figures come from the spacing
+bench outside signoff at commit f134ef8 on 2026-12-22 (`SPACING_JOBS=2
+tclsh scripts/run_bench.tcl spacing ss`, and tt and ff with one job), which
+took 497, 96 and 148 CPU s at ss, tt and ff on a shared machine. The bench
+before the clamp start (commit c56d44b, with the figures of the CI run)
+took 738, 98 and 146 CPU s there. CPU seconds grow with the machine's load,
+so both benches also ran side by side at ss with one job each (c56d44b and
+a2db82e), in 837 and 590 CPU s.
 
 The lock times follow from the start-up wait of 480 cycles, sized from the
 ss start-up and tap, the search and four lock windows, since the loop pulls
