@@ -263,14 +263,13 @@ proc last_values {chan tag nodes} {
 # Returns the release time, vctrl and vbn before the release, no_point when
 # the operating point or the clamped start fails, or stall.
 proc start {chan tag vctrl band hold {guide {}}} {
-    global preset_time clamp_ohms open_ohms replica_limit float_share
+    global preset_time clamp_ohms open_ohms replica_limit float_share clamp_release hold_more hold_tries hold_settle
     set limit [expr {[dict exists $guide limit] ? [dict get $guide limit] : $replica_limit}]
     if {[advance $chan run $hold $tag]} { return no_point }
     set ring [dict keys [clamp_levels]]
     set point [last_values $chan $tag [list vbn vbp xspacing.xbias.replica {*}$ring]]
 
     # a uic start holds on while vbn or vbp still moves
-    global clamp_release hold_more hold_tries hold_settle
     for {set try 0} {$hold > $clamp_release && $try < $hold_tries} {incr try} {
         set hold [expr {$hold + $hold_more}]
         if {[advance $chan resume $hold $tag]} { return stall }
@@ -336,7 +335,7 @@ proc bias_means {chan tag from to} {
 
 # One seed's session from its first guess: the ring is checked every
 # check_every, and vctrl moves on each retune until a window settles.
-# Returns stall, or the window's figures with the seed's vctrl.
+# Returns stall, no_point, or the window's figures with the seed's vctrl.
 proc retune {tag text wave hold stop run} {
     global settle_skip first_check check_every window retune_steps outputs preset_time clamp_ohms open_ohms
     foreach key {band vctrl gain low high slope_vbn slope_vbp} { set $key [dict get $run $key] }
