@@ -181,26 +181,63 @@ include every child.
 The spacing bench (`bench/spacing.tcl`) runs the loaded ring of the ring
 bench with its replica bias in the band nearest 4.0 GHz. Its lock point is
 found by ring points from the middle of the tuning window in 10 mV steps,
-and the band's gain is taken from the two points either side of it. Every
+and the band's gain is taken from the two points either side of it. Each
+point starts from the clamps described below and is read over the whole
+cycles from 0.2 to 1.5 ns after their release, and it runs on by 0.5 ns, at
+most three times, while its last two cycles differ by more than 1 %. Every
 device carries a threshold offset (delvtrand) drawn from a seeded generator
 with a sigma of 15 mV divided by the square root of its fin count, and every
 instance of a cell gets its own copy of the subcircuit, written by
 `model/spacing.py`. Seed 0 carries no offset and gives the systematic
 figure, and seeds 1 to 30 run at ss.
 
+Every run starts from clamps instead of a uic start. The ring nodes are held
+through 100 Ohm at an eight-phase pattern (each stage's outputs at the
+supply and 0.3 V below it), and so are the band bank nodes below the open
+switches, which otherwise float on their unit capacitors. The operating
+point is found with these clamps in place, so the bias starts at its
+settled levels. After 20 ps each floating node is moved to 0.98 of its ring
+node's distance from the mean of the ring nodes (the share of a ring node's
+swing that reaches it through its unit, read from a run at ss), which is
+where the running ring centres it, and every clamp opens 50 ps later. The
+ring then runs at its own period within 0.2 % from its first cycle. A start
+with those nodes at their leakage level, as a uic start or an operating
+point without their clamps leaves them, puts up to 1.2 ps of spacing error
+on stage 0 that decays over nanoseconds. At the operating point the replica
+output must lie within 10 mV of vctrl without mismatch and within 60 mV
+with it, about six sigma of the replica amplifier's input offset. Gmin
+stepping always failed on the clamped ring and cost 4 to 6 s before source
+stepping converged, so it is left out, and each seed's operating point
+starts from the node voltages of the ring without mismatch (.nodeset).
+Where source stepping still fails, the seed runs again from a uic start at
+the window sweep's bias, with the clamps held for 2 ns and then on by
+0.5 ns at a time, at most four times, until vbn and vbp move by less than
+0.5 mV in that time. At tt and ff the operating point of the ring without
+mismatch does not converge, so every run there starts from uic, and the
+band search points step at 2 ps.
+
 Mismatch moves the ring's period at the lock point by up to 16 %, which the
 loop tunes out, so each seed is retuned to 250 ps in its own ngspice session
-at a 1.25 ps maximum step. The first 0.5 ns after the start and after each
-move of vctrl are skipped, and the next three cycles estimate the period the
-ring settles to. While that estimate lies more than 0.5 ps from 250 ps, the
-run stops, vctrl moves by the band's gain and the run resumes. The seed is
-settled when the estimate lies within 0.5 ps and every whole cycle of the
-last 1 ns lies within 1 ps of 250 ps. Over those cycles the deviation of
-each adjacent pair of the eight phases (the rising and falling zero
-crossings of the four stage outputs) from 31.25 ps is taken without
-scaling. A seed that needs more than six moves, or has not settled by 9 ns,
-fails the bench. err_ps is the worst over seeds, pairs and cycles, and the
-log gives each seed's retuned vctrl and steps.
+at a 1.25 ps maximum step. Its first vctrl is the one at which its vbn, read
+at the operating point at the lock point, equals that of the ring without
+mismatch there, moved along the slope of the window sweep. The first
+0.2 ns after the release and after each move of vctrl are skipped, and the
+next three cycles estimate the period the ring settles to. While that
+estimate lies more than 0.5 ps from 250 ps, the run stops, vctrl moves by
+the band's gain (from the second move on by the seed's own gain between its
+last two points), vbn and vbp are held for 50 ps through 100 Ohm at their
+means over the last cycle moved along the sweep's slopes, and the run
+resumes. The ring then runs at its new period from the first cycle after
+the move. The seed is settled when the estimate lies within 0.5 ps and every
+whole cycle of the last 1 ns, at least three, lies within 1 ps of 250 ps.
+Over those cycles the deviation of each adjacent pair of the eight phases
+(the rising and falling zero crossings of the four stage outputs) from
+31.25 ps is taken without scaling. A seed that needs more than six moves, or
+has not settled 9 ns after its start (11 ns from a uic start), fails the
+bench. err_ps is the worst over seeds,
+pairs and cycles, and the log gives each seed's first and retuned vctrl,
+its steps and the CPU seconds of every step (`cpu: STEP N s`) and of the
+whole bench (`cpu: total N s`).
 
 The model bench (`bench/model.tcl`) measures the blocks behind the loop model
 at its corner and writes their parameter set to PARAMS.json in its run folder.
@@ -326,17 +363,36 @@ negative because a higher vctrl or vbp slows the ring.
 
 The ring is scaled for mismatch: each delay cell has 192-fin input pairs,
 tails and loads and 76 fF of fixed load on each output, and the band bank
-units are 18, 36 and 72 fF. Over 30 seeds at ss, each retuned to 4.0 GHz,
-the worst phase spacing error is 1.19 ps (seed 26, pair 4). The retuned
-vctrl spans 0.3984 to 0.4376 V around the lock point of 0.4107 V, and every
-seed settled within three moves of vctrl, 25 of them in two. Scaled to
-250 ps, the same cycles give 1.20 ps, close to the 1.19 ps of the earlier
-open-ring runs at a fixed vctrl, whose 5.29 ps unscaled figure was almost
-all the period's own error. Without mismatch the error is 0.085 ps at ss,
-and 0.033 and 0.019 ps at tt and ff. These figures come from the spacing
-bench outside signoff at commit cf70766 on 2026-12-21 (`SPACING_JOBS=2
-tclsh scripts/run_bench.tcl spacing ss`, and the same at tt and ff with one
-job), 1726 CPU s at ss.
+units are 18, 36 and 72 fF. In the CI run of e4c0b1e, over 30 seeds at ss
+each retuned to 4.0 GHz from a uic start, the worst phase spacing error was
+1.19 ps (seed 26, pair 4). The retuned vctrl spanned 0.3984 to 0.4376 V
+around the lock point of 0.4107 V, and every seed settled within three
+moves of vctrl, 25 of them in two. Scaled to 250 ps, the same cycles gave
+1.20 ps, close to the 1.19 ps of the earlier open-ring runs at a fixed
+vctrl, whose 5.29 ps unscaled figure was almost all the period's own error.
+Without mismatch the error was 0.085 ps at ss, and 0.033 and 0.019 ps at tt
+and ff.
+
+From the clamp start the worst error over the same seeds is 1.25 ps (seed
+7, pair 2), and 1.20 ps scaled. The retuned vctrl spans 0.3983 to 0.4378 V
+around a lock point of 0.4100 V. Two seeds settled at their first vctrl,
+26 after one move and two after two, and six of them started from uic. Seed
+by seed the scaled figure moved by 0.01 ps on average (standard deviation
+0.016 ps) and the unscaled one by -0.13 to +0.08 ps, because a settled
+cycle may lie up to 1 ps from 250 ps and each unscaled pair carries an
+eighth of that. Seeds 7 and 26 read 1.168 and 1.192 ps from the uic start
+and 1.248 and 1.167 ps from the clamps. Without mismatch the error is
+0.052 ps at ss, 0.042 ps at tt and 0.002 ps at ff. The 0.085 ps at ss from
+the uic start was mostly the start's own error on stage 0, which decays
+over nanoseconds. The lock point moved from 0.4107 to 0.4100 V because the
+3 ns uic points were still drifting. These figures come from the spacing
+bench outside signoff at commit f134ef8 on 2026-12-22 (`SPACING_JOBS=2
+tclsh scripts/run_bench.tcl spacing ss`, and tt and ff with one job), which
+took 497, 96 and 148 CPU s at ss, tt and ff on a shared machine. The bench
+before the clamp start (commit c56d44b, with the figures of the CI run)
+took 738, 98 and 146 CPU s there. CPU seconds grow with the machine's load,
+so both benches also ran side by side at ss with one job each (c56d44b and
+a2db82e), in 837 and 590 CPU s.
 
 The lock times follow from the start-up wait of 480 cycles, sized from the
 ss start-up and tap, the search and four lock windows, since the loop pulls
