@@ -1046,6 +1046,59 @@ cause found and the fix made. The run that showed it is named.
    294 CPU s on a machine loaded to 6 or 7 (run_bench model at 0cfa293,
    2026-12-22).
 
+5.27 Floating band bank nodes skewed stage 0 after a start
+   In runs at ss (band 0, vctrl 0.4107 V, seed 0, spacing deck at
+   c56d44b), a ring started from an operating point with its nodes clamped
+   in the eight-phase pattern ran at 248.2 ps in its first cycle and
+   250.8 ps after 2.7 ns, and pair 0 read -1.18 ps, falling to -0.10 ps at
+   3.7 ns. The band bank nodes below the open switches float on their unit
+   capacitors near 0 V, whatever level their ring node starts at. Once the
+   ring runs, the p and n nodes of a stage sit up to 0.25 V apart and
+   approach each other over tens of nanoseconds. A uic start leaves them
+   the same way, and the 0.085 ps at ss without mismatch was mostly this.
+   The clamp start holds each of them at 0.98 of its ring node's distance
+   from the mean of the ring nodes until the release. The ring then runs
+   within 0.2 % of its period from its first cycle, and seed 0 reads
+   0.052 ps (spacing bench at ss, f134ef8).
+
+5.28 Clamped spacing ring without an operating point for some seeds
+   Gmin stepping always failed on the clamped ring and cost 4 to 6 s before
+   source stepping converged, so it is left out. Source stepping alone
+   failed for 9 of 31 seeds at ss (at xconv0.amp_b and xbias.amp_d).
+   Starting each seed's operating point from the node voltages of the ring
+   without mismatch (.nodeset) left six failures (seeds 12, 13, 16, 17, 25
+   and 30), and at tt and ff the ring without mismatch fails too. Those
+   runs start from uic at the window sweep's bias, with the clamps held for
+   2 ns and then on by 0.5 ns, at most four times, while vbn or vbp moves
+   by more than 0.5 mV. Seeds 6, 9 and 10, run both ways, agree within
+   0.006 ps (spacing bench at ss, 10b287f and 6aed3d1).
+
+5.29 A second operating point in one session ended in NaN
+   In a spacing session at ss, an op, then alter of vctrl (even to its own
+   value), then a second op ended with every node at NaN ("Timestep too
+   small; trouble with node vdd"), while the same analysis in a fresh
+   session converged. The bench takes each operating point from the run's
+   own transient and moves vctrl by alter only after it (spacing bench,
+   9317a8f).
+
+5.30 The bias took 0.45 ns to follow a move of vctrl
+   A 10 mV step of vctrl on the running ring (ss, seed 0, deck at c56d44b)
+   moved the period by about 18 ps, by 6.25, 3.73, 2.13 and 1.13 ps in
+   successive cycles, a time constant of about 0.45 ns, so each move of
+   the retune cost a 0.5 ns skip and three extrapolated cycles. vbn and
+   vbp are now held for 50 ps through 100 Ohm at their means over the last
+   cycle, moved along the window sweep's slopes (-1.01 and 0.91 V/V at
+   ss). The first whole cycle after the move is then within 0.06 ps of the
+   new period (spacing bench, f134ef8).
+
+5.31 A 2 ns uic hold at tt left seed 0 drifting at its first check
+   At tt with a 2 ns hold, seed 0 settled at its first check while its
+   cycles ran 250.97, 250.65 and 250.21 ps, and read 0.097 ps unscaled
+   (0.029 ps scaled). vbn and vbp had moved by only 0.08 mV in the last
+   0.5 ns of the hold, so the node still settling is not known. With at
+   least one further 0.5 ns of hold, seed 0 reads 0.042 ps after one move
+   (spacing bench at tt, 64cf54d and f134ef8).
+
 6 Control logic
 ---------------
 
