@@ -926,8 +926,6 @@ def figures(params):
 # ---- Phase-step response ---------------------------------------------------
 
 TAIL = 10
-# cycles after which the model of a short comparison is taken as settled
-SHORT_SETTLE = 200
 
 
 def trajectory(params, band, step, cycles, offset=0.0):
@@ -964,9 +962,9 @@ def trajectory(params, band, step, cycles, offset=0.0):
     return errors, np.array(vctrl)
 
 
-def read_transistor(path, period, least=2 * TAIL):
+def read_transistor(path, period, least=2 * TAIL, times=False):
     """Phase errors (seconds) and vctrl of the transistor loop from the loop bench's CSV, one a
-    reference cycle."""
+    reference cycle; with times, the reference edge times first."""
     path = Path(path)
     if not path.is_file():
         raise ValueError(f"{path}: no such file")
@@ -976,26 +974,26 @@ def read_transistor(path, period, least=2 * TAIL):
     header = [name.strip() for name in lines[0].split(",")]
     if any(name not in header for name in ("time_ns", "phase_error_ps", "vctrl_v")):
         raise ValueError(f"{path}: needs columns time_ns, phase_error_ps and vctrl_v")
-    times, errors, levels = [], [], []
+    edges, errors, levels = [], [], []
     for number, line in enumerate(lines[1:], start=2):
         fields = line.split(",")
         if len(fields) != len(header):
             raise ValueError(f"{path}: line {number} has {len(fields)} fields, expected {len(header)}")
         try:
-            times.append(float(fields[header.index("time_ns")]) * 1e-9)
+            edges.append(float(fields[header.index("time_ns")]) * 1e-9)
             errors.append(float(fields[header.index("phase_error_ps")]) * 1e-12)
             levels.append(float(fields[header.index("vctrl_v")]))
         except ValueError:
             raise ValueError(f"{path}: line {number} holds a non-numeric field") from None
-    times, errors, levels = np.array(times), np.array(errors), np.array(levels)
+    edges, errors, levels = np.array(edges), np.array(errors), np.array(levels)
     if errors.size < least:
         raise ValueError(f"{path}: {errors.size} cycles, at least {least} needed")
-    if not all(np.all(np.isfinite(values)) for values in (times, errors, levels)):
+    if not all(np.all(np.isfinite(values)) for values in (edges, errors, levels)):
         raise ValueError(f"{path}: NaN or infinity")
-    spacing = np.diff(times)
+    spacing = np.diff(edges)
     if np.any(np.abs(spacing - period) > 0.02 * period):
         raise ValueError(f"{path}: the errors are not one reference period apart (a cycle is missing)")
-    return errors, levels
+    return (edges, errors, levels) if times else (errors, levels)
 
 
 def matching_step(params, band, first_error, offset=0.0):
@@ -1010,7 +1008,19 @@ def matching_step(params, band, first_error, offset=0.0):
     raise ValueError(f"no model step gives a first error of {first_error:g} s")
 
 
-def compare(transistor, levels, params, band, feedback_period=None, settled=None):
+def start_offset(params, band, feedback_period):
+    """vctrl offset from the band's lock point where the model's ring runs at N over the
+    transistor's feedback period before the enable."""
+    if not feedback_period > 0:
+        raise ValueError("the feedback period must be positive")
+    curve = TuningCurve(params["bands"][str(band)]["vctrl_v"], params["bands"][str(band)]["f_hz"])
+    start = curve.crossing(params["n_div"] / feedback_period / params["frequency_scale"])
+    if start is None:
+        raise ValueError(f"band {band} does not run at {params['n_div'] / feedback_period:g} Hz inside its points")
+    return start - lock_vctrl(params, band)
+
+
+def compare(transistor, levels, params, band, feedback_period=None):
     """Largest per-cycle difference of the transistor and model step responses, each less its
     own final mean, as a percentage of the initial error; with the model's step, vctrl offset
     and trajectory.
@@ -1026,29 +1036,16 @@ def compare(transistor, levels, params, band, feedback_period=None, settled=None
     With feedback_period, the transistor's feedback period before the
     enable, the model's vctrl starts instead where its ring runs at N over
     that period, so the frequency step does not rest on the two K_v agreeing.
-
-    With settled, the static phase error of a transistor run that settled, the
-    transistor record may be shorter than its settling (a run started in
-    lock). It is then taken less that error, and the model less the mean of
-    its own last cycles of a run carried on until it has settled.
     """
     transistor = np.asarray(transistor, dtype=float)
     levels = np.asarray(levels, dtype=float)
-    if settled is not None:
-        transistor = transistor - settled
     first = float(transistor[0])
     if first == 0:
         raise ValueError("the transistor run starts with no phase error")
     params = check_params(params, band)
     lock = lock_vctrl(params, band)
     if feedback_period is not None:
-        if not feedback_period > 0:
-            raise ValueError("the feedback period must be positive")
-        curve = TuningCurve(params["bands"][str(band)]["vctrl_v"], params["bands"][str(band)]["f_hz"])
-        start = curve.crossing(params["n_div"] / feedback_period / params["frequency_scale"])
-        if start is None:
-            raise ValueError(f"band {band} does not run at {params['n_div'] / feedback_period:g} Hz inside its points")
-        offset = start - lock
+        offset = start_offset(params, band, feedback_period)
         step = matching_step(params, band, first, offset)
     else:
         target = float(levels[0] - levels[-TAIL:].mean())
@@ -1061,31 +1058,78 @@ def compare(transistor, levels, params, band, feedback_period=None, settled=None
                 break
         else:
             raise ValueError("no model start matches the transistor's first error and vctrl")
-    if settled is None:
-        model, vctrl = trajectory(params, band, step, transistor.size, offset)
-        percent, worst = step_difference(transistor, model)
-        return percent, worst, step, offset, model, vctrl
-    model, vctrl = trajectory(params, band, step, max(transistor.size, SHORT_SETTLE), offset)
-    percent, worst = short_difference(transistor, model - model[-TAIL:].mean())
-    return percent, worst, step, offset, model[:transistor.size], vctrl[:transistor.size]
+    model, vctrl = trajectory(params, band, step, transistor.size, offset)
+    percent, worst = step_difference(transistor, model)
+    return percent, worst, step, offset, model, vctrl
 
 
-def short_difference(transistor, model):
-    """Largest per-cycle difference of a short transistor trajectory, already less its static
-    error, and the start of a settled model trajectory, as a percentage of the first error."""
-    transistor = np.asarray(transistor, dtype=float)
-    model = np.asarray(model, dtype=float)[:transistor.size]
-    if transistor.ndim != 1 or transistor.shape != model.shape:
+# ---- Three short runs ------------------------------------------------------
+
+SIGNS = ("plus", "minus")
+
+
+def three_run_compare(plus, minus, zero, params, band, feedback_period=None):
+    """Model agreement of three short transistor runs from one locked state: a phase step of
+    each sign and none. Each signed run less the run without a step, cycle by cycle, is that
+    sign's response, with the static error and any drift common to the runs taken out. The
+    model gives its own response to a step with the same first difference, likewise less its
+    run without a step, from the vctrl where its ring runs at N over feedback_period (or from
+    its lock point). Returns the worse sign's percentage and, for each sign, its percentage,
+    worst cycle, step at the detector, model step and the two responses.
+
+    Half the difference of the signed runs would hide a loop that answers the two signs
+    differently, so each sign is compared on its own."""
+    runs = [np.asarray(run, dtype=float) for run in (plus, minus, zero)]
+    if any(run.ndim != 1 for run in runs) or len({run.size for run in runs}) != 1:
+        raise ValueError("the three runs differ in length")
+    if runs[0].size < TAIL:
+        raise ValueError(f"{runs[0].size} cycles, at least {TAIL} needed")
+    if not all(np.all(np.isfinite(run)) for run in runs):
+        raise ValueError("a run holds NaN or infinity")
+    params = check_params(params, band)
+    offset = 0.0 if feedback_period is None else start_offset(params, band, feedback_period)
+    cycles = runs[0].size
+    base = trajectory(params, band, 0.0, cycles, offset)[0]
+
+    signs = {}
+    for sign, run, direction in zip(SIGNS, runs[:2], (1, -1)):
+        response = run - runs[2]
+        if not direction * response[0] > 0:
+            raise ValueError(f"the {sign} run starts {response[0] * 1e12:+.3g} ps from the run without a step, "
+                             f"not on its own side")
+        step = matching_step(params, band, response[0] + base[0], offset)
+        model = trajectory(params, band, step, cycles, offset)[0] - base
+        percent, worst = short_difference(response, model)
+        signs[sign] = {"percent": percent, "worst": worst, "first": float(response[0]), "step": step,
+                       "response": response, "model": model}
+    return max(entry["percent"] for entry in signs.values()), signs
+
+
+def one_shot_margin(params, first):
+    """One-shot limit less the detector's pulse for a step of first seconds (the step plus
+    the reset pulse), or None when the set holds no limit."""
+    limit = params.get("kick_limit_s")
+    if limit is None:
+        return None
+    return limit - (abs(first) + params.get("reset_pulse_s", params["detector_delay_s"]))
+
+
+def short_difference(response, model):
+    """Largest per-cycle difference of a short transistor response and the model's, as a
+    percentage of the transistor's first error; with the cycle where it falls."""
+    response = np.asarray(response, dtype=float)
+    model = np.asarray(model, dtype=float)[:response.size]
+    if response.ndim != 1 or response.shape != model.shape:
         raise ValueError("the model trajectory is shorter than the transistor's")
-    if transistor.size < TAIL:
-        raise ValueError(f"{transistor.size} cycles, at least {TAIL} needed")
-    if not np.all(np.isfinite(transistor)) or not np.all(np.isfinite(model)):
+    if response.size < TAIL:
+        raise ValueError(f"{response.size} cycles, at least {TAIL} needed")
+    if not np.all(np.isfinite(response)) or not np.all(np.isfinite(model)):
         raise ValueError("a trajectory holds NaN or infinity")
-    if transistor[0] == 0:
+    if response[0] == 0:
         raise ValueError("the transistor run starts with no phase error")
-    difference = transistor - model
+    difference = response - model
     worst = int(np.argmax(np.abs(difference)))
-    return 100 * abs(difference[worst]) / abs(transistor[0]), worst
+    return 100 * abs(difference[worst]) / abs(response[0]), worst
 
 
 def step_difference(transistor, model):
@@ -1110,7 +1154,8 @@ def step_difference(transistor, model):
 
 USAGE = """usage: loop.py figures PARAMS.json
        loop.py step PARAMS.json STEP_PS CYCLES OUT.csv [--band B] [--offset MV]
-       loop.py compare TRAN.csv PARAMS.json [--band B] [--fb-period S] [--settled-ps E] [--out MODEL.csv]"""
+       loop.py compare TRAN.csv PARAMS.json [--band B] [--fb-period S] [--out MODEL.csv]
+       loop.py three PLUS.csv MINUS.csv ZERO.csv PARAMS.json [--band B] [--fb-period S] [--out MODEL.csv]"""
 
 
 def _band_of(path, options):
@@ -1148,7 +1193,8 @@ def main(arguments):
             options[word] = next(words, None)
         else:
             positional.append(word)
-    known = {"figures": (1, set()), "step": (4, {"--band", "--offset"}), "compare": (2, {"--band", "--out", "--fb-period", "--settled-ps"})}
+    known = {"figures": (1, set()), "step": (4, {"--band", "--offset"}),
+             "compare": (2, {"--band", "--out", "--fb-period"}), "three": (4, {"--band", "--out", "--fb-period"})}
     if (command not in known or len(positional) != known[command][0]
             or not set(options) <= known[command][1] or None in options.values()):
         raise SystemExit(USAGE)
@@ -1181,14 +1227,12 @@ def main(arguments):
             _write_trajectory(positional[3], 1 / params["f_ref_hz"], errors, vctrl)
             print(f"# band {band}, step {step * 1e12:.1f} ps, vctrl {offset * 1e3:+.3f} mV from lock,"
                   f" {cycles} cycles written to {positional[3]}")
-        else:
+        elif command == "compare":
             band = _band_of(positional[1], options)
             params = read_params(positional[1], band)
-            settled = float(options["--settled-ps"]) * 1e-12 if "--settled-ps" in options else None
-            least = TAIL if settled is not None else 2 * TAIL
-            transistor, levels = read_transistor(positional[0], 1 / params["f_ref_hz"], least)
+            transistor, levels = read_transistor(positional[0], 1 / params["f_ref_hz"])
             period = float(options["--fb-period"]) if "--fb-period" in options else None
-            percent, worst, step, offset, model, vctrl = compare(transistor, levels, params, band, period, settled)
+            percent, worst, step, offset, model, vctrl = compare(transistor, levels, params, band, period)
             if "--out" in options:
                 _write_trajectory(options["--out"], 1 / params["f_ref_hz"], model, vctrl)
             print(f"model_err_pct = {percent:.4g}")
@@ -1196,6 +1240,36 @@ def main(arguments):
                   f" vctrl {offset * 1e3:+.3f} mV from lock"
                   f" ({'from the feedback period' if period else 'from the vctrl record'}), {transistor.size} cycles,"
                   f" largest difference at cycle {worst}")
+        else:
+            band = _band_of(positional[3], options)
+            params = read_params(positional[3], band)
+            reference = 1 / params["f_ref_hz"]
+            records = [read_transistor(path, reference, TAIL, times=True) for path in positional[:3]]
+            edges = [record[0] for record in records]
+            if len({edge.size for edge in edges}) != 1:
+                raise ValueError("the three runs hold different numbers of cycles")
+            if np.max(np.abs(edges[0] - edges[2])) > reference / 4 or np.max(np.abs(edges[1] - edges[2])) > reference / 4:
+                raise ValueError("the reference edges of the three runs do not pair cycle by cycle")
+            period = float(options["--fb-period"]) if "--fb-period" in options else None
+            percent, signs = three_run_compare(*(record[1] for record in records), params, band, period)
+            if "--out" in options:
+                with open(options["--out"], "w") as handle:
+                    handle.write("cycle,plus_ps,model_plus_ps,minus_ps,model_minus_ps\n")
+                    for k in range(edges[0].size):
+                        handle.write(f"{k}," + ",".join(f"{signs[sign][key][k] * 1e12:.3f}"
+                                                          for sign in SIGNS for key in ("response", "model")) + "\n")
+            print(f"model_err_pct = {percent:.4g}")
+            for sign in SIGNS:
+                entry = signs[sign]
+                margin = one_shot_margin(params, entry["first"])
+                clip = ("no one-shot limit in the set" if margin is None else
+                        f"{margin * 1e12:.1f} ps inside the one-shot's limit with the reset pulse" if margin > 0 else
+                        f"{-margin * 1e12:.1f} ps beyond the one-shot's limit with the reset pulse, clipped in the model")
+                print(f"# {sign}: {entry['percent']:.2f} % at cycle {entry['worst']}, step at the detector"
+                      f" {entry['first'] * 1e12:+.2f} ps (model step {entry['step'] * 1e12:+.2f} ps), {clip}")
+                print(f"model_err_{sign}_pct = {entry['percent']:.4g}")
+            print(f"# band {band}, model vctrl from {'the feedback period' if period else 'its lock point'},"
+                  f" {edges[0].size} cycles")
     except ValueError as problem:
         raise SystemExit(f"loop.py: {problem}") from None
 

@@ -260,7 +260,7 @@ def correction_fit(errors):
 def ring_fit(params_path, band, vctrl):
     """Figures of the behavioural ring at the lock point of a band, where the loop bench's
     own ring points put N times the reference, from a parameter set measured there: that
-    frequency, K_v and K_p as magnitudes, and g_mB of the bias buffer; with the frequency
+    frequency, K_v and K_p as magnitudes, g_mB of the bias buffer and I_cp1; with the frequency
     that the set's own curve gives at vctrl. Taking the curve's frequency instead would
     start the settling run with a frequency step of a few tenths of a percent."""
     params = loop.read_params(params_path, band)
@@ -273,8 +273,9 @@ def ring_fit(params_path, band, vctrl):
         "kv": -params["kv_hz_per_v"][str(band)],
         "kp": -params["kp_hz_per_v"][str(band)],
         "gmb": float(np.interp(vctrl, gmb["vctrl_v"], gmb["gmb_s"])),
+        "icp1": params["icp1_a"],
     }
-    if not (fit["f0"] > 0 and fit["kv"] > 0 and fit["kp"] > 0 and fit["gmb"] > 0):
+    if not (fit["f0"] > 0 and fit["kv"] > 0 and fit["kp"] > 0 and fit["gmb"] > 0 and fit["icp1"] > 0):
         raise ValueError(f"{params_path}: ring figures of band {band} at {vctrl} V are not all positive: {fit}")
     return fit
 
@@ -287,7 +288,7 @@ USAGE = ("usage: loopfigures.py refdelay WAVE VDD ENABLE STEP [SETTLED] | state 
 
 FORMATS = {"settle_ns": ".4g", "ratio": ".6g", "spe_ps": ".4g", "spur_dbc": ".4g", "power_mw": ".4g",
            "first_ps": ".4g", "last_ps": ".4g", "share": ".4g", "drift_ps": ".4g", "correction": "s", "f0": ".6e", "v0": ".5f", "kv": ".6e",
-           "kp": ".6e", "gmb": ".6e", "f_curve": ".6e"}
+           "kp": ".6e", "gmb": ".6e", "f_curve": ".6e", "icp1": ".6e"}
 
 
 def _print(figures, notes=()):

@@ -34,6 +34,8 @@ namespace eval loopdeck {
         step       5p
         wrdata     loop.dat
         control    1
+        clamp      0
+        swing      0
     }
 
     # kit cells that only a parent places (lane stand-ins)
@@ -99,6 +101,72 @@ proc loopdeck::pumps {o} {
     return "xpumps  up upb dn dnb hold vctrl vbp vbn vdd vss pump_filter\n"
 }
 
+# ---- Clamp start -------------------------------------------------------------------
+
+# A uic start kicks vbp and vbn by tens of millivolts, and the ring then
+# drifts for nanoseconds. With clamp set, the ring nodes are held at a
+# full-swing eight-phase pattern, and vbp and vbn at their levels in the
+# initial conditions, through 100 Ohm while every other node settles; the
+# session releases them at that time with release_commands. The clamped
+# nodes are ports of a copy of pll_core that differs from the cell only in
+# its port list.
+namespace eval loopdeck {
+    variable clamp_nodes {p0 n0 p1 n1 p2 n2 p3 n3 vbn}
+}
+
+proc loopdeck::clamp_pattern {vdd} {
+    set high [format %.4f $vdd]
+    set low [format %.4f [expr {$vdd - 0.3}]]
+    return [list p0 $high n0 $low p1 $high n1 $low p2 $low n2 $high p3 $low n3 $high]
+}
+
+proc loopdeck::clamped_core {} {
+    variable clamp_nodes
+    set text [bench::read_text [bench::path spice pll_core.sp]]
+    if {![regexp -indices {(?n)^\.subckt pll_core [^\n]*(\n\+[^\n]*)*} $text header]} {
+        error "loopdeck: no .subckt pll_core in pll_core.sp"
+    }
+    set ports "[string range $text {*}$header] $clamp_nodes"
+    set body [string range $text [expr {[lindex $header 1] + 1}] end]
+    if {![regsub {(?n)^\.ends pll_core\s*$} $body ".ends pll_core_clamped" body]} {
+        error "loopdeck: no .ends pll_core in pll_core.sp"
+    }
+    return "[string map {".subckt pll_core " ".subckt pll_core_clamped "} $ports]$body"
+}
+
+# The capacitors of the bands switched off hang on their open switches, and
+# a plate that starts at zero creeps for tens of nanoseconds while the
+# switch's leakage and its conduction below ground find a level; the ring's
+# period moved by 4e-4 a feedback period at 16 ns at ss. Each such plate
+# starts instead where the capacitor holds vdd less the ring's swing, which
+# puts the plate's lowest point near ground.
+proc loopdeck::plate_levels {band vdd swing} {
+    set levels {}
+    foreach {node level} [clamp_pattern $vdd] {
+        set stage [string index $node 1]
+        set side [string index $node 0]
+        foreach bit {0 1 2} {
+            if {($band >> $bit) & 1} continue
+            dict set levels xcore.xring.xband$stage.b$side$bit [format %.4f [expr {$level - $vdd + $swing}]]
+        }
+    }
+    return $levels
+}
+
+# clamp sources and resistors, from the node levels of the start
+proc loopdeck::clamp_lines {levels} {
+    set s ""
+    dict for {node level} $levels {
+        append s [format "Vclamp_%-4s clamp_%-4s 0 %.5f\n" $node $node $level]
+        append s [format "Rclamp_%-4s %-4s clamp_%-4s 100\n" $node $node $node]
+    }
+    return $s
+}
+
+proc loopdeck::release_commands {} {
+    return [lmap node [list {*}$loopdeck::clamp_nodes vbp] {string cat "alter rclamp_$node = 1e12"}]
+}
+
 # ---- Deck --------------------------------------------------------------------------
 
 # Closed-loop deck from options (see defaults); errors name the bad option.
@@ -128,7 +196,14 @@ proc loopdeck::deck {args} {
     lappend includes {*}[dict get $o includes]
 
     # loop
-    if {$core} {
+    set clamped [expr {$core && [bench::spice_value [dict get $o clamp]] > 0}]
+    if {$clamped} {
+        set loop "[clamped_core]\n"
+        append loop "xcore   ref en hold pd band0 band1 band2 fb vctrl vbp ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vddl vss\n"
+        append loop "+ [join $loopdeck::clamp_nodes] pll_core_clamped\n\n"
+        set p0 p0
+        set n0 n0
+    } elseif {$core} {
         set loop "xcore   ref en hold pd band0 band1 band2 fb vctrl vbp ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vddl vss pll_core\n"
         set p0 xcore.p0
         set n0 xcore.n0
@@ -148,7 +223,12 @@ proc loopdeck::deck {args} {
     # uic starts every node left out at zero, supplies too, and the loop
     # filter returns to vdd, so the supplies are listed with the rest
     set nodes [dict create vdd $vdd vddl $vdd vbench $vdd vctrl $vlock vbp $vlock]
-    if {[dict get $o osc] eq "tran" && [dict get $o kick]} {
+    if {$clamped} {
+        set nodes [dict merge $nodes [clamp_pattern $vdd]]
+        if {[dict get $o swing] > 0} {
+            set nodes [dict merge $nodes [plate_levels [dict get $o band] $vdd [dict get $o swing]]]
+        }
+    } elseif {[dict get $o osc] eq "tran" && [dict get $o kick]} {
         set prefix [expr {$core ? "xcore." : ""}]
         foreach {node level} [list p0 $vdd n0 $vlock p1 $vdd n1 $vlock p2 $vlock n2 $vdd p3 $vlock n3 $vdd] {
             dict set nodes $prefix$node $level
@@ -163,8 +243,18 @@ proc loopdeck::deck {args} {
             if {[string match xbias.* $node]} { set node xrbaux.[string range $node 6 end] }
             if {$node ni {vctrl vbn vbp_aux} && ![string match xrbaux.* $node]} continue
         }
-        if {$node ni {vdd vddl vbench vctrl vbp} && $core} { set node xcore.$node }
+        if {$node ni {vdd vddl vbench vctrl vbp} && $core && !($clamped && $node in $loopdeck::clamp_nodes)} {
+            set node xcore.$node
+        }
         dict set nodes $node $level
+    }
+    if {$clamped} {
+        set levels [clamp_pattern $vdd]
+        foreach node {vbp vbn} {
+            if {![dict exists $nodes $node]} { error "loopdeck: the clamp start needs $node in -ic" }
+            dict set levels $node [dict get $nodes $node]
+        }
+        append loop "\n* clamp start\n[clamp_lines $levels]"
     }
     set ic ".ic"
     dict for {node level} $nodes { append ic " v($node)=$level" }

@@ -390,25 +390,74 @@ def test_proportional_pump_and_buffer_curves_at_the_lock_point(cases):
         loop.check_params(linear(cases, gmb_curve={"vctrl_v": [0.4, 0.5], "gmb_s": [1e-3]}))
 
 
-# ---- Short comparison --------------------------------------------------------
+# ---- Three short runs --------------------------------------------------------
 
-@pytest.mark.parametrize("settled_ps", [6.0, -6.0])
-def test_short_run_against_the_model(cases, settled_ps):
-    # ten cycles from lock of a 40 ps step, with a static error the model lacks
+STEP = 40e-12
+
+
+def three_runs(params, cycles=11, static=0.0, drift=0.0):
+    """Model runs with a step of each sign and none, each carrying a static error and a drift
+    a cycle that the model lacks."""
+    common = static + drift * np.arange(cycles)
+    return [loop.trajectory(params, 3, step, cycles)[0] + common for step in (STEP, -STEP, 0.0)]
+
+
+def test_three_runs_against_the_model(cases):
     params = loop.check_params(linear(cases))
-    errors, levels = loop.trajectory(params, 3, 40e-12, 11)
-    shifted = errors + settled_ps * 1e-12
-    percent, worst, step, _, model, _ = loop.compare(shifted, levels, params, 3, 16 / 4e9, settled_ps * 1e-12)
-    assert percent == pytest.approx(0.0, abs=0.5)
-    assert step == pytest.approx(40e-12, abs=0.5e-12)
-    assert model.size == 11
-    # the static error left in shows as a miss of over a tenth of the first error
-    percent, _, _, _, _, _ = loop.compare(shifted, levels, params, 3, 16 / 4e9, 0.0)
+    percent, signs = loop.three_run_compare(*three_runs(params), params, 3, 16 / 4e9)
+    assert percent == pytest.approx(0.0, abs=0.01)
+    assert signs["plus"]["step"] == pytest.approx(STEP, abs=1e-15)
+    assert signs["minus"]["step"] == pytest.approx(-STEP, abs=1e-15)
+
+    # a tenth of the response off at cycle 4 of the plus run reads as 25 % of its first difference
+    plus, minus, zero = three_runs(params)
+    first = plus[0] - zero[0]
+    plus[4] += 0.25 * first
+    percent, signs = loop.three_run_compare(plus, minus, zero, params, 3, 16 / 4e9)
+    assert percent == pytest.approx(25.0, abs=0.01)
+    assert signs["plus"]["worst"] == 4 and signs["minus"]["percent"] == pytest.approx(0.0, abs=0.01)
+
+
+@pytest.mark.parametrize("static_ps, drift_ps", [(6.0, 0.0), (-6.0, 0.0), (3.0, -1.5)])
+def test_static_error_and_drift_of_the_runs_cancel(cases, static_ps, drift_ps):
+    params = loop.check_params(linear(cases))
+    runs = three_runs(params, static=static_ps * 1e-12, drift=drift_ps * 1e-12)
+    percent, _ = loop.three_run_compare(*runs, params, 3, 16 / 4e9)
+    assert percent == pytest.approx(0.0, abs=0.01)
+    # left in one signed run alone, the static error shows as over a tenth of the step
+    plain = three_runs(params)
+    percent, _ = loop.three_run_compare(runs[0], plain[1], plain[2], params, 3, 16 / 4e9)
     assert percent > 10
-    bumped = shifted.copy()
-    bumped[4] += 0.25 * errors[0]
-    percent, worst, _, _, _, _ = loop.compare(bumped, levels, params, 3, 16 / 4e9, settled_ps * 1e-12)
-    assert percent == pytest.approx(25.0, abs=0.5) and worst == 4
+
+
+@pytest.mark.parametrize("bad", ["plus", "minus"])
+def test_loop_that_answers_the_signs_differently_fails(cases, bad):
+    # The same 12 ps added from cycle 3 on to one signed run's response: half the
+    # difference of the signed runs would still read as a fair match, each sign does not.
+    params = loop.check_params(linear(cases))
+    runs = three_runs(params)
+    index = loop.SIGNS.index(bad)
+    runs[index] = runs[index] + np.where(np.arange(11) >= 3, 12e-12, 0.0)
+    percent, signs = loop.three_run_compare(*runs, params, 3, 16 / 4e9)
+    assert percent == pytest.approx(30.0, abs=0.5) and percent > 20
+    assert signs[bad]["percent"] == percent and signs[bad]["worst"] >= 3
+    other = "minus" if bad == "plus" else "plus"
+    assert signs[other]["percent"] == pytest.approx(0.0, abs=0.01)
+    half = 0.5 * (runs[0] - runs[1])
+    model = 0.5 * (loop.trajectory(params, 3, STEP, 11)[0] - loop.trajectory(params, 3, -STEP, 11)[0])
+    assert loop.short_difference(half, model)[0] < 20
+
+
+def test_three_runs_bad_input(cases):
+    params = loop.check_params(linear(cases))
+    plus, minus, zero = three_runs(params)
+    for runs in ((plus[:-1], minus, zero), (plus, minus, zero[:9]), (plus[:9], minus[:9], zero[:9]),
+                 (np.where(np.arange(11) == 5, np.nan, plus), minus, zero),
+                 (minus, plus, zero), (plus, plus, zero), (zero, minus, zero)):
+        with pytest.raises(ValueError):
+            loop.three_run_compare(*runs, params, 3, 16 / 4e9)
+    with pytest.raises(ValueError):
+        loop.three_run_compare(plus, minus, zero, params, 3, -4e-9)
 
 
 def test_short_difference_bad_input():
@@ -420,13 +469,42 @@ def test_short_difference_bad_input():
         loop.short_difference(np.zeros(11), np.ones(11))
 
 
-def test_short_compare_command_line(cases, tmp_path):
-    path = tmp_path / "tran.csv"
-    assert run("step", cases / "plant_linear.json", "40", "11", path).returncode == 0
-    result = run("compare", path, cases / "plant_linear.json", "--band", "3", "--fb-period", "4e-9",
-                 "--settled-ps", "0")
+def test_one_shot_margin(cases):
+    params = loop.check_params(linear(cases, kick_limit_s=165e-12, reset_pulse_s=60e-12))
+    assert loop.one_shot_margin(params, -40e-12) == pytest.approx(65e-12)
+    assert loop.one_shot_margin(params, 120e-12) == pytest.approx(-15e-12)
+    assert loop.one_shot_margin(loop.check_params(linear(cases)), 40e-12) is None
+
+
+def write_runs(tmp_path, runs, names=("plus", "minus", "zero")):
+    paths = []
+    for name, errors in zip(names, runs):
+        path = tmp_path / f"{name}.csv"
+        lines = ["time_ns,phase_error_ps,vctrl_v"]
+        lines += [f"{k * 4 + 14.5:.4f},{error * 1e12:.3f},0.40000" for k, error in enumerate(errors)]
+        path.write_text("\n".join(lines) + "\n")
+        paths.append(path)
+    return paths
+
+
+def test_three_runs_command_line(cases, tmp_path):
+    params = loop.check_params(linear(cases))
+    paths = write_runs(tmp_path, three_runs(params, static=2e-12))
+    out = tmp_path / "model.csv"
+    result = run("three", *paths, cases / "plant_linear.json", "--band", "3", "--fb-period", "4e-9", "--out", out)
     assert result.returncode == 0, result.stderr
-    assert float(result.stdout.split("model_err_pct = ")[1].split()[0]) < 0.5
-    # without the settled error eleven cycles are too few
-    assert run("compare", path, cases / "plant_linear.json", "--band", "3").returncode != 0
-    assert run("compare", path, cases / "plant_linear.json", "--band", "3", "--settled-ps", "x").returncode != 0
+    assert float(result.stdout.split("model_err_pct = ")[1].split()[0]) < 0.05
+    assert "model_err_plus_pct" in result.stdout and "model_err_minus_pct" in result.stdout
+    assert out.read_text().startswith("cycle,plus_ps,model_plus_ps,minus_ps,model_minus_ps")
+
+    # a garbled, missing, short or shifted run fails
+    for bad in (cases / "loop_tran_garbled.csv", cases / "loop_tran_gap.csv", tmp_path / "absent.csv"):
+        assert run("three", paths[0], paths[1], bad, cases / "plant_linear.json", "--band", "3").returncode != 0
+    short = write_runs(tmp_path, [errors[:9] for errors in three_runs(params)], ("a", "b", "c"))
+    assert run("three", *short, cases / "plant_linear.json", "--band", "3").returncode != 0
+    shifted = tmp_path / "shifted.csv"
+    text = paths[2].read_text().splitlines()
+    shifted.write_text("\n".join([text[0]] + [line.replace(line.split(",")[0], f"{float(line.split(',')[0]) + 4:.4f}", 1)
+                                               for line in text[1:]]) + "\n")
+    assert run("three", paths[0], paths[1], shifted, cases / "plant_linear.json", "--band", "3").returncode != 0
+    assert run("three", *paths, cases / "plant_linear.json", "--settled-ps", "0").returncode != 0

@@ -2,6 +2,8 @@
 # test_loopfigures.py  loop bench steps on synthetic loop records
 # ----------------------------------------------------------------------------
 
+import json
+
 import numpy as np
 import pytest
 
@@ -263,6 +265,7 @@ def test_ring_fit_of_the_plant(cases):
     assert fit["kv"] == pytest.approx(39.1619e9, rel=1e-6)
     assert fit["kp"] == pytest.approx(14.236134e9, rel=1e-6)
     assert 3e-4 < fit["gmb"] < 1e-3
+    assert fit["icp1"] == json.loads((cases / "plant_tt.json").read_text())["icp1_a"]
     # K_v of band 7 differs, so a band mix-up shows
     assert loopfigures.ring_fit(cases / "plant_tt.json", 7, 0.41495)["kv"] == pytest.approx(28.508524e9, rel=1e-6)
 
