@@ -85,16 +85,18 @@ foreach cell {ring divider pump_filter pll_core} { bench::need [bench::path spic
 
 # ---- Loop runs -----------------------------------------------------------------------
 
-# One ngspice session runs a loop deck in stages. It stops just before the
-# enable, where the feedback edges so far give the next one and the
-# reference source is moved (alter) so that its first edge leads that
-# feedback edge by the step. With cycles below 0 it ends there. With
-# cycles 0 it then stops every eight
-# reference cycles until the fitted settling tail (loopfigures.py state)
-# holds at most 1 ps at the last cycle over two of its slowest time
-# constants, its static error has moved by at most 0.5 ps against the fit
-# without the last tail cycles, and the spur cycles have followed the
-# settle time, or the run reaches the limit. The settle time, the static
+# One ngspice session runs a loop deck in stages. With a clamp in the
+# options it first stops at its end and opens the clamps. It stops just
+# before the enable, where the feedback edges so far give the next one and
+# the reference source is moved (alter) so that its first edge leads that
+# feedback edge by the step. With cycles below 0 (the free run) it runs on
+# instead, a feedback period at a time, until the ring holds its period,
+# and ends there. With cycles 0 it then stops every eight reference cycles
+# until the fitted settling tail (loopfigures.py state) holds at most 1 ps
+# at the last cycle over two of its slowest time constants, its static
+# error has moved by at most 0.5 ps against the fit without the last tail
+# cycles, and the spur cycles have followed the settle time, or the run
+# reaches the limit. The settle time, the static
 # error and the spur are taken against the fitted static error, since the
 # mean of the last cycles still carries the slow pole's tail at ss. With
 # cycles above 0 it runs that many reference cycles after the first edge and

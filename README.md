@@ -220,7 +220,8 @@ The loop bench (`bench/loop.tcl`) finds the band that the band search would
 keep, the one whose ring runs nearest 4.0 GHz at the preset vctrl (a DC
 point with hold high), and the vctrl where its ring runs at 4.0 GHz. The
 whole transistor loop took about an hour of CPU a corner, so the bench runs
-the two runs of the specification at every corner.
+the two runs of the specification at every corner, the short one three
+times.
 
 The settling run has a behavioural ring and divider (`spice/behavioural/`).
 The ring runs at 4.0 GHz at the lock vctrl, with K_v, K_p and g_mB from
@@ -238,28 +239,52 @@ fitted to the ring's edges over the settled cycles with a cubic trend and
 with the part of the tone that follows the fitted tail taken out. Since
 that part cancels most of the tone near the settled error, the figure adds
 the tone that a static error off by 1 ps would give (failure note 4.23).
-The settling run and the free and short runs go as two child processes,
-each with its own log, LOOP_JOBS at once (2 unless set; 1 runs them one
-after another), and a failure of either fails the bench.
+Every node of the loop decks carries rshunt (1 nS to ground), which draws
+about 0.4 nA from vctrl and so holds the static error about 0.6 ps further
+negative against I_cp1; the bench log gives that share beside spe_ps at
+each corner.
 
-The short run has every block on transistors. A free run up to the enable
-gives the ring's frequency, and the run starts where K_v puts the ring at
-4.0 GHz, with a 40 ps phase error. A start from initial conditions leaves
-vbp and vbn tens of millivolts off, and at ss the ring takes over 10 ns to
-settle, so the free and short runs enable the detector at 30 ns. The bench
-fails if the ring's mean period still moves by more than 1e-4 from one
-feedback period to the next before the enable. The short run then takes ten
-reference cycles and gives the ratio, the power and the sign of the
-correction. A line fitted to the change of the error a cycle against the
-error must take a positive share of the error off each cycle, and the last
-change must be under half the first (failure note 4.22). The reference arrives from a 20 ps pulse
-through 50 Ohm and a two-stage buffer on the bench supply, and every phase
-buffer drives a lane stand-in on a separate supply, so power_mw counts the
-loop and the phase buffers only. model_err_pct compares the per-cycle model
-on the block measurements with the short run, as the largest per-cycle
-difference of the two trajectories over the first error. The bench log
-names the run of every figure, and a stalled session is rerun at a 3 ps
-maximum step (failure note 4.15).
+The short runs have every block on transistors. Each starts with the ring
+nodes held at a full-swing eight-phase pattern, and vbp and vbn at their DC
+levels, through 100 Ohm for 2.5 ns, after which the session opens the
+clamps and runs on. The plates of the band capacitors that are switched
+off start where the capacitor holds vdd less the ring's swing, since from
+zero they took tens of nanoseconds to find their level. A free run gives
+the ring's frequency and the enable, the end of the first feedback period
+from 11.8 ns on after which the ring's mean period has moved by at most
+1e-4 from the feedback period before. The short runs start where K_v puts
+the ring at 4.0 GHz and run ten reference cycles from the enable, once with
+a 40 ps phase error of each sign and once with none. Up to the enable the
+three runs are one and the same, and the bench fails if their feedback
+edges there differ. ratio and power_mw come from the run without a step.
+Each signed run must correct with the right sign: a line fitted to the
+change of the error a cycle against the error must take a positive share
+of the error off each cycle, and the last change must be under half the
+first (failure note 4.22).
+
+For model_err_pct each signed run less the run without a step, cycle by
+cycle, is the loop's response to that step, free of the static error and of
+any drift the runs share. The per-cycle model on the block measurements
+gives its own response to a step with the same first difference, likewise
+less its run without a step, from the vctrl where its ring runs at the
+free run's frequency. The figure is the largest per-cycle difference over
+the first difference, for the worse of the two signs, so a loop that
+answers the two signs differently cannot hide behind their mean. The bench
+log gives each sign's figure and the margin of the step plus the
+detector's reset pulse to the one-shot's limit, which the model also
+carries. The reference arrives from a 20 ps pulse through 50 Ohm and a
+two-stage buffer on the bench supply, and every phase buffer drives a lane
+stand-in on a separate supply, so power_mw counts the loop and the phase
+buffers only.
+
+The block measurements run beside the free run, and then the settling run
+beside the three short runs, as child processes with their own logs,
+LOOP_JOBS at once (2 unless set; 1 runs them one after another), and a
+failure of any fails the bench. The bench log names the run of every
+figure and gives the CPU seconds of each step and their total. A stalled
+session is rerun at a 3 ps maximum step (failure note 4.15), and a short
+run that went through at a larger step than the others is run again at
+theirs.
 
 The logic bench (`bench/logic.tcl`) lints pll_ctrl with Verilator, checks
 its Yosys synthesis for latches, runs fourteen self-checking cocotb cases on
