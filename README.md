@@ -240,9 +240,9 @@ with the part of the tone that follows the fitted tail taken out. Since
 that part cancels most of the tone near the settled error, the figure adds
 the tone that a static error off by 1 ps would give (failure note 4.23).
 Every node of the loop decks carries rshunt (1 nS to ground), which draws
-about 0.4 nA from vctrl and so holds the static error about 0.6 ps further
-negative against I_cp1; the bench log gives that share beside spe_ps at
-each corner.
+about 0.4 nA from vctrl and so holds the static error 0.45 to 0.91 ps
+further negative against I_cp1; the bench log gives that share beside
+spe_ps at each corner.
 
 The short runs have every block on transistors. Each starts with the ring
 nodes held at a full-swing eight-phase pattern, and vbp and vbn at their DC
@@ -337,13 +337,15 @@ job), 1726 CPU s at ss.
 The lock times follow from the start-up wait of 480 cycles, sized from the
 ss start-up and tap, the search and four lock windows, since the loop pulls
 in within the first window at every corner. In the loop bench runs at
-commit 6436488 the settling run settled from a 238 ps phase error, and the
-short run counted 16 and corrected from 29.3 to -2.8 ps at tt, 27.2 to
--3.4 ps at ss and 32.0 to -4.8 ps at ff. In the CI run of commit 6022449 the
-ss short run had started about 0.55 % fast, on a ring whose bias was still
-settling from its start, and the bench had read its correction as wrong
-(failure notes 4.21 and 4.22). At ff the free run stalled at a 5 ps step on
-refin and went through at 3 ps, as did the settling and short runs. With UP or DN held, every held run of the ring bench
+commit f299628 (run_bench, 2026-12-22) the settling run settled from a
+238 ps phase error, and the short runs counted 16 and read model_err_pct
+of 3.84, 4.46 and 3.39 % at tt, ss and ff, each from the run whose
+feedback edge came 40 ps late (the other sign read 0.68, 1.09 and 1.27 %),
+each free run holding its ring within 4e-5 a feedback period by 11.8 ns.
+rshunt held the static error 0.55, 0.91 and 0.45 ps further negative.
+At ff the transistor runs stalled at a 5 ps step within 0.25 ns of opening
+the clamps and went through at 3 ps, and the settling run stalled at
+39.9 ns and went through at 3 ps. With UP or DN held, every held run of the ring bench
 counted 16 ring cycles a divider cycle at every corner (div_ratio_fast 16).
 
 The transistor pull-in runs (`make pullin`) start the loop with the ring
