@@ -336,12 +336,13 @@ job), 1726 CPU s at ss.
 
 The lock times follow from the start-up wait of 480 cycles, sized from the
 ss start-up and tap, the search and four lock windows, since the loop pulls
-in within the first window at every corner. In the loop bench runs at
-commit f299628 (run_bench, 2026-12-22) the settling run settled from a
+in within the first window at every corner. In the loop bench runs of
+2026-12-22 (run_bench at commit 7dec780 for tt and f299628 for ss and ff,
+whose bench code differs only in a comment) the settling run settled from a
 238 ps phase error, and the short runs counted 16 and read model_err_pct
 of 3.84, 4.46 and 3.39 % at tt, ss and ff, each from the run whose
-feedback edge came 40 ps late (the other sign read 0.68, 1.09 and 1.27 %),
-each free run holding its ring within 4e-5 a feedback period by 11.8 ns.
+feedback edge came 40 ps late (the other sign read 0.68, 1.09 and 1.27 %).
+Each free run held its ring within 4e-5 a feedback period by 11.8 ns, and
 rshunt held the static error 0.55, 0.91 and 0.45 ps further negative.
 At ff the transistor runs stalled at a 5 ps step within 0.25 ns of opening
 the clamps and went through at 3 ps, and the settling run stalled at
