@@ -55,8 +55,10 @@ set ring_settled    1e-4
 
 # The two-run form runs the block measurements beside the free run, then the
 # settling run beside the three short runs, as jobs LOOP_JOBS at once; 1 runs
-# them one after another.
-set jobs 2
+# them one after another. All four go at once by default, because the loop
+# bench is the last to finish in a signoff run and its jobs then have the
+# cores to themselves.
+set jobs 4
 if {[info exists ::env(LOOP_JOBS)] && $::env(LOOP_JOBS) ne ""} { set jobs $::env(LOOP_JOBS) }
 if {![string is integer -strict $jobs] || $jobs < 1} { bench::fail "LOOP_JOBS '$jobs' is not a count of jobs" }
 

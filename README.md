@@ -337,7 +337,7 @@ buffers only.
 
 The block measurements run beside the free run, and then the settling run
 beside the three short runs, as child processes with their own logs,
-LOOP_JOBS at once (2 unless set; 1 runs them one after another), and a
+LOOP_JOBS at once (4 unless set; 1 runs them one after another), and a
 failure of any fails the bench. The bench log names the run of every
 figure and gives the CPU seconds of each step and their total. A stalled
 session is rerun at a 3 ps maximum step (failure note 4.15), and a short
