@@ -693,6 +693,59 @@ cause found and the fix made. The run that showed it is named.
    long enough for the slow pole, or a comparison on the settling run,
    is still to come, and the row stands on the pending list.
 
+4.25 Free and short runs kicked by their uic start
+   With uic, the first time step at ss moved vbp from 0.4126 to 0.4440 V
+   and vbn from 0.3578 to 0.4332 V, although 0.4126 V is also vbp's running
+   level. The bias then relaxed with a time constant of about 2.6 ns, which
+   is why the bench waited until 30 ns before the enable (note 4.22).
+   Clamping the ring nodes alone for 2.5 ns left vbp at 0.4179 V at 3 ns
+   and a drift of 3.4e-3 a feedback period at 11.8 ns. The free and short
+   runs now also hold vbp and vbn at their DC levels from the window sweep
+   through 100 Ohm during the clamp, and vbp stays within 0.02 mV of
+   0.4126 V after the release (free-run decks at ss, band 0, 0.411 V, and
+   tt, band 3, 0.397 V, on the code of 7dec780).
+
+4.26 Open band capacitor plates crept after the clamp
+   With the bias clamped, the ss ring (band 0, every band capacitor
+   switched off) still slowed for tens of nanoseconds while vbp and vbn
+   held steady. The free run read a drift of 1.7e-3 at 11.8 ns and 1.0e-4
+   only at 23.9 ns. uic starts the plates of switched-off capacitors at
+   zero, the ring's swing drives them below ground where the open switch
+   conducts, and they take tens of nanoseconds to settle. Each such plate
+   now starts where the capacitor holds vdd less the ring's swing, taken
+   from the ring point nearest the lock point. The ss ring then held 503.96
+   to 503.99 ps from 4 to 16 ns, with a drift of at most 3.4e-5 at every
+   check (run_bench loop at 7dec780 for tt and f299628 for ss and ff).
+
+4.27 The ff stall moved to the opening of the clamps
+   With the clamped start, the ff transistor runs at 5 ps get past the old
+   stop at 32.9 ps (note 4.15). They now stop 27.5 ps (short runs) or
+   222 ps (free run) after the clamps open, again naming refin. Saved
+   around the stop, the nodes with the largest single-step swings are the
+   dum nodes of the phase buffers and converters and the outputs of the
+   unloaded converters, 0.53 to 0.58 V in one 5 ps step, the 0.15 fF cell
+   nodes of note 4.15, so the cause lies in the cells, which this change
+   leaves alone. With chgtol=1e-17 the ff free run went through 12 ns at
+   5 ps, but in 150 CPU s against 62 s at 3 ps, so the bench keeps the
+   3 ps rerun, about 10 s a run. The settling run at ff stalls at 39.9 ns
+   at 5 ps, naming refmid, and was not looked into (run_bench loop ff at
+   f299628).
+
+4.28 Model agreement from three short runs
+   The comparison no longer subtracts a settled error taken from the
+   settling run (note 4.24). Three ten-cycle transistor runs start from the
+   same locked state, their decks identical up to the enable and their
+   feedback edges there equal, with a 40 ps late edge, a 40 ps early edge
+   and no step. Each signed run less the run without a step is compared
+   with the per-cycle model's response to a step with the same first
+   difference, less the model's own run without a step, and the figure is
+   the largest per-cycle difference over the first difference, for the
+   worse sign. It reads 3.84, 4.46 and 3.39 % at tt, ss and ff, from the
+   late edge each time, where the early edge reads 0.68, 1.09 and 1.27 %.
+   The step plus the reset pulse stays 163.5, 325.1 and 105.5 ps inside
+   the one-shot's limit (run_bench loop at 7dec780 for tt and f299628 for
+   ss and ff, 2026-12-22).
+
 5 Measurement code
 ------------------
 
