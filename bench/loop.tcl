@@ -213,29 +213,6 @@ proc short_runs {options kv bias_table} {
     return [dict create figures $figures lock_csv $lock_csv fb_period $fb_period]
 }
 
-# Runs the named jobs, LOOP_JOBS at once, each from its spec, and returns
-# name to result. Each job's log is copied into the bench log past the three lines
-# every log opens with, in the order the jobs were started.
-proc loop_jobs {specs} {
-    global loop_script jobs
-    set commands {}
-    foreach {name spec} $specs {
-        file delete [file join $bench::dir $name.result]
-        bench::write_text [file join $bench::dir $name.job] $spec
-        lappend commands $name [list [info nameofexecutable] $loop_script job $name]
-    }
-    bench::run_jobs $commands $jobs
-    set results {}
-    foreach {name spec} $specs {
-        set path [file join $bench::dir $name.result]
-        if {![file exists $path]} { bench::fail "$name: the job left no result" }
-        set lines [split [string trimright [bench::read_text [file join $bench::dir ${name}_bench.log]] \n] \n]
-        foreach line [lrange $lines 3 end] { bench::note $line }
-        dict set results $name [bench::read_text $path]
-    }
-    return $results
-}
-
 # ---- Job mode ------------------------------------------------------------------------
 
 if {$job ne ""} {
@@ -397,7 +374,8 @@ if {$form eq "whole"} {
         }
     }
     set short_spec [dict create options $transistor_options kv [dict get $fit kv] bias_table $bias_table]
-    set results [loop_jobs [list settle [dict create options $settle_options] short $short_spec]]
+    set specs [list settle [dict create options $settle_options] short $short_spec]
+    set results [bench::run_specs $loop_script $specs $jobs]
     set short [dict get $results short]
     set figures [dict merge [dict get $results settle figures] [dict get $short figures]]
     set lock_csv [dict get $short lock_csv]

@@ -228,27 +228,9 @@ proc batch_run {tag deck step stop} {
 # The common deck values go to the jobs, which must not write the kit file again.
 proc run_calls {calls} {
     global common jobs ring_script
-    set commands {}
-    foreach {tag call} $calls {
-        file delete [file join $bench::dir $tag.result]
-        bench::write_text [file join $bench::dir $tag.job] [dict create common $common call $call]
-        lappend commands $tag [list [info nameofexecutable] $ring_script job $tag]
-    }
-    bench::run_jobs $commands $jobs
-    set results {}
-    foreach {tag call} $calls {
-        set path [file join $bench::dir $tag.result]
-        if {![file exists $path]} { bench::fail "$tag: the job left no result" }
-        dict set results $tag [bench::read_text $path]
-    }
-    return $results
-}
-
-# Copies a job's log into the bench log, past the three lines every log opens
-# with. The jobs are copied in the order they were started, not as they ended.
-proc job_log {tag} {
-    set lines [split [string trimright [bench::read_text [file join $bench::dir ${tag}_bench.log]] \n] \n]
-    foreach line [lrange $lines 3 end] { bench::note $line }
+    set specs {}
+    foreach {tag call} $calls { lappend specs $tag [dict create common $common call $call] }
+    return [bench::run_specs $ring_script $specs $jobs]
 }
 
 # ---- Job mode --------------------------------------------------------------------
@@ -326,7 +308,6 @@ for {set band 0} {$band <= 8} {incr band} {
     set results [run_calls $calls]
 
     foreach {tag call} $calls {
-        job_log $tag
         if {[lindex $call 0] eq "batch_run"} {
             append table "$before,vbp,$middle,$vbp_low,band${before}_vbp_low.txt\n"
             append table "$before,vbp,$middle,$vbp_high,band${before}_vbp_high.txt\n"
@@ -437,7 +418,6 @@ set results [run_calls $calls]
 
 set counts {}
 foreach {tag call} $calls {
-    job_log $tag
     set result [dict get $results $tag]
     set count [dict get $result count]
     lappend counts $count

@@ -174,27 +174,6 @@ proc retune_seed {tag text wave vctrl gain low high} {
     return $result
 }
 
-# Runs each seed's session as a job, jobs at a time, and returns tag to result.
-proc run_seeds {runs} {
-    global jobs spacing_script
-    set commands {}
-    dict for {tag run} $runs {
-        file delete [file join $bench::dir $tag.result]
-        bench::write_text [file join $bench::dir $tag.job] $run
-        lappend commands $tag [list [info nameofexecutable] $spacing_script job $tag]
-    }
-    bench::run_jobs $commands $jobs
-    set results {}
-    dict for {tag run} $runs {
-        set path [file join $bench::dir $tag.result]
-        if {![file exists $path]} { bench::fail "$tag: the job left no result" }
-        set lines [split [string trimright [bench::read_text [file join $bench::dir ${tag}_bench.log]] \n] \n]
-        foreach line [lrange $lines 3 end] { bench::note $line }
-        dict set results $tag [bench::read_text $path]
-    }
-    return $results
-}
-
 # Ring period at one band and vctrl without mismatch, from the band search deck.
 set periods {}
 proc ring_period {band vctrl} {
@@ -294,7 +273,7 @@ for {set seed 0} {$seed <= $seeds} {incr seed} {
         low   $low \
         high  $high]
 }
-set results [run_seeds $runs]
+set results [bench::run_specs $spacing_script $runs $jobs]
 
 set figures {}
 set worst {}

@@ -381,6 +381,32 @@ proc bench::run_jobs {jobs limit} {
     return $ordered
 }
 
+# Runs each name and spec pair as `tclsh SCRIPT job NAME`, limit at once, and
+# returns name to result. A job reads its spec from DIR/NAME.job and writes
+# its result to DIR/NAME.result; one that leaves none fails the bench. Each
+# job's log is copied into the bench log past the three lines every log opens
+# with, in the order the jobs were given, not as they ended.
+proc bench::run_specs {script specs limit} {
+    variable dir
+    if {[llength $specs] % 2} { fail "jobs: a name without a spec" }
+    set commands {}
+    foreach {name spec} $specs {
+        file delete [file join $dir $name.result]
+        write_text [file join $dir $name.job] $spec
+        lappend commands $name [list [info nameofexecutable] $script job $name]
+    }
+    run_jobs $commands $limit
+    set results {}
+    foreach {name spec} $specs {
+        set path [file join $dir $name.result]
+        if {![file exists $path]} { fail "$name: the job left no result" }
+        set lines [split [string trimright [read_text [file join $dir ${name}_bench.log]] \n] \n]
+        foreach line [lrange $lines 3 end] { note $line }
+        dict set results $name [read_text $path]
+    }
+    return $results
+}
+
 # Reads a job's output; at its end waits for the job and records its status.
 proc bench::job_read {chan} {
     variable job_output

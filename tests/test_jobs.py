@@ -115,3 +115,73 @@ def test_loop_job_fails_unknown_without_its_spec_or_a_job_count(tmp_path, job, j
     assert done.returncode == 1
     assert message in done.stderr
     assert (tmp_path / f"{job}_bench.log").read_text().startswith(f"{job} bench, corner tt")
+
+
+# ---- Jobs from specs -------------------------------------------------------------
+
+def run_specs(tmp_path, specs, limit=2, script_body=None):
+    """Exit code, stdout, stderr and bench log of bench::run_specs on name and word pairs."""
+    assert TCLSH, "tclsh is not on PATH"
+    script = tmp_path / "job.tcl"
+    body = script_body if script_body is not None else (
+        f"source {{{ROOT / 'scripts' / 'bench.tcl'}}}\n"
+        "set name [lindex $argv 1]\n"
+        "set dir $env(JOB_DIR)\n"
+        "set spec [bench::read_text [file join $dir $name.job]]\n"
+        "if {[dict get $spec word] eq \"none\"} { exit 0 }\n"
+        "if {[dict exists $spec sleep]} { after [dict get $spec sleep] }\n"
+        "set f [open [file join $dir ${name}_bench.log] w]\n"
+        "puts $f \"$name bench\\nheader\\nnetlist\\n$name ran [dict get $spec word]\"\n"
+        "close $f\n"
+        "bench::write_text [file join $dir $name.result] [dict create word [dict get $spec word]]\n")
+    script.write_text(body)
+    pairs = " ".join(f"{{{name}}} {{{spec}}}" for name, spec in specs)
+    driver = (f"source {{{ROOT / 'scripts' / 'bench.tcl'}}}\n"
+              f"set bench::dir {{{tmp_path}}}\n"
+              f"set bench::log [open {{{tmp_path / 'main.log'}}} w]\n"
+              f"set results [bench::run_specs {{{script}}} [list {pairs}] {{{limit}}}]\n"
+              "dict for {name result} $results { puts \"$name=[dict get $result word]\" }\n")
+    environment = {"JOB_DIR": str(tmp_path), "PATH": str(Path(TCLSH).parent) + ":/usr/bin:/bin"}
+    done = subprocess.run([TCLSH], input=driver, capture_output=True, text=True, timeout=120, env=environment)
+    log = (tmp_path / "main.log").read_text() if (tmp_path / "main.log").exists() else ""
+    return done.returncode, done.stdout, done.stderr, log
+
+
+def test_specs_give_results_and_logs_in_given_order(tmp_path):
+    # the first job ends last, yet its result and log come first
+    specs = [("first", "word one sleep 500"), ("second", "word two"), ("third", "word three")]
+    code, out, err, log = run_specs(tmp_path, specs, limit=3)
+    assert code == 0, err
+    assert out.split() == ["first=one", "second=two", "third=three"]
+    assert log.splitlines() == ["first ran one", "second ran two", "third ran three"]
+    assert (tmp_path / "second.job").read_text() == "word two"
+
+
+def test_spec_without_result_fails(tmp_path):
+    code, out, err, log = run_specs(tmp_path, [("good", "word fine"), ("silent", "word none")])
+    assert code == 1
+    assert "silent: the job left no result" in err
+    assert out == ""
+
+
+def test_stale_result_is_not_taken(tmp_path):
+    (tmp_path / "silent.result").write_text("word stale")
+    code, out, err, log = run_specs(tmp_path, [("silent", "word none")])
+    assert code == 1
+    assert "left no result" in err
+
+
+def test_failing_spec_job_fails(tmp_path):
+    code, out, err, log = run_specs(tmp_path, [("broken", "word x")], script_body="puts oops; exit 2\n")
+    assert code == 1
+    assert "broken" in err and "oops" in err
+
+
+def test_spec_name_without_spec_fails(tmp_path):
+    assert TCLSH, "tclsh is not on PATH"
+    driver = (f"source {{{ROOT / 'scripts' / 'bench.tcl'}}}\n"
+              f"set bench::dir {{{tmp_path}}}\n"
+              "bench::run_specs job.tcl [list alone] 2\n")
+    done = subprocess.run([TCLSH], input=driver, capture_output=True, text=True, timeout=60)
+    assert done.returncode == 1
+    assert "a name without a spec" in done.stderr
