@@ -32,6 +32,7 @@ OFFSET_TOLERANCE = 1.0e-3
 READY_MARGIN = 0.05
 DIVIDE_RATIO = 16
 TARGET = 4.0e9
+AGREEMENT = 0.01
 
 
 # ---- Input -----------------------------------------------------------------
@@ -252,6 +253,52 @@ def point_steady(path, window=LAST_WINDOW, tolerance=STEADY_TOLERANCE):
     return drift, drift <= tolerance
 
 
+def last_two_cycles(t, plus, minus):
+    """Periods and swings (half the peak-to-peak of plus - minus) of the last two whole cycles
+    of a differential ring output, the earlier cycle first."""
+    t = np.asarray(t, dtype=float)
+    difference = np.asarray(plus, dtype=float) - np.asarray(minus, dtype=float)
+    if t.size != difference.size or t.size < 2:
+        raise ValueError("t and the ring outputs differ in length or hold fewer than two samples")
+    edges = swing_edges(t, difference, -HYSTERESIS, HYSTERESIS)
+    if edges.size < 3:
+        raise ValueError(f"{edges.size} rising edges, two whole cycles need three")
+    periods, swings = [], []
+    for begin, end in zip(edges[-3:-1], edges[-2:]):
+        cycle = (t >= begin) & (t <= end)
+        periods.append(float(end - begin))
+        swings.append(0.5 * float(np.ptp(difference[cycle])))
+    return periods, swings
+
+
+def cycles_agree(periods, swings, tolerance=AGREEMENT):
+    """Change of period and of swing from the earlier to the later cycle, each as a share of
+    the later, and whether both lie within tolerance."""
+    period_change = (periods[1] - periods[0]) / periods[1]
+    if not swings[1] > 0:
+        raise ValueError("the last cycle has no swing")
+    swing_change = (swings[1] - swings[0]) / swings[1]
+    return period_change, swing_change, abs(period_change) <= tolerance and abs(swing_change) <= tolerance
+
+
+def cycles_record(path, names=("p0", "n0")):
+    """Last-two-cycle figures of a ring record (wrdata t plus t minus). A record with fewer than
+    two whole cycles gives frequency 0, the swing of its last nanosecond, and does not agree."""
+    wave = read_wrdata(path, list(names))
+    t, plus = wave[names[0]]
+    if wave[names[1]][0].size != t.size or np.any(wave[names[1]][0] != t):
+        raise ValueError(f"{path}: the time of {names[1]} differs from that of {names[0]}")
+    difference = plus - wave[names[1]][1]
+    if swing_edges(t, difference, -HYSTERESIS, HYSTERESIS).size < 3:
+        tail = difference[t >= t[-1] - LAST_WINDOW]
+        return {"ring_ghz": 0.0, "swing_mv": 500 * float(np.ptp(tail)), "period_pct": 0.0, "swing_pct": 0.0,
+                "agree": 0, "end_ns": 1e9 * float(t[-1])}
+    periods, swings = last_two_cycles(t, plus, wave[names[1]][1])
+    period_change, swing_change, agree = cycles_agree(periods, swings)
+    return {"ring_ghz": 1e-9 / periods[1], "swing_mv": 1e3 * swings[1], "period_pct": 100 * period_change,
+            "swing_pct": 100 * swing_change, "agree": int(agree), "end_ns": 1e9 * float(t[-1])}
+
+
 def point_record(path, window=LAST_WINDOW):
     """Frequency and last-cycle swing of a ring point record (wrdata t p0 t n0)."""
     wave = read_wrdata(path, ["p0", "n0"])
@@ -350,9 +397,18 @@ def window_from_dc(path):
 
 def summary(points_path, vdd, target=TARGET):
     """Figures of the band sweep from the points table the bench writes. A tuning point whose
-    frequency still drifts at the end of its record is left out and counted as unsteady."""
+    frequency still drifts at the end of its record is left out and counted as unsteady. With a
+    steady column (1 or 0) the bench's own verdict on each tuning point stands in for the drift
+    of its record, and K_p is given only for bands with vbp points."""
     columns = {"band": float, "kind": str, "vctrl": float, "vbp": float, "file": str}
+    with open(points_path, newline="") as handle:
+        header = next(csv.reader(handle), [])
+    verdicts = "steady" in [name.strip() for name in header]
+    if verdicts:
+        columns["steady"] = int
     table = read_table(points_path, columns)
+    if verdicts and any(value not in (0, 1) for value in table["steady"]):
+        raise ValueError(f"{points_path}: a steady field other than 0 or 1")
     base = Path(points_path).parent
     figures = {}
     curves = []
@@ -368,7 +424,10 @@ def summary(points_path, vdd, target=TARGET):
                 tune["vctrl"].append(table["vctrl"][index])
                 tune["f"].append(frequency)
                 tune["swing"].append(swing)
-                tune["steady"].append(point_steady(base / table["file"][index])[1])
+                if verdicts:
+                    tune["steady"].append(bool(table["steady"][index]))
+                else:
+                    tune["steady"].append(point_steady(base / table["file"][index])[1])
             elif table["kind"][index] == "vbp":
                 if not frequency > 0:
                     raise ValueError(f"{table['file'][index]}: no whole ring cycle in the last nanosecond")
@@ -388,10 +447,10 @@ def summary(points_path, vdd, target=TARGET):
         inside = vctrl[keep]
         middle = 0.5 * (inside.min() + inside.max())
         kv = slope_at(vctrl[keep], frequency[keep], middle)
-        kp = slope(proportional["vbp"], proportional["f"])
         lock = crossing_vctrl(vctrl[keep], frequency[keep], target)
         figures[f"kv_b{band}_ghz_per_v"] = kv / 1e9
-        figures[f"kp_b{band}_ghz_per_v"] = kp / 1e9
+        if proportional["vbp"] or not verdicts:
+            figures[f"kp_b{band}_ghz_per_v"] = slope(proportional["vbp"], proportional["f"]) / 1e9
         curves.append({"band": band, "vctrl": vctrl, "f": frequency, "swing": swing, "keep": keep,
                        "window": (float(inside.min()), float(inside.max())), "lock": lock})
 
@@ -577,7 +636,7 @@ def held_condition(path, vdd, settle, quiet=2.0e-9, longest=HELD_LONGEST, window
 
 USAGE = ("usage: tuning.py window DC.csv | top LOW HIGH STEP [VCTRL=RUNS...] | runs GHZ MV | points LOW HIGH | point WAVE | summary POINTS.csv VDD CURVES.csv"
          " | starts CURVES.csv | nearest BAND=HZ... | crossing VCTRL=HZ... | held WAVE VDD SETTLE QUIET LONGEST"
-         " | worst COUNT...")
+         " | cycles WAVE | worst COUNT...")
 
 
 def main(arguments):
@@ -651,6 +710,9 @@ def main(arguments):
             print(f"quiet_ns = {figures['quiet_ns']:.4g}")
             print(f"limit_ns = {figures['limit_ns']:.4g}")
             print(f"end_ns = {figures['end_ns']:.4g}")
+        elif step == "cycles" and len(arguments) == 2:
+            for name, value in cycles_record(arguments[1]).items():
+                print(f"{name} = {value:.6g}")
         elif step == "worst" and len(arguments) >= 2:
             print(f"div_ratio_fast = {worst_count(int(count) for count in arguments[1:])}")
         else:

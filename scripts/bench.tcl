@@ -421,6 +421,125 @@ proc bench::job_read {chan} {
     lappend job_finished $chan $status $message
 }
 
+# ---- Clamp start -----------------------------------------------------------------
+
+# The loaded ring with its bias has no operating point that converges, and a
+# uic start alone kicks vbp and vbn by tens of millivolts, so a ring drifts
+# for nanoseconds. A ring starts instead clamped at a full-swing eight-phase
+# pattern through 100 Ohm while its bias and internal nodes settle; the
+# clamps then go to 1 TOhm in the same session and the run resumes.
+#
+#   clamp_levels ?suffix?             ring node to start level, for bench::ic
+#   clamp_lines ?suffix?              deck lines of the eight clamps of one ring
+#   clamp_release release ?suffixes?  control lines: stop at release, open every
+#                                     clamp, delete all; resume follows
+#   clamp_start chan release ?offset? the same in a session; returns the replica
+#                                     offset (expression offset) or "stalled"
+#   clamp_settle chan wave save check extension count
+#                                     runs on from check until the last two
+#                                     cycles agree, at most count extensions
+#
+# A stop breakpoint left set ends the resumed run at once, hence delete all.
+# The replica output must lie within replica_limit of vctrl at the release.
+
+namespace eval bench {
+    variable clamp_nodes   {p0 n0 p1 n1 p2 n2 p3 n3}
+    variable clamp_pattern {1  0  1  0  0  1  0  1}
+    variable clamp_swing   0.3
+    variable clamp_ohms    100
+    variable clamp_open    1e12
+    variable replica_limit 0.010
+}
+
+# Ring node to clamp level: high at vdd, low a full swing below it.
+proc bench::clamp_levels {{suffix ""}} {
+    variable vdd
+    variable clamp_nodes
+    variable clamp_pattern
+    variable clamp_swing
+    set levels {}
+    foreach node $clamp_nodes high $clamp_pattern {
+        dict set levels $node$suffix [expr {$high ? $vdd : $vdd - $clamp_swing}]
+    }
+    return $levels
+}
+
+# Bias nodes that sit at vdd once settled and that no window sweep gives.
+# Left at zero by uic, amp_top pulls amp_d with it and the first steps at
+# ff stall on amp_d.
+proc bench::rail_levels {{bias xbias} {start xstart}} {
+    variable vdd
+    return [dict create $bias.amp_top $vdd $bias.pdb $vdd $start.up_s $vdd]
+}
+
+# Deck lines of the clamps of one ring, each through clamp_ohms to its level.
+proc bench::clamp_lines {{suffix ""}} {
+    variable vdd
+    variable clamp_nodes
+    variable clamp_pattern
+    variable clamp_swing
+    variable clamp_ohms
+    set low [format %.5f [expr {$vdd - $clamp_swing}]]
+    set text "Vclamp_high$suffix  clamp_high$suffix  0  {vdd}\n"
+    append text "Vclamp_low$suffix   clamp_low$suffix   0  $low\n"
+    foreach node $clamp_nodes high $clamp_pattern {
+        set level [expr {$high ? "clamp_high$suffix" : "clamp_low$suffix"}]
+        append text [format "%-16s %-10s %-16s %s\n" Rclamp_$node$suffix $node$suffix $level $clamp_ohms]
+    }
+    return [string trimright $text \n]
+}
+
+# Control lines that stop at release, open the clamps and delete the breakpoint.
+proc bench::clamp_release {release {suffixes {""}}} {
+    variable clamp_nodes
+    variable clamp_open
+    set lines [list "stop when time > $release" run]
+    foreach suffix $suffixes {
+        foreach node $clamp_nodes { lappend lines "alter rclamp_$node$suffix = $clamp_open" }
+    }
+    lappend lines "delete all"
+    return $lines
+}
+
+# Runs a session to release and opens the clamps. Returns the value of the
+# expression offset at release, 0 without one, or "stalled".
+proc bench::clamp_start {chan release {offset ""} {suffixes {""}}} {
+    set lines [clamp_release $release $suffixes]
+    session_send $chan [lindex $lines 0]
+    if {[stalled [session_send $chan [lindex $lines 1]]]} { return stalled }
+    set reached [session_time $chan]
+    if {$reached < $release * (1 - 1e-6)} { fail "[dict get $bench::sessions $chan name]: run stopped at $reached s of $release s" }
+    set value 0
+    if {$offset ne ""} {
+        set output [session_send $chan "print ($offset)\[length(time) - 1\]"]
+        if {![regexp {= ([-+0-9.eE]+)} $output -> value] || ![string is double -strict $value]} {
+            fail "[dict get $bench::sessions $chan name]: no value of $offset at the release"
+        }
+    }
+    foreach line [lrange $lines 2 end] { session_send $chan $line }
+    return $value
+}
+
+# Runs on to check, then by extension at a time, at most count times, until
+# the last two ring cycles in wave agree within 1 % in period and swing.
+# save is the wrdata command that writes wave. Returns the figures of
+# tuning.py cycles with extensions, or "stalled".
+proc bench::clamp_settle {chan wave save check extension count} {
+    set name [dict get $bench::sessions $chan name]
+    for {set extensions 0} {1} {incr extensions} {
+        session_send $chan "stop when time > $check"
+        if {[stalled [session_send $chan resume]]} { return stalled }
+        set reached [session_time $chan]
+        if {$reached < $check * (1 - 1e-6)} { fail "$name: run stopped at $reached s of $check s" }
+        session_send $chan "delete all"
+        session_send $chan $save
+        set cycles [figures [python tuning cycles $wave] $name]
+        dict set cycles extensions $extensions
+        if {[dict get $cycles agree] || $extensions >= $count} { return $cycles }
+        set check [expr {$check + $extension}]
+    }
+}
+
 # ---- Circuit helpers ------------------------------------------------------------
 
 # Fin count of a pump instance (pump_i, pump_p) in spice/pump_filter.sp.

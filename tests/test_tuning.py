@@ -249,6 +249,69 @@ def test_point_record_from_file_and_bad_files(tmp_path):
         tuning.point_record(tmp_path / "absent.txt")
 
 
+def test_last_two_cycles_of_a_steady_ring():
+    periods, swings = tuning.last_two_cycles(*ring_wave(4.0e9))
+    assert periods == pytest.approx([250e-12, 250e-12], rel=1e-4)
+    assert swings == pytest.approx([0.30, 0.30], rel=1e-3)
+    change_period, change_swing, agree = tuning.cycles_agree(periods, swings)
+    assert agree and abs(change_period) < 1e-3 and abs(change_swing) < 1e-3
+
+
+def test_cycles_agree_sees_a_falling_or_growing_swing():
+    # 3 % of swing lost a cycle is a dying ring, the same gained a growing one
+    falling = tuning.last_two_cycles(*ring_wave(4.0e9, decay=0.03))
+    change_period, change_swing, agree = tuning.cycles_agree(*falling)
+    assert not agree and change_swing == pytest.approx(-0.03, rel=0.05)
+    growing = tuning.last_two_cycles(*ring_wave(4.0e9, decay=-0.03))
+    assert tuning.cycles_agree(*growing)[1] == pytest.approx(0.03, rel=0.05)
+    assert not tuning.cycles_agree(*growing)[2]
+
+
+def test_cycles_agree_on_period_in_either_order():
+    # 2 % apart fails either way round, 0.5 % passes either way round
+    for first, second in [(250e-12, 255e-12), (255e-12, 250e-12)]:
+        change, _, agree = tuning.cycles_agree([first, second], [0.3, 0.3])
+        assert not agree and abs(change) == pytest.approx(abs(second - first) / second)
+        assert (change > 0) == (second > first)
+    for first, second in [(250e-12, 251.25e-12), (251.25e-12, 250e-12)]:
+        assert tuning.cycles_agree([first, second], [0.3, 0.3])[2]
+
+
+def test_last_two_cycles_of_a_slowing_ring():
+    # 150 to 510 ps over 3 ns: the last two cycles differ by several percent
+    periods, swings = tuning.last_two_cycles(*slowing_wave(150e-12, 510e-12))
+    assert periods[1] > periods[0] * 1.03
+    assert not tuning.cycles_agree(periods, swings)[2]
+
+
+def test_last_two_cycles_bad_input_raises():
+    t = np.arange(0.0, 3e-9, 1e-12)
+    with pytest.raises(ValueError):
+        tuning.last_two_cycles(t, np.full(t.size, 0.6), np.full(t.size, 0.5))
+    t, plus, minus = ring_wave(0.5e9, stop=4.5e-9)
+    with pytest.raises(ValueError):
+        tuning.last_two_cycles(t, plus, minus)
+    t, plus, minus = ring_wave(4.0e9)
+    with pytest.raises(ValueError):
+        tuning.last_two_cycles(t, plus[:-1], minus)
+    with pytest.raises(ValueError):
+        tuning.cycles_agree([250e-12, 250e-12], [0.3, 0.0])
+
+
+def test_cycles_record_from_file_and_bad_files(tmp_path):
+    t, plus, minus = ring_wave(5.0e9)
+    path = tmp_path / "point.txt"
+    np.savetxt(path, np.column_stack([t, plus, t, minus]), fmt="%.10e")
+    figures = tuning.cycles_record(path)
+    assert figures["ring_ghz"] == pytest.approx(5.0, rel=1e-4)
+    assert figures["swing_mv"] == pytest.approx(300, rel=1e-3)
+    assert figures["agree"] == 1
+    with pytest.raises(ValueError):
+        tuning.cycles_record(CASES / "tuning_point_garbled.txt")
+    with pytest.raises(ValueError):
+        tuning.cycles_record(tmp_path / "absent.txt")
+
+
 def test_swing_edges_need_the_whole_rise():
     t = np.arange(0.0, 10e-9, 1e-12)
     v = 0.35 + 0.35 * np.sin(2 * np.pi * 1e9 * t)
@@ -442,6 +505,30 @@ def test_summary_leaves_out_a_point_still_slowing(tmp_path):
     assert figures["unsteady_points"] == 1
     assert ranges[0] == pytest.approx((4.5e9, 5.0e9), rel=1e-3)
     assert figures["fmin_ghz"] == pytest.approx(3.6, rel=1e-3)
+
+
+def test_summary_takes_the_bench_verdict_and_needs_no_kp(tmp_path):
+    # ends of two bands only, as the bench runs them in CI; band 1's top point is refused
+    rows = ["band,kind,vctrl,vbp,file,steady"]
+    for band in (0, 1):
+        for vctrl, frequency in [(0.34, 5.0e9), (0.40, 4.5e9), (0.46, 4.0e9)]:
+            name = f"b{band}_{vctrl:.2f}.txt"
+            t, plus, minus = ring_wave(frequency - band * 0.4e9)
+            np.savetxt(tmp_path / name, np.column_stack([t, plus, t, minus]), fmt="%.10e")
+            rows.append(f"{band},tune,{vctrl},0,{name},{0 if (band, vctrl) == (1, 0.46) else 1}")
+    (tmp_path / "points.csv").write_text("\n".join(rows) + "\n")
+    figures, curves, ranges = tuning.summary(tmp_path / "points.csv", 0.7)
+    assert figures["unsteady_points"] == 1
+    assert figures["fmin_ghz"] == pytest.approx(4.0, rel=1e-3)
+    assert figures["fmax_ghz"] == pytest.approx(5.0, rel=1e-3)
+    assert not any(name.startswith("kp_") for name in figures)
+    assert list(curves[1]["keep"]) == [True, True, False]
+    (tmp_path / "points.csv").write_text("\n".join(rows).replace(",1\n", ",yes\n", 1) + "\n")
+    with pytest.raises(ValueError):
+        tuning.summary(tmp_path / "points.csv", 0.7)
+    (tmp_path / "points.csv").write_text("\n".join(rows).replace(",1\n", ",2\n", 1) + "\n")
+    with pytest.raises(ValueError):
+        tuning.summary(tmp_path / "points.csv", 0.7)
 
 
 # ---- Held conditions -------------------------------------------------------
