@@ -433,14 +433,18 @@ proc bench::job_read {chan} {
 #   clamp_lines ?suffix?              deck lines of the eight clamps of one ring
 #   clamp_release release ?suffixes?  control lines: stop at release, open every
 #                                     clamp, delete all; resume follows
-#   clamp_start chan release ?offset? the same in a session; returns the replica
-#                                     offset (expression offset) or "stalled"
+#   clamp_start chan release ?offset expected extension count?
+#                                     the same in a session, holding the clamps
+#                                     on until offset is within 1 mV of expected;
+#                                     returns offset at the release or "stalled"
 #   clamp_settle chan wave save check extension count
 #                                     runs on from check until the last two
 #                                     cycles agree, at most count extensions
 #
 # A stop breakpoint left set ends the resumed run at once, hence delete all.
-# The replica output must lie within replica_limit of vctrl at the release.
+# At the window's ends the bias settles for up to 4 ns after a uic start, so
+# the clamps hold until the replica output is within replica_settle of its
+# DC level, which the window keeps within replica_limit of vctrl.
 
 namespace eval bench {
     variable clamp_nodes   {p0 n0 p1 n1 p2 n2 p3 n3}
@@ -448,7 +452,8 @@ namespace eval bench {
     variable clamp_swing   0.3
     variable clamp_ohms    100
     variable clamp_open    1e12
-    variable replica_limit 0.010
+    variable replica_limit  0.010
+    variable replica_settle 0.001
 }
 
 # Ring node to clamp level: high at vdd, low a full swing below it.
@@ -501,20 +506,32 @@ proc bench::clamp_release {release {suffixes {""}}} {
     return $lines
 }
 
-# Runs a session to release and opens the clamps. Returns the value of the
-# expression offset at release, 0 without one, or "stalled".
-proc bench::clamp_start {chan release {offset ""} {suffixes {""}}} {
+# Runs a session to release and opens the clamps. With an expression offset
+# (replica output less vctrl) and its settled value expected, the clamps
+# hold on by extension at a time, at most count times, until offset lies
+# within replica_settle of expected. Returns offset at the release, 0
+# without one, or "stalled"; a bias not settled after count extensions is
+# released all the same, and the caller judges the value.
+proc bench::clamp_start {chan release {offset ""} {expected 0} {extension 1e-9} {count 0} {suffixes {""}}} {
+    variable replica_settle
+    set name [dict get $bench::sessions $chan name]
     set lines [clamp_release $release $suffixes]
-    session_send $chan [lindex $lines 0]
-    if {[stalled [session_send $chan [lindex $lines 1]]]} { return stalled }
-    set reached [session_time $chan]
-    if {$reached < $release * (1 - 1e-6)} { fail "[dict get $bench::sessions $chan name]: run stopped at $reached s of $release s" }
+    set verb run
     set value 0
-    if {$offset ne ""} {
+    for {set held 0} {1} {incr held} {
+        session_send $chan "stop when time > $release"
+        if {[stalled [session_send $chan $verb]]} { return stalled }
+        set verb resume
+        set reached [session_time $chan]
+        if {$reached < $release * (1 - 1e-6)} { fail "$name: run stopped at $reached s of $release s" }
+        session_send $chan "delete all"
+        if {$offset eq ""} break
         set output [session_send $chan "print ($offset)\[length(time) - 1\]"]
         if {![regexp {= ([-+0-9.eE]+)} $output -> value] || ![string is double -strict $value]} {
-            fail "[dict get $bench::sessions $chan name]: no value of $offset at the release"
+            fail "$name: no value of $offset at the release"
         }
+        if {abs($value - $expected) <= $replica_settle || $held >= $count} break
+        set release [expr {$release + $extension}]
     }
     foreach line [lrange $lines 2 end] { session_send $chan $line }
     return $value

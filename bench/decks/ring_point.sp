@@ -1,6 +1,9 @@
 * ----------------------------------------------------------------------------
 * ring_point.sp  loaded ring at one vctrl in one band
 * ----------------------------------------------------------------------------
+* The bench runs this deck in stages through ngspice's pipe mode: the clamps
+* hold the ring until their release, then the run goes on until its last two
+* cycles agree.
 .include {{header}}
 .include {{netlist}}
 {{kit}}
@@ -27,17 +30,11 @@ Xbias    vctrl vbn vbp pd vdd 0 replica_bias
 Xstart   vbn vbp pd vdd 0 bias_startup
 Xload    p0 n0 p1 n1 p2 n2 p3 n3 clk fb vbn vbp band0 band1 band2 vdd vddl ring_loaded
 
-* ---- start ------------------------------------------------------------------
-* The ring and its bias have no reliable operating point, so the run starts
-* from the DC bias of the window sweep, the ring in its own mode.
+* ---- clamp start --------------------------------------------------------------
+{{clamps}}
 {{ic}}
 
 * ---- analysis and saves -----------------------------------------------------
+.save v(p0) v(n0) v(vctrl) v(xbias.replica) v(vbp) v(vbn)
 .tran 1p {{stop}} 0 {{step}} uic
-.control
-run
-{{stop_lines}}
-wrdata {{wave}} v(p0) v(n0)
-quit
-.endc
 .end
