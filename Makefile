@@ -10,7 +10,7 @@ PYTHON ?= $(VENV)/bin/python
 # the venv first.
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all venv netlist check signoff ring loop pump div preset plots readme clean
+.PHONY: all venv netlist check signoff ring held ring_curve loop pump div preset plots readme clean
 
 all: netlist
 
@@ -39,8 +39,12 @@ signoff: netlist venv
 
 # ---- benches at one corner, outside signoff ----------------------------------------
 
-ring loop pump div preset: netlist venv
+ring held loop pump div preset: netlist venv
 	tclsh scripts/run_bench.tcl $@ $(CORNER)
+
+# The ring bench with the middle of every window, K_p and g_mB, for the plot
+ring_curve: netlist venv
+	RING_CURVE=1 tclsh scripts/run_bench.tcl ring $(CORNER) dir=build/run/ring_curve_$(CORNER)
 
 # ---- transistor loop pull-in, outside CI ---------------------------------------------
 
@@ -76,7 +80,7 @@ spacing: netlist venv
 
 # Each run is its own target, so make -j N runs N at once. A failed run is
 # recorded and tabled, and the table step then fails.
-CROSSING_BENCHES ?= ring model div pump preset
+CROSSING_BENCHES ?= ring held model div pump preset
 CROSSING_POINTS  ?= ss_cold ff_hot ss_rc ff_rc
 WIRE_BENCHES     ?= ring spacing model loop
 WIRE_CORNERS     ?= tt ss ff
@@ -111,7 +115,8 @@ $(crossing_runs) $(wire2_runs) $(corner_runs): netlist venv
 # ---- documents -----------------------------------------------------------------
 
 plots: venv
-	$(PYTHON) scripts/plot_tuning.py build/run/ring_tt doc/tuning_tt.png --run "make ring CORNER=tt"
+	$(MAKE) ring_curve CORNER=tt
+	$(PYTHON) scripts/plot_tuning.py build/run/ring_curve_tt doc/tuning_tt.png --run "make ring_curve CORNER=tt"
 	$(PYTHON) scripts/plot_lock.py build/run/loop_tt/lock.csv doc/lock_tt.png --run "make loop CORNER=tt"
 	$(PYTHON) scripts/plot_phase_noise.py build/run/model_tt/jitter doc/phase_noise_tt.png --run "make model CORNER=tt"
 

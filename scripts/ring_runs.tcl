@@ -28,9 +28,11 @@ set held_ceiling  1.5e-6
 # cycle, no larger than largest_step, and on a stall goes on at two thirds of
 # that step, then at each half of it down to smallest_step. At ff a ring at
 # 4 ps stalled on the replica amplifier's node amp_d just after its release,
-# and at tt a slow ring at 8 ps, while 2.5 ps ran through at both.
+# and at tt a slow ring at 8 ps, while 2.5 ps ran through at both. Held runs
+# start from a whole DC operating point with no release and keep 8 ps.
 set cycle_steps   50
 set largest_step  2.5e-12
+set held_largest  8e-12
 set smallest_step 1e-12
 set vdd           $bench::vdd
 
@@ -46,7 +48,7 @@ set speed_margin  1.1
 set end_bands     {0 7}
 
 # Transients run side by side, RING_JOBS at once; 1 runs them one after another.
-set jobs 2
+set jobs 3
 if {[info exists ::env(RING_JOBS)] && $::env(RING_JOBS) ne ""} { set jobs $::env(RING_JOBS) }
 if {![string is integer -strict $jobs] || $jobs < 1} { bench::fail "RING_JOBS '$jobs' is not a count of jobs" }
 
@@ -281,10 +283,10 @@ proc pulse_sources {pulse} {
 # counted run whose swing still falls by more than 1 % over its last cycle
 # is a dying ring and counts 0.
 proc held_run {tag band pulse nodes ghz} {
-    global common check_every held_settle held_quiet held_longest held_ceiling speed_margin vdd
+    global common check_every held_settle held_quiet held_longest held_ceiling speed_margin vdd held_largest
     set wave [file join $bench::dir $tag.txt]
     set ring_wave [file join $bench::dir ${tag}_ring.txt]
-    set step [cycle_step [expr {$speed_margin * $ghz}]]
+    set step [cycle_step [expr {$speed_margin * $ghz}] $held_largest]
     set steps [list $step {*}[smaller_steps $step]]
     while {[llength $steps] > 0} {
         set steps [lassign $steps step]
@@ -336,7 +338,7 @@ proc held_run {tag band pulse nodes ghz} {
             }
             stalled { bench::note "$tag: stalled at $where at maximum step $step" }
             coarse  {
-                set finer [cycle_step [expr {$speed_margin * $ring}]]
+                set finer [cycle_step [expr {$speed_margin * $ring}] $held_largest]
                 bench::note "$tag: ring at [format %.3f $ring] GHz by [format %.1f [expr {$check * 1e9}]] ns,\
                     again at a step of $finer"
                 set steps [list $finer {*}[smaller_steps $finer]]

@@ -139,41 +139,57 @@ Every bench sources the shared library `scripts/bench.tcl` and fills SPICE
 templates from `bench/decks/`. The measurement code lives in `model/` with
 its tests in `tests/`.
 
-The ring bench (`bench/ring.tcl`) sweeps vctrl in every band across its
+The ring bench (`bench/ring.tcl`) runs every band at both ends of its
 tuning window. In the window the replica holds its output within 10 mV of
 vctrl, the ring swing is at least 150 mV and pump_i's UP and DN currents
 agree within 10 %, and the window's top is lowered by short runs of band 7
-until the ring runs at 1 GHz or more with 150 mV of swing. Each point runs
-3 ns, and again for 6 and then 12 ns while the mean period of the whole
-cycles in its last nanosecond differs by more than 2 % from that of as many
-cycles before them. It gives its frequency over those cycles, or over its
-last cycle for a ring below 1 GHz, and its swing on its last cycle. A point
-still drifting at 12 ns is left out of its band and counted in
-unsteady_points, and a ring that dies from its start state falls out of the
-window.
+until the ring runs at 1 GHz or more with 150 mV of swing. The ends give
+fmin_ghz, fmax_ghz and overlap_pct, and K_v and the lock point of each band
+from the line through them.
 
-The bench then holds UP and DN in turn through pump_filter, in every band
-from the band's lock bias, and in bands 0 and 7 from the end of the pump's
-output range. It counts the divider against the converter from 2 ns on,
+Each point starts from the DC bias of the window sweep with its ring
+clamped through 100 Ohm at a full-swing eight-phase pattern. The clamps are
+released after 2 ns by `alter` to 1 TOhm in the same ngspice session, or up
+to 6 ns later while the replica output still lies more than 1 mV from its
+DC level, since at the window's low end the bias settles for about 4 ns
+after the start. The point then runs 1 ns, or three cycles of the band
+before, and on by 0.5 ns (or two cycles) at a time, at most eight times,
+until its last two cycles agree within 1 % in period and swing. Its
+frequency is taken over the whole cycles of its last nanosecond, or over
+its last cycle for a ring below 1 GHz, and its swing on its last cycle. A
+point whose bias never reached its DC level or whose cycles never agree is
+left out of its band and counted in unsteady_points.
+
+Every ring transient takes the largest step that gives 50 steps a ring
+cycle, at most 2.5 ps for a tuning point and 8 ps for a held run, and is run
+again at a finer step if its ring turns out faster, and at two thirds and
+then half of the step if it stalls. The transients run as child processes,
+RING_JOBS at a time (3 unless set), with the same decks and steps as one at
+a time, and the bench's CPU seconds include every child. The log gives the
+CPU seconds of each step (`cpu: STEP N s`) and their total.
+`make ring_curve` (RING_CURVE=1) adds the middle of every window, the K_p
+pair of each band (two rings on a held vbn 20 mV of vbp apart) and g_mB at
+the lock point, and `make plots` draws its tuning curves.
+
+The held bench (`bench/held.tcl`) holds UP and DN in turn through
+pump_filter, in every band from the band's lock bias, and in bands 0 and 7
+from the end of the pump's output range. It finds the lock bias of each band
+as the ring bench does, from the ends of its window, and takes every start
+from one DC deck. It counts the divider against the converter from 2 ns on,
 through the one-shot's kick. A held run ends once one whole divider cycle
 has been counted from the first ring edge after which vbp less vctrl stays
 within 1 mV of its latest value, that is, once the kick has passed and vctrl
 moves only with pump_i. Every divider cycle passes through all 16 states,
 so a second steady cycle would repeat the first. A held ring is read as
 stopped when, over three of its own periods and at least 2 ns, the
-converter gives no edge and the ring output moves by less than 10 mV. A
-run's limit is six divider cycles at its ring's period, at least 120 ns. At the range ends the replica amplifier is saturated
-and the bias is the same in every band, so band 0 (the fastest ring, the
-divider's limit) and band 7 (the slowest) bracket the others. The worst count
-is div_ratio_fast. The held runs place the loaded ring without the lane
+converter gives no edge and the ring output moves by less than 10 mV, and a
+counted ring whose swing still falls by more than 1 % over its last cycle
+counts 0. A run's limit is six divider cycles at its ring's period, at
+least 120 ns. At the range ends the replica amplifier is saturated and the
+bias is the same in every band, so band 0 (the fastest ring, the divider's
+limit) and band 7 (the slowest) bracket the others. The worst count is
+div_ratio_fast. The held runs place the loaded ring without the lane
 stand-ins behind the phase buffers, which do not move the ring.
-
-Every ring transient takes the largest step that gives 50 steps a ring
-cycle, at most 8 ps, and is run again at a finer step if its ring turns out
-faster, and at two thirds and then half of the step if it stalls. The tuning points, K_p pairs and
-held runs run as child processes, RING_JOBS at a time (3 unless set), with
-the same decks and steps as one at a time, and the bench's CPU seconds
-include every child.
 
 The spacing bench (`bench/spacing.tcl`) runs the loaded ring of the ring
 bench with its replica bias in the band nearest 4.0 GHz. Its lock point is
