@@ -596,13 +596,18 @@ def held_condition(path, vdd, settle, quiet=2.0e-9, longest=HELD_LONGEST, window
     after = converter[converter >= steady] if steady is not None else np.array([])
 
     # Earliest end of the counted cycles: from the first divider edge after the
-    # steady time, or a whole divider cycle after it while that edge is to come.
+    # steady time, or while that edge is to come from the whole divider cycles
+    # after the last edge before it, or without any edge a whole cycle after it.
     ready = float(t[-1]) if steady is None else float(steady)
     if frequency > 0:
         divide_period = DIVIDE_RATIO / frequency
         starts = divider[divider >= ready]
+        earlier = divider[divider < ready]
         if starts.size:
             ready = float(starts[0]) + cycles * divide_period * (1 + READY_MARGIN)
+        elif earlier.size:
+            coming = earlier[-1] + divide_period * math.ceil((ready - earlier[-1]) / divide_period)
+            ready = float(coming) + cycles * divide_period * (1 + READY_MARGIN)
         else:
             ready += (cycles + 1) * divide_period
 

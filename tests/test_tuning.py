@@ -608,8 +608,13 @@ def test_held_condition_counts_from_the_end_of_the_kick(tmp_path):
     assert (figures["state"], figures["count"], figures["cycles"], figures["steady_cycles"]) == ("running", 0, 2, 1)
     # the first divider edge after 12 ns is at 12.86 ns
     assert figures["ready_ns"] == pytest.approx(12.86 + 2 * 6.4 * 1.05, abs=0.01)
-    # a record that ends before that edge waits a whole divider cycle for it
+    # a record that ends before that edge expects it a whole divider cycle after the edge at 6.46 ns
     path = held_record(tmp_path / "short.txt", 16, ring_period=400e-12, kick=0.02, decay=4e-9, stop=12.5e-9)
+    figures = tuning.held_condition(path, 0.7, 1e-9, cycles=2)
+    assert figures["ready_ns"] == pytest.approx(6.46 + 6.4 + 2 * 6.4 * 1.05, abs=0.01)
+    # and one with no divider edge at all waits a whole divider cycle after the steady time
+    path = held_record(tmp_path / "none.txt", 16, ring_period=400e-12, kick=0.02, decay=4e-9, stop=12.5e-9,
+                       fb_moves=False)
     figures = tuning.held_condition(path, 0.7, 1e-9, cycles=2)
     assert figures["ready_ns"] == pytest.approx(figures["steady_ns"] + 3 * 6.4, abs=0.01)
 
