@@ -15,11 +15,13 @@ set common [common_values]
 
 # ---- Tuning window and lock bias of every band --------------------------------
 
-# The lock bias of a band is where its tuning line through the window's ends
-# meets 4.0 GHz, as the ring bench reads it.
+# The lock bias of a band is where its tuning line through the ends and the
+# middle of its window meets 4.0 GHz. The middle is needed, since the line
+# through the ends alone put the lock bias of every band at ff up to 0.8 GHz
+# slow.
 lassign [bench::window] low high bias_table
 cpu_step window
-band_sweep $held_script $low $high $bias_table 0
+band_sweep $held_script $low $high $bias_table 1 0
 cpu_step tuning_points
 
 # ---- Operating points -----------------------------------------------------------

@@ -26,7 +26,7 @@ cpu_step window
 
 # ---- Bands across the window ---------------------------------------------------
 
-set figures [band_sweep $ring_script $low $high $bias_table $curve]
+set figures [band_sweep $ring_script $low $high $bias_table $curve $curve]
 cpu_step tuning_points
 
 # ---- Bias output conductance at the lock point ------------------------------------

@@ -189,16 +189,16 @@ proc common_values {} {
 
 # ---- Bands across the window -------------------------------------------------------
 
-# Runs the tuning points of every band, both ends of its window, and with
-# curve set the middle too and the K_p pair of each band. A point takes its
-# step from the same vctrl in the band before, which runs faster. Writes
-# points.csv and tuning.csv and returns the summary's figures.
-proc band_sweep {script low high bias_table curve} {
+# Runs the tuning points of every band, both ends of its window, with middle
+# set the middle too, and with pairs set the K_p pair of each band. A point
+# takes its step from the same vctrl in the band before, which runs faster.
+# Writes points.csv and tuning.csv and returns the summary's figures.
+proc band_sweep {script low high bias_table middle pairs} {
     global common speed_margin gain_stop vbp_shift vdd
-    lassign [bench::python tuning points $low $high] first middle last
-    set points [expr {$curve ? [list $first $middle $last] : [list $first $last]}]
+    lassign [bench::python tuning points $low $high] first centre last
+    set points [expr {$middle ? [list $first $centre $last] : [list $first $last]}]
     bench::note "sweep points: $points"
-    set bias_mid [bench::bias_at $bias_table $middle]
+    set bias_mid [bench::bias_at $bias_table $centre]
     set vbn_mid  [dict get $bias_mid vbn]
     set vbp_mid  [dict get $bias_mid vbp]
     set vbp_low  [format %.5f [expr {$vbp_mid - $vbp_shift}]]
@@ -206,12 +206,12 @@ proc band_sweep {script low high bias_table curve} {
 
     set table "band,kind,vctrl,vbp,file,steady\n"
     set point_ghz {}
-    for {set band 0} {$band <= ($curve ? 8 : 7)} {incr band} {
+    for {set band 0} {$band <= ($pairs ? 8 : 7)} {incr band} {
         set calls {}
-        if {$curve && $band > 0} {
+        if {$pairs && $band > 0} {
             set before [expr {$band - 1}]
             set start [dict merge [bench::clamp_levels _low] [bench::clamp_levels _high]]
-            set step [cycle_step [expr {$speed_margin * [dict get $point_ghz $middle]}]]
+            set step [cycle_step [expr {$speed_margin * [dict get $point_ghz $centre]}]]
             set deck [bench::fill ring_kp [dict merge $common [band_levels $before] [dict create \
                 vbn        $vbn_mid \
                 vbp_low    $vbp_low \
@@ -238,8 +238,8 @@ proc band_sweep {script low high bias_table curve} {
 
         foreach {tag call} $calls {
             if {[lindex $call 0] eq "batch_run"} {
-                append table "$before,vbp,$middle,$vbp_low,band${before}_vbp_low.txt,1\n"
-                append table "$before,vbp,$middle,$vbp_high,band${before}_vbp_high.txt,1\n"
+                append table "$before,vbp,$centre,$vbp_low,band${before}_vbp_low.txt,1\n"
+                append table "$before,vbp,$centre,$vbp_high,band${before}_vbp_high.txt,1\n"
                 continue
             }
             set vctrl [lindex $call 3]
