@@ -17,8 +17,8 @@ set common [common_values]
 
 # The lock bias of a band is where its tuning line through the ends and the
 # middle of its window meets 4.0 GHz. The middle is needed, since the line
-# through the ends alone put the lock bias of every band at ff up to 0.8 GHz
-# slow.
+# through the ends alone put the lock bias at ff up to 15 mV high, where the
+# held rings ran near 3.1 GHz.
 lassign [bench::window] low high bias_table
 cpu_step window
 band_sweep $held_script $low $high $bias_table 1 0

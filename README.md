@@ -173,9 +173,10 @@ the lock point, and `make plots` draws its tuning curves.
 
 The held bench (`bench/held.tcl`) holds UP and DN in turn through
 pump_filter, in every band from the band's lock bias, and in bands 0 and 7
-from the end of the pump's output range. It finds the lock bias of each band
-as the ring bench does, from the ends of its window, and takes every start
-from one DC deck. It counts the divider against the converter from 2 ns on,
+from the end of the pump's output range. It runs the ends and the middle of
+every band's window as the ring bench runs its points, takes the lock bias
+where the line through them meets 4.0 GHz, and takes every start from one
+DC deck. It counts the divider against the converter from 2 ns on,
 through the one-shot's kick. A held run ends once one whole divider cycle
 has been counted from the first ring edge after which vbp less vctrl stays
 within 1 mV of its latest value, that is, once the kick has passed and vctrl
