@@ -265,29 +265,6 @@ proc short_run {name options vstart bias_table steps} {
     return [dict create figures $figures csv $csv fb_period $fb_period following $following step $step]
 }
 
-# Runs the named jobs, LOOP_JOBS at once, each from its spec, and returns
-# name to result. Each job's log is copied into the bench log past the three lines
-# every log opens with, in the order the jobs were started.
-proc loop_jobs {specs} {
-    global loop_script jobs
-    set commands {}
-    foreach {name spec} $specs {
-        file delete [file join $bench::dir $name.result]
-        bench::write_text [file join $bench::dir $name.job] $spec
-        lappend commands $name [list [info nameofexecutable] $loop_script job $name]
-    }
-    bench::run_jobs $commands $jobs
-    set results {}
-    foreach {name spec} $specs {
-        set path [file join $bench::dir $name.result]
-        if {![file exists $path]} { bench::fail "$name: the job left no result" }
-        set lines [split [string trimright [bench::read_text [file join $bench::dir ${name}_bench.log]] \n] \n]
-        foreach line [lrange $lines 3 end] { bench::note $line }
-        dict set results $name [bench::read_text $path]
-    }
-    return $results
-}
-
 # ---- Job mode ------------------------------------------------------------------------
 
 if {$job ne ""} {
@@ -441,7 +418,7 @@ if {$form eq "whole"} {
         wave reached target fb_period
     set lock_csv [file join $bench::dir lock.csv]
     set figures [bench::figures [bench::python loopfigures figures $wave $lock_csv $vdd $enable $period $tail] figures]
-    loop_jobs [list blocks $blocks_spec]
+    bench::run_specs $loop_script [list blocks $blocks_spec] $jobs
     set comparison [bench::figures [bench::python loop compare $lock_csv $point_params --band $band \
         --fb-period $fb_period --out [file join $bench::dir model.csv]] "loop.py compare"]
     if {![dict exists $comparison model_err_pct]} { bench::fail "loop.py compare printed no model_err_pct" }
@@ -461,7 +438,7 @@ if {$form eq "whole"} {
 # only the lock point, so it runs beside them.
 set specs [list blocks $blocks_spec]
 if {$shorts} { lappend specs free [dict create options $short_options] }
-set results [loop_jobs $specs]
+set results [bench::run_specs $loop_script $specs $jobs]
 set fit [bench::figures [bench::python loopfigures ring $point_params $band $vlock] "ring fit"]
 bench::note [format "behavioural ring: %.4f GHz at %s V (%.4f GHz on the measured curve), K_v %.2f GHz/V, K_p %.2f GHz/V, g_mB %.3f mS" \
     [expr {[dict get $fit f0] / 1e9}] [dict get $fit v0] [expr {[dict get $fit f_curve] / 1e9}] \
@@ -495,7 +472,7 @@ if {$shorts} {
         lappend specs $name [dict create options $short_options vstart $vstart bias_table $bias_table steps $loop_steps]
     }
 }
-set results [loop_jobs $specs]
+set results [bench::run_specs $loop_script $specs $jobs]
 set figures [expr {$settling ? [dict get $results settle figures] : {}}]
 if {$settling && [dict exists $figures spe_ps]} {
     set leak [expr {$vlock / 1e9}]
@@ -518,7 +495,7 @@ foreach name $short_names step $steps {
 }
 if {[llength $again] > 0} {
     bench::note "short runs at max steps $steps: [dict keys $again] again at $finest"
-    set results [dict merge $results [loop_jobs $again]]
+    set results [dict merge $results [bench::run_specs $loop_script $again $jobs]]
 }
 
 # same feedback edges up to the enable
