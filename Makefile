@@ -82,7 +82,7 @@ spacing: netlist venv
 # recorded and tabled, and the table step then fails.
 CROSSING_BENCHES ?= ring held model div pump preset
 CROSSING_POINTS  ?= ss_cold ff_hot ss_rc ff_rc
-WIRE_BENCHES     ?= ring spacing model loop
+WIRE_BENCHES     ?= ring held spacing model loop
 WIRE_CORNERS     ?= tt ss ff
 CORNER_BENCHES   ?= $(WIRE_BENCHES)
 

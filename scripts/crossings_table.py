@@ -14,7 +14,7 @@ from run_records import (Missing, bench_rows, limit_text, margin, number, numeri
 
 # Block figures that the crossings are read for, besides the locked rows.
 BLOCK_FIGURES = {
-    "ring": ["fast_ring_ghz", "fast_swing_mv"],
+    "held": ["fast_ring_ghz", "fast_swing_mv"],
     "model": ["window_low_v", "window_high_v", "preset_v", "preset_share_pct", "lock_band", "startup_us",
               "kick_limit_ps"],
     "div": ["pfd_gain_sign", "div_fmax_ghz", "buf_skew_ps", "buf_power8_mw"],

@@ -119,9 +119,9 @@ The make targets are listed in this table.
 | `make model CORNER=tt` | Runs the model bench at one corner outside signoff |
 | `make spacing CORNER=ss` | Runs the spacing bench at one corner outside signoff (30 seeds at ss, the seed without mismatch elsewhere) |
 | `make preset CORNER=tt` | Runs the preset bench (tuning window and vctrl preset) at one corner outside signoff |
-| `make corners` | Runs the ring, spacing, model and loop benches at tt, ss and ff, in `build/corners/` |
+| `make corners` | Runs the ring, held, spacing, model and loop benches at tt, ss and ff, in `build/corners/` |
 | `make crossings` | Runs the ring, model, div, pump and preset benches at the four crossings, outside CI, and writes `build/crossings/table.md` |
-| `make wire2` | Runs the ring, spacing, model and loop benches at tt, ss and ff with wire = 2 and writes `build/wire2/table.md` |
+| `make wire2` | Runs the ring, held, spacing, model and loop benches at tt, ss and ff with wire = 2 and writes `build/wire2/table.md` |
 | `make logic` | Runs the logic bench (lint, latch check, cocotb cases on the plant, Icarus reset test) in `build/logic/` |
 | `make cosim` | Runs pll_ctrl in ngspice through d_cosim on a reference-rate loop fitted to tt, from reset to lock, in `build/cosim/` |
 | `make pullin` | Runs the transistor loop from a ring 10 % slow and fast at tt and ss, outside CI, in `build/pullin/` |
@@ -603,7 +603,7 @@ before the ring was scaled (failure note 5.15).
 
 The ring and its replica bias are the blocks most sensitive to parasitics,
 so every margin is also to be taken with all their wire loads doubled.
-`make wire2` runs the ring, spacing, model and loop benches at tt, ss and ff
+`make wire2` runs the ring, held, spacing, model and loop benches at tt, ss and ff
 with wire = 2 in `build/wire2/`, and `scripts/wire_table.py` writes each
 row's figure and margin at wire 1 and 2 from those runs and the locked
 limits, with the wire-1 figures from `make corners` or from a signoff report
