@@ -1152,6 +1152,50 @@ cause found and the fix made. The run that showed it is named.
    least one further 0.5 ns of hold, seed 0 reads 0.042 ps after one move
    (spacing bench at tt, 64cf54d and f134ef8).
 
+5.32 Replica bias still settling at the clamp's release
+   Released at 2 ns, the clamped point of band 0 at the window's bottom
+   (tt, 0.340 V) read 9.637 GHz. Released at 1, 2 and 4 ns, the replica
+   output stood -2.0, +4.95 and +9.31 mV from vctrl (+9.87 mV at DC) and
+   the ring ran at 9.79, 9.64 and 9.55 GHz. Internal ring nodes left at
+   zero by uic kick vbn, which the replica amplifier restores slowly at
+   the window's bottom, and the 1 % rule on the last two cycles does not
+   see a drift of 0.1 % a cycle. The clamps now hold on by 1 ns at a time,
+   at most six times, until the replica output is within 1 mV of its DC
+   level. The ring bench then read fmax 9.591 GHz at tt against 9.585 in
+   the CI run of e4c0b1e (run_bench ring tt at 626f554).
+
+5.33 Replica check refused every window-top point
+   At tt the DC window ends +9.87 and -9.90 mV from vctrl, within 0.13 mV
+   of the 10 mV that defines it. At the release the top points read
+   -10.13 mV, so a 10 mV check there left all eight out and the summary
+   failed. The check at the release now holds the replica output within
+   1 mV of its DC level, and the 10 mV rule stays with the window (ring
+   bench at 626f554, no point left out at tt, ss or ff).
+
+5.34 Stalls on amp_d at the start and at the clamp's release
+   At ff a clamped point at 8 ps stalled 21 ps into its run on
+   xbias.amp_d. xbias.amp_top, xbias.pdb and xstart.up_s were not in the
+   .ic, so uic started them at zero and amp_top pulled amp_d with it. With
+   these set to vdd (bench::rail_levels), points still stalled on amp_d
+   within 30 ps of the release, at ff at 4 ps and at tt at 8 ps. xmu 0.1
+   and 0.2, gear, itl4 50 and 100, gmin 1e-15 and a breakpoint at the
+   release did not help, and 2.5 ps ran through. Tuning points now step
+   at most 2.5 ps, and none stalled at tt, ss or ff (626f554). Held runs
+   start from a whole DC operating point with every bias node set and
+   still stall on amp_d at 8 ps (6 runs at tt) and at 4.5 ps (every run at
+   ff) within 0.02 to 2.3 ns of their start. They keep 8 ps and go on at
+   two thirds of the step, which costs about 1 s a stall.
+
+5.35 Held bench over its CPU budget
+   The held bench took 807, 652 and 1207 CPU s at tt, ss and ff against
+   ten minutes (run_bench held at 626f554, two jobs at once, machine
+   loaded to about 7). The twenty held runs took 534, 432 and 849 s. Each
+   runs about 8 to 17 ns from the lock bias and 29 to 53 ns with DN held
+   from the top of the pump's range, until one whole divider cycle after
+   the kick. The tuning points that give each band's lock bias (ends and
+   middle of its window) took 205 to 332 s. The ring bench alone, on the
+   window ends of every band, took 241, 158 and 224 CPU s.
+
 6 Control logic
 ---------------
 
