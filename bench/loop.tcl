@@ -329,7 +329,7 @@ proc ring_frequency {band vctrl} {
         p2 [expr {$bench::vdd - 0.3}] n2 $bench::vdd p3 [expr {$bench::vdd - 0.3}] n3 $bench::vdd]
     set levels {}
     foreach bit {0 1 2} { dict set levels band$bit [expr {($band >> $bit) & 1 ? "{vdd}" : "0"}] }
-    set deck [bench::fill ring_point [dict merge $ring_common $levels [dict create \
+    set deck [bench::fill loop_ring_point [dict merge $ring_common $levels [dict create \
         vctrl      $vctrl \
         ic         [bench::ic [dict merge [bench::bias_at $bias_table $vctrl] $start] {vdd vddl}] \
         stop       $point_stop \
