@@ -15,6 +15,8 @@ namespace eval blocks {
     variable margin    1.2        ;# on the period expected from the band before
     variable guess     0.33e-9    ;# s, period expected where nothing is known yet
     variable step      2p         ;# maximum time step of the ring runs
+    variable retry_steps {1.3p 1p} ;# steps of a ring run again after a stall
+    variable uic_hold  3e-9       ;# s, clamps held after a uic start
     variable offset    0.010      ;# V, each side of the point in the gain pairs
 
     # ---- start-up ring, from a uic start
@@ -175,34 +177,80 @@ proc blocks::check_replicas {tag output replicas} {
 # steady cycles agreeing within 1 %. saves are the wrdata commands that
 # write the waves. Returns {cycles frequency swing} of each wave.
 proc blocks::steady_runs {runs} {
+    variable retry_steps
+    variable uic_hold
+    set found {}
+    foreach run $runs {
+        lassign $run tag deck
+        set result [steady_run $run]
+
+        # An operating point that fails ends the run before the release.
+        # The run then starts from the same node voltages with uic, the
+        # clamps held while the bias settles.
+        if {$result eq "stalled"} {
+            bench::note "$tag: no operating point or a stall before the release, started again from uic with\
+                the clamps held [format %.3g [expr {$uic_hold * 1e9}]] ns"
+            if {![regsub {(?n)^\.nodeset} $deck .ic deck]
+                    || ![regexp {(?n)^\.tran\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $deck line tstep stop start step]} {
+                bench::fail "$tag: no .nodeset or .tran line to start from uic"
+            }
+            set stop [format %.4g [expr {[bench::spice_value $stop] + $uic_hold}]]
+            set deck [string map [list $line ".tran $tstep $stop $start $step uic"] $deck]
+            lset run 1 $deck
+            set result [steady_run $run $uic_hold]
+        }
+
+        set steps $retry_steps
+        while {$result eq "stalled"} {
+            if {[llength $steps] == 0} { bench::fail "$tag: stalled at every step" }
+            set steps [lassign $steps step]
+            bench::note "$tag: stalled, run again at a maximum step of $step"
+            if {![regsub {(?n)^(\.tran\s+\S+\s+\S+\s+\S+\s+)\S+} $deck "\\1$step" deck]} {
+                bench::fail "$tag: no .tran line to change the step of"
+            }
+            lset run 1 $deck
+            set result [steady_run $run [expr {[string match "* uic*" $deck] ? $uic_hold : 0}]]
+        }
+        set found [dict merge $found $result]
+    }
+    return $found
+}
+
+# One clamped run of steady_runs; returns "stalled" on a stall.
+proc blocks::steady_run {run {hold 0}} {
     variable release
     variable runs_on
     variable margin
     set found {}
-    foreach run $runs {
-        lassign $run tag deck saves waves period replicas pattern
-        set chan [bench::session_open $tag $deck]
-        bench::session_send $chan "stop when time > $release"
-        if {[bench::stalled [bench::session_send $chan run]]} { bench::fail "$tag: stalled before the release" }
+    lassign $run tag deck saves waves period replicas pattern
+    set chan [bench::session_open $tag $deck]
+    set opened [expr {$release + $hold}]
+    foreach _ once {
+        bench::session_send $chan "stop when time > $opened"
+        if {[bench::stalled [bench::session_send $chan run]]} { set found stalled; break }
+
+        # replica outputs at the operating point, or at the release after a uic start
         set levels {}
+        bench::session_send $chan "let last = length(time) - 1"
         dict for {node vctrl} $replicas {
-            set output [bench::session_send $chan "print v($node)\[0\]"]
+            set index [expr {$hold > 0 ? "last" : 0}]
+            set output [bench::session_send $chan "print v($node)\[$index\]"]
             if {![regexp {= (\S+)} $output -> level]} { bench::fail "$tag: no operating point of $node" }
             append levels "$node $level\n"
         }
         check_replicas $tag $levels $replicas
         foreach line [dict get [clamp $pattern] open] { bench::session_send $chan $line }
 
-        set check [steady_stop $period]
+        set check [expr {[steady_stop $period] + $hold}]
         for {set extension 0} {1} {incr extension} {
             bench::session_send $chan "stop when time > $check"
-            if {[bench::stalled [bench::session_send $chan resume]]} { bench::fail "$tag: stalled before $check s" }
+            if {[bench::stalled [bench::session_send $chan resume]]} { set found stalled; break }
             set reached [bench::session_time $chan]
             if {$reached < $check * (1 - 1e-6)} { bench::fail "$tag: run stopped at $reached s of $check s" }
             bench::session_send $chan "delete all"
             foreach save $saves { bench::session_send $chan $save }
             set unsteady {}
-            foreach line [split [bench::python blocks steady $release {*}$waves] \n] {
+            foreach line [split [bench::python blocks steady $opened {*}$waves] \n] {
                 if {[llength $line] != 5 || ![string is integer [lindex $line 1]]
                         || ![string is double [lindex $line 2]] || ![string is double [lindex $line 3]]
                         || [lindex $line 4] ni {0 1}} {
@@ -223,8 +271,8 @@ proc blocks::steady_runs {runs} {
             set check [expr {1e-12 * ceil(($reached + 2 * $margin * $period) / 1e-12)}]
             bench::note "$tag: [join $unsteady {, }] not steady at [format %.4g $reached] s, run on to [format %.4g $check] s"
         }
-        bench::session_close $chan
     }
+    bench::session_close $chan
     return $found
 }
 
