@@ -746,6 +746,17 @@ cause found and the fix made. The run that showed it is named.
    the one-shot's limit (run_bench loop at 7dec780 for tt and f299628 for
    ss and ff, 2026-12-22).
 
+4.29 Loop bench lost its ring points to the staged ring deck
+   In the clean-clone CI run of 76e3912 the loop bench failed at every
+   corner before its first run with "ring_point.sp has no placeholder
+   {{stop_lines}}", because the ring bench's point deck had become a
+   staged deck with clamps, while the loop bench's band search still
+   filled it as a batch deck. The band search now fills a batch deck of
+   its own, loop_ring_point.sp, the same ring and start as before, and the
+   loop bench at tt gave settle_ns 253.7, spe_ps -2.453, spur_dbc -66.54,
+   ratio 16, power_mw 3.956 and model_err_pct 3.783 in 1076 CPU s
+   (run_bench loop tt at 3c7709f with the model bench's clamped gains).
+
 5 Measurement code
 ------------------
 
@@ -1195,6 +1206,20 @@ cause found and the fix made. The run that showed it is named.
    the kick. The tuning points that give each band's lock bias (ends and
    middle of its window) took 205 to 332 s. The ring bench alone, on the
    window ends of every band, took 241, 158 and 224 CPU s.
+
+5.36 Model bench lost a window point under the pump_p fault
+   In the clean-clone CI run of 76e3912 the fault fault_pump_p_fins was
+   not reported as caught, because its model bench at ff failed on
+   "blocks_b4_0_3550: stalled before the release". The operating point of
+   that clamped window point (band 4, 0.355 V) failed after gmin and
+   source stepping on the patched circuit, while the same point converged
+   without the patch. A run whose operating point fails now starts again
+   from the same node voltages with uic, the clamps held 3 ns while the
+   bias settles and the replica output checked at the release, and a
+   stall after that goes on at 1.3 and 1 ps. On the patched copy at ff the
+   point then read 9.949 GHz (9.874 GHz from the operating point without
+   the patch), and zeta_min read 0.211, which fails damping as the fault
+   must (run_bench model ff at 3c7709f).
 
 6 Control logic
 ---------------
