@@ -452,7 +452,118 @@ ranges. The cases below came up on the way, each with its cover.
        never shows, and it reads 28.09 % against 20 % with the fitted
        constant where the moving mean had given 11.62 %.
      - medium
-     - None yet; a short run long enough for the slow pole at ss, or a
-       comparison on the settling run, is to come (failure note 4.24).
-     - Loop bench row model_agreement in the clean-clone CI run of commit
-       673452d; pending entry pll:spec:model_agreement.
+     - The comparison now needs no final: three short runs from one
+       locked state, as in R-23 (failure notes 4.24 and 4.28).
+     - Loop bench row model_agreement, 3.97 % at ss in the clean-clone CI
+       run of 3c7709f (28.09 % in that of 673452d).
+
+6 Findings on the loop at every corner
+--------------------------------------
+
+The loop at every corner was read again as at a design review, from its
+cells, configuration, pending list and README against the clean-clone CI
+run of e4c0b1e, with runs on copies of f0cbf03. The findings below are
+numbered on from the plan's own review. Those on sign-off time, set-up,
+the co-simulation and the model comparison are covered by the present
+benches. The others stay open on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 7 30 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R-18
+     - The jitter estimate at tt is 7.66 ps against 4 ps, of which the
+       replica bias gives 7.24 ps. The replica half-cell and vbp buffer
+       carry about a twenty-fourth of a stage's tail current since the
+       ring was scaled for mismatch.
+     - high
+     - None yet. The replica half-cell and vbp buffer are to be scaled as
+       exact copies of the delay cell, with the amplifier sized with them.
+     - Model bench row jitter at tt, 7.69 ps with 7.27 ps from the bias
+       in the clean-clone CI run of 3c7709f; pending entry
+       pll:spec:jitter.
+   * - R-19
+     - Damping spreads from 0.73 (ff, band 7) to 1.91 (ss) and bandwidth
+       from 8.6 to 13.7 MHz, because the band bank adds ring load without
+       holding I_cp1 K_v, and g_mB does not follow the tail current at
+       0.7 V.
+     - medium
+     - None yet. I_cp1 K_v is to be held over the bands, checked on the
+       per-cycle model in every band and corner first.
+     - Model bench rows damping, bandwidth_low and bandwidth_high; pending
+       entries crossing_bw and loop_tail_ss.
+   * - R-20
+     - A clean-clone CI run took 86 to 101 minutes against a landing limit
+       of 120, before the flow, lanes and ripple benches. The uic start
+       kicked vbp and vbn by tens of millivolts and forced drift reruns
+       and long waits, the held runs sat in the ring bench that a fault
+       reruns at three corners, and three copies of the job runner had
+       grown apart.
+     - high
+     - Rings start clamped at a full-swing pattern and are released by
+       alter and resume in the same session (failure notes 4.25, 4.26,
+       5.22, 5.24, 5.27, 5.32). The held runs form the held bench. The
+       ring bench runs the window ends of every band in CI and the whole
+       curve under make plots. One job runner serves the ring, held, loop
+       and spacing benches.
+     - README section 6, CPU by bench, step and corner from the
+       clean-clone CI run of 3c7709f, which took 1886 s.
+   * - R-21
+     - On a clean clone, make check stopped with "No module named pytest",
+       because only .ci/run built the venv.
+     - medium
+     - make venv builds build/venv from the pinned requirements.txt, and
+       make check, make signoff and every bench target depend on it;
+       .ci/run calls the same targets.
+     - make check on a fresh clone with an empty HOME (commit e5c1232)
+       and the clean-clone CI run of 3c7709f, whose HOME was empty.
+   * - R-22
+     - make cosim stopped with "Timestep too small" at 3.57 us, before
+       lock, on 4 GHz ring edges and kit flip-flops.
+     - medium
+     - The co-simulation runs on a reference-rate loop, the oscillator a
+       phase integrator whose output is the divided clock (failure note
+       7.7).
+     - make cosim in the clean-clone CI run of 3c7709f: 4.554 us in
+       band 2 against the plant's 4.548 us. signoff runs no bench that no
+       locked row names, so .ci/run runs it (pending entry cosim_run).
+   * - R-23
+     - model_agreement went from 11.62 % to 28.09 % at ss once the
+       transistor run's final error came from the settling run, whose
+       ring is behavioural and whose slow pole the ten-cycle run never
+       reaches.
+     - high
+     - Three short runs from one locked state, with a step of each sign
+       and none; each signed run less the run without is compared with
+       the model, and the worse sign is the figure (failure note 4.28).
+     - Loop bench row model_agreement at tt, ss and ff in the clean-clone
+       CI run of 3c7709f: 3.78, 3.97 and 3.22 %.
+   * - R-24
+     - rshunt of 1 nS on every node of the loop deck draws about 0.4 nA
+       from vctrl and is not stated beside the static phase error.
+     - low
+     - Its share is logged beside spe_ps: 0.55, 0.91 and 0.45 ps further
+       negative at tt, ss and ff (run_bench loop at 7dec780 and f299628).
+     - Loop bench log, static_phase.
+   * - R-25
+     - A loss of lock that the band cannot win back leaves the loop closed
+       and unlocked for good, and a slip every 16 reference cycles that
+       the loop wins back makes locked rise and fall while lost_lock
+       stays set.
+     - medium
+     - None yet. Slips are to be detected away from the aligned edges,
+       and a lasting loss is to start a new search.
+     - Pending entry ctrl_recovery.
+   * - R-26
+     - Beyond the one-shot's limit (314 ps at tt, 165 ps at ff) the loop
+       loses its damping: the whole transistor loop at tt overshoots a
+       -300 ps step by 44 % and settles in 410 ns.
+     - medium
+     - None yet. A repair is to be chosen on the per-cycle model, which
+       carries the clip, and confirmed on transistors.
+     - Pending entries pullin_runs and large_step.
