@@ -116,7 +116,8 @@ The make targets are listed in this table.
 | `make signoff` | Assembles the netlists and runs `signoff run signoff/pll.toml`, the main job |
 | `make venv` | Builds `build/venv` with the pinned packages of `requirements.txt` |
 | `make check` | Runs the unit tests of the measurement code and the model |
-| `make ring CORNER=tt` | Runs one bench (ring, loop, pump or div) at one corner outside signoff, in `build/run/` |
+| `make ring CORNER=tt` | Runs one bench (ring, held, loop, pump or div) at one corner outside signoff, in `build/run/` |
+| `make ring_curve CORNER=tt` | Runs the ring bench with the middle of every window, the K_p pairs and g_mB, for the tuning curves |
 | `make model CORNER=tt` | Runs the model bench at one corner outside signoff |
 | `make spacing CORNER=ss` | Runs the spacing bench at one corner outside signoff (30 seeds at ss, the seed without mismatch elsewhere) |
 | `make preset CORNER=tt` | Runs the preset bench (tuning window and vctrl preset) at one corner outside signoff |
