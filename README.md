@@ -93,8 +93,11 @@ flow, which is not built yet, are the rows left open. Its fault group took
 frequency of 3.06 GHz at ss, the pump_p slip read damping of 0.316, 0.555
 and 0.211 at tt, ss and ff, and the band search slip failed 7 checks of the
 logic bench. The co-simulation of pll_ctrl, which signoff does not run
-(section 3), locked in that run at 4.554 us in band 2. Rows not yet met or
-built stand in `signoff/pending` with their reasons.
+(section 3), locked in that run at 4.554 us in band 2. A second run of
+`.ci/run` on a clean clone of commit 3063cb6, whose changes after 3c7709f
+are to documents and the pending list, gave every figure unchanged in
+1934 s (spec group 1351 s, fault group 484 s). Rows not yet met or built
+stand in `signoff/pending` with their reasons.
 
 ## 2 Set-up
 
