@@ -42,14 +42,6 @@ bench::note "cosim bench in $dir"
 # a plant file other than the committed fit may be named on the command line
 set plant [expr {$argc > 0 ? [file normalize [lindex $argv 0]] : [bench::path tests cases plant_tt.json]}]
 
-set cpu_mark 0.0
-proc cpu_step {step} {
-    global cpu_mark
-    set now [bench::cpu_seconds]
-    bench::note "cpu: $step [format %.1f [expr {$now - $cpu_mark}]] s"
-    set cpu_mark $now
-}
-
 # ---- Plant figures ---------------------------------------------------------------
 
 proc read_plant {path corner} {
@@ -120,7 +112,7 @@ set vdd [dict get $table $corner vdd]
 set values [read_plant $plant $corner]
 bench::note "plant: [file tail $plant], [dict get $values generated_by]"
 set library [build_logic $sources $top]
-cpu_step build
+bench::cpu_step build
 
 # The detector's flip-flops add their rise delay and the input bridge 1 ps,
 # and the reset path adds the and, or and fall delays.
@@ -158,7 +150,7 @@ set deck [bench::fill cosim_loop [dict create \
     max_step     $max_step \
     after        [expr {$windows * [bench::spice_value $window]}]]]
 set output [bench::ngspice cosim $deck]
-cpu_step run
+bench::cpu_step run
 
 # ---- Figures -----------------------------------------------------------------------
 
@@ -177,7 +169,7 @@ set found [bench::figures [bench::python cosim figures [file join $dir cosim.log
 foreach figure {lock_us band} {
     if {![dict exists $found $figure]} { bench::fail "cosim.py printed no $figure" }
 }
-cpu_step figures
+bench::cpu_step figures
 
 # ---- Model beside it -----------------------------------------------------------------
 
@@ -196,6 +188,6 @@ if {![regexp {(?n)^lock_us = (\S+)$} $model_output -> model_lock] || ![string is
 set lock_us [dict get $found lock_us]
 bench::note [format "model: lock_us %s, band %s; co-simulation %s us, band %s, %+.2f %% from the model" \
     $model_lock $model_band $lock_us [dict get $found band] [expr {100.0 * ($lock_us - $model_lock) / $model_lock}]]
-cpu_step model
+bench::cpu_step model
 bench::note "cpu: total [bench::cpu_seconds] s"
 bench::report $found

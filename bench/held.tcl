@@ -20,9 +20,9 @@ set common [common_values]
 # through the ends alone put the lock bias at ff up to 15 mV high, where the
 # held rings ran near 3.1 GHz.
 lassign [bench::window] low high bias_table
-cpu_step window
+bench::cpu_step window
 band_sweep $held_script $low $high $bias_table 1 0
-cpu_step tuning_points
+bench::cpu_step tuning_points
 
 # ---- Operating points -----------------------------------------------------------
 
@@ -74,7 +74,7 @@ foreach {copy pulse} {up_end up dn_end dn} {
     bench::note "$pulse held, end of the pump range: vctrl [format %.4f [dict get $nodes vctrl]] V,\
         vbp [format %.4f [dict get $nodes vbp]] V, vbn [format %.4f [dict get $nodes vbn]] V"
 }
-cpu_step held_dc
+bench::cpu_step held_dc
 
 # ---- Held runs ------------------------------------------------------------------------
 
@@ -113,7 +113,7 @@ foreach {tag call} $calls {
         [dict get $result vctrl_v] [dict get $result vbp_v] [dict get $result end_ns] [dict get $result cpu_s]]
 }
 set fastest [dict get $results held_b0_up_end]
-cpu_step held_runs
+bench::cpu_step held_runs
 
 # ---- Figures ---------------------------------------------------------------------------
 

@@ -22,12 +22,12 @@ set common [common_values]
 # ---- Tuning window -----------------------------------------------------------
 
 lassign [bench::window] low high bias_table
-cpu_step window
+bench::cpu_step window
 
 # ---- Bands across the window ---------------------------------------------------
 
 set figures [band_sweep $ring_script $low $high $bias_table $curve $curve]
-cpu_step tuning_points
+bench::cpu_step tuning_points
 
 # ---- Bias output conductance at the lock point ------------------------------------
 
@@ -42,7 +42,7 @@ if {$curve && [dict exists $figures lock_vctrl_v]} {
         bench::fail "gmb: no conductance"
     }
     dict set figures gmb_us [format %.4g [expr {$gmb * 1e6}]]
-    cpu_step gmb
+    bench::cpu_step gmb
 } elseif {$curve} {
     bench::note "no band reaches 4.0 GHz inside its window, g_mB not taken"
 }

@@ -93,18 +93,7 @@ foreach path [list [bench::path spice ring.sp] [bench::path spice divider.sp] \
 # stage outputs of every record
 set outputs {v(p0)-v(n0) v(p1)-v(n1) v(p2)-v(n2) v(p3)-v(n3)}
 
-# CPU seconds at the end of the last logged step
-set cpu_mark 0.0
-
 # ---- Procedures ----------------------------------------------------------------
-
-# Logs the CPU seconds of one step, counted from the last step logged.
-proc cpu_step {step} {
-    global cpu_mark
-    set now [bench::cpu_seconds]
-    bench::note [format "cpu: %s %.1f s" $step [expr {$now - $cpu_mark}]]
-    set cpu_mark $now
-}
 
 proc band_levels {band} {
     set levels {}
@@ -528,7 +517,7 @@ proc nominal_nodeset {band vctrl} {
 if {$job ne ""} {
     set run [bench::read_text [file join $bench::dir $job.job]]
     set result [retune_seed $job $run]
-    cpu_step $job
+    bench::cpu_step $job
     dict set result cpu_s [bench::cpu_seconds]
     bench::write_text [file join $bench::dir $job.result] $result
     exit 0
@@ -547,7 +536,7 @@ if {$kit ne ""} {
 # ---- Lock point --------------------------------------------------------------------
 
 lassign [bench::window] low high bias_table
-cpu_step window
+bench::cpu_step window
 set middle [format %.4f [expr {0.5 * ($low + $high)}]]
 set nominal [circuit 0]
 bench::note "spacing circuit: [lindex $nominal 2] devices"
@@ -601,7 +590,7 @@ set slope_vbp [expr {([dict get $above vbp] - [dict get $below vbp]) / 0.01}]
 set vbn_nominal [nominal_vbn $band $lock]
 set nodeset [expr {$use_point ? [nominal_nodeset $band $lock] : ""}]
 bench::note [format "vbn %.4f V at the lock point, slopes %.3f (vbn) and %.3f (vbp) V/V" $vbn_nominal $slope_vbn $slope_vbp]
-cpu_step lock_point
+bench::cpu_step lock_point
 
 # ---- Seeds ---------------------------------------------------------------------------
 
@@ -625,7 +614,7 @@ for {set seed 0} {$seed <= $seeds} {incr seed} {
         use_point   $use_point]
 }
 set results [bench::run_specs $spacing_script $runs $jobs]
-cpu_step seeds
+bench::cpu_step seeds
 
 set figures {}
 set worst {}

@@ -323,6 +323,18 @@ proc bench::cpu_seconds {} {
     return [format %.1f [expr {$ticks / double([exec getconf CLK_TCK])}]]
 }
 
+# CPU seconds at the end of the last step logged by cpu_step
+namespace eval bench { variable cpu_mark 0.0 }
+
+# Logs the CPU seconds of one step as "cpu: STEP N s", counted from the last
+# step logged.
+proc bench::cpu_step {step} {
+    variable cpu_mark
+    set now [cpu_seconds]
+    note [format "cpu: %s %.1f s" $step [expr {$now - $cpu_mark}]]
+    set cpu_mark $now
+}
+
 # ---- Jobs side by side ------------------------------------------------------------
 
 # Runs a list of name and command pairs, at most limit at once, and returns

@@ -348,11 +348,3 @@ proc held_run {tag band pulse nodes ghz} {
     bench::fail "$tag: every attempt stalled"
 }
 
-# CPU seconds since the last mark, logged as one step of the bench.
-set cpu_mark 0.0
-proc cpu_step {step} {
-    global cpu_mark
-    set now [bench::cpu_seconds]
-    bench::note "cpu: $step [format %.1f [expr {$now - $cpu_mark}]] s"
-    set cpu_mark $now
-}
