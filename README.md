@@ -96,8 +96,10 @@ logic bench. The co-simulation of pll_ctrl, which signoff does not run
 (section 3), locked in that run at 4.554 us in band 2. A second run of
 `.ci/run` on a clean clone of commit 3063cb6, whose changes after 3c7709f
 are to documents and the pending list, gave every figure unchanged in
-1934 s (spec group 1351 s, fault group 484 s). Rows not yet met or built
-stand in `signoff/pending` with their reasons.
+1934 s (spec group 1351 s, fault group 484 s), and a third, of commit
+93d2b33 with ../shared beside it so that signoff compared the lock, gave
+them unchanged again in 1842 s. Rows not yet met or built stand in
+`signoff/pending` with their reasons.
 
 ## 2 Set-up
 
