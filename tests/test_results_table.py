@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_results_table.py  README results table from a hand-made report
+# test_results_table.py  README and datasheet tables from a hand-made report
 # ----------------------------------------------------------------------------
 
 import json
@@ -22,16 +22,20 @@ def run_folder(cases, tmp_path):
     shutil.copy(cases / "measure_signoff_report.json", tmp_path / "pll" / "report.json")
     shutil.copy(cases / "measure_signoff_values.csv", tmp_path / "pll" / "spec" / "values.csv")
     shutil.copy(cases / "measure_readme.md", tmp_path / "README.md")
+    shutil.copy(cases / "measure_datasheet.rst", tmp_path / "datasheet.rst")
     os.utime(tmp_path / "pll" / "report.json", (STAMP, STAMP))
     return tmp_path
 
 
-def generate(folder, cases, limits=None, report="pll/report.json", commit=["--commit", "1a2b3c4"]):
+def generate(folder, cases, limits=None, report="pll/report.json", commit=["--commit", "1a2b3c4"], sheet=[]):
     return subprocess.run([
         sys.executable, str(SCRIPT), str(report), "README.md",
         "--limits", str(limits or cases / "measure_signoff_limits.toml"),
-        "--pending", str(cases / "measure_signoff_pending"), *commit,
+        "--pending", str(cases / "measure_signoff_pending"), *commit, *sheet,
     ], cwd=folder, capture_output=True, text=True)
+
+
+SHEET = ["--datasheet", "datasheet.rst"]
 
 
 def block(folder):
@@ -127,6 +131,86 @@ def test_every_locked_row_is_listed(run_folder, cases):
     assert table["phase_spacing"] == ["—", "no figure", "—", "≤ 3 ps", "not run"]
 
 
+# ---- Datasheet -------------------------------------------------------------
+
+def sheet_block(folder):
+    text = (folder / "datasheet.rst").read_text()
+    return text.split(".. results:begin\n")[1].split(".. results:end")[0]
+
+
+def sheet_rows(folder):
+    found, row = {}, None
+    for line in sheet_block(folder).splitlines():
+        if line.startswith("   * - "):
+            row = [line[len("   * - "):]]
+            found[row[0]] = row
+        elif line.startswith("     - ") and row is not None:
+            row.append(line[len("     - "):])
+    return {name: cells[2:] for name, cells in found.items() if name != "Row"}
+
+
+def test_datasheet_rows_name_run_and_source(run_folder, cases):
+    done = generate(run_folder, cases, sheet=SHEET)
+    assert done.returncode == 0, done.stderr
+    table = sheet_rows(run_folder)
+
+    assert list(table) == list(rows(run_folder))
+    assert table["ring_high"] == ["5.1", "4.6", "5.6", "≥ 4.8 GHz", "unmet", "ring bench, tuning points", "schematic"]
+    assert table["lock"][-2:] == ["loop bench, settling run", "schematic, behavioural ring and divider"]
+    assert table["static_phase"][-2:] == ["loop bench, settling run", "schematic, behavioural ring and divider"]
+    assert table["ratio"][-2:] == ["loop bench, short run without a step", "schematic"]
+    assert table["power"][-2:] == ["loop bench, short run without a step", "schematic"]
+    assert table["jitter"][-2:] == ["model bench, ISF and .noise", "model, estimate"]
+    assert table["lane_spacing"][-2:] == ["lanes bench", "schematic"]
+
+    # the figures are the README's
+    for name, cells in rows(run_folder).items():
+        assert table[name][:-2] == cells
+
+
+def test_datasheet_first_line_names_the_run(run_folder, cases):
+    assert generate(run_folder, cases, sheet=SHEET).returncode == 0
+    first = sheet_block(run_folder).strip().splitlines()[0]
+    assert first.startswith("Signoff run of pll at commit 1a2b3c4 on 2026-12-11 14:40 UTC, verdict FAIL.")
+    assert "from pll/report.json." in first
+
+
+def test_datasheet_text_around_the_markers_is_kept(run_folder, cases):
+    before = (run_folder / "datasheet.rst").read_text()
+    assert generate(run_folder, cases, sheet=SHEET).returncode == 0
+    once = (run_folder / "datasheet.rst").read_text()
+    assert generate(run_folder, cases, sheet=SHEET).returncode == 0
+
+    assert (run_folder / "datasheet.rst").read_text() == once
+    assert "stale table" not in once
+    assert once.split(".. results:begin")[0] == before.split(".. results:begin")[0]
+    assert once.split(".. results:end")[1] == before.split(".. results:end")[1]
+    assert ".. list-table::" in once
+    assert ".. results:begin\n\n" in once and "\n\n.. results:end" in once
+
+
+def test_every_locked_row_has_a_run_and_source(run_folder, cases):
+    done = generate(run_folder, cases, ROOT / "signoff" / "pll.limits.toml", sheet=SHEET)
+    assert done.returncode == 0, done.stderr
+    table = sheet_rows(run_folder)
+    assert len(table) == 25
+    assert table["damping"][-2:] == ["model bench, per-cycle model", "model"]
+    assert table["lock_time"][-2:] == ["model bench, pll_ctrl on the plant", "model with logic"]
+    assert table["model_agreement"][-2:] == ["loop bench, short runs against the model", "model against schematic"]
+    assert table["divider_fastest"][-2:] == ["held bench, held runs", "schematic"]
+    assert table["setup_slack"][-2:] == ["flow bench, OpenROAD", "routed logic"]
+    assert table["supply_tie"][-2:] == ["ripple bench, transistor loop", "schematic"]
+
+
+def test_list_marks_are_escaped():
+    sys.path.insert(0, str(ROOT / "scripts"))
+    from results_table import rst_cell
+    assert rst_cell("- 3.2") == "\\- 3.2"
+    assert rst_cell("* x") == "\\* x"
+    assert rst_cell("-2.453") == "-2.453"
+    assert rst_cell("") == "none"
+
+
 # ---- Failures --------------------------------------------------------------
 
 def break_report(folder, change):
@@ -166,3 +250,24 @@ def test_fails_without_its_inputs(run_folder, cases, case):
     assert done.returncode != 0
     assert "results_table:" in done.stderr
     assert readme.read_text() == before
+
+
+@pytest.mark.parametrize("case", ["no_sheet", "no_sheet_markers", "unknown_bench"])
+def test_datasheet_failure_writes_neither(run_folder, cases, case, tmp_path_factory):
+    limits = cases / "measure_signoff_limits.toml"
+    if case == "no_sheet":
+        (run_folder / "datasheet.rst").unlink()
+    elif case == "no_sheet_markers":
+        (run_folder / "datasheet.rst").write_text("Test datasheet\n==============\n\nNo table here.\n")
+    elif case == "unknown_bench":
+        limits = tmp_path_factory.mktemp("limits") / "limits.toml"
+        limits.write_text((cases / "measure_signoff_limits.toml").read_text().replace("ring.fmax_ghz", "orbit.fmax_ghz"))
+    readme = (run_folder / "README.md").read_text()
+    sheet = (run_folder / "datasheet.rst").read_text() if (run_folder / "datasheet.rst").exists() else None
+
+    done = generate(run_folder, cases, limits, sheet=SHEET)
+    assert done.returncode != 0
+    assert "results_table:" in done.stderr
+    assert (run_folder / "README.md").read_text() == readme
+    if sheet is not None:
+        assert (run_folder / "datasheet.rst").read_text() == sheet
