@@ -120,8 +120,9 @@ plots: venv
 	$(PYTHON) scripts/plot_lock.py build/run/loop_tt/lock.csv doc/lock_tt.png --run "make loop CORNER=tt"
 	$(PYTHON) scripts/plot_phase_noise.py build/run/model_tt/jitter doc/phase_noise_tt.png --run "make model CORNER=tt"
 
+# Both results tables, the README's and the datasheet's, from one report
 readme: venv
-	$(PYTHON) scripts/results_table.py build/signoff/pll/report.json README.md
+	$(PYTHON) scripts/results_table.py build/signoff/pll/report.json README.md --datasheet doc/datasheet.rst
 
 clean:
 	rm -rf build

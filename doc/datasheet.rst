@@ -1,0 +1,972 @@
+.. ---------------------------------------------------------------------------
+.. datasheet.rst  datasheet of the multiphase clock PLL
+.. ---------------------------------------------------------------------------
+
+simlane-clock multiphase clock PLL
+==================================
+
+1 Description
+-------------
+
+simlane-clock is the multiphase clock of a four-lane serial receiver. It is
+a self-biased ring PLL on ASAP7 FinFETs that multiplies a 250 MHz reference
+by 16 to 4.0 GHz and delivers eight phases 45 degrees apart. It is a
+pre-layout design on the kit's predictive models, so every figure in this
+datasheet comes from transistor-level schematic simulation in ngspice or
+from the phase-domain loop model fed by transistor block measurements, and
+each says which.
+
+The loop follows Maneatis self-biasing. The charge-pump currents are
+mirrored from the ring's own tail bias and the loop resistor is the output
+resistance of the replica bias generator, so damping and the ratio of
+bandwidth to reference are set by a capacitor ratio. The integral pump
+(pump_i) charges C1 on vctrl. The proportional pump (pump_p) injects into
+vbp, where the bias generator's output resistance and C2 form the
+feed-forward zero, and it takes each detector request through a one-shot,
+so a request held for any time gives one bounded kick on vbp and the ring
+keeps running. C1 and C2 return to vdd, because the ring's frequency follows
+vdd less vctrl.
+
+The oscillator is four symmetric-load differential delay cells with a
+replica-feedback bias generator and a bias start-up circuit. A 3-bit
+switched-load band bank on every stage covers the specification's range of
+3.2 to 4.8 GHz at every corner. The detector is a reset PFD. The divider is
+a CML-to-CMOS converter followed by four TSPC divide-by-two stages, all on
+transistors, and each phase leaves through a differential-to-CMOS buffer.
+The control logic pll_ctrl is SystemVerilog clocked by the reference. It
+starts the bias, searches the band by counting the divider output against
+the reference, closes the loop and watches it for lock and loss of lock.
+
+The block diagram is shown below.
+
+::
+
+            up,upb  +----------------------+ vctrl (C1 to vdd) +--------------+ vbn  +-----------------------+ 4 pairs +-----------------+
+     ref -->| pfd |-->| pump_i               |------------------>| replica_bias |----->| ring                  |-------->| phase_buffer x8 |--> ph[7:0]
+            |     |-->| one_shot x2 > pump_p |--+                | bias_startup | vbp  |  delay_cell x4        |         +-----------------+
+     fb --->|     |   +----------------------+  +-- vbp -------->|              |----->|  band_load x4 (3 bit) |
+      ^     +-----+ dn,dnb          (C2 to vdd)                  +--------------+      +-----------------------+
+      |        ^ en               vctrl_preset <-- hold                                        | stage 0 (dummies on 1 to 3)
+      |        |                                                                               v
+      +---- divider (tspc_div2 x4) <------------------------------------------------------ cml_to_cmos x4
+               |
+      pll_ctrl (SystemVerilog, reference domain): pd, hold, pfd_en, band[2:0], locked, band_fail, registers
+
+The cells of the core are listed in this table. Each is one hand-written
+SPICE subcircuit in spice/ with the reason for each size beside the device.
+
+============  ==================================================================
+Cell          Function
+============  ==================================================================
+delay_cell    NMOS pair, NMOS tail on vbn, symmetric load on vbp
+band_load     Binary-weighted capacitors on both outputs through NMOS switches
+replica_bias  Amplifier and half-buffer replica setting vbn, buffer of vctrl onto vbp
+bias_startup  Injects current while the bias is at zero, then turns off
+charge_pump   Zero-offset pump of two source-coupled pairs and a symmetric-load mirror
+one_shot      Bounds the proportional pump's on-time for a long request
+loop_filter   C1 on vctrl and C2 on vbp, both to vdd
+vctrl_preset  Transmission gate from a resistive tap, holds vctrl while hold is high
+pfd           Reset detector of kit flip-flops with balanced true and complement outputs
+cml_to_cmos   Converter from the ring swing to full CMOS
+tspc_div2     True single-phase clock divider by two
+phase_buffer  Differential-to-CMOS output buffer of one phase
+============  ==================================================================
+
+After reset pll_ctrl powers up the bias with vctrl held at the preset,
+waits 480 reference cycles for the bias and the preset to settle, and
+searches the band by successive approximation from the most significant
+bit. It then counts the kept code and its neighbour over a 64-cycle window
+each, keeps the one whose count lies nearer 64, releases hold and enables
+the detector. Lock is declared after four windows within one count of 64, at
+least 4.56 us after reset release. The Control logic document gives the
+sequence, the lock rule and the timeout in its sections 3 to 5.
+
+2 Pins and registers
+--------------------
+
+2.1 Core pins
+~~~~~~~~~~~~~
+
+The pins of the transistor core, spice/pll_core.sp, are listed in this
+table. Logic levels swing from vss to vdd, and the control inputs come from
+pll_ctrl.
+
+===================  =========  =========  ======================  ===============================================================
+Pin                  Direction  Domain     Level                   Function
+===================  =========  =========  ======================  ===============================================================
+ref                  in         reference  CMOS                    250 MHz reference clock
+en                   in         reference  CMOS                    Detector enable (pll_ctrl pfd_en)
+hold                 in         reference  CMOS                    Holds vctrl at the preset while high
+pd                   in         reference  CMOS                    Bias power-down while high
+band0, band1, band2  in         reference  CMOS                    Band code, band2 the most significant bit, a higher code slower
+fb                   out        feedback   CMOS                    Divider output, the ring divided by 16
+vctrl                analog     none       0.34 to 0.49 V in lock  Loop control voltage on C1
+vbp                  analog     none       as vctrl                Load bias, the proportional node on C2
+ph0 to ph7           out        ring       CMOS                    Eight phases 45 degrees apart at 4.0 GHz
+vdd                  supply     none       0.7 V                   Loop, ring and phase buffers
+vddl                 supply     none       0.7 V                   Lane stand-in loads
+vss                  supply     none       0 V                     Ground
+===================  =========  =========  ======================  ===============================================================
+
+2.2 Control logic ports
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The ports of pll_ctrl are listed in this table. Every output comes from a
+flip-flop that is reset.
+
+=============  ===  ========================================================
+Port           Dir  Meaning
+=============  ===  ========================================================
+ref_clk        in   Reference, 250 MHz, clocks everything except the counter
+fb_clk         in   Divider output
+rst_n          in   Reset, asserted asynchronously, released synchronously
+addr[2:0]      in   Register address
+wdata[7:0]     in   Write data
+write          in   Write strobe, sampled on the rising edge of ref_clk
+read           in   Read strobe, sampled on the rising edge of ref_clk
+rdata[7:0]     out  Read data of the last read
+pd             out  Bias power-down, high in reset and while disabled
+hold           out  Holds vctrl at the preset, high until the loop closes
+pfd_en         out  Detector enable
+band[2:0]      out  Band code, a higher code is heavier and slower
+locked         out  Lock declared
+band_fail      out  No band could lock
+=============  ===  ========================================================
+
+2.3 Registers
+~~~~~~~~~~~~~
+
+The registers sit on the 8-bit bus in the reference domain and are listed
+in this table. A write takes effect on the rising edge of ref_clk at which
+write is high, and rdata holds the register addressed at the last read.
+Unused bits and addresses 6 and 7 read zero.
+
+====  ========  =====  ===============  ======  ============================================
+Addr  Name      Bits   Field            Reset   Meaning
+====  ========  =====  ===============  ======  ============================================
+0     CTRL      0      enable           1       Sequence enabled, 0 powers down at once
+0     CTRL      1      restart          0       Writing 1 restarts the sequence, reads 0
+0     CTRL      2      band_override    0       Use band_value without a search
+0     CTRL      5:3    band_value       000     Band code used with band_override
+1     STATUS    0      search_done      0       Band chosen (set also with band_override)
+1     STATUS    1      locked           0       Lock declared, same as the locked port
+1     STATUS    2      lost_lock        0       Lock was lost, sticky until a 1 is written
+1     STATUS    3      band_fail        0       No band locked, same as the band_fail port
+2     BAND      2:0    band             000     Band code in use, same as the band port
+3     COUNT     7:0    count            0       Feedback count of the last window, held at 255
+4     LOCKCFG   3:0    lock_windows     4       Windows in tolerance to declare lock, 0 acts as 1
+4     LOCKCFG   6:4    tolerance        1       Lock tolerance in counts
+5     TIMEOUT   7:0    timeout          8       64-cycle windows from closing to lock, 0 acts as 1
+====  ========  =====  ===============  ======  ============================================
+
+band_override and band_value are read when the sequence starts, so a new
+value needs a restart. LOCKCFG and TIMEOUT act at once, and a larger
+LOCKCFG needs TIMEOUT raised with it.
+
+3 Operating conditions
+----------------------
+
+The design holds its rows over the conditions of this table.
+
+=======================================  =========  =========  =========  ======
+Parameter                                Min        Typ        Max        Unit
+=======================================  =========  =========  =========  ======
+Supply vdd                               0.665      0.70       0.735      V
+Temperature                              -40        25         125        °C
+Reference frequency                      ..         250        ..         MHz
+Output frequency, eight phases           ..         4.0        ..         GHz
+Resistor and capacitor value             0.8        1.0        1.2        nominal
+Wire load on every local net             ..         0.15       ..         fF
+Threshold mismatch, one-fin device       ..         15         ..         mV sigma
+=======================================  =========  =========  =========  ======
+
+Mismatch scales as one over the square root of the fin count. In the
+benches the reference arrives as a 20 ps pulse through 50 Ohm and a
+two-stage buffer on the bench supply, and every phase buffer drives a lane
+stand-in on its own supply, vddl.
+
+Every row is judged at the three corners of this table. rfac and cfac scale
+every resistor and capacitor, and wire scales the wire load of the ring and
+its replica bias.
+
+======  =======  =====  ===========  ==========  ====
+Corner  Process  vdd    Temperature  rfac, cfac  wire
+======  =======  =====  ===========  ==========  ====
+tt      tt       0.70   25 °C        1.0         1
+ss      ss       0.665  125 °C       1.2         1
+ff      ff       0.735  -40 °C       0.8         1
+======  =======  =====  ===========  ==========  ====
+
+The crossings of supply, temperature and passives that these corners leave
+out are covered in section 12, and doubled wire loads in section 11.
+
+4 Characteristics
+-----------------
+
+4.1 Results
+~~~~~~~~~~~
+
+Every row of the specification is held by the sign-off run, whose results
+are given in the table below. Rows of the ring, held, spacing and loop
+benches come from the schematic. Rows of the model bench come from the
+per-cycle loop model fed by transistor block measurements at the same
+corner, and the jitter row is an estimate, because ngspice has no periodic
+noise analysis and its devices are silent in a transient. The logic rows
+come from simulation of the SystemVerilog and the flow rows from the routed
+block. A stretch row is printed and gates nothing.
+
+.. results:begin
+
+Signoff run of pll at commit 3c7709f on 2026-12-22 18:36 UTC, verdict OPEN. This table is generated by scripts/results_table.py from build/signoff/pll/report.json. The run column names the bench that printed each figure and its run within the bench, and the source column whether the figure comes from the model or the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 24 6 6 6 9 8 14 11
+
+   * - Row
+     - Description
+     - tt
+     - ss
+     - ff
+     - Limit
+     - Status
+     - Run
+     - Source
+   * - ring_low
+     - Lowest ring frequency over all bands
+     - 1.071
+     - 1.257
+     - 1.188
+     - ≤ 3.2 GHz
+     - met
+     - ring bench, tuning points
+     - schematic
+   * - ring_high
+     - Highest ring frequency over all bands
+     - 9.591
+     - 5.212
+     - 15.55
+     - ≥ 4.8 GHz
+     - met
+     - ring bench, tuning points
+     - schematic
+   * - band_overlap
+     - Least overlap of adjacent bands, share of the narrower band
+     - 93.91
+     - 77.62
+     - 96.56
+     - ≥ 10 %
+     - met
+     - ring bench, tuning points
+     - schematic
+   * - divider_fastest
+     - Divide ratio at the fastest reachable ring condition
+     - 16
+     - 16
+     - 16
+     - = 16
+     - met
+     - held bench, held runs
+     - schematic
+   * - phase_spacing
+     - Worst phase-spacing error of the eight ring phases, fixed-seed mismatch
+     - —
+     - 1.248
+     - —
+     - ≤ 3 ps
+     - met
+     - spacing bench, 30 mismatch seeds
+     - schematic
+   * - lock_tt
+     - Transistor loop settles from a preset phase error, typical corner
+     - 253.7
+     - —
+     - —
+     - ≤ 400 ns
+     - met
+     - loop bench, settling run
+     - schematic, behavioural ring and divider
+   * - lock
+     - Transistor loop settles from a preset phase error
+     - 253.7
+     - 353.7
+     - 169.8
+     - ≤ 400 ns
+     - met
+     - loop bench, settling run
+     - schematic, behavioural ring and divider
+   * - ratio
+     - Ring cycles per reference cycle once locked
+     - 16
+     - 16
+     - 16
+     - = 16
+     - met
+     - loop bench, short run without a step
+     - schematic
+   * - static_phase
+     - Static phase error, reference to feedback, no mismatch
+     - -2.453
+     - 1.686
+     - -2.681
+     - -20 to 20 ps
+     - met
+     - loop bench, settling run
+     - schematic, behavioural ring and divider
+   * - spur
+     - Reference spur
+     - -66.54
+     - -59.7
+     - -63.27
+     - ≤ -32 dBc
+     - met
+     - loop bench, settling run
+     - schematic, behavioural ring and divider
+   * - power
+     - Loop and phase buffers at 4 GHz, lane distribution excluded
+     - 3.956
+     - —
+     - —
+     - ≤ 20 mW
+     - met
+     - loop bench, short run without a step
+     - schematic
+   * - model_agreement
+     - Model against transistor loop, phase-step response
+     - 3.783
+     - 3.97
+     - 3.222
+     - ≤ 20 %
+     - met
+     - loop bench, short runs against the model
+     - model against schematic
+   * - bandwidth_low
+     - Least closed-loop bandwidth over all bands
+     - 9.405
+     - 11.3
+     - 8.703
+     - ≥ 8 MHz
+     - met
+     - model bench, per-cycle model
+     - model
+   * - bandwidth_high
+     - Greatest closed-loop bandwidth over all bands
+     - 13.79
+     - 11.75
+     - 11.93
+     - ≤ 16 MHz
+     - met
+     - model bench, per-cycle model
+     - model
+   * - damping
+     - Least damping factor over all bands
+     - 1.084
+     - 1.908
+     - 0.7258
+     - ≥ 0.7
+     - met
+     - model bench, per-cycle model
+     - model
+   * - lock_time
+     - Lock from reset with band search, model with co-simulated logic
+     - 4.548
+     - 4.548
+     - 4.804
+     - ≤ 10 us
+     - met
+     - model bench, pll_ctrl on the plant
+     - model with logic
+   * - jitter
+     - Integrated random jitter 10 kHz to 100 MHz, estimate from ISF and device noise
+     - 7.69
+     - —
+     - —
+     - ≤ 4 ps
+     - pending
+     - model bench, ISF and .noise
+     - model, estimate
+   * - logic_bench
+     - Failed checks of the self-checking logic bench
+     - 0
+     - —
+     - —
+     - ≤ 0
+     - met
+     - logic bench
+     - logic simulation
+   * - logic_reset
+     - Unknown outputs after reset in Icarus
+     - 0
+     - —
+     - —
+     - ≤ 0
+     - met
+     - logic bench
+     - logic simulation
+   * - setup_slack
+     - Worst setup slack at 250 MHz, slow and fast corners, 5 % derate
+     - no figure
+     - —
+     - —
+     - ≥ 0 ns
+     - pending
+     - flow bench, OpenROAD
+     - routed logic
+   * - hold_slack
+     - Worst hold slack, slow and fast corners, 5 % derate
+     - no figure
+     - —
+     - —
+     - ≥ 0 ns
+     - pending
+     - flow bench, OpenROAD
+     - routed logic
+   * - route_violations
+     - Routing violations after detailed route
+     - no figure
+     - —
+     - —
+     - ≤ 0
+     - pending
+     - flow bench, OpenROAD
+     - routed logic
+   * - spur_stretch
+     - Reference spur, stretch
+     - -66.54
+     - -59.7
+     - -63.27
+     - ≤ -38 dBc
+     - met (stretch)
+     - loop bench, settling run
+     - schematic, behavioural ring and divider
+   * - supply_tie
+     - Added TIE for 20 mV pp supply ripple at 25 MHz
+     - no figure
+     - —
+     - —
+     - ≤ 8 ps
+     - not run (stretch)
+     - ripple bench, transistor loop
+     - schematic
+   * - lane_spacing
+     - Worst phase-spacing error at the farthest lane
+     - no figure
+     - no figure
+     - no figure
+     - ≤ 3 ps
+     - not run (stretch)
+     - lanes bench
+     - schematic
+
+A dash marks a corner that the row does not cover. "no figure" marks a corner for which the signoff run recorded no value, because the row's bench is not built or the row gave no value at another corner, which leaves it without figures at every corner.
+
+.. results:end
+
+4.2 Block and loop figures by corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures below come from the same sign-off run, the clean-clone run of
+commit 3c7709f on 2026-12-22, and are read from its bench logs. Each row
+names the bench or run that gave it. K_v and K_p are negative because a
+higher vctrl or vbp slows the ring.
+
+==========================================================  ================  ================  ================
+Figure                                                      tt                ss                ff
+==========================================================  ================  ================  ================
+Tuning window of vctrl (V), model bench                     0.3400 to 0.4750  0.3700 to 0.4550  0.3550 to 0.4900
+Preset (V) and its place in the window (%), model bench     0.3999, 44.3      0.4131, 50.7      0.3985, 32.2
+Lock band and vctrl (V), model bench                        3, 0.396          0, 0.410          7, 0.414
+Loop bandwidth over the lockable bands (MHz), model         9.405 to 13.79    11.30 to 11.75    8.703 to 11.93
+Least damping, model                                        1.084             1.908             0.7258
+Lock from reset (us), model with logic                      4.548             4.548             4.804
+Random jitter estimate (ps rms), model                      7.69              not run           not run
+Bias start-up with C1 (us), model bench                     0.4052            0.5918            0.2441
+One-shot pulse (ps), model bench                            314.2             518.3             165.3
+Ring range (GHz), ring bench                                1.071 to 9.591    1.257 to 5.212    1.188 to 15.55
+Least band overlap (%), ring bench                          93.9              77.6              96.6
+Fastest held ring (GHz) and its count, held bench           11.65, 16         7.50, 16          18.75, 16
+Loop settling (ns), settling run                            253.7             353.7             169.8
+Static phase error (ps), settling run                       -2.5              +1.7              -2.7
+Reference spur (dBc), settling run                          -66.5             -59.7             -63.3
+Ring cycles per reference cycle, short run without a step   16                16                16
+Loop and phase buffer power (mW), short run without a step  3.96              2.49              5.51
+Model against the short runs, worse sign (%), loop bench    3.78              3.97              3.22
+C1, C2 (pF, times cfac)                                     15, 0.65          15, 0.65          15, 0.65
+pump_i, pump_p fins (four-high stacks)                      1, 14             1, 14             1, 14
+Phase spacing error over 30 seeds (ps), spacing bench       —                 1.25              —
+==========================================================  ================  ================  ================
+
+Two later clean-clone runs, of commits 3063cb6 and 93d2b33 on 2026-12-22,
+whose changes are to documents, the pending list and the benches' CPU
+logger, gave every figure of the results table unchanged.
+
+4.3 Phase spacing
+~~~~~~~~~~~~~~~~~
+
+The ring is scaled for mismatch. Each delay cell has 192-fin input pairs,
+tails and loads and 76 fF of fixed load on each output, and the band bank
+units are 18, 36 and 72 fF. The spacing bench retunes each of 30 seeds at
+ss to 4.0 GHz and takes the deviation of every adjacent pair of the eight
+phases from 31.25 ps, without scaling, over the settled cycles.
+
+In the spacing bench at commit f134ef8 on 2026-12-22 (run_bench spacing at
+ss with two jobs, and at tt and ff with one), the worst error over the 30
+seeds was 1.25 ps (seed 7, pair 2), and 1.20 ps with each cycle scaled to
+250 ps. The retuned vctrl spanned 0.3983 to 0.4378 V around a lock point of
+0.4100 V. Two seeds settled at their first vctrl, 26 after one move and two
+after two. Without mismatch the error was 0.052 ps at ss, 0.042 ps at tt and
+0.002 ps at ff. A settled cycle may lie up to 1 ps from 250 ps and each
+unscaled pair carries an eighth of that, so the figure of a seed moves by
+about 0.1 ps between runs. The sign-off run of 3c7709f read 1.248 ps.
+
+4.4 Lock
+~~~~~~~~
+
+Lock from reset takes the start-up wait of 480 cycles, sized from the ss
+start-up and preset tap, the search and four lock windows, since the loop
+pulls in within the first window at every corner. The transistor loop at
+each corner is judged by two runs. The settling run, with a behavioural ring
+and divider fitted to that corner's block measurements and every other block
+on transistors, settles from a phase error of about 240 ps and gives the
+settling time, the static phase error and the spur. Three ten-cycle runs
+with every block on transistors, started in lock with a 40 ps step of each
+sign and with none, give the ratio, the power and the model's agreement.
+
+In the loop bench runs of 2026-12-22 (run_bench at commit 7dec780 for tt and
+f299628 for ss and ff) the short runs counted 16 and read model_err_pct of
+3.84, 4.46 and 3.39 % at tt, ss and ff from the run whose feedback edge came
+40 ps late, and 0.68, 1.09 and 1.27 % from the other sign. Every node of the
+loop decks carries 1 nS to ground, which holds the static error 0.55, 0.91
+and 0.45 ps further negative at tt, ss and ff. With UP or DN held, every
+held run of the held bench counted 16 ring cycles a divider cycle at every
+corner.
+
+The transistor pull-in runs (make pullin) start the loop with the ring 10.1
+to 14.8 % off 4.0 GHz at tt and ss. On the cells of commit d4120ca the ring
+ran through the whole of every record while vctrl moved toward its lock
+point, but the runs had not locked when they were stopped, so no pull-in
+lock time is given.
+
+5 Characteristic curves
+-----------------------
+
+5.1 Tuning curves
+~~~~~~~~~~~~~~~~~
+
+The ring's frequency in every band across its tuning window at tt is shown
+below. The shaded area is the specification's range of 3.2 to 4.8 GHz, and
+the dashed line marks 4.0 GHz.
+
+.. figure:: tuning_tt.png
+   :width: 560px
+
+   Tuning curves at tt from make ring_curve CORNER=tt at commit 096ab92,
+   2026-12-22 (ring bench with the middle of every window, 368 CPU s), drawn
+   by scripts/plot_tuning.py. Schematic.
+
+That run gave a range of 1.071 to 9.591 GHz and a least overlap of 93.9 %,
+the figures of the sign-off run of 3c7709f.
+
+5.2 Lock transient
+~~~~~~~~~~~~~~~~~~
+
+The phase error and vctrl of the settling run at tt are shown below.
+
+.. figure:: lock_tt.png
+   :width: 560px
+
+   Settling run of the loop bench at tt at commit 581599b, 2026-12-21
+   (behavioural ring and divider, transistor detector, pumps and filter),
+   drawn by scripts/plot_lock.py from the bench's lock.csv. Schematic with
+   behavioural ring and divider.
+
+The cells of that run are those of the sign-off run of 3c7709f, but the
+settling run's stop rule and fit have changed since, and it was not drawn
+again because the loop bench takes about 23 CPU minutes at tt. The sign-off
+run of 3c7709f reads a settling time of 253.7 ns and a static phase error of
+-2.45 ps at tt.
+
+5.3 Phase noise
+~~~~~~~~~~~~~~~
+
+The estimated phase noise at tt by source is shown below. It is an estimate
+from the ring's impulse sensitivity function and the device noise of
+.noise at DC bias points, with a reference floor of -150 dBc/Hz taken as an
+assumption.
+
+.. figure:: phase_noise_tt.png
+   :width: 560px
+
+   Phase noise by source at tt from the model bench (tclsh
+   scripts/run_bench.tcl model tt at commit 096ab92, 2026-12-22, 335 CPU s),
+   drawn by scripts/plot_phase_noise.py from the noise.csv that
+   scripts/jitter.tcl writes in the bench's run folder. Model, estimate.
+
+pump_i sets the noise below about 1 MHz and the replica bias above it. The
+free-running ring reads -87.1 dBc/Hz at 1 MHz.
+
+6 Power
+-------
+
+6.1 Loop and phase buffers
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The power of the loop and the eight phase buffers at 4.0 GHz, from the
+short transistor run without a step in the sign-off run of 3c7709f, is
+given in this table. The lane stand-ins sit on their own supply and are
+not counted.
+
+===================================  =====  =====  =====  ==============
+Figure                               tt     ss     ff     Limit
+===================================  =====  =====  =====  ==============
+Loop and phase buffers (mW)          3.96   2.49   5.51   20 at tt
+===================================  =====  =====  =====  ==============
+
+The eight phase buffers alone draw 0.25 to 0.60 mW at the crossings (div
+bench of make crossings at commit 6022449, section 12).
+
+6.2 Power by block
+~~~~~~~~~~~~~~~~~~
+
+The power of each block at tt is added here from the ripple bench's first
+recorded run.
+
+7 Random jitter estimate
+------------------------
+
+The integrated random jitter from 10 kHz to 100 MHz at tt is estimated from
+the ring's impulse sensitivity function, found by charge kicks in a
+transient, and from .noise at DC bias points of the bias and the pumps. It
+is an estimate and not a noise simulation. The share of each source is
+given in this table, and the shares add as powers.
+
+==========================================  ==========
+Source                                      ps rms
+==========================================  ==========
+Ring, from its ISF                          1.108
+Replica bias and vbp buffer                 7.269
+Integral pump, pump_i                       1.901
+Proportional pump, pump_p                   1.199
+Reference floor, -150 dBc/Hz (assumed)      0.117
+Total                                       7.69
+==========================================  ==========
+
+These figures come from the model bench at tt at commit 096ab92 on
+2026-12-22, in lock band 3 at a vctrl of 0.3956 V, and the total equals that
+of the sign-off run of 3c7709f. The ISF has an rms of 0.348 and q_max is
+33.7 fC on each node. The row's limit is 4 ps, so it stays open. The
+replica amplifier's noise, referred to vctrl, tunes the ring with the whole
+K_v. Three recorded attempts (failure notes 4.10 to 4.12 of Design
+failures) reached 3.3 ps on scaled cells, whose least damping at ff fell to
+0.65, so none of them is in the design.
+
+8 Lane distribution
+-------------------
+
+The eight phases reach four lane loads through lane drivers. Each load is
+the input of a per-lane phase interpolator of eight phase inputs, and the
+route to each lane is an RC line scaled by rfac and cfac, the farthest lane
+the longest. The lanes bench runs the ring at its lock bias with phase
+buffers, lane drivers and all four lane loads at tt, ss and ff, and at ss
+over the 30 mismatch seeds of the spacing bench. It gives the worst
+phase-spacing error at the farthest lane (stretch row lane_spacing, 3 ps)
+and the lane drivers' power.
+
+The figures of the lanes bench are added here from its first recorded run.
+
+9 Control logic implementation
+------------------------------
+
+pll_ctrl is taken through the kit's stock OpenROAD flow for asap7 at
+250 MHz, with the feedback domain declared as its own clock, from the
+SystemVerilog to detailed route. The flow bench gives the worst setup and
+hold slack over the slow and fast corners with a 5 % derate and the
+routing violations after detailed route (rows setup_slack, hold_slack and
+route_violations).
+
+The flow bench's figures and a picture of the routed block are added here
+from its first recorded run.
+
+10 Supply ripple
+----------------
+
+The transistor loop at tt is started in lock with 20 mV peak to peak at
+25 MHz on vdd, through the supply source's own impedance, and runs 200 ns at
+a 2.5 ps step. The added time interval error over the last 100 ns, against
+an ideal 4.0 GHz clock fitted to the same cycles, gives the stretch row
+supply_tie (8 ps peak to peak).
+
+The figures of the ripple bench are added here from its first recorded
+run.
+
+11 Doubled wire loads
+---------------------
+
+The ring and its replica bias are the blocks most sensitive to parasitics,
+so every margin is also taken with all their wire loads doubled. make wire2
+runs the ring, held, spacing, model and loop benches at tt, ss and ff with
+wire = 2, and scripts/wire_table.py sets each row's figure and margin at
+wire 1 and 2 against the locked limits, with the wire-1 figures from make
+corners or from a sign-off report.
+
+Every bench of make wire2 has run at wire 2 at tt, ss and ff on the present
+cells: the ring (commits 0b923cd and b7d4ac3), the model (ba2e523 at tt and
+ss, aa16c4e at ff) and the spacing and loop benches (6306828), all on
+2026-12-21 with the circuits of the clean-clone run of commit 14efdd2. Those
+runs used the benches before the clamped start and the held bench, and make
+wire2 has not been run again on the present benches. The model at ff ran
+after the repair of the bias start-up deck (failure note 5.18), the only
+change to the model bench between those commits. The spacing figures at
+both wire loads come from the open ring scaled to 250 ps, before each seed
+was retuned.
+
+The margins at both wire loads are given in the table below, written by
+scripts/wire_table.py --wire2 build/wire2 --report
+build/signoff/pll/report.json --commit 14efdd2 --benches "ring spacing model
+loop". Wire 1 is the sign-off report of 2026-12-21 19:51 UTC at commit
+14efdd2, verdict OPEN, and wire 2 the bench runs in build/wire2 at commits
+0b923cd, 6306828, aa16c4e, b7d4ac3 and ba2e523, started from 2026-12-21
+16:45 UTC to 22:48 UTC. A margin is the distance of the figure inside its
+limit, in the row's unit, and is negative for an unmet row. The change is
+the margin at wire 2 less that at wire 1.
+
+===============  ======  ======  ================  ======  ================  =============  ============
+Row              Corner  Wire 1  Margin at wire 1  Wire 2  Margin at wire 2  Margin change  Limit
+===============  ======  ======  ================  ======  ================  =============  ============
+ring_low         tt      1.227   1.973             1.222   1.978             0.0054         ≤ 3.2 GHz
+ring_low         ss      1.261   1.939             1.26    1.94              0.00076        ≤ 3.2 GHz
+ring_low         ff      1.298   1.902             1.289   1.911             0.00927        ≤ 3.2 GHz
+ring_high        tt      9.725   4.925             9.667   4.867             -0.05775       ≥ 4.8 GHz
+ring_high        ss      5.196   0.3961            5.169   0.3694            -0.02677       ≥ 4.8 GHz
+ring_high        ff      15.77   10.97             15.67   10.87             -0.1052        ≥ 4.8 GHz
+band_overlap     tt      94.03   84.03             94.12   84.12             0.0942         ≥ 10 %
+band_overlap     ss      78.01   68.01             78.27   68.27             0.2625         ≥ 10 %
+band_overlap     ff      95.64   85.64             95.92   85.92             0.2856         ≥ 10 %
+divider_fastest  tt      16      0                 16      0                 0              = 16
+divider_fastest  ss      16      0                 16      0                 0              = 16
+divider_fastest  ff      16      0                 16      0                 0              = 16
+phase_spacing    ss      1.188   1.812             1.185   1.815             0.0029         ≤ 3 ps
+bandwidth_low    tt      9.394   1.394             9.398   1.398             0.004          ≥ 8 MHz
+bandwidth_low    ss      11.37   3.37              11.37   3.37              0              ≥ 8 MHz
+bandwidth_low    ff      8.599   0.599             8.654   0.654             0.055          ≥ 8 MHz
+bandwidth_high   tt      13.72   2.28              13.73   2.27              -0.01          ≤ 16 MHz
+bandwidth_high   ss      11.75   4.25              11.75   4.25              0              ≤ 16 MHz
+bandwidth_high   ff      11.86   4.14              11.87   4.13              -0.01          ≤ 16 MHz
+damping          tt      1.039   0.339             1.04    0.34              0.001          ≥ 0.7
+damping          ss      1.911   1.211             1.908   1.208             -0.003         ≥ 0.7
+damping          ff      0.7288  0.0288            0.7289  0.0289            0.0001         ≥ 0.7
+lock_time        tt      4.548   5.452             4.548   5.452             0              ≤ 10 us
+lock_time        ss      4.548   5.452             4.548   5.452             0              ≤ 10 us
+lock_time        ff      4.804   5.196             4.804   5.196             0              ≤ 10 us
+jitter           tt      7.659   -3.659            7.652   -3.652            0.007          ≤ 4 ps
+lock_tt          tt      225.7   174.3             233.7   166.3             -8             ≤ 400 ns
+lock             tt      225.7   174.3             233.7   166.3             -8             ≤ 400 ns
+lock             ss      49.75   350.2             49.75   350.2             0              ≤ 400 ns
+lock             ff      169.8   230.2             173.8   226.2             -4             ≤ 400 ns
+ratio            tt      16      0                 16      0                 0              = 16
+ratio            ss      16      0                 16      0                 0              = 16
+ratio            ff      16      0                 16      0                 0              = 16
+static_phase     tt      -4.492  15.51             -4.449  15.55             0.043          -20 to 20 ps
+static_phase     ss      -5.73   14.27             -5.957  14.04             -0.227         -20 to 20 ps
+static_phase     ff      -2.544  17.46             -2.8    17.2              -0.256         -20 to 20 ps
+spur             tt      -60.9   28.9              -60.32  28.32             -0.58          ≤ -32 dBc
+spur             ss      -59.78  27.78             -59.17  27.17             -0.61          ≤ -32 dBc
+spur             ff      -90.54  58.54             -76.92  44.92             -13.62         ≤ -32 dBc
+power            tt      3.958   16.04             3.966   16.03             -0.008         ≤ 20 mW
+model_agreement  tt      5.853   14.15             4.341   15.66             1.512          ≤ 20 %
+model_agreement  ss      11.62   8.38              11.4    8.6               0.22           ≤ 20 %
+model_agreement  ff      2.849   17.15             3.776   16.22             -0.927         ≤ 20 %
+===============  ======  ======  ================  ======  ================  =============  ============
+
+Every row met at wire 1 is met at wire 2 where the bench ran. Doubling the
+wire loads slows the fastest ring points by 0.5 to 0.7 % and takes
+0.027 GHz from ring_high's margin at ss (0.396 to 0.369 GHz), and every held
+run still counts 16. The phase spacing over 30 seeds at ss moves from 1.188
+to 1.185 ps. The loop settles up to 8 ns later and its static error moves by
+0.26 ps at most. The ff spur reads -76.9 dBc against -90.5 dBc. Both lie far
+inside the row, and whether the difference comes from the loop or from the
+fit's floor was not examined. The model bench moved no figure by more than
+1.3 % at tt and ss. At ff the narrowest lockable band widens from 8.599 to
+8.654 MHz, and the widest band (11.87 MHz), the least damping (0.7289) and
+the lock from reset (4.804 us) stay where they were.
+
+12 Crossings
+------------
+
+Each block's shortest bench also runs once at the crossings of the
+specification's supply, temperature and passive ranges that the three
+corners leave out. make crossings runs them outside CI and records every
+run with its command, commit, exit status and CPU time, and
+scripts/crossings_table.py collects the figures of every run, failed ones
+too. The crossings are listed in this table.
+
+========  =======  ===========  =======  ==========
+Crossing  Process  Temperature  vdd      rfac, cfac
+========  =======  ===========  =======  ==========
+ss_cold   ss       -40 C        0.665 V  1.2
+ff_hot    ff       125 C        0.665 V  0.8
+ss_rc     ss       125 C        0.665 V  0.8
+ff_rc     ff       -40 C        0.735 V  1.2
+========  =======  ===========  =======  ==========
+
+The ring bench stands for the delay cells, band loads and replica bias, and
+for the divider under held pumps. The model bench stands for the bias
+start-up, both pumps in the loop, the loop filter and the one-shot, the div
+bench for the detector, converter, divider and phase buffers, the pump bench
+for the charge pump, and the preset bench for the vctrl preset against the
+tuning window.
+
+The pump, preset and div benches gave the figures of this table, from make
+crossings at commit 6022449, started from 2026-12-21 12:54 UTC to 13:13 UTC
+(table by scripts/crossings_table.py). Every run ended with exit status 0,
+in 22 to 426 CPU s, and no row was unmet.
+
+======  ===================  =======  ======  ======  ======  =====
+Bench   Figure               ss_cold  ff_hot  ss_rc   ff_rc   Limit
+======  ===================  =======  ======  ======  ======  =====
+pump    match_window_low_v   0.312    0.350   0.350   0.362   —
+pump    match_window_high_v  0.463    0.463   0.463   0.500   —
+pump    offset_equiv_ps      0.24     0.54    0.44    -0.08   —
+pump    pump_i_ua            1.344    3.276   2.036   3.074   —
+pump    pump_p_ua            18.813   45.870  28.511  43.040  —
+preset  window_low_v         0.3050   0.3750  0.3700  0.3550  —
+preset  window_high_v        0.4050   0.4500  0.4550  0.4900  —
+preset  preset_v             0.3613   0.4090  0.4112  0.3989  —
+preset  preset_share_pct     56.3     45.4    48.5    32.5    —
+preset  tap_kohm             18.44    7.637   12.65   6.399   —
+div     pfd_gain_sign        +1       +1      +1      +1      —
+div     div_fmax_ghz         20       20      20      20      —
+div     buf_skew_ps          0.0      0.0     0.0     0.0     —
+div     buf_power8_mw        0.250    0.388   0.257   0.599   —
+======  ===================  =======  ======  ======  ======  =====
+
+The model benches of the same run gave the figures of this table, read from
+their logs.
+
+============================================  ==============  ==============  ==============  ============  ============
+Figure                                        ss_cold         ff_hot          ss_rc           ff_rc         Limit
+============================================  ==============  ==============  ==============  ============  ============
+Loop bandwidth over the lockable bands (MHz)  10.79 to 15.96  11.01 to 11.36  11.24 to 11.94  8.54 to 12.9  8 to 16
+Least damping                                 1.19            1.25            1.55            0.85          at least 0.7
+Lock from reset (us), model with logic        4.80            4.55            4.55            4.55          at most 10
+Lock band                                     0               7               2               5             —
+Bias start-up with C1 (us)                    0.80            0.25            0.39            0.37          —
+============================================  ==============  ==============  ==============  ============  ============
+
+The ring bench gave the figures of this table, from make crossings
+CROSSING_BENCHES=ring RING_JOBS=2 at commit 0b923cd, whose circuits are
+those of 6022449, started from 2026-12-21 16:16 UTC to 16:47 UTC (table by
+scripts/crossings_table.py). Every run ended with exit status 0, in 2176 to
+4766 CPU s.
+
+=====  ================================  =========  ======  ======  ======  =========
+Bench  Figure                            ss_cold    ff_hot  ss_rc   ff_rc   Limit
+=====  ================================  =========  ======  ======  ======  =========
+ring   fmin_ghz (ring_low)               0.9873     3.001   1.832   1.084   ≤ 3.2 GHz
+ring   fmax_ghz (ring_high)              6.256      10.52   7.12    11.71   ≥ 4.8 GHz
+ring   overlap_pct (band_overlap)        82.43      77.09   79.41   88.15   ≥ 10 %
+ring   div_ratio_fast (divider_fastest)  0 (unmet)  16      16      16      = 16
+ring   fast_ring_ghz                     7.7084     15.216  10.198  13.992  —
+ring   fast_swing_mv                     388.9      305.1   318.5   398.5   —
+=====  ================================  =========  ======  ======  ======  =========
+
+The ring rows were met at every crossing except divider_fastest at ss_cold.
+There the two runs with DN held from the top of the pump's range, with
+vctrl at vdd far above the window's top of 0.405 V, ran their rings at
+0.254 GHz in band 0 and 0.105 GHz in band 7 and were read as stopped after
+2 ns without an edge (failure note 5.17). The held runs are now timed by
+their own ring's period. Run again at ss_cold with the crossing's own
+settings (tclsh scripts/run_bench.tcl ring ss name=ss_cold temp=-40 at
+commit 1d2deea, 2026-12-21, 3869 CPU s), they count 16 at 182 and 361 ns,
+and divider_fastest reads 16 there. In the loop a ring this slow makes the
+feedback late, so the detector turns to UP and vctrl comes back down. At
+ff_hot band 7's slowest point is 3.001 GHz, inside the row by 0.2 GHz.
+
+At the cold crossings the ring points at the window's top were still
+slowing at the end of 3 ns in the run of 0b923cd, and the bench now runs a
+point again for 6 and 12 ns while it drifts (failure note 5.19). In the
+ss_cold run of 1d2deea the top points settle at 0.66 to 1.58 GHz, and read
+with the summary of 0249b0d, fmin is 0.661 GHz, fmax 6.105 GHz and overlap
+93.5 %, so ring_low, ring_high and band_overlap are met. Band 7 settles at
+0.661 GHz at the window's top of 0.405 V, where the 3 ns window-top run
+read 1.00 GHz, so the true top lies lower there (section 13). At ff_rc the
+top points settle in 6 ns, band 7 at 0.816 GHz at the window's top of
+0.490 V, and fmin reads 0.816 GHz, fmax 11.53 GHz, overlap 96.4 % and
+divider_fastest 16 (tclsh scripts/run_bench.tcl ring ff name=ff_rc rfac=1.2
+cfac=1.2 at commit 64f586b, 4259 CPU s). ff_hot and ss_rc were not run
+again.
+
+The pump, preset, div and model benches worked at every crossing. The
+tuning window's DC conditions admit points where the ring does not run at
+ss_cold, so the window's top is lowered by short runs of band 7 until the
+ring runs at 1 GHz or more with 150 mV of swing (0.460 to 0.405 V at
+ss_cold). The preset lies between 32 and 57 % of the window at every corner
+and crossing, and pump_i's idle offset stays within 0.6 ps of equivalent
+phase. At ss_cold the loop is 15.96 MHz wide in its fastest lockable band,
+inside the row by only 0.04 MHz (failure note 5.15).
+
+13 Open items
+-------------
+
+A row that is not met, and a part that is not built, stands on the pending
+list of the sign-off with its reason, and no release is cut while one does.
+The open items are given in this table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 84
+
+   * - Item
+     - Reason
+   * - jitter
+     - The estimate at tt is 7.69 ps rms against 4 ps, of which the replica
+       bias gives 7.27 ps (sign-off run of 3c7709f, section 7). Three
+       recorded attempts reached 3.3 ps on scaled cells whose least damping
+       at ff fell to 0.65 (failure notes 4.10 to 4.12).
+   * - window_top_cold
+     - The window-top search shared by every bench still reads 3 ns runs of
+       band 7 from a uic start. At ss cold band 7 settled at 0.661 GHz at the
+       window's top of 0.405 V, where that run read 1.00 GHz (run_bench ring
+       ss name=ss_cold temp=-40 at 1d2deea), so the search can keep a top
+       where the heaviest band runs below 1 GHz. The crossings have not been
+       run again on the present benches.
+   * - crossing_bw
+     - At ss cold the model bench reads a greatest bandwidth of 15.96 MHz
+       against 16 MHz, with band 3 locking 3 mV above the window's bottom
+       (run_bench model ss name=ss_cold temp=-40 at 13f1c58, 2026-12-21).
+       A lower current of either pump alone takes ff's bandwidth or damping
+       below its row, so a repair must curb only the growth of the pumps'
+       currents below the lock points of tt, ss and ff.
+   * - loop_tail_ss
+     - At ss the settling run's slow pole is 300 to 380 ns, so both step
+       signs reach the run's limit of 482 ns with about 3.5 ps of fitted
+       tail left and the static error rests on a fit over 1.1 to 1.4 time
+       constants (run_bench LOOP_FORM=settle at 2e7ee1a, failure note 4.23).
+       A longer run at ss, or a slow pole taken from the model, is still to
+       come.
+   * - cosim_run
+     - signoff runs no bench whose figures no locked row names, so the
+       co-simulation of pll_ctrl runs in CI through make cosim, which fails
+       the job when it does not lock. It locked in 4.554 us in band 2 against
+       the plant's 4.548 us (signoff sim at 8c8c539).
+   * - pullin_runs
+     - The transistor pull-in runs from a ring 10 % slow and fast at tt and
+       ss kept the ring running but had not reached lock when they were
+       stopped, so no lock time is recorded (make pullin on the cells of
+       d4120ca).
+   * - ctrl_recovery
+     - A loss of lock that the band cannot win back leaves pll_ctrl closed
+       and unlocked with no new search or band_fail, and slips won back
+       inside a lock window make locked rise and fall while lost_lock stays
+       set (logic bench plant at tt, cases run on f0cbf03). The repair and
+       its cases are still to come.
+   * - large_step
+     - Beyond the one-shot's limit (314 ps at tt, 165 ps at ff) the loop
+       loses its damping. The whole transistor loop at tt read a settling
+       time of 410.3 ns against 400 ns from a -300 ps step (LOOP_FORM=whole
+       LOOP_STEP_PS=-300 on f0cbf03), and pull-in from 9 to 12 % off swings
+       for hundreds of nanoseconds. A repair chosen on the per-cycle model
+       is still to come.
+
+The flow, lanes and ripple benches, their rows, the lane_driver cell and
+the flow's fault stand on the list until their first recorded runs.
