@@ -43,6 +43,13 @@ pll_ctrl, whose ports and registers are given in `doc/pll_ctrl.rst`.
 | vddl | supply | none | 0.7 V | Lane stand-in loads |
 | vss | supply | none | 0 V | Ground |
 
+The datasheet, `doc/datasheet.rst`, describes the IP for its users. It
+gives the pins and registers, the operating conditions, the results with
+the run and source of every figure, the tuning curves, lock transient and
+phase noise, the power, the jitter estimate by source, the margins with
+doubled wire loads, the crossings, the lane distribution, the routed
+control logic, the supply ripple and the open items.
+
 ## 1 Results
 
 The table below is written by `scripts/results_table.py` from the report of
@@ -132,8 +139,8 @@ The make targets are listed in this table.
 | `make logic` | Runs the logic bench (lint, latch check, cocotb cases on the plant, Icarus reset test) in `build/logic/` |
 | `make cosim` | Runs pll_ctrl in ngspice through d_cosim on a reference-rate loop fitted to tt, from reset to lock, in `build/cosim/` |
 | `make pullin` | Runs the transistor loop from a ring 10 % slow and fast at tt and ss, outside CI, in `build/pullin/` |
-| `make plots` | Redraws the tuning curves, the lock transient and the phase noise from the last bench runs |
-| `make readme` | Rewrites the results table from `build/signoff/pll/report.json` |
+| `make plots` | Redraws the datasheet's tuning curves, lock transient and phase noise from the last bench runs |
+| `make readme` | Rewrites the results tables of the README and the datasheet from `build/signoff/pll/report.json` |
 
 `scripts/run_bench.tcl BENCH CORNER` also takes name=, dir=, process=,
 vdd=, temp=, rfac=, cfac= and wire=, which move a run off its corner and
@@ -381,319 +388,23 @@ lasts 5.1 us at a 10 ps step. It prints lock_us, from reset release to lock,
 and band, and fails when the run stops short, never locks or leaves a
 figure unread. Its log gives the plant's lock time beside it.
 
-The figures below come from the run of `.ci/run` on commit 3c7709f named in
-section 1 (2026-12-22) and are read from its bench logs. K_v and K_p are
-negative because a higher vctrl or vbp slows the ring.
+The figures of every bench at tt, ss and ff from the run of `.ci/run` named
+in section 1, the phase spacing over the mismatch seeds and the lock and
+pull-in runs are given in the datasheet, sections 4.2 to 4.4.
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| Tuning window of vctrl (V), model bench | 0.3400 to 0.4750 | 0.3700 to 0.4550 | 0.3550 to 0.4900 |
-| Preset (V) and its place in the window (%), model bench | 0.3999, 44.3 | 0.4131, 50.7 | 0.3985, 32.2 |
-| Lock band and vctrl (V), model bench | 3, 0.396 | 0, 0.410 | 7, 0.414 |
-| Loop bandwidth over the lockable bands (MHz), model | 9.405 to 13.79 | 11.30 to 11.75 | 8.703 to 11.93 |
-| Least damping, model | 1.084 | 1.908 | 0.7258 |
-| Lock from reset (us), model with logic | 4.548 | 4.548 | 4.804 |
-| Random jitter estimate (ps rms), model | 7.69 | not run | not run |
-| Bias start-up with C1 (us), model bench | 0.4052 | 0.5918 | 0.2441 |
-| One-shot pulse (ps), model bench | 314.2 | 518.3 | 165.3 |
-| Ring range (GHz), ring bench | 1.071 to 9.591 | 1.257 to 5.212 | 1.188 to 15.55 |
-| Least band overlap (%), ring bench | 93.9 | 77.6 | 96.6 |
-| Fastest held ring (GHz) and its count, held bench | 11.65, 16 | 7.50, 16 | 18.75, 16 |
-| Loop settling (ns), settling run | 253.7 | 353.7 | 169.8 |
-| Static phase error (ps), settling run | -2.5 | +1.7 | -2.7 |
-| Reference spur (dBc), settling run | -66.5 | -59.7 | -63.3 |
-| Ring cycles per reference cycle, short run without a step | 16 | 16 | 16 |
-| Loop and phase buffer power (mW), short run without a step | 3.96 | 2.49 | 5.51 |
-| Model against the short runs, worse sign (%), loop bench | 3.78 | 3.97 | 3.22 |
-| C1, C2 (pF, times cfac) | 15, 0.65 | 15, 0.65 | 15, 0.65 |
-| pump_i, pump_p fins (four-high stacks) | 1, 14 | 1, 14 | 1, 14 |
-| Phase spacing error over 30 seeds (ps), spacing bench | — | 1.25 | — |
+`make crossings` runs the ring, model, div, pump and preset benches once at
+the crossings of supply, temperature and passives that the three corners
+leave out, and `make wire2` runs the ring, held, spacing, model and loop
+benches at tt, ss and ff with the wire loads of the ring and its replica
+bias doubled. Both run outside CI, one run folder each, and record every
+run with its command, commit, exit status and CPU time.
+`scripts/crossings_table.py` and `scripts/wire_table.py` write their tables
+to `build/crossings/table.md` and `build/wire2/table.md`. `make wire2` takes
+its wire-1 figures from the runs of `make corners` unless
+`WIRE1="--report build/signoff/pll/report.json --commit HASH"` names a
+signoff report. The datasheet gives their figures in sections 11 and 12.
 
-The ring is scaled for mismatch: each delay cell has 192-fin input pairs,
-tails and loads and 76 fF of fixed load on each output, and the band bank
-units are 18, 36 and 72 fF. In the CI run of e4c0b1e, over 30 seeds at ss
-each retuned to 4.0 GHz from a uic start, the worst phase spacing error was
-1.19 ps (seed 26, pair 4). The retuned vctrl spanned 0.3984 to 0.4376 V
-around the lock point of 0.4107 V, and every seed settled within three
-moves of vctrl, 25 of them in two. Scaled to 250 ps, the same cycles gave
-1.20 ps, close to the 1.19 ps of the earlier open-ring runs at a fixed
-vctrl, whose 5.29 ps unscaled figure was almost all the period's own error.
-Without mismatch the error was 0.085 ps at ss, and 0.033 and 0.019 ps at tt
-and ff.
-
-From the clamp start the worst error over the same seeds is 1.25 ps (seed
-7, pair 2), and 1.20 ps scaled. The retuned vctrl spans 0.3983 to 0.4378 V
-around a lock point of 0.4100 V. Two seeds settled at their first vctrl,
-26 after one move and two after two, and six of them started from uic. Seed
-by seed the scaled figure moved by 0.01 ps on average (standard deviation
-0.016 ps) and the unscaled one by -0.13 to +0.08 ps, because a settled
-cycle may lie up to 1 ps from 250 ps and each unscaled pair carries an
-eighth of that. Seeds 7 and 26 read 1.168 and 1.192 ps from the uic start
-and 1.248 and 1.167 ps from the clamps. Without mismatch the error is
-0.052 ps at ss, 0.042 ps at tt and 0.002 ps at ff. The 0.085 ps at ss from
-the uic start was mostly the start's own error on stage 0, which decays
-over nanoseconds. The lock point moved from 0.4107 to 0.4100 V because the
-3 ns uic points were still drifting. These figures come from the spacing
-bench outside signoff at commit f134ef8 on 2026-12-22 (`SPACING_JOBS=2
-tclsh scripts/run_bench.tcl spacing ss`, and tt and ff with one job), which
-took 497, 96 and 148 CPU s at ss, tt and ff on a shared machine. The bench
-before the clamp start (commit c56d44b, with the figures of the CI run)
-took 738, 98 and 146 CPU s there. CPU seconds grow with the machine's load,
-so both benches also ran side by side at ss with one job each (c56d44b and
-a2db82e), in 837 and 590 CPU s.
-
-The lock times follow from the start-up wait of 480 cycles, sized from the
-ss start-up and tap, the search and four lock windows, since the loop pulls
-in within the first window at every corner. In the loop bench runs of
-2026-12-22 (run_bench at commit 7dec780 for tt and f299628 for ss and ff,
-whose bench code differs only in a comment) the settling run settled from a
-238 ps phase error, and the short runs counted 16 and read model_err_pct
-of 3.84, 4.46 and 3.39 % at tt, ss and ff, each from the run whose
-feedback edge came 40 ps late (the other sign read 0.68, 1.09 and 1.27 %).
-Each free run held its ring within 4e-5 a feedback period by 11.8 ns, and
-rshunt held the static error 0.55, 0.91 and 0.45 ps further negative.
-At ff the transistor runs stalled at a 5 ps step within 0.25 ns of opening
-the clamps and went through at 3 ps, and the settling run stalled at
-39.9 ns and went through at 3 ps. With UP or DN held, every held run of the held bench
-counted 16 ring cycles a divider cycle at every corner (div_ratio_fast 16).
-
-The transistor pull-in runs (`make pullin`) start the loop with the ring
-10.1 to 14.8 % off 4.0 GHz at tt and ss. On the cells of d4120ca the ring ran
-through the whole of every record (no gap between ring edges over 0.29 ns)
-while vctrl moved toward its lock point, but the runs had not locked when
-they were stopped, so no pull-in lock time is given yet.
-
-## 4 Crossings
-
-Each block's shortest bench also runs once at the crossings of the
-specification's supply, temperature and passive ranges that the three
-corners leave out. `make crossings` runs them outside CI, one run folder
-each in `build/crossings/`, and records every run with its command, commit,
-exit status and CPU time. `scripts/crossings_table.py` collects the figures
-of every run, failed ones too, into `build/crossings/table.md`.
-
-The crossings are listed in this table.
-
-| Crossing | Process | Temperature | vdd | rfac, cfac |
-|---|---|---|---|---|
-| ss_cold | ss | -40 C | 0.665 V | 1.2 |
-| ff_hot | ff | 125 C | 0.665 V | 0.8 |
-| ss_rc | ss | 125 C | 0.665 V | 0.8 |
-| ff_rc | ff | -40 C | 0.735 V | 1.2 |
-
-The ring bench stands for the delay cells, band loads and replica bias, and
-for the divider under held pumps. The model bench stands for the bias
-start-up, both pumps in the loop, the loop filter and the one-shot, the div
-bench for the detector, converter, divider and phase buffers, the pump bench
-for the charge pump, and the preset bench for the vctrl preset against the
-tuning window.
-
-The pump, preset and div benches at the crossings gave the figures below.
-
-Bench runs of make crossings at commit 6022449, started from 2026-12-21 12:54 UTC to 2026-12-21 13:13 UTC. This table is generated by scripts/crossings_table.py from the run records in build/crossings.
-
-The crossings are: ss_cold (ss, -40 C, 0.665 V, rc 1.2); ff_hot (ff, 125 C, 0.665 V, rc 0.8); ss_rc (ss, 125 C, 0.665 V, rc 0.8); ff_rc (ff, -40 C, 0.735 V, rc 1.2).
-
-| Bench | Figure | ss_cold | ff_hot | ss_rc | ff_rc | Limit |
-|---|---|---|---|---|---|---|
-| pump | match_window_low_v | 0.312 | 0.350 | 0.350 | 0.362 | — |
-| pump | match_window_high_v | 0.463 | 0.463 | 0.463 | 0.500 | — |
-| pump | offset_equiv_ps | 0.24 | 0.54 | 0.44 | -0.08 | — |
-| pump | pump_i_ua | 1.344 | 3.276 | 2.036 | 3.074 | — |
-| pump | pump_p_ua | 18.813 | 45.870 | 28.511 | 43.040 | — |
-| preset | window_low_v | 0.3050 | 0.3750 | 0.3700 | 0.3550 | — |
-| preset | window_high_v | 0.4050 | 0.4500 | 0.4550 | 0.4900 | — |
-| preset | preset_v | 0.3613 | 0.4090 | 0.4112 | 0.3989 | — |
-| preset | preset_share_pct | 56.3 | 45.4 | 48.5 | 32.5 | — |
-| preset | tap_kohm | 18.44 | 7.637 | 12.65 | 6.399 | — |
-| div | pfd_gain_sign | +1 | +1 | +1 | +1 | — |
-| div | div_fmax_ghz | 20 | 20 | 20 | 20 | — |
-| div | buf_skew_ps | 0.0 | 0.0 | 0.0 | 0.0 | — |
-| div | buf_power8_mw | 0.250 | 0.388 | 0.257 | 0.599 | — |
-
-Each run is listed below with its exit status and CPU time. A failed run keeps the figures it printed before it stopped, and its remaining cells read "failed".
-
-| Bench | Point | Commit | Started | Exit | CPU s | Failure |
-|---|---|---|---|---|---|---|
-| pump | ss_cold | 6022449 | 2026-12-21 12:54 UTC | 0 | 29 | — |
-| pump | ff_hot | 6022449 | 2026-12-21 12:54 UTC | 0 | 28 | — |
-| pump | ss_rc | 6022449 | 2026-12-21 12:55 UTC | 0 | 29 | — |
-| pump | ff_rc | 6022449 | 2026-12-21 12:55 UTC | 0 | 29 | — |
-| preset | ss_cold | 6022449 | 2026-12-21 12:56 UTC | 0 | 134 | — |
-| preset | ff_hot | 6022449 | 2026-12-21 12:56 UTC | 0 | 22 | — |
-| preset | ss_rc | 6022449 | 2026-12-21 12:57 UTC | 0 | 23 | — |
-| preset | ff_rc | 6022449 | 2026-12-21 12:57 UTC | 0 | 23 | — |
-| div | ss_cold | 6022449 | 2026-12-21 12:58 UTC | 0 | 392 | — |
-| div | ff_hot | 6022449 | 2026-12-21 13:00 UTC | 0 | 414 | — |
-| div | ss_rc | 6022449 | 2026-12-21 13:10 UTC | 0 | 426 | — |
-| div | ff_rc | 6022449 | 2026-12-21 13:13 UTC | 0 | 423 | — |
-
-Failed runs: none. Rows unmet: none.
-
-The model benches of the same `make crossings` run gave these figures, read
-from their logs.
-
-| Figure | ss_cold | ff_hot | ss_rc | ff_rc | Limit |
-|---|---|---|---|---|---|
-| Loop bandwidth over the lockable bands (MHz) | 10.79 to 15.96 | 11.01 to 11.36 | 11.24 to 11.94 | 8.54 to 12.9 | 8 to 16 |
-| Least damping | 1.19 | 1.25 | 1.55 | 0.85 | at least 0.7 |
-| Lock from reset (us), model with logic | 4.80 | 4.55 | 4.55 | 4.55 | at most 10 |
-| Lock band | 0 | 7 | 2 | 5 | — |
-| Bias start-up with C1 (us) | 0.80 | 0.25 | 0.39 | 0.37 | — |
-
-The ring bench at the crossings gave the figures below, from `make
-crossings CROSSING_BENCHES=ring RING_JOBS=2` at commit 0b923cd, whose
-circuits are those of 6022449.
-
-Bench runs of make crossings at commit 0b923cd, started from 2026-12-21 16:16 UTC to 2026-12-21 16:47 UTC. This table is generated by scripts/crossings_table.py from the run records in build/crossings.
-
-The crossings are: ss_cold (ss, -40 C, 0.665 V, rc 1.2); ff_hot (ff, 125 C, 0.665 V, rc 0.8); ss_rc (ss, 125 C, 0.665 V, rc 0.8); ff_rc (ff, -40 C, 0.735 V, rc 1.2).
-
-| Bench | Figure | ss_cold | ff_hot | ss_rc | ff_rc | Limit |
-|---|---|---|---|---|---|---|
-| ring | fmin_ghz (ring_low) | 0.9873 | 3.001 | 1.832 | 1.084 | ≤ 3.2 GHz |
-| ring | fmax_ghz (ring_high) | 6.256 | 10.52 | 7.12 | 11.71 | ≥ 4.8 GHz |
-| ring | overlap_pct (band_overlap) | 82.43 | 77.09 | 79.41 | 88.15 | ≥ 10 % |
-| ring | div_ratio_fast (divider_fastest) | 0 (unmet) | 16 | 16 | 16 | = 16 |
-| ring | fast_ring_ghz | 7.7084 | 15.216 | 10.198 | 13.992 | — |
-| ring | fast_swing_mv | 388.9 | 305.1 | 318.5 | 398.5 | — |
-
-Each run is listed below with its exit status and CPU time. A failed run keeps the figures it printed before it stopped, and its remaining cells read "failed".
-
-| Bench | Point | Commit | Started | Exit | CPU s | Failure |
-|---|---|---|---|---|---|---|
-| ring | ss_cold | 0b923cd | 2026-12-21 16:16 UTC | 0 | 3021 | — |
-| ring | ff_hot | 0b923cd | 2026-12-21 16:16 UTC | 0 | 2461 | — |
-| ring | ss_rc | 0b923cd | 2026-12-21 16:41 UTC | 0 | 2176 | — |
-| ring | ff_rc | 0b923cd | 2026-12-21 16:47 UTC | 0 | 4766 | — |
-
-Failed runs: none. Rows unmet: divider_fastest at ss_cold.
-
-In that run the ring rows were met at every crossing except
-divider_fastest at ss_cold, where the two runs with DN held from the top of
-the pump's range, with vctrl at vdd far above the window's top of 0.405 V,
-run their rings at 0.254 GHz in band 0 and 0.105 GHz in band 7 and were
-read as stopped after 2 ns without an edge (failure note 5.17). The held
-runs are now timed by their own ring's period. Run again at ss_cold with
-the crossing's own settings (`tclsh scripts/run_bench.tcl ring ss
-name=ss_cold temp=-40` at commit 1d2deea, 2026-12-21, 3869 CPU s), they
-count 16 at 182 and 361 ns, and divider_fastest reads 16 there. In the loop
-a ring this slow makes the feedback late, so the detector turns to UP and
-vctrl comes back down. At ff_hot band 7's slowest point is 3.001 GHz,
-inside the row by 0.2 GHz (make crossings at 0b923cd).
-
-At the cold crossings the ring points at the window's top were still
-slowing at the end of 3 ns in the run of 0b923cd. The bench now runs a point
-again for 6 and 12 ns while it drifts (failure note 5.19). In the ss_cold
-run of 1d2deea the top points settle at 0.66 to 1.58 GHz, and read with the
-summary of 0249b0d, fmin is 0.661 GHz, fmax 6.105 GHz and overlap 93.5 %, so
-ring_low, ring_high and band_overlap are met. Band 7 settles at 0.661 GHz at
-the window's top of 0.405 V, where the 3 ns window-top run read 1.00 GHz,
-so the true top lies lower there; this stands on the pending list. At ff_rc
-the top points settle in 6 ns, band 7 at 0.816 GHz at the window's top of
-0.490 V, and fmin reads 0.816 GHz, fmax 11.53 GHz, overlap 96.4 % and
-divider_fastest 16 (`tclsh scripts/run_bench.tcl ring ff name=ff_rc rfac=1.2
-cfac=1.2` at 64f586b, 4259 CPU s). ff_hot and ss_rc were not run again.
-
-The pump, preset, div and model benches worked at every crossing. The
-tuning window's DC conditions admit points where the ring does not run at
-ss_cold, so the window's top is lowered by short runs of band 7 until the
-ring runs at 1 GHz or more with 150 mV of swing (0.460 to 0.405 V at ss_cold
-on these cells). The preset lies between 32 and 57 % of the window at every
-corner and crossing, and pump_i's idle offset stays within 0.6 ps of
-equivalent phase. At ss_cold the loop is 15.96 MHz wide in its fastest
-lockable band, inside the row by only 0.04 MHz, after 22.2 MHz on the cells
-before the ring was scaled (failure note 5.15).
-
-## 5 Wire loads
-
-The ring and its replica bias are the blocks most sensitive to parasitics,
-so every margin is also to be taken with all their wire loads doubled.
-`make wire2` runs the ring, held, spacing, model and loop benches at tt, ss and ff
-with wire = 2 in `build/wire2/`, and `scripts/wire_table.py` writes each
-row's figure and margin at wire 1 and 2 from those runs and the locked
-limits, with the wire-1 figures from `make corners` or from a signoff report
-(`make wire2 WIRE1="--report build/signoff/pll/report.json --commit HASH"`).
-
-On the present cells every bench of `make wire2` has run at wire 2 at tt,
-ss and ff: the ring (commits 0b923cd and b7d4ac3), the model (commit
-ba2e523 at tt and ss, aa16c4e at ff) and the spacing and loop benches
-(commit 6306828), all on 2026-12-21 with the circuits of the CI run of
-commit 14efdd2. Those runs used the benches before the clamped start and
-the held bench, and `make wire2` has not been run again on the present
-benches. The model at ff ran after the repair of
-the bias start-up deck (failure note 5.18), the only change to the model
-bench between those commits; with wire 1 the repaired bench gave every
-figure of that CI run unchanged at tt, ss and ff. The spacing figures at
-both wire loads come from the open ring scaled to 250 ps, before each seed
-was retuned. The table below sets the runs against the CI run; it was
-written by `scripts/wire_table.py --wire2 build/wire2 --report
-build/signoff/pll/report.json --commit 14efdd2 --benches "ring spacing model
-loop"`.
-
-Wire 1 from signoff report build/signoff/pll/report.json of 2026-12-21 19:51 UTC at commit 14efdd2, verdict OPEN. Wire 2 from bench runs in build/wire2 at commit 0b923cd, 6306828, aa16c4e, b7d4ac3, ba2e523, started from 2026-12-21 16:45 UTC to 2026-12-21 22:48 UTC. This table is generated by scripts/wire_table.py, with the limits of signoff/pll.limits.toml.
-
-| Row | Corner | Wire 1 | Margin at wire 1 | Wire 2 | Margin at wire 2 | Margin change | Limit |
-|---|---|---|---|---|---|---|---|
-| ring_low | tt | 1.227 | 1.973 | 1.222 | 1.978 | 0.0054 | ≤ 3.2 GHz |
-| ring_low | ss | 1.261 | 1.939 | 1.26 | 1.94 | 0.00076 | ≤ 3.2 GHz |
-| ring_low | ff | 1.298 | 1.902 | 1.289 | 1.911 | 0.00927 | ≤ 3.2 GHz |
-| ring_high | tt | 9.725 | 4.925 | 9.667 | 4.867 | -0.05775 | ≥ 4.8 GHz |
-| ring_high | ss | 5.196 | 0.3961 | 5.169 | 0.3694 | -0.02677 | ≥ 4.8 GHz |
-| ring_high | ff | 15.77 | 10.97 | 15.67 | 10.87 | -0.1052 | ≥ 4.8 GHz |
-| band_overlap | tt | 94.03 | 84.03 | 94.12 | 84.12 | 0.0942 | ≥ 10 % |
-| band_overlap | ss | 78.01 | 68.01 | 78.27 | 68.27 | 0.2625 | ≥ 10 % |
-| band_overlap | ff | 95.64 | 85.64 | 95.92 | 85.92 | 0.2856 | ≥ 10 % |
-| divider_fastest | tt | 16 | 0 | 16 | 0 | 0 | = 16 |
-| divider_fastest | ss | 16 | 0 | 16 | 0 | 0 | = 16 |
-| divider_fastest | ff | 16 | 0 | 16 | 0 | 0 | = 16 |
-| phase_spacing | ss | 1.188 | 1.812 | 1.185 | 1.815 | 0.0029 | ≤ 3 ps |
-| bandwidth_low | tt | 9.394 | 1.394 | 9.398 | 1.398 | 0.004 | ≥ 8 MHz |
-| bandwidth_low | ss | 11.37 | 3.37 | 11.37 | 3.37 | 0 | ≥ 8 MHz |
-| bandwidth_low | ff | 8.599 | 0.599 | 8.654 | 0.654 | 0.055 | ≥ 8 MHz |
-| bandwidth_high | tt | 13.72 | 2.28 | 13.73 | 2.27 | -0.01 | ≤ 16 MHz |
-| bandwidth_high | ss | 11.75 | 4.25 | 11.75 | 4.25 | 0 | ≤ 16 MHz |
-| bandwidth_high | ff | 11.86 | 4.14 | 11.87 | 4.13 | -0.01 | ≤ 16 MHz |
-| damping | tt | 1.039 | 0.339 | 1.04 | 0.34 | 0.001 | ≥ 0.7 |
-| damping | ss | 1.911 | 1.211 | 1.908 | 1.208 | -0.003 | ≥ 0.7 |
-| damping | ff | 0.7288 | 0.0288 | 0.7289 | 0.0289 | 0.0001 | ≥ 0.7 |
-| lock_time | tt | 4.548 | 5.452 | 4.548 | 5.452 | 0 | ≤ 10 us |
-| lock_time | ss | 4.548 | 5.452 | 4.548 | 5.452 | 0 | ≤ 10 us |
-| lock_time | ff | 4.804 | 5.196 | 4.804 | 5.196 | 0 | ≤ 10 us |
-| jitter | tt | 7.659 | -3.659 | 7.652 | -3.652 | 0.007 | ≤ 4 ps |
-| lock_tt | tt | 225.7 | 174.3 | 233.7 | 166.3 | -8 | ≤ 400 ns |
-| lock | tt | 225.7 | 174.3 | 233.7 | 166.3 | -8 | ≤ 400 ns |
-| lock | ss | 49.75 | 350.2 | 49.75 | 350.2 | 0 | ≤ 400 ns |
-| lock | ff | 169.8 | 230.2 | 173.8 | 226.2 | -4 | ≤ 400 ns |
-| ratio | tt | 16 | 0 | 16 | 0 | 0 | = 16 |
-| ratio | ss | 16 | 0 | 16 | 0 | 0 | = 16 |
-| ratio | ff | 16 | 0 | 16 | 0 | 0 | = 16 |
-| static_phase | tt | -4.492 | 15.51 | -4.449 | 15.55 | 0.043 | -20 to 20 ps |
-| static_phase | ss | -5.73 | 14.27 | -5.957 | 14.04 | -0.227 | -20 to 20 ps |
-| static_phase | ff | -2.544 | 17.46 | -2.8 | 17.2 | -0.256 | -20 to 20 ps |
-| spur | tt | -60.9 | 28.9 | -60.32 | 28.32 | -0.58 | ≤ -32 dBc |
-| spur | ss | -59.78 | 27.78 | -59.17 | 27.17 | -0.61 | ≤ -32 dBc |
-| spur | ff | -90.54 | 58.54 | -76.92 | 44.92 | -13.62 | ≤ -32 dBc |
-| power | tt | 3.958 | 16.04 | 3.966 | 16.03 | -0.008 | ≤ 20 mW |
-| model_agreement | tt | 5.853 | 14.15 | 4.341 | 15.66 | 1.512 | ≤ 20 % |
-| model_agreement | ss | 11.62 | 8.38 | 11.4 | 8.6 | 0.22 | ≤ 20 % |
-| model_agreement | ff | 2.849 | 17.15 | 3.776 | 16.22 | -0.927 | ≤ 20 % |
-
-A margin is the distance of the figure inside its limit, in the row's unit, and is negative for an unmet row. The change is the margin at wire 2 less that at wire 1.
-
-Every row met at wire 1 is met at wire 2 where the bench ran. Doubling the
-wire loads slows the fastest ring points by 0.5 to 0.7 % and takes 0.027 GHz
-from ring_high's margin at ss (0.396 to 0.369 GHz), and every held run still
-counts 16. The phase spacing over 30 seeds at ss moves from 1.188 to
-1.185 ps. The loop settles up to 8 ns later and its static error moves by
-0.26 ps at most. The ff spur reads -76.9 dBc against -90.5 dBc. Both lie
-far inside the row, and whether the difference comes from the loop or from
-the fit's floor was not examined. The model bench moved no figure by more than 1.3 % at tt and ss. At ff the
-narrowest lockable band widens from 8.599 to 8.654 MHz, and the widest band
-(11.87 MHz), the least damping (0.7289) and the lock from reset (4.804 us)
-stay where they were.
-
-## 6 Run times
+## 4 Run times
 
 The run of `.ci/run` named in section 1 took 1886 s of wall time on 8
 cores: 87 s for the venv, the netlists, the unit tests and the
@@ -796,17 +507,3 @@ more, each for a reason found in bench runs before the CI run.
 - ring_high and band_overlap at ss: band 0's bottom point was accepted at
   4.0 ns while its period still grew by 0.15 % a cycle, which the rule of
   two agreeing cycles allows (ring bench at 626f554).
-
-## 7 Plots
-
-`doc/tuning_tt.png` shows the tt tuning curves of every band inside its
-window, drawn by `scripts/plot_tuning.py` from the ring bench at tt in the CI rehearsal of commit 6022449. `doc/lock_tt.png` shows
-the phase error and vctrl of the loop bench's settling run at tt (behavioural
-ring and divider, transistor detector, pumps and filter) at commit 581599b,
-drawn by `scripts/plot_lock.py` from the bench's `lock.csv`.
-`doc/phase_noise_tt.png` shows the estimated phase noise at tt by source
-(ring, replica bias, both pumps and the assumed reference floor) from the
-model bench at tt (`tclsh scripts/run_bench.tcl model tt`, commit 0b923cd,
-2026-12-21, 1355 CPU s), drawn by `scripts/plot_phase_noise.py` from
-the `noise.csv` that `scripts/jitter.tcl` writes in the model bench's run
-folder.
