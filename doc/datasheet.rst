@@ -2,8 +2,8 @@
 .. datasheet.rst  datasheet of the multiphase clock PLL
 .. ---------------------------------------------------------------------------
 
-simlane-clock multiphase clock PLL
-==================================
+simlane-clock datasheet
+=======================
 
 1 Description
 -------------
@@ -11,10 +11,10 @@ simlane-clock multiphase clock PLL
 simlane-clock is the multiphase clock of a four-lane serial receiver. It is
 a self-biased ring PLL on ASAP7 FinFETs that multiplies a 250 MHz reference
 by 16 to 4.0 GHz and delivers eight phases 45 degrees apart. It is a
-pre-layout design on the kit's predictive models, so every figure in this
-datasheet comes from transistor-level schematic simulation in ngspice or
-from the phase-domain loop model fed by transistor block measurements, and
-each says which.
+pre-layout design on the kit's predictive models, so every figure of its
+analog blocks in this datasheet comes from transistor-level schematic
+simulation in ngspice or from the phase-domain loop model fed by transistor
+block measurements, and each says which.
 
 The loop follows Maneatis self-biasing. The charge-pump currents are
 mirrored from the ring's own tail bias and the loop resistor is the output
@@ -166,19 +166,19 @@ LOCKCFG needs TIMEOUT raised with it.
 3 Operating conditions
 ----------------------
 
-The design holds its rows over the conditions of this table.
+The IP is specified over the conditions of this table.
 
-=======================================  =========  =========  =========  ======
+=======================================  =========  =========  =========  =========
 Parameter                                Min        Typ        Max        Unit
-=======================================  =========  =========  =========  ======
+=======================================  =========  =========  =========  =========
 Supply vdd                               0.665      0.70       0.735      V
 Temperature                              -40        25         125        °C
 Reference frequency                      ..         250        ..         MHz
 Output frequency, eight phases           ..         4.0        ..         GHz
-Resistor and capacitor value             0.8        1.0        1.2        nominal
+Resistor and capacitor value             0.8        1.0        1.2        x nominal
 Wire load on every local net             ..         0.15       ..         fF
 Threshold mismatch, one-fin device       ..         15         ..         mV sigma
-=======================================  =========  =========  =========  ======
+=======================================  =========  =========  =========  =========
 
 Mismatch scales as one over the square root of the fin count. In the
 benches the reference arrives as a 20 ps pulse through 50 Ohm and a
@@ -208,7 +208,8 @@ out are covered in section 12, and doubled wire loads in section 11.
 
 Every row of the specification is held by the sign-off run, whose results
 are given in the table below. Rows of the ring, held, spacing and loop
-benches come from the schematic. Rows of the model bench come from the
+benches come from the schematic, those of the loop's settling run with a
+behavioural ring and divider. Rows of the model bench come from the
 per-cycle loop model fed by transistor block measurements at the same
 corner, and the jitter row is an estimate, because ngspice has no periodic
 noise analysis and its devices are silent in a transient. The logic rows
@@ -516,8 +517,8 @@ seeds was 1.25 ps (seed 7, pair 2), and 1.20 ps with each cycle scaled to
 0.4100 V. Two seeds settled at their first vctrl, 26 after one move and two
 after two. Without mismatch the error was 0.052 ps at ss, 0.042 ps at tt and
 0.002 ps at ff. A settled cycle may lie up to 1 ps from 250 ps and each
-unscaled pair carries an eighth of that, so the figure of a seed moves by
-about 0.1 ps between runs. The sign-off run of 3c7709f read 1.248 ps.
+unscaled pair carries an eighth of that, so the figure of a seed moved by
+-0.13 to +0.08 ps against the runs before the clamped start. The sign-off run of 3c7709f read 1.248 ps.
 
 4.4 Lock
 ~~~~~~~~
@@ -602,8 +603,8 @@ assumption.
    drawn by scripts/plot_phase_noise.py from the noise.csv that
    scripts/jitter.tcl writes in the bench's run folder. Model, estimate.
 
-pump_i sets the noise below about 1 MHz and the replica bias above it. The
-free-running ring reads -87.1 dBc/Hz at 1 MHz.
+Below about 1 MHz the noise is set by pump_i, and above it by the replica
+bias. The free-running ring reads -87.1 dBc/Hz at 1 MHz.
 
 6 Power
 -------
