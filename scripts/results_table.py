@@ -264,8 +264,8 @@ def sheet_table(report, values, corners, specs, pending_keys, report_path, commi
     lines = [
         "",
         run_line(report, report_path, commit) + " The run column names the bench that printed each figure and"
-        " its run within the bench, and the source column whether the figure comes from the model or the"
-        " schematic.",
+        " its run within the bench, and the source column says whether the figure comes from the model, the"
+        " schematic, a logic simulation or the routed logic.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
