@@ -64,6 +64,12 @@ logic: venv
 cosim: venv
 	tclsh bench/cosim.tcl
 
+# ---- OpenROAD flow of pll_ctrl, outside signoff ---------------------------------------
+
+.PHONY: flow
+flow: venv
+	tclsh bench/flow.tcl
+
 # ---- model bench at one corner, outside signoff ---------------------------------------
 
 .PHONY: model

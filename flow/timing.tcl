@@ -28,6 +28,19 @@ set_timing_derate -late  1.05
 report_checks -path_delay max -group_path_count 1 -digits 2
 report_checks -path_delay min -group_path_count 1 -digits 2
 
+# ---- Figures -----------------------------------------------------------------
+
+# Fillers, decaps and taps carry no logic and are left out of the count.
+set cells 0
+set area  0.0
+foreach instance [[ord::get_db_block] getInsts] {
+    set master [$instance getMaster]
+    if {[regexp {^(FILLER|DECAP|TAPCELL)} [$master getName]]} continue
+    incr cells
+    set area [expr {$area + [ord::dbu_to_microns [$master getWidth]] * [ord::dbu_to_microns [$master getHeight]]}]
+}
+puts "cells $cells area [format %.2f $area]"
+
 puts "corner $::env(TIMING_CORNER)"
 report_worst_slack -max -digits 2
 report_worst_slack -min -digits 2
