@@ -66,9 +66,15 @@ cosim: venv
 
 # ---- OpenROAD flow of pll_ctrl, outside signoff ---------------------------------------
 
-.PHONY: flow
+.PHONY: flow routed_png
 flow: venv
 	tclsh bench/flow.tcl
+
+# The picture is drawn by the Python that carries the klayout module.
+routed_png: venv
+	FLOW_KEEP=1 tclsh bench/flow.tcl
+	$(PYTHON_EXE) scripts/plot_routed.py build/flow doc/pll_ctrl_routed.png --remove \
+	    --run "make routed_png at $$(git rev-parse --short HEAD)"
 
 # ---- model bench at one corner, outside signoff ---------------------------------------
 
