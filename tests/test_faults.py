@@ -64,6 +64,7 @@ def bank_gates(ring_text, load_text):
 
 def test_patches_are_found():
     assert FAULTS / "band_load_slip.patch" in PATCHES
+    assert FAULTS / "flow_hold.patch" in PATCHES
 
 
 @pytest.mark.parametrize("patch", PATCHES, ids=lambda path: path.stem)
@@ -119,3 +120,16 @@ def test_band_load_slip_fails_without_its_file(tmp_path):
 def test_bank_gates_fails_without_a_bank():
     with pytest.raises(ValueError):
         bank_gates("Xstage0 a b c delay_cell\n", (ROOT / "spice" / "band_load.sp").read_text())
+
+
+# ---- flow without hold repair ------------------------------------------------
+
+def test_flow_hold_leaves_out_every_hold_repair(tmp_path):
+    files = ["flow/config.mk", "flow/post_cts.tcl"]
+    copy = project_copy(tmp_path, files)
+    assert re.search(r"(?m)^repair_timing_helper$", (ROOT / "flow" / "post_cts.tcl").read_text())
+    assert "SKIP_INCREMENTAL_REPAIR" not in (ROOT / "flow" / "config.mk").read_text()
+
+    assert apply(FAULTS / "flow_hold.patch", copy).returncode == 0
+    assert re.search(r"(?m)^repair_timing_helper -setup$", (copy / "flow" / "post_cts.tcl").read_text())
+    assert re.search(r"(?m)^export SKIP_INCREMENTAL_REPAIR = 1$", (copy / "flow" / "config.mk").read_text())
