@@ -381,6 +381,19 @@ lasts 5.1 us at a 10 ps step. It prints lock_us, from reset release to lock,
 and band, and fails when the run stops short, never locks or leaves a
 figure unread. Its log gives the plant's lock time beside it.
 
+The flow bench (`bench/flow.tcl`) takes pll_ctrl from its SystemVerilog to
+detailed route on the stock asap7 platform of OpenROAD-flow-scripts, with
+the settings of `flow/config.mk` and the constraints of `flow/constraint.sdc`
+(ref_clk and fb_clk at 4 ns, asynchronous to each other). The flow runs in
+a fresh folder under the system's temporary directory with two threads, and
+nothing is written into the project or the flow's own tree. The routed
+database is then timed at the slow and then the fast corner, one corner to an
+OpenROAD session, on parasitics extracted by OpenRCX with the platform's
+rules and with a 5 % derate early and late. The bench prints the worst setup
+and hold slack over both corners and the violations left by the detailed
+router, and fails when a flow step fails or a report is missing or unread.
+Its log gives the CPU seconds of each flow step.
+
 The figures below come from the run of `.ci/run` on commit 3c7709f named in
 section 1 (2026-12-22) and are read from its bench logs. K_v and K_p are
 negative because a higher vctrl or vbp slows the ring.
