@@ -35,8 +35,9 @@ export PLACE_DENSITY      = 0.60
 
 # ---- Timing repair -----------------------------------------------------------
 
-# Hold is repaired after the tree is built, with the SDC read again so that the
-# port delays count from the clock's arrival at the registers.
+# Timing is repaired once the tree is built, with the SDC read again so that
+# the clocks are propagated and hold is judged on the real tree. The margin
+# is in ps.
 export HOLD_SLACK_MARGIN      = 20
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(PROJECT_HOME)/flow/post_cts.tcl
