@@ -138,6 +138,8 @@ The make targets are listed in this table.
 | `make wire2` | Runs the ring, held, spacing, model and loop benches at tt, ss and ff with wire = 2 and writes `build/wire2/table.md` |
 | `make logic` | Runs the logic bench (lint, latch check, cocotb cases on the plant, Icarus reset test) in `build/logic/` |
 | `make cosim` | Runs pll_ctrl in ngspice through d_cosim on a reference-rate loop fitted to tt, from reset to lock, in `build/cosim/` |
+| `make flow` | Runs the OpenROAD flow of pll_ctrl to detailed route in a temporary folder and times it at the slow and fast corners, log in `build/flow/` |
+| `make routed_png` | Runs the flow bench keeping its run folder and draws `doc/pll_ctrl_routed.png` with klayout |
 | `make pullin` | Runs the transistor loop from a ring 10 % slow and fast at tt and ss, outside CI, in `build/pullin/` |
 | `make plots` | Redraws the datasheet's tuning curves, lock transient and phase noise from the last bench runs |
 | `make readme` | Rewrites the results tables of the README and the datasheet from `build/signoff/pll/report.json` |
@@ -387,6 +389,19 @@ whose output is the divided clock, so the run carries no ring edges and
 lasts 5.1 us at a 10 ps step. It prints lock_us, from reset release to lock,
 and band, and fails when the run stops short, never locks or leaves a
 figure unread. Its log gives the plant's lock time beside it.
+
+The flow bench (`bench/flow.tcl`) takes pll_ctrl from its SystemVerilog to
+detailed route on the stock asap7 platform of OpenROAD-flow-scripts, with
+the settings of `flow/config.mk` and the constraints of `flow/constraint.sdc`
+(ref_clk and fb_clk at 4 ns, asynchronous to each other). The flow runs in
+a fresh folder under the system's temporary directory with two threads, and
+nothing is written into the project or the flow's own tree. The routed
+database is then timed at the slow and then the fast corner, one corner to an
+OpenROAD session, on parasitics extracted by OpenRCX with the platform's
+rules and with a 5 % derate early and late. The bench prints the worst setup
+and hold slack over both corners and the violations left by the detailed
+router, and fails when a flow step fails or a report is missing or unread.
+Its log gives the CPU seconds of each flow step.
 
 The figures of every bench at tt, ss and ff from the run of `.ci/run` named
 in section 1, the phase spacing over the mismatch seeds and the lock and
