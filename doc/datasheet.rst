@@ -678,15 +678,37 @@ The figures of the lanes bench are added here from its first recorded run.
 9 Control logic implementation
 ------------------------------
 
-pll_ctrl is taken through the kit's stock OpenROAD flow for asap7 at
-250 MHz, with the feedback domain declared as its own clock, from the
-SystemVerilog to detailed route. The flow bench gives the worst setup and
-hold slack over the slow and fast corners with a 5 % derate and the
-routing violations after detailed route (rows setup_slack, hold_slack and
-route_violations).
+pll_ctrl is synthesised by Yosys (read_slang) and placed and routed by
+OpenROAD-flow-scripts on the kit's stock asap7 platform at 250 MHz, from
+the SystemVerilog to detailed route. ref_clk and fb_clk are declared as
+asynchronous clocks of 4 ns, because the feedback count crosses as a Gray
+code through two flip-flops. The flow repairs setup and hold at the slow
+and fast corners with a hold margin of 20 ps. The routed block holds 1556
+cells (182.96 um2 of cell area, 172 flip-flops), of which 196 are hold
+buffers added after clock tree synthesis. Timing is read on parasitics
+extracted by OpenRCX, one corner at a time, with a 5 % derate early and
+late.
 
-The flow bench's figures and a picture of the routed block are added here
-from its first recorded run.
+The slack at each corner is given in the table below (make flow at 63f15bf,
+2026-12-22, routed logic). The detailed router left no violation.
+
+======  ================  ===============
+Corner  Setup slack (ns)  Hold slack (ns)
+======  ================  ===============
+slow    1.334             0.064
+fast    2.709             0.020
+======  ================  ===============
+
+Without hold repair the same block reads a hold slack of -0.174 ns at the
+slow corner and -0.099 ns at the fast one (the flow bench on a copy with
+tests/faults/flow_hold.patch applied), so the fault fault_flow_hold fails
+the row hold_slack.
+
+.. figure:: pll_ctrl_routed.png
+   :width: 60 %
+
+   Routed pll_ctrl, metals M1 to M7, drawn by scripts/plot_routed.py from
+   the flow's routed database (make routed_png at 69c80d1).
 
 10 Supply ripple
 ----------------
