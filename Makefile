@@ -76,6 +76,12 @@ model: netlist venv
 spacing: netlist venv
 	tclsh scripts/run_bench.tcl spacing $(CORNER)
 
+# ---- lane distribution bench at one corner, outside signoff ----------------------------
+
+.PHONY: lanes
+lanes: netlist venv
+	tclsh scripts/run_bench.tcl lanes $(CORNER)
+
 # ---- crossings and doubled wire loads, outside CI ------------------------------------
 
 # Each run is its own target, so make -j N runs N at once. A failed run is

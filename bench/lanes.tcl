@@ -35,25 +35,32 @@ set supplies      {vdd vddl vlane}
 
 source [file join [file dirname $lanes_script] .. scripts retune.tcl]
 
+# The routes start from the clamped pattern, and at ss lane 3 read 7.7 ps of
+# spacing error in the first cycle after the release and 0.6 ps in the
+# second. The first check therefore comes 0.75 ns later than the spacing
+# bench's, so that the window starts 0.7 ns after the release.
+set first_check   1.5e-9
+
 set circuit_files [list [bench::path spice ring.sp] [bench::path spice divider.sp] \
-    [bench::path bench decks ring_loaded.sp] [bench::path bench decks lanes_distribution.sp] \
-    [bench::path bench decks lanes_circuit.sp]]
+    [bench::path bench decks ring_loaded.sp] [bench::path bench decks spacing_circuit.sp] \
+    [bench::path bench decks lanes_distribution.sp] [bench::path bench decks lanes_circuit.sp]]
 bench::need {*}$circuit_files
 
-# stage outputs of every record, and the inputs of lanes 0 and 3
+# stage outputs of every record, and the phase buffer outputs and the inputs
+# of lanes 0 and 3, by the stem of their eight nodes
 set outputs {v(p0)-v(n0) v(p1)-v(n1) v(p2)-v(n2) v(p3)-v(n3)}
-set lane_nodes {near far}
+set lane_nodes {buffer xlanes.ph near near far far}
 
 # ---- Lane figures ------------------------------------------------------------------
 
-# Spacing at the inputs of lanes 0 and 3 and the lane drivers' power over the
-# window in which the ring settled at 250 ps.
+# Spacing at the phase buffer outputs and the inputs of lanes 0 and 3, and the
+# lane drivers' power, over the window in which the ring settled at 250 ps.
 proc settled_figures {chan tag from to} {
     global lane_nodes vdd measures
     set figures {}
-    foreach lane $lane_nodes {
+    dict for {lane stem} $lane_nodes {
         set wave [file join $bench::dir ${tag}_$lane.txt]
-        set vectors [lmap phase {0 1 2 3 4 5 6 7} { string cat v( $lane $phase ) }]
+        set vectors [lmap phase {0 1 2 3 4 5 6 7} { string cat v( $stem $phase ) }]
         bench::session_send $chan "wrdata $wave [join $vectors]"
         set result [bench::figures [bench::python lanes spacing $wave $from $to $vdd] $tag]
         foreach name {err_ps signed_ps pair cycles} { dict set figures ${lane}_$name [dict get $result $name] }
@@ -69,6 +76,23 @@ proc settled_figures {chan tag from to} {
     return $figures
 }
 
+# .nodeset lines of the spacing circuit carried over to the lanes circuit;
+# nodes of the INVx3 stand-ins, which the lanes circuit lacks, are dropped.
+proc lanes_nodeset {text} {
+    set names {xspacing.xload.xcore. xlanes.xcore. xspacing.xload.ph xlanes.ph xspacing.xbias. xlanes.xbias.
+        xspacing.xstart. xlanes.xstart.}
+    set values {}
+    foreach {-> node value} [regexp -all -inline {v\(([^)]+)\)=(\S+)} $text] {
+        set node [string map $names $node]
+        if {![string match xspacing.* $node]} { lappend values "v($node)=$value" }
+    }
+    set lines {}
+    for {set index 0} {$index < [llength $values]} {incr index 6} {
+        lappend lines ".nodeset [join [lrange $values $index [expr {$index + 5}]]]"
+    }
+    return [join $lines \n]
+}
+
 # ---- Job mode ----------------------------------------------------------------------
 
 if {$job ne ""} {
@@ -80,9 +104,9 @@ if {$job ne ""} {
     exit 0
 }
 
-# kit cells of the interpolator stand-ins, when the netlist lacks them
+# kit cells of the lane and interpolator stand-ins, when the netlist lacks them
 set sources [list $bench::netlist {*}$circuit_files]
-set kit [bench::kit_text {INVx2_ASAP7_75t_R}]
+set kit [bench::kit_text {INVx3_ASAP7_75t_R INVx2_ASAP7_75t_R}]
 if {$kit ne ""} {
     set kit_path [file join $bench::dir kit_cells.spice]
     bench::write_text $kit_path "* bench-only kit cells, written by bench/lanes.tcl\n$kit"
@@ -91,7 +115,21 @@ if {$kit ne ""} {
 
 # ---- Lock point --------------------------------------------------------------------
 
+# The lock point is the spacing bench's, found on its circuit with the INVx3
+# lane stand-ins, whose band search points cost half those of the lanes
+# circuit. Every seed is then retuned to 250 ps on the lanes circuit.
+set lanes_names [list $instance $ring_path $circuit_top $deck_name $supplies]
+set instance      xspacing
+set ring_path     xspacing.xload.xcore.xring
+set circuit_top   spacing_circuit
+set deck_name     spacing
+set supplies      {vdd vddl}
 lock_point
+
+lassign $lanes_names instance ring_path circuit_top deck_name supplies
+set nodeset [lanes_nodeset $nodeset]
+set nominal [circuit 0]
+bench::note "$circuit_top: [lindex $nominal 2] devices, [llength [regexp -all -inline {v\(} $nodeset]] nodes set"
 
 # ---- Seeds ---------------------------------------------------------------------------
 
@@ -102,13 +140,16 @@ if {[dict size $results] != $seeds + 1} { bench::fail "[dict size $results] seed
 
 set far {}
 set near {}
+set buffer {}
 set ring {}
 dict for {tag result} $results {
     set seed [string range $tag 5 end]
     bench::note [format "%s: far lane %.3f ps (pair %d, %+.3f ps), near lane %.3f ps (pair %d, %+.3f ps),\
-        ring %.3f ps, over %d cycles to %.2f ns, period %.3f ps, lane drivers %.3f mW, vctrl %.6f V after %d steps" \
+        phase buffers %.3f ps (pair %d, %+.3f ps), ring %.3f ps, over %d cycles to %.2f ns, period %.3f ps,\
+        lane drivers %.3f mW, vctrl %.6f V after %d steps" \
         $tag [dict get $result far_err_ps] [dict get $result far_pair] [dict get $result far_signed_ps] \
         [dict get $result near_err_ps] [dict get $result near_pair] [dict get $result near_signed_ps] \
+        [dict get $result buffer_err_ps] [dict get $result buffer_pair] [dict get $result buffer_signed_ps] \
         [dict get $result err_ps] [dict get $result far_cycles] [dict get $result stop_ns] \
         [dict get $result period_ps] [dict get $result power_mw] [dict get $result vctrl] [dict get $result steps]]
     if {$seed == 0} {
@@ -116,6 +157,7 @@ dict for {tag result} $results {
     } else {
         lappend far $seed=[dict get $result far_err_ps]
         lappend near $seed=[dict get $result near_err_ps]
+        lappend buffer $seed=[dict get $result buffer_err_ps]
         lappend ring $seed=[dict get $result err_ps]
     }
 }
@@ -128,10 +170,12 @@ if {[llength $far]} {
     dict set figures err_ps [dict get $worst err_ps]
     dict set figures worst_seed [dict get $worst seed]
     dict set figures err_near_ps [dict get [bench::figures [bench::python spacing worst {*}$near] worst] err_ps]
+    dict set figures err_buffer_ps [dict get [bench::figures [bench::python spacing worst {*}$buffer] worst] err_ps]
     dict set figures ring_err_ps [dict get [bench::figures [bench::python spacing worst {*}$ring] worst] err_ps]
 } else {
     dict set figures err_ps [dict get $nominal_result far_err_ps]
     dict set figures err_near_ps [dict get $nominal_result near_err_ps]
+    dict set figures err_buffer_ps [dict get $nominal_result buffer_err_ps]
     dict set figures ring_err_ps [dict get $nominal_result err_ps]
 }
 dict set figures power_mw [dict get $nominal_result power_mw]

@@ -4,15 +4,18 @@
 .subckt lane_driver in out vdd vss
 
 * ---- input stage -----------------------------------------------------------
-* Four drivers, one for each lane, hang on every phase buffer output. Their
-* 16 fins of gate stand where the 18 of the INVx3 lane stand-in stood, for
-* which the phase buffers were sized.
-Nin_n   mid   in    vss   vss  nmos_lvt l=20n nfin=2   $ a quarter of the stand-in's gate
-Nin_p   mid   in    vdd   vdd  pmos_lvt l=20n nfin=2   $ equal to Nin_n, p and n fins drive alike
+* Four drivers, one for each lane, hang on every phase buffer output, so the
+* input stage is kept small: 24 fins of gate a phase where the INVx3 lane
+* stand-in had 18.
+Nin_n   mid   in    vss   vss  nmos_lvt l=20n nfin=3   $ fanout 4 into the output stage
+Nin_p   mid   in    vdd   vdd  pmos_lvt l=20n nfin=3   $ equal to Nin_n, p and n fins drive alike
 
 * ---- output stage ----------------------------------------------------------
-Nout_n  out   mid   vss   vss  nmos_lvt l=20n nfin=6   $ fanout 3; 8 fins gain 5 ps at lane 3 for 7 % more power
-Nout_p  out   mid   vdd   vdd  pmos_lvt l=20n nfin=6   $ equal to Nout_n, equal rise and fall
+* The 105 um route to lane 3 is an RC line of about 60 ps at ss, which no
+* driver size makes short. 12 fins bring the far end within 0.07 V of either
+* rail at ss; 6 fins left it between 0.09 and 0.51 V and 16 fins gain 0.02 V.
+Nout_n  out   mid   vss   vss  nmos_lvt l=20n nfin=12  $ drives the longest route
+Nout_p  out   mid   vdd   vdd  pmos_lvt l=20n nfin=12  $ equal to Nout_n, equal rise and fall
 
 * ---- wire load -------------------------------------------------------------
 Cw_mid  mid   vss 0.15f

@@ -34,6 +34,8 @@ Xlanes p0 n0 p1 n1 p2 n2 p3 n3 vctrl vbn vbp pd band0 band1 band2 vdd vddl vlane
 .save v(p0) v(n0) v(p1) v(n1) v(p2) v(n2) v(p3) v(n3) v(vbn) v(vbp) v(xlanes.xbias.replica)
 .save v(near0) v(near1) v(near2) v(near3) v(near4) v(near5) v(near6) v(near7)
 .save v(far0) v(far1) v(far2) v(far3) v(far4) v(far5) v(far6) v(far7) i(vlane)
+.save v(xlanes.ph0) v(xlanes.ph1) v(xlanes.ph2) v(xlanes.ph3) v(xlanes.ph4) v(xlanes.ph5) v(xlanes.ph6)
++ v(xlanes.ph7)
 .tran 1p {{stop}} 0 {{step}}{{uic}}
 {{control}}
 .end
