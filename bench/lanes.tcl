@@ -37,8 +37,10 @@ source [file join [file dirname $lanes_script] .. scripts retune.tcl]
 
 # The routes start from the clamped pattern, and at ss lane 3 read 7.7 ps of
 # spacing error in the first cycle after the release and 0.6 ps in the
-# second. The first check therefore comes 0.75 ns later than the spacing
-# bench's, so that the window starts 0.7 ns after the release.
+# second. The first check after the release therefore comes 0.75 ns later
+# than the spacing bench's, so that the window starts 0.7 ns after the
+# release. A move of vctrl leaves the routes as they were, and the check
+# after it comes as in the spacing bench.
 set first_check   1.5e-9
 
 set circuit_files [list [bench::path spice ring.sp] [bench::path spice divider.sp] \

@@ -32,6 +32,7 @@ set retry_step    1p
 # once every one of them lies within 1 ps of 250 ps.
 set settle_skip   0.2e-9
 set first_check   0.75e-9
+set move_check    0.75e-9
 set check_every   0.25e-9
 set window        1e-9
 set retune_steps  6
@@ -309,7 +310,8 @@ proc settled_figures {chan tag from to} {
 # check_every, and vctrl moves on each retune until a window settles.
 # Returns stall, no_point, or the window's figures with the seed's vctrl.
 proc retune {tag text wave hold stop run} {
-    global settle_skip first_check check_every window retune_steps outputs preset_time clamp_ohms open_ohms
+    global settle_skip first_check move_check check_every window retune_steps outputs preset_time clamp_ohms \
+        open_ohms
     foreach key {band vctrl gain low high slope_vbn slope_vbp} { set $key [dict get $run $key] }
 
     set chan [bench::session_open $tag $text]
@@ -372,7 +374,7 @@ proc retune {tag text wave hold stop run} {
                 set previous [list $vctrl [dict get $state estimate_ps]]
                 set vctrl $next
                 set since [bench::session_time $chan]
-                set check [expr {$since + $settle_skip + $first_check}]
+                set check [expr {$since + $settle_skip + $move_check}]
             }
             wait {
                 set check [expr {$reached + $check_every}]

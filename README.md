@@ -263,6 +263,76 @@ pairs and cycles, and the log gives each seed's first and retuned vctrl,
 its steps and the CPU seconds of every step (`cpu: STEP N s`) and of the
 whole bench (`cpu: total N s`).
 
+The lanes bench (`bench/lanes.tcl`) takes the eight phases to the four lanes
+of the receive macro. Each phase buffer output drives four lane drivers
+(`spice/lane_driver.sp`, an inverter of 3 fins into one of 12 fins), one for
+each lane, and each lane driver drives its own route to one of the eight
+inputs of its lane's phase interpolator (`bench/decks/lanes_distribution.sp`).
+The interpolator is later work, so a kit INVx2 on vddl, the input buffer of
+one interpolator branch, stands for each of its inputs. In every other ring
+and loop bench an INVx3 on vddl stands for the whole distribution. On a
+rising edge at tt the four lane drivers of one phase draw 0.98 fC from the
+phase buffer output where the INVx3 draws 1.22 fC, so the phase buffers see
+0.80 of the stand-in's load here (standalone run of both loads on one edge).
+
+The lanes lie 30 um apart, with lane 0 15 um from the phase buffers and
+lane 3, the farthest, at 105 um. Each route is minimum-width M4 with M5
+crossings, at the layer values of the asap7 platform of
+OpenROAD-flow-scripts (M4 20.3 Ohm/um and 0.189 fF/um, M5 19.3 Ohm/um and
+0.172 fF/um), taken at M4's. It is written as three pi sections of ideal R
+and C that scale with rfac and cfac. The table below gives the routes at
+the typical corner.
+
+| Lane | Route (um) | R (Ohm) | C (fF) |
+|---|---|---|---|
+| 0 | 15 | 305 | 2.8 |
+| 1 | 45 | 914 | 8.5 |
+| 2 | 75 | 1523 | 14.2 |
+| 3 | 105 | 2132 | 19.8 |
+
+At ss the route to lane 3 is an RC line of about 60 ps (2.56 kOhm and
+23.8 fF), which no driver size makes short. With the 12-fin output stage
+its far end swings from 0.04 to 0.60 V there, against 0.09 to 0.51 V with
+6 fins (standalone runs of one lane driver into the lane 3 route). The lane
+drivers run from their own supply source (vlane), whose mean current over
+the measured window gives power_mw, and the interpolator stand-ins from
+vddl.
+
+The bench finds the lock point as the spacing bench does, with the same
+procedures (`scripts/retune.tcl`) and on the spacing bench's circuit, whose
+band search points cost half those of the lanes circuit. Each seed is then
+retuned to 250 ps on the lanes circuit, with the spacing bench's seeds and
+sigma and a threshold offset on every device, the lane drivers' and the kit
+cells' included. Over the settled window of each seed the bench takes the
+phase spacing at the inputs of lane 3 (err_ps), of lane 0 (err_near_ps) and
+at the phase buffer outputs (err_buffer_ps), each as the deviation of the
+rising mid-supply crossings of adjacent phases from 31.25 ps without
+scaling, as for the ring. The window starts at least 0.7 ns after the start
+clamps open, because the routes start from the clamped pattern and lane 3
+read 7.7 ps in the first cycle after the release. At ss each figure is the
+worst over seeds 1 to 30, and at tt and ff it is that of the circuit
+without mismatch. ring_err_ps is the ring's own figure in the same runs.
+
+The table below gives the figures of run_bench lanes at commit 0ba85a2
+(2026-12-22), two seeds at a time at ss.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| err_ps, lane 3 (ps) | 0.035 | 27.13 | 0.044 |
+| err_near_ps, lane 0 (ps) | 0.036 | 24.14 | 0.048 |
+| err_buffer_ps, phase buffer outputs (ps) | 0.035 | 24.38 | 0.044 |
+| ring_err_ps, ring outputs (ps) | 0.046 | 1.208 | 0.050 |
+| power_mw, lane drivers (mW) | 0.932 | 0.905 | 0.911 |
+| CPU s | 154 | 1817 | 199 |
+
+Without mismatch every lane keeps the ring's spacing within 0.05 ps. With
+mismatch at ss the phase buffers alone put 24.38 ps on the worst pair
+(seed 8), where the ring's outputs read 1.208 ps, and lane 3
+reads 27.13 ps (seed 19), far over the 3 ps of the stretch row
+lane_spacing. The phase spacing row is taken at the ring's outputs, so the
+phase buffers' mismatch is seen first here. The lane drivers take
+0.932 mW at tt beside the 3.956 mW of the loop and phase buffers.
+
 The model bench (`bench/model.tcl`) measures the blocks behind the loop model
 at its corner and writes their parameter set to PARAMS.json in its run folder.
 It takes the tuning window, both pumps' currents and g_mB across the window,
