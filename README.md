@@ -273,7 +273,8 @@ one interpolator branch, stands for each of its inputs. In every other ring
 and loop bench an INVx3 on vddl stands for the whole distribution. On a
 rising edge at tt the four lane drivers of one phase draw 0.98 fC from the
 phase buffer output where the INVx3 draws 1.22 fC, so the phase buffers see
-0.80 of the stand-in's load here (standalone run of both loads on one edge).
+0.80 of the stand-in's load here (a standalone ngspice run of both loads,
+not kept in the project).
 
 The lanes lie 30 um apart, with lane 0 15 um from the phase buffers and
 lane 3, the farthest, at 105 um. Each route is minimum-width M4 with M5
@@ -293,7 +294,8 @@ the typical corner.
 At ss the route to lane 3 is an RC line of about 60 ps (2.56 kOhm and
 23.8 fF), which no driver size makes short. With the 12-fin output stage
 its far end swings from 0.04 to 0.60 V there, against 0.09 to 0.51 V with
-6 fins (standalone runs of one lane driver into the lane 3 route). The lane
+6 fins (standalone ngspice runs of one lane driver into the lane 3 route,
+not kept in the project). The lane
 drivers run from their own supply source (vlane), whose mean current over
 the measured window gives power_mw, and the interpolator stand-ins from
 vddl.
@@ -313,25 +315,30 @@ read 7.7 ps in the first cycle after the release. At ss each figure is the
 worst over seeds 1 to 30, and at tt and ff it is that of the circuit
 without mismatch. ring_err_ps is the ring's own figure in the same runs.
 
-The table below gives the figures of run_bench lanes at commit 0ba85a2
+The table below gives the figures of run_bench lanes at commit 2a18a0c
 (2026-12-22), two seeds at a time at ss.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| err_ps, lane 3 (ps) | 0.035 | 27.13 | 0.044 |
+| err_ps, lane 3 (ps) | 0.035 | 27.14 | 0.044 |
 | err_near_ps, lane 0 (ps) | 0.036 | 24.14 | 0.048 |
 | err_buffer_ps, phase buffer outputs (ps) | 0.035 | 24.38 | 0.044 |
-| ring_err_ps, ring outputs (ps) | 0.046 | 1.208 | 0.050 |
+| ring_err_ps, ring outputs (ps) | 0.046 | 1.214 | 0.050 |
 | power_mw, lane drivers (mW) | 0.932 | 0.905 | 0.911 |
-| CPU s | 154 | 1817 | 199 |
+| CPU s | 134 | 1704 | 192 |
 
 Without mismatch every lane keeps the ring's spacing within 0.05 ps. With
 mismatch at ss the phase buffers alone put 24.38 ps on the worst pair
-(seed 8), where the ring's outputs read 1.208 ps, and lane 3
-reads 27.13 ps (seed 19), far over the 3 ps of the stretch row
+(seed 8), where the ring's outputs read 1.214 ps, and lane 3
+reads 27.14 ps (seed 19), far over the 3 ps of the stretch row
 lane_spacing. The phase spacing row is taken at the ring's outputs, so the
 phase buffers' mismatch is seen first here. The lane drivers take
 0.932 mW at tt beside the 3.956 mW of the loop and phase buffers.
+At ss the bench took 1704 CPU s, of which the 31 seeds took 1664 (25 to
+89 s each on a shared machine), over its aim of about 1000 s. The lanes
+circuit has 599 devices against the spacing circuit's 391, and a simulated
+nanosecond of it costs about 1.8 times as much, while each seed runs
+0.75 ns longer before its first check.
 
 The model bench (`bench/model.tcl`) measures the blocks behind the loop model
 at its corner and writes their parameter set to PARAMS.json in its run folder.
