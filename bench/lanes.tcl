@@ -118,8 +118,8 @@ if {$kit ne ""} {
 # ---- Lock point --------------------------------------------------------------------
 
 # The lock point is the spacing bench's, found on its circuit with the INVx3
-# lane stand-ins, whose band search points cost half those of the lanes
-# circuit. Every seed is then retuned to 250 ps on the lanes circuit.
+# lane stand-ins, whose band search costs about two thirds of that on the
+# lanes circuit (85 against 137 CPU s at tt). Every seed is then retuned to 250 ps on the lanes circuit.
 set lanes_names [list $instance $ring_path $circuit_top $deck_name $supplies]
 set instance      xspacing
 set ring_path     xspacing.xload.xcore.xring

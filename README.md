@@ -301,8 +301,9 @@ the measured window gives power_mw, and the interpolator stand-ins from
 vddl.
 
 The bench finds the lock point as the spacing bench does, with the same
-procedures (`scripts/retune.tcl`) and on the spacing bench's circuit, whose
-band search points cost half those of the lanes circuit. Each seed is then
+procedures (`scripts/retune.tcl`) and on the spacing bench's circuit, on
+which the band search costs about two thirds of what it costs on the lanes
+circuit. Each seed is then
 retuned to 250 ps on the lanes circuit, with the spacing bench's seeds and
 sigma and a threshold offset on every device, the lane drivers' and the kit
 cells' included. Over the settled window of each seed the bench takes the
