@@ -1327,3 +1327,59 @@ cause found and the fix made. The run that showed it is named.
    It locked 4.554 us after the reset's release in band 2, where the logic
    bench's plant gives 4.548 us in band 2 (signoff sim at commit 8c8c539,
    2026-12-22, and make cosim at 94ce0b7).
+
+8 Routed logic
+--------------
+
+8.1 Routed picture drawn in black and white
+   klayout's save_image_with_options takes monochrome as its last
+   argument, and it was set. Layer colours given without an alpha byte
+   drew nothing. The picture is now drawn in colour with 0xff alpha, from
+   the flat routing layers only, so that no cell name covers the wires
+   (make routed_png at 69c80d1).
+
+8.2 Hold fault not caught with one repair left out
+   With only the repair after the clock tree limited to setup, the flow's
+   repair after global routing still buffered every hold path. The fault
+   also skips that incremental repair, and the copy then read a hold slack
+   of -0.1742 ns (flow bench on a copy of 7637a84 with the patch).
+
+9 Lane distribution
+-------------------
+
+9.1 The far lane did not reach the rails at ss
+   With a lane driver of 2 and 6 fins, the 105 um route to lane 3
+   (2.56 kOhm and 23.8 fF at ss) left lane 3's inputs between 0.065 and
+   0.47 V, and a seed failed with "edge at 1.587 ns is phase 6, expected
+   phase 5" (run_bench lanes ss at 35a1181). The output stage now has 12
+   fins. Alone, its far end swings from 0.04 to 0.60 V at ss, and every
+   seed of run_bench lanes ss at 2a18a0c passed.
+
+9.2 The routes' start transient entered the window
+   At ss the ring settles from its first cycle, so the window opened 0.2 ns
+   after the start clamps. The routes, started from the clamped pattern,
+   put 7.66 ps on lane 3 without mismatch in the first cycle, 0.6 ps in the
+   second and 0.05 ps in the third (run_bench lanes ss at 35a1181). The
+   first check now comes 0.75 ns later, and seed 0 reads 0.039 ps
+   (2a18a0c).
+
+9.3 A trial ran a stale lane driver
+   run_bench reads build/netlist/cells.spice, which only make netlist
+   writes. A trial at ss after the lane driver was resized ran the old cell
+   (0.731 mW in place of 0.905 mW). make lanes writes the netlist first; a
+   direct call of scripts/run_bench.tcl does not.
+
+9.4 The phase buffers' mismatch sets the lane spacing
+   Over the spacing bench's 30 seeds at ss the phase buffer outputs read
+   24.38 ps (seed 8) where the ring outputs read 1.214 ps, and lane 3 reads
+   27.14 ps (seed 19) against the 3 ps of the stretch row lane_spacing
+   (run_bench lanes ss at 2a18a0c). The phase buffers' 2-fin pairs and
+   mirrors carry 10.6 mV of threshold sigma a device, where the delay
+   cells carry 1.1 mV, and the row phase_spacing is taken at the ring
+   outputs, so it does not see them.
+
+9.5 Lanes bench over its CPU aim at ss
+   The bench took 1704 CPU s at ss against about 1000 aimed (31 seeds in
+   1664 s, run_bench lanes ss at 2a18a0c on a shared machine). The lanes
+   circuit holds 599 devices against the spacing circuit's 391. tt and ff
+   took 134 and 192 s.

@@ -140,6 +140,7 @@ The make targets are listed in this table.
 | `make cosim` | Runs pll_ctrl in ngspice through d_cosim on a reference-rate loop fitted to tt, from reset to lock, in `build/cosim/` |
 | `make flow` | Runs the OpenROAD flow of pll_ctrl to detailed route in a temporary folder and times it at the slow and fast corners, log in `build/flow/` |
 | `make routed_png` | Runs the flow bench keeping its run folder and draws `doc/pll_ctrl_routed.png` with klayout |
+| `make lanes CORNER=ss` | Runs the lanes bench at one corner outside signoff (30 seeds at ss, the seed without mismatch elsewhere) |
 | `make pullin` | Runs the transistor loop from a ring 10 % slow and fast at tt and ss, outside CI, in `build/pullin/` |
 | `make plots` | Redraws the datasheet's tuning curves, lock transient and phase noise from the last bench runs |
 | `make readme` | Rewrites the results tables of the README and the datasheet from `build/signoff/pll/report.json` |
