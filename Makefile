@@ -10,7 +10,7 @@ PYTHON ?= $(VENV)/bin/python
 # the venv first.
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all venv netlist check signoff ring held ring_curve loop pump div preset plots readme clean
+.PHONY: all venv netlist check signoff ring held ring_curve loop pump div preset ripple power_split plots readme clean
 
 all: netlist
 
@@ -45,6 +45,18 @@ ring held loop pump div preset: netlist venv
 # The ring bench with the middle of every window, K_p and g_mB, for the plot
 ring_curve: netlist venv
 	RING_CURVE=1 tclsh scripts/run_bench.tcl ring $(CORNER) dir=build/run/ring_curve_$(CORNER)
+
+# ---- supply ripple and power split at tt, outside signoff -----------------------------
+
+# RIPPLE_STEP sets the maximum step of the ripple run, each step in a run
+# folder of its own, so the step check runs beside the bench's own step.
+RIPPLE_STEP ?= 2.5p
+
+ripple: netlist venv
+	RIPPLE_STEP=$(RIPPLE_STEP) tclsh scripts/run_bench.tcl ripple $(CORNER) dir=build/run/ripple_$(CORNER)_$(RIPPLE_STEP)
+
+power_split: netlist venv
+	RIPPLE_FORM=power tclsh scripts/run_bench.tcl ripple tt dir=build/run/power_split
 
 # ---- transistor loop pull-in, outside CI ---------------------------------------------
 

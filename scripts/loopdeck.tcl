@@ -36,6 +36,9 @@ namespace eval loopdeck {
         control    1
         clamp      0
         swing      0
+        template   loop
+        fill       {}
+        supplies   {}
     }
 
     # kit cells that only a parent places (lane stand-ins)
@@ -163,6 +166,53 @@ proc loopdeck::clamp_lines {levels} {
     return $s
 }
 
+# ---- Split supplies ------------------------------------------------------------------
+
+# The clamped core's instance lines repeated with each group's vdd on a port
+# of its own (vdd_GROUP), from groups of group name to instance names; the
+# deck meters each port from vdd. An instance on vdd in no group is an
+# error, so no current goes unmetered.
+proc loopdeck::split_supplies {loop groups} {
+    set first [string first ".subckt pll_core_clamped " $loop]
+    set last [string first ".ends pll_core_clamped" $loop]
+    if {$first < 0 || $last < $first} { error "loopdeck: no pll_core_clamped to split" }
+    set ports [join [lmap group [dict keys $groups] {string cat vdd_ $group}]]
+
+    set lines {}
+    set header 1
+    set placed {}
+    foreach line [split [string range $loop $first [expr {$last - 1}]] \n] {
+        if {$header && ([string match ".subckt *" $line] || [string match "+*" $line])} {
+            lappend lines $line
+            continue
+        }
+        if {$header} {
+            lset lines end "[lindex $lines end] $ports"
+            set header 0
+        }
+        set words [regexp -all -inline {\S+} $line]
+        if {"vdd" in $words} {
+            set device [string tolower [lindex $words 0]]
+            set owner ""
+            dict for {group devices} $groups {
+                if {$device in $devices} { set owner $group }
+            }
+            if {$owner eq ""} { error "loopdeck: '$line' is on vdd in no supply group" }
+            regsub -all {(\s)vdd(?=\s|$)} $line "\\1vdd_$owner" line
+            lappend placed $device
+        }
+        lappend lines $line
+    }
+    foreach device [concat {*}[dict values $groups]] {
+        if {$device ni $placed} { error "loopdeck: no instance $device on vdd in pll_core" }
+    }
+    set loop "[string range $loop 0 [expr {$first - 1}]][join $lines \n][string range $loop $last end]"
+    if {[regsub {(\n\+[^\n]*) pll_core_clamped\n} $loop "\\1 $ports pll_core_clamped\n" loop] != 1} {
+        error "loopdeck: no instance of pll_core_clamped"
+    }
+    return $loop
+}
+
 proc loopdeck::release_commands {} {
     return [lmap node [list {*}$loopdeck::clamp_nodes vbp] {string cat "alter rclamp_$node = 1e12"}]
 }
@@ -256,6 +306,10 @@ proc loopdeck::deck {args} {
         }
         append loop "\n* clamp start\n[clamp_lines $levels]"
     }
+    if {[dict size [dict get $o supplies]] > 0} {
+        if {!$clamped} { error "loopdeck: split supplies need the clamped core" }
+        set loop [split_supplies $loop [dict get $o supplies]]
+    }
     set ic ".ic"
     dict for {node level} $nodes { append ic " v($node)=$level" }
 
@@ -267,7 +321,8 @@ proc loopdeck::deck {args} {
 
     set code [dict get $o band]
     set enable [dict get $o enable]
-    return [bench::fill loop [dict create \
+    # a template of its own fills the loop's keys and those of fill
+    return [bench::fill [dict get $o template] [dict merge [dict create \
         osc        [dict get $o osc] \
         div        [dict get $o div] \
         pump       [dict get $o pump] \
@@ -288,7 +343,7 @@ proc loopdeck::deck {args} {
         n0         $n0 \
         stop       [dict get $o stop] \
         step       [dict get $o step] \
-        control    $control]]
+        control    $control] [dict get $o fill]]]
 }
 
 # value of a SPICE number with a scale suffix, as callers of the deck writer read it
