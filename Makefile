@@ -55,8 +55,10 @@ RIPPLE_STEP ?= 2.5p
 ripple: netlist venv
 	RIPPLE_STEP=$(RIPPLE_STEP) tclsh scripts/run_bench.tcl ripple $(CORNER) dir=build/run/ripple_$(CORNER)_$(RIPPLE_STEP)
 
+# The power split runs at the 5 ps step of the loop bench's short runs,
+# whose power figure it splits.
 power_split: netlist venv
-	RIPPLE_FORM=power tclsh scripts/run_bench.tcl ripple tt dir=build/run/power_split
+	RIPPLE_FORM=power RIPPLE_STEP=5p tclsh scripts/run_bench.tcl ripple tt dir=build/run/power_split
 
 # ---- transistor loop pull-in, outside CI ---------------------------------------------
 
