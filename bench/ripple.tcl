@@ -178,6 +178,12 @@ bench::note [format "tie over %.0f to %.0f ns: %d rising edges of ph0 at %.3f V;
     [expr {$from * 1e9}] [expr {$ripple_stop * 1e9}] [dict get $found edges] [expr {$vdd / 2}] \
     [dict get $found vdd_pp_mv] [dict get $found vdd_tone_pp_mv] [expr {$ripple_hz / 1e6}]]
 
+# The ripple starts some 85 ns before the window, so each half of the window
+# is logged: a loop still settling from the ripple's onset reads unequal
+# halves or a shift of their means.
+bench::note [format "tie by half of the window: %s and %s ps pp, the later half's mean %s ps off the earlier's" \
+    [dict get $found early_pp_ps] [dict get $found late_pp_ps] [dict get $found late_shift_ps]]
+
 set figures {}
 foreach name {tie_pp_ps tie_rms_ps tie_tone_pp_ps} { dict set figures $name [dict get $found $name] }
 bench::report $figures

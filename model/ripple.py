@@ -79,6 +79,10 @@ def ripple_figures(path, level, start, stop, period, ripple_hz, least_edges):
     if np.count_nonzero(inside) < 4:
         raise ValueError("fewer than four supply points in the window")
     supply_amplitude, _ = tone(t_vdd[inside], vdd[inside], ripple_hz)
+    # halves of the window, to show the ripple's onset has died away
+    early = edges < (start + stop) / 2
+    if np.count_nonzero(early) < 2 or np.count_nonzero(~early) < 2:
+        raise ValueError("fewer than two edges in a half of the window")
     return {
         "tie_pp_ps": float(np.ptp(error)) * 1e12,
         "tie_rms_ps": float(np.sqrt(np.mean(error ** 2))) * 1e12,
@@ -86,6 +90,9 @@ def ripple_figures(path, level, start, stop, period, ripple_hz, least_edges):
         "edges": int(edges.size),
         "vdd_tone_pp_mv": 2 * supply_amplitude * 1e3,
         "vdd_pp_mv": float(np.ptp(vdd[inside])) * 1e3,
+        "early_pp_ps": float(np.ptp(error[early])) * 1e12,
+        "late_pp_ps": float(np.ptp(error[~early])) * 1e12,
+        "late_shift_ps": float(np.mean(error[~early]) - np.mean(error[early])) * 1e12,
     }
 
 
@@ -114,7 +121,8 @@ def power_split(path, vdd, cycles):
 # ---- Command line ----------------------------------------------------------
 
 FORMATS = {"tie_pp_ps": ".4g", "tie_rms_ps": ".4g", "tie_tone_pp_ps": ".4g", "edges": "d",
-           "vdd_tone_pp_mv": ".4g", "vdd_pp_mv": ".4g"}
+           "vdd_tone_pp_mv": ".4g", "vdd_pp_mv": ".4g", "early_pp_ps": ".4g", "late_pp_ps": ".4g",
+           "late_shift_ps": ".4g"}
 
 
 def main(arguments):

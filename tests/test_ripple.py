@@ -98,6 +98,18 @@ def test_record_reads_the_rising_edges(tmp_path, rise_ps, fall_ps):
     assert figures["tie_tone_pp_ps"] == pytest.approx(2 * rise_ps, rel=5e-3)
     assert figures["tie_rms_ps"] == pytest.approx(rise_ps / np.sqrt(2), rel=0.05)
     assert figures["vdd_tone_pp_mv"] == pytest.approx(20.0, rel=1e-3)
+    assert figures["early_pp_ps"] == pytest.approx(2 * rise_ps, rel=5e-3)
+    assert figures["late_pp_ps"] == pytest.approx(2 * rise_ps, rel=5e-3)
+    assert abs(figures["late_shift_ps"]) < 0.05 * rise_ps
+
+
+def test_record_reads_a_late_shift(tmp_path):
+    rises = clock_edges(count=800, start=0.5 * NS)
+    rises[rises > 150 * NS] += 2 * PS
+    path = phase_record(tmp_path / "phase.txt", rises, rises + PERIOD / 2)
+    figures = ripple.ripple_figures(path, VDD / 2, 100 * NS, 200 * NS, PERIOD, RIPPLE_HZ, 396)
+    assert figures["late_shift_ps"] == pytest.approx(2.0, rel=1e-3)
+    assert figures["tie_pp_ps"] == pytest.approx(2.0, rel=1e-3)
 
 
 def test_record_short_of_the_window_fails(tmp_path):
