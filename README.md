@@ -368,6 +368,84 @@ session is rerun at a 3 ps maximum step (failure note 4.15), and a short
 run that went through at a larger step than the others is run again at
 theirs.
 
+The ripple bench (`bench/ripple.tcl`) runs the whole transistor loop at tt,
+started in lock, with 20 mV peak to peak of ripple at 25 MHz on vdd. It
+finds the lock band and vctrl with the loop bench's own procedures
+(`scripts/looprun.tcl`) and starts as the loop bench's short runs do: the
+ring clamped for 2.5 ns, a free run up to the enable, and then the run
+from the vctrl where K_v puts the ring at 4.0 GHz, with the reference's
+first edge on the feedback edge. K_v is the slope between the band's two
+ring points either side of the lock vctrl. The supply source
+(`bench/decks/ripple.sp`) has a series resistance of 0.1 Ohm, and its sine
+starts from zero at the enable, which lies near 16 ns. The run lasts
+200 ns at a 2.5 ps maximum step and must reach its stop time.
+
+The rising edges of ph0 through 0.35 V, half the nominal supply, are
+interpolated over the last 100 ns and compared with an ideal 4.0 GHz clock.
+Its period is fixed at 250 ps, because the reference is exactly 250 MHz,
+and its phase is fitted to the same edges by least squares. The bench
+prints the peak-to-peak of that time interval error (tie_pp_ps), its rms
+(tie_rms_ps) and the peak-to-peak of its 25 MHz component (tie_tone_pp_ps).
+A missed or extra edge, fewer than 396 edges, a record that does not span
+the window or an unread line fails the bench. The log names the run
+(commit, date, corner and step), gives the ripple on vdd over the window
+and the error of each half of the window, and the CPU seconds of every
+step. The only row, supply_tie, is given at tt, so signoff runs the bench
+at tt alone, as it runs the spacing bench at ss alone, and at any other
+corner the bench fails with that reason. RIPPLE_STEP sets the maximum step
+outside signoff (`make ripple RIPPLE_STEP=1.25p`).
+
+The ripple bench ran outside signoff at commit 828f38d on 2026-12-22
+(`make ripple`, and `make ripple RIPPLE_STEP=1.25p` beside it), whose bench
+differs from the present one only in the log line of the window's halves.
+The table below gives its figures at both steps. Halving the step moved
+tie_pp_ps by 0.44 ps (1.8 %), the rms by 0.015 ps and the 25 MHz component
+by 0.05 ps.
+
+| Figure | 2.5 ps step | 1.25 ps step |
+|---|---|---|
+| tie_pp_ps, TIE peak to peak (ps) | 24.90 | 24.46 |
+| tie_rms_ps, TIE rms (ps) | 7.539 | 7.554 |
+| tie_tone_pp_ps, 25 MHz component peak to peak (ps) | 21.42 | 21.47 |
+| Ring at the lock vctrl in the free run (GHz) | 3.9748 | 3.9763 |
+| CPU of the 200 ns run (s) | 1772 | 2899 |
+| CPU of the bench (s) | 1997 | 3220 |
+
+The added TIE misses the stretch row's 8 ps by a factor of three. It is
+the ring's own. The differential zero crossings of p0 and n0 read 24.4 ps
+peak to peak over the same window, while the phase buffer's delay moved by
+1.3 ps. vctrl moves 20.0 mV peak to peak with vdd, as C1 and C2 return
+to vdd, and the ring is moved by the rest of its supply sensitivity. At
+25 MHz, about twice the loop bandwidth, the loop takes little of it off. The
+phase error at the detector moved by 25.4 ps peak to peak. The window
+begins about 84 ns after the ripple starts. Its two halves read 22.8 and
+23.4 ps peak to peak at the 2.5 ps step (23.2 and 23.0 ps at 1.25 ps), and
+the later half's mean lies 2.4 ps below the earlier's at both steps, so a
+small part of the onset's tail is still in the figure.
+
+`make power_split` runs the same bench with RIPPLE_FORM=power: the loop
+in lock at tt without ripple, at the 5 ps step of the loop bench's short
+runs. The deck repeats pll_core's instance lines with the vdd of each
+block group on a port of its own (`loopdeck::split_supplies`), each metered
+from vdd by a 0 V source, and the deck writer fails if an instance on vdd
+is in no group. Each group's power is averaged over the ten reference
+cycles after the enable, as power_mw is, at the nominal supply. The table
+below gives the split from the run at commit b26f50d on 2026-12-22.
+
+| Block group | Instances | Power (mW) | Share (%) |
+|---|---|---|---|
+| Ring | xring | 3.200 | 80.9 |
+| Replica bias and start-up | xbias, xstart | 0.080 | 2.0 |
+| Pumps with one-shots, filter and preset | xpumps | 0.038 | 1.0 |
+| Detector | xpfd | 0.003 | 0.1 |
+| Converters and divider | xconv0 to xconv3, xdiv | 0.206 | 5.2 |
+| Phase buffers | xphase0 to xphase7 | 0.427 | 10.8 |
+| Total | | 3.953 | 100 |
+
+The groups add up to the supply source's 3.9535 mW, and the total lies
+0.1 % below the loop bench's power_mw of 3.956 mW (CI run of 3c7709f). The
+supply's 0.1 Ohm source resistance lowers vdd by about 0.6 mV here.
+
 The logic bench (`bench/logic.tcl`) lints pll_ctrl with Verilator, checks
 its Yosys synthesis for latches, runs fourteen self-checking cocotb cases on
 the plant with the parameter sets of `tests/cases/plant_tt.json`, `_ss` and
