@@ -106,7 +106,8 @@ figure, and medium where it costs time or hides a fault.
      - medium
      - 2.5 ps step and 200 ns, with TIE over the last 100 ns; the step
        error is checked once at 1.25 ps outside CI.
-     - Ripple bench, stretch row supply_tie (pending).
+     - Ripple bench at tt (run_bench ripple tt at 828f38d): 24.90 ps of
+       TIE at 2.5 ps and 24.46 ps at 1.25 ps, 1.8 % apart.
    * - DR-09
      - If each band tunes 1.5 times across a wide window, swapping the
        weights of band bits 0 and 2 still leaves 32 % overlap, so the
@@ -255,7 +256,9 @@ the pending list.
        20 mV of ripple at 25 MHz gave about 1.2 ns of TIE.
      - medium
      - C1 and C2 return to vdd.
-     - Ripple bench, stretch row supply_tie (pending).
+     - Ripple bench at tt (run_bench ripple tt at 828f38d): vctrl follows
+       vdd and the TIE is 24.90 ps, so the return is right but the stretch
+       row's 8 ps is not met (failure note 4.30).
    * - R-7
      - Ring points ran 1.4 to 2 ns from a 300 mV start and took the swing
        from the first excursion, so a dying ring passed.

@@ -757,6 +757,24 @@ cause found and the fix made. The run that showed it is named.
    ratio 16, power_mw 3.956 and model_err_pct 3.783 in 1076 CPU s
    (run_bench loop tt at 3c7709f with the model bench's clamped gains).
 
+4.30 Added TIE under supply ripple is three times the stretch row
+   With 20 mV peak to peak at 25 MHz on vdd the transistor loop at tt read
+   24.90 ps of TIE peak to peak at ph0 (24.46 ps at a 1.25 ps step),
+   against 8 ps. The ring's own crossings read 24.4 ps and the phase
+   buffer adds 1.3 ps. vctrl follows vdd, as C1 and C2 return to vdd, so
+   the rest of the ring's supply sensitivity sets it, at twice the loop
+   bandwidth where the loop takes little off. No repair was made with the
+   bench; the row is stretch and printed unmet (run_bench ripple tt at
+   828f38d, 2026-12-22).
+
+4.31 The ripple window begins before the onset has died away
+   The ripple starts at the enable near 16 ns, so the window of 100 to
+   200 ns begins 84 ns after it. The halves of the window read 22.8 and
+   23.4 ps peak to peak and the later half's mean lies 2.4 ps below the
+   earlier's at both steps, so a small part of the onset's tail remains in
+   the figure. The bench now logs both halves (run_bench ripple tt at
+   828f38d, halves from its record at b26f50d).
+
 5 Measurement code
 ------------------
 

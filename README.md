@@ -141,6 +141,8 @@ The make targets are listed in this table.
 | `make flow` | Runs the OpenROAD flow of pll_ctrl to detailed route in a temporary folder and times it at the slow and fast corners, log in `build/flow/` |
 | `make routed_png` | Runs the flow bench keeping its run folder and draws `doc/pll_ctrl_routed.png` with klayout |
 | `make lanes CORNER=ss` | Runs the lanes bench at one corner outside signoff (30 seeds at ss, the seed without mismatch elsewhere) |
+| `make ripple` | Runs the ripple bench at tt outside signoff (RIPPLE_STEP sets the step, 2.5p unless set), in `build/run/ripple_tt_STEP/` |
+| `make power_split` | Runs the loop in lock at tt with each block group on its own supply meter, outside CI, in `build/run/power_split/` |
 | `make pullin` | Runs the transistor loop from a ring 10 % slow and fast at tt and ss, outside CI, in `build/pullin/` |
 | `make plots` | Redraws the datasheet's tuning curves, lock transient and phase noise from the last bench runs |
 | `make readme` | Rewrites the results tables of the README and the datasheet from `build/signoff/pll/report.json` |
