@@ -629,8 +629,27 @@ bench of make crossings at commit 6022449, section 12).
 6.2 Power by block
 ~~~~~~~~~~~~~~~~~~
 
-The power of each block at tt is added here from the ripple bench's first
-recorded run.
+The power of each block group at tt is given in the table below. It comes
+from the transistor loop held in lock without ripple, each group on its own
+supply meter, averaged over ten reference cycles at the loop bench's 5 ps
+step (make power_split at b26f50d, 2026-12-22, schematic). The groups add up
+to 3.954 mW, 0.1 % below the loop bench's figure, because the 0.1 Ohm source
+of this run lowers vdd by about 0.6 mV.
+
+=============================================  ==========  =====
+Block group                                    Power (mW)  Share
+=============================================  ==========  =====
+Ring, four delay cells and band banks          3.200       80.9 %
+Replica bias and start-up                      0.080       2.0 %
+Two pumps with one-shots, filter and preset    0.038       1.0 %
+PFD                                            0.003       0.1 %
+Converters and divider                         0.206       5.2 %
+Phase buffers                                  0.427       10.8 %
+Total                                          3.953       100 %
+=============================================  ==========  =====
+
+The lane drivers are not part of this figure. Their power is given in
+section 8.
 
 7 Random jitter estimate
 ------------------------
@@ -713,14 +732,33 @@ the row hold_slack.
 10 Supply ripple
 ----------------
 
-The transistor loop at tt is started in lock with 20 mV peak to peak at
-25 MHz on vdd, through the supply source's own impedance, and runs 200 ns at
-a 2.5 ps step. The added time interval error over the last 100 ns, against
-an ideal 4.0 GHz clock fitted to the same cycles, gives the stretch row
-supply_tie (8 ps peak to peak).
+The whole transistor loop is run at tt in lock with 20 mV peak to peak of
+ripple at 25 MHz on vdd, through a 0.1 Ohm source, for 200 ns at a 2.5 ps
+maximum step. The ripple starts at the detector's enable near 16 ns. The
+time interval error of ph0 is taken at its rising edges through 0.35 V over
+the last 100 ns, against an ideal 4.0 GHz clock whose phase is fitted to the
+same edges by least squares.
 
-The figures of the ripple bench are added here from its first recorded
-run.
+The TIE at both steps is given in the table below (run_bench ripple tt at
+828f38d, 2026-12-22, schematic). The run at 1.25 ps is made once outside CI
+to check the step.
+
+==========================================  ===========  ============
+Figure                                      2.5 ps step  1.25 ps step
+==========================================  ===========  ============
+Added TIE, peak to peak (ps)                24.90        24.46
+TIE rms (ps)                                7.539        7.554
+25 MHz component, peak to peak (ps)         21.42        21.47
+CPU of the whole bench (s)                  1997         3220
+==========================================  ===========  ============
+
+The stretch row's 8 ps is not met. The error is the ring's own, since its
+zero crossings read 24.4 ps peak to peak and the phase buffer adds 1.3 ps.
+vctrl follows vdd within the ripple's 20 mV, as C1 and C2 return to vdd, and
+at 25 MHz, about twice the loop bandwidth, the loop takes little of the
+ring's remaining supply sensitivity off. The two halves of the window read
+22.8 and 23.4 ps, so a small part of the ripple's onset is still in the
+figure (failure notes 4.30 and 4.31).
 
 11 Doubled wire loads
 ---------------------
