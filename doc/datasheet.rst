@@ -683,16 +683,59 @@ failures) reached 3.3 ps on scaled cells, whose least damping at ff fell to
 8 Lane distribution
 -------------------
 
-The eight phases reach four lane loads through lane drivers. Each load is
-the input of a per-lane phase interpolator of eight phase inputs, and the
-route to each lane is an RC line scaled by rfac and cfac, the farthest lane
-the longest. The lanes bench runs the ring at its lock bias with phase
-buffers, lane drivers and all four lane loads at tt, ss and ff, and at ss
-over the 30 mismatch seeds of the spacing bench. It gives the worst
-phase-spacing error at the farthest lane (stretch row lane_spacing, 3 ps)
-and the lane drivers' power.
+The eight phases reach the four lanes of the receive macro through lane
+drivers. Each phase buffer output drives four lane drivers, one for each
+lane, and each lane driver (an inverter of 3 fins into one of 12 fins)
+drives its own route to one of the eight inputs of its lane's phase
+interpolator. The interpolator is later work, so a kit INVx2 on vddl, the
+input buffer of one interpolator branch, stands for each of its inputs. On
+a rising edge at tt the four lane drivers of one phase draw 0.98 fC from the
+phase buffer, where the INVx3 stand-in of the other benches draws 1.22 fC,
+so the loop's figures are taken with a slightly heavier load than the
+distribution presents.
 
-The figures of the lanes bench are added here from its first recorded run.
+The lanes lie 30 um apart, lane 0 15 um from the phase buffers and lane 3
+at 105 um. Each route is minimum-width M4 at the layer values of the asap7
+platform of OpenROAD-flow-scripts (20.3 Ohm/um and 0.189 fF/um), written as
+three pi sections of ideal R and C that scale with rfac and cfac. The routes
+at the typical corner are given in this table.
+
+====  ==========  =======  ======
+Lane  Route (um)  R (Ohm)  C (fF)
+====  ==========  =======  ======
+0     15          305      2.8
+1     45          914      8.5
+2     75          1523     14.2
+3     105         2132     19.8
+====  ==========  =======  ======
+
+The lanes bench runs the ring at its lock bias with the phase buffers, the
+lane drivers and all four lane loads, retuned to 250 ps as the spacing bench
+retunes it. The phase spacing is taken at the eight inputs of each lane's
+interpolator as the deviation of adjacent rising crossings from 31.25 ps.
+At ss it is the worst over the spacing bench's 30 mismatch seeds, with a
+threshold offset on every device, and at tt and ff it is that of the
+circuit without mismatch. The figures by corner are given in the table
+below (run_bench lanes at 2a18a0c, 2026-12-22, schematic).
+
+==============================================  =====  =====  =====
+Figure                                          tt     ss     ff
+==============================================  =====  =====  =====
+Spacing error at lane 3 (ps)                    0.035  27.14  0.044
+Spacing error at lane 0 (ps)                    0.036  24.14  0.048
+Spacing error at the phase buffer outputs (ps)  0.035  24.38  0.044
+Spacing error at the ring outputs (ps)          0.046  1.214  0.050
+Lane driver power (mW)                          0.932  0.905  0.911
+==============================================  =====  =====  =====
+
+The lane drivers take 0.932 mW at tt, beside the 3.956 mW of the loop and
+phase buffers. Without mismatch every lane keeps the ring's spacing within
+0.05 ps. With mismatch at ss the phase buffers alone put 24.38 ps on the
+worst pair, because their 2-fin pairs and mirrors carry 10.6 mV of
+threshold sigma a device where the delay cells carry 1.1 mV, and lane 3
+reads 27.14 ps against the 3 ps of the stretch row lane_spacing (failure
+note 9.4). The row phase_spacing is taken at the ring outputs and does not
+see the buffers.
 
 9 Control logic implementation
 ------------------------------
@@ -1028,6 +1071,3 @@ The open items are given in this table.
        LOOP_STEP_PS=-300 on f0cbf03), and pull-in from 9 to 12 % off swings
        for hundreds of nanoseconds. A repair chosen on the per-cycle model
        is still to come.
-
-The flow, lanes and ripple benches, their rows, the lane_driver cell and
-the flow's fault stand on the list until their first recorded runs.

@@ -288,21 +288,6 @@ phase buffer output where the INVx3 draws 1.22 fC, so the phase buffers see
 0.80 of the stand-in's load here (a standalone ngspice run of both loads,
 not kept in the project).
 
-The lanes lie 30 um apart, with lane 0 15 um from the phase buffers and
-lane 3, the farthest, at 105 um. Each route is minimum-width M4 with M5
-crossings, at the layer values of the asap7 platform of
-OpenROAD-flow-scripts (M4 20.3 Ohm/um and 0.189 fF/um, M5 19.3 Ohm/um and
-0.172 fF/um), taken at M4's. It is written as three pi sections of ideal R
-and C that scale with rfac and cfac. The table below gives the routes at
-the typical corner.
-
-| Lane | Route (um) | R (Ohm) | C (fF) |
-|---|---|---|---|
-| 0 | 15 | 305 | 2.8 |
-| 1 | 45 | 914 | 8.5 |
-| 2 | 75 | 1523 | 14.2 |
-| 3 | 105 | 2132 | 19.8 |
-
 At ss the route to lane 3 is an RC line of about 60 ps (2.56 kOhm and
 23.8 fF), which no driver size makes short. With the 12-fin output stage
 its far end swings from 0.04 to 0.60 V there, against 0.09 to 0.51 V with
@@ -328,30 +313,8 @@ read 7.7 ps in the first cycle after the release. At ss each figure is the
 worst over seeds 1 to 30, and at tt and ff it is that of the circuit
 without mismatch. ring_err_ps is the ring's own figure in the same runs.
 
-The table below gives the figures of run_bench lanes at commit 2a18a0c
-(2026-12-22), two seeds at a time at ss.
-
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| err_ps, lane 3 (ps) | 0.035 | 27.14 | 0.044 |
-| err_near_ps, lane 0 (ps) | 0.036 | 24.14 | 0.048 |
-| err_buffer_ps, phase buffer outputs (ps) | 0.035 | 24.38 | 0.044 |
-| ring_err_ps, ring outputs (ps) | 0.046 | 1.214 | 0.050 |
-| power_mw, lane drivers (mW) | 0.932 | 0.905 | 0.911 |
-| CPU s | 134 | 1704 | 192 |
-
-Without mismatch every lane keeps the ring's spacing within 0.05 ps. With
-mismatch at ss the phase buffers alone put 24.38 ps on the worst pair
-(seed 8), where the ring's outputs read 1.214 ps, and lane 3
-reads 27.14 ps (seed 19), far over the 3 ps of the stretch row
-lane_spacing. The phase spacing row is taken at the ring's outputs, so the
-phase buffers' mismatch is seen first here. The lane drivers take
-0.932 mW at tt beside the 3.956 mW of the loop and phase buffers.
-At ss the bench took 1704 CPU s, of which the 31 seeds took 1664 (25 to
-89 s each on a shared machine), over its aim of about 1000 s. The lanes
-circuit has 599 devices against the spacing circuit's 391, and a simulated
-nanosecond of it costs about 1.8 times as much, while each seed runs
-0.75 ns longer before its first check.
+The routes, the figures at tt, ss and ff and the lane drivers' power are
+given in the datasheet, section 8.
 
 The model bench (`bench/model.tcl`) measures the blocks behind the loop model
 at its corner and writes their parameter set to PARAMS.json in its run folder.
@@ -485,33 +448,8 @@ at tt alone, as it runs the spacing bench at ss alone, and at any other
 corner the bench fails with that reason. RIPPLE_STEP sets the maximum step
 outside signoff (`make ripple RIPPLE_STEP=1.25p`).
 
-The ripple bench ran outside signoff at commit 828f38d on 2026-12-22
-(`make ripple`, and `make ripple RIPPLE_STEP=1.25p` beside it), whose bench
-differs from the present one only in the log line of the window's halves.
-The table below gives its figures at both steps. Halving the step moved
-tie_pp_ps by 0.44 ps (1.8 %), the rms by 0.015 ps and the 25 MHz component
-by 0.05 ps.
-
-| Figure | 2.5 ps step | 1.25 ps step |
-|---|---|---|
-| tie_pp_ps, TIE peak to peak (ps) | 24.90 | 24.46 |
-| tie_rms_ps, TIE rms (ps) | 7.539 | 7.554 |
-| tie_tone_pp_ps, 25 MHz component peak to peak (ps) | 21.42 | 21.47 |
-| Ring at the lock vctrl in the free run (GHz) | 3.9748 | 3.9763 |
-| CPU of the 200 ns run (s) | 1772 | 2899 |
-| CPU of the bench (s) | 1997 | 3220 |
-
-The added TIE misses the stretch row's 8 ps by a factor of three. It is
-the ring's own. The differential zero crossings of p0 and n0 read 24.4 ps
-peak to peak over the same window, while the phase buffer's delay moved by
-1.3 ps. vctrl moves 20.0 mV peak to peak with vdd, as C1 and C2 return
-to vdd, and the ring is moved by the rest of its supply sensitivity. At
-25 MHz, about twice the loop bandwidth, the loop takes little of it off. The
-phase error at the detector moved by 25.4 ps peak to peak. The window
-begins about 84 ns after the ripple starts. Its two halves read 22.8 and
-23.4 ps peak to peak at the 2.5 ps step (23.2 and 23.0 ps at 1.25 ps), and
-the later half's mean lies 2.4 ps below the earlier's at both steps, so a
-small part of the onset's tail is still in the figure.
+Its figures at the 2.5 ps step and at the 1.25 ps step of the check made
+outside CI are given in the datasheet, section 10.
 
 `make power_split` runs the same bench with RIPPLE_FORM=power: the loop
 in lock at tt without ripple, at the 5 ps step of the loop bench's short
@@ -519,22 +457,8 @@ runs. The deck repeats pll_core's instance lines with the vdd of each
 block group on a port of its own (`loopdeck::split_supplies`), each metered
 from vdd by a 0 V source, and the deck writer fails if an instance on vdd
 is in no group. Each group's power is averaged over the ten reference
-cycles after the enable, as power_mw is, at the nominal supply. The table
-below gives the split from the run at commit b26f50d on 2026-12-22.
-
-| Block group | Instances | Power (mW) | Share (%) |
-|---|---|---|---|
-| Ring | xring | 3.200 | 80.9 |
-| Replica bias and start-up | xbias, xstart | 0.080 | 2.0 |
-| Pumps with one-shots, filter and preset | xpumps | 0.038 | 1.0 |
-| Detector | xpfd | 0.003 | 0.1 |
-| Converters and divider | xconv0 to xconv3, xdiv | 0.206 | 5.2 |
-| Phase buffers | xphase0 to xphase7 | 0.427 | 10.8 |
-| Total | | 3.953 | 100 |
-
-The groups add up to the supply source's 3.9535 mW, and the total lies
-0.1 % below the loop bench's power_mw of 3.956 mW (CI run of 3c7709f). The
-supply's 0.1 Ohm source resistance lowers vdd by about 0.6 mV here.
+cycles after the enable, as power_mw is, at the nominal supply. The split
+is given in the datasheet, section 6.2.
 
 The logic bench (`bench/logic.tcl`) lints pll_ctrl with Verilator, checks
 its Yosys synthesis for latches, runs fourteen self-checking cocotb cases on
