@@ -735,7 +735,9 @@ worst pair, because their 2-fin pairs and mirrors carry 10.6 mV of
 threshold sigma a device where the delay cells carry 1.1 mV, and lane 3
 reads 27.14 ps against the 3 ps of the stretch row lane_spacing (failure
 note 9.4). The row phase_spacing is taken at the ring outputs and does not
-see the buffers.
+see the buffers. Buffers with 192-fin pairs and mirrors brought lane 3 to
+3.431 ps at ss, but stalled the model and loop benches and drew about
+1.1 mW each, so they were not kept (failure notes 9.6 and 9.7).
 
 9 Control logic implementation
 ------------------------------
@@ -1027,6 +1029,17 @@ The open items are given in this table.
        bias gives 7.27 ps (sign-off run of 3c7709f, section 7). Three
        recorded attempts reached 3.3 ps on scaled cells whose least damping
        at ff fell to 0.65 (failure notes 4.10 to 4.12).
+   * - supply_tie
+     - Stretch row. 20 mV peak to peak at 25 MHz on vdd gives 24.90 ps of
+       TIE against 8 ps (section 10). No repair has been tried yet. The
+       rework of the bias is where its supply rejection is taken in hand.
+   * - lane_spacing
+     - Stretch row. Lane 3 reads 27.14 ps at ss against 3 ps, 24.38 ps of
+       it from the phase buffers (section 8). Three recorded resizes of the
+       phase buffer reached 3.431 ps with 192-fin pairs and mirrors, but
+       stalled the model and loop benches at tt and drew about 1.1 mW a
+       buffer, so the buffers stay as they were (failure notes 9.6 and
+       9.7).
    * - window_top_cold
      - The window-top search shared by every bench still reads 3 ns runs of
        band 7 from a uic start. At ss cold band 7 settled at 0.661 GHz at the

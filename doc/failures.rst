@@ -1401,3 +1401,34 @@ cause found and the fix made. The run that showed it is named.
    1664 s, run_bench lanes ss at 2a18a0c on a shared machine). The lanes
    circuit holds 599 devices against the spacing circuit's 391. tt and ff
    took 134 and 192 s.
+
+9.6 Phase buffers sized for matching stalled the model and loop benches
+   The offset of the phase buffer was worked out device by device in a
+   standalone deck at ss (one sigma: 2.23 ps from each of Nb1 and Npb2,
+   1.06 ps from each of Nb2, Npb1 and Ni2n, 3.67 ps in all), which puts
+   the worst of 240 adjacent pairs near 22 ps, as measured. Three resizes
+   were tried. The first, 128-fin pairs and mirrors with the delay cell's
+   fixed load cut from 76 to 42 fF, ran the ring 10 % fast at tt and 18 %
+   fast at ss. The second, 192-fin pairs and mirrors, 24-fin tails, 32-fin
+   first inverters and 16-fin output inverters with a 41 fF load, read
+   3.431 ps at lane 3 and 2.434 ps at the buffer outputs at ss (27.14 and
+   24.38 ps before) with every ring, held and spacing figure met, but the
+   model bench's start-up ring stopped with "Timestep too small" on
+   xbias.amp_d at 1.08 ns and the loop bench's free run stalled on refin
+   after the clamp release at 5 and 3 ps. The third, 128 fins with a
+   54 fF load, held the ring within 3 % at tt and 2 % at ss but stalled
+   the same free run. The old buffers with the new load, and either the
+   new amplifiers or the new inverters alone, ran through, so the stall
+   comes from the whole combination. At tt the second attempt drew about
+   1.1 mW a buffer against 0.06 mW. The buffers stay at their earlier
+   sizes (run_bench ring, lanes, spacing, held, model and loop on the
+   work of commit 326e10f, 2026-12-22).
+
+9.7 The buffers' gate load does not follow the load's corner factor
+   The fixed MOM load scales with cfac and the added gate load of larger
+   phase buffers does not, so no single trim of the fixed load keeps the
+   ring's frequency at every corner. With 128-fin buffers, a 42 fF load
+   ran fmax 10 % fast at tt and 18 % at ss, and a 54 fF load ran it 3 %
+   slow at tt, 2 % fast at ss and 11 % slow at ff (run_bench ring at tt,
+   ss and ff, 2026-12-22).
+
