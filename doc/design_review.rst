@@ -514,7 +514,7 @@ benches. The others stay open on the pending list.
        ring bench runs the window ends of every band in CI and the whole
        curve under make plots. One job runner serves the ring, held, loop
        and spacing benches.
-     - README section 6, CPU by bench, step and corner from the
+     - README section 4, CPU by bench, step and corner from the
        clean-clone CI run of 3c7709f, which took 1886 s.
    * - R-21
      - On a clean clone, make check stopped with "No module named pytest",
