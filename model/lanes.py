@@ -12,7 +12,7 @@ if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model.measure import read_wrdata
-from model.spacing import LEAST_CYCLES, PERIOD, PHASES, hysteresis_edges, window_spacing
+from model.spacing import LEAST_CYCLES, PERIOD, PHASES, hysteresis_edges, whole_cycles, window_spacing
 
 # share of the supply either side of mid-supply that an edge must pass
 HYSTERESIS = 0.1
@@ -32,20 +32,8 @@ def lane_events(t, inputs, start, vdd):
     labelled = []
     for phase, v in enumerate(inputs):
         rise, _ = hysteresis_edges(t, np.asarray(v, dtype=float) - vdd / 2, HYSTERESIS * vdd)
-        labelled += [(edge, phase) for edge in rise if edge >= start]
-    labelled.sort()
-    first = next((index for index, (_, phase) in enumerate(labelled) if phase == 0), None)
-    if first is None:
-        raise ValueError(f"no phase-0 edge after {start:g} s")
-    labelled = labelled[first:]
-    whole = (len(labelled) - 1) // PHASES
-    if whole < 1:
-        raise ValueError("no whole cycle of edges")
-    labelled = labelled[:whole * PHASES + 1]
-    for index, (edge, phase) in enumerate(labelled):
-        if phase != index % PHASES:
-            raise ValueError(f"edge at {edge:g} s is phase {phase}, expected phase {index % PHASES}")
-    return np.array([edge for edge, _ in labelled])
+        labelled += [(edge, phase) for edge in rise]
+    return whole_cycles(labelled, start, "edge")
 
 
 def lane_spacing(path, start, stop, vdd, period=PERIOD):

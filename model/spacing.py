@@ -169,18 +169,24 @@ def phase_events(t, outputs, start):
     for stage, v in enumerate(outputs):
         rise, fall = hysteresis_edges(t, v)
         labelled += [(edge, stage) for edge in rise] + [(edge, stage + STAGES) for edge in fall]
+    return whole_cycles(labelled, start, "crossing")
+
+
+def whole_cycles(labelled, start, noun):
+    """Times of (time, phase) pairs from the first phase-0 one at or after start, cut to
+    whole cycles; every pair must come in phase order, or the record fails."""
     labelled = sorted(item for item in labelled if item[0] >= start)
     first = next((index for index, (_, phase) in enumerate(labelled) if phase == 0), None)
     if first is None:
-        raise ValueError(f"no phase-0 crossing after {start:g} s")
+        raise ValueError(f"no phase-0 {noun} after {start:g} s")
     labelled = labelled[first:]
     whole = (len(labelled) - 1) // PHASES
     if whole < 1:
-        raise ValueError("no whole cycle of crossings")
+        raise ValueError(f"no whole cycle of {noun}s")
     labelled = labelled[:whole * PHASES + 1]
     for index, (edge, phase) in enumerate(labelled):
         if phase != index % PHASES:
-            raise ValueError(f"crossing at {edge:g} s is phase {phase}, expected phase {index % PHASES}")
+            raise ValueError(f"{noun} at {edge:g} s is phase {phase}, expected phase {index % PHASES}")
     return np.array([edge for edge, _ in labelled])
 
 
