@@ -510,7 +510,10 @@ The run of `.ci/run` named in section 1 took 3729 s of wall time on 8
 cores: about 90 s for the venv, the netlists, the unit tests and the
 co-simulation, 3097 s for the spec group and 540 s for the fault group.
 Every figure of the binding rows repeats that of the run of 3c7709f
-(1886 s), which had no flow, lanes or ripple bench. Every bench logs the
+(1886 s), which had no flow, lanes or ripple bench. A second clean-clone run,
+of 1033ba3, which changes only how the measurement code orders the phase
+crossings, took 3724 s (3007 s for the spec group, 614 s for the faults)
+and ended with the same verdict and the same stretch figures. Every bench logs the
 CPU seconds of each step and their total, child processes included. The
 table below gives them by bench, step and corner from the run of 0e1c739.
 
