@@ -23,11 +23,11 @@ module pll_ctrl #(
 
     // ---- Constants -------------------------------------------------------------
 
-    localparam int COUNT_WIDTH = 10;
-    localparam int TOTAL_WIDTH = 12;
-    localparam int WINDOW      = 64;
-    localparam int TRIAL_WAIT  = 16;
-    localparam int TIMER_WIDTH = $clog2(SETTLE_CYCLES > WINDOW ? SETTLE_CYCLES : WINDOW);
+    localparam int COUNT_WIDTH   = 10;
+    localparam int BALANCE_WIDTH = 16;
+    localparam int WINDOW        = 64;
+    localparam int TRIAL_WAIT    = 16;
+    localparam int TIMER_WIDTH   = $clog2(SETTLE_CYCLES > WINDOW ? SETTLE_CYCLES : WINDOW);
 
     localparam logic [TIMER_WIDTH-1:0] SETTLE_LAST = TIMER_WIDTH'(SETTLE_CYCLES - 1);
     localparam logic [TIMER_WIDTH-1:0] TRIAL_LAST  = TIMER_WIDTH'(TRIAL_WAIT - 1);
@@ -42,7 +42,6 @@ module pll_ctrl #(
     localparam logic [2:0] ADDR_TIMEOUT = 3'd5;
 
     localparam logic [3:0] LOCK_WINDOWS_RESET = 4'd4;
-    localparam logic [2:0] TOLERANCE_RESET    = 3'd1;
     localparam logic [7:0] TIMEOUT_RESET      = 8'd8;
 
     localparam logic [2:0] FIRST_TRIAL = 3'b100;
@@ -90,7 +89,6 @@ module pll_ctrl #(
     logic       band_override;
     logic [2:0] band_value;
     logic [3:0] lock_windows;
-    logic [2:0] tolerance;
     logic [7:0] timeout;
 
     logic       search_done;
@@ -110,7 +108,6 @@ module pll_ctrl #(
             band_override <= 1'b0;
             band_value    <= 3'd0;
             lock_windows  <= LOCK_WINDOWS_RESET;
-            tolerance     <= TOLERANCE_RESET;
             timeout       <= TIMEOUT_RESET;
         end else begin
             restart <= write_ctrl && wdata[1];
@@ -121,7 +118,6 @@ module pll_ctrl #(
             end
             if (write && addr == ADDR_LOCKCFG) begin
                 lock_windows <= wdata[3:0];
-                tolerance    <= wdata[6:4];
             end
             if (write && addr == ADDR_TIMEOUT) begin
                 timeout <= wdata;
@@ -139,7 +135,7 @@ module pll_ctrl #(
             ADDR_STATUS:  read_value = {4'b0000, band_fail, lost_lock, locked, search_done};
             ADDR_BAND:    read_value = {5'b00000, band};
             ADDR_COUNT:   read_value = last_count;
-            ADDR_LOCKCFG: read_value = {1'b0, tolerance, lock_windows};
+            ADDR_LOCKCFG: read_value = {4'b0000, lock_windows};
             ADDR_TIMEOUT: read_value = timeout;
             default:      read_value = 8'h00;
         endcase
@@ -155,38 +151,39 @@ module pll_ctrl #(
 
     // ---- Window arithmetic ----------------------------------------------------------
 
-    logic [TIMER_WIDTH-1:0] timer;
-    logic [COUNT_WIDTH-1:0] window_mark;
-    logic [COUNT_WIDTH-1:0] window_count;
-    logic [COUNT_WIDTH-1:0] window_distance;
-    logic [TOTAL_WIDTH-1:0] window_error;
-    logic [TOTAL_WIDTH-1:0] slip_total;
-    logic [TOTAL_WIDTH-1:0] slip_mark;
-    logic [TOTAL_WIDTH-1:0] slip_next;
-    logic [TOTAL_WIDTH-1:0] drift;
-    logic [TOTAL_WIDTH-1:0] drift_distance;
-    logic                   in_tolerance;
-    logic                   slipped;
-    logic [7:0]             count_saturated;
+    logic [TIMER_WIDTH-1:0]   timer;
+    logic [COUNT_WIDTH-1:0]   window_mark;
+    logic [COUNT_WIDTH-1:0]   window_count;
+    logic [COUNT_WIDTH-1:0]   window_distance;
+    logic [7:0]               count_saturated;
+    logic                     window_clean;
+    logic                     slipped;
+    logic                     clean_end;
+    logic [COUNT_WIDTH-1:0]   slip_error;
+    logic [BALANCE_WIDTH-1:0] slip_extended;
+    logic [BALANCE_WIDTH-1:0] balance;
+    logic [BALANCE_WIDTH-1:0] running_balance;
 
-    // The error is the count so far less the reference cycles so far, so at
-    // the end of a window it is the window's count less 64.
     assign window_count    = fb_total - window_mark;
     assign window_distance = window_count < TARGET ? TARGET - window_count : window_count - TARGET;
-    assign window_error    = TOTAL_WIDTH'(window_count) - TOTAL_WIDTH'(timer) - TOTAL_WIDTH'(1);
-    assign slip_next       = slip_total + window_error;
-    assign drift           = slip_next - slip_mark;
-    assign drift_distance  = drift[TOTAL_WIDTH-1] ? -drift : drift;
     assign count_saturated = window_count > 10'd255 ? 8'hff : window_count[7:0];
 
-    // During acquisition a window is in tolerance when its count and the slip
-    // total since the mark stay inside the tolerance. Once locked the total is
-    // checked every cycle and may not move at all. The count is exact in lock,
-    // and a loop that slips one cycle and wins it back a few cycles later
-    // would pass any check made only at the end of a window.
-    assign in_tolerance = window_distance <= COUNT_WIDTH'(tolerance)
-                       && drift_distance  <= TOTAL_WIDTH'(tolerance);
-    assign slipped      = drift != '0;
+    // slip detector
+
+    // The counter moves on the falling edge of fb_clk, which in lock sits half
+    // a reference period from the rising edge that samples it, so a locked
+    // loop adds exactly one count a cycle and jitter at the aligned edges
+    // never reaches the sample. A window is clean only if no cycle of it
+    // slipped, even a slip won back before the window ends.
+    assign slip_error = window_count - COUNT_WIDTH'(timer) - COUNT_WIDTH'(1);
+    assign slipped    = slip_error != '0;
+    assign clean_end  = window_clean && !slipped;
+
+    // The balance of cycles gained less cycles lost since a loss of lock is
+    // wide enough for the longest timeout with the ring anywhere from stopped
+    // to twice the target.
+    assign slip_extended   = {{(BALANCE_WIDTH - COUNT_WIDTH){slip_error[COUNT_WIDTH-1]}}, slip_error};
+    assign running_balance = balance + slip_extended;
 
     // ---- Sequencer ----------------------------------------------------------------
 
@@ -196,20 +193,32 @@ module pll_ctrl #(
     logic [2:0]             other_band;
     logic [COUNT_WIDTH-1:0] kept_distance;
     logic                   retried;
+    logic                   lock_seen;
     logic                   timeout_armed;
-    logic [7:0]             closed_windows;
+    logic [7:0]             windows_waited;
     logic [3:0]             streak;
+    logic                   window_won;
+    logic                   won_now;
+    logic                   won_back;
     logic                   locked_now;
     logic                   timed_out;
+    logic                   search_again;
     logic [2:0]             neighbour;
     logic [2:0]             trial_bit;
     logic                   slow;
 
-    assign locked_now = !locked && in_tolerance && {1'b0, streak} + 5'd1 >= {1'b0, lock_windows};
-    assign timed_out  = timeout_armed && !locked_now && {1'b0, closed_windows} + 9'd1 >= {1'b0, timeout};
-    assign neighbour  = band == 3'b111 ? 3'b110 : band + 3'd1;
-    assign trial_bit  = 3'b100 >> step;
-    assign slow       = window_count < TARGET;
+    // After a loss, a slip that brings the balance back to zero shows the loop
+    // at frequency in its band, winning its slips back. Its window starts the
+    // timeout again, since a search could not help.
+    assign won_now      = lock_seen && !clean_end && running_balance == '0;
+    assign won_back     = window_won || won_now;
+    assign locked_now   = !locked && clean_end && {1'b0, streak} + 5'd1 >= {1'b0, lock_windows};
+    assign timed_out    = timeout_armed && !locked_now && !won_back
+                       && {1'b0, windows_waited} + 9'd1 >= {1'b0, timeout};
+    assign search_again = state == S_CLOSED && lock_seen && timer == WINDOW_LAST && timed_out;
+    assign neighbour    = band == 3'b111 ? 3'b110 : band + 3'd1;
+    assign trial_bit    = 3'b100 >> step;
+    assign slow         = window_count < TARGET;
 
     always_ff @(posedge ref_clk or negedge ref_rst_n) begin
         if (!ref_rst_n) begin
@@ -224,12 +233,14 @@ module pll_ctrl #(
             other_band     <= 3'd0;
             kept_distance  <= '0;
             retried        <= 1'b0;
+            lock_seen      <= 1'b0;
             timeout_armed  <= 1'b0;
-            closed_windows <= 8'd0;
+            windows_waited <= 8'd0;
             streak         <= 4'd0;
             window_mark    <= '0;
-            slip_total     <= '0;
-            slip_mark      <= '0;
+            window_clean   <= 1'b0;
+            balance        <= '0;
+            window_won     <= 1'b0;
             search_done    <= 1'b0;
             locked         <= 1'b0;
             lost_lock      <= 1'b0;
@@ -252,9 +263,9 @@ module pll_ctrl #(
                 locked      <= 1'b0;
                 band_fail   <= 1'b0;
 
-            end else if (restart || state == S_OFF) begin
+            end else if (restart || state == S_OFF || search_again) begin
 
-                // start
+                // start, also after a lasting loss of lock
                 state       <= S_WAKE;
                 timer       <= '0;
                 pd          <= 1'b0;
@@ -263,6 +274,7 @@ module pll_ctrl #(
                 band        <= band_override ? band_value : FIRST_TRIAL;
                 step        <= 3'd0;
                 retried     <= band_override;
+                lock_seen   <= 1'b0;
                 search_done <= 1'b0;
                 locked      <= 1'b0;
                 band_fail   <= 1'b0;
@@ -283,9 +295,9 @@ module pll_ctrl #(
                                 hold           <= 1'b0;
                                 pfd_en         <= 1'b1;
                                 window_mark    <= fb_total;
-                                slip_mark      <= slip_total;
+                                window_clean   <= 1'b1;
                                 streak         <= 4'd0;
-                                closed_windows <= 8'd0;
+                                windows_waited <= 8'd0;
                                 timeout_armed  <= 1'b1;
                             end
                         end
@@ -331,9 +343,9 @@ module pll_ctrl #(
                                 hold           <= 1'b0;
                                 pfd_en         <= 1'b1;
                                 window_mark    <= fb_total;
-                                slip_mark      <= slip_total;
+                                window_clean   <= 1'b1;
                                 streak         <= 4'd0;
-                                closed_windows <= 8'd0;
+                                windows_waited <= 8'd0;
                                 timeout_armed  <= 1'b1;
                             end
                         end
@@ -342,35 +354,41 @@ module pll_ctrl #(
                     S_CLOSED: begin
                         if (locked && slipped) begin
 
-                            // loss of lock, and a new window from here
-                            locked      <= 1'b0;
-                            lost_lock   <= 1'b1;
-                            streak      <= 4'd0;
-                            timer       <= '0;
-                            window_mark <= fb_total;
-                            slip_total  <= slip_next;
-                            slip_mark   <= slip_next;
+                            // loss of lock, a new window and the timeout from here
+                            locked         <= 1'b0;
+                            lost_lock      <= 1'b1;
+                            streak         <= 4'd0;
+                            timer          <= '0;
+                            window_mark    <= fb_total;
+                            window_clean   <= 1'b1;
+                            balance        <= slip_extended;
+                            window_won     <= 1'b0;
+                            windows_waited <= 8'd0;
+                            timeout_armed  <= 1'b1;
 
                         end else if (timer == WINDOW_LAST) begin
-                            timer       <= '0;
-                            window_mark <= fb_total;
-                            slip_total  <= slip_next;
-                            last_count  <= count_saturated;
-                            if (closed_windows != 8'hff) begin
-                                closed_windows <= closed_windows + 8'd1;
+                            timer        <= '0;
+                            window_mark  <= fb_total;
+                            window_clean <= 1'b1;
+                            balance      <= running_balance;
+                            window_won   <= 1'b0;
+                            last_count   <= count_saturated;
+                            if (won_back) begin
+                                windows_waited <= 8'd0;
+                            end else if (windows_waited != 8'hff) begin
+                                windows_waited <= windows_waited + 8'd1;
                             end
 
-                            // lock after enough windows in tolerance
+                            // lock after enough clean windows in a row
                             if (locked_now) begin
                                 locked        <= 1'b1;
+                                lock_seen     <= 1'b1;
                                 timeout_armed <= 1'b0;
                                 streak        <= 4'd0;
-                                slip_mark     <= slip_next;
-                            end else if (!locked && in_tolerance) begin
+                            end else if (!locked && clean_end) begin
                                 streak <= streak + 4'd1;
                             end else if (!locked) begin
-                                streak    <= 4'd0;
-                                slip_mark <= slip_next;
+                                streak <= 4'd0;
                             end
 
                             // timeout, then one retry on the other code
@@ -387,6 +405,14 @@ module pll_ctrl #(
                                     band       <= other_band;
                                     other_band <= band;
                                 end
+                            end
+
+                        end else begin
+                            if (slipped) begin
+                                window_clean <= 1'b0;
+                            end
+                            if (won_now) begin
+                                window_won <= 1'b1;
                             end
                         end
                     end

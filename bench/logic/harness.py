@@ -4,6 +4,7 @@
 
 import json
 import os
+import random
 import sys
 from pathlib import Path
 
@@ -111,6 +112,8 @@ class Loop:
         self.last_rise = None
         self.outputs = {}
         self.history = []
+        self.jitter = None
+        self.rises = []
 
     # -- set-up
     async def reset(self, cycles=4):
@@ -132,6 +135,7 @@ class Loop:
         # there, and the bus is live once the synchroniser has let go.
         self.release = True
         self.history = []
+        self.rises = []
         self.cycle = 0
         await self.run(3)
 
@@ -155,11 +159,15 @@ class Loop:
         self.history.append(outputs)
         edges = self.plant.step(outputs["pd"], outputs["hold"], outputs["pfd_en"], outputs["band"])
         outputs["edges"] = len(edges)
+        outputs["edge_s"] = edges
         self.cycle += 1
 
         # feedback edges of this period
         for edge in edges:
             rise = start + min(max(round(edge * 1e12), 1), self.period - 1)
+            if self.jitter is not None:
+                rise += self.period + self.jitter()
+            self.rises.append((len(self.history) - 1, (rise - start + self.half) % self.period - self.half))
             self._add_rise(rise, start)
 
         events = [(start + self.half, "ref", 0)]
@@ -244,6 +252,22 @@ class Loop:
         self.bus = None
         await self.step()
         return self.outputs["rdata"]
+
+    # -- feedback jitter
+    def jitter_feedback(self, spread, seed=1):
+        """Moves each divider edge `spread` ps earlier or later at random.
+
+        An edge cannot be placed in a period already simulated, so every edge
+        is also delayed by one reference period. The logic sees the same
+        edges a cycle late, and an edge near the reference edge then lands on
+        either side of it."""
+        chooser = random.Random(seed)
+        self.jitter = lambda: chooser.choice((-spread, spread))
+
+    def rise_offsets(self, start):
+        """Divider rises as driven for the plant's edges from history index
+        `start` on, in ps from the nearest reference edge."""
+        return [offset for index, offset in self.rises if index >= start]
 
     # -- plant changes
     def set_scale(self, scale):

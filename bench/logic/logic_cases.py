@@ -11,17 +11,28 @@ from plant_figures import WINDOW, expected_band, load_params, preset_counts, rin
 
 # ---- Settings ------------------------------------------------------------------
 
-CTRL_RESET     = 0x01
-LOCKCFG_RESET  = 0x14
-TIMEOUT_RESET  = 8
-TIMEOUT_LONG   = 24
-CTRL_RESTART   = 0x03
-SEARCH_CYCLES  = 5 * (TRIAL_WAIT + WINDOW)
-HOLD_WINDOWS   = 16
-LOCKCFG_LARGEST = 0x1F
+CTRL_RESET      = 0x01
+LOCKCFG_RESET   = 0x04
+LOCKCFG_LARGEST = 0x0F
+LOCK_WINDOWS    = LOCKCFG_RESET & 0x0F
+TIMEOUT_RESET   = 8
+TIMEOUT_LONG    = 24
+CTRL_RESTART    = 0x03
+SEARCH_CYCLES   = 5 * (TRIAL_WAIT + WINDOW)
+HOLD_WINDOWS    = 16
+LOCK_BUDGET_US  = 5.0
+JITTER_PS       = 10
+SLIP_EVERY      = 16
+STORM_WINDOWS   = 12
 # The plant alone predicts the first window a few cycles off the case's own
 # timing, so the forced code is chosen with a count to spare.
 SPOILT          = 3
+# The feedback count reaches the reference domain through two flip-flops, so
+# a slipped cycle is seen up to three reference cycles after the plant's.
+SEEN_AFTER      = 3
+# A step of the ring's scale to 0.7 slips a few cycles before the loop pulls
+# in again in its band.
+STEP            = 0.7
 
 
 def settle_cycles():
@@ -75,9 +86,11 @@ def target_frequency(params):
     return params["n_div"] * params["f_ref_hz"]
 
 
-async def lock_from_reset(dut, record, params, label):
+async def lock_from_reset(dut, record, params, label, jitter_ps=None):
     """Runs from reset until locked or band_fail and checks the sequence."""
     loop = Loop(dut, params)
+    if jitter_ps is not None:
+        loop.jitter_feedback(jitter_ps)
     await loop.reset()
     taken = await loop.run_until(is_settled, LOCK_LIMIT)
     record.check(taken is not None and loop.outputs["locked"] == 1,
@@ -281,11 +294,15 @@ def slipping_scale(params, band, ratio, steps=12):
 @case
 async def slow_ring_at_limit(dut, record):
     """After lock the ring drifts until the loop, at the limit of what both
-    pumps can do, runs 1 % slow, or as little slower as the plant can slip."""
+    pumps can do, runs 1 % slow, or as little slower as the plant can slip.
+    The loss lasts, so the band is searched again and a faster code locks.
+    That code pulls in from the preset to near the floor of vctrl, which takes
+    longer than the reset TIMEOUT allows, so TIMEOUT is raised."""
     params = corner_params("tt")
     loop, taken = await lock_from_reset(dut, record, params, "slow_limit")
     if taken is None:
         return
+    await loop.write(ADDR_TIMEOUT, TIMEOUT_LONG)
     await loop.run(4 * WINDOW)
     band = loop.outputs["band"]
 
@@ -299,23 +316,40 @@ async def slow_ring_at_limit(dut, record):
     for step in range(1, ramp + 1):
         loop.set_scale(first + (last - first) * step / ramp)
         await loop.step()
-    await loop.run(24 * WINDOW)
+    await loop.run_until(lambda o: o["state"] == STATES["wake"], (TIMEOUT_LONG + 2) * WINDOW)
     tail = loop.history[start:]
-    windows = [sum(o["edges"] for o in tail[i:i + WINDOW]) for i in range(ramp, len(tail), WINDOW)]
+    searched = len(tail) - 1 if tail[-1]["state"] == STATES["wake"] else None
+    windows = [sum(o["edges"] for o in tail[i:i + WINDOW]) for i in range(ramp, len(tail) - WINDOW + 1, WINDOW)]
     record.figures["slow_limit_windows"] = windows
+
     # Below the threshold the plant either holds lock on its proportional path
     # or slips by a few percent at once, so the slowest steady slip is taken.
-    settled = windows[4:]
-    record.figures["slow_limit_slip_pct"] = round(100 * (1 - sum(settled) / (WINDOW * len(settled))), 2)
-    record.check(sum(settled) < WINDOW * len(settled) and min(settled) >= WINDOW - 2,
+    settled = windows[2:]
+    record.check(len(settled) >= 2 and sum(settled) < WINDOW * len(settled) and min(settled) >= WINDOW - 2,
                  f"ring slips slowly once the drift ends, no window under 62 ({windows})")
+    if settled:
+        record.figures["slow_limit_slip_pct"] = round(100 * (1 - sum(settled) / (WINDOW * len(settled))), 2)
     lost = first_cycle(tail, lambda o: o["locked"] == 0)
     record.check(lost is not None, "locked cleared")
-    if lost is not None:
-        record.figures["slow_limit_lost_us"] = round(us(lost, params), 3)
-    record.check(tail[-1]["locked"] == 0, "lock not declared again while the ring slips")
+    if lost is None:
+        return
+    record.figures["slow_limit_lost_us"] = round(us(lost, params), 3)
+    record.check(searched is not None and searched - lost <= TIMEOUT_LONG * WINDOW,
+                 f"band searched again within the timeout of the loss ({searched and searched - lost} cycles)")
+    record.check(all(o["locked"] == 0 for o in tail[lost:]), "lock not declared again while the ring slips")
+    if searched is None:
+        return
+
+    # the new search
+    faster = [code for code in range(band) if fastest_frequency(params, code) > target_frequency(params)]
+    taken = await loop.run_until(is_settled, FAIL_LIMIT + 2 * (TIMEOUT_LONG - TIMEOUT_RESET) * WINDOW)
+    record.figures["slow_limit_new_band"] = loop.outputs["band"]
+    record.check(taken is not None and loop.outputs["locked"] == 1 and loop.outputs["band"] in faster,
+                 f"locked again in a faster code that reaches the target, {faster} "
+                 f"(band {loop.outputs['band']}, locked {loop.outputs['locked']})")
     status = await loop.read(ADDR_STATUS)
-    record.check(status & STATUS_LOST_LOCK != 0, f"lost_lock set (STATUS 0x{status:02x})")
+    record.check(status == STATUS_SEARCH_DONE | STATUS_LOCKED | STATUS_LOST_LOCK,
+                 f"STATUS reads search_done, locked and lost_lock (0x{status:02x})")
 
 
 @case
@@ -334,6 +368,181 @@ async def single_slip(dut, record):
     status = await loop.read(ADDR_STATUS)
     record.check(status & STATUS_LOST_LOCK != 0, f"lost_lock set (STATUS 0x{status:02x})")
     record.check(loop.outputs["locked"] == 1, "lock declared again after the slip")
+
+
+# ---- Recovery and slips -------------------------------------------------------------------
+
+def new_searches(history, start=0):
+    """History indices at which the sequence starts again from the closed loop."""
+    return [index for index in range(max(start, 1), len(history))
+            if history[index]["state"] == STATES["wake"] and history[index - 1]["state"] == STATES["closed"]]
+
+
+def rises(history, start=0, stop=None):
+    stop = len(history) if stop is None else stop
+    return [index for index in range(max(start, 1), stop)
+            if history[index]["locked"] == 1 and history[index - 1]["locked"] == 0]
+
+
+def slipped_cycles(history, params):
+    """Reference cycles whose span from the falling reference edge before to the
+    one after holds other than one rise of the plant's divider output.
+
+    In lock the rise sits near the rising reference edge, where a count per
+    reference period reads 0 or 2 for a shift of a picosecond, so the spans are
+    taken between falling edges."""
+    half = 0.5 / params["f_ref_hz"]
+    counts = [0] * (len(history) + 1)
+    for index, outputs in enumerate(history):
+        for edge in outputs["edge_s"]:
+            counts[index + (1 if edge >= half else 0)] += 1
+    return [index for index in range(1, len(history)) if counts[index] != 1]
+
+
+def locks_over_slips(history, params, windows=LOCK_WINDOWS):
+    """Rises of locked whose lock windows, as the logic sees them, hold a slipped cycle."""
+    slips = slipped_cycles(history, params)
+    return [rise for rise in rises(history)
+            if any(rise - windows * WINDOW + SEEN_AFTER <= slip <= rise - SEEN_AFTER for slip in slips)]
+
+
+def every_band_slow(params, share=0.8):
+    """Frequency scale at which the fastest code at its fastest runs `share` of the target."""
+    fastest = max(fastest_frequency(params, band) for band in range(8))
+    return params["frequency_scale"] * share * target_frequency(params) / fastest
+
+
+@case
+async def lasting_loss(dut, record):
+    """A 30 % step that the band wins back starts no search. A drift out of every
+    band starts a new search within the timeout, and band_fail when it fails."""
+    params = corner_params("tt")
+    loop, taken = await lock_from_reset(dut, record, params, "lasting")
+    if taken is None:
+        return
+    await loop.run(2 * WINDOW)
+    band = loop.outputs["band"]
+    first = params["frequency_scale"]
+    last = every_band_slow(params)
+
+    # loss won back in the band
+    start = len(loop.history)
+    loop.set_scale(STEP * first)
+    await loop.run((TIMEOUT_RESET + 4) * WINDOW)
+    tail = loop.history[start:]
+    lost = first_cycle(tail, lambda o: o["locked"] == 0)
+    record.check(lost is not None, "step: locked cleared")
+    if lost is not None:
+        back = first_cycle(tail, is_locked, lost)
+        record.check(back is not None and back - lost < TIMEOUT_RESET * WINDOW,
+                     f"step: lock declared again within the timeout ({back and back - lost} cycles)")
+    record.check(all(o["state"] == STATES["closed"] and o["pfd_en"] == 1 and o["band"] == band for o in tail),
+                 f"step: no new search, band {band} kept")
+
+    # The scale drifts over eight windows to where no code reaches the target.
+    start = len(loop.history)
+    drift = 8 * WINDOW
+    for step in range(1, drift + 1):
+        loop.set_scale(STEP * first + (last - STEP * first) * step / drift)
+        await loop.step()
+    record.figures["lasting_scale"] = round(last, 5)
+    limit = TIMEOUT_RESET * WINDOW + SETTLE + SEARCH_CYCLES + 2 * TIMEOUT_RESET * WINDOW + SETTLE + 2 * WINDOW
+    await loop.run_until(lambda o: o["band_fail"] == 1, limit)
+    tail = loop.history[start:]
+    lost = first_cycle(tail, lambda o: o["locked"] == 0)
+    record.check(lost is not None, "drift: locked cleared")
+    if lost is None:
+        return
+    again = new_searches(tail, lost)
+    record.check(len(again) == 1, f"drift: one new search ({len(again)})")
+    if again:
+        waited = again[0] - lost
+        record.figures["lasting_search_after_us"] = round(us(waited, params), 3)
+        record.check((LOCK_WINDOWS + 1) * WINDOW <= waited <= TIMEOUT_RESET * WINDOW,
+                     f"drift: new search {waited} cycles after the loss, within the timeout of "
+                     f"{TIMEOUT_RESET * WINDOW} and after {LOCK_WINDOWS + 1} windows")
+        outputs = tail[again[0]]
+        record.check(outputs["hold"] == 1 and outputs["pfd_en"] == 0 and outputs["pd"] == 0
+                     and outputs["band"] == 4,
+                     "drift: hold raised, detector off, bias on and the first trial code at the new search")
+        record.check(any(o["state"] == STATES["count"] for o in tail[again[0]:]), "drift: the band counted again")
+    failed = first_cycle(tail, lambda o: o["band_fail"] == 1, lost)
+    record.check(failed is not None, f"drift: band_fail raised within {limit} cycles of the drift's end")
+    if failed is None or not again:
+        return
+    record.figures["lasting_fail_us"] = round(us(failed - again[0], params), 3)
+    record.check(all(o["locked"] == 0 for o in tail[lost:]), "drift: lock not declared again")
+    await loop.run(4 * WINDOW)
+    record.check(all(o["pfd_en"] == 0 and o["hold"] == 1 and o["band_fail"] == 1
+                     for o in loop.history[-4 * WINDOW:]), "drift: detector off, vctrl held, band_fail kept")
+    status = await loop.read(ADDR_STATUS)
+    record.check(status == STATUS_SEARCH_DONE | STATUS_LOST_LOCK | STATUS_BAND_FAIL,
+                 f"drift: STATUS reads search_done, lost_lock and band_fail (0x{status:02x})")
+
+
+@case
+async def slip_every_16(dut, record):
+    """Slips every 16 cycles for longer than the timeout, each won back by the
+    loop, so that every window still reads 64."""
+    params = corner_params("tt")
+    loop, taken = await lock_from_reset(dut, record, params, "slips")
+    if taken is None:
+        return
+    await loop.run(2 * WINDOW)
+    band = loop.outputs["band"]
+
+    start = len(loop.history)
+    for cycle in range(STORM_WINDOWS * WINDOW):
+        if cycle % SLIP_EVERY == 0:
+            loop.plant.inject_slip(1)
+        await loop.step()
+    stop = len(loop.history)
+    await loop.run((LOCK_WINDOWS + 4) * WINDOW)
+
+    history = loop.history
+    windows = [sum(o["edges"] for o in history[i:i + WINDOW]) for i in range(start, stop, WINDOW)]
+    chatter = rises(history, start, stop)
+    high = sum(o["locked"] for o in history[start:stop]) / (stop - start)
+    record.figures["slips_windows"] = windows
+    record.figures["slips_locked_rises"] = len(chatter)
+    record.figures["slips_locked_high_pct"] = round(100 * high, 1)
+    record.check(all(abs(count - WINDOW) <= 1 for count in windows),
+                 f"slips won back, every window within one count of 64 ({windows})")
+    record.check(history[start + 2 * SLIP_EVERY]["locked"] == 0, "locked cleared by the first slips")
+    record.check(not chatter, f"locked does not rise while the ring slips ({len(chatter)} rises)")
+    spoilt = locks_over_slips(history, params)
+    record.check(not spoilt, f"no lock declared over a window with a slip (at cycles {spoilt})")
+    back = first_cycle(history, is_locked, stop)
+    record.check(back is not None and back - stop <= (LOCK_WINDOWS + 2) * WINDOW,
+                 f"lock declared again within {LOCK_WINDOWS + 2} windows of the last slip "
+                 f"({back and back - stop} cycles)")
+    record.check(all(o["state"] == STATES["closed"] and o["pfd_en"] == 1 and o["band"] == band
+                     for o in history[start:]), f"no new search, band {band} kept")
+    status = await loop.read(ADDR_STATUS)
+    record.check(status & STATUS_LOST_LOCK != 0, f"lost_lock set (STATUS 0x{status:02x})")
+
+
+@case
+async def jittered_lock(dut, record):
+    """Divider edges 10 ps either side of the reference edge at random."""
+    params = corner_params("tt")
+    loop, taken = await lock_from_reset(dut, record, params, "jitter", jitter_ps=JITTER_PS)
+    if taken is None:
+        return
+    record.check(us(taken, params) <= LOCK_BUDGET_US,
+                 f"jitter: locked {us(taken, params):.3f} us after reset release, within {LOCK_BUDGET_US} us")
+    start = len(loop.history)
+    await stays_locked(record, loop, "jitter")
+    offsets = loop.rise_offsets(start)
+    early = sum(1 for offset in offsets if offset < 0)
+    record.figures["jitter_rise_ps"] = [min(offsets), max(offsets)] if offsets else []
+    record.figures["jitter_early_share"] = round(early / len(offsets), 3) if offsets else None
+    record.check(offsets and 0.2 < early / len(offsets) < 0.8
+                 and max(abs(offset) for offset in offsets) <= JITTER_PS + 5,
+                 "jitter: divider rises on both sides of the reference edge, within 15 ps of it")
+    record.check(len(new_searches(loop.history)) == 0 and loop.outputs["band_fail"] == 0
+                 and all(o["pfd_en"] == 1 for o in loop.history[start:]),
+                 "jitter: no new search, no retry")
 
 
 # ---- Largest LOCKCFG ----------------------------------------------------------------------
@@ -402,7 +611,7 @@ async def registers(dut, record):
         record.check(read == value, f"address {address} reads 0x{read:02x} after reset, 0x{value:02x} due")
 
     # write and read back
-    for address, written, value in ((ADDR_LOCKCFG, 0x35, 0x35), (ADDR_LOCKCFG, 0xff, 0x7f),
+    for address, written, value in ((ADDR_LOCKCFG, 0x35, 0x05), (ADDR_LOCKCFG, 0xff, 0x0f),
                                     (ADDR_TIMEOUT, 0xa5, 0xa5), (ADDR_TIMEOUT, TIMEOUT_RESET, TIMEOUT_RESET),
                                     (ADDR_LOCKCFG, LOCKCFG_RESET, LOCKCFG_RESET),
                                     (ADDR_CTRL, 0x29, 0x29), (ADDR_CTRL, 0x01, 0x01)):
