@@ -51,6 +51,7 @@ set lint_issues [llength [regexp -all -inline -line {^%(?:Warning|Error)[-:]} $o
 if {$status && $lint_issues == 0} { bench::fail "lint: verilator failed without a message" }
 foreach line [regexp -all -inline -line {^%(?:Warning|Error)[-:].*$} $output] { bench::note "lint: $line" }
 bench::note "lint: $lint_issues warnings and errors"
+bench::cpu_step lint
 
 # ---- Synthesis latch check ---------------------------------------------------
 
@@ -74,6 +75,7 @@ if {$flops == 0} { bench::fail "synthesis: no flip-flops in the statistics, whic
 set loops [llength [regexp -all -inline -line {^Warning: found logic loop} $output]]
 bench::note "synthesis: $flops flip-flops, $latches latches, $loops logic loop warnings"
 incr latches $loops
+bench::cpu_step synthesis
 
 # ---- Logic bench on the plant ----------------------------------------------------
 
@@ -84,6 +86,7 @@ if {![dict exists $found failures] || ![string is integer -strict [dict get $fou
     bench::fail "cases: no failure count"
 }
 set case_failures [dict get $found failures]
+bench::cpu_step cases
 
 # ---- Reset test in Icarus ----------------------------------------------------------
 
@@ -97,9 +100,11 @@ set found [bench::figures [string trim $output] reset_test.sv]
 if {![dict exists $found unknown] || ![string is integer -strict [dict get $found unknown]]} {
     bench::fail "reset test: no count of unknown outputs"
 }
+bench::cpu_step reset_test
 
 # ---- Figures ---------------------------------------------------------------------
 
 set failures [expr {$lint_issues + $latches + $case_failures}]
 bench::note "failures: $lint_issues lint, $latches latches, $case_failures bench checks"
+bench::note "cpu: total [bench::cpu_seconds] s"
 bench::report [dict create failures $failures unknown [dict get $found unknown]]

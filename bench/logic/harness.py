@@ -19,7 +19,6 @@ if str(ROOT) not in sys.path:
 from model.plant import Plant  # noqa: E402
 
 TRIAL_WAIT = 16
-STATES     = {"off": 0, "wake": 1, "settle": 2, "count": 3, "closed": 4, "retry": 5, "fail": 6}
 
 ADDR_CTRL    = 0
 ADDR_STATUS  = 1

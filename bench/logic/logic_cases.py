@@ -5,8 +5,9 @@
 import re
 
 from harness import (ADDR_BAND, ADDR_COUNT, ADDR_CTRL, ADDR_LOCKCFG, ADDR_STATUS, ADDR_TIMEOUT,
-                     ROOT, STATES, STATUS_BAND_FAIL, STATUS_LOCKED, STATUS_LOST_LOCK,
+                     ROOT, STATUS_BAND_FAIL, STATUS_LOCKED, STATUS_LOST_LOCK,
                      STATUS_SEARCH_DONE, TRIAL_WAIT, Loop, Plant, case, plant_path, us)
+from history import STATES, locks_over_slips, new_searches, rises
 from plant_figures import WINDOW, expected_band, load_params, preset_counts, ring_frequency
 
 # ---- Settings ------------------------------------------------------------------
@@ -372,40 +373,6 @@ async def single_slip(dut, record):
 
 # ---- Recovery and slips -------------------------------------------------------------------
 
-def new_searches(history, start=0):
-    """History indices at which the sequence starts again from the closed loop."""
-    return [index for index in range(max(start, 1), len(history))
-            if history[index]["state"] == STATES["wake"] and history[index - 1]["state"] == STATES["closed"]]
-
-
-def rises(history, start=0, stop=None):
-    stop = len(history) if stop is None else stop
-    return [index for index in range(max(start, 1), stop)
-            if history[index]["locked"] == 1 and history[index - 1]["locked"] == 0]
-
-
-def slipped_cycles(history, params):
-    """Reference cycles whose span from the falling reference edge before to the
-    one after holds other than one rise of the plant's divider output.
-
-    In lock the rise sits near the rising reference edge, where a count per
-    reference period reads 0 or 2 for a shift of a picosecond, so the spans are
-    taken between falling edges."""
-    half = 0.5 / params["f_ref_hz"]
-    counts = [0] * (len(history) + 1)
-    for index, outputs in enumerate(history):
-        for edge in outputs["edge_s"]:
-            counts[index + (1 if edge >= half else 0)] += 1
-    return [index for index in range(1, len(history)) if counts[index] != 1]
-
-
-def locks_over_slips(history, params, windows=LOCK_WINDOWS):
-    """Rises of locked whose lock windows, as the logic sees them, hold a slipped cycle."""
-    slips = slipped_cycles(history, params)
-    return [rise for rise in rises(history)
-            if any(rise - windows * WINDOW + SEEN_AFTER <= slip <= rise - SEEN_AFTER for slip in slips)]
-
-
 def every_band_slow(params, share=0.8):
     """Frequency scale at which the fastest code at its fastest runs `share` of the target."""
     fastest = max(fastest_frequency(params, band) for band in range(8))
@@ -510,7 +477,7 @@ async def slip_every_16(dut, record):
                  f"slips won back, every window within one count of 64 ({windows})")
     record.check(history[start + 2 * SLIP_EVERY]["locked"] == 0, "locked cleared by the first slips")
     record.check(not chatter, f"locked does not rise while the ring slips ({len(chatter)} rises)")
-    spoilt = locks_over_slips(history, params)
+    spoilt = locks_over_slips(history, params["f_ref_hz"], LOCK_WINDOWS, WINDOW, SEEN_AFTER)
     record.check(not spoilt, f"no lock declared over a window with a slip (at cycles {spoilt})")
     back = first_cycle(history, is_locked, stop)
     record.check(back is not None and back - stop <= (LOCK_WINDOWS + 2) * WINDOW,
