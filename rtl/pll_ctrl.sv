@@ -168,13 +168,11 @@ module pll_ctrl #(
     assign window_distance = window_count < TARGET ? TARGET - window_count : window_count - TARGET;
     assign count_saturated = window_count > 10'd255 ? 8'hff : window_count[7:0];
 
-    // slip detector
-
-    // The counter moves on the falling edge of fb_clk, which in lock sits half
-    // a reference period from the rising edge that samples it, so a locked
-    // loop adds exactly one count a cycle and jitter at the aligned edges
-    // never reaches the sample. A window is clean only if no cycle of it
-    // slipped, even a slip won back before the window ends.
+    // A slip is a cycle in which the count since the window began differs
+    // from the cycles since. The counter moves on the falling edge of fb_clk,
+    // which in lock sits half a reference period from the rising edge that
+    // samples it, so jitter at the aligned edges never reaches the sample. A
+    // window is clean only if no cycle of it slipped, even one won back later.
     assign slip_error = window_count - COUNT_WIDTH'(timer) - COUNT_WIDTH'(1);
     assign slipped    = slip_error != '0;
     assign clean_end  = window_clean && !slipped;
