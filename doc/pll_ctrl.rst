@@ -11,9 +11,9 @@ Control logic
 pll_ctrl is the SystemVerilog control logic of the PLL, clocked by the
 250 MHz reference. It powers up the bias, waits for the bias and the vctrl
 preset to settle, searches the band by counting the divider output against
-the reference, closes the loop and watches it for lock and loss of lock.
-After reset the sequence starts by itself, so lock from reset needs no
-register write. The source is in rtl/ with one module a file: pll_ctrl, the
+the reference, closes the loop and watches it for lock and loss of lock. A
+loss that lasts brings a new search. After reset the sequence starts by
+itself, so lock from reset needs no register write. The source is in rtl/ with one module a file: pll_ctrl, the
 reset synchroniser reset_sync, the feedback counter fb_counter and the Gray
 synchroniser gray_sync.
 
@@ -64,9 +64,8 @@ Addr  Name      Bits   Field            Reset   Meaning
 1     STATUS    3      band_fail        0       No band locked, same as the band_fail port
 2     BAND      2:0    band             000     Band code in use, same as the band port
 3     COUNT     7:0    count            0       Feedback count of the last window, held at 255
-4     LOCKCFG   3:0    lock_windows     4       Windows in tolerance to declare lock, 0 acts as 1
-4     LOCKCFG   6:4    tolerance        1       Lock tolerance in counts
-5     TIMEOUT   7:0    timeout          8       64-cycle windows from closing to lock, 0 acts as 1
+4     LOCKCFG   3:0    lock_windows     4       Clean windows in a row to declare lock, 0 acts as 1
+5     TIMEOUT   7:0    timeout          8       64-cycle windows allowed for lock, 0 acts as 1
 ====  ========  =====  ===============  ======  ============================================
 
 band_override and band_value are read when the sequence starts, so a new
@@ -74,12 +73,19 @@ value needs a restart. LOCKCFG and TIMEOUT act at once. BAND reads 100 from
 the first cycle of the sequence, because the start-up wait already runs in
 the first trial code.
 
+LOCKCFG has no tolerance field. A lock window must be free of slips, and a
+window without a slip counts exactly 64, so a tolerance on the count would
+have nothing left to judge. Bits 6 to 4 read zero.
+
 TIMEOUT counts 64-cycle windows rather than reference cycles. An 8-bit count
 of reference cycles would end at 255, shorter than four lock windows, so the
-timeout would always come first. Its reset value of 8 windows covers the
-default four lock windows with as many again for pull-in, and keeps a lock
-that needs the retry within 10 us. A larger LOCKCFG needs TIMEOUT raised
-with it; 24 windows cover the largest (15 windows) with room for pull-in.
+timeout would always come first. The same value bounds the first lock after
+the loop closes and the return of lock after a loss (sections 4 and 5). Its
+reset value of 8 windows covers the default four lock windows, one window
+more for a loss that falls inside a window, and three for pull-in, and it
+keeps a lock that needs the retry within 10 us. A larger LOCKCFG needs
+TIMEOUT raised with it; 24 windows cover the largest (15 windows) with room
+for pull-in.
 
 3 Sequence
 ----------
@@ -95,6 +101,7 @@ Start-up wait         0   1     0       100                 SETTLE_CYCLES (480)
 Trials, three         0   1     0       trial code          16 + 64 each
 Kept code, neighbour  0   1     0       each in turn        16 + 64 each
 Closed loop           0   0     1       chosen code         until locked or timed out
+Lasting loss          0   1     0       100 or forced       start-up wait and search again
 Retry wait            0   1     0       other code          SETTLE_CYCLES
 Closed loop, retry    0   0     1       other code          until locked or timed out
 Band failure          0   1     0       other code          until restart
@@ -129,42 +136,59 @@ release, 480 of the start-up wait, 400 of search and four windows.
 -----------------------
 
 Once the loop is closed, the feedback count is taken over back-to-back
-64-cycle windows. Each window's count, less 64, is added to a running slip
-total that is never cleared. Lock is declared after lock_windows windows in
-a row whose count is within the tolerance of 64 and over which the slip
-total has moved by no more than the tolerance. A window that fails either
-test starts the row again.
+64-cycle windows and checked for slips in every reference cycle. A cycle
+slips when the count since its window began differs from the reference
+cycles since, and a window is clean when none of its cycles slipped, so a
+slip that the loop wins back inside the window still spoils it. Lock is
+declared after lock_windows clean windows in a row. A window that is not
+clean starts the row again.
 
-Once locked, the slip total is followed every reference cycle, and locked is
-cleared and lost_lock set as soon as it moves by one count from its value at
-lock. A window off by two counts or more moves it too. The count is exact in
-lock, because the feedback counter advances on the falling edge of fb_clk,
-which in lock sits half a reference period away from the edge that samples
-it, so one count is one slipped cycle. A loop that slips one cycle and wins
-it back a few cycles later is caught, although every window then reads 64.
-A ring that runs slow at the end of its range is caught at its first slipped
-cycle, although each window reads within one count of 64.
+The count is exact in lock, because the feedback counter advances on the
+falling edge of fb_clk, which in lock sits half a reference period away from
+the edge that samples it, so one count is one slipped cycle. A count of the
+rising edges of fb_clk taken on the rising edge of ref_clk would read 0, 1
+or 2 in a cycle under ordinary jitter, since both edges are aligned in lock,
+and a slip rule on it would keep a good loop from lock.
 
-After a loss the logic keeps the loop closed and declares lock again by the
-same rule as before, with no timeout. lost_lock stays set until a one is
-written to it.
+Once locked, the same check runs every cycle, and locked is cleared and
+lost_lock set at the first slipped cycle. A window then starts from that
+cycle. A loop that slips one cycle and wins it back a few cycles later is
+caught, and so is a ring that runs slow at the end of its range, at its
+first slipped cycle. After a loss the logic keeps the loop closed and
+declares lock again by the same rule, within the timeout of section 5.
+lost_lock stays set until a one is written to it.
 
 5 Timeout and band failure
 --------------------------
 
 Lock must be declared within TIMEOUT windows of the loop closing. If it is
-not, the logic raises hold, lowers pfd_en,
-switches to the other code of the counted pair, waits SETTLE_CYCLES for
-vctrl to return to the preset and closes the loop again. If that attempt
-also times out, band_fail is set, the detector stays disabled and vctrl is
-held at the preset with the bias on, until a restart. With band_override
-there is no other code, so the first timeout sets band_fail.
+not, the logic raises hold, lowers pfd_en, switches to the other code of the
+counted pair, waits SETTLE_CYCLES for vctrl to return to the preset and
+closes the loop again. If that attempt also times out, band_fail is set, the
+detector stays disabled and vctrl is held at the preset with the bias on,
+until a restart. With band_override there is no other code, so the first
+timeout sets band_fail.
+
+After a loss of lock, lock must be declared again within TIMEOUT windows,
+counted from the cycle of the loss. If it is not, the band no longer holds
+the ring, as after a drift of temperature, and the logic starts the sequence
+again from the start-up wait with the bias on, as a restart does (section
+6). It searches the band, closes the loop and, if neither code locks, sets
+band_fail as above. The logic also
+keeps a balance of the cycles gained less the cycles lost since the loss.
+A slipped cycle that brings the balance back to zero shows a loop at
+frequency in its band that wins its slips back, and at the end of its
+window the timeout starts again, since a new search could not help. A ring
+that cannot reach the target loses cycles in one direction only, so its
+balance never returns to zero.
 
 With TIMEOUT at its reset value the longest path from reset to band_fail is
 2387 reference cycles (9.55 us). A lock that needs the retry closes the loop
 on the other code 1875 cycles (7.50 us) after reset release and, with four
 lock windows, is declared after 2131 cycles (8.52 us) plus its pull-in. The
-normal path locks on the first code.
+normal path locks on the first code. A lasting loss of lock brings the new
+search 512 cycles (2.05 us) after the loss, and band_fail at most 2384
+cycles (9.54 us) after that.
 
 6 Restart, enable and override
 ------------------------------
@@ -188,6 +212,18 @@ reference domain, so a sample taken while the counter moves is off by at
 most one count. Window counts are differences of these samples, and the
 sampling delay is the same at both ends of a window.
 
+The slip detector reads the same synchronised count in every reference
+cycle, so it needs no crossing of its own. The Gray register changes on the
+falling edge of fb_clk, which in lock comes half a reference period, 2 ns,
+away from the rising edge of ref_clk that captures it in the first
+synchroniser stage. The sample therefore never falls while the count moves,
+and jitter of tens of picoseconds at the aligned edges cannot change it. A
+sample can fall on a moving count only when the falling edge of fb_clk is
+near the rising edge of ref_clk, a phase error near half a period, and it
+then reads as a slip and its recovery on the next cycle, which a loop in
+that state has earned anyway. A slip reaches the check two to three
+reference cycles after the edge that was lost.
+
 rst_n resets both domains asynchronously. Each domain releases through two
 flip-flops of its own: ref_clk's rising edge for the reference domain and
 fb_clk's falling edge for the counter. The counter stays in reset until the
@@ -201,7 +237,8 @@ crosses clock domains and must be constrained as asynchronous.
 bench/logic.tcl runs four checks and prints two figures, failures and
 unknown, as the logic bench. Its failures are the lint warnings and errors,
 the latches and logic loops found in synthesis and the failed checks of the
-cocotb cases. make logic runs it outside signoff in build/logic.
+cocotb cases. It logs the CPU seconds of each check and their total. make
+logic runs it outside signoff in build/logic.
 
 =================  ==========================================================
 Check              Method
@@ -216,9 +253,13 @@ The cases close pll_ctrl around the per-cycle plant of model/plant.py, one
 reference period a step, with each corner's parameters from
 tests/cases/plant_tt.json, plant_ss.json and plant_ff.json. The harness
 drives the divider's rising edges where the plant puts them and its falling
-edges half a divider period later. Each case counts its failed checks, a
-case that stops counts one more, and the bench adds them up. The cases are
-listed in this table.
+edges half a divider period later. For jittered_lock it moves each rising
+edge 10 ps earlier or later at random, with a fixed seed, and since an edge
+cannot be placed in a period already simulated it also delays every edge by
+one reference period. The edges then fall on both sides of the reference
+edge, from 12 ps before it to 8 ps after it in lock. Each case counts its
+failed checks, a case that stops counts one more, and the bench adds them
+up. The cases are listed in this table.
 
 =====================  =========================================================
 Case                   What it shows
@@ -229,8 +270,16 @@ boundary_slow_side     Target a fifth of a code step from the slower code
 keep_code_000          Every code slow, 000 kept without a trial of its own
 keep_code_111          Every code fast, 111 kept
 no_band_locks          One retry on the neighbour, then band_fail, no hang
-slow_ring_at_limit     A ring drifting slow at the end of its range loses lock
+slow_ring_at_limit     A ring drifting slow at the end of its range loses lock,
+                       and a new search locks a faster code (TIMEOUT 24)
 single_slip            One slipped cycle clears locked, and lock returns
+lasting_loss           A 30 % step won back in the band starts no search, and a
+                       drift out of every band brings a new search within the
+                       timeout and then band_fail
+slip_every_16          A slip every 16 cycles, each won back, for 12 windows
+                       declares no lock and starts no search
+jittered_lock          Feedback 10 ps either side of the reference edge locks
+                       within 5 us, with no lost_lock and no new search
 largest_lockcfg        15 lock windows, first window spoilt, reset TIMEOUT
 registers              Reset values, read back, read-only fields, lost_lock
 band_override          Forced band, no search, closing after the wait alone
@@ -241,7 +290,15 @@ The plant holds a ring that is slow at its limit in lock on its proportional
 pump, with a static phase error, until the deficit passes a threshold, and
 then slips by a few percent at once. slow_ring_at_limit therefore drifts the
 frequency scale to the slowest steady slip that the plant shows, found by
-bisection on the plant alone, which is 2.5 % with plant_tt.json.
+bisection on the plant alone, which is 1.7 % with plant_tt.json. At that
+scale the faster code pulls in from the preset to near the floor of vctrl,
+which takes longer than the reset TIMEOUT allows, so the case raises TIMEOUT
+to 24 windows.
+
+slip_every_16 finds the plant's slips by counting the divider's rises
+between falling reference edges (bench/logic/history.py), away from the
+aligned edges as the logic does, and fails every rise of locked whose lock
+windows hold a slip.
 
 The reset test (bench/logic/reset_test.sv) starts pll_ctrl with no initial
 values, asserts reset with the clocks stopped, runs both clocks, releases
@@ -282,7 +339,9 @@ again, and when a figure cannot be read. In a run of the bench through
 signoff sim at commit 8c8c539 the loop locked 4.554 us after reset release
 in band 2, where the plant gives 4.548 us and band 2, and settled at 4.0 GHz
 with vctrl at 0.41508 V. The run took 37 CPU s, of which the transient took
-14 s. A run at a 5 ps maximum step gave the same lock time.
+14 s. A run at a 5 ps maximum step gave the same lock time. With the lock
+rule of section 4, make cosim at commit c9c9a71 gave the same lock time,
+band and vctrl, with locked held to the end of the run, in 34 CPU s.
 
 tests/faults/band_search.patch is a deliberate test bug that reverses the
 comparison of the band search. On a copy with the patch applied the cases

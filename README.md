@@ -463,7 +463,7 @@ cycles after the enable, as power_mw is, at the nominal supply. The split
 is given in the datasheet, section 6.2.
 
 The logic bench (`bench/logic.tcl`) lints pll_ctrl with Verilator, checks
-its Yosys synthesis for latches, runs fourteen self-checking cocotb cases on
+its Yosys synthesis for latches, runs seventeen self-checking cocotb cases on
 the plant with the parameter sets of `tests/cases/plant_tt.json`, `_ss` and
 `_ff` (copied from model bench runs), and runs the Icarus reset test.
 
