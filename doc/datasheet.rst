@@ -154,9 +154,8 @@ Addr  Name      Bits   Field            Reset   Meaning
 1     STATUS    3      band_fail        0       No band locked, same as the band_fail port
 2     BAND      2:0    band             000     Band code in use, same as the band port
 3     COUNT     7:0    count            0       Feedback count of the last window, held at 255
-4     LOCKCFG   3:0    lock_windows     4       Windows in tolerance to declare lock, 0 acts as 1
-4     LOCKCFG   6:4    tolerance        1       Lock tolerance in counts
-5     TIMEOUT   7:0    timeout          8       64-cycle windows from closing to lock, 0 acts as 1
+4     LOCKCFG   3:0    lock_windows     4       Clean windows in a row to declare lock, 0 acts as 1
+5     TIMEOUT   7:0    timeout          8       64-cycle windows allowed for lock, 0 acts as 1
 ====  ========  =====  ===============  ======  ============================================
 
 band_override and band_value are read when the sequence starts, so a new
@@ -524,8 +523,12 @@ unscaled pair carries an eighth of that, so the figure of a seed moved by
 ~~~~~~~~
 
 Lock from reset takes the start-up wait of 480 cycles, sized from the ss
-start-up and preset tap, the search and four lock windows, since the loop
-pulls in within the first window at every corner. The transistor loop at
+start-up and preset tap, the search and four clean lock windows. A window
+holding a slip is not clean, and on the model bench's parameters the first
+closed window holds one won back at every corner, so lock comes one window
+later, 4.804 us (lock_from_reset.py at 0dd5bde on the model parameters of the
+CI run of 0e1c739). A loss of lock that lasts TIMEOUT windows starts the
+search again, and band_fail follows when that search ends without lock. The transistor loop at
 each corner is judged by two runs. The settling run, with a behavioural ring
 and divider fitted to that corner's block measurements and every other block
 on transistors, settles from a phase error of about 240 ps and gives the
@@ -1071,12 +1074,6 @@ The open items are given in this table.
        ss kept the ring running but had not reached lock when they were
        stopped, so no lock time is recorded (make pullin on the cells of
        d4120ca).
-   * - ctrl_recovery
-     - A loss of lock that the band cannot win back leaves pll_ctrl closed
-       and unlocked with no new search or band_fail, and slips won back
-       inside a lock window make locked rise and fall while lost_lock stays
-       set (logic bench plant at tt, cases run on f0cbf03). The repair and
-       its cases are still to come.
    * - large_step
      - Beyond the one-shot's limit (314 ps at tt, 165 ps at ff) the loop
        loses its damping. The whole transistor loop at tt read a settling

@@ -559,9 +559,14 @@ benches. The others stay open on the pending list.
        the loop wins back makes locked rise and fall while lost_lock
        stays set.
      - medium
-     - None yet. Slips are to be detected away from the aligned edges,
-       and a lasting loss is to start a new search.
-     - Pending entry ctrl_recovery.
+     - Lock is declared only over windows with no slip, read from the
+       feedback counter that moves on the falling edge of fb_clk, away from
+       the aligned edges; a loss that lasts TIMEOUT windows, restarted by
+       each slip won back, starts the search again and band_fail follows a
+       failed search (failure notes 6.4 to 6.8).
+     - Logic bench cases lasting_loss, slip_every_16 and jittered_lock
+       (make logic at 0dd5bde, 0 failures, where the pll_ctrl of f0cbf03
+       fails 8 checks).
    * - R-26
      - Beyond the one-shot's limit (314 ps at tt, 165 ps at ff) the loop
        loses its damping: the whole transistor loop at tt overshoots a

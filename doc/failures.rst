@@ -1273,6 +1273,40 @@ cause found and the fix made. The run that showed it is named.
    Verilator's lint with -Wall had passed it. The declaration was moved
    up, and the logic bench runs both tools.
 
+6.4 Slips won back inside a window let the lock chatter
+   With a slip every 16 reference cycles that the loop won back each time,
+   every window counted 64, so lock was declared over slipped windows and
+   lost at the next slip. locked rose twice in 12 windows and was high
+   2.6 % of the time (case slip_every_16 on the pll_ctrl of f0cbf03). Lock
+   is now declared only over windows in which no cycle slipped (make logic
+   at 0dd5bde).
+
+6.5 A lasting loss left the loop closed and unlocked
+   A ring drifted out of every band after lock held vctrl at its floor with
+   no timeout, search or band_fail, because the timeout was disarmed at lock
+   (case lasting_loss on the pll_ctrl of f0cbf03). A loss that lasts TIMEOUT
+   windows now starts the sequence again, and band_fail follows 2384 cycles
+   after the new search (make logic at 0dd5bde).
+
+6.6 A timeout counted only from the loss searched after slips won back
+   Two slips four windows apart, each won back, started a new search 512
+   cycles after the first, since the second came before lock returned
+   (registers case, working tree before 0dd5bde). Each slip that brings the
+   balance since the loss back to zero now restarts the timeout.
+
+6.7 A balance read at window ends missed slips won back across a boundary
+   In slip_every_16 the window grid starts at the loss, so every window
+   boundary fell between a slip and its recovery. The balance read -1 at
+   each end and a search started after eight windows. The balance is now
+   checked every cycle.
+
+6.8 The cases' slip count read at the aligned edge
+   Counting the plant's rises per reference period made a 5 % step look like
+   a slip pair, since a rise a picosecond either side of the reference edge
+   moves between periods. The cases now count rises between falling
+   reference edges (bench/logic/history.py), and the step was raised to
+   30 %, which slips for real.
+
 7 Logic in the loop
 -------------------
 
