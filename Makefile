@@ -60,6 +60,24 @@ ripple: netlist venv
 power_split: netlist venv
 	RIPPLE_FORM=power RIPPLE_STEP=5p tclsh scripts/run_bench.tcl ripple tt dir=build/run/power_split
 
+# ---- bias checks at tt, ss and ff, outside signoff -----------------------------------
+
+# BIAS_JOBS transients run side by side in each corner, at most 3. A corner
+# that misses a check or cannot run is recorded, the others still run, and
+# the target then fails.
+BIAS_JOBS ?= 3
+
+.PHONY: bias_checks
+bias_checks: netlist venv
+	@test "$(BIAS_JOBS)" -ge 1 -a "$(BIAS_JOBS)" -le 3 || { echo "BIAS_JOBS must be 1 to 3"; exit 1; }
+	status=0; for corner in tt ss ff; do \
+	    rm -f build/run/bias_$$corner/bias_figures.txt; \
+	    RING_JOBS=$(BIAS_JOBS) tclsh scripts/run_bench.tcl bias $$corner || status=1; \
+	done; \
+	$(PYTHON) model/biascheck.py table tt=build/run/bias_tt/bias_figures.txt ss=build/run/bias_ss/bias_figures.txt \
+	    ff=build/run/bias_ff/bias_figures.txt > build/run/bias_checks.md || exit 1; \
+	cat build/run/bias_checks.md; exit $$status
+
 # ---- transistor loop pull-in, outside CI ---------------------------------------------
 
 .PHONY: pullin
