@@ -26,18 +26,19 @@ set margin_limit  60.0
 set ripple        25e6
 set amplitude     0.005
 set partial_step  0.005
-set partial_stop  2e-9
+set partial_stop  1.5e-9
 set ripple_band   3
 set ripple_onset  4e-9
 set ripple_settle 10e-9
 set ripple_agree  0.2
 
-# The supply response may not grow past main's figure of each corner (worst
-# band, run_bench bias at f0a4010) by more than the spread of the partial
-# derivatives between runs.
-set supply_limit [dict create tt 0 ss 0 ff 0]
+# The worst band's supply response (MHz/mV) of the cells at f0a4010, from
+# run_bench bias at fa92916 on 2026-12-23, may grow by supply_spread at
+# most. The same cells gave figures 0.6 % apart from 2 ns and 3 ns rings.
+set supply_before [dict create tt 1.5487 ss 1.0283 ff 3.0315]
+set supply_spread 0.02
 
-if {![dict exists $supply_limit $bench::corner]} { bench::fail "no supply limit for corner $bench::corner" }
+if {![dict exists $supply_before $bench::corner]} { bench::fail "no supply figure for corner $bench::corner" }
 
 # ---- Tuning window and lock bias of every band --------------------------------
 
@@ -47,13 +48,20 @@ lassign [bench::window] low high bias_table
 bench::cpu_step window
 band_sweep $bias_script $low $high $bias_table 1 0
 set starts [bench::figures [bench::python tuning starts [file join $bench::dir tuning.csv]] starts]
+# A band that does not reach 4.0 GHz in its window is run at the window end
+# the held bench starts it from, and kept out of the lock figures.
 set locks {}
+set locking {}
 for {set band 0} {$band < 8} {incr band} {
     dict set locks $band [dict get $starts start_b$band]
     if {abs([dict get $starts start_ghz_b$band] - 4.0) > 1e-6} {
-        bench::note "band $band does not reach 4.0 GHz in its window, checked at vctrl [dict get $locks $band] V"
+        bench::note "band $band does not reach 4.0 GHz in its window, run at vctrl [dict get $locks $band] V"
+    } else {
+        lappend locking $band
     }
 }
+if {[llength $locking] == 0} { bench::fail "no band reaches 4.0 GHz in its window" }
+bench::note "bands locking at 4.0 GHz: $locking"
 bench::cpu_step tuning_points
 
 # ---- Offsets over the window --------------------------------------------------
@@ -255,7 +263,11 @@ if {$bench::corner eq "tt"} {
     lappend calls ripple_b$ripple_band [list batch_run ripple_b$ripple_band $deck $step $ripple_stop]
 }
 set results [run_calls $bias_script $calls]
-foreach {tag call} $calls { bench::note "$tag: [format %.1f [dict get $results $tag cpu_s]] s CPU" }
+set ripple_cpu 0.0
+foreach {tag call} $calls {
+    bench::note "$tag: [format %.1f [dict get $results $tag cpu_s]] s CPU"
+    if {[string match ripple_* $tag]} { set ripple_cpu [dict get $results $tag cpu_s] }
+}
 
 set supply {}
 set response {}
@@ -273,7 +285,12 @@ dict for {band vctrl} $locks {
         [dict get $slopes dvdd_ghz_per_v] [dict get $slopes dvbn_ghz_per_v] [dict get $slopes dvbp_ghz_per_v] \
         [dict get $found supply_mhz_per_mv] [dict get $found supply_ppm_per_mv]]
 }
-bench::cpu_step ring_partials
+
+# The ripple transient ran among the partial runs, so its own CPU is taken out.
+set now [bench::cpu_seconds]
+bench::note [format "cpu: ring_partials %.1f s" [expr {$now - $bench::cpu_mark - $ripple_cpu}]]
+if {$bench::corner eq "tt"} { bench::note [format "cpu: ripple_run %.1f s" $ripple_cpu] }
+set bench::cpu_mark $now
 
 if {$bench::corner eq "tt"} {
     set found [bench::figures [bench::python biascheck ripple $ripple_wave $ripple $amplitude \
@@ -295,15 +312,17 @@ proc worst_of {values {step worst}} {
 }
 
 set offsets [dict create replica {} vbp {}]
-dict for {band vctrl} $locks {
+set locking_supply {}
+foreach band $locking {
     foreach name {replica vbp} {
         dict set offsets $name $band [expr {1e3 * [dict get $levels ${name}_b$band]}]
     }
+    dict set locking_supply $band [dict get $supply $band]
 }
 set replica [worst_of [dict get $offsets replica]]
 set vbp [worst_of [dict get $offsets vbp]]
 set margin [worst_of $margins least]
-set response_worst [worst_of $supply]
+set response_worst [worst_of $locking_supply]
 set band [dict get $response_worst at]
 dict set summary lock_replica_mv   [dict get $replica worst]
 dict set summary lock_vbp_mv       [dict get $vbp worst]
@@ -322,8 +341,8 @@ if {[dict exists $summary ripple_mhz_per_mv] && abs([dict get $summary ripple_es
         / [dict get $summary ripple_mhz_per_mv] - 1) > $ripple_agree} {
     lappend failed "supply estimate off the transient check by more than [expr {100 * $ripple_agree}] %"
 }
-set limit [dict get $supply_limit $bench::corner]
-if {$limit > 0 && [dict get $summary supply_mhz_per_mv] > $limit} { lappend failed "supply_mhz_per_mv above $limit" }
+set limit [format %.4g [expr {[dict get $supply_before $bench::corner] * (1 + $supply_spread)}]]
+if {[dict get $summary supply_mhz_per_mv] > $limit} { lappend failed "supply_mhz_per_mv above $limit" }
 
 set total [bench::cpu_seconds]
 bench::note "cpu: total $total s"

@@ -244,6 +244,7 @@ TABLE_ROWS = [
     ("supply_mhz_per_mv", "Frequency per mV of vdd at 25 MHz, worst band (MHz/mV)", "{:.3f}"),
     ("supply_ppm_per_mv", "The same in ppm/mV", "{:.0f}"),
     ("ripple_mhz_per_mv", "Transient check at tt, band 3 (MHz/mV)", "{:.3f}"),
+    ("ripple_estimate_mhz_per_mv", "Estimate in the same band (MHz/mV)", "{:.3f}"),
     ("cpu_s", "CPU (s)", "{:.0f}"),
 ]
 

@@ -462,6 +462,37 @@ is in no group. Each group's power is averaged over the ten reference
 cycles after the enable, as power_mw is, at the nominal supply. The split
 is given in the datasheet, section 6.2.
 
+The bias bench (`bench/bias.tcl`) checks the replica bias in every band at
+tt, ss and ff, outside signoff (`make bias_checks`). It finds the tuning
+window and the lock bias of every band as the held bench does, from the
+tuning line through the ends and the middle of each window, and then makes
+three checks. A band that does not reach 4.0 GHz in its window is checked
+at the window end the held bench starts it from, and is kept out of the lock
+figures. The replica output and vbp must lie within 5 mV of vctrl at each
+band's lock vctrl, from an operating point of the bias with the ring at
+rest, and over the whole window, from the window sweep. The bias loop must
+keep 60 degrees of phase margin at each lock vctrl and at both ends of the
+window. Its loop gain is found by Middlebrook's double injection at vbn, in a
+copy of replica_bias whose amplifier output devices are split off vbn, from
+a voltage run and a current run of one AC sweep each, and the unity-gain
+frequency is given with the margin. The supply response is the ring's
+frequency deviation per mV of vdd at 25 MHz, with vctrl riding on vdd as C1
+holds it above the loop bandwidth. An AC run of the bias gives vbn and vbp
+against vdd at 25 MHz, and six loaded rings on forced vdd, vbn and vbp, 5 mV
+either side of the lock point, give the ring's partial derivatives in one
+1.5 ns transient for each band. Their sum is given in MHz/mV and ppm/mV, and
+its worst band must not exceed the figure of the present cells at that
+corner by more than 2 %. At tt a transient of band 3 on its own bias, with
+5 mV of ripple at 25 MHz on vdd, checks the estimate over one ripple period,
+and the two must agree within 20 %.
+
+The bench writes its figures to `bias_figures.txt` and `bias_table.md` in
+its run folder, and `make bias_checks` runs the three corners in turn and
+writes their table to `build/run/bias_checks.md`. A missed check, a corner
+that cannot run, a missing record or an unread line fails the target.
+BIAS_JOBS sets how many transients run side by side (3 unless set, at most
+3), and the log gives the CPU seconds of each step.
+
 The logic bench (`bench/logic.tcl`) lints pll_ctrl with Verilator, checks
 its Yosys synthesis for latches, runs fourteen self-checking cocotb cases on
 the plant with the parameter sets of `tests/cases/plant_tt.json`, `_ss` and
