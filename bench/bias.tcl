@@ -201,11 +201,15 @@ proc partial_deck {band} {
     set supplies {}
     set saves {}
     set waves {}
-    foreach name {vdd vbn vbp} {
+    set along [dict create supply [dict create vdd 1.0 vbn [dict get $levels vbn_re_b$band] vbp [dict get $levels vbp_re_b$band]] \
+        vbn [dict create vdd 0.0 vbn 1.0 vbp 0.0] vbp [dict create vdd 0.0 vbn 0.0 vbp 1.0]]
+    foreach name {supply vbn vbp} {
         foreach side {low high} sign {-1 1} {
             set copy ${name}_$side
             set values [dict create vdd $bench::vdd vbn [dict get $levels vbn_b$band] vbp [dict get $levels vbp_level_b$band]]
-            dict set values $name [expr {[dict get $values $name] + $sign * $partial_step}]
+            dict for {node share} [dict get $along $name] {
+                dict set values $node [expr {[dict get $values $node] + $sign * $share * $partial_step}]
+            }
             foreach node {vdd vbn vbp} {
                 append copies [format "%-12s %-12s 0  %.5f\n" V${node}_$copy ${node}_$copy [dict get $values $node]]
             }
@@ -274,15 +278,16 @@ set response {}
 dict for {band vctrl} $locks {
     set slopes [bench::figures [bench::python biascheck partials $partial_step {*}[dict get $partial_waves $band]] \
         "partials $band"]
-    set found [bench::figures [bench::python biascheck supply [dict get $slopes dvdd_ghz_per_v] \
+    set found [bench::figures [bench::python biascheck supply [dict get $slopes dsupply_ghz_per_v] \
         [dict get $slopes dvbn_ghz_per_v] [dict get $slopes dvbp_ghz_per_v] \
         [dict get $levels vbn_re_b$band] [dict get $levels vbn_im_b$band] \
         [dict get $levels vbp_re_b$band] [dict get $levels vbp_im_b$band] [dict get $slopes ring_ghz]] "supply $band"]
     dict set supply $band [dict get $found supply_mhz_per_mv]
     dict set response $band $found
-    bench::note [format "band %d at %.4f GHz: df/dvdd %.3f, df/dvbn %.3f, df/dvbp %.3f GHz/V;\
+    bench::note [format "band %d at %.4f GHz: df/dvdd %.3f, df/dvbn %.3f, df/dvbp %.3f GHz/V, in phase with vdd %.3f GHz/V;\
         supply response %.4f MHz/mV (%.1f ppm/mV)" $band [dict get $slopes ring_ghz] \
-        [dict get $slopes dvdd_ghz_per_v] [dict get $slopes dvbn_ghz_per_v] [dict get $slopes dvbp_ghz_per_v] \
+        [dict get $found dvdd_ghz_per_v] [dict get $slopes dvbn_ghz_per_v] [dict get $slopes dvbp_ghz_per_v] \
+        [dict get $slopes dsupply_ghz_per_v] \
         [dict get $found supply_mhz_per_mv] [dict get $found supply_ppm_per_mv]]
 }
 

@@ -156,12 +156,21 @@ def ring_partials(delta, waves):
 
 
 def supply_response(slopes, vbn_gain, vbp_gain):
-    """Frequency deviation in Hz per volt of vdd, from the ring's partial derivatives and the
-    bias node responses to vdd (complex, at the ripple frequency)."""
-    for name in ("vdd", "vbn", "vbp"):
+    """Frequency deviation in Hz per volt of vdd, and the ring's own partial derivative in vdd.
+
+    The slope named supply is taken along vdd with vbn and vbp moved by the real
+    parts of their responses to vdd (complex, at the ripple frequency), so it is the
+    in-phase part in one difference. The vdd, vbn and vbp terms nearly cancel in it,
+    and three separate differences would add their errors. The quadrature part
+    comes from the slopes in vbn and vbp.
+    """
+    for name in ("supply", "vbn", "vbp"):
         if name not in slopes:
             raise ValueError(f"no partial derivative in {name}")
-    return abs(slopes["vdd"] + slopes["vbn"] * complex(vbn_gain) + slopes["vbp"] * complex(vbp_gain))
+    vbn_gain, vbp_gain = complex(vbn_gain), complex(vbp_gain)
+    quadrature = slopes["vbn"] * vbn_gain.imag + slopes["vbp"] * vbp_gain.imag
+    own = slopes["supply"] - slopes["vbn"] * vbn_gain.real - slopes["vbp"] * vbp_gain.real
+    return abs(complex(slopes["supply"], quadrature)), own
 
 
 def frequency_deviation(t, plus, minus, ripple, start, stop):
@@ -263,7 +272,7 @@ def corner_table(runs):
 # ---- Command line ----------------------------------------------------------
 
 USAGE = ("usage: biascheck.py window DC.csv LOW HIGH | margin VOLTAGE.txt CURRENT.txt"
-         " | partials DELTA NAME=WAVE... | supply DVDD DVBN DVBP VBN_RE VBN_IM VBP_RE VBP_IM RING_GHZ"
+         " | partials DELTA NAME=WAVE... | supply DSUPPLY DVBN DVBP VBN_RE VBN_IM VBP_RE VBP_IM RING_GHZ"
          " | ripple WAVE HZ AMPLITUDE START STOP | worst NAME=VALUE... | least NAME=VALUE..."
          " | table CORNER=FIGURES...")
 
@@ -300,8 +309,9 @@ def main(arguments):
             print(f"ring_ghz = {mean / 1e9:.6g}")
         elif step == "supply" and len(arguments) == 9:
             values = [float(word) for word in arguments[1:]]
-            slopes = {"vdd": values[0] * 1e9, "vbn": values[1] * 1e9, "vbp": values[2] * 1e9}
-            response = supply_response(slopes, complex(values[3], values[4]), complex(values[5], values[6]))
+            slopes = {"supply": values[0] * 1e9, "vbn": values[1] * 1e9, "vbp": values[2] * 1e9}
+            response, own = supply_response(slopes, complex(values[3], values[4]), complex(values[5], values[6]))
+            print(f"dvdd_ghz_per_v = {own / 1e9:.6g}")
             print(f"supply_mhz_per_mv = {response * 1e-9:.5g}")
             print(f"supply_ppm_per_mv = {response * 1e-3 / (values[7] * 1e9) * 1e6:.5g}")
         elif step == "ripple" and len(arguments) == 6:

@@ -138,12 +138,14 @@ def test_garbled_loop_record_fails(cases, tmp_path):
 # ---- Supply response ---------------------------------------------------------
 
 def test_supply_response_combines_paths():
-    slopes = {"vdd": 10e9, "vbn": 40e9, "vbp": -30e9}
-    # 10 + 40 (0.5 + 0.1j) - 30 (0.6 - 0.2j) = 12 + 10j GHz/V
-    response = biascheck.supply_response(slopes, 0.5 + 0.1j, 0.6 - 0.2j)
+    # vdd 10, vbn 40, vbp -30 GHz/V with vbn/vdd 0.5 + 0.1j and vbp/vdd 0.6 - 0.2j:
+    # in phase 10 + 20 - 18 = 12, quadrature 4 + 6 = 10 GHz/V
+    slopes = {"supply": 12e9, "vbn": 40e9, "vbp": -30e9}
+    response, own = biascheck.supply_response(slopes, 0.5 + 0.1j, 0.6 - 0.2j)
     assert response == pytest.approx(math.hypot(12e9, 10e9))
+    assert own == pytest.approx(10e9)
     with pytest.raises(ValueError):
-        biascheck.supply_response({"vdd": 1.0, "vbn": 1.0}, 0.5, 0.5)
+        biascheck.supply_response({"vdd": 1.0, "vbn": 1.0, "vbp": 1.0}, 0.5, 0.5)
 
 
 def test_partials_sign_and_scale():

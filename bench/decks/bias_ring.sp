@@ -1,9 +1,10 @@
 * ----------------------------------------------------------------------------
 * bias_ring.sp  loaded rings on forced bias, one step apart
 * ----------------------------------------------------------------------------
-* Each pair differs from the lock point by a step either way in vdd, vbn or
-* vbp. All six rings run in one transient, so their start and time steps are
-* the same and the settling error cancels in each difference.
+* Each pair differs from the lock point by a step either way, in vbn, in vbp,
+* or in vdd with vbn and vbp moved by their in-phase responses to it. All six
+* rings run in one transient, so their start and time steps are the same and
+* the settling error cancels in each difference.
 .include {{header}}
 .include {{netlist}}
 {{kit}}

@@ -478,9 +478,13 @@ a voltage run and a current run of one AC sweep each, and the unity-gain
 frequency is given with the margin. The supply response is the ring's
 frequency deviation per mV of vdd at 25 MHz, with vctrl riding on vdd as C1
 holds it above the loop bandwidth. An AC run of the bias gives vbn and vbp
-against vdd at 25 MHz, and six loaded rings on forced vdd, vbn and vbp, 5 mV
-either side of the lock point, give the ring's partial derivatives in one
-1.5 ns transient for each band. Their sum is given in MHz/mV and ppm/mV, and
+against vdd at 25 MHz, and six loaded rings on forced vdd, vbn and vbp give
+the ring's partial derivatives in one 1.5 ns transient for each band. Two
+rings step 5 mV either side of the lock point in vbn, two in vbp, and two in
+vdd with vbn and vbp moved by the real parts of their responses. The last
+pair gives the in-phase response in one difference, because the terms of vdd
+and vbp nearly cancel and separate differences would add their errors. The
+response is given in MHz/mV and ppm/mV, and
 its worst band must not exceed the figure of the present cells at that
 corner by more than 2 %. At tt a transient of band 3 on its own bias, with
 5 mV of ripple at 25 MHz on vdd, checks the estimate over one ripple period,
