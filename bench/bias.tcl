@@ -32,10 +32,11 @@ set ripple_onset  4e-9
 set ripple_settle 10e-9
 set ripple_agree  0.2
 
-# The worst band's supply response (MHz/mV) of the cells at f0a4010, from
-# run_bench bias at fa92916 on 2026-12-23, may grow by supply_spread at
-# most. The same cells gave figures 0.6 % apart from 2 ns and 3 ns rings.
-set supply_before [dict create tt 1.5487 ss 1.0283 ff 3.0315]
+# The worst locking band's supply response (MHz/mV) of the cells at f0a4010,
+# from make bias_checks at b74576c on 2026-12-23, may grow by supply_spread
+# at most. Partial runs of 1.5 ns and 2 ns on the same cells differ by up to
+# 3 %, so the figures are only compared at the same run length.
+set supply_before [dict create tt 1.5016 ss 0.98174 ff 3.0007]
 set supply_spread 0.02
 
 if {![dict exists $supply_before $bench::corner]} { bench::fail "no supply figure for corner $bench::corner" }
@@ -48,6 +49,7 @@ lassign [bench::window] low high bias_table
 bench::cpu_step window
 band_sweep $bias_script $low $high $bias_table 1 0
 set starts [bench::figures [bench::python tuning starts [file join $bench::dir tuning.csv]] starts]
+
 # A band that does not reach 4.0 GHz in its window is run at the window end
 # the held bench starts it from, and kept out of the lock figures.
 set locks {}
