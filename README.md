@@ -144,6 +144,7 @@ The make targets are listed in this table.
 | `make routed_png` | Runs the flow bench keeping its run folder and draws `doc/pll_ctrl_routed.png` with klayout |
 | `make lanes CORNER=ss` | Runs the lanes bench at one corner outside signoff (30 seeds at ss, the seed without mismatch elsewhere) |
 | `make ripple` | Runs the ripple bench at tt outside signoff (RIPPLE_STEP sets the step, 2.5p unless set), in `build/run/ripple_tt_STEP/` |
+| `make bias_checks` | Runs the bias bench at tt, ss and ff outside signoff (BIAS_JOBS at once, at most 3) and writes `build/run/bias_checks.md` |
 | `make power_split` | Runs the loop in lock at tt with each block group on its own supply meter, outside CI, in `build/run/power_split/` |
 | `make pullin` | Runs the transistor loop from a ring 10 % slow and fast at tt and ss, outside CI, in `build/pullin/` |
 | `make plots` | Redraws the datasheet's tuning curves, lock transient and phase noise from the last bench runs |
