@@ -22,6 +22,7 @@ bench::note "run: bench/bias.tcl at $commit, [clock format [clock seconds] -form
 # ---- Settings ----------------------------------------------------------------
 
 set offset_limit  0.005
+set window_limit  0.010
 set margin_limit  60.0
 set ripple        25e6
 set amplitude     0.005
@@ -340,8 +341,11 @@ dict set summary supply_ppm_per_mv [dict get $response $band supply_ppm_per_mv]
 bench::note "least margin at [dict get $margin at], worst supply response in band $band"
 
 set failed {}
-foreach name {window_replica_mv window_vbp_mv lock_replica_mv lock_vbp_mv} {
-    if {abs([dict get $summary $name]) > 1e3 * $offset_limit} { lappend failed "$name beyond [expr {1e3 * $offset_limit}] mV" }
+# The window is where the replica stays within 10 mV of vctrl, so its ends are
+# held to that and the lock points to 5 mV.
+foreach {name limit} [list window_replica_mv $window_limit window_vbp_mv $window_limit \
+        lock_replica_mv $offset_limit lock_vbp_mv $offset_limit] {
+    if {abs([dict get $summary $name]) > 1e3 * $limit} { lappend failed "$name beyond [expr {1e3 * $limit}] mV" }
 }
 if {[dict get $summary margin_deg] < $margin_limit} { lappend failed "margin_deg below $margin_limit degrees" }
 if {[dict exists $summary ripple_mhz_per_mv] && abs([dict get $summary ripple_estimate_mhz_per_mv] \

@@ -471,7 +471,9 @@ three checks. A band that does not reach 4.0 GHz in its window is checked
 at the window end the held bench starts it from, and is kept out of the lock
 figures. The replica output and vbp must lie within 5 mV of vctrl at each
 band's lock vctrl, from an operating point of the bias with the ring at
-rest, and over the whole window, from the window sweep. The bias loop must
+rest. Over the whole window, from the window sweep, they must lie within
+10 mV, since the window is the span where the replica holds its output
+within 10 mV of vctrl. The bias loop must
 keep 60 degrees of phase margin at each lock vctrl and at both ends of the
 window. Its loop gain is found by Middlebrook's double injection at vbn, in a
 copy of replica_bias whose amplifier output devices are split off vbn, from
