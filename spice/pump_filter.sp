@@ -9,11 +9,11 @@ xpump_i  up upb dn dnb vctrl vbn vdd vss charge_pump fins=1
 * ---- proportional path -----------------------------------------------------
 * Each request reaches pump_p through a one-shot, so a held request gives one
 * bounded kick on vbp instead of a held offset that would stop the ring.
-* pump_p has 14 fins, one more than before the ring was scaled for mismatch,
-* since 13 fins on the scaled ring left the least damping at ff at 0.68.
+* pump_p has 56 fins, four times the former 14, as g_mB and C2 grew four
+* times with the vbp buffer.
 xshot_up up up_k upb_k vbn vdd vss one_shot
 xshot_dn dn dn_k dnb_k vbn vdd vss one_shot
-xpump_p  up_k upb_k dn_k dnb_k vbp vbn vdd vss charge_pump fins=14
+xpump_p  up_k upb_k dn_k dnb_k vbp vbn vdd vss charge_pump fins=56
 
 * ---- filter and preset -----------------------------------------------------
 xfilter  vctrl vbp vdd loop_filter
