@@ -10,8 +10,8 @@
 * more current than their gain alone would need.
 
 * amplifier: vbn rises when the replica output is above vctrl
-Nm1  amp_d   replica  amp_s   vss nmos_slvt l=120n nfin=96   $ slvt for input range down to vctrl 0.3 V; 120n for gain
-Nm2  vbn     vctrl    amp_s   vss nmos_slvt l=120n nfin=96   $ matched to Nm1
+Nm1  amp_d   replica  amp_s   vss nmos_lvt  l=120n nfin=96   $ lvt, so Nm2 stays saturated at the window top where vbn is lowest
+Nm2  vbn     vctrl    amp_s   vss nmos_lvt  l=120n nfin=96   $ matched to Nm1
 Nm3  amp_s   vbn      vss     vss nmos_lvt  l=40n  nfin=96   $ self-biased tail, half a ring tail
 Nm4  amp_d   amp_d    amp_top vdd pmos_lvt  l=60n  nfin=144  $ wide, so the balanced output sits at the middle of the vbn range
 Nm5  vbn     amp_d    amp_top vdd pmos_lvt  l=60n  nfin=144  $ mirror output
@@ -32,7 +32,7 @@ Nm13 vbp     vbp      vdd     vdd pmos_slvt l=40n  nfin=32   $ as Nm9 with its g
 * power-down
 Nm14 pdb     pd       vss     vss nmos_lvt  l=20n  nfin=2    $ local inverter for the pull-up
 Nm15 pdb     pd       vdd     vdd pmos_lvt  l=20n  nfin=2    $ as Nm14
-Nm16 vbn     pd       vss     vss nmos_lvt  l=20n  nfin=4    $ pulls vbn to vss while Nm18 is open
+Nm16 vbn     pd       vss     vss nmos_lvt  l=20n  nfin=4    $ pulls vbn to vss while Nm18 is off
 Nm17 vbp     pdb      vdd     vdd pmos_lvt  l=20n  nfin=4    $ pulls vbp to vdd
 Nm18 amp_top pd       vdd     vdd pmos_lvt  l=20n  nfin=96   $ header, cuts the amplifier's supply so nothing feeds vbn
 
