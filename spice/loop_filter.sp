@@ -5,5 +5,5 @@
 * a filter on vss would let supply noise tune the ring with the full K_v.
 .subckt loop_filter vctrl vbp vdd
 C1  vctrl  vdd  {15p*cfac}     $ 9.5 MHz and damping 1.28 at tt by the continuous formulas, so ff keeps 0.8 per cycle
-C2  vbp    vdd  {2.9p*cfac}    $ the node grows four times with g_mB, so the pole g_mB/(2 pi C2) stays at 7.3 times the bandwidth at ss
+C2  vbp    vdd  {2.9p*cfac}    $ grown with g_mB, so f_p3 stays at 61 MHz at ss, 5.4 times the bandwidth of band 0
 .ends loop_filter
