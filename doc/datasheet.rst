@@ -491,8 +491,8 @@ Reference spur (dBc), settling run                          -66.5             -5
 Ring cycles per reference cycle, short run without a step   16                16                16
 Loop and phase buffer power (mW), short run without a step  3.96              2.49              5.51
 Model against the short runs, worse sign (%), loop bench    3.78              3.97              3.22
-C1, C2 (pF, times cfac)                                     15, 0.65          15, 0.65          15, 0.65
-pump_i, pump_p fins (four-high stacks)                      1, 14             1, 14             1, 14
+C1, C2 (pF, times cfac)                                     15, 2.9           15, 2.9           15, 2.9
+pump_i, pump_p fins (four-high stacks)                      1, 56             1, 56             1, 56
 Phase spacing error over 30 seeds (ps), spacing bench       —                 1.25              —
 ==========================================================  ================  ================  ================
 

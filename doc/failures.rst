@@ -178,6 +178,53 @@ cause found and the fix made. The run that showed it is named.
    with 14 (model bench at ff, 2026-12-21, before the preset of 2.7 was
    merged; the preset does not enter the damping).
 
+1.14 Bias noise was white noise of the amplifier and the replica
+   On the cells of 0e1c739 the jitter_bias deck's .noise (model bench at
+   tt in the signoff run of 0e1c739), split by device, gives the bias share
+   of 7.27 ps (52.8 ps^2) as 96 % white noise: the amplifier 34.6 ps^2, the
+   replica half-cell 16.4 ps^2 and the vbp buffer 1.8 ps^2. The correlation
+   of vbn and vbp adds 21.6 ps^2, because vbn drives the buffer's tail. A
+   wider amplifier at its old current left the replica's share and the
+   mirror's noise in place. The replica and buffer are now copies of the
+   delay cell at 96 and 32 fins and the amplifier 24 times its fins and
+   current, which gives 2.06 ps (run_bench model tt at 883a3d5).
+
+1.15 Replica output 8 mV under vctrl at the window top
+   With the amplifier's pair in slvt the replica output lay 8.3 mV under
+   vctrl at tt and vctrl 0.475 V, because Nm2 left saturation where vbn is
+   lowest (0.305 V against a source at 0.214 V). An lvt pair gives -4.4 to
+   +2.2 mV at tt and -3.8 to +2.3 mV at ff across the window. At ss the
+   window's top rose from 0.455 to 0.475 V, where the output still lies
+   8.3 mV under vctrl, inside the window's own 10 mV, while every band's
+   lock point lies within 2.6 mV (make bias_checks on the cells of
+   883a3d5).
+
+1.16 pump_p at 52 fins left the least damping at ff at 0.707
+   The scaled bias raised K_p/K_v by about 7 % at tt, so pump_p was first
+   cut to 52 fins. The model bench at ff then read a least damping of
+   0.7065 and a least bandwidth of 8.29 MHz, against 0.7599 and 8.66 MHz at
+   56 fins (run_bench model ss and ff on the cells of 32460d1 with pump_p
+   at 52 fins). pump_p stays at 56 fins, four times its former 14 with
+   g_mB and C2.
+
+1.17 Replica bias off vctrl at the window ends
+   On the cells of f0a4010 the replica output lay 9.90 mV below vctrl at
+   the window top at tt, 9.66 mV above it at the window bottom at ss and
+   8.85 mV below at the top at ff, and up to 7.28 mV off at a band's lock
+   point (tt, band 7). The bias loop's gain at 1 kHz was only 5.2 to 44,
+   so the replica's systematic error was not held down (make bias_checks
+   at b74576c). The scaled replica bias holds every lock point within
+   2.6 mV (make bias_checks on the cells of 883a3d5).
+
+1.18 Supply response from separate differences
+   The first form of the bias bench took the supply response from three
+   separate pairs of rings in vdd, vbn and vbp. In band 1 at ss it read
+   0.380 MHz/mV from 1.5 ns runs and 0.646 MHz/mV from 2 ns runs, because
+   the vdd and vbp terms nearly cancel and each pair's settling error of
+   about 1 % adds up. The in-phase part now comes from one pair stepped
+   along vdd with vbn and vbp moved by their responses, which reads
+   0.591 MHz/mV from 1.5 ns runs (run_bench bias at f081a6d and b74576c).
+
 2 Charge pump and preset
 ------------------------
 
