@@ -176,8 +176,9 @@ Each point starts from the DC bias of the window sweep with its ring
 clamped through 100 Ohm at a full-swing eight-phase pattern. The clamps are
 released after 2 ns by `alter` to 1 TOhm in the same ngspice session, or up
 to 6 ns later while the replica output still lies more than 1 mV from its
-DC level, since at the window's low end the bias settles for about 4 ns
-after the start. The point then runs 1 ns, or three cycles of the band
+DC level, since at the window's low end the former replica bias settled
+for about 4 ns after the start (the scaled one settles a 2 mV step of vctrl
+in about 0.1 ns, scratch runs on the cells of 883a3d5). The point then runs 1 ns, or three cycles of the band
 before, and on by 0.5 ns (or two cycles) at a time, at most eight times,
 until its last two cycles agree within 1 % in period and swing. Its
 frequency is taken over the whole cycles of its last nanosecond, or over
@@ -244,7 +245,9 @@ with those nodes at their leakage level, as a uic start or an operating
 point without their clamps leaves them, puts up to 1.2 ps of spacing error
 on stage 0 that decays over nanoseconds. At the operating point the replica
 output must lie within 10 mV of vctrl without mismatch and within 60 mV
-with it, about six sigma of the replica amplifier's input offset. Gmin
+with it, a bound chosen as six sigma of the input offset of the former
+4-fin amplifier pair. The present pair of 96 fins at 120 nm has a far
+smaller offset, so the bound is loose and is kept as it stands. Gmin
 stepping always failed on the clamped ring and cost 4 to 6 s before source
 stepping converged, so it is left out, and each seed's operating point
 starts from the node voltages of the ring without mismatch (.nodeset).
