@@ -666,22 +666,25 @@ given in this table, and the shares add as powers.
 ==========================================  ==========
 Source                                      ps rms
 ==========================================  ==========
-Ring, from its ISF                          1.108
-Replica bias and vbp buffer                 7.269
-Integral pump, pump_i                       1.901
-Proportional pump, pump_p                   1.199
-Reference floor, -150 dBc/Hz (assumed)      0.117
-Total                                       7.69
+Ring, from its ISF                          1.096
+Replica bias and vbp buffer                 2.064
+Integral pump, pump_i                       1.877
+Proportional pump, pump_p                   0.618
+Reference floor, -150 dBc/Hz (assumed)      0.119
+Total                                       3.063
 ==========================================  ==========
 
-These figures come from the model bench at tt at commit 096ab92 on
-2026-12-22, in lock band 3 at a vctrl of 0.3956 V, and the total equals that
-of the sign-off run of 3c7709f. The ISF has an rms of 0.348 and q_max is
-33.7 fC on each node. The row's limit is 4 ps, so it stays open. The
-replica amplifier's noise, referred to vctrl, tunes the ring with the whole
-K_v. Three recorded attempts (failure notes 4.10 to 4.12 of Design
-failures) reached 3.3 ps on scaled cells, whose least damping at ff fell to
-0.65, so none of them is in the design.
+These figures come from the model bench at tt in the sign-off run of
+3c221e3 (clean-clone CI, 2026-12-23), in lock band 3 at a vctrl of
+0.3965 V. The ISF has an rms of 0.346 and q_max is 33.3 fC on each node.
+The row's limit is 4 ps, so it is met. On the cells of 0e1c739 the bias
+gave 7.27 ps of 7.69 ps, 96 % of it white noise of the replica amplifier
+and the replica half-cell, which carried a twenty-fourth of a stage's
+current (failure note 1.14 of Design failures). The replica and the vbp
+buffer are now copies of the delay cell at 96 and 32 fins and the
+amplifier has 24 times its former fins and current, with pump_p and C2
+four times wider to follow g_mB. pump_i and the bias now share the
+estimate about equally.
 
 8 Lane distribution
 -------------------
