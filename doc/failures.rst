@@ -1286,6 +1286,17 @@ cause found and the fix made. The run that showed it is named.
    the patch), and zeta_min read 0.211, which fails damping as the fault
    must (run_bench model ff at 3c7709f).
 
+5.37 A divider edge of the uic start read as a count of 14
+   The held bench at tt in the clean-clone CI run of 3c221e3 read
+   div_ratio_fast 14, failing divider_fastest, from band 7 held at the
+   bottom of its range (DN from vctrl 0.7 V, ring 0.356 GHz). The divider
+   gave an edge at 2.59 ns, before the converter's first whole edge at
+   2.73 ns, from the uic state of its stages, and the cycle it opened held
+   14 converter edges. The next cycle, from 39.85 to 84.84 ns, held 16.
+   Whole cycles now begin at the divider's first edge after the converter's
+   first edge at or after the settling time. All 120 held records of that
+   run and of the run of 1033ba3 then read 16.
+
 6 Control logic
 ---------------
 

@@ -555,7 +555,8 @@ def held_condition(path, vdd, settle, quiet=2.0e-9, longest=HELD_LONGEST, window
     (wrdata t clk t fb t p0 t n0 t vctrl t vbp).
 
     The count is the worst of every whole divider cycle that began at or after settle, the
-    one-shot's kick included. The steady time is the first converter edge at or after
+    one-shot's kick included, and at or after the divider's first edge that follows the
+    converter's first edge at or after settle. The steady time is the first converter edge at or after
     settle from which the bias offset vbp - vctrl holds within tolerance. The state is
     "counted" once that many whole divider cycles began at or after the steady time,
     "stopped" when over the quiet time the converter gave no edge and the ring output moved
@@ -591,8 +592,15 @@ def held_condition(path, vdd, settle, quiet=2.0e-9, longest=HELD_LONGEST, window
         converter = np.array([])
     divider = swing_edges(t, wave["fb"][1], 0.25 * vdd, 0.75 * vdd)
     steady = steady_time(converter, t, wave["vctrl"][1], wave["vbp"][1], settle, tolerance)
-    counts = divide_counts_after(converter, divider, settle)
-    steady_counts = divide_counts_after(converter, divider, steady) if steady is not None else []
+
+    # The divider starts from the uic state and can give an edge of its own
+    # before the converter clocks it, so whole cycles begin at its first edge
+    # after the converter's first edge at or after settle.
+    running = converter[converter >= settle]
+    clocked = divider[divider > running[0]] if running.size else np.array([])
+    whole_from = float(clocked[0]) if clocked.size else math.inf
+    counts = divide_counts_after(converter, divider, max(settle, whole_from))
+    steady_counts = divide_counts_after(converter, divider, max(steady, whole_from)) if steady is not None else []
     after = converter[converter >= steady] if steady is not None else np.array([])
 
     # Earliest end of the counted cycles: from the first divider edge after the

@@ -631,6 +631,37 @@ def test_held_condition_counts_a_clock_pulse_lost_in_the_kick(tmp_path):
     assert figures["steady_ns"] > 2.1
 
 
+def started_record(path, gaps, ring_period=100e-12, start=2e-9, first=2.06e-9, stop=12e-9, step=2e-12):
+    """Record whose converter starts at start and whose divider rises at first and then
+    after each number of ring periods in gaps, as a divider left in its uic state does."""
+    t = np.arange(0.0, stop + step / 2, step)
+    clock = square(t, ring_period, delay=start)
+    rises = first + ring_period * np.concatenate([[0], np.cumsum(gaps)])
+    divider = np.zeros(t.size)
+    for rise in rises:
+        divider[(t >= rise) & (t < rise + 8 * ring_period)] = 0.7
+    plus = 0.55 + 0.15 * np.sin(2 * np.pi * t / ring_period) * (t >= start)
+    minus = 0.55 - 0.15 * np.sin(2 * np.pi * t / ring_period) * (t >= start)
+    vctrl = np.full(t.size, 0.12)
+    np.savetxt(path, np.column_stack([t, clock, t, divider, t, plus, t, minus, t, vctrl, t, vctrl + 0.08]),
+               fmt="%.10e")
+    return path
+
+
+def test_held_condition_counts_whole_cycles_once_the_converter_clocks_the_divider(tmp_path):
+    # an edge 50 ps before the converter starts is the uic state's, and the count of 14 it opens is not whole
+    path = started_record(tmp_path / "start.txt", [14, 16, 16, 16, 16], first=1.95e-9)
+    figures = tuning.held_condition(path, 0.7, 1e-9)
+    assert (figures["state"], figures["count"], figures["cycles"]) == ("counted", 16, 4)
+    # a short or long cycle once the converter runs is the divider's own and is read
+    path = started_record(tmp_path / "short.txt", [14, 16, 16, 16, 16], first=2.06e-9)
+    assert tuning.held_condition(path, 0.7, 1e-9)["count"] == 14
+    path = started_record(tmp_path / "late.txt", [16, 14, 16, 16, 16], first=1.95e-9)
+    assert tuning.held_condition(path, 0.7, 1e-9)["count"] == 14
+    path = started_record(tmp_path / "long.txt", [16, 16, 17, 16, 16], first=1.95e-9)
+    assert tuning.held_condition(path, 0.7, 1e-9)["count"] == 17
+
+
 def test_steady_time_takes_the_last_edge_outside_the_tolerance():
     t = np.arange(6) * 1e-9
     vctrl = np.zeros(6)
