@@ -1297,6 +1297,15 @@ cause found and the fix made. The run that showed it is named.
    first edge at or after the settling time. All 120 held records of that
    run and of the run of 1033ba3 then read 16.
 
+5.38 The pump_p fault of 5 fins gave no damping figure at ff
+   With pump_p at 5 of its 56 fins the model bench read damping 0.111 and
+   0.179 at tt and ss, but at ff (0.068) the logic's lock from reset on the
+   faulted plant missed its budget, the bench exited with an error and the
+   row gave no figure, so signoff did not count the fault as caught
+   (clean-clone CI run of 3c221e3). The planted slip is now 26 fins for 56,
+   under half the current as the former 4 for 14 was, which the loop
+   model reads as a damping miss at tt and ff without losing lock.
+
 6 Control logic
 ---------------
 
