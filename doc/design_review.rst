@@ -485,11 +485,16 @@ benches. The others stay open on the pending list.
        carry about a twenty-fourth of a stage's tail current since the
        ring was scaled for mismatch.
      - high
-     - None yet. The replica half-cell and vbp buffer are to be scaled as
-       exact copies of the delay cell, with the amplifier sized with them.
-     - Model bench row jitter at tt, 7.69 ps with 7.27 ps from the bias
-       in the clean-clone CI run of 3c7709f; pending entry
-       pll:spec:jitter.
+     - The replica half-cell and the vbp buffer are copies of the delay
+       cell at 96 and 32 fins, the amplifier has 24 times its fins and
+       current with an lvt pair at 120 nm, and pump_p and C2 grow four
+       times with g_mB (failure notes 1.14 to 1.16).
+     - Model bench row jitter at tt in the clean-clone CI run of 3c221e3:
+       3.063 ps, of which the bias gives 2.064 ps (7.69 and 7.27 ps in the
+       run of 3c7709f). make bias_checks on the cells of 883a3d5: every
+       band's lock point within 2.6 mV of vctrl, at least 75 degrees of
+       bias-loop margin and a worst supply response at 25 MHz 42 to 58 %
+       below that of the former cell at tt, ss and ff.
    * - R-19
      - Damping spreads from 0.73 (ff, band 7) to 1.91 (ss) and bandwidth
        from 8.6 to 13.7 MHz, because the band bank adds ring load without
@@ -550,8 +555,9 @@ benches. The others stay open on the pending list.
      - rshunt of 1 nS on every node of the loop deck draws about 0.4 nA
        from vctrl and is not stated beside the static phase error.
      - low
-     - Its share is logged beside spe_ps: 0.55, 0.91 and 0.45 ps further
-       negative at tt, ss and ff (run_bench loop at 7dec780 and f299628).
+     - Its share is logged beside spe_ps: 0.56, 0.92 and 0.46 ps further
+       negative at tt, ss and ff in the clean-clone CI run of 3c221e3
+       (0.55, 0.91 and 0.45 ps at 7dec780 and f299628).
      - Loop bench log, static_phase.
    * - R-25
      - A loss of lock that the band cannot win back leaves the loop closed

@@ -1306,6 +1306,16 @@ cause found and the fix made. The run that showed it is named.
    under half the current as the former 4 for 14 was, which the loop
    model reads as a damping miss at tt and ff without losing lock.
 
+5.39 Model and spacing benches stopped at their time limits
+   In the clean-clone CI run of 3f009ac about 15 simulations shared the 8
+   cores in the first half hour, and signoff stopped the model bench at tt
+   in its ISF run after about 18 minutes and the spacing bench at ss after
+   its lock point, at their limits of 20 and 30 minutes; the held bench at
+   ff took 29 of its 40. In the run of 3c221e3 the same benches took 16,
+   23 and 22 minutes. The limits in signoff/pll.toml are now 40, 60 and 60
+   minutes. The CPU of each bench is unchanged, so the lever is fewer
+   simulations at once, which is not yet taken.
+
 6 Control logic
 ---------------
 

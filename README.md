@@ -93,6 +93,17 @@ Signoff run of pll at commit 0e1c739 on 2026-12-23 00:32 UTC, verdict OPEN. This
 A dash marks a corner that the row does not cover. "no figure" marks a corner for which the signoff run recorded no value, because the row's bench is not built or the row gave no value at another corner, which leaves it without figures at every corner.
 <!-- results:end -->
 
+The replica bias scaled for noise, the controller's recovery and the bias
+bench came after the run that the table names. The first clean-clone run
+with them, of 3c221e3 on 2026-12-23, read jitter 3.063 ps at tt (2.064 ps
+from the bias), supply_tie 19.46 ps and every other binding row met except
+divider_fastest, which read 14 from a start-up edge of the held count
+(failure note 5.37), and the pump_p fault of 5 fins left the faulted loop
+at ff without a damping figure (5.38). Both are repaired. The run of
+3f009ac then stopped the model bench at tt and the spacing bench at their
+time limits on a crowded machine (5.39), whose limits are now raised. The
+table is to be regenerated from the next green run.
+
 The table above comes from a run of `.ci/run` on a clean clone of commit
 3c7709f on 2026-12-22, with an empty HOME, which took 1886 s of wall time
 on 8 cores and ended SIGNOFF OPEN. Its spec group took 1237 s, with 18 of
