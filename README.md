@@ -93,6 +93,13 @@ Signoff run of pll at commit 0e1c739 on 2026-12-23 00:32 UTC, verdict OPEN. This
 A dash marks a corner that the row does not cover. "no figure" marks a corner for which the signoff run recorded no value, because the row's bench is not built or the row gave no value at another corner, which leaves it without figures at every corner.
 <!-- results:end -->
 
+The table above comes from a run of `.ci/run` on a clean clone of commit
+0e1c739 on 2026-12-23, with an empty HOME, which took 3729 s of wall time on
+8 cores and ended SIGNOFF OPEN: 21 of the 22 binding rows passed, the jitter
+estimate being the one left open, and all four faults were caught. A second
+run, of 1033ba3, repeated every figure (section 4). Rows not yet met or
+built stand in `signoff/pending` with their reasons.
+
 The replica bias scaled for noise, the controller's recovery and the bias
 bench came after the run that the table names. The first clean-clone run
 with them, of 3c221e3 on 2026-12-23, read jitter 3.063 ps at tt (2.064 ps
@@ -103,23 +110,6 @@ at ff without a damping figure (5.38). Both are repaired. The run of
 3f009ac then stopped the model bench at tt and the spacing bench at their
 time limits on a crowded machine (5.39), whose limits are now raised. The
 table is to be regenerated from the next green run.
-
-The table above comes from a run of `.ci/run` on a clean clone of commit
-3c7709f on 2026-12-22, with an empty HOME, which took 1886 s of wall time
-on 8 cores and ended SIGNOFF OPEN. Its spec group took 1237 s, with 18 of
-its 22 rows passed; the jitter estimate and the three rows of the logic's
-flow, which is not built yet, are the rows left open. Its fault group took
-562 s and caught all three faults: the band_load slip read a highest ring
-frequency of 3.06 GHz at ss, the pump_p slip read damping of 0.316, 0.555
-and 0.211 at tt, ss and ff, and the band search slip failed 7 checks of the
-logic bench. The co-simulation of pll_ctrl, which signoff does not run
-(section 3), locked in that run at 4.554 us in band 2. A second run of
-`.ci/run` on a clean clone of commit 3063cb6, whose changes after 3c7709f
-are to documents and the pending list, gave every figure unchanged in
-1934 s (spec group 1351 s, fault group 484 s), and a third, of commit
-93d2b33 with ../shared beside it so that signoff compared the lock, gave
-them unchanged again in 1842 s. Rows not yet met or built stand in
-`signoff/pending` with their reasons.
 
 ## 2 Set-up
 
