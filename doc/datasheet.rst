@@ -1080,18 +1080,17 @@ The open items are given in this table.
 
    * - Item
      - Reason
-   * - jitter
-     - The estimate at tt is 7.69 ps rms against 4 ps, of which the replica
-       bias gives 7.27 ps (sign-off run of 3c7709f, section 7). Three
-       recorded attempts reached 3.3 ps on scaled cells whose least damping
-       at ff fell to 0.65 (failure notes 4.10 to 4.12).
    * - supply_tie
-     - Stretch row. 20 mV peak to peak at 25 MHz on vdd gives 24.90 ps of
-       TIE against 8 ps (section 10). No repair has been tried yet. The
-       rework of the bias is where its supply rejection is taken in hand.
+     - Stretch row. 20 mV peak to peak at 25 MHz on vdd gives 19.46 ps of
+       TIE against 8 ps in the clean-clone CI run of 3c221e3 (24.90 ps on
+       the former replica bias, section 10). The scaled replica bias, the
+       first recorded repair, cut the ring's worst supply response at
+       25 MHz by 42 to 58 % (section 4.5). Two more recorded attempts are
+       still to come.
    * - lane_spacing
-     - Stretch row. Lane 3 reads 27.14 ps at ss against 3 ps, 24.38 ps of
-       it from the phase buffers (section 8). Three recorded resizes of the
+     - Stretch row. Lane 3 reads 28.60 ps at ss against 3 ps in the
+       clean-clone CI run of 3c221e3 (27.14 ps at 2a18a0c), 24.38 ps of it
+       from the phase buffers (section 8). Three recorded resizes of the
        phase buffer reached 3.431 ps with 192-fin pairs and mirrors, but
        stalled the model and loop benches at tt and drew about 1.1 mW a
        buffer, so the buffers stay as they were (failure notes 9.6 and
