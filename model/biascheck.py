@@ -11,7 +11,7 @@ import numpy as np
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model.measure import read_wrdata
+from model.measure import numeric_rows, read_wrdata
 from model.tuning import HYSTERESIS, last_cycles, read_table, swing_edges
 
 
@@ -27,16 +27,7 @@ def read_columns(path, count):
         rows = rows[1:]
     if len(rows) < 2:
         raise ValueError(f"{path}: fewer than two data rows")
-    table = np.empty((len(rows), count + 1))
-    for number, words in enumerate(rows):
-        if len(words) != count + 1:
-            raise ValueError(f"{path}: row {number + 1} has {len(words)} columns, expected {count + 1}")
-        try:
-            table[number] = [float(word) for word in words]
-        except ValueError:
-            raise ValueError(f"{path}: row {number + 1} holds a non-numeric field") from None
-    if not np.all(np.isfinite(table)):
-        raise ValueError(f"{path}: NaN or infinity in the data")
+    table = numeric_rows(path, rows, count + 1)
     if np.any(np.diff(table[:, 0]) <= 0):
         raise ValueError(f"{path}: the scale does not rise")
     return table

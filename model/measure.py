@@ -30,6 +30,21 @@ def _times(values, name, least=1):
 
 # ---- Waveform file ---------------------------------------------------------
 
+def numeric_rows(path, lines, columns):
+    """Array of split data rows of path, each of columns finite numbers."""
+    table = np.empty((len(lines), columns))
+    for number, words in enumerate(lines):
+        if len(words) != columns:
+            raise ValueError(f"{path}: row {number + 1} has {len(words)} columns, expected {columns}")
+        try:
+            table[number] = [float(word) for word in words]
+        except ValueError:
+            raise ValueError(f"{path}: row {number + 1} holds a non-numeric field") from None
+    if not np.all(np.isfinite(table)):
+        raise ValueError(f"{path}: NaN or infinity in the data")
+    return table
+
+
 def read_wrdata(path, names):
     """Vectors of an ngspice wrdata file, written as columns t1 v1 t2 v2 ..."""
     names = list(names)
@@ -50,16 +65,7 @@ def read_wrdata(path, names):
     if not lines:
         raise ValueError(f"{path}: no data rows")
 
-    table = np.empty((len(lines), columns))
-    for number, words in enumerate(lines):
-        if len(words) != columns:
-            raise ValueError(f"{path}: row {number + 1} has {len(words)} columns, expected {columns}")
-        try:
-            table[number] = [float(word) for word in words]
-        except ValueError:
-            raise ValueError(f"{path}: row {number + 1} holds a non-numeric field") from None
-    if not np.all(np.isfinite(table)):
-        raise ValueError(f"{path}: NaN or infinity in the data")
+    table = numeric_rows(path, lines, columns)
 
     vectors = {}
     for index, name in enumerate(names):
