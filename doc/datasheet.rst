@@ -1116,11 +1116,6 @@ The open items are given in this table.
        constants (run_bench LOOP_FORM=settle at 2e7ee1a, failure note 4.23).
        A longer run at ss, or a slow pole taken from the model, is still to
        come.
-   * - cosim_run
-     - signoff runs no bench whose figures no locked row names, so the
-       co-simulation of pll_ctrl runs in CI through make cosim, which fails
-       the job when it does not lock. It locked in 4.554 us in band 2 against
-       the plant's 4.548 us (signoff sim at 8c8c539).
    * - pullin_runs
      - The transistor pull-in runs from a ring 10 % slow and fast at tt and
        ss kept the ring running but had not reached lock when they were

@@ -538,8 +538,8 @@ benches. The others stay open on the pending list.
        phase integrator whose output is the divided clock (failure note
        7.7).
      - make cosim in the clean-clone CI run of 3c7709f: 4.554 us in
-       band 2 against the plant's 4.548 us. signoff runs no bench that no
-       locked row names, so .ci/run runs it (pending entry cosim_run).
+       band 2 against the plant's 4.548 us. The locked row
+       lock_time_cosim now holds cosim.lock_us in every sign-off run.
    * - R-23
      - model_agreement went from 11.62 % to 28.09 % at ss once the
        transistor run's final error came from the settling run, whose
