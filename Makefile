@@ -114,6 +114,15 @@ routed_png: venv
 model: netlist venv
 	tclsh scripts/run_bench.tcl model $(CORNER)
 
+# ---- logic plant of one corner from the present cells -------------------------------
+
+# The model and held benches run one after the other in build/run/plant_CORNER,
+# and tests/cases/plant_CORNER.json is written from them. RING_JOBS sets the
+# held bench's transients at once.
+.PHONY: plant
+plant: netlist venv
+	tclsh scripts/plant.tcl $(CORNER)
+
 # ---- phase spacing bench at one corner, outside signoff ------------------------------
 
 .PHONY: spacing
