@@ -113,6 +113,7 @@ class Loop:
         self.history = []
         self.jitter = None
         self.rises = []
+        self.fb_dead = False
 
     # -- set-up
     async def reset(self, cycles=4):
@@ -157,6 +158,8 @@ class Loop:
         self.outputs = outputs
         self.history.append(outputs)
         edges = self.plant.step(outputs["pd"], outputs["hold"], outputs["pfd_en"], outputs["band"])
+        if self.fb_dead:
+            edges = []
         outputs["edges"] = len(edges)
         outputs["edge_s"] = edges
         self.cycle += 1

@@ -2,7 +2,7 @@
 # history.py  slips, lock rises and new searches in a case's record
 # ----------------------------------------------------------------------------
 
-STATES = {"off": 0, "wake": 1, "settle": 2, "count": 3, "closed": 4, "retry": 5, "fail": 6}
+STATES = {"off": 0, "wake": 1, "settle": 2, "count": 3, "closed": 4, "retry": 5, "fail": 6, "rest": 7}
 
 
 def slipped_cycles(history, f_ref_hz):

@@ -2,6 +2,7 @@
 # logic_cases.py  self-checking cases of pll_ctrl on the plant
 # ----------------------------------------------------------------------------
 
+import math
 import re
 
 from harness import (ADDR_BAND, ADDR_COUNT, ADDR_CTRL, ADDR_LOCKCFG, ADDR_STATUS, ADDR_TIMEOUT,
@@ -34,6 +35,10 @@ SEEN_AFTER      = 3
 # A step of the ring's scale to 0.7 slips a few cycles before the loop pulls
 # in again in its band.
 STEP            = 0.7
+# The divider output is held low from a restart for 3 us, through the first
+# search, and a silent search is tried this many times before band_fail.
+DEAD_US         = 3.0
+DEAD_TRIES      = 3
 
 
 def settle_cycles():
@@ -46,9 +51,16 @@ def settle_cycles():
 
 SETTLE = settle_cycles()
 
-# Longest path from reset to band_fail: start, search, two timeouts and the
-# preset wait between them, with two windows to spare.
-FAIL_LIMIT = 1 + SETTLE + SEARCH_CYCLES + 2 * TIMEOUT_RESET * WINDOW + SETTLE + 2 * WINDOW
+# A close after a search restarts its timeout at each window nearer 64 than
+# any before, at most once for each count of the distance that the search
+# read, which for a code that reads slow is at most 64.
+PULL_IN_WINDOWS = WINDOW
+
+# Longest path from reset to band_fail: start, search, two timeouts, each
+# stretched by its pull-in, and the preset wait between them, with two
+# windows to spare.
+ATTEMPT    = (TIMEOUT_RESET + PULL_IN_WINDOWS) * WINDOW
+FAIL_LIMIT = 1 + SETTLE + SEARCH_CYCLES + 2 * ATTEMPT + SETTLE + 2 * WINDOW
 LOCK_LIMIT = FAIL_LIMIT
 
 
@@ -245,8 +257,14 @@ async def no_band_locks(dut, record):
     if len(closes) == 2:
         first, second = history[closes[0]]["band"], history[closes[1]]["band"]
         record.check(abs(first - second) == 1, f"retry on the neighbour code ({first} then {second})")
-        record.check(closes[1] - closes[0] == TIMEOUT_RESET * WINDOW + SETTLE,
-                     f"retry after the timeout and the preset wait ({closes[1] - closes[0]} cycles)")
+
+        # The timeout restarts at each window nearer 64 than the search's count.
+        windows, rest = divmod(closes[1] - closes[0] - SETTLE, WINDOW)
+        distance = abs(preset_counts(params)[first] - WINDOW)
+        record.figures["fail_first_windows"] = windows
+        record.check(rest == 0 and TIMEOUT_RESET <= windows <= TIMEOUT_RESET + math.ceil(distance),
+                     f"retry after the preset wait and {TIMEOUT_RESET} windows, restarted at most "
+                     f"{math.ceil(distance)} times ({windows} windows and {rest} cycles)")
     record.check(history[-1]["locked"] == 0, "never locked")
     await loop.run(8 * WINDOW)
     tail = loop.history[-8 * WINDOW:]
@@ -296,14 +314,13 @@ def slipping_scale(params, band, ratio, steps=12):
 async def slow_ring_at_limit(dut, record):
     """After lock the ring drifts until the loop, at the limit of what both
     pumps can do, runs 1 % slow, or as little slower as the plant can slip.
-    The loss lasts, so the band is searched again and a faster code locks.
-    That code pulls in from the preset to near the floor of vctrl, which takes
-    longer than the reset TIMEOUT allows, so TIMEOUT is raised."""
+    The loss lasts, so the band is searched again and a faster code locks,
+    all at the reset register values. That code pulls in from the preset to
+    near the floor of vctrl, which takes longer than TIMEOUT windows."""
     params = corner_params("tt")
     loop, taken = await lock_from_reset(dut, record, params, "slow_limit")
     if taken is None:
         return
-    await loop.write(ADDR_TIMEOUT, TIMEOUT_LONG)
     await loop.run(4 * WINDOW)
     band = loop.outputs["band"]
 
@@ -317,7 +334,7 @@ async def slow_ring_at_limit(dut, record):
     for step in range(1, ramp + 1):
         loop.set_scale(first + (last - first) * step / ramp)
         await loop.step()
-    await loop.run_until(lambda o: o["state"] == STATES["wake"], (TIMEOUT_LONG + 2) * WINDOW)
+    await loop.run_until(lambda o: o["state"] == STATES["wake"], (TIMEOUT_RESET + 2) * WINDOW)
     tail = loop.history[start:]
     searched = len(tail) - 1 if tail[-1]["state"] == STATES["wake"] else None
     windows = [sum(o["edges"] for o in tail[i:i + WINDOW]) for i in range(ramp, len(tail) - WINDOW + 1, WINDOW)]
@@ -335,7 +352,7 @@ async def slow_ring_at_limit(dut, record):
     if lost is None:
         return
     record.figures["slow_limit_lost_us"] = round(us(lost, params), 3)
-    record.check(searched is not None and searched - lost <= TIMEOUT_LONG * WINDOW,
+    record.check(searched is not None and searched - lost <= TIMEOUT_RESET * WINDOW,
                  f"band searched again within the timeout of the loss ({searched and searched - lost} cycles)")
     record.check(all(o["locked"] == 0 for o in tail[lost:]), "lock not declared again while the ring slips")
     if searched is None:
@@ -343,8 +360,14 @@ async def slow_ring_at_limit(dut, record):
 
     # the new search
     faster = [code for code in range(band) if fastest_frequency(params, code) > target_frequency(params)]
-    taken = await loop.run_until(is_settled, FAIL_LIMIT + 2 * (TIMEOUT_LONG - TIMEOUT_RESET) * WINDOW)
+    again = len(loop.history)
+    taken = await loop.run_until(is_settled, FAIL_LIMIT)
     record.figures["slow_limit_new_band"] = loop.outputs["band"]
+    if taken is not None:
+        record.figures["slow_limit_relock_us"] = round(us(taken, params), 3)
+    closes = [index for index in range(again + 1, len(loop.history))
+              if loop.history[index]["pfd_en"] == 1 and loop.history[index - 1]["pfd_en"] == 0]
+    record.figures["slow_limit_closes"] = len(closes)
     record.check(taken is not None and loop.outputs["locked"] == 1 and loop.outputs["band"] in faster,
                  f"locked again in a faster code that reaches the target, {faster} "
                  f"(band {loop.outputs['band']}, locked {loop.outputs['locked']})")
@@ -413,7 +436,7 @@ async def lasting_loss(dut, record):
         loop.set_scale(STEP * first + (last - STEP * first) * step / drift)
         await loop.step()
     record.figures["lasting_scale"] = round(last, 5)
-    limit = TIMEOUT_RESET * WINDOW + SETTLE + SEARCH_CYCLES + 2 * TIMEOUT_RESET * WINDOW + SETTLE + 2 * WINDOW
+    limit = TIMEOUT_RESET * WINDOW + SETTLE + SEARCH_CYCLES + 2 * ATTEMPT + SETTLE + 2 * WINDOW
     await loop.run_until(lambda o: o["band_fail"] == 1, limit)
     tail = loop.history[start:]
     lost = first_cycle(tail, lambda o: o["locked"] == 0)
@@ -643,6 +666,115 @@ async def band_override(dut, record):
     record.check(closed == SETTLE, f"detector enabled after the preset wait alone ({closed})")
 
 
+@case
+async def override_written_in_wait(dut, record):
+    """CTRL written during the start-up wait without a restart changes neither
+    the search nor the forced code, since both fields are read at the start."""
+    params = corner_params("tt")
+    band, _ = expected_band(preset_counts(params))
+    stale = 7 if band != 7 else 6
+
+    # override set in the wait after reset
+    loop = Loop(dut, params)
+    await loop.reset()
+    await loop.run(SETTLE // 2)
+    await loop.write(ADDR_CTRL, 0x01 | 0x04 | stale << 3)
+    start = len(loop.history)
+    taken = await loop.run_until(is_settled, LOCK_LIMIT)
+    tail = loop.history[start:]
+    record.check(any(o["state"] == STATES["count"] for o in tail), "set in the wait: the band is still searched")
+    record.check(taken is not None and loop.outputs["locked"] == 1 and loop.outputs["band"] == band,
+                 f"set in the wait: locked in the searched band {band} "
+                 f"(band {loop.outputs['band']}, locked {loop.outputs['locked']})")
+
+    # override cleared in the wait after a forced start
+    loop = Loop(dut, params)
+    await loop.reset()
+    await loop.write(ADDR_CTRL, 0x01 | 0x04 | band << 3 | 0x02)
+    await loop.run(SETTLE // 2)
+    await loop.write(ADDR_CTRL, 0x01 | stale << 3)
+    start = len(loop.history)
+    taken = await loop.run_until(is_settled, LOCK_LIMIT)
+    tail = loop.history[start:]
+    record.check(all(o["state"] != STATES["count"] for o in tail), "cleared in the wait: no search")
+    record.check(taken is not None and loop.outputs["locked"] == 1 and loop.outputs["band"] == band,
+                 f"cleared in the wait: locked in the forced band {band} "
+                 f"(band {loop.outputs['band']}, locked {loop.outputs['locked']})")
+    closed = first_cycle(loop.history, lambda o: o["pfd_en"] == 1)
+    record.check(closed is not None and all(o["band"] == band for o in loop.history[closed:]),
+                 f"cleared in the wait: band {band} kept once closed, no retry")
+
+
+# ---- Divider output absent --------------------------------------------------------------
+
+def bias_restarts(history, start=0):
+    """Indices at which pd rises again while the sequence is enabled."""
+    return [index for index in range(max(start, 1), len(history))
+            if history[index]["pd"] == 1 and history[index - 1]["pd"] == 0]
+
+
+@case
+async def dead_ring_search(dut, record):
+    """The divider output stays low through a new search and comes back
+    3 us later. No window without an edge may steer the search, and the
+    bias starts again before the band is searched."""
+    params = corner_params("tt")
+    band, _ = expected_band(preset_counts(params))
+    loop, taken = await lock_from_reset(dut, record, params, "dead")
+    if taken is None:
+        return
+    await loop.run(2 * WINDOW)
+    start = len(loop.history)
+    loop.fb_dead = True
+    await loop.write(ADDR_CTRL, CTRL_RESTART)
+    await loop.run(round(DEAD_US * 1e-6 * params["f_ref_hz"]))
+    loop.fb_dead = False
+    taken = await loop.run_until(is_settled, LOCK_LIMIT + DEAD_TRIES * (SETTLE + WINDOW))
+    tail = loop.history[start:]
+    restarts = bias_restarts(tail)
+    record.figures["dead_bias_restarts"] = len(restarts)
+    record.check(len(restarts) >= 1, "bias started again after a window without an edge")
+    record.check(taken is not None and loop.outputs["locked"] == 1 and loop.outputs["band"] == band,
+                 f"locked in band {band} once the divider is back "
+                 f"(band {loop.outputs['band']}, locked {loop.outputs['locked']})")
+    if taken is not None:
+        record.figures["dead_lock_us"] = round(us(len(tail), params), 3)
+    closes = [index for index in range(1, len(tail)) if tail[index]["pfd_en"] == 1 and tail[index - 1]["pfd_en"] == 0]
+    record.check(len(closes) == 1 and all(o["band"] == band for o in tail[closes[0]:]),
+                 f"loop closed once after the restart, in band {band} ({len(closes)} closes)")
+
+
+@case
+async def dead_ring_fail(dut, record):
+    """The divider output never returns after a restart: the bias starts
+    again a bounded number of times, the loop never closes and band_fail
+    follows."""
+    params = corner_params("tt")
+    loop, taken = await lock_from_reset(dut, record, params, "dead_fail")
+    if taken is None:
+        return
+    start = len(loop.history)
+    loop.fb_dead = True
+    await loop.write(ADDR_CTRL, CTRL_RESTART)
+    limit = DEAD_TRIES * (SETTLE + TRIAL_WAIT + WINDOW + TRIAL_WAIT) + WINDOW
+    taken = await loop.run_until(lambda o: o["band_fail"] == 1, limit)
+    tail = loop.history[start:]
+    record.check(taken is not None, f"band_fail raised within {limit} cycles of the restart")
+    if taken is not None:
+        record.figures["dead_fail_us"] = round(us(taken, params), 3)
+    record.check(all(o["pfd_en"] == 0 for o in tail[2:]), "loop never closed on a silent divider")
+    restarts = bias_restarts(tail)
+    record.figures["dead_fail_restarts"] = len(restarts)
+    record.check(len(restarts) == DEAD_TRIES - 1,
+                 f"bias started again {DEAD_TRIES - 1} times ({len(restarts)})")
+    await loop.run(4 * WINDOW)
+    record.check(all(o["pfd_en"] == 0 and o["hold"] == 1 and o["pd"] == 0 and o["band_fail"] == 1
+                     for o in loop.history[-4 * WINDOW:]), "band_fail kept with the bias on and vctrl held")
+    status = await loop.read(ADDR_STATUS)
+    record.check(status & (STATUS_BAND_FAIL | STATUS_LOCKED) == STATUS_BAND_FAIL,
+                 f"STATUS reads band_fail and not locked (0x{status:02x})")
+
+
 # ---- Restart from every state ---------------------------------------------------------
 
 async def restart_from(dut, record, state, locked=False):
@@ -653,6 +785,7 @@ async def restart_from(dut, record, state, locked=False):
         fastest = max(fastest_frequency(params, band) for band in range(8))
         params["frequency_scale"] *= 0.8 * target_frequency(params) / fastest
     loop = Loop(dut, params)
+    loop.fb_dead = state == "rest"
     await loop.reset()
 
     if state == "off":
@@ -670,6 +803,7 @@ async def restart_from(dut, record, state, locked=False):
         if reached is None:
             return
         await loop.run(3)
+        loop.fb_dead = False
 
     await loop.write(ADDR_CTRL, CTRL_RESTART)
     await loop.run(2)
@@ -688,6 +822,6 @@ async def restart_from(dut, record, state, locked=False):
 
 @case
 async def restart_every_state(dut, record):
-    for state in ("off", "wake", "settle", "count", "closed", "retry", "fail"):
+    for state in ("off", "wake", "settle", "count", "closed", "retry", "fail", "rest"):
         await restart_from(dut, record, state)
     await restart_from(dut, record, "closed", locked=True)
