@@ -46,6 +46,7 @@ module pll_ctrl #(
 
     localparam logic [2:0] FIRST_TRIAL = 3'b100;
     localparam logic [2:0] LAST_STEP   = 3'd4;
+    localparam logic [1:0] DEAD_LAST   = 2'd2;
 
     typedef enum logic [2:0] {
         S_OFF,
@@ -54,7 +55,8 @@ module pll_ctrl #(
         S_COUNT,
         S_CLOSED,
         S_RETRY,
-        S_FAIL
+        S_FAIL,
+        S_REST
     } state_t;
 
     // ---- Reset and feedback count ----------------------------------------------
@@ -190,6 +192,10 @@ module pll_ctrl #(
     logic [2:0]             kept_band;
     logic [2:0]             other_band;
     logic [COUNT_WIDTH-1:0] kept_distance;
+    logic [COUNT_WIDTH-1:0] other_distance;
+    logic [COUNT_WIDTH-1:0] best_distance;
+    logic                   forced;
+    logic [1:0]             dead_searches;
     logic                   retried;
     logic                   lock_seen;
     logic                   timeout_armed;
@@ -198,6 +204,8 @@ module pll_ctrl #(
     logic                   window_won;
     logic                   won_now;
     logic                   won_back;
+    logic                   nearer;
+    logic                   silent;
     logic                   locked_now;
     logic                   timed_out;
     logic                   search_again;
@@ -211,8 +219,18 @@ module pll_ctrl #(
     assign won_now      = lock_seen && !clean_end && running_balance == '0;
     assign won_back     = window_won || won_now;
     assign locked_now   = !locked && clean_end && {1'b0, streak} + 5'd1 >= {1'b0, lock_windows};
-    assign timed_out    = timeout_armed && !locked_now && !won_back
+    assign timed_out    = timeout_armed && !locked_now && !won_back && !nearer
                        && {1'b0, windows_waited} + 9'd1 >= {1'b0, timeout};
+
+    // Until the first lock after a close, a window whose count lies nearer 64
+    // than any before it shows a loop still pulling in, and starts the timeout
+    // again. The distance falls by a count each time, so the windows added are
+    // bounded by the distance that the search read at the preset.
+    assign nearer       = !lock_seen && window_distance < best_distance;
+
+    // A search window without a feedback edge reads a stopped ring or
+    // divider, which must not steer the search.
+    assign silent       = window_count == '0;
     assign search_again = state == S_CLOSED && lock_seen && timer == WINDOW_LAST && timed_out;
     assign neighbour    = band == 3'b111 ? 3'b110 : band + 3'd1;
     assign trial_bit    = 3'b100 >> step;
@@ -230,6 +248,10 @@ module pll_ctrl #(
             kept_band      <= 3'd0;
             other_band     <= 3'd0;
             kept_distance  <= '0;
+            other_distance <= '0;
+            best_distance  <= '0;
+            forced         <= 1'b0;
+            dead_searches  <= 2'd0;
             retried        <= 1'b0;
             lock_seen      <= 1'b0;
             timeout_armed  <= 1'b0;
@@ -253,29 +275,35 @@ module pll_ctrl #(
             if (!enable) begin
 
                 // power down
-                state       <= S_OFF;
-                pd          <= 1'b1;
-                hold        <= 1'b1;
-                pfd_en      <= 1'b0;
-                search_done <= 1'b0;
-                locked      <= 1'b0;
-                band_fail   <= 1'b0;
+                state         <= S_OFF;
+                pd            <= 1'b1;
+                hold          <= 1'b1;
+                pfd_en        <= 1'b0;
+                search_done   <= 1'b0;
+                locked        <= 1'b0;
+                band_fail     <= 1'b0;
+                dead_searches <= 2'd0;
 
             end else if (restart || state == S_OFF || search_again) begin
 
-                // start, also after a lasting loss of lock
+                // start, also after a lasting loss of lock or a silent search;
+                // CTRL is read here alone
                 state       <= S_WAKE;
                 timer       <= '0;
                 pd          <= 1'b0;
                 hold        <= 1'b1;
                 pfd_en      <= 1'b0;
                 band        <= band_override ? band_value : FIRST_TRIAL;
+                forced      <= band_override;
                 step        <= 3'd0;
                 retried     <= band_override;
                 lock_seen   <= 1'b0;
                 search_done <= 1'b0;
                 locked      <= 1'b0;
                 band_fail   <= 1'b0;
+                if (restart) begin
+                    dead_searches <= 2'd0;
+                end
 
             end else begin
                 case (state)
@@ -283,11 +311,14 @@ module pll_ctrl #(
                     S_WAKE, S_RETRY: begin
                         if (timer == SETTLE_LAST) begin
                             timer <= '0;
-                            if (state == S_WAKE && !band_override) begin
+                            if (state == S_WAKE && !forced) begin
                                 state <= S_SETTLE;
                             end else begin
                                 if (state == S_WAKE) begin
-                                    search_done <= 1'b1;
+                                    search_done   <= 1'b1;
+                                    best_distance <= '1;
+                                end else begin
+                                    best_distance <= other_distance;
                                 end
                                 state          <= S_CLOSED;
                                 hold           <= 1'b0;
@@ -310,7 +341,20 @@ module pll_ctrl #(
                     end
 
                     S_COUNT: begin
-                        if (timer == WINDOW_LAST) begin
+                        if (timer == WINDOW_LAST && silent) begin
+
+                            // silent window, the bias starts again or the tries end
+                            timer <= '0;
+                            if (dead_searches == DEAD_LAST) begin
+                                state     <= S_FAIL;
+                                band_fail <= 1'b1;
+                            end else begin
+                                state         <= S_REST;
+                                pd            <= 1'b1;
+                                dead_searches <= dead_searches + 2'd1;
+                            end
+
+                        end else if (timer == WINDOW_LAST) begin
                             timer      <= '0;
                             state      <= S_SETTLE;
                             last_count <= count_saturated;
@@ -331,11 +375,16 @@ module pll_ctrl #(
                             // nearer of the two, then close the loop
                             if (step == LAST_STEP) begin
                                 if (window_distance < kept_distance) begin
-                                    other_band <= kept_band;
+                                    other_band     <= kept_band;
+                                    best_distance  <= window_distance;
+                                    other_distance <= kept_distance;
                                 end else begin
-                                    band       <= kept_band;
-                                    other_band <= band;
+                                    band           <= kept_band;
+                                    other_band     <= band;
+                                    best_distance  <= kept_distance;
+                                    other_distance <= window_distance;
                                 end
+                                dead_searches  <= 2'd0;
                                 search_done    <= 1'b1;
                                 state          <= S_CLOSED;
                                 hold           <= 1'b0;
@@ -371,7 +420,10 @@ module pll_ctrl #(
                             balance      <= running_balance;
                             window_won   <= 1'b0;
                             last_count   <= count_saturated;
-                            if (won_back) begin
+                            if (nearer) begin
+                                best_distance <= window_distance;
+                            end
+                            if (won_back || nearer) begin
                                 windows_waited <= 8'd0;
                             end else if (windows_waited != 8'hff) begin
                                 windows_waited <= windows_waited + 8'd1;
@@ -412,6 +464,12 @@ module pll_ctrl #(
                             if (won_now) begin
                                 window_won <= 1'b1;
                             end
+                        end
+                    end
+
+                    S_REST: begin
+                        if (timer == TRIAL_LAST) begin
+                            state <= S_OFF;
                         end
                     end
 
