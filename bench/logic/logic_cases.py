@@ -376,6 +376,76 @@ async def slow_ring_at_limit(dut, record):
                  f"STATUS reads search_done, locked and lost_lock (0x{status:02x})")
 
 
+def floor_scale(params, band, share=0.1):
+    """Frequency scale at which a band reaches the target `share` of the way
+    from the floor of vctrl to the preset."""
+    vctrl = params["vctrl_min_v"] + share * (params["preset_v"] - params["vctrl_min_v"])
+    return params["frequency_scale"] * target_frequency(params) / ring_frequency(params, band, vctrl)
+
+
+def pull_in_windows(params, band, limit=64):
+    """Windows after the loop closes in a band from the preset, on the plant
+    alone, up to the first that counts 64; None within limit windows."""
+    plant = Plant(params)
+    for _ in range(SETTLE):
+        plant.step(0, 1, 0, band)
+    for window in range(1, limit + 1):
+        if sum(len(plant.step(0, 0, 1, band)) for _ in range(WINDOW)) == WINDOW:
+            return window
+    return None
+
+
+@case
+async def relock_near_floor(dut, record):
+    """After lock the ring drifts until only code 000 reaches the target, a
+    tenth of the way from the floor of vctrl to the preset. The loss lasts,
+    and the new search keeps 000, whose pull-in from the preset takes more
+    windows than TIMEOUT leaves for lock. It must lock there at the reset
+    register values, without the retry."""
+    params = corner_params("tt")
+    loop, taken = await lock_from_reset(dut, record, params, "floor")
+    if taken is None:
+        return
+    await loop.run(2 * WINDOW)
+    first = params["frequency_scale"]
+    last = floor_scale(params, 0)
+    drifted = dict(params, frequency_scale=last)
+    record.figures["floor_scale"] = round(last, 5)
+    reach = [code for code in range(8) if fastest_frequency(drifted, code) > target_frequency(drifted)]
+    record.check(reach == [0], f"only code 000 reaches the target at the drifted scale ({reach})")
+    windows = pull_in_windows(drifted, 0)
+    record.figures["floor_pull_in_windows"] = windows
+    record.check(windows is None or windows > TIMEOUT_RESET - LOCK_WINDOWS,
+                 f"pull-in of 000 outlasts the {TIMEOUT_RESET - LOCK_WINDOWS} windows that TIMEOUT leaves "
+                 f"({windows} windows on the plant alone)")
+
+    start = len(loop.history)
+    ramp = 16 * WINDOW
+    for step in range(1, ramp + 1):
+        loop.set_scale(first + (last - first) * step / ramp)
+        await loop.step()
+    await loop.run_until(lambda o: o["state"] == STATES["wake"], (TIMEOUT_RESET + 2) * WINDOW)
+    tail = loop.history[start:]
+    again = new_searches(tail)
+    record.check(len(again) == 1, f"one new search after the loss ({len(again)})")
+    if not again:
+        return
+    searched = len(loop.history)
+    taken = await loop.run_until(is_settled, FAIL_LIMIT)
+    record.figures["floor_new_band"] = loop.outputs["band"]
+    if taken is not None:
+        record.figures["floor_relock_us"] = round(us(taken, params), 3)
+    closes = [index for index in range(searched, len(loop.history))
+              if loop.history[index]["pfd_en"] == 1 and loop.history[index - 1]["pfd_en"] == 0]
+    record.check(taken is not None and loop.outputs["locked"] == 1 and loop.outputs["band"] == 0,
+                 f"locked again in code 000 (band {loop.outputs['band']}, locked {loop.outputs['locked']}, "
+                 f"band_fail {loop.outputs['band_fail']})")
+    record.check(len(closes) == 1, f"the loop closed once after the search, no retry ({len(closes)})")
+    status = await loop.read(ADDR_STATUS)
+    record.check(status == STATUS_SEARCH_DONE | STATUS_LOCKED | STATUS_LOST_LOCK,
+                 f"STATUS reads search_done, locked and lost_lock (0x{status:02x})")
+
+
 @case
 async def single_slip(dut, record):
     params = corner_params("tt")
