@@ -38,6 +38,7 @@ RUNS = {
     "model.lock_us":      ("model bench, pll_ctrl on the plant",           "model with logic"),
     "model.rj_ps":        ("model bench, ISF and .noise",                  "model, estimate"),
     "logic":              ("logic bench",                                  "logic simulation"),
+    "cosim":              ("co-simulation bench, pll_ctrl in ngspice",     "model with logic"),
     "flow":               ("flow bench, OpenROAD",                         "routed logic"),
     "lanes":              ("lanes bench",                                  "schematic"),
     "ripple":             ("ripple bench, transistor loop",                "schematic"),

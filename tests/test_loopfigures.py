@@ -258,16 +258,16 @@ def test_short_run_too_short(tmp_path):
 
 
 def test_ring_fit_of_the_plant(cases):
-    fit = loopfigures.ring_fit(cases / "plant_tt.json", 2, 0.41495)
+    fit = loopfigures.ring_fit(cases / "ring_fit_plant.json", 2, 0.41495)
     assert fit["f0"] == 16 * 250e6
     assert fit["f_curve"] == pytest.approx(4.0e9, rel=0.01)
     assert fit["f_curve"] != fit["f0"]
     assert fit["kv"] == pytest.approx(39.1619e9, rel=1e-6)
     assert fit["kp"] == pytest.approx(14.236134e9, rel=1e-6)
     assert 3e-4 < fit["gmb"] < 1e-3
-    assert fit["icp1"] == json.loads((cases / "plant_tt.json").read_text())["icp1_a"]
+    assert fit["icp1"] == json.loads((cases / "ring_fit_plant.json").read_text())["icp1_a"]
     # K_v of band 7 differs, so a band mix-up shows
-    assert loopfigures.ring_fit(cases / "plant_tt.json", 7, 0.41495)["kv"] == pytest.approx(28.508524e9, rel=1e-6)
+    assert loopfigures.ring_fit(cases / "ring_fit_plant.json", 7, 0.41495)["kv"] == pytest.approx(28.508524e9, rel=1e-6)
 
 
 def test_ring_fit_bad_input(cases, tmp_path):
@@ -276,7 +276,7 @@ def test_ring_fit_bad_input(cases, tmp_path):
     with pytest.raises(ValueError):
         loopfigures.ring_fit(tmp_path / "absent.json", 2, 0.415)
     with pytest.raises(SystemExit):
-        loopfigures.main(["ring", str(cases / "plant_tt.json"), "two", "0.415"])
+        loopfigures.main(["ring", str(cases / "ring_fit_plant.json"), "two", "0.415"])
 
 
 # ---- Correction of the short run ---------------------------------------------

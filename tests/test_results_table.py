@@ -126,7 +126,7 @@ def test_every_locked_row_is_listed(run_folder, cases):
     done = generate(run_folder, cases, ROOT / "signoff" / "pll.limits.toml")
     assert done.returncode == 0, done.stderr
     table = rows(run_folder)
-    assert len(table) == 25
+    assert len(table) == 26
     assert table["lock_tt"] == ["no figure", "—", "—", "≤ 400 ns", "not run"]
     assert table["phase_spacing"] == ["—", "no figure", "—", "≤ 3 ps", "not run"]
 
@@ -193,9 +193,10 @@ def test_every_locked_row_has_a_run_and_source(run_folder, cases):
     done = generate(run_folder, cases, ROOT / "signoff" / "pll.limits.toml", sheet=SHEET)
     assert done.returncode == 0, done.stderr
     table = sheet_rows(run_folder)
-    assert len(table) == 25
+    assert len(table) == 26
     assert table["damping"][-2:] == ["model bench, per-cycle model", "model"]
     assert table["lock_time"][-2:] == ["model bench, pll_ctrl on the plant", "model with logic"]
+    assert table["lock_time_cosim"][-2:] == ["co-simulation bench, pll_ctrl in ngspice", "model with logic"]
     assert table["model_agreement"][-2:] == ["loop bench, short runs against the model", "model against schematic"]
     assert table["divider_fastest"][-2:] == ["held bench, held runs", "schematic"]
     assert table["setup_slack"][-2:] == ["flow bench, OpenROAD", "routed logic"]
