@@ -581,3 +581,72 @@ benches. The others stay open on the pending list.
      - None yet. A repair is to be chosen on the per-cycle model, which
        carries the clip, and confirmed on transistors.
      - Pending entries pullin_runs and large_step.
+
+7 Findings on the control logic
+-------------------------------
+
+The control logic, its logic bench and its plant were read again as at a
+design review at commit f256a06. The findings below are numbered on from
+those of section 6. The runs named before the repairs use the pll_ctrl of
+d1e1973, which is that of f256a06.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 7 30 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R-28
+     - Recovery after a lasting loss ends in band_fail (STATUS 0x0d) at the
+       reset registers, because the code that the new search keeps locks
+       near the floor of vctrl and its pull-in outlasts the windows left
+       before the retry. slow_ring_at_limit passed only with TIMEOUT 24,
+       and a reset value of 24 would put a lock that needs the retry at
+       about 11.6 us.
+     - high
+     - The timeout of a close restarts at every window whose count lies
+       nearer 64 than the search's count and every window before it, and
+       every recovery case runs at the reset registers (failure note 6.9).
+     - Logic bench cases relock_near_floor and slow_ring_at_limit (make
+       logic at 759f4af: 3 failed checks on the pll_ctrl of d1e1973, none
+       after the repair); lock from reset unchanged at 4.548, 4.804 and
+       5.316 us at tt, ss and ff.
+   * - R-29
+     - band_override is read when the start-up wait ends and band_value at
+       the start, so a CTRL write during the wait skips the search and
+       closes on a stale code, or searches from a leftover code with the
+       retry disarmed.
+     - medium
+     - Both fields are read on the cycle at which the sequence starts
+       (failure note 6.10).
+     - Logic bench case override_written_in_wait (5 failed checks on the
+       pll_ctrl of d1e1973, none at 759f4af).
+   * - R-30
+     - With the ring stopped through a new search and back 3 us later,
+       every trial counts 0, the search keeps a code of its own making and
+       the loop locks there.
+     - medium
+     - A search window without a feedback edge steers nothing: the bias is
+       powered down for 16 cycles and the sequence starts again, and the
+       third silent window sets band_fail (failure note 6.11). The
+       power-down has run on the plant only, not on the transistor start-up
+       circuit.
+     - Logic bench cases dead_ring_search and dead_ring_fail (3 and 5 failed
+       checks on the pll_ctrl of d1e1973, none at 759f4af).
+   * - R-31
+     - The plants of the logic bench put band 0 at the floor of vctrl at
+       26.1, 14.15 and 49.55 GHz at tt, ss and ff, faster than any ring that
+       the held bench runs, so the range-end sequences were tested against
+       a ring that does not exist.
+     - medium
+     - make plant writes each plant from the model bench's PARAMS.json and
+       the held bench's range ends of one corner and commit, each band
+       clamped at the held range ends, with a digest of the cells; make
+       check fails once the cells change (failure note 6.12).
+     - make plant at tt, ss and ff on the cells of d1e1973 (band 0 at
+       12.90, 8.24 and 20.81 GHz) and make logic at 759f4af on those
+       plants: every case passes except slip_every_16, a listed miss
+       (failure note 6.13).

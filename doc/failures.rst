@@ -1384,6 +1384,67 @@ cause found and the fix made. The run that showed it is named.
    reference edges (bench/logic/history.py), and the step was raised to
    30 %, which slips for real.
 
+6.9 Recovery after a lasting loss ended in band_fail at the reset registers
+   With TIMEOUT at its reset value of 8 windows, slow_ring_at_limit ended in
+   band 1 with band_fail (STATUS 0x0d) on the pll_ctrl of d1e1973 and the
+   former plants. The code kept by the new search locks near the floor of
+   vctrl, and its pull-in from the preset took more windows than the timeout
+   left before the retry. The case had passed only because it wrote TIMEOUT
+   24, and a reset value of 24 would have put a lock that needs the retry
+   at about 11.6 us. The timeout of a close now restarts at every window
+   whose count lies nearer 64 than the search's count and every closed
+   window before it, so a loop still pulling in keeps its close, and lock
+   from reset is not delayed (4.548, 4.804 and 5.316 us at tt, ss and ff
+   before and after). Every recovery case runs at the reset registers, and
+   relock_near_floor, where only code 000 reaches the target near the floor
+   of vctrl, failed three checks before the repair (band 1, band_fail) and
+   locks 000 6.34 us after the new search with it (make logic at 759f4af).
+   band_fail now follows a close at most one window later for each count
+   of the search's distance, and no_band_locks reads 13.64 us against
+   9.54 us.
+
+6.10 band_override was read twice
+   The logic took band_value at the start of the sequence but band_override
+   when the start-up wait ended. A CTRL write during the wait skipped the
+   search and closed on the first trial code, or searched from a leftover
+   code with the retry disarmed (override_written_in_wait failed all five
+   checks on the pll_ctrl of d1e1973). Both fields are now read on the
+   cycle at which the sequence starts.
+
+6.11 A search on a silent divider kept the wrong code
+   With the divider output held low from a restart for 3 us, every trial
+   counted 0, the search kept a code of its own making and the loop locked
+   in band 0 where band 3 is right at tt (dead_ring_search on the pll_ctrl
+   of d1e1973). A search window without a feedback edge now steers nothing:
+   pd rises for 16 cycles, the sequence starts again with the start-up
+   wait, and the third silent window in a row sets band_fail, 6.86 us after
+   the start (dead_ring_search and dead_ring_fail, make logic at 759f4af).
+
+6.12 The logic plant ran rings that do not exist
+   The plant files, copied from model bench runs of 2026-12-21, extended
+   every tuning line to the floor of vctrl, where band 0 ran at 26.1, 14.15
+   and 49.55 GHz at tt, ss and ff. The held bench's ring at that end runs
+   far slower, so the cases at the range ends ran against a ring that no
+   cell gives. The plants are now written by make plant from the model and
+   held benches of one commit, each band clamped at the held range ends,
+   with a digest of the cells that make check compares. On the cells of
+   d1e1973 band 0 reaches 12.90, 8.24 and 20.81 GHz, and the lock bands
+   are 3, 0 and 7.
+
+6.13 A slip storm won back within a period went unseen
+   On the plant of make plant at tt, slip_every_16 fails two checks with the
+   logic both before and after the repairs of notes 6.9 to 6.11: lock is
+   declared 1784 cycles into the case, over windows that hold a slip that
+   the case counts, and locked rises once while the slips go on. The new
+   plant carries the one-shot's limit and five times the proportional pump
+   current of the former one, so the kick wins about 0.4 ns of each
+   injected cycle back within the period in which it is lost. The phase then
+   moves by less than a period, and once the storm has moved the falling
+   edges of fb_clk away from the rising reference edge no count that the
+   logic takes differs. A lock rule that also bounds the phase of the
+   feedback edge would catch it. It is not repaired, and the case stays in
+   the bench as a listed miss (signoff/pending, logic_bench).
+
 7 Logic in the loop
 -------------------
 

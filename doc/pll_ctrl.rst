@@ -31,7 +31,7 @@ wdata[7:0]     in   Write data
 write          in   Write strobe, sampled on the rising edge of ref_clk
 read           in   Read strobe, sampled on the rising edge of ref_clk
 rdata[7:0]     out  Read data of the last read
-pd             out  Bias power-down, high in reset and while disabled
+pd             out  Bias power-down, high in reset, while disabled and after a silent search window
 hold           out  Holds vctrl at the preset, high until the loop closes
 pfd_en         out  Detector enable
 band[2:0]      out  Band code, a higher code is heavier and slower
@@ -68,8 +68,10 @@ Addr  Name      Bits   Field            Reset   Meaning
 5     TIMEOUT   7:0    timeout          8       64-cycle windows allowed for lock, 0 acts as 1
 ====  ========  =====  ===============  ======  ============================================
 
-band_override and band_value are read when the sequence starts, so a new
-value needs a restart. LOCKCFG and TIMEOUT act at once. BAND reads 100 from
+band_override and band_value are read together on the cycle at which the
+sequence starts, and at no other time, so a new value needs a restart. A
+CTRL write during the start-up wait changes neither the search nor the
+forced code. LOCKCFG and TIMEOUT act at once. BAND reads 100 from
 the first cycle of the sequence, because the start-up wait already runs in
 the first trial code.
 
@@ -82,10 +84,10 @@ of reference cycles would end at 255, shorter than four lock windows, so the
 timeout would always come first. The same value bounds the first lock after
 the loop closes and the return of lock after a loss (sections 4 and 5). Its
 reset value of 8 windows covers the default four lock windows, one window
-more for a loss that falls inside a window, and three for pull-in, and it
-keeps a lock that needs the retry within 10 us. A larger LOCKCFG needs
-TIMEOUT raised with it; 24 windows cover the largest (15 windows) with room
-for pull-in.
+more for a loss that falls inside a window, and three for phase
+acquisition. The frequency pull-in after a close is not counted against
+it (section 5). A larger LOCKCFG needs TIMEOUT raised with it, and 24
+windows cover the largest (15 windows) with room for pull-in.
 
 3 Sequence
 ----------
@@ -100,6 +102,7 @@ Reset                 1   1     0       000                 until 3 edges after 
 Start-up wait         0   1     0       100                 SETTLE_CYCLES (480)
 Trials, three         0   1     0       trial code          16 + 64 each
 Kept code, neighbour  0   1     0       each in turn        16 + 64 each
+Silent window rest    1   1     0       unchanged           17, then the start-up wait again
 Closed loop           0   0     1       chosen code         until locked or timed out
 Lasting loss          0   1     0       100 or forced       start-up wait and search again
 Retry wait            0   1     0       other code          SETTLE_CYCLES
@@ -126,6 +129,16 @@ counted. The logic then counts the kept code and its neighbour across 64
 (the next code, or 110 when 111 is kept) and keeps the one whose count is
 nearer 64, the kept code on a tie. Codes 000 and 111 can both be kept. The
 search takes 400 reference cycles.
+
+A search window that counts no feedback edge shows a stopped ring or
+divider and steers nothing. The logic raises pd for 16 cycles, returns to
+the start of the sequence with the start-up wait and searches again. The
+third silent window in a row sets band_fail with the bias on and vctrl held
+at the preset, 1714 reference cycles (6.86 us) after the start. A search
+that ends with every window counted clears the tally, and so do a restart
+and enable low. The 16-cycle power-down has been run on the plant only,
+whose bias restarts startup_s after pd falls, and not on the transistor
+start-up circuit.
 
 The logic then lowers hold and raises pfd_en on the same reference edge.
 With the lock windows at their reset value, lock from reset takes at least
@@ -161,8 +174,16 @@ lost_lock stays set until a one is written to it.
 5 Timeout and band failure
 --------------------------
 
-Lock must be declared within TIMEOUT windows of the loop closing. If it is
-not, the logic raises hold, lowers pfd_en, switches to the other code of the
+Lock must be declared within TIMEOUT windows of the loop closing, counted
+from the last window whose count lay nearer 64 than the search's count of
+the code and every closed window before it. A loop still pulling in
+towards the target therefore keeps its close, and the timeout only starts
+once the count stops nearing 64. Since the distance falls by at least one
+count each time, a close can add at most as many windows as the distance
+that the search read for its code, which the search keeps small for the
+code it chooses. With band_override there is no search count, so the first
+window always restarts the timeout. If lock is not declared in time, the
+logic raises hold, lowers pfd_en, switches to the other code of the
 counted pair, waits SETTLE_CYCLES for vctrl to return to the preset and
 closes the loop again. If that attempt also times out, band_fail is set, the
 detector stays disabled and vctrl is held at the preset with the bias on,
@@ -183,12 +204,16 @@ that cannot reach the target loses cycles in one direction only, so its
 balance never returns to zero.
 
 With TIMEOUT at its reset value the longest path from reset to band_fail is
-2387 reference cycles (9.55 us). A lock that needs the retry closes the loop
-on the other code 1875 cycles (7.50 us) after reset release and, with four
-lock windows, is declared after 2131 cycles (8.52 us) plus its pull-in. The
-normal path locks on the first code. A lasting loss of lock brings the new
-search 512 cycles (2.05 us) after the loss, and band_fail at most 2384
-cycles (9.54 us) after that.
+2387 reference cycles (9.55 us) plus 64 cycles for each window that came
+nearer 64 in either close. A lock that needs the retry closes the loop on
+the other code 1875 cycles (7.50 us) after reset release, plus those windows
+of the first close, and, with four lock windows, is declared 256 cycles
+later plus its pull-in. The normal path locks on the first code. A lasting
+loss of lock brings the new search 512 cycles (2.05 us) after the loss, and
+band_fail at most 2384 cycles (9.54 us) after that, plus the windows that
+came nearer 64. The timeout after a loss is not restarted by a nearer
+count, because the balance described above already tells a loop that wins its
+slips back.
 
 6 Restart, enable and override
 ------------------------------
@@ -251,54 +276,94 @@ Reset              Icarus, every state bit starting unknown
 
 The cases close pll_ctrl around the per-cycle plant of model/plant.py, one
 reference period a step, with each corner's parameters from
-tests/cases/plant_tt.json, plant_ss.json and plant_ff.json. The harness
+tests/cases/plant_tt.json, plant_ss.json and plant_ff.json. Each file is
+written by make plant (CORNER=tt, ss or ff), which runs the model and held
+benches of that corner in build/run/plant_CORNER and passes them to
+model/plant_file.py. The file takes the model bench's PARAMS.json and
+extends every band's tuning curve to the vctrl at which the held bench
+ended with UP held and with DN held, with the frequency that the held ring
+ran at there. Bands 0 and 7 are held at both ends, and every other band is
+placed between them in proportion to its frequency at the same end of the
+window, since the bias is the same in every band at a range end. The curve
+is flat beyond those points, so the plant never runs a ring faster or
+slower than one that the held bench ran. Each file names its runs, commit
+and generator, and records the SHA-256 digest of the cells under spice/.
+make check fails when the cells no longer match that digest, and the plants
+must then be written again. The harness
 drives the divider's rising edges where the plant puts them and its falling
 edges half a divider period later. For jittered_lock it moves each rising
 edge 10 ps earlier or later at random, with a fixed seed, and since an edge
 cannot be placed in a period already simulated it also delays every edge by
 one reference period. The edges then fall on both sides of the reference
-edge, from 12 ps before it to 8 ps after it in lock. Each case counts its
-failed checks, a case that stops counts one more, and the bench adds them
+edge, from 12 ps before it to 8 ps after it in lock. For the cases with a
+silent divider it drops every edge while the divider is to be silent, so
+fb_clk stays low. Each case counts its failed checks, a case that stops counts one more, and the bench adds them
 up. The cases are listed in this table.
 
-=====================  =========================================================
-Case                   What it shows
-=====================  =========================================================
-lock_tt, _ss, _ff      Lock from reset, the sequence's timing, the code nearer 64
-boundary_fast_side     Target a fifth of a code step from the faster code
-boundary_slow_side     Target a fifth of a code step from the slower code
-keep_code_000          Every code slow, 000 kept without a trial of its own
-keep_code_111          Every code fast, 111 kept
-no_band_locks          One retry on the neighbour, then band_fail, no hang
-slow_ring_at_limit     A ring drifting slow at the end of its range loses lock,
-                       and a new search locks a faster code (TIMEOUT 24)
-single_slip            One slipped cycle clears locked, and lock returns
-lasting_loss           A 30 % step won back in the band starts no search, and a
-                       drift out of every band brings a new search within the
-                       timeout and then band_fail
-slip_every_16          A slip every 16 cycles, each won back, for 12 windows
-                       declares no lock and starts no search
-jittered_lock          Feedback 10 ps either side of the reference edge locks
-                       within 5 us, with no lost_lock and no new search
-largest_lockcfg        15 lock windows, first window spoilt, reset TIMEOUT
-registers              Reset values, read back, read-only fields, lost_lock
-band_override          Forced band, no search, closing after the wait alone
-restart_every_state    Restart from every state and from disabled
-=====================  =========================================================
+========================  =========================================================
+Case                      What it shows
+========================  =========================================================
+lock_tt, _ss, _ff         Lock from reset, the sequence's timing, the code nearer 64
+boundary_fast_side        Target a fifth of a code step from the faster code
+boundary_slow_side        Target a fifth of a code step from the slower code
+keep_code_000             Every code slow, 000 kept without a trial of its own
+keep_code_111             Every code fast, 111 kept
+no_band_locks             One retry on the neighbour after the timeout and the
+                          windows that neared 64, then band_fail, no hang
+slow_ring_at_limit        A ring drifting slow at the end of its range loses lock,
+                          and a new search locks a faster code, at the reset
+                          register values
+relock_near_floor         A drift after which only 000 reaches the target near
+                          the floor of vctrl: the new search locks 000 without
+                          the retry, at the reset register values
+single_slip               One slipped cycle clears locked, and lock returns
+lasting_loss              A 30 % step won back in the band starts no search, and a
+                          drift out of every band brings a new search within the
+                          timeout and then band_fail
+slip_every_16             A slip every 16 cycles, each won back, for 12 windows
+                          declares no lock and starts no search
+jittered_lock             Feedback 10 ps either side of the reference edge locks
+                          within 5 us, with no lost_lock and no new search
+largest_lockcfg           15 lock windows, first window spoilt, TIMEOUT 24
+registers                 Reset values, read back, read-only fields, lost_lock
+band_override             Forced band, no search, closing after the wait alone
+override_written_in_wait  CTRL written in the start-up wait, setting band_override
+                          after reset and clearing it after a forced start,
+                          changes neither the search nor the forced code
+dead_ring_search          Divider silent from a restart for 3 us, through the
+                          first search: the bias starts again and the nearer
+                          code locks
+dead_ring_fail            Divider silent for good after a restart: two bias
+                          restarts, band_fail on the third silent window, the
+                          loop never closed
+restart_every_state       Restart from every state, from disabled and from the
+                          rest after a silent window
+========================  =========================================================
 
 The plant holds a ring that is slow at its limit in lock on its proportional
 pump, with a static phase error, until the deficit passes a threshold, and
 then slips by a few percent at once. slow_ring_at_limit therefore drifts the
 frequency scale to the slowest steady slip that the plant shows, found by
-bisection on the plant alone, which is 1.7 % with plant_tt.json. At that
-scale the faster code pulls in from the preset to near the floor of vctrl,
-which takes longer than the reset TIMEOUT allows, so the case raises TIMEOUT
-to 24 windows.
+bisection on the plant alone. With the plant of make plant at tt that is a
+slip of 0.78 % at a scale of 0.440, and the new search locks code 000 5.06 us
+after it starts. relock_near_floor drifts the scale further, to 0.311, where
+only code 000 reaches the target, a tenth of the way from the floor of
+vctrl to the preset. Its pull-in from the preset takes 6 windows on the
+plant alone, more than the 4 that the reset TIMEOUT leaves beside the lock
+windows, and it locks 6.34 us after the new search starts. Both cases, and
+every other recovery case, run at the reset register values.
 
 slip_every_16 finds the plant's slips by counting the divider's rises
 between falling reference edges (bench/logic/history.py), away from the
 aligned edges as the logic does, and fails every rise of locked whose lock
-windows hold a slip.
+windows hold a slip. On the plant of make plant at tt it fails two checks
+with the logic before and after the repairs of the design review's findings
+R-28 to R-30, and it stays in the bench as a listed miss. Each injected slip
+is partly won back by the proportional kick within the reference period in
+which it falls, so the phase moves by less than a period, and the slips
+after the first few fall in the part of the period that the logic's count
+does not cross. Lock is declared 1784 cycles into the case, over windows
+that hold a slip that the case counts (failure note 6.13).
 
 The reset test (bench/logic/reset_test.sv) starts pll_ctrl with no initial
 values, asserts reset with the clocks stopped, runs both clocks, releases
@@ -341,8 +406,15 @@ in band 2, where the plant gives 4.548 us and band 2, and settled at 4.0 GHz
 with vctrl at 0.41508 V. The run took 37 CPU s, of which the transient took
 14 s. A run at a 5 ps maximum step gave the same lock time. With the lock
 rule of section 4, make cosim at commit c9c9a71 gave the same lock time,
-band and vctrl, with locked held to the end of the run, in 34 CPU s.
+band and vctrl, with locked held to the end of the run, in 34 CPU s. On
+the plant written by make plant at tt on the cells of d1e1973, make cosim
+with the repaired logic (commit 6a11d5f, 2026-12-23) locked 4.810 us after
+reset release in band 3, where the plant gives 4.548 us in band 3, in
+37.8 CPU s. The co-simulated loop declares lock one window later than the
+plant, a difference that the former plant did not show.
 
 tests/faults/band_search.patch is a deliberate test bug that reverses the
 comparison of the band search. On a copy with the patch applied the cases
-keep the wrong code and the bench reports failures.
+keep the wrong code and the bench reports failures (18 against 2 without
+the patch, bench/logic.tcl on copies of commit 759f4af with the plants of
+make plant).

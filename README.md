@@ -134,6 +134,7 @@ The make targets are listed in this table.
 | `make ring CORNER=tt` | Runs one bench (ring, held, loop, pump or div) at one corner outside signoff, in `build/run/` |
 | `make ring_curve CORNER=tt` | Runs the ring bench with the middle of every window, the K_p pairs and g_mB, for the tuning curves |
 | `make model CORNER=tt` | Runs the model bench at one corner outside signoff |
+| `make plant CORNER=tt` | Runs the model and held benches at one corner and writes the logic plant `tests/cases/plant_tt.json` from them |
 | `make spacing CORNER=ss` | Runs the spacing bench at one corner outside signoff (30 seeds at ss, the seed without mismatch elsewhere) |
 | `make preset CORNER=tt` | Runs the preset bench (tuning window and vctrl preset) at one corner outside signoff |
 | `make corners` | Runs the ring, held, spacing, model and loop benches at tt, ss and ff, in `build/corners/` |
@@ -505,9 +506,17 @@ BIAS_JOBS sets how many transients run side by side (3 unless set, at most
 3), and the log gives the CPU seconds of each step.
 
 The logic bench (`bench/logic.tcl`) lints pll_ctrl with Verilator, checks
-its Yosys synthesis for latches, runs seventeen self-checking cocotb cases on
+its Yosys synthesis for latches, runs twenty-one self-checking cocotb cases on
 the plant with the parameter sets of `tests/cases/plant_tt.json`, `_ss` and
-`_ff` (copied from model bench runs), and runs the Icarus reset test.
+`_ff`, and runs the Icarus reset test. `make plant CORNER=tt` writes a
+plant file from the model bench's PARAMS.json and the held bench's range
+ends, both run by the target at that corner and commit in
+`build/run/plant_tt/`, with every band's tuning curve clamped at the held
+range ends. The file names its runs, commit and generator and holds the
+digest of the cells under `spice/`, and `make check` fails once the cells
+differ from it. The target logs the CPU seconds of each step and their
+total in `build/run/plant_tt/plant.log`, and RING_JOBS sets the held bench's
+transients at once.
 
 The co-simulation bench (`bench/cosim.tcl`) runs pll_ctrl, built by
 Verilator, in ngspice through d_cosim, closed around a behavioural loop
@@ -594,7 +603,19 @@ table below gives them by bench, step and corner from the run of 0e1c739.
 | flow | timing at the slow and fast corners | 9 | — | — |
 | flow | total | 518 | — | — |
 
-The logic bench took about 85 s. The spec group's benches used about
+The logic bench took about 85 s. `make plant` at tt, ss and ff on the
+cells of d1e1973 (2026-12-23), the three corners side by side with
+RING_JOBS=1, took the CPU seconds of the table below and 18, 15 and 20
+minutes of wall time.
+
+| Step | tt | ss | ff |
+|---|---|---|---|
+| model bench | 332 | 230 | 248 |
+| held bench | 769 | 653 | 968 |
+| plant file | 1.5 | 1.1 | 1.5 |
+| total | 1102 | 884 | 1218 |
+
+The spec group's benches used about
 16400 CPU s, against 9300 in the run of 3c7709f. The new benches took 4083
 of the difference (ripple 1646, lanes 1919, flow 518), and the rest is the
 same work run slower: in the first half hour up to 20 simulations shared the
