@@ -78,8 +78,12 @@ searches the band by successive approximation from the most significant
 bit. It then counts the kept code and its neighbour over a 64-cycle window
 each, keeps the one whose count lies nearer 64, releases hold and enables
 the detector. Lock is declared after four windows within one count of 64, at
-least 4.56 us after reset release. The Control logic document gives the
-sequence, the lock rule and the timeout in its sections 3 to 5.
+least 4.56 us after reset release. The timeout of a close restarts while
+the window count still nears 64, so a code that pulls in from the preset
+to the end of its range keeps its close. A search window that counts no
+feedback edge restarts the bias, and the third in a row sets band_fail.
+The Control logic document gives the sequence, the lock rule and the
+timeout in its sections 3 to 5.
 
 2 Pins and registers
 --------------------
@@ -158,9 +162,10 @@ Addr  Name      Bits   Field            Reset   Meaning
 5     TIMEOUT   7:0    timeout          8       64-cycle windows allowed for lock, 0 acts as 1
 ====  ========  =====  ===============  ======  ============================================
 
-band_override and band_value are read when the sequence starts, so a new
-value needs a restart. LOCKCFG and TIMEOUT act at once, and a larger
-LOCKCFG needs TIMEOUT raised with it.
+band_override and band_value are read together when the sequence starts,
+so a new value needs a restart, and a CTRL write during the start-up wait
+changes neither. LOCKCFG and TIMEOUT act at once, and a larger LOCKCFG
+needs TIMEOUT raised with it.
 
 3 Operating conditions
 ----------------------
@@ -527,8 +532,13 @@ start-up and preset tap, the search and four clean lock windows. A window
 holding a slip is not clean, and on the model bench's parameters the first
 closed window holds one won back at every corner, so lock comes one window
 later, 4.804 us (lock_from_reset.py at 0dd5bde on the model parameters of the
-CI run of 0e1c739). A loss of lock that lasts TIMEOUT windows starts the
-search again, and band_fail follows when that search ends without lock. The transistor loop at
+CI run of 0e1c739). On the logic plants written by make plant on the cells
+of d1e1973, whose tuning curves end at the held bench's range ends, the
+repaired logic locks 4.548, 4.804 and 5.316 us after reset release at tt,
+ss and ff, in bands 3, 0 and 7 (lock_from_reset.py at 6a11d5f), and the
+co-simulation at tt 4.810 us in band 3 (make cosim). A loss of lock that
+lasts TIMEOUT windows starts the search again, and band_fail follows when
+that search ends without lock. The transistor loop at
 each corner is judged by two runs. The settling run, with a behavioural ring
 and divider fitted to that corner's block measurements and every other block
 on transistors, settles from a phase error of about 240 ps and gives the
@@ -803,26 +813,26 @@ OpenROAD-flow-scripts on the kit's stock asap7 platform at 250 MHz, from
 the SystemVerilog to detailed route. ref_clk and fb_clk are declared as
 asynchronous clocks of 4 ns, because the feedback count crosses as a Gray
 code through two flip-flops. The flow repairs setup and hold at the slow
-and fast corners with a hold margin of 20 ps. The routed block holds 1556
-cells (182.96 um2 of cell area, 172 flip-flops), of which 196 are hold
-buffers added after clock tree synthesis. Timing is read on parasitics
+and fast corners with a hold margin of 20 ps. The routed block holds 1715
+cells (203.74 um2 of cell area), of which 207 are hold buffers added after
+clock tree synthesis (make flow at 858ad78, 2026-12-23). Timing is read on parasitics
 extracted by OpenRCX, one corner at a time, with a 5 % derate early and
 late.
 
-The slack at each corner is given in the table below (make flow at 63f15bf,
-2026-12-22, routed logic). The detailed router left no violation.
+The slack at each corner is given in the table below (make flow at 858ad78,
+2026-12-23, routed logic). The detailed router left no violation.
 
 ======  ================  ===============
 Corner  Setup slack (ns)  Hold slack (ns)
 ======  ================  ===============
-slow    1.334             0.064
-fast    2.709             0.020
+slow    1.480             0.063
+fast    2.786             0.019
 ======  ================  ===============
 
-Without hold repair the same block reads a hold slack of -0.174 ns at the
-slow corner and -0.099 ns at the fast one (the flow bench on a copy with
-tests/faults/flow_hold.patch applied), so the fault fault_flow_hold fails
-the row hold_slack.
+Without hold repair the same block reads a hold slack of -0.183 ns at the
+slow corner and -0.104 ns at the fast one (the flow bench on a copy of
+858ad78 with tests/faults/flow_hold.patch applied), so the fault
+fault_flow_hold fails the row hold_slack.
 
 .. figure:: pll_ctrl_routed.png
    :width: 60 %
@@ -1080,6 +1090,14 @@ The open items are given in this table.
 
    * - Item
      - Reason
+   * - logic_bench
+     - Two failed checks against none, both in the case slip_every_16 on
+       the logic plant of tt written by make plant on the cells of d1e1973
+       (make logic at 759f4af). Each slip injected every 16 cycles is partly
+       won back within its own reference period, and the logic declares
+       lock over windows that hold a slip (failure note 6.13). Every other
+       case passes at tt, ss and ff. A lock rule that also bounds the
+       feedback phase is still to be chosen.
    * - supply_tie
      - Stretch row. 20 mV peak to peak at 25 MHz on vdd gives 19.46 ps of
        TIE against 8 ps in the clean-clone CI run of 3c221e3 (24.90 ps on
