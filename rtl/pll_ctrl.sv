@@ -46,7 +46,7 @@ module pll_ctrl #(
 
     localparam logic [2:0] FIRST_TRIAL = 3'b100;
     localparam logic [2:0] LAST_STEP   = 3'd4;
-    localparam logic [1:0] DEAD_LAST   = 2'd2;
+    localparam logic [1:0] SILENT_LAST = 2'd2;
 
     typedef enum logic [2:0] {
         S_OFF,
@@ -195,7 +195,7 @@ module pll_ctrl #(
     logic [COUNT_WIDTH-1:0] other_distance;
     logic [COUNT_WIDTH-1:0] best_distance;
     logic                   forced;
-    logic [1:0]             dead_searches;
+    logic [1:0]             silent_windows;
     logic                   retried;
     logic                   lock_seen;
     logic                   timeout_armed;
@@ -251,7 +251,7 @@ module pll_ctrl #(
             other_distance <= '0;
             best_distance  <= '0;
             forced         <= 1'b0;
-            dead_searches  <= 2'd0;
+            silent_windows <= 2'd0;
             retried        <= 1'b0;
             lock_seen      <= 1'b0;
             timeout_armed  <= 1'b0;
@@ -275,19 +275,19 @@ module pll_ctrl #(
             if (!enable) begin
 
                 // power down
-                state         <= S_OFF;
-                pd            <= 1'b1;
-                hold          <= 1'b1;
-                pfd_en        <= 1'b0;
-                search_done   <= 1'b0;
-                locked        <= 1'b0;
-                band_fail     <= 1'b0;
-                dead_searches <= 2'd0;
+                state          <= S_OFF;
+                pd             <= 1'b1;
+                hold           <= 1'b1;
+                pfd_en         <= 1'b0;
+                search_done    <= 1'b0;
+                locked         <= 1'b0;
+                band_fail      <= 1'b0;
+                silent_windows <= 2'd0;
 
             end else if (restart || state == S_OFF || search_again) begin
 
-                // start, also after a lasting loss of lock or a silent search;
-                // CTRL is read here alone
+                // Start, also after a lasting loss or a silent search window.
+                // CTRL is read here alone, so a write in the wait acts at the next start.
                 state       <= S_WAKE;
                 timer       <= '0;
                 pd          <= 1'b0;
@@ -302,7 +302,7 @@ module pll_ctrl #(
                 locked      <= 1'b0;
                 band_fail   <= 1'b0;
                 if (restart) begin
-                    dead_searches <= 2'd0;
+                    silent_windows <= 2'd0;
                 end
 
             end else begin
@@ -343,15 +343,15 @@ module pll_ctrl #(
                     S_COUNT: begin
                         if (timer == WINDOW_LAST && silent) begin
 
-                            // silent window, the bias starts again or the tries end
+                            // silent window, bias restart or band failure
                             timer <= '0;
-                            if (dead_searches == DEAD_LAST) begin
+                            if (silent_windows == SILENT_LAST) begin
                                 state     <= S_FAIL;
                                 band_fail <= 1'b1;
                             end else begin
-                                state         <= S_REST;
-                                pd            <= 1'b1;
-                                dead_searches <= dead_searches + 2'd1;
+                                state          <= S_REST;
+                                pd             <= 1'b1;
+                                silent_windows <= silent_windows + 2'd1;
                             end
 
                         end else if (timer == WINDOW_LAST) begin
@@ -384,7 +384,7 @@ module pll_ctrl #(
                                     best_distance  <= kept_distance;
                                     other_distance <= window_distance;
                                 end
-                                dead_searches  <= 2'd0;
+                                silent_windows <= 2'd0;
                                 search_done    <= 1'b1;
                                 state          <= S_CLOSED;
                                 hold           <= 1'b0;
