@@ -536,7 +536,7 @@ CI run of 0e1c739). On the logic plants written by make plant on the cells
 of d1e1973, whose tuning curves end at the held bench's range ends, the
 repaired logic locks 4.548, 4.804 and 5.316 us after reset release at tt,
 ss and ff, in bands 3, 0 and 7 (lock_from_reset.py at 6a11d5f), and the
-co-simulation at tt 4.810 us in band 3 (make cosim). A loss of lock that
+co-simulation at tt 4.810 us in band 3 (make cosim at 0ff7c49). A loss of lock that
 lasts TIMEOUT windows starts the search again, and band_fail follows when
 that search ends without lock. The transistor loop at
 each corner is judged by two runs. The settling run, with a behavioural ring

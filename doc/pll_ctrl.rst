@@ -408,9 +408,8 @@ with vctrl at 0.41508 V. The run took 37 CPU s, of which the transient took
 rule of section 4, make cosim at commit c9c9a71 gave the same lock time,
 band and vctrl, with locked held to the end of the run, in 34 CPU s. On
 the plant written by make plant at tt on the cells of d1e1973, make cosim
-with the repaired logic (commit 6a11d5f, 2026-12-23) locked 4.810 us after
-reset release in band 3, where the plant gives 4.548 us in band 3, in
-37.8 CPU s. The co-simulated loop declares lock one window later than the
+at 0ff7c49 (2026-12-23) locked 4.810 us after reset release in band 3,
+where the plant gives 4.548 us in band 3, in 36.9 CPU s. The co-simulated loop declares lock one window later than the
 plant, a difference that the former plant did not show.
 
 tests/faults/band_search.patch is a deliberate test bug that reverses the

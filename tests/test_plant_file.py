@@ -214,3 +214,27 @@ def test_plant_from_a_changed_tree_needs_dirty(cases, tmp_path):
         plant("tt", run, "abc1234", cells_digest(root), "now", root=root)
     params = plant("tt", run, "abc1234", cells_digest(root), "now", dirty=True, root=root)
     assert "with local changes" in params["generated_by"]
+
+
+# ---- Command line ----------------------------------------------------------
+
+def run_cli(*arguments):
+    return subprocess.run(["python3", str(ROOT / "model" / "plant_file.py"), *arguments],
+                          capture_output=True, text=True)
+
+
+def test_cli_stale_and_usage(cases, tmp_path):
+    assert run_cli("stale", *(str(cases / f"plant_{corner}.json") for corner in CORNERS)).returncode == 0
+    record = tmp_path / "plant_tt.json"
+    record.write_text(json.dumps({"corner": "tt", "cells": {"digest": "0" * 64, "files": cell_files()}}))
+    failed = run_cli("stale", str(record))
+    assert failed.returncode == 1 and "changed" in failed.stderr
+    assert run_cli("write", "tt").returncode == 2
+    assert run_cli().returncode == 2
+
+
+def test_cli_write_from_missing_runs_fails(tmp_path):
+    done = run_cli("write", "tt", str(tmp_path), str(tmp_path / "out.json"), "--commit", "abc1234",
+                   "--cells", cells_digest(), "--date", "now")
+    assert done.returncode == 1 and "no such file" in done.stderr
+    assert not (tmp_path / "out.json").exists()
