@@ -508,7 +508,9 @@ BIAS_JOBS sets how many transients run side by side (3 unless set, at most
 The logic bench (`bench/logic.tcl`) lints pll_ctrl with Verilator, checks
 its Yosys synthesis for latches, runs twenty-one self-checking cocotb cases on
 the plant with the parameter sets of `tests/cases/plant_tt.json`, `_ss` and
-`_ff`, and runs the Icarus reset test. `make plant CORNER=tt` writes a
+`_ff`, and runs the Icarus reset test. On the present plants one case,
+slip_every_16, fails two checks and stands on the pending list (failure
+note 6.13). `make plant CORNER=tt` writes a
 plant file from the model bench's PARAMS.json and the held bench's range
 ends, both run by the target at that corner and commit in
 `build/run/plant_tt/`, with every band's tuning curve clamped at the held
