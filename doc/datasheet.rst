@@ -813,25 +813,25 @@ OpenROAD-flow-scripts on the kit's stock asap7 platform at 250 MHz, from
 the SystemVerilog to detailed route. ref_clk and fb_clk are declared as
 asynchronous clocks of 4 ns, because the feedback count crosses as a Gray
 code through two flip-flops. The flow repairs setup and hold at the slow
-and fast corners with a hold margin of 20 ps. The routed block holds 1715
-cells (203.74 um2 of cell area), of which 207 are hold buffers added after
-clock tree synthesis (make flow at 858ad78, 2026-12-23). Timing is read on parasitics
+and fast corners with a hold margin of 20 ps. The routed block holds 1754
+cells (206.86 um2 of cell area), of which 206 are hold buffers added after
+clock tree synthesis (make flow at 0ff7c49, 2026-12-23). Timing is read on parasitics
 extracted by OpenRCX, one corner at a time, with a 5 % derate early and
 late.
 
-The slack at each corner is given in the table below (make flow at 858ad78,
+The slack at each corner is given in the table below (make flow at 0ff7c49,
 2026-12-23, routed logic). The detailed router left no violation.
 
 ======  ================  ===============
 Corner  Setup slack (ns)  Hold slack (ns)
 ======  ================  ===============
-slow    1.480             0.063
-fast    2.786             0.019
+slow    1.375             0.064
+fast    2.730             0.016
 ======  ================  ===============
 
-Without hold repair the same block reads a hold slack of -0.183 ns at the
+Without hold repair the same block reads a hold slack of -0.185 ns at the
 slow corner and -0.104 ns at the fast one (the flow bench on a copy of
-858ad78 with tests/faults/flow_hold.patch applied), so the fault
+0ff7c49 with tests/faults/flow_hold.patch applied), so the fault
 fault_flow_hold fails the row hold_slack.
 
 .. figure:: pll_ctrl_routed.png

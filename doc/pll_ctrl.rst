@@ -415,5 +415,5 @@ plant, a difference that the former plant did not show.
 tests/faults/band_search.patch is a deliberate test bug that reverses the
 comparison of the band search. On a copy with the patch applied the cases
 keep the wrong code and the bench reports failures (18 against 2 without
-the patch, bench/logic.tcl on copies of commit 759f4af with the plants of
+the patch, bench/logic.tcl on copies of commit 1e36e03 with the plants of
 make plant).

@@ -617,6 +617,11 @@ minutes of wall time.
 | plant file | 1.5 | 1.1 | 1.5 |
 | total | 1102 | 884 | 1218 |
 
+`make plant CORNER=ss` on a fresh clone of b047a4f with an empty HOME,
+RING_JOBS=3, built the venv and the netlists, took 820 CPU s (model 207,
+held 611, plant file 1) and 8 minutes of wall time, and wrote a plant file
+equal to the committed one in every field but its generator note and runs.
+
 The spec group's benches used about
 16400 CPU s, against 9300 in the run of 3c7709f. The new benches took 4083
 of the difference (ripple 1646, lanes 1919, flow 518), and the rest is the
