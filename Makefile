@@ -117,7 +117,7 @@ model: netlist venv
 # ---- logic plant of one corner from the present cells -------------------------------
 
 # The model and held benches run one after the other in build/run/plant_CORNER,
-# and tests/cases/plant_CORNER.json is written from them. RING_JOBS sets the
+# and tests/cases/plant_cells_CORNER.json is written from them. RING_JOBS sets the
 # held bench's transients at once.
 .PHONY: plant
 plant: netlist venv

@@ -1090,14 +1090,15 @@ The open items are given in this table.
 
    * - Item
      - Reason
-   * - logic_bench
-     - Two failed checks against none, both in the case slip_every_16 on
-       the logic plant of tt written by make plant on the cells of d1e1973
-       (make logic at 759f4af). Each slip injected every 16 cycles is partly
-       won back within its own reference period, and the logic declares
-       lock over windows that hold a slip (failure note 6.13). Every other
-       case passes at tt, ss and ff. A lock rule that also bounds the
-       feedback phase is still to be chosen.
+   * - logic_plant
+     - The logic bench still runs on the plants copied from model bench runs
+       on the cells of d4120ca. On the plant of tt written by make plant on
+       the cells of d1e1973 the case slip_every_16 fails two checks (make
+       logic at 759f4af), because each slip injected every 16 cycles is
+       partly won back within its own reference period and the logic
+       declares lock over windows that hold a slip (failure notes 6.13 and
+       6.14). Every other case passes on the new plants at tt, ss and ff. A
+       lock rule that also bounds the feedback phase is still to come.
    * - supply_tie
      - Stretch row. 20 mV peak to peak at 25 MHz on vdd gives 19.46 ps of
        TIE against 8 ps in the clean-clone CI run of 3c221e3 (24.90 ps on

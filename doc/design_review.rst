@@ -648,5 +648,5 @@ d1e1973, which is that of f256a06.
        check fails once the cells change (failure note 6.12).
      - make plant at tt, ss and ff on the cells of d1e1973 (band 0 at
        12.90, 8.24 and 20.81 GHz) and make logic at 759f4af on those
-       plants: every case passes except slip_every_16, a listed miss
-       (failure note 6.13).
+       plants: every case passes except slip_every_16 (failure note 6.13),
+       so the bench stays on the former plants (pending entry logic_plant).

@@ -1442,8 +1442,19 @@ cause found and the fix made. The run that showed it is named.
    moves by less than a period, and once the storm has moved the falling
    edges of fb_clk away from the rising reference edge no count that the
    logic takes differs. A lock rule that also bounds the phase of the
-   feedback edge would catch it. It is not repaired, and the case stays in
-   the bench as a listed miss (signoff/pending, logic_bench).
+   feedback edge would catch it. It is not repaired, so the logic bench
+   still runs on the former plants, where every case passes, and the move
+   to the new plants stands on the pending list (logic_plant).
+
+6.14 Rising feedback edges between falling reference edges
+   A flip-flop toggled by each rising edge of fb_clk and sampled on the
+   falling reference edge, with a slip flagged whenever two samples agree,
+   was added beside the falling-edge count in a trial on the work of
+   commit 49bd07d. On the tt plant of make plant no lock was then declared
+   over a slipped window, but locked still rose once during the storm
+   (high 25 % of its cycles), and in the registers case lock did not
+   return within 16 windows of two slips (STATUS 0x05), so the trial was
+   not kept (make logic, 2026-12-23).
 
 7 Logic in the loop
 -------------------

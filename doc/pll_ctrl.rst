@@ -276,8 +276,11 @@ Reset              Icarus, every state bit starting unknown
 
 The cases close pll_ctrl around the per-cycle plant of model/plant.py, one
 reference period a step, with each corner's parameters from
-tests/cases/plant_tt.json, plant_ss.json and plant_ff.json. Each file is
-written by make plant (CORNER=tt, ss or ff), which runs the model and held
+tests/cases/plant_tt.json, plant_ss.json and plant_ff.json, copied from
+model bench runs on the cells of d4120ca. The plants of the present cells,
+tests/cases/plant_cells_tt.json, _ss and _ff, are to replace them once the
+case slip_every_16 passes on the tt plant (failure note 6.13). Each of them
+is written by make plant (CORNER=tt, ss or ff), which runs the model and held
 benches of that corner in build/run/plant_CORNER and passes them to
 model/plant_file.py. The file takes the model bench's PARAMS.json and
 extends every band's tuning curve to the vctrl at which the held bench

@@ -4,7 +4,7 @@
 # ----------------------------------------------------------------------------
 # usage: tclsh scripts/plant.tcl CORNER
 # Runs the model and held benches at CORNER in build/run/plant_CORNER and
-# writes tests/cases/plant_CORNER.json from them with model/plant_file.py.
+# writes tests/cases/plant_cells_CORNER.json from them with model/plant_file.py.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set corner [lindex $argv 0]
@@ -83,7 +83,7 @@ if {[digest] ne $cells} { fail "the cells changed while the benches ran" }
 
 # ---- Plant file ----------------------------------------------------------------------------
 
-set out tests/cases/plant_$corner.json
+set out tests/cases/plant_cells_$corner.json
 set arguments [list model/plant_file.py write $corner $folder $out --commit [lindex $commit 0] \
     --cells $cells --date $started]
 if {$commit ne [lindex $commit 0]} { lappend arguments --dirty }

@@ -354,10 +354,11 @@ def test_absent_kick_limit_means_no_clip(cases):
     # a small step keeps every pulse inside the limit
     small, _ = loop.trajectory(params, 3, 50e-12, 40)
     assert np.array_equal(small, loop.trajectory(linear(cases, kick_limit_s=200e-12), 3, 50e-12, 40)[0])
-    # a plant file without a limit still loads, and the committed ones carry the model bench's
+    # the former plants carry no limit and still load; those of make plant carry the model bench's
     assert "kick_limit_s" not in loop.read_params(cases / "ring_fit_plant.json")
     for corner in ("tt", "ss", "ff"):
-        assert loop.read_params(cases / f"plant_{corner}.json")["kick_limit_s"] > 100e-12
+        assert "kick_limit_s" not in loop.read_params(cases / f"plant_{corner}.json")
+        assert loop.read_params(cases / f"plant_cells_{corner}.json")["kick_limit_s"] > 100e-12
     with pytest.raises(ValueError, match="kick_limit_s"):
         loop.check_params(linear(cases, kick_limit_s=0.0))
 

@@ -39,13 +39,13 @@ def ring_at(params, band, vctrl):
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_committed_plant_matches_the_cells(corner):
-    path = ROOT / "tests" / "cases" / f"plant_{corner}.json"
+    path = ROOT / "tests" / "cases" / f"plant_cells_{corner}.json"
     assert stale(path) == []
 
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_committed_plant_names_its_generator_and_runs(corner):
-    params = json.loads((ROOT / "tests" / "cases" / f"plant_{corner}.json").read_text())
+    params = json.loads((ROOT / "tests" / "cases" / f"plant_cells_{corner}.json").read_text())
     assert params["generated_by"].startswith(f"make plant CORNER={corner} ")
     assert f"plant_{corner}/model" in params["runs"]["model"]
     assert f"plant_{corner}/held" in params["runs"]["held"]
@@ -224,7 +224,7 @@ def run_cli(*arguments):
 
 
 def test_cli_stale_and_usage(cases, tmp_path):
-    assert run_cli("stale", *(str(cases / f"plant_{corner}.json") for corner in CORNERS)).returncode == 0
+    assert run_cli("stale", *(str(cases / f"plant_cells_{corner}.json") for corner in CORNERS)).returncode == 0
     record = tmp_path / "plant_tt.json"
     record.write_text(json.dumps({"corner": "tt", "cells": {"digest": "0" * 64, "files": cell_files()}}))
     failed = run_cli("stale", str(record))
