@@ -8,9 +8,8 @@
 * so the inverter's offset is stored on Cc. With its output at the rails the
 * loop sets the mean of the output, so a trip offset is only cut by about 3.
 * R*C/(1+A) is about 0.55 ns at ss: the phase shift at 4 GHz is about 3 ps,
-* common to all phases, and a start 0.15 V off takes about 3 ns to die. The
-* ring benches start these nodes at 0.74 of their ring node's distance from
-* the ring's mean (0.66 at tt, 0.5 at ff), where the running ring centres them.
+* common to all phases, and a start 0.15 V off takes about 3 ns to die, so
+* the spacing and lanes benches preset cpl_a and cpl_b before the release.
 Cc_a   cpl_a   inp     {14f*cfac}
 Rf_a   inv_a   cpl_a   {70k*rfac}
 Cc_b   cpl_b   inn     {14f*cfac}
