@@ -62,7 +62,7 @@ set float_share   0.98
 # point moved by buffer_share of its ring node's distance from the mean of
 # the ring nodes. The share was read from standalone runs of one buffer
 # released from the clamp level at each corner.
-set buffer_shares {ss 0.74 tt 0.655 ff 0.53}
+set buffer_shares {ss 0.737 tt 0.658 ff 0.558}
 if {![dict exists $buffer_shares $bench::corner]} { bench::fail "no phase buffer share at corner $bench::corner" }
 set buffer_share [dict get $buffer_shares $bench::corner]
 
