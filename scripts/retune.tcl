@@ -62,7 +62,7 @@ set float_share   0.98
 # point moved by buffer_share of its ring node's distance from the mean of
 # the ring nodes. The share was read from standalone runs of one buffer
 # released from the clamp level at each corner.
-set buffer_shares {ss 0.737 tt 0.658 ff 0.558}
+set buffer_shares {ss 0.652 tt 0.556 ff 0.426}
 if {![dict exists $buffer_shares $bench::corner]} { bench::fail "no phase buffer share at corner $bench::corner" }
 set buffer_share [dict get $buffer_shares $bench::corner]
 
@@ -124,6 +124,8 @@ proc floating_nodes {band} {
 
 # Inner nodes of the phase buffers' coupling capacitors, by ring node. Buffer
 # k takes p and n of stage k on inp and inn, and buffer k + 4 the reverse.
+# Each one is tied to its inverter's output through 100 Ohm until the preset,
+# because from a uic start it would take several ns to reach its trip point.
 proc coupled_nodes {} {
     global ring_path
     set core [regsub {\.xring$} $ring_path ""]
@@ -158,6 +160,7 @@ proc clamp_lines {band} {
             incr count
             lappend lines [format "Rcouple_%d  %s  couple_%d  %g" $count $inner $count $open_ohms]
             lappend lines [format "Vcouple_%d  couple_%d  0  0" $count $count]
+            lappend lines [format "Rtrip_%d  %s  %s  %g" $count $inner [string map {.cpl_ .inv_} $inner] $clamp_ohms]
         }
     }
     foreach node {vbn vbp} {
@@ -309,7 +312,8 @@ proc start {chan tag vctrl band hold {guide {}}} {
         foreach level [last_list $chan $tag $coupled] {
             incr count
             set target [expr {$level + $buffer_share * ([dict get $point $node] - $mean)}]
-            lappend commands [format "alter vcouple_%d = %.6f" $count $target] "alter rcouple_$count = $clamp_ohms"
+            lappend commands [format "alter vcouple_%d = %.6f" $count $target] "alter rcouple_$count = $clamp_ohms" \
+                "alter rtrip_$count = $open_ohms"
         }
     }
     if {[dict size $guide]} {

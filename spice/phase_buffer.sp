@@ -7,15 +7,15 @@
 * Each side is AC-coupled into an inverter held at its own trip point by Rf,
 * so the inverter's offset is stored on Cc. With its output at the rails the
 * loop sets the mean of the output, so a trip offset is only cut by about 3.
-* R*C/(1+A) is about 1.7 ns at ss, which shifts every phase by about 1 ps at
-* 4 GHz alike, so a start 0.15 V off takes about 12 ns to fall under 0.1 ps,
-* and the spacing and lanes benches preset cpl_a and cpl_b at their start.
-* 70 kOhm gave 0.55 ns but loaded each ring node with 66 uS, which cut the
-* ring's swing at the top of the ss window by 6 mV to under 150 mV.
-Cc_a   cpl_a   inp     {14f*cfac}
-Rf_a   inv_a   cpl_a   {200k*rfac}
-Cc_b   cpl_b   inn     {14f*cfac}
-Rf_b   inv_b   cpl_b   {200k*rfac}
+* R*C/(1+A) is about 0.6 ns at ss. The high-pass moves every phase by about
+* 3 ps at 4 GHz alike, and a start 0.15 V off falls under 0.05 ps in about
+* 4 ns, so the spacing and lanes benches preset cpl_a and cpl_b. 70 kOhm
+* with 14 fF loaded each ring node with 66 uS and cut the ring's swing at the
+* top of the ss window by 6 mV, under the 150 mV that the window needs.
+Cc_a   cpl_a   inp     {10f*cfac}
+Rf_a   inv_a   cpl_a   {100k*rfac}
+Cc_b   cpl_b   inn     {10f*cfac}
+Rf_b   inv_b   cpl_b   {100k*rfac}
 
 * Side a drives only a matched chain and gives inp the load of inn. There is
 * no cross-coupled pair: every rising output comes from side b, so an error
