@@ -44,7 +44,8 @@ source [file join [file dirname $lanes_script] .. scripts retune.tcl]
 # from the clamped pattern, settle within the first 0.7 ns. A move of vctrl
 # leaves the buffers and the routes as they were, and the check after it
 # comes as in the spacing bench.
-set first_check   3.8e-9
+set first_check   4.05e-9
+set window        1.25e-9
 
 set circuit_files [list [bench::path spice ring.sp] [bench::path spice divider.sp] \
     [bench::path bench decks ring_loaded.sp] [bench::path bench decks spacing_circuit.sp] \
