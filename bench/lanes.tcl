@@ -35,17 +35,13 @@ set supplies      {vdd vddl vlane}
 
 source [file join [file dirname $lanes_script] .. scripts retune.tcl]
 
-# The phase buffers' coupled nodes are preset at the start, but each stage
-# leaves the clamped pattern at its own time, and the inverters' feedback
-# current over that first cycle leaves several ps of spacing error at the
-# buffer outputs, which decays with the buffers' 0.6 ns at ss. The first
-# check therefore comes 3.8 ns after the release, so that the window starts
-# 3 ns after it, where that error lies under 0.05 ps. The routes, started
-# from the clamped pattern, settle within the first 0.7 ns. A move of vctrl
-# leaves the buffers and the routes as they were, and the check after it
-# comes as in the spacing bench.
-set first_check   4.05e-9
-set window        1.25e-9
+# The routes start from the clamped pattern, and at ss lane 3 read 7.7 ps of
+# spacing error in the first cycle after the release and 0.6 ps in the
+# second. The first check after the release therefore comes 0.75 ns later
+# than the spacing bench's, so that the window starts 0.7 ns after the
+# release. A move of vctrl leaves the routes as they were, and the check
+# after it comes as in the spacing bench.
+set first_check   1.5e-9
 
 set circuit_files [list [bench::path spice ring.sp] [bench::path spice divider.sp] \
     [bench::path bench decks ring_loaded.sp] [bench::path bench decks spacing_circuit.sp] \

@@ -794,6 +794,10 @@ note 9.4). The row phase_spacing is taken at the ring outputs and does not
 see the buffers. Buffers with 192-fin pairs and mirrors brought lane 3 to
 3.431 ps at ss, but stalled the model and loop benches and drew about
 1.1 mW each, so they were not kept (failure notes 9.6 and 9.7).
+Buffers AC-coupled into self-biased 40-fin inverters read 0.57 to
+1.29 ps at lane 3 on the three ss seeds that finished and 0.049 ps at tt,
+but the ss run did not finish and the loop benches were not run on them,
+so they were not kept either (failure note 9.8).
 
 9 Control logic implementation
 ------------------------------

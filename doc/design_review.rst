@@ -581,3 +581,14 @@ benches. The others stay open on the pending list.
      - None yet. A repair is to be chosen on the per-cycle model, which
        carries the clip, and confirmed on transistors.
      - Pending entries pullin_runs and large_step.
+   * - R-27
+     - The 2-fin pairs and mirrors of phase_buffer put about 3.7 ps one
+       sigma on each phase, and lane 3 reads 28.60 ps at ss over the 30
+       seeds against the 3 ps of the stretch row lane_spacing.
+     - medium
+     - None kept. Buffers AC-coupled into self-biased inverters reached
+       0.23 ps one sigma in a standalone deck and 0.57 to 1.29 ps at lane 3
+       on three ss seeds, but the lanes run at ss did not finish and the
+       other benches were not run on them (failure note 9.8).
+     - Lanes bench at ss and tt, ring bench at tt, ss and ff; pending
+       entry lane_spacing.

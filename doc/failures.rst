@@ -1543,3 +1543,36 @@ cause found and the fix made. The run that showed it is named.
    slow at tt, 2 % fast at ss and 11 % slow at ff (run_bench ring at tt,
    ss and ff, 2026-12-22).
 
+9.8 AC-coupled phase buffers left the lanes bench unfinished
+   Each side of the buffer was AC-coupled (10 to 14 fF) into a 40-fin
+   inverter held at its trip point by 70 to 200 kOhm, with 12-fin output
+   stages and no cross-coupled pair (a weak pair raised the offset from 0.31
+   to 0.42 ps). In a standalone deck of one buffer at ss, driven by a 0.3 V
+   sine at 4 GHz into four lane drivers, the timing offset was 0.23 ps one
+   sigma over 40 seeds (3.7 ps before) and the power 0.215 mW a buffer with
+   its lane drivers at tt (0.088 mW before). Because the inverter's output
+   reaches the rails, the loop sets the mean of the output and cuts a trip
+   offset by only about 3, so the first stage needs its 40 fins. With 70
+   kOhm the buffers loaded each ring node with 66 uS and cut the swing at
+   the top of the ss window from 156 to 149 mV, and the ring bench failed
+   with "fewer than two points of the band keep the swing" (run_bench ring
+   ss, 2026-12-23); 200 kOhm held it at 153 mV or more. With the fixed load
+   cut to 66 fF the lock vctrl at tt moved by 0.06 mV, at ff by 0.65 mV and
+   at ss by 5.3 mV, 3.5 % fast (run_bench ring at tt, ss and ff against the
+   cell of 4f1d355). A coupling capacitor charged at the clamped level
+   starts 0.15 V off, so the spacing and lanes benches preset the coupled
+   nodes at a share of their ring node's distance from the ring's mean; the
+   stages still leave the pattern at their own times, and the feedback
+   current over that first cycle left 3 ps at the buffer outputs at tt,
+   decaying with the high-pass time constant. With 100 kOhm (0.6 ns at ss)
+   and the window moved to 3 ns after the release, lanes tt read 0.049 ps
+   at lane 3 (124.5 CPU s). At ss the operating point of the lanes circuit
+   failed and every seed started from uic, seeds 1, 3 and 4 read 0.57,
+   1.21 and 1.29 ps at lane 3 (0.45, 1.04 and 0.83 ps at the buffer
+   outputs), and the bench stopped at seed 2 with "2 whole cycles, need 3"
+   at lane 3, also with a 1.25 ns window (make lanes ss, 2026-12-23). The
+   spacing, held, model and loop benches were not run on this cell, so the
+   buffers, the fixed load and the benches stay as they were. A standalone
+   run of the lane path also put about 0.5 ps one sigma on lane 3 from the
+   lane drivers' own mismatch, which takes a large share of the 3 ps.
+

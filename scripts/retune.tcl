@@ -57,15 +57,6 @@ set clamp_ohms    100
 set open_ohms     1e12
 set float_share   0.98
 
-# The phase buffers' coupling capacitors settle over about 3 ns, so their
-# inner nodes are clamped with the band bank nodes, each at its operating
-# point moved by buffer_share of its ring node's distance from the mean of
-# the ring nodes. The share was read from standalone runs of one buffer
-# released from the clamp level at each corner.
-set buffer_shares {ss 0.652 tt 0.556 ff 0.426}
-if {![dict exists $buffer_shares $bench::corner]} { bench::fail "no phase buffer share at corner $bench::corner" }
-set buffer_share [dict get $buffer_shares $bench::corner]
-
 # The replica output sits within 10 mV of vctrl without mismatch. With it,
 # the amplifier's input offset (15 mV on each 4-fin device, 10.6 mV sigma for
 # the pair) moves it, so a seed is held to about six sigma.
@@ -122,24 +113,8 @@ proc floating_nodes {band} {
     return $nodes
 }
 
-# Inner nodes of the phase buffers' coupling capacitors, by ring node. Buffer
-# k takes p and n of stage k on inp and inn, and buffer k + 4 the reverse.
-# Each one is tied to its inverter's output through 100 Ohm until the preset,
-# because from a uic start it would take several ns to reach its trip point.
-proc coupled_nodes {} {
-    global ring_path
-    set core [regsub {\.xring$} $ring_path ""]
-    set nodes {}
-    for {set stage 0} {$stage < 4} {incr stage} {
-        set other [expr {$stage + 4}]
-        dict lappend nodes p$stage $core.xphase$stage.cpl_a $core.xphase$other.cpl_b
-        dict lappend nodes n$stage $core.xphase$stage.cpl_b $core.xphase$other.cpl_a
-    }
-    return $nodes
-}
-
 # Netlist lines of the start clamps: ring nodes and floating band bank nodes
-# closed, buffer nodes, vbn and vbp open for their presets.
+# closed, vbn and vbp open for the presets of a move.
 proc clamp_lines {band} {
     global clamp_ohms open_ohms
     set lines {}
@@ -154,33 +129,11 @@ proc clamp_lines {band} {
         }
         lappend lines [format "Vfloat_%s  float_%s  0  0" $node $node]
     }
-    set count 0
-    dict for {node coupled} [coupled_nodes] {
-        foreach inner $coupled {
-            incr count
-            lappend lines [format "Rcouple_%d  %s  couple_%d  %g" $count $inner $count $open_ohms]
-            lappend lines [format "Vcouple_%d  couple_%d  0  0" $count $count]
-            lappend lines [format "Rtrip_%d  %s  %s  %g" $count $inner [string map {.cpl_ .inv_} $inner] $clamp_ohms]
-        }
-    }
     foreach node {vbn vbp} {
         lappend lines [format "Rpreset_%s  %s  preset_%s  %g" $node $node $node $open_ohms]
         lappend lines [format "Vpreset_%s  preset_%s  0  0" $node $node]
     }
     return [join $lines \n]
-}
-
-# Last value of each of a list of full node names, in order.
-proc last_list {chan tag nodes} {
-    set values {}
-    foreach node $nodes {
-        set output [bench::session_send $chan "print v($node)\[length(time) - 1\]"]
-        if {![regexp {= (\S+)} $output -> value] || ![string is double -strict $value]} {
-            bench::fail "$tag: no last value of v($node)"
-        }
-        lappend values $value
-    }
-    return $values
 }
 
 # Deck text of one session: ring from its own mode at one vctrl. An
@@ -277,7 +230,7 @@ proc last_values {chan tag nodes} {
 # the operating point or the clamped start fails, or stall.
 proc start {chan tag vctrl band hold {guide {}}} {
     global preset_time clamp_ohms open_ohms replica_limit float_share clamp_release hold_more hold_tries hold_settle \
-        instance buffer_share
+        instance
     set limit [expr {[dict exists $guide limit] ? [dict get $guide limit] : $replica_limit}]
     if {[advance $chan run $hold $tag]} { return no_point }
     set ring [dict keys [clamp_levels]]
@@ -305,17 +258,6 @@ proc start {chan tag vctrl band hold {guide {}}} {
     dict for {node inner} $floating {
         lappend commands [format "alter vfloat_%s = %.6f" $node [expr {$float_share * ([dict get $point $node] - $mean)}]]
     }
-
-    # buffer nodes moved from their operating point
-    set count 0
-    dict for {node coupled} [coupled_nodes] {
-        foreach level [last_list $chan $tag $coupled] {
-            incr count
-            set target [expr {$level + $buffer_share * ([dict get $point $node] - $mean)}]
-            lappend commands [format "alter vcouple_%d = %.6f" $count $target] "alter rcouple_$count = $clamp_ohms" \
-                "alter rtrip_$count = $open_ohms"
-        }
-    }
     if {[dict size $guide]} {
         set guess [dict get [bench::figures [bench::python spacing guess $vctrl [dict get $point vbn] \
             [dict get $guide vbn_nominal] [dict get $guide slope_vbn] [dict get $guide low] [dict get $guide high]] \
@@ -336,8 +278,6 @@ proc start {chan tag vctrl band hold {guide {}}} {
     foreach node $ring { lappend commands "alter rclamp_$node = $open_ohms" }
     set count [llength [concat {*}[dict values $floating]]]
     for {set index 1} {$index <= $count} {incr index} { lappend commands "alter rfloat_$index = $open_ohms" }
-    set count [llength [concat {*}[dict values [coupled_nodes]]]]
-    for {set index 1} {$index <= $count} {incr index} { lappend commands "alter rcouple_$index = $open_ohms" }
     foreach node {vbn vbp} { lappend commands "alter rpreset_$node = $open_ohms" }
     send_all $chan $commands
     return [list [bench::session_time $chan] $vctrl [dict get $point vbn]]

@@ -18,10 +18,9 @@ Nm7  outp vbp  vdd  vdd pmos_slvt l=40n nfin=192  $ as Nm5
 
 * load capacitance
 * A fixed MOM load sets the stage delay at this current, so the band bank
-* only trims it across corners. It is 8 fF under the former 76 fF because
-* the AC-coupled phase buffers add about 9 to 10 fF to every ring node.
-Cl_outp outp vss {68f*cfac}
-Cl_outn outn vss {68f*cfac}
+* only trims it across corners.
+Cl_outp outp vss {76f*cfac}
+Cl_outn outn vss {76f*cfac}
 
 * wire load
 Cw_outp outp vss {0.15f*wire}

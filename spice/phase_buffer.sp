@@ -3,48 +3,41 @@
 * ----------------------------------------------------------------------------
 .subckt phase_buffer inp inn out vdd vss
 
-* ---- coupled inverters -----------------------------------------------------
-* Each side is AC-coupled into an inverter held at its own trip point by Rf,
-* so the inverter's offset is stored on Cc. With its output at the rails the
-* loop sets the mean of the output, so a trip offset is only cut by about 3.
-* R*C/(1+A) is about 0.6 ns at ss. The high-pass moves every phase by about
-* 3 ps at 4 GHz alike, and a start 0.15 V off falls under 0.05 ps in about
-* 4 ns, so the spacing and lanes benches preset cpl_a and cpl_b. 70 kOhm
-* with 14 fF loaded each ring node with 66 uS and cut the ring's swing at the
-* top of the ss window by 6 mV, under the 150 mV that the window needs.
-Cc_a   cpl_a   inp     {10f*cfac}
-Rf_a   inv_a   cpl_a   {100k*rfac}
-Cc_b   cpl_b   inn     {10f*cfac}
-Rf_b   inv_b   cpl_b   {100k*rfac}
+* ---- amplifier a (load balance) --------------------------------------------
+* Amplifier a and its inverters drive nothing; with swapped inputs they give
+* inp and inn the same gate and Miller load. The halves are not cross-coupled
+* because an equal-strength latch between mid_a and mid_b stalled the loop
+* transient at its flips (duty cycle 47.7 % without it, 50.2 % with it, tt).
+Na1    amp_a   inp     tail_a  vss  nmos_lvt l=20n nfin=2   $ pair gain at 0.15 V swing
+Na2    dio_a   inn     tail_a  vss  nmos_lvt l=20n nfin=2   $ equal to Na1
+Na3    tail_a  vdd     vss     vss  nmos_lvt l=20n nfin=2   $ triode tail, no bias port
+Npa1   dio_a   dio_a   vdd     vdd  pmos_lvt l=20n nfin=2   $ mirror input
+Npa2   amp_a   dio_a   vdd     vdd  pmos_lvt l=20n nfin=2   $ unity copy of Npa1
 
-* Side a drives only a matched chain and gives inp the load of inn. There is
-* no cross-coupled pair: every rising output comes from side b, so an error
-* common to both sides moves every phase alike, and a weak pair slowed the
-* first stage and raised the offset from 0.31 to 0.42 ps.
-N1n_a  inv_a   cpl_a   vss     vss  nmos_lvt l=20n nfin=40  $ trip sigma 1.7 mV, 0.18 ps a buffer at ss
-N1p_a  inv_a   cpl_a   vdd     vdd  pmos_lvt l=20n nfin=40  $ equal to N1n_a, trip near mid-supply
-N1n_b  inv_b   cpl_b   vss     vss  nmos_lvt l=20n nfin=40  $ as N1n_a
-N1p_b  inv_b   cpl_b   vdd     vdd  pmos_lvt l=20n nfin=40  $ as N1p_a
+* ---- amplifier b (signal path) ---------------------------------------------
+Nb1    amp_b   inn     tail_b  vss  nmos_lvt l=20n nfin=2   $ equal to Na1
+Nb2    dio_b   inp     tail_b  vss  nmos_lvt l=20n nfin=2   $ equal to Na1
+Nb3    tail_b  vdd     vss     vss  nmos_lvt l=20n nfin=2   $ equal to Na3
+Npb1   dio_b   dio_b   vdd     vdd  pmos_lvt l=20n nfin=2   $ equal to Npa1
+Npb2   amp_b   dio_b   vdd     vdd  pmos_lvt l=20n nfin=2   $ equal to Npa2
 
-* ---- output stages ---------------------------------------------------------
-N2n_a  mid_a   inv_a   vss     vss  nmos_lvt l=20n nfin=12  $ 0.14 ps from its trip on the fast inv_b edge
-N2p_a  mid_a   inv_a   vdd     vdd  pmos_lvt l=20n nfin=12  $ as N2n_a
-N2n_b  mid_b   inv_b   vss     vss  nmos_lvt l=20n nfin=12  $ as N2n_a
-N2p_b  mid_b   inv_b   vdd     vdd  pmos_lvt l=20n nfin=12  $ as N2n_a
-No1n   out     mid_b   vss     vss  nmos_lvt l=20n nfin=12  $ fast edge into four lane drivers
-No1p   out     mid_b   vdd     vdd  pmos_lvt l=20n nfin=12  $ as No1n
-No2n   dum     mid_a   vss     vss  nmos_lvt l=20n nfin=12  $ matches the load on mid_b
-No2p   dum     mid_a   vdd     vdd  pmos_lvt l=20n nfin=12  $ matches the load on mid_b
-
-* A bare dum node swings in less than one time step at ff, where the step
-* control misses it and the loop transient stalls, so it carries 1 fF.
-Cl_dum     dum     vss {1f*cfac}
+* ---- output stage ----------------------------------------------------------
+Ni1n   mid_a   amp_a   vss     vss  nmos_lvt l=20n nfin=1   $ equal to Ni2n, balances amp_a
+Ni1p   mid_a   amp_a   vdd     vdd  pmos_lvt l=20n nfin=1   $ equal to Ni2p, balances amp_a
+Ni2n   mid_b   amp_b   vss     vss  nmos_lvt l=20n nfin=1   $ first gain stage, light load on amp_b
+Ni2p   mid_b   amp_b   vdd     vdd  pmos_lvt l=20n nfin=1   $ as Ni2n
+No1n   out     mid_b   vss     vss  nmos_lvt l=20n nfin=2   $ drives the lane input
+No1p   out     mid_b   vdd     vdd  pmos_lvt l=20n nfin=2   $ drives the lane input
+No2n   dum     mid_a   vss     vss  nmos_lvt l=20n nfin=2   $ matches the load on mid_b
+No2p   dum     mid_a   vdd     vdd  pmos_lvt l=20n nfin=2   $ matches the load on mid_b
 
 * ---- wire load -------------------------------------------------------------
-Cw_cpl_a   cpl_a   vss 0.15f
-Cw_cpl_b   cpl_b   vss 0.15f
-Cw_inv_a   inv_a   vss 0.15f
-Cw_inv_b   inv_b   vss 0.15f
+Cw_tail_a  tail_a  vss 0.15f
+Cw_tail_b  tail_b  vss 0.15f
+Cw_amp_a   amp_a   vss 0.15f
+Cw_amp_b   amp_b   vss 0.15f
+Cw_dio_a   dio_a   vss 0.15f
+Cw_dio_b   dio_b   vss 0.15f
 Cw_mid_a   mid_a   vss 0.15f
 Cw_mid_b   mid_b   vss 0.15f
 Cw_dum     dum     vss 0.15f
