@@ -489,8 +489,8 @@ benches. The others stay open on the pending list.
        cell at 96 and 32 fins, the amplifier has 24 times its fins and
        current with an lvt pair at 120 nm, and pump_p and C2 grow four
        times with g_mB (failure notes 1.14 to 1.16).
-     - Model bench row jitter at tt in the clean-clone CI run of 3c221e3:
-       3.063 ps, of which the bias gives 2.064 ps (7.69 and 7.27 ps in the
+     - Model bench row jitter at tt in the clean-clone CI runs of 3c221e3
+       and 969511a: 3.063 ps, of which the bias gives 2.064 ps (7.69 and 7.27 ps in the
        run of 3c7709f). make bias_checks on the cells of 883a3d5: every
        band's lock point within 2.6 mV of vctrl, at least 75 degrees of
        bias-loop margin and a worst supply response at 25 MHz 42 to 58 %
@@ -520,7 +520,8 @@ benches. The others stay open on the pending list.
        curve under make plots. One job runner serves the ring, held, loop
        and spacing benches.
      - README section 4, CPU by bench, step and corner from the
-       clean-clone CI run of 3c7709f, which took 1886 s.
+       clean-clone CI run of 969511a, which took 2717 s with the flow,
+       lanes and ripple benches (1886 s without them at 3c7709f).
    * - R-21
      - On a clean clone, make check stopped with "No module named pytest",
        because only .ci/run built the venv.
@@ -550,7 +551,8 @@ benches. The others stay open on the pending list.
        and none; each signed run less the run without is compared with
        the model, and the worse sign is the figure (failure note 4.28).
      - Loop bench row model_agreement at tt, ss and ff in the clean-clone
-       CI run of 3c7709f: 3.78, 3.97 and 3.22 %.
+       CI run of 3c7709f: 3.78, 3.97 and 3.22 %, and 2.07, 2.77 and
+       2.62 % in that of 969511a.
    * - R-24
      - rshunt of 1 nS on every node of the loop deck draws about 0.4 nA
        from vctrl and is not stated beside the static phase error.
@@ -661,3 +663,48 @@ d1e1973, which is that of f256a06.
        12.90, 8.24 and 20.81 GHz) and make logic at 759f4af on those
        plants: every case passes except slip_every_16 (failure note 6.13),
        so the bench stays on the former plants (pending entry logic_plant).
+
+8 Findings on the crossings, documents and lock
+-----------------------------------------------
+
+The findings below come from the same review of f256a06 and are numbered
+on from section 7.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 7 30 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R-32
+     - The model bench at ss, 0.665 V, -40 C and passives 1.2 reads
+       bw_max_mhz 17.53 against the 16 MHz of bandwidth_high on the present
+       cells, where the crossings table gives 15.96 from earlier cells, and
+       the C2 pole lies at 5.4 times the bandwidth at ss where the plan asks
+       for 6.
+     - high
+     - None yet. make crossings is to be run again on the final cells, and
+       the pole rule met or its cost in damping given from the model.
+     - Pending entries crossing_bw and window_top_cold.
+   * - R-33
+     - The power by block, the phase noise and lock plots and a table of
+       the datasheet came from older cells, and the phase buffers' and lane
+       drivers' own jitter is in no estimate.
+     - low
+     - The results tables, the tuning curves, the lock transient and the
+       phase noise are drawn from the clean-clone CI run of 969511a and
+       make ring_curve at the same commit. The buffers' jitter is still to
+       be estimated.
+     - Datasheet sections 4.1, 5 and 6.1; pending entry buffer_jitter.
+   * - R-34
+     - The pending entry cosim_run gave a tool reason for a bench that no
+       locked row named, and the ripple bench started 16 minutes into the
+       spec group because its only row stood last.
+     - low
+     - The lock gained lock_time_cosim and lists the stretch rows first;
+       cosim_run and make cosim left the pending list and .ci/run.
+     - lock_time_cosim 4.554 us in the clean-clone CI run of 969511a,
+       whose ripple bench started with the spec group.
