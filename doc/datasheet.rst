@@ -698,20 +698,20 @@ bench of make crossings at commit 6022449, section 12).
 The power of each block group at tt is given in the table below. It comes
 from the transistor loop held in lock without ripple, each group on its own
 supply meter, averaged over ten reference cycles at the loop bench's 5 ps
-step (make power_split at b26f50d, 2026-12-22, schematic). The groups add up
-to 3.954 mW, 0.1 % below the loop bench's figure, because the 0.1 Ohm source
-of this run lowers vdd by about 0.6 mV.
+step (make power_split at 969511a, 2026-12-23, schematic). The groups add up
+to 4.671 mW, 0.1 % below the loop bench's 4.675 mW in the sign-off run of
+the same commit.
 
 =============================================  ==========  =====
 Block group                                    Power (mW)  Share
 =============================================  ==========  =====
-Ring, four delay cells and band banks          3.200       80.9 %
-Replica bias and start-up                      0.080       2.0 %
-Two pumps with one-shots, filter and preset    0.038       1.0 %
+Ring, four delay cells and band banks          3.176       68.0 %
+Replica bias and start-up                      0.731       15.6 %
+Two pumps with one-shots, filter and preset    0.123       2.6 %
 PFD                                            0.003       0.1 %
-Converters and divider                         0.206       5.2 %
-Phase buffers                                  0.427       10.8 %
-Total                                          3.953       100 %
+Converters and divider                         0.207       4.4 %
+Phase buffers                                  0.431       9.2 %
+Total                                          4.671       100 %
 =============================================  ==========  =====
 
 The lane drivers are not part of this figure. Their power is given in

@@ -695,10 +695,12 @@ on from section 7.
        drivers' own jitter is in no estimate.
      - low
      - The results tables, the tuning curves, the lock transient and the
-       phase noise are drawn from the clean-clone CI run of 969511a and
-       make ring_curve at the same commit. The buffers' jitter is still to
+       phase noise are drawn from the clean-clone CI run of 969511a, and
+       the tuning curves and the power by block from make ring_curve and
+       make power_split at the same commit. The buffers' jitter is still to
        be estimated.
-     - Datasheet sections 4.1, 5 and 6.1; pending entry buffer_jitter.
+     - Datasheet sections 4.1, 4.2, 5, 6.1 and 6.2; pending entry
+       buffer_jitter.
    * - R-34
      - The pending entry cosim_run gave a tool reason for a bench that no
        locked row named, and the ripple bench started 16 minutes into the
