@@ -542,7 +542,10 @@ CI run of 0e1c739). On the logic plants written by make plant on the cells
 of d1e1973, whose tuning curves end at the held bench's range ends, the
 repaired logic locks 4.548, 4.804 and 5.316 us after reset release at tt,
 ss and ff, in bands 3, 0 and 7 (lock_from_reset.py at 6a11d5f), and the
-co-simulation at tt 4.810 us in band 3 (make cosim at 0ff7c49). A loss of lock that
+co-simulation on that tt plant 4.810 us in band 3 (make cosim at 0ff7c49).
+In the sign-off run of 969511a the model bench reads 4.804, 4.548 and
+5.060 us at tt, ss and ff, and the co-simulation, on the former tt plant
+that the logic bench still uses, 4.554 us in band 2. A loss of lock that
 lasts TIMEOUT windows starts the search again, and band_fail follows when
 that search ends without lock. The transistor loop at
 each corner is judged by two runs. The settling run, with a behavioural ring
