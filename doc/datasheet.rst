@@ -998,94 +998,83 @@ bench for the detector, converter, divider and phase buffers, the pump bench
 for the charge pump, and the preset bench for the vctrl preset against the
 tuning window.
 
-The pump, preset and div benches gave the figures of this table, from make
-crossings at commit 6022449, started from 2026-12-21 12:54 UTC to 13:13 UTC
-(table by scripts/crossings_table.py). Every run ended with exit status 0,
-in 22 to 426 CPU s, and no row was unmet.
+The benches gave the figures of this table, from make crossings with
+RING_JOBS=1 on the cells of 969511a, run at commits fba0e7e to c32c6d9,
+which differ from it only in documents, from 2026-12-23 16:06 UTC to
+16:30 UTC (table by scripts/crossings_table.py). Every run ended with exit
+status 0, in 8 to 1291 CPU s, 5.3 CPU hours in all.
 
-======  ===================  =======  ======  ======  ======  =====
-Bench   Figure               ss_cold  ff_hot  ss_rc   ff_rc   Limit
-======  ===================  =======  ======  ======  ======  =====
-pump    match_window_low_v   0.312    0.350   0.350   0.362   —
-pump    match_window_high_v  0.463    0.463   0.463   0.500   —
-pump    offset_equiv_ps      0.24     0.54    0.44    -0.08   —
-pump    pump_i_ua            1.344    3.276   2.036   3.074   —
-pump    pump_p_ua            18.813   45.870  28.511  43.040  —
-preset  window_low_v         0.3050   0.3750  0.3700  0.3550  —
-preset  window_high_v        0.4050   0.4500  0.4550  0.4900  —
-preset  preset_v             0.3613   0.4090  0.4112  0.3989  —
-preset  preset_share_pct     56.3     45.4    48.5    32.5    —
-preset  tap_kohm             18.44    7.637   12.65   6.399   —
-div     pfd_gain_sign        +1       +1      +1      +1      —
-div     div_fmax_ghz         20       20      20      20      —
-div     buf_skew_ps          0.0      0.0     0.0     0.0     —
-div     buf_power8_mw        0.250    0.388   0.257   0.599   —
-======  ===================  =======  ======  ======  ======  =====
+======  ================================  ==========================  ====================  =========  =======  =========
+Bench   Figure                            ss_cold                     ff_hot                ss_rc      ff_rc    Limit
+======  ================================  ==========================  ====================  =========  =======  =========
+ring    fmin_ghz (ring_low)               1.033                       2.435                 1.423      1.049    ≤ 3.2 GHz
+ring    fmax_ghz (ring_high)              6.655                       13.15                 8.614      12.74    ≥ 4.8 GHz
+ring    overlap_pct (band_overlap)        89.28                       89.72                 90.29      95.65    ≥ 10 %
+held    div_ratio_fast (divider_fastest)  16                          16                    0 (unmet)  16       = 16
+held    fast_ring_ghz                     8.782                       16.521                11.198     15.547   —
+held    fast_swing_mv                     376.1                       288.1                 301.1      385.4    —
+model   bw_min_mhz (bandwidth_low)        11.62                       11.11                 11.18      9.075    ≥ 8 MHz
+model   bw_max_mhz (bandwidth_high)       17.53 (unmet)               11.91                 13.56      13.24    ≤ 16 MHz
+model   zeta_min (damping)                1.382                       1.291                 1.565      0.9198   ≥ 0.7
+model   lock_us (lock_time)               5.06                        4.548                 4.548      4.804    ≤ 10 us
+model   window_low_v                      0.2900                      0.3350                0.3350     0.3350   —
+model   window_high_v                     0.3800                      0.4700                0.4800     0.4750   —
+model   preset_v                          0.3613                      0.4090                0.4112     0.3989   —
+model   preset_share_pct                  79.3                        54.8                  52.5       45.6     —
+model   lock_band                         0                           7                     2          5        —
+model   startup_us                        0.798                       0.2513                0.3942     0.367    —
+model   kick_limit_ps                     530.5                       229.6                 364.4      224.2    —
+div     pfd_gain_sign                     +1                          +1                    +1         +1       —
+div     div_fmax_ghz                      20                          20                    20         20       —
+div     buf_skew_ps                       0.0                         0.0                   0.0        0.0      —
+div     buf_power8_mw                     0.250                       0.388                 0.257      0.599    —
+pump    match_window_low_v                0.287                       0.338                 0.338      0.338    —
+pump    match_window_high_v               0.487                       0.487                 0.500      0.525    —
+pump    offset_equiv_ps                   0.22                        0.14                  -0.00      -0.32    —
+pump    pump_i_ua                         1.339                       3.764                 2.329      3.765    —
+pump    pump_p_ua                         74.958                      210.774               130.423    210.842  —
+preset  window_low_v                      0.2900                      0.3350                0.3350     0.3350   —
+preset  window_high_v                     0.3800                      0.4700                0.4800     0.4750   —
+preset  preset_v                          0.3613                      0.4090                0.4112     0.3989   —
+preset  preset_share_pct                  79.3                        54.8                  52.5       45.6     —
+preset  tap_kohm                          18.44                       7.637                 12.65      6.398    —
+ring    ss_cold                           fba0e7e                     2026-12-23 16:06 UTC  0          191      —
+ring    ff_hot                            fba0e7e                     2026-12-23 16:06 UTC  0          134      —
+ring    ss_rc                             fba0e7e                     2026-12-23 16:06 UTC  0          134      —
+ring    ff_rc                             fba0e7e                     2026-12-23 16:06 UTC  0          206      —
+held    ss_cold                           fba0e7e                     2026-12-23 16:06 UTC  0          1291     —
+held    ff_hot                            fba0e7e                     2026-12-23 16:06 UTC  0          637      —
+held    ss_rc                             fba0e7e                     2026-12-23 16:06 UTC  0          608      —
+held    ff_rc                             fba0e7e                     2026-12-23 16:08 UTC  0          1018     —
+model   ss_cold                           fba0e7e                     2026-12-23 16:08 UTC  0          273      —
+model   ff_hot                            fba0e7e                     2026-12-23 16:09 UTC  0          185      —
+model   ss_rc                             fba0e7e                     2026-12-23 16:10 UTC  0          186      —
+model   ff_rc                             fba0e7e                     2026-12-23 16:12 UTC  0          270      —
+div     ss_cold                           fba0e7e                     2026-12-23 16:13 UTC  0          134      —
+div     ff_hot                            fba0e7e                     2026-12-23 16:13 UTC  0          144      —
+div     ss_rc                             fba0e7e                     2026-12-23 16:15 UTC  0          151      —
+div     ff_rc                             fba0e7e with local changes  2026-12-23 16:15 UTC  0          143      —
+pump    ss_cold                           bf7f08f                     2026-12-23 16:16 UTC  0          13       —
+pump    ff_hot                            bf7f08f                     2026-12-23 16:16 UTC  0          11       —
+pump    ss_rc                             c32c6d9                     2026-12-23 16:17 UTC  0          11       —
+pump    ff_rc                             c32c6d9                     2026-12-23 16:17 UTC  0          11       —
+preset  ss_cold                           c32c6d9                     2026-12-23 16:17 UTC  0          54       —
+preset  ff_hot                            c32c6d9                     2026-12-23 16:17 UTC  0          8        —
+preset  ss_rc                             c32c6d9                     2026-12-23 16:17 UTC  0          8        —
+preset  ff_rc                             c32c6d9                     2026-12-23 16:17 UTC  0          50       —
+======  ================================  ==========================  ====================  =========  =======  =========
 
-The model benches of the same run gave the figures of this table, read from
-their logs.
-
-============================================  ==============  ==============  ==============  ============  ============
-Figure                                        ss_cold         ff_hot          ss_rc           ff_rc         Limit
-============================================  ==============  ==============  ==============  ============  ============
-Loop bandwidth over the lockable bands (MHz)  10.79 to 15.96  11.01 to 11.36  11.24 to 11.94  8.54 to 12.9  8 to 16
-Least damping                                 1.19            1.25            1.55            0.85          at least 0.7
-Lock from reset (us), model with logic        4.80            4.55            4.55            4.55          at most 10
-Lock band                                     0               7               2               5             —
-Bias start-up with C1 (us)                    0.80            0.25            0.39            0.37          —
-============================================  ==============  ==============  ==============  ============  ============
-
-The ring bench gave the figures of this table, from make crossings
-CROSSING_BENCHES=ring RING_JOBS=2 at commit 0b923cd, whose circuits are
-those of 6022449, started from 2026-12-21 16:16 UTC to 16:47 UTC (table by
-scripts/crossings_table.py). Every run ended with exit status 0, in 2176 to
-4766 CPU s.
-
-=====  ================================  =========  ======  ======  ======  =========
-Bench  Figure                            ss_cold    ff_hot  ss_rc   ff_rc   Limit
-=====  ================================  =========  ======  ======  ======  =========
-ring   fmin_ghz (ring_low)               0.9873     3.001   1.832   1.084   ≤ 3.2 GHz
-ring   fmax_ghz (ring_high)              6.256      10.52   7.12    11.71   ≥ 4.8 GHz
-ring   overlap_pct (band_overlap)        82.43      77.09   79.41   88.15   ≥ 10 %
-ring   div_ratio_fast (divider_fastest)  0 (unmet)  16      16      16      = 16
-ring   fast_ring_ghz                     7.7084     15.216  10.198  13.992  —
-ring   fast_swing_mv                     388.9      305.1   318.5   398.5   —
-=====  ================================  =========  ======  ======  ======  =========
-
-The ring rows were met at every crossing except divider_fastest at ss_cold.
-There the two runs with DN held from the top of the pump's range, with
-vctrl at vdd far above the window's top of 0.405 V, ran their rings at
-0.254 GHz in band 0 and 0.105 GHz in band 7 and were read as stopped after
-2 ns without an edge (failure note 5.17). The held runs are now timed by
-their own ring's period. Run again at ss_cold with the crossing's own
-settings (tclsh scripts/run_bench.tcl ring ss name=ss_cold temp=-40 at
-commit 1d2deea, 2026-12-21, 3869 CPU s), they count 16 at 182 and 361 ns,
-and divider_fastest reads 16 there. In the loop a ring this slow makes the
-feedback late, so the detector turns to UP and vctrl comes back down. At
-ff_hot band 7's slowest point is 3.001 GHz, inside the row by 0.2 GHz.
-
-At the cold crossings the ring points at the window's top were still
-slowing at the end of 3 ns in the run of 0b923cd, and the bench now runs a
-point again for 6 and 12 ns while it drifts (failure note 5.19). In the
-ss_cold run of 1d2deea the top points settle at 0.66 to 1.58 GHz, and read
-with the summary of 0249b0d, fmin is 0.661 GHz, fmax 6.105 GHz and overlap
-93.5 %, so ring_low, ring_high and band_overlap are met. Band 7 settles at
-0.661 GHz at the window's top of 0.405 V, where the 3 ns window-top run
-read 1.00 GHz, so the true top lies lower there (section 13). At ff_rc the
-top points settle in 6 ns, band 7 at 0.816 GHz at the window's top of
-0.490 V, and fmin reads 0.816 GHz, fmax 11.53 GHz, overlap 96.4 % and
-divider_fastest 16 (tclsh scripts/run_bench.tcl ring ff name=ff_rc rfac=1.2
-cfac=1.2 at commit 64f586b, 4259 CPU s). ff_hot and ss_rc were not run
-again.
-
-The pump, preset, div and model benches worked at every crossing. The
-tuning window's DC conditions admit points where the ring does not run at
-ss_cold, so the window's top is lowered by short runs of band 7 until the
-ring runs at 1 GHz or more with 150 mV of swing (0.460 to 0.405 V at
-ss_cold). The preset lies between 32 and 57 % of the window at every corner
-and crossing, and pump_i's idle offset stays within 0.6 ps of equivalent
-phase. At ss_cold the loop is 15.96 MHz wide in its fastest lockable band,
-inside the row by only 0.04 MHz (failure note 5.15).
+Two rows are missed at a crossing. At ss_cold the model bench reads
+bandwidth_high 17.53 MHz against 16 MHz in band 0, which locks at 0.344 V
+in a window of 0.29 to 0.38 V, and the preset lies at 79 % of that window.
+At ss_rc the held bench counts 0 with DN held from the top of the pump's
+range in band 7 (vctrl 0.665 V), where the ring runs at 0.770 GHz with a
+swing of 102 mV and the converter gives no whole divider cycle of 16 in
+12. In the loop a ring this slow makes the feedback late, so the detector
+turns to UP and brings vctrl down, but the count is a miss of the row as
+the held bench reads it. Both stand on the open items of section 13
+(crossing_bw and crossing_held). Every other row is met at every crossing,
+with the least damping 0.92 (ff_rc) and lock from reset at most 5.06 us.
 
 13 Open items
 -------------
@@ -1132,12 +1121,19 @@ The open items are given in this table.
        where the heaviest band runs below 1 GHz. The crossings have not been
        run again on the present benches.
    * - crossing_bw
-     - At ss cold the model bench reads a greatest bandwidth of 15.96 MHz
-       against 16 MHz, with band 3 locking 3 mV above the window's bottom
-       (run_bench model ss name=ss_cold temp=-40 at 13f1c58, 2026-12-21).
-       A lower current of either pump alone takes ff's bandwidth or damping
-       below its row, so a repair must curb only the growth of the pumps'
-       currents below the lock points of tt, ss and ff.
+     - At ss_cold the model bench reads 17.53 MHz against the 16 MHz of
+       bandwidth_high on the cells of 969511a (section 12), band 0 locking
+       at 0.344 V with the preset at 79 % of the window, and the C2 pole
+       lies at 5.4 times the bandwidth at ss where the plan asks for 6. A
+       repair must curb only the growth of the pumps' currents below the
+       lock points of tt, ss and ff.
+   * - crossing_held
+     - At ss_rc the held bench counts 0 in band 7 with DN held from the top
+       of the pump's range, where the ring runs at 0.770 GHz with a swing
+       of 102 mV (section 12).
+   * - buffer_jitter
+     - The phase buffers' and lane drivers' own added jitter is in no
+       estimate yet.
    * - loop_tail_ss
      - At ss the settling run's slow pole is 300 to 380 ns, so both step
        signs reach the run's limit of 482 ns with about 3.5 ps of fitted

@@ -686,9 +686,12 @@ on from section 7.
        the C2 pole lies at 5.4 times the bandwidth at ss where the plan asks
        for 6.
      - high
-     - None yet. make crossings is to be run again on the final cells, and
-       the pole rule met or its cost in damping given from the model.
-     - Pending entries crossing_bw and window_top_cold.
+     - None yet. make crossings on the cells of 969511a confirms 17.53 MHz
+       at ss_cold and finds the held count of 0 at ss_rc in band 7 at the
+       top of the pump's range; the pole rule is still to be met or its
+       cost in damping given from the model.
+     - make crossings on the cells of 969511a (datasheet section 12);
+       pending entries crossing_bw, crossing_held and window_top_cold.
    * - R-33
      - The power by block, the phase noise and lock plots and a table of
        the datasheet came from older cells, and the phase buffers' and lane

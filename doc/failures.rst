@@ -1316,6 +1316,16 @@ cause found and the fix made. The run that showed it is named.
    minutes. The CPU of each bench is unchanged, so the lever is fewer
    simulations at once, which is not yet taken.
 
+5.40 The slowest held ring at ss_rc gave no count of 16
+   make crossings on the cells of 969511a read div_ratio_fast 0 at ss_rc
+   (ss, 125 C, 0.665 V, passives 0.8), from band 7 with DN held from the top
+   of the pump's range. The ring ran at 0.770 GHz with 102 mV of swing, and
+   no whole divider cycle of 16 came in 12. The same hold in band 0 (1.73
+   GHz, 102 mV) counted 16. The converter's least swing at the range end is
+   the suspect, not yet proven; the case is listed (crossing_held) and not
+   repaired. The same run confirmed bandwidth_high at 17.53 MHz at ss_cold
+   on the present cells (crossing_bw).
+
 6 Control logic
 ---------------
 

@@ -131,7 +131,7 @@ The make targets are listed in this table.
 | `make spacing CORNER=ss` | Runs the spacing bench at one corner outside signoff (30 seeds at ss, the seed without mismatch elsewhere) |
 | `make preset CORNER=tt` | Runs the preset bench (tuning window and vctrl preset) at one corner outside signoff |
 | `make corners` | Runs the ring, held, spacing, model and loop benches at tt, ss and ff, in `build/corners/` |
-| `make crossings` | Runs the ring, model, div, pump and preset benches at the four crossings, outside CI, and writes `build/crossings/table.md` |
+| `make crossings` | Runs the ring, held, model, div, pump and preset benches at the four crossings, outside CI, and writes `build/crossings/table.md` |
 | `make wire2` | Runs the ring, held, spacing, model and loop benches at tt, ss and ff with wire = 2 and writes `build/wire2/table.md` |
 | `make logic` | Runs the logic bench (lint, latch check, cocotb cases on the plant, Icarus reset test) in `build/logic/` |
 | `make cosim` | Runs pll_ctrl in ngspice through d_cosim on a reference-rate loop fitted to tt, from reset to lock, in `build/cosim/` |
@@ -543,7 +543,7 @@ The figures of every bench at tt, ss and ff from the run of `.ci/run` named
 in section 1, the phase spacing over the mismatch seeds and the lock and
 pull-in runs are given in the datasheet, sections 4.2 to 4.4.
 
-`make crossings` runs the ring, model, div, pump and preset benches once at
+`make crossings` runs the ring, held, model, div, pump and preset benches once at
 the crossings of supply, temperature and passives that the three corners
 leave out, and `make wire2` runs the ring, held, spacing, model and loop
 benches at tt, ss and ff with the wire loads of the ring and its replica
