@@ -310,6 +310,21 @@ def slipping_scale(params, band, ratio, steps=12):
     return slow["frequency_scale"]
 
 
+DRIFT = 16 * WINDOW
+
+
+async def drift_until_search(loop, first, last):
+    """Drifts the ring's scale from first to last over DRIFT cycles, as a slow
+    change of temperature would, then runs until a new search starts or the
+    timeout has passed; returns the cycles from the start of the drift."""
+    start = len(loop.history)
+    for step in range(1, DRIFT + 1):
+        loop.set_scale(first + (last - first) * step / DRIFT)
+        await loop.step()
+    await loop.run_until(lambda o: o["state"] == STATES["wake"], (TIMEOUT_RESET + 2) * WINDOW)
+    return loop.history[start:]
+
+
 @case
 async def slow_ring_at_limit(dut, record):
     """After lock the ring drifts until the loop, at the limit of what both
@@ -329,15 +344,9 @@ async def slow_ring_at_limit(dut, record):
     first = params["frequency_scale"]
     last = slipping_scale(params, band, 0.99)
     record.figures["slow_limit_scale"] = round(last, 5)
-    start = len(loop.history)
-    ramp = 16 * WINDOW
-    for step in range(1, ramp + 1):
-        loop.set_scale(first + (last - first) * step / ramp)
-        await loop.step()
-    await loop.run_until(lambda o: o["state"] == STATES["wake"], (TIMEOUT_RESET + 2) * WINDOW)
-    tail = loop.history[start:]
+    tail = await drift_until_search(loop, first, last)
     searched = len(tail) - 1 if tail[-1]["state"] == STATES["wake"] else None
-    windows = [sum(o["edges"] for o in tail[i:i + WINDOW]) for i in range(ramp, len(tail) - WINDOW + 1, WINDOW)]
+    windows = [sum(o["edges"] for o in tail[i:i + WINDOW]) for i in range(DRIFT, len(tail) - WINDOW + 1, WINDOW)]
     record.figures["slow_limit_windows"] = windows
 
     # Below the threshold the plant either holds lock on its proportional path
@@ -419,13 +428,7 @@ async def relock_near_floor(dut, record):
                  f"pull-in of 000 outlasts the {TIMEOUT_RESET - LOCK_WINDOWS} windows that TIMEOUT leaves "
                  f"({windows} windows on the plant alone)")
 
-    start = len(loop.history)
-    ramp = 16 * WINDOW
-    for step in range(1, ramp + 1):
-        loop.set_scale(first + (last - first) * step / ramp)
-        await loop.step()
-    await loop.run_until(lambda o: o["state"] == STATES["wake"], (TIMEOUT_RESET + 2) * WINDOW)
-    tail = loop.history[start:]
+    tail = await drift_until_search(loop, first, last)
     again = new_searches(tail)
     record.check(len(again) == 1, f"one new search after the loss ({len(again)})")
     if not again:
