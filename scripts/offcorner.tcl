@@ -50,13 +50,7 @@ set stem [file join $root $folder ${bench}_$point]
 file mkdir [file join $root $folder]
 set arguments [list scripts/run_bench.tcl $bench $corner {*}$overrides dir=$folder/${bench}_$point]
 
-proc child_ticks {} {
-    set f [open /proc/self/stat]
-    set stat [read $f]
-    close $f
-    set fields [split [string range $stat [expr {[string last ")" $stat] + 2}] end]]
-    return [expr {[lindex $fields 13] + [lindex $fields 14]}]
-}
+source [file join $root scripts bench.tcl]
 
 set commit "no commit"
 if {![catch {exec git -C $root rev-parse --short HEAD} hash]} {
@@ -66,7 +60,7 @@ if {![catch {exec git -C $root rev-parse --short HEAD} hash]} {
     }
 }
 set started [clock format [clock seconds] -format "%Y-%m-%d %H:%M UTC" -timezone UTC]
-set before [child_ticks]
+set before [bench::cpu_seconds]
 cd $root
 set status [catch {exec tclsh {*}$arguments > $stem.out 2> $stem.err} message options]
 set code 0
@@ -76,7 +70,7 @@ if {$status} {
         set code [lindex [dict get $options -errorcode] 2]
     }
 }
-set cpu [expr {([child_ticks] - $before) / double([exec getconf CLK_TCK])}]
+set cpu [expr {[bench::cpu_seconds] - $before}]
 
 # ---- record ----------------------------------------------------------------------
 

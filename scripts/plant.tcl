@@ -30,23 +30,15 @@ proc fail {text} {
     exit 1
 }
 
-proc child_ticks {} {
-    set f [open /proc/self/stat]
-    set stat [read $f]
-    close $f
-    set fields [split [string range $stat [expr {[string last ")" $stat] + 2}] end]]
-    return [expr {[lindex $fields 13] + [lindex $fields 14]}]
-}
-
-set tick [exec getconf CLK_TCK]
-set mark [child_ticks]
+source [file join $root scripts bench.tcl]
+set mark [bench::cpu_seconds]
 set first $mark
 
-# Logs the CPU seconds of the children since the last step.
+# Logs the CPU seconds since the last step, the benches' included.
 proc cpu_step {step} {
-    global mark tick
-    set now [child_ticks]
-    note [format "cpu: %s %.1f s" $step [expr {($now - $mark) / double($tick)}]]
+    global mark
+    set now [bench::cpu_seconds]
+    note [format "cpu: %s %.1f s" $step [expr {$now - $mark}]]
     set mark $now
 }
 
@@ -91,5 +83,5 @@ note "plant: python3 [join $arguments]"
 if {[catch {exec python3 {*}$arguments 2>@1} message]} { fail "plant_file.py failed: $message" }
 note $message
 cpu_step plant_file
-note [format "cpu: total %.1f s" [expr {([child_ticks] - $first) / double($tick)}]]
+note [format "cpu: total %.1f s" [expr {[bench::cpu_seconds] - $first}]]
 close $log
